@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# Makefile : lane, tests, channel and plots of the DQ byte slice
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= typical
+
+export PDK ?= ihp-sg13g2
+
+.PHONY: lane test pytest signoff channel plots clean
+
+# ---- main job: the transistor lane at one corner ----
+lane:
+	$(SIGNOFF) sim signoff/dqbyte.toml lane --corner $(CORNER)
+
+# ---- what CI runs ----
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build; set -e; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "==== signoff run $$config"; \
+	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; \
+	done
+
+# ---- generated views ----
+channel:
+	$(PYTHON) channel/build_channel.py
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,151 @@
+rx_deser burst: 19 words of PRBS7, strobe stops after the last edge
+
+* ----------------------------------------------------------------------------
+* deser_burst.sp : read deserialiser words against the sent burst
+* ----------------------------------------------------------------------------
+
+.include spice/rx_deser.sp
+
+* ---- supplies and reset ----
+vvdd  vdd    0 {vdd}
+vrst  rstsrc 0 pwl(0 0 1.5n 0 1.55n {vdd})
+rrst  rstsrc rstb 200
+
+* ---- strobe: 76 cycles of 800 MHz, then ck low and ckb high ----
+* The edge time follows the corner (60 ps at slow, as the strobe delay line
+* gives there). The gate falls while ck is low, so the last cycle is whole.
+.param tedge  = {vdd < 1.17 ? 60p : vdd > 1.23 ? 35p : 45p}
+.param tstart = 3n
+vfree ckfree 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {625p - tedge} 1250p)
+vgate ckgate 0 pwl(0 1 {tstart + 75*1250p + 1n} 1 {tstart + 75*1250p + 1.01n} 0)
+bck   cksrc  0 v = v(ckfree) * v(ckgate)
+bckb  ckbsrc 0 v = v(vdd) - v(cksrc)
+rck   cksrc  ck  100                                      $ strobe delay line output
+rckb  ckbsrc ckb 100
+
+* ---- slicer outputs and the deserialiser ----
+* Each copy sees the slicers settle tcq after their strobe edges, at the two
+* ends of the slicer's 100 to 250 ps range. de carries samples 0, 2, 4 and do
+* samples 1, 3, 5 of PRBS7 (x^7 + x^6 + 1, seed 0x7F); the PWL points below are
+* written by dqlane.prbs.prbs7(152), one bit a strobe cycle from tstart.
+.subckt slicers_and_deser ck ckb rstb vdd tcq=100p
+vde  desrc 0 pwl(
++ 0.000n 0 3.730n 0 3.770n {vdd} 4.980n {vdd} 5.020n 0 7.480n 0 7.520n {vdd}
++ 8.730n {vdd} 8.770n 0 11.230n 0 11.270n {vdd} 13.730n {vdd} 13.770n 0
++ 14.980n 0 15.020n {vdd} 17.480n {vdd} 17.520n 0 18.730n 0 18.770n {vdd}
++ 19.980n {vdd} 20.020n 0 21.230n 0 21.270n {vdd} 23.730n {vdd} 23.770n 0
++ 24.980n 0 25.020n {vdd} 29.980n {vdd} 30.020n 0 31.230n 0 31.270n {vdd}
++ 33.730n {vdd} 33.770n 0 37.480n 0 37.520n {vdd} 39.980n {vdd} 40.020n 0
++ 41.230n 0 41.270n {vdd} 42.480n {vdd} 42.520n 0 44.980n 0 45.020n {vdd}
++ 46.230n {vdd} 46.270n 0 47.480n 0 47.520n {vdd} 51.230n {vdd} 51.270n 0
++ 52.480n 0 52.520n {vdd} 56.230n {vdd} 56.270n 0 58.730n 0 58.770n {vdd}
++ 61.230n {vdd} 61.270n 0 63.730n 0 63.770n {vdd} 64.980n {vdd} 65.020n 0
++ 66.230n 0 66.270n {vdd} 67.480n {vdd} 67.520n 0 68.730n 0 68.770n {vdd}
++ 69.980n {vdd} 70.020n 0 71.230n 0 71.270n {vdd} 79.980n {vdd} 80.020n 0
++ 87.480n 0 87.520n {vdd} 88.730n {vdd} 88.770n 0
++ ) td={tstart + tcq}
+vdo  dosrc 0 pwl(
++ 0.000n 0 7.480n 0 7.520n {vdd} 8.730n {vdd} 8.770n 0 14.980n 0 15.020n {vdd}
++ 17.480n {vdd} 17.520n 0 22.480n 0 22.520n {vdd} 23.730n {vdd} 23.770n 0
++ 24.980n 0 25.020n {vdd} 26.230n {vdd} 26.270n 0 29.980n 0 30.020n {vdd}
++ 34.980n {vdd} 35.020n 0 37.480n 0 37.520n {vdd} 38.730n {vdd} 38.770n 0
++ 42.480n 0 42.520n {vdd} 43.730n {vdd} 43.770n 0 44.980n 0 45.020n {vdd}
++ 47.480n {vdd} 47.520n 0 49.980n 0 50.020n {vdd} 53.730n {vdd} 53.770n 0
++ 54.980n 0 55.020n {vdd} 56.230n {vdd} 56.270n 0 57.480n 0 57.520n {vdd}
++ 58.730n {vdd} 58.770n 0 61.230n 0 61.270n {vdd} 67.480n {vdd} 67.520n 0
++ 68.730n 0 68.770n {vdd} 69.980n {vdd} 70.020n 0 74.980n 0 75.020n {vdd}
++ 78.730n {vdd} 78.770n 0 82.480n 0 82.520n {vdd} 83.730n {vdd} 83.770n 0
++ 86.230n 0 86.270n {vdd} 87.480n {vdd} 87.520n 0 89.980n 0 90.020n {vdd}
++ 92.480n {vdd} 92.520n 0 93.730n 0 93.770n {vdd}
++ ) td={tstart + 625p + tcq}
+rde  desrc de 500                                         $ slicer SR latch output
+rdo  dosrc do 500
+xdut de do ck ckb rstb w0 w1 w2 w3 w4 w5 w6 w7 rclk vdd 0 rx_deser
+cw0  w0   0 5f                                            $ FIFO data pin and wire
+cw1  w1   0 5f
+cw2  w2   0 5f
+cw3  w3   0 5f
+cw4  w4   0 5f
+cw5  w5   0 5f
+cw6  w6   0 5f
+cw7  w7   0 5f
+crclk rclk 0 25f                                          $ FIFO write clock tree
+.ends slicers_and_deser
+
+xearly ck ckb rstb vdd slicers_and_deser tcq=100p
+xlate  ck ckb rstb vdd slicers_and_deser tcq=250p
+
+* ---- analysis ----
+.tran 1p 102n 0 5p
+.save v(ck) v(ckb) v(vdd) v(xearly.xdut.ckbd) v(xearly.xdut.load)
++ v(xearly.rclk) v(xearly.w0) v(xearly.w1) v(xearly.w2) v(xearly.w3)
++ v(xearly.w4) v(xearly.w5) v(xearly.w6) v(xearly.w7)
++ v(xlate.rclk) v(xlate.w0) v(xlate.w1) v(xlate.w2) v(xlate.w3)
++ v(xlate.w4) v(xlate.w5) v(xlate.w6) v(xlate.w7)
+.control
+set num_threads=1
+run
+let vh = v(vdd)[0]/2
+
+* sent burst, bit 0 first
+compose sent values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1
+let nsent = length(sent)
+let nwords = nsent/8
+
+* ---- words at each rclk rising edge ----
+* Every bit is read 50 ps before rclk (FIFO setup) and 100 ps after it, and
+* must be right at both. A missing or surplus word counts all its bits. The
+* edges are counted first, so that no meas is asked for an edge that is not there.
+let errors = 0
+let words_least = 1000
+foreach copy xearly xlate
+  let high = v({$copy}.rclk) gt vh
+  let last = length(high) - 1
+  let earlier = high[0,last-1]
+  let later = high[1,last]
+  let words = floor(mean(later gt earlier)*last + 0.5)
+  let word = 1
+  while word le words
+    meas tran trise when v({$copy}.rclk)=$&vh rise=$&word
+    let tsetup = trise - 50e-12
+    let tlate = trise + 100e-12
+    let index = (word - 1)*8
+    foreach wname w0 w1 w2 w3 w4 w5 w6 w7
+      meas tran wset find v({$copy}.{$wname}) at=$&tsetup
+      meas tran wlate find v({$copy}.{$wname}) at=$&tlate
+      if index ge nsent
+        let errors = errors + 1
+      else
+        let expect = sent[index]
+        let errors = errors + (((wset gt vh) ne expect) or ((wlate gt vh) ne expect))
+      end
+      let index = index + 1
+    end
+    let word = word + 1
+  end
+  if words lt nwords
+    let errors = errors + (nwords - words)*8
+  end
+  if words lt words_least
+    let words_least = words
+  end
+  echo "deser_words_{$copy} = $&words"
+end
+echo "deser_words = $&words_least"
+echo "deser_errors = $&errors"
+
+* ---- timing of the early copy ----
+meas tran dstrobe trig v(ckb) val=$&vh rise=5 targ v(xearly.xdut.ckbd) val=$&vh rise=5
+meas tran dload trig v(xearly.xdut.ckbd) val=$&vh rise=4 targ v(xearly.xdut.load) val=$&vh rise=1
+meas tran drclk trig v(xearly.xdut.load) val=$&vh rise=1 targ v(xearly.rclk) val=$&vh rise=1
+meas tran dlast trig v(ckb) val=$&vh rise=76 targ v(xearly.rclk) val=$&vh rise=19
+let strobe_delay_ps = dstrobe*1e12
+let load_delay_ps = dload*1e12
+let rclk_delay_ps = drclk*1e12
+let last_word_ps = dlast*1e12
+echo "deser_strobe_delay_ps = $&strobe_delay_ps"
+echo "deser_load_delay_ps = $&load_delay_ps"
+echo "deser_rclk_delay_ps = $&rclk_delay_ps"
+echo "deser_last_word_ps = $&last_word_ps"
+.endc
+.end

@@ -1,0 +1,519 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# lane.py : transistor lane bench, write and read PRBS bursts
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dqlane import dram, measure, ngspice, prbs, waves  # noqa: E402
+
+CELLS = [
+    "mux2", "div2", "dff",
+    "tx_predrv", "tx_pd_unit", "odt_unit",
+    "vref_ladder", "rx_bias", "rx_preamp", "rx_slicer",
+    "dqs_conv", "dqs_dly_stage", "dqs_gate",
+]
+
+UI = 625e-12
+TCK = 2 * UI
+BURST_BITS = 144
+PREAMBLE_EDGES = 8                      # toggling read preamble, 4 tCK
+EDGE = 80e-12                           # DRAM driver edge
+DATA_SEED = 0x7F
+NEIGHBOUR_SEEDS = (0x35, 0x5A)
+VREF_CODE = 32
+MAX_OFFSET = 24
+SER8_LATENCY = 6.4 * UI                 # launching word-clock edge to d0 at the pad
+
+
+class BenchError(RuntimeError):
+    """Bad input to the lane bench."""
+
+
+# ============================================================================
+# Corner and inputs
+# ============================================================================
+
+class Corner:
+    def __init__(self):
+        names = [c["name"] for c in
+                 tomllib.loads((ROOT / "signoff/dqbyte.limits.toml").read_text())["corner"]]
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        if self.name not in names:
+            raise BenchError(f"unknown corner {self.name!r} (known: {', '.join(names)})")
+
+        self.header = self._file("SIGNOFF_HEADER")
+        self.netlist = self._file("SIGNOFF_NETLIST")
+        folder = os.environ.get("SIGNOFF_DIR", "")
+        if not folder or not Path(folder).is_dir():
+            raise BenchError(f"SIGNOFF_DIR {folder!r} is not a folder")
+        self.folder = Path(folder)
+        self.vdd = self._volts("SIGNOFF_VDD")
+        self.vddq = self._volts("SIGNOFF_VDDQ")
+
+        # every listed cell must be in the netlist
+        text = self.netlist.read_text()
+        missing = [cell for cell in CELLS
+                   if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M)]
+        if missing:
+            raise BenchError(f"{self.netlist}: no subcircuit for {', '.join(missing)}")
+
+    @staticmethod
+    def _file(name):
+        value = os.environ.get(name, "")
+        if not value or not Path(value).is_file():
+            raise BenchError(f"{name} {value!r} is not a file")
+        return Path(value)
+
+    @staticmethod
+    def _volts(name):
+        try:
+            value = float(os.environ[name])
+        except (KeyError, ValueError):
+            raise BenchError(f"{name} is not set to a number") from None
+        if not 0.9 < value < 1.5:
+            raise BenchError(f"{name} = {value} V is outside 0.9 to 1.5 V")
+        return value
+
+
+# ============================================================================
+# Deck helpers
+# ============================================================================
+
+def bits_of(code, width):
+    return [(code >> bit) & 1 for bit in reversed(range(width))]
+
+
+def code_nodes(code, width):
+    """Code pins tied to the vdd node or ground, MSB first."""
+    return " ".join("vdd" if bit else "0" for bit in bits_of(code, width))
+
+
+def pwl(points):
+    """PWL source text from (time, value) points."""
+    body = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+    return f"pwl({body})"
+
+
+def steps(changes, initial, rise):
+    """PWL points of a signal that takes level v at time t for each (t, v)."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, value in changes:
+        if value == level:
+            continue
+        points += [(time, level), (time + rise, value)]
+        level = value
+    return points
+
+
+def write_deck(corner, template, name, replacements):
+    text = (ROOT / "benches" / template).read_text()
+    replacements = {"HEADER": str(corner.header), "NETLIST": str(corner.netlist), **replacements}
+    for key, value in replacements.items():
+        text = text.replace(f"@@{key}@@", value)
+    if "@@" in text:
+        raise BenchError(f"{template}: unfilled placeholder")
+    path = corner.folder / name
+    path.write_text(text)
+    return path
+
+
+def plain_deck(corner, name, title, body, control):
+    path = corner.folder / name
+    path.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n"
+                    f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    return path
+
+
+# ============================================================================
+# Stand-in code search on transistor measurements
+# ============================================================================
+
+def unit_codes(corner):
+    """Pull-down code nearest 240 ohm at 0.6 V, ODT code nearest 240 ohm at 0.84 V."""
+    lines = [f"vvddq vddq 0 {corner.vddq:g}", f"vvdd vdd 0 {corner.vdd:g}"]
+    control = ["op"]
+    for code in range(32):
+        trim = code_nodes(code, 5)
+        lines += [f"vpd{code} pd{code} 0 0.6", f"xpd{code} pd{code} vdd {trim} vddq 0 tx_pd_unit",
+                  f"vodt{code} od{code} 0 0.84", f"xodt{code} od{code} vdd {trim} vddq 0 odt_unit"]
+        control += [f"let pd_ohm_{code} = 0.6 / (-i(vpd{code}))", f"print pd_ohm_{code}",
+                    f"let odt_ohm_{code} = {corner.vddq - 0.84:g} / i(vodt{code})",
+                    f"print odt_ohm_{code}"]
+    deck = plain_deck(corner, "units.sp", "unit resistance per trim code", "\n".join(lines),
+                      "\n".join(control))
+    _, values = ngspice.run(deck, corner.folder)
+
+    pd = np.array([values[f"pd_ohm_{code}"] for code in range(32)])
+    odt = np.array([values[f"odt_ohm_{code}"] for code in range(32)])
+    if np.any(pd <= 0) or np.any(odt <= 0):
+        raise BenchError("a unit gave a non-positive resistance")
+    return int(np.argmin(abs(pd - 240))), int(np.argmin(abs(odt - 240))), pd, odt
+
+
+STROBE_PROBE_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+
+
+def strobe_delays(corner, load_f=45e-15):
+    """Delay of the strobe delay line at each of its 64 codes.
+
+    A transient a code costs several CPU seconds, so only code 0, the six
+    single-bit codes and code 63 are simulated. The other codes are the sum
+    of their bits' increments, and code 63 checks that sum.
+    """
+    half = corner.vdd / 2
+    lines = [f"vvdd vdd 0 {corner.vdd:g}",
+             f"vin src 0 pulse(0 {corner.vdd:g} 200p 50p 50p 1.5n 3n)",
+             "rin src in 100",
+             ".include spice/dqs_delay.sp",
+             "xd in out outb c5 c4 c3 c2 c1 c0 vdd 0 dqs_delay",
+             f"cl out 0 {load_f:g}", f"clb outb 0 {load_f:g}"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(6)]
+    control = []
+    for code in STROBE_PROBE_CODES:
+        for bit in range(6):
+            control.append(f"alter vc{bit} dc = {corner.vdd * ((code >> bit) & 1):g}")
+        control += [f"tran 2p {3 + 0.1 * code:g}n",
+                    f"meas tran dly_{code} trig v(in) val={half:g} rise=1 "
+                    f"targ v(out) val={half:g} rise=1",
+                    f"print dly_{code}",
+                    "destroy all"]
+    deck = plain_deck(corner, "strobe_codes.sp", "strobe delay per code", "\n".join(lines),
+                      "\n".join(control))
+    _, values = ngspice.run(deck, corner.folder)
+    try:
+        measured = {code: values[f"dly_{code}"] for code in STROBE_PROBE_CODES}
+    except KeyError as missing:
+        raise BenchError(f"strobe delay deck gave no value {missing}") from None
+    if min(measured.values()) <= 0:
+        raise BenchError("a strobe code gave a non-positive delay")
+
+    increments = [measured[1 << bit] - measured[0] for bit in range(6)]
+    delays = np.array([measured[0] + sum(increments[bit] for bit in range(6) if (code >> bit) & 1)
+                       for code in range(64)])
+    return delays, measured[63] - delays[63]
+
+
+# ============================================================================
+# Write burst
+# ============================================================================
+
+def wclk_edges(corner, tstop):
+    """Rising edges of the word clock with idle data."""
+    stimulus = write_stimulus(corner, None, None)
+    (corner.folder / "write_stimulus.sp").write_text(stimulus)
+    (corner.folder / "write_neighbours.sp").write_text(write_neighbours(corner, None))
+    deck = write_deck(corner, "lane_write.sp", "wclk_probe.sp", {"TSTOP": f"{tstop * 1e9:g}n"})
+    ngspice.run(deck, corner.folder, outputs=["write_waves.txt"])
+    wave = waves.read_wrdata(corner.folder / "write_waves.txt", ["v(wclk)"], t_stop=tstop)
+    (corner.folder / "write_waves.txt").rename(corner.folder / "wclk_probe.txt")
+    return measure.crossings(wave["time"], wave["v(wclk)"], corner.vdd / 2, "rise")
+
+
+RESET_RELEASE = 2e-9
+
+
+def write_stimulus(corner, edges, words):
+    """Resets, launch data and write enable, changing midway between word-clock edges."""
+    vdd = corner.vdd
+    lines = [f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
+             "rrstb rstbs rstb 100",
+             f"vrstb_b rstb_bs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
+             "rrstb_b rstb_bs rstb_b 100"]
+    data = [[] for _ in range(8)]
+    enable = []
+    if words is not None:
+        for slot, (word, wen) in enumerate(words):
+            change = 0.5 * (edges[slot] + edges[slot + 1])
+            for bit in range(8):
+                data[bit].append((change, vdd * word[bit]))
+            enable.append((change, vdd * wen))
+    for bit in range(8):
+        lines += [f"vds{bit} ds{bit}s 0 {pwl(steps(data[bit], vdd, 100e-12))}",
+                  f"rds{bit} ds{bit}s ds{bit} 100"]
+    lines += [f"vwens wenss 0 {pwl(steps(enable, 0.0, 100e-12))}", "rwens wenss wens 100"]
+    return "\n".join(lines) + "\n"
+
+
+def pod_driver(name, node, bits, t_first, vddq_note=""):
+    """Bench POD pull-down of 40 ohm with 80 ps edges, on for each 0 bit."""
+    control = []
+    if bits is not None:
+        control = [(t_first + n * UI, 0.0 if bit else 1.0) for n, bit in enumerate(bits)]
+        control.append((t_first + len(bits) * UI, 0.0))
+    return (f"v{name}c {name}c 0 {pwl(steps(control, 0.0, EDGE))}\n"
+            f"b{name} {node} 0 i = v({node}) / 40 * v({name}c)\n")
+
+
+def write_neighbours(corner, t_first):
+    text = ""
+    for index, (node, seed) in enumerate(zip(("n1", "n2"), NEIGHBOUR_SEEDS)):
+        bits = None if t_first is None else prbs.prbs7(BURST_BITS, seed=seed)
+        text += pod_driver(f"nb{index + 1}", node, bits, t_first)
+    return text
+
+
+def write_burst(corner, sent, report):
+    edges = wclk_edges(corner, 30e-9)
+    edges = edges[edges > RESET_RELEASE + 8e-9]
+    if edges.size < 3:
+        raise BenchError("the word clock did not start after reset")
+    period = float(np.median(np.diff(edges)))
+    if abs(period - 4 * TCK) > 20e-12:
+        raise BenchError(f"word clock period {period * 1e12:.1f} ps, not 5000 ps")
+
+    # the write enable is launched with the burst's words; ser_dqs adds the preamble
+    idle = ([1] * 8, 0)
+    burst = [(list(sent[8 * k:8 * k + 8]), 1) for k in range(BURST_BITS // 8)]
+    words = [idle, idle] + burst + [idle, idle]
+    schedule = edges[0] + period * np.arange(len(words) + 4)
+    tstop = float(schedule[-1]) + 6e-9
+
+    (corner.folder / "write_stimulus.sp").write_text(write_stimulus(corner, schedule, words))
+    first_bit = float(schedule[3]) + SER8_LATENCY          # slot 2 is captured at edge 3
+    (corner.folder / "write_neighbours.sp").write_text(write_neighbours(corner, first_bit))
+    deck = write_deck(corner, "lane_write.sp", "lane_write.sp", {"TSTOP": f"{tstop * 1e9:g}n"})
+    ngspice.run(deck, corner.folder, outputs=["write_waves.txt"])
+
+    names = ["v(dq_dram)", "v(dqs_t_dram)", "v(dqs_c_dram)"]
+    wave = waves.read_wrdata(corner.folder / "write_waves.txt", names, t_stop=tstop)
+    strobe = wave["v(dqs_t_dram)"] - wave["v(dqs_c_dram)"]
+    samples, instants = dram.capture(wave["time"], wave["v(dq_dram)"], strobe, 0.70 * corner.vddq)
+    result = measure.compare_bits(sent, samples, MAX_OFFSET)
+    if result is None:
+        raise BenchError("the DRAM captured no write data")
+    report["write_errors"] = result.errors
+    report["write_bits"] = result.compared
+    report["write_strobe_edges"] = len(instants)
+
+    # write eye at the DRAM pad, for the datasheet plot
+    t_first = measure.find_t_first(wave["time"], wave["v(dq_dram)"], sent, UI, 0.70 * corner.vddq,
+                                   (first_bit - 2 * UI, first_bit + 3e-9))
+    write_eye = measure.eye(wave["time"], wave["v(dq_dram)"], UI, t_first, sent,
+                            threshold=0.70 * corner.vddq)
+    report["write_eye_height_mv"] = write_eye.height_mv
+    report["write_eye_width_ui"] = write_eye.width_ui
+
+
+# ============================================================================
+# Read burst
+# ============================================================================
+
+def read_timing(t_burst, n_bits):
+    """DRAM strobe control: toggling preamble, burst, half-tCK postamble."""
+    pre_static = t_burst - (PREAMBLE_EDGES // 2 + 1) * TCK
+    true_low = [(pre_static, 1.0)]                      # DQS_t driven low
+    comp_low = []
+    for edge in range(-PREAMBLE_EDGES, n_bits):
+        t = t_burst + edge * UI
+        rising = edge % 2 == 0                          # DQS_t rises with even bits
+        true_low.append((t, 0.0 if rising else 1.0))
+        comp_low.append((t, 1.0 if rising else 0.0))
+    release = t_burst + n_bits * UI + TCK / 2
+    true_low.append((release, 0.0))
+    comp_low.append((release, 0.0))
+    return pre_static, release, true_low, comp_low
+
+
+def read_stimulus(corner, sent, t_burst, gate_open, gate_close, rd_reset):
+    vdd = corner.vdd
+    _, _, true_low, comp_low = read_timing(t_burst, len(sent))
+    lines = [f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
+             "rrstb rstbs rstb 100",
+             f"vrstb_b rstb_bs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
+             "rrstb_b rstb_bs rstb_b 100",
+             f"vrxen rx_ens 0 {pwl(steps([(0.2e-9, vdd)], 0.0, 100e-12))}",
+             "rrxen rx_ens rx_en 100",
+             f"vodt odts 0 {pwl(steps([(0.2e-9, vdd)], 0.0, 100e-12))}",
+             "rodt odts odt 100",
+             f"vrdrst rd_rstbs 0 {pwl(steps([(rd_reset, vdd)], 0.0, 50e-12))}",
+             "rrdrst rd_rstbs rd_rstb 100",
+             f"vgate gate_ens 0 {pwl(steps([(gate_open, vdd), (gate_close, 0.0)], 0.0, 50e-12))}",
+             "rgate gate_ens gate_en 100"]
+    text = "\n".join(lines) + "\n"
+    text += pod_driver("dram_dq", "dq_dram", sent, t_burst)
+    text += (f"vdram_tc dram_tc 0 {pwl(steps(true_low, 0.0, EDGE))}\n"
+             f"bdram_t dqs_t_dram 0 i = v(dqs_t_dram) / 40 * v(dram_tc)\n"
+             f"vdram_cc dram_cc 0 {pwl(steps(comp_low, 0.0, EDGE))}\n"
+             f"bdram_c dqs_c_dram 0 i = v(dqs_c_dram) / 40 * v(dram_cc)\n")
+    for index, (node, seed) in enumerate(zip(("n1_dram", "n2_dram"), NEIGHBOUR_SEEDS)):
+        text += pod_driver(f"nb{index + 1}", node, prbs.prbs7(len(sent), seed=seed), t_burst)
+    return text
+
+
+READ_NAMES = ["v(xlane.xrxdq.outp)", "v(xlane.xrxdq.outn)", "v(xlane.dqs_d)",
+              "v(xlane.xrxdqs.dqs)", "v(dq)", "v(rclk)"] + [f"v(w{bit})" for bit in range(8)] + \
+             ["i(vvdd_rx)", "i(vvddq_dq)", "i(vvdd_dqs)", "i(vvddq_dqs)"]
+
+
+def read_run(corner, sent, code, t_burst, path_delay, name):
+    """One read burst at a strobe code; returns the waveforms."""
+    gate_open = t_burst - (PREAMBLE_EDGES // 2 + 0.5) * TCK + path_delay
+    gate_close = t_burst + len(sent) * UI + TCK / 4 + path_delay
+    rd_reset = gate_open - 2e-9
+    tstop = t_burst + len(sent) * UI + path_delay + 6e-9
+
+    (corner.folder / "read_stimulus.sp").write_text(
+        read_stimulus(corner, sent, t_burst, gate_open, gate_close, rd_reset))
+    codes = (corner.folder / "codes.sp").read_text()
+    codes = re.sub(r"(?m)^vc(\d) .*$", "", codes)
+    for bit, level in zip(range(5, -1, -1), bits_of(code, 6)):
+        codes += f"vc{bit} c{bit} 0 {corner.vdd * level:g}\n"
+    (corner.folder / "codes.sp").write_text(codes)
+
+    deck = write_deck(corner, "lane_read.sp", f"{name}.sp",
+                      {"TSTOP": f"{tstop * 1e9:g}n", "SAVE": " ".join(READ_NAMES)})
+    ngspice.run(deck, corner.folder, outputs=["read_waves.txt"])
+    wave = waves.read_wrdata(corner.folder / "read_waves.txt", READ_NAMES, t_stop=tstop)
+    (corner.folder / "read_waves.txt").rename(corner.folder / f"{name}.txt")
+    return wave
+
+
+def slicer_input(wave):
+    return wave["v(xlane.xrxdq.outp)"] - wave["v(xlane.xrxdq.outn)"]
+
+
+def choose_strobe_code(corner, sent, wave, delays, t_burst):
+    """Code whose sampling instant lands nearest the eye centre at the slicer input."""
+    time = wave["time"]
+    diff = slicer_input(wave)
+    t_first = measure.find_t_first(time, diff, sent, UI, 0.0, (t_burst, t_burst + 3e-9))
+    centre = measure.eye(time, diff, UI, t_first, sent).centre_ui
+
+    # sampling instants of the slicers at code 0: both edges of the delayed strobe
+    clock = wave["v(xlane.dqs_d)"]
+    instants = measure.crossings(time, clock, corner.vdd / 2, "both")
+    if instants.size < PREAMBLE_EDGES + 4:
+        raise BenchError(f"only {instants.size} strobe edges reached the slicers")
+    position = (instants[PREAMBLE_EDGES] - t_first) / UI    # edge launched with bit 0
+
+    shift = (delays - delays[0]) / UI
+    error = (position + shift - centre + 0.5) % 1.0 - 0.5
+    code = int(np.argmin(abs(error)))
+    slip = int(np.round(position + shift[code] - centre))
+    return code, slip, t_first, centre, float(error[code])
+
+
+def words_from(wave, vdd):
+    """Deserialiser words at each rclk rising edge, as one bit stream."""
+    edges = measure.crossings(wave["time"], wave["v(rclk)"], vdd / 2, "rise")
+    if edges.size == 0:
+        raise BenchError("rclk never rose: no word left the deserialiser")
+    instants = edges + 100e-12
+    instants = instants[instants < wave["time"][-1]]
+    stream = []
+    for instant in instants:
+        for bit in range(8):
+            stream += list(measure.sample_at(wave["time"], wave[f"v(w{bit})"], [instant], vdd / 2))
+    return np.array(stream, dtype=np.uint8), edges.size
+
+
+def read_burst(corner, sent, delays, report):
+    t_burst = 12e-9
+    summary = channel_delay()
+    path_guess = summary + 250e-12
+
+    # probe at code 0: eye position and the strobe's path to the gate
+    probe_bits = sent[:32]
+    wave = read_run(corner, probe_bits, 0, t_burst, path_guess, "read_probe")
+    strobe_in = measure.crossings(wave["time"], wave["v(xlane.xrxdqs.dqs)"], corner.vdd / 2, "rise")
+    first_toggle = t_burst - PREAMBLE_EDGES * UI
+    arrivals = strobe_in[strobe_in > first_toggle]
+    if arrivals.size == 0:
+        raise BenchError("no strobe edge reached the gate in the probe run")
+    path_delay = float(arrivals[0] - first_toggle)
+    code, slip, _, _, error = choose_strobe_code(corner, probe_bits, wave, delays, t_burst)
+    report["strobe_path_ps"] = path_delay * 1e12
+    report["strobe_code"] = code
+    report["predicted_slip_bits"] = slip
+    report["strobe_phase_error_ui"] = error
+
+    # the burst at that code
+    wave = read_run(corner, sent, code, t_burst, path_delay, "read_burst")
+    received, word_count = words_from(wave, corner.vdd)
+    result = measure.compare_bits(sent, received, MAX_OFFSET)
+    report["read_errors"] = result.errors
+    report["read_bits"] = result.compared
+    report["read_words"] = word_count
+    report["read_offset_bits"] = result.offset
+    report["read_slip_bits"] = PREAMBLE_EDGES - result.offset
+
+    # eye at the slicer input
+    time = wave["time"]
+    diff = slicer_input(wave)
+    t_first = measure.find_t_first(time, diff, sent, UI, 0.0, (t_burst, t_burst + 3e-9))
+    eye = measure.eye(time, diff, UI, t_first, sent)
+    report["eye_height_mv"] = eye.height_mv
+    report["eye_width_ui"] = eye.width_ui
+
+    # byte read energy over the burst at the pad
+    start = t_burst + summary
+    stop = start + len(sent) * UI
+    e_dq = sum(measure.energy_pj(time, -wave[name], volts, start, stop)
+               for name, volts in (("i(vvdd_rx)", corner.vdd), ("i(vvddq_dq)", corner.vddq)))
+    e_dqs = sum(measure.energy_pj(time, -wave[name], volts, start, stop)
+                for name, volts in (("i(vvdd_dqs)", corner.vdd), ("i(vvddq_dqs)", corner.vddq)))
+    report["read_energy_pj"] = measure.byte_read_energy_pj_per_bit(e_dq, e_dqs, len(sent))
+    report["read_energy_dq_pj"] = e_dq
+    report["read_energy_dqs_pj"] = e_dqs
+
+
+def channel_delay():
+    sys.path.insert(0, str(ROOT / "channel"))
+    import build_channel
+    return build_channel.channel_summary()["delay_ps"] * 1e-12
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def main():
+    corner = Corner()
+    report = {}
+    print(f"lane bench at {corner.name}: stand-in codes from transistor measurements, "
+          f"not from the training logic")
+
+    pd_code, odt_code, pd_ohm, odt_ohm = unit_codes(corner)
+    delays, superposition_error = strobe_delays(corner)
+    report.update(pd_code=pd_code, odt_code=odt_code,
+                  pd_unit_ohm=pd_ohm[pd_code], odt_unit_ohm=odt_ohm[odt_code],
+                  vref_code=VREF_CODE, strobe_range_code_ps=(delays[-1] - delays[0]) * 1e12,
+                  strobe_superposition_ps=superposition_error * 1e12)
+
+    vdd = corner.vdd
+    codes = [f"vp{b} p{b} 0 {vdd * v:g}" for b, v in zip(range(4, -1, -1), bits_of(pd_code, 5))]
+    codes += [f"vo{b} o{b} 0 {vdd * v:g}" for b, v in zip(range(4, -1, -1), bits_of(odt_code, 5))]
+    codes += [f"vv{b} v{b} 0 {vdd * v:g}" for b, v in zip(range(5, -1, -1), bits_of(VREF_CODE, 6))]
+    codes += [f"ve{b} e{b} 0 0" for b in range(5)] + [f"vf{b} f{b} 0 0" for b in range(5)]
+    codes += [f"vc{b} c{b} 0 0" for b in range(6)]
+    (corner.folder / "codes.sp").write_text("\n".join(codes) + "\n")
+
+    sent = prbs.prbs7(BURST_BITS, seed=DATA_SEED)
+    write_burst(corner, sent, report)
+    read_burst(corner, sent, delays, report)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report["cpu_s"] = usage.ru_utime + usage.ru_stime
+    report["cpu_s_per_bit"] = report["cpu_s"] / (2 * BURST_BITS)
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, ValueError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,81 @@
+lane read burst from the bench DRAM through the channel
+
+* ---- models, corner and cells ----
+.include @@HEADER@@
+.include @@NETLIST@@
+.include spice/ser8.sp
+.include spice/ser_dqs.sp
+.include spice/rx_deser.sp
+.include spice/dqs_delay.sp
+.include spice/dqs_rx.sp
+.include spice/tx_dq.sp
+.include spice/tx_dqs.sp
+.include spice/rx_dq.sp
+.include spice/rx_dqs.sp
+.include spice/lane.sp
+.include channel/channel.sp
+
+* ---- supplies ----
+vvdd_tx   vdd_tx   0 {vdd}
+vvdd_rx   vdd_rx   0 {vdd}
+vvdd_dqs  vdd_dqs  0 {vdd}
+vvddq_dq  vddq_dq  0 {vddq}
+vvddq_dqs vddq_dqs 0 {vddq}
+vvddq_b   vddq_b   0 {vddq}
+vvdd_b    vdd_b    0 {vdd}
+
+* ---- 800 MHz phases keep running during reads ----
+vck0   ck0s   0 pulse(0 {vdd} 0p     50p 50p 575p 1250p)
+vck90  ck90s  0 pulse(0 {vdd} 312.5p 50p 50p 575p 1250p)
+vck180 ck180s 0 pulse(0 {vdd} 625p   50p 50p 575p 1250p)
+vck270 ck270s 0 pulse(0 {vdd} 937.5p 50p 50p 575p 1250p)
+rck0   ck0s   ck0   50
+rck90  ck90s  ck90  50
+rck180 ck180s ck180 50
+rck270 ck270s ck270 50
+
+* ---- stimulus: resets, enables, strobe gate, DRAM drivers (generated) ----
+.include read_stimulus.sp
+
+* ---- write side idle: data high, write enable low ----
+xl0 vdd_b wclk rstb_b d0 vdd_b 0 dff
+xl1 vdd_b wclk rstb_b d1 vdd_b 0 dff
+xl2 vdd_b wclk rstb_b d2 vdd_b 0 dff
+xl3 vdd_b wclk rstb_b d3 vdd_b 0 dff
+xl4 vdd_b wclk rstb_b d4 vdd_b 0 dff
+xl5 vdd_b wclk rstb_b d5 vdd_b 0 dff
+xl6 vdd_b wclk rstb_b d6 vdd_b 0 dff
+xl7 vdd_b wclk rstb_b d7 vdd_b 0 dff
+xlw 0     wclk rstb_b wen vdd_b 0 dff
+
+* ---- codes (generated) ----
+.include codes.sp
+
+* ---- the lane: ODT and receivers on ----
+xlane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck180 ck90 ck270 rstb wen wclk
++ odt rx_en gate_en rd_rstb
++ p4 p3 p2 p1 p0 o4 o3 o2 o1 o0 v5 v4 v3 v2 v1 v0
++ e4 e3 e2 e1 e0 f4 f3 f2 f1 f0 c5 c4 c3 c2 c1 c0
++ dq dqs_t dqs_c w0 w1 w2 w3 w4 w5 w6 w7 rclk
++ vdd_tx vdd_rx vdd_dqs vddq_dq vddq_dqs 0 lane
+
+* ---- channel, neighbours and strobe pair ----
+xchdq  dq dq_dram n1 n1_dram n2 n2_dram channel_dq
+xcht   dqs_t dqs_t_dram channel_line
+xchc   dqs_c dqs_c_dram channel_line
+
+* ---- neighbours: 60 ohm at the controller end ----
+rctl_n1 n1 vddq_b 60
+rctl_n2 n2 vddq_b 60
+
+* ---- analysis ----
+.tran 2p @@TSTOP@@ 0 5p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata read_waves.txt @@SAVE@@
+.endc
+.end

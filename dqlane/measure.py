@@ -1,0 +1,305 @@
+# ----------------------------------------------------------------------------
+# measure.py : eye, bit and energy figures from lane waveforms
+# ----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+PHASES_PER_UI = 64
+
+
+@dataclass(frozen=True)
+class BitCompare:
+    errors:   int
+    compared: int
+    offset:   int
+
+
+@dataclass(frozen=True)
+class Eye:
+    height_mv:     float
+    width_ui:      float
+    best_phase_ui: float
+    centre_ui:     float
+
+
+# ============================================================================
+# Input checks
+# ============================================================================
+
+def _number(value, name):
+    if isinstance(value, bool):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    return value
+
+
+def _count(value, name, least):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise ValueError(f"{name} must be an integer of at least {least}, got {value!r}")
+    return int(value)
+
+
+def _array(values, name, least=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < least:
+        raise ValueError(f"{name} needs at least {least} values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return array
+
+
+def _wave(time, v, name="v"):
+    time = _array(time, "time", least=2)
+    v = _array(v, name, least=2)
+    if v.size != time.size:
+        raise ValueError(f"time has {time.size} samples, {name} has {v.size}")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase strictly")
+    return time, v
+
+
+def _bits(values, name):
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty one-dimensional bit array")
+    if array.dtype.kind not in "biuf" or not np.all(np.isin(array, (0, 1))):
+        raise ValueError(f"{name} must hold only 0 and 1")
+    return array.astype(np.uint8)
+
+
+def _inside(time, instants, what):
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ValueError(
+            f"{what} run from {instants.min():.6g} s to {instants.max():.6g} s, "
+            f"outside the waveform ({time[0]:.6g} s to {time[-1]:.6g} s)")
+
+
+# ============================================================================
+# Edges and samples
+# ============================================================================
+
+def crossings(time, v, level, direction):
+    """Times where v crosses level, linearly interpolated.
+
+    A sample exactly at the level counts as below it, so a touch that turns
+    back gives no crossing.
+    """
+    time, v = _wave(time, v)
+    level = _number(level, "level")
+    if direction not in ("rise", "fall", "both"):
+        raise ValueError(f"direction must be 'rise', 'fall' or 'both', got {direction!r}")
+
+    above = v > level
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    chosen = {"rise": rising, "fall": falling, "both": rising | falling}[direction]
+
+    index = np.nonzero(chosen)[0]
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def sample_at(time, v, instants, threshold):
+    """Bits (1 where v > threshold) at the given instants."""
+    time, v = _wave(time, v)
+    instants = _array(instants, "instants")
+    threshold = _number(threshold, "threshold")
+    _inside(time, instants, "sampling instants")
+    return (np.interp(instants, time, v) > threshold).astype(np.uint8)
+
+
+def compare_bits(sent, received, max_offset):
+    """Best alignment of received[k:] to sent from bit 0, k in 0..max_offset.
+
+    Bits that run past the end of received are not compared, so a short
+    stream shows as fewer compared bits. The lowest error count wins, then
+    the smallest offset.
+    """
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    max_offset = _count(max_offset, "max_offset", 0)
+
+    best = None
+    for offset in range(max_offset + 1):
+        compared = min(sent.size, received.size - offset)
+        if compared <= 0:
+            break
+        errors = int(np.count_nonzero(sent[:compared] != received[offset:offset + compared]))
+        if best is None or errors < best.errors:
+            best = BitCompare(errors=errors, compared=compared, offset=offset)
+    return best
+
+
+# ============================================================================
+# Eye
+# ============================================================================
+
+def _fold(time, v, ui, t_first, bits):
+    """Envelopes of the bit-1 and bit-0 traces against phase in UI.
+
+    The phase runs from -0.5 to 1.5 UI around each bit, so an eye that sits
+    off the nominal slot is not cut at the slot edges. The first and last
+    bits are skipped.
+    """
+    phase = np.arange(-PHASES_PER_UI // 2, 3 * PHASES_PER_UI // 2) / PHASES_PER_UI
+    index = np.arange(1, bits.size - 1)
+    instants = t_first + (index[:, None] + phase[None, :]) * ui
+    _inside(time, instants, "eye instants")
+    traces = np.interp(instants, time, v)
+
+    ones = bits[index] == 1
+    if not ones.any() or ones.all():
+        raise ValueError("the eye needs both ones and zeros between the first and last bit")
+    upper = traces[ones].min(axis=0)
+    lower = traces[~ones].max(axis=0)
+    return phase, upper, lower
+
+
+def _edge(phase, margin, inner, outer):
+    """Phase where margin falls to zero between grid points inner and outer."""
+    if margin[outer] >= margin[inner]:
+        return phase[outer]
+    share = margin[inner] / (margin[inner] - margin[outer])
+    return phase[inner] + share * (phase[outer] - phase[inner])
+
+
+def eye(time, v, ui, t_first, bits, threshold=0.0):
+    """Eye height (mV) and width (UI) of v carrying bits from t_first.
+
+    Bit n occupies t_first + n*ui to t_first + (n+1)*ui. The height is the
+    best opening over phase and is negative when the eye is closed. The width
+    is the phase interval around the best phase where every one stays above
+    threshold and every zero below it.
+    """
+    time, v = _wave(time, v)
+    ui = _number(ui, "ui")
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui!r}")
+    t_first = _number(t_first, "t_first")
+    threshold = _number(threshold, "threshold")
+    bits = _bits(bits, "bits")
+    if bits.size < 3:
+        raise ValueError("the eye needs at least three bits")
+
+    phase, upper, lower = _fold(time, v, ui, t_first, bits)
+    opening = upper - lower
+    best = int(np.argmax(opening))
+    height_mv = float(opening[best]) * 1e3
+
+    # middle of a flat top
+    level = opening[best] - 1e-9 * max(abs(opening[best]), 1e-3)
+    last_top = best
+    while last_top < phase.size - 1 and opening[last_top + 1] >= level:
+        last_top += 1
+    best = (best + last_top) // 2
+
+    # open interval around the best phase
+    margin = np.minimum(upper - threshold, threshold - lower)
+    if margin[best] <= 0:
+        return Eye(height_mv=height_mv, width_ui=0.0,
+                   best_phase_ui=float(phase[best]), centre_ui=float(phase[best]))
+    first = best
+    while first > 0 and margin[first - 1] > 0:
+        first -= 1
+    last = best
+    while last < phase.size - 1 and margin[last + 1] > 0:
+        last += 1
+    start = _edge(phase, margin, first, first - 1) if first > 0 else phase[first]
+    stop = _edge(phase, margin, last, last + 1) if last < phase.size - 1 else phase[last]
+
+    return Eye(height_mv=height_mv, width_ui=float(stop - start),
+               best_phase_ui=float(phase[best]), centre_ui=float(0.5 * (start + stop)))
+
+
+def find_t_first(time, v, bits, ui, threshold, search):
+    """Bit-0 start time that best aligns bits to v within search = (lo, hi).
+
+    Every candidate on a grid of ui/64 is scored by the errors of sampling at
+    mid-bit. The answer is the middle of the longest run of candidates with
+    the fewest errors (the earliest such run on a tie), so the eye centre
+    lands near 0.5 UI. Candidates run half a UI past each end of the window,
+    so that a run is not cut short when the answer lies near an end.
+    """
+    time, v = _wave(time, v)
+    bits = _bits(bits, "bits")
+    ui = _number(ui, "ui")
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui!r}")
+    threshold = _number(threshold, "threshold")
+    try:
+        low, high = (_number(value, "search") for value in search)
+    except TypeError:
+        raise ValueError(f"search must be a (start, stop) pair, got {search!r}") from None
+    if high <= low:
+        raise ValueError(f"search window must run forward, got {search!r}")
+
+    step = ui / PHASES_PER_UI
+    low, high = low - 0.5 * ui, high + 0.5 * ui
+    candidates = low + step * np.arange(int(math.floor((high - low) / step + 1e-9)) + 1)
+    instants = candidates[:, None] + (np.arange(bits.size)[None, :] + 0.5) * ui
+    _inside(time, instants, "search instants")
+    sampled = np.interp(instants, time, v) > threshold
+    errors = np.count_nonzero(sampled != bits[None, :].astype(bool), axis=1)
+
+    # longest run at the fewest errors
+    fewest = errors == errors.min()
+    best_start, best_length, start = 0, 0, None
+    for index, flag in enumerate(np.append(fewest, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best_length:
+                best_start, best_length = start, index - start
+            start = None
+    return float(candidates[best_start] + 0.5 * (best_length - 1) * step)
+
+
+# ============================================================================
+# Energy
+# ============================================================================
+
+def energy_pj(time, current, volts, t_start, t_stop):
+    """Energy in pJ drawn over [t_start, t_stop] (trapezoidal rule).
+
+    current is in A, positive when drawn from the supply. ngspice reports
+    i(vsource) positive into the + terminal, so a supply's current must be
+    negated before it is passed here. volts is a number or a waveform.
+    """
+    time, current = _wave(time, current, "current")
+    if np.ndim(volts) == 0:
+        volts = np.full(time.size, _number(volts, "volts"))
+    else:
+        time, volts = _wave(time, volts, "volts")
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise ValueError(f"t_stop {t_stop!r} must follow t_start {t_start!r}")
+    _inside(time, np.array([t_start, t_stop]), "energy window")
+
+    power = current * volts
+    inner = (time > t_start) & (time < t_stop)
+    grid = np.concatenate(([t_start], time[inner], [t_stop]))
+    watts = np.concatenate(([np.interp(t_start, time, power)], power[inner],
+                            [np.interp(t_stop, time, power)]))
+    return float(np.sum(0.5 * (watts[1:] + watts[:-1]) * np.diff(grid))) * 1e12
+
+
+def byte_read_energy_pj_per_bit(e_dq_pj, e_dqs_pj, n_bits):
+    """Read energy per bit of a byte: eight DQ lanes share one strobe."""
+    e_dq_pj = _number(e_dq_pj, "e_dq_pj")
+    e_dqs_pj = _number(e_dqs_pj, "e_dqs_pj")
+    n_bits = _count(n_bits, "n_bits", 1)
+    if e_dq_pj < 0 or e_dqs_pj < 0:
+        raise ValueError("energies must not be negative")
+    return (8 * e_dq_pj + e_dqs_pj) / (8 * n_bits)

@@ -1,0 +1,28 @@
+* ----------------------------------------------------------------------------
+* rx_dqs.sp : read strobe path, pads to slicer clocks
+* ----------------------------------------------------------------------------
+
+.subckt rx_dqs pad_t pad_c en odt gate_en o4 o3 o2 o1 o0 c5 c4 c3 c2 c1 c0
++ dqs_d dqs_db vdd vddq vss
+
+* terminations, four units on each pad
+xodtt1 pad_t odt o4 o3 o2 o1 o0 vddq vss odt_unit
+xodtt2 pad_t odt o4 o3 o2 o1 o0 vddq vss odt_unit
+xodtt3 pad_t odt o4 o3 o2 o1 o0 vddq vss odt_unit
+xodtt4 pad_t odt o4 o3 o2 o1 o0 vddq vss odt_unit
+xodtc1 pad_c odt o4 o3 o2 o1 o0 vddq vss odt_unit
+xodtc2 pad_c odt o4 o3 o2 o1 o0 vddq vss odt_unit
+xodtc3 pad_c odt o4 o3 o2 o1 o0 vddq vss odt_unit
+xodtc4 pad_c odt o4 o3 o2 o1 o0 vddq vss odt_unit
+
+* receiver, gate and delay line
+xbias  en nbias vdd vss rx_bias
+xrx    pad_t pad_c en nbias dqs dqsb vdd vss dqs_rx
+xgate  dqs gate_en gated gatedb vdd vss dqs_gate
+xdly   gated dqs_d dqs_db c5 c4 c3 c2 c1 c0 vdd vss dqs_delay
+
+* estimated wiring
+cw_pad_t pad_t vss 40f
+cw_pad_c pad_c vss 40f
+
+.ends rx_dqs

@@ -1,0 +1,99 @@
+* ----------------------------------------------------------------------------
+* rx_slicer.sp : StrongARM slicer with SR latch and offset trim
+* ----------------------------------------------------------------------------
+
+.subckt rx_slicer inp inn clk q qb t4 t3 t2 t1 t0 vdd vss
+
+* two-input NAND for the trim decode
+.subckt rx_slicer_nand2 a b y vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xna y a mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+.ends rx_slicer_nand2
+
+* clocked tail
+xmt  tail clk vss vss sg13_lv_nmos w=4.0u l=0.13u ng=2
+
+* input pair
+xmi1 dip inp tail vss sg13_lv_nmos w=4.0u l=0.13u ng=2
+xmi2 din inn tail vss sg13_lv_nmos w=4.0u l=0.13u ng=2
+
+* regenerative pair
+* outn falls first when inp is above inn.
+xmn1 outn outp dip vss sg13_lv_nmos w=4.0u l=0.13u ng=2
+xmn2 outp outn din vss sg13_lv_nmos w=4.0u l=0.13u ng=2
+xmp1 outn outp vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2
+xmp2 outp outn vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2
+
+* reset while clk is low
+xmr1 outn clk vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xmr2 outp clk vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xmr3 dip  clk vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xmr4 din  clk vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+
+* latch drivers
+* Inverters isolate outn and outp from the latch, whose gate load
+* depends on its state and would otherwise add hysteresis.
+xmpd1 setb_i outn vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xmnd1 setb_i outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpd2 rstb_i outp vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xmnd2 rstb_i outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpe1 setb setb_i vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xmne1 setb setb_i vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xmpe2 rstb rstb_i vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xmne2 rstb rstb_i vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+
+* SR latch, set and reset active low
+xmpa1 qi  setb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+xmpa2 qi  qbi  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+xmna1 qi  setb mqa vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+xmna2 mqa qbi  vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+xmpb1 qbi rstb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+xmpb2 qbi qi   vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+xmnb1 qbi rstb mqb vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+xmnb2 mqb qi   vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+
+* output buffers
+* Each buffer inverts the opposite latch node, so q keeps its sense.
+xmpo1 q  qbi vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+xmno1 q  qbi vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmpo2 qb qi  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+xmno2 qb qi  vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+
+* trim side select
+xmps t4b t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmns t4b t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* trim decode, low selects a capacitor
+xdp0 t0 t4  selp0 vdd vss rx_slicer_nand2
+xdp1 t1 t4  selp1 vdd vss rx_slicer_nand2
+xdp2 t2 t4  selp2 vdd vss rx_slicer_nand2
+xdp3 t3 t4  selp3 vdd vss rx_slicer_nand2
+xdn0 t0 t4b seln0 vdd vss rx_slicer_nand2
+xdn1 t1 t4b seln1 vdd vss rx_slicer_nand2
+xdn2 t2 t4b seln2 vdd vss rx_slicer_nand2
+xdn3 t3 t4b seln3 vdd vss rx_slicer_nand2
+
+* trim capacitors on the integrating nodes
+* A selected MOS capacitor is inverted while its node sits above threshold,
+* which covers the whole integration. Source and drain are driven, so no
+* charge is carried from one decision to the next.
+xcp0 selp0 dip selp0 vss sg13_lv_nmos w=0.6u l=0.4u ng=1   $ about 3 fF, 6 mV at the input
+xcp1 selp1 dip selp1 vss sg13_lv_nmos w=1.2u l=0.4u ng=1
+xcp2 selp2 dip selp2 vss sg13_lv_nmos w=2.4u l=0.4u ng=2
+xcp3 selp3 dip selp3 vss sg13_lv_nmos w=4.8u l=0.4u ng=4
+xcn0 seln0 din seln0 vss sg13_lv_nmos w=0.6u l=0.4u ng=1
+xcn1 seln1 din seln1 vss sg13_lv_nmos w=1.2u l=0.4u ng=1
+xcn2 seln2 din seln2 vss sg13_lv_nmos w=2.4u l=0.4u ng=2
+xcn3 seln3 din seln3 vss sg13_lv_nmos w=4.8u l=0.4u ng=4
+
+* estimated wiring
+cw_dip  dip  vss 1.5f
+cw_din  din  vss 1.5f
+cw_outp outp vss 1.5f
+cw_outn outn vss 1.5f
+cw_q    q    vss 2f
+cw_qb   qb   vss 2f
+
+.ends rx_slicer

@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* tx_dqs.sp : write strobe path, DQS_t and DQS_c drivers
+* ----------------------------------------------------------------------------
+
+.subckt tx_dqs wen ck90 ck270 rstb pad_t pad_c p4 p3 p2 p1 p0 vdd vddq vss
+
+* strobe pattern, both outputs high outside writes
+xser  wen ck90 ck270 rstb qt qc vdd vss ser_dqs
+
+* DQS_t driver
+xpret qt drvt vdd vss tx_predrv
+xut1 pad_t drvt p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+xut2 pad_t drvt p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+xut3 pad_t drvt p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+xut4 pad_t drvt p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+xut5 pad_t drvt p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+xut6 pad_t drvt p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+
+* DQS_c driver
+xprec qc drvc vdd vss tx_predrv
+xuc1 pad_c drvc p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+xuc2 pad_c drvc p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+xuc3 pad_c drvc p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+xuc4 pad_c drvc p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+xuc5 pad_c drvc p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+xuc6 pad_c drvc p4 p3 p2 p1 p0 vddq vss tx_pd_unit
+
+* estimated wiring
+cw_qt    qt    vss 3f
+cw_qc    qc    vss 3f
+cw_drvt  drvt  vss 15f
+cw_drvc  drvc  vss 15f
+cw_pad_t pad_t vss 40f
+cw_pad_c pad_c vss 40f
+
+.ends tx_dqs

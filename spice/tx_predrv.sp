@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* tx_predrv.sp : inverting predriver for six pull-down units
+* ----------------------------------------------------------------------------
+
+.subckt tx_predrv in out vdd vss
+
+* input stage
+xmp1 n1 in vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1        $ light load on the mux2 output
+xmn1 n1 in vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+
+* second stage
+xmp2 n2 n1 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=2
+xmn2 n2 n1 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1
+
+* output stage
+* This stage is deliberately weak. The ballast takes most of the drop, so the
+* pad moves only while d passes through the lower half of its swing, and a
+* stronger stage would give pad edges under 60 ps.
+xmp3 out n2 vdd vdd sg13_lv_pmos w=10.0u l=0.13u ng=4       $ sized down to slow the pad fall to the rise
+xmn3 out n2 vss vss sg13_lv_nmos w=8.0u l=0.13u ng=4        $ pad edges about 85 ps into 250 um of gate
+
+* estimated wiring
+cw_n1  n1  vss 1f
+cw_n2  n2  vss 3f
+cw_out out vss 10f                                       $ route to the six units
+
+.ends tx_predrv
