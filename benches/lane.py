@@ -3,11 +3,13 @@
 # lane.py : transistor lane bench, write and read PRBS bursts
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import re
 import resource
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +35,8 @@ DATA_SEED = 0x7F
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
 VREF_CODE = 32
 MAX_OFFSET = 24
+timing = {}                             # bit-0 start of each eye, for the plots
+PROBE_BITS = 16
 SER8_LATENCY = 6.4 * UI                 # launching word-clock edge to d0 at the pad
 
 
@@ -209,40 +213,53 @@ def strobe_delays(corner, load_f=45e-15):
 # Write burst
 # ============================================================================
 
-def wclk_edges(corner, tstop):
-    """Rising edges of the word clock with idle data."""
-    stimulus = write_stimulus(corner, None, None)
-    (corner.folder / "write_stimulus.sp").write_text(stimulus)
-    (corner.folder / "write_neighbours.sp").write_text(write_neighbours(corner, None))
-    deck = write_deck(corner, "lane_write.sp", "wclk_probe.sp", {"TSTOP": f"{tstop * 1e9:g}n"})
-    ngspice.run(deck, corner.folder, outputs=["write_waves.txt"])
-    wave = waves.read_wrdata(corner.folder / "write_waves.txt", ["v(wclk)"], t_stop=tstop)
-    (corner.folder / "write_waves.txt").rename(corner.folder / "wclk_probe.txt")
-    return measure.crossings(wave["time"], wave["v(wclk)"], corner.vdd / 2, "rise")
+def wclk_edges(corner, tstop=30e-9):
+    """Rising edges of the word clock after reset, from the serialiser alone."""
+    vdd = corner.vdd
+    lines = [f"vvdd vdd 0 {vdd:g}",
+             f"vck0 ck0s 0 pulse(0 {vdd:g} 0p 50p 50p 575p 1250p)",
+             f"vck180 ck180s 0 pulse(0 {vdd:g} 625p 50p 50p 575p 1250p)",
+             "rck0 ck0s ck0 50", "rck180 ck180s ck180 50",
+             f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
+             "rrstb rstbs rstb 100",
+             ".include spice/ser8.sp",
+             "xser vdd vdd vdd vdd vdd vdd vdd vdd ck0 ck180 rstb q wclk vdd 0 ser8",
+             "cq q 0 15f", f"cwclk wclk 0 {WCLK_LOAD}"]
+    control = [f"tran 5p {tstop * 1e9:g}n 0 20p", "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=7", "wrdata wclk_probe.txt v(wclk)"]
+    deck = plain_deck(corner, "wclk_probe.sp", "word clock phase after reset", "\n".join(lines),
+                      "\n".join(control))
+    ngspice.run(deck, corner.folder, outputs=["wclk_probe.txt"])
+    wave = waves.read_wrdata(corner.folder / "wclk_probe.txt", ["v(wclk)"], t_stop=tstop)
+    return measure.crossings(wave["time"], wave["v(wclk)"], vdd / 2, "rise")
 
 
+WCLK_LOAD = "20f"                       # the word-clock pins of the packing logic
+LAUNCH_DELAY = 300e-12                  # clock-to-q of the packing logic's flip-flops
 RESET_RELEASE = 2e-9
 
 
 def write_stimulus(corner, edges, words):
-    """Resets, launch data and write enable, changing midway between word-clock edges."""
+    """Resets, word data and write enable, changing a flop delay after each word-clock edge.
+
+    The first mux stage of ser8 takes its inputs in the first half of the word-clock
+    period, as from the packing logic's flip-flops.
+    """
     vdd = corner.vdd
     lines = [f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
-             "rrstb rstbs rstb 100",
-             f"vrstb_b rstb_bs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
-             "rrstb_b rstb_bs rstb_b 100"]
+             "rrstb rstbs rstb 100", f"cwclk wclk 0 {WCLK_LOAD}"]
     data = [[] for _ in range(8)]
     enable = []
     if words is not None:
         for slot, (word, wen) in enumerate(words):
-            change = 0.5 * (edges[slot] + edges[slot + 1])
+            change = edges[slot] + LAUNCH_DELAY
             for bit in range(8):
                 data[bit].append((change, vdd * word[bit]))
             enable.append((change, vdd * wen))
     for bit in range(8):
-        lines += [f"vds{bit} ds{bit}s 0 {pwl(steps(data[bit], vdd, 100e-12))}",
-                  f"rds{bit} ds{bit}s ds{bit} 100"]
-    lines += [f"vwens wenss 0 {pwl(steps(enable, 0.0, 100e-12))}", "rwens wenss wens 100"]
+        lines += [f"vds{bit} ds{bit} 0 {pwl(steps(data[bit], vdd, 100e-12))}",
+                  f"rds{bit} ds{bit} d{bit} 100"]
+    lines += [f"vwens wens 0 {pwl(steps(enable, 0.0, 100e-12))}", "rwens wens wen 100"]
     return "\n".join(lines) + "\n"
 
 
@@ -265,8 +282,8 @@ def write_neighbours(corner, t_first):
 
 
 def write_burst(corner, sent, report):
-    edges = wclk_edges(corner, 30e-9)
-    edges = edges[edges > RESET_RELEASE + 8e-9]
+    edges = wclk_edges(corner)
+    edges = edges[edges > RESET_RELEASE + 4e-9]
     if edges.size < 3:
         raise BenchError("the word clock did not start after reset")
     period = float(np.median(np.diff(edges)))
@@ -278,12 +295,13 @@ def write_burst(corner, sent, report):
     burst = [(list(sent[8 * k:8 * k + 8]), 1) for k in range(BURST_BITS // 8)]
     words = [idle, idle] + burst + [idle, idle]
     schedule = edges[0] + period * np.arange(len(words) + 4)
-    tstop = float(schedule[-1]) + 6e-9
+    tstop = np.ceil((float(schedule[-1]) + 6e-9) / 1e-10) * 1e-10
 
     (corner.folder / "write_stimulus.sp").write_text(write_stimulus(corner, schedule, words))
-    first_bit = float(schedule[3]) + SER8_LATENCY          # slot 2 is captured at edge 3
+    first_bit = float(schedule[2]) + SER8_LATENCY
     (corner.folder / "write_neighbours.sp").write_text(write_neighbours(corner, first_bit))
-    deck = write_deck(corner, "lane_write.sp", "lane_write.sp", {"TSTOP": f"{tstop * 1e9:g}n"})
+    deck = write_deck(corner, "lane_write.sp", "lane_write.sp",
+                      {"TSTOP": f"{tstop * 1e9:g}n", "CODES": "codes_write.sp"})
     ngspice.run(deck, corner.folder, outputs=["write_waves.txt"])
 
     names = ["v(dq_dram)", "v(dqs_t_dram)", "v(dqs_c_dram)"]
@@ -304,6 +322,7 @@ def write_burst(corner, sent, report):
                             threshold=0.70 * corner.vddq)
     report["write_eye_height_mv"] = write_eye.height_mv
     report["write_eye_width_ui"] = write_eye.width_ui
+    timing["write_t_first"] = t_first
 
 
 # ============================================================================
@@ -311,7 +330,11 @@ def write_burst(corner, sent, report):
 # ============================================================================
 
 def read_timing(t_burst, n_bits):
-    """DRAM strobe control: toggling preamble, burst, half-tCK postamble."""
+    """DRAM strobe control: toggling preamble, burst, half-tCK postamble.
+
+    The strobe is driven static (DQS_t low) for one tCK, then toggles for eight edges
+    before bit 0, so that bit 0 is still sampled at a slip of up to eight bits.
+    """
     pre_static = t_burst - (PREAMBLE_EDGES // 2 + 1) * TCK
     true_low = [(pre_static, 1.0)]                      # DQS_t driven low
     comp_low = []
@@ -320,7 +343,7 @@ def read_timing(t_burst, n_bits):
         rising = edge % 2 == 0                          # DQS_t rises with even bits
         true_low.append((t, 0.0 if rising else 1.0))
         comp_low.append((t, 1.0 if rising else 0.0))
-    release = t_burst + n_bits * UI + TCK / 2
+    release = t_burst + n_bits * UI                     # DQS_t low for 0.5 tCK after its last fall
     true_low.append((release, 0.0))
     comp_low.append((release, 0.0))
     return pre_static, release, true_low, comp_low
@@ -329,14 +352,13 @@ def read_timing(t_burst, n_bits):
 def read_stimulus(corner, sent, t_burst, gate_open, gate_close, rd_reset):
     vdd = corner.vdd
     _, _, true_low, comp_low = read_timing(t_burst, len(sent))
+
+    # Receivers and terminations are on from the operating point. The bias takes about
+    # 70 ns to start, which belongs to the wake figure, not to a steady read.
     lines = [f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
-             "rrstb rstbs rstb 100",
-             f"vrstb_b rstb_bs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
-             "rrstb_b rstb_bs rstb_b 100",
-             f"vrxen rx_ens 0 {pwl(steps([(0.2e-9, vdd)], 0.0, 100e-12))}",
-             "rrxen rx_ens rx_en 100",
-             f"vodt odts 0 {pwl(steps([(0.2e-9, vdd)], 0.0, 100e-12))}",
-             "rodt odts odt 100",
+             "rrstb rstbs rstb 100", f"cwclk wclk 0 {WCLK_LOAD}",
+             f"vrxen rx_ens 0 {vdd:g}", "rrxen rx_ens rx_en 100",
+             f"vodt odts 0 {vdd:g}", "rodt odts odt 100",
              f"vrdrst rd_rstbs 0 {pwl(steps([(rd_reset, vdd)], 0.0, 50e-12))}",
              "rrdrst rd_rstbs rd_rstb 100",
              f"vgate gate_ens 0 {pwl(steps([(gate_open, vdd), (gate_close, 0.0)], 0.0, 50e-12))}",
@@ -360,24 +382,20 @@ READ_NAMES = ["v(xlane.xrxdq.outp)", "v(xlane.xrxdq.outn)", "v(xlane.dqs_d)",
 def read_run(corner, sent, code, t_burst, path_delay, name):
     """One read burst at a strobe code; returns the waveforms."""
     gate_open = t_burst - (PREAMBLE_EDGES // 2 + 0.5) * TCK + path_delay
-    gate_close = t_burst + len(sent) * UI + TCK / 4 + path_delay
+    gate_close = t_burst + (len(sent) - 0.5) * UI + path_delay
     rd_reset = gate_open - 2e-9
-    tstop = t_burst + len(sent) * UI + path_delay + 6e-9
+    tstop = np.ceil((t_burst + len(sent) * UI + path_delay + 6e-9) / 1e-10) * 1e-10
 
-    (corner.folder / "read_stimulus.sp").write_text(
+    (corner.folder / f"stimulus_{name}.sp").write_text(
         read_stimulus(corner, sent, t_burst, gate_open, gate_close, rd_reset))
-    codes = (corner.folder / "codes.sp").read_text()
-    codes = re.sub(r"(?m)^vc(\d) .*$", "", codes)
-    for bit, level in zip(range(5, -1, -1), bits_of(code, 6)):
-        codes += f"vc{bit} c{bit} 0 {corner.vdd * level:g}\n"
-    (corner.folder / "codes.sp").write_text(codes)
+    (corner.folder / f"codes_{name}.sp").write_text(codes_text(corner, code))
 
     deck = write_deck(corner, "lane_read.sp", f"{name}.sp",
-                      {"TSTOP": f"{tstop * 1e9:g}n", "SAVE": " ".join(READ_NAMES)})
-    ngspice.run(deck, corner.folder, outputs=["read_waves.txt"])
-    wave = waves.read_wrdata(corner.folder / "read_waves.txt", READ_NAMES, t_stop=tstop)
-    (corner.folder / "read_waves.txt").rename(corner.folder / f"{name}.txt")
-    return wave
+                      {"TSTOP": f"{tstop * 1e9:g}n", "SAVE": " ".join(READ_NAMES),
+                       "CODES": f"codes_{name}.sp", "STIMULUS": f"stimulus_{name}.sp",
+                       "WAVES": f"{name}.txt"})
+    ngspice.run(deck, corner.folder, outputs=[f"{name}.txt"])
+    return waves.read_wrdata(corner.folder / f"{name}.txt", READ_NAMES, t_stop=tstop)
 
 
 def slicer_input(wave):
@@ -425,7 +443,7 @@ def read_burst(corner, sent, delays, report):
     path_guess = summary + 250e-12
 
     # probe at code 0: eye position and the strobe's path to the gate
-    probe_bits = sent[:32]
+    probe_bits = sent[:PROBE_BITS]
     wave = read_run(corner, probe_bits, 0, t_burst, path_guess, "read_probe")
     strobe_in = measure.crossings(wave["time"], wave["v(xlane.xrxdqs.dqs)"], corner.vdd / 2, "rise")
     first_toggle = t_burst - PREAMBLE_EDGES * UI
@@ -454,6 +472,7 @@ def read_burst(corner, sent, delays, report):
     diff = slicer_input(wave)
     t_first = measure.find_t_first(time, diff, sent, UI, 0.0, (t_burst, t_burst + 3e-9))
     eye = measure.eye(time, diff, UI, t_first, sent)
+    timing["read_t_first"] = t_first
     report["eye_height_mv"] = eye.height_mv
     report["eye_width_ui"] = eye.width_ui
 
@@ -475,6 +494,17 @@ def channel_delay():
     return build_channel.channel_summary()["delay_ps"] * 1e-12
 
 
+def codes_text(corner, strobe_code):
+    """Static code sources: unit trims, Vref, slicer trims and the strobe code."""
+    vdd = corner.vdd
+    lines = [f"vp{b} p{b} 0 {vdd * v:g}" for b, v in zip(range(4, -1, -1), bits_of(corner.pd_code, 5))]
+    lines += [f"vo{b} o{b} 0 {vdd * v:g}" for b, v in zip(range(4, -1, -1), bits_of(corner.odt_code, 5))]
+    lines += [f"vv{b} v{b} 0 {vdd * v:g}" for b, v in zip(range(5, -1, -1), bits_of(VREF_CODE, 6))]
+    lines += [f"ve{b} e{b} 0 0" for b in range(5)] + [f"vf{b} f{b} 0 0" for b in range(5)]
+    lines += [f"vc{b} c{b} 0 {vdd * v:g}" for b, v in zip(range(5, -1, -1), bits_of(strobe_code, 6))]
+    return "\n".join(lines) + "\n"
+
+
 # ============================================================================
 # Main
 # ============================================================================
@@ -492,17 +522,17 @@ def main():
                   vref_code=VREF_CODE, strobe_range_code_ps=(delays[-1] - delays[0]) * 1e12,
                   strobe_superposition_ps=superposition_error * 1e12)
 
-    vdd = corner.vdd
-    codes = [f"vp{b} p{b} 0 {vdd * v:g}" for b, v in zip(range(4, -1, -1), bits_of(pd_code, 5))]
-    codes += [f"vo{b} o{b} 0 {vdd * v:g}" for b, v in zip(range(4, -1, -1), bits_of(odt_code, 5))]
-    codes += [f"vv{b} v{b} 0 {vdd * v:g}" for b, v in zip(range(5, -1, -1), bits_of(VREF_CODE, 6))]
-    codes += [f"ve{b} e{b} 0 0" for b in range(5)] + [f"vf{b} f{b} 0 0" for b in range(5)]
-    codes += [f"vc{b} c{b} 0 0" for b in range(6)]
-    (corner.folder / "codes.sp").write_text("\n".join(codes) + "\n")
+    corner.pd_code, corner.odt_code = pd_code, odt_code
+    (corner.folder / "codes_write.sp").write_text(codes_text(corner, 0))
 
+    # write and read bursts run side by side, one ngspice each
     sent = prbs.prbs7(BURST_BITS, seed=DATA_SEED)
-    write_burst(corner, sent, report)
-    read_burst(corner, sent, delays, report)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(write_burst, corner, sent, report),
+                pool.submit(read_burst, corner, sent, delays, report)]
+        for job in jobs:
+            job.result()
+    (corner.folder / "eye_timing.json").write_text(json.dumps(timing, indent=1) + "\n")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report["cpu_s"] = usage.ru_utime + usage.ru_stime

@@ -35,21 +35,21 @@ rck180 ck180s ck180 50
 rck270 ck270s ck270 50
 
 * ---- stimulus: resets, enables, strobe gate, DRAM drivers (generated) ----
-.include read_stimulus.sp
+.include @@STIMULUS@@
 
-* ---- write side idle: data high, write enable low ----
-xl0 vdd_b wclk rstb_b d0 vdd_b 0 dff
-xl1 vdd_b wclk rstb_b d1 vdd_b 0 dff
-xl2 vdd_b wclk rstb_b d2 vdd_b 0 dff
-xl3 vdd_b wclk rstb_b d3 vdd_b 0 dff
-xl4 vdd_b wclk rstb_b d4 vdd_b 0 dff
-xl5 vdd_b wclk rstb_b d5 vdd_b 0 dff
-xl6 vdd_b wclk rstb_b d6 vdd_b 0 dff
-xl7 vdd_b wclk rstb_b d7 vdd_b 0 dff
-xlw 0     wclk rstb_b wen vdd_b 0 dff
+* ---- write side idle but clocked: data high, write enable low ----
+rd0 vdd_b d0 1k
+rd1 vdd_b d1 1k
+rd2 vdd_b d2 1k
+rd3 vdd_b d3 1k
+rd4 vdd_b d4 1k
+rd5 vdd_b d5 1k
+rd6 vdd_b d6 1k
+rd7 vdd_b d7 1k
+rwen 0    wen 1k
 
 * ---- codes (generated) ----
-.include codes.sp
+.include @@CODES@@
 
 * ---- the lane: ODT and receivers on ----
 xlane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck180 ck90 ck270 rstb wen wclk
@@ -69,13 +69,12 @@ rctl_n1 n1 vddq_b 60
 rctl_n2 n2 vddq_b 60
 
 * ---- analysis ----
-.tran 2p @@TSTOP@@ 0 5p
+.tran 5p @@TSTOP@@ 0 20p
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
 run
-wrdata read_waves.txt @@SAVE@@
+wrdata @@WAVES@@ @@SAVE@@
 .endc
 .end

@@ -5,14 +5,8 @@ lane write burst through the channel into the bench DRAM
 .include @@NETLIST@@
 .include spice/ser8.sp
 .include spice/ser_dqs.sp
-.include spice/rx_deser.sp
-.include spice/dqs_delay.sp
-.include spice/dqs_rx.sp
 .include spice/tx_dq.sp
 .include spice/tx_dqs.sp
-.include spice/rx_dq.sp
-.include spice/rx_dqs.sp
-.include spice/lane.sp
 .include channel/channel.sp
 
 * ---- supplies ----
@@ -34,30 +28,32 @@ rck90  ck90s  ck90  50
 rck180 ck180s ck180 50
 rck270 ck270s ck270 50
 
-* ---- stimulus: reset, launch data, write enable (generated) ----
+* ---- stimulus: reset, word data and write enable, 100 ohm sources (generated) ----
 .include write_stimulus.sp
 
-* ---- launch flip-flops on the word clock ----
-xl0 ds0 wclk rstb_b d0 vdd_b 0 dff
-xl1 ds1 wclk rstb_b d1 vdd_b 0 dff
-xl2 ds2 wclk rstb_b d2 vdd_b 0 dff
-xl3 ds3 wclk rstb_b d3 vdd_b 0 dff
-xl4 ds4 wclk rstb_b d4 vdd_b 0 dff
-xl5 ds5 wclk rstb_b d5 vdd_b 0 dff
-xl6 ds6 wclk rstb_b d6 vdd_b 0 dff
-xl7 ds7 wclk rstb_b d7 vdd_b 0 dff
-xlw wens wclk rstb_b wen vdd_b 0 dff
-
 * ---- codes (generated) ----
-.include codes.sp
+.include @@CODES@@
 
-* ---- the lane: ODT and receivers off while writing ----
-xlane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck180 ck90 ck270 rstb wen wclk
-+ 0 0 0 0
-+ p4 p3 p2 p1 p0 o4 o3 o2 o1 o0 v5 v4 v3 v2 v1 v0
-+ e4 e3 e2 e1 e0 f4 f3 f2 f1 f0 c5 c4 c3 c2 c1 c0
-+ dq dqs_t dqs_c w0 w1 w2 w3 w4 w5 w6 w7 rclk
-+ vdd_tx vdd_rx vdd_dqs vddq_dq vddq_dqs 0 lane
+* ---- write side of the lane ----
+xtxdq  d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck180 rstb dq wclk p4 p3 p2 p1 p0 vdd_tx vddq_dq 0 tx_dq
+xtxdqs wen ck90 ck270 rstb dqs_t dqs_c p4 p3 p2 p1 p0 vdd_tx vddq_dqs 0 tx_dqs
+
+* ---- read side held off: its terminations load the pads ----
+xodtd1 dq    0 o4 o3 o2 o1 o0 vddq_dq  0 odt_unit
+xodtd2 dq    0 o4 o3 o2 o1 o0 vddq_dq  0 odt_unit
+xodtd3 dq    0 o4 o3 o2 o1 o0 vddq_dq  0 odt_unit
+xodtd4 dq    0 o4 o3 o2 o1 o0 vddq_dq  0 odt_unit
+xodtt1 dqs_t 0 o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit
+xodtt2 dqs_t 0 o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit
+xodtt3 dqs_t 0 o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit
+xodtt4 dqs_t 0 o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit
+xodtc1 dqs_c 0 o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit
+xodtc2 dqs_c 0 o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit
+xodtc3 dqs_c 0 o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit
+xodtc4 dqs_c 0 o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit
+cw_dq    dq    0 40f                                     $ pad metal of the read side
+cw_dqs_t dqs_t 0 40f
+cw_dqs_c dqs_c 0 40f
 
 * ---- channel, neighbours and strobe pair ----
 xchdq  dq dq_dram n1 n1_dram n2 n2_dram channel_dq
@@ -75,13 +71,12 @@ rdram_n1  n1_dram    vddq_b 60
 rdram_n2  n2_dram    vddq_b 60
 
 * ---- analysis ----
-.tran 2p @@TSTOP@@ 0 5p
+.tran 5p @@TSTOP@@ 0 20p
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
 run
-wrdata write_waves.txt v(dq_dram) v(dqs_t_dram) v(dqs_c_dram) v(dq) v(wclk) v(xlane.xtxdq.q)
+wrdata write_waves.txt v(dq_dram) v(dqs_t_dram) v(dqs_c_dram) v(dq) v(wclk)
 .endc
 .end

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -48,9 +49,8 @@ def main():
     write = waves.read_wrdata(run / "write_waves.txt", ["v(dq_dram)"])
     vddq = float(np.max(write["v(dq_dram)"]))
     threshold = 0.70 * vddq
-    guess = measure.crossings(write["time"], write["v(dq_dram)"], threshold, "fall")[0]
-    t_first = measure.find_t_first(write["time"], write["v(dq_dram)"], sent, UI, threshold,
-                                   (guess - 3e-9, guess + 1e-9))
+    timing = json.loads((run / "eye_timing.json").read_text())
+    t_first = timing["write_t_first"]
     eye = measure.eye(write["time"], write["v(dq_dram)"], UI, t_first, sent, threshold)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     fold(axis, write["time"], write["v(dq_dram)"], t_first, sent,
@@ -63,8 +63,7 @@ def main():
     # read eye at the slicer input
     read = waves.read_wrdata(run / "read_burst.txt", ["v(xlane.xrxdq.outp)", "v(xlane.xrxdq.outn)"])
     diff = read["v(xlane.xrxdq.outp)"] - read["v(xlane.xrxdq.outn)"]
-    guess = measure.crossings(read["time"], diff, 0.0, "fall")[0]
-    t_first = measure.find_t_first(read["time"], diff, sent, UI, 0.0, (guess - 3e-9, guess + 1e-9))
+    t_first = timing["read_t_first"]
     eye = measure.eye(read["time"], diff, UI, t_first, sent)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     fold(axis, read["time"], diff, t_first, sent,

@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each failure met while the lane was built is kept here with its symptom, cause, fix and the
+run that showed it. Runs are named by bench and corner; all are schematic simulations.
+
+1 Channel
+---------
+
+1.1 Vector fit of the delay-free line
+   Symptom: the vector fit of each modal line, with its propagation delay taken out, left an RMS
+   error of 0.7 to 1.4 with 10 and 11 poles. Cause: with the delay removed, the far-end reflection
+   of the 100 mm line becomes non-causal, which a rational fit cannot follow. Fix: each mode is
+   realised as an RLGC ladder of eight lossless T lines with lumped skin and dielectric branches
+   between them. Run: ``channel/build_channel.py`` fit trials, typical (the channel has no corner).
+
+1.2 Transient stall on the T lines
+   Symptom: ngspice stalled at about 132 ps of the channel's pulse run. Cause: the T lines' own
+   breakpoint control at default ``rel``. Fix: ``rel=10`` on every T line. Run:
+   ``tests/test_channel.py`` pulse comparison.
+
+2 Write path
+------------
+
+2.1 Flip-flop setup plus clock-to-q at slow
+   Symptom: ``dff`` setup plus clock-to-q is 206 ps at slow against the 150 ps target (clock-to-q
+   119 ps, setup 80 ps). Cause: four gate delays in the D-to-Q path of the transmission-gate
+   master-slave flop. Fix: none yet. The 8:1 tree still carries 64 bits with no error at slow,
+   so the target is open for a faster (true single-phase) flop. Run: ``dff_timing``, slow.
+
+2.2 Write enable sampled on the wrong phase
+   Symptom: at slow the write strobe came out one tCK late. Cause: ``ser_dqs`` sampled the write
+   enable on ck270, which raced the ck270 edge at slow. Fix: the enable is retimed on ck90, which
+   leaves about 690 ps of setup at slow and 145 ps of hold at fast. Run: ``ser_dqs_centre``,
+   slow and fast.
+
+2.3 Pad capacitance of the units
+   Symptom: each pull-down unit puts 38 to 41 fF and each ODT unit 55 to 61 fF on the pad, about
+   470 fF in all on the DQ pad against the 200 fF assumed beside the channel's own. The pad rise
+   and fall then differ by 35% at slow (fall 134 ps, over the 120 ps target) and 23% at fast.
+   Cause: drain junctions seen through the ballast. Fix: none yet; a narrower ODT PMOS is the
+   first step, since its 0.84 V to VDDQ/2 error of 0.7% leaves room. Run: ``driver_edge``, three
+   corners.
+
+3 Read path
+-----------
+
+3.1 Slicer resolution and clock-to-q at slow
+   Symptom: a 5 mV input resolves in 350 ps at slow against the 300 ps target, and clock-to-q is
+   up to 601 ps. Cause: both integrating nodes fall to about 0.6 V before the cross-coupled pair
+   takes over. Fix: none yet. The even capture of ``rx_deser`` is timed on the opposite strobe
+   edge, 625 ps after the slicer's clock, which this clock-to-q nearly uses up at slow.
+   Run: ``rx_slicer_resolve``, typical and slow.
+
+3.2 Vref ripple from the preamp
+   Symptom: with 1010 data on the pad, Vref ripples 8.8 mV peak to peak, wider than half an LSB,
+   so the settling figure of the Vref bench is not valid. Cause: kick-back from the preamp into
+   its reference input. Fix: none yet (more decoupling or an RC at the preamp input). Run:
+   ``rx_vref``, typical.
+
+3.3 Floating plates in the strobe delay stages
+   Symptom: the first strobe edge after idle came about 215 ps late. Cause: the bottom plate of an
+   unselected cmim unit floated and charged while the strobe was idle. Fix: a small PMOS ties an
+   unselected unit's bottom plate to its top plate. Run: ``strobe`` (delay sweep), typical.
+
+3.4 Strobe-only delay larger than planned
+   Symptom: the strobe-only delay at code 0 (s0) is about 1.6 UI at fast, 2.2 UI at typical and
+   3.2 UI at slow, against about 0.6 UI and 1.5 to 2 UI in the plan. Cause: the gate cell stands
+   twice in the path (as the gate and as the output splitter), and the unselected units load
+   every node. Fix: none yet. The eight-edge read preamble keeps bit 0 sampled up to a slip of
+   eight bits. Run: ``strobe``, three corners.
+
+4 Lane bench
+------------
+
+4.1 Unit codes tied to floating nodes
+   Symptom: the stand-in search gave 264 ohm for the pull-down unit at code 31, against 191 ohm
+   on the unit bench. Cause: the search deck wrote the trim levels as numbers in the pin list,
+   which ngspice reads as node names, so every trim gate floated. Fix: trim pins are tied to the
+   vdd node or to ground. Run: ``lane``, typical, unit deck.
+
+4.2 Strobe code sweep too slow
+   Symptom: one transient per code of the 64-code delay line took about 8 CPU seconds each, and a
+   deck with 64 copies of the line took 2 GB and over ten minutes. Cause: each copy holds about
+   250 transistors and 105 cmim units. Fix: the lane simulates code 0, the six single-bit codes and
+   code 63, builds the other codes from the bits' increments, and prints the error of that sum at
+   code 63. Run: ``lane``, typical, strobe deck.
+
+4.3 Lane cost per time point
+   Symptom: a 30 ns run of the whole lane took ten CPU minutes, 86 ms a time point. Cause: about
+   1,800 PSP transistors evaluated at every iteration with a 5 ps step limit. Fix: the write deck
+   holds only the write side and the read side's terminations; the step limit is 20 ps; the word
+   clock's phase is taken from the serialiser alone; the write and read bursts run side by side.
+   Run: ``lane``, typical.

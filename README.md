@@ -1,0 +1,130 @@
+# abbot-pod
+
+abbot-pod is one byte slice, eight DQ pins and one DQS pair, of the DRAM PHY in an accelerator's
+memory controller. It is a pseudo-open-drain interface at 1.6 Gb/s per pin on IHP SG13G2 1.2 V
+CMOS, for VDDQ and core supplies of 1.2 V plus or minus 5% and -40 to 125 C. One DQ bit with its
+strobe is designed at transistor level in hand-written ngspice subcircuits, half-rate throughout.
+The write side packs 8 bits at 200 MHz into an 8:1 tree of 2:1 muxes and drives a 40 ohm pull-down
+of six trimmed 240 ohm units into the DRAM's 60 ohm termination. The read side terminates the pad
+with four trimmed 240 ohm PMOS units, compares it with a 6-bit Vref ladder in an NMOS-input
+preamp, samples it in two StrongARM slicers on the two edges of the delayed strobe and
+deserialises it 2:8 in the strobe domain.
+
+The strobe receiver is the data receiver's own preamp, followed by a converter, a glitch-free gate
+and a 6-bit delay line. Because the strobe and the data pass through the same amplifier, their
+delay tracks over process, voltage and temperature, and both see the same 0.84 V input common
+mode.
+
+## 1 Block diagram
+
+```
+ write  word data 8 x 200 MHz --> ser8 (mux2 x7, div2 x2) --> tx_predrv --> tx_pd_unit x6 --+-- DQ pad
+        800 MHz phases (bench) --> ser8 dividers --> 200 MHz word clock                       |   odt_unit x4
+        write enable --> ser_dqs (dff, mux2) --> tx_predrv --> tx_pd_unit x6 (DQS_t, DQS_c)   |
+                                                                                              |
+ read   words + rclk <-- rx_deser 2:8 <-- rx_slicer x2 <-- rx_preamp <-----------------------+
+                            ^                ^   vref_ladder --^
+                            +----------------+-- dqs_delay 6-bit <-- dqs_gate <-- dqs_rx <-- DQS_t, DQS_c pads
+                                                                                 (rx_preamp + dqs_conv, odt_unit x4 each)
+```
+
+Every box is one SPICE file under `spice/`. The leaf cells listed in `signoff/dqbyte.toml` are
+`mux2`, `div2`, `dff`, `tx_predrv`, `tx_pd_unit`, `odt_unit`, `vref_ladder`, `rx_bias`,
+`rx_preamp`, `rx_slicer`, `dqs_conv`, `dqs_dly_stage` and `dqs_gate`. The levels `ser8`,
+`ser_dqs`, `rx_deser`, `dqs_delay`, `dqs_rx`, `tx_dq`, `tx_dqs`, `rx_dq`, `rx_dqs` and `lane`
+are built from them and included by the decks.
+
+## 2 Results
+
+The figures below come from the lane bench (`benches/lane.py`, run by `make lane`), with every
+block of the data path as schematic transistors and estimated wire loads, through the project's
+channel model. Each burst is 144 bits of PRBS7, so a burst shows no error rate below about 1e-2.
+
+Table 1. Lane figures at the typical corner (bench `lane`, transistors, schematic)
+
+| Figure | Value | Limit | Bits simulated |
+|---|---|---|---|
+RESULTS
+
+Table 2. Channel figures (`channel/build_channel.py`, scikit-rf model of a 100 mm trace)
+
+| Figure | Value |
+|---|---|
+| Insertion loss of the trace at 800 MHz | 6.00 dB |
+| Far-end crosstalk from each neighbour at 800 MHz | -26.0 dB |
+| Phase delay at 800 MHz | 774 ps |
+| Pad and ESD capacitance at each end | 200 fF |
+
+The channel loss plot is `doc/plots/channel_loss.png`; the eyes of the typical run are
+`doc/plots/write_eye.png` and `doc/plots/read_eye.png`.
+
+The codes in the lane are stand-in codes. Until the training logic finds them on the model, the
+lane bench searches them itself on transistor measurements at the corner: the unit trims nearest
+240 ohm from a DC run of one unit of each kind, Vref code 32, slicer trims at signed 0, and the
+strobe code and slip from the delay per code and the eye position at the slicer input in a short
+read run. The bench prints these codes, and `signoff/pending` holds `codes_from_logic` until the
+logic supplies them.
+
+## 3 Set-up
+
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages
+pinned in `requirements.txt` (numpy, scipy, matplotlib, scikit-rf 2.2.0, pytest), and the
+machine's `signoff` command. `signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last
+line of `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending
+list `signoff/pending`.
+
+```
+make lane        # the transistor lane at typical, prints its figures
+make test        # what CI runs: pytest, then signoff run on every configuration in signoff/
+```
+
+`make lane CORNER=slow` runs another corner. `make channel` regenerates `channel/channel.sp`, and
+`make plots` redraws the eye plots from the last typical lane run.
+
+## 4 The lane bench
+
+The lane bench runs as a command bench of `signoff/dqbyte.toml` at every corner. It reads the
+corner's model header and the listed cells from signoff and runs these decks in its own run
+folder, one ngspice thread each:
+
+1. One of each termination unit at every trim code (DC), for the unit codes.
+2. The strobe delay line at code 0, the single-bit codes and code 63 (transient).
+3. The serialiser alone after reset, for the phase of the 200 MHz word clock.
+4. The write burst (`benches/lane_write.sp`): 18 words into `ser8`, the write strobe from
+   `ser_dqs`, both drivers, the read side's terminations held off on the pads, the channel with
+   two PRBS neighbours, and the bench DRAM with 60 ohm to VDDQ. The DRAM samples DQ at every
+   crossing of the received strobe against 0.70 VDDQ.
+5. A 16-bit read probe and the 144-bit read burst (`benches/lane_read.sp`) through the whole
+   lane, with the 800 MHz phases running and the write enable low. The bench DRAM drives 40 ohm
+   pull-downs with 80 ps edges, a static preamble of one tCK, eight toggling strobe edges before
+   bit 0, and a postamble of 0.5 tCK, after which the strobe stops.
+
+Both bursts are compared with the bits sent from bit 0. The surplus strobe samples from the
+preamble and the slip of the strobe code are taken up by an offset search, so a bit that was never
+sampled counts as an error or is missing from `read_bits`. The write and read bursts run side by
+side. CPU_LINE
+
+The read energy is the byte's, (8 E_DQ + E_DQS) / (8 N), from the supplies of the DQ read path
+(ODT, Vref ladder, preamp, slicers, deserialiser) and of the strobe path (its terminations,
+receiver, gate and delay line) over the 144 bits of the burst.
+
+## 5 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a file: leaf cells and levels |
+| `benches/` | the lane bench and its decks, and design benches of each block (`benches/*.toml`) |
+| `channel/` | the scikit-rf channel model and the generated `channel.sp` |
+| `dqlane/` | measurements: waveform reader, PRBS, eye, bit comparison, energy, DRAM capture |
+| `tests/` | pytest tests; inputs written here are in `tests/cases/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review table, design failures, plots |
+
+The design benches of the blocks run while designing, for example
+`signoff sim benches/strobe.toml strobe --corner slow`. They are not part of CI.
+
+## 6 What is not built yet
+
+The ZQ comparator and calibration, the logic, the statistical model, the strobe, offset and ZQ
+benches, the drawn slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built
+yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
