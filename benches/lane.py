@@ -37,6 +37,7 @@ VREF_CODE = 32
 MAX_OFFSET = 24
 timing = {}                             # bit-0 start of each eye, for the plots
 PROBE_BITS = 16
+PROBE_LINE_DELAY = 2.5e-9                # code 0 of the strobe line at slow, with margin
 SER8_LATENCY = 6.4 * UI                 # launching word-clock edge to d0 at the pad
 
 
@@ -376,15 +377,18 @@ def read_stimulus(corner, sent, t_burst, gate_open, gate_close, rd_reset):
 
 READ_NAMES = ["v(xlane.xrxdq.outp)", "v(xlane.xrxdq.outn)", "v(xlane.dqs_d)",
               "v(xlane.xrxdqs.dqs)", "v(dq)", "v(rclk)"] + [f"v(w{bit})" for bit in range(8)] + \
-             ["i(vvdd_rx)", "i(vvddq_dq)", "i(vvdd_dqs)", "i(vvddq_dqs)"]
+             ["i(vvdd_rx)", "i(vvddq_dq)", "i(vvdd_dqs)", "i(vvddq_dqs)",
+              "v(xlane.xtxdqs.drvt)", "v(xlane.xtxdqs.drvc)"]
 
 
-def read_run(corner, sent, code, t_burst, path_delay, name):
+def read_run(corner, sent, code, t_burst, path_delay, line_delay, name):
     """One read burst at a strobe code; returns the waveforms."""
     gate_open = t_burst - (PREAMBLE_EDGES // 2 + 0.5) * TCK + path_delay
     gate_close = t_burst + (len(sent) - 0.5) * UI + path_delay
     rd_reset = gate_open - 2e-9
-    tstop = np.ceil((t_burst + len(sent) * UI + path_delay + 6e-9) / 1e-10) * 1e-10
+    # the last word leaves the deserialiser about 2.5 ns after its strobe edge at slow
+    last_edge = t_burst + len(sent) * UI + path_delay + line_delay
+    tstop = np.ceil((last_edge + 3.5e-9) / 1e-10) * 1e-10
 
     (corner.folder / f"stimulus_{name}.sp").write_text(
         read_stimulus(corner, sent, t_burst, gate_open, gate_close, rd_reset))
@@ -437,20 +441,21 @@ def words_from(wave, vdd):
     return np.array(stream, dtype=np.uint8), edges.size
 
 
-def read_burst(corner, sent, delays, report):
-    t_burst = 12e-9
+def read_burst(corner, sent, strobe_job, report):
+    t_burst = 9e-9
     summary = channel_delay()
     path_guess = summary + 250e-12
 
     # probe at code 0: eye position and the strobe's path to the gate
     probe_bits = sent[:PROBE_BITS]
-    wave = read_run(corner, probe_bits, 0, t_burst, path_guess, "read_probe")
+    wave = read_run(corner, probe_bits, 0, t_burst, path_guess, PROBE_LINE_DELAY, "read_probe")
     strobe_in = measure.crossings(wave["time"], wave["v(xlane.xrxdqs.dqs)"], corner.vdd / 2, "rise")
     first_toggle = t_burst - PREAMBLE_EDGES * UI
     arrivals = strobe_in[strobe_in > first_toggle]
     if arrivals.size == 0:
         raise BenchError("no strobe edge reached the gate in the probe run")
     path_delay = float(arrivals[0] - first_toggle)
+    delays = strobe_job.result()
     code, slip, _, _, error = choose_strobe_code(corner, probe_bits, wave, delays, t_burst)
     report["strobe_path_ps"] = path_delay * 1e12
     report["strobe_code"] = code
@@ -458,7 +463,7 @@ def read_burst(corner, sent, delays, report):
     report["strobe_phase_error_ui"] = error
 
     # the burst at that code
-    wave = read_run(corner, sent, code, t_burst, path_delay, "read_burst")
+    wave = read_run(corner, sent, code, t_burst, path_delay, delays[code], "read_burst")
     received, word_count = words_from(wave, corner.vdd)
     result = measure.compare_bits(sent, received, MAX_OFFSET)
     report["read_errors"] = result.errors
@@ -466,6 +471,10 @@ def read_burst(corner, sent, delays, report):
     report["read_words"] = word_count
     report["read_offset_bits"] = result.offset
     report["read_slip_bits"] = PREAMBLE_EDGES - result.offset
+
+    # the controller's own strobe pull-downs stay off while the 800 MHz phases run
+    report["read_dqs_driver_max_mv"] = 1e3 * max(
+        wave["v(xlane.xtxdqs.drvt)"].max(), wave["v(xlane.xtxdqs.drvc)"].max())
 
     # eye at the slicer input
     time = wave["time"]
@@ -516,20 +525,23 @@ def main():
           f"not from the training logic")
 
     pd_code, odt_code, pd_ohm, odt_ohm = unit_codes(corner)
-    delays, superposition_error = strobe_delays(corner)
-    report.update(pd_code=pd_code, odt_code=odt_code,
-                  pd_unit_ohm=pd_ohm[pd_code], odt_unit_ohm=odt_ohm[odt_code],
-                  vref_code=VREF_CODE, strobe_range_code_ps=(delays[-1] - delays[0]) * 1e12,
-                  strobe_superposition_ps=superposition_error * 1e12)
-
     corner.pd_code, corner.odt_code = pd_code, odt_code
+    report.update(pd_code=pd_code, odt_code=odt_code, pd_unit_ohm=pd_ohm[pd_code],
+                  odt_unit_ohm=odt_ohm[odt_code], vref_code=VREF_CODE)
     (corner.folder / "codes_write.sp").write_text(codes_text(corner, 0))
 
-    # write and read bursts run side by side, one ngspice each
+    def strobe_job():
+        delays, superposition_error = strobe_delays(corner)
+        report.update(strobe_range_code_ps=(delays[-1] - delays[0]) * 1e12,
+                      strobe_superposition_ps=superposition_error * 1e12)
+        return delays
+
+    # the write burst, the strobe sweep and the read probe run side by side
     sent = prbs.prbs7(BURST_BITS, seed=DATA_SEED)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(write_burst, corner, sent, report),
-                pool.submit(read_burst, corner, sent, delays, report)]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        strobe = pool.submit(strobe_job)
+        jobs = [strobe, pool.submit(write_burst, corner, sent, report),
+                pool.submit(read_burst, corner, sent, strobe, report)]
         for job in jobs:
             job.result()
     (corner.folder / "eye_timing.json").write_text(json.dumps(timing, indent=1) + "\n")

@@ -96,8 +96,9 @@ Table 2 lists the five cases of the second reading, checked against the lane as 
        strobe edges before bit 0, the gate passes them, and the deserialiser output is compared
        with the burst from bit 0, the surplus samples being dropped by the offset search. A bit
        that is not captured is either an error or missing from ``read_bits``.
-     - Lane bench read burst (``read_offset_bits``, ``read_slip_bits``, ``read_bits``). A 16-bit
-       burst from bit 0 is left to the logic bench, which is not built yet.
+     - Row ``read_first_sample_before_bit0`` of ``signoff/dqbyte.toml`` (lane bench,
+       ``read_offset_bits`` at least 1) with ``prbs_read_bits`` and ``prbs_read_errors``. A
+       16-bit burst from bit 0 is left to the logic bench, which is not built yet.
    * - 2
      - Nothing times the strobe gate to the preamble and postamble. Between reads both DQS pads
        sit at VDDQ, and the control logic runs on the 10 ns clock, so ``en`` placed from it can
@@ -114,20 +115,27 @@ Table 2 lists the five cases of the second reading, checked against the lane as 
      - Fixed. ``ser_dqs`` feeds the DQS muxes from a write enable retimed to the 800 MHz clock,
        and holds both pull-downs off outside writes. The read bench keeps all four 800 MHz phases
        running.
-     - Lane bench read burst, with the phases running and the write enable low.
+     - Row ``read_dqs_driver_off`` of ``signoff/dqbyte.toml``: the lane bench's read burst,
+       with the phases running and the write enable low, prints the highest gate drive of both
+       DQS pull-downs (``read_dqs_driver_max_mv``, at most 100 mV).
    * - 4
      - Wake can pass both checks at the wrong slip after a drift of half a UI, because each check
        accepts any slip from 0 to 7.
      - medium
      - Not built yet. During wake the training sequencer must accept a check only at each pin's
        stored slip and count any other slip as a failure.
-     - Pending as ``logic``; a logic-bench case with half a UI of drift during idle is required.
+     - Pending as ``wake_stored_slip``; a logic-bench case with half a UI of drift during idle
+       is required.
    * - 5
      - The 200 MHz word clock comes from two dividers on the 800 MHz phases and can start in any of
        four phases, so the 100 MHz to 200 MHz crossing is timed as aligned when it is not.
      - high
-     - Partly fixed. ``ser8`` releases the divider reset synchronously to the 800 MHz clock, so the
-       word clock always starts in the same phase. Deriving the 100 MHz clock from the word clock
-       as a generated clock, or crossing through a small FIFO, belongs to the logic and its flow.
-     - Lane bench write burst (word-clock period and phase checked before the burst); the
-       crossing itself is pending as ``logic`` and ``flow``.
+     - Still open. ``ser8`` releases the divider reset through two flip-flops on the 800 MHz
+       clock, which removes a runt or metastable start, but the bench below shows that the word
+       clock's phase still follows the 800 MHz cycle in which reset is released. The fix that
+       remains is to make the 100 MHz clock by dividing the word clock by two and constrain it
+       as a generated clock, or to cross through a small asynchronous FIFO. Both belong to the
+       logic and its flow, which are not built yet.
+     - Design bench ``ser8_reset_phase`` (``benches/tx_logic.toml``) releases reset in four
+       successive 800 MHz cycles and prints a phase spread of 3750 ps (three cycles) at typical,
+       slow and fast. Pending as ``clk_from_wclk``.

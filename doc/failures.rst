@@ -42,6 +42,15 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    first step, since its 0.84 V to VDDQ/2 error of 0.7% leaves room. Run: ``driver_edge``, three
    corners.
 
+2.4 Word-clock phase after reset
+   Symptom: with reset released in four successive 800 MHz cycles, the word clock starts in
+   four phases 1250 ps apart (spread 3750 ps at typical, slow and fast). Cause: the two reset
+   flip-flops in ``ser8`` release the dividers cleanly on an 800 MHz edge, but which edge
+   depends only on when reset rises, and nothing marks a four-cycle frame. Fix: open. The logic's
+   100 MHz clock must be derived from the word clock (pending as ``clk_from_wclk``), so that
+   the crossing holds whatever phase the word clock takes. Run: ``ser8_reset_phase``, three
+   corners.
+
 3 Read path
 -----------
 
@@ -90,5 +99,26 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    Symptom: a 30 ns run of the whole lane took ten CPU minutes, 86 ms a time point. Cause: about
    1,800 PSP transistors evaluated at every iteration with a 5 ps step limit. Fix: the write deck
    holds only the write side and the read side's terminations; the step limit is 20 ps; the word
-   clock's phase is taken from the serialiser alone; the write and read bursts run side by side.
-   Run: ``lane``, typical.
+   clock's phase is taken from the serialiser alone; the write burst, the strobe sweep and the
+   read probe run side by side. The lane still costs 5 to 7 CPU seconds a burst bit against the
+   one second planned, about 27 ms an iteration in the read deck. Run: ``lane``, three corners.
+
+4.4 Receiver bias still starting during the burst
+   Symptom: in the first read probe the slicer input grew from 0 to 0.5 V over the first 29 ns,
+   and the first preamble edges never left the strobe receiver. Cause: the bench switched the
+   receivers on at 0.2 ns, and ``rx_bias`` takes about 70 ns to start. Fix: the read bench
+   holds the receivers and terminations on from the operating point; start-up belongs to the
+   wake figure. Run: ``lane``, typical, read probe.
+
+4.5 Word data launched in the wrong half of the word clock
+   Symptom: the DRAM captured the write burst four bits late (59 errors in 124 compared bits).
+   Cause: the bench changed the word data midway between word-clock edges, but the first mux
+   stage of ``ser8`` takes its inputs in the first half of the period, as from flip-flops on the
+   word clock. Fix: the bench changes the data 300 ps after each word-clock edge. Run: ``lane``,
+   typical, write burst.
+
+4.6 Waveform cut short by the print precision
+   Symptom: the waveform reader refused the write waveform as truncated, ending at 141.467 ns
+   against a stop time of 141.4672 ns. Cause: the decks set ``numdgt=7``, so the last time point
+   was printed with too few digits. Fix: the decks keep signoff's ten digits, and stop times are
+   rounded up to 0.1 ns. Run: ``lane``, typical, write burst.

@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -47,7 +48,7 @@ def main():
 
     # write eye at the DRAM pad
     write = waves.read_wrdata(run / "write_waves.txt", ["v(dq_dram)"])
-    vddq = float(np.max(write["v(dq_dram)"]))
+    vddq = float(re.search(r"^\.param vddq=(\S+)", (run / "header.spice").read_text(), re.M)[1])
     threshold = 0.70 * vddq
     timing = json.loads((run / "eye_timing.json").read_text())
     t_first = timing["write_t_first"]
