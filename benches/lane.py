@@ -221,13 +221,12 @@ def wclk_edges(corner, tstop=30e-9):
              f"vck0 ck0s 0 pulse(0 {vdd:g} 0p 50p 50p 575p 1250p)",
              f"vck180 ck180s 0 pulse(0 {vdd:g} 625p 50p 50p 575p 1250p)",
              "rck0 ck0s ck0 50", "rck180 ck180s ck180 50",
-             f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
-             "rrstb rstbs rstb 100",
+             *reset_source(vdd),
              ".include spice/ser8.sp",
              "xser vdd vdd vdd vdd vdd vdd vdd vdd ck0 ck180 rstb q wclk vdd 0 ser8",
              "cq q 0 15f", f"cwclk wclk 0 {WCLK_LOAD}"]
     control = [f"tran 5p {tstop * 1e9:g}n 0 20p", "set wr_singlescale", "set wr_vecnames",
-               "option numdgt=7", "wrdata wclk_probe.txt v(wclk)"]
+               "wrdata wclk_probe.txt v(wclk)"]
     deck = plain_deck(corner, "wclk_probe.sp", "word clock phase after reset", "\n".join(lines),
                       "\n".join(control))
     ngspice.run(deck, corner.folder, outputs=["wclk_probe.txt"])
@@ -240,6 +239,12 @@ LAUNCH_DELAY = 300e-12                  # clock-to-q of the packing logic's flip
 RESET_RELEASE = 2e-9
 
 
+def reset_source(vdd):
+    """Reset of the serialisers, released at RESET_RELEASE through 100 ohm."""
+    return [f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
+            "rrstb rstbs rstb 100"]
+
+
 def write_stimulus(corner, edges, words):
     """Resets, word data and write enable, changing a flop delay after each word-clock edge.
 
@@ -247,16 +252,14 @@ def write_stimulus(corner, edges, words):
     period, as from the packing logic's flip-flops.
     """
     vdd = corner.vdd
-    lines = [f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
-             "rrstb rstbs rstb 100", f"cwclk wclk 0 {WCLK_LOAD}"]
+    lines = reset_source(vdd) + [f"cwclk wclk 0 {WCLK_LOAD}"]
     data = [[] for _ in range(8)]
     enable = []
-    if words is not None:
-        for slot, (word, wen) in enumerate(words):
-            change = edges[slot] + LAUNCH_DELAY
-            for bit in range(8):
-                data[bit].append((change, vdd * word[bit]))
-            enable.append((change, vdd * wen))
+    for slot, (word, wen) in enumerate(words):
+        change = edges[slot] + LAUNCH_DELAY
+        for bit in range(8):
+            data[bit].append((change, vdd * word[bit]))
+        enable.append((change, vdd * wen))
     for bit in range(8):
         lines += [f"vds{bit} ds{bit} 0 {pwl(steps(data[bit], vdd, 100e-12))}",
                   f"rds{bit} ds{bit} d{bit} 100"]
@@ -264,12 +267,10 @@ def write_stimulus(corner, edges, words):
     return "\n".join(lines) + "\n"
 
 
-def pod_driver(name, node, bits, t_first, vddq_note=""):
+def pod_driver(name, node, bits, t_first):
     """Bench POD pull-down of 40 ohm with 80 ps edges, on for each 0 bit."""
-    control = []
-    if bits is not None:
-        control = [(t_first + n * UI, 0.0 if bit else 1.0) for n, bit in enumerate(bits)]
-        control.append((t_first + len(bits) * UI, 0.0))
+    control = [(t_first + n * UI, 0.0 if bit else 1.0) for n, bit in enumerate(bits)]
+    control.append((t_first + len(bits) * UI, 0.0))
     return (f"v{name}c {name}c 0 {pwl(steps(control, 0.0, EDGE))}\n"
             f"b{name} {node} 0 i = v({node}) / 40 * v({name}c)\n")
 
@@ -277,8 +278,7 @@ def pod_driver(name, node, bits, t_first, vddq_note=""):
 def write_neighbours(corner, t_first):
     text = ""
     for index, (node, seed) in enumerate(zip(("n1", "n2"), NEIGHBOUR_SEEDS)):
-        bits = None if t_first is None else prbs.prbs7(BURST_BITS, seed=seed)
-        text += pod_driver(f"nb{index + 1}", node, bits, t_first)
+        text += pod_driver(f"nb{index + 1}", node, prbs.prbs7(BURST_BITS, seed=seed), t_first)
     return text
 
 
@@ -356,8 +356,8 @@ def read_stimulus(corner, sent, t_burst, gate_open, gate_close, rd_reset):
 
     # Receivers and terminations are on from the operating point. The bias takes about
     # 70 ns to start, which belongs to the wake figure, not to a steady read.
-    lines = [f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
-             "rrstb rstbs rstb 100", f"cwclk wclk 0 {WCLK_LOAD}",
+    lines = reset_source(vdd) + [
+             f"cwclk wclk 0 {WCLK_LOAD}",
              f"vrxen rx_ens 0 {vdd:g}", "rrxen rx_ens rx_en 100",
              f"vodt odts 0 {vdd:g}", "rodt odts odt 100",
              f"vrdrst rd_rstbs 0 {pwl(steps([(rd_reset, vdd)], 0.0, 50e-12))}",

@@ -11,12 +11,9 @@ lane write burst through the channel into the bench DRAM
 
 * ---- supplies ----
 vvdd_tx   vdd_tx   0 {vdd}
-vvdd_rx   vdd_rx   0 {vdd}
-vvdd_dqs  vdd_dqs  0 {vdd}
 vvddq_dq  vddq_dq  0 {vddq}
 vvddq_dqs vddq_dqs 0 {vddq}
 vvddq_b   vddq_b   0 {vddq}
-vvdd_b    vdd_b    0 {vdd}
 
 * ---- 800 MHz phases, 50 ohm source, 50 ps edges ----
 vck0   ck0s   0 pulse(0 {vdd} 0p     50p 50p 575p 1250p)

@@ -100,7 +100,7 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    1,800 PSP transistors evaluated at every iteration with a 5 ps step limit. Fix: the write deck
    holds only the write side and the read side's terminations; the step limit is 20 ps; the word
    clock's phase is taken from the serialiser alone; the write burst, the strobe sweep and the
-   read probe run side by side. The lane still costs 5 to 7 CPU seconds a burst bit against the
+   read probe run side by side. The lane still costs about 5.2 CPU seconds a burst bit against the
    one second planned, about 27 ms an iteration in the read deck. Run: ``lane``, three corners.
 
 4.4 Receiver bias still starting during the burst

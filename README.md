@@ -50,19 +50,20 @@ Table 1. Lane figures (bench `lane`, transistors, schematic, 144-bit bursts)
 | Read bits compared, from bit 0 | 144 | 144 | 144 | 127 or more |
 | Words out of the deserialiser | 19 | 19 | 19 | |
 | Read slip, predicted and found (bits) | 5 | 3 | 2 | 0 to 7 |
-| Read eye height at the slicer input (mV) | 764 | 808 | 907 | 100 or more at slow, extracted slicers |
+| Read eye height at the slicer input (mV) | 764 | 809 | 907 | 100 or more at slow, extracted slicers |
 | Read eye width at the slicer input (UI) | 0.78 | 0.81 | 0.80 | 0.55 or more at slow, extracted slicers |
 | Write eye at the DRAM pad, at 0.70 VDDQ | 274 mV, 0.61 UI | 334 mV, 0.74 UI | 365 mV, 0.83 UI | |
 | Byte read energy (pJ/bit) | 5.97 | 6.62 | 7.32 | 15 (stretch, typical) |
 | Stand-in codes: pull-down, ODT, Vref, strobe | 24, 24, 32, 46 | 14, 15, 32, 41 | 7, 6, 32, 46 | |
 | Strobe delay, code 63 less code 0 (ps) | 2013 | 1248 | 775 | |
-| CPU seconds a burst bit | 7.1 | 5.1 | 7.4 | |
+| Strobe samples ahead of bit 0 (bits) | 3 | 5 | 6 | 1 or more (project row) |
+| Highest DQS pull-down gate drive in a read (mV) | 16 | 13 | 12 | 100 or less (project row) |
+| CPU seconds a burst bit | 5.1 | 5.2 | 5.4 | |
 
 The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), typical (tt, 1.20 V,
 25 C) and fast (ff, 1.26 V, -40 C, best-case). Each burst proves no error rate, only that 144
 bits passed. The eye rows of the specification ask for extracted slicers; these figures are from
-schematic slicers, and the drawn slicer is not built yet. The slow and fast runs shared the
-machine with other simulations, so their CPU time is high by up to a third.
+schematic slicers, and the drawn slicer is not built yet.
 
 Table 2. Channel figures (`channel/build_channel.py`, scikit-rf model of a 100 mm trace)
 
@@ -120,10 +121,11 @@ folder, one ngspice thread each:
 Both bursts are compared with the bits sent from bit 0. The surplus strobe samples from the
 preamble and the slip of the strobe code are taken up by an offset search, so a bit that was never
 sampled counts as an error or is missing from `read_bits`. The write and read bursts run side by
-side. At typical the lane took 1,475 CPU seconds for its 288 burst bits, with the search and probe
-runs, which is 5.1 CPU seconds a bit, and 19 minutes on two cores. The plan assumed one CPU second
-a bit. About 1,800 PSP transistors are evaluated at every time point of the read deck, at about
-27 ms an iteration.
+side, and so do the strobe sweep and the read probe. At typical the lane took 1,496 CPU seconds
+for its 288 burst bits, with the search and probe runs, which is 5.2 CPU seconds a bit. The plan
+assumed one CPU second a bit. About 1,800 PSP transistors are evaluated at every time point of the
+read deck, at about 27 ms an iteration. The whole of CI, with the lane at three corners side by
+side, took 18 minutes on 8 cores.
 
 The read energy is the byte's, (8 E_DQ + E_DQS) / (8 N), from the supplies of the DQ read path
 (ODT, Vref ladder, preamp, slicers, deserialiser) and of the strobe path (its terminations,
