@@ -144,7 +144,9 @@ receiver, gate and delay line) over the 144 bits of the burst.
 | `doc/` | design review table, design failures, plots |
 
 The design benches of the blocks run while designing, for example
-`signoff sim benches/strobe.toml strobe --corner slow`. They are not part of CI.
+`signoff sim benches/strobe.toml strobe --corner slow`. They are not part of CI, and the
+arithmetic inside their decks has no known-answer tests yet, so their figures are design
+estimates until each bench enters `signoff/dqbyte.toml` with its tests.
 
 ## 6 What is not built yet
 
