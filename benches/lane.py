@@ -34,8 +34,7 @@ EDGE = 80e-12                           # DRAM driver edge
 DATA_SEED = 0x7F
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
 VREF_CODE = 32
-MAX_OFFSET = 24
-timing = {}                             # bit-0 start of each eye, for the plots
+WRITE_OFFSET = 0                        # the DRAM latches bit 0 on the first strobe edge
 PROBE_BITS = 16
 PROBE_LINE_DELAY = 2.5e-9                # code 0 of the strobe line at slow, with margin
 SER8_LATENCY = 6.4 * UI                 # launching word-clock edge to d0 at the pad
@@ -309,7 +308,7 @@ def write_burst(corner, sent, report):
     wave = waves.read_wrdata(corner.folder / "write_waves.txt", names, t_stop=tstop)
     strobe = wave["v(dqs_t_dram)"] - wave["v(dqs_c_dram)"]
     samples, instants = dram.capture(wave["time"], wave["v(dq_dram)"], strobe, 0.70 * corner.vddq)
-    result = measure.compare_bits(sent, samples, MAX_OFFSET)
+    result = measure.compare_bits(sent, samples, WRITE_OFFSET)
     if result is None:
         raise BenchError("the DRAM captured no write data")
     report["write_errors"] = result.errors
@@ -323,7 +322,7 @@ def write_burst(corner, sent, report):
                             threshold=0.70 * corner.vddq)
     report["write_eye_height_mv"] = write_eye.height_mv
     report["write_eye_width_ui"] = write_eye.width_ui
-    timing["write_t_first"] = t_first
+    report["write_t_first_ns"] = t_first * 1e9
 
 
 # ============================================================================
@@ -465,7 +464,7 @@ def read_burst(corner, sent, strobe_job, report):
     # the burst at that code
     wave = read_run(corner, sent, code, t_burst, path_delay, delays[code], "read_burst")
     received, word_count = words_from(wave, corner.vdd)
-    result = measure.compare_bits(sent, received, MAX_OFFSET)
+    result = measure.compare_bits(sent, received, PREAMBLE_EDGES)     # slips of 0 to 8 bits
     report["read_errors"] = result.errors
     report["read_bits"] = result.compared
     report["read_words"] = word_count
@@ -481,7 +480,7 @@ def read_burst(corner, sent, strobe_job, report):
     diff = slicer_input(wave)
     t_first = measure.find_t_first(time, diff, sent, UI, 0.0, (t_burst, t_burst + 3e-9))
     eye = measure.eye(time, diff, UI, t_first, sent)
-    timing["read_t_first"] = t_first
+    report["read_t_first_ns"] = t_first * 1e9
     report["eye_height_mv"] = eye.height_mv
     report["eye_width_ui"] = eye.width_ui
 
@@ -544,6 +543,8 @@ def main():
                 pool.submit(read_burst, corner, sent, strobe, report)]
         for job in jobs:
             job.result()
+    timing = {"write_t_first": report["write_t_first_ns"] * 1e-9,
+              "read_t_first": report["read_t_first_ns"] * 1e-9}
     (corner.folder / "eye_timing.json").write_text(json.dumps(timing, indent=1) + "\n")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
