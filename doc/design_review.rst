@@ -94,7 +94,7 @@ Table 2 lists the five cases of the second reading, checked against the lane as 
      - high
      - Fixed in the bench DRAM and the comparison. The DRAM sends a toggling preamble of eight
        strobe edges before bit 0, the gate passes them, and the deserialiser output is compared
-       with the burst from bit 0, the surplus samples being dropped by the offset search. A bit
+       with the burst from bit 0, the surplus samples being dropped by an offset of 0 to 8 samples. A bit
        that is not captured is either an error or missing from ``read_bits``.
      - Row ``read_first_sample_before_bit0`` of ``signoff/dqbyte.toml`` (lane bench,
        ``read_offset_bits`` at least 1) with ``prbs_read_bits`` and ``prbs_read_errors``. A

@@ -118,9 +118,10 @@ folder, one ngspice thread each:
    pull-downs with 80 ps edges, a static preamble of one tCK, eight toggling strobe edges before
    bit 0, and a postamble of 0.5 tCK, after which the strobe stops.
 
-Both bursts are compared with the bits sent from bit 0. The surplus strobe samples from the
-preamble and the slip of the strobe code are taken up by an offset search, so a bit that was never
-sampled counts as an error or is missing from `read_bits`. The write and read bursts run side by
+Both bursts are compared with the bits sent from bit 0. The DRAM's first latched bit must be bit 0
+of the write burst. In the read burst the surplus strobe samples from the preamble and the slip of
+the strobe code are taken up by an offset of 0 to 8 samples, so a bit that was never sampled counts
+as an error or is missing from `read_bits`. The write and read bursts run side by
 side, and so do the strobe sweep and the read probe. At typical the lane took 1,496 CPU seconds
 for its 288 burst bits, with the search and probe runs, which is 5.2 CPU seconds a bit. The plan
 assumed one CPU second a bit. About 1,800 PSP transistors are evaluated at every time point of the
