@@ -11,9 +11,12 @@ preamp, samples it in two StrongARM slicers on the two edges of the delayed stro
 deserialises it 2:8 in the strobe domain.
 
 The strobe receiver is the data receiver's own preamp, followed by a converter, a glitch-free gate
-and a 6-bit delay line. Because the strobe and the data pass through the same amplifier, their
-delay tracks over process, voltage and temperature, and both see the same 0.84 V input common
-mode.
+and a 6-bit delay line. Because the strobe and the data pass through the same amplifier, the
+receiver's delay cancels between them and both see the same 0.84 V input common mode. The rest of
+the strobe path (converter, gate, delay line and slicer clock drivers, 2 to 5 UI of open-loop CMOS)
+has nothing matching it on the data side, so it drifts with voltage and temperature after
+training. The logic therefore re-checks the strobe centre with two codes at wake and periodically
+between bursts.
 
 ## 1 Block diagram
 
