@@ -1,0 +1,128 @@
+# ----------------------------------------------------------------------------
+# test_zq.py : known-answer tests of the ZQ bench arithmetic
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from dqlane import zq
+
+VDD = 1.2
+
+
+def bits(code, width=5):
+    """Bridged waveforms of a code, settled at the end, names MSB first."""
+    waves = {}
+    for bit in range(width):
+        level = VDD * ((code >> bit) & 1)
+        waves[f"b{bit}"] = np.array([VDD - level, level, level])
+    return waves, [f"b{bit}" for bit in range(width - 1, -1, -1)]
+
+
+# ============================================================================
+# levels and codes
+# ============================================================================
+
+def test_level_reads_last_sample():
+    assert zq.level_at_end([0.0, 0.0, 1.19], VDD) == 1
+    assert zq.level_at_end([1.2, 1.2, 0.02], VDD) == 0
+
+
+@pytest.mark.parametrize("last", [0.6, 0.3, 0.9, 1.4, -0.2])
+def test_level_between_rails_fails(last):
+    with pytest.raises(zq.ZqError):
+        zq.level_at_end([0.0, last], VDD)
+
+
+@pytest.mark.parametrize("samples", [[], [0.0, math.nan], [0.0, math.inf]])
+def test_level_garbled_fails(samples):
+    with pytest.raises(zq.ZqError):
+        zq.level_at_end(samples, VDD)
+
+
+def test_code_msb_first():
+    waves, names = bits(22)                                 # 10110
+    assert zq.code_at_end(waves, names, VDD) == 22
+    assert zq.code_at_end(waves, list(reversed(names)), VDD) == 13
+
+
+@pytest.mark.parametrize("code", [0, 1, 15, 16, 31])
+def test_code_round_trip(code):
+    waves, names = bits(code)
+    assert zq.code_at_end(waves, names, VDD) == code
+
+
+def test_code_missing_bit_fails():
+    waves, names = bits(7)
+    del waves["b2"]
+    with pytest.raises(zq.ZqError):
+        zq.code_at_end(waves, names, VDD)
+
+
+def test_code_undefined_bit_fails():
+    waves, names = bits(7)
+    waves["b4"][-1] = VDD / 2
+    with pytest.raises(zq.ZqError):
+        zq.code_at_end(waves, names, VDD)
+
+
+# ============================================================================
+# resistance
+# ============================================================================
+
+def test_resistance_known_answer():
+    assert zq.resistance_ohm(0.6, 0.015) == pytest.approx(40.0)
+    assert zq.resistance_ohm(0.36, 0.006) == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("volts, amps", [(0.6, -0.015), (-0.6, 0.015), (0.6, 0.0),
+                                          (0.0, 0.01), (0.6, math.nan), ("x", 0.01),
+                                          (None, 0.01), (True, 0.01)])
+def test_resistance_bad_input_fails(volts, amps):
+    with pytest.raises(zq.ZqError):
+        zq.resistance_ohm(volts, amps)
+
+
+def test_unit_groups_from_source_currents():
+    # six 240 ohm units at a 0.6 V pad, four at 0.84 V with VDDQ at 1.2 V
+    driver, odt = zq.unit_group_ohms(-0.6 / 40, 0.36 / 60, 1.2, 0.6, 0.84)
+    assert driver == pytest.approx(40.0)
+    assert odt == pytest.approx(60.0)
+
+    # VDDQ enters the termination, not the driver
+    driver, odt = zq.unit_group_ohms(-0.6 / 40, 0.30 / 60, 1.14, 0.6, 0.84)
+    assert driver == pytest.approx(40.0)
+    assert odt == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("pd_amps, odt_amps", [(0.015, 0.006), (-0.015, -0.006)])
+def test_unit_groups_swapped_sign_fails(pd_amps, odt_amps):
+    with pytest.raises(zq.ZqError):
+        zq.unit_group_ohms(pd_amps, odt_amps, 1.2, 0.6, 0.84)
+
+
+def test_unit_groups_pad_above_vddq_fails():
+    with pytest.raises(zq.ZqError):
+        zq.unit_group_ohms(-0.015, 0.006, 0.8, 0.6, 0.84)
+
+
+# ============================================================================
+# bench without its corner
+# ============================================================================
+
+def test_bench_without_corner_fails(tmp_path):
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(root / "benches/zq.py")], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "zq bench failed" in done.stderr
+    assert " = " not in done.stdout
