@@ -29,8 +29,8 @@ DRIVER_PAD_V = 0.6
 ODT_PAD_V = 0.84
 DRIVER_UNITS = 6
 ODT_UNITS = 4
-OFFSET_SPAN_V = 8e-3
-OFFSET_STEPS = 10
+OFFSET_SPAN_V = 6e-3
+OFFSET_STEPS = 11
 
 OUTPUTS = (["replica_en", "pad_comp_clk", "inner_comp_clk"]
            + [f"pd_trial{bit}" for bit in range(4, -1, -1)]
@@ -50,7 +50,7 @@ class BenchError(RuntimeError):
 # ============================================================================
 
 class Corner:
-    def __init__(self):
+    def __init__(self, cells):
         self.name = os.environ.get("SIGNOFF_CORNER", "")
         if not self.name:
             raise BenchError("SIGNOFF_CORNER is not set")
@@ -65,7 +65,7 @@ class Corner:
         self.vddq = self._volts("SIGNOFF_VDDQ")
 
         text = self.netlist.read_text()
-        missing = [cell for cell in CELLS
+        missing = [cell for cell in cells
                    if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M)]
         if missing:
             raise BenchError(f"{self.netlist}: no subcircuit for {', '.join(missing)}")
@@ -310,28 +310,27 @@ print offset_mv"""
 # Main
 # ============================================================================
 
-def main():
-    corner = Corner()
-    report = run_loop(corner)
-    driver, odt = unit_ohms(corner, report["pd_code"], report["pu_code"])
-    offset = comparator_offset_mv(corner)
+def main(arguments):
+    if arguments not in ([], ["offset"]):
+        raise BenchError(f"unknown arguments {arguments} (none, or 'offset' for the comparator alone)")
+    corner = Corner(["zq_comp"] if arguments else CELLS)
+    figures = {}
+    if not arguments:
+        report = run_loop(corner)
+        driver, odt = unit_ohms(corner, report["pd_code"], report["pu_code"])
+        figures.update(pd_code=report["pd_code"], pu_code=report["pu_code"],
+                       driver_ohm=driver, odt_ohm=odt)
+    figures["comp_offset_mv"] = comparator_offset_mv(corner)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = {
-        "pd_code":         report["pd_code"],
-        "pu_code":         report["pu_code"],
-        "driver_ohm":      driver,
-        "odt_ohm":         odt,
-        "comp_offset_mv":  offset,
-        "cpu_s":           usage.ru_utime + usage.ru_stime,
-    }
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, ngspice.SimulationError, waves.WaveformError, zq.ZqError,
             ValueError) as error:
         print(f"zq bench failed: {error}", file=sys.stderr)

@@ -12,8 +12,8 @@
 * Junction areas are the model's defaults for the finger counts given.
 
 * reference divider
-xrd1 vddq ref vss rppd w=1.0u l=100u                    $ 26 kohm each, 23 uA; long so the ratio matches
-xrd2 ref  vss vss rppd w=1.0u l=100u
+xrd1 vddq ref vss rppd w=2.0u l=200u                    $ 26 kohm each, 23 uA; 400 um2 keeps the ratio within 0.1%
+xrd2 ref  vss vss rppd w=2.0u l=200u
 xcr  ref  vss cap_cmim w=16u l=16u                      $ 0.38 pF, divider pole near 30 MHz filters its noise
 
 * preamp bias
@@ -22,35 +22,35 @@ xrbs pbias vss vss rppd w=0.5u l=240u                   $ 125 kohm sets about 5 
 
 * preamp
 xmpt ptail pbias vdd vdd sg13_lv_pmos w=8.0u l=1.0u ng=4   $ 4:1 mirror, 20 uA tail
-xmp1 pa_in  in  ptail vdd sg13_lv_pmos w=16u l=1.0u ng=8   $ 16 um2 each, 0.78 mV sigma for the pair
-xmp2 pa_ref ref ptail vdd sg13_lv_pmos w=16u l=1.0u ng=8
-xrl1 pa_in  vss vss rppd w=1.0u l=115u                  $ 30 kohm, outputs near 0.3 V for the PMOS latch
-xrl2 pa_ref vss vss rppd w=1.0u l=115u
+xmp1 pa_in  in  ptail vdd sg13_lv_pmos w=48u l=1.0u ng=24  $ 48 um2 each, 0.45 mV sigma for the pair
+xmp2 pa_ref ref ptail vdd sg13_lv_pmos w=48u l=1.0u ng=24
+xrl1 pa_in  vss vss rppd w=1.0u l=190u                  $ 50 kohm, 0.5 V drop gives a gain near 10
+xrl2 pa_ref vss vss rppd w=1.0u l=190u
 
 * clock inverter
-xmpc clkb clk vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
-xmnc clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpc clkb clk vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ drives 14 um of tail and reset gates
+xmnc clkb clk vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
 * latch tail, on while clk is high
-xmlt ltail clkb vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=2
+xmlt ltail clkb vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=4
 
 * latch input pair
 * The side whose gate is lower carries more current, so outa wins when in
 * is above the reference.
-xmla dia pa_in  ltail vdd sg13_lv_pmos w=4.0u l=0.5u ng=2   $ 2 um2, its offset divided by the preamp gain
-xmlb dib pa_ref ltail vdd sg13_lv_pmos w=4.0u l=0.5u ng=2
+xmla dia pa_in  ltail vdd sg13_lv_pmos w=8.0u l=0.5u ng=4   $ 4 um2, its offset divided by the preamp gain
+xmlb dib pa_ref ltail vdd sg13_lv_pmos w=8.0u l=0.5u ng=4
 
 * regenerative pair
-xmpa outa outb dia vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
-xmpb outb outa dib vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
-xmna outa outb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
-xmnb outb outa vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmpa outa outb dia vdd sg13_lv_pmos w=4.0u l=0.5u ng=2   $ long channels, regeneration has 5 ns
+xmpb outb outa dib vdd sg13_lv_pmos w=4.0u l=0.5u ng=2
+xmna outa outb vss vss sg13_lv_nmos w=4.0u l=0.5u ng=2   $ 2 um2 each, latch offset near 5 mV before the preamp gain
+xmnb outb outa vss vss sg13_lv_nmos w=4.0u l=0.5u ng=2
 
 * reset low while clk is low
-xmra outa clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmrb outb clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmrc dia  clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmrd dib  clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmra outa clkb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmrb outb clkb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmrc dia  clkb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmrd dib  clkb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
 * latch drivers
 * Two inverters each side keep the SR latch's state-dependent load off the
