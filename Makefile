@@ -8,7 +8,7 @@ CORNER  ?= typical
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: lane test pytest signoff channel plots clean
+.PHONY: lane test pytest signoff channel plots model-parameters clean
 
 # ---- main job: the transistor lane at one corner ----
 lane:
@@ -34,6 +34,13 @@ channel:
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+
+# ---- model parameters from the model bench at each corner ----
+model-parameters:
+	@set -e; for corner in typical slow fast; do \
+	    $(SIGNOFF) sim signoff/dqbyte.toml model --corner $$corner --out build/model-$$corner; \
+	    cp build/model-$$corner/spec/model/$$corner/parameters.json model/parameters/$$corner.json; \
+	done
 
 clean:
 	rm -rf build

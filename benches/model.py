@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py : model bench, block runs, lane model, training on it
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dqlane import ngspice  # noqa: E402
+from model import figures, parameters  # noqa: E402
+from model.decks import BenchError, Corner  # noqa: E402
+from model.lane import LaneModel  # noqa: E402
+
+LOGIC_TRAIN = ROOT / "benches/logic_train.py"
+
+
+# ============================================================================
+# Training and wake on the model
+# ============================================================================
+
+def train(corner, parameters_path):
+    """Run the logic's training and one wake on the model; returns its report, or None."""
+    if not LOGIC_TRAIN.is_file():
+        return None
+    out = corner.folder / "logic_train.json"
+    done = subprocess.run([sys.executable, str(LOGIC_TRAIN), str(parameters_path), str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (corner.folder / "logic_train.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"logic training on the model failed (log {corner.folder / 'logic_train.log'})")
+    try:
+        report = json.loads(out.read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"logic training wrote no readable report: {error}") from None
+    for key in ("codes", "wake_ns"):
+        if key not in report:
+            raise BenchError(f"logic training report has no {key!r}")
+    return report
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def main():
+    corner = Corner()
+    print(f"model bench at {corner.name}: block runs through the corner's header and cells, "
+          f"then the lane model")
+    values, check_run = parameters.measure(corner)
+    path = corner.folder / "parameters.json"
+    path.write_text(json.dumps(values, indent=1) + "\n")
+    (corner.folder / "check.json").write_text(json.dumps(check_run) + "\n")
+    lane = LaneModel(values)
+    report = {}
+
+    # block figures
+    pd_code, odt_code = lane.zq_search()
+    report.update(pd_code=pd_code, odt_code=odt_code,
+                  vref_code32_mv=1e3 * values["vref_v"][32],
+                  preamp_gain=values["preamp"]["small_signal_gain"],
+                  preamp_bandwidth_ghz=values["preamp"]["bandwidth_ghz"],
+                  noise_mv_rms=values["preamp"]["noise_out_mv_rms"],
+                  jitter_ps_rms=values["design"]["random_jitter_ps_rms"],
+                  slicer_code0_mv=values["slicer"]["threshold_mv"][15],
+                  startup_ns=lane.startup_ns(),
+                  bias_start_ns=values["startup"]["bias_ns"],
+                  receiver_start_ns=values["startup"]["receiver_ns"],
+                  vref_settle_ns=values["startup"]["vref_ns"],
+                  strobe_range_ps=values["strobe"]["even_ps"][63] - values["strobe"]["even_ps"][0],
+                  strobe_superposition_ps=values["strobe"]["superposition_error_ps"])
+
+    # the model against its own check run
+    check = figures.check_errors(lane, check_run)
+    report.update(check_pad_error_mv=check["pad_mv"], check_slicer_error_mv=check["slicer_mv"])
+
+    # statistical eye and BER estimate
+    eye = figures.statistical_eye(lane)
+    report.update(eye_height_mv=eye.height_mv, eye_width_ui=eye.width_ui,
+                  ber_centre_log10=math.log10(eye.ber_centre), ber_target=eye.target)
+
+    # strobe window, drift and margin
+    window = figures.strobe_window(lane)
+    s0 = lane.sampling_delay_ps(0) - figures.data_crossing_ps(lane)
+    report.update(s0_ps=s0, window_first_code=window.first, window_last_code=window.last,
+                  window_centre_code=window.centre, window_slip=window.slip,
+                  gate_first_code=min(lane.gate_window()), gate_last_code=max(lane.gate_window()))
+
+    trained = train(corner, path)
+    if trained is None:
+        print(f"note: {LOGIC_TRAIN.relative_to(ROOT)} is not in this tree, so the logic's "
+              f"training and wake are not run and wake_ns is not printed")
+        centre = window.centre
+    else:
+        codes = trained["codes"]
+        centre = int(codes["strobe"])
+        report.update(wake_ns=lane.startup_ns() + float(trained["wake_ns"]),
+                      rtl_wake_ns=float(trained["wake_ns"]),
+                      trained_pd=codes["pd"], trained_odt=codes["odt"],
+                      trained_strobe=centre, trained_gate=codes["gate"],
+                      trained_vref=" ".join(str(v) for v in codes["vref"]),
+                      trained_trim_even=" ".join(str(v) for v in codes["trim_even"]),
+                      trained_trim_odd=" ".join(str(v) for v in codes["trim_odd"]))
+    drift = figures.drift_ps(lane, centre)
+    margin = figures.margin_ps(lane, window, centre)
+    report.update(drift_ps=drift, drift_temp_c=values["strobe"]["drift"]["temp"],
+                  margin_ps=margin, margin_after_drift_ps=margin - abs(drift))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report["cpu_s"] = usage.ru_utime + usage.ru_stime + resource.getrusage(
+        resource.RUSAGE_SELF).ru_utime
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, ValueError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,540 @@
+# ----------------------------------------------------------------------------
+# blocks.py : block runs at one corner for the lane model
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from dqlane import ngspice, waves
+from model import waveform
+from model.decks import BenchError, bits_of, code_sources, plain_deck, pwl, slicer_code_nodes
+
+UI = 625e-12
+DRAM_OHM = 40.0
+DRAM_EDGE = 80e-12
+ZQ_REFERENCE_OHM = 240.0
+UNIT_CODES = 32
+VREF_CODES = 64
+VREF_MID_CODE = 32
+STROBE_PROBE_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+DRIFT_CODES = (0, 63)
+SLICER_PROBE_CODES = (-15, -8, -7, -4, -2, -1, 0, 1, 2, 4, 7, 8, 15)
+STEP_SAMPLE = 5e-12
+
+
+# ============================================================================
+# Parsing and checks
+# ============================================================================
+
+def value(values, name, low=-math.inf, high=math.inf):
+    """A printed figure, present and within its plausible range."""
+    if name not in values:
+        raise BenchError(f"the run printed no {name}")
+    number = values[name]
+    if not math.isfinite(number) or not low <= number <= high:
+        raise BenchError(f"{name} = {number} is outside {low} to {high}")
+    return float(number)
+
+
+def table(values, stem, count, low=-math.inf, high=math.inf):
+    """Figures stem_0 .. stem_{count-1} as an array."""
+    return np.array([value(values, f"{stem}_{index}", low, high) for index in range(count)])
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, any scale name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such output file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two data rows")
+    header = [name.lower() for name in lines[0]]
+    try:
+        data = np.array([[float(field) for field in row] for row in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: a data row is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: rows do not match the header {lines[0]}")
+    columns = {"scale": data[:, 0]}
+    for name in names:
+        if name.lower() not in header:
+            raise BenchError(f"{path}: no column {name}")
+        columns[name] = data[:, header.index(name.lower())]
+    return columns
+
+
+def run(corner, deck, outputs=()):
+    try:
+        return ngspice.run(deck, corner.folder, outputs=outputs)[1]
+    except ngspice.SimulationError as error:
+        raise BenchError(f"block run failed: {error}") from None
+
+
+# ============================================================================
+# Termination units per trim code
+# ============================================================================
+
+def units(corner):
+    """Resistance of one pull-down and one ODT unit per code, pad at 0.6 V and 0.84 V."""
+    lines = [f"vvddq vddq 0 {corner.vddq:g}", f"vvdd vdd 0 {corner.vdd:g}"]
+    control = ["op"]
+    for code in range(UNIT_CODES):
+        trim = " ".join("vdd" if bit else "0" for bit in bits_of(code, 5))
+        for label, pad in (("lo", 0.6), ("hi", 0.84)):
+            lines += [f"vpd{label}{code} pd{label}{code} 0 {pad}",
+                      f"xpd{label}{code} pd{label}{code} vdd {trim} vddq 0 tx_pd_unit",
+                      f"vod{label}{code} od{label}{code} 0 {pad}",
+                      f"xod{label}{code} od{label}{code} vdd {trim} vddq 0 odt_unit"]
+            control += [f"let pd_{label}_ohm_{code} = {pad} / (-i(vpd{label}{code}))",
+                        f"print pd_{label}_ohm_{code}",
+                        f"let odt_{label}_ohm_{code} = ({corner.vddq:g} - {pad}) / i(vod{label}{code})",
+                        f"print odt_{label}_ohm_{code}"]
+    deck = plain_deck(corner, "units.sp", "termination units per trim code", "\n".join(lines),
+                      "\n".join(control))
+    values = run(corner, deck)
+    return {f"{kind}_ohm_{volts}": table(values, f"{kind}_{label}_ohm", UNIT_CODES, 50, 2000).tolist()
+            for kind in ("pd", "odt") for label, volts in (("lo", "0v6"), ("hi", "0v84"))}
+
+
+# ============================================================================
+# Vref ladder per code
+# ============================================================================
+
+def vref_ladder(corner):
+    """Vref of the ladder at every code (V)."""
+    lines = [f"vvddq vddq 0 {corner.vddq:g}"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(6)]
+    lines += ["xladder c5 c4 c3 c2 c1 c0 vref vddq 0 vref_ladder"]
+    control = []
+    for code in range(VREF_CODES):
+        for bit in range(6):
+            control.append(f"alter vc{bit} dc = {corner.vddq * ((code >> bit) & 1):g}")
+        control += ["op", f"let vref_{code} = v(vref)", f"print vref_{code}", "destroy all"]
+    deck = plain_deck(corner, "vref.sp", "vref ladder per code", "\n".join(lines),
+                      "\n".join(control))
+    values = run(corner, deck)
+    levels = table(values, "vref", VREF_CODES, 0.3, 1.3)
+    if np.any(np.diff(levels) <= 0):
+        raise BenchError("the Vref ladder is not monotonic")
+    return levels.tolist()
+
+
+# ============================================================================
+# Preamp transfer, bandwidth and noise
+# ============================================================================
+
+def preamp(corner, odt_code):
+    """DC transfer of the preamp against the pad, its bandwidth and output noise.
+
+    The pad is terminated by the four ODT units and driven from 50 ohm; the
+    preamp is loaded by both slicers in reset, as in the lane.
+    """
+    vdd = corner.vdd
+    odt = " ".join("vdd" if bit else "0" for bit in bits_of(odt_code, 5))
+
+    # source level that puts the pad near Vref code 32 against 60 ohm of ODT
+    pad_source = (0.705 * corner.vddq * (50 + 60) - corner.vddq * 50) / 60
+    lines = [f"vvdd vdd 0 {vdd:g}", f"vvddq vddq 0 {corner.vddq:g}",
+             *code_sources("c", VREF_MID_CODE, 6, corner.vddq),
+             "xladder c5 c4 c3 c2 c1 c0 vref vddq 0 vref_ladder",
+             "xbias vdd nbias vdd 0 rx_bias",
+             f"vpad src 0 dc {pad_source:g} ac 1",
+             "rsrc src pad 50",
+             *[f"xodt{unit} pad vdd {odt} vddq 0 odt_unit" for unit in range(4)],
+             "cw_pad pad 0 80f",
+             "xpre pad vref vdd nbias outp outn vdd 0 rx_preamp",
+             "xeven outp outn 0 qe qeb 0 0 0 0 0 vdd 0 rx_slicer",
+             "xodd outp outn 0 qo qob 0 0 0 0 0 vdd 0 rx_slicer",
+             "cw_outp outp 0 5f", "cw_outn outn 0 5f"]
+    control = ["op",
+               "let vref_v = v(vref)", "print vref_v",
+               "let outcm_v = (v(outp) + v(outn)) / 2", "print outcm_v",
+               "destroy all",
+               "dc vpad -0.8 1.6 0.01",
+               "set wr_singlescale", "set wr_vecnames",
+               "let pad_v = v(pad)", "let out_v = v(outp) - v(outn)",
+               "wrdata preamp_dc.txt pad_v out_v",
+               "destroy all",
+               "ac dec 40 1e6 20e9",
+               "let gain = vm(outp, outn) / vm(pad)",
+               "let gain_db = db(gain)",
+               "let dc_gain = gain[0]", "print dc_gain",
+               "let gain_rel = gain_db - db(dc_gain)",
+               "meas ac bandwidth when gain_rel = -3 fall = 1",
+               "let bandwidth_ghz = bandwidth / 1e9", "print bandwidth_ghz",
+               "destroy all",
+               "noise v(outp, outn) vpad dec 20 1meg 20g",
+               "setplot noise2",
+               "let noise_out_mv = 1e3 * onoise_total", "print noise_out_mv"]
+    deck = plain_deck(corner, "preamp.sp", "preamp transfer, bandwidth and noise",
+                      "\n".join(lines), "\n".join(control))
+    values = run(corner, deck, outputs=["preamp_dc.txt"])
+    columns = read_columns(corner.folder / "preamp_dc.txt", ["pad_v", "out_v"])
+
+    vref = value(values, "vref_v", 0.3, 1.3)
+    pad = columns["pad_v"]
+    out = columns["out_v"]
+    if np.any(np.diff(pad) <= 0):
+        raise BenchError("the pad voltage of the preamp sweep does not rise with the source")
+    return {"vref_v": vref,
+            "input_mv": ((pad - vref) * 1e3).tolist(),
+            "output_mv": (out * 1e3).tolist(),
+            "output_cm_v": value(values, "outcm_v", 0.2, 1.3),
+            "small_signal_gain": value(values, "dc_gain", 0.5, 50),
+            "bandwidth_ghz": value(values, "bandwidth_ghz", 0.1, 50),
+            "noise_out_mv_rms": value(values, "noise_out_mv", 0.0, 100)}
+
+
+# ============================================================================
+# Pad steps through the channel
+# ============================================================================
+
+def pad_loads(pad, odt, pd, tag):
+    """Everything on a controller pad during a read: ODT on, drivers off, wiring."""
+    return ([f"xodt{tag}{unit} {pad} vdd {odt} vddq 0 odt_unit" for unit in range(4)]
+            + [f"xpd{tag}{unit} {pad} drv{tag} {pd} vddq 0 tx_pd_unit" for unit in range(6)]
+            + [f"vdrv{tag} drv{tag} 0 0", f"cw_pad_rx{tag} {pad} 0 40f",
+               f"cw_pad_tx{tag} {pad} 0 40f"])
+
+
+def dram_driver(name, node, changes):
+    """Bench POD pull-down of 40 ohm with 80 ps edges; changes are (time, on) pairs."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for time, on in changes:
+        points += [(time, level), (time + DRAM_EDGE, float(on))]
+        level = float(on)
+    return [f"v{name}c {name}c 0 {pwl(points)}",
+            f"b{name} {node} 0 i = v({node}) / {DRAM_OHM:g} * v({name}c)"]
+
+
+CHECK_DRIVERS = {"dq": ((0.5e-9, 1), (4.5e-9, 0)),
+                 "n1": ((8.5e-9, 1), (12.5e-9, 0)),
+                 "n2": ((16.5e-9, 1), (20.5e-9, 0))}
+CHECK_STOP = 24.5e-9
+
+
+def dq_check(corner, odt_code, pd_code, vref_v):
+    """Transistor DQ pad and slicer input for one zero of the victim, then of each neighbour.
+
+    The model is held against this run: its pad and slicer input for the same
+    drivers must agree with these waveforms.
+    """
+    odt = " ".join("vdd" if bit else "0" for bit in bits_of(odt_code, 5))
+    pd = " ".join("vdd" if bit else "0" for bit in bits_of(pd_code, 5))
+    lines = [f"vvdd vdd 0 {corner.vdd:g}", f"vvddq vddq 0 {corner.vddq:g}",
+             *pad_loads("dq", odt, pd, "q"),
+             "xbias vdd nbias vdd 0 rx_bias",
+             f"vvref vrefs 0 {vref_v:g}", "rvref vrefs vref 1k", "cvref vref 0 0.8p",
+             "xpre dq vref vdd nbias outp outn vdd 0 rx_preamp",
+             "xeven outp outn 0 qe qeb 0 0 0 0 0 vdd 0 rx_slicer",
+             "xodd outp outn 0 qo qob 0 0 0 0 0 vdd 0 rx_slicer",
+             "cw_outp outp 0 5f", "cw_outn outn 0 5f",
+             "xch dq dq_dram n1 n1_dram n2 n2_dram channel_dq",
+             "rctl_n1 n1 vddq 60", "rctl_n2 n2 vddq 60",
+             *dram_driver("dram", "dq_dram", CHECK_DRIVERS["dq"]),
+             *dram_driver("nb1", "n1_dram", CHECK_DRIVERS["n1"]),
+             *dram_driver("nb2", "n2_dram", CHECK_DRIVERS["n2"]),
+             ".include channel/channel.sp",
+             f".tran {STEP_SAMPLE * 1e12:g}p {CHECK_STOP * 1e9:g}n 0 20p"]
+    control = ["run", "set wr_singlescale", "set wr_vecnames",
+               "let slicer_in = v(outp) - v(outn)",
+               "linearize", "wrdata dq_check.txt v(dq) slicer_in"]
+    deck = plain_deck(corner, "dq_check.sp", "DQ pad and slicer input, one zero on each line",
+                      "\n".join(lines), "\n".join(control))
+    run(corner, deck, outputs=["dq_check.txt"])
+    wave = waves.read_wrdata(corner.folder / "dq_check.txt", ["v(dq)", "slicer_in"],
+                             t_stop=CHECK_STOP)
+    grid = STEP_SAMPLE * np.arange(int(round(CHECK_STOP / STEP_SAMPLE)))
+    return {"sample_ps": STEP_SAMPLE * 1e12, "vref_v": vref_v,
+            "drivers_ns": {line: [[1e9 * t, on] for t, on in changes]
+                           for line, changes in CHECK_DRIVERS.items()},
+            "pad_v": np.round(np.interp(grid, wave["time"], wave["v(dq)"]), 5).tolist(),
+            "slicer_in_mv": np.round(1e3 * np.interp(grid, wave["time"], wave["slicer_in"]),
+                                     2).tolist()}
+
+
+INJECTION_AMPS = 0.010                  # near the DRAM driver's current at the low level
+INJECTION_WINDOW = 6.0e-9
+
+
+def injection(corner, odt_code, pd_code, line, name):
+    """Response of the channel and the controller's pads to a current step at one DRAM end.
+
+    The DRAM ends are open, as with every driver off, and the controller pads
+    carry their read-time loads. Returns the voltages of the probed nodes less
+    their idle level, per ampere (ohm), sampled from the step, and their
+    settled values from an operating point with the current held on.
+    """
+    odt = " ".join("vdd" if bit else "0" for bit in bits_of(odt_code, 5))
+    pd = " ".join("vdd" if bit else "0" for bit in bits_of(pd_code, 5))
+    start = 0.2e-9
+    tstop = start + INJECTION_WINDOW
+    node, probes = {"dq": ("dq_dram", ("dq_dram", "dq")),
+                    "n1": ("n1_dram", ("dq",)),
+                    "n2": ("n2_dram", ("dq",)),
+                    "dqs": ("dqs_t_dram", ("dqs_t_dram", "dqs_t"))}[line]
+    step = pwl([(0.0, 0.0), (start, 0.0), (start + 10e-12, INJECTION_AMPS)])
+    lines = [f"vvdd vdd 0 {corner.vdd:g}", f"vvddq vddq 0 {corner.vddq:g}",
+             "xbias vdd nbias vdd 0 rx_bias",
+             *pad_loads("dq", odt, pd, "q"),
+             f"vvref vrefs 0 {0.705 * corner.vddq:g}", "rvref vrefs vref 1k", "cvref vref 0 0.8p",
+             "xpre dq vref vdd nbias outp outn vdd 0 rx_preamp",
+             "cw_outp outp 0 25f", "cw_outn outn 0 25f",
+             "xch dq dq_dram n1 n1_dram n2 n2_dram channel_dq",
+             "rctl_n1 n1 vddq 60", "rctl_n2 n2 vddq 60",
+             f"istep {node} 0 {step}", f"ihold {node} 0 dc 0",
+             ".include channel/channel.sp",
+             f".tran {STEP_SAMPLE * 1e12:g}p {tstop * 1e9:g}n 0 20p"]
+    if line == "dqs":
+        lines += [*pad_loads("dqs_t", odt, pd, "t"),
+                  "xprs dqs_t dqs_c vdd nbias ampp ampn vdd 0 rx_preamp",
+                  f"vdqs_c dqs_cs 0 {corner.vddq:g}", "rdqs_c dqs_cs dqs_c 1k",
+                  "camp ampp 0 8f", "camn ampn 0 8f",
+                  "xcht dqs_t dqs_t_dram channel_line"]
+    control = ["op"] + [f"let idle_{probe} = v({probe})" for probe in probes] + \
+              [f"print idle_{probe}" for probe in probes] + \
+              ["destroy all", f"alter ihold dc = {INJECTION_AMPS:g}", "op"] + \
+              [f"let settled_{probe} = v({probe})" for probe in probes] + \
+              [f"print settled_{probe}" for probe in probes] + \
+              ["destroy all", "alter ihold dc = 0", "run", "set wr_singlescale", "set wr_vecnames",
+               "linearize", f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in probes)]
+    deck = plain_deck(corner, f"{name}.sp", f"channel response to a current step at {node}",
+                      "\n".join(lines), "\n".join(control))
+    values = run(corner, deck, outputs=[f"{name}.txt"])
+    wave = waves.read_wrdata(corner.folder / f"{name}.txt", [f"v({p})" for p in probes],
+                             t_stop=tstop)
+    grid = start + STEP_SAMPLE * np.arange(int(round(INJECTION_WINDOW / STEP_SAMPLE)))
+    responses = {}
+    for probe in probes:
+        idle = value(values, f"idle_{probe}", 0.0, 1.5)
+        settled = value(values, f"settled_{probe}", 0.0, 1.5)
+        trace = np.interp(grid, wave["time"], wave[f"v({probe})"])
+        responses[probe] = {"ohm": np.round((trace - idle) / INJECTION_AMPS, 4).tolist(),
+                            "settled_ohm": (settled - idle) / INJECTION_AMPS,
+                            "idle_v": idle}
+    return responses
+
+
+# ============================================================================
+# Strobe path per code, at the corner's and the other temperature
+# ============================================================================
+
+def strobe_path(corner, codes, header=None, name="strobe_path"):
+    """Strobe preamp output to slicer clock, both edges, at each code (ps).
+
+    The DQS pads are driven differentially at POD levels through 50 ohm, one
+    high UI after a static low, as in the preamble. Delays run from the zero
+    crossing of the strobe preamp's output to the rising slicer clock (dqs_d
+    for the rising strobe edge, dqs_db for the falling one).
+    """
+    vdd, vddq = corner.vdd, corner.vddq
+    low = 0.4 * vddq
+    edge_t = 0.5e-9
+    true = [(0.0, low), (edge_t, low), (edge_t + DRAM_EDGE, vddq),
+            (edge_t + UI, vddq), (edge_t + UI + DRAM_EDGE, low)]
+    comp = [(t, vddq + low - v) for t, v in true]
+    lines = [f"vvdd vdd 0 {vdd:g}",
+             f"vpt dqs_ts 0 {pwl(true)}", "rpt dqs_ts dqs_t 50",
+             f"vpc dqs_cs 0 {pwl(comp)}", "rpc dqs_cs dqs_c 50",
+             "xbias vdd nbias vdd 0 rx_bias",
+             "xrx dqs_t dqs_c vdd nbias dqs dqsb vdd 0 dqs_rx",
+             "xgate dqs vdd gated gatedb vdd 0 dqs_gate",
+             "xdly gated dqs_d dqs_db c5 c4 c3 c2 c1 c0 vdd 0 dqs_delay",
+             "cw_dqs_d dqs_d 0 45f", "cw_dqs_db dqs_db 0 45f"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(6)]
+    half = vdd / 2
+    control = []
+    for code in codes:
+        for bit in range(6):
+            control.append(f"alter vc{bit} dc = {vdd * ((code >> bit) & 1):g}")
+        tstop = 3.5 + 0.04 * code
+        control += [f"tran 20p {tstop:g}n",
+                    "let amp = v(xrx.ampp) - v(xrx.ampn)",
+                    "meas tran amp_rise when amp = 0 rise = 1",
+                    "meas tran amp_fall when amp = 0 fall = 1",
+                    f"meas tran clk_even when v(dqs_d) = {half:g} rise = 1",
+                    f"meas tran clk_odd when v(dqs_db) = {half:g} rise = 1",
+                    f"let even_ps_{code} = 1e12 * (clk_even - amp_rise)",
+                    f"let odd_ps_{code} = 1e12 * (clk_odd - amp_fall)",
+                    f"print even_ps_{code} odd_ps_{code}"]
+        if code == codes[0]:
+            control += [f"meas tran conv when v(dqs) = {half:g} rise = 1",
+                        "let conv_ps = 1e12 * (conv - amp_rise)", "print conv_ps"]
+        control.append("destroy all")
+    deck = plain_deck(corner, f"{name}.sp", "strobe path per code", "\n".join(lines),
+                      "\n".join(control), header=header,
+                      levels=("dqs_delay", "dqs_rx"))
+    values = run(corner, deck)
+    even = {code: value(values, f"even_ps_{code}", 20, 8000) for code in codes}
+    odd = {code: value(values, f"odd_ps_{code}", 20, 8000) for code in codes}
+    return even, odd, value(values, "conv_ps", 1, 2000)
+
+
+def code_table(measured):
+    """Delay at all 64 codes from code 0 and the single-bit codes (superposition).
+
+    Returns the table and its error at code 63 against the measured value there.
+    """
+    for code in (0, 1, 2, 4, 8, 16, 32, 63):
+        if code not in measured:
+            raise ValueError(f"the strobe table needs code {code}")
+    increments = [measured[1 << bit] - measured[0] for bit in range(6)]
+    delays = np.array([measured[0] + sum(increments[bit] for bit in range(6) if (code >> bit) & 1)
+                       for code in range(64)])
+    return delays, float(measured[63] - delays[63])
+
+
+# ============================================================================
+# Slicer threshold per signed trim code
+# ============================================================================
+
+LOOP_CLOCKS = 22
+AVERAGE_CLOCKS = 8
+LOOP_STEP_MV = (8.0, 1.0)               # first and last step of the tracking loop
+SLICER_CLOCK = 1.25e-9
+
+
+def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE_CODES):
+    """Input threshold of the slicer at each code, one tracking loop each (mV).
+
+    Each slicer's differential input is integrated down while it decides 1 and
+    up while it decides 0, through the preamp's 2.2 kohm output resistance. The
+    step starts at 8 mV a clock and shrinks to 1 mV, so the loop slews first and
+    then dithers finely. The input starts at a guess from the design's trim
+    step, and its mean over the last AVERAGE_CLOCKS clocks is the threshold.
+    """
+    vdd = corner.vdd
+    first, last = LOOP_STEP_MV
+    gain = first * 1e-3 * 1e-12 / ((vdd / 2) * SLICER_CLOCK)        # A/V into 1 pF
+    start = 0.5e-9
+    tstop = start + LOOP_CLOCKS * SLICER_CLOCK
+    average_from = tstop - AVERAGE_CLOCKS * SLICER_CLOCK
+    decay = (average_from - start) / math.log(first / last)
+    shrink = f"max(exp(-(time - {start:g}) / {decay:g}), {last / first:g})"
+    lines = [f"vvdd vdd 0 {vdd:g}",
+             f"vclk clks 0 pulse(0 {vdd:g} {start * 1e9:g}n 40p 40p 585p {SLICER_CLOCK * 1e9:g}n)",
+             "rclk clks clk 100", "cclk clk 0 20f",
+             f"vcm cm 0 {output_cm_v:g}"]
+    for index, code in enumerate(codes):
+        guess = guess_mv_per_code * code * 1e-3
+        lines += [f"cint{index} lvl{index} 0 1p", f"rint{index} lvl{index} 0 1g",
+                  f"bint{index} lvl{index} 0 i = (time > {start:g} ? 1 : 0) * {gain:g} * "
+                  f"{shrink} * (v(q{index}) - {vdd / 2:g})",
+                  f"bp{index} sp{index} 0 v = v(cm) + (v(lvl{index}) + {guess:g}) / 2",
+                  f"bn{index} sn{index} 0 v = v(cm) - (v(lvl{index}) + {guess:g}) / 2",
+                  f"rp{index} sp{index} inp{index} 2.2k", f"rn{index} sn{index} inn{index} 2.2k",
+                  f"cp{index} inp{index} 0 10f", f"cn{index} inn{index} 0 10f",
+                  f"x{index} inp{index} inn{index} clk q{index} qb{index} "
+                  f"{slicer_code_nodes(code)} vdd 0 rx_slicer",
+                  f"cq{index} q{index} 0 5f", f"cqb{index} qb{index} 0 5f"]
+    control = [f"tran 20p {tstop * 1e9:g}n"]
+    for index, code in enumerate(codes):
+        guess = guess_mv_per_code * code
+        control += [f"meas tran mean{index} avg v(lvl{index}) from = {average_from:g} to = {tstop:g}",
+                    f"meas tran low{index} min v(lvl{index}) from = {average_from:g} to = {tstop:g}",
+                    f"meas tran high{index} max v(lvl{index}) from = {average_from:g} to = {tstop:g}",
+                    f"let threshold_mv_{index} = 1e3 * mean{index} + {guess:g}",
+                    f"let dither_mv_{index} = 1e3 * (high{index} - low{index})",
+                    f"print threshold_mv_{index} dither_mv_{index}"]
+    deck = plain_deck(corner, "slicer_trim.sp", "slicer threshold per trim code",
+                      "\n".join(lines), "\n".join(control))
+    values = run(corner, deck)
+
+    measured = {}
+    for index, code in enumerate(codes):
+        dither = value(values, f"dither_mv_{index}", 0, 1000)
+        # a loop that is still slewing has not found its threshold
+        if dither > 4 * last:
+            raise BenchError(f"slicer code {code}: the tracking loop did not settle "
+                             f"(it moved {dither:.1f} mV over the averaging window)")
+        measured[code] = value(values, f"threshold_mv_{index}", -500, 500)
+    return measured
+
+
+def slicer_table(measured):
+    """Threshold at every signed code -15..15 (mV), index 0 for code -15.
+
+    The trim capacitors do not add linearly (code 7 gives more than code 8 here),
+    so each side's codes are read off a curve: the sum of the code's single-bit
+    steps, mapped through the measured values at codes 7 and 15.
+    """
+    needed = (-15, -8, -7, -4, -2, -1, 0, 1, 2, 4, 7, 8, 15)
+    for code in needed:
+        if code not in measured:
+            raise ValueError(f"the slicer table needs code {code}")
+    zero = measured[0]
+    table_mv = []
+    for code in range(-15, 16):
+        side = 1 if code >= 0 else -1
+        steps = [measured[side * (1 << bit)] - zero for bit in range(4)]
+
+        def linear(magnitude):
+            return sum(steps[bit] for bit in range(4) if (magnitude >> bit) & 1)
+
+        points = sorted([(0.0, 0.0)] + [(steps[bit], steps[bit]) for bit in range(4)]
+                        + [(linear(m), measured[side * m] - zero) for m in (7, 15)],
+                        key=lambda point: side * point[0])
+        sums = np.array([side * point[0] for point in points])
+        values = np.array([point[1] for point in points])
+        table_mv.append(float(zero + np.interp(side * linear(abs(code)), sums, values)))
+    return table_mv
+
+
+# ============================================================================
+# Start-up of bias, receivers and Vref
+# ============================================================================
+
+def startup(corner, odt_code):
+    """Enable to ready of the bias and receiver, and Vref settling after a full-scale code step.
+
+    Enable and the code step come together at 20 ns, as at wake. The pad sits
+    at its low level, so the preamp output must swing from zero to its full
+    negative value. Ready is the last entry into 1% of nbias's final value, 10%
+    of the preamp output's and half an LSB of Vref's.
+    """
+    vdd, vddq = corner.vdd, corner.vddq
+    odt = " ".join("vdd" if bit else "0" for bit in bits_of(odt_code, 5))
+    wake = 20e-9
+    tstop = 420e-9
+    enable = pwl([(0, 0), (wake, 0), (wake + 100e-12, vdd)])
+    code = pwl([(0, 0), (wake, 0), (wake + 100e-12, vddq)])
+    lines = [f"vvdd vdd 0 {vdd:g}", f"vvddq vddq 0 {vddq:g}",
+             f"vens ens 0 {enable}", "rens ens en 200",
+             *[f"vc{bit} cs{bit} 0 {code}" for bit in range(6)],
+             *[f"rc{bit} cs{bit} c{bit} 200" for bit in range(6)],
+             "xladder c5 c4 c3 c2 c1 c0 vref vddq 0 vref_ladder",
+             "xbias en nbias vdd 0 rx_bias",
+             f"vpad pads 0 {0.4 * vddq:g}", "rpad pads pad 40",
+             *[f"xodt{unit} pad vdd {odt} vddq 0 odt_unit" for unit in range(4)],
+             "xpre pad vref en nbias outp outn vdd 0 rx_preamp",
+             f"vcm cm 0 {0.7 * vddq:g}",
+             "xdqs cm cm en nbias dsp dsn vdd 0 rx_preamp",
+             "cw_outp outp 0 15f", "cw_outn outn 0 15f", "cdsp dsp 0 15f", "cdsn dsn 0 15f"]
+    final = tstop - 10e-9
+    control = [f"tran 50p {tstop * 1e9:g}n 0 1n",
+               f"meas tran nbias_end find v(nbias) at = {final:g}",
+               "let outd = v(outp) - v(outn)",
+               f"meas tran out_end find outd at = {final:g}",
+               f"meas tran vref_end find v(vref) at = {final:g}",
+               "let nbias_error = abs(v(nbias) - nbias_end) / abs(nbias_end)",
+               "let out_error = abs(outd - out_end) / abs(out_end)",
+               "let vref_error = abs(v(vref) - vref_end)",
+               "meas tran bias_ready when nbias_error = 0.01 cross = last",
+               "meas tran rx_ready when out_error = 0.1 cross = last",
+               f"meas tran vref_settled when vref_error = {0.5 * 0.4 * vddq / 63:g} cross = last",
+               f"let bias_ns = 1e9 * (bias_ready - {wake:g})",
+               f"let receiver_ns = 1e9 * (rx_ready - {wake:g})",
+               f"let vref_ns = 1e9 * (vref_settled - {wake:g})",
+               "let out_end_mv = 1e3 * out_end",
+               "print bias_ns receiver_ns vref_ns out_end_mv"]
+    deck = plain_deck(corner, "startup.sp", "bias, receiver and Vref start-up", "\n".join(lines),
+                      "\n".join(control))
+    values = run(corner, deck)
+    return {"bias_ns": value(values, "bias_ns", 0, 400),
+            "receiver_ns": value(values, "receiver_ns", 0, 400),
+            "vref_ns": value(values, "vref_ns", 0, 400),
+            "receiver_output_mv": value(values, "out_end_mv", -2000, -100)}

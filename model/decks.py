@@ -1,0 +1,137 @@
+# ----------------------------------------------------------------------------
+# decks.py : corner environment and deck writing for block runs
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CELLS = [
+    "mux2", "div2", "dff",
+    "tx_predrv", "tx_pd_unit", "odt_unit",
+    "vref_ladder", "rx_bias", "rx_preamp", "rx_slicer",
+    "dqs_conv", "dqs_dly_stage", "dqs_gate",
+]
+
+TEMPERATURE_RANGE = (-40.0, 125.0)
+
+
+class BenchError(RuntimeError):
+    """Bad input to a block run, or a run whose figures cannot be used."""
+
+
+# ============================================================================
+# Corner
+# ============================================================================
+
+class Corner:
+    """The corner that signoff hands a command bench, read from its environment."""
+
+    def __init__(self, environment=None, cells=CELLS):
+        environment = os.environ if environment is None else environment
+        names = [c["name"] for c in
+                 tomllib.loads((ROOT / "signoff/dqbyte.limits.toml").read_text())["corner"]]
+        self.name = environment.get("SIGNOFF_CORNER", "")
+        if self.name not in names:
+            raise BenchError(f"unknown corner {self.name!r} (known: {', '.join(names)})")
+
+        self.header = _file(environment, "SIGNOFF_HEADER")
+        self.netlist = _file(environment, "SIGNOFF_NETLIST")
+        folder = environment.get("SIGNOFF_DIR", "")
+        if not folder or not Path(folder).is_dir():
+            raise BenchError(f"SIGNOFF_DIR {folder!r} is not a folder")
+        self.folder = Path(folder)
+        self.vdd = _volts(environment, "SIGNOFF_VDD")
+        self.vddq = _volts(environment, "SIGNOFF_VDDQ")
+        self.process = environment.get("SIGNOFF_PROCESS", "")
+        try:
+            self.temp = float(environment.get("SIGNOFF_TEMP", ""))
+        except ValueError:
+            raise BenchError("SIGNOFF_TEMP is not set to a number") from None
+
+        text = self.netlist.read_text()
+        missing = [cell for cell in cells
+                   if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M)]
+        if missing:
+            raise BenchError(f"{self.netlist}: no subcircuit for {', '.join(missing)}")
+        if not re.search(r"^\s*\.temp\s+\S+", self.header.read_text(), re.I | re.M):
+            raise BenchError(f"{self.header}: no .temp line")
+
+    @property
+    def other_temp(self):
+        """The end of the temperature range farther from the corner's own."""
+        low, high = TEMPERATURE_RANGE
+        return low if abs(self.temp - low) > abs(self.temp - high) else high
+
+    def header_at(self, temp):
+        """A copy of the corner's header at another temperature."""
+        text = re.sub(r"^\s*\.temp\s+\S+", f".temp {temp:g}", self.header.read_text(),
+                      flags=re.I | re.M)
+        path = self.folder / f"header_{temp:g}C.spice"
+        path.write_text(text)
+        return path
+
+    def describe(self):
+        return {"name": self.name, "process": self.process, "vdd": self.vdd,
+                "vddq": self.vddq, "temp": self.temp}
+
+
+def _file(environment, name):
+    value = environment.get(name, "")
+    if not value or not Path(value).is_file():
+        raise BenchError(f"{name} {value!r} is not a file")
+    return Path(value)
+
+
+def _volts(environment, name):
+    try:
+        value = float(environment[name])
+    except (KeyError, ValueError):
+        raise BenchError(f"{name} is not set to a number") from None
+    if not 0.9 < value < 1.5:
+        raise BenchError(f"{name} = {value} V is outside 0.9 to 1.5 V")
+    return value
+
+
+# ============================================================================
+# Deck text
+# ============================================================================
+
+def bits_of(code, width):
+    """Bits of a code, MSB first."""
+    return [(code >> bit) & 1 for bit in reversed(range(width))]
+
+
+def code_sources(prefix, code, width, high):
+    """Static code sources named PREFIXn on nodes PREFIXn, MSB first."""
+    return [f"v{prefix}{width - 1 - index} {prefix}{width - 1 - index} 0 {high * bit:g}"
+            for index, bit in enumerate(bits_of(code, width))]
+
+
+def slicer_code_nodes(signed, high_node="vdd"):
+    """t4..t0 nodes of a signed slicer trim code: t4 is the side, t3..t0 the size."""
+    if not -15 <= signed <= 15:
+        raise ValueError(f"slicer code {signed} is outside -15..15")
+    side = 1 if signed >= 0 else 0
+    magnitude = abs(signed)
+    bits = [side] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
+    return " ".join(high_node if bit else "0" for bit in bits)
+
+
+def pwl(points):
+    """PWL source text from (time s, value V) points."""
+    body = " ".join(f"{t * 1e12:.3f}p {v:.5g}" for t, v in points)
+    return f"pwl({body})"
+
+
+def plain_deck(corner, name, title, body, control, header=None, levels=()):
+    """A deck with the corner's header and cells, one thread, and a control block."""
+    header = corner.header if header is None else header
+    includes = "".join(f".include spice/{level}.sp\n" for level in levels)
+    path = corner.folder / name
+    path.write_text(f"{title}\n.include {header}\n.include {corner.netlist}\n{includes}"
+                    f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    return path
