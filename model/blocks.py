@@ -77,6 +77,24 @@ def run(corner, deck, outputs=()):
 # Termination units per trim code
 # ============================================================================
 
+def unit_ohms(pad_v, current_a, pull, vddq):
+    """Resistance of a unit from its pad voltage and the current into the pad source.
+
+    ngspice gives a source's current positive into its + node. A pull-down
+    unit draws current out of the pad source (negative), a pull-up pushes it in.
+    """
+    current = np.asarray(current_a, dtype=float)
+    if pull == "down":
+        volts, current = pad_v, -current
+    elif pull == "up":
+        volts = vddq - pad_v
+    else:
+        raise ValueError(f"pull must be 'down' or 'up', got {pull!r}")
+    if np.any(current <= 0) or volts <= 0:
+        raise BenchError(f"a pull-{pull} unit carries current the wrong way or none")
+    return volts / current
+
+
 def units(corner):
     """Resistance of one pull-down and one ODT unit per code, pad at 0.6 V and 0.84 V."""
     lines = [f"vvddq vddq 0 {corner.vddq:g}", f"vvdd vdd 0 {corner.vdd:g}"]
@@ -88,15 +106,21 @@ def units(corner):
                       f"xpd{label}{code} pd{label}{code} vdd {trim} vddq 0 tx_pd_unit",
                       f"vod{label}{code} od{label}{code} 0 {pad}",
                       f"xod{label}{code} od{label}{code} vdd {trim} vddq 0 odt_unit"]
-            control += [f"let pd_{label}_ohm_{code} = {pad} / (-i(vpd{label}{code}))",
-                        f"print pd_{label}_ohm_{code}",
-                        f"let odt_{label}_ohm_{code} = ({corner.vddq:g} - {pad}) / i(vod{label}{code})",
-                        f"print odt_{label}_ohm_{code}"]
+            control += [f"let pd_{label}_a_{code} = i(vpd{label}{code})",
+                        f"let odt_{label}_a_{code} = i(vod{label}{code})",
+                        f"print pd_{label}_a_{code} odt_{label}_a_{code}"]
     deck = plain_deck(corner, "units.sp", "termination units per trim code", "\n".join(lines),
                       "\n".join(control))
     values = run(corner, deck)
-    return {f"{kind}_ohm_{volts}": table(values, f"{kind}_{label}_ohm", UNIT_CODES, 50, 2000).tolist()
-            for kind in ("pd", "odt") for label, volts in (("lo", "0v6"), ("hi", "0v84"))}
+    result = {}
+    for label, pad, volts in (("lo", 0.6, "0v6"), ("hi", 0.84, "0v84")):
+        for kind, pull in (("pd", "down"), ("odt", "up")):
+            current = table(values, f"{kind}_{label}_a", UNIT_CODES, -1.0, 1.0)
+            ohms = unit_ohms(pad, current, pull, corner.vddq)
+            if np.any(ohms < 50) or np.any(ohms > 2000):
+                raise BenchError(f"{kind} unit resistance outside 50 to 2000 ohm at {pad} V")
+            result[f"{kind}_ohm_{volts}"] = np.round(ohms, 3).tolist()
+    return result
 
 
 # ============================================================================

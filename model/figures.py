@@ -99,8 +99,8 @@ def replay_eye(lane, bits, neighbours, vref_code, odt_code):
 PIN_SEEDS = (0x7F, 0x35, 0x5A, 0x11, 0x22, 0x33, 0x44, 0x55)
 
 
-def strobe_window(lane, pin=0, vref_code=32, trim=0):
-    """Passing strobe codes of one pin on PRBS7 bursts, at the first whole window."""
+def pass_map(lane, pin=0, vref_code=32, trim=0):
+    """Whether one pin reads PRBS7 bursts without error at each strobe code, and its slip."""
     pattern = np.array([prbs.prbs7(BURST_BITS, seed=seed) for seed in PIN_SEEDS])
     bits = pattern[pin]
     pd, odt = lane.zq_search()
@@ -115,6 +115,12 @@ def strobe_window(lane, pin=0, vref_code=32, trim=0):
                   for slip in range(8)]
         passing.append(min(errors) == 0)
         slips.append(int(np.argmin(errors)))
+    return passing, slips
+
+
+def strobe_window(lane, pin=0, vref_code=32, trim=0):
+    """Passing strobe codes of one pin on PRBS7 bursts, at the first whole window."""
+    passing, slips = pass_map(lane, pin, vref_code, trim)
     runs = []
     start = None
     for code, ok in enumerate(passing + [False]):

@@ -12,7 +12,7 @@ TAIL_TAU_PS = (200.0, 100000.0)
 
 
 # ============================================================================
-# Edge responses
+# Step tails
 # ============================================================================
 
 def extended_step(step_mv, settled_mv, sample_ps, length):
@@ -46,42 +46,6 @@ def extended_step(step_mv, settled_mv, sample_ps, length):
         tau = min(max(tau, TAIL_TAU_PS[0]), TAIL_TAU_PS[1])
         tail = settled_mv + residual_end * np.exp(-extra / tau)
     return np.concatenate((step, tail))
-
-
-def edge_times(bits, ui_ps, idle=1):
-    """Times and senses (+1 rise, -1 fall) of a pattern's transitions, idle level around it."""
-    bits = np.asarray(bits, dtype=np.int8)
-    padded = np.concatenate(([idle], bits, [idle]))
-    change = np.diff(padded)
-    index = np.nonzero(change)[0]
-    return index * ui_ps, change[index].astype(int)
-
-
-def superpose(grid_ps, edges, senses, rise, fall, sample_ps):
-    """Sum of rise and fall responses launched at the given times, on a time grid.
-
-    Edges are placed on the nearest grid sample, so their times should be
-    multiples of the sample time; a common skew is applied afterwards.
-    """
-    impulses = {1: np.zeros(grid_ps.size), -1: np.zeros(grid_ps.size)}
-    position = np.rint((np.asarray(edges, dtype=float) - grid_ps[0]) / sample_ps).astype(int)
-    for index, sense in zip(position, senses):
-        if 0 <= index < grid_ps.size:
-            impulses[int(sense)][index] += 1.0
-        elif index < 0:
-            raise ValueError("an edge falls before the start of the grid")
-    total = np.zeros(grid_ps.size)
-    for sense, response in ((1, rise), (-1, fall)):
-        if impulses[sense].any():
-            total += fftconvolve(impulses[sense], response[:grid_ps.size])[:grid_ps.size]
-    return total
-
-
-def delayed(grid_ps, signal, delay_ps):
-    """A waveform on a grid, delayed by a fraction of a sample or more."""
-    if delay_ps == 0:
-        return signal
-    return np.interp(grid_ps - delay_ps, grid_ps, signal)
 
 
 # ============================================================================
@@ -154,44 +118,46 @@ def driver_control(bits, ui_ps, edge_ps, grid_ps, delay_ps=0.0):
     return previous + (level - previous) * ramp
 
 
-def response_kernel(ohm, settled_ohm, sample_ps, length):
-    """A measured current-step response carried on to length samples (ohm)."""
-    return extended_step(ohm, settled_ohm, sample_ps, length)
-
-
 def driver_current(control, driver_ohm, self_ohm, self_settled_ohm, idle_v, sample_ps):
     """Current of the DRAM pull-down, solved sample by sample against the line it drives.
 
     The pull-down is a conductance control/driver_ohm at the DRAM end, whose
     voltage is the idle level plus the line's response to the current so far.
-    The measured window of the line's step response is convolved directly and
-    its tail as one exponential, carried recursively.
+    The line's response is taken one sample early, so that the newest current
+    step enters its own sample and the update is implicit (stable for any
+    conductance). The measured window is convolved directly and its tail as
+    one exponential, carried recursively.
     """
     control = np.asarray(control, dtype=float)
-    kernel = np.asarray(self_ohm, dtype=float)
+    kernel = np.asarray(self_ohm, dtype=float)[1:]
     window = kernel.size
     final = float(self_settled_ohm)
     tail = extended_step(kernel, final, sample_ps, window + 2)
     end = kernel[-1]
     ratio = (tail[-1] - final) / (tail[-2] - final) if tail[-2] != final else 0.0
-    reversed_kernel = kernel[:0:-1]             # s[window-1] .. s[1]
+    reversed_kernel = kernel[:0:-1]             # s'[window-1] .. s'[1]
+    newest = kernel[0]
 
     steps = np.zeros(control.size)
     current = np.zeros(control.size)
     total = 0.0
     recursive = 0.0
+    previous = 0.0
     for n in range(control.size):
         if n - window >= 0:
             total += steps[n - window]
             recursive = ratio * (recursive + steps[n - window])
         if control[n] == 0.0:
-            steps[n] = -(current[n - 1] if n else 0.0)
+            steps[n] = -previous
+            previous = 0.0
             continue
         start = max(0, n - window + 1)
-        direct = np.dot(steps[start:n], reversed_kernel[window - 1 - (n - start):]) if n else 0.0
-        volts = idle_v + direct + final * total + (end - final) * recursive
-        current[n] = control[n] / driver_ohm * volts
-        steps[n] = current[n] - (current[n - 1] if n else 0.0)
+        past = np.dot(steps[start:n], reversed_kernel[window - 1 - (n - start):]) if n else 0.0
+        volts = idle_v + past + final * total + (end - final) * recursive
+        conductance = control[n] / driver_ohm
+        current[n] = conductance * (volts - newest * previous) / (1.0 - conductance * newest)
+        steps[n] = current[n] - previous
+        previous = current[n]
     return current
 
 

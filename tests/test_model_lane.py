@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# test_model_lane.py : lane model answers at the typical corner
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dqlane.prbs import prbs7
+from model import figures
+from model.lane import LaneModel
+
+ROOT = Path(__file__).resolve().parent.parent
+TYPICAL = ROOT / "model/parameters/typical.json"
+SEEDS = (0x7F, 0x35, 0x5A, 0x11, 0x22, 0x33, 0x44, 0x55)
+
+
+@pytest.fixture(scope="module")
+def lane():
+    return LaneModel.from_file(TYPICAL)
+
+
+@pytest.fixture(scope="module")
+def window(lane):
+    return figures.strobe_window(lane)
+
+
+def burst(n_bits=144):
+    return np.array([prbs7(n_bits, seed=seed) for seed in SEEDS])
+
+
+def codes_for(lane, strobe, gate=None, **changes):
+    pd, odt = lane.zq_search()
+    codes = dict(pd=pd, odt=odt, vref=[32] * 8, trim_even=[0] * 8, trim_odd=[0] * 8,
+                 strobe=strobe, gate=lane.gate_window()[1] if gate is None else gate)
+    codes.update(changes)
+    return codes
+
+
+def data_after_preamble(result):
+    return result.words[:, 1:, :].reshape(8, -1)
+
+
+# ============================================================================
+# ZQ comparators
+# ============================================================================
+
+def test_pad_comparator_flips_where_the_pull_down_passes_the_reference(lane):
+    ohms = np.array(lane.parameters["units"]["pd_ohm_0v6"])
+    decisions = [lane.zq_pad_high(code) for code in range(32)]
+    assert decisions == list(ohms > 240.0)
+    assert decisions[0] and not decisions[31]
+
+
+def test_inner_comparator_flips_where_the_odt_passes_the_pull_down(lane):
+    pd_code, _ = lane.zq_search()
+    pull_down = lane.parameters["units"]["pd_ohm_0v6"][pd_code]
+    odt = np.array(lane.parameters["units"]["odt_ohm_0v6"])
+    decisions = [lane.zq_inner_high(code, pd_code) for code in range(32)]
+    assert decisions == list(odt < pull_down)
+
+
+def test_search_ends_on_the_nearest_code(lane):
+    pd_code, odt_code = lane.zq_search()
+    ohms = np.array(lane.parameters["units"]["pd_ohm_0v6"])
+    assert pd_code == int(np.argmin(abs(ohms / (240.0 + ohms) - 0.5)))
+    assert lane.zq_pad_high(pd_code - 1) != lane.zq_pad_high(pd_code + 1)
+
+
+def test_open_reference_never_reads_high():
+    lane = LaneModel.from_file(TYPICAL, {"zq_reference_open": True})
+    assert not any(lane.zq_pad_high(code) for code in range(32))
+
+
+@pytest.mark.parametrize("offset", [0.5, -0.5])
+def test_crossing_placed_between_codes(offset):
+    nominal = LaneModel.from_file(TYPICAL)
+    moved = LaneModel.from_file(TYPICAL, {"zq_pad_offset_codes": offset})
+    code = nominal.zq_search()[0]
+    below = code if offset > 0 else code - 1
+    node = [moved._pad_node_mv(c) for c in (below, below + 1)]
+    midway = 0.5 * (node[0] + node[1])
+    assert moved.pad_threshold_mv == pytest.approx(moved._pad_node_mv(below + 0.5))
+    assert abs(moved.pad_threshold_mv - midway) < 0.05 * abs(node[0] - node[1])
+    assert moved.zq_pad_high(below) and not moved.zq_pad_high(below + 1)
+
+
+# ============================================================================
+# Read bursts
+# ============================================================================
+
+def test_centred_strobe_returns_the_sent_bits(lane, window):
+    bits = burst()
+    result = lane.read_burst(bits, codes_for(lane, window.centre))
+    assert result.edges == 152
+    assert result.words.shape == (8, 19, 8)
+    data = data_after_preamble(result)
+    for pin in range(8):
+        assert np.array_equal(data[pin, :144 - window.slip],
+                              bits[pin, window.slip:window.slip + data.shape[1]][:144 - window.slip])
+
+
+def test_window_is_whole_and_inside_the_sweep(window):
+    assert 0 < window.first < window.centre < window.last < 63
+    assert window.last - window.first >= 10
+
+
+def test_reads_are_deterministic(lane, window):
+    bits = burst()
+    first = lane.read_burst(bits, codes_for(lane, window.first))
+    second = lane.read_burst(bits, codes_for(lane, window.first))
+    assert np.array_equal(first.words, second.words)
+
+
+def test_gate_in_the_static_preamble_gives_152_edges(lane, window):
+    bits = burst()
+    gates = lane.gate_window()
+    assert 3 <= len(gates) <= 5
+    assert gates == list(range(gates[0], gates[-1] + 1))
+    for gate in gates:
+        assert lane.read_burst(bits, codes_for(lane, window.centre, gate)).edges == 152
+
+
+def test_early_gate_passes_a_false_edge_and_late_gate_loses_edges(lane, window):
+    bits = burst()
+    gates = lane.gate_window()
+    early = lane.read_burst(bits, codes_for(lane, window.centre, gates[0] - 1))
+    late = lane.read_burst(bits, codes_for(lane, window.centre, gates[-1] + 1))
+    assert early.edges == 153
+    assert late.edges < 152
+
+
+def test_skewed_pin_reads_at_a_later_slip(window):
+    bits = burst()
+    lane = LaneModel.from_file(TYPICAL, {"pin_skew_ui": [0, 0, 3, 0, 0, 0, 0, 0]})
+    data = data_after_preamble(lane.read_burst(bits, codes_for(lane, window.centre)))
+    slip = window.slip - 3
+    assert slip >= 0
+    assert np.array_equal(data[2, :100], bits[2, slip:slip + 100])
+    assert np.array_equal(data[0, :100], bits[0, window.slip:window.slip + 100])
+
+
+def test_slicer_offset_case_in_both_orders(window):
+    bits = burst()
+    for even, odd in ((800.0, -800.0), (-800.0, 800.0)):
+        case = {"slicer_offset_mv": {"even": [even] + [0.0] * 7, "odd": [odd] + [0.0] * 7}}
+        lane = LaneModel.from_file(TYPICAL, case)
+        result = lane.read_burst(bits, codes_for(lane, window.centre))
+        samples = result.words[0, 1:, :]
+        assert np.all(samples[:, 0::2] == (0 if even > 0 else 1))
+        assert np.all(samples[:, 1::2] == (0 if odd > 0 else 1))
+
+
+def test_trim_cancels_an_offset(window):
+    bits = burst()
+    lane = LaneModel.from_file(TYPICAL, {"slicer_offset_mv": {"even": [0.0] * 8,
+                                                             "odd": [0.0] * 8}})
+    table = lane.slicer_mv
+    assert table[15 + 15] > table[15] > table[0]
+
+
+def test_window_shift_moves_the_eye_by_its_codes(lane):
+    shifted = LaneModel.from_file(TYPICAL, {"window_shift_codes": 20})
+    nominal, _ = figures.pass_map(lane)
+    moved, _ = figures.pass_map(shifted)
+    assert moved[20:] == nominal[:44]
+    assert moved[63] and not all(moved[40:])
+
+
+def test_drift_applies_from_its_start(lane, window):
+    bits = burst()
+    drifted = LaneModel.from_file(TYPICAL, {"strobe_drift_ps": 400.0, "drift_start_ns": 20000})
+    codes = codes_for(lane, window.centre)
+    before = drifted.read_burst(bits, codes, time_ns=10000.0)
+    after = drifted.read_burst(bits, codes, time_ns=30000.0)
+    assert np.array_equal(before.words, lane.read_burst(bits, codes).words)
+    assert not np.array_equal(after.words, before.words)
+
+
+# ============================================================================
+# Bad input
+# ============================================================================
+
+def test_unknown_case_key_fails():
+    with pytest.raises(ValueError):
+        LaneModel.from_file(TYPICAL, {"hot_day": True})
+
+
+@pytest.mark.parametrize("change", [{"strobe": 64}, {"gate": 16}, {"vref": [32] * 7},
+                                    {"trim_even": [16] + [0] * 7}])
+def test_bad_codes_fail(lane, window, change):
+    codes = codes_for(lane, window.centre)
+    codes.update(change)
+    with pytest.raises(ValueError):
+        lane.read_burst(burst(), codes)
+
+
+def test_bad_bits_fail(lane, window):
+    with pytest.raises(ValueError):
+        lane.read_burst(burst()[:7], codes_for(lane, window.centre))
+    with pytest.raises(ValueError):
+        lane.read_burst(2 * burst(), codes_for(lane, window.centre))
+
+
+def test_startup_is_the_slowest_block(lane):
+    startup = lane.parameters["startup"]
+    assert lane.startup_ns() == max(startup["bias_ns"], startup["receiver_ns"], startup["vref_ns"])
