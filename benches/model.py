@@ -109,9 +109,13 @@ def main():
                       trained_trim_even=" ".join(str(v) for v in codes["trim_even"]),
                       trained_trim_odd=" ".join(str(v) for v in codes["trim_odd"]))
     drift = figures.drift_ps(lane, centre)
-    margin = figures.margin_ps(lane, window, centre)
+    early, late = figures.margins_ps(lane, centre)
+    span = abs(values["strobe"]["drift"]["temp"] - corner.temp)
     report.update(drift_ps=drift, drift_temp_c=values["strobe"]["drift"]["temp"],
-                  margin_ps=margin, margin_after_drift_ps=margin - abs(drift))
+                  margin_early_ps=early, margin_late_ps=late,
+                  margin_after_drift_ps=figures.margin_after_drift_ps(early, late, drift),
+                  recentre_interval_us=figures.recentre_interval_us(early, late, drift, span),
+                  temperature_slew_c_per_ms=figures.TEMPERATURE_SLEW_C_PER_MS)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report["cpu_s"] = usage.ru_utime + usage.ru_stime + resource.getrusage(

@@ -129,8 +129,11 @@ def strobe_window(lane, pin=0, vref_code=32, trim=0):
         elif not ok and start is not None:
             runs.append((start, code - 1))
             start = None
+    # the first whole window, else the widest one cut by the sweep
     whole = [run for run in runs if run[0] > 0 and run[1] < 63]
-    first, last = (whole or runs or [(0, 0)])[0]
+    if not runs:
+        raise ValueError("no strobe code reads the burst without error")
+    first, last = whole[0] if whole else max(runs, key=lambda run: run[1] - run[0])
     centre = (first + last) // 2
     return Window(first=first, last=last, centre=centre, slip=slips[centre])
 
@@ -153,11 +156,47 @@ def drift_ps(lane, code):
     return max(values, key=abs)
 
 
-def margin_ps(lane, window, code=None):
-    """Sampling margin each side at the window's centre, in ps of strobe delay."""
-    code = window.centre if code is None else code
-    delay = lane.even_ps
-    return float(min(delay[code] - delay[window.first], delay[window.last] - delay[code]))
+TEMPERATURE_SLEW_C_PER_MS = 1.0        # design assumption for the re-centre interval
+
+
+def margins_ps(lane, code, pin=0, vref_code=32, step_ps=2.0):
+    """Sampling margin early and late of a strobe code, found by moving the sampling instant."""
+    pattern = np.array([prbs.prbs7(BURST_BITS, seed=seed) for seed in PIN_SEEDS])
+    bits = pattern[pin]
+    pd, odt = lane.zq_search()
+    codes = dict(pd=pd, odt=odt, vref=[vref_code] * 8, trim_even=[0] * 8, trim_odd=[0] * 8,
+                 strobe=code, gate=lane.gate_window()[1])
+
+    def passes(offset):
+        stream = lane.read_burst(pattern, codes, offset_ps=offset).words[pin, 1:, :].ravel()
+        return any(np.array_equal(stream[:BURST_BITS - 8], bits[slip:slip + BURST_BITS - 8])
+                   for slip in range(8))
+
+    if not passes(0.0):
+        return 0.0, 0.0
+    result = []
+    for sense in (-1.0, 1.0):
+        inside, outside = 0.0, lane.ui_ps
+        while outside - inside > step_ps:
+            middle = 0.5 * (inside + outside)
+            if passes(sense * middle):
+                inside = middle
+            else:
+                outside = middle
+        result.append(inside)
+    return tuple(result)
+
+
+def margin_after_drift_ps(early, late, drift):
+    """Margin left on the side that the drift moves the sampling instant towards."""
+    return (late if drift > 0 else early) - abs(drift)
+
+
+def recentre_interval_us(early, late, drift, temp_span_c):
+    """Time for the drift to use up the margin, at the assumed temperature slew."""
+    margin = late if drift > 0 else early
+    drift_per_ms = abs(drift) / temp_span_c * TEMPERATURE_SLEW_C_PER_MS
+    return 1e3 * margin / drift_per_ms if drift_per_ms > 0 else float("inf")
 
 
 # ============================================================================

@@ -297,7 +297,8 @@ class LaneModel:
     # Read burst
     # ========================================================================
 
-    def read_burst(self, bits, codes, time_ns=0.0):
+    def read_burst(self, bits, codes, time_ns=0.0, offset_ps=0.0):
+        """Deserialiser words of one read; offset_ps moves every sampling instant (margin scans)."""
         bits = np.asarray(bits)
         if bits.ndim != 2 or bits.shape[0] != PINS or bits.shape[1] < 8:
             raise ValueError("bits must be an (8, N) array")
@@ -315,8 +316,8 @@ class LaneModel:
         kept = np.arange(lost, launches.size)
 
         # sampling instants of each slicer
-        even = self._strobe_delay(self.even_ps, int(codes["strobe"]), time_ns)
-        odd = self._strobe_delay(self.odd_ps, int(codes["strobe"]), time_ns)
+        even = self._strobe_delay(self.even_ps, int(codes["strobe"]), time_ns) + offset_ps
+        odd = self._strobe_delay(self.odd_ps, int(codes["strobe"]), time_ns) + offset_ps
         parity = kept % 2
         instants = launches[kept] + np.where(parity == 0, even, odd)
         stop = (n_bits + 24) * self.ui_ps
