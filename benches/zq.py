@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqlane import ngspice, waves, zq  # noqa: E402
+from model import blocks, parameters  # noqa: E402
+from model.decks import BenchError as ModelError  # noqa: E402
 
 CELLS = ["zq_comp", "tx_pd_unit", "odt_unit"]
 
@@ -236,6 +238,16 @@ def unit_ohms(corner, pd_code, pu_code):
 
 
 # ============================================================================
+# Model codes
+# ============================================================================
+
+def model_codes(corner):
+    """The lane model's ZQ codes from its own unit runs at this corner."""
+    units = blocks.units(corner)
+    return parameters.zq_codes(units, corner.vddq)
+
+
+# ============================================================================
 # Comparator offset
 # ============================================================================
 
@@ -318,8 +330,12 @@ def main(arguments):
     if not arguments:
         report = run_loop(corner)
         driver, odt = unit_ohms(corner, report["pd_code"], report["pu_code"])
+        model = model_codes(corner)
         figures.update(pd_code=report["pd_code"], pu_code=report["pu_code"],
-                       driver_ohm=driver, odt_ohm=odt)
+                       driver_ohm=driver, odt_ohm=odt,
+                       model_pd_code=model[0], model_pu_code=model[1],
+                       model_code_error=zq.code_error((report["pd_code"], report["pu_code"]),
+                                                      model))
     figures["comp_offset_mv"] = comparator_offset_mv(corner)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -331,7 +347,7 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (BenchError, ngspice.SimulationError, waves.WaveformError, zq.ZqError,
+    except (BenchError, ModelError, ngspice.SimulationError, waves.WaveformError, zq.ZqError,
             ValueError) as error:
         print(f"zq bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -93,3 +93,19 @@ def unit_group_ohms(pd_source_amps, odt_source_amps, vddq, driver_pad_v, odt_pad
     odt = resistance_ohm(vddq - _finite(odt_pad_v, "termination pad voltage"),
                          _finite(odt_source_amps, "termination source current"))
     return driver, odt
+
+
+# ============================================================================
+# Agreement with the model
+# ============================================================================
+
+def code_error(found, model):
+    """Largest code distance between the loop's (pd, pu) codes and the model's."""
+    found = tuple(found)
+    model = tuple(model)
+    if len(found) != 2 or len(model) != 2:
+        raise ZqError(f"codes must be (pd, pu) pairs, got {found} and {model}")
+    for code in found + model:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
+            raise ZqError(f"a unit code must be an integer in 0..31, got {code!r}")
+    return int(max(abs(found[0] - model[0]), abs(found[1] - model[1])))

@@ -126,3 +126,23 @@ def test_bench_without_corner_fails(tmp_path):
     assert done.returncode != 0
     assert "zq bench failed" in done.stderr
     assert " = " not in done.stdout
+
+
+# ============================================================================
+# agreement with the model
+# ============================================================================
+
+def test_code_error_takes_the_worse_code():
+    assert zq.code_error((15, 15), (15, 15)) == 0
+    assert zq.code_error((15, 12), (14, 15)) == 3
+    assert zq.code_error((14, 15), (15, 12)) == 3
+    assert zq.code_error((10, 15), (14, 14)) == 4
+    assert zq.code_error((14, 14), (10, 15)) == 4
+
+
+@pytest.mark.parametrize("found, model", [((15,), (15, 15)), ((15, 32), (15, 15)),
+                                          ((15, -1), (15, 15)), ((15, 1.5), (15, 15)),
+                                          ((15, True), (15, 15)), ((15, "7"), (15, 15))])
+def test_code_error_bad_codes_fail(found, model):
+    with pytest.raises(zq.ZqError):
+        zq.code_error(found, model)
