@@ -132,7 +132,7 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    minimum length (about 0.13 um2 a device) was divided only by a preamp gain of about 6, and
    the preamp pair was 16 um2 a device. Runs with mismatch on one group of devices at a time
    gave the preamp pair and the latch about equal shares, and the rest under 0.1 mV. Fix: preamp
-   loads of 50 kohm (gain 7.7), a preamp pair of 48 um2 a device, latch devices of 2 to 4 um2 at
+   loads of 50 kohm (gain 8.9 at typical), a preamp pair of 48 um2 a device, latch devices of 2 to 4 um2 at
    0.5 um length, and a divider of two 400 um2 rppd resistors. Now 0.74 mV sigma, and the 3 sigma
    band about the mean is -2.47 to 1.99 mV. Run: ``zq_offset``, typical, 20 samples.
 

@@ -6,7 +6,7 @@
 
 * A static PMOS preamp takes the node and the reference, so the latch's
 * kickback lands on the preamp outputs and never on the high-impedance
-* divider. Its gain of about 6 divides the latch's own offset, and the input
+* divider. Its gain of about 9 divides the latch's own offset, and the input
 * pair's area sets the rest (kit mismatch 2.2 mV um for delvto).
 * q is high when in is above VDDQ/2, and holds while clk is low.
 * Junction areas are the model's defaults for the finger counts given.
@@ -21,10 +21,10 @@ xmbs pbias pbias vdd vdd sg13_lv_pmos w=2.0u l=1.0u ng=1
 xrbs pbias vss vss rppd w=0.5u l=240u                   $ 125 kohm sets about 5 uA
 
 * preamp
-xmpt ptail pbias vdd vdd sg13_lv_pmos w=8.0u l=1.0u ng=4   $ 4:1 mirror, 20 uA tail
+xmpt ptail pbias vdd vdd sg13_lv_pmos w=8.0u l=1.0u ng=4   $ 4:1 mirror, 18 uA tail
 xmp1 pa_in  in  ptail vdd sg13_lv_pmos w=48u l=1.0u ng=24  $ 48 um2 each, 0.45 mV sigma for the pair
 xmp2 pa_ref ref ptail vdd sg13_lv_pmos w=48u l=1.0u ng=24
-xrl1 pa_in  vss vss rppd w=1.0u l=190u                  $ 50 kohm, 0.5 V drop gives a gain near 10
+xrl1 pa_in  vss vss rppd w=1.0u l=190u                  $ 50 kohm, outputs near 0.43 V, gain 8.9 at typical
 xrl2 pa_ref vss vss rppd w=1.0u l=190u
 
 * clock inverter
