@@ -129,12 +129,13 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
 5.1 Comparator offset over its target
    Symptom: the first ``zq_comp`` showed 1.98 mV sigma of input offset over 20 mismatch samples,
    about 6 mV at 3 sigma against the 3 mV target. Cause: the latch's regenerative pair at
-   minimum length (about 0.13 um2 a device) was divided only by a preamp gain of about 6, and
-   the preamp pair was 16 um2 a device. Runs with mismatch on one group of devices at a time
+   minimum length (about 0.13 um2 a device) was divided only by a preamp gain estimated at 6,
+   and the preamp pair was 16 um2 a device. Runs with mismatch on one group of devices at a time
    gave the preamp pair and the latch about equal shares, and the rest under 0.1 mV. Fix: preamp
-   loads of 50 kohm (gain 8.9 at typical), a preamp pair of 48 um2 a device, latch devices of 2 to 4 um2 at
-   0.5 um length, and a divider of two 400 um2 rppd resistors. Now 0.74 mV sigma, and the 3 sigma
-   band about the mean is -2.47 to 1.99 mV. Run: ``zq_offset``, typical, 20 samples.
+   loads of 50 kohm (gain 8.9 at typical), a preamp pair of 48 um2 a device, latch devices of 2
+   to 4 um2 at 0.5 um length, and a divider of two 400 um2 rppd resistors. Now 0.74 mV sigma,
+   and the 3 sigma band about the mean is -2.47 to 1.99 mV. Run: ``zq_offset``, typical, 20
+   samples.
 
 5.2 Offset read before the latch had resolved
    Symptom: the same 20 samples gave 2.0 mV sigma when the offset bench stopped 1.5 ns after the
