@@ -142,5 +142,5 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    comparator clock, against 0.74 mV when it stopped 3 ns after it. Cause: within a fraction of a
    millivolt of the threshold the latch takes over a nanosecond to resolve, and the bench read the
    SR latch's previous state. Fix: the bisection reads ``q`` 3 ns after the clock edge. The loop
-   itself reads the comparator two clk cycles (about 15 ns) after its clock. Run: ``zq_offset``,
+   itself reads the comparator two clk cycles (20 ns) after its clock. Run: ``zq_offset``,
    typical, 20 samples.
