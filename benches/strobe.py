@@ -26,7 +26,7 @@ PAD_F = 200e-15                     # pad and ESD
 CLOCK_LOAD_F = 45e-15               # slicer clock, deserialiser clock and wiring on each phase
 CODE_EDGE = 50e-12
 CODE_OHM = 100
-STEP_LIMIT = "25p"                  # against 5 ps: delays 6 to 10 ps long, steps within 0.3 ps at slow
+PATH_STEP_PS = 15.0
 
 # path run: codes 0 and 63, three strobe cycles each
 PATH_CODES = (0, 63)
@@ -35,9 +35,10 @@ PATH_OFFSETS = tuple(200e-12 + n * UI for n in range(2 * PATH_CYCLES))
 PATH_SEGMENTS = (6.5e-9, 9.0e-9)
 
 # sweep: every code, rise, fall, rise, fall one UI apart. The first rise after the
-# line has been idle comes 10 to 20 ps late, so the second rise is measured.
+# line has been idle comes 10 to 17 ps late, so the second rise is measured.
 SWEEP_OFFSETS = (0.0, UI, 2 * UI, 3 * UI)
 SWEEP_MEASURED = 1
+SWEEP_STEP_SHARE = 50               # time-step limit, a share of the code-0 line delay
 SOURCE_ALLOWANCE = 150e-12
 PLAN_MARGIN = 0.02
 PLAN_SLACK = 50e-12
@@ -125,7 +126,7 @@ def strobe_edges(starts, offsets):
     return changes
 
 
-def write_deck(corner, name, title, body, saves, tstop):
+def write_deck(corner, name, title, body, saves, tstop, step_ps):
     path = corner.folder / f"{name}.sp"
     names = " ".join(saves)
     path.write_text(
@@ -134,14 +135,14 @@ def write_deck(corner, name, title, body, saves, tstop):
         f"{body}\n"
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
         f"save {names}\n"
-        f"tran 5p {tstop * 1e12:.0f}p 0 {STEP_LIMIT}\n"
+        f"tran 5p {tstop * 1e12:.0f}p 0 {step_ps:.1f}p\n"
         f"wrdata {name}.txt {names}\n.endc\n.end\n")
     return path
 
 
-def run(corner, name, title, body, saves, tstop):
+def run(corner, name, title, body, saves, tstop, step_ps):
     tstop = math.ceil(tstop * 1e12) * 1e-12
-    deck = write_deck(corner, name, title, body, saves, tstop)
+    deck = write_deck(corner, name, title, body, saves, tstop, step_ps)
     ngspice.run(deck, corner.folder, outputs=[f"{name}.txt"])
     return waves.read_wrdata(corner.folder / f"{name}.txt", saves, t_stop=tstop)
 
@@ -175,7 +176,7 @@ def path_run(corner):
              "xdly gated dqs_d dqs_db c5 c4 c3 c2 c1 c0 vdd 0 dqs_delay",
              f"cld dqs_d 0 {CLOCK_LOAD_F:g}", f"cldb dqs_db 0 {CLOCK_LOAD_F:g}"]
     wave = run(corner, "strobe_path", "strobe path at codes 0 and 63", "\n".join(body),
-               PATH_SAVES, tstop)
+               PATH_SAVES, tstop, PATH_STEP_PS)
 
     time = wave["time"]
     amp = wave["v(xrx.ampp)"] - wave["v(xrx.ampn)"]
@@ -196,6 +197,15 @@ def path_run(corner):
 # ============================================================================
 
 SWEEP_SAVES = ["v(gated)", "v(dqs_d)"]
+
+
+def sweep_step_ps(line0_ps):
+    """Time-step limit of the sweep, ps.
+
+    Its edges are twice as fast at fast as at slow, so the limit follows the line's delay.
+    Against 5 ps, one fiftieth of the code-0 delay keeps each step within 0.6 ps.
+    """
+    return round(line0_ps / SWEEP_STEP_SHARE, 1)
 
 
 def sweep_plan(line0_ps, line63_ps, codes, offsets):
@@ -230,7 +240,7 @@ def sweep_run(corner, line0_ps, line63_ps, codes=range(strobe.CODES), offsets=SW
     body += ["xdly gated dqs_d dqs_db c5 c4 c3 c2 c1 c0 vdd 0 dqs_delay",
              f"cld dqs_d 0 {CLOCK_LOAD_F:g}", f"cldb dqs_db 0 {CLOCK_LOAD_F:g}"]
     wave = run(corner, name, "strobe delay line at every code", "\n".join(body),
-               SWEEP_SAVES, tstop)
+               SWEEP_SAVES, tstop, sweep_step_ps(line0_ps))
 
     half = corner.vdd / 2
     windows = list(zip(starts, np.append(starts[1:], tstop)))
@@ -261,6 +271,7 @@ def main():
         "min_step_ps":        figures.min_step_ps,
         "range_ps":           figures.range_ps,
         "line0_ps":           figures.delay0_ps,
+        "step_limit_ps":      sweep_step_ps(path["line0_ps"]),
         "s0_ps":              path["s0_ps"],
         "s0_ui":              path["s0_ps"] * 1e-12 / UI,
         "path63_ps":          path["path63_ps"],

@@ -84,6 +84,41 @@ strobe code and slip from the delay per code and the eye position at the slicer 
 read run. The bench prints these codes, and `signoff/pending` holds `codes_from_logic` until the
 logic supplies them.
 
+The strobe delay line has its own bench (`benches/strobe.py`, bench `strobe` of
+`signoff/dqbyte.toml`), which simulates all 64 codes at every corner. One transient steps the line
+through the codes in order. The line is driven by a copy of the gate's predriver and output driver
+and loaded with 45 fF on each clock phase for the slicer, the deserialiser and the wiring. Each
+code gets a rise, a fall and a second rise one UI apart, and the delay of the second rise from the
+line input to the slicer clock is taken, because the first rise after the line has been idle comes
+10 to 17 ps late. The code changes only after that rise has left the line, which the bench checks
+by counting edges. A second run takes the whole path from the DQS pads (24 ohm source, 80 ps
+edges, 200 fF pads) at codes 0 and 63. It gives s0, the strobe-only delay from the preamp output to
+the slicer clock at code 0, and the duty-cycle error at the slicers, which is the time from the
+even slicer's clock edge to the odd slicer's less the strobe's high time at the preamp output. The
+arithmetic is in `dqlane/strobe.py`, with its tests in `tests/test_strobe.py`.
+
+Table 3. Strobe delay line (bench `strobe`, transistors, schematic, all 64 codes)
+
+| Figure | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| Codes whose delay is not above the previous code's | 0 | 0 | 0 | 0 |
+| Largest step between adjacent codes (ps) | 32.6 | 20.6 | 12.8 | 40 or less at slow |
+| Smallest step between adjacent codes (ps) | 29.5 | 19.0 | 11.8 | |
+| Range, code 63 less code 0 (ps) | 2002 | 1256 | 781 | 625 or more at fast |
+| Line delay at code 0, line input to slicer clock (ps) | 1520 | 1055 | 756 | |
+| s0 (ps) | 2021 | 1407 | 1019 | |
+| s0 (UI) | 3.23 | 2.25 | 1.63 | |
+| Duty-cycle error at the slicers, codes 0 and 63 (ps) | 3.2, 1.9 | 0.0, 6.2 | -6.4, -4.6 | |
+| First rise after idle, late by (ps, code 0) | 17.1 | 13.9 | 10.1 | |
+| CPU seconds | 83 | 75 | 89 | |
+
+The sweep limits its time step to one fiftieth of the line's code-0 delay (15 to 30 ps). Against a
+5 ps limit, nine adjacent codes at fast and typical and three pairs of adjacent codes at slow
+showed every step within 0.6 ps and the delays 7 to 13 ps long, so the range moves by less than
+6 ps. The path run uses 15 ps. The
+duty-cycle error is measured at codes 0 and 63 only. The CPU seconds were taken with the machine's
+eight cores shared by other runs.
+
 ## 3 Set-up
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages
@@ -145,12 +180,14 @@ receiver, gate and delay line) over the 144 bits of the burst.
 | `doc/` | design review table, design failures, plots |
 
 The design benches of the blocks run while designing, for example
-`signoff sim benches/strobe.toml strobe --corner slow`. They are not part of CI, and the
+`signoff sim benches/strobe.toml gate --corner slow`. They are not part of CI, and the
 arithmetic inside their decks has no known-answer tests yet, so their figures are design
-estimates until each bench enters `signoff/dqbyte.toml` with its tests.
+estimates until each bench enters `signoff/dqbyte.toml` with its tests. The strobe delay line has
+done so with the bench `strobe` (Table 3). The design bench `strobe` of `benches/strobe.toml`
+still sweeps the whole strobe path one code at a time with in-deck arithmetic, and its figures
+are estimates only.
 
 ## 6 What is not built yet
 
-The ZQ comparator and calibration, the logic, the statistical model, the strobe, offset and ZQ
-benches, the drawn slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built
-yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
+The ZQ comparator and calibration, the logic, the statistical model, the offset and ZQ benches,
+the drawn slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
