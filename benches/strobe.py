@@ -7,6 +7,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -289,6 +290,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ngspice.SimulationError, waves.WaveformError, ValueError) as error:
+    except (BenchError, ngspice.SimulationError, waves.WaveformError, ValueError, OSError,
+            subprocess.SubprocessError) as error:
         print(f"strobe bench failed: {error}", file=sys.stderr)
         sys.exit(1)
