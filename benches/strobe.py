@@ -36,7 +36,7 @@ PATH_OFFSETS = tuple(200e-12 + n * UI for n in range(2 * PATH_CYCLES))
 PATH_SEGMENTS = (6.5e-9, 9.0e-9)
 
 # sweep: every code, rise, fall, rise, fall one UI apart. The first rise after the
-# line has been idle comes 10 to 17 ps late, so the second rise is measured.
+# line has been idle comes up to 20 ps late, so the second rise is measured.
 SWEEP_OFFSETS = (0.0, UI, 2 * UI, 3 * UI)
 SWEEP_MEASURED = 1
 SWEEP_STEP_SHARE = 50               # time-step limit, a share of the code-0 line delay

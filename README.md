@@ -90,7 +90,7 @@ through the codes in order. The line is driven by a copy of the gate's predriver
 and loaded with 45 fF on each clock phase for the slicer, the deserialiser and the wiring. Each
 code gets a rise, a fall and a second rise one UI apart, and the delay of the second rise from the
 line input to the slicer clock is taken, because the first rise after the line has been idle comes
-10 to 17 ps late. The code changes only after that rise has left the line, which the bench checks
+up to 20 ps late. The code changes only after that rise has left the line, which the bench checks
 by counting edges. A second run takes the whole path from the DQS pads (24 ohm source, 80 ps
 edges, 200 fF pads) at codes 0 and 63. It gives s0, the strobe-only delay from the preamp output to
 the slicer clock at code 0, and the duty-cycle error at the slicers, which is the time from the
@@ -115,9 +115,8 @@ Table 3. Strobe delay line (bench `strobe`, transistors, schematic, all 64 codes
 The sweep limits its time step to one fiftieth of the line's code-0 delay (15 to 30 ps). Against a
 5 ps limit, nine adjacent codes at fast and typical and three pairs of adjacent codes at slow
 showed every step within 0.6 ps and the delays 7 to 13 ps long, so the range moves by less than
-6 ps. The path run uses 15 ps. The
-duty-cycle error is measured at codes 0 and 63 only. The CPU seconds were taken with the machine's
-eight cores shared by other runs.
+6 ps. The path run uses 15 ps. The duty-cycle error is measured at codes 0 and 63 only. The CPU
+seconds were taken with the machine's eight cores shared by other runs.
 
 ## 3 Set-up
 
@@ -190,4 +189,5 @@ are estimates only.
 ## 6 What is not built yet
 
 The ZQ comparator and calibration, the logic, the statistical model, the offset and ZQ benches,
-the drawn slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
+the drawn slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built yet. Each
+stands in `signoff/pending` with its reason, and CI prints that list.
