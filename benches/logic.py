@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py : logic bench, closed-loop cases and reset test
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+
+
+class BenchError(RuntimeError):
+    """The logic bench could not run."""
+
+
+def run_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("LOGIC_DIR")
+                  or ROOT / "build/logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder.resolve()
+
+
+# ============================================================================
+# Closed-loop cases in cocotb
+# ============================================================================
+
+def run_cases(folder, testcase=None, extra_env=None):
+    """Build phy_byte for Icarus and run the cases; returns the ledger records."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise BenchError(f"{tool} is not installed")
+    from cocotb_tools.runner import get_runner
+
+    results = folder / "results.json"
+    results.unlink(missing_ok=True)
+    (folder / "logic_shared.json").unlink(missing_ok=True)
+
+    runner = get_runner("icarus")
+    runner.build(sources=RTL + [str(ROOT / "benches/logic_tb.sv")], hdl_toplevel="logic_tb", build_dir=folder / "sim",
+                 build_args=["-g2012"], timescale=("1ns", "1ps"), always=True,
+                 log_file=folder / "build.log")
+    # the runner hands its own sys.path to the simulator's Python
+    for path in (str(ROOT), str(ROOT / "benches")):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    environment = {
+        "LOGIC_RESULTS": str(results),
+        "LOGIC_SHARED": str(folder / "logic_shared.json"),
+    }
+    environment.update(extra_env or {})
+    runner.test(hdl_toplevel="logic_tb", test_module="logic_cases", testcase=testcase,
+                build_dir=folder / "sim", test_dir=folder, extra_env=environment,
+                log_file=folder / "cases.log", seed=1)
+    if not results.exists():
+        raise BenchError(f"no case results; see {folder / 'cases.log'}")
+    return json.loads(results.read_text())
+
+
+# ============================================================================
+# Reset test in Icarus
+# ============================================================================
+
+def run_reset_test(folder):
+    image = folder / "reset_tb"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *RTL,
+                            str(ROOT / "benches/logic_reset_tb.sv")],
+                           capture_output=True, text=True)
+    if build.returncode:
+        raise BenchError(f"reset test did not build:\n{build.stderr[-2000:]}")
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                          cwd=folder, timeout=300)
+    (folder / "reset.log").write_text(done.stdout + done.stderr)
+    found = re.search(r"^unknown_outputs = (\d+)$", done.stdout, re.M)
+    checked = re.search(r"^outputs_checked = (\d+)$", done.stdout, re.M)
+    if done.returncode or not found or not checked or int(checked[1]) == 0:
+        raise BenchError(f"reset test did not finish:\n{done.stdout[-2000:]}")
+    return int(found[1]), int(checked[1])
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def main():
+    folder = run_folder()
+    records = run_cases(folder)
+    unknown, checked = run_reset_test(folder)
+
+    failures = 0
+    crashed = []
+    for record in records:
+        failed = [check for check in record["checks"] if not check["passed"]]
+        failures += len(failed)
+        if record["crashed"]:
+            crashed.append(record["case"])
+        print(f"case {record['case']}: {len(record['checks']) - len(failed)} of "
+              f"{len(record['checks'])} checks pass")
+        for check in failed:
+            print(f"    FAIL {check['name']}: {check['detail']}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"reset test: {checked} output bits checked after reset")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(records)}")
+    print(f"unknown_outputs = {unknown}")
+    if crashed:
+        print(f"logic bench: cases crashed: {', '.join(crashed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, subprocess.SubprocessError, OSError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,342 @@
+# ----------------------------------------------------------------------------
+# logic_bench.py : bench DRAM, lane model and APB around phy_byte
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import random
+from pathlib import Path
+
+import numpy as np
+import cocotb
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from model.lane import LaneModel
+
+ROOT = Path(__file__).resolve().parent.parent
+
+WORD_NS = 5.0                   # rclk and wclk period
+READ_LATENCY_NS = 26.0          # read command to the first word's rclk edge
+BURST_BITS = 144
+SHORT_BITS = 16
+PINS = 8
+PIN_SKEW_NS = (0.0, 0.9, 1.7, 2.6, 0.4, 1.3, 2.2, 3.1)
+MAX_WORDS = 24                  # playback words a pin, logic_tb.sv
+
+# ============================================================================
+# Registers
+# ============================================================================
+
+CONTROL, ENABLE, STATUS, TIMEOUT = 0x00, 0x04, 0x08, 0x0C
+WAKE, PERIODIC, CYCLES = 0x10, 0x14, 0x18
+UNITS, STROBE, SLIP = 0x20, 0x24, 0x28
+PIN_CODES, PIN_EDGES = 0x40, 0x60
+MAP_INDEX, MAP_ROW = 0x80, 0x84
+
+TRAIN, WAKE_UP, IDLE, USER_READ, USER_SHORT = 1, 2, 4, 8, 16
+
+STEP_WRITE, STEP_ZQ, STEP_GATE, STEP_STROBE, STEP_VREF = 1, 2, 4, 8, 16
+ALL_STEPS = 31
+
+AT = {1: "zq", 2: "write", 3: "gate", 4: "strobe", 5: "vref", 6: "trim", 7: "wake", 8: "periodic"}
+CAUSE = {1: "time-out", 2: "none found", 3: "range", 4: "no switch", 5: "gate check",
+         6: "strobe check"}
+
+PATTERN_NAMES = ("walk_one", "walk_zero", "alternate", "prbs")
+
+
+def signed5(value):
+    return value - 32 if value & 16 else value
+
+
+def field(value, low, width):
+    return (value >> low) & ((1 << width) - 1)
+
+
+# ============================================================================
+# Check ledger
+# ============================================================================
+
+class Ledger:
+    """Checks of every case, appended to a JSON file that the runner reads."""
+
+    def __init__(self, case, log):
+        self.case = case
+        self.log = log
+        self.checks = []
+        self.figures = {}
+
+    def check(self, name, passed, detail=""):
+        passed = bool(passed)
+        self.checks.append({"name": name, "passed": passed, "detail": str(detail)})
+        (self.log.info if passed else self.log.error)(
+            f"{self.case}: {'pass' if passed else 'FAIL'} {name} {detail}")
+        return passed
+
+    def save(self, crashed=None):
+        path = os.environ.get("LOGIC_RESULTS")
+        if not path:
+            return
+        records = json.loads(Path(path).read_text()) if Path(path).exists() else []
+        records.append({"case": self.case, "checks": self.checks, "figures": self.figures,
+                        "crashed": crashed})
+        Path(path).write_text(json.dumps(records, indent=1))
+
+
+# ============================================================================
+# Harness
+# ============================================================================
+
+class Byte:
+    """phy_byte with the bench DRAM and the lane model behind its pins."""
+
+    def __init__(self, dut, parameters, case=None, seed=1):
+        self.dut = dut
+        self.parameters = parameters
+        self.lane = LaneModel(parameters, case)
+        self.random = random.Random(seed)
+        self.memory = {}
+        self.reads = []
+        self.capture = None
+        self.play = 0
+
+    def use_case(self, case):
+        self.lane = LaneModel(self.parameters, case)
+
+    # ---- start and reset ----
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "user_write_valid",
+                     "user_write_data", "zq_pad_high", "zq_inner_high"):
+            getattr(dut, name).value = 0
+        dut.wclk_delay_ps.value = self.random.randrange(0, 250)
+        dut.wclk_run.value = 1
+        await Timer(23, unit="ns")
+        dut.rst_n.value = 1
+        for _ in range(4):
+            await RisingEdge(dut.clk)
+        cocotb.start_soon(self._reads())
+        cocotb.start_soon(self._writes())
+        cocotb.start_soon(self._comparator(dut.zq_pad_clk, self._pad))
+        cocotb.start_soon(self._comparator(dut.zq_inner_clk, self._inner))
+
+    # ---- APB ----
+    async def write(self, address, data):
+        dut = self.dut
+        await RisingEdge(dut.clk)
+        dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 1, 0
+        dut.paddr.value, dut.pwdata.value = address, data & 0xFFFFFFFF
+        await RisingEdge(dut.clk)
+        dut.penable.value = 1
+        await RisingEdge(dut.clk)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+
+    async def read(self, address):
+        dut = self.dut
+        await RisingEdge(dut.clk)
+        dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 0, 0
+        dut.paddr.value = address
+        await RisingEdge(dut.clk)
+        dut.penable.value = 1
+        await ReadOnly()
+        value = int(dut.prdata.value)
+        await RisingEdge(dut.clk)
+        dut.psel.value, dut.penable.value = 0, 0
+        return value
+
+    async def status(self):
+        value = await self.read(STATUS)
+        return {
+            "busy": field(value, 0, 1), "active": field(value, 1, 1),
+            "retrain": field(value, 2, 1), "truncated": field(value, 3, 1),
+            "overflow": field(value, 5, 1), "state": field(value, 8, 6),
+            "error_step": field(value, 16, 4), "error_cause": field(value, 20, 4),
+            "zq_error": field(value, 24, 3), "moves": field(value, 28, 3),
+        }
+
+    async def wait_rest(self, limit_cycles=400000):
+        for _ in range(limit_cycles // 64):
+            await Timer(640, unit="ns")
+            state = await self.status()
+            if not state["busy"]:
+                return state
+        raise RuntimeError("sequencer still busy at the bench limit")
+
+    async def codes(self):
+        units = await self.read(UNITS)
+        strobe = await self.read(STROBE)
+        slip = await self.read(SLIP)
+        cycles = await self.read(CYCLES)
+        pins = [await self.read(PIN_CODES + 4 * pin) for pin in range(PINS)]
+        edges = [await self.read(PIN_EDGES + 4 * pin) for pin in range(PINS)]
+        return {
+            "pd": field(units, 0, 5), "odt": field(units, 8, 5),
+            "strobe": field(strobe, 0, 6), "gate": field(strobe, 8, 4),
+            "window": [field(strobe, 16, 6), field(strobe, 24, 6)],
+            "truncated": field(strobe, 31, 1),
+            "slip": [field(slip, 3 * pin, 3) for pin in range(PINS)],
+            "vref": [field(value, 0, 6) for value in pins],
+            "trim_even": [signed5(field(value, 8, 5)) for value in pins],
+            "trim_odd": [signed5(field(value, 16, 5)) for value in pins],
+            "pin_window": [[field(value, 0, 6), field(value, 8, 6)] for value in edges],
+            "vref_fail": [[field(value, 16, 6), field(value, 24, 6)] for value in edges],
+            "train_cycles": field(cycles, 0, 16), "wake_cycles": field(cycles, 16, 16),
+        }
+
+    async def pass_map(self):
+        rows = []
+        for code in range(64):
+            await self.write(MAP_INDEX, code)
+            rows.append(await self.read(MAP_ROW))
+        return np.array([[(row >> pin) & 1 for pin in range(PINS)] for row in rows], dtype=bool)
+
+    async def store(self, codes):
+        """Preload stored codes over APB, as a controller restores them."""
+        await self.write(UNITS, codes["pd"] | codes["odt"] << 8)
+        low, high = codes["window"]
+        await self.write(STROBE, codes["strobe"] | codes["gate"] << 8 | low << 16 | high << 24
+                         | codes.get("truncated", 0) << 31)
+        await self.write(SLIP, sum(slip << 3 * pin for pin, slip in enumerate(codes["slip"])))
+        for pin in range(PINS):
+            await self.write(PIN_CODES + 4 * pin, codes["vref"][pin]
+                             | (codes["trim_even"][pin] & 31) << 8
+                             | (codes["trim_odd"][pin] & 31) << 16)
+
+    async def run(self, command, steps=ALL_STEPS, periodic=False):
+        await self.write(ENABLE, steps | (256 if periodic else 0))
+        await self.write(CONTROL, command)
+        await RisingEdge(self.dut.clk)
+        return await self.wait_rest()
+
+    # ---- lane outputs ----
+    def lane_codes(self):
+        dut = self.dut
+        vref = int(dut.vref_code.value)
+        even = int(dut.trim_even.value)
+        odd = int(dut.trim_odd.value)
+        return {
+            "pd": int(dut.pd_code.value), "odt": int(dut.odt_code.value),
+            "vref": [field(vref, 6 * pin, 6) for pin in range(PINS)],
+            "trim_even": [signed5(field(even, 5 * pin, 5)) for pin in range(PINS)],
+            "trim_odd": [signed5(field(odd, 5 * pin, 5)) for pin in range(PINS)],
+            "strobe": int(dut.strobe_code.value),
+            "gate": 4 * int(dut.gate_shift.value) + int(dut.gate_phase.value),
+        }
+
+    # ---- ZQ comparators ----
+    def _pad(self):
+        self.dut.zq_pad_high.value = int(self.lane.zq_pad_high(int(self.dut.zq_pd_trial.value)))
+
+    def _inner(self):
+        dut = self.dut
+        dut.zq_inner_high.value = int(self.lane.zq_inner_high(int(dut.zq_pu_trial.value),
+                                                              int(dut.zq_pd_trial.value)))
+
+    async def _comparator(self, clock, decide):
+        while True:
+            await RisingEdge(clock)
+            decide()
+
+    # ---- bench DRAM ----
+    # The commands are one-cycle pulses on clk, so their rising edges mark
+    # the cycle in which the logic issued them.
+    async def _reads(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.dram_read)
+            now = cocotb.utils.get_sim_time(unit="ns")
+            cocotb.start_soon(self._answer_read(int(dut.dram_address.value),
+                                                int(dut.dram_short.value),
+                                                self.lane_codes(), now))
+
+    async def _writes(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.dram_write)
+            cocotb.start_soon(self._take_write(int(dut.dram_address.value)))
+
+    async def _take_write(self, address):
+        dut = self.dut
+        data = []
+        while len(data) < BURST_BITS // 8:
+            await RisingEdge(dut.wclk)
+            if int(dut.write_valid.value):
+                value = int(dut.write_data.value)
+                data.append([field(value, 8 * pin, 8) for pin in range(PINS)])
+        bits = np.zeros((PINS, BURST_BITS), dtype=np.uint8)
+        for index, byte in enumerate(data):
+            for pin in range(PINS):
+                for bit in range(8):
+                    bits[pin, 8 * index + bit] = (byte[pin] >> bit) & 1
+        self.memory[address] = bits
+
+    async def _answer_read(self, address, short, codes, now):
+        dut = self.dut
+        bits = self.memory.get(address)
+        if bits is None:
+            bits = np.zeros((PINS, BURST_BITS), dtype=np.uint8)
+        if short:
+            bits = bits[:, :SHORT_BITS]
+        result = self.lane.read_burst(bits, codes, time_ns=now)
+        words = np.asarray(result.words, dtype=np.uint8)
+        self.reads.append({"time_ns": now, "address": address, "short": short, "codes": codes,
+                           "edges": int(result.edges), "words": words, "bits": bits})
+
+        # one rclk edge a word on each pin, at a phase of its own to clk
+        start = READ_LATENCY_NS + WORD_NS + round(self.random.uniform(0.0, WORD_NS), 3)
+        burst, counts, edges = 0, 0, 0
+        for pin in range(PINS):
+            count = min(words.shape[1], MAX_WORDS)
+            for index in range(count):
+                value = int(sum(int(words[pin, index, j]) << j for j in range(8)))
+                burst |= value << 8 * (pin * MAX_WORDS + index)
+            counts |= count << 5 * pin
+            edges |= int(round(1000 * (start + PIN_SKEW_NS[pin]))) << 16 * pin
+        dut.burst.value = burst
+        dut.burst_count.value = counts
+        dut.first_edge_ps.value = edges
+        self.play ^= 1
+        dut.play.value = self.play
+
+    async def gate_misses(self):
+        misses = int(self.dut.gate_misses.value)
+        self.dut.gate_misses.value = 0
+        return misses
+
+
+# ============================================================================
+# Bench-side scoring of one read, as the logic must score it
+# ============================================================================
+
+def stream(words, pin, slip):
+    """Samples of one pin from bit 0 at this slip (the preamble word's tail kept)."""
+    first = list(words[pin, 0, 8 - slip:]) if slip else []
+    rest = words[pin, 1:, :].reshape(-1)
+    return np.array(first + list(rest), dtype=np.uint8)
+
+
+def slip_matches(record, pin):
+    """Slips 0..7 at which the pin's samples after the first word match the burst."""
+    words, bits = record["words"], record["bits"]
+    count = bits.shape[1]
+    if words.shape[1] < count // 8 + 1:
+        return []
+    samples = words[pin, 1:count // 8 + 1, :].reshape(-1)
+    found = []
+    for slip in range(8):
+        length = count - slip
+        if np.array_equal(samples[:length], bits[pin, slip:slip + length]):
+            found.append(slip)
+    return found
+
+
+def aligned_errors(record, pin, slip):
+    """Even and odd bit errors of a pin read at its stored slip."""
+    words, bits = record["words"], record["bits"]
+    count = bits.shape[1]
+    if words.shape[1] < count // 8 + 1:
+        return count, count
+    samples = stream(words, pin, slip)[:count]
+    wrong = samples != bits[pin]
+    return int(wrong[0::2].sum()), int(wrong[1::2].sum())

@@ -1,0 +1,1161 @@
+// ----------------------------------------------------------------------------
+// train_seq.sv : calibration, training, idle and wake sequencer
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module train_seq (
+    input  logic             clk,
+    input  logic             rst_n,
+
+    // commands and settings from the register block
+    input  logic             command_train,
+    input  logic             command_wake,
+    input  logic             command_idle,
+    input  logic             user_read,
+    input  logic             user_short,
+    input  logic [4:0]       step_enable,
+    input  logic             periodic_enable,
+    input  logic [15:0]      periodic_interval,
+    input  logic [15:0]      timeout_cycles,
+    input  logic [7:0]       read_window,
+    input  logic [7:0]       startup_cycles,
+    input  logic [5:0]       gate_strobe,
+
+    // stored codes written over APB while the sequencer rests
+    input  logic             store_write,
+    input  logic [4:0]       store_field,
+    input  logic [31:0]      store_data,
+
+    // ZQ search
+    output logic             zq_start,
+    input  logic             zq_busy,
+    input  logic             zq_done,
+    input  logic [2:0]       zq_error,
+    input  logic [4:0]       zq_pd_code,
+    input  logic [4:0]       zq_pu_code,
+
+    // codes and enables to the lane
+    output logic [4:0]       pd_code,
+    output logic [4:0]       odt_code,
+    output logic [7:0][5:0]  vref_code,
+    output logic [7:0][4:0]  trim_even,
+    output logic [7:0][4:0]  trim_odd,
+    output logic [5:0]       strobe_code,
+    output logic [3:0]       gate_code,
+    output logic             rx_en,
+
+    // DRAM commands and write data
+    output logic             dram_write,
+    output logic             dram_read,
+    output logic [1:0]       dram_address,
+    output logic             dram_short,
+    output logic [1:0]       pattern,
+    output logic             pattern_load,
+    output logic             pattern_next,
+    output logic             write_valid,
+
+    // read path of the eight pins
+    output logic             read_start,
+    output logic [7:0][2:0]  read_slip,
+    output logic [4:0]       burst_words,
+    output logic [7:0]       burst_bits,
+    input  logic [7:0][7:0]  slip_error,
+    input  logic [7:0]       even_error,
+    input  logic [7:0]       odd_error,
+    input  logic [7:0][4:0]  words_seen,
+    input  logic [7:0]       burst_done,
+
+    // results and status
+    output logic             busy,
+    output logic             active,
+    output logic [5:0]       state_code,
+    output logic [3:0]       error_step,
+    output logic [3:0]       error_cause,
+    output logic             retrain_request,
+    output logic             truncated,
+    output logic [7:0][2:0]  stored_slip,
+    output logic [5:0]       window_low,
+    output logic [5:0]       window_high,
+    output logic [7:0][5:0]  pin_low,
+    output logic [7:0][5:0]  pin_high,
+    output logic [7:0][5:0]  vref_fail_low,
+    output logic [7:0][5:0]  vref_fail_high,
+    output logic [15:0]      train_cycles,
+    output logic [15:0]      wake_cycles,
+    output logic [2:0]       check_moves,
+    input  logic [5:0]       map_index,
+    output logic [7:0]       map_row
+);
+
+    // ========================================================================
+    // Encodings
+    // ========================================================================
+
+    localparam logic [1:0] WALK_ONE  = 2'd0;
+    localparam logic [1:0] WALK_ZERO = 2'd1;
+    localparam logic [1:0] ALTERNATE = 2'd2;
+    localparam logic [1:0] PRBS      = 2'd3;
+
+    localparam int STEP_WRITE  = 0;
+    localparam int STEP_ZQ     = 1;
+    localparam int STEP_GATE   = 2;
+    localparam int STEP_STROBE = 3;
+    localparam int STEP_VREF   = 4;
+
+    localparam logic [3:0] AT_ZQ       = 4'd1;
+    localparam logic [3:0] AT_WRITE    = 4'd2;
+    localparam logic [3:0] AT_GATE     = 4'd3;
+    localparam logic [3:0] AT_STROBE   = 4'd4;
+    localparam logic [3:0] AT_VREF     = 4'd5;
+    localparam logic [3:0] AT_TRIM     = 4'd6;
+    localparam logic [3:0] AT_WAKE     = 4'd7;
+    localparam logic [3:0] AT_PERIODIC = 4'd8;
+
+    localparam logic [3:0] CAUSE_TIMEOUT   = 4'd1;
+    localparam logic [3:0] CAUSE_NONE      = 4'd2;
+    localparam logic [3:0] CAUSE_RANGE     = 4'd3;
+    localparam logic [3:0] CAUSE_NO_SWITCH = 4'd4;
+    localparam logic [3:0] CAUSE_GATE      = 4'd5;
+    localparam logic [3:0] CAUSE_CHECK     = 4'd6;
+
+    localparam logic [4:0] LONG_WORDS  = 5'd19;
+    localparam logic [4:0] SHORT_WORDS = 5'd3;
+    localparam logic [7:0] LONG_BITS   = 8'd144;
+    localparam logic [7:0] SHORT_BITS  = 8'd16;
+    localparam logic [3:0] WRITE_CYCLES = 4'd9;
+
+    // the static read preamble is one tCK, four gate steps
+    localparam logic [3:0] PREAMBLE_STEPS = 4'd4;
+    localparam logic [2:0] CHECK_RETRIES  = 3'd3;
+
+    typedef enum logic [5:0] {
+        S_IDLE,
+        S_ACTIVE,
+        S_WRITE,
+        S_WRITE_WAIT,
+        S_ZQ,
+        S_ZQ_WAIT,
+        S_GATE,
+        S_GATE_WAIT,
+        S_GATE_END,
+        S_SWEEP,
+        S_SWEEP_WAIT,
+        S_WINDOW_SCAN,
+        S_WINDOW_END,
+        S_PIN_SCAN,
+        S_SLIP,
+        S_SLIP_WAIT,
+        S_VREF,
+        S_VREF_WAIT,
+        S_VREF_END,
+        S_TRIM,
+        S_TRIM_WAIT,
+        S_TRIM_END,
+        S_TRAIN_END,
+        S_STARTUP,
+        S_GATE_CHECK,
+        S_GATE_CHECK_WAIT,
+        S_CHECK,
+        S_CHECK_WAIT,
+        S_USER,
+        S_USER_WAIT
+    } state_t;
+
+    typedef enum logic [2:0] {
+        R_IDLE,
+        R_LOAD,
+        R_COMMAND,
+        R_WAIT,
+        R_SETTLE
+    } read_state_t;
+
+    typedef enum logic [1:0] {
+        W_IDLE,
+        W_LOAD,
+        W_COMMAND,
+        W_DATA
+    } write_state_t;
+
+    // ========================================================================
+    // Stored codes and trial codes
+    // ========================================================================
+
+    logic [4:0]       stored_pd;
+    logic [4:0]       stored_odt;
+    logic [7:0][5:0]  stored_vref;
+    logic [7:0][4:0]  stored_trim_even;
+    logic [7:0][4:0]  stored_trim_odd;
+    logic [5:0]       stored_strobe;
+    logic [3:0]       stored_gate;
+
+    logic [7:0][5:0]  trial_vref;
+    logic [7:0][4:0]  trial_trim_even;
+    logic [7:0][4:0]  trial_trim_odd;
+    logic [5:0]       trial_strobe;
+    logic [3:0]       trial_gate;
+    logic [7:0][2:0]  trial_slip;
+    logic             trial_aligned;
+    logic             trial_codes;
+
+    state_t           state;
+    logic             wake_run;
+    logic             train_run;
+    logic [15:0]      step_cycles;
+    logic [15:0]      interval_count;
+    logic             read_pending;
+    logic             read_pending_short;
+
+    // Trial codes drive the lane only while a step runs. Every other state
+    // shows the stored codes, so an aborted step leaves the previous codes.
+    assign trial_codes = (state != S_IDLE) && (state != S_ACTIVE) &&
+                         (state != S_USER) && (state != S_USER_WAIT) &&
+                         (state != S_ZQ) && (state != S_ZQ_WAIT) &&
+                         (state != S_STARTUP);
+
+    assign pd_code     = stored_pd;
+    assign odt_code    = stored_odt;
+    assign vref_code   = trial_codes ? trial_vref      : stored_vref;
+    assign trim_even   = trial_codes ? trial_trim_even : stored_trim_even;
+    assign trim_odd    = trial_codes ? trial_trim_odd  : stored_trim_odd;
+    assign strobe_code = trial_codes ? trial_strobe    : stored_strobe;
+    assign gate_code   = trial_codes ? trial_gate      : stored_gate;
+
+    always_comb begin
+        for (int pin = 0; pin < 8; pin++) begin
+            read_slip[pin] = (trial_codes && !trial_aligned) ? 3'd0 :
+                             trial_codes ? trial_slip[pin] : stored_slip[pin];
+        end
+    end
+
+    assign busy       = (state != S_IDLE) && (state != S_ACTIVE);
+    assign active     = (state != S_IDLE);
+    assign state_code = 6'(state);
+
+    // ========================================================================
+    // Read engine
+    // ========================================================================
+
+    read_state_t      read_state;
+    logic             read_go;
+    logic             read_done;
+    logic [7:0]       read_count;
+    logic             read_short;
+    logic [7:0]       words_ok;
+    logic [7:0]       column_ok [8];
+    logic [7:0]       any_column;
+    logic [7:0][2:0]  first_column;
+    logic [7:0]       aligned_ok;
+
+    assign burst_words  = read_short ? SHORT_WORDS : LONG_WORDS;
+    assign burst_bits   = read_short ? SHORT_BITS  : LONG_BITS;
+    assign read_start   = (read_state == R_LOAD);
+    assign dram_read    = (read_state == R_COMMAND);
+    assign dram_short   = read_short;
+    assign read_done    = (read_state == R_SETTLE);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            read_state <= R_IDLE;
+            read_count <= '0;
+        end else begin
+            case (read_state)
+                R_IDLE:    if (read_go) read_state <= R_LOAD;
+                R_LOAD:    read_state <= R_COMMAND;
+                R_COMMAND: begin
+                    read_state <= R_WAIT;
+                    read_count <= '0;
+                end
+                R_WAIT: begin
+                    read_count <= read_count + 8'd1;
+                    if ((&burst_done) || read_count == read_window) read_state <= R_SETTLE;
+                end
+                default:   read_state <= R_IDLE;
+            endcase
+        end
+    end
+
+    // A pin passes at slip k when all its words came and column k of its
+    // checker saw no error.
+    always_comb begin
+        for (int pin = 0; pin < 8; pin++) begin
+            words_ok[pin]     = burst_done[pin] && (words_seen[pin] == burst_words);
+            column_ok[pin]    = words_ok[pin] ? ~slip_error[pin] : 8'd0;
+            any_column[pin]   = |column_ok[pin];
+            aligned_ok[pin]   = column_ok[pin][0];
+            first_column[pin] = 3'd0;
+            for (int k = 7; k >= 0; k--) begin
+                if (column_ok[pin][k]) first_column[pin] = 3'(k);
+            end
+        end
+    end
+
+    // ========================================================================
+    // Write engine
+    // ========================================================================
+
+    write_state_t     write_state;
+    logic             write_go;
+    logic [3:0]       write_count;
+
+    assign pattern_load = (write_state == W_LOAD);
+    assign dram_write   = (write_state == W_COMMAND);
+    assign write_valid  = (write_state == W_DATA);
+    assign pattern_next = (write_state == W_DATA);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            write_state <= W_IDLE;
+            write_count <= '0;
+        end else begin
+            case (write_state)
+                W_IDLE:    if (write_go) write_state <= W_LOAD;
+                W_LOAD:    write_state <= W_COMMAND;
+                W_COMMAND: begin
+                    write_state <= W_DATA;
+                    write_count <= '0;
+                end
+                default: begin
+                    write_count <= write_count + 4'd1;
+                    if (write_count == WRITE_CYCLES - 4'd1) write_state <= W_IDLE;
+                end
+            endcase
+        end
+    end
+
+    // ========================================================================
+    // Sweep bookkeeping
+    // ========================================================================
+
+    logic [7:0]       pass_map [64];
+    logic [6:0]       code;
+    logic [1:0]       pattern_step;
+    logic [7:0][7:0]  sweep_ok;
+    logic [2:0]       gate_attempt;
+
+    // gate search
+    logic             gate_prev_pass;
+    logic             gate_found;
+    logic [3:0]       gate_run_start;
+    logic [3:0]       gate_run_end;
+    logic [7:0][2:0]  gate_run_slip;
+    logic [7:0][2:0]  gate_slip_now;
+    logic             gate_pass_now;
+
+    // common window
+    logic             scan_prev;
+    logic [5:0]       run_start;
+    logic             whole_found;
+    logic             partial_found;
+    logic [5:0]       partial_low;
+    logic [5:0]       partial_high;
+    logic [5:0]       whole_low;
+    logic [5:0]       whole_high;
+    logic             scan_pass;
+    logic [5:0]       scan_code;
+    logic [5:0]       found_low;
+    logic [5:0]       found_high;
+    logic             found_truncated;
+    logic [5:0]       found_centre;
+    logic [7:0][5:0]  found_pin_low;
+    logic [7:0][5:0]  found_pin_high;
+    logic [7:0][5:0]  pin_run_start;
+    logic [7:0][2:0]  found_slip;
+
+    // Vref and trim
+    logic             vref_last;
+    logic [7:0]       vref_prev;
+    logic [7:0][5:0]  vref_run_start;
+    logic [7:0][6:0]  vref_best_width;
+    logic [7:0][5:0]  vref_best_low;
+    logic [7:0][5:0]  vref_best_high;
+    logic             trim_low_park;
+    logic [15:0]      trim_first_pass;
+    logic [15:0]      trim_switched;
+    logic [15:0][4:0] trim_switch_high;
+    logic [15:0][4:0] trim_switch_low;
+    logic [15:0]      slicer_pass;
+
+    // wake and periodic check
+    logic [5:0]       guard;
+    logic [5:0]       half_guard;
+    logic [5:0]       check_centre;
+    logic             check_high_side;
+    logic             check_low_pass;
+    logic [2:0]       check_tries;
+    logic [5:0]       check_code;
+    logic [6:0]       window_width;
+
+    assign map_row   = pass_map[map_index];
+    assign scan_code = code[5:0];
+    assign scan_pass = &pass_map[scan_code];
+
+    assign window_width = 7'(window_high) - 7'(window_low) + 7'd1;
+    assign guard        = (window_width >= 7'd8) ? 6'(window_width >> 2) : 6'd2;
+    assign half_guard   = (guard >> 1);
+
+    always_comb begin
+        gate_pass_now = &any_column;
+        for (int pin = 0; pin < 8; pin++) gate_slip_now[pin] = first_column[pin];
+    end
+
+    always_comb begin
+        for (int pin = 0; pin < 8; pin++) begin
+            slicer_pass[pin]     = words_ok[pin] && !even_error[pin];
+            slicer_pass[pin + 8] = words_ok[pin] && !odd_error[pin];
+        end
+    end
+
+    // check codes either side of the centre, held inside the sweep
+    always_comb begin
+        if (!check_high_side) begin
+            check_code = (check_centre > guard) ? check_centre - guard : 6'd0;
+        end else begin
+            check_code = (7'(check_centre) + 7'(guard) > 7'd63) ? 6'd63 : check_centre + guard;
+        end
+    end
+
+    // run ends seen in this read or scan step
+    logic [7:0]       pin_pass;
+    logic [7:0]       pin_before;
+    logic [7:0]       pin_after;
+    logic [7:0][5:0]  pin_start_here;
+    logic [7:0]       vref_run_ended;
+    logic [7:0][5:0]  vref_run_low;
+    logic [7:0][5:0]  vref_run_high;
+    logic [7:0][6:0]  vref_run_width;
+    logic [7:0][5:0]  vref_low_fail;
+    logic [7:0][5:0]  vref_high_fail;
+    logic             vref_missing;
+
+    always_comb begin
+        vref_missing = 1'b0;
+        for (int pin = 0; pin < 8; pin++) begin
+            pin_pass[pin]       = pass_map[scan_code][pin];
+            pin_before[pin]     = (scan_code != 6'd0)  && pass_map[scan_code - 6'd1][pin];
+            pin_after[pin]      = (scan_code != 6'd63) && pass_map[scan_code + 6'd1][pin];
+            pin_start_here[pin] = pin_before[pin] ? pin_run_start[pin] : scan_code;
+
+            vref_run_ended[pin] = (vref_prev[pin] && !aligned_ok[pin]) ||
+                                  (aligned_ok[pin] && code == 7'd63);
+            vref_run_low[pin]   = (aligned_ok[pin] && !vref_prev[pin]) ? code[5:0] : vref_run_start[pin];
+            vref_run_high[pin]  = aligned_ok[pin] ? code[5:0] : code[5:0] - 6'd1;
+            vref_run_width[pin] = 7'(vref_run_high[pin]) - 7'(vref_run_low[pin]) + 7'd1;
+
+            vref_low_fail[pin]  = (vref_best_low[pin] == 6'd0) ? 6'd0 : vref_best_low[pin] - 6'd1;
+            vref_high_fail[pin] = (vref_best_high[pin] == 6'd63) ? 6'd63 : vref_best_high[pin] + 6'd1;
+            if (vref_best_width[pin] == 7'd0) vref_missing = 1'b1;
+        end
+    end
+
+    // midway between two signed switching codes, rounded down
+    function automatic logic [4:0] midway(input logic [4:0] high, input logic [4:0] low);
+        logic [5:0] sum;
+        sum = {high[4], high} + {low[4], low};
+        return sum[5:1];
+    endfunction
+
+    // ========================================================================
+    // Sequencer
+    // ========================================================================
+
+    task automatic fail(input logic [3:0] at, input logic [3:0] cause);
+        error_step  <= at;
+        error_cause <= cause;
+        state       <= S_IDLE;
+        rx_en       <= 1'b0;
+        train_run   <= 1'b0;
+        wake_run    <= 1'b0;
+    endtask
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state              <= S_IDLE;
+            wake_run           <= 1'b0;
+            train_run          <= 1'b0;
+            step_cycles        <= '0;
+            interval_count     <= '0;
+            read_pending       <= 1'b0;
+            read_pending_short <= 1'b0;
+            read_go            <= 1'b0;
+            read_short         <= 1'b0;
+            write_go           <= 1'b0;
+            zq_start           <= 1'b0;
+            rx_en              <= 1'b0;
+            dram_address       <= '0;
+            pattern            <= PRBS;
+            error_step         <= '0;
+            error_cause        <= '0;
+            retrain_request    <= 1'b0;
+            train_cycles       <= '0;
+            wake_cycles        <= '0;
+            check_moves        <= '0;
+
+            stored_pd          <= 5'd16;
+            stored_odt         <= 5'd16;
+            stored_vref        <= {8{6'd32}};
+            stored_trim_even   <= '0;
+            stored_trim_odd    <= '0;
+            stored_strobe      <= 6'd32;
+            stored_gate        <= '0;
+            stored_slip        <= '0;
+            truncated          <= 1'b0;
+            window_low         <= 6'd32;
+            window_high        <= 6'd32;
+            pin_low            <= '0;
+            pin_high           <= '0;
+            vref_fail_low      <= '0;
+            vref_fail_high     <= '0;
+
+            trial_vref         <= {8{6'd32}};
+            trial_trim_even    <= '0;
+            trial_trim_odd     <= '0;
+            trial_strobe       <= 6'd32;
+            trial_gate         <= '0;
+            trial_slip         <= '0;
+            trial_aligned      <= 1'b0;
+
+            for (int row = 0; row < 64; row++) pass_map[row] <= '0;
+            code               <= '0;
+            pattern_step       <= '0;
+            sweep_ok           <= '0;
+            gate_attempt       <= '0;
+            gate_prev_pass     <= 1'b0;
+            gate_found         <= 1'b0;
+            gate_run_start     <= '0;
+            gate_run_end       <= '0;
+            gate_run_slip      <= '0;
+            scan_prev          <= 1'b0;
+            run_start          <= '0;
+            whole_found        <= 1'b0;
+            partial_found      <= 1'b0;
+            partial_low        <= '0;
+            partial_high       <= '0;
+            whole_low          <= '0;
+            whole_high         <= '0;
+            found_low          <= '0;
+            found_high         <= '0;
+            found_truncated    <= 1'b0;
+            found_centre       <= '0;
+            found_pin_low      <= '0;
+            found_pin_high     <= '0;
+            pin_run_start      <= '0;
+            found_slip         <= '0;
+            vref_last          <= 1'b0;
+            vref_prev          <= '0;
+            vref_run_start     <= '0;
+            vref_best_width    <= '0;
+            vref_best_low      <= '0;
+            vref_best_high     <= '0;
+            trim_low_park      <= 1'b0;
+            trim_first_pass    <= '0;
+            trim_switched      <= '0;
+            trim_switch_high   <= '0;
+            trim_switch_low    <= '0;
+            check_centre       <= '0;
+            check_high_side    <= 1'b0;
+            check_low_pass     <= 1'b0;
+            check_tries        <= '0;
+        end else begin
+            read_go  <= 1'b0;
+            write_go <= 1'b0;
+            zq_start <= 1'b0;
+
+            if (user_read) begin
+                read_pending       <= 1'b1;
+                read_pending_short <= user_short;
+            end
+
+            if (train_run && train_cycles != 16'hFFFF) train_cycles <= train_cycles + 16'd1;
+            if (wake_run  && wake_cycles  != 16'hFFFF) wake_cycles  <= wake_cycles + 16'd1;
+
+            // one time-out for every step, counted from the step's start
+            if (busy && state != S_USER && state != S_USER_WAIT) begin
+                step_cycles <= step_cycles + 16'd1;
+            end
+
+            if (busy && state != S_USER && state != S_USER_WAIT &&
+                step_cycles == timeout_cycles && state != S_ZQ_WAIT) begin
+                case (state)
+                    S_WRITE, S_WRITE_WAIT:                        fail(AT_WRITE, CAUSE_TIMEOUT);
+                    S_GATE, S_GATE_WAIT, S_GATE_END:              fail(AT_GATE, CAUSE_TIMEOUT);
+                    S_VREF, S_VREF_WAIT, S_VREF_END:              fail(AT_VREF, CAUSE_TIMEOUT);
+                    S_TRIM, S_TRIM_WAIT, S_TRIM_END:              fail(AT_TRIM, CAUSE_TIMEOUT);
+                    S_STARTUP, S_GATE_CHECK, S_GATE_CHECK_WAIT:   fail(AT_WAKE, CAUSE_TIMEOUT);
+                    S_CHECK, S_CHECK_WAIT:
+                        fail(wake_run ? AT_WAKE : AT_PERIODIC, CAUSE_TIMEOUT);
+                    default:                                      fail(AT_STROBE, CAUSE_TIMEOUT);
+                endcase
+            end else begin
+                case (state)
+
+                    // ---- resting states ----
+                    S_IDLE, S_ACTIVE: begin
+                        step_cycles    <= '0;
+                        if (store_write) begin
+                            case (store_field)
+                                5'd0: begin
+                                    stored_pd  <= store_data[4:0];
+                                    stored_odt <= store_data[12:8];
+                                end
+                                5'd1: begin
+                                    stored_strobe <= store_data[5:0];
+                                    stored_gate   <= store_data[11:8];
+                                    window_low    <= store_data[21:16];
+                                    window_high   <= store_data[29:24];
+                                    truncated     <= store_data[31];
+                                end
+                                5'd2: begin
+                                    for (int pin = 0; pin < 8; pin++) begin
+                                        stored_slip[pin] <= store_data[3*pin +: 3];
+                                    end
+                                end
+                                default: begin
+                                    if (store_field[3]) begin
+                                        stored_vref[store_field[2:0]]      <= store_data[5:0];
+                                        stored_trim_even[store_field[2:0]] <= store_data[12:8];
+                                        stored_trim_odd[store_field[2:0]]  <= store_data[20:16];
+                                    end
+                                end
+                            endcase
+                        end
+                        if (state == S_ACTIVE && periodic_enable && !retrain_request) begin
+                            interval_count <= interval_count + 16'd1;
+                        end
+                        if (command_train) begin
+                            state           <= S_WRITE;
+                            train_run       <= 1'b1;
+                            train_cycles    <= '0;
+                            error_step      <= '0;
+                            error_cause     <= '0;
+                            rx_en           <= 1'b1;
+                            code            <= '0;
+                            trial_vref      <= stored_vref;
+                            trial_trim_even <= stored_trim_even;
+                            trial_trim_odd  <= stored_trim_odd;
+                            trial_strobe    <= stored_strobe;
+                            trial_gate      <= stored_gate;
+                            trial_slip      <= stored_slip;
+                        end else if (command_wake && state == S_IDLE) begin
+                            state          <= S_STARTUP;
+                            wake_run       <= 1'b1;
+                            wake_cycles    <= '0;
+                            error_step     <= '0;
+                            error_cause    <= '0;
+                            check_moves    <= '0;
+                            rx_en          <= 1'b1;
+                        end else if (command_idle) begin
+                            state          <= S_IDLE;
+                            rx_en          <= 1'b0;
+                            read_pending   <= 1'b0;
+                        end else if (state == S_ACTIVE && read_pending) begin
+                            state          <= S_USER;
+                        end else if (state == S_ACTIVE && periodic_enable && !retrain_request &&
+                                     interval_count >= periodic_interval) begin
+                            interval_count  <= '0;
+                            state           <= S_CHECK;
+                            check_centre    <= stored_strobe;
+                            check_high_side <= 1'b0;
+                            check_tries     <= '0;
+                            check_moves     <= '0;
+                            trial_vref      <= stored_vref;
+                            trial_trim_even <= stored_trim_even;
+                            trial_trim_odd  <= stored_trim_odd;
+                            trial_gate      <= stored_gate;
+                            trial_slip      <= stored_slip;
+                            trial_aligned   <= 1'b1;
+                            pattern         <= PRBS;
+                            dram_address    <= PRBS;
+                        end
+                    end
+
+                    // ---- user read at the stored codes ----
+                    S_USER: begin
+                        read_pending <= 1'b0;
+                        read_short   <= read_pending_short;
+                        pattern      <= PRBS;
+                        dram_address <= PRBS;
+                        read_go      <= 1'b1;
+                        state        <= S_USER_WAIT;
+                    end
+
+                    S_USER_WAIT: if (read_done) begin
+                        read_short <= 1'b0;
+                        state      <= S_ACTIVE;
+                    end
+
+                    // ---- training patterns into the DRAM ----
+                    S_WRITE: begin
+                        if (!step_enable[STEP_WRITE]) begin
+                            state       <= S_ZQ;
+                            step_cycles <= '0;
+                        end else begin
+                            pattern      <= code[1:0];
+                            dram_address <= code[1:0];
+                            write_go     <= 1'b1;
+                            state        <= S_WRITE_WAIT;
+                        end
+                    end
+
+                    S_WRITE_WAIT: if (write_state == W_IDLE && !write_go) begin
+                        if (code[1:0] == 2'd3) begin
+                            code        <= '0;
+                            state       <= S_ZQ;
+                            step_cycles <= '0;
+                        end else begin
+                            code  <= code + 7'd1;
+                            state <= S_WRITE;
+                        end
+                    end
+
+                    // ---- ZQ, with its own time-out ----
+                    S_ZQ: begin
+                        if (!step_enable[STEP_ZQ]) begin
+                            state       <= S_GATE;
+                            step_cycles <= '0;
+                        end else begin
+                            zq_start <= 1'b1;
+                            state    <= S_ZQ_WAIT;
+                        end
+                    end
+
+                    S_ZQ_WAIT: if (zq_done && !zq_start && !zq_busy) begin
+                        if (zq_error != 3'd0) begin
+                            fail(AT_ZQ, (zq_error == 3'd1 || zq_error == 3'd3) ? CAUSE_TIMEOUT
+                                                                                : CAUSE_RANGE);
+                        end else begin
+                            stored_pd   <= zq_pd_code;
+                            stored_odt  <= zq_pu_code;
+                            state       <= S_GATE;
+                            step_cycles <= '0;
+                        end
+                    end
+
+                    // ---- gate latency ----
+                    S_GATE: begin
+                        trial_vref      <= {8{6'd32}};
+                        trial_trim_even <= '0;
+                        trial_trim_odd  <= '0;
+                        if (!step_enable[STEP_GATE]) begin
+                            state        <= S_SWEEP;
+                            code         <= '0;
+                            pattern_step <= '0;
+                            trial_gate   <= stored_gate;
+                            step_cycles  <= '0;
+                        end else begin
+                            trial_strobe   <= gate_strobe + {gate_attempt[1:0], 4'd0};
+                            trial_gate     <= code[3:0];
+                            trial_aligned  <= 1'b0;
+                            pattern        <= PRBS;
+                            dram_address   <= PRBS;
+                            read_go        <= 1'b1;
+                            state          <= S_GATE_WAIT;
+                            if (code == 7'd0) begin
+                                gate_prev_pass <= 1'b0;
+                                gate_found     <= 1'b0;
+                            end
+                        end
+                    end
+
+                    // The right latency passes the burst's 19 words with the
+                    // pattern framed at some slip. A gate opened before the
+                    // static preamble can pass one false edge, which frames the
+                    // burst a bit earlier, so the latest run of codes with one
+                    // framing is taken, and at most its last four codes.
+                    S_GATE_WAIT: if (read_done) begin
+                        gate_prev_pass <= gate_pass_now;
+                        if (gate_pass_now) begin
+                            gate_found   <= 1'b1;
+                            gate_run_end <= code[3:0];
+                            if (!gate_prev_pass || gate_slip_now != gate_run_slip) begin
+                                gate_run_start <= code[3:0];
+                                gate_run_slip  <= gate_slip_now;
+                            end
+                        end
+                        if (code == 7'd15) begin
+                            state <= S_GATE_END;
+                        end else begin
+                            code  <= code + 7'd1;
+                            state <= S_GATE;
+                        end
+                    end
+
+                    S_GATE_END: begin
+                        code <= '0;
+                        if (gate_found) begin
+                            if (gate_run_end - gate_run_start >= PREAMBLE_STEPS) begin
+                                trial_gate <= gate_run_end - 4'd2;
+                            end else begin
+                                trial_gate <= 4'((5'(gate_run_start) + 5'(gate_run_end)) >> 1);
+                            end
+                            state        <= S_SWEEP;
+                            pattern_step <= '0;
+                            step_cycles  <= '0;
+                        end else if (gate_attempt != 3'd3) begin
+                            gate_attempt <= gate_attempt + 3'd1;
+                            state        <= S_GATE;
+                        end else begin
+                            gate_attempt <= '0;
+                            fail(AT_GATE, CAUSE_NONE);
+                        end
+                    end
+
+                    // ---- strobe sweep, three patterns a code ----
+                    S_SWEEP: begin
+                        gate_attempt <= '0;
+                        if (!step_enable[STEP_STROBE]) begin
+                            trial_strobe  <= stored_strobe;
+                            trial_slip    <= stored_slip;
+                            state         <= S_VREF;
+                            vref_last     <= 1'b0;
+                            code          <= '0;
+                            step_cycles   <= '0;
+                        end else begin
+                            trial_strobe  <= code[5:0];
+                            trial_aligned <= 1'b0;
+                            pattern       <= pattern_step;
+                            dram_address  <= pattern_step;
+                            read_go       <= 1'b1;
+                            state         <= S_SWEEP_WAIT;
+                        end
+                    end
+
+                    S_SWEEP_WAIT: if (read_done) begin
+                        if (pattern_step == ALTERNATE) begin
+                            for (int pin = 0; pin < 8; pin++) begin
+                                pass_map[code[5:0]][pin] <= |(sweep_ok[pin] & column_ok[pin]);
+                            end
+                            sweep_ok     <= {64{1'b1}};
+                            pattern_step <= WALK_ONE;
+                            if (code == 7'd63) begin
+                                state         <= S_WINDOW_SCAN;
+                                code          <= '0;
+                                scan_prev     <= 1'b0;
+                                whole_found   <= 1'b0;
+                                partial_found <= 1'b0;
+                            end else begin
+                                code  <= code + 7'd1;
+                                state <= S_SWEEP;
+                            end
+                        end else begin
+                            for (int pin = 0; pin < 8; pin++) begin
+                                sweep_ok[pin] <= ((pattern_step == WALK_ONE) ? 8'hFF : sweep_ok[pin])
+                                                 & column_ok[pin];
+                            end
+                            pattern_step <= pattern_step + 2'd1;
+                            state        <= S_SWEEP;
+                        end
+                    end
+
+                    // First whole window in code order where every pin
+                    // passes, else the widest window cut by the sweep's end.
+                    S_WINDOW_SCAN: begin
+                        scan_prev <= scan_pass;
+                        if (scan_pass && !scan_prev) run_start <= scan_code;
+                        if (!scan_pass && scan_prev) begin
+                            if (run_start != 6'd0 && !whole_found) begin
+                                whole_found <= 1'b1;
+                                whole_low   <= run_start;
+                                whole_high  <= scan_code - 6'd1;
+                            end else if (run_start == 6'd0 &&
+                                         (!partial_found ||
+                                          scan_code - 6'd1 - run_start > partial_high - partial_low)) begin
+                                partial_found <= 1'b1;
+                                partial_low   <= run_start;
+                                partial_high  <= scan_code - 6'd1;
+                            end
+                        end
+                        if (scan_code == 6'd63) begin
+                            if (scan_pass) begin
+                                if (!partial_found || !scan_prev ||
+                                    6'd63 - run_start > partial_high - partial_low) begin
+                                    partial_found <= 1'b1;
+                                    partial_low   <= scan_prev ? run_start : 6'd63;
+                                    partial_high  <= 6'd63;
+                                end
+                            end
+                            state <= S_WINDOW_END;
+                        end else begin
+                            code <= code + 7'd1;
+                        end
+                    end
+
+                    S_WINDOW_END: begin
+                        code <= '0;
+                        if (whole_found) begin
+                            found_low       <= whole_low;
+                            found_high      <= whole_high;
+                            found_truncated <= 1'b0;
+                            found_centre    <= 6'((7'(whole_low) + 7'(whole_high)) >> 1);
+                            found_pin_low   <= {8{whole_low}};
+                            found_pin_high  <= {8{whole_high}};
+                            state           <= S_PIN_SCAN;
+                        end else if (partial_found) begin
+                            found_low       <= partial_low;
+                            found_high      <= partial_high;
+                            found_truncated <= 1'b1;
+                            found_centre    <= 6'((7'(partial_low) + 7'(partial_high)) >> 1);
+                            found_pin_low   <= {8{partial_low}};
+                            found_pin_high  <= {8{partial_high}};
+                            state           <= S_PIN_SCAN;
+                        end else begin
+                            fail(AT_STROBE, CAUSE_NONE);
+                        end
+                    end
+
+                    // each pin's own run of passing codes around the centre
+                    S_PIN_SCAN: begin
+                        for (int pin = 0; pin < 8; pin++) begin
+                            if (pin_pass[pin] && !pin_before[pin]) pin_run_start[pin] <= scan_code;
+                            if (pin_pass[pin] && !pin_after[pin] &&
+                                pin_start_here[pin] <= found_centre && scan_code >= found_centre) begin
+                                found_pin_low[pin]  <= pin_start_here[pin];
+                                found_pin_high[pin] <= scan_code;
+                            end
+                        end
+                        if (scan_code == 6'd63) begin
+                            state <= S_SLIP;
+                        end else begin
+                            code <= code + 7'd1;
+                        end
+                    end
+
+                    // the slip of each pin at the centre, from one PRBS read
+                    S_SLIP: begin
+                        trial_strobe  <= found_centre;
+                        trial_aligned <= 1'b0;
+                        pattern       <= PRBS;
+                        dram_address  <= PRBS;
+                        read_go       <= 1'b1;
+                        state         <= S_SLIP_WAIT;
+                    end
+
+                    S_SLIP_WAIT: if (read_done) begin
+                        if (&any_column) begin
+                            stored_strobe  <= found_centre;
+                            stored_gate    <= trial_gate;
+                            stored_slip    <= first_column;
+                            trial_slip     <= first_column;
+                            window_low     <= found_low;
+                            window_high    <= found_high;
+                            truncated      <= found_truncated;
+                            pin_low        <= found_pin_low;
+                            pin_high       <= found_pin_high;
+                            state          <= S_VREF;
+                            vref_last      <= 1'b0;
+                            code           <= '0;
+                            step_cycles    <= '0;
+                        end else begin
+                            fail(AT_STROBE, CAUSE_NONE);
+                        end
+                    end
+
+                    // ---- Vref sweep at the centre, then again after trim ----
+                    S_VREF: begin
+                        if (!step_enable[STEP_VREF]) begin
+                            state <= S_TRAIN_END;
+                        end else begin
+                            if (code == 7'd0) begin
+                                vref_prev       <= '0;
+                                vref_best_width <= '0;
+                            end
+                            trial_strobe  <= stored_strobe;
+                            trial_slip    <= stored_slip;
+                            trial_aligned <= 1'b1;
+                            trial_vref    <= {8{code[5:0]}};
+                            pattern       <= PRBS;
+                            dram_address  <= PRBS;
+                            read_go       <= 1'b1;
+                            state         <= S_VREF_WAIT;
+                        end
+                    end
+
+                    S_VREF_WAIT: if (read_done) begin
+                        for (int pin = 0; pin < 8; pin++) begin
+                            if (aligned_ok[pin] && !vref_prev[pin]) vref_run_start[pin] <= code[5:0];
+                            if (vref_run_ended[pin] && vref_run_width[pin] > vref_best_width[pin]) begin
+                                vref_best_width[pin] <= vref_run_width[pin];
+                                vref_best_low[pin]   <= vref_run_low[pin];
+                                vref_best_high[pin]  <= vref_run_high[pin];
+                            end
+                            vref_prev[pin] <= aligned_ok[pin];
+                        end
+                        if (code == 7'd63) begin
+                            state <= S_VREF_END;
+                        end else begin
+                            code  <= code + 7'd1;
+                            state <= S_VREF;
+                        end
+                    end
+
+                    // centred between the failing codes either side
+                    S_VREF_END: begin
+                        code <= '0;
+                        if (vref_missing) begin
+                            fail(AT_VREF, CAUSE_NONE);
+                        end else begin
+                            for (int pin = 0; pin < 8; pin++) begin
+                                vref_fail_low[pin]  <= vref_low_fail[pin];
+                                vref_fail_high[pin] <= vref_high_fail[pin];
+                                trial_vref[pin]     <= 6'((7'(vref_low_fail[pin]) + 7'(vref_high_fail[pin])) >> 1);
+                            end
+                            if (vref_last) begin
+                                state <= S_TRAIN_END;
+                            end else begin
+                                state          <= S_TRIM;
+                                trim_low_park  <= 1'b0;
+                                step_cycles    <= '0;
+                            end
+                        end
+                    end
+
+                    // ---- slicer trims at each failing Vref code ----
+                    S_TRIM: begin
+                        for (int pin = 0; pin < 8; pin++) begin
+                            trial_vref[pin]      <= trim_low_park ? vref_fail_low[pin] : vref_fail_high[pin];
+                            trial_trim_even[pin] <= 5'(code[4:0] - 5'd15);
+                            trial_trim_odd[pin]  <= 5'(code[4:0] - 5'd15);
+                        end
+                        if (code == 7'd0) trim_switched <= '0;
+                        pattern      <= PRBS;
+                        dram_address <= PRBS;
+                        read_go      <= 1'b1;
+                        state        <= S_TRIM_WAIT;
+                    end
+
+                    // The switching code is the first signed code whose
+                    // result differs from that at -15.
+                    S_TRIM_WAIT: if (read_done) begin
+                        for (int slicer = 0; slicer < 16; slicer++) begin
+                            if (code == 7'd0) begin
+                                trim_first_pass[slicer] <= slicer_pass[slicer];
+                            end else if (!trim_switched[slicer] &&
+                                         slicer_pass[slicer] != trim_first_pass[slicer]) begin
+                                trim_switched[slicer] <= 1'b1;
+                                if (trim_low_park) trim_switch_low[slicer]  <= 5'(code[4:0] - 5'd15);
+                                else               trim_switch_high[slicer] <= 5'(code[4:0] - 5'd15);
+                            end
+                        end
+                        if (code == 7'd30) begin
+                            state <= S_TRIM_END;
+                        end else begin
+                            code  <= code + 7'd1;
+                            state <= S_TRIM;
+                        end
+                    end
+
+                    S_TRIM_END: begin
+                        code <= '0;
+                        if (!(&trim_switched)) begin
+                            fail(AT_TRIM, CAUSE_NO_SWITCH);
+                        end else if (!trim_low_park) begin
+                            trim_low_park <= 1'b1;
+                            state         <= S_TRIM;
+                        end else begin
+                            for (int pin = 0; pin < 8; pin++) begin
+                                trial_trim_even[pin] <= midway(trim_switch_high[pin], trim_switch_low[pin]);
+                                trial_trim_odd[pin]  <= midway(trim_switch_high[pin + 8], trim_switch_low[pin + 8]);
+                            end
+                            vref_last   <= 1'b1;
+                            state       <= S_VREF;
+                            step_cycles <= '0;
+                        end
+                    end
+
+                    S_TRAIN_END: begin
+                        if (step_enable[STEP_VREF]) begin
+                            stored_vref      <= trial_vref;
+                            stored_trim_even <= trial_trim_even;
+                            stored_trim_odd  <= trial_trim_odd;
+                        end
+                        train_run       <= 1'b0;
+                        retrain_request <= 1'b0;
+                        interval_count  <= '0;
+                        state           <= S_ACTIVE;
+                    end
+
+                    // ---- wake: start-up, gate latency, two-code check ----
+                    S_STARTUP: begin
+                        if (step_cycles == 16'(startup_cycles)) begin
+                            state           <= S_GATE_CHECK;
+                            step_cycles     <= '0;
+                            trial_vref      <= stored_vref;
+                            trial_trim_even <= stored_trim_even;
+                            trial_trim_odd  <= stored_trim_odd;
+                            trial_strobe    <= stored_strobe;
+                            trial_gate      <= stored_gate;
+                            trial_slip      <= stored_slip;
+                            trial_aligned   <= 1'b1;
+                        end
+                    end
+
+                    S_GATE_CHECK: begin
+                        pattern      <= PRBS;
+                        dram_address <= PRBS;
+                        read_go      <= 1'b1;
+                        state        <= S_GATE_CHECK_WAIT;
+                    end
+
+                    S_GATE_CHECK_WAIT: if (read_done) begin
+                        if (&words_ok) begin
+                            state           <= S_CHECK;
+                            step_cycles     <= '0;
+                            check_centre    <= stored_strobe;
+                            check_high_side <= 1'b0;
+                            check_tries     <= '0;
+                        end else begin
+                            retrain_request <= 1'b1;
+                            wake_run        <= 1'b0;
+                            error_step      <= AT_WAKE;
+                            error_cause     <= CAUSE_GATE;
+                            state           <= S_ACTIVE;
+                        end
+                    end
+
+                    S_CHECK: begin
+                        trial_strobe <= check_code;
+                        read_go      <= 1'b1;
+                        state        <= S_CHECK_WAIT;
+                    end
+
+                    // a check passes only at each pin's stored slip
+                    S_CHECK_WAIT: if (read_done) begin
+                        if (!check_high_side) begin
+                            check_low_pass  <= &aligned_ok;
+                            check_high_side <= 1'b1;
+                            state           <= S_CHECK;
+                        end else begin
+                            check_high_side <= 1'b0;
+                            if (check_low_pass && (&aligned_ok)) begin
+                                stored_strobe <= check_centre;
+                                wake_run      <= 1'b0;
+                                state         <= S_ACTIVE;
+                            end else if ((!check_low_pass && !(&aligned_ok)) ||
+                                         check_tries == CHECK_RETRIES) begin
+                                retrain_request <= 1'b1;
+                                wake_run        <= 1'b0;
+                                error_step      <= wake_run ? AT_WAKE : AT_PERIODIC;
+                                error_cause     <= CAUSE_CHECK;
+                                state           <= S_ACTIVE;
+                            end else begin
+                                check_tries <= check_tries + 3'd1;
+                                check_moves <= check_moves + 3'd1;
+                                if (!check_low_pass) begin
+                                    check_centre <= (7'(check_centre) + 7'(half_guard) > 7'd63)
+                                                    ? 6'd63 : check_centre + half_guard;
+                                end else begin
+                                    check_centre <= (check_centre > half_guard)
+                                                    ? check_centre - half_guard : 6'd0;
+                                end
+                                state <= S_CHECK;
+                            end
+                        end
+                    end
+
+                    default: state <= S_IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule
