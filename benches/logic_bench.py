@@ -98,7 +98,6 @@ class Byte:
         self.memory = {}
         self.reads = []
         self.capture = None
-        self.play = 0
 
     def use_case(self, case):
         self.lane = LaneModel(self.parameters, case)
@@ -296,8 +295,7 @@ class Byte:
         dut.burst.value = burst
         dut.burst_count.value = counts
         dut.first_edge_ps.value = edges
-        self.play ^= 1
-        dut.play.value = self.play
+        dut.play.value = 1 - int(dut.play.value)
 
     async def gate_misses(self):
         misses = int(self.dut.gate_misses.value)

@@ -110,6 +110,10 @@ def final_errors(byte, codes, address=3):
     return errors, int(result.edges)
 
 
+STORED = ("pd", "odt", "vref", "trim_even", "trim_odd", "strobe", "gate", "slip", "window",
+          "truncated")
+
+
 def lane_dict(codes):
     return {key: codes[key] for key in ("pd", "odt", "vref", "trim_even", "trim_odd",
                                         "strobe", "gate")}
@@ -120,8 +124,15 @@ async def collect_user_read(byte, short=False):
     dut = byte.dut
     words = [[] for _ in range(PINS)]
     await byte.write(CONTROL, USER_READ | (USER_SHORT if short else 0))
-    for _ in range(80):
+    wanted = 1 if short else BURST_BITS // 16
+    for _ in range(400):
         await RisingEdge(dut.clk)
+        if all(len(pin_words) >= wanted for pin_words in words):
+            for _ in range(30):
+                await RisingEdge(dut.clk)
+                if int(dut.user_read_valid.value):
+                    words[0].append(-1)
+            break
         valid = int(dut.user_read_valid.value)
         data = int(dut.user_read_data.value)
         for pin in range(PINS):
@@ -220,3 +231,371 @@ async def train_slow(dut, ledger):
 @case
 async def train_fast(dut, ledger):
     await train_and_check(dut, ledger, "fast")
+
+
+# ============================================================================
+# Cases run from the typical codes, preloaded over APB
+# ============================================================================
+
+def typical_codes():
+    codes = shared("typical")
+    if codes is None:
+        raise RuntimeError("the typical training left no codes")
+    return codes
+
+
+def code_step_ps(byte):
+    """Strobe delay step of the parameter set, in ps a code."""
+    return float(byte.parameters["strobe_step_ps"])
+
+
+async def prepared(dut, case=None, codes=None, seed=1):
+    """Typical codes stored, training patterns written, link active."""
+    byte = Byte(dut, parameters("typical"), case, seed=seed)
+    await byte.start()
+    codes = dict(codes or typical_codes())
+    await byte.store(codes)
+    state = await byte.run(TRAIN, steps=STEP_WRITE)
+    return byte, codes, state
+
+
+def aligned_pass(byte, codes, strobe, time_ns):
+    """Every pin error-free at its stored slip, strobe code as given."""
+    trial = lane_dict(codes)
+    trial["strobe"] = strobe
+    bits = byte.memory[3]
+    result = byte.lane.read_burst(bits, trial, time_ns=time_ns)
+    record = {"words": np.asarray(result.words), "bits": bits}
+    return all(sum(aligned_errors(record, pin, codes["slip"][pin])) == 0 for pin in range(PINS))
+
+
+def local_window(byte, codes, time_ns):
+    """Edges of the passing run of strobe codes around the stored centre, bench-scored."""
+    centre = codes["strobe"]
+    passing = [code for code in range(64) if aligned_pass(byte, codes, code, time_ns)]
+    if not passing:
+        return None
+    nearest = min(passing, key=lambda code: abs(code - centre))
+    low = high = nearest
+    while low - 1 in passing:
+        low -= 1
+    while high + 1 in passing:
+        high += 1
+    return low, high
+
+
+async def wake(byte):
+    await byte.write(CONTROL, IDLE)
+    await Timer(500, unit="ns")
+    idle = await byte.status()
+    idle["rx_en"] = int(byte.dut.rx_en.value)
+    idle["codes"] = await byte.codes()
+    await byte.write(CONTROL, WAKE_UP)
+    await RisingEdge(byte.dut.clk)
+    state = await byte.wait_rest()
+    codes = await byte.codes()
+    return idle, state, codes
+
+
+@case
+async def zq_reference_open(dut, ledger):
+    byte = Byte(dut, parameters("typical"), {"zq_reference_open": True})
+    await byte.start()
+    codes = dict(typical_codes(), pd=9, odt=23)
+    await byte.store(codes)
+    state = await byte.run(TRAIN, steps=STEP_ZQ)
+    after = await byte.codes()
+    ledger.figures["error"] = [state["error_step"], state["error_cause"], state["zq_error"]]
+    ledger.check("ZQ ends with its error code", AT.get(state["error_step"]) == "zq"
+                 and state["error_cause"] in (1, 3) and state["zq_error"] != 0,
+                 f"step {AT.get(state['error_step'])}, cause {CAUSE.get(state['error_cause'])}, "
+                 f"zq_ctrl error {state['zq_error']}")
+    ledger.check("pull-down and ODT codes kept", (after["pd"], after["odt"]) == (9, 23),
+                 f"pd {after['pd']}, odt {after['odt']}")
+    ledger.check("link not left active", not state["active"])
+
+
+async def zq_between(dut, ledger, offset):
+    byte = Byte(dut, parameters("typical"), {"zq_pad_offset_codes": offset})
+    await byte.start()
+    state = await byte.run(TRAIN, steps=STEP_ZQ)
+    codes = await byte.codes()
+    lane = byte.lane
+    pd = codes["pd"]
+    decisions = [lane.zq_pad_high(code) for code in range(32)]
+    flips = [code for code in range(1, 32) if decisions[code] != decisions[code - 1]]
+    ledger.figures.update({"pd": pd, "crossing_after": flips})
+    ledger.check("ZQ ends without error", state["error_step"] == 0)
+    ledger.check("pull-down code borders the crossing", any(pd in (flip - 1, flip) for flip in flips),
+                 f"pd {pd}, comparator changes between codes {[(f - 1, f) for f in flips]}")
+
+
+@case
+async def zq_crossing_from_above(dut, ledger):
+    await zq_between(dut, ledger, 0.5)
+
+
+@case
+async def zq_crossing_from_below(dut, ledger):
+    await zq_between(dut, ledger, -0.5)
+
+
+async def strobe_training(dut, ledger, case):
+    byte = Byte(dut, parameters("typical"), case)
+    await byte.start()
+    await byte.store(typical_codes())
+    state = await byte.run(TRAIN, steps=STEP_WRITE | STEP_GATE | STEP_STROBE)
+    codes = await byte.codes()
+    ledger.figures["codes"] = codes
+    ledger.check("gate and strobe training end without error", state["error_step"] == 0,
+                 f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
+    expect_map, expect_slips, _ = sweep_map(byte.reads)
+    logic_map = await byte.pass_map()
+    ledger.check("pass map equals the bench's scoring", np.array_equal(logic_map, expect_map),
+                 f"{int((logic_map != expect_map).sum())} cells differ")
+    errors, _ = final_errors(byte, codes)
+    ledger.check("PRBS read at the trained codes has no error", sum(errors) == 0, errors)
+    return byte, codes, expect_map
+
+
+@case
+async def slip_three_on_one_pin(dut, ledger):
+    skew = [0, 0, 3, 0, 0, 0, 0, 0]
+    byte, codes, _ = await strobe_training(dut, ledger, {"pin_skew_ui": skew})
+    others = {codes["slip"][pin] for pin in range(PINS) if pin != 2}
+    ledger.check("pin 2 stored 3 bits from the others",
+                 len(others) == 1 and abs(codes["slip"][2] - others.pop()) == 3, codes["slip"])
+
+
+@case
+async def window_cut_at_63(dut, ledger):
+    byte, codes, expect_map = await strobe_training(dut, ledger, {"window_shift_codes": 20})
+    window = common_window(expect_map)
+    ledger.check("window cut by the sweep's end", window is not None and window[2], window)
+    if window:
+        low, high, cut = window
+        ledger.check("truncated flag and edges as the bench finds them",
+                     codes["truncated"] == int(cut) and codes["window"] == [low, high],
+                     f"logic {codes['window']} truncated {codes['truncated']}")
+        ledger.check("centre of the cut window", codes["strobe"] == (low + high) // 2,
+                     f"logic {codes['strobe']}, bench {(low + high) // 2}")
+        ledger.check("window reaches code 63", high == 63, f"high edge {high}")
+
+
+@case
+async def wake_recentres_after_drift(dut, ledger):
+    byte, codes, state = await prepared(dut)
+    width = codes["window"][1] - codes["window"][0] + 1
+    drift_codes = max(3, round(0.4 * width))
+    now = cocotb.utils.get_sim_time(unit="ns")
+    drift_ps = drift_codes * code_step_ps(byte)
+    byte.use_case({"strobe_drift_ps": drift_ps, "drift_start_ns": now})
+    idle, state, after = await wake(byte)
+    ledger.figures.update({"drift_ps": drift_ps, "wake_cycles": after["wake_cycles"],
+                           "moves": state["moves"], "centre": [codes["strobe"], after["strobe"]]})
+    kept = [key for key in STORED if idle["codes"][key] != codes[key]]
+    ledger.check("idle powers the receivers down and keeps every code",
+                 not idle["rx_en"] and not idle["active"] and not kept, f"changed: {kept}")
+    ledger.check("wake ends without a retrain request", not state["retrain"],
+                 f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
+    ledger.check("the centre moved", state["moves"] >= 1 and after["strobe"] != codes["strobe"],
+                 f"{codes['strobe']} to {after['strobe']} in {state['moves']} moves")
+    window = local_window(byte, after, cocotb.utils.get_sim_time(unit="ns"))
+    if ledger.check("drifted window found by the bench", window is not None):
+        middle = (window[0] + window[1]) / 2
+        ledger.check("new centre nearer the drifted window's middle",
+                     abs(after["strobe"] - middle) < abs(codes["strobe"] - middle),
+                     f"window {window}, centre {codes['strobe']} to {after['strobe']}")
+    ledger.check("wake within 2 us of clk cycles", after["wake_cycles"] * 10 <= 2000,
+                 f"{after['wake_cycles']} cycles")
+
+
+@case
+async def wake_stored_slip(dut, ledger):
+    byte, codes, state = await prepared(dut)
+    now = cocotb.utils.get_sim_time(unit="ns")
+    byte.use_case({"strobe_drift_ps": UI_PS / 2, "drift_start_ns": now})
+    idle, state, after = await wake(byte)
+    ledger.figures.update({"wake_cycles": after["wake_cycles"], "moves": state["moves"]})
+    ledger.check("wake raises the retrain request", state["retrain"],
+                 f"{codes['strobe']} to {after['strobe']} in {state['moves']} moves")
+    ledger.check("the error names the strobe check", AT.get(state["error_step"]) == "wake"
+                 and CAUSE.get(state["error_cause"]) == "strobe check",
+                 f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
+    ledger.check("stored centre kept", after["strobe"] == codes["strobe"],
+                 f"{codes['strobe']} to {after['strobe']}")
+
+
+async def slicer_case(dut, ledger, even, odd):
+    case = {"slicer_offset_mv": {"even": even, "odd": odd}}
+    byte = Byte(dut, parameters("typical"), case)
+    await byte.start()
+    await byte.store(typical_codes())
+    state = await byte.run(TRAIN, steps=STEP_WRITE | STEP_VREF)
+    codes = await byte.codes()
+    ledger.figures["codes"] = codes
+    ledger.check("Vref and trim training ends without error", state["error_step"] == 0,
+                 f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
+
+    # even and odd Vref windows, bench-scored with the trained trims and with none
+    def centres(trim_even, trim_odd):
+        bits = byte.memory[3]
+        result = []
+        for pin in range(PINS):
+            passing = {"even": [], "odd": []}
+            for vref in range(64):
+                trial = lane_dict(codes)
+                trial["trim_even"], trial["trim_odd"] = trim_even, trim_odd
+                trial["vref"] = list(codes["vref"])
+                trial["vref"][pin] = vref
+                words = np.asarray(byte.lane.read_burst(bits, trial).words)
+                errors = aligned_errors({"words": words, "bits": bits}, pin, codes["slip"][pin])
+                if errors[0] == 0:
+                    passing["even"].append(vref)
+                if errors[1] == 0:
+                    passing["odd"].append(vref)
+            result.append([(min(v) + max(v)) / 2 if v else None for v in passing.values()])
+        return result
+
+    trained = centres(codes["trim_even"], codes["trim_odd"])
+    untrimmed = centres([0] * PINS, [0] * PINS)
+    spread = [abs(e - o) if e is not None and o is not None else 99 for e, o in trained]
+    before = [abs(e - o) if e is not None and o is not None else 99 for e, o in untrimmed]
+    ledger.figures.update({"spread_codes": spread, "untrimmed_spread_codes": before})
+    ledger.check("even and odd windows centred together after trim", max(spread) <= 1.0,
+                 f"{spread} Vref codes, untrimmed {before}")
+    # the trims' difference turns over with the offsets' order
+    senses = {int(np.sign(codes["trim_even"][pin] - codes["trim_odd"][pin])
+                  * np.sign(even[pin] - odd[pin])) for pin in range(PINS)}
+    ledger.check("trim difference follows the offset order on every pin",
+                 len(senses) == 1 and 0 not in senses,
+                 f"trim_even {codes['trim_even']}, trim_odd {codes['trim_odd']}")
+
+
+@case
+async def slicer_offsets_both_orders(dut, ledger):
+    even = [12, -12, 9, -9, 15, -15, 6, -6]
+    odd = [-12, 12, -9, 9, -15, 15, -6, 6]
+    await slicer_case(dut, ledger, even, odd)
+
+
+@case
+async def every_word_reaches_clk(dut, ledger):
+    byte, codes, state = await prepared(dut, seed=7)
+    ledger.check("link active after the pattern writes", state["active"] and not state["busy"])
+    for attempt in range(3):
+        words = await collect_user_read(byte)
+        counts = [len(pin_words) for pin_words in words]
+        ledger.check(f"read {attempt}: nine 16-bit words on every pin",
+                     counts == [BURST_BITS // 16] * PINS, counts)
+        wrong = [pin for pin in range(PINS)
+                 if not np.array_equal(word_bits(words[pin]), byte.memory[3][pin])]
+        ledger.check(f"read {attempt}: every bit from bit 0 equals the burst", not wrong,
+                     f"pins wrong: {wrong}")
+    status = await byte.status()
+    ledger.check("no FIFO overflow", not status["overflow"])
+
+
+@case
+async def short_burst_from_bit0(dut, ledger):
+    byte, codes, state = await prepared(dut, seed=11)
+    words = await collect_user_read(byte, short=True)
+    counts = [len(pin_words) for pin_words in words]
+    ledger.check("one 16-bit word on every pin", counts == [1] * PINS, counts)
+    wrong = [pin for pin in range(PINS)
+             if counts[pin] and not np.array_equal(word_bits(words[pin]), byte.memory[3][pin, :16])]
+    ledger.check("bits 0 to 15 of the burst, bit 0 first", not wrong and counts == [1] * PINS,
+                 f"pins wrong: {wrong}")
+
+
+@case
+async def gate_one_step_early_and_late(dut, ledger):
+    trained = typical_codes()
+    for step, name in ((-1, "early"), (1, "late")):
+        codes = dict(trained, gate=(trained["gate"] + step) % 16)
+        byte, codes, state = await prepared(dut, codes=codes, seed=13 + step)
+        errors, edges = final_errors(byte, codes)
+        ledger.check(f"one step {name}: 152 strobe edges", edges == 152, f"{edges} edges")
+        idle, state, after = await wake(byte)
+        ledger.check(f"one step {name}: wake passes", not state["retrain"],
+                     f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
+        words = await collect_user_read(byte)
+        wrong = [pin for pin in range(PINS)
+                 if not np.array_equal(word_bits(words[pin]), byte.memory[3][pin])]
+        ledger.check(f"one step {name}: read from bit 0 without error", not wrong,
+                     f"pins wrong: {wrong}")
+
+
+@case
+async def periodic_check_catches_drift(dut, ledger):
+    byte, codes, state = await prepared(dut, seed=17)
+    await byte.write(PERIODIC, 150)
+    await byte.write(0x04, 256)
+    width = codes["window"][1] - codes["window"][0] + 1
+    drift_ps = max(3, round(0.4 * width)) * code_step_ps(byte)
+    start = cocotb.utils.get_sim_time(unit="ns") + 3000
+    byte.use_case({"strobe_drift_ps": drift_ps, "drift_start_ns": start})
+    results = []
+    for _ in range(24):
+        words = await collect_user_read(byte)
+        now = cocotb.utils.get_sim_time(unit="ns")
+        wrong = [pin for pin in range(PINS)
+                 if not np.array_equal(word_bits(words[pin]), byte.memory[3][pin])]
+        results.append((now, wrong))
+    state = await byte.status()
+    after = await byte.codes()
+    ledger.figures.update({"drift_ps": drift_ps, "centre": [codes["strobe"], after["strobe"]]})
+    ledger.check("reads before the drift are clean",
+                 all(not wrong for now, wrong in results if now < start), results[:3])
+    ledger.check("the periodic check moved the centre", after["strobe"] != codes["strobe"],
+                 f"{codes['strobe']} to {after['strobe']}")
+    ledger.check("no retrain request", not state["retrain"])
+    ledger.check("the last reads are clean", all(not wrong for _, wrong in results[-4:]),
+                 results[-4:])
+
+
+@case
+async def clk_from_wclk(dut, ledger):
+    byte = Byte(dut, parameters("typical"), seed=19)
+    await byte.start()
+    for offset in (0.3, 1.7, 2.6, 4.1):
+        dut.rst_n.value = 0
+        await Timer(40, unit="ns")
+        await RisingEdge(dut.wclk)
+        await Timer(offset, unit="ns")
+        dut.rst_n.value = 1
+        for _ in range(6):
+            await RisingEdge(dut.clk)
+        edges = []
+        sent = []
+        taken = []
+
+        async def watch():
+            while True:
+                await RisingEdge(dut.wclk)
+                edges.append(int(dut.clk.value))
+                if int(dut.write_valid.value):
+                    value = int(dut.write_data.value)
+                    taken.append([(value >> 8 * pin) & 0xFF for pin in range(PINS)])
+
+        watcher = cocotb.start_soon(watch())
+        for index in range(9):
+            await RisingEdge(dut.clk)
+            data = [(0x1234 * (index + 1) + 0x0F1 * pin) & 0xFFFF for pin in range(PINS)]
+            sent.append(data)
+            dut.user_write_valid.value = 1
+            dut.user_write_data.value = sum(word << 16 * pin for pin, word in enumerate(data))
+        await RisingEdge(dut.clk)
+        dut.user_write_valid.value = 0
+        for _ in range(4):
+            await RisingEdge(dut.clk)
+        watcher.cancel()
+        expect = []
+        for data in sent:
+            expect.append([word & 0xFF for word in data])
+            expect.append([word >> 8 for word in data])
+        ledger.check(f"reset released {offset} ns after wclk: bytes in order", taken == expect,
+                     f"{len(taken)} bytes")
+        alternating = all(edges[i] != edges[i + 1] for i in range(len(edges) - 1))
+        ledger.check(f"reset released {offset} ns after wclk: clk toggles on every wclk edge",
+                     alternating and len(edges) > 10)

@@ -142,6 +142,8 @@ module phy_byte #(
     logic             pattern_next;
     logic             train_write;
     logic             read_start;
+    logic             user_reading;
+    logic [7:0]       unpack_valid;
     logic [7:0][2:0]  read_slip;
     logic [4:0]       burst_words;
     logic [7:0]       burst_bits;
@@ -178,7 +180,7 @@ module phy_byte #(
         .rx_en,
         .dram_write, .dram_read, .dram_address, .dram_short,
         .pattern, .pattern_load, .pattern_next, .write_valid(train_write),
-        .read_start, .read_slip, .burst_words, .burst_bits,
+        .read_start, .user_reading, .read_slip, .burst_words, .burst_bits,
         .slip_error, .even_error, .odd_error, .words_seen, .burst_done,
         .busy, .active, .state_code, .error_step, .error_cause, .retrain_request, .truncated,
         .stored_slip, .window_low, .window_high, .pin_low, .pin_high,
@@ -205,6 +207,9 @@ module phy_byte #(
     );
 
     assign odt_en     = rx_en;
+
+    // Check and training reads share the read path and stay inside the byte.
+    assign user_read_valid = user_reading ? unpack_valid : 8'd0;
     assign gate_shift = gate_code[3:2];
     assign gate_phase = gate_code[1:0];
 
@@ -263,7 +268,7 @@ module phy_byte #(
             .clk, .rst_n(wclk_rst_n), .pattern,
             .gen_load(pattern_load), .gen_next(pattern_next), .gen_word(pattern_word[pin]),
             .chk_load(read_start),
-            .rx_valid(user_read_valid[pin]), .rx_word(user_read_data[pin]),
+            .rx_valid(unpack_valid[pin]), .rx_word(user_read_data[pin]),
             .burst_bits,
             .slip_error(slip_error[pin]), .even_error(even_error[pin]),
             .odd_error(odd_error[pin]), .rx_words()
@@ -279,7 +284,7 @@ module phy_byte #(
             .clk, .rst_n(wclk_rst_n), .start(read_start),
             .slip(read_slip[pin]), .burst_words,
             .level, .word0, .word1, .pop,
-            .out_valid(user_read_valid[pin]), .out_word(user_read_data[pin]),
+            .out_valid(unpack_valid[pin]), .out_word(user_read_data[pin]),
             .words_seen(words_seen[pin]), .burst_done(burst_done[pin])
         );
     end

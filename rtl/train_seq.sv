@@ -57,6 +57,7 @@ module train_seq (
 
     // read path of the eight pins
     output logic             read_start,
+    output logic             user_reading,
     output logic [7:0][2:0]  read_slip,
     output logic [4:0]       burst_words,
     output logic [7:0]       burst_bits,
@@ -228,9 +229,10 @@ module train_seq (
         end
     end
 
-    assign busy       = (state != S_IDLE) && (state != S_ACTIVE);
-    assign active     = (state != S_IDLE);
-    assign state_code = 6'(state);
+    assign busy         = (state != S_IDLE) && (state != S_ACTIVE);
+    assign user_reading = (state == S_USER_WAIT);
+    assign active       = (state != S_IDLE);
+    assign state_code   = 6'(state);
 
     // ========================================================================
     // Read engine
