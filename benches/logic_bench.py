@@ -16,7 +16,7 @@ from model.lane import LaneModel
 ROOT = Path(__file__).resolve().parent.parent
 
 WORD_NS = 5.0                   # rclk and wclk period
-READ_LATENCY_NS = 26.0          # read command to the first word's rclk edge
+READ_LATENCY_NS = 20.0          # read command to the first word's rclk edge
 BURST_BITS = 144
 SHORT_BITS = 16
 PINS = 8

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module phy_byte #(
-    parameter int READ_LATENCY = 4
+    parameter int READ_LATENCY = 2
 ) (
     // word clock from the serialiser, and reset
     input  logic             wclk,

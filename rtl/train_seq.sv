@@ -163,9 +163,8 @@ module train_seq (
         S_USER_WAIT
     } state_t;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [1:0] {
         R_IDLE,
-        R_LOAD,
         R_COMMAND,
         R_WAIT,
         R_SETTLE
@@ -251,7 +250,7 @@ module train_seq (
 
     assign burst_words  = read_short ? SHORT_WORDS : LONG_WORDS;
     assign burst_bits   = read_short ? SHORT_BITS  : LONG_BITS;
-    assign read_start   = (read_state == R_LOAD);
+    assign read_start   = (read_state == R_COMMAND);
     assign dram_read    = (read_state == R_COMMAND);
     assign dram_short   = read_short;
     assign read_done    = (read_state == R_SETTLE);
@@ -262,8 +261,7 @@ module train_seq (
             read_count <= '0;
         end else begin
             case (read_state)
-                R_IDLE:    if (read_go) read_state <= R_LOAD;
-                R_LOAD:    read_state <= R_COMMAND;
+                R_IDLE:    if (read_go) read_state <= R_COMMAND;
                 R_COMMAND: begin
                     read_state <= R_WAIT;
                     read_count <= '0;
@@ -385,7 +383,8 @@ module train_seq (
     logic             check_high_side;
     logic             check_low_pass;
     logic [2:0]       check_tries;
-    logic [5:0]       check_code;
+    logic [5:0]       check_low_code;
+    logic [5:0]       check_high_code;
     logic [6:0]       window_width;
 
     assign map_row   = pass_map[map_index];
@@ -409,13 +408,8 @@ module train_seq (
     end
 
     // check codes either side of the centre, held inside the sweep
-    always_comb begin
-        if (!check_high_side) begin
-            check_code = (check_centre > guard) ? check_centre - guard : 6'd0;
-        end else begin
-            check_code = (7'(check_centre) + 7'(guard) > 7'd63) ? 6'd63 : check_centre + guard;
-        end
-    end
+    assign check_low_code  = (check_centre > guard) ? check_centre - guard : 6'd0;
+    assign check_high_code = (7'(check_centre) + 7'(guard) > 7'd63) ? 6'd63 : check_centre + guard;
 
     // run ends seen in this read or scan step
     logic [7:0]       pin_pass;
@@ -657,7 +651,6 @@ module train_seq (
                             interval_count  <= '0;
                             state           <= S_CHECK;
                             check_centre    <= stored_strobe;
-                            check_high_side <= 1'b0;
                             check_tries     <= '0;
                             check_moves     <= '0;
                             trial_vref      <= stored_vref;
@@ -1088,6 +1081,7 @@ module train_seq (
                             trial_gate      <= stored_gate;
                             trial_slip      <= stored_slip;
                             trial_aligned   <= 1'b1;
+                            check_centre    <= stored_strobe;
                         end
                     end
 
@@ -1102,8 +1096,6 @@ module train_seq (
                         if (&words_ok) begin
                             state           <= S_CHECK;
                             step_cycles     <= '0;
-                            check_centre    <= stored_strobe;
-                            check_high_side <= 1'b0;
                             check_tries     <= '0;
                         end else begin
                             retrain_request <= 1'b1;
@@ -1115,9 +1107,10 @@ module train_seq (
                     end
 
                     S_CHECK: begin
-                        trial_strobe <= check_code;
-                        read_go      <= 1'b1;
-                        state        <= S_CHECK_WAIT;
+                        trial_strobe    <= check_low_code;
+                        check_high_side <= 1'b0;
+                        read_go         <= 1'b1;
+                        state           <= S_CHECK_WAIT;
                     end
 
                     // a check passes only at each pin's stored slip
@@ -1125,7 +1118,8 @@ module train_seq (
                         if (!check_high_side) begin
                             check_low_pass  <= &aligned_ok;
                             check_high_side <= 1'b1;
-                            state           <= S_CHECK;
+                            trial_strobe    <= check_high_code;
+                            read_go         <= 1'b1;
                         end else begin
                             check_high_side <= 1'b0;
                             if (check_low_pass && (&aligned_ok)) begin
