@@ -9,11 +9,10 @@ from pathlib import Path
 
 import numpy as np
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from model.lane import LaneModel
 
-ROOT = Path(__file__).resolve().parent.parent
 
 WORD_NS = 5.0                   # rclk and wclk period
 READ_LATENCY_NS = 20.0          # read command to the first word's rclk edge
@@ -42,7 +41,6 @@ AT = {1: "zq", 2: "write", 3: "gate", 4: "strobe", 5: "vref", 6: "trim", 7: "wak
 CAUSE = {1: "time-out", 2: "none found", 3: "range", 4: "no switch", 5: "gate check",
          6: "strobe check"}
 
-PATTERN_NAMES = ("walk_one", "walk_zero", "alternate", "prbs")
 
 
 def signed5(value):
@@ -301,40 +299,3 @@ class Byte:
         misses = int(self.dut.gate_misses.value)
         self.dut.gate_misses.value = 0
         return misses
-
-
-# ============================================================================
-# Bench-side scoring of one read, as the logic must score it
-# ============================================================================
-
-def stream(words, pin, slip):
-    """Samples of one pin from bit 0 at this slip (the preamble word's tail kept)."""
-    first = list(words[pin, 0, 8 - slip:]) if slip else []
-    rest = words[pin, 1:, :].reshape(-1)
-    return np.array(first + list(rest), dtype=np.uint8)
-
-
-def slip_matches(record, pin):
-    """Slips 0..7 at which the pin's samples after the first word match the burst."""
-    words, bits = record["words"], record["bits"]
-    count = bits.shape[1]
-    if words.shape[1] < count // 8 + 1:
-        return []
-    samples = words[pin, 1:count // 8 + 1, :].reshape(-1)
-    found = []
-    for slip in range(8):
-        length = count - slip
-        if np.array_equal(samples[:length], bits[pin, slip:slip + length]):
-            found.append(slip)
-    return found
-
-
-def aligned_errors(record, pin, slip):
-    """Even and odd bit errors of a pin read at its stored slip."""
-    words, bits = record["words"], record["bits"]
-    count = bits.shape[1]
-    if words.shape[1] < count // 8 + 1:
-        return count, count
-    samples = stream(words, pin, slip)[:count]
-    wrong = samples != bits[pin]
-    return int(wrong[0::2].sum()), int(wrong[1::2].sum())

@@ -11,10 +11,10 @@ import numpy as np
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from logic_bench import (ALL_STEPS, BURST_BITS, CAUSE, AT, CONTROL, IDLE, PERIODIC, PINS,
+from logic_bench import (AT, BURST_BITS, CAUSE, CONTROL, ENABLE, IDLE, PERIODIC, PINS,
                          STEP_GATE, STEP_STROBE, STEP_VREF, STEP_WRITE, STEP_ZQ, TRAIN,
-                         USER_READ, USER_SHORT, WAKE_UP, Byte, Ledger, aligned_errors,
-                         slip_matches, stream)
+                         USER_READ, USER_SHORT, WAKE_UP, Byte, Ledger)
+from logic_score import aligned_errors, common_window, sweep_map
 
 ROOT = Path(__file__).resolve().parent.parent
 UI_PS = 625.0
@@ -58,48 +58,6 @@ def case(function):
 # ============================================================================
 # Expected results, worked out from the reads the bench answered
 # ============================================================================
-
-def sweep_map(reads):
-    """Pass map of the strobe sweep: a pin passes where one slip fits all three patterns."""
-    by_code = {}
-    for record in reads:
-        if record["address"] in (0, 1, 2) and not record["short"]:
-            by_code.setdefault(record["codes"]["strobe"], {})[record["address"]] = record
-    passes = np.zeros((64, PINS), dtype=bool)
-    slips = np.full((64, PINS), -1)
-    for code, records in by_code.items():
-        if len(records) != 3:
-            continue
-        for pin in range(PINS):
-            common = set(range(8))
-            for record in records.values():
-                common &= set(slip_matches(record, pin))
-            if common:
-                passes[code, pin] = True
-                slips[code, pin] = min(common)
-    return passes, slips, sorted(by_code)
-
-
-def common_window(passes):
-    """First whole window in code order where every pin passes, else the widest cut one."""
-    every = passes.all(axis=1)
-    runs = []
-    start = None
-    for code in range(64):
-        if every[code] and start is None:
-            start = code
-        if start is not None and (not every[code] or code == 63):
-            end = code if every[code] else code - 1
-            runs.append((start, end))
-            start = None
-    for low, high in runs:
-        if low > 0 and high < 63:
-            return low, high, False
-    if not runs:
-        return None
-    low, high = max(runs, key=lambda run: (run[1] - run[0], -run[0]))
-    return low, high, True
-
 
 def final_errors(byte, codes, address=3):
     """Errors of a PRBS read at the stored codes, scored at each stored slip."""
@@ -425,6 +383,17 @@ async def wake_stored_slip(dut, ledger):
     ledger.check("stored centre kept", after["strobe"] == codes["strobe"],
                  f"{codes['strobe']} to {after['strobe']}")
 
+    # A drift of a whole UI brings both check codes into the next bit's eye,
+    # where the pattern fits one slip later. Only the stored-slip rule refuses it.
+    now = cocotb.utils.get_sim_time(unit="ns")
+    byte.use_case({"strobe_drift_ps": UI_PS, "drift_start_ns": now})
+    idle, state, after = await wake(byte)
+    ledger.check("a drift of one UI is refused at the stored slip",
+                 AT.get(state["error_step"]) == "wake"
+                 and CAUSE.get(state["error_cause"]) == "strobe check",
+                 f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}, "
+                 f"centre {codes['strobe']} to {after['strobe']}")
+
 
 async def slicer_case(dut, ledger, even, odd):
     case = {"slicer_offset_mv": {"even": even, "odd": odd}}
@@ -530,7 +499,7 @@ async def gate_one_step_early_and_late(dut, ledger):
 async def periodic_check_catches_drift(dut, ledger):
     byte, codes, state = await prepared(dut, seed=17)
     await byte.write(PERIODIC, 150)
-    await byte.write(0x04, 256)
+    await byte.write(ENABLE, 256)
     width = codes["window"][1] - codes["window"][0] + 1
     drift_ps = max(3, round(0.4 * width)) * code_step_ps(byte)
     start = cocotb.utils.get_sim_time(unit="ns") + 3000

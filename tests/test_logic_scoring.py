@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------
+# test_logic_scoring.py : logic bench's read scoring and window rule
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from logic_score import aligned_errors, common_window, slip_matches, stream  # noqa: E402
+
+BITS = 144
+
+
+def burst(seed=3):
+    return np.random.default_rng(seed).integers(0, 2, (8, BITS)).astype(np.uint8)
+
+
+def framed(bits, slip, words=19):
+    """Deserialiser words at a slip: eight preamble samples, the last slip of them bits 0.."""
+    samples = np.ones((8, 8 * words), dtype=np.uint8)
+    samples[:, 8 - slip:8 - slip + BITS] = bits[:, :min(BITS, 8 * words - 8 + slip)]
+    return samples.reshape(8, words, 8)
+
+
+# ============================================================================
+# Slip and aligned scoring
+# ============================================================================
+
+@pytest.mark.parametrize("slip", [0, 3, 7])
+def test_slip_found_alone(slip):
+    bits = burst()
+    record = {"words": framed(bits, slip), "bits": bits}
+    assert slip_matches(record, 2) == [slip]
+
+
+def test_stream_starts_at_bit0():
+    bits = burst()
+    assert np.array_equal(stream(framed(bits, 5), 1, 5)[:BITS], bits[1])
+
+
+def test_even_and_odd_errors_kept_apart():
+    bits = burst()
+    words = framed(bits, 4)
+    record = {"words": words.copy(), "bits": bits}
+    assert aligned_errors(record, 0, 4) == (0, 0)
+
+    # bit 10 (even) sits at sample 8 - 4 + 10 of the stream
+    flat = record["words"].reshape(8, -1)
+    flat[0, 14] ^= 1
+    assert aligned_errors(record, 0, 4) == (1, 0)
+    flat[0, 14] ^= 1
+    flat[0, 15] ^= 1
+    assert aligned_errors(record, 0, 4) == (0, 1)
+
+
+def test_one_flipped_bit_fails_every_slip():
+    bits = burst()
+    words = framed(bits, 2)
+    words[6, 9, 3] ^= 1
+    assert slip_matches({"words": words, "bits": bits}, 6) == []
+
+
+def test_missing_word_fails():
+    bits = burst()
+    record = {"words": framed(bits, 0, words=18), "bits": bits}
+    assert slip_matches(record, 0) == []
+    assert sum(aligned_errors(record, 0, 0)) == BITS
+
+
+def test_garbled_words_fail():
+    bits = burst()
+    record = {"words": framed(bits, 0).reshape(8, -1), "bits": bits}
+    assert slip_matches(record, 0) == []
+    assert sum(aligned_errors(record, 0, 0)) == BITS
+
+
+# ============================================================================
+# Window rule
+# ============================================================================
+
+def pass_map(*runs):
+    passes = np.zeros((64, 8), dtype=bool)
+    for low, high in runs:
+        passes[low:high + 1] = True
+    return passes
+
+
+def test_first_whole_window_taken():
+    assert common_window(pass_map((0, 5), (20, 30), (40, 62))) == (20, 30, False)
+
+
+def test_whole_window_beats_wider_cut_one():
+    assert common_window(pass_map((0, 25), (40, 44))) == (40, 44, False)
+
+
+@pytest.mark.parametrize("runs, expect", [
+    (((0, 5), (50, 63)), (50, 63, True)),
+    (((0, 15), (55, 63)), (0, 15, True)),
+])
+def test_widest_cut_window_in_both_orders(runs, expect):
+    assert common_window(pass_map(*runs)) == expect
+
+
+def test_one_failing_pin_splits_the_window():
+    passes = pass_map((10, 30))
+    passes[20, 5] = False
+    assert common_window(passes) == (10, 19, False)
+
+
+def test_no_window():
+    assert common_window(pass_map()) is None
