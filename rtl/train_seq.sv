@@ -133,6 +133,7 @@ module train_seq (
     typedef enum logic [5:0] {
         S_IDLE,
         S_ACTIVE,
+        S_POWER,
         S_WRITE,
         S_WRITE_WAIT,
         S_ZQ,
@@ -211,7 +212,7 @@ module train_seq (
     assign trial_codes = (state != S_IDLE) && (state != S_ACTIVE) &&
                          (state != S_USER) && (state != S_USER_WAIT) &&
                          (state != S_ZQ) && (state != S_ZQ_WAIT) &&
-                         (state != S_STARTUP);
+                         (state != S_STARTUP) && (state != S_POWER);
 
     assign pd_code     = stored_pd;
     assign odt_code    = stored_odt;
@@ -573,7 +574,7 @@ module train_seq (
             if (busy && state != S_USER && state != S_USER_WAIT &&
                 step_cycles == timeout_cycles && state != S_ZQ_WAIT) begin
                 case (state)
-                    S_WRITE, S_WRITE_WAIT:                        fail(AT_WRITE, CAUSE_TIMEOUT);
+                    S_POWER, S_WRITE, S_WRITE_WAIT:               fail(AT_WRITE, CAUSE_TIMEOUT);
                     S_GATE, S_GATE_WAIT, S_GATE_END:              fail(AT_GATE, CAUSE_TIMEOUT);
                     S_VREF, S_VREF_WAIT, S_VREF_END:              fail(AT_VREF, CAUSE_TIMEOUT);
                     S_TRIM, S_TRIM_WAIT, S_TRIM_END:              fail(AT_TRIM, CAUSE_TIMEOUT);
@@ -619,7 +620,8 @@ module train_seq (
                             interval_count <= interval_count + 16'd1;
                         end
                         if (command_train) begin
-                            state           <= S_WRITE;
+                            if (rx_en) state <= S_WRITE;
+                            else       state <= S_POWER;
                             train_run       <= 1'b1;
                             train_cycles    <= '0;
                             error_step      <= '0;
@@ -679,7 +681,14 @@ module train_seq (
                         state      <= S_ACTIVE;
                     end
 
-                    // ---- training patterns into the DRAM ----
+                    // ---- receivers up, then training patterns into the DRAM ----
+                    S_POWER: begin
+                        if (step_cycles == 16'(startup_cycles)) begin
+                            state       <= S_WRITE;
+                            step_cycles <= '0;
+                        end
+                    end
+
                     S_WRITE: begin
                         if (!step_enable[STEP_WRITE]) begin
                             state       <= S_ZQ;
