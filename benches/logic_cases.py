@@ -11,7 +11,7 @@ import numpy as np
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from logic_bench import (AT, BURST_BITS, CAUSE, CONTROL, ENABLE, IDLE, PERIODIC, PINS,
+from logic_bench import (AT, BURST_BITS, CAUSE, CONTROL, ENABLE, IDLE, PERIODIC, PINS, TIMEOUT,
                          STEP_GATE, STEP_STROBE, STEP_VREF, STEP_WRITE, STEP_ZQ, TRAIN,
                          USER_READ, USER_SHORT, WAKE_UP, Byte, Ledger)
 from logic_score import aligned_errors, common_window, sweep_map
@@ -159,17 +159,16 @@ async def train_and_check(dut, ledger, corner):
     # each pin's Vref sits between two failing codes of its own
     bits = byte.memory[3]
     wrong = []
-    for pin in range(PINS):
-        low, high = codes["vref_fail"][pin]
-        for vref in (low, high):
-            trial = lane_dict(codes)
-            trial["vref"] = list(codes["vref"])
-            trial["vref"][pin] = vref
-            result = byte.lane.read_burst(bits, trial)
-            record = {"words": np.asarray(result.words), "bits": bits}
+    for side in (0, 1):
+        trial = lane_dict(codes)
+        trial["vref"] = [edges[side] for edges in codes["vref_fail"]]
+        record = {"words": np.asarray(byte.lane.read_burst(bits, trial).words), "bits": bits}
+        for pin in range(PINS):
+            vref = trial["vref"][pin]
             if sum(aligned_errors(record, pin, codes["slip"][pin])) == 0 and 0 < vref < 63:
                 wrong.append((pin, vref))
-        if not low < codes["vref"][pin] < high:
+    for pin in range(PINS):
+        if not codes["vref_fail"][pin][0] < codes["vref"][pin] < codes["vref_fail"][pin][1]:
             wrong.append((pin, codes["vref"][pin]))
     ledger.check("each Vref lies between failing codes", not wrong, wrong)
     return byte, codes
@@ -409,22 +408,19 @@ async def slicer_case(dut, ledger, even, odd):
     # even and odd Vref windows, bench-scored with the trained trims and with none
     def centres(trim_even, trim_odd):
         bits = byte.memory[3]
-        result = []
-        for pin in range(PINS):
-            passing = {"even": [], "odd": []}
-            for vref in range(64):
-                trial = lane_dict(codes)
-                trial["trim_even"], trial["trim_odd"] = trim_even, trim_odd
-                trial["vref"] = list(codes["vref"])
-                trial["vref"][pin] = vref
-                words = np.asarray(byte.lane.read_burst(bits, trial).words)
-                errors = aligned_errors({"words": words, "bits": bits}, pin, codes["slip"][pin])
+        passing = [{"even": [], "odd": []} for _ in range(PINS)]
+        for vref in range(64):
+            trial = lane_dict(codes)
+            trial["trim_even"], trial["trim_odd"] = trim_even, trim_odd
+            trial["vref"] = [vref] * PINS
+            record = {"words": np.asarray(byte.lane.read_burst(bits, trial).words), "bits": bits}
+            for pin in range(PINS):
+                errors = aligned_errors(record, pin, codes["slip"][pin])
                 if errors[0] == 0:
-                    passing["even"].append(vref)
+                    passing[pin]["even"].append(vref)
                 if errors[1] == 0:
-                    passing["odd"].append(vref)
-            result.append([(min(v) + max(v)) / 2 if v else None for v in passing.values()])
-        return result
+                    passing[pin]["odd"].append(vref)
+        return [[(min(v) + max(v)) / 2 if v else None for v in pin.values()] for pin in passing]
 
     trained = centres(codes["trim_even"], codes["trim_odd"])
     untrimmed = centres([0] * PINS, [0] * PINS)
@@ -568,3 +564,20 @@ async def clk_from_wclk(dut, ledger):
         alternating = all(edges[i] != edges[i + 1] for i in range(len(edges) - 1))
         ledger.check(f"reset released {offset} ns after wclk: clk toggles on every wclk edge",
                      alternating and len(edges) > 10)
+
+
+@case
+async def step_time_out_keeps_codes(dut, ledger):
+    byte = Byte(dut, parameters("typical"), seed=23)
+    await byte.start()
+    codes = typical_codes()
+    await byte.store(codes)
+    await byte.write(TIMEOUT, 400 | 48 << 16)
+    state = await byte.run(TRAIN, steps=STEP_WRITE | STEP_STROBE)
+    after = await byte.codes()
+    ledger.check("strobe step ends on its time-out", AT.get(state["error_step"]) == "strobe"
+                 and CAUSE.get(state["error_cause"]) == "time-out",
+                 f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
+    changed = [key for key in STORED if after[key] != codes[key]]
+    ledger.check("every stored code kept", not changed, f"changed: {changed}")
+    ledger.check("receivers off after the failed step", not int(dut.rx_en.value))
