@@ -47,7 +47,8 @@ def run_cases(folder, testcase=None, extra_env=None):
                  build_args=["-g2012"], timescale=("1ns", "1ps"), always=True,
                  log_file=folder / "build.log")
     # the runner hands its own sys.path to the simulator's Python
-    for path in (str(ROOT), str(ROOT / "benches")):
+    # the project root goes first, so that the package model wins over benches/model.py
+    for path in (str(ROOT / "benches"), str(ROOT)):
         if path not in sys.path:
             sys.path.insert(0, path)
     environment = {

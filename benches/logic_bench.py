@@ -30,7 +30,7 @@ CONTROL, ENABLE, STATUS, TIMEOUT = 0x00, 0x04, 0x08, 0x0C
 WAKE, PERIODIC, CYCLES = 0x10, 0x14, 0x18
 UNITS, STROBE, SLIP = 0x20, 0x24, 0x28
 PIN_CODES, PIN_EDGES = 0x40, 0x60
-MAP_INDEX, MAP_ROW = 0x80, 0x84
+MAP_INDEX, MAP_ROW, LIMITED = 0x80, 0x84, 0x88
 
 TRAIN, WAKE_UP, IDLE, USER_READ, USER_SHORT = 1, 2, 4, 8, 16
 
@@ -167,6 +167,7 @@ class Byte:
         cycles = await self.read(CYCLES)
         pins = [await self.read(PIN_CODES + 4 * pin) for pin in range(PINS)]
         edges = [await self.read(PIN_EDGES + 4 * pin) for pin in range(PINS)]
+        limited = await self.read(LIMITED)
         return {
             "pd": field(units, 0, 5), "odt": field(units, 8, 5),
             "strobe": field(strobe, 0, 6), "gate": field(strobe, 8, 4),
@@ -179,6 +180,7 @@ class Byte:
             "pin_window": [[field(value, 0, 6), field(value, 8, 6)] for value in edges],
             "vref_fail": [[field(value, 16, 6), field(value, 24, 6)] for value in edges],
             "train_cycles": field(cycles, 0, 16), "wake_cycles": field(cycles, 16, 16),
+            "limited": [bool(limited >> slicer & 1) for slicer in range(2 * PINS)],
         }
 
     async def pass_map(self):

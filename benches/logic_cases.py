@@ -14,7 +14,8 @@ from cocotb.triggers import RisingEdge, Timer
 from logic_bench import (AT, BURST_BITS, CAUSE, CONTROL, ENABLE, IDLE, PERIODIC, PINS, TIMEOUT,
                          STEP_GATE, STEP_STROBE, STEP_VREF, STEP_WRITE, STEP_ZQ, TRAIN,
                          USER_READ, USER_SHORT, WAKE_UP, Byte, Ledger)
-from logic_score import aligned_errors, common_window, sweep_map
+from logic_score import (TRIM_READS, VREF_READS, aligned_errors, common_window, sweep_map,
+                         vref_trim_procedure)
 
 ROOT = Path(__file__).resolve().parent.parent
 UI_PS = 625.0
@@ -58,6 +59,21 @@ def case(function):
 # ============================================================================
 # Expected results, worked out from the reads the bench answered
 # ============================================================================
+
+def check_vref_trims(ledger, byte, codes):
+    """The logic's Vref and trims against the bench's own run of the procedure."""
+    reads = [record for record in byte.reads if record["address"] == 3 and not record["short"]]
+    expect = vref_trim_procedure(reads[-(2 * VREF_READS + 2 * TRIM_READS):], codes["slip"])
+    if not ledger.check("Vref and trim reads in the procedure's order", expect is not None):
+        return None
+    found = {"vref": codes["vref"], "trim_even": codes["trim_even"],
+             "trim_odd": codes["trim_odd"], "failing": [tuple(e) for e in codes["vref_fail"]],
+             "limited": codes["limited"]}
+    wrong = [key for key in found if found[key] != expect[key]]
+    ledger.check("Vref, failing codes and trims as the bench's run of the procedure", not wrong,
+                 "; ".join(f"{key}: logic {found[key]}, bench {expect[key]}" for key in wrong))
+    return expect
+
 
 def final_errors(byte, codes, address=3):
     """Errors of a PRBS read at the stored codes, scored at each stored slip."""
@@ -171,6 +187,7 @@ async def train_and_check(dut, ledger, corner):
         if not codes["vref_fail"][pin][0] < codes["vref"][pin] < codes["vref_fail"][pin][1]:
             wrong.append((pin, codes["vref"][pin]))
     ledger.check("each Vref lies between failing codes", not wrong, wrong)
+    check_vref_trims(ledger, byte, codes)
     return byte, codes
 
 
@@ -202,8 +219,9 @@ def typical_codes():
 
 
 def code_step_ps(byte):
-    """Strobe delay step of the parameter set, in ps a code."""
-    return float(byte.parameters["strobe_step_ps"])
+    """Mean strobe delay step of the parameter set, in ps a code."""
+    table = byte.parameters["strobe"]["even_ps"]
+    return (table[-1] - table[0]) / (len(table) - 1)
 
 
 async def prepared(dut, case=None, codes=None, seed=1):
@@ -398,49 +416,39 @@ async def slicer_case(dut, ledger, even, odd):
     case = {"slicer_offset_mv": {"even": even, "odd": odd}}
     byte = Byte(dut, parameters("typical"), case)
     await byte.start()
-    await byte.store(typical_codes())
+    baseline = typical_codes()
+    await byte.store(baseline)
     state = await byte.run(TRAIN, steps=STEP_WRITE | STEP_VREF)
     codes = await byte.codes()
     ledger.figures["codes"] = codes
     ledger.check("Vref and trim training ends without error", state["error_step"] == 0,
                  f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
+    check_vref_trims(ledger, byte, codes)
+    errors, _ = final_errors(byte, codes)
+    ledger.check("PRBS read at the trained codes has no error", sum(errors) == 0, errors)
 
-    # even and odd Vref windows, bench-scored with the trained trims and with none
-    def centres(trim_even, trim_odd):
-        bits = byte.memory[3]
-        passing = [{"even": [], "odd": []} for _ in range(PINS)]
-        for vref in range(64):
-            trial = lane_dict(codes)
-            trial["trim_even"], trial["trim_odd"] = trim_even, trim_odd
-            trial["vref"] = [vref] * PINS
-            record = {"words": np.asarray(byte.lane.read_burst(bits, trial).words), "bits": bits}
-            for pin in range(PINS):
-                errors = aligned_errors(record, pin, codes["slip"][pin])
-                if errors[0] == 0:
-                    passing[pin]["even"].append(vref)
-                if errors[1] == 0:
-                    passing[pin]["odd"].append(vref)
-        return [[(min(v) + max(v)) / 2 if v else None for v in pin.values()] for pin in passing]
-
-    trained = centres(codes["trim_even"], codes["trim_odd"])
-    untrimmed = centres([0] * PINS, [0] * PINS)
-    spread = [abs(e - o) if e is not None and o is not None else 99 for e, o in trained]
-    before = [abs(e - o) if e is not None and o is not None else 99 for e, o in untrimmed]
-    ledger.figures.update({"spread_codes": spread, "untrimmed_spread_codes": before})
-    ledger.check("even and odd windows centred together after trim", max(spread) <= 1.0,
-                 f"{spread} Vref codes, untrimmed {before}")
-    # the trims' difference turns over with the offsets' order
-    senses = {int(np.sign(codes["trim_even"][pin] - codes["trim_odd"][pin])
-                  * np.sign(even[pin] - odd[pin])) for pin in range(PINS)}
-    ledger.check("trim difference follows the offset order on every pin",
-                 len(senses) == 1 and 0 not in senses,
-                 f"trim_even {codes['trim_even']}, trim_odd {codes['trim_odd']}")
+    # Against the typical training, the even-minus-odd trim moves against the
+    # even-minus-odd offset on every pin whose four switching codes fell inside the span.
+    mismatch = byte.parameters["mismatch"]["slicer_offset_mv"]
+    moved = []
+    for pin in range(PINS):
+        if any(codes["limited"][pin + 8 * s] or baseline["limited"][pin + 8 * s] for s in (0, 1)):
+            continue
+        offset = (even[pin] - odd[pin]) - (mismatch["even"][pin] - mismatch["odd"][pin])
+        trim = (codes["trim_even"][pin] - codes["trim_odd"][pin]) \
+            - (baseline["trim_even"][pin] - baseline["trim_odd"][pin])
+        moved.append((pin, round(offset, 1), trim))
+    ledger.figures["offset_and_trim_moves"] = moved
+    ledger.check("trims move against the offsets, both orders", len(moved) >= 4 and
+                 all(trim * offset < 0 for _, offset, trim in moved) and
+                 {offset > 0 for _, offset, _ in moved} == {True, False},
+                 f"(pin, offset difference mV, trim difference): {moved}")
 
 
 @case
 async def slicer_offsets_both_orders(dut, ledger):
-    even = [12, -12, 9, -9, 15, -15, 6, -6]
-    odd = [-12, 12, -9, 9, -15, 15, -6, 6]
+    even = [20, -20, 15, -15, 25, -25, 18, -18]
+    odd = [-offset for offset in even]
     await slicer_case(dut, ledger, even, odd)
 
 

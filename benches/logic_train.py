@@ -33,7 +33,8 @@ def main():
     out.unlink(missing_ok=True)
 
     # the runner hands its own sys.path to the simulator's Python
-    for path in (str(ROOT), str(ROOT / "benches")):
+    # the project root goes first, so that the package model wins over benches/model.py
+    for path in (str(ROOT / "benches"), str(ROOT)):
         if path not in sys.path:
             sys.path.insert(0, path)
     from cocotb_tools.runner import get_runner

@@ -119,6 +119,7 @@ module phy_byte #(
     logic [3:0]       error_step;
     logic [3:0]       error_cause;
     logic [2:0]       check_moves;
+    logic [15:0]      trim_limited;
     logic [15:0]      train_cycles;
     logic [15:0]      wake_cycles;
     logic [5:0]       window_low;
@@ -166,7 +167,7 @@ module phy_byte #(
         .overflow(|overflow), .state_code, .error_step, .error_cause, .check_moves,
         .train_cycles, .wake_cycles, .pd_code, .odt_code, .strobe_code, .gate_code,
         .window_low, .window_high, .slip(stored_slip), .vref_code, .trim_even, .trim_odd,
-        .pin_low, .pin_high, .vref_fail_low, .vref_fail_high, .map_row
+        .pin_low, .pin_high, .vref_fail_low, .vref_fail_high, .map_row, .trim_limited
     );
 
     train_seq sequencer (
@@ -184,7 +185,7 @@ module phy_byte #(
         .slip_error, .even_error, .odd_error, .words_seen, .burst_done,
         .busy, .active, .state_code, .error_step, .error_cause, .retrain_request, .truncated,
         .stored_slip, .window_low, .window_high, .pin_low, .pin_high,
-        .vref_fail_low, .vref_fail_high, .train_cycles, .wake_cycles, .check_moves,
+        .vref_fail_low, .vref_fail_high, .train_cycles, .wake_cycles, .check_moves, .trim_limited,
         .map_index, .map_row
     );
 
@@ -269,7 +270,7 @@ module phy_byte #(
             .gen_load(pattern_load), .gen_next(pattern_next), .gen_word(pattern_word[pin]),
             .chk_load(read_start),
             .rx_valid(unpack_valid[pin]), .rx_word(user_read_data[pin]),
-            .burst_bits,
+            .burst_bits, .slip_odd(read_slip[pin][0]),
             .slip_error(slip_error[pin]), .even_error(even_error[pin]),
             .odd_error(odd_error[pin]), .rx_words()
         );

@@ -64,7 +64,8 @@ module phy_regs (
     input  logic [7:0][5:0]  pin_high,
     input  logic [7:0][5:0]  vref_fail_low,
     input  logic [7:0][5:0]  vref_fail_high,
-    input  logic [7:0]       map_row
+    input  logic [7:0]       map_row,
+    input  logic [15:0]      trim_limited
 );
 
     // ========================================================================
@@ -85,6 +86,7 @@ module phy_regs (
     localparam logic [7:0] PIN_EDGES = 8'h60;
     localparam logic [7:0] MAP_INDEX = 8'h80;
     localparam logic [7:0] MAP_ROW   = 8'h84;
+    localparam logic [7:0] LIMITED   = 8'h88;
 
     logic write_access;
     logic read_access;
@@ -185,6 +187,7 @@ module phy_regs (
                 SLIP:      prdata = {8'd0, slip};
                 MAP_INDEX: prdata = {26'd0, map_index};
                 MAP_ROW:   prdata = {24'd0, map_row};
+                LIMITED:   prdata = {16'd0, trim_limited};
                 default: begin
                     if (paddr[7:5] == PIN_CODES[7:5]) begin
                         prdata = {11'd0, trim_odd[paddr[4:2]], 3'd0, trim_even[paddr[4:2]],

@@ -21,6 +21,7 @@ module prbs7 #(
     input  logic        rx_valid,
     input  logic [15:0] rx_word,
     input  logic [7:0]  burst_bits,
+    input  logic        slip_odd,
     output logic [7:0]  slip_error,
     output logic        even_error,
     output logic        odd_error,
@@ -93,11 +94,15 @@ module prbs7 #(
     logic [31:0] window;
     logic [7:0]  column_error;
     logic [15:0] mismatch0;
+    logic [15:0] even_bits;
 
     assign chk_step   = prbs_step(chk_state);
     assign seed_step0 = prbs_step(SEED);
     assign seed_step1 = prbs_step(seed_step0[22:16]);
     assign window     = {expect_hi, expect_lo};
+
+    // At slip k the even slicer samples burst bits of k's parity.
+    assign even_bits  = slip_odd ? 16'hAAAA : 16'h5555;
 
     // column k compares received bit i with burst bit i + k, up to the
     // burst's last bit
@@ -143,8 +148,8 @@ module prbs7 #(
             expect_hi  <= (pattern == PRBS) ? chk_step[15:0] : fixed_word(pattern);
             position   <= position + 8'd16;
             slip_error <= slip_error | column_error;
-            even_error <= even_error | (|(mismatch0 & 16'h5555));
-            odd_error  <= odd_error  | (|(mismatch0 & 16'hAAAA));
+            even_error <= even_error | (|(mismatch0 & even_bits));
+            odd_error  <= odd_error  | (|(mismatch0 & ~even_bits));
             rx_words   <= rx_words + 4'd1;
         end
     end

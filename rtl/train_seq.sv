@@ -85,6 +85,7 @@ module train_seq (
     output logic [15:0]      train_cycles,
     output logic [15:0]      wake_cycles,
     output logic [2:0]       check_moves,
+    output logic [15:0]      trim_limited,
     input  logic [5:0]       map_index,
     output logic [7:0]       map_row
 );
@@ -116,7 +117,6 @@ module train_seq (
     localparam logic [3:0] CAUSE_TIMEOUT   = 4'd1;
     localparam logic [3:0] CAUSE_NONE      = 4'd2;
     localparam logic [3:0] CAUSE_RANGE     = 4'd3;
-    localparam logic [3:0] CAUSE_NO_SWITCH = 4'd4;
     localparam logic [3:0] CAUSE_GATE      = 4'd5;
     localparam logic [3:0] CAUSE_CHECK     = 4'd6;
 
@@ -154,6 +154,7 @@ module train_seq (
         S_TRIM,
         S_TRIM_WAIT,
         S_TRIM_END,
+        S_TRIM_MID,
         S_TRAIN_END,
         S_STARTUP,
         S_GATE_CHECK,
@@ -371,10 +372,9 @@ module train_seq (
     logic [7:0][5:0]  vref_best_low;
     logic [7:0][5:0]  vref_best_high;
     logic             trim_low_park;
-    logic [15:0]      trim_first_pass;
     logic [15:0]      trim_switched;
-    logic [15:0][4:0] trim_switch_high;
-    logic [15:0][4:0] trim_switch_low;
+    logic [15:0][5:0] trim_switch_high;
+    logic [15:0][5:0] trim_switch_low;
     logic [15:0]      slicer_pass;
 
     // wake and periodic check
@@ -445,11 +445,12 @@ module train_seq (
         end
     end
 
-    // midway between two signed switching codes, rounded down
-    function automatic logic [4:0] midway(input logic [4:0] high, input logic [4:0] low);
-        logic [5:0] sum;
-        sum = {high[4], high} + {low[4], low};
-        return sum[5:1];
+    // midway between two signed switching codes of -15..16, rounded down
+    // and held inside the trim span
+    function automatic logic [4:0] midway(input logic [5:0] high, input logic [5:0] low);
+        logic [6:0] sum;
+        sum = {high[5], high} + {low[5], low};
+        return (sum[6:1] == 6'sd16) ? 5'd15 : sum[5:1];
     endfunction
 
     // ========================================================================
@@ -545,8 +546,8 @@ module train_seq (
             vref_best_low      <= '0;
             vref_best_high     <= '0;
             trim_low_park      <= 1'b0;
-            trim_first_pass    <= '0;
             trim_switched      <= '0;
+            trim_limited       <= '0;
             trim_switch_high   <= '0;
             trim_switch_low    <= '0;
             check_centre       <= '0;
@@ -577,7 +578,7 @@ module train_seq (
                     S_POWER, S_WRITE, S_WRITE_WAIT:               fail(AT_WRITE, CAUSE_TIMEOUT);
                     S_GATE, S_GATE_WAIT, S_GATE_END:              fail(AT_GATE, CAUSE_TIMEOUT);
                     S_VREF, S_VREF_WAIT, S_VREF_END:              fail(AT_VREF, CAUSE_TIMEOUT);
-                    S_TRIM, S_TRIM_WAIT, S_TRIM_END:              fail(AT_TRIM, CAUSE_TIMEOUT);
+                    S_TRIM, S_TRIM_WAIT, S_TRIM_END, S_TRIM_MID:  fail(AT_TRIM, CAUSE_TIMEOUT);
                     S_STARTUP, S_GATE_CHECK, S_GATE_CHECK_WAIT:   fail(AT_WAKE, CAUSE_TIMEOUT);
                     S_CHECK, S_CHECK_WAIT:
                         fail(wake_run ? AT_WAKE : AT_PERIODIC, CAUSE_TIMEOUT);
@@ -1027,17 +1028,17 @@ module train_seq (
                         state        <= S_TRIM_WAIT;
                     end
 
-                    // The switching code is the first signed code whose
-                    // result differs from that at -15.
+                    // A higher signed trim raises the slicer's threshold. At the
+                    // upper park the switching code is the first that fails, at
+                    // the lower park the first that passes. A slicer that does not
+                    // switch inside the span takes 16, just past it, and is flagged.
                     S_TRIM_WAIT: if (read_done) begin
                         for (int slicer = 0; slicer < 16; slicer++) begin
-                            if (code == 7'd0) begin
-                                trim_first_pass[slicer] <= slicer_pass[slicer];
-                            end else if (!trim_switched[slicer] &&
-                                         slicer_pass[slicer] != trim_first_pass[slicer]) begin
+                            if (!trim_switched[slicer] &&
+                                (slicer_pass[slicer] == trim_low_park)) begin
                                 trim_switched[slicer] <= 1'b1;
-                                if (trim_low_park) trim_switch_low[slicer]  <= 5'(code[4:0] - 5'd15);
-                                else               trim_switch_high[slicer] <= 5'(code[4:0] - 5'd15);
+                                if (trim_low_park) trim_switch_low[slicer]  <= 6'(code[4:0]) - 6'd15;
+                                else               trim_switch_high[slicer] <= 6'(code[4:0]) - 6'd15;
                             end
                         end
                         if (code == 7'd30) begin
@@ -1050,20 +1051,29 @@ module train_seq (
 
                     S_TRIM_END: begin
                         code <= '0;
-                        if (!(&trim_switched)) begin
-                            fail(AT_TRIM, CAUSE_NO_SWITCH);
-                        end else if (!trim_low_park) begin
+                        for (int slicer = 0; slicer < 16; slicer++) begin
+                            if (!trim_switched[slicer]) begin
+                                if (trim_low_park) trim_switch_low[slicer]  <= 6'd16;
+                                else               trim_switch_high[slicer] <= 6'd16;
+                            end
+                        end
+                        trim_limited <= (trim_low_park ? trim_limited : 16'd0) | ~trim_switched;
+                        if (!trim_low_park) begin
                             trim_low_park <= 1'b1;
                             state         <= S_TRIM;
                         end else begin
-                            for (int pin = 0; pin < 8; pin++) begin
-                                trial_trim_even[pin] <= midway(trim_switch_high[pin], trim_switch_low[pin]);
-                                trial_trim_odd[pin]  <= midway(trim_switch_high[pin + 8], trim_switch_low[pin + 8]);
-                            end
-                            vref_last   <= 1'b1;
-                            state       <= S_VREF;
-                            step_cycles <= '0;
+                            state <= S_TRIM_MID;
                         end
+                    end
+
+                    S_TRIM_MID: begin
+                        for (int pin = 0; pin < 8; pin++) begin
+                            trial_trim_even[pin] <= midway(trim_switch_high[pin], trim_switch_low[pin]);
+                            trial_trim_odd[pin]  <= midway(trim_switch_high[pin + 8], trim_switch_low[pin + 8]);
+                        end
+                        vref_last   <= 1'b1;
+                        state       <= S_VREF;
+                        step_cycles <= '0;
                     end
 
                     S_TRAIN_END: begin

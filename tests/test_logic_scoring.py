@@ -42,19 +42,20 @@ def test_stream_starts_at_bit0():
     assert np.array_equal(stream(framed(bits, 5), 1, 5)[:BITS], bits[1])
 
 
-def test_even_and_odd_errors_kept_apart():
+@pytest.mark.parametrize("slip", [4, 3])
+def test_even_and_odd_slicers_kept_apart(slip):
     bits = burst()
-    words = framed(bits, 4)
-    record = {"words": words.copy(), "bits": bits}
-    assert aligned_errors(record, 0, 4) == (0, 0)
+    record = {"words": framed(bits, slip), "bits": bits}
+    assert aligned_errors(record, 0, slip) == (0, 0)
 
-    # bit 10 (even) sits at sample 8 - 4 + 10 of the stream
+    # bit 10 is deserialiser sample 10 + 8 - slip, taken by the slicer of that parity
     flat = record["words"].reshape(8, -1)
-    flat[0, 14] ^= 1
-    assert aligned_errors(record, 0, 4) == (1, 0)
-    flat[0, 14] ^= 1
-    flat[0, 15] ^= 1
-    assert aligned_errors(record, 0, 4) == (0, 1)
+    sample = 10 + 8 - slip
+    flat[0, sample] ^= 1
+    assert aligned_errors(record, 0, slip) == ((1, 0) if sample % 2 == 0 else (0, 1))
+    flat[0, sample] ^= 1
+    flat[0, sample + 1] ^= 1
+    assert aligned_errors(record, 0, slip) == ((0, 1) if sample % 2 == 0 else (1, 0))
 
 
 def test_one_flipped_bit_fails_every_slip():
