@@ -14,8 +14,9 @@ from cocotb.triggers import RisingEdge, Timer
 from logic_bench import (AT, BURST_BITS, CAUSE, CONTROL, ENABLE, IDLE, PERIODIC, PINS, TIMEOUT,
                          STEP_GATE, STEP_STROBE, STEP_VREF, STEP_WRITE, STEP_ZQ, TRAIN,
                          USER_READ, USER_SHORT, WAKE_UP, Byte, Ledger)
-from logic_score import (TRIM_READS, VREF_READS, aligned_errors, common_window, sweep_map,
-                         vref_trim_procedure)
+from model.lane import LaneModel
+from logic_score import (TRIM_READS, VREF_READS, aligned_errors, common_window, slip_matches,
+                         sweep_map, vref_trim_procedure)
 
 ROOT = Path(__file__).resolve().parent.parent
 UI_PS = 625.0
@@ -315,8 +316,8 @@ async def zq_crossing_from_below(dut, ledger):
     await zq_between(dut, ledger, -0.5)
 
 
-async def strobe_training(dut, ledger, case):
-    byte = Byte(dut, parameters("typical"), case)
+async def strobe_training(dut, ledger, case, corner="typical"):
+    byte = Byte(dut, parameters(corner), case)
     await byte.start()
     await byte.store(typical_codes())
     state = await byte.run(TRAIN, steps=STEP_WRITE | STEP_GATE | STEP_STROBE)
@@ -342,9 +343,29 @@ async def slip_three_on_one_pin(dut, ledger):
                  len(others) == 1 and abs(codes["slip"][2] - others.pop()) == 3, codes["slip"])
 
 
+def natural_window(corner):
+    """Common window of a parameter set, from PRBS reads scored by the bench at each code."""
+    lane = LaneModel(parameters(corner))
+    bits = np.random.default_rng(7).integers(0, 2, (PINS, BURST_BITS)).astype(np.uint8)
+    gates = lane.gate_window()
+    codes = {"pd": 16, "odt": 16, "vref": [32] * PINS, "trim_even": [0] * PINS,
+             "trim_odd": [0] * PINS, "strobe": 0, "gate": gates[len(gates) // 2]}
+    passes = np.zeros((64, PINS), dtype=bool)
+    for code in range(64):
+        codes["strobe"] = code
+        record = {"words": np.asarray(lane.read_burst(bits, codes).words), "bits": bits}
+        passes[code] = [bool(slip_matches(record, pin)) for pin in range(PINS)]
+    return common_window(passes)
+
+
 @case
 async def window_cut_at_63(dut, ledger):
-    byte, codes, expect_map = await strobe_training(dut, ledger, {"window_shift_codes": 20})
+    # At fast the sweep is about 1.2 UI, so an eye pushed past code 63 leaves no whole eye.
+    low, high, _ = natural_window("fast")
+    shift = 63 + (high - low + 1) // 4 - high
+    ledger.figures["window_shift_codes"] = shift
+    byte, codes, expect_map = await strobe_training(dut, ledger, {"window_shift_codes": shift},
+                                                    corner="fast")
     window = common_window(expect_map)
     ledger.check("window cut by the sweep's end", window is not None and window[2], window)
     if window:

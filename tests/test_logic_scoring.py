@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+# appended, so that the package model stays ahead of benches/model.py
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 
 from logic_score import aligned_errors, common_window, slip_matches, stream  # noqa: E402
 
