@@ -122,3 +122,34 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    against a stop time of 141.4672 ns. Cause: the decks set ``numdgt=7``, so the last time point
    was printed with too few digits. Fix: the decks keep signoff's ten digits, and stop times are
    rounded up to 0.1 ns. Run: ``lane``, typical, write burst.
+
+5 Logic
+-------
+
+5.1 Even and odd slicers swapped at odd slips
+   Symptom: with unequal slicer offsets, the trims moved with the offsets instead of against
+   them, and the even trim answered the odd slicer's offset. Cause: the checker scored even and
+   odd errors by the parity of the burst bit, but at slip k bit n is deserialiser sample
+   n + 8 - k, so the even slicer takes the bits of k's parity. Fix: ``prbs7`` takes the parity of
+   the stored slip. Run: logic bench, ``slicer_offsets_both_orders``, typical parameters.
+
+5.2 No trim switch where the even and odd eyes differ
+   Symptom: parked on its pin's lower failing Vref code, one slicer passed at every trim code
+   from -15 to +15, so the trim step found no switching code. Cause: at the lower Vref edge the
+   even and odd eyes of a pin differ by several Vref codes, more than the trim span moves the
+   threshold. Fix: the switching code is taken by direction (first failing code at the upper
+   park, first passing code at the lower), a slicer that does not switch takes 16, just past the
+   span, and is flagged in ``LIMITED``; the step no longer ends on it. Run: the procedure run in
+   Python on the typical parameter file, pin 6.
+
+5.3 Check reads delivered as user data
+   Symptom: user reads issued while a periodic check ran returned the check reads' words, with
+   every pin wrong. Cause: ``user_read_valid`` followed every word of the read path. Fix: it is
+   asserted only during user reads. Run: logic bench, ``periodic_check_catches_drift``, on a
+   development stand-in of the lane model.
+
+5.4 Checker too slow to simulate
+   Symptom: one training took 19 s of Icarus time for 90 us simulated. Cause: the slip checker
+   compared 8 x 16 bits one at a time, each with its own range test, and Icarus re-ran the whole
+   loop on every input change. Fix: each slip column is one masked 16-bit compare; the training
+   took 6 s. Run: logic bench, ``train_typical``, on the development stand-in.
