@@ -11,6 +11,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -56,12 +57,20 @@ def run_cases(folder, testcase=None, extra_env=None):
         "LOGIC_SHARED": str(folder / "logic_shared.json"),
     }
     environment.update(extra_env or {})
-    runner.test(hdl_toplevel="logic_tb", test_module="logic_cases", testcase=testcase,
-                build_dir=folder / "sim", test_dir=folder, extra_env=environment,
-                log_file=folder / "cases.log", seed=1)
+    report = runner.test(hdl_toplevel="logic_tb", test_module="logic_cases", testcase=testcase,
+                         build_dir=folder / "sim", test_dir=folder, extra_env=environment,
+                         log_file=folder / "cases.log", seed=1)
     if not results.exists():
         raise BenchError(f"no case results; see {folder / 'cases.log'}")
-    return json.loads(results.read_text())
+    records = json.loads(results.read_text())
+
+    # a test that cocotb failed, for example on an error in the bench DRAM, fails a check
+    for test in ElementTree.parse(report).getroot().iter("testcase"):
+        if test.find("failure") is not None or test.find("error") is not None:
+            records.append({"case": test.get("name"), "crashed": "failed in cocotb",
+                            "checks": [{"name": "cocotb test passed", "passed": False,
+                                        "detail": "see cases.log"}], "figures": {}})
+    return records
 
 
 # ============================================================================
@@ -112,9 +121,9 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(records)}")
     print(f"unknown_outputs = {unknown}")
+    # a case that raised counts as a failed check, with its traceback in cases.log
     if crashed:
-        print(f"logic bench: cases crashed: {', '.join(crashed)}", file=sys.stderr)
-        return 1
+        print(f"cases that raised: {', '.join(crashed)}")
     return 0
 
 
