@@ -74,7 +74,7 @@ def main():
 
     name = arguments.parameters.resolve()
     name = name.relative_to(ROOT) if name.is_relative_to(ROOT) else name.name
-    figure.suptitle(f"logic training on the model, {name}: "
+    figure.suptitle(f"benches/logic_train.py in Icarus on the model, {name}: "
                     f"pd {codes['pd']}, odt {codes['odt']}, gate {codes['gate']}, "
                     f"slips {''.join(str(s) for s in codes['slip'])}, "
                     f"{result['train_cycles']} clk cycles", fontsize=8)

@@ -154,3 +154,140 @@ estimates until each bench enters `signoff/dqbyte.toml` with its tests.
 The ZQ comparator and calibration, the logic, the statistical model, the strobe, offset and ZQ
 benches, the drawn slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built
 yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
+
+## 7 Logic
+
+The byte's logic in `rtl/` is synthesisable SystemVerilog for eight DQ pins and one DQS at 16
+bits per pin and clk cycle. The 100 MHz clk is the 200 MHz word clock `wclk` divided by two in
+`phy_byte`, behind a two-stage reset synchroniser on `wclk`. Every clk edge is therefore a known
+`wclk` edge whatever phase the word clock takes after reset, and the 16-to-8 write crossing in
+`wr_pack` is between related clocks: each 16-bit word is taken on the `wclk` edge that ends clk's
+high half, a whole word-clock period after its launch. Each pin's read words cross from its own
+`rclk` to clk in `rd_fifo`. Its write pointer steps by one word a rising `rclk` edge and crosses
+in Gray code through two flip-flops. The read side takes up to two words a clk cycle, as fast as
+they arrive, so no pointer crosses back; a level above 12 of the 16 words sets a sticky overflow
+flag.
+
+Table 7.1 lists the modules.
+
+| Module | Clock | Function |
+|---|---|---|
+| `phy_byte` | wclk, clk, rclk | top level: reset synchroniser, clk divider, read gate launch, eight pin paths |
+| `phy_regs` | clk | APB register block |
+| `train_seq` | clk | training, idle, wake, periodic check and user reads, with a time-out on every step |
+| `zq_ctrl` | clk | pull-down then pull-up code search (written with the zq bench) |
+| `prbs7` | clk | each pin's pattern generator (walking-1, walking-0, 1010, PRBS7) and checker at slips 0 to 7 |
+| `wr_pack` | wclk | 16 bits to 8 each pin |
+| `rd_fifo` | rclk to clk | 16 words of 8 bits each pin |
+| `rd_unpack` | clk | preamble word and slip, then 8 bits to 16 |
+
+### 7.1 Read framing
+
+The first word of each burst holds the eight preamble samples. At slip k its last k samples are
+already bits 0 to k-1 of the burst, so `rd_unpack` keeps those k samples and drops the rest of
+the word. Every 16-bit word then holds burst bits 16n to 16n+15 with bit 0 first, for any slip.
+During the strobe sweep the slip is not known, so the unpacker runs at slip 0 and each pin's
+checker compares its words with the pattern shifted by 0 to 7 bits in eight columns at once.
+A pin passes at a slip when all 19 words of the burst came and that column saw no error.
+
+### 7.2 Training
+
+Training runs these steps, each under the time-out `TIMEOUT[15:0]` counted in clk cycles from
+the step's start. A step that times out or finds nothing ends training with its error code,
+powers the receivers down and leaves every stored code as it was. A step's codes are stored only
+when it succeeds. The gate latency is stored with the slips at the end of the strobe step,
+because they are valid only as a pair.
+
+1. Start-up. When the receivers were off, the start-up count `WAKE[7:0]` is waited first.
+2. Patterns. Walking-1, walking-0, 1010 and PRBS7 bursts of 144 bits are written through
+   `wr_pack` to four DRAM addresses, and every training read reads one of them back.
+3. ZQ. `zq_ctrl` sets the pull-down and then the ODT code. Its own error codes and time-out
+   end the step.
+4. Gate latency. Vref is held at code 32 on every pin and the slicer trims at 0. The 16 gate
+   codes are stepped with a PRBS read at strobe code `WAKE[13:8]`. A code passes when every pin
+   delivers all 19 words and the pattern at some slip. A gate opened before the static
+   preamble can pass one false strobe edge, which frames the burst one bit earlier, so the
+   latest run of passing codes with one framing is taken, at most its last four codes (one
+   tCK), and the latency is set two codes before that run's last code. When no code passes,
+   the sweep is repeated 16 strobe codes later, at most four times.
+5. Strobe. All 64 codes are read with walking-1, walking-0 and 1010, and a pin passes at a code
+   where one slip fits all three. The common window is the first run of codes in code order
+   where every pin passes, with a failing code on both sides. When there is none, the widest
+   run cut by code 0 or 63 is taken and the truncated flag is set. The centre is
+   (low + high) / 2, rounded down. Each pin's own window around the centre and its slip there,
+   from one PRBS read, are stored.
+6. Vref. At the centre and each pin's stored slip, each pin's Vref is swept over 64 codes with
+   its even and odd slicers scored apart (at slip k the even slicer takes the bits of k's
+   parity). The failing codes either side of the widest run where both slicers pass are kept.
+7. Trims. Vref is parked on each pin's upper failing code and every slicer's trim is swept from
+   -15 to +15; a higher code raises the slicer's threshold. The switching code is the first
+   code at which the slicer's own bits fail. Vref is then parked on the lower failing code, where
+   the switching code is the first at which they pass. A slicer that does not switch inside the
+   span takes 16 and is flagged in `LIMITED`. Each trim is set midway between its two switching
+   codes, rounded down and held at +15 at most.
+8. Vref again. The Vref sweep is repeated with the trims applied, and each Vref is set midway
+   between the failing codes.
+
+Idle (`CONTROL[2]`) keeps every code and lowers `rx_en`, which powers down the bias, the
+receivers and the Vref ladders. Wake (`CONTROL[1]`) raises `rx_en`, waits the start-up count,
+and re-checks the gate latency with one PRBS read at the stored codes, which must deliver all 19
+words on every pin. It then reads the PRBS at the stored centre less and plus a guard of a
+quarter of the stored window (at least 2 codes). A check passes only when every pin is
+error-free at its stored slip. If one check fails, the centre moves half a guard away from it
+and both are read again, at most three times. A wake that still fails, or whose two checks both
+fail, sets the retrain request and keeps the stored centre. With `ENABLE[8]` set, the same
+two-code check runs between user reads every `PERIODIC[15:0]` clk cycles while the link is up.
+
+The wake is counted in clk cycles by the logic (`CYCLES[31:16]`). A clean wake is the start-up
+count and three reads; the worst is the start-up count and nine reads.
+
+### 7.3 Ports and registers
+
+Table 7.2 lists the ports of `phy_byte`. Packed buses carry pin n in bits [w n + w - 1 : w n].
+
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| `wclk` | in | 1 | | 200 MHz word clock from `ser8` |
+| `rst_n` | in | 1 | async | reset, released through two flip-flops on `wclk` |
+| `clk` | out | 1 | | 100 MHz clock, `wclk` divided by two |
+| `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | in | 1, 1, 1, 8, 32 | clk | APB |
+| `prdata`, `pready`, `pslverr` | out | 32, 1, 1 | clk | APB, no wait states |
+| `user_write_valid`, `user_write_data` | in | 1, 8 x 16 | clk | controller write words |
+| `user_read_valid`, `user_read_data` | out | 8, 8 x 16 | clk | read words of user reads, bit 0 of the burst first |
+| `dram_write`, `dram_read`, `dram_address`, `dram_short` | out | 1, 1, 2, 1 | clk | training and user commands to the command path (`dram_short`: 16-bit burst) |
+| `pd_code`, `odt_code` | out | 5, 5 | static | unit trims of every driver and ODT unit |
+| `vref_code` | out | 8 x 6 | static | Vref ladder code of each pin |
+| `trim_even`, `trim_odd` | out | 8 x 5 | static | signed slicer trims, -15 to +15 in two's complement |
+| `strobe_code` | out | 6 | static | strobe delay code |
+| `gate_shift`, `gate_phase` | out | 2, 2 | static | gate latency, code 4 shift + phase |
+| `rx_en`, `odt_en` | out | 1, 1 | clk | bias, receivers and Vref on; read termination on |
+| `gate_en` | out | 1 | wclk | read gate window, from `READ_LATENCY` (2) word clocks after the read command for the burst and three word clocks |
+| `write_valid`, `write_data` | out | 1, 8 x 8 | wclk | write words to the serialisers |
+| `rclk`, `read_data` | in | 8, 8 x 8 | rclk | deserialiser words, one rising `rclk` edge each |
+| `zq_pad_high`, `zq_inner_high` | in | 1, 1 | | ZQ comparator outputs |
+| `zq_replica_en`, `zq_pad_clk`, `zq_inner_clk`, `zq_pd_trial`, `zq_pu_trial` | out | 1, 1, 1, 5, 5 | clk | ZQ replicas and comparator clocks |
+
+Table 7.3 lists the registers. Codes read back are those on the lane outputs, which are the
+stored codes whenever the sequencer rests. Stored codes can be written only while it rests.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | CONTROL | write | [0] train, [1] wake, [2] idle, [3] user read, [4] 16-bit burst |
+| 0x04 | ENABLE | read, write | [4:0] training steps (patterns, ZQ, gate, strobe, Vref and trims), reset 0x1F; [8] periodic check |
+| 0x08 | STATUS | read | [0] busy, [1] link up, [2] retrain request, [3] truncated, [4] ZQ busy, [5] FIFO overflow, [13:8] state, [19:16] error step, [23:20] error cause, [26:24] `zq_ctrl` error, [30:28] check moves |
+| 0x0C | TIMEOUT | read, write | [15:0] step time-out in clk cycles, reset 20000; [23:16] read window in clk cycles, reset 48 |
+| 0x10 | WAKE | read, write | [7:0] start-up count in clk cycles, reset 20; [13:8] gate training strobe code, reset 32 |
+| 0x14 | PERIODIC | read, write | [15:0] check interval in clk cycles, reset 1000 |
+| 0x18 | CYCLES | read | [15:0] last training, [31:16] last wake, in clk cycles |
+| 0x20 | UNITS | read, write | [4:0] pull-down code, [12:8] ODT code |
+| 0x24 | STROBE | read, write | [5:0] strobe code, [11:8] gate latency, [21:16] and [29:24] window edges, [31] truncated |
+| 0x28 | SLIP | read, write | [3n+2:3n] slip of pin n |
+| 0x40 + 4n | PIN n | read, write | [5:0] Vref, [12:8] even trim, [20:16] odd trim |
+| 0x60 + 4n | EDGES n | read | [5:0] and [13:8] pin window edges, [21:16] and [29:24] Vref failing codes |
+| 0x80 | MAP_INDEX | read, write | [5:0] strobe code of the pass map row |
+| 0x84 | MAP_ROW | read | [7:0] pins passing at that code in the last sweep |
+| 0x88 | LIMITED | read | [7:0] even and [15:8] odd slicers whose trim did not switch inside the span |
+
+Error steps are 1 ZQ, 2 patterns, 3 gate, 4 strobe, 5 Vref, 6 trims, 7 wake and 8 periodic
+check. Causes are 1 time-out, 2 nothing found, 3 code range (ZQ), 5 gate check and 6 strobe
+check.
