@@ -36,9 +36,11 @@ plots:
 	$(PYTHON) doc/plots/make_plots.py
 
 # ---- model parameters from the model bench at each corner ----
+# signoff sim empties its folder first, so the copy fails unless this run wrote the file;
+# its exit status is not used, because rows still pending make it non-zero.
 model-parameters:
 	@set -e; for corner in typical slow fast; do \
-	    $(SIGNOFF) sim signoff/dqbyte.toml model --corner $$corner --out build/model-$$corner; \
+	    $(SIGNOFF) sim signoff/dqbyte.toml model --corner $$corner --out build/model-$$corner || true; \
 	    cp build/model-$$corner/spec/model/$$corner/parameters.json model/parameters/$$corner.json; \
 	done
 

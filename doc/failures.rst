@@ -122,3 +122,46 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    against a stop time of 141.4672 ns. Cause: the decks set ``numdgt=7``, so the last time point
    was printed with too few digits. Fix: the decks keep signoff's ten digits, and stop times are
    rounded up to 0.1 ns. Run: ``lane``, typical, write burst.
+
+5 Lane model
+------------
+
+5.1 Pad waveform from superposed edge responses
+   Symptom: the first model read 26 errors in 144 bits at its best strobe phase, where the
+   transistor lane reads none. Cause: the DRAM's pull-down changes the line's termination. With
+   the driver on, the pad settles with a tail of about 100 mV over 16 ns through the channel's
+   skin-effect ladder; with it off, the pad is within 5% in 4 ns. Rise and fall responses with
+   unequal tails, superposed, drift away from both levels over a burst. Fix: the DRAM's pull-down
+   is modelled as a conductance against the line's measured response to a current step, solved
+   sample by sample, and the pads follow from the resulting current. The model's DQ pad is then
+   within 10 mV of the transistor pad for one zero bit on each line (``check_pad_error_mv``).
+   Run: ``model``, typical, decks ``inject_*`` and ``dq_check``.
+
+5.2 Preamp crossings early with one pole
+   Symptom: with the DC transfer and one pole at the measured 2.8 GHz bandwidth, the model's
+   slicer-input crossings came 13 to 17 ps before the transistors'. Cause: the preamp has a
+   second pole near the first. Fix: the bandwidth is taken as two equal poles that together give
+   the measured -3 dB frequency, which leaves 2 ps. Run: ``model``, typical, deck ``dq_check``.
+
+5.3 Preamp transfer in a transient
+   Symptom: during a pad step the transistor preamp's output sits 20 to 30 mV nearer zero than
+   its DC sweep gives, for inputs of -150 to -250 mV. A ramp at 10 mV/ns follows the DC curve.
+   Cause: a slow memory in the preamp, most likely its tail current set through the bias line
+   from ``rx_bias``, whose loop recovers in tens of nanoseconds. Fix: none. The model keeps the
+   DC curve and its slicer input stays within about 11 mV RMS of the transistors over the check
+   run. Run: ``model``, typical, deck ``dq_check``.
+
+5.4 Slicer trim not monotonic at the 7-to-8 carry
+   Symptom: the slicer's threshold at signed code 7 is 64.9 mV and at code 8 55.7 mV, at the
+   slicer input. The single-bit codes step the threshold by 12.6, 23.1, 39.6 and 58.0 mV, and
+   code 15 steps it by 106.1 mV against 133.3 mV for the sum of its bits. Cause: the MOS trim
+   capacitors do not add linearly, so three small ones give more than the one that should equal
+   their sum plus one. Fix: none in the cell yet. The model carries each side's table from the
+   single-bit codes mapped through the values measured at codes 7 and 15, so training on the
+   model meets the same step. Run: ``model``, typical, deck ``slicer_trim``.
+
+5.5 Slicer threshold sweep too slow
+   Symptom: the design bench's triangle ramp of 250 ns took about 25 CPU seconds a trim code.
+   Cause: 200 slicer clocks a code at 3.2 mV a clock. Fix: each slicer sits in its own tracking
+   loop, whose step shrinks from 8 mV to 1 mV a clock, and the 13 measured codes run in one
+   28 ns deck (about 50 CPU seconds at typical). Run: ``model``, typical, deck ``slicer_trim``.

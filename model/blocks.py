@@ -523,7 +523,7 @@ def startup(corner, odt_code):
     vdd, vddq = corner.vdd, corner.vddq
     odt = " ".join("vdd" if bit else "0" for bit in bits_of(odt_code, 5))
     wake = 20e-9
-    tstop = 420e-9
+    tstop = 1620e-9
     enable = pwl([(0, 0), (wake, 0), (wake + 100e-12, vdd)])
     code = pwl([(0, 0), (wake, 0), (wake + 100e-12, vddq)])
     lines = [f"vvdd vdd 0 {vdd:g}", f"vvddq vddq 0 {vddq:g}",
@@ -539,7 +539,7 @@ def startup(corner, odt_code):
              "xdqs cm cm en nbias dsp dsn vdd 0 rx_preamp",
              "cw_outp outp 0 15f", "cw_outn outn 0 15f", "cdsp dsp 0 15f", "cdsn dsn 0 15f"]
     final = tstop - 10e-9
-    control = [f"tran 50p {tstop * 1e9:g}n 0 1n",
+    control = [f"tran 50p {tstop * 1e9:g}n 0 2n",
                f"meas tran nbias_end find v(nbias) at = {final:g}",
                "let outd = v(outp) - v(outn)",
                f"meas tran out_end find outd at = {final:g}",
@@ -558,7 +558,7 @@ def startup(corner, odt_code):
     deck = plain_deck(corner, "startup.sp", "bias, receiver and Vref start-up", "\n".join(lines),
                       "\n".join(control))
     values = run(corner, deck)
-    return {"bias_ns": value(values, "bias_ns", 0, 400),
-            "receiver_ns": value(values, "receiver_ns", 0, 400),
-            "vref_ns": value(values, "vref_ns", 0, 400),
+    return {"bias_ns": value(values, "bias_ns", 0, 1500),
+            "receiver_ns": value(values, "receiver_ns", 0, 1500),
+            "vref_ns": value(values, "vref_ns", 0, 1500),
             "receiver_output_mv": value(values, "out_end_mv", -2000, -100)}

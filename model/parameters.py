@@ -10,7 +10,7 @@ import numpy as np
 from model import blocks
 from model.decks import BenchError
 
-GENERATOR = "make model-parameters (python3 benches/model.py under signoff sim, one run a corner)"
+GENERATOR = "make model-parameters (python3 benches/model_bench.py under signoff sim, one run a corner)"
 NOTE = ("Generated file, do not edit. Every figure comes from a block run at the corner, "
         "except the entries under 'design' and 'mismatch', which are design values and "
         "assumptions, and the ZQ comparator offset, which is pending.")

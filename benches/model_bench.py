@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# model.py : model bench, block runs, lane model, training on it
+# model_bench.py : model bench, block runs, lane model, training on it
 # ----------------------------------------------------------------------------
 
 import json
@@ -20,6 +20,7 @@ from model.decks import BenchError, Corner  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
 
 LOGIC_TRAIN = ROOT / "benches/logic_train.py"
+CLK_NS = 10.0
 
 
 # ============================================================================
@@ -31,7 +32,8 @@ def train(corner, parameters_path):
     if not LOGIC_TRAIN.is_file():
         return None
     out = corner.folder / "logic_train.json"
-    done = subprocess.run([sys.executable, str(LOGIC_TRAIN), str(parameters_path), str(out)],
+    done = subprocess.run([sys.executable, str(LOGIC_TRAIN), str(parameters_path), str(out),
+                           str(corner.folder / "logic_train")],
                           cwd=ROOT, capture_output=True, text=True)
     (corner.folder / "logic_train.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -40,7 +42,7 @@ def train(corner, parameters_path):
         report = json.loads(out.read_text())
     except (OSError, ValueError) as error:
         raise BenchError(f"logic training wrote no readable report: {error}") from None
-    for key in ("codes", "wake_ns"):
+    for key in ("codes", "wake_ns", "wake_worst_ns", "startup_cycles"):
         if key not in report:
             raise BenchError(f"logic training report has no {key!r}")
     return report
@@ -97,19 +99,27 @@ def main():
     if trained is None:
         print(f"note: {LOGIC_TRAIN.relative_to(ROOT)} is not in this tree, so the logic's "
               f"training and wake are not run and wake_ns is not printed")
-        centre = window.centre
+        centre, vref = window.centre, 32
     else:
         codes = trained["codes"]
-        centre = int(codes["strobe"])
-        report.update(wake_ns=lane.startup_ns() + float(trained["wake_ns"]),
-                      rtl_wake_ns=float(trained["wake_ns"]),
+        centre, vref = int(codes["strobe"]), int(codes["vref"][0])
+        print(f"trained codes: {json.dumps(codes)}")
+
+        # the RTL waits its start-up count, set from the model's start-up, then checks
+        startup = max(lane.startup_ns(), CLK_NS * float(trained["startup_cycles"]))
+        report.update(wake_ns=startup + float(trained["wake_worst_ns"]),
+                      wake_clean_ns=startup + float(trained["wake_ns"]),
+                      rtl_startup_ns=CLK_NS * float(trained["startup_cycles"]),
                       trained_pd=codes["pd"], trained_odt=codes["odt"],
                       trained_strobe=centre, trained_gate=codes["gate"],
-                      trained_vref=" ".join(str(v) for v in codes["vref"]),
-                      trained_trim_even=" ".join(str(v) for v in codes["trim_even"]),
-                      trained_trim_odd=" ".join(str(v) for v in codes["trim_odd"]))
+                      trained_slip_pin0=codes["slip"][0],
+                      trained_vref_pin0=codes["vref"][0],
+                      trained_trim_even_pin0=codes["trim_even"][0],
+                      trained_trim_odd_pin0=codes["trim_odd"][0],
+                      trained_truncated=codes["truncated"])
+        (corner.folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
     drift = figures.drift_ps(lane, centre)
-    early, late = figures.margins_ps(lane, centre)
+    early, late = figures.margins_ps(lane, centre, vref_code=vref)
     span = abs(values["strobe"]["drift"]["temp"] - corner.temp)
     report.update(drift_ps=drift, drift_temp_c=values["strobe"]["drift"]["temp"],
                   margin_early_ps=early, margin_late_ps=late,

@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# test_model_figures.py : drift, margin and comparison figures of the model
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from model import compare, figures
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def lane_with_drift(even_here, even_there, odd_here, odd_there):
+    strobe = {"measured_even_ps": {"0": even_here[0], "63": even_here[1]},
+              "measured_odd_ps": {"0": odd_here[0], "63": odd_here[1]},
+              "drift": {"temp": 125.0,
+                        "even_ps": {"0": even_there[0], "63": even_there[1]},
+                        "odd_ps": {"0": odd_there[0], "63": odd_there[1]}}}
+    return SimpleNamespace(parameters={"strobe": strobe})
+
+
+def test_drift_interpolates_between_its_codes():
+    lane = lane_with_drift((1000, 2000), (1100, 2300), (1000, 2000), (1100, 2300))
+    assert figures.drift_ps(lane, 0) == pytest.approx(100.0)
+    assert figures.drift_ps(lane, 63) == pytest.approx(300.0)
+    assert figures.drift_ps(lane, 21) == pytest.approx(100.0 + 200.0 / 3)
+
+
+@pytest.mark.parametrize("even, odd, worst", [((1100, 2300), (1050, 2150), 300.0),
+                                              ((1050, 2150), (1100, 2300), 300.0),
+                                              ((900, 1700), (950, 1850), -300.0)])
+def test_drift_takes_the_larger_parity_in_either_order(even, odd, worst):
+    lane = lane_with_drift((1000, 2000), even, (1000, 2000), odd)
+    assert figures.drift_ps(lane, 63) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("early, late, drift, left", [(200.0, 120.0, 100.0, 20.0),
+                                                      (120.0, 200.0, 100.0, 100.0),
+                                                      (200.0, 120.0, -100.0, 100.0),
+                                                      (120.0, 200.0, -100.0, 20.0)])
+def test_margin_left_on_the_side_the_drift_moves_to(early, late, drift, left):
+    assert figures.margin_after_drift_ps(early, late, drift) == pytest.approx(left)
+
+
+def test_recentre_interval():
+    # 100 ps over 100 C at 1 C/ms is 1 ps/ms, so 50 ps of margin lasts 50 ms
+    assert figures.recentre_interval_us(80.0, 50.0, 100.0, 100.0) == pytest.approx(50000.0)
+
+
+@pytest.mark.parametrize("model, transistor, error", [(880.0, 800.0, 10.0), (720.0, 800.0, 10.0)])
+def test_error_pct_in_both_directions(model, transistor, error):
+    assert compare.error_pct(model, transistor) == pytest.approx(error)
+
+
+def test_error_pct_of_zero_fails():
+    with pytest.raises(ValueError):
+        compare.error_pct(1.0, 0.0)
+
+
+def test_model_bench_refuses_a_bad_corner(tmp_path):
+    environment = dict(os.environ, SIGNOFF_CORNER="hot", SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/model_bench.py")], env=environment,
+                          capture_output=True, text=True, timeout=60, cwd=ROOT)
+    assert done.returncode != 0
+    assert "unknown corner" in done.stderr
