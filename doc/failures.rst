@@ -123,10 +123,32 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    was printed with too few digits. Fix: the decks keep signoff's ten digits, and stop times are
    rounded up to 0.1 ns. Run: ``lane``, typical, write burst.
 
-5 Lane model
+5 ZQ calibration
+----------------
+
+5.1 Comparator offset over its target
+   Symptom: the first ``zq_comp`` showed 1.98 mV sigma of input offset over 20 mismatch samples,
+   about 6 mV at 3 sigma against the 3 mV target. Cause: the latch's regenerative pair at
+   minimum length (about 0.13 um2 a device) was divided only by a preamp gain estimated at 6,
+   and the preamp pair was 16 um2 a device. Runs with mismatch on one group of devices at a time
+   gave the preamp pair and the latch about equal shares, and the rest under 0.1 mV. Fix: preamp
+   loads of 50 kohm (gain 8.9 at typical), a preamp pair of 48 um2 a device, latch devices of 2
+   to 4 um2 at 0.5 um length, and a divider of two 400 um2 rppd resistors. Now 0.74 mV sigma,
+   and the 3 sigma band about the mean is -2.47 to 1.99 mV. Run: ``zq_offset``, typical, 20
+   samples.
+
+5.2 Offset read before the latch had resolved
+   Symptom: the same 20 samples gave 2.0 mV sigma when the offset bench stopped 1.5 ns after the
+   comparator clock, against 0.74 mV when it stopped 3 ns after it. Cause: within a fraction of a
+   millivolt of the threshold the latch takes over a nanosecond to resolve, and the bench read the
+   SR latch's previous state. Fix: the bisection reads ``q`` 3 ns after the clock edge. The loop
+   itself reads the comparator two clk cycles (20 ns) after its clock. Run: ``zq_offset``,
+   typical, 20 samples.
+
+6 Lane model
 ------------
 
-5.1 Pad waveform from superposed edge responses
+6.1 Pad waveform from superposed edge responses
    Symptom: the first model read 26 errors in 144 bits at its best strobe phase, where the
    transistor lane reads none. Cause: the DRAM's pull-down changes the line's termination. With
    the driver on, the pad settles with a tail of about 100 mV over 16 ns through the channel's
@@ -137,13 +159,13 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    within 10 mV of the transistor pad for one zero bit on each line (``check_pad_error_mv``).
    Run: ``model``, typical, decks ``inject_*`` and ``dq_check``.
 
-5.2 Preamp crossings early with one pole
+6.2 Preamp crossings early with one pole
    Symptom: with the DC transfer and one pole at the measured 2.8 GHz bandwidth, the model's
    slicer-input crossings came 13 to 17 ps before the transistors'. Cause: the preamp has a
    second pole near the first. Fix: the bandwidth is taken as two equal poles that together give
    the measured -3 dB frequency, which leaves 2 ps. Run: ``model``, typical, deck ``dq_check``.
 
-5.3 Preamp transfer in a transient
+6.3 Preamp transfer in a transient
    Symptom: during a pad step the transistor preamp's output sits 20 to 30 mV nearer zero than
    its DC sweep gives, for inputs of -150 to -250 mV. A ramp at 10 mV/ns follows the DC curve.
    Cause: a slow memory in the preamp, most likely its tail current set through the bias line
@@ -151,7 +173,7 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    DC curve and its slicer input stays within about 11 mV RMS of the transistors over the check
    run. Run: ``model``, typical, deck ``dq_check``.
 
-5.4 Slicer trim not monotonic at the 7-to-8 carry
+6.4 Slicer trim not monotonic at the 7-to-8 carry
    Symptom: the slicer's threshold at signed code 7 is 64.9 mV and at code 8 55.7 mV, at the
    slicer input. The single-bit codes step the threshold by 12.6, 23.1, 39.6 and 58.0 mV, and
    code 15 steps it by 106.1 mV against 133.3 mV for the sum of its bits. Cause: the MOS trim
@@ -160,7 +182,7 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    single-bit codes mapped through the values measured at codes 7 and 15, so training on the
    model meets the same step. Run: ``model``, typical, deck ``slicer_trim``.
 
-5.5 Slicer threshold sweep too slow
+6.5 Slicer threshold sweep too slow
    Symptom: the design bench's triangle ramp of 250 ns took about 25 CPU seconds a trim code.
    Cause: 200 slicer clocks a code at 3.2 mV a clock. Fix: each slicer sits in its own tracking
    loop, whose step shrinks from 8 mV to 1 mV a clock, and the 13 measured codes run in one
