@@ -291,3 +291,71 @@ stored codes whenever the sequencer rests. Stored codes can be written only whil
 Error steps are 1 ZQ, 2 patterns, 3 gate, 4 strobe, 5 Vref, 6 trims, 7 wake and 8 periodic
 check. Causes are 1 time-out, 2 nothing found, 3 code range (ZQ), 5 gate check and 6 strobe
 check.
+
+### 7.4 Logic bench
+
+The logic bench (`benches/logic.py`, bench `logic` of `signoff/dqbyte.toml`) runs `phy_byte` in
+Icarus under cocotb and closes every loop of the logic around the lane model. The bench plays
+the DRAM and the analog lane. It stores the bursts that the logic writes through `wr_pack`,
+answers each read that the logic issues by calling the model's `read_burst` with the codes on
+the logic's outputs at that moment, and plays the returned deserialiser words into each pin's
+`rclk` and word inputs, one edge every 5 ns. Each pin has its own skew (0 to 3.1 ns), and each
+burst starts 25 to 30 ns after its command at a random phase to clk. The ZQ comparator outputs
+come from the model's `zq_pad_high` and `zq_inner_high` at each comparator clock. The expected
+result of every check is worked out by the bench itself: from its own scoring of the reads it
+answered (pass map, window rule, slips, the Vref and trim procedure), or from fresh model reads
+at the trained codes. The cases run on the committed parameter files
+`model/parameters/{typical,slow,fast}.json`, which name their generator.
+
+The bench prints `failures` (failed checks in all cases), `cases`, and `unknown_outputs` from
+the reset test `benches/logic_reset_tb.sv`. That test drives random inputs into `phy_byte`
+through a reset, samples every one of its 407 output bits 4000 times after it, and counts the
+bits that were ever X or Z. `benches/logic_train.py PARAMETERS OUT` runs one training and one
+wake on a parameter file for the model bench and writes the codes, the cycle counts and the
+pass map.
+
+Table 7.4 lists the cases and what each checks. Each case preloads the typical training's codes
+over APB and runs only the steps it tests, except the three trainings.
+
+| Case | Parameters | Checks | Result |
+|---|---|---|---|
+| `train_typical`, `train_slow`, `train_fast` | each set | no error; ZQ codes next to each comparator's crossing; pass map, window, centre and slips equal the bench's scoring; Vref, failing codes and trims equal the bench's run of the procedure; each Vref between failing codes; 152 strobe edges at the gate latency; PRBS read at the trained codes error-free; gate open for every word | pass |
+| `zq_reference_open` | typical, reference open | ZQ ends with its error code (code range), codes kept, link not up | pass |
+| `zq_crossing_from_above`, `zq_crossing_from_below` | typical, crossing moved by +0.5 and -0.5 code | pull-down code borders the crossing | pass |
+| `slip_three_on_one_pin` | typical, pin 2 skewed by 3 UI | pin 2 stored 3 bits from the others; PRBS error-free at the trained codes | pass |
+| `window_cut_at_63` | fast, window shifted past code 63 | truncated flag, edges and centre of the widest cut window | pass |
+| `wake_recentres_after_drift` | typical, strobe drift of 40% of the window in idle | idle keeps every code with the receivers off; no retrain request; the centre moves toward the drifted window's middle; wake under 200 clk cycles | pass |
+| `wake_stored_slip` | typical, drift of half a UI, then one UI | retrain request with the strobe-check error and the centre kept; a drift of one UI, which brings both checks into the next bit's eye, is refused | pass |
+| `slicer_offsets_both_orders` | typical, offsets of 15 to 25 mV in both orders across the pins | no error; Vref and trims equal the bench's run of the procedure; the even-minus-odd trim moves against the even-minus-odd offset on every pin whose trims switched inside the span | pass |
+| `every_word_reaches_clk` | typical | three user reads: nine 16-bit words on every pin, every bit from bit 0 equal to the burst; no FIFO overflow | pass |
+| `short_burst_from_bit0` | typical | a 16-bit burst gives one word a pin holding bits 0 to 15 | pass |
+| `gate_one_step_early_and_late` | typical | with the gate latency one step either way: 152 edges, wake passes, a read from bit 0 without error | pass |
+| `periodic_check_catches_drift` | typical, drift while user reads run | reads clean before the drift and at the end; the periodic check moved the centre; no retrain request | pass |
+| `clk_from_wclk` | typical | reset released at four phases of `wclk`: write bytes leave in order, and clk changes on every `wclk` rising edge | pass |
+| `step_time_out_keeps_codes` | typical, time-out of 400 clk cycles | the strobe step ends on its time-out, every stored code is kept, receivers off | pass |
+
+Table 7.5 gives the trained codes and the cycle counts of the three trainings (logic bench,
+RTL in Icarus on the model).
+
+| Figure | slow | typical | fast |
+|---|---|---|---|
+| Pull-down and ODT codes | 24, 25 | 14, 15 | 7, 6 |
+| Gate latency | 9 | 9 | 9 |
+| Common window (strobe codes) | 18 to 31 | 28 to 50 | 25 to 62 |
+| Strobe code, slip | 24, 4 | 39, 3 | 43, 2 |
+| Vref codes | 31 to 33 | 32 to 34 | 31 to 34 |
+| Training (clk cycles) | 8308 | 7872 | 7872 |
+
+A clean wake on the typical parameters (`benches/logic_train.py`) takes 68 clk cycles, of which
+11 are the start-up count for the model's 105 ns start-up; each read of a check takes about 19
+clk cycles. The worst wake, a gate check and eight strobe checks, is about 9 reads after the
+start-up count. The fault `fault_logic` (`tests/faults/logic_window_edge.patch`) takes the
+window's upper edge one code too high and is caught by the window checks of the trainings.
+
+### 7.5 Training trace
+
+The training trace of the typical parameters is `doc/plots/training_trace.png`, drawn by
+`doc/plots/training_trace.py` from a run of `benches/logic_train.py` on
+`model/parameters/typical.json`. It shows the pass map of the strobe sweep, each pin's window,
+the common window and its centre, and each pin's Vref between its failing codes with the two
+slicer trims.
