@@ -11,7 +11,8 @@ import pytest
 # appended, so that the package model stays ahead of benches/model.py
 sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 
-from logic_score import aligned_errors, common_window, slip_matches, stream  # noqa: E402
+from logic_score import (aligned_errors, common_window, slip_matches, stream,  # noqa: E402
+                         vref_trim_procedure)
 
 BITS = 144
 
@@ -115,3 +116,58 @@ def test_one_failing_pin_splits_the_window():
 
 def test_no_window():
     assert common_window(pass_map()) is None
+
+
+# ============================================================================
+# Vref and trim procedure
+# ============================================================================
+
+def read(bits, slip, vref, trim, failing=()):
+    """One PRBS read record; failing holds (pin, slicer) pairs that see one error."""
+    words = framed(bits, slip)
+    flat = words.reshape(8, -1)
+    for pin, slicer in failing:
+        flat[pin, 20 + slicer] ^= 1
+    vref = vref if isinstance(vref, list) else [vref] * 8
+    codes = {"vref": vref, "trim_even": [trim] * 8, "trim_odd": [trim] * 8}
+    return {"words": words, "bits": bits, "codes": codes}
+
+
+def procedure_reads(bits, slip):
+    """Pin 3 passes Vref 10 to 50, then 12 to 48 after trim; its even slicer switches at
+    trim +2 at the upper park and -3 at the lower; its odd slicer at -1 and never. The
+    other pins pass everywhere, so they park at codes 63 and 0."""
+    records = []
+    for vref in range(64):
+        fails = [] if 10 <= vref <= 50 else [(3, 0)]
+        records.append(read(bits, slip, vref, 0, fails))
+    for trim in range(-15, 16):
+        fails = [(3, 0)] * (trim >= 2) + [(3, 1)] * (trim >= -1)
+        records.append(read(bits, slip, [63, 63, 63, 51, 63, 63, 63, 63], trim, fails))
+    for trim in range(-15, 16):
+        fails = [(3, 0)] * (trim < -3) + [(3, 1)]
+        records.append(read(bits, slip, [0, 0, 0, 9, 0, 0, 0, 0], trim, fails))
+    for vref in range(64):
+        fails = [] if 12 <= vref <= 48 else [(3, 1)]
+        records.append(read(bits, slip, vref, 0, fails))
+    return records
+
+
+@pytest.mark.parametrize("slip", [2, 5])
+def test_procedure_known_answer(slip):
+    bits = burst()
+    result = vref_trim_procedure(procedure_reads(bits, slip), [slip] * 8)
+    assert result["first_failing"][3] == (9, 51)
+    assert result["failing"][3] == (11, 49)
+    assert result["vref"][3] == 30
+    assert result["trim_even"][3] == -1
+    assert result["trim_odd"][3] == 7
+    assert result["limited"][3 + 8] and not result["limited"][3]
+
+
+def test_procedure_refuses_reads_out_of_order():
+    bits = burst()
+    records = procedure_reads(bits, 2)
+    assert vref_trim_procedure(records[:-1], [2] * 8) is None
+    records[70]["codes"]["vref"] = [63, 63, 63, 50, 63, 63, 63, 63]
+    assert vref_trim_procedure(records, [2] * 8) is None
