@@ -8,7 +8,7 @@ CORNER  ?= typical
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: lane test pytest signoff channel plots model-parameters clean
+.PHONY: lane test pytest signoff channel plots model-parameters logic trace clean
 
 # ---- main job: the transistor lane at one corner ----
 lane:
@@ -43,6 +43,14 @@ model-parameters:
 	    $(SIGNOFF) sim signoff/dqbyte.toml model --corner $$corner --out build/model-$$corner || true; \
 	    cp build/model-$$corner/spec/model/$$corner/parameters.json model/parameters/$$corner.json; \
 	done
+
+# ---- logic: closed-loop bench on the model, training trace ----
+logic:
+	$(SIGNOFF) sim signoff/dqbyte.toml logic --corner typical
+
+trace:
+	rm -f build/logic_train/typical.json
+	$(PYTHON) doc/plots/training_trace.py
 
 clean:
 	rm -rf build

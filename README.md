@@ -307,7 +307,8 @@ answered (pass map, window rule, slips, the Vref and trim procedure), or from fr
 at the trained codes. The cases run on the committed parameter files
 `model/parameters/{typical,slow,fast}.json`, which name their generator.
 
-The bench prints `failures` (failed checks in all cases), `cases`, and `unknown_outputs` from
+`make logic` runs the bench and `make trace` redraws the training trace. The bench prints
+`failures` (failed checks in all cases), `cases`, and `unknown_outputs` from
 the reset test `benches/logic_reset_tb.sv`. That test drives random inputs into `phy_byte`
 through a reset, samples every one of its 407 output bits 4000 times after it, and counts the
 bits that were ever X or Z. `benches/logic_train.py PARAMETERS OUT` runs one training and one
@@ -347,9 +348,10 @@ RTL in Icarus on the model).
 | Training (clk cycles) | 8308 | 7872 | 7872 |
 
 A clean wake on the typical parameters (`benches/logic_train.py`) takes 68 clk cycles, of which
-11 are the start-up count for the model's 105 ns start-up; each read of a check takes about 19
-clk cycles. The worst wake, a gate check and eight strobe checks, is about 9 reads after the
-start-up count. The fault `fault_logic` (`tests/faults/logic_window_edge.patch`) takes the
+11 are the start-up count for the model's 105 ns start-up, so each of its three reads takes
+about 19 clk cycles with the bench's read latency. The worst wake, a gate check and eight
+strobe checks, is then about 171 clk cycles after the start-up count, 1.8 us with it. The whole
+bench took 74 CPU seconds. The fault `fault_logic` (`tests/faults/logic_window_edge.patch`) takes the
 window's upper edge one code too high and is caught by the window checks of the trainings.
 
 ### 7.5 Training trace
