@@ -209,7 +209,7 @@ because they are valid only as a pair.
    preamble can pass one false strobe edge, which frames the burst one bit earlier, so the
    latest run of passing codes with one framing is taken, at most its last four codes (one
    tCK), and the latency is set two codes before that run's last code. When no code passes,
-   the sweep is repeated 16 strobe codes later, at most four times.
+   the sweep is repeated at a strobe code 16 higher, up to four sweeps in all.
 5. Strobe. All 64 codes are read with walking-1, walking-0 and 1010, and a pin passes at a code
    where one slip fits all three. The common window is the first run of codes in code order
    where every pin passes, with a failing code on both sides. When there is none, the widest
