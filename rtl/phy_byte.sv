@@ -83,10 +83,18 @@ module phy_byte #(
     end
 
     // clk is wclk divided by two here, so every clk edge is a known wclk
-    // edge whatever phase the divider starts in.
+    // edge whatever phase the divider starts in. A twin of the divider
+    // gives the wclk logic its phase, so the clock net drives no data pin.
+    logic clk_phase;
+
     always_ff @(posedge wclk or negedge wclk_rst_n) begin
-        if (!wclk_rst_n) clk <= 1'b0;
-        else             clk <= ~clk;
+        if (!wclk_rst_n) begin
+            clk       <= 1'b0;
+            clk_phase <= 1'b0;
+        end else begin
+            clk       <= ~clk;
+            clk_phase <= ~clk_phase;
+        end
     end
 
     // ========================================================================
@@ -219,7 +227,7 @@ module phy_byte #(
     // ========================================================================
 
     wr_pack packer (
-        .wclk, .wclk_rst_n, .clk_phase(clk),
+        .wclk, .wclk_rst_n, .clk_phase,
         .in_valid(train_write || user_write_valid),
         .in_data(train_write ? pattern_word : user_write_data),
         .out_valid(write_valid),
@@ -243,7 +251,7 @@ module phy_byte #(
             gate_count   <= '0;
             gate_en      <= 1'b0;
         end else begin
-            gate_request <= clk && dram_read;
+            gate_request <= clk_phase && dram_read;
             if (gate_request) begin
                 gate_count <= 6'd1;
             end else if (gate_count != 6'd0) begin

@@ -351,7 +351,7 @@ A clean wake on the typical parameters (`benches/logic_train.py`) takes 68 clk c
 11 are the start-up count for the model's 105 ns start-up, so each of its three reads takes
 about 19 clk cycles with the bench's read latency. The worst wake, a gate check and eight
 strobe checks, is then about 171 clk cycles after the start-up count, 1.8 us with it. The whole
-bench took 74 CPU seconds. The fault `fault_logic` (`tests/faults/logic_window_edge.patch`) takes the
+bench took 71 CPU seconds. The fault `fault_logic` (`tests/faults/logic_window_edge.patch`) takes the
 window's upper edge one code too high and is caught by the window checks of the trainings.
 
 ### 7.5 Training trace
