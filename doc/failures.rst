@@ -144,3 +144,77 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    SR latch's previous state. Fix: the bisection reads ``q`` 3 ns after the clock edge. The loop
    itself reads the comparator two clk cycles (20 ns) after its clock. Run: ``zq_offset``,
    typical, 20 samples.
+
+6 Lane model
+------------
+
+6.1 Pad waveform from superposed edge responses
+   Symptom: the first model read 26 errors in 144 bits at its best strobe phase, where the
+   transistor lane reads none. Cause: the DRAM's pull-down changes the line's termination. With
+   the driver on, the pad settles with a tail of about 100 mV over 16 ns through the channel's
+   skin-effect ladder; with it off, the pad is within 5% in 4 ns. Rise and fall responses with
+   unequal tails, superposed, drift away from both levels over a burst. Fix: the DRAM's pull-down
+   is modelled as a conductance against the line's measured response to a current step, solved
+   sample by sample, and the pads follow from the resulting current. The model's DQ pad is then
+   within 10 mV of the transistor pad for one zero bit on each line (``check_pad_error_mv``).
+   Run: ``model``, typical, decks ``inject_*`` and ``dq_check``.
+
+6.2 Preamp crossings early with one pole
+   Symptom: with the DC transfer and one pole at the measured 2.8 GHz bandwidth, the model's
+   slicer-input crossings came 13 to 17 ps before the transistors'. Cause: the preamp has a
+   second pole near the first. Fix: the bandwidth is taken as two equal poles that together give
+   the measured -3 dB frequency, which leaves 2 ps. Run: ``model``, typical, deck ``dq_check``.
+
+6.3 Preamp transfer in a transient
+   Symptom: during a pad step the transistor preamp's output sits 20 to 30 mV nearer zero than
+   its DC sweep gives, for inputs of -150 to -250 mV. A ramp at 10 mV/ns follows the DC curve.
+   Cause: a slow memory in the preamp, most likely its tail current set through the bias line
+   from ``rx_bias``, whose loop recovers in tens of nanoseconds. Fix: none. The model keeps the
+   DC curve and its slicer input stays within about 11 mV RMS of the transistors over the check
+   run. Run: ``model``, typical, deck ``dq_check``.
+
+6.4 Slicer trim not monotonic at the 7-to-8 carry
+   Symptom: the slicer's threshold at signed code 7 is 64.9 mV and at code 8 55.7 mV, at the
+   slicer input. The single-bit codes step the threshold by 12.6, 23.1, 39.6 and 58.0 mV, and
+   code 15 steps it by 106.1 mV against 133.3 mV for the sum of its bits. Cause: the MOS trim
+   capacitors do not add linearly, so three small ones give more than the one that should equal
+   their sum plus one. Fix: none in the cell yet. The model carries each side's table from the
+   single-bit codes mapped through the values measured at codes 7 and 15, so training on the
+   model meets the same step. Run: ``model``, typical, deck ``slicer_trim``.
+
+6.5 Slicer threshold sweep too slow
+   Symptom: the design bench's triangle ramp of 250 ns took about 25 CPU seconds a trim code.
+   Cause: 200 slicer clocks a code at 3.2 mV a clock. Fix: each slicer sits in its own tracking
+   loop, whose step shrinks from 8 mV to 1 mV a clock, and the 13 measured codes run in one
+   28 ns deck (about 50 CPU seconds at typical). Run: ``model``, typical, deck ``slicer_trim``.
+
+7 Logic
+-------
+
+7.1 Even and odd slicers swapped at odd slips
+   Symptom: with unequal slicer offsets, the trims moved with the offsets instead of against
+   them, and the even trim answered the odd slicer's offset. Cause: the checker scored even and
+   odd errors by the parity of the burst bit, but at slip k bit n is deserialiser sample
+   n + 8 - k, so the even slicer takes the bits of k's parity. Fix: ``prbs7`` takes the parity of
+   the stored slip. Run: logic bench, ``slicer_offsets_both_orders``, typical parameters.
+
+7.2 No trim switch where the even and odd eyes differ
+   Symptom: parked on its pin's lower failing Vref code, one slicer passed at every trim code
+   from -15 to +15, so the trim step found no switching code. Cause: at the lower Vref edge the
+   even and odd eyes of a pin differ by several Vref codes, more than the trim span moves the
+   threshold. Fix: the switching code is taken by direction (first failing code at the upper
+   park, first passing code at the lower), a slicer that does not switch takes 16, just past the
+   span, and is flagged in ``LIMITED``; the step no longer ends on it. Run: the procedure run in
+   Python on the typical parameter file, pin 6.
+
+7.3 Check reads delivered as user data
+   Symptom: user reads issued while a periodic check ran returned the check reads' words, with
+   every pin wrong. Cause: ``user_read_valid`` followed every word of the read path. Fix: it is
+   asserted only during user reads. Run: logic bench, ``periodic_check_catches_drift``, on a
+   development stand-in of the lane model.
+
+7.4 Checker too slow to simulate
+   Symptom: one training took 19 s of Icarus time for 90 us simulated. Cause: the slip checker
+   compared 8 x 16 bits one at a time, each with its own range test, and Icarus re-ran the whole
+   loop on every input change. Fix: each slip column is one masked 16-bit compare; the training
+   took 6 s. Run: logic bench, ``train_typical``, on the development stand-in.
