@@ -30,7 +30,8 @@ signoff:
 
 # ---- generated views ----
 channel:
-	$(PYTHON) channel/build_channel.py
+	$(PYTHON) -m channel.build_channel
+	$(PYTHON) -m channel.netlist_ac --plot doc/plots/channel_loss.png
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py

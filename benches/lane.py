@@ -497,8 +497,7 @@ def read_burst(corner, sent, strobe_job, report):
 
 
 def channel_delay():
-    sys.path.insert(0, str(ROOT / "channel"))
-    import build_channel
+    from channel import build_channel
     return build_channel.channel_summary()["delay_ps"] * 1e-12
 
 

@@ -2,7 +2,6 @@
 # test_channel.py : channel model, its measurements and channel.sp
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,14 +10,14 @@ import numpy as np
 import pytest
 import skrf
 
+from channel import build_channel, netlist_ac
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "channel" / "channel.sp"
+KNOWN = Path(__file__).parent / "cases" / "channel_known.sp"
 
-_spec = importlib.util.spec_from_file_location("build_channel", ROOT / "channel" / "build_channel.py")
-channel = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(channel)
-
-# thru pulse against the model
+# Thru pulse against the model. A pulse within these limits can still hide half
+# a dB at 800 MHz, so the loss and FEXT figures are checked on the .ac run.
 PEAK_LIMIT      = 0.03
 RMS_LIMIT       = 0.015       # of the model's peak, over 0 to 10 ns
 DELAY_LIMIT_PS  = 10.0
@@ -53,10 +52,10 @@ def attenuator(gain):
 
 def six_port(fext_n1, fext_n2, next_n1=0.0):
     s = np.zeros((FREQS.size, 6, 6), complex)
-    s[:, channel.DRAM, channel.CTL] = 0.5
-    s[:, channel.DRAM, channel.CTL_N1] = fext_n1
-    s[:, channel.DRAM, channel.CTL_N2] = fext_n2
-    s[:, channel.CTL, channel.CTL_N1] = next_n1
+    s[:, build_channel.DRAM, build_channel.CTL] = 0.5
+    s[:, build_channel.DRAM, build_channel.CTL_N1] = fext_n1
+    s[:, build_channel.DRAM, build_channel.CTL_N2] = fext_n2
+    s[:, build_channel.CTL, build_channel.CTL_N1] = next_n1
     return network(s)
 
 
@@ -66,75 +65,75 @@ def six_port(fext_n1, fext_n2, next_n1=0.0):
 
 def test_matched_thru_has_no_loss_and_its_delay():
     line = thru(600e-12)
-    assert abs(channel.insertion_loss_db(line, 800e6, 1, 0)) < 1e-9
-    assert channel.phase_delay_ps(line, 800e6, 1, 0) == pytest.approx(600.0, abs=0.01)
+    assert abs(build_channel.insertion_loss_db(line, 800e6, 1, 0)) < 1e-9
+    assert build_channel.phase_delay_ps(line, 800e6, 1, 0) == pytest.approx(600.0, abs=0.01)
 
 
 def test_half_voltage_is_six_db():
-    assert channel.insertion_loss_db(attenuator(0.5), 800e6, 1, 0) == pytest.approx(6.0206, abs=1e-3)
-    assert channel.insertion_loss_db(attenuator(0.25), 800e6, 1, 0) == pytest.approx(12.0412, abs=1e-3)
+    assert build_channel.insertion_loss_db(attenuator(0.5), 800e6, 1, 0) == pytest.approx(6.0206, abs=1e-3)
+    assert build_channel.insertion_loss_db(attenuator(0.25), 800e6, 1, 0) == pytest.approx(12.0412, abs=1e-3)
 
 
 def test_swapped_ports_are_caught():
     with pytest.raises(ValueError):
-        channel.insertion_loss_db(attenuator(0.5), 800e6, 0, 0)
+        build_channel.insertion_loss_db(attenuator(0.5), 800e6, 0, 0)
 
 
 def test_delay_sign_is_caught():
     advanced = thru(600e-12)
     advanced.s = np.conj(advanced.s)
-    assert channel.phase_delay_ps(advanced, 800e6, 1, 0) == pytest.approx(-600.0, abs=0.01)
+    assert build_channel.phase_delay_ps(advanced, 800e6, 1, 0) == pytest.approx(-600.0, abs=0.01)
 
 
 def test_frequency_outside_network_fails():
     with pytest.raises(ValueError):
-        channel.insertion_loss_db(thru(1e-10), 5e9, 1, 0)
+        build_channel.insertion_loss_db(thru(1e-10), 5e9, 1, 0)
 
 
 def test_fext_takes_worst_neighbour_in_both_orders():
     worst = 20 * np.log10(0.05)
-    assert channel.fext_db(six_port(0.05, 0.02), 800e6) == pytest.approx(worst, abs=1e-9)
-    assert channel.fext_db(six_port(0.02, 0.05), 800e6) == pytest.approx(worst, abs=1e-9)
+    assert build_channel.fext_db(six_port(0.05, 0.02), 800e6) == pytest.approx(worst, abs=1e-9)
+    assert build_channel.fext_db(six_port(0.02, 0.05), 800e6) == pytest.approx(worst, abs=1e-9)
 
 
 def test_fext_reads_far_end_not_near_end():
-    assert channel.fext_db(six_port(0.01, 0.01, next_n1=0.2), 800e6) == pytest.approx(-40.0, abs=1e-6)
+    assert build_channel.fext_db(six_port(0.01, 0.01, next_n1=0.2), 800e6) == pytest.approx(-40.0, abs=1e-6)
 
 
 def test_pulse_of_thru_arrives_after_its_delay():
-    time, f = channel.pulse_grid()
-    wave = channel.pulse_response(np.exp(-2j * np.pi * f * 300e-12), time)
+    time, f = build_channel.pulse_grid()
+    wave = build_channel.pulse_response(np.exp(-2j * np.pi * f * 300e-12), time)
     assert wave.max() == pytest.approx(0.5, abs=1e-3)
-    expected = (channel.PULSE_START + channel.PULSE_EDGE / 2 + 300e-12) * 1e12
-    assert channel.arrival_ps(time, wave) == pytest.approx(expected, abs=0.5)
+    expected = (build_channel.PULSE_START + build_channel.PULSE_EDGE / 2 + 300e-12) * 1e12
+    assert build_channel.arrival_ps(time, wave) == pytest.approx(expected, abs=0.5)
 
 
 def test_pulse_comparison_known_answers():
-    time, f = channel.pulse_grid()
-    reference = channel.pulse_response(np.exp(-2j * np.pi * f * 300e-12), time)
-    later = channel.pulse_response(np.exp(-2j * np.pi * f * 320e-12), time)
+    time, f = build_channel.pulse_grid()
+    reference = build_channel.pulse_response(np.exp(-2j * np.pi * f * 300e-12), time)
+    later = build_channel.pulse_response(np.exp(-2j * np.pi * f * 320e-12), time)
 
-    same = channel.compare_pulses(time, reference, reference)
+    same = build_channel.compare_pulses(time, reference, reference)
     assert same["peak_error"] == 0 and same["rms_error"] == 0 and same["delay_ps"] == 0
 
-    assert channel.compare_pulses(time, reference, later)["delay_ps"] == pytest.approx(20.0, abs=0.5)
-    assert channel.compare_pulses(time, later, reference)["delay_ps"] == pytest.approx(-20.0, abs=0.5)
-    assert channel.compare_pulses(time, reference, 0.5 * reference)["peak_error"] == pytest.approx(-0.5)
-    assert channel.compare_pulses(time, reference, 2.0 * reference)["peak_error"] == pytest.approx(1.0)
-    assert channel.compare_pulses(time, reference, -reference)["peak_error"] == pytest.approx(-2.0)
+    assert build_channel.compare_pulses(time, reference, later)["delay_ps"] == pytest.approx(20.0, abs=0.5)
+    assert build_channel.compare_pulses(time, later, reference)["delay_ps"] == pytest.approx(-20.0, abs=0.5)
+    assert build_channel.compare_pulses(time, reference, 0.5 * reference)["peak_error"] == pytest.approx(-0.5)
+    assert build_channel.compare_pulses(time, reference, 2.0 * reference)["peak_error"] == pytest.approx(1.0)
+    assert build_channel.compare_pulses(time, reference, -reference)["peak_error"] == pytest.approx(-2.0)
 
 
 def test_garbled_pulse_fails():
-    time, f = channel.pulse_grid()
-    reference = channel.pulse_response(np.ones(f.size), time)
+    time, f = build_channel.pulse_grid()
+    reference = build_channel.pulse_response(np.ones(f.size), time)
     broken = reference.copy()
     broken[100] = np.nan
     with pytest.raises(ValueError):
-        channel.compare_pulses(time, reference, broken)
+        build_channel.compare_pulses(time, reference, broken)
     with pytest.raises(ValueError):
-        channel.compare_pulses(time, reference, reference[:-1])
+        build_channel.compare_pulses(time, reference, reference[:-1])
     with pytest.raises(ValueError):
-        channel.arrival_ps(time, np.zeros(time.size))
+        build_channel.arrival_ps(time, np.zeros(time.size))
 
 
 # ============================================================================
@@ -142,33 +141,33 @@ def test_garbled_pulse_fails():
 # ============================================================================
 
 def test_trace_loss_at_800_mhz():
-    trace = channel.build_dq([800e6], pads=False)
-    line = channel.build_line([800e6], pads=False)
-    assert channel.insertion_loss_db(trace, 800e6, channel.DRAM, channel.CTL) == pytest.approx(6.0, abs=0.1)
-    assert channel.insertion_loss_db(line, 800e6, 1, 0) == pytest.approx(6.0, abs=0.1)
+    trace = build_channel.build_dq([800e6], pads=False)
+    line = build_channel.build_line([800e6], pads=False)
+    assert build_channel.insertion_loss_db(trace, 800e6, build_channel.DRAM, build_channel.CTL) == pytest.approx(6.0, abs=0.1)
+    assert build_channel.insertion_loss_db(line, 800e6, 1, 0) == pytest.approx(6.0, abs=0.1)
 
 
 def test_fext_at_800_mhz():
-    trace = channel.build_dq([800e6], pads=False)
-    for aggressor in (channel.CTL_N1, channel.CTL_N2):
-        assert channel.fext_db(trace, 800e6, aggressors_near=(aggressor,)) == pytest.approx(-26.0, abs=0.5)
+    trace = build_channel.build_dq([800e6], pads=False)
+    for aggressor in (build_channel.CTL_N1, build_channel.CTL_N2):
+        assert build_channel.fext_db(trace, 800e6, aggressors_near=(aggressor,)) == pytest.approx(-26.0, abs=0.5)
 
 
 def test_model_is_passive_and_reciprocal():
-    network = channel.build_dq(np.linspace(1e6, 20e9, 200))
+    network = build_channel.build_dq(np.linspace(1e6, 20e9, 200))
     assert np.linalg.svd(network.s, compute_uv=False).max() <= 1 + 1e-9
     assert np.allclose(network.s, np.swapaxes(network.s, 1, 2), atol=1e-9)
 
 
 def test_summary():
-    summary = channel.channel_summary()
+    summary = build_channel.channel_summary()
     assert summary["loss_db"] == pytest.approx(6.0, abs=0.1)
     assert summary["fext_db"] == pytest.approx(-26.0, abs=0.5)
     assert 300 < summary["delay_ps"] < 1000
 
 
 def test_netlist_is_current():
-    assert NETLIST.read_text() == channel.netlist_text()
+    assert NETLIST.read_text() == build_channel.netlist_text()
 
 
 # ============================================================================
@@ -232,15 +231,15 @@ def spice_pulses(tmp_path_factory):
     folder = tmp_path_factory.mktemp("channel")
     shutil.copy(NETLIST, folder / "channel.sp")
     pulse = "pulse(0 %g %gp %gp %gp %gp 100n)" % (
-        channel.PULSE_VOLTS, channel.PULSE_START * 1e12, channel.PULSE_EDGE * 1e12,
-        channel.PULSE_EDGE * 1e12, (channel.PULSE_WIDTH - channel.PULSE_EDGE) * 1e12)
+        build_channel.PULSE_VOLTS, build_channel.PULSE_START * 1e12, build_channel.PULSE_EDGE * 1e12,
+        build_channel.PULSE_EDGE * 1e12, (build_channel.PULSE_WIDTH - build_channel.PULSE_EDGE) * 1e12)
     (folder / "pulses.sp").write_text(DECK.format(pulse=pulse))
     run = subprocess.run([ngspice, "-b", "pulses.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
     data = np.loadtxt(folder / "pulses.txt")
     assert data.ndim == 2 and data.shape[1] == 8 and data[-1, 0] > 9.9e-9, "ngspice output is incomplete"
 
-    time, f = channel.pulse_grid()
+    time, f = build_channel.pulse_grid()
     keep = time <= 10e-9
     waves = [np.interp(time[keep], data[:, 2 * k], data[:, 2 * k + 1]) for k in range(4)]
     return time[keep], dict(zip(["dq", "n1", "n2", "dqs"], waves))
@@ -248,20 +247,20 @@ def spice_pulses(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def model_pulses():
-    time, f = channel.pulse_grid()
+    time, f = build_channel.pulse_grid()
     f = np.maximum(f, 1e3)
-    dq = channel.build_dq(f).s
-    dqs = channel.build_line(f).s
+    dq = build_channel.build_dq(f).s
+    dqs = build_channel.build_line(f).s
     keep = time <= 10e-9
-    transfers = {"dq": dq[:, channel.DRAM, channel.CTL], "n1": dq[:, channel.DRAM, channel.CTL_N1],
-                 "n2": dq[:, channel.DRAM, channel.CTL_N2], "dqs": dqs[:, 1, 0]}
-    return {name: channel.pulse_response(h, time)[keep] for name, h in transfers.items()}
+    transfers = {"dq": dq[:, build_channel.DRAM, build_channel.CTL], "n1": dq[:, build_channel.DRAM, build_channel.CTL_N1],
+                 "n2": dq[:, build_channel.DRAM, build_channel.CTL_N2], "dqs": dqs[:, 1, 0]}
+    return {name: build_channel.pulse_response(h, time)[keep] for name, h in transfers.items()}
 
 
 @pytest.mark.parametrize("path", ["dq", "dqs"])
 def test_spice_thru_pulse_matches_model(spice_pulses, model_pulses, path):
     time, spice = spice_pulses
-    result = channel.compare_pulses(time, model_pulses[path], spice[path])
+    result = build_channel.compare_pulses(time, model_pulses[path], spice[path])
     assert abs(result["peak_error"]) <= PEAK_LIMIT, result
     assert result["rms_error"] <= RMS_LIMIT, result
     assert abs(result["delay_ps"]) <= DELAY_LIMIT_PS, result
@@ -270,12 +269,164 @@ def test_spice_thru_pulse_matches_model(spice_pulses, model_pulses, path):
 @pytest.mark.parametrize("path", ["n1", "n2"])
 def test_spice_fext_pulse_matches_model(spice_pulses, model_pulses, path):
     time, spice = spice_pulses
-    result = channel.compare_pulses(time, model_pulses[path], spice[path])
+    result = build_channel.compare_pulses(time, model_pulses[path], spice[path])
     assert abs(result["peak_error"]) <= FEXT_PEAK_LIMIT, result
     assert abs(result["delay_ps"]) <= FEXT_DELAY_PS, result
 
 
 def test_spice_comparison_sees_wrong_port(spice_pulses, model_pulses):
     time, spice = spice_pulses
-    result = channel.compare_pulses(time, model_pulses["dq"], spice["n1"])
+    result = build_channel.compare_pulses(time, model_pulses["dq"], spice["n1"])
     assert abs(result["peak_error"]) > PEAK_LIMIT
+
+
+# ============================================================================
+# Netlist .ac measurements
+# ============================================================================
+
+AC_FREQS = np.linspace(10e6, 2e9, 200)
+
+
+def delay_line(gain, delay):
+    return gain * np.exp(-2j * np.pi * AC_FREQS * delay)
+
+
+def wrdata_text(transfers):
+    names = list(transfers)
+    header = ["frequency"] + [f"v({netlist_ac.observed_node(name)})" for name in names for _ in range(2)]
+    rows = [" ".join(header)]
+    for k, f in enumerate(AC_FREQS):
+        values = [f]
+        for name in names:
+            volts = transfers[name][k] / 2
+            values += [volts.real, volts.imag]
+        rows.append(" ".join(f"{value:.9e}" for value in values))
+    return "\n".join(rows) + "\n"
+
+
+def test_ac_loss_and_delay_known_answers():
+    assert netlist_ac.loss_db(AC_FREQS, delay_line(0.5, 300e-12)) == pytest.approx(6.0206, abs=1e-3)
+    assert netlist_ac.loss_db(AC_FREQS, delay_line(0.25, 300e-12)) == pytest.approx(12.0412, abs=1e-3)
+    assert netlist_ac.phase_delay_ps(AC_FREQS, delay_line(0.5, 300e-12)) == pytest.approx(300.0, abs=0.1)
+    assert netlist_ac.phase_delay_ps(AC_FREQS, delay_line(0.5, 600e-12)) == pytest.approx(600.0, abs=0.1)
+    assert netlist_ac.phase_delay_ps(AC_FREQS, delay_line(0.5, -300e-12)) == pytest.approx(-300.0, abs=0.1)
+
+
+def test_ac_worst_fext_in_both_orders():
+    strong, weak = delay_line(0.05, 700e-12), delay_line(0.02, 700e-12)
+    worst = 20 * np.log10(0.05)
+    assert netlist_ac.worst_fext_db(AC_FREQS, [strong, weak]) == pytest.approx(worst, abs=1e-6)
+    assert netlist_ac.worst_fext_db(AC_FREQS, [weak, strong]) == pytest.approx(worst, abs=1e-6)
+
+
+def test_ac_measurements_refuse_bad_input():
+    good = delay_line(0.5, 300e-12)
+    with pytest.raises(netlist_ac.AcError):
+        netlist_ac.loss_db(AC_FREQS, good, 3e9)
+    with pytest.raises(netlist_ac.AcError):
+        netlist_ac.loss_db(AC_FREQS, np.zeros_like(good))
+    with pytest.raises(netlist_ac.AcError):
+        netlist_ac.loss_db(AC_FREQS, good[:-1])
+    with pytest.raises(netlist_ac.AcError):
+        netlist_ac.worst_fext_db(AC_FREQS, [])
+    broken = good.copy()
+    broken[80] = np.nan
+    with pytest.raises(netlist_ac.AcError):
+        netlist_ac.loss_db(AC_FREQS, broken)
+
+
+def test_ac_reader_known_answer():
+    transfers = {name: delay_line(0.1 * (k + 1), 100e-12 * k) for k, name in enumerate(netlist_ac.PATHS)}
+    freq, read = netlist_ac.read_output(wrdata_text(transfers), list(netlist_ac.PATHS))
+    assert np.allclose(freq, AC_FREQS)
+    for name in netlist_ac.PATHS:
+        assert np.allclose(read[name], transfers[name], atol=1e-8)
+
+
+@pytest.mark.parametrize("garble", ["header", "word", "nan", "ragged", "short", "order", "empty"])
+def test_ac_reader_refuses_garbled_output(garble):
+    transfers = {name: delay_line(0.5, 300e-12) for name in netlist_ac.PATHS}
+    lines = wrdata_text(transfers).splitlines()
+    if garble == "header":
+        lines[0] = lines[0].replace("v(dq_dram)", "v(dq_ctl)")
+    elif garble == "word":
+        lines[5] = lines[5].replace(lines[5].split()[3], "overflow", 1)
+    elif garble == "nan":
+        lines[5] = lines[5].replace(lines[5].split()[3], "nan", 1)
+    elif garble == "ragged":
+        lines[5] = " ".join(lines[5].split()[:-1])
+    elif garble == "short":
+        lines = lines[:2]
+    elif garble == "order":
+        lines[5], lines[6] = lines[6], lines[5]
+    else:
+        lines = []
+    with pytest.raises(netlist_ac.AcError):
+        netlist_ac.read_output("\n".join(lines), list(netlist_ac.PATHS))
+
+
+def test_ac_run_on_known_netlist(tmp_path):
+    freq, transfers = netlist_ac.run(KNOWN, tmp_path)
+    result = netlist_ac.figures(freq, transfers)
+    assert result["loss_db"] == pytest.approx(6.0206, abs=0.01)
+    assert result["fext_n1_db"] == pytest.approx(-26.0, abs=0.01)
+    assert result["fext_n2_db"] == pytest.approx(-32.0, abs=0.01)
+    assert result["fext_db"] == pytest.approx(-26.0, abs=0.01)
+    assert result["dqs_loss_db"] == pytest.approx(7.9588, abs=0.01)
+    assert result["delay_ps"] == pytest.approx(300.0, abs=0.5)
+    assert result["loss_with_pads_db"] == pytest.approx(12.0412, abs=0.01)
+    assert result["fext_with_pads_db"] == pytest.approx(-20.0, abs=0.01)
+    assert result["dqs_loss_with_pads_db"] == pytest.approx(13.9794, abs=0.01)
+    assert result["delay_with_pads_ps"] == pytest.approx(500.0, abs=0.5)
+
+
+def test_ac_run_fails_without_ngspice(tmp_path):
+    with pytest.raises(netlist_ac.AcError):
+        netlist_ac.run(KNOWN, tmp_path, ngspice="nongspice")
+
+
+def test_ac_run_fails_on_missing_netlist(tmp_path):
+    with pytest.raises(netlist_ac.AcError):
+        netlist_ac.run(tmp_path / "channel.sp", tmp_path / "run")
+
+
+def test_ac_run_fails_on_garbled_netlist(tmp_path):
+    text = NETLIST.read_text()
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text(text[: len(text) // 2])
+    with pytest.raises(netlist_ac.AcError):
+        netlist_ac.run(garbled, tmp_path / "run")
+
+
+# ============================================================================
+# channel.sp between 50 ohm ends
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def netlist_response(tmp_path_factory):
+    return netlist_ac.run(NETLIST, tmp_path_factory.mktemp("channel_ac"))
+
+
+def test_netlist_trace_meets_loss_and_fext(netlist_response):
+    result = netlist_ac.figures(*netlist_response)
+    assert result["loss_db"] == pytest.approx(6.0, abs=0.1)
+    assert result["dqs_loss_db"] == pytest.approx(6.0, abs=0.1)
+    assert result["fext_n1_db"] == pytest.approx(-26.0, abs=0.5)
+    assert result["fext_n2_db"] == pytest.approx(-26.0, abs=0.5)
+
+
+def test_netlist_follows_model_to_1g6(netlist_response):
+    freq, transfers = netlist_response
+    keep = freq <= 1.6e9
+    model = build_channel.build_dq(freq[keep]).s
+    line = build_channel.build_line(freq[keep]).s
+
+    def db(s):
+        return 20 * np.log10(np.abs(s))
+
+    pairs = [(transfers["dq_pads"], model[:, build_channel.DRAM, build_channel.CTL]),
+             (transfers["dqs_pads"], line[:, 1, 0])]
+    for spice, reference in pairs:
+        assert np.max(np.abs(db(spice[keep]) - db(reference))) <= 0.15
+    fext = np.abs(db(transfers["n1_pads"][keep]) - db(model[:, build_channel.DRAM, build_channel.CTL_N1]))
+    assert np.max(fext[freq[keep] >= 100e6]) <= 0.15
