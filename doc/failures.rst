@@ -19,6 +19,33 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    breakpoint control at default ``rel``. Fix: ``rel=10`` on every T line. Run:
    ``tests/test_channel.py`` pulse comparison.
 
+1.3 Netlist loss short of the model at 800 MHz
+   Symptom: an ngspice ``.ac`` of ``channel/channel.sp`` between 50 ohm ends gave 5.58 dB
+   insertion loss and -25.34 dB far-end crosstalk at 800 MHz with the pads, where the model
+   gives 6.03 dB and -25.89 dB (6.00 dB and -26.0 dB for the trace). The pulse comparison
+   passed, with a peak error of 0.5% and an RMS error of 0.9% of the peak against its 3% and
+   1.5% limits. Cause: the skin ladder had four corners over 3.5 decades, and its fit of the
+   square-root impedance was 12% low in resistance at 800 MHz, while the three dielectric
+   branches were 10% off. The Python copy of the ladder gave the same 5.58 dB, but it was only
+   plotted, and nothing checked the netlist's own loss. Fix: the skin fit has two corners a
+   decade from 1 MHz to 100 GHz and the dielectric fit one, each line has twelve sections
+   instead of eight, and the trace subcircuits ``channel_dq_trace`` and ``channel_line_trace``
+   stand apart from the pads. ``channel/netlist_ac.py`` runs the ``.ac`` of the netlist, and
+   ``tests/test_channel.py`` holds the trace to 6.0 dB within 0.1 dB and -26 dB within 0.5 dB
+   (now 5.995 dB and -26.005 dB) and the netlist to the model within 0.15 dB up to 1.6 GHz.
+   The transient of the channel alone costs more, 11.3 CPU seconds for the 10 ns pulse deck
+   against 4.2 before. Run: ngspice ``.ac`` of ``channel.sp`` (``make channel``), no corner.
+
+1.4 Channel model found through an edited search path
+   Symptom: the lane bench reached the channel model only by putting ``channel/`` at the head
+   of ``sys.path`` when the read burst began, so every later import of the bench searched the
+   channel folder first, and the model was loaded under another module name than in the tests,
+   which loaded the file by its path. Cause: ``channel/`` was not a package. Fix: ``channel``
+   is a package, the bench imports ``from channel import build_channel`` through its own root
+   on the path, the tests import it the same way, and ``make channel`` runs the generator as a
+   module. Run: found by reading ``benches/lane.py``; ``pytest -q tests`` and the lane at slow
+   after the change.
+
 2 Write path
 ------------
 

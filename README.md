@@ -65,17 +65,28 @@ The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), t
 bits passed. The eye rows of the specification ask for extracted slicers; these figures are from
 schematic slicers, and the drawn slicer is not built yet.
 
-Table 2. Channel figures (`channel/build_channel.py`, scikit-rf model of a 100 mm trace)
+The channel that the lane simulates is the generated netlist `channel/channel.sp`, a ladder
+realisation of the scikit-rf model of a 100 mm coupled trace. Its figures at 800 MHz come from an
+ngspice `.ac` run of that netlist between 50 ohm ends (`make channel`, which runs
+`channel/netlist_ac.py`, and the same deck in `tests/test_channel.py`). The loss and crosstalk of
+the specification are those of the trace alone (`channel_dq_trace`, `channel_line_trace`). The
+subcircuits that the lane includes (`channel_dq`, `channel_line`) add 200 fF of pad and ESD
+capacitance at every port.
 
-| Figure | Value |
-|---|---|
-| Insertion loss of the trace at 800 MHz | 6.00 dB |
-| Far-end crosstalk from each neighbour at 800 MHz | -26.0 dB |
-| Phase delay at 800 MHz | 774 ps |
-| Pad and ESD capacitance at each end | 200 fF |
+Table 2. Channel figures at 800 MHz (ngspice `.ac` of `channel/channel.sp`, 50 ohm ends, no corner)
 
-The channel loss plot is `doc/plots/channel_loss.png`; the eyes of the typical run are
-`doc/plots/write_eye.png` and `doc/plots/read_eye.png`.
+| Figure | Trace | With pads | Specification, trace |
+|---|---|---|---|
+| Insertion loss, DQ | 6.00 dB | 6.02 dB | 6 dB |
+| Far-end crosstalk from each neighbour | -26.0 dB | -25.9 dB | -26 dB |
+| Insertion loss, DQS_t or DQS_c | 6.00 dB | 6.02 dB | 6 dB |
+| Phase delay, DQ | 774 ps | 785 ps | |
+| Pad and ESD capacitance at each end | | 200 fF | |
+
+The tests hold the trace to 6.0 dB within 0.1 dB and -26 dB within 0.5 dB. In the same run the
+netlist follows the scikit-rf model within 0.1 dB up to 1.6 GHz and within 0.5 dB up to 3.2 GHz.
+The channel loss plot `doc/plots/channel_loss.png` is drawn from that run, with the model beside
+it. The eyes of the typical run are `doc/plots/write_eye.png` and `doc/plots/read_eye.png`.
 
 The codes in the lane are stand-in codes. Until the training logic finds them on the model, the
 lane bench searches them itself on transistor measurements at the corner: the unit trims nearest
