@@ -106,8 +106,11 @@ def run(netlist, folder, ngspice="ngspice"):
     output = folder / OUTPUT
     output.unlink(missing_ok=True)
 
-    result = subprocess.run([program, "-b", "channel_ac.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=TIMEOUT_S)
+    try:
+        result = subprocess.run([program, "-b", "channel_ac.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise AcError(f"ngspice ran over {TIMEOUT_S} s") from None
     log = result.stdout + result.stderr
     (folder / "channel_ac.log").write_text(log)
 
