@@ -320,13 +320,14 @@ def _parameters(skin, k_capacitive):
 # with its delay removed was tried first and failed, because the far-end
 # reflection becomes non-causal once the delay is taken out. Four skin and three
 # dielectric corners left the netlist 0.45 dB short of the model at 800 MHz, so
-# the skin fit takes two corners a decade and the dielectric one. Twelve
-# sections then keep the netlist's S21 within 0.1 dB of the model up to 1.6 GHz
-# and 0.5 dB up to 3.2 GHz. ngspice needs rel=10 on the short T lines to avoid a
-# collapsing time step.
+# the skin fit takes two corners a decade and the dielectric one, from 1 MHz to
+# 30 GHz. Corners above 30 GHz gave the lane's read deck 10% more time points
+# for nothing in the band. Twelve sections keep the netlist's S21 within 0.1 dB
+# of the model up to 1.6 GHz. ngspice needs rel=10 on the short T lines to
+# avoid a collapsing time step.
 SECTIONS      = 12
-SKIN_CORNERS  = np.logspace(6, 11, 11)
-DIEL_CORNERS  = np.logspace(6.5, 11.5, 6)
+SKIN_CORNERS  = np.logspace(6, 10.5, 10)
+DIEL_CORNERS  = np.logspace(6.5, 10.5, 5)
 FIT_BAND      = np.logspace(6, np.log10(30e9), 400)
 
 

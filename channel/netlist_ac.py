@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from channel import build_channel
+from dqlane import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "channel_ac"
@@ -90,36 +91,28 @@ def deck_text(netlist="channel.sp", start=F_START, stop=F_STOP, points=POINTS):
 # Run and read
 # ============================================================================
 
-def run(netlist, folder, ngspice="ngspice"):
+def run(netlist, folder):
     """Run the deck on a copy of the netlist; frequencies and S-parameters of every path."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise AcError(f"netlist {netlist} is missing")
-    program = shutil.which(ngspice)
-    if program is None:
-        raise AcError(f"{ngspice} is not installed")
+    if shutil.which("ngspice") is None:
+        raise AcError("ngspice is not installed")
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(netlist, folder / "channel.sp")
-    (folder / "channel_ac.sp").write_text(deck_text())
+    deck = folder / "channel_ac.sp"
+    deck.write_text(deck_text())
     output = folder / OUTPUT
     output.unlink(missing_ok=True)
 
     try:
-        result = subprocess.run([program, "-b", "channel_ac.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
+        ngspice.run(deck, folder, outputs=[OUTPUT], timeout_s=TIMEOUT_S)
+    except ngspice.SimulationError as error:
+        raise AcError(str(error)) from None
     except subprocess.TimeoutExpired:
         raise AcError(f"ngspice ran over {TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (folder / "channel_ac.log").write_text(log)
-
-    # ngspice can exit 0 after a netlist error, so its log is read as well
-    errors = [line.strip() for line in log.splitlines() if line.lower().lstrip().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise AcError(f"ngspice exited with {result.returncode}: {errors[0] if errors else 'no error line'}")
-    if not output.is_file():
-        raise AcError("ngspice wrote no .ac output")
     return read_output(output.read_text(), list(PATHS))
 
 

@@ -380,9 +380,10 @@ def test_ac_run_on_known_netlist(tmp_path):
     assert result["delay_with_pads_ps"] == pytest.approx(500.0, abs=0.5)
 
 
-def test_ac_run_fails_without_ngspice(tmp_path):
+def test_ac_run_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(netlist_ac.AcError):
-        netlist_ac.run(KNOWN, tmp_path, ngspice="nongspice")
+        netlist_ac.run(KNOWN, tmp_path / "run")
 
 
 def test_ac_run_fails_on_missing_netlist(tmp_path):
