@@ -28,13 +28,16 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    square-root impedance was 12% low in resistance at 800 MHz, while the three dielectric
    branches were 10% off. The Python copy of the ladder gave the same 5.58 dB, but it was only
    plotted, and nothing checked the netlist's own loss. Fix: the skin fit has two corners a
-   decade from 1 MHz to 100 GHz and the dielectric fit one, each line has twelve sections
+   decade from 1 MHz to 30 GHz and the dielectric fit one, each line has twelve sections
    instead of eight, and the trace subcircuits ``channel_dq_trace`` and ``channel_line_trace``
    stand apart from the pads. ``channel/netlist_ac.py`` runs the ``.ac`` of the netlist, and
    ``tests/test_channel.py`` holds the trace to 6.0 dB within 0.1 dB and -26 dB within 0.5 dB
-   (now 5.995 dB and -26.005 dB) and the netlist to the model within 0.15 dB up to 1.6 GHz.
-   The transient of the channel alone costs more, 11.3 CPU seconds for the 10 ns pulse deck
-   against 4.2 before. Run: ngspice ``.ac`` of ``channel.sp`` (``make channel``), no corner.
+   (now 5.98 dB and -25.96 dB) and the netlist to the model within 0.15 dB up to 1.6 GHz.
+   A first fit with corners up to 100 GHz gave the read deck 10% more time points and 16% more
+   CPU time. With corners up to 30 GHz, a 40 ns read deck at slow took 3,496 time points and
+   253 CPU seconds, against 3,370 and 239 with the old channel. Runs: ngspice ``.ac`` of
+   ``channel.sp`` (``make channel``, no corner), and the read deck of ``lane`` at slow cut to
+   40 ns.
 
 1.4 Channel model found through an edited search path
    Symptom: the lane bench reached the channel model only by putting ``channel/`` at the head
@@ -43,8 +46,8 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    which loaded the file by its path. Cause: ``channel/`` was not a package. Fix: ``channel``
    is a package, the bench imports ``from channel import build_channel`` through its own root
    on the path, the tests import it the same way, and ``make channel`` runs the generator as a
-   module. Run: found by reading ``benches/lane.py``; ``pytest -q tests`` and the lane at slow
-   after the change.
+   module. Run: found by reading ``benches/lane.py``, then ``pytest -q tests`` and ``lane`` at
+   slow after the change.
 
 2 Write path
 ------------

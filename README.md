@@ -77,14 +77,14 @@ Table 2. Channel figures at 800 MHz (ngspice `.ac` of `channel/channel.sp`, 50 o
 
 | Figure | Trace | With pads | Specification, trace |
 |---|---|---|---|
-| Insertion loss, DQ | 6.00 dB | 6.02 dB | 6 dB |
-| Far-end crosstalk from each neighbour | -26.0 dB | -25.9 dB | -26 dB |
-| Insertion loss, DQS_t or DQS_c | 6.00 dB | 6.02 dB | 6 dB |
-| Phase delay, DQ | 774 ps | 785 ps | |
+| Insertion loss, DQ | 5.98 dB | 6.01 dB | 6 dB |
+| Far-end crosstalk from each neighbour | -26.0 dB | -25.8 dB | -26 dB |
+| Insertion loss, DQS_t or DQS_c | 5.98 dB | 6.01 dB | 6 dB |
+| Phase delay, DQ | 771 ps | 782 ps | |
 | Pad and ESD capacitance at each end | | 200 fF | |
 
 The tests hold the trace to 6.0 dB within 0.1 dB and -26 dB within 0.5 dB. In the same run the
-netlist follows the scikit-rf model within 0.1 dB up to 1.6 GHz and within 0.5 dB up to 3.2 GHz.
+netlist follows the scikit-rf model within 0.1 dB up to 1.6 GHz and within 0.6 dB up to 3.2 GHz.
 The channel loss plot `doc/plots/channel_loss.png` is drawn from that run, with the model beside
 it. The eyes of the typical run are `doc/plots/write_eye.png` and `doc/plots/read_eye.png`.
 
