@@ -321,7 +321,7 @@ def _parameters(skin, k_capacitive):
 # reflection becomes non-causal once the delay is taken out. Four skin and three
 # dielectric corners left the netlist 0.45 dB short of the model at 800 MHz, so
 # the skin fit takes two corners a decade and the dielectric one, from 1 MHz to
-# 30 GHz. Corners above 30 GHz gave the lane's read deck 10% more time points
+# 30 GHz. Corners up to 100 GHz gave the lane's read deck 7% more time points
 # for nothing in the band. Twelve sections keep the netlist's S21 within 0.1 dB
 # of the model up to 1.6 GHz. ngspice needs rel=10 on the short T lines to
 # avoid a collapsing time step.

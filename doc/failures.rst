@@ -33,9 +33,9 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    stand apart from the pads. ``channel/netlist_ac.py`` runs the ``.ac`` of the netlist, and
    ``tests/test_channel.py`` holds the trace to 6.0 dB within 0.1 dB and -26 dB within 0.5 dB
    (now 5.98 dB and -25.96 dB) and the netlist to the model within 0.15 dB up to 1.6 GHz.
-   A first fit with corners up to 100 GHz gave the read deck 10% more time points and 16% more
-   CPU time. With corners up to 30 GHz, a 40 ns read deck at slow took 3,496 time points and
-   253 CPU seconds, against 3,370 and 239 with the old channel. Over the repaired channel the
+   A first fit with corners up to 100 GHz gave a 40 ns read deck at slow 10% more time points
+   and 16% more CPU time than the old channel. With corners up to 30 GHz the same deck took
+   3,496 time points and 253 CPU seconds, against 3,370 and 239 with the old channel. Over the repaired channel the
    lane at slow carried both 144-bit bursts with no error, with a read eye of 736 mV and
    0.78 UI at the slicer input and a write eye of 261 mV and 0.59 UI at the DRAM pad, against
    764 mV, 0.78 UI, 274 mV and 0.61 UI over the old netlist. Runs: ngspice ``.ac`` of
