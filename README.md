@@ -145,8 +145,9 @@ make lane        # the transistor lane at typical, prints its figures
 make test        # what CI runs: pytest, then signoff run on every configuration in signoff/
 ```
 
-`make lane CORNER=slow` runs another corner. `make channel` regenerates `channel/channel.sp`, and
-`make plots` redraws the eye plots from the last typical lane run.
+`make lane CORNER=slow` runs another corner. `make channel` regenerates `channel/channel.sp`, runs
+its ngspice `.ac` and redraws `doc/plots/channel_loss.png`, and `make plots` redraws the eye plots
+from the last typical lane run.
 
 ## 4 The lane bench
 
@@ -186,7 +187,7 @@ receiver, gate and delay line) over the 144 bits of the burst.
 |---|---|
 | `spice/` | one subcircuit a file: leaf cells and levels |
 | `benches/` | the lane bench and its decks, and design benches of each block (`benches/*.toml`) |
-| `channel/` | the scikit-rf channel model and the generated `channel.sp` |
+| `channel/` | the scikit-rf channel model, the generated `channel.sp` and its ngspice `.ac` check (`netlist_ac.py`) |
 | `dqlane/` | measurements: waveform reader, PRBS, eye, bit comparison, energy, DRAM capture |
 | `tests/` | pytest tests; inputs written here are in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
