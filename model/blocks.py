@@ -123,6 +123,46 @@ def units(corner):
     return result
 
 
+ZQ_OFFSET_SPAN_V = 0.02
+ZQ_OFFSET_STEPS = 10
+
+
+def zq_comparator(corner):
+    """Input offset of the ZQ comparator against VDDQ/2 on its first decision (mV), by bisection.
+
+    The input is driven through 120 ohm, the pad node's impedance. Without
+    mismatch samples this is the offset of the schematic at the corner.
+    """
+    half = corner.vddq / 2
+    lines = [f"vvdd vdd 0 {corner.vdd:g}", f"vvddq vddq 0 {corner.vddq:g}",
+             f"vin src 0 {half:g}", "rin src in 120",
+             f"vclk clks 0 pulse(0 {corner.vdd:g} 3n 100p 100p 4.9n 10n)", "rclk clks clk 1k",
+             "xcomp in clk q vdd vddq 0 zq_comp", "cq q 0 5f"]
+    control = [f"let low = {-ZQ_OFFSET_SPAN_V:g}", f"let high = {ZQ_OFFSET_SPAN_V:g}",
+               "let ends_ok = 0", "let trial = 0",
+               f"while trial < {ZQ_OFFSET_STEPS + 2}",
+               "  if trial = 0", "    let offset = low", "  else",
+               "    if trial = 1", "      let offset = high", "    else",
+               "      let offset = (low + high) / 2", "    end", "  end",
+               f"  let vin_now = {half:.6f} + offset", "  alter vin dc = $&vin_now",
+               "  tran 5p 6n", "  let decision = v(q)[length(v(q)) - 1]",
+               "  if trial = 0",
+               f"    if decision < {corner.vdd / 2:g}", "      let ends_ok = ends_ok + 1", "    end",
+               "  else", "    if trial = 1",
+               f"      if decision > {corner.vdd / 2:g}", "        let ends_ok = ends_ok + 1",
+               "      end", "    else",
+               f"      if decision > {corner.vdd / 2:g}", "        let high = offset", "      else",
+               "        let low = offset", "      end", "    end", "  end",
+               "  destroy all", "  let trial = trial + 1", "end",
+               "let offset_mv = 500 * (low + high)", "print ends_ok offset_mv"]
+    deck = plain_deck(corner, "zq_comp.sp", "ZQ comparator offset by bisection", "\n".join(lines),
+                      "\n".join(control))
+    values = run(corner, deck)
+    if value(values, "ends_ok", 0, 2) != 2:
+        raise BenchError(f"zq_comp does not flip within +-{ZQ_OFFSET_SPAN_V * 1e3:g} mV")
+    return value(values, "offset_mv", -1e3 * ZQ_OFFSET_SPAN_V, 1e3 * ZQ_OFFSET_SPAN_V)
+
+
 # ============================================================================
 # Vref ladder per code
 # ============================================================================

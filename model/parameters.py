@@ -13,7 +13,7 @@ from model.decks import BenchError
 GENERATOR = "make model-parameters (python3 benches/model_bench.py under signoff sim, one run a corner)"
 NOTE = ("Generated file, do not edit. Every figure comes from a block run at the corner, "
         "except the entries under 'design' and 'mismatch', which are design values and "
-        "assumptions, and the ZQ comparator offset, which is pending.")
+        "assumptions.")
 
 MISMATCH_SEED = 8
 SKEW_SIGMA_PS = 4.0
@@ -69,9 +69,11 @@ def measure(corner):
     """
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         units_job = pool.submit(blocks.units, corner)
+        comparator_job = pool.submit(blocks.zq_comparator, corner)
         vref_job = pool.submit(blocks.vref_ladder, corner)
         units = units_job.result()
-        pd_code, odt_code = zq_codes(units, corner.vddq)
+        comparator_mv = comparator_job.result()
+        pd_code, odt_code = zq_codes(units, corner.vddq, comparator_mv)
 
         preamp_job = pool.submit(blocks.preamp, corner, odt_code)
         injection_jobs = {line: pool.submit(blocks.injection, corner, odt_code, pd_code, line,
@@ -113,9 +115,9 @@ def measure(corner):
         "design": dict(DESIGN),
         "mismatch": mismatch(),
         "units": units,
-        "zq": {"comparator_offset_mv": 0.0,
-               "comparator_status": "pending: the zq_comp cell is not in this lane yet, "
-                                    "so the comparator is taken as exactly VDDQ/2",
+        "zq": {"comparator_offset_mv": comparator_mv,
+               "comparator_note": "offset of the schematic zq_comp at the corner, without "
+                                  "mismatch, against VDDQ/2",
                "pd_code": pd_code, "odt_code": odt_code},
         "vref_v": vref_v,
         "preamp": preamp,
