@@ -46,19 +46,27 @@ def data_after_preamble(result):
 # ZQ comparators
 # ============================================================================
 
+def comparator_mv(lane):
+    vddq = 1e3 * lane.parameters["corner"]["vddq"]
+    return vddq, 0.5 * vddq + lane.parameters["zq"]["comparator_offset_mv"]
+
+
 def test_pad_comparator_flips_where_the_pull_down_passes_the_reference(lane):
+    vddq, threshold = comparator_mv(lane)
     ohms = np.array(lane.parameters["units"]["pd_ohm_0v6"])
     decisions = [lane.zq_pad_high(code) for code in range(32)]
-    assert decisions == list(ohms > 240.0)
+    assert decisions == list(vddq * ohms / (240.0 + ohms) > threshold)
     assert decisions[0] and not decisions[31]
 
 
 def test_inner_comparator_flips_where_the_odt_passes_the_pull_down(lane):
+    vddq, threshold = comparator_mv(lane)
     pd_code, _ = lane.zq_search()
     pull_down = lane.parameters["units"]["pd_ohm_0v6"][pd_code]
     odt = np.array(lane.parameters["units"]["odt_ohm_0v6"])
     decisions = [lane.zq_inner_high(code, pd_code) for code in range(32)]
-    assert decisions == list(odt < pull_down)
+    assert decisions == list(vddq * pull_down / (odt + pull_down) > threshold)
+    assert not decisions[0] and decisions[31]
 
 
 def test_search_ends_on_the_nearest_code(lane):
