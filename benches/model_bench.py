@@ -5,7 +5,6 @@
 
 import json
 import math
-import os
 import resource
 import subprocess
 import sys

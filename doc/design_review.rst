@@ -52,8 +52,10 @@ the run or test that covers it.
      - medium
      - Start-up and Vref settle in parallel; guard of a quarter of the trained window, at least
        2 codes; at most three retries; a failing wake raises a retrain request.
-     - ``model.wake_ns`` at every corner and a logic-bench case with the centre drifted by
-       several codes (both not built yet).
+     - Row ``wake``: bench ``model`` at every corner prints ``wake_ns``, the start-up from the
+       block runs plus the RTL's worst wake of a gate check and eight strobe checks on the model
+       (1830, 1820 and 1790 ns at slow, typical and fast). The case with the centre drifted by
+       several codes belongs to the logic bench.
    * - 5
      - A 3.5% trim step, and a search that stops one step past the crossing in the same
        direction for both units, put the ODT at 53.7 ohm, under the 54 ohm limit.
@@ -70,8 +72,10 @@ the run or test that covers it.
      - medium
      - The model measures each unit per code at 0.6 V and 0.84 V, the comparator decision and
        each slicer threshold per code; ZQ runs first on the model.
-     - Model bench printing the codes that the logic found (not built yet). Until then the lane
-       runs stand-in codes from its own transistor search, listed as ``codes_from_logic``.
+     - Bench ``model`` measures the units, the ZQ comparator and the slicer thresholds per code
+       at every corner, runs the logic's training on the model and prints the codes it finds.
+       The lane still runs stand-in codes from its own transistor search, listed as
+       ``codes_from_logic``.
 
 2 Cases of the second reading
 -----------------------------

@@ -8,13 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from dqlane import ngspice, waves
-from model import waveform
 from model.decks import BenchError, bits_of, code_sources, plain_deck, pwl, slicer_code_nodes
 
 UI = 625e-12
 DRAM_OHM = 40.0
 DRAM_EDGE = 80e-12
-ZQ_REFERENCE_OHM = 240.0
 UNIT_CODES = 32
 VREF_CODES = 64
 VREF_MID_CODE = 32

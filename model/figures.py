@@ -8,7 +8,6 @@ import numpy as np
 
 from dqlane import measure, prbs
 from model import stateye, waveform
-from model.lane import LaneModel
 
 BURST_BITS = 144
 DATA_SEED = 0x7F

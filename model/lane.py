@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import json
-import math
 from collections import OrderedDict
 from dataclasses import dataclass
 from pathlib import Path

@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from model import blocks
-from model.decks import BenchError
 
 GENERATOR = "make model-parameters (python3 benches/model_bench.py under signoff sim, one run a corner)"
 NOTE = ("Generated file, do not edit. Every figure comes from a block run at the corner, "

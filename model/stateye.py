@@ -7,7 +7,6 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.special import ndtr
 
-from model import waveform
 
 NEAR_BITS = (-2, -1, 0, 1, 2)          # enumerated exactly through the preamp
 FAR_CURSORS = 160                       # earlier bits whose pad ISI is taken as a distribution

@@ -2,12 +2,14 @@
 # test_model_figures.py : drift, margin and comparison figures of the model
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from model import compare, figures
@@ -68,3 +70,19 @@ def test_model_bench_refuses_a_bad_corner(tmp_path):
                           capture_output=True, text=True, timeout=60, cwd=ROOT)
     assert done.returncode != 0
     assert "unknown corner" in done.stderr
+
+
+def test_model_eye_on_the_lane_pattern():
+    values = json.loads((ROOT / "model/parameters/typical.json").read_text())
+    bits, neighbours = figures.burst_patterns()
+    codes = {"vref": [32] * 8, "odt": values["zq"]["odt_code"]}
+    height, width = compare.model_eye(values, bits, neighbours, codes)
+    assert (height, width) == compare.model_eye(values, bits, neighbours, codes)
+
+    # the preamp limits near +-600 mV, so the eye is well open but under 1.2 V
+    assert 600.0 < height < 1200.0
+    assert 0.6 < width < 0.9
+
+    # a pattern without zeros has no eye
+    with pytest.raises(ValueError):
+        compare.model_eye(values, np.ones(144, dtype=np.uint8), neighbours, codes)

@@ -70,9 +70,10 @@ def test_inner_comparator_flips_where_the_odt_passes_the_pull_down(lane):
 
 
 def test_search_ends_on_the_nearest_code(lane):
+    vddq, threshold = comparator_mv(lane)
     pd_code, odt_code = lane.zq_search()
     ohms = np.array(lane.parameters["units"]["pd_ohm_0v6"])
-    assert pd_code == int(np.argmin(abs(ohms / (240.0 + ohms) - 0.5)))
+    assert pd_code == int(np.argmin(abs(vddq * ohms / (240.0 + ohms) - threshold)))
     assert lane.zq_pad_high(pd_code - 1) != lane.zq_pad_high(pd_code + 1)
 
 

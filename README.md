@@ -151,6 +151,97 @@ estimates until each bench enters `signoff/dqbyte.toml` with its tests.
 
 ## 6 What is not built yet
 
-The ZQ comparator and calibration, the logic, the statistical model, the strobe, offset and ZQ
-benches, the drawn slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built
-yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
+The ZQ comparator and calibration, the logic, the strobe, offset and ZQ benches, the drawn
+slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built yet. Each stands
+in `signoff/pending` with its reason, and CI prints that list.
+
+## 7 Lane model
+
+The lane model (`model/`, Python and NumPy) stands for the byte's eight DQ pins and its strobe
+wherever training, wake and long runs need them. It is built at each corner from block runs
+through the corner's models and the schematic cells, by the bench `model`
+(`benches/model_bench.py`), which then runs the logic's training and one wake on it.
+`make model-parameters` regenerates `model/parameters/{typical,slow,fast}.json` with the same
+bench; the logic bench reads those files.
+
+### 7.1 Block runs
+
+The bench runs the decks below, at most two side by side, each with one ngspice thread.
+
+| Deck | Measured | Used for |
+|---|---|---|
+| `units` | one pull-down and one ODT unit at each of the 32 codes, pad at 0.6 V and 0.84 V | ZQ comparators, pad swing |
+| `zq_comp` | comparator offset against VDDQ/2, by bisection | ZQ threshold |
+| `vref` | the ladder at every code | Vref |
+| `preamp` | DC transfer from the pad, -3 dB bandwidth, output noise (`.noise`) | slicer input, noise |
+| `inject_dq`, `inject_n1`, `inject_n2`, `inject_dqs` | channel and pad response to a 10 mA step drawn at one DRAM end, read-time pad loads | pad waveforms |
+| `strobe_path` | strobe preamp output to slicer clock, both edges, codes 0, 1, 2, 4, 8, 16, 32, 63 | sampling instants |
+| `strobe_drift` | the same at codes 0 and 63 at the other end of the temperature range | drift |
+| `slicer_trim` | slicer threshold at 13 signed codes, one tracking loop each | slicer decisions |
+| `startup` | bias, receiver and Vref after the enable and a full-scale Vref code step | start-up |
+| `dq_check` | transistor pad and slicer input for one zero bit on each line | check of the model |
+
+### 7.2 Equations
+
+The DRAM's pull-down is a conductance c(t)/40 ohm, with c rising or falling over 80 ps at each
+bit boundary. Its current follows from the line's measured step response z_dd at the DRAM end,
+solved every 5 ps:
+
+    v_d[n] = V_H + sum_k di[n-k] z_dd[k],    i[n] = c[n] v_d[n] / 40
+
+The pad is then v_p = V_H + sum_k di[n-k] z_pd[k], plus each neighbour's current through its
+crosstalk response. Each response is measured for 6 ns and approaches its settled value (an
+operating point) as one exponential beyond. The slicer input is
+y = H2(f(v_p - V_ref)), with f the preamp's DC transfer and H2 two equal poles that together
+give the measured bandwidth. Edge k of a burst (eight preamble edges first) is sampled at
+t_k = (k - 8) UI + T_dqs + s_path(code), and a slicer decides 1 when y(t_k) exceeds its
+threshold at its trim code plus its pin's offset. The strobe codes between the measured ones
+are the sums of their bits' steps, and the slicer codes between the measured ones follow each
+side's single-bit steps mapped through the values at codes 7 and 15. Pins 1 to 7 carry fixed
+skews (4 ps rms) and slicer offsets (3 mV rms at the slicer input), a design assumption.
+
+The statistical eye enumerates bits -2 to 2 of each sampling phase through the preamp, and takes
+the 160 earlier bits and both neighbours as a distribution of pad ISI, convolved from their
+cursors. Gaussian noise with the preamp's output noise from `.noise` and 5 ps rms of random
+jitter (an assumption, not a measurement) are added, and BER = (P(y < 0 | 1) + P(y > 0 | 0)) / 2.
+
+### 7.3 Figures
+
+The figures below come from the bench `model` at each corner (schematic cells). The eye is the
+statistical eye at the slicer input at a BER of 1e-12. Its BER at the eye centre is below 1e-300,
+the floor of the arithmetic. These are estimates from the model, with the noise and jitter
+stated, and prove no error rate.
+
+Table 3. Lane model figures (bench `model`, schematic)
+
+| Figure | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| Eye height at 1e-12, slicer input (mV) | 482 | 551 | 622 | |
+| Eye width at 1e-12, slicer input (UI) | 0.60 | 0.58 | 0.56 | |
+| Noise at the slicer input, from `.noise` (mV rms) | 1.04 | 0.93 | 0.84 | |
+| Random jitter assumed (ps rms) | 5 | 5 | 5 | |
+| Model pad against the check run, largest error (mV) | 11.4 | 11.3 | 11.4 | |
+| Start-up, slowest of bias, receiver and Vref (ns) | 150 | 105 | 74 | |
+| Wake, start-up and the RTL's worst wake of nine reads (ns) | 1830 | 1820 | 1790 | 2000 or less |
+| Codes found by the logic: pull-down, ODT, strobe, gate | 24, 25, 24, 9 | 14, 15, 39, 9 | 7, 7, 43, 9 | |
+| s0, data crossing to sampling at code 0 (ps) | 1983 | 1368 | 977 | |
+| Strobe drift to the other temperature end at the trained code (ps) | -137 (to -40 C) | +100 (to 125 C) | +155 (to 125 C) | |
+| Sampling margin early, late at the trained code (ps) | 220, 256 | 225, 232 | 237, 250 | |
+| Margin left after the drift (ps) | 83 | 132 | 96 | 0 or more (project row) |
+| CPU seconds of the bench, training included | 117 | 114 | 110 | 180 |
+
+The model's slicer-input eye replayed on the lane's own 144-bit read pattern and its two
+neighbours, at the lane's stand-in ODT codes and Vref code 32, is 787 mV and 0.77 UI at slow,
+863 mV and 0.78 UI at typical and 913 mV and 0.79 UI at fast (`model.compare.model_eye` on the
+committed parameter files). Table 1 gives 764, 809 and 907 mV and 0.78, 0.81 and 0.80 UI for
+the transistor lane, so the model is within 7% on height and 4% on width. The lane bench does not compare them itself yet, so the rows `model_height` and
+`model_width` stay pending. The bathtub plot is `doc/plots/bathtub.png`
+(`doc/plots/bathtub.py`, from the committed parameter files).
+
+The wake figure answers finding 4 of the design review: the bench takes the worst wake, the
+gate check and eight strobe checks counted in clk cycles on the RTL, after the start-up from
+the block runs, at every corner. Finding 11 is answered by the drift and margin rows: the strobe
+path at the trained code is simulated again at the other end of the temperature range, and the
+margin left on the side it drifts to stays positive at every corner. The model bench also prints
+the interval between periodic re-centres that keeps the margin, at an assumed temperature slew
+of 1 C per ms (about 230 ms at typical).
