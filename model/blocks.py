@@ -561,7 +561,7 @@ def startup(corner, odt_code):
     vdd, vddq = corner.vdd, corner.vddq
     odt = " ".join("vdd" if bit else "0" for bit in bits_of(odt_code, 5))
     wake = 20e-9
-    tstop = 1620e-9
+    tstop = 3220e-9
     enable = pwl([(0, 0), (wake, 0), (wake + 100e-12, vdd)])
     code = pwl([(0, 0), (wake, 0), (wake + 100e-12, vddq)])
     lines = [f"vvdd vdd 0 {vdd:g}", f"vvddq vddq 0 {vddq:g}",
@@ -577,7 +577,7 @@ def startup(corner, odt_code):
              "xdqs cm cm en nbias dsp dsn vdd 0 rx_preamp",
              "cw_outp outp 0 15f", "cw_outn outn 0 15f", "cdsp dsp 0 15f", "cdsn dsn 0 15f"]
     final = tstop - 10e-9
-    control = [f"tran 50p {tstop * 1e9:g}n 0 2n",
+    control = [f"tran 50p {tstop * 1e9:g}n 0 4n",
                f"meas tran nbias_end find v(nbias) at = {final:g}",
                "let outd = v(outp) - v(outn)",
                f"meas tran out_end find outd at = {final:g}",
@@ -596,7 +596,7 @@ def startup(corner, odt_code):
     deck = plain_deck(corner, "startup.sp", "bias, receiver and Vref start-up", "\n".join(lines),
                       "\n".join(control))
     values = run(corner, deck)
-    return {"bias_ns": value(values, "bias_ns", 0, 1500),
-            "receiver_ns": value(values, "receiver_ns", 0, 1500),
-            "vref_ns": value(values, "vref_ns", 0, 1500),
+    return {"bias_ns": value(values, "bias_ns", 0, 3000),
+            "receiver_ns": value(values, "receiver_ns", 0, 3000),
+            "vref_ns": value(values, "vref_ns", 0, 3000),
             "receiver_output_mv": value(values, "out_end_mv", -2000, -100)}

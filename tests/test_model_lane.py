@@ -2,6 +2,8 @@
 # test_model_lane.py : lane model answers at the typical corner
 # ----------------------------------------------------------------------------
 
+import copy
+import json
 from pathlib import Path
 
 import numpy as np
@@ -215,3 +217,18 @@ def test_bad_bits_fail(lane, window):
 def test_startup_is_the_slowest_block(lane):
     startup = lane.parameters["startup"]
     assert lane.startup_ns() == max(startup["bias_ns"], startup["receiver_ns"], startup["vref_ns"])
+
+
+def test_s0_follows_the_delay_table():
+    values = json.loads(TYPICAL.read_text())
+    later = copy.deepcopy(values)
+    later["strobe"]["even_ps"] = [delay + 100.0 for delay in values["strobe"]["even_ps"]]
+    nominal, moved = LaneModel(values), LaneModel(later)
+    s0 = nominal.sampling_delay_ps(0) - figures.data_crossing_ps(nominal)
+    assert moved.sampling_delay_ps(0) - figures.data_crossing_ps(moved) == pytest.approx(s0 + 100.0)
+    assert moved.sampling_delay_ps(63, "odd") == pytest.approx(nominal.sampling_delay_ps(63, "odd"))
+
+    # the strobe preamp and the data preamp are the same model, so s0 is the strobe
+    # path at code 0 plus the small difference of their pads' crossings
+    path = values["strobe"]["even_ps"][0]
+    assert abs(s0 - path) < 100.0
