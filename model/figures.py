@@ -29,7 +29,7 @@ class Window:
 def pad_pulses(lane):
     """Pad response (mV) to one zero bit of the own line and of a neighbour, among ones."""
     lead = 4
-    bits = np.ones(lead + 64, dtype=np.uint8)
+    bits = np.ones(lead + stateye.FAR_CURSORS + 8, dtype=np.uint8)
     bits[lead] = 0
     grid = lane.sample_ps * np.arange(int(bits.size * lane.ui_ps / lane.sample_ps))
     current = lane._current(bits, grid, "dq")

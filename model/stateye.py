@@ -87,7 +87,7 @@ def slicer_samples(pulse, crosstalk, high_mv, vref_mv, preamp, sample_ps, ui_ps,
     def at(response, time_ps):
         position = np.asarray(time_ps) / sample_ps
         return np.where(position < 0, 0.0,
-                        np.interp(position, np.arange(response.size), response))
+                        np.interp(position, np.arange(response.size), response, right=0.0))
 
     results = []
     for phase in phases_ui:

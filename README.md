@@ -223,12 +223,12 @@ Table 3. Lane model figures (bench `model`, schematic)
 | Model pad against the check run, largest error (mV) | 11.4 | 11.3 | 11.4 | |
 | Start-up, slowest of bias, receiver and Vref (ns) | 150 | 105 | 74 | |
 | Wake, start-up and the RTL's worst wake of nine reads (ns) | 1830 | 1820 | 1790 | 2000 or less |
-| Codes found by the logic: pull-down, ODT, strobe, gate | 24, 25, 24, 9 | 14, 15, 39, 9 | 7, 7, 43, 9 | |
+| Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 24, 9 | 15, 15, 39, 9 | 7, 6, 43, 9 | |
 | s0, data crossing to sampling at code 0 (ps) | 1983 | 1368 | 977 | |
 | Strobe drift to the other temperature end at the trained code (ps) | -137 (to -40 C) | +100 (to 125 C) | +155 (to 125 C) | |
 | Sampling margin early, late at the trained code (ps) | 220, 256 | 225, 232 | 237, 250 | |
 | Margin left after the drift (ps) | 83 | 132 | 96 | 0 or more (project row) |
-| CPU seconds of the bench, training included | 117 | 114 | 110 | 180 |
+| CPU seconds of the bench, training included | 103 | 105 | 101 | 180 |
 
 The model's slicer-input eye replayed on the lane's own 144-bit read pattern and its two
 neighbours, at the lane's stand-in ODT codes and Vref code 32, is 787 mV and 0.77 UI at slow,
