@@ -234,14 +234,17 @@ The model's slicer-input eye replayed on the lane's own 144-bit read pattern and
 neighbours, at the lane's stand-in ODT codes and Vref code 32, is 787 mV and 0.77 UI at slow,
 863 mV and 0.78 UI at typical and 913 mV and 0.79 UI at fast (`model.compare.model_eye` on the
 committed parameter files). Table 1 gives 764, 809 and 907 mV and 0.78, 0.81 and 0.80 UI for
-the transistor lane, so the model is within 7% on height and 4% on width. The lane bench does not compare them itself yet, so the rows `model_height` and
-`model_width` stay pending. The bathtub plot is `doc/plots/bathtub.png`
-(`doc/plots/bathtub.py`, from the committed parameter files).
+the transistor lane, so the model is within 7% on height and 4% on width. The lane bench does
+not compare them itself yet, so the rows `model_height` and `model_width` stay pending. The
+bathtub plot is `doc/plots/bathtub.png` (`doc/plots/bathtub.py`, from the committed parameter
+files).
 
-The wake figure answers finding 4 of the design review: the bench takes the worst wake, the
-gate check and eight strobe checks counted in clk cycles on the RTL, after the start-up from
-the block runs, at every corner. Finding 11 is answered by the drift and margin rows: the strobe
-path at the trained code is simulated again at the other end of the temperature range, and the
-margin left on the side it drifts to stays positive at every corner. The model bench also prints
-the interval between periodic re-centres that keeps the margin, at an assumed temperature slew
+The wake figure answers finding 4 of the design review. The bench takes the worst wake, nine
+reads (the gate check and eight strobe checks) at the read time that the RTL's clean wake on the
+model counts in clk cycles, after the start-up from the block runs, at every corner. Finding 11
+is answered by the drift and margin rows. The strobe path at codes 0 and 63 is simulated again
+at the other end of the temperature range, the drift at the trained code is interpolated between
+them, and the sampling margin left on the side it drifts to, found by moving the model's
+sampling instant until the burst fails, stays positive at every corner. The bench also prints
+the interval between periodic re-centres that keeps that margin, at an assumed temperature slew
 of 1 C per ms (about 230 ms at typical).
