@@ -83,10 +83,18 @@ module phy_byte #(
     end
 
     // clk is wclk divided by two here, so every clk edge is a known wclk
-    // edge whatever phase the divider starts in.
+    // edge whatever phase the divider starts in. A twin of the divider
+    // gives the wclk logic its phase, so the clock net drives no data pin.
+    logic clk_phase;
+
     always_ff @(posedge wclk or negedge wclk_rst_n) begin
-        if (!wclk_rst_n) clk <= 1'b0;
-        else             clk <= ~clk;
+        if (!wclk_rst_n) begin
+            clk       <= 1'b0;
+            clk_phase <= 1'b0;
+        end else begin
+            clk       <= ~clk;
+            clk_phase <= ~clk_phase;
+        end
     end
 
     // ========================================================================
@@ -119,6 +127,7 @@ module phy_byte #(
     logic [3:0]       error_step;
     logic [3:0]       error_cause;
     logic [2:0]       check_moves;
+    logic [15:0]      trim_limited;
     logic [15:0]      train_cycles;
     logic [15:0]      wake_cycles;
     logic [5:0]       window_low;
@@ -166,7 +175,7 @@ module phy_byte #(
         .overflow(|overflow), .state_code, .error_step, .error_cause, .check_moves,
         .train_cycles, .wake_cycles, .pd_code, .odt_code, .strobe_code, .gate_code,
         .window_low, .window_high, .slip(stored_slip), .vref_code, .trim_even, .trim_odd,
-        .pin_low, .pin_high, .vref_fail_low, .vref_fail_high, .map_row
+        .pin_low, .pin_high, .vref_fail_low, .vref_fail_high, .map_row, .trim_limited
     );
 
     train_seq sequencer (
@@ -184,7 +193,7 @@ module phy_byte #(
         .slip_error, .even_error, .odd_error, .words_seen, .burst_done,
         .busy, .active, .state_code, .error_step, .error_cause, .retrain_request, .truncated,
         .stored_slip, .window_low, .window_high, .pin_low, .pin_high,
-        .vref_fail_low, .vref_fail_high, .train_cycles, .wake_cycles, .check_moves,
+        .vref_fail_low, .vref_fail_high, .train_cycles, .wake_cycles, .check_moves, .trim_limited,
         .map_index, .map_row
     );
 
@@ -218,7 +227,7 @@ module phy_byte #(
     // ========================================================================
 
     wr_pack packer (
-        .wclk, .wclk_rst_n, .clk_phase(clk),
+        .wclk, .wclk_rst_n, .clk_phase,
         .in_valid(train_write || user_write_valid),
         .in_data(train_write ? pattern_word : user_write_data),
         .out_valid(write_valid),
@@ -242,7 +251,7 @@ module phy_byte #(
             gate_count   <= '0;
             gate_en      <= 1'b0;
         end else begin
-            gate_request <= clk && dram_read;
+            gate_request <= clk_phase && dram_read;
             if (gate_request) begin
                 gate_count <= 6'd1;
             end else if (gate_count != 6'd0) begin
@@ -269,7 +278,7 @@ module phy_byte #(
             .gen_load(pattern_load), .gen_next(pattern_next), .gen_word(pattern_word[pin]),
             .chk_load(read_start),
             .rx_valid(unpack_valid[pin]), .rx_word(user_read_data[pin]),
-            .burst_bits,
+            .burst_bits, .slip_odd(read_slip[pin][0]),
             .slip_error(slip_error[pin]), .even_error(even_error[pin]),
             .odd_error(odd_error[pin]), .rx_words()
         );
