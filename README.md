@@ -433,9 +433,9 @@ Table 8.1. Lane model figures (bench `model`, schematic)
 | Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 24, 9 | 15, 15, 39, 9 | 7, 6, 43, 9 | |
 | s0, data crossing to sampling at code 0 (ps) | 1983 | 1368 | 977 | |
 | Strobe drift to the other temperature end at the trained code (ps) | -137 (to -40 C) | +100 (to 125 C) | +155 (to 125 C) | |
-| Sampling margin early, late at the trained code (ps) | 220, 256 | 225, 232 | 237, 250 | |
-| Margin left after the drift (ps) | 83 | 132 | 96 | 0 or more (project row) |
-| CPU seconds of the bench, training included | 103 | 105 | 101 | 180 |
+| Sampling margin early, late at the trained code (ps) | 220, 256 | 232, 237 | 237, 250 | |
+| Margin left after the drift (ps) | 83 | 137 | 96 | 0 or more (project row) |
+| CPU seconds of the bench, training included | 101 | 99 | 98 | 180 |
 
 The model's slicer-input eye replayed on the lane's own 144-bit read pattern and its two
 neighbours, at the lane's stand-in ODT codes and Vref code 32, is 787 mV and 0.77 UI at slow,
@@ -454,4 +454,4 @@ at the other end of the temperature range, the drift at the trained code is inte
 them, and the sampling margin left on the side it drifts to, found by moving the model's
 sampling instant until the burst fails, stays positive at every corner. The bench also prints
 the interval between periodic re-centres that keeps that margin, at an assumed temperature slew
-of 1 C per ms (about 230 ms at typical).
+of 1 C per ms (about 240 ms at typical).
