@@ -44,3 +44,14 @@ def error_pct(model, transistor):
     if transistor == 0:
         raise ValueError("the transistor figure is zero, so no relative error exists")
     return 100.0 * abs(model - transistor) / abs(transistor)
+
+
+def comparison(values, bits, neighbours, codes, transistor_height_mv, transistor_width_ui):
+    """Model eye on the transistor burst's pattern and its errors against the transistor eye.
+
+    Returns the figures under the names that the lane bench prints.
+    """
+    height, width = model_eye(values, bits, neighbours, codes)
+    return {"model_eye_height_mv": height, "model_eye_width_ui": width,
+            "model_height_error_pct": error_pct(height, transistor_height_mv),
+            "model_width_error_pct": error_pct(width, transistor_width_ui)}

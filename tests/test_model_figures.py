@@ -86,3 +86,14 @@ def test_model_eye_on_the_lane_pattern():
     # a pattern without zeros has no eye
     with pytest.raises(ValueError):
         compare.model_eye(values, np.ones(144, dtype=np.uint8), neighbours, codes)
+
+
+def test_comparison_names_the_lane_figures():
+    values = json.loads((ROOT / "model/parameters/typical.json").read_text())
+    bits, neighbours = figures.burst_patterns()
+    codes = {"vref": 32, "odt": values["zq"]["odt_code"]}
+    height, width = compare.model_eye(values, bits, neighbours, codes)
+    result = compare.comparison(values, bits, neighbours, codes, 1.25 * height, 0.8 * width)
+    assert result["model_height_error_pct"] == pytest.approx(20.0)
+    assert result["model_width_error_pct"] == pytest.approx(25.0)
+    assert result["model_eye_height_mv"] == height
