@@ -251,7 +251,7 @@ def preamp(corner, odt_code):
 
 
 # ============================================================================
-# Pad steps through the channel
+# Channel and pads
 # ============================================================================
 
 def pad_loads(pad, odt, pd, tag):
