@@ -69,6 +69,7 @@ def main():
                   preamp_gain=values["preamp"]["small_signal_gain"],
                   preamp_bandwidth_ghz=values["preamp"]["bandwidth_ghz"],
                   noise_mv_rms=values["preamp"]["noise_out_mv_rms"],
+                  noise_input_uv_rms=values["preamp"]["noise_in_uv_rms"],
                   jitter_ps_rms=values["design"]["random_jitter_ps_rms"],
                   slicer_code0_mv=values["slicer"]["threshold_mv"][15],
                   startup_ns=lane.startup_ns(),

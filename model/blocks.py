@@ -189,7 +189,10 @@ def vref_ladder(corner):
 # ============================================================================
 
 def preamp(corner, odt_code):
-    """DC transfer of the preamp against the pad, its bandwidth and output noise.
+    """DC transfer of the preamp against the pad, its bandwidth and noise.
+
+    The noise is integrated from 1 MHz to 20 GHz at the slicer input, and
+    referred to the pad through the small-signal gain.
 
     The pad is terminated by the four ODT units and driven from 50 ohm; the
     preamp is loaded by both slicers in reset, as in the lane.
@@ -241,13 +244,16 @@ def preamp(corner, odt_code):
     out = columns["out_v"]
     if np.any(np.diff(pad) <= 0):
         raise BenchError("the pad voltage of the preamp sweep does not rise with the source")
+    gain = value(values, "dc_gain", 0.5, 50)
+    noise = value(values, "noise_out_mv", 0.0, 100)
     return {"vref_v": vref,
             "input_mv": ((pad - vref) * 1e3).tolist(),
             "output_mv": (out * 1e3).tolist(),
             "output_cm_v": value(values, "outcm_v", 0.2, 1.3),
-            "small_signal_gain": value(values, "dc_gain", 0.5, 50),
+            "small_signal_gain": gain,
             "bandwidth_ghz": value(values, "bandwidth_ghz", 0.1, 50),
-            "noise_out_mv_rms": value(values, "noise_out_mv", 0.0, 100)}
+            "noise_out_mv_rms": noise,
+            "noise_in_uv_rms": 1e3 * noise / gain}
 
 
 # ============================================================================

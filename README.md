@@ -426,6 +426,7 @@ Table 8.1. Lane model figures (bench `model`, schematic)
 | Eye height at 1e-12, slicer input (mV) | 482 | 551 | 622 | |
 | Eye width at 1e-12, slicer input (UI) | 0.60 | 0.58 | 0.56 | |
 | Noise at the slicer input, from `.noise` (mV rms) | 1.04 | 0.93 | 0.84 | |
+| The same referred to the pad through the preamp's gain (uV rms) | 381 | 316 | 268 | |
 | Random jitter assumed (ps rms) | 5 | 5 | 5 | |
 | Model pad against the check run, largest error (mV) | 11.4 | 11.3 | 11.4 | |
 | Start-up, slowest of bias, receiver and Vref (ns) | 150 | 105 | 74 | |
@@ -435,7 +436,7 @@ Table 8.1. Lane model figures (bench `model`, schematic)
 | Strobe drift to the other temperature end at the trained code (ps) | -137 (to -40 C) | +100 (to 125 C) | +155 (to 125 C) | |
 | Sampling margin early, late at the trained code (ps) | 220, 256 | 232, 237 | 237, 250 | |
 | Margin left after the drift (ps) | 83 | 137 | 96 | 0 or more (project row) |
-| CPU seconds of the bench, training included | 101 | 99 | 98 | 180 |
+| CPU seconds of the bench, training included | 104 | 102 | 104 | 180 |
 
 The model's slicer-input eye replayed on the lane's own 144-bit read pattern and its two
 neighbours, at the lane's stand-in ODT codes and Vref code 32, is 787 mV and 0.77 UI at slow,
