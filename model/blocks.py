@@ -443,17 +443,26 @@ def strobe_path(corner, codes, header=None, name="strobe_path"):
 
 
 def code_table(measured):
-    """Delay at all 64 codes from code 0 and the single-bit codes (superposition).
+    """Delay at all 64 codes from code 0, the single-bit codes and code 63.
 
-    Returns the table and its error at code 63 against the measured value there.
+    Each code is the sum of its bits' increments over code 0. The sum misses
+    the measured code 63 by a few ps (more at slow), so that error is shared
+    out in proportion to each code's summed increment, which makes codes 0,
+    the single bits and 63 exact. Returns the table and the error at code 63
+    before it was shared out.
     """
     for code in (0, 1, 2, 4, 8, 16, 32, 63):
         if code not in measured:
             raise ValueError(f"the strobe table needs code {code}")
-    increments = [measured[1 << bit] - measured[0] for bit in range(6)]
-    delays = np.array([measured[0] + sum(increments[bit] for bit in range(6) if (code >> bit) & 1)
+    increments = np.array([measured[1 << bit] - measured[0] for bit in range(6)])
+    summed = np.array([sum(increments[bit] for bit in range(6) if (code >> bit) & 1)
                        for code in range(64)])
-    return delays, float(measured[63] - delays[63])
+    error = float(measured[63] - measured[0] - summed[63])
+    if summed[63] <= 0:
+        raise ValueError("the strobe delay does not grow from code 0 to code 63")
+    weight = summed / summed[63]
+    shared = np.where(np.isin(np.arange(64), (1, 2, 4, 8, 16, 32)), 0.0, weight * error)
+    return measured[0] + summed + shared, error
 
 
 # ============================================================================

@@ -87,13 +87,23 @@ def test_zq_codes_are_nearest_each_crossing(pd_first, odt_first):
 
 def test_strobe_table_from_single_bit_codes():
     measured = {0: 1000.0, 1: 1020.0, 2: 1040.0, 4: 1080.0, 8: 1160.0, 16: 1320.0, 32: 1640.0,
-                63: 2262.0}
+                63: 2272.0}
     delays, error = blocks.code_table(measured)
     assert delays.size == 64
-    assert delays[0] == 1000.0
-    assert delays[5] == 1100.0
-    assert delays[63] == 2260.0
-    assert error == pytest.approx(2.0)
+    assert error == pytest.approx(12.0)
+    for code, delay in measured.items():
+        assert delays[code] == pytest.approx(delay)
+
+    # code 5 sums to 100 ps of 1260, so it takes 100/1260 of the 12 ps error
+    assert delays[5] == pytest.approx(1100.0 + 12.0 * 100.0 / 1260.0)
+    assert np.all(np.diff(delays) > 0)
+
+
+def test_strobe_table_that_does_not_grow_fails():
+    measured = {0: 1000.0, 1: 990.0, 2: 980.0, 4: 970.0, 8: 960.0, 16: 950.0, 32: 940.0,
+                63: 900.0}
+    with pytest.raises(ValueError):
+        blocks.code_table(measured)
 
 
 def test_strobe_table_needs_every_single_bit_code():

@@ -403,9 +403,18 @@ y = H2(f(v_p - V_ref)), with f the preamp's DC transfer and H2 two equal poles t
 give the measured bandwidth. Edge k of a burst (eight preamble edges first) is sampled at
 t_k = (k - 8) UI + T_dqs + s_path(code), and a slicer decides 1 when y(t_k) exceeds its
 threshold at its trim code plus its pin's offset. The strobe codes between the measured ones
-are the sums of their bits' steps, and the slicer codes between the measured ones follow each
+are the sums of their bits' steps, with the sum's error at code 63 (up to 27 ps at slow) shared
+out in proportion to each sum, and the slicer codes between the measured ones follow each
 side's single-bit steps mapped through the values at codes 7 and 15. Pins 1 to 7 carry fixed
 skews (4 ps rms) and slicer offsets (3 mV rms at the slicer input), a design assumption.
+
+Gate code g opens the strobe gate at 2.5 ns (the read alignment, a design value) before the
+DRAM launches the first toggling preamble edge, plus g times 312.5 ps. A code that opens while
+the static preamble is at the gate input delivers 152 edges for 144 bits. An earlier code lets
+the floating strobe through as one false edge (153), and a later one loses the preamble edges
+before it, in pairs, because the gate's latch waits for the strobe to be low. The static
+preamble reaches the gate after the strobe's pad and preamp delay from the model and the
+converter's delay from the `strobe_path` deck. Codes 8 to 11 are right at all three corners.
 
 The statistical eye enumerates bits -2 to 2 of each sampling phase through the preamp, and takes
 the 160 earlier bits and both neighbours as a distribution of pad ISI, convolved from their
@@ -434,9 +443,9 @@ Table 8.1. Lane model figures (bench `model`, schematic)
 | Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 24, 9 | 15, 15, 39, 9 | 7, 6, 43, 9 | |
 | s0, data crossing to sampling at code 0 (ps) | 1983 | 1368 | 977 | |
 | Strobe drift to the other temperature end at the trained code (ps) | -137 (to -40 C) | +100 (to 125 C) | +155 (to 125 C) | |
-| Sampling margin early, late at the trained code (ps) | 220, 256 | 232, 237 | 237, 250 | |
-| Margin left after the drift (ps) | 83 | 137 | 96 | 0 or more (project row) |
-| CPU seconds of the bench, training included | 104 | 102 | 104 | 180 |
+| Sampling margin early, late at the trained code (ps) | 210, 256 | 234, 237 | 232, 255 | |
+| Margin left after the drift (ps) | 73 | 137 | 101 | 0 or more (project row) |
+| CPU seconds of the bench, training included | 104 | 102 | 110 | 180 |
 
 The model's slicer-input eye replayed on the lane's own 144-bit read pattern and its two
 neighbours, at the lane's stand-in ODT codes and Vref code 32, is 787 mV and 0.77 UI at slow,
