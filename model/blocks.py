@@ -8,13 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from dqlane import ngspice, waves
-from model import waveform
 from model.decks import BenchError, bits_of, code_sources, plain_deck, pwl, slicer_code_nodes
 
 UI = 625e-12
 DRAM_OHM = 40.0
 DRAM_EDGE = 80e-12
-ZQ_REFERENCE_OHM = 240.0
 UNIT_CODES = 32
 VREF_CODES = 64
 VREF_MID_CODE = 32
@@ -123,6 +121,46 @@ def units(corner):
     return result
 
 
+ZQ_OFFSET_SPAN_V = 0.02
+ZQ_OFFSET_STEPS = 10
+
+
+def zq_comparator(corner):
+    """Input offset of the ZQ comparator against VDDQ/2 on its first decision (mV), by bisection.
+
+    The input is driven through 120 ohm, the pad node's impedance. Without
+    mismatch samples this is the offset of the schematic at the corner.
+    """
+    half = corner.vddq / 2
+    lines = [f"vvdd vdd 0 {corner.vdd:g}", f"vvddq vddq 0 {corner.vddq:g}",
+             f"vin src 0 {half:g}", "rin src in 120",
+             f"vclk clks 0 pulse(0 {corner.vdd:g} 3n 100p 100p 4.9n 10n)", "rclk clks clk 1k",
+             "xcomp in clk q vdd vddq 0 zq_comp", "cq q 0 5f"]
+    control = [f"let low = {-ZQ_OFFSET_SPAN_V:g}", f"let high = {ZQ_OFFSET_SPAN_V:g}",
+               "let ends_ok = 0", "let trial = 0",
+               f"while trial < {ZQ_OFFSET_STEPS + 2}",
+               "  if trial = 0", "    let offset = low", "  else",
+               "    if trial = 1", "      let offset = high", "    else",
+               "      let offset = (low + high) / 2", "    end", "  end",
+               f"  let vin_now = {half:.6f} + offset", "  alter vin dc = $&vin_now",
+               "  tran 5p 6n", "  let decision = v(q)[length(v(q)) - 1]",
+               "  if trial = 0",
+               f"    if decision < {corner.vdd / 2:g}", "      let ends_ok = ends_ok + 1", "    end",
+               "  else", "    if trial = 1",
+               f"      if decision > {corner.vdd / 2:g}", "        let ends_ok = ends_ok + 1",
+               "      end", "    else",
+               f"      if decision > {corner.vdd / 2:g}", "        let high = offset", "      else",
+               "        let low = offset", "      end", "    end", "  end",
+               "  destroy all", "  let trial = trial + 1", "end",
+               "let offset_mv = 500 * (low + high)", "print ends_ok offset_mv"]
+    deck = plain_deck(corner, "zq_comp.sp", "ZQ comparator offset by bisection", "\n".join(lines),
+                      "\n".join(control))
+    values = run(corner, deck)
+    if value(values, "ends_ok", 0, 2) != 2:
+        raise BenchError(f"zq_comp does not flip within +-{ZQ_OFFSET_SPAN_V * 1e3:g} mV")
+    return value(values, "offset_mv", -1e3 * ZQ_OFFSET_SPAN_V, 1e3 * ZQ_OFFSET_SPAN_V)
+
+
 # ============================================================================
 # Vref ladder per code
 # ============================================================================
@@ -151,7 +189,10 @@ def vref_ladder(corner):
 # ============================================================================
 
 def preamp(corner, odt_code):
-    """DC transfer of the preamp against the pad, its bandwidth and output noise.
+    """DC transfer of the preamp against the pad, its bandwidth and noise.
+
+    The noise is integrated from 1 MHz to 20 GHz at the slicer input, and
+    referred to the pad through the small-signal gain.
 
     The pad is terminated by the four ODT units and driven from 50 ohm; the
     preamp is loaded by both slicers in reset, as in the lane.
@@ -203,17 +244,20 @@ def preamp(corner, odt_code):
     out = columns["out_v"]
     if np.any(np.diff(pad) <= 0):
         raise BenchError("the pad voltage of the preamp sweep does not rise with the source")
+    gain = value(values, "dc_gain", 0.5, 50)
+    noise = value(values, "noise_out_mv", 0.0, 100)
     return {"vref_v": vref,
             "input_mv": ((pad - vref) * 1e3).tolist(),
             "output_mv": (out * 1e3).tolist(),
             "output_cm_v": value(values, "outcm_v", 0.2, 1.3),
-            "small_signal_gain": value(values, "dc_gain", 0.5, 50),
+            "small_signal_gain": gain,
             "bandwidth_ghz": value(values, "bandwidth_ghz", 0.1, 50),
-            "noise_out_mv_rms": value(values, "noise_out_mv", 0.0, 100)}
+            "noise_out_mv_rms": noise,
+            "noise_in_uv_rms": 1e3 * noise / gain}
 
 
 # ============================================================================
-# Pad steps through the channel
+# Channel and pads
 # ============================================================================
 
 def pad_loads(pad, odt, pd, tag):
@@ -399,17 +443,26 @@ def strobe_path(corner, codes, header=None, name="strobe_path"):
 
 
 def code_table(measured):
-    """Delay at all 64 codes from code 0 and the single-bit codes (superposition).
+    """Delay at all 64 codes from code 0, the single-bit codes and code 63.
 
-    Returns the table and its error at code 63 against the measured value there.
+    Each code is the sum of its bits' increments over code 0. The sum misses
+    the measured code 63 by a few ps (more at slow), so that error is shared
+    out in proportion to each code's summed increment, which makes codes 0,
+    the single bits and 63 exact. Returns the table and the error at code 63
+    before it was shared out.
     """
     for code in (0, 1, 2, 4, 8, 16, 32, 63):
         if code not in measured:
             raise ValueError(f"the strobe table needs code {code}")
-    increments = [measured[1 << bit] - measured[0] for bit in range(6)]
-    delays = np.array([measured[0] + sum(increments[bit] for bit in range(6) if (code >> bit) & 1)
+    increments = np.array([measured[1 << bit] - measured[0] for bit in range(6)])
+    summed = np.array([sum(increments[bit] for bit in range(6) if (code >> bit) & 1)
                        for code in range(64)])
-    return delays, float(measured[63] - delays[63])
+    error = float(measured[63] - measured[0] - summed[63])
+    if summed[63] <= 0:
+        raise ValueError("the strobe delay does not grow from code 0 to code 63")
+    weight = summed / summed[63]
+    shared = np.where(np.isin(np.arange(64), (1, 2, 4, 8, 16, 32)), 0.0, weight * error)
+    return measured[0] + summed + shared, error
 
 
 # ============================================================================
@@ -523,7 +576,7 @@ def startup(corner, odt_code):
     vdd, vddq = corner.vdd, corner.vddq
     odt = " ".join("vdd" if bit else "0" for bit in bits_of(odt_code, 5))
     wake = 20e-9
-    tstop = 1620e-9
+    tstop = 3220e-9
     enable = pwl([(0, 0), (wake, 0), (wake + 100e-12, vdd)])
     code = pwl([(0, 0), (wake, 0), (wake + 100e-12, vddq)])
     lines = [f"vvdd vdd 0 {vdd:g}", f"vvddq vddq 0 {vddq:g}",
@@ -539,7 +592,7 @@ def startup(corner, odt_code):
              "xdqs cm cm en nbias dsp dsn vdd 0 rx_preamp",
              "cw_outp outp 0 15f", "cw_outn outn 0 15f", "cdsp dsp 0 15f", "cdsn dsn 0 15f"]
     final = tstop - 10e-9
-    control = [f"tran 50p {tstop * 1e9:g}n 0 2n",
+    control = [f"tran 50p {tstop * 1e9:g}n 0 4n",
                f"meas tran nbias_end find v(nbias) at = {final:g}",
                "let outd = v(outp) - v(outn)",
                f"meas tran out_end find outd at = {final:g}",
@@ -558,7 +611,7 @@ def startup(corner, odt_code):
     deck = plain_deck(corner, "startup.sp", "bias, receiver and Vref start-up", "\n".join(lines),
                       "\n".join(control))
     values = run(corner, deck)
-    return {"bias_ns": value(values, "bias_ns", 0, 1500),
-            "receiver_ns": value(values, "receiver_ns", 0, 1500),
-            "vref_ns": value(values, "vref_ns", 0, 1500),
+    return {"bias_ns": value(values, "bias_ns", 0, 3000),
+            "receiver_ns": value(values, "receiver_ns", 0, 3000),
+            "vref_ns": value(values, "vref_ns", 0, 3000),
             "receiver_output_mv": value(values, "out_end_mv", -2000, -100)}

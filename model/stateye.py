@@ -7,7 +7,6 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.special import ndtr
 
-from model import waveform
 
 NEAR_BITS = (-2, -1, 0, 1, 2)          # enumerated exactly through the preamp
 FAR_CURSORS = 160                       # earlier bits whose pad ISI is taken as a distribution
@@ -88,7 +87,7 @@ def slicer_samples(pulse, crosstalk, high_mv, vref_mv, preamp, sample_ps, ui_ps,
     def at(response, time_ps):
         position = np.asarray(time_ps) / sample_ps
         return np.where(position < 0, 0.0,
-                        np.interp(position, np.arange(response.size), response))
+                        np.interp(position, np.arange(response.size), response, right=0.0))
 
     results = []
     for phase in phases_ui:

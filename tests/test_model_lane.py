@@ -2,6 +2,8 @@
 # test_model_lane.py : lane model answers at the typical corner
 # ----------------------------------------------------------------------------
 
+import copy
+import json
 from pathlib import Path
 
 import numpy as np
@@ -46,25 +48,34 @@ def data_after_preamble(result):
 # ZQ comparators
 # ============================================================================
 
+def comparator_mv(lane):
+    vddq = 1e3 * lane.parameters["corner"]["vddq"]
+    return vddq, 0.5 * vddq + lane.parameters["zq"]["comparator_offset_mv"]
+
+
 def test_pad_comparator_flips_where_the_pull_down_passes_the_reference(lane):
+    vddq, threshold = comparator_mv(lane)
     ohms = np.array(lane.parameters["units"]["pd_ohm_0v6"])
     decisions = [lane.zq_pad_high(code) for code in range(32)]
-    assert decisions == list(ohms > 240.0)
+    assert decisions == list(vddq * ohms / (240.0 + ohms) > threshold)
     assert decisions[0] and not decisions[31]
 
 
 def test_inner_comparator_flips_where_the_odt_passes_the_pull_down(lane):
+    vddq, threshold = comparator_mv(lane)
     pd_code, _ = lane.zq_search()
     pull_down = lane.parameters["units"]["pd_ohm_0v6"][pd_code]
     odt = np.array(lane.parameters["units"]["odt_ohm_0v6"])
     decisions = [lane.zq_inner_high(code, pd_code) for code in range(32)]
-    assert decisions == list(odt < pull_down)
+    assert decisions == list(vddq * pull_down / (odt + pull_down) > threshold)
+    assert not decisions[0] and decisions[31]
 
 
 def test_search_ends_on_the_nearest_code(lane):
+    vddq, threshold = comparator_mv(lane)
     pd_code, odt_code = lane.zq_search()
     ohms = np.array(lane.parameters["units"]["pd_ohm_0v6"])
-    assert pd_code == int(np.argmin(abs(ohms / (240.0 + ohms) - 0.5)))
+    assert pd_code == int(np.argmin(abs(vddq * ohms / (240.0 + ohms) - threshold)))
     assert lane.zq_pad_high(pd_code - 1) != lane.zq_pad_high(pd_code + 1)
 
 
@@ -206,3 +217,18 @@ def test_bad_bits_fail(lane, window):
 def test_startup_is_the_slowest_block(lane):
     startup = lane.parameters["startup"]
     assert lane.startup_ns() == max(startup["bias_ns"], startup["receiver_ns"], startup["vref_ns"])
+
+
+def test_s0_follows_the_delay_table():
+    values = json.loads(TYPICAL.read_text())
+    later = copy.deepcopy(values)
+    later["strobe"]["even_ps"] = [delay + 100.0 for delay in values["strobe"]["even_ps"]]
+    nominal, moved = LaneModel(values), LaneModel(later)
+    s0 = nominal.sampling_delay_ps(0) - figures.data_crossing_ps(nominal)
+    assert moved.sampling_delay_ps(0) - figures.data_crossing_ps(moved) == pytest.approx(s0 + 100.0)
+    assert moved.sampling_delay_ps(63, "odd") == pytest.approx(nominal.sampling_delay_ps(63, "odd"))
+
+    # the strobe preamp and the data preamp are the same model, so s0 is the strobe
+    # path at code 0 plus the small difference of their pads' crossings
+    path = values["strobe"]["even_ps"][0]
+    assert abs(s0 - path) < 100.0
