@@ -27,9 +27,9 @@ CLK_NS = 10.0
 # ============================================================================
 
 def train(corner, parameters_path):
-    """Run the logic's training and one wake on the model; returns its report, or None."""
+    """Run the logic's training and one wake on the model; returns its report."""
     if not LOGIC_TRAIN.is_file():
-        return None
+        raise BenchError(f"{LOGIC_TRAIN.relative_to(ROOT)} is missing, so the logic cannot train")
     out = corner.folder / "logic_train.json"
     done = subprocess.run([sys.executable, str(LOGIC_TRAIN), str(parameters_path), str(out),
                            str(corner.folder / "logic_train")],
@@ -51,10 +51,9 @@ def train(corner, parameters_path):
 # Main
 # ============================================================================
 
-def main():
-    corner = Corner()
-    print(f"model bench at {corner.name}: block runs through the corner's header and cells, "
-          f"then the lane model")
+def run(corner):
+    """Block runs, the lane model and the logic's training on it; returns the figures,
+    the model's parameters and the trained codes."""
     values, check_run = parameters.measure(corner)
     path = corner.folder / "parameters.json"
     path.write_text(json.dumps(values, indent=1) + "\n")
@@ -96,28 +95,23 @@ def main():
                   gate_first_code=min(lane.gate_window()), gate_last_code=max(lane.gate_window()))
 
     trained = train(corner, path)
-    if trained is None:
-        print(f"note: {LOGIC_TRAIN.relative_to(ROOT)} is not in this tree, so the logic's "
-              f"training and wake are not run and wake_ns is not printed")
-        centre, vref = window.centre, 32
-    else:
-        codes = trained["codes"]
-        centre, vref = int(codes["strobe"]), int(codes["vref"][0])
-        print(f"trained codes: {json.dumps(codes)}")
+    codes = trained["codes"]
+    centre, vref = int(codes["strobe"]), int(codes["vref"][0])
+    print(f"trained codes: {json.dumps(codes)}")
 
-        # the RTL waits its start-up count, set from the model's start-up, then checks
-        startup = max(lane.startup_ns(), CLK_NS * float(trained["startup_cycles"]))
-        report.update(wake_ns=startup + float(trained["wake_worst_ns"]),
-                      wake_clean_ns=startup + float(trained["wake_ns"]),
-                      rtl_startup_ns=CLK_NS * float(trained["startup_cycles"]),
-                      trained_pd=codes["pd"], trained_odt=codes["odt"],
-                      trained_strobe=centre, trained_gate=codes["gate"],
-                      trained_slip_pin0=codes["slip"][0],
-                      trained_vref_pin0=codes["vref"][0],
-                      trained_trim_even_pin0=codes["trim_even"][0],
-                      trained_trim_odd_pin0=codes["trim_odd"][0],
-                      trained_truncated=codes["truncated"])
-        (corner.folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
+    # the RTL waits its start-up count, set from the model's start-up, then checks
+    startup = max(lane.startup_ns(), CLK_NS * float(trained["startup_cycles"]))
+    report.update(wake_ns=startup + float(trained["wake_worst_ns"]),
+                  wake_clean_ns=startup + float(trained["wake_ns"]),
+                  rtl_startup_ns=CLK_NS * float(trained["startup_cycles"]),
+                  trained_pd=codes["pd"], trained_odt=codes["odt"],
+                  trained_strobe=centre, trained_gate=codes["gate"],
+                  trained_slip_pin0=codes["slip"][0],
+                  trained_vref_pin0=codes["vref"][0],
+                  trained_trim_even_pin0=codes["trim_even"][0],
+                  trained_trim_odd_pin0=codes["trim_odd"][0],
+                  trained_truncated=codes["truncated"])
+    (corner.folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
     drift = figures.drift_ps(lane, centre)
     early, late = figures.margins_ps(lane, centre, vref_code=vref)
     span = abs(values["strobe"]["drift"]["temp"] - corner.temp)
@@ -127,6 +121,14 @@ def main():
                   recentre_interval_us=figures.recentre_interval_us(early, late, drift, span),
                   temperature_slew_c_per_ms=figures.TEMPERATURE_SLEW_C_PER_MS)
 
+    return report, values, codes
+
+
+def main():
+    corner = Corner()
+    print(f"model bench at {corner.name}: block runs through the corner's header and cells, "
+          f"then the lane model")
+    report, _, _ = run(corner)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report["cpu_s"] = usage.ru_utime + usage.ru_stime + resource.getrusage(
         resource.RUSAGE_SELF).ru_utime
