@@ -60,7 +60,7 @@ vdo  dosrc 0 pwl(
 + ) td={tstart + 625p + tcq}
 rde  desrc de 500                                         $ slicer SR latch output
 rdo  dosrc do 500
-xdut de do ck ckb rstb w0 w1 w2 w3 w4 w5 w6 w7 rclk vdd 0 rx_deser
+xdut de do ck ckb rstb rstb w0 w1 w2 w3 w4 w5 w6 w7 rclk vdd 0 rx_deser
 cw0  w0   0 5f                                            $ FIFO data pin and wire
 cw1  w1   0 5f
 cw2  w2   0 5f

@@ -23,7 +23,7 @@ CELLS = [
     "mux2", "div2", "dff",
     "tx_predrv", "tx_pd_unit", "odt_unit",
     "vref_ladder", "rx_bias", "rx_preamp", "rx_slicer",
-    "dqs_conv", "dqs_dly_stage", "dqs_gate",
+    "dqs_conv", "dqs_dly_stage", "dqs_gate", "sel4",
 ]
 
 UI = 625e-12
@@ -38,6 +38,10 @@ WRITE_OFFSET = 0                        # the DRAM latches bit 0 on the first st
 PROBE_BITS = 16
 PROBE_LINE_DELAY = 2.5e-9                # code 0 of the strobe line at slow, with margin
 SER8_LATENCY = 6.4 * UI                 # launching word-clock edge to d0 at the pad
+GATE_STEP = TCK / 4                     # one gate code, a quarter of the 800 MHz cycle
+GATE_CODES = 16
+READ_LATENCY = 10.75e-9                 # enable's wclk edge to bit 0 at the DRAM pad
+GATE_RECEIVER_GUESS = 250e-12           # receiver and converter, before the probe measures them
 
 
 class BenchError(RuntimeError):
@@ -133,6 +137,15 @@ def write_deck(corner, template, name, replacements):
     return path
 
 
+def analysis_seconds(corner, name):
+    """CPU seconds of the analysis that ngspice logged for one deck."""
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+                      (corner.folder / f"{name}.log").read_text(errors="replace"))
+    if match is None:
+        raise BenchError(f"{name}.log holds no analysis time")
+    return float(match[1])
+
+
 def plain_deck(corner, name, title, body, control):
     path = corner.folder / name
     path.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n"
@@ -166,15 +179,11 @@ def unit_codes(corner):
     return int(np.argmin(abs(pd - 240))), int(np.argmin(abs(odt - 240))), pd, odt
 
 
-STROBE_PROBE_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
-
-
 def strobe_delays(corner, load_f=45e-15):
-    """Delay of the strobe delay line at each of its 64 codes.
+    """Delay of the strobe delay line at each of its 64 codes, from codes 0 and 63.
 
-    A transient a code costs several CPU seconds, so only code 0, the six
-    single-bit codes and code 63 are simulated. The other codes are the sum
-    of their bits' increments, and code 63 checks that sum.
+    The line adds one equal unit a code, so the stand-in search takes the codes
+    between by straight interpolation. The strobe bench measures every code.
     """
     half = corner.vdd / 2
     lines = [f"vvdd vdd 0 {corner.vdd:g}",
@@ -185,7 +194,7 @@ def strobe_delays(corner, load_f=45e-15):
              f"cl out 0 {load_f:g}", f"clb outb 0 {load_f:g}"]
     lines += [f"vc{bit} c{bit} 0 0" for bit in range(6)]
     control = []
-    for code in STROBE_PROBE_CODES:
+    for code in (0, 63):
         for bit in range(6):
             control.append(f"alter vc{bit} dc = {corner.vdd * ((code >> bit) & 1):g}")
         control += [f"tran 2p {3 + 0.1 * code:g}n",
@@ -193,20 +202,39 @@ def strobe_delays(corner, load_f=45e-15):
                     f"targ v(out) val={half:g} rise=1",
                     f"print dly_{code}",
                     "destroy all"]
-    deck = plain_deck(corner, "strobe_codes.sp", "strobe delay per code", "\n".join(lines),
-                      "\n".join(control))
+    deck = plain_deck(corner, "strobe_codes.sp", "strobe delay at codes 0 and 63",
+                      "\n".join(lines), "\n".join(control))
     _, values = ngspice.run(deck, corner.folder)
     try:
-        measured = {code: values[f"dly_{code}"] for code in STROBE_PROBE_CODES}
+        first, last = values["dly_0"], values["dly_63"]
     except KeyError as missing:
         raise BenchError(f"strobe delay deck gave no value {missing}") from None
-    if min(measured.values()) <= 0:
-        raise BenchError("a strobe code gave a non-positive delay")
+    if not 0 < first < last:
+        raise BenchError(f"strobe delays {first:g} s at code 0 and {last:g} s at code 63 "
+                         f"do not rise")
+    return first + (last - first) * np.arange(64) / 63
 
-    increments = [measured[1 << bit] - measured[0] for bit in range(6)]
-    delays = np.array([measured[0] + sum(increments[bit] for bit in range(6) if (code >> bit) & 1)
-                       for code in range(64)])
-    return delays, measured[63] - delays[63]
+
+def gate_opening(corner, t_enable):
+    """Opening instant of the gate timing cell at code 0, for an enable at t_enable."""
+    vdd = corner.vdd
+    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(vdd), *reset_source(vdd),
+             ".include spice/gate_ctl.sp",
+             f"ven ens 0 {pwl(steps([(t_enable - 50e-12, vdd)], 0.0, 100e-12))}",
+             "ren ens en 100", f"cen en 0 {WCLK_LOAD}",
+             "xctl en ck0 ck90 ck180 ck270 rstb 0 0 0 0 open restartb vdd 0 gate_ctl",
+             "vlow low 0 0", "xgate low open gated gatedb vdd 0 dqs_gate",
+             "crst restartb 0 10f"]
+    tstop = t_enable + 4e-9
+    control = [f"tran 5p {tstop * 1e9:.3f}n 0 20p",
+               f"meas tran t_open when v(open)={vdd / 2:g} rise=1",
+               "let open_ps = t_open * 1e12", "print open_ps"]
+    deck = plain_deck(corner, "gate_open.sp", "gate opening at code 0", "\n".join(lines),
+                      "\n".join(control))
+    _, values = ngspice.run(deck, corner.folder)
+    if "open_ps" not in values:
+        raise BenchError("the gate timing cell never opened")
+    return values["open_ps"] * 1e-12
 
 
 # ============================================================================
@@ -242,6 +270,16 @@ def reset_source(vdd):
     """Reset of the serialisers, released at RESET_RELEASE through 100 ohm."""
     return [f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
             "rrstb rstbs rstb 100"]
+
+
+def clock_phases(vdd):
+    """The four 800 MHz phases through 50 ohm, with 50 ps edges."""
+    lines = []
+    for phase in (0, 90, 180, 270):
+        delay = phase / 360 * TCK
+        lines += [f"vck{phase} ck{phase}s 0 pulse(0 {vdd:g} {delay * 1e12:g}p 50p 50p 575p 1250p)",
+                  f"rck{phase} ck{phase}s ck{phase} 50"]
+    return lines
 
 
 def write_stimulus(corner, edges, words):
@@ -281,8 +319,7 @@ def write_neighbours(corner, t_first):
     return text
 
 
-def write_burst(corner, sent, report):
-    edges = wclk_edges(corner)
+def write_burst(corner, sent, edges, report):
     edges = edges[edges > RESET_RELEASE + 4e-9]
     if edges.size < 3:
         raise BenchError("the word clock did not start after reset")
@@ -303,6 +340,7 @@ def write_burst(corner, sent, report):
     deck = write_deck(corner, "lane_write.sp", "lane_write.sp",
                       {"TSTOP": f"{tstop * 1e9:g}n", "CODES": "codes_write.sp"})
     ngspice.run(deck, corner.folder, outputs=["write_waves.txt"])
+    report["cpu_lane_write_s"] = analysis_seconds(corner, "lane_write")
 
     names = ["v(dq_dram)", "v(dqs_t_dram)", "v(dqs_c_dram)"]
     wave = waves.read_wrdata(corner.folder / "write_waves.txt", names, t_stop=tstop)
@@ -349,20 +387,35 @@ def read_timing(t_burst, n_bits):
     return pre_static, release, true_low, comp_low
 
 
-def read_stimulus(corner, sent, t_burst, gate_open, gate_close, rd_reset):
+def enable_words(n_bits):
+    """Word-clock periods that the gate enable stays high for a burst of n_bits.
+
+    The opening falls in the one-tCK static preamble and the closing between the
+    last rising strobe edge and the end of the postamble. Both windows lie
+    5 tCK + (n_bits - 2) UI apart, which must be whole word-clock periods.
+    """
+    span = (PREAMBLE_EDGES // 2 + 1) * TCK + (n_bits - 2) * UI
+    words = round(span / (4 * TCK))
+    if abs(words * 4 * TCK - span) > 1e-15:
+        raise BenchError(f"a burst of {n_bits} bits does not close a whole word-clock period "
+                         f"after its opening")
+    return words
+
+
+def read_stimulus(corner, sent, t_burst, t_enable):
     vdd = corner.vdd
     _, _, true_low, comp_low = read_timing(t_burst, len(sent))
+    t_close = t_enable + enable_words(len(sent)) * 4 * TCK
 
     # Receivers and terminations are on from the operating point. The bias takes about
     # 70 ns to start, which belongs to the wake figure, not to a steady read.
     lines = reset_source(vdd) + [
-             f"cwclk wclk 0 {WCLK_LOAD}",
              f"vrxen rx_ens 0 {vdd:g}", "rrxen rx_ens rx_en 100",
              f"vodt odts 0 {vdd:g}", "rodt odts odt 100",
-             f"vrdrst rd_rstbs 0 {pwl(steps([(rd_reset, vdd)], 0.0, 50e-12))}",
+             f"vrdrst rd_rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
              "rrdrst rd_rstbs rd_rstb 100",
-             f"vgate gate_ens 0 {pwl(steps([(gate_open, vdd), (gate_close, 0.0)], 0.0, 50e-12))}",
-             "rgate gate_ens gate_en 100"]
+             f"vgate gate_ens 0 {pwl(steps([(t_enable - 50e-12, vdd), (t_close - 50e-12, 0.0)], 0.0, 100e-12))}",
+             "rgate gate_ens gate_en 100", f"cgate gate_en 0 {WCLK_LOAD}"]
     text = "\n".join(lines) + "\n"
     text += pod_driver("dram_dq", "dq_dram", sent, t_burst)
     text += (f"vdram_tc dram_tc 0 {pwl(steps(true_low, 0.0, EDGE))}\n"
@@ -375,29 +428,29 @@ def read_stimulus(corner, sent, t_burst, gate_open, gate_close, rd_reset):
 
 
 READ_NAMES = ["v(xlane.xrxdq.outp)", "v(xlane.xrxdq.outn)", "v(xlane.dqs_d)",
-              "v(xlane.xrxdqs.dqs)", "v(dq)", "v(rclk)"] + [f"v(w{bit})" for bit in range(8)] + \
+              "v(xlane.xrxdqs.dqs)", "v(xlane.gate_open)", "v(dq)", "v(rclk)"] + \
+             [f"v(w{bit})" for bit in range(8)] + \
              ["i(vvdd_rx)", "i(vvddq_dq)", "i(vvdd_dqs)", "i(vvddq_dqs)",
               "v(xlane.xtxdqs.drvt)", "v(xlane.xtxdqs.drvc)"]
 
 
-def read_run(corner, sent, code, t_burst, path_delay, line_delay, name):
-    """One read burst at a strobe code; returns the waveforms."""
-    gate_open = t_burst - (PREAMBLE_EDGES // 2 + 0.5) * TCK + path_delay
-    gate_close = t_burst + (len(sent) - 0.5) * UI + path_delay
-    rd_reset = gate_open - 2e-9
+def read_run(corner, sent, codes, timing, line_delay, name, report):
+    """One read burst at the given codes; returns the waveforms."""
+    t_burst = timing["t_burst"]
     # the last word leaves the deserialiser about 2.5 ns after its strobe edge at slow
-    last_edge = t_burst + len(sent) * UI + path_delay + line_delay
+    last_edge = t_burst + len(sent) * UI + timing["strobe_path"] + line_delay
     tstop = np.ceil((last_edge + 3.5e-9) / 1e-10) * 1e-10
 
     (corner.folder / f"stimulus_{name}.sp").write_text(
-        read_stimulus(corner, sent, t_burst, gate_open, gate_close, rd_reset))
-    (corner.folder / f"codes_{name}.sp").write_text(codes_text(corner, code))
+        read_stimulus(corner, sent, t_burst, timing["t_enable"]))
+    (corner.folder / f"codes_{name}.sp").write_text(codes_text(corner, codes))
 
     deck = write_deck(corner, "lane_read.sp", f"{name}.sp",
                       {"TSTOP": f"{tstop * 1e9:g}n", "SAVE": " ".join(READ_NAMES),
                        "CODES": f"codes_{name}.sp", "STIMULUS": f"stimulus_{name}.sp",
                        "WAVES": f"{name}.txt"})
     ngspice.run(deck, corner.folder, outputs=[f"{name}.txt"])
+    report[f"cpu_{name}_s"] = analysis_seconds(corner, name)
     return waves.read_wrdata(corner.folder / f"{name}.txt", READ_NAMES, t_stop=tstop)
 
 
@@ -415,15 +468,16 @@ def choose_strobe_code(corner, sent, wave, delays, t_burst):
     # sampling instants of the slicers at code 0: both edges of the delayed strobe
     clock = wave["v(xlane.dqs_d)"]
     instants = measure.crossings(time, clock, corner.vdd / 2, "both")
-    if instants.size < PREAMBLE_EDGES + 4:
-        raise BenchError(f"only {instants.size} strobe edges reached the slicers")
+    if instants.size != PREAMBLE_EDGES + len(sent):
+        raise BenchError(f"{instants.size} strobe edges reached the slicers in the probe, "
+                         f"not {PREAMBLE_EDGES + len(sent)}")
     position = (instants[PREAMBLE_EDGES] - t_first) / UI    # edge launched with bit 0
 
     shift = (delays - delays[0]) / UI
     error = (position + shift - centre + 0.5) % 1.0 - 0.5
     code = int(np.argmin(abs(error)))
     slip = int(np.round(position + shift[code] - centre))
-    return code, slip, t_first, centre, float(error[code])
+    return code, slip, float(error[code])
 
 
 def words_from(wave, vdd):
@@ -440,29 +494,97 @@ def words_from(wave, vdd):
     return np.array(stream, dtype=np.uint8), edges.size
 
 
-def read_burst(corner, sent, strobe_job, report):
-    t_burst = 9e-9
-    summary = channel_delay()
-    path_guess = summary + 250e-12
+# ============================================================================
+# Codes
+# ============================================================================
 
-    # probe at code 0: eye position and the strobe's path to the gate
-    probe_bits = sent[:PROBE_BITS]
-    wave = read_run(corner, probe_bits, 0, t_burst, path_guess, PROBE_LINE_DELAY, "read_probe")
+def read_schedule(corner, edges):
+    """Times of the gate enable and the DRAM's burst.
+
+    The logic launches its gate enable LAUNCH_DELAY after a word-clock edge, and
+    the DRAM sends bit 0 READ_LATENCY after that edge. The gate code then takes
+    up the strobe's round trip and the timing cell's own delay.
+    """
+    edges = edges[edges > RESET_RELEASE + 2e-9]
+    if edges.size == 0:
+        raise BenchError("no word-clock edge after the read side's reset")
+    t_enable = float(edges[0]) + LAUNCH_DELAY
+    return {"t_enable": t_enable, "t_burst": float(edges[0]) + READ_LATENCY}
+
+
+def gate_code_for(timing, t_open0):
+    """Gate code that opens the gate mid-way through the static preamble."""
+    static_start = timing["t_burst"] - (PREAMBLE_EDGES // 2 + 1) * TCK + timing["strobe_path"]
+    target = static_start + TCK / 2
+    code = int(np.round((target - t_open0) / GATE_STEP))
+    if not 0 <= code < GATE_CODES:
+        raise BenchError(f"the static preamble lies {(target - t_open0) * 1e12:.0f} ps after "
+                         f"the opening at code 0, outside the gate's codes")
+    return code
+
+
+def stand_in_codes(corner, sent, timing, report):
+    """Codes from transistor measurements at the corner, until the logic supplies them.
+
+    Unit trims nearest 240 ohm from a DC run, Vref code 32 and slicer trims at 0.
+    The gate code comes from the measured strobe path and the timing cell's opening
+    at code 0, and the strobe code and slip from a short read at strobe code 0.
+    """
+    pd_code, odt_code, pd_ohm, odt_ohm = unit_codes(corner)
+    report.update(pd_unit_ohm=pd_ohm[pd_code], odt_unit_ohm=odt_ohm[odt_code])
+    codes = {"pd": pd_code, "odt": odt_code, "vref": VREF_CODE, "trim_even": 0, "trim_odd": 0}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        line_job = pool.submit(strobe_delays, corner)
+        t_open0 = gate_opening(corner, timing["t_enable"])
+
+        # short read at strobe code 0, gate placed from the channel's delay
+        probe_bits = sent[:PROBE_BITS]
+        guess = dict(timing, strobe_path=channel_delay() + GATE_RECEIVER_GUESS)
+        probe_codes = dict(codes, strobe=0, gate=gate_code_for(guess, t_open0), slip=0)
+        wave = read_run(corner, probe_bits, probe_codes, guess, PROBE_LINE_DELAY, "read_probe",
+                        report)
+        delays = line_job.result()
+
     strobe_in = measure.crossings(wave["time"], wave["v(xlane.xrxdqs.dqs)"], corner.vdd / 2, "rise")
-    first_toggle = t_burst - PREAMBLE_EDGES * UI
+    first_toggle = timing["t_burst"] - PREAMBLE_EDGES * UI
     arrivals = strobe_in[strobe_in > first_toggle]
     if arrivals.size == 0:
         raise BenchError("no strobe edge reached the gate in the probe run")
-    path_delay = float(arrivals[0] - first_toggle)
-    delays = strobe_job.result()
-    code, slip, _, _, error = choose_strobe_code(corner, probe_bits, wave, delays, t_burst)
-    report["strobe_path_ps"] = path_delay * 1e12
-    report["strobe_code"] = code
-    report["predicted_slip_bits"] = slip
-    report["strobe_phase_error_ui"] = error
+    timing["strobe_path"] = float(arrivals[0] - first_toggle)
+    code, slip, error = choose_strobe_code(corner, probe_bits, wave, delays, timing["t_burst"])
+    codes.update(strobe=code, slip=slip, gate=gate_code_for(timing, t_open0))
 
-    # the burst at that code
-    wave = read_run(corner, sent, code, t_burst, path_delay, delays[code], "read_burst")
+    report.update(strobe_path_ps=timing["strobe_path"] * 1e12,
+                  strobe_phase_error_ui=error,
+                  strobe_range_code_ps=(delays[-1] - delays[0]) * 1e12,
+                  gate_open_code0_ps=(t_open0 - timing["t_enable"]) * 1e12)
+    return codes, delays[code]
+
+
+def lane_codes(corner, sent, timing, report):
+    """The codes the lane runs: pd, odt, vref, trim_even, trim_odd, strobe, gate, slip.
+
+    Slicer trims are signed, -15 to +15. Until the training logic finds the codes
+    on the model at the corner, they come from the stand-in search. Returns the
+    codes and the strobe line's delay at the strobe code, for the run's length.
+    """
+    codes, line_delay = stand_in_codes(corner, sent, timing, report)
+    for name, low, high in (("pd", 0, 31), ("odt", 0, 31), ("vref", 0, 63), ("trim_even", -15, 15),
+                            ("trim_odd", -15, 15), ("strobe", 0, 63), ("gate", 0, 15),
+                            ("slip", 0, 7)):
+        if not low <= codes[name] <= high:
+            raise BenchError(f"code {name} = {codes[name]} is outside {low} to {high}")
+    report.update({f"{name}_code": value for name, value in codes.items()})
+    return codes, line_delay
+
+
+# ============================================================================
+# Read burst
+# ============================================================================
+
+def read_burst(corner, sent, codes, timing, line_delay, report):
+    wave = read_run(corner, sent, codes, timing, line_delay, "read_burst", report)
     received, word_count = words_from(wave, corner.vdd)
     result = measure.compare_bits(sent, received, PREAMBLE_EDGES)     # slips of 0 to 8 bits
     report["read_errors"] = result.errors
@@ -471,13 +593,41 @@ def read_burst(corner, sent, strobe_job, report):
     report["read_offset_bits"] = result.offset
     report["read_slip_bits"] = PREAMBLE_EDGES - result.offset
 
+    # every strobe edge at the deserialiser's clock, inside and outside the burst
+    time = wave["time"]
+    clock = measure.crossings(time, wave["v(xlane.dqs_d)"], corner.vdd / 2, "both")
+    if clock.size == 0:
+        raise BenchError("no strobe edge reached the deserialiser")
+    run, false = measure.strobe_burst_edges(clock, UI, PREAMBLE_EDGES + len(sent))
+    report["read_strobe_edges"] = run
+    report["read_false_edges"] = false
+
+    # gate opening and closing against the strobe at the gate's input
+    gate = wave["v(xlane.gate_open)"]
+    opened = measure.crossings(time, gate, corner.vdd / 2, "rise")
+    closed = measure.crossings(time, gate, corner.vdd / 2, "fall")
+    if opened.size != 1 or closed.size != 1:
+        raise BenchError(f"the gate opened {opened.size} and closed {closed.size} times")
+    path = timing["strobe_path"]
+    first_toggle = timing["t_burst"] - PREAMBLE_EDGES * UI + path
+    release = timing["t_burst"] + len(sent) * UI + path
+    rises = measure.crossings(time, wave["v(xlane.xrxdqs.dqs)"], corner.vdd / 2, "rise")
+    rises = rises[(rises > first_toggle - UI / 2) & (rises < release - UI / 2)]
+    if rises.size != (PREAMBLE_EDGES + len(sent)) // 2:
+        raise BenchError(f"{rises.size} rising strobe edges reached the gate's input")
+    # the static preamble is one tCK before the first rise, the release 2 UI after the last
+    report["gate_open_after_static_ps"] = (opened[0] - rises[0] + TCK) * 1e12
+    report["gate_open_before_first_edge_ps"] = (rises[0] - opened[0]) * 1e12
+    report["gate_close_after_last_rise_ps"] = (closed[0] - rises[-1]) * 1e12
+    report["gate_close_before_release_ps"] = (rises[-1] + 2 * UI - closed[0]) * 1e12
+
     # the controller's own strobe pull-downs stay off while the 800 MHz phases run
     report["read_dqs_driver_max_mv"] = 1e3 * max(
         wave["v(xlane.xtxdqs.drvt)"].max(), wave["v(xlane.xtxdqs.drvc)"].max())
 
     # eye at the slicer input
-    time = wave["time"]
     diff = slicer_input(wave)
+    t_burst = timing["t_burst"]
     t_first = measure.find_t_first(time, diff, sent, UI, 0.0, (t_burst, t_burst + 3e-9))
     eye = measure.eye(time, diff, UI, t_first, sent)
     report["read_t_first_ns"] = t_first * 1e9
@@ -485,7 +635,7 @@ def read_burst(corner, sent, strobe_job, report):
     report["eye_width_ui"] = eye.width_ui
 
     # byte read energy over the burst at the pad
-    start = t_burst + summary
+    start = t_burst + channel_delay()
     stop = start + len(sent) * UI
     e_dq = sum(measure.energy_pj(time, -wave[name], volts, start, stop)
                for name, volts in (("i(vvdd_rx)", corner.vdd), ("i(vvddq_dq)", corner.vddq)))
@@ -502,14 +652,26 @@ def channel_delay():
     return build_channel.channel_summary()["delay_ps"] * 1e-12
 
 
-def codes_text(corner, strobe_code):
-    """Static code sources: unit trims, Vref, slicer trims and the strobe code."""
+def trim_bits(value):
+    """Slicer trim pins t4..t0 for a signed code: t4 picks the side, t3..t0 the size."""
+    return [1 if value < 0 else 0] + bits_of(abs(value), 4)
+
+
+def codes_text(corner, codes):
+    """Static code sources: unit trims, Vref, slicer trims, strobe and gate codes."""
     vdd = corner.vdd
-    lines = [f"vp{b} p{b} 0 {vdd * v:g}" for b, v in zip(range(4, -1, -1), bits_of(corner.pd_code, 5))]
-    lines += [f"vo{b} o{b} 0 {vdd * v:g}" for b, v in zip(range(4, -1, -1), bits_of(corner.odt_code, 5))]
-    lines += [f"vv{b} v{b} 0 {vdd * v:g}" for b, v in zip(range(5, -1, -1), bits_of(VREF_CODE, 6))]
-    lines += [f"ve{b} e{b} 0 0" for b in range(5)] + [f"vf{b} f{b} 0 0" for b in range(5)]
-    lines += [f"vc{b} c{b} 0 {vdd * v:g}" for b, v in zip(range(5, -1, -1), bits_of(strobe_code, 6))]
+
+    def sources(prefix, bits):
+        width = len(bits)
+        return [f"v{prefix}{b} {prefix}{b} 0 {vdd * v:g}" for b, v in zip(range(width - 1, -1, -1), bits)]
+
+    lines = sources("p", bits_of(codes["pd"], 5))
+    lines += sources("o", bits_of(codes["odt"], 5))
+    lines += sources("v", bits_of(codes["vref"], 6))
+    lines += sources("e", trim_bits(codes["trim_even"]))
+    lines += sources("f", trim_bits(codes["trim_odd"]))
+    lines += sources("c", bits_of(codes["strobe"], 6))
+    lines += sources("g", bits_of(codes["gate"], 4))
     return "\n".join(lines) + "\n"
 
 
@@ -523,24 +685,18 @@ def main():
     print(f"lane bench at {corner.name}: stand-in codes from transistor measurements, "
           f"not from the training logic")
 
-    pd_code, odt_code, pd_ohm, odt_ohm = unit_codes(corner)
-    corner.pd_code, corner.odt_code = pd_code, odt_code
-    report.update(pd_code=pd_code, odt_code=odt_code, pd_unit_ohm=pd_ohm[pd_code],
-                  odt_unit_ohm=odt_ohm[odt_code], vref_code=VREF_CODE)
-    (corner.folder / "codes_write.sp").write_text(codes_text(corner, 0))
-
-    def strobe_job():
-        delays, superposition_error = strobe_delays(corner)
-        report.update(strobe_range_code_ps=(delays[-1] - delays[0]) * 1e12,
-                      strobe_superposition_ps=superposition_error * 1e12)
-        return delays
-
-    # the write burst, the strobe sweep and the read probe run side by side
+    # the word clock's phase after reset, shared by both bursts
+    edges = wclk_edges(corner)
     sent = prbs.prbs7(BURST_BITS, seed=DATA_SEED)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        strobe = pool.submit(strobe_job)
-        jobs = [strobe, pool.submit(write_burst, corner, sent, report),
-                pool.submit(read_burst, corner, sent, strobe, report)]
+    schedule = read_schedule(corner, edges)
+    codes, line_delay = lane_codes(corner, sent, schedule, report)
+    schedule.setdefault("strobe_path", channel_delay() + GATE_RECEIVER_GUESS)
+    (corner.folder / "codes_write.sp").write_text(codes_text(corner, codes))
+
+    # the write and read bursts run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(write_burst, corner, sent, edges, report),
+                pool.submit(read_burst, corner, sent, codes, schedule, line_delay, report)]
         for job in jobs:
             job.result()
     timing = {"write_t_first": report["write_t_first_ns"] * 1e-9,

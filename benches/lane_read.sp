@@ -3,13 +3,12 @@ lane read burst from the bench DRAM through the channel
 * ---- models, corner and cells ----
 .include @@HEADER@@
 .include @@NETLIST@@
-.include spice/ser8.sp
 .include spice/ser_dqs.sp
 .include spice/rx_deser.sp
 .include spice/dqs_delay.sp
 .include spice/dqs_rx.sp
-.include spice/tx_dq.sp
 .include spice/tx_dqs.sp
+.include spice/gate_ctl.sp
 .include spice/rx_dq.sp
 .include spice/rx_dqs.sp
 .include spice/lane.sp
@@ -24,7 +23,7 @@ vvddq_dqs vddq_dqs 0 {vddq}
 vvddq_b   vddq_b   0 {vddq}
 vvdd_b    vdd_b    0 {vdd}
 
-* ---- 800 MHz phases keep running during reads ----
+* ---- 800 MHz phases keep running during reads, 50 ohm source, 50 ps edges ----
 vck0   ck0s   0 pulse(0 {vdd} 0p     50p 50p 575p 1250p)
 vck90  ck90s  0 pulse(0 {vdd} 312.5p 50p 50p 575p 1250p)
 vck180 ck180s 0 pulse(0 {vdd} 625p   50p 50p 575p 1250p)
@@ -34,28 +33,23 @@ rck90  ck90s  ck90  50
 rck180 ck180s ck180 50
 rck270 ck270s ck270 50
 
-* ---- stimulus: resets, enables, strobe gate, DRAM drivers (generated) ----
+* ---- stimulus: resets, enables, the logic's gate enable, DRAM drivers (generated) ----
 .include @@STIMULUS@@
 
-* ---- write side idle but clocked: data high, write enable low ----
-rd0 vdd_b d0 1k
-rd1 vdd_b d1 1k
-rd2 vdd_b d2 1k
-rd3 vdd_b d3 1k
-rd4 vdd_b d4 1k
-rd5 vdd_b d5 1k
-rd6 vdd_b d6 1k
-rd7 vdd_b d7 1k
-rwen 0    wen 1k
+* ---- write side idle: serialiser output high, write enable low ----
+* The DQ serialiser's output is static while its data are idle, so it is left
+* out and its output level is held through 100 ohm.
+rser vdd_b ser 100
+rwen 0     wen 1k
 
 * ---- codes (generated) ----
 .include @@CODES@@
 
 * ---- the lane: ODT and receivers on ----
-xlane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck180 ck90 ck270 rstb wen wclk
+xlane ser ck0 ck90 ck180 ck270 rstb wen
 + odt rx_en gate_en rd_rstb
 + p4 p3 p2 p1 p0 o4 o3 o2 o1 o0 v5 v4 v3 v2 v1 v0
-+ e4 e3 e2 e1 e0 f4 f3 f2 f1 f0 c5 c4 c3 c2 c1 c0
++ e4 e3 e2 e1 e0 f4 f3 f2 f1 f0 c5 c4 c3 c2 c1 c0 g3 g2 g1 g0
 + dq dqs_t dqs_c w0 w1 w2 w3 w4 w5 w6 w7 rclk
 + vdd_tx vdd_rx vdd_dqs vddq_dq vddq_dqs 0 lane
 
@@ -75,6 +69,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+rusage
 wrdata @@WAVES@@ @@SAVE@@
 .endc
 .end

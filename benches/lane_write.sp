@@ -74,6 +74,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+rusage
 wrdata write_waves.txt v(dq_dram) v(dqs_t_dram) v(dqs_c_dram) v(dq) v(wclk)
 .endc
 .end

@@ -141,6 +141,31 @@ def compare_bits(sent, received, max_offset):
     return best
 
 
+
+def strobe_burst_edges(instants, ui, expected):
+    """Edges of one strobe burst, and edges outside it.
+
+    The burst is the longest run of edges spaced one UI apart, within a quarter
+    UI. Edges outside that run, and any that the run holds beyond the expected
+    count, are false edges. Returns (edges in the run, false edges).
+    """
+    instants = _array(instants, "instants")
+    ui = _number(ui, "ui")
+    expected = _count(expected, "expected", 1)
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui!r}")
+    spacing = np.diff(instants)
+    if np.any(spacing <= 0):
+        raise ValueError("instants must rise strictly")
+
+    regular = np.abs(spacing - ui) <= 0.25 * ui
+    longest, current = 1, 1
+    for step in regular:
+        current = current + 1 if step else 1
+        longest = max(longest, current)
+    false = instants.size - longest + max(0, longest - expected)
+    return longest, false
+
 # ============================================================================
 # Eye
 # ============================================================================

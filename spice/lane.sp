@@ -1,26 +1,43 @@
 * ----------------------------------------------------------------------------
-* lane.sp : one DQ bit and its strobe, write and read
+* lane.sp : one DQ bit and its strobe, drivers and read path
 * ----------------------------------------------------------------------------
 
-.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck90 ck270 rstb wen wclk
+* The DQ serialiser stays outside this level, because a read deck only needs
+* its idle output and it would cost a sixth of the read run.
+.subckt lane ser ck0 ck90 ck180 ck270 rstb wen
 + odt rx_en gate_en rd_rstb
 + p4 p3 p2 p1 p0 o4 o3 o2 o1 o0 v5 v4 v3 v2 v1 v0
-+ e4 e3 e2 e1 e0 f4 f3 f2 f1 f0 c5 c4 c3 c2 c1 c0
++ e4 e3 e2 e1 e0 f4 f3 f2 f1 f0 c5 c4 c3 c2 c1 c0 g3 g2 g1 g0
 + dq dqs_t dqs_c w0 w1 w2 w3 w4 w5 w6 w7 rclk
 + vdd_tx vdd_rx vdd_dqs vddq_dq vddq_dqs vss
 
-* write side
-xtxdq  d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rstb dq wclk p4 p3 p2 p1 p0 vdd_tx vddq_dq vss tx_dq
+* DQ driver, six 240 ohm units
+xpre  ser drv vdd_tx vss tx_predrv
+xu1   dq drv p4 p3 p2 p1 p0 vddq_dq vss tx_pd_unit
+xu2   dq drv p4 p3 p2 p1 p0 vddq_dq vss tx_pd_unit
+xu3   dq drv p4 p3 p2 p1 p0 vddq_dq vss tx_pd_unit
+xu4   dq drv p4 p3 p2 p1 p0 vddq_dq vss tx_pd_unit
+xu5   dq drv p4 p3 p2 p1 p0 vddq_dq vss tx_pd_unit
+xu6   dq drv p4 p3 p2 p1 p0 vddq_dq vss tx_pd_unit
+
+* write strobe path
 xtxdqs wen ck90 ck270 rstb dqs_t dqs_c p4 p3 p2 p1 p0 vdd_tx vddq_dqs vss tx_dqs
 
+* read gate timing
+xgctl  gate_en ck0 ck90 ck180 ck270 rd_rstb g3 g2 g1 g0 gate_open restartb vdd_dqs vss gate_ctl
+
 * read side
-xrxdqs dqs_t dqs_c rx_en odt gate_en o4 o3 o2 o1 o0 c5 c4 c3 c2 c1 c0
+xrxdqs dqs_t dqs_c rx_en odt gate_open o4 o3 o2 o1 o0 c5 c4 c3 c2 c1 c0
 + dqs_d dqs_db vdd_dqs vddq_dqs vss rx_dqs
-xrxdq  dq rx_en odt dqs_d dqs_db rd_rstb o4 o3 o2 o1 o0 v5 v4 v3 v2 v1 v0
+xrxdq  dq rx_en odt dqs_d dqs_db rd_rstb restartb o4 o3 o2 o1 o0 v5 v4 v3 v2 v1 v0
 + e4 e3 e2 e1 e0 f4 f3 f2 f1 f0 w0 w1 w2 w3 w4 w5 w6 w7 rclk vdd_rx vddq_dq vss rx_dq
 
-* strobe route to the slicers and deserialiser
+* estimated wiring
+cw_ser    ser    vss 3f
+cw_drv    drv    vss 15f                                 $ predriver bus across the six units
+cw_dq     dq     vss 40f                                 $ pad metal and the route to the units
 cw_dqs_d  dqs_d  vss 10f                                 $ 100 um from the delay line to the DQ column
 cw_dqs_db dqs_db vss 10f
+cw_rst    restartb vss 5f                                $ 100 um to the deserialiser's counter
 
 .ends lane

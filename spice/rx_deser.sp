@@ -2,7 +2,7 @@
 * rx_deser.sp : 2:8 read deserialiser clocked from the strobe
 * ----------------------------------------------------------------------------
 
-.subckt rx_deser de do ck ckb rstb w0 w1 w2 w3 w4 w5 w6 w7 rclk vdd vss
+.subckt rx_deser de do ck ckb rstb restartb w0 w1 w2 w3 w4 w5 w6 w7 rclk vdd vss
 
 * even sample moved onto the odd edge
 xeven de ckb rstb even vdd vss dff                           $ de settles 375 ps before ckb rises and holds 725 ps after
@@ -40,8 +40,11 @@ xodd3  odd2  ckbd rstb odd3  vdd vss dff
 xodd4  odd3  ckbd rstb odd4  vdd vss dff
 
 * word counter, count2b rises on ckbd edges 4, 8, 12 after reset
-xcount1 ckbd     ckd    rstb count1 count1b vdd vss div2
-xcount2 count1b  count1 rstb count2 count2b vdd vss div2
+* The count restarts at every gate opening, in the static preamble. A burst of
+* 152 edges ends in the reset state, so the restart adds no load edge, and the
+* sample pairs and word register keep their own reset so the last word stays.
+xcount1 ckbd     ckd    restartb count1 count1b vdd vss div2
+xcount2 count1b  count1 restartb count2 count2b vdd vss div2
 
 * word load clock
 * The load follows ckbd by 450 to 980 ps over the corners, inside the 1.25 ns

@@ -2,7 +2,7 @@
 * rx_dq.sp : DQ read path, termination to word output
 * ----------------------------------------------------------------------------
 
-.subckt rx_dq pad en odt dqs_d dqs_db rstb
+.subckt rx_dq pad en odt dqs_d dqs_db rstb restartb
 + o4 o3 o2 o1 o0 v5 v4 v3 v2 v1 v0 e4 e3 e2 e1 e0 f4 f3 f2 f1 f0
 + w0 w1 w2 w3 w4 w5 w6 w7 rclk vdd vddq vss
 
@@ -22,7 +22,7 @@ xeven  outp outn dqs_d  de deb e4 e3 e2 e1 e0 vdd vss rx_slicer
 xodd   outp outn dqs_db do dob f4 f3 f2 f1 f0 vdd vss rx_slicer
 
 * 2:8 deserialiser
-xdes   de do dqs_d dqs_db rstb w0 w1 w2 w3 w4 w5 w6 w7 rclk vdd vss rx_deser
+xdes   de do dqs_d dqs_db rstb restartb w0 w1 w2 w3 w4 w5 w6 w7 rclk vdd vss rx_deser
 
 * estimated wiring
 cw_pad  pad  vss 40f

@@ -11,7 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["mux2", "div2", "dff", "tx_predrv", "tx_pd_unit", "odt_unit", "vref_ladder",
-         "rx_bias", "rx_preamp", "rx_slicer", "dqs_conv", "dqs_dly_stage", "dqs_gate"]
+         "rx_bias", "rx_preamp", "rx_slicer", "dqs_conv", "dqs_dly_stage", "dqs_gate",
+         "sel4"]
 
 
 def bench(tmp_path, **changes):

@@ -414,3 +414,53 @@ def test_byte_read_energy():
 def test_byte_read_energy_rejects_garbage(args):
     with pytest.raises(ValueError):
         measure.byte_read_energy_pj_per_bit(*args)
+
+
+# ============================================================================
+# Strobe burst edges
+# ============================================================================
+
+UI_S = 625e-12
+BURST = 9e-9 + UI_S * np.arange(152)
+
+
+def test_clean_burst_has_no_false_edge():
+    assert measure.strobe_burst_edges(BURST, UI_S, 152) == (152, 0)
+
+
+@pytest.mark.parametrize("extra", [9e-9 - 3 * UI_S, BURST[-1] + 2.2 * UI_S])
+def test_edge_apart_from_the_burst_is_false(extra):
+    instants = np.sort(np.append(BURST, extra))
+    assert measure.strobe_burst_edges(instants, UI_S, 152) == (152, 1)
+
+
+def test_runt_pair_at_closing_counts_two():
+    runt = BURST[-1] + 1.6 * UI_S + np.array([0.0, 40e-12])
+    assert measure.strobe_burst_edges(np.append(BURST, runt), UI_S, 152) == (152, 2)
+
+
+def test_edge_one_ui_early_joins_the_run_and_counts():
+    instants = np.append(9e-9 - UI_S, BURST)
+    assert measure.strobe_burst_edges(instants, UI_S, 152) == (153, 1)
+
+
+def test_missing_preamble_edges_are_not_false():
+    assert measure.strobe_burst_edges(BURST[5:], UI_S, 152) == (147, 0)
+
+
+def test_half_rate_spacing_breaks_the_run():
+    # edges two UI apart, as from one strobe phase only, never form a burst
+    assert measure.strobe_burst_edges(9e-9 + 2 * UI_S * np.arange(76), UI_S, 152) == (1, 75)
+
+
+@pytest.mark.parametrize("instants, ui, expected", [
+    ([], UI_S, 152),
+    ([1e-9, np.nan, 2e-9], UI_S, 152),
+    ([2e-9, 1e-9], UI_S, 152),
+    (BURST, 0.0, 152),
+    (BURST, UI_S, 0),
+    ("edges", UI_S, 152),
+])
+def test_strobe_edges_reject_garbage(instants, ui, expected):
+    with pytest.raises(ValueError):
+        measure.strobe_burst_edges(instants, ui, expected)
