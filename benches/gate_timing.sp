@@ -221,7 +221,7 @@ let wclk_ns = t_wclk*1e9
 echo "capture_edge_after_ck0_ps = $&capture_edge_after_ck0_ps"
 echo "launch_wclk_ns = $&wclk_ns"
 
-* opening, closing and counter restart against the launching wclk edge
+* opening, closing and counter restart against the ck0 edge that made the launching wclk edge
 let step_min_ps = 1e6
 let step_max_ps = -1e6
 let close_error_max_ps = 0
@@ -235,7 +235,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran t_close when v(open$code)=$&vmid fall=1
   meas tran t_rst when v(restartb$code)=$&vmid fall=1 td=$&t_wclk
   meas tran t_rst_end when v(restartb$code)=$&vmid rise=1 td=$&t_wclk
-  let open_ps = (t_open - t_wclk)*1e12
+  let open_ps = (t_open - made_wclk)*1e12
   let close_error_ps = (t_close - t_open - 10n)*1e12
   let restart_ps = (t_rst_end - t_rst)*1e12
   let restart_lag_ps = (t_rst - t_open)*1e12

@@ -331,11 +331,13 @@ def write_burst(corner, sent, edges, report):
     idle = ([1] * 8, 0)
     burst = [(list(sent[8 * k:8 * k + 8]), 1) for k in range(BURST_BITS // 8)]
     words = [idle, idle] + burst + [idle, idle]
-    schedule = edges[0] + period * np.arange(len(words) + 4)
-    tstop = np.ceil((float(schedule[-1]) + 6e-9) / 1e-10) * 1e-10
+    schedule = edges[0] + period * np.arange(len(words))
+    first_bit = float(schedule[2]) + SER8_LATENCY
+
+    # the run ends 3 ns after the last bit leaves the pad, past the channel and the postamble
+    tstop = np.ceil((first_bit + BURST_BITS * UI + 3e-9) / 1e-10) * 1e-10
 
     (corner.folder / "write_stimulus.sp").write_text(write_stimulus(corner, schedule, words))
-    first_bit = float(schedule[2]) + SER8_LATENCY
     (corner.folder / "write_neighbours.sp").write_text(write_neighbours(corner, first_bit))
     deck = write_deck(corner, "lane_write.sp", "lane_write.sp",
                       {"TSTOP": f"{tstop * 1e9:g}n", "CODES": "codes_write.sp"})

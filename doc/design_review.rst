@@ -104,10 +104,12 @@ Table 2 lists the five cases of the second reading, checked against the lane as 
        sit at VDDQ, and the control logic runs on the 10 ns clock, so ``en`` placed from it can
        pass false edges or lose data bits.
      - high
-     - Still open. The lane bench places ``en`` by hand from the measured strobe path delay.
-       Launching ``en`` from the 800 MHz phases with a trained read latency, and closing the
-       gate by counting strobe edges, need the logic and a gate-timing circuit.
-     - Pending as ``gate_timing``.
+     - Partly fixed. The transistor cell ``gate_ctl`` captures the logic's word-clock enable on
+       ck90, shifts it by 0 to 3 cycles and retimes it on one of the four 800 MHz phases, so the
+       gate opens in the static preamble and closes before the postamble ends. The read latency
+       is a stand-in code from the lane bench until the logic trains it.
+     - Rows ``read_words`` and ``read_false_edges`` of ``signoff/dqbyte.toml`` (lane bench, three
+       corners). The logic's training of the latency is pending as ``gate_timing``.
    * - 3
      - The write strobe driver could not be turned off, so during reads the slice's own pull-downs
        toggled DQS at 800 MHz against the DRAM's strobe.

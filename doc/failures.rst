@@ -122,3 +122,31 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    against a stop time of 141.4672 ns. Cause: the decks set ``numdgt=7``, so the last time point
    was printed with too few digits. Fix: the decks keep signoff's ten digits, and stop times are
    rounded up to 0.1 ns. Run: ``lane``, typical, write burst.
+
+5 Read gate timing
+------------------
+
+5.1 Enable captured late in the ck0 cycle at slow
+   Symptom: with the logic's enable captured on the ck0 edge 1.25 ns after the ck0 edge that
+   made the word clock, the setup slack at slow was 174 ps, of which the flip-flop's setup takes
+   80 ps, while the hold slack at fast was 553 ps. Cause: the enable reaches the cell 1,076 ps
+   after that ck0 edge at slow (774 ps through the dividers of ``ser8`` and 302 ps from a
+   transistor launch flop on wclk) and 553 ps after it at fast. Fix: the enable is captured on
+   the ck90 edge 1.56 ns after the ck0 edge and moved into the ck0 shift register by one more
+   flip-flop. The dividers alone (410 ps at fast) keep the enable clear of the ck90 edge before
+   it, and setup slack at slow is 486 ps. Run: ``gate_timing`` (``benches/gate.toml``), slow and
+   fast.
+
+5.2 Closing instants taken from failed measures
+   Symptom: the design bench gave a closing error that grew by one gate step a code from code 7
+   on, up to 2,685 ps at code 15. Cause: the run stopped before the later codes closed, and a
+   failed measure keeps its previous value inside an ngspice loop. Fix: the run is long enough for
+   code 15 to close at slow, and each measure starts from zero, so a missing closing gives a
+   figure that is plainly wrong. Run: ``gate_timing``, typical.
+
+5.3 Idle serialiser evaluated in every read
+   Symptom: the read deck carried ``ser8`` (about 180 devices) clocked at 800 MHz while its
+   output stayed high through the whole read. Cause: the level ``lane`` held the whole write side.
+   Fix: ``lane`` takes the serialiser's output as a port, and the read deck holds it at its idle
+   level through 100 ohm. The transistor gate timing cell added to the read deck costs about the
+   same, so the read burst's cost per time point is unchanged. Run: ``lane``, typical.
