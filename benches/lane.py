@@ -18,12 +18,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqlane import dram, measure, ngspice, prbs, waves  # noqa: E402
+from model import bench as model_bench  # noqa: E402
+from model import compare  # noqa: E402
+from model.decks import BenchError as ModelBenchError, Corner as ModelCorner  # noqa: E402
+from model.lane import LaneModel  # noqa: E402
 
 CELLS = [
     "mux2", "div2", "dff",
     "tx_predrv", "tx_pd_unit", "odt_unit",
     "vref_ladder", "rx_bias", "rx_preamp", "rx_slicer",
     "dqs_conv", "dqs_dly_stage", "dqs_gate", "sel4",
+    "zq_comp",
 ]
 
 UI = 625e-12
@@ -33,15 +38,10 @@ PREAMBLE_EDGES = 8                      # toggling read preamble, 4 tCK
 EDGE = 80e-12                           # DRAM driver edge
 DATA_SEED = 0x7F
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
-VREF_CODE = 32
 WRITE_OFFSET = 0                        # the DRAM latches bit 0 on the first strobe edge
-PROBE_BITS = 16
-PROBE_LINE_DELAY = 2.5e-9                # code 0 of the strobe line at slow, with margin
 SER8_LATENCY = 6.4 * UI                 # launching word-clock edge to d0 at the pad
 GATE_STEP = TCK / 4                     # one gate code, a quarter of the 800 MHz cycle
 GATE_CODES = 16
-READ_LATENCY = 10.75e-9                 # enable's wclk edge to bit 0 at the DRAM pad
-GATE_RECEIVER_GUESS = 250e-12           # receiver and converter, before the probe measures them
 
 
 class BenchError(RuntimeError):
@@ -154,66 +154,8 @@ def plain_deck(corner, name, title, body, control):
 
 
 # ============================================================================
-# Stand-in code search on transistor measurements
+# Gate timing cell
 # ============================================================================
-
-def unit_codes(corner):
-    """Pull-down code nearest 240 ohm at 0.6 V, ODT code nearest 240 ohm at 0.84 V."""
-    lines = [f"vvddq vddq 0 {corner.vddq:g}", f"vvdd vdd 0 {corner.vdd:g}"]
-    control = ["op"]
-    for code in range(32):
-        trim = code_nodes(code, 5)
-        lines += [f"vpd{code} pd{code} 0 0.6", f"xpd{code} pd{code} vdd {trim} vddq 0 tx_pd_unit",
-                  f"vodt{code} od{code} 0 0.84", f"xodt{code} od{code} vdd {trim} vddq 0 odt_unit"]
-        control += [f"let pd_ohm_{code} = 0.6 / (-i(vpd{code}))", f"print pd_ohm_{code}",
-                    f"let odt_ohm_{code} = {corner.vddq - 0.84:g} / i(vodt{code})",
-                    f"print odt_ohm_{code}"]
-    deck = plain_deck(corner, "units.sp", "unit resistance per trim code", "\n".join(lines),
-                      "\n".join(control))
-    _, values = ngspice.run(deck, corner.folder)
-
-    pd = np.array([values[f"pd_ohm_{code}"] for code in range(32)])
-    odt = np.array([values[f"odt_ohm_{code}"] for code in range(32)])
-    if np.any(pd <= 0) or np.any(odt <= 0):
-        raise BenchError("a unit gave a non-positive resistance")
-    return int(np.argmin(abs(pd - 240))), int(np.argmin(abs(odt - 240))), pd, odt
-
-
-def strobe_delays(corner, load_f=45e-15):
-    """Delay of the strobe delay line at each of its 64 codes, from codes 0 and 63.
-
-    The line adds one equal unit a code, so the stand-in search takes the codes
-    between by straight interpolation. The strobe bench measures every code.
-    """
-    half = corner.vdd / 2
-    lines = [f"vvdd vdd 0 {corner.vdd:g}",
-             f"vin src 0 pulse(0 {corner.vdd:g} 200p 50p 50p 1.5n 3n)",
-             "rin src in 100",
-             ".include spice/dqs_delay.sp",
-             "xd in out outb c5 c4 c3 c2 c1 c0 vdd 0 dqs_delay",
-             f"cl out 0 {load_f:g}", f"clb outb 0 {load_f:g}"]
-    lines += [f"vc{bit} c{bit} 0 0" for bit in range(6)]
-    control = []
-    for code in (0, 63):
-        for bit in range(6):
-            control.append(f"alter vc{bit} dc = {corner.vdd * ((code >> bit) & 1):g}")
-        control += [f"tran 2p {3 + 0.1 * code:g}n",
-                    f"meas tran dly_{code} trig v(in) val={half:g} rise=1 "
-                    f"targ v(out) val={half:g} rise=1",
-                    f"print dly_{code}",
-                    "destroy all"]
-    deck = plain_deck(corner, "strobe_codes.sp", "strobe delay at codes 0 and 63",
-                      "\n".join(lines), "\n".join(control))
-    _, values = ngspice.run(deck, corner.folder)
-    try:
-        first, last = values["dly_0"], values["dly_63"]
-    except KeyError as missing:
-        raise BenchError(f"strobe delay deck gave no value {missing}") from None
-    if not 0 < first < last:
-        raise BenchError(f"strobe delays {first:g} s at code 0 and {last:g} s at code 63 "
-                         f"do not rise")
-    return first + (last - first) * np.arange(64) / 63
-
 
 def gate_opening(corner, t_enable):
     """Opening instant of the gate timing cell at code 0, for an enable at t_enable."""
@@ -460,28 +402,6 @@ def slicer_input(wave):
     return wave["v(xlane.xrxdq.outp)"] - wave["v(xlane.xrxdq.outn)"]
 
 
-def choose_strobe_code(corner, sent, wave, delays, t_burst):
-    """Code whose sampling instant lands nearest the eye centre at the slicer input."""
-    time = wave["time"]
-    diff = slicer_input(wave)
-    t_first = measure.find_t_first(time, diff, sent, UI, 0.0, (t_burst, t_burst + 3e-9))
-    centre = measure.eye(time, diff, UI, t_first, sent).centre_ui
-
-    # sampling instants of the slicers at code 0: both edges of the delayed strobe
-    clock = wave["v(xlane.dqs_d)"]
-    instants = measure.crossings(time, clock, corner.vdd / 2, "both")
-    if instants.size != PREAMBLE_EDGES + len(sent):
-        raise BenchError(f"{instants.size} strobe edges reached the slicers in the probe, "
-                         f"not {PREAMBLE_EDGES + len(sent)}")
-    position = (instants[PREAMBLE_EDGES] - t_first) / UI    # edge launched with bit 0
-
-    shift = (delays - delays[0]) / UI
-    error = (position + shift - centre + 0.5) % 1.0 - 0.5
-    code = int(np.argmin(abs(error)))
-    slip = int(np.round(position + shift[code] - centre))
-    return code, slip, float(error[code])
-
-
 def words_from(wave, vdd):
     """Deserialiser words at each rclk rising edge, as one bit stream."""
     edges = measure.crossings(wave["time"], wave["v(rclk)"], vdd / 2, "rise")
@@ -500,86 +420,51 @@ def words_from(wave, vdd):
 # Codes
 # ============================================================================
 
-def read_schedule(corner, edges):
-    """Times of the gate enable and the DRAM's burst.
+def read_schedule(corner, edges, alignment):
+    """Times of the gate enable, the gate's opening at code 0 and the DRAM's burst.
 
-    The logic launches its gate enable LAUNCH_DELAY after a word-clock edge, and
-    the DRAM sends bit 0 READ_LATENCY after that edge. The gate code then takes
-    up the strobe's round trip and the timing cell's own delay.
+    The logic launches its gate enable LAUNCH_DELAY after a word-clock edge. The
+    bench DRAM's read latency puts its first toggling preamble edge the model's
+    read alignment after the gate timing cell opens at code 0, so that a gate
+    code means the same opening in the lane as in the model that trained it.
     """
     edges = edges[edges > RESET_RELEASE + 2e-9]
     if edges.size == 0:
         raise BenchError("no word-clock edge after the read side's reset")
     t_enable = float(edges[0]) + LAUNCH_DELAY
-    return {"t_enable": t_enable, "t_burst": float(edges[0]) + READ_LATENCY}
+    t_open0 = gate_opening(corner, t_enable)
+    return {"t_enable": t_enable, "t_open0": t_open0,
+            "t_burst": t_open0 + alignment + PREAMBLE_EDGES * UI}
 
 
-def gate_code_for(timing, t_open0):
-    """Gate code that opens the gate mid-way through the static preamble."""
-    static_start = timing["t_burst"] - (PREAMBLE_EDGES // 2 + 1) * TCK + timing["strobe_path"]
-    target = static_start + TCK / 2
-    code = int(np.round((target - t_open0) / GATE_STEP))
-    if not 0 <= code < GATE_CODES:
-        raise BenchError(f"the static preamble lies {(target - t_open0) * 1e12:.0f} ps after "
-                         f"the opening at code 0, outside the gate's codes")
-    return code
+def trained_codes(report):
+    """Block runs, the lane model and the logic's training on it at this corner.
 
-
-def stand_in_codes(corner, sent, timing, report):
-    """Codes from transistor measurements at the corner, until the logic supplies them.
-
-    Unit trims nearest 240 ohm from a DC run, Vref code 32 and slicer trims at 0.
-    The gate code comes from the measured strobe path and the timing cell's opening
-    at code 0, and the strobe code and slip from a short read at strobe code 0.
+    Returns the codes that the logic found, pin 0's where they are per pin
+    because the transistor lane is pin 0, and the model's parameters. Slicer
+    trims are signed, -15 to +15.
     """
-    pd_code, odt_code, pd_ohm, odt_ohm = unit_codes(corner)
-    report.update(pd_unit_ohm=pd_ohm[pd_code], odt_unit_ohm=odt_ohm[odt_code])
-    codes = {"pd": pd_code, "odt": odt_code, "vref": VREF_CODE, "trim_even": 0, "trim_odd": 0}
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        line_job = pool.submit(strobe_delays, corner)
-        t_open0 = gate_opening(corner, timing["t_enable"])
-
-        # short read at strobe code 0, gate placed from the channel's delay
-        probe_bits = sent[:PROBE_BITS]
-        guess = dict(timing, strobe_path=channel_delay() + GATE_RECEIVER_GUESS)
-        probe_codes = dict(codes, strobe=0, gate=gate_code_for(guess, t_open0), slip=0)
-        wave = read_run(corner, probe_bits, probe_codes, guess, PROBE_LINE_DELAY, "read_probe",
-                        report)
-        delays = line_job.result()
-
-    strobe_in = measure.crossings(wave["time"], wave["v(xlane.xrxdqs.dqs)"], corner.vdd / 2, "rise")
-    first_toggle = timing["t_burst"] - PREAMBLE_EDGES * UI
-    arrivals = strobe_in[strobe_in > first_toggle]
-    if arrivals.size == 0:
-        raise BenchError("no strobe edge reached the gate in the probe run")
-    timing["strobe_path"] = float(arrivals[0] - first_toggle)
-    code, slip, error = choose_strobe_code(corner, probe_bits, wave, delays, timing["t_burst"])
-    codes.update(strobe=code, slip=slip, gate=gate_code_for(timing, t_open0))
-
-    report.update(strobe_path_ps=timing["strobe_path"] * 1e12,
-                  strobe_phase_error_ui=error,
-                  strobe_range_code_ps=(delays[-1] - delays[0]) * 1e12,
-                  gate_open_code0_ps=(t_open0 - timing["t_enable"]) * 1e12)
-    return codes, delays[code]
-
-
-def lane_codes(corner, sent, timing, report):
-    """The codes the lane runs: pd, odt, vref, trim_even, trim_odd, strobe, gate, slip.
-
-    Slicer trims are signed, -15 to +15. Until the training logic finds the codes
-    on the model at the corner, they come from the stand-in search. Returns the
-    codes and the strobe line's delay at the strobe code, for the run's length.
-    """
-    codes, line_delay = stand_in_codes(corner, sent, timing, report)
+    figures, values, found = model_bench.run(ModelCorner(os.environ))
+    codes = {"pd": found["pd"], "odt": found["odt"], "vref": found["vref"][0],
+             "trim_even": found["trim_even"][0], "trim_odd": found["trim_odd"][0],
+             "strobe": found["strobe"], "gate": found["gate"], "slip": found["slip"][0]}
     for name, low, high in (("pd", 0, 31), ("odt", 0, 31), ("vref", 0, 63), ("trim_even", -15, 15),
                             ("trim_odd", -15, 15), ("strobe", 0, 63), ("gate", 0, 15),
                             ("slip", 0, 7)):
         if not low <= codes[name] <= high:
             raise BenchError(f"code {name} = {codes[name]} is outside {low} to {high}")
     report.update({f"{name}_code": value for name, value in codes.items()})
-    return codes, line_delay
+    report.update(model_wake_ns=figures["wake_ns"],
+                  model_stat_eye_height_mv=figures["eye_height_mv"],
+                  model_stat_eye_width_ui=figures["eye_width_ui"])
+    return codes, values
 
+
+def strobe_timing(values, code):
+    """Model's DRAM-to-gate strobe delay and strobe line delay at a code, in seconds."""
+    lane = LaneModel(values)
+    line = float(values["strobe"]["even_ps"][code]) - float(values["strobe"]["conv_ps"])
+    return lane.gate_latency_ps * 1e-12, line * 1e-12
 
 # ============================================================================
 # Read burst
@@ -683,15 +568,19 @@ def codes_text(corner, codes):
 def main():
     corner = Corner()
     report = {}
-    print(f"lane bench at {corner.name}: stand-in codes from transistor measurements, "
-          f"not from the training logic")
+    print(f"lane bench at {corner.name}: block runs, lane model and the logic's training on it, "
+          f"then the transistor bursts at the codes that the logic found")
+
+    # codes from the logic on the model at this corner
+    codes, values = trained_codes(report)
+    strobe_path, line_delay = strobe_timing(values, codes["strobe"])
 
     # the word clock's phase after reset, shared by both bursts
     edges = wclk_edges(corner)
     sent = prbs.prbs7(BURST_BITS, seed=DATA_SEED)
-    schedule = read_schedule(corner, edges)
-    codes, line_delay = lane_codes(corner, sent, schedule, report)
-    schedule.setdefault("strobe_path", channel_delay() + GATE_RECEIVER_GUESS)
+    schedule = read_schedule(corner, edges, 1e-12 * values["design"]["read_alignment_ps"])
+    schedule["strobe_path"] = strobe_path
+    report["gate_open_code0_ps"] = (schedule["t_open0"] - schedule["t_enable"]) * 1e12
     (corner.folder / "codes_write.sp").write_text(codes_text(corner, codes))
 
     # the write and read bursts run side by side
@@ -704,8 +593,14 @@ def main():
               "read_t_first": report["read_t_first_ns"] * 1e-9}
     (corner.folder / "eye_timing.json").write_text(json.dumps(timing, indent=1) + "\n")
 
+    # the model's eye on the burst's own pattern against the transistor eye
+    neighbours = [prbs.prbs7(BURST_BITS, seed=seed) for seed in NEIGHBOUR_SEEDS]
+    report.update(compare.comparison(values, sent, neighbours, codes,
+                                     report["eye_height_mv"], report["eye_width_ui"]))
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report["cpu_s"] = usage.ru_utime + usage.ru_stime
+    report["cpu_s"] = usage.ru_utime + usage.ru_stime + resource.getrusage(
+        resource.RUSAGE_SELF).ru_utime
     report["cpu_s_per_bit"] = report["cpu_s"] / (2 * BURST_BITS)
     for name, value in report.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -714,6 +609,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ngspice.SimulationError, ValueError) as error:
+    except (BenchError, ModelBenchError, ngspice.SimulationError, ValueError, KeyError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

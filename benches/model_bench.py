@@ -3,10 +3,7 @@
 # model_bench.py : model bench, block runs, lane model, training on it
 # ----------------------------------------------------------------------------
 
-import json
-import math
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,114 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqlane import ngspice  # noqa: E402
-from model import figures, parameters  # noqa: E402
+from model.bench import run  # noqa: E402
 from model.decks import BenchError, Corner  # noqa: E402
-from model.lane import LaneModel  # noqa: E402
-
-LOGIC_TRAIN = ROOT / "benches/logic_train.py"
-CLK_NS = 10.0
-
-
-# ============================================================================
-# Training and wake on the model
-# ============================================================================
-
-def train(corner, parameters_path):
-    """Run the logic's training and one wake on the model; returns its report."""
-    if not LOGIC_TRAIN.is_file():
-        raise BenchError(f"{LOGIC_TRAIN.relative_to(ROOT)} is missing, so the logic cannot train")
-    out = corner.folder / "logic_train.json"
-    done = subprocess.run([sys.executable, str(LOGIC_TRAIN), str(parameters_path), str(out),
-                           str(corner.folder / "logic_train")],
-                          cwd=ROOT, capture_output=True, text=True)
-    (corner.folder / "logic_train.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"logic training on the model failed (log {corner.folder / 'logic_train.log'})")
-    try:
-        report = json.loads(out.read_text())
-    except (OSError, ValueError) as error:
-        raise BenchError(f"logic training wrote no readable report: {error}") from None
-    for key in ("codes", "wake_ns", "wake_worst_ns", "startup_cycles"):
-        if key not in report:
-            raise BenchError(f"logic training report has no {key!r}")
-    return report
-
-
-# ============================================================================
-# Main
-# ============================================================================
-
-def run(corner):
-    """Block runs, the lane model and the logic's training on it; returns the figures,
-    the model's parameters and the trained codes."""
-    values, check_run = parameters.measure(corner)
-    path = corner.folder / "parameters.json"
-    path.write_text(json.dumps(values, indent=1) + "\n")
-    (corner.folder / "check.json").write_text(json.dumps(check_run) + "\n")
-    lane = LaneModel(values)
-    report = {}
-
-    # block figures
-    pd_code, odt_code = lane.zq_search()
-    report.update(pd_code=pd_code, odt_code=odt_code,
-                  vref_code32_mv=1e3 * values["vref_v"][32],
-                  preamp_gain=values["preamp"]["small_signal_gain"],
-                  preamp_bandwidth_ghz=values["preamp"]["bandwidth_ghz"],
-                  noise_mv_rms=values["preamp"]["noise_out_mv_rms"],
-                  noise_input_uv_rms=values["preamp"]["noise_in_uv_rms"],
-                  jitter_ps_rms=values["design"]["random_jitter_ps_rms"],
-                  slicer_code0_mv=values["slicer"]["threshold_mv"][15],
-                  startup_ns=lane.startup_ns(),
-                  bias_start_ns=values["startup"]["bias_ns"],
-                  receiver_start_ns=values["startup"]["receiver_ns"],
-                  vref_settle_ns=values["startup"]["vref_ns"],
-                  strobe_range_ps=values["strobe"]["even_ps"][63] - values["strobe"]["even_ps"][0],
-                  strobe_superposition_ps=values["strobe"]["superposition_error_ps"])
-
-    # the model against its own check run
-    check = figures.check_errors(lane, check_run)
-    report.update(check_pad_error_mv=check["pad_mv"], check_slicer_error_mv=check["slicer_mv"])
-
-    # statistical eye and BER estimate
-    eye = figures.statistical_eye(lane)
-    report.update(eye_height_mv=eye.height_mv, eye_width_ui=eye.width_ui,
-                  ber_centre_log10=math.log10(eye.ber_centre), ber_target=eye.target)
-
-    # strobe window, drift and margin
-    window = figures.strobe_window(lane)
-    s0 = lane.sampling_delay_ps(0) - figures.data_crossing_ps(lane)
-    report.update(s0_ps=s0, window_first_code=window.first, window_last_code=window.last,
-                  window_centre_code=window.centre, window_slip=window.slip,
-                  gate_first_code=min(lane.gate_window()), gate_last_code=max(lane.gate_window()))
-
-    trained = train(corner, path)
-    codes = trained["codes"]
-    centre, vref = int(codes["strobe"]), int(codes["vref"][0])
-    print(f"trained codes: {json.dumps(codes)}")
-
-    # the RTL waits its start-up count, set from the model's start-up, then checks
-    startup = max(lane.startup_ns(), CLK_NS * float(trained["startup_cycles"]))
-    report.update(wake_ns=startup + float(trained["wake_worst_ns"]),
-                  wake_clean_ns=startup + float(trained["wake_ns"]),
-                  rtl_startup_ns=CLK_NS * float(trained["startup_cycles"]),
-                  trained_pd=codes["pd"], trained_odt=codes["odt"],
-                  trained_strobe=centre, trained_gate=codes["gate"],
-                  trained_slip_pin0=codes["slip"][0],
-                  trained_vref_pin0=codes["vref"][0],
-                  trained_trim_even_pin0=codes["trim_even"][0],
-                  trained_trim_odd_pin0=codes["trim_odd"][0],
-                  trained_truncated=codes["truncated"])
-    (corner.folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
-    drift = figures.drift_ps(lane, centre)
-    early, late = figures.margins_ps(lane, centre, vref_code=vref)
-    span = abs(values["strobe"]["drift"]["temp"] - corner.temp)
-    report.update(drift_ps=drift, drift_temp_c=values["strobe"]["drift"]["temp"],
-                  margin_early_ps=early, margin_late_ps=late,
-                  margin_after_drift_ps=figures.margin_after_drift_ps(early, late, drift),
-                  recentre_interval_us=figures.recentre_interval_us(early, late, drift, span),
-                  temperature_slew_c_per_ms=figures.TEMPERATURE_SLEW_C_PER_MS)
-
-    return report, values, codes
 
 
 def main():

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_lane_codes.py : gate code, enable length and trim pins of the lane
+# test_lane_codes.py : enable length, strobe timing and trim pins
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import json
 from pathlib import Path
 
 import pytest
@@ -26,36 +27,26 @@ def test_enable_refuses_a_burst_off_the_word_clock(bits):
         lane.enable_words(bits)
 
 
-def opening_for(code, nudge=0.0):
-    """Opening at code 0 that puts the static preamble's middle at the given code."""
-    timing = {"t_burst": 20e-9, "strobe_path": 1.0e-9}
-    middle = timing["t_burst"] - 5 * 2 * UI + timing["strobe_path"] + UI
-    return timing, middle - (code + nudge) * 312.5e-12
+def parameters():
+    return json.loads((ROOT / "model/parameters/typical.json").read_text())
 
 
-@pytest.mark.parametrize("code", [0, 6, 15])
-def test_gate_code_centres_the_static_preamble(code):
-    timing, t_open0 = opening_for(code)
-    assert lane.gate_code_for(timing, t_open0) == code
+def test_strobe_timing_reads_the_line_at_its_code():
+    values = parameters()
+    strobe = values["strobe"]
+    path_0, line_0 = lane.strobe_timing(values, 0)
+    path_63, line_63 = lane.strobe_timing(values, 63)
+    assert path_0 == path_63 > 0
+    assert line_0 == pytest.approx(1e-12 * (strobe["even_ps"][0] - strobe["conv_ps"]))
+    assert line_63 - line_0 == pytest.approx(1e-12 * (strobe["even_ps"][63] - strobe["even_ps"][0]))
+    assert line_63 > line_0
 
 
-@pytest.mark.parametrize("nudge, code", [(0.4, 7), (-0.4, 7), (0.6, 8), (-0.6, 6)])
-def test_gate_code_rounds_to_the_nearest_step(nudge, code):
-    timing, t_open0 = opening_for(7, nudge)
-    assert lane.gate_code_for(timing, t_open0) == code
-
-
-def test_gate_code_follows_the_strobe_path():
-    timing, t_open0 = opening_for(5)
-    timing["strobe_path"] += 2 * 312.5e-12
-    assert lane.gate_code_for(timing, t_open0) == 7
-
-
-@pytest.mark.parametrize("code", [-1, 16])
-def test_gate_code_out_of_range_fails(code):
-    timing, t_open0 = opening_for(code)
-    with pytest.raises(lane.BenchError):
-        lane.gate_code_for(timing, t_open0)
+def test_strobe_timing_refuses_a_missing_table():
+    values = parameters()
+    del values["strobe"]["conv_ps"]
+    with pytest.raises(KeyError):
+        lane.strobe_timing(values, 10)
 
 
 @pytest.mark.parametrize("value, pins", [(0, [0, 0, 0, 0, 0]), (5, [0, 0, 1, 0, 1]),
