@@ -139,8 +139,11 @@ def write_deck(corner, template, name, replacements):
 
 def analysis_seconds(corner, name):
     """CPU seconds of the analysis that ngspice logged for one deck."""
+    log = corner.folder / f"{name}.log"
+    if not log.is_file():
+        raise BenchError(f"{log} is missing")
     match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
-                      (corner.folder / f"{name}.log").read_text(errors="replace"))
+                      log.read_text(errors="replace"))
     if match is None:
         raise BenchError(f"{name}.log holds no analysis time")
     return float(match[1])

@@ -62,3 +62,27 @@ def test_gate_code_out_of_range_fails(code):
                                          (-5, [1, 0, 1, 0, 1]), (-15, [1, 1, 1, 1, 1])])
 def test_trim_pins_hold_side_and_size(value, pins):
     assert lane.trim_bits(value) == pins
+
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+def test_analysis_seconds_read_from_the_log(tmp_path):
+    (tmp_path / "deck.log").write_text("Total analysis time (seconds) = 12.5\n"
+                                       "Total elapsed time (seconds) = 30.25\n")
+    assert lane.analysis_seconds(Folder(tmp_path), "deck") == 12.5
+
+
+@pytest.mark.parametrize("text", ["", "Total elapsed time (seconds) = 30.25\n",
+                                  "Total analysis time (seconds) = \n"])
+def test_analysis_seconds_missing_fails(tmp_path, text):
+    (tmp_path / "deck.log").write_text(text)
+    with pytest.raises(lane.BenchError):
+        lane.analysis_seconds(Folder(tmp_path), "deck")
+
+
+def test_analysis_seconds_without_a_log_fails(tmp_path):
+    with pytest.raises(lane.BenchError):
+        lane.analysis_seconds(Folder(tmp_path), "deck")
