@@ -148,5 +148,5 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    Symptom: the read deck carried ``ser8`` (about 180 devices) clocked at 800 MHz while its
    output stayed high through the whole read. Cause: the level ``lane`` held the whole write side.
    Fix: ``lane`` takes the serialiser's output as a port, and the read deck holds it at its idle
-   level through 100 ohm. The transistor gate timing cell added to the read deck costs about the
-   same, so the read burst's cost per time point is unchanged. Run: ``lane``, typical.
+   level through 100 ohm. The gate timing cell, about 250 devices, now takes a similar share of
+   the read deck. Run: ``lane``, typical.
