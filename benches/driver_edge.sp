@@ -24,6 +24,15 @@ xpd4 pad d t4 t3 t2 t1 t0 vddq 0 tx_pd_unit
 xpd5 pad d t4 t3 t2 t1 t0 vddq 0 tx_pd_unit
 xpd6 pad d t4 t3 t2 t1 t0 vddq 0 tx_pd_unit
 
+* ---- one unit at a 0.6 V pad, for the trim search ----
+vr4 r4 0 0
+vr3 r3 0 0
+vr2 r2 0 0
+vr1 r1 0 0
+vr0 r0 0 0
+vref06 pad06 0 0.6
+xref pad06 vdd r4 r3 r2 r1 r0 vddq 0 tx_pd_unit
+
 * ---- termination disabled on this side, far-end 60 ohm and channel load ----
 voff off 0 0
 xodt1 pad off t4 t3 t2 t1 t0 vddq 0 odt_unit
@@ -38,15 +47,35 @@ cpad  pad 0 200f                                        $ channel share of the p
 .control
 set num_threads=1
 
-* codes nearest 240 ohm at 0.6 V from driver_pd_ohm (typical 14, slow 24, fast 7)
+* trim code nearest 240 ohm at 0.6 V, searched at the corner
 op
 let vq = v(vddq)
-let code = 14
-if vq < 1.17
-  let code = 24
-end
-if vq > 1.23
-  let code = 7
+let code = 0
+let best = 1e9
+let code_ohm = 0
+let trial = 0
+while trial < 32
+  let lvl4 = vq * floor(trial / 16)
+  let lvl3 = vq * (floor(trial / 8) - 2 * floor(trial / 16))
+  let lvl2 = vq * (floor(trial / 4) - 2 * floor(trial / 8))
+  let lvl1 = vq * (floor(trial / 2) - 2 * floor(trial / 4))
+  let lvl0 = vq * (trial - 2 * floor(trial / 2))
+  alter vr4 dc = $&lvl4
+  alter vr3 dc = $&lvl3
+  alter vr2 dc = $&lvl2
+  alter vr1 dc = $&lvl1
+  alter vr0 dc = $&lvl0
+  op
+  let ohm_now = abs(0.6 / i(vref06))
+  set ohm = "$&ohm_now"
+  setplot op1
+  destroy op2
+  if abs($ohm - 240) < best
+    let best = abs($ohm - 240)
+    let code = trial
+    let code_ohm = $ohm
+  end
+  let trial = trial + 1
 end
 let bit4 = floor(code / 16)
 let bit3 = floor(code / 8) - 2 * bit4
@@ -64,6 +93,7 @@ alter vt2 dc = $&lvl2
 alter vt1 dc = $&lvl1
 alter vt0 dc = $&lvl0
 echo "trim_code = $&code"
+echo "trim_ohm = $&code_ohm"
 tran 1p 9n
 linearize v(pad) v(vddq) i(vterm)
 let vhigh = v(pad)[4700]

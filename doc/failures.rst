@@ -122,3 +122,72 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    against a stop time of 141.4672 ns. Cause: the decks set ``numdgt=7``, so the last time point
    was printed with too few digits. Fix: the decks keep signoff's ten digits, and stop times are
    rounded up to 0.1 ns. Run: ``lane``, typical, write burst.
+
+5 Crossed corners
+-----------------
+
+The shortest design bench of each block was run once at the crossed corners of
+``benches/crossed.toml`` (section 7 of the README). The failures met there follow.
+
+5.1 Driver edge bench trimmed from the supply
+   Symptom: at fast_hot_low the pad's low level in ``driver_edge`` was 407 mV, against 457 mV
+   with the unit trimmed to 240 ohm. Cause: the deck chose the pull-down code from VDDQ alone, so
+   every corner at 1.14 V got the slow corner's code 24 (200 ohm a unit there), while the unit
+   needs code 11 at fast_hot_low and code 20 at slow_cold. Fix: the deck searches the code nearest
+   240 ohm on one unit at a 0.6 V pad, at its own corner, before the transient. At typical, slow
+   and fast it finds codes 14, 24 and 7 as before, with the same edges. Run: ``driver_edge`` and
+   ``driver_pd_ohm``, all nine corners of ``benches/crossed.toml``.
+
+5.2 Preamp gain lost at a high input common mode
+   Symptom: at fast_hot_low the preamp's DC gain is 0.89 at a 1.08 V input common mode, against 2
+   or more from 0.60 to 1.08 V (2.72 at 0.60 V, 2.65 at 0.84 V). The AC gain is 8.5 dB at
+   0.84 V and -1.1 dB at 1.08 V. Cause: the constant-gm bias raises the
+   tail current with temperature, and with the fast corner's resistors the load drop reaches
+   0.44 V. The drains of the input pair then sit at 0.68 V, below gate less threshold for a
+   1.08 V common mode. Attempt: an input pair of 32 um and a tail of nine times the bias diode
+   (16 um and sixteen times in the cell) keep the DC gain at 2.2 or more at all nine corners,
+   2.22 at fast_hot_low and 1.08 V. The same change raises the preamp's output common mode at
+   slow_cold from 0.95 V to 1.03 V, where ``dqs_conv`` has no headroom, and the duty error at
+   the slicer clocks rose from 13.1 ps to 37.9 ps (16.8 ps at fs), against the 15 ps budget. The attempt was
+   withdrawn. Fix: open; the converter must take a higher input common mode, or the preamp's load
+   drop must hold over temperature. Runs: ``preamp_cm`` and ``rx_preamp_ac``, all nine corners;
+   ``strobe`` at slow_cold, fast_hot_low and fs with each preamp.
+
+5.3 Deserialiser word counter races through
+   Symptom: ``deser_burst`` at fast_hot_low gives 37 words instead of 19, with 424 bit errors;
+   the other eight corners give 19 words and no error. Cause: the word counter's first ``div2``
+   is clocked by ``ckbd`` and ``ckd``, which come from two delay chains and are both low for
+   about 410 ps of every 1250 ps strobe cycle. Both transmission gates of ``div2`` conduct
+   through their PMOS halves in that window, and at this corner the loop toggles through, so
+   ``count1`` follows ``ckbd`` instead of halving it (15 rises in 23 ns, against 8 at typical).
+   Fix: open; the counter needs a complementary clock pair, for example ``ckbd`` and its own
+   inverse. Runs: ``deser_burst``, nine corners; a 23 ns run of ``rx_deser`` alone with the same
+   strobe at fast_hot_low and typical.
+
+5.4 Flip-flop setup plus clock-to-q at slow and cold
+   Symptom: ``dff`` setup plus clock-to-q is 225 ps at slow_cold (setup 100 ps, clock-to-q
+   124 ps), against 206 ps at slow and the 150 ps target. Cause: as in 2.1, with the higher
+   thresholds of the cold slow corner. Fix: none yet. Run: ``dff_timing``, slow_cold.
+
+5.5 Slicer resolution at slow and cold
+   Symptom: a 5 mV input resolves in 398 ps at slow_cold (350 ps at slow, target 300 ps), and
+   clock-to-q reaches 653 ps, more than the 625 ps after which ``rx_deser`` captures the even
+   sample. Cause: as in 3.1. Fix: none yet. Larger inputs resolve sooner; the lane has not been
+   run at this corner. Run: ``rx_slicer_resolve``, slow_cold.
+
+5.6 Vref ripple at fast, hot and low supply
+   Symptom: with 1010 data on the pad and Vref at code 63, Vref ripples 19.6 mV peak to peak at
+   fast_hot_low (8.8 mV at typical), 2.7 LSB. Cause: the kick-back of 3.2, made larger because
+   the preamp's input pair leaves saturation at a 1.03 V reference at this corner (5.2). Fix:
+   none yet. Run: ``rx_vref``, fast_hot_low.
+
+5.7 Converter duty error at slow and cold
+   Symptom: ``dqs_conv`` alone shows a 15.5 ps duty error at slow_cold, against its 15 ps target
+   (9.0 ps at slow). Cause: the input pairs and tails of the converter work in triode at the
+   cold slow corner, and the output's falling delay is 16 ps longer than its rising delay. Fix:
+   none. Driven by the preamp in the strobe bench, the error at the slicer clocks is 13.1 ps at
+   slow_cold, within budget. Runs: ``conv`` and ``strobe``, slow_cold.
+
+5.8 Pad fall time at slow and cold
+   Symptom: the pad's 20-80% fall time is 121 ps at slow_cold, against the 60 to 120 ps target.
+   Cause: the pad capacitance of 2.3. Fix: none yet. Run: ``driver_edge``, slow_cold.
