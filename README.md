@@ -154,3 +154,68 @@ estimates until each bench enters `signoff/dqbyte.toml` with its tests.
 The ZQ comparator and calibration, the logic, the statistical model, the strobe, offset and ZQ
 benches, the drawn slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built
 yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
+
+## 7 Crossed corners
+
+The three locked corners pair the slow process with heat and the fast process with cold. The
+specification's ranges also allow the crossings below, which the locked corners do not reach.
+The shortest design bench of each block was run once at each of them, outside CI, through
+`benches/crossed.toml`, which includes the locked limits and adds these corners.
+
+Table 3. Crossed corners (`benches/crossed.toml`)
+
+| Corner | Process | VDD, VDDQ | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| `slow_cold` | ss | 1.14 V | -40 C | wcs |
+| `fast_hot_low` | ff | 1.14 V | 125 C | bcs |
+| `sf` | sf | 1.20 V | 25 C | typical |
+| `fs` | fs | 1.20 V | 25 C | typical |
+| `typical_wcs` | tt | 1.20 V | 25 C | wcs |
+| `typical_bcs` | tt | 1.20 V | 25 C | bcs |
+
+A bench runs there with, for example,
+`signoff sim benches/crossed.toml deser_burst --corner slow_cold,fast_hot_low -j 2`. Table 4
+gives one figure or a pair for each block and corner, with the block's design target. All are
+schematic runs of the benches named. A figure in bold misses its target, or for the Vref ripple
+more than doubles its typical value.
+
+Table 4. Shortest bench of each block at the crossed corners (schematic)
+
+| Block | Bench | Figure | slow_cold | fast_hot_low | sf | fs | typical_wcs | typical_bcs | Target |
+|---|---|---|---|---|---|---|---|---|---|
+| `mux2` | `mux2_edges` | bit errors of 16; rise less fall time (ps) | 0; 4.6 | 0; 0.1 | 0; 2.4 | 0; 1.7 | 0; 2.3 | 0; 2.3 | 0; 20 or less |
+| `div2` | `div2_toggle` | output period from a 1.6 GHz clock (ps) | 1250 | 1250 | 1250 | 1250 | 1250 | 1250 | 1250 |
+| `dff` | `dff_timing` | setup plus clock-to-q (ps) | **225** | 140 | 153 | 152 | 153 | 153 | 150 or less at slow (153 at typical) |
+| `tx_pd_unit` | `driver_pd_ohm` | code nearest 240 ohm; largest step (%) | 20; 1.91 | 11; 1.91 | 14; 1.92 | 14; 1.92 | 19; 1.91 | 9; 1.93 | 2 or less |
+| `odt_unit` | `driver_odt_ohm` | code nearest 240 ohm; 0.84 V against VDDQ/2 (%) | 21; 0.63 | 9; 0.41 | 14; 0.30 | 16; 0.46 | 20; 0.31 | 9; 0.45 | 2 or less |
+| `tx_predrv` | `driver_edge` | pad fall; rise, 20-80% (ps) | **121**; 89 | 81; 86 | 81; 84 | 96; 80 | 89; 82 | 89; 81 | 60 to 120 |
+| `vref_ladder` | `rx_vref` | span (% of VDDQ); ripple at code 63 (mV) | 50.1-90.0; 6.3 | 50.0-90.0; **19.6** | 50.0-90.0; 8.4 | 50.0-90.0; 9.3 | 50.2-90.0; 7.7 | 49.8-90.0; 10.3 | 50-90; 8.8 at typical |
+| `rx_bias` | `rx_bias_start` | start-up (ns) | 75 | 92 | 70 | 70 | 72 | 67 | 100 or less |
+| `rx_preamp` | `preamp_cm` | least DC gain, 0.60 to 1.08 V common mode | 2.64 | **0.89** | 2.76 | 2.89 | 2.89 | 2.76 | 2 or more |
+| `rx_slicer` | `rx_slicer_resolve` | 5 mV resolved; clock-to-q (ps) | **398**; 653 | 237; 395 | 254; 431 | 261; 446 | 255; 436 | 255; 436 | 300 or less at slow (350 at slow) |
+| `dqs_conv` | `conv` | duty error (ps) | **15.5** | 1.5 | 10.7 | 3.7 | 7.3 | 7.3 | under 15 |
+| `dqs_dly_stage` | `strobe` | range (ps); largest step (ps); duty error at the slicers (ps) | 1951; 31.6; 13.1 | 996; 16.1; 8.7 | 1248; 20.2; 1.5 | 1274; 20.8; 9.4 | 1402; 22.7; 7.5 | 1117; 18.1; 6.2 | 625 or more at fast; 40 or less at slow; 15 or less |
+| `dqs_gate` | `gate` | strobe pulses passed of 4; narrowest pulse (ps) | 4; 611 | 4; 603 | 4; 611 | 4; 611 | 4; 613 | 4; 610 | 4; no runt |
+| `rx_deser` | `deser_burst` | words of 19; bit errors | 19; 0 | **37; 424** | 19; 0 | 19; 0 | 19; 0 | 19; 0 | 19; 0 |
+
+The strobe delay line is monotonic at every corner run. The mux2's delays from the clock to
+rising and to falling data differ by 26.9 ps at slow_cold (15.8 ps at slow), while its rise and
+fall times, which its target names, match within 4.6 ps.
+
+At the crossings, the deserialiser fails outright at fast_hot_low, because its word counter's
+first divider races through while both of its delayed clocks are low. The preamp loses its gain at
+a 1.08 V input common mode at fast_hot_low, and the Vref ripple there is 2.7 LSB for the same
+reason. A smaller preamp tail mends the gain but raises the strobe converter's duty error at
+slow_cold to 37.9 ps, so it was withdrawn. The flip-flop and the slicer, which already miss their
+targets at slow, miss them by more at slow_cold, where the slicer's clock-to-q for a 5 mV input
+exceeds the 625 ps before the even capture. The converter misses its own target at slow_cold by
+0.5 ps, and the pad fall time exceeds 120 ps by 1 ps there. Each failure is in section 5 of
+`doc/failures.rst`, and each that is open stands in `signoff/pending` under a key starting with
+`crossed_`. The driver edge bench itself was mended: it now searches its own trim code at the
+corner, where it had taken the slow corner's code at every corner at 1.14 V.
+
+The crossing runs, with each bench's locked corners run beside them and the withdrawn preamp
+attempt, took about 11,700 CPU seconds. At one corner a bench costs under 3 CPU seconds
+(`mux2_edges`, `driver_pd_ohm`, `rx_preamp_ac`, `preamp_cm`), 3 to 6 (`rx_bias_start`,
+`conv`, `driver_odt_ohm`), 14 to 22 (`rx_slicer_resolve`, `div2_toggle`, `driver_edge`), 40
+(`gate`), 57 (`dff_timing`), 240 (`rx_vref`), 340 (`strobe`) or 360 (`deser_burst`).
