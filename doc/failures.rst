@@ -154,15 +154,16 @@ The shortest design bench of each block was run once at the crossed corners of
    ``strobe`` at slow_cold, fast_hot_low and fs with each preamp.
 
 5.3 Deserialiser word counter races through
-   Symptom: ``deser_burst`` at fast_hot_low gives 37 words instead of 19, with 424 bit errors;
-   the other eight corners give 19 words and no error. Cause: the word counter's first ``div2``
+   Symptom: ``deser_burst`` at fast_hot_low gives 37 words instead of 19, with 424 bit errors,
+   and so does the fast corner at 125 C with 1.20 V and 1.26 V. The other eight corners, and sf
+   and fs at 125 C and 1.14 V, give 19 words and no error. Cause: the word counter's first ``div2``
    is clocked by ``ckbd`` and ``ckd``, which come from two delay chains and are both low for
    about 410 ps of every 1250 ps strobe cycle. Both transmission gates of ``div2`` conduct
    through their PMOS halves in that window, and at this corner the loop toggles through, so
    ``count1`` follows ``ckbd`` instead of halving it (15 rises in 23 ns, against 8 at typical).
    Fix: open; the counter needs a complementary clock pair, for example ``ckbd`` and its own
-   inverse. Runs: ``deser_burst``, nine corners; a 23 ns run of ``rx_deser`` alone with the same
-   strobe at fast_hot_low and typical.
+   inverse. Runs: ``deser_burst``, nine corners and the fast corner at 125 C; a 23 ns run of
+   ``rx_deser`` alone with the same strobe at fast_hot_low and typical.
 
 5.4 Flip-flop setup plus clock-to-q at slow and cold
    Symptom: ``dff`` setup plus clock-to-q is 225 ps at slow_cold (setup 100 ps, clock-to-q
@@ -183,10 +184,11 @@ The shortest design bench of each block was run once at the crossed corners of
 
 5.7 Converter duty error at slow and cold
    Symptom: ``dqs_conv`` alone shows a 15.5 ps duty error at slow_cold, against its 15 ps target
-   (9.0 ps at slow). Cause: the input pairs and tails of the converter work in triode at the
+   (9.0 ps at slow), and 15.0 ps at sf, -40 C and 1.14 V. Cause: the input pairs and tails of the converter work in triode at the
    cold slow corner, and the output's falling delay is 16 ps longer than its rising delay. Fix:
    none. Driven by the preamp in the strobe bench, the error at the slicer clocks is 13.1 ps at
-   slow_cold, within budget. Runs: ``conv`` and ``strobe``, slow_cold.
+   slow_cold and 3.0 ps at sf, -40 C and 1.14 V, within budget. Runs: ``conv`` and ``strobe``,
+   slow_cold and sf at -40 C and 1.14 V.
 
 5.8 Pad fall time at slow and cold
    Symptom: the pad's 20-80% fall time is 121 ps at slow_cold, against the 60 to 120 ps target.
