@@ -198,14 +198,16 @@ Table 4. Shortest bench of each block at the crossed corners (schematic)
 | `dqs_gate` | `gate` | strobe pulses passed of 4; narrowest pulse (ps) | 4; 611 | 4; 603 | 4; 611 | 4; 611 | 4; 613 | 4; 610 | 4; no runt |
 | `rx_deser` | `deser_burst` | words of 19; bit errors | 19; 0 | **37; 424** | 19; 0 | 19; 0 | 19; 0 | 19; 0 | 19; 0 |
 
+The strobe delay line is monotonic at every corner run. The mux2's delays from the clock to
+rising and to falling data differ by 26.9 ps at slow_cold (15.8 ps at slow), while its rise and
+fall times, which its target names, match within 4.6 ps.
+
 The sf and fs rows are at 1.20 V and 25 C. Those two processes were also run at 1.14 V, at
 -40 C for `mux2_edges`, `dff_timing`, `rx_slicer_resolve`, `conv` and `strobe`, and at 125 C for
 `mux2_edges`, `conv` and `deser_burst`. Their figures lie within those of slow and slow_cold.
 The converter's own duty error is 15.0 ps at sf and -40 C, while the strobe bench gives 3.0 ps
-at the slicer clocks there. The deserialiser gives 19 words and no error at sf and fs at
-125 C, but fails as at fast_hot_low on the fast corner at 125 C with 1.20 V and 1.26 V. The strobe delay line is monotonic at every corner run. The mux2's delays from the clock to
-rising and to falling data differ by 26.9 ps at slow_cold (15.8 ps at slow), while its rise and
-fall times, which its target names, match within 4.6 ps.
+at the slicer clocks there. The deserialiser gives 19 words and no error at sf and fs at 125 C,
+but fails as at fast_hot_low on the fast corner at 125 C with 1.20 V and 1.26 V.
 
 At the crossings, the deserialiser fails outright at fast_hot_low, because its word counter's
 first divider races through while both of its delayed clocks are low. The preamp loses its gain at
@@ -219,8 +221,9 @@ exceeds the 625 ps before the even capture. The converter misses its own target 
 `crossed_`. The driver edge bench itself was mended: it now searches its own trim code at the
 corner, where it had taken the slow corner's code at every corner at 1.14 V.
 
-The crossing runs, with each bench's locked corners run beside them and the withdrawn preamp
-attempt, took about 11,700 CPU seconds. At one corner a bench costs under 3 CPU seconds
-(`mux2_edges`, `driver_pd_ohm`, `rx_preamp_ac`, `preamp_cm`), 3 to 6 (`rx_bias_start`,
-`conv`, `driver_odt_ohm`), 14 to 22 (`rx_slicer_resolve`, `div2_toggle`, `driver_edge`), 40
-(`gate`), 57 (`dff_timing`), 240 (`rx_vref`), 340 (`strobe`) or 360 (`deser_burst`).
+The crossing runs, with each bench's locked corners run beside them, the sf, fs and fast runs
+at other supplies and temperatures and the withdrawn preamp attempt, took about 15,000 CPU
+seconds. At one corner a bench costs under 3 CPU seconds (`mux2_edges`, `driver_pd_ohm`,
+`rx_preamp_ac`, `preamp_cm`), 3 to 6 (`rx_bias_start`, `conv`, `driver_odt_ohm`), 14 to 22
+(`rx_slicer_resolve`, `div2_toggle`, `driver_edge`), 40 (`gate`), 57 (`dff_timing`), 240
+(`rx_vref`), 340 (`strobe`) or 360 (`deser_burst`).
