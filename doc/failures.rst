@@ -140,18 +140,18 @@ The shortest design bench of each block was run once at the crossed corners of
 
 5.2 Preamp gain lost at a high input common mode
    Symptom: at fast_hot_low the preamp's DC gain is 0.89 at a 1.08 V input common mode, against 2
-   or more from 0.60 to 1.08 V (2.72 at 0.60 V, 2.65 at 0.84 V). The AC gain is 8.5 dB at
-   0.84 V and -1.1 dB at 1.08 V. Cause: the constant-gm bias raises the
-   tail current with temperature, and with the fast corner's resistors the load drop reaches
-   0.44 V. The drains of the input pair then sit at 0.68 V, below gate less threshold for a
-   1.08 V common mode. Attempt: an input pair of 32 um and a tail of nine times the bias diode
-   (16 um and sixteen times in the cell) keep the DC gain at 2.2 or more at all nine corners,
-   2.22 at fast_hot_low and 1.08 V. The same change raises the preamp's output common mode at
-   slow_cold from 0.95 V to 1.03 V, where ``dqs_conv`` has no headroom, and the duty error at
-   the slicer clocks rose from 13.1 ps to 37.9 ps (16.8 ps at fs), against the 15 ps budget. The attempt was
-   withdrawn. Fix: open; the converter must take a higher input common mode, or the preamp's load
-   drop must hold over temperature. Runs: ``preamp_cm`` and ``rx_preamp_ac``, all nine corners;
-   ``strobe`` at slow_cold, fast_hot_low and fs with each preamp.
+   or more from 0.60 to 1.08 V (2.72 at 0.60 V, 2.65 at 0.84 V). The AC gain is 8.5 dB at 0.84 V
+   and -1.1 dB at 1.08 V. Cause: the constant-gm bias raises the tail current with temperature,
+   and with the fast corner's resistors the load drop reaches 0.44 V. The drains of the input
+   pair then sit at 0.68 V, below gate less threshold for a 1.08 V common mode. Attempt: an input
+   pair of 32 um and a tail of nine times the bias diode (16 um and sixteen times in the cell)
+   keep the DC gain at 2.2 or more at all nine corners, 2.22 at fast_hot_low and 1.08 V. The same
+   change raises the preamp's output common mode at slow_cold from 0.95 V to 1.03 V, where
+   ``dqs_conv`` has no headroom, and the duty error at the slicer clocks rose from 13.1 ps to
+   37.9 ps (16.8 ps at fs), against the 15 ps budget. The attempt was withdrawn. Fix: open; the
+   converter must take a higher input common mode, or the preamp's load drop must hold over
+   temperature. Runs: ``preamp_cm`` and ``rx_preamp_ac``, all nine corners; ``strobe`` at
+   slow_cold, fast_hot_low and fs with each preamp.
 
 5.3 Deserialiser word counter races through
    Symptom: ``deser_burst`` at fast_hot_low gives 37 words instead of 19, with 424 bit errors,
