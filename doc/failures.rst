@@ -185,11 +185,11 @@ The shortest design bench of each block was run once at the crossed corners of
 
 5.7 Converter duty error at slow and cold
    Symptom: ``dqs_conv`` alone shows a 15.5 ps duty error at slow_cold, against its 15 ps target
-   (9.0 ps at slow), and 15.0 ps at sf, -40 C and 1.14 V. Cause: the input pairs and tails of the converter work in triode at the
-   cold slow corner, and the output's falling delay is 16 ps longer than its rising delay. Fix:
-   none. Driven by the preamp in the strobe bench, the error at the slicer clocks is 13.1 ps at
-   slow_cold and 3.0 ps at sf, -40 C and 1.14 V, within budget. Runs: ``conv`` and ``strobe``,
-   slow_cold and sf at -40 C and 1.14 V.
+   (9.0 ps at slow), and 15.0 ps at sf, -40 C and 1.14 V. Cause: the input pairs and tails of
+   the converter work in triode at the cold slow corner, and the output's falling delay is 16 ps
+   longer than its rising delay. Fix: none. Driven by the preamp in the strobe bench, the error
+   at the slicer clocks is 13.1 ps at slow_cold and 3.0 ps at sf, -40 C and 1.14 V, within
+   budget. Runs: ``conv`` and ``strobe``, slow_cold and sf at -40 C and 1.14 V.
 
 5.8 Pad fall time at slow and cold
    Symptom: the pad's 20-80% fall time is 121 ps at slow_cold, against the 60 to 120 ps target.
