@@ -29,23 +29,28 @@ the run or test that covers it.
      - ``rx_deser`` loads each word on a delayed copy of the strobe edge that completes it and
        gives ``rclk`` one edge per word. The bench DRAM stops the strobe after the postamble.
      - Lane bench, read burst: ``read_words`` and ``read_bits`` count every word that left the
-       deserialiser. The logic-bench check that every word reaches the FIFO waits for the logic.
+       deserialiser. Logic-bench case ``every_word_reaches_clk``: three user reads give nine
+       16-bit words on every pin, every bit equal from bit 0, with each pin's ``rclk`` at its
+       own skew (0 to 3.1 ns).
    * - 2
      - At slow, the strobe-only delay at code 0 is 1.5 to 1.9 UI, so the slip-1 eye lay below
        code 0 and training found no window, or centred 0.12 UI off. A slip of 1 also lost bit 0.
      - high
      - Every pin accepts slips of 0 to 7 bits; the common window is the first whole eye in code
        order; the strobe bench prints s0 at every corner.
-     - Lane bench at slow (pending); strobe bench (not built yet); logic-bench cases with slip 3
-       and with a window cut at code 63 (not built yet).
+     - Lane bench at slow (slip 4 at the logic's codes); bench ``strobe``, s0 of 3.23, 2.25
+       and 1.63 UI at slow, typical and fast; logic-bench cases ``slip_three_on_one_pin`` (pin
+       2 stored 3 bits from the others) and ``window_cut_at_63`` (fast parameters, truncated
+       flag, centre of the widest cut window).
    * - 3
      - The slicer trim spans about 60 mV, less than half the eye, so a trim sweep on live data
        found no failing code and returned full-scale trim, 30 mV at the pad.
      - high
      - Signed slicer codes; Vref swept with even and odd bits scored apart; Vref parked on each
        failing edge while each trim is swept to its own switching code; trim set midway.
-     - Offset bench with 20 mismatch samples (not built yet); logic-bench case with unequal
-       slicer offsets in both orders (not built yet).
+     - Logic-bench case ``slicer_offsets_both_orders``: the trims equal the bench's own run of
+       the procedure, and the even-minus-odd trim moves against the offset in both orders. The
+       offset bench with 20 mismatch samples is not built yet (pending ``offset_bench``).
    * - 4
      - The wake budget was mis-added (1.85 us, not 1.6 us), and checks at plus and minus 2 codes
        see drift only when 0.04 UI of margin is left.
@@ -54,8 +59,8 @@ the run or test that covers it.
        2 codes; at most three retries; a failing wake raises a retrain request.
      - Row ``wake``: bench ``model`` at every corner prints ``wake_ns``, the start-up from the
        block runs plus the RTL's worst wake of a gate check and eight strobe checks on the model
-       (1830, 1820 and 1790 ns at slow, typical and fast). The case with the centre drifted by
-       several codes belongs to the logic bench.
+       (1830, 1820 and 1790 ns at slow, typical and fast). Logic-bench case
+       ``wake_recentres_after_drift``.
    * - 5
      - A 3.5% trim step, and a search that stops one step past the crossing in the same
        direction for both units, put the ODT at 53.7 ohm, under the 54 ohm limit.
@@ -63,9 +68,11 @@ the run or test that covers it.
      - Ballast share keeps the untrimmed spread within 0.78 to 1.25, so each step is 2% or less;
        each search ends on the nearer code; ODT resistance at 0.84 V within 2% of that at
        VDDQ/2.
-     - ZQ bench at every corner (not built yet); logic-bench case with the crossing between two
-       codes, from both sides (not built yet). The unit benches ``driver_pd_ohm`` and
-       ``driver_odt_ohm`` print the step and the 0.84 V to VDDQ/2 ratio now.
+     - Bench ``zq`` at every corner (rows ``driver_ohm``, ``odt_ohm`` and ``zq_model_codes``);
+       logic-bench cases ``zq_crossing_from_above`` and ``zq_crossing_from_below``; the Icarus
+       test ``tests/test_zq_ctrl.py``, with crossings between codes in both orders. A comparator
+       gives only a sign, so the pull-down ends on the strong side of its crossing and the
+       pull-up on the weak side, and their errors do not add in the termination.
    * - 6
      - The model measured no unit resistance, comparator or slicer threshold per code, so
        training on the model could not converge, and the lane ran codes that nothing chose.
@@ -74,8 +81,8 @@ the run or test that covers it.
        each slicer threshold per code; ZQ runs first on the model.
      - Bench ``model`` measures the units, the ZQ comparator and the slicer thresholds per code
        at every corner, runs the logic's training on the model and prints the codes it finds.
-       The lane still runs stand-in codes from its own transistor search, listed as
-       ``codes_from_logic``.
+       Bench ``lane`` repeats those runs, trains on them, and runs its transistor bursts at the
+       codes that the logic found, at typical, slow and fast.
 
 2 Cases of the second reading
 -----------------------------
@@ -101,8 +108,9 @@ Table 2 lists the five cases of the second reading, checked against the lane as 
        with the burst from bit 0, the surplus samples being dropped by an offset of 0 to 8 samples. A bit
        that is not captured is either an error or missing from ``read_bits``.
      - Row ``read_first_sample_before_bit0`` of ``signoff/dqbyte.toml`` (lane bench,
-       ``read_offset_bits`` at least 1) with ``prbs_read_bits`` and ``prbs_read_errors``. A
-       16-bit burst from bit 0 is left to the logic bench, which is not built yet.
+       ``read_offset_bits`` at least 1) with ``prbs_read_bits`` and ``prbs_read_errors``.
+       Logic-bench case ``short_burst_from_bit0``: a 16-bit burst reads bits 0 to 15, because
+       ``rd_unpack`` keeps the last k samples of the preamble word at slip k.
    * - 2
      - Nothing times the strobe gate to the preamble and postamble. Between reads both DQS pads
        sit at VDDQ, and the control logic runs on the 10 ns clock, so ``en`` placed from it can
@@ -110,10 +118,12 @@ Table 2 lists the five cases of the second reading, checked against the lane as 
      - high
      - Partly fixed. The transistor cell ``gate_ctl`` captures the logic's word-clock enable on
        ck90, shifts it by 0 to 3 cycles and retimes it on one of the four 800 MHz phases, so the
-       gate opens in the static preamble and closes before the postamble ends. The read latency
-       is a stand-in code from the lane bench until the logic trains it.
-     - Rows ``read_words`` and ``read_false_edges`` of ``signoff/dqbyte.toml`` (lane bench, three
-       corners). The logic's training of the latency is pending as ``gate_timing``.
+       gate opens in the static preamble and closes before the postamble ends. The logic trains
+       the latency on the model and re-checks it at wake. Still open: the logic holds its
+       enable 22 word-clock cycles, where the cell closes inside the postamble only after 19.
+     - Rows ``read_words`` and ``read_false_edges`` of ``signoff/dqbyte.toml`` (lane bench at
+       the logic's gate code, three corners, with a 19-cycle bench enable). Pending as
+       ``gate_timing`` for the enable's length.
    * - 3
      - The write strobe driver could not be turned off, so during reads the slice's own pull-downs
        toggled DQS at 800 MHz against the DRAM's strobe.
@@ -128,20 +138,125 @@ Table 2 lists the five cases of the second reading, checked against the lane as 
      - Wake can pass both checks at the wrong slip after a drift of half a UI, because each check
        accepts any slip from 0 to 7.
      - medium
-     - Not built yet. During wake the training sequencer must accept a check only at each pin's
-       stored slip and count any other slip as a failure.
-     - Pending as ``wake_stored_slip``; a logic-bench case with half a UI of drift during idle
-       is required.
+     - Fixed. A wake or periodic check passes only at each pin's stored slip.
+     - Logic-bench case ``wake_stored_slip``: half a UI of drift raises the retrain request, and
+       a drift of one UI, which puts both checks in the next bit's eye, is refused.
    * - 5
      - The 200 MHz word clock comes from two dividers on the 800 MHz phases and can start in any of
        four phases, so the 100 MHz to 200 MHz crossing is timed as aligned when it is not.
      - high
-     - Still open. ``ser8`` releases the divider reset through two flip-flops on the 800 MHz
-       clock, which removes a runt or metastable start, but the bench below shows that the word
-       clock's phase still follows the 800 MHz cycle in which reset is released. The fix that
-       remains is to make the 100 MHz clock by dividing the word clock by two and constrain it
-       as a generated clock, or to cross through a small asynchronous FIFO. Both belong to the
-       logic and its flow, which are not built yet.
-     - Design bench ``ser8_reset_phase`` (``benches/tx_logic.toml``) releases reset in four
-       successive 800 MHz cycles and prints a phase spread of 3750 ps (three cycles) at typical,
-       slow and fast. Pending as ``clk_from_wclk``.
+     - Fixed in the logic. The 100 MHz clk is ``wclk`` divided by two in ``phy_byte`` behind a
+       reset synchroniser on ``wclk``, so every clk edge is a known ``wclk`` edge whatever phase
+       the word clock takes, and ``wr_pack`` takes each word a whole word-clock period after its
+       launch. Its generated-clock constraint belongs to the flow (pending ``flow``).
+     - Logic-bench case ``clk_from_wclk`` releases reset at four ``wclk`` phases and sees the
+       bytes in order each time. Design bench ``ser8_reset_phase`` still shows the word clock's
+       phase spread of 3750 ps, which this fix makes harmless.
+
+3 Findings of the review of the changed plan
+--------------------------------------------
+
+After the first lane, the plan gained a read-gate timing scheme, a 100 MHz clock derived from the
+word clock, a ZQ loop closed in one transient with the RTL in d_cosim, a CPU budget, and a narrower
+claim on the strobe's tracking. Table 3 lists the five findings of that review.
+
+.. list-table:: Table 3. Findings of the review of the changed plan
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 7
+     - The deserialiser forms words by counting the strobe edges that the gate passes. Opened in
+       the static preamble, 152 edges pass (19 words, the first holding preamble samples).
+       Opened at fast just before edge -3, 147 pass, three edges stay in the deserialiser and
+       the next burst's framing moves by three bits while the stored slip assumes the old count.
+     - high
+     - The gate opens in the one-tCK static preamble. ``gate_ctl`` holds the deserialiser's word
+       counter in reset for one 800 MHz cycle from the opening, so the count restarts every
+       burst. A burst of 152 edges ends in the counter's reset state, so the restart adds no
+       word, and the word register keeps its own reset, so the last word stays. The first word
+       holds the preamble samples and ``rd_unpack`` drops all but the data bits in it. Gate
+       latency and slip are stored as a pair by the training logic, whose gate step counts the
+       words and the framing delivered at each of the 16 gate codes.
+     - Rows ``read_words`` (exactly 19) and ``read_false_edges`` (0) of
+       ``signoff/dqbyte.toml``: lane bench at typical, slow and fast at the logic's gate code,
+       19 words and one run of 152 strobe edges at each corner. Logic-bench case
+       ``gate_one_step_early_and_late``. Open: the logic's enable lasts 22 word-clock cycles
+       where the cell needs 19 (pending ``gate_timing``).
+   * - 8
+     - The logic's enable changes on word-clock edges, so a flop on one 800 MHz phase can open
+       the gate only within one 1.25 ns span of each 5 ns period, and a capture margin of
+       0.2 ns is lost to the 0.4 ns that the enable's arrival moves from typical to slow.
+     - high
+     - ``gate_ctl`` captures the enable on the ck90 edge 1.56 ns after the ck0 edge that made
+       the word clock. The dividers' own delay, 410 ps or more, keeps it clear of the ck90 edge
+       before. It is then moved to ck0, shifted by 0 to 3 cycles and retimed on ck0, ck90,
+       ck180 or ck270 through one shared flip-flop and clock select, so 16 codes place the
+       opening in 312.5 ps steps anywhere in the word-clock period. A first design captured on
+       ck0 and kept only 174 ps of setup slack at slow. Wake re-checks the latency.
+     - Lane bench at typical, slow and fast: the gate opened 354 to 489 ps into the 1,250 ps
+       static preamble at the logic's gate code 9. Design bench ``gate_timing``
+       (``benches/gate.toml``): setup slack 486 ps or more and hold slack 243 ps or more, steps
+       309 to 316 ps, at typical, slow, fast, ss at -40 C and ff at 125 C and 1.14 V.
+   * - 9
+     - With the 240 ohm reference tied to VDDQ on the one comparator node, adding the ODT
+       replica gives 1.2 x 240 / (240 + 240 || R_pu), above 0.60 V for every code, so the
+       pull-up search never flips the comparator.
+     - medium
+     - The pull-up is searched on an inner node against a second pull-down replica held at the
+       calibrated code, with its own ``zq_comp``.
+     - Bench ``zq`` at every corner: ``zq_ctrl`` in d_cosim against the transistor comparators
+       and replicas in one transient (rows ``driver_ohm``, ``odt_ohm`` and ``zq_model_codes``),
+       and once at the six crossed corners of ``benches/zq_crossed.toml``.
+   * - 10
+     - The lane was budgeted at 25 CPU minutes a corner while it measured 38, so the budget
+       came to about 198 CPU minutes, over the 180 minute cap.
+     - medium
+     - The lane drops the searches that the model replaces (its own unit, strobe and probe
+       runs) and the serialiser that sits idle in every read deck, and takes its codes from the
+       logic on the model.
+     - ``.ci/run`` prints its wall time and CPU minutes. The lane at the logic's codes, model
+       runs included, cost 24.8, 24.6 and 26.0 CPU minutes at typical, slow and fast (bench
+       ``lane``, schematic).
+   * - 11
+     - Only the preamp is shared by strobe and data. The rest of the strobe path, about 2.2 ns
+       of open-loop CMOS at typical, moves the sampling point with voltage and temperature
+       after training, and only wake re-centred it.
+     - medium
+     - The tracking claim is narrowed to the receiver's delay. The logic re-centres the strobe
+       periodically between bursts with the two-code check that wake uses, and the model
+       prints the drift and the margin that is left.
+     - Row ``model_margin_after_drift`` of bench ``model``: the strobe path is run again at
+       codes 0 and 63 at the other end of the temperature range, and the margin left at the
+       trained code after that drift is 73, 137 and 101 ps at slow, typical and fast. The model
+       also prints the re-centre interval at an assumed 1 C/ms. Logic-bench case
+       ``periodic_check_catches_drift``.
+
+4 Changes to the architecture during design
+-------------------------------------------
+
+Table 4 lists the changes that the design made to the plan's block list, each with the case
+that forced it.
+
+.. list-table:: Table 4. Changes to the architecture
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The leaf cells held no static select, and ``mux2`` holds its ``d1`` input while its
+       select is high, so it cannot serve as a static 4:1 select for the gate's shift and phase.
+     - medium
+     - New leaf cell ``sel4``: a transmission-gate 4:1 select with local select inverters and a
+       two-inverter output buffer, used for the shift, the phase data and clock selects, and the
+       counter restart. It is listed in ``[library] cells`` and the lane's cell list.
+     - Design bench ``gate_timing`` (equal steps over 16 codes at five corners) and the lane
+       bench at three corners.

@@ -316,10 +316,13 @@ The shortest design bench of each block was run once at the crossed corners of
    about 410 ps of every 1250 ps strobe cycle. Both transmission gates of ``div2`` conduct
    through their PMOS halves in that window, and at this corner the loop toggles through, so
    ``count1`` follows ``ckbd`` instead of halving it (15 rises in 23 ns, against 8 at typical).
-   Fix: open; the counter needs a complementary clock pair. With an inverter on ``ckbd`` in place
-   of ``ckd``, the 23 ns run below halves ``ckbd`` at fast_hot_low and slow_cold; the whole burst
-   has not been run with it. Runs: ``deser_burst``, nine corners and the fast corner at 125 C; a
-   23 ns run of ``rx_deser`` alone with the same strobe at fast_hot_low, slow_cold and typical.
+   Fix: the counter's complementary clock is now an inverter on ``ckbd`` itself, and the ``ck``
+   chain stays only as that phase's matching load. ``deser_burst`` then gives 19 words and no
+   error at fast_hot_low and at typical, slow and fast. The case is not a row of the
+   configuration yet, because that bench's in-deck measurements have no known-answer tests, so it
+   stays listed. Runs: ``deser_burst``, nine corners and the fast corner at 125 C, before the fix;
+   ``deser_burst`` at fast_hot_low, typical, slow and fast, after it; the lane bench at three
+   corners in CI, after it.
 
 9.4 Flip-flop setup plus clock-to-q at slow and cold
    Symptom: ``dff`` setup plus clock-to-q is 225 ps at slow_cold (setup 100 ps, clock-to-q

@@ -43,7 +43,12 @@ xodd4  odd3  ckbd rstb odd4  vdd vss dff
 * The count restarts at every gate opening, in the static preamble. A burst of
 * 152 edges ends in the reset state, so the restart adds no load edge, and the
 * sample pairs and word register keep their own reset so the last word stays.
-xcount1 ckbd     ckd    restartb count1 count1b vdd vss div2
+* The counter's complement is taken from ckbd itself. The ck chain's ckd was
+* low together with ckbd for about 410 ps a cycle at ff and 125 C, and the
+* first divider ran through; the chain stays as the ck phase's matching load.
+xmp_ckn  ckbdn   ckbd   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xmn_ckn  ckbdn   ckbd   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcount1 ckbd     ckbdn  restartb count1 count1b vdd vss div2
 xcount2 count1b  count1 restartb count2 count2b vdd vss div2
 
 * word load clock
@@ -83,7 +88,8 @@ xmn_rc4  rclk    rclk_c  vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 * estimated wiring
 cw_ck     ck     vss 2f
 cw_ckb    ckb    vss 2f
-cw_ckd    ckd    vss 3f                                    $ to the counter only
+cw_ckd    ckd    vss 3f                                    $ matching load only
+cw_ckbdn  ckbdn  vss 2f
 cw_ckbd   ckbd   vss 12f                                   $ spine along the ten flops
 cw_ck_b   ck_b   vss 0.5f
 cw_ckb_b  ckb_b  vss 0.5f

@@ -157,35 +157,39 @@ from the last typical lane run.
 ## 4 The lane bench
 
 The lane bench runs as a command bench of `signoff/dqbyte.toml` at every corner. It reads the
-corner's model header and the listed cells from signoff and runs these decks in its own run
-folder, one ngspice thread each:
+corner's model header and the listed cells from signoff and runs these steps in its own run
+folder, one ngspice thread a deck:
 
-1. The serialiser alone after reset, for the phase of the 200 MHz word clock.
-2. One of each termination unit at every trim code (DC), for the unit codes.
-3. The strobe delay line at codes 0 and 63 (transient). The codes between are interpolated,
-   because the line adds one equal unit a code.
+1. The model's block runs at the corner and the lane model built from them (`model/bench.py`,
+   the same code as the bench `model`, section 8).
+2. The logic's training and one wake on that model, in Icarus (`benches/logic_train.py`). The
+   lane takes the codes that the logic found: pull-down, ODT, strobe and gate codes, and pin 0's
+   Vref code, slicer trims and slip, because the transistor lane is pin 0.
+3. The serialiser alone after reset, for the phase of the 200 MHz word clock.
 4. The gate timing cell alone at code 0, for its opening instant.
-5. A 16-bit read probe at strobe code 0 (`benches/lane_read.sp`), for the strobe's path to the
-   gate and the eye position at the slicer input.
-6. The write burst (`benches/lane_write.sp`): 18 words into `ser8`, the write strobe from
+5. The write burst (`benches/lane_write.sp`): 18 words into `ser8`, the write strobe from
    `ser_dqs`, both drivers, the read side's terminations held off on the pads, the channel with
    two PRBS neighbours, and the bench DRAM with 60 ohm to VDDQ. The DRAM samples DQ at every
    crossing of the received strobe against 0.70 VDDQ.
-7. The 144-bit read burst (`benches/lane_read.sp`) through the whole read lane, with the 800 MHz
+6. The 144-bit read burst (`benches/lane_read.sp`) through the whole read lane, with the 800 MHz
    phases running and the write enable low. The bench DRAM drives 40 ohm pull-downs with 80 ps
    edges, a static preamble of one tCK, eight toggling strobe edges before bit 0, and a postamble
    of 0.5 tCK, after which the strobe stops.
+7. The model's eye on the read burst's own bits and neighbours (`model.compare`), against the
+   transistor eye at the slicer input.
 
 The read gate is timed by the transistor cell `gate_ctl`. The bench drives the logic's gate enable
 as a source through 100 ohm with 100 ps edges, launched 300 ps after a word-clock edge and held
-for 19 word-clock periods, and the DRAM sends bit 0 10.75 ns after that edge. The cell captures
-the enable on ck90, shifts it by 0 to 3 cycles of ck0 and retimes it on one of the four phases,
-so gate code g = 4 shift + phase moves the opening in steps of 312.5 ps. With the opening in the
-static preamble and 19 periods of enable, the closing falls between the last rising strobe edge and
-the end of the postamble. The same cell restarts the deserialiser's word count for one cycle from
-the opening, so 152 strobe edges give 19 words, the first holding eight preamble samples. The read
-deck leaves out the DQ serialiser, whose output is static during reads, and holds the
-predriver's input at its idle level through 100 ohm.
+for 19 word-clock periods. The bench DRAM's read latency puts its first toggling preamble edge
+2.5 ns after the cell's opening at code 0, the read alignment that the model assumes, so a gate
+code opens the gate at the same place in the lane as in the model that trained it. The cell
+captures the enable on ck90, shifts it by 0 to 3 cycles of ck0 and retimes it on one of the four
+phases, so gate code g = 4 shift + phase moves the opening in steps of 312.5 ps. With the opening
+in the static preamble and 19 periods of enable, the closing falls between the last rising strobe
+edge and the end of the postamble. The same cell restarts the deserialiser's word count for one
+cycle from the opening, so 152 strobe edges give 19 words, the first holding eight preamble
+samples. The read deck leaves out the DQ serialiser, whose output is static during reads, and
+holds the predriver's input at its idle level through 100 ohm.
 
 The design bench `gate_timing` (`benches/gate.toml`, outside CI) runs sixteen copies of the cell,
 one at each gate code, from the word clock of `ser8` and a transistor launch flop on it. Its
@@ -208,29 +212,19 @@ Table 3. Gate timing cell (bench `gate_timing`, schematic, 16 codes in one run)
 | Closing error, largest over the codes (ps) | 27 | 19 | 15 | 32 | 15 |
 | Restart pulse, after the opening and long (ps) | 215, 1335 | 153, 1306 | 111, 1287 | 212, 1337 | 139, 1297 |
 
-Adding the steps of Table 3 to the lane's openings of Table 1 puts codes 7 to 10 in the static
-preamble at each of the three corners. Lower codes open while the strobe still floats, and higher
-codes inside the toggling preamble. This is derived, because the lane runs one code a corner.
+With the model's read alignment, gate codes 8 to 11 open in the static preamble at every corner
+(bench `model`, figures `gate_first_code` and `gate_last_code`). Lower codes open while the strobe
+still floats, and higher codes inside the toggling preamble. The logic chose code 9 at all three
+corners, and the lane's gate opened 354 to 489 ps into the 1,250 ps static preamble (Table 1).
 
 Both bursts are compared with the bits sent from bit 0. The DRAM's first latched bit must be bit 0
 of the write burst. In the read burst the preamble samples and the slip of the strobe code are
 taken up by an offset of 0 to 8 samples, so a bit that was never sampled counts as an error or is
 missing from `read_bits`. The row `read_words` holds the words per burst at exactly 19, and
 `read_false_edges` counts the edges at the deserialiser's clock outside the burst's run of 152
-(`dqlane.measure.strobe_burst_edges`). The write and read bursts run side by side, and so do
-the strobe line and the probe. At typical the lane took 1,372 CPU seconds for its 288 burst bits,
-with the search and probe runs, which is 4.8 CPU seconds a bit (1,228 seconds and 4.3 a bit at
-slow, 1,111 seconds and 3.9 a bit at fast). Of the typical figure, the read burst took 869
-seconds, the write burst 237 and the probe 217. The bench as it was before the gate timing cell
-took 1,665 CPU seconds at typical on this machine under a heavier load, and the read burst of
-two slow runs of the same design took 555 and 700 seconds, so CPU figures here are good to about
-25%. The read burst evaluates
-about 1,900 devices at every time point.
-
-The codes come from one function, `lane_codes()` in `benches/lane.py`, which returns the pull-down,
-ODT, Vref, signed slicer trim, strobe, gate and slip codes. Until the training logic finds them on
-the model, it runs the stand-in search of section 2. When the logic's codes replace that search,
-the unit, strobe line, gate cell and probe runs go with it, about 260 CPU seconds at typical.
+(`dqlane.measure.strobe_burst_edges`). The write and read bursts run side by side. The read
+burst evaluates about 1,900 devices at every time point and takes about two thirds of the lane's
+CPU time (Table 1 gives the figures of each corner).
 
 The read energy is the byte's, (8 E_DQ + E_DQS) / (8 N), from the supplies of the DQ read path
 (ODT, Vref ladder, preamp, slicers, deserialiser) and of the strobe path (its terminations,
