@@ -96,6 +96,7 @@ class Byte:
         self.memory = {}
         self.reads = []
         self.capture = None
+        self.gate_lengths = []
 
     def use_case(self, case):
         self.lane = LaneModel(self.parameters, case)
@@ -115,6 +116,7 @@ class Byte:
             await RisingEdge(dut.clk)
         cocotb.start_soon(self._reads())
         cocotb.start_soon(self._writes())
+        cocotb.start_soon(self._gate_enable())
         cocotb.start_soon(self._comparator(dut.zq_pad_clk, self._pad))
         cocotb.start_soon(self._comparator(dut.zq_inner_clk, self._inner))
 
@@ -297,7 +299,17 @@ class Byte:
         dut.first_edge_ps.value = edges
         dut.play.value = 1 - int(dut.play.value)
 
-    async def gate_misses(self):
-        misses = int(self.dut.gate_misses.value)
-        self.dut.gate_misses.value = 0
-        return misses
+    async def _gate_enable(self):
+        run = 0
+        while True:
+            await RisingEdge(self.dut.wclk)
+            if int(self.dut.gate_en.value):
+                run += 1
+            elif run:
+                self.gate_lengths.append(run)
+                run = 0
+
+    def gate_enable_lengths(self):
+        """Word-clock cycles of each read gate enable since the last call."""
+        lengths, self.gate_lengths = self.gate_lengths, []
+        return lengths

@@ -169,9 +169,9 @@ async def train_and_check(dut, ledger, corner):
     errors, edges = final_errors(byte, codes)
     ledger.check("gate latency passes 152 strobe edges", edges == 152, f"{edges} edges")
     ledger.check("PRBS read at the trained codes has no error", sum(errors) == 0, errors)
-    misses = await byte.gate_misses()
-    ledger.check("the gate was open for every word", misses == 0,
-                 f"pins with a word outside the gate: {misses:08b}")
+    lengths = byte.gate_enable_lengths()
+    ledger.check("every gate enable lasts the burst's 19 words", lengths and set(lengths) == {19},
+                 f"enable lengths in word-clock cycles: {sorted(set(lengths))}")
 
     # each pin's Vref sits between two failing codes of its own
     bits = byte.memory[3]
@@ -493,7 +493,11 @@ async def every_word_reaches_clk(dut, ledger):
 @case
 async def short_burst_from_bit0(dut, ledger):
     byte, codes, state = await prepared(dut, seed=11)
+    byte.gate_enable_lengths()
     words = await collect_user_read(byte, short=True)
+    lengths = byte.gate_enable_lengths()
+    ledger.check("the short read's gate enable lasts its 3 words", 3 in lengths,
+                 f"enable lengths in word-clock cycles: {lengths}")
     counts = [len(pin_words) for pin_words in words]
     ledger.check("one 16-bit word on every pin", counts == [1] * PINS, counts)
     wrong = [pin for pin in range(PINS)

@@ -80,7 +80,6 @@ module logic_tb;
     logic [7:0][4:0]          burst_count;
     logic [7:0][15:0]         first_edge_ps;
     logic                     play;
-    logic [7:0]               gate_misses;
 
     initial begin
         play        = 1'b0;
@@ -88,7 +87,6 @@ module logic_tb;
         burst_count = '0;
         rclk        = '0;
         read_data   = '0;
-        gate_misses = '0;
     end
 
     for (genvar pin = 0; pin < 8; pin++) begin : playback
@@ -97,7 +95,6 @@ module logic_tb;
             for (int word = 0; word < burst_count[pin]; word++) begin
                 read_data[pin] = burst[(pin * MAX_WORDS + word) * 8 +: 8];
                 #1;
-                if (!gate_en) gate_misses[pin] = 1'b1;
                 rclk[pin] = 1'b1;
                 #2.5;
                 rclk[pin] = 1'b0;

@@ -116,14 +116,15 @@ Table 2 lists the five cases of the second reading, checked against the lane as 
        sit at VDDQ, and the control logic runs on the 10 ns clock, so ``en`` placed from it can
        pass false edges or lose data bits.
      - high
-     - Partly fixed. The transistor cell ``gate_ctl`` captures the logic's word-clock enable on
+     - Fixed. The transistor cell ``gate_ctl`` captures the logic's word-clock enable on
        ck90, shifts it by 0 to 3 cycles and retimes it on one of the four 800 MHz phases, so the
-       gate opens in the static preamble and closes before the postamble ends. The logic trains
-       the latency on the model and re-checks it at wake. Still open: the logic holds its
-       enable 22 word-clock cycles, where the cell closes inside the postamble only after 19.
+       gate opens in the static preamble. The logic holds its enable exactly the burst's words,
+       so the gate closes between the last rising strobe edge and the end of the postamble. The
+       logic trains the latency on the model and re-checks it at wake.
      - Rows ``read_words`` and ``read_false_edges`` of ``signoff/dqbyte.toml`` (lane bench at
-       the logic's gate code, three corners, with a 19-cycle bench enable). Pending as
-       ``gate_timing`` for the enable's length.
+       the logic's gate code, three corners, with the logic's 19-cycle enable as a bench
+       source); the logic bench's check of the enable's length at every training read and at a
+       short read.
    * - 3
      - The write strobe driver could not be turned off, so during reads the slice's own pull-downs
        toggled DQS at 800 MHz against the DRAM's strobe.
@@ -185,8 +186,8 @@ claim on the strobe's tracking. Table 3 lists the five findings of that review.
      - Rows ``read_words`` (exactly 19) and ``read_false_edges`` (0) of
        ``signoff/dqbyte.toml``: lane bench at typical, slow and fast at the logic's gate code,
        19 words and one run of 152 strobe edges at each corner. Logic-bench case
-       ``gate_one_step_early_and_late``. Open: the logic's enable lasts 22 word-clock cycles
-       where the cell needs 19 (pending ``gate_timing``).
+       ``gate_one_step_early_and_late``, and the enable's length of exactly 19 word-clock
+       cycles in every training.
    * - 8
      - The logic's enable changes on word-clock edges, so a flop on one 800 MHz phase can open
        the gate only within one 1.25 ns span of each 5 ns period, and a capture margin of

@@ -278,6 +278,23 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    Fix: ``lane`` takes the serialiser's output as a port, and the read deck holds it at its idle
    level through 100 ohm. The gate timing cell, about 250 devices, now takes a similar share of
    the read deck. Run: ``lane``, typical.
+
+8.4 Read gate enable held three cycles past the burst
+   Symptom: ``phy_byte`` held ``gate_en`` for the burst's words plus three word-clock cycles (22
+   for a 144-bit burst), while ``gate_ctl`` closes the gate exactly as long after its opening as
+   the enable lasted, so the gate stayed open about 15 ns into the floating strobe after the
+   postamble. Cause: the logic bench required the enable to be high at every word's ``rclk``, but
+   the last word's ``rclk`` follows the burst's last strobe edge by the deserialiser's load delay,
+   after the gate must already have closed, and the enable's three cycles of margin met that check.
+   Fix: the
+   enable lasts exactly the burst's words (19, or 3 for a 16-bit read). With the opening in the
+   one-tCK static preamble, the closing then falls between the last rising strobe edge and the end
+   of the postamble. The logic bench now checks the enable's length at every read of a training
+   and of a short read, and the lane bench, which drives the same 19-cycle enable into the
+   transistor cell, checks the opening and closing against the strobe. Runs: ``gate_timing``
+   design bench and ``lane`` at three corners (closing inside the postamble with 19 cycles);
+   ``logic`` with the rclk check (3 failures with 19 cycles) and with the length check (none).
+
 9 Crossed corners
 -----------------
 

@@ -243,8 +243,10 @@ module phy_byte #(
 
     // The read command is taken on the wclk edge that ends clk's high half,
     // as in wr_pack. The gate then opens READ_LATENCY word-clock cycles
-    // later for the burst and three cycles of margin; the transistor cell
-    // places it finer by gate_shift and gate_phase.
+    // later, and the transistor cell places it finer by gate_shift and
+    // gate_phase. The enable lasts exactly burst_words cycles, because the
+    // cell closes the gate that long after it opened it, which falls inside
+    // the postamble only for that length.
     always_ff @(posedge wclk or negedge wclk_rst_n) begin
         if (!wclk_rst_n) begin
             gate_request <= 1'b0;
@@ -255,11 +257,11 @@ module phy_byte #(
             if (gate_request) begin
                 gate_count <= 6'd1;
             end else if (gate_count != 6'd0) begin
-                gate_count <= (gate_count == 6'(READ_LATENCY) + 6'(burst_words) + 6'd3)
+                gate_count <= (gate_count == 6'(READ_LATENCY) + 6'(burst_words))
                               ? 6'd0 : gate_count + 6'd1;
             end
             gate_en <= (gate_count >= 6'(READ_LATENCY)) &&
-                       (gate_count < 6'(READ_LATENCY) + 6'(burst_words) + 6'd3);
+                       (gate_count < 6'(READ_LATENCY) + 6'(burst_words));
         end
     end
 

@@ -30,11 +30,16 @@ between bursts.
                             +----------------+-- dqs_delay 6-bit <-- dqs_gate <-- dqs_rx <-- DQS_t, DQS_c pads
                             ^                                            ^       (rx_preamp + dqs_conv, odt_unit x4 each)
                             +---- count restart ------- gate_ctl (dff x9, sel4 x4) <-- gate enable (wclk), 800 MHz phases
+
+ zq     rtl zq_ctrl <-- zq_comp <-- ZQ pad node: tx_pd_unit replica against 240 ohm to VDDQ (bench)
+                    <-- zq_comp <-- inner node: second tx_pd_unit at the pull-down code against an odt_unit replica
+
+ logic  rtl phy_byte: phy_regs, prbs7, zq_ctrl, train_seq, wr_pack, rd_fifo, rd_unpack (clk = wclk / 2)
 ```
 
 Every box is one SPICE file under `spice/`. The leaf cells listed in `signoff/dqbyte.toml` are
 `mux2`, `div2`, `dff`, `tx_predrv`, `tx_pd_unit`, `odt_unit`, `vref_ladder`, `rx_bias`,
-`rx_preamp`, `rx_slicer`, `dqs_conv`, `dqs_dly_stage`, `dqs_gate` and `sel4`. The levels `ser8`,
+`rx_preamp`, `rx_slicer`, `dqs_conv`, `dqs_dly_stage`, `dqs_gate`, `sel4` and `zq_comp`. The levels `ser8`,
 `ser_dqs`, `rx_deser`, `dqs_delay`, `dqs_rx`, `gate_ctl`, `tx_dq`, `tx_dqs`, `rx_dq`, `rx_dqs` and
 `lane` are built from them and included by the decks.
 
@@ -139,9 +144,9 @@ seconds were taken with the machine's eight cores shared by other runs.
 
 ## 3 Set-up
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages
-pinned in `requirements.txt` (numpy, scipy, matplotlib, scikit-rf 2.2.0, pytest), and the
-machine's `signoff` command. `signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last
+The project needs ngspice 45, Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, Python
+3.11 with the packages pinned in `requirements.txt` (numpy, scipy, matplotlib, scikit-rf 2.2.0,
+pytest, cocotb 2.1.0), and the machine's `signoff` command. `signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last
 line of `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 list `signoff/pending`.
 
@@ -152,7 +157,9 @@ make test        # what CI runs: pytest, then signoff run on every configuration
 
 `make lane CORNER=slow` runs another corner. `make channel` regenerates `channel/channel.sp`, runs
 its ngspice `.ac` and redraws `doc/plots/channel_loss.png`, and `make plots` redraws the eye plots
-from the last typical lane run.
+from the last typical lane run. `make logic` runs the logic bench, `make trace` redraws the
+training trace, and `make model-parameters` regenerates the model's parameter files that the
+logic bench reads.
 
 ## 4 The lane bench
 
@@ -193,13 +200,13 @@ holds the predriver's input at its idle level through 100 ohm.
 
 The design bench `gate_timing` (`benches/gate.toml`, outside CI) runs sixteen copies of the cell,
 one at each gate code, from the word clock of `ser8` and a transistor launch flop on it. Its
-figures are in Table 3. The capture slack is taken at the ck90 edge against the enable's crossing
+figures are in Table 4.1. The capture slack is taken at the ck90 edge against the enable's crossing
 at the cell's input, before the flip-flop's own setup and hold. The opening is counted from the
 ck0 edge that made the launching word-clock edge, and the closing tracks the opening to within
 the given error over two word-clock periods of enable. The restart is the low pulse on the
 deserialiser's counter reset.
 
-Table 3. Gate timing cell (bench `gate_timing`, schematic, 16 codes in one run)
+Table 4.1. Gate timing cell (bench `gate_timing`, schematic, 16 codes in one run)
 
 | Figure | slow | typical | fast | slow, -40 C | fast, 125 C, 1.14 V |
 |---|---|---|---|---|---|
@@ -235,10 +242,12 @@ receiver, gate and delay line) over the 144 bits of the burst.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: leaf cells and levels |
-| `benches/` | the lane bench and its decks, and design benches of each block (`benches/*.toml`) |
+| `rtl/` | the byte's SystemVerilog |
+| `model/` | the lane model: block runs, statistical eye, the model that the logic trains on, parameter files |
+| `benches/` | the lane, model, logic, zq and strobe benches with their decks, and design benches of each block (`benches/*.toml`) |
 | `channel/` | the scikit-rf channel model, the generated `channel.sp` and its ngspice `.ac` check (`netlist_ac.py`) |
 | `dqlane/` | measurements: waveform reader, PRBS, eye, bit comparison, energy, DRAM capture |
-| `tests/` | pytest tests; inputs written here are in `tests/cases/` |
+| `tests/` | pytest tests and the RTL unit test; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review table, design failures, plots |
 
@@ -253,9 +262,10 @@ are estimates only.
 
 ## 6 What is not built yet
 
-The ZQ comparator and calibration, the logic, the strobe, offset and ZQ benches, the drawn
-slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built yet. Each stands
-in `signoff/pending` with its reason, and CI prints that list.
+The offset bench with its mismatch samples, the drawn and extracted slicer, the OpenROAD flow of
+the logic, the IBIS-AMI views and the datasheet are not built yet. Each stands in
+`signoff/pending` with its reason, as do the circuit and layout faults that wait for them and
+the misses of the crossed corners (section 10). CI prints that list.
 
 ## 7 Logic
 
@@ -363,7 +373,7 @@ Table 7.2 lists the ports of `phy_byte`. Packed buses carry pin n in bits [w n +
 | `strobe_code` | out | 6 | static | strobe delay code |
 | `gate_shift`, `gate_phase` | out | 2, 2 | static | gate latency, code 4 shift + phase |
 | `rx_en`, `odt_en` | out | 1, 1 | clk | bias, receivers and Vref on; read termination on |
-| `gate_en` | out | 1 | wclk | read gate window, from `READ_LATENCY` (2) word clocks after the read command for the burst and three word clocks |
+| `gate_en` | out | 1 | wclk | read gate window, from `READ_LATENCY` (2) word clocks after the read command for exactly the burst's words (19, or 3 for a 16-bit read) |
 | `write_valid`, `write_data` | out | 1, 8 x 8 | wclk | write words to the serialisers |
 | `rclk`, `read_data` | in | 8, 8 x 8 | rclk | deserialiser words, one rising `rclk` edge each |
 | `zq_pad_high`, `zq_inner_high` | in | 1, 1 | | ZQ comparator outputs |
@@ -422,7 +432,7 @@ over APB and runs only the steps it tests, except the three trainings.
 
 | Case | Parameters | Checks | Result |
 |---|---|---|---|
-| `train_typical`, `train_slow`, `train_fast` | each set | no error; ZQ codes next to each comparator's crossing; pass map, window, centre and slips equal the bench's scoring; Vref, failing codes and trims equal the bench's run of the procedure; each Vref between failing codes; 152 strobe edges at the gate latency; PRBS read at the trained codes error-free; gate open for every word | pass |
+| `train_typical`, `train_slow`, `train_fast` | each set | no error; ZQ codes next to each comparator's crossing; pass map, window, centre and slips equal the bench's scoring; Vref, failing codes and trims equal the bench's run of the procedure; each Vref between failing codes; 152 strobe edges at the gate latency; PRBS read at the trained codes error-free; every gate enable 19 word-clock cycles long | pass |
 | `zq_reference_open` | typical, reference open | ZQ ends with its error code (code range), codes kept, link not up | pass |
 | `zq_crossing_from_above`, `zq_crossing_from_below` | typical, crossing moved by +0.5 and -0.5 code | pull-down code borders the crossing | pass |
 | `slip_three_on_one_pin` | typical, pin 2 skewed by 3 UI | pin 2 stored 3 bits from the others; PRBS error-free at the trained codes | pass |
@@ -431,7 +441,7 @@ over APB and runs only the steps it tests, except the three trainings.
 | `wake_stored_slip` | typical, drift of half a UI, then one UI | retrain request with the strobe-check error and the centre kept; a drift of one UI, which brings both checks into the next bit's eye, is refused | pass |
 | `slicer_offsets_both_orders` | typical, offsets of 15 to 25 mV in both orders across the pins | no error; Vref and trims equal the bench's run of the procedure; the even-minus-odd trim moves against the even-minus-odd offset on every pin whose trims switched inside the span | pass |
 | `every_word_reaches_clk` | typical | three user reads: nine 16-bit words on every pin, every bit from bit 0 equal to the burst; no FIFO overflow | pass |
-| `short_burst_from_bit0` | typical | a 16-bit burst gives one word a pin holding bits 0 to 15 | pass |
+| `short_burst_from_bit0` | typical | a 16-bit burst gives one word a pin holding bits 0 to 15; its gate enable is 3 word-clock cycles long | pass |
 | `gate_one_step_early_and_late` | typical | with the gate latency one step either way: 152 edges, wake passes, a read from bit 0 without error | pass |
 | `periodic_check_catches_drift` | typical, drift while user reads run | reads clean before the drift and at the end; the periodic check moved the centre; no retrain request | pass |
 | `clk_from_wclk` | typical | reset released at four phases of `wclk`: write bytes leave in order, and clk changes on every `wclk` rising edge | pass |
@@ -549,12 +559,13 @@ Table 8.1. Lane model figures (bench `model`, schematic)
 | Margin left after the drift (ps) | 73 | 137 | 101 | 0 or more (project row) |
 | CPU seconds of the bench, training included | 104 | 102 | 110 | 180 |
 
-The model's slicer-input eye replayed on the lane's own 144-bit read pattern and its two
-neighbours, at the lane's stand-in ODT codes and Vref code 32, is 787 mV and 0.77 UI at slow,
+Before the lane ran the logic's codes, the model's slicer-input eye replayed on the lane's own
+144-bit read pattern and its two neighbours, at the lane's former stand-in ODT codes and Vref
+code 32, is 787 mV and 0.77 UI at slow,
 863 mV and 0.78 UI at typical and 913 mV and 0.79 UI at fast (`model.compare.model_eye` on the
 committed parameter files). Table 1 gives 764, 809 and 907 mV and 0.78, 0.81 and 0.80 UI for
-the transistor lane, so the model is within 7% on height and 4% on width. The lane bench does
-not compare them itself yet, so the rows `model_height` and `model_width` stay pending. The
+the transistor lane, so the model was within 7% on height and 4% on width. The lane bench now makes this
+comparison itself at the logic's codes (rows `model_height` and `model_width`, Table 1). The
 bathtub plot is `doc/plots/bathtub.png` (`doc/plots/bathtub.py`, from the committed parameter
 files).
 
@@ -567,18 +578,60 @@ them, and the sampling margin left on the side it drifts to, found by moving the
 sampling instant until the burst fails, stays positive at every corner. The bench also prints
 the interval between periodic re-centres that keeps that margin, at an assumed temperature slew
 of 1 C per ms (about 240 ms at typical).
-The ZQ comparator and calibration, the logic, the statistical model, the strobe, offset and ZQ
-benches, the drawn slicer, the OpenROAD flow, the IBIS-AMI views and the datasheet are not built
-yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
 
-## 7 Crossed corners
+## 9 ZQ calibration
+
+The ZQ pad carries a pull-down replica (`tx_pd_unit`) against the 240 ohm reference to VDDQ, a
+board resistor that the bench models. A second pull-down replica and an ODT replica (`odt_unit`)
+form an inner node, so the pull-up is set against the calibrated pull-down. Each node has its
+own `zq_comp`: a PMOS preamp with a gain of 8.9 ahead of a StrongARM latch and SR latch,
+compared with VDDQ/2 from its own rppd divider. `zq_ctrl` finds each code in five
+successive-approximation steps, compares both neighbours of the bracket again, and walks one
+code at a time until they agree. The pull-down ends on the strong side of its crossing and the
+pull-up on the weak side, so neither lands a step past it and their errors do not add in the
+termination. An error or time-out keeps the previous codes. The error codes are given in
+Table 9.1.
+
+Table 9.1. zq_ctrl error codes
+
+| error | Meaning |
+|---|---|
+| 0 | codes updated |
+| 1, 3 | time-out in the pull-down or pull-up search |
+| 2, 4 | no crossing between codes 0 and 31 (pull-down or pull-up), as with the reference open |
+
+The bench `zq` (`benches/zq.py`) closes the loop in one ngspice transient, with `zq_ctrl` in
+d_cosim (Icarus) on a 100 MHz bench clock. It then measures six pull-down units at a 0.6 V pad
+and four ODT units at 0.84 V at the codes that the loop found. Its figures are in Table 9.2.
+
+Table 9.2. ZQ figures (bench `zq`, transistors, schematic)
+
+| Figure | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| Pull-down and ODT codes found | 24, 25 | 15, 15 | 7, 6 | |
+| Lane model's codes | 24, 25 | 14, 15 | 7, 7 | |
+| Largest code distance from the model | 0 | 1 | 1 | 1 or less (project row) |
+| Six pull-down units at 0.6 V (ohm) | 39.94 | 39.37 | 39.90 | 36 to 44 |
+| Four ODT units at 0.84 V (ohm) | 59.54 | 59.73 | 60.34 | 54 to 66 |
+| Comparator offset without mismatch (mV) | -0.38 | -0.39 | -0.40 | |
+| CPU seconds | 30 | 29 | 33 | |
+
+Each search takes 84 clk cycles. The model's nearest-code rule differs from the loop's
+bracket rule, which accounts for the distance of one code at typical and fast. The comparator's
+offset over 20 mismatch samples at typical (bench `zq_offset`) is 0.74 mV sigma about a mean of
+-0.24 mV, and its 3 sigma band is -2.47 to 1.99 mV against a limit of 3 mV (project row
+`zq_comp_offset`). Run once at the six crossed corners of section 10 (`benches/zq_crossed.toml`),
+the driver stays within 39.5 to 40.0 ohm and the ODT within 59.7 to 60.4 ohm.
+`doc/plots/zq_trace.png` (`doc/plots/zq_trace.py`) shows the loop at typical.
+
+## 10 Crossed corners
 
 The three locked corners pair the slow process with heat and the fast process with cold. The
 specification's ranges also allow the crossings below, which the locked corners do not reach.
 The shortest design bench of each block was run once at each of them, outside CI, through
 `benches/crossed.toml`, which includes the locked limits and adds these corners.
 
-Table 3. Crossed corners (`benches/crossed.toml`)
+Table 10.1. Crossed corners (`benches/crossed.toml`)
 
 | Corner | Process | VDD, VDDQ | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -590,12 +643,12 @@ Table 3. Crossed corners (`benches/crossed.toml`)
 | `typical_bcs` | tt | 1.20 V | 25 C | bcs |
 
 A bench runs there with, for example,
-`signoff sim benches/crossed.toml deser_burst --corner slow_cold,fast_hot_low -j 2`. Table 4
+`signoff sim benches/crossed.toml deser_burst --corner slow_cold,fast_hot_low -j 2`. Table 10.2
 gives one figure or a pair for each block and corner, with the block's design target. All are
 schematic runs of the benches named. A figure in bold misses its target, or for the Vref ripple
 more than doubles its typical value.
 
-Table 4. Shortest bench of each block at the crossed corners (schematic)
+Table 10.2. Shortest bench of each block at the crossed corners (schematic)
 
 | Block | Bench | Figure | slow_cold | fast_hot_low | sf | fs | typical_wcs | typical_bcs | Target |
 |---|---|---|---|---|---|---|---|---|---|
@@ -625,14 +678,16 @@ The converter's own duty error is 15.0 ps at sf and -40 C, while the strobe benc
 at the slicer clocks there. The deserialiser gives 19 words and no error at sf and fs at 125 C,
 but fails as at fast_hot_low on the fast corner at 125 C with 1.20 V and 1.26 V.
 
-At the crossings, the deserialiser fails outright at fast_hot_low, because its word counter's
-first divider races through while both of its delayed clocks are low. The preamp loses its gain at
+At the crossings, the deserialiser failed outright at fast_hot_low, because its word counter's
+first divider raced through while both of its delayed clocks were low. The counter is now clocked
+by the strobe phase and its own inverse, and `deser_burst` then gives 19 words and no error at
+fast_hot_low, typical, slow and fast (the row of Table 10.2 is from before that mend). The preamp loses its gain at
 a 1.08 V input common mode at fast_hot_low, and the Vref ripple there is 2.7 LSB for the same
 reason. A smaller preamp tail mends the gain but raises the strobe converter's duty error at
 slow_cold to 37.9 ps, so it was withdrawn. The flip-flop and the slicer, which already miss their
 targets at slow, miss them by more at slow_cold, where the slicer's clock-to-q for a 5 mV input
 exceeds the 625 ps before the even capture. The converter misses its own target at slow_cold by
-0.5 ps, and the pad fall time exceeds 120 ps by 1 ps there. Each failure is in section 5 of
+0.5 ps, and the pad fall time exceeds 120 ps by 1 ps there. Each failure is in section 9 of
 `doc/failures.rst`, and each that is open stands in `signoff/pending` under a key starting with
 `crossed_`. The driver edge bench itself was mended: it now searches its own trim code at the
 corner, where it had taken the slow corner's code at every corner at 1.14 V.
