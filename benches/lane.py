@@ -4,11 +4,9 @@
 # ----------------------------------------------------------------------------
 
 import json
-import os
 import re
 import resource
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from dqlane import dram, measure, ngspice, prbs, waves  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model import compare  # noqa: E402
-from model.decks import BenchError as ModelBenchError, Corner as ModelCorner  # noqa: E402
+from model.decks import BenchError as ModelBenchError, Corner  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
 
 CELLS = [
@@ -46,52 +44,6 @@ GATE_CODES = 16
 
 class BenchError(RuntimeError):
     """Bad input to the lane bench."""
-
-
-# ============================================================================
-# Corner and inputs
-# ============================================================================
-
-class Corner:
-    def __init__(self):
-        names = [c["name"] for c in
-                 tomllib.loads((ROOT / "signoff/dqbyte.limits.toml").read_text())["corner"]]
-        self.name = os.environ.get("SIGNOFF_CORNER", "")
-        if self.name not in names:
-            raise BenchError(f"unknown corner {self.name!r} (known: {', '.join(names)})")
-
-        self.header = self._file("SIGNOFF_HEADER")
-        self.netlist = self._file("SIGNOFF_NETLIST")
-        folder = os.environ.get("SIGNOFF_DIR", "")
-        if not folder or not Path(folder).is_dir():
-            raise BenchError(f"SIGNOFF_DIR {folder!r} is not a folder")
-        self.folder = Path(folder)
-        self.vdd = self._volts("SIGNOFF_VDD")
-        self.vddq = self._volts("SIGNOFF_VDDQ")
-
-        # every listed cell must be in the netlist
-        text = self.netlist.read_text()
-        missing = [cell for cell in CELLS
-                   if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M)]
-        if missing:
-            raise BenchError(f"{self.netlist}: no subcircuit for {', '.join(missing)}")
-
-    @staticmethod
-    def _file(name):
-        value = os.environ.get(name, "")
-        if not value or not Path(value).is_file():
-            raise BenchError(f"{name} {value!r} is not a file")
-        return Path(value)
-
-    @staticmethod
-    def _volts(name):
-        try:
-            value = float(os.environ[name])
-        except (KeyError, ValueError):
-            raise BenchError(f"{name} is not set to a number") from None
-        if not 0.9 < value < 1.5:
-            raise BenchError(f"{name} = {value} V is outside 0.9 to 1.5 V")
-        return value
 
 
 # ============================================================================
@@ -440,14 +392,14 @@ def read_schedule(corner, edges, alignment):
             "t_burst": t_open0 + alignment + PREAMBLE_EDGES * UI}
 
 
-def trained_codes(report):
+def trained_codes(corner, report):
     """Block runs, the lane model and the logic's training on it at this corner.
 
     Returns the codes that the logic found, pin 0's where they are per pin
     because the transistor lane is pin 0, and the model's parameters. Slicer
     trims are signed, -15 to +15.
     """
-    figures, values, found = model_bench.run(ModelCorner(os.environ))
+    figures, values, found = model_bench.run(corner)
     codes = {"pd": found["pd"], "odt": found["odt"], "vref": found["vref"][0],
              "trim_even": found["trim_even"][0], "trim_odd": found["trim_odd"][0],
              "strobe": found["strobe"], "gate": found["gate"], "slip": found["slip"][0]}
@@ -569,13 +521,13 @@ def codes_text(corner, codes):
 # ============================================================================
 
 def main():
-    corner = Corner()
+    corner = Corner(cells=CELLS)
     report = {}
     print(f"lane bench at {corner.name}: block runs, lane model and the logic's training on it, "
           f"then the transistor bursts at the codes that the logic found")
 
     # codes from the logic on the model at this corner
-    codes, values = trained_codes(report)
+    codes, values = trained_codes(corner, report)
     strobe_path, line_delay = strobe_timing(values, codes["strobe"])
 
     # the word clock's phase after reset, shared by both bursts

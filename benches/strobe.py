@@ -4,8 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
-import re
 import resource
 import subprocess
 import sys
@@ -16,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from dqlane.corner import Corner  # noqa: E402
 from dqlane import ngspice, strobe, waves  # noqa: E402
 
 CELLS = ["rx_bias", "rx_preamp", "dqs_conv", "dqs_gate", "dqs_dly_stage"]
@@ -47,44 +46,6 @@ PLAN_SLACK = 50e-12
 
 class BenchError(RuntimeError):
     """Bad input to the strobe bench."""
-
-
-# ============================================================================
-# Corner
-# ============================================================================
-
-class Corner:
-    def __init__(self):
-        self.name = os.environ.get("SIGNOFF_CORNER", "")
-        if not self.name:
-            raise BenchError("SIGNOFF_CORNER is not set")
-        self.header = self._file("SIGNOFF_HEADER")
-        self.netlist = self._file("SIGNOFF_NETLIST")
-        folder = os.environ.get("SIGNOFF_DIR", "")
-        if not folder or not Path(folder).is_dir():
-            raise BenchError(f"SIGNOFF_DIR {folder!r} is not a folder")
-        self.folder = Path(folder)
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.vddq = float(os.environ["SIGNOFF_VDDQ"])
-        except (KeyError, ValueError):
-            raise BenchError("SIGNOFF_VDD and SIGNOFF_VDDQ must be set to numbers") from None
-        for name, value in (("SIGNOFF_VDD", self.vdd), ("SIGNOFF_VDDQ", self.vddq)):
-            if not 0.9 < value < 1.5:
-                raise BenchError(f"{name} = {value} V is outside 0.9 to 1.5 V")
-
-        text = self.netlist.read_text()
-        missing = [cell for cell in CELLS
-                   if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M)]
-        if missing:
-            raise BenchError(f"{self.netlist}: no subcircuit for {', '.join(missing)}")
-
-    @staticmethod
-    def _file(name):
-        value = os.environ.get(name, "")
-        if not value or not Path(value).is_file():
-            raise BenchError(f"{name} {value!r} is not a file")
-        return Path(value)
 
 
 # ============================================================================
@@ -255,7 +216,7 @@ def sweep_run(corner, line0_ps, line63_ps, codes=range(strobe.CODES), offsets=SW
 # ============================================================================
 
 def main():
-    corner = Corner()
+    corner = Corner(CELLS)
     path = path_run(corner)
     delays = sweep_run(corner, path["line0_ps"], path["line63_ps"])
     figures = strobe.line_figures(delays)

@@ -3,8 +3,6 @@
 # zq.py : ZQ calibration loop with zq_ctrl in d_cosim
 # ----------------------------------------------------------------------------
 
-import os
-import re
 import resource
 import shutil
 import subprocess
@@ -14,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from dqlane.corner import Corner  # noqa: E402
 from dqlane import ngspice, waves, zq  # noqa: E402
 from model import blocks, parameters  # noqa: E402
 from model.decks import BenchError as ModelError  # noqa: E402
@@ -48,47 +47,8 @@ class BenchError(RuntimeError):
 
 
 # ============================================================================
-# Corner
+# Deck helpers
 # ============================================================================
-
-class Corner:
-    def __init__(self, cells):
-        self.name = os.environ.get("SIGNOFF_CORNER", "")
-        if not self.name:
-            raise BenchError("SIGNOFF_CORNER is not set")
-
-        self.header = self._file("SIGNOFF_HEADER")
-        self.netlist = self._file("SIGNOFF_NETLIST")
-        folder = os.environ.get("SIGNOFF_DIR", "")
-        if not folder or not Path(folder).is_dir():
-            raise BenchError(f"SIGNOFF_DIR {folder!r} is not a folder")
-        self.folder = Path(folder)
-        self.vdd = self._volts("SIGNOFF_VDD")
-        self.vddq = self._volts("SIGNOFF_VDDQ")
-
-        text = self.netlist.read_text()
-        missing = [cell for cell in cells
-                   if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M)]
-        if missing:
-            raise BenchError(f"{self.netlist}: no subcircuit for {', '.join(missing)}")
-
-    @staticmethod
-    def _file(name):
-        value = os.environ.get(name, "")
-        if not value or not Path(value).is_file():
-            raise BenchError(f"{name} {value!r} is not a file")
-        return Path(value)
-
-    @staticmethod
-    def _volts(name):
-        try:
-            value = float(os.environ[name])
-        except (KeyError, ValueError):
-            raise BenchError(f"{name} is not set to a number") from None
-        if not 0.9 < value < 1.5:
-            raise BenchError(f"{name} = {value} V is outside 0.9 to 1.5 V")
-        return value
-
 
 def deck(corner, name, title, body, control):
     path = corner.folder / name

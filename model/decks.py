@@ -4,8 +4,9 @@
 
 import os
 import re
-import tomllib
 from pathlib import Path
+
+from dqlane import corner
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,36 +28,20 @@ class BenchError(RuntimeError):
 # Corner
 # ============================================================================
 
-class Corner:
-    """The corner that signoff hands a command bench, read from its environment."""
+class Corner(corner.Corner):
+    """The corner of a block run: signoff's corner with its process and temperature."""
 
     def __init__(self, environment=None, cells=CELLS):
         environment = os.environ if environment is None else environment
-        names = [c["name"] for c in
-                 tomllib.loads((ROOT / "signoff/dqbyte.limits.toml").read_text())["corner"]]
-        self.name = environment.get("SIGNOFF_CORNER", "")
-        if self.name not in names:
-            raise BenchError(f"unknown corner {self.name!r} (known: {', '.join(names)})")
-
-        self.header = _file(environment, "SIGNOFF_HEADER")
-        self.netlist = _file(environment, "SIGNOFF_NETLIST")
-        folder = environment.get("SIGNOFF_DIR", "")
-        if not folder or not Path(folder).is_dir():
-            raise BenchError(f"SIGNOFF_DIR {folder!r} is not a folder")
-        self.folder = Path(folder)
-        self.vdd = _volts(environment, "SIGNOFF_VDD")
-        self.vddq = _volts(environment, "SIGNOFF_VDDQ")
+        try:
+            super().__init__(cells, environment, names=corner.locked_corners())
+        except corner.CornerError as error:
+            raise BenchError(str(error)) from None
         self.process = environment.get("SIGNOFF_PROCESS", "")
         try:
             self.temp = float(environment.get("SIGNOFF_TEMP", ""))
         except ValueError:
             raise BenchError("SIGNOFF_TEMP is not set to a number") from None
-
-        text = self.netlist.read_text()
-        missing = [cell for cell in cells
-                   if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M)]
-        if missing:
-            raise BenchError(f"{self.netlist}: no subcircuit for {', '.join(missing)}")
         if not re.search(r"^\s*\.temp\s+\S+", self.header.read_text(), re.I | re.M):
             raise BenchError(f"{self.header}: no .temp line")
 
@@ -77,23 +62,6 @@ class Corner:
     def describe(self):
         return {"name": self.name, "process": self.process, "vdd": self.vdd,
                 "vddq": self.vddq, "temp": self.temp}
-
-
-def _file(environment, name):
-    value = environment.get(name, "")
-    if not value or not Path(value).is_file():
-        raise BenchError(f"{name} {value!r} is not a file")
-    return Path(value)
-
-
-def _volts(environment, name):
-    try:
-        value = float(environment[name])
-    except (KeyError, ValueError):
-        raise BenchError(f"{name} is not set to a number") from None
-    if not 0.9 < value < 1.5:
-        raise BenchError(f"{name} = {value} V is outside 0.9 to 1.5 V")
-    return value
 
 
 # ============================================================================
