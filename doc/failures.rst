@@ -156,6 +156,18 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    was printed with too few digits. Fix: the decks keep signoff's ten digits, and stop times are
    rounded up to 0.1 ns. Run: ``lane``, typical, write burst.
 
+4.7 Lane CPU time over its budget with three corners side by side
+   Symptom: in CI the lane, model runs and training included, cost 1,773, 1,878 and 1,963 CPU
+   seconds at slow, typical and fast, against the plan's 1,800 a corner. Run alone, one corner at
+   a time, the same bench cost 1,480 to 1,563 seconds. Cause: the read burst evaluates about 1,900
+   PSP devices at every time point, and with three corners and their side runs on eight cores each
+   evaluation takes longer. Fix so far: the searches that the model replaces (unit codes, strobe
+   line, read probe) and the serialiser that sits idle in every read deck were dropped, which
+   took the transistor part of the lane at typical from 1,665 CPU seconds to about 1,270, with
+   the model runs and the training (about 215 seconds) added beside it. Open: starting the read runs
+   one word-clock period later, and a shorter write run. Runs: ``lane`` at three corners alone and
+   in CI, schematic.
+
 5 ZQ calibration
 ----------------
 

@@ -45,37 +45,60 @@ Every box is one SPICE file under `spice/`. The leaf cells listed in `signoff/dq
 
 ## 2 Results
 
-The figures below come from the lane bench (`benches/lane.py`, run by `make lane`), with every
-block of the data path as schematic transistors and estimated wire loads, through the project's
-channel model. Each burst is 144 bits of PRBS7.
+The lane runs at every corner on the codes that the byte's logic found on the lane model of that
+corner. The figures below come from one CI run of `.ci/run` on this tree (`signoff run
+signoff/dqbyte.toml`), with every block of the data path as schematic transistors and estimated
+wire loads, through the project's channel model. Each burst is 144 bits of PRBS7, so each corner
+compared 144 write bits and 144 read bits.
 
-Table 1. Lane figures (bench `lane`, transistors, schematic, 144-bit bursts)
+Table 1. Lane figures at the logic's codes (bench `lane` unless named, transistors, schematic, 144-bit bursts)
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
+| Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 24, 9 | 15, 15, 39, 9 | 7, 6, 43, 9 | |
+| Codes found by the logic, pin 0: Vref, even trim, odd trim, slip | 32, +1, -2, 4 | 33, -3, 0, 3 | 33, +1, -2, 2 | |
+| Six pull-down units after ZQ, 0.6 V pad (ohm, bench `zq`) | 39.94 | 39.37 | 39.90 | 36 to 44 |
+| Four ODT units after ZQ, 0.84 V pad (ohm, bench `zq`) | 59.54 | 59.73 | 60.34 | 54 to 66 |
 | Write burst errors at the DRAM pad | 0 | 0 | 0 | 0 |
 | Write bits compared, from bit 0 | 144 | 144 | 144 | 127 or more |
 | Read burst errors at the deserialiser output | 0 | 0 | 0 | 0 |
 | Read bits compared, from bit 0 | 144 | 144 | 144 | 127 or more |
 | Words out of the deserialiser | 19 | 19 | 19 | exactly 19 (project row) |
 | Strobe edges at the deserialiser, in the burst and outside it | 152, 0 | 152, 0 | 152, 0 | 0 outside (project row) |
-| Read slip, predicted and found (bits) | 5 | 3 | 2 | 0 to 7 |
-| Read eye height at the slicer input (mV) | 763 | 810 | 901 | 100 or more at slow, extracted slicers |
-| Read eye width at the slicer input (UI) | 0.78 | 0.81 | 0.80 | 0.55 or more at slow, extracted slicers |
-| Write eye at the DRAM pad, at 0.70 VDDQ | 274 mV, 0.61 UI | 334 mV, 0.74 UI | 365 mV, 0.83 UI | |
-| Byte read energy (pJ/bit) | 5.98 | 6.63 | 7.33 | 15 (stretch, typical) |
-| Stand-in codes: pull-down, ODT, Vref, strobe, gate | 24, 24, 32, 46, 9 | 14, 15, 32, 41, 8 | 7, 6, 32, 46, 8 | |
-| Strobe delay, code 63 less code 0 (ps) | 2014 | 1246 | 774 | |
-| Gate opening after the start of the static preamble (ps) | 657 | 485 | 570 | 0 to 1250 |
-| Gate closing after the last rising strobe edge (ps) | 733 | 549 | 630 | 0 to 1250 |
-| Strobe samples ahead of bit 0 (bits) | 3 | 5 | 6 | 1 or more (project row) |
+| Read eye height at the slicer input, transistors (mV) | 741 | 826 | 912 | 100 or more at slow, extracted slicers |
+| Read eye height, model on the burst's own bits (mV) | 765 | 843 | 895 | |
+| Model height error against the transistors (%) | 3.3 | 2.0 | 1.8 | 20 or less |
+| Read eye width at the slicer input, transistors (UI) | 0.79 | 0.79 | 0.79 | 0.55 or more at slow, extracted slicers |
+| Read eye width, model on the burst's own bits (UI) | 0.76 | 0.76 | 0.77 | |
+| Model width error against the transistors (%) | 3.1 | 4.2 | 2.7 | 20 or less |
+| Statistical eye of the model at a BER of 1e-12, height and width (bench `model`) | 473 mV, 0.58 UI | 526 mV, 0.58 UI | 542 mV, 0.48 UI | |
+| Wake, idle to retrained, logic on the model (ns, bench `model`) | 1830 | 1820 | 1790 | 2000 or less |
+| Strobe range, code 63 less code 0 (ps, bench `strobe`) | 2002 | 1256 | 781 | 625 or more at fast |
+| Largest strobe step (ps, bench `strobe`) | 32.6 | 20.6 | 12.8 | 40 or less at slow |
+| Write eye at the DRAM pad, at 0.70 VDDQ | 261 mV, 0.59 UI | 324 mV, 0.73 UI | 354 mV, 0.82 UI | |
+| Byte read energy (pJ/bit) | 5.90 | 6.56 | 7.25 | 15 (stretch, typical) |
+| Gate opening after the start of the static preamble (ps) | 354 | 439 | 489 | 0 to 1250 |
+| Gate closing after the last rising strobe edge (ps) | 432 | 511 | 555 | 0 to 1250 |
+| Strobe samples ahead of bit 0 (bits) | 4 | 5 | 6 | 1 or more (project row) |
 | Highest DQS pull-down gate drive in a read (mV) | 16 | 13 | 12 | 100 or less (project row) |
-| CPU seconds a burst bit | 4.3 | 4.8 | 3.9 | |
+| CPU seconds of the lane, model and training included | 1773 | 1878 | 1963 | 1800 (plan) |
+| CPU seconds a simulated lane bit (288 bits) | 6.2 | 6.5 | 6.8 | |
 
 The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), typical (tt, 1.20 V,
 25 C) and fast (ff, 1.26 V, -40 C, best-case). Each burst proves no error rate, only that 144
-bits passed. The eye rows of the specification ask for extracted slicers; these figures are from
-schematic slicers, and the drawn slicer is not built yet.
+bits passed. The eye rows of the specification ask for extracted slicers. These figures are from
+schematic slicers, and the drawn slicer is not built yet. The model's statistical eye is an
+estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assumed 5 ps rms of
+random jitter (section 8). The sign of a slicer trim is that of the side that receives the
+capacitance.
+
+The whole CI run took 28 min 37 s on 8 cores and 134 min 52 s of CPU, against 30 minutes and
+180 CPU minutes. The three lane corners run side by side and set the wall time. The lane cost
+1,773 to 1,963 CPU seconds a corner in that run, over the plan's 30 minutes at typical and fast.
+Run alone, one corner at a time, the same bench cost 1,480 to 1,563 CPU seconds (24.7 to 26.1
+minutes), so the excess comes from the three corners sharing the machine. Of a corner's CPU time,
+the read burst takes about 1,150 to 1,310 seconds, the write burst about 450 to 500 and the model
+with its training about 215.
 
 The channel that the lane simulates is the generated netlist `channel/channel.sp`, a ladder
 realisation of the scikit-rf model of a 100 mm coupled trace. Its figures at 800 MHz come from an
@@ -99,14 +122,6 @@ The tests hold the trace to 6.0 dB within 0.1 dB and -26 dB within 0.5 dB. In th
 netlist follows the scikit-rf model within 0.1 dB up to 1.6 GHz and within 0.6 dB up to 3.2 GHz.
 The channel loss plot `doc/plots/channel_loss.png` is drawn from that run, with the model beside
 it. The eyes of the typical run are `doc/plots/write_eye.png` and `doc/plots/read_eye.png`.
-
-The codes in the lane are stand-in codes. Until the training logic finds them on the model, the
-lane bench searches them itself on transistor measurements at the corner: the unit trims nearest
-240 ohm from a DC run of one unit of each kind, Vref code 32, slicer trims at signed 0, the strobe
-code and slip from the delay of the strobe line and the eye position at the slicer input in a short
-read run, and the gate code from the strobe's measured path and the gate timing cell's opening at
-code 0, placed mid-way through the static preamble. The bench prints these codes, and
-`signoff/pending` holds `codes_from_logic` until the logic supplies them.
 
 The strobe delay line has its own bench (`benches/strobe.py`, bench `strobe` of
 `signoff/dqbyte.toml`), which simulates all 64 codes at every corner. One transient steps the line
@@ -540,24 +555,27 @@ statistical eye at the slicer input at a BER of 1e-12. Its BER at the eye centre
 the floor of the arithmetic. These are estimates from the model, with the noise and jitter
 stated, and prove no error rate.
 
-Table 8.1. Lane model figures (bench `model`, schematic)
+Table 8.1. Lane model figures (bench `model` in the CI run of section 2, schematic)
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Eye height at 1e-12, slicer input (mV) | 482 | 551 | 622 | |
-| Eye width at 1e-12, slicer input (UI) | 0.60 | 0.58 | 0.56 | |
+| Eye height at 1e-12, slicer input (mV) | 473 | 526 | 542 | |
+| Eye width at 1e-12, slicer input (UI) | 0.58 | 0.58 | 0.48 | |
 | Noise at the slicer input, from `.noise` (mV rms) | 1.04 | 0.93 | 0.84 | |
 | The same referred to the pad through the preamp's gain (uV rms) | 381 | 316 | 268 | |
 | Random jitter assumed (ps rms) | 5 | 5 | 5 | |
-| Model pad against the check run, largest error (mV) | 11.4 | 11.3 | 11.4 | |
+| Model pad against the check run, largest error (mV) | 12.4 | 12.4 | 13.0 | |
 | Start-up, slowest of bias, receiver and Vref (ns) | 150 | 105 | 74 | |
 | Wake, start-up and the RTL's worst wake of nine reads (ns) | 1830 | 1820 | 1790 | 2000 or less |
 | Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 24, 9 | 15, 15, 39, 9 | 7, 6, 43, 9 | |
-| s0, data crossing to sampling at code 0 (ps) | 1983 | 1368 | 977 | |
+| s0, data crossing to sampling at code 0 (ps) | 1977 | 1361 | 971 | |
 | Strobe drift to the other temperature end at the trained code (ps) | -137 (to -40 C) | +100 (to 125 C) | +155 (to 125 C) | |
-| Sampling margin early, late at the trained code (ps) | 210, 256 | 234, 237 | 232, 255 | |
-| Margin left after the drift (ps) | 73 | 137 | 101 | 0 or more (project row) |
-| CPU seconds of the bench, training included | 104 | 102 | 110 | 180 |
+| Sampling margin early, late at the trained code (ps) | 205, 259 | 229, 239 | 228, 259 | |
+| Margin left after the drift (ps) | 68 | 139 | 104 | 0 or more (project row) |
+| CPU seconds of the bench, training included | 217 | 216 | 214 | 180 |
+
+The model bench cost 102 to 110 CPU seconds a corner when run alone, and 214 to 217 in the CI
+run, where it shares the machine with the three lane corners.
 
 Before the lane ran the logic's codes, the model's slicer-input eye replayed on the lane's own
 144-bit read pattern and its two neighbours, at the lane's former stand-in ODT codes and Vref
