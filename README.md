@@ -121,7 +121,8 @@ Table 2. Channel figures at 800 MHz (ngspice `.ac` of `channel/channel.sp`, 50 o
 The tests hold the trace to 6.0 dB within 0.1 dB and -26 dB within 0.5 dB. In the same run the
 netlist follows the scikit-rf model within 0.1 dB up to 1.6 GHz and within 0.6 dB up to 3.2 GHz.
 The channel loss plot `doc/plots/channel_loss.png` is drawn from that run, with the model beside
-it. The eyes of the typical run are `doc/plots/write_eye.png` and `doc/plots/read_eye.png`.
+it. The eyes `doc/plots/write_eye.png` and `doc/plots/read_eye.png` are drawn by `make plots`
+from a `make lane` run at typical on this tree (bench `lane`, schematic, 144 bits each).
 
 The strobe delay line has its own bench (`benches/strobe.py`, bench `strobe` of
 `signoff/dqbyte.toml`), which simulates all 64 codes at every corner. One transient steps the line
@@ -170,7 +171,8 @@ make lane        # the transistor lane at typical, prints its figures
 make test        # what CI runs: pytest, then signoff run on every configuration in signoff/
 ```
 
-`make lane CORNER=slow` runs another corner. `make channel` regenerates `channel/channel.sp`, runs
+`make lane` prints every figure of the bench, and exits non-zero while the IBIS-AMI rows, which
+the lane cannot print yet, stand unmeasured. `make lane CORNER=slow` runs another corner. `make channel` regenerates `channel/channel.sp`, runs
 its ngspice `.ac` and redraws `doc/plots/channel_loss.png`, and `make plots` redraws the eye plots
 from the last typical lane run. `make logic` runs the logic bench, `make trace` redraws the
 training trace, and `make model-parameters` regenerates the model's parameter files that the
