@@ -46,7 +46,7 @@ Every box is one SPICE file under `spice/`. The leaf cells listed in `signoff/dq
 ## 2 Results
 
 The lane runs at every corner on the codes that the byte's logic found on the lane model of that
-corner. The figures below come from one CI run of `.ci/run` on this tree (`signoff run
+corner. The figures below come from one CI run of `.ci/run` on a clean clone (`signoff run
 signoff/dqbyte.toml`), with every block of the data path as schematic transistors and estimated
 wire loads, through the project's channel model. Each burst is 144 bits of PRBS7, so each corner
 compared 144 write bits and 144 read bits.
@@ -92,8 +92,8 @@ estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assu
 random jitter (section 8). The sign of a slicer trim is that of the side that receives the
 capacitance.
 
-The whole CI run took 28 min 37 s on 8 cores and 134 min 52 s of CPU, against 30 minutes and
-180 CPU minutes. The three lane corners run side by side and set the wall time. The lane cost
+That CI run took 28 min 37 s on 8 cores and 134 min 52 s of CPU, and a later one with only
+documentation changed took 29 min 14 s and 135 min 29 s, against 30 minutes and 180 CPU minutes. The three lane corners run side by side and set the wall time. The lane cost
 1,773 to 1,963 CPU seconds a corner in that run, over the plan's 30 minutes at typical and fast.
 Run alone, one corner at a time, the same bench cost 1,480 to 1,563 CPU seconds (24.7 to 26.1
 minutes), so the excess comes from the three corners sharing the machine. Of a corner's CPU time,
