@@ -217,19 +217,21 @@ def write_neighbours(corner, t_first):
 
 
 def write_burst(corner, sent, edges, report):
-    edges = edges[edges > RESET_RELEASE + 4e-9]
+    # the first word-clock edge 2 ns after reset, as on the read side
+    edges = edges[edges > RESET_RELEASE + 2e-9]
     if edges.size < 3:
         raise BenchError("the word clock did not start after reset")
     period = float(np.median(np.diff(edges)))
     if abs(period - 4 * TCK) > 20e-12:
         raise BenchError(f"word clock period {period * 1e12:.1f} ps, not 5000 ps")
 
-    # the write enable is launched with the burst's words; ser_dqs adds the preamble
+    # the write enable is launched with the burst's words; ser_dqs adds the preamble.
+    # One idle word leads, so the pad idles high for a word before the preamble.
     idle = ([1] * 8, 0)
     burst = [(list(sent[8 * k:8 * k + 8]), 1) for k in range(BURST_BITS // 8)]
-    words = [idle, idle] + burst + [idle, idle]
+    words = [idle] + burst + [idle, idle]
     schedule = edges[0] + period * np.arange(len(words))
-    first_bit = float(schedule[2]) + SER8_LATENCY
+    first_bit = float(schedule[1]) + SER8_LATENCY
 
     # the run ends 3 ns after the last bit leaves the pad, past the channel and the postamble
     tstop = np.ceil((first_bit + BURST_BITS * UI + 3e-9) / 1e-10) * 1e-10

@@ -68,6 +68,12 @@ rdram_n1  n1_dram    vddq_b 60
 rdram_n2  n2_dram    vddq_b 60
 
 * ---- analysis ----
+* Solver options, measured on the typical read deck (failure entry 4.7): noopiter
+* goes straight to gmin stepping, which the flip-flops' operating point needs
+* anyway (20 s less, the same states); trtol=12 widens the truncation-error
+* estimate, 8% fewer CPU seconds, with the slicer-input crossings within 0.4 ps
+* of the default's over a 30 ns part of the burst.
+.option noopiter trtol=12
 .tran 5p @@TSTOP@@ 0 20p
 .control
 set num_threads=1
