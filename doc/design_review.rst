@@ -220,11 +220,10 @@ claim on the strobe's tracking. Table 3 lists the five findings of that review.
      - The lane drops the searches that the model replaces (its own unit, strobe and probe
        runs) and the serialiser that sits idle in every read deck, and takes its codes from the
        logic on the model.
-     - ``.ci/run`` prints its wall time and CPU minutes: 28 min 37 s and 134 min 52 s on 8
-       cores. The lane at the logic's codes, model runs included, cost 24.7 to 26.1 CPU minutes
-       a corner run alone, and 29.6, 31.3 and 32.7 at slow, typical and fast with the three
-       corners side by side in CI (bench ``lane``, schematic). The excess stands in
-       ``signoff/pending`` as ``lane_cpu``.
+     - ``.ci/run`` prints its wall time and CPU minutes: 25 min 35 s and 120 min 29 s on 8
+       cores. The lane at the logic's codes, model runs included, cost 1,631, 1,597 and 1,709
+       CPU seconds at slow, typical and fast with the three corners side by side in that run
+       (bench ``lane``, schematic), within its 30 minutes.
    * - 11
      - Only the preamp is shared by strobe and data. The rest of the strobe path, about 2.2 ns
        of open-loop CMOS at typical, moves the sampling point with voltage and temperature

@@ -164,9 +164,17 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    evaluation takes longer. Fix so far: the searches that the model replaces (unit codes, strobe
    line, read probe) and the serialiser that sits idle in every read deck were dropped, which
    took the transistor part of the lane at typical from 1,665 CPU seconds to about 1,270, with
-   the model runs and the training (about 215 seconds) added beside it. Open: starting the read runs
-   one word-clock period later, and a shorter write run. Runs: ``lane`` at three corners alone and
-   in CI, schematic.
+   the model runs and the training (about 215 seconds) added beside it. Second attempt: the first
+   Newton solve of the burst decks' operating point always failed and gmin stepping followed, so
+   the decks now go straight to gmin stepping (``noopiter``, 20 CPU seconds less a deck, the same
+   flip-flop states). The decks take a truncation error factor of 12 (``trtol``) in place of 7,
+   which cost 8% fewer CPU seconds on a 30 ns part of the read deck at typical, with every
+   slicer-input crossing within 0.4 ps of the default's. The write burst starts on the first
+   word-clock edge after reset with one idle word in front, 10 ns less. The eye moved by 0.2 mV
+   and 0.0002 UI at typical. In the next CI run the lane cost 1,631, 1,597 and 1,709 CPU seconds
+   at slow, typical and fast (read 1,028 to 1,135, write 420 to 441), within the plan. Runs:
+   ``lane`` at three corners alone and in CI, schematic; 30 ns and 8 ns parts of the typical read
+   deck with each option apart.
 
 5 ZQ calibration
 ----------------

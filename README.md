@@ -65,24 +65,24 @@ Table 1. Lane figures at the logic's codes (bench `lane` unless named, transisto
 | Read bits compared, from bit 0 | 144 | 144 | 144 | 127 or more |
 | Words out of the deserialiser | 19 | 19 | 19 | exactly 19 (project row) |
 | Strobe edges at the deserialiser, in the burst and outside it | 152, 0 | 152, 0 | 152, 0 | 0 outside (project row) |
-| Read eye height at the slicer input, transistors (mV) | 741 | 826 | 912 | 100 or more at slow, extracted slicers |
+| Read eye height at the slicer input, transistors (mV) | 741 | 826 | 909 | 100 or more at slow, extracted slicers |
 | Read eye height, model on the burst's own bits (mV) | 765 | 843 | 895 | |
-| Model height error against the transistors (%) | 3.3 | 2.0 | 1.8 | 20 or less |
+| Model height error against the transistors (%) | 3.3 | 2.0 | 1.5 | 20 or less |
 | Read eye width at the slicer input, transistors (UI) | 0.79 | 0.79 | 0.79 | 0.55 or more at slow, extracted slicers |
 | Read eye width, model on the burst's own bits (UI) | 0.76 | 0.76 | 0.77 | |
-| Model width error against the transistors (%) | 3.1 | 4.2 | 2.7 | 20 or less |
+| Model width error against the transistors (%) | 3.2 | 4.2 | 2.8 | 20 or less |
 | Statistical eye of the model at a BER of 1e-12, height and width (bench `model`) | 473 mV, 0.58 UI | 526 mV, 0.58 UI | 542 mV, 0.48 UI | |
 | Wake, idle to retrained, logic on the model (ns, bench `model`) | 1830 | 1820 | 1790 | 2000 or less |
 | Strobe range, code 63 less code 0 (ps, bench `strobe`) | 2002 | 1256 | 781 | 625 or more at fast |
 | Largest strobe step (ps, bench `strobe`) | 32.6 | 20.6 | 12.8 | 40 or less at slow |
-| Write eye at the DRAM pad, at 0.70 VDDQ | 261 mV, 0.59 UI | 324 mV, 0.73 UI | 354 mV, 0.82 UI | |
+| Write eye at the DRAM pad, at 0.70 VDDQ | 261 mV, 0.59 UI | 324 mV, 0.73 UI | 353 mV, 0.82 UI | |
 | Byte read energy (pJ/bit) | 5.90 | 6.56 | 7.25 | 15 (stretch, typical) |
 | Gate opening after the start of the static preamble (ps) | 354 | 439 | 489 | 0 to 1250 |
 | Gate closing after the last rising strobe edge (ps) | 432 | 511 | 555 | 0 to 1250 |
 | Strobe samples ahead of bit 0 (bits) | 4 | 5 | 6 | 1 or more (project row) |
 | Highest DQS pull-down gate drive in a read (mV) | 16 | 13 | 12 | 100 or less (project row) |
-| CPU seconds of the lane, model and training included | 1773 | 1878 | 1963 | 1800 (plan) |
-| CPU seconds a simulated lane bit (288 bits) | 6.2 | 6.5 | 6.8 | |
+| CPU seconds of the lane, model and training included | 1631 | 1597 | 1709 | 1800 (plan) |
+| CPU seconds a simulated lane bit (288 bits) | 5.7 | 5.5 | 5.9 | |
 
 The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), typical (tt, 1.20 V,
 25 C) and fast (ff, 1.26 V, -40 C, best-case). Each burst proves no error rate, only that 144
@@ -92,13 +92,13 @@ estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assu
 random jitter (section 8). The sign of a slicer trim is that of the side that receives the
 capacitance.
 
-That CI run took 28 min 37 s on 8 cores and 134 min 52 s of CPU, and a later one with only
-documentation changed took 29 min 14 s and 135 min 29 s, against 30 minutes and 180 CPU minutes. The three lane corners run side by side and set the wall time. The lane cost
-1,773 to 1,963 CPU seconds a corner in that run, over the plan's 30 minutes at typical and fast.
-Run alone, one corner at a time, the same bench cost 1,480 to 1,563 CPU seconds (24.7 to 26.1
-minutes), so the excess comes from the three corners sharing the machine. Of a corner's CPU time,
-the read burst takes about 1,150 to 1,310 seconds, the write burst about 450 to 500 and the model
-with its training about 215.
+That CI run took 25 min 35 s on 8 cores and 120 min 29 s of CPU, against 30 minutes and 180
+CPU minutes. The three lane corners run side by side and set the wall time. The lane cost 1,597
+to 1,709 CPU seconds a corner in that run, within the plan's 30 minutes. Of a corner's CPU time,
+the read burst took 1,028 to 1,135 seconds, the write burst 420 to 441 and the model with its
+training about 150. The read and write decks go straight to gmin stepping and take a truncation
+error factor of 12 (failure entry 4.7), and the write burst starts one word-clock period after
+reset.
 
 The channel that the lane simulates is the generated netlist `channel/channel.sp`, a ladder
 realisation of the scikit-rf model of a 100 mm coupled trace. Its figures at 800 MHz come from an
