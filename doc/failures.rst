@@ -95,10 +95,24 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    Run: ``rx_slicer_resolve``, typical and slow.
 
 3.2 Vref ripple from the preamp
-   Symptom: with 1010 data on the pad, Vref ripples 8.8 mV peak to peak, wider than half an LSB,
-   so the settling figure of the Vref bench is not valid. Cause: kick-back from the preamp into
-   its reference input. Fix: none yet (more decoupling or an RC at the preamp input). Run:
-   ``rx_vref``, typical.
+   Symptom: with 1010 data on the pad, Vref rippled 8.8 mV peak to peak at code 63 (``rx_vref``)
+   and 10.4 mV at code 32 with both slicers clocked (``vref_ripple``), at typical, against half an
+   LSB (3.8 mV). Cause: kick-back from the reference side of the preamp's input pair. The pad's
+   full swing switches the pair completely, the tail follows the pad by about 0.3 V, and the
+   reference device gives up its channel and overlap charge as it turns off, while its drain rise
+   adds more through the gate-drain capacitance. The first part comes with the pad edge, the second
+   as slowly as the output settles. Attempts: cross-coupled neutralisation alone, on the 16/0.3 um
+   pair, left the early charge in place and overshot the late one, giving 7.2, 9.4 and 15.7 mV at
+   typical with 5, 10 and 20 fF. A 6.9/0.13 um pair alone gave 3.5 mV at typical but a gain of 1.27
+   to 1.75 at a 0.60 V common mode, where its higher threshold leaves the tail in triode. Fix: an
+   input pair of 10.4/0.13 um, with 3.6 times less gate area than before, and about 5 fF of cmim
+   from each input to the opposite drain, which draws back the late charge as that drain falls. The
+   ripple is now 2.0 to 2.5 mV at code 32 and 2.2 to 2.6 mV at code 63 at typical, slow and fast
+   (row ``vref_ripple``), and the least DC gain from 0.60 to 1.08 V is 2.09 at slow. Runs: the
+   ``vref_ripple`` deck at typical, and ``preamp_cm`` and ``rx_preamp_ac`` at typical, slow, fast,
+   slow_cold and fast_hot_low, for each preamp tried, in ngspice with the kit's corner libraries
+   outside signoff; ``vref_ripple`` through signoff at typical, slow and fast, and ``preamp_cm`` at
+   all nine corners, for the fix.
 
 3.3 Floating plates in the strobe delay stages
    Symptom: the first strobe edge after idle came about 215 ps late. Cause: the bottom plate of an
@@ -323,19 +337,23 @@ The shortest design bench of each block was run once at the crossed corners of
    ``driver_pd_ohm``, all nine corners of ``benches/crossed.toml``.
 
 9.2 Preamp gain lost at a high input common mode
-   Symptom: at fast_hot_low the preamp's DC gain is 0.89 at a 1.08 V input common mode, against 2
-   or more from 0.60 to 1.08 V (2.72 at 0.60 V, 2.65 at 0.84 V). The AC gain is 8.5 dB at 0.84 V
-   and -1.1 dB at 1.08 V. Cause: the constant-gm bias raises the tail current with temperature,
-   and with the fast corner's resistors the load drop reaches 0.44 V. The drains of the input
-   pair then sit at 0.68 V, below gate less threshold for a 1.08 V common mode. Attempt: an input
-   pair of 32 um and a tail of nine times the bias diode (16 um and sixteen times in the cell)
-   keep the DC gain at 2.2 or more at all nine corners, 2.22 at fast_hot_low and 1.08 V. The same
-   change raises the preamp's output common mode at slow_cold from 0.95 V to 1.03 V, where
-   ``dqs_conv`` has no headroom, and the duty error at the slicer clocks rose from 13.1 ps to
-   37.9 ps (16.8 ps at fs), against the 15 ps budget. The attempt was withdrawn. Fix: open; the
-   converter must take a higher input common mode, or the preamp's load drop must hold over
-   temperature. Runs: ``preamp_cm`` and ``rx_preamp_ac``, all nine corners; ``strobe`` at
-   slow_cold, fast_hot_low and fs with each preamp.
+   Symptom: at fast_hot_low the first preamp's DC gain was 0.89 at a 1.08 V input common mode,
+   against 2 or more from 0.60 to 1.08 V (2.72 at 0.60 V, 2.65 at 0.84 V). The AC gain was 8.5 dB
+   at 0.84 V and -1.1 dB at 1.08 V. Cause: the constant-gm bias raises the tail current with
+   temperature, and with the fast corner's resistors the load drop reaches 0.44 V. The drains of
+   the input pair then sit at 0.68 V, below gate less threshold for a 1.08 V common mode. Attempt:
+   an input pair of 32 um and a tail of nine times the bias diode (16 um and sixteen times in the
+   cell) kept the DC gain at 2.2 or more at all nine corners, 2.22 at fast_hot_low and 1.08 V. The
+   same change raised the preamp's output common mode at slow_cold from 0.95 V to 1.03 V, where
+   ``dqs_conv`` has no headroom, and the duty error at the slicer clocks rose from 13.1 ps to 37.9
+   ps (16.8 ps at fs), against the 15 ps budget. The attempt was withdrawn. Fix: the minimum-length
+   pair of 3.2, whose higher threshold gives the drains more room below the gate, gives 2.07 at
+   fast_hot_low and 1.08 V with the tail and loads unchanged. The output common mode at 0.84 V at
+   slow_cold rises by about 10 mV, and the duty error at the slicer clocks stays 13.1 ps there. The
+   same threshold puts the tail in triode at a 0.60 V common mode, where the gain is 1.65 at
+   slow_cold (2.09 at slow), so the row stays open with that figure. Runs: ``preamp_cm`` and
+   ``rx_preamp_ac``, all nine corners; ``strobe`` at slow_cold, fast_hot_low and fs with each
+   earlier preamp, and at slow_cold with the preamp of 3.2.
 
 9.3 Deserialiser word counter races through
    Symptom: ``deser_burst`` at fast_hot_low gives 37 words instead of 19, with 424 bit errors,
@@ -365,10 +383,13 @@ The shortest design bench of each block was run once at the crossed corners of
    run at this corner. Run: ``rx_slicer_resolve``, slow_cold.
 
 9.6 Vref ripple at fast, hot and low supply
-   Symptom: with 1010 data on the pad and Vref at code 63, Vref ripples 19.6 mV peak to peak at
-   fast_hot_low (8.8 mV at typical), 2.7 LSB. Cause: the kick-back of 3.2, made larger because
-   the preamp's input pair leaves saturation at a 1.03 V reference at this corner (5.2). Fix:
-   none yet. Run: ``rx_vref``, fast_hot_low.
+   Symptom: with 1010 data on the pad and Vref at code 63, Vref rippled 19.6 mV peak to peak at
+   fast_hot_low (8.8 mV at typical), 2.7 LSB. Cause: the kick-back of 3.2, made larger because the
+   preamp's input pair left saturation at a 1.03 V reference at this corner (9.2). Fix: the preamp
+   of 3.2, whose shorter pair keeps more headroom at a high common mode. The ripple at the six
+   crossed corners is now 1.7 to 2.2 mV at code 32 and 2.1 to 2.9 mV at code 63, the largest 2.89
+   mV at fast_hot_low, against 3.8 mV. Runs: ``rx_vref``, fast_hot_low, before; ``vref_ripple``,
+   the six crossed corners, after.
 
 9.7 Converter duty error at slow and cold
    Symptom: ``dqs_conv`` alone shows a 15.5 ps duty error at slow_cold, against its 15 ps target

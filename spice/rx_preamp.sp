@@ -12,10 +12,17 @@ xmnd tailg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xct  tailg vss cap_cmim w=8u l=8u                        $ 96 fF holds the tail gate against kickback
 
 * input pair
-* L = 0.3 um gives the lowest threshold in this kit, which keeps the tail
-* in saturation with the input common mode at 0.60 V and the slow corner.
-xmn1 outn inp tail vss sg13_lv_nmos w=16u l=0.3u ng=8
-xmn2 outp inn tail vss sg13_lv_nmos w=16u l=0.3u ng=8
+* Minimum length keeps the gate charge that the pair takes from Vref as it
+* switches small. Its higher threshold puts the tail in triode with the
+* input common mode at 0.60 V, so the width is set by the gain there at slow.
+xmn1 outn inp tail vss sg13_lv_nmos w=10.4u l=0.13u ng=6
+xmn2 outp inn tail vss sg13_lv_nmos w=10.4u l=0.13u ng=6
+
+* neutralisation
+* Each input is tied to the opposite drain, so the charge that the reference
+* side's gate gives up as the pad switches is drawn back as that drain falls.
+xcn1 outp inp cap_cmim w=1.83u l=1.83u                   $ about 5 fF
+xcn2 outn inn cap_cmim w=1.83u l=1.83u
 
 * tail
 xmt  tail tailg vss vss sg13_lv_nmos w=40u l=1.0u ng=16    $ 16 times the bias diode

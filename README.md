@@ -56,7 +56,7 @@ Table 1. Lane figures at the logic's codes (bench `lane` unless named, transisto
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
 | Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 24, 9 | 15, 15, 39, 9 | 7, 6, 43, 9 | |
-| Codes found by the logic, pin 0: Vref, even trim, odd trim, slip | 32, +1, -2, 4 | 33, -3, 0, 3 | 33, +1, -2, 2 | |
+| Codes found by the logic, pin 0: Vref, even trim, odd trim, slip | 32, +1, -2, 4 | 33, -2, 0, 3* | 33, +1, -2, 2 | |
 | Six pull-down units after ZQ, 0.6 V pad (ohm, bench `zq`) | 39.94 | 39.37 | 39.90 | 36 to 44 |
 | Four ODT units after ZQ, 0.84 V pad (ohm, bench `zq`) | 59.54 | 59.73 | 60.34 | 54 to 66 |
 | Write burst errors at the DRAM pad | 0 | 0 | 0 | 0 |
@@ -65,24 +65,30 @@ Table 1. Lane figures at the logic's codes (bench `lane` unless named, transisto
 | Read bits compared, from bit 0 | 144 | 144 | 144 | 127 or more |
 | Words out of the deserialiser | 19 | 19 | 19 | exactly 19 (project row) |
 | Strobe edges at the deserialiser, in the burst and outside it | 152, 0 | 152, 0 | 152, 0 | 0 outside (project row) |
-| Read eye height at the slicer input, transistors (mV) | 741 | 826 | 912 | 100 or more at slow, extracted slicers |
-| Read eye height, model on the burst's own bits (mV) | 765 | 843 | 895 | |
-| Model height error against the transistors (%) | 3.3 | 2.0 | 1.8 | 20 or less |
+| Read eye height at the slicer input, transistors (mV) | 741 | 770* | 912 | 100 or more at slow, extracted slicers |
+| Read eye height, model on the burst's own bits (mV) | 765 | 777* | 895 | |
+| Model height error against the transistors (%) | 3.3 | 0.9* | 1.8 | 20 or less |
 | Read eye width at the slicer input, transistors (UI) | 0.79 | 0.79 | 0.79 | 0.55 or more at slow, extracted slicers |
 | Read eye width, model on the burst's own bits (UI) | 0.76 | 0.76 | 0.77 | |
-| Model width error against the transistors (%) | 3.1 | 4.2 | 2.7 | 20 or less |
-| Statistical eye of the model at a BER of 1e-12, height and width (bench `model`) | 473 mV, 0.58 UI | 526 mV, 0.58 UI | 542 mV, 0.48 UI | |
+| Model width error against the transistors (%) | 3.1 | 4.0* | 2.7 | 20 or less |
+| Statistical eye of the model at a BER of 1e-12, height and width (bench `model`) | 467 mV, 0.58 UI* | 479 mV, 0.58 UI* | 458 mV, 0.48 UI* | |
 | Wake, idle to retrained, logic on the model (ns, bench `model`) | 1830 | 1820 | 1790 | 2000 or less |
-| Strobe range, code 63 less code 0 (ps, bench `strobe`) | 2002 | 1256 | 781 | 625 or more at fast |
-| Largest strobe step (ps, bench `strobe`) | 32.6 | 20.6 | 12.8 | 40 or less at slow |
+| Strobe range, code 63 less code 0 (ps, bench `strobe`) | 2002* | 1256* | 781* | 625 or more at fast |
+| Largest strobe step (ps, bench `strobe`) | 32.6* | 20.6* | 12.8* | 40 or less at slow |
 | Write eye at the DRAM pad, at 0.70 VDDQ | 261 mV, 0.59 UI | 324 mV, 0.73 UI | 354 mV, 0.82 UI | |
-| Byte read energy (pJ/bit) | 5.90 | 6.56 | 7.25 | 15 (stretch, typical) |
-| Gate opening after the start of the static preamble (ps) | 354 | 439 | 489 | 0 to 1250 |
-| Gate closing after the last rising strobe edge (ps) | 432 | 511 | 555 | 0 to 1250 |
+| Byte read energy (pJ/bit) | 5.90 | 6.55* | 7.25 | 15 (stretch, typical) |
+| Gate opening after the start of the static preamble (ps) | 354 | 445* | 489 | 0 to 1250 |
+| Gate closing after the last rising strobe edge (ps) | 432 | 518* | 555 | 0 to 1250 |
 | Strobe samples ahead of bit 0 (bits) | 4 | 5 | 6 | 1 or more (project row) |
 | Highest DQS pull-down gate drive in a read (mV) | 16 | 13 | 12 | 100 or less (project row) |
-| CPU seconds of the lane, model and training included | 1773 | 1878 | 1963 | 1800 (plan) |
-| CPU seconds a simulated lane bit (288 bits) | 6.2 | 6.5 | 6.8 | |
+| CPU seconds of the lane, model and training included | 1773 | 1587* | 1963 | 1800 (plan) |
+| CPU seconds a simulated lane bit (288 bits) | 6.2 | 5.5* | 6.8 | |
+
+Figures marked * come from runs on this tree after the preamp change of section 2.1: the
+typical lane figures from one `make lane` run (bench `lane`, typical, 144 write and 144 read
+bits, 0 errors in each), the model's eye from `make model-parameters` (bench `model`) and the
+strobe figures from the bench `strobe` at each corner. The unmarked figures are from the CI run
+before that change. The lane has not been run at slow and fast since.
 
 The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), typical (tt, 1.20 V,
 25 C) and fast (ff, 1.26 V, -40 C, best-case). Each burst proves no error rate, only that 144
@@ -137,7 +143,8 @@ the slicer clock at code 0, and the duty-cycle error at the slicers, which is th
 even slicer's clock edge to the odd slicer's less the strobe's high time at the preamp output. The
 arithmetic is in `dqlane/strobe.py`, with its tests in `tests/test_strobe.py`.
 
-Table 3. Strobe delay line (bench `strobe`, transistors, schematic, all 64 codes)
+Table 3. Strobe delay line (bench `strobe` on this tree, after the preamp change of section 2.1,
+transistors, schematic, all 64 codes)
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
@@ -146,17 +153,51 @@ Table 3. Strobe delay line (bench `strobe`, transistors, schematic, all 64 codes
 | Smallest step between adjacent codes (ps) | 29.5 | 19.0 | 11.8 | |
 | Range, code 63 less code 0 (ps) | 2002 | 1256 | 781 | 625 or more at fast |
 | Line delay at code 0, line input to slicer clock (ps) | 1520 | 1055 | 756 | |
-| s0 (ps) | 2021 | 1407 | 1019 | |
-| s0 (UI) | 3.23 | 2.25 | 1.63 | |
-| Duty-cycle error at the slicers, codes 0 and 63 (ps) | 3.2, 1.9 | 0.0, 6.2 | -6.4, -4.6 | |
-| First rise after idle, late by (ps, code 0) | 17.1 | 13.9 | 10.1 | |
-| CPU seconds | 83 | 75 | 89 | |
+| s0 (ps) | 2011 | 1399 | 1014 | |
+| s0 (UI) | 3.22 | 2.24 | 1.62 | |
+| Duty-cycle error at the slicers, codes 0 and 63 (ps) | -1.5, -6.7 | -0.5, 5.3 | -5.5, -3.8 | 15 or less |
+| First rise after idle, late by (ps, code 0) | 16.9 | 13.9 | 10.5 | |
+| CPU seconds | 103 | 106 | 119 | |
+
+Before that change the same bench gave s0 of 2021, 1407 and 1019 ps and duty-cycle errors of
+3.2 and 1.9, 0.0 and 6.2, and -6.4 and -4.6 ps at slow, typical and fast. The line itself is
+unchanged.
 
 The sweep limits its time step to one fiftieth of the line's code-0 delay (15 to 30 ps). Against a
 5 ps limit, nine adjacent codes at fast and typical and three pairs of adjacent codes at slow
 showed every step within 0.6 ps and the delays 7 to 13 ps long, so the range moves by less than
 6 ps. The path run uses 15 ps. The duty-cycle error is measured at codes 0 and 63 only. The CPU
 seconds were taken with the machine's eight cores shared by other runs.
+
+### 2.1 Vref ripple
+
+The preamp's reference input is the Vref ladder's output, so any charge that the preamp's input
+pair takes from it or returns as the pad switches moves Vref. The project row `vref_ripple`
+holds that ripple to half an LSB, 3.8 mV peak to peak, at codes 32 and 63. Its bench
+(`benches/vref_ripple.sp`, bench `vref_ripple` of `signoff/dqbyte.toml`) is a plain deck with the
+ladder, the bias, the preamp and both slicers, clocked mid-bit. The pad is driven with 1010 data
+at the POD levels from 24 ohm with 80 ps edges and 240 fF of pad capacitance, without the
+channel's loss, so it swings fully at 800 MHz. Each code starts from the operating point and
+runs six data periods, and the ripple is the largest peak-to-peak of Vref within one 1.25 ns
+period over the last three. Known-answer tests of that arithmetic are in
+`tests/test_vref_ripple.py`.
+
+The preamp's input pair is 10.4/0.13 um, with about 5 fF of cmim from each input to the opposite
+drain. Before this change (16/0.3 um, no neutralisation) the same deck, run in ngspice outside
+signoff, gave 10.4 mV at code 32
+and 9.0 mV at code 63 at typical (section 3.2 of `doc/failures.rst`). The figures after it are
+in Table 3.1. The CPU seconds were taken with the machine shared by other runs, and the
+bench's three corners add about two CPU minutes to CI.
+
+Table 3.1. Vref ripple with 1010 data (bench `vref_ripple`, schematic, six periods a code)
+
+| Figure | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| Vref at code 32 and code 63 (mV) | 803, 1025 | 844, 1080 | 885, 1135 | |
+| Ripple at code 32 (mV) | 2.05 | 2.07 | 2.54 | 3.8 or less (project row) |
+| Ripple at code 63 (mV) | 2.22 | 2.26 | 2.61 | 3.8 or less (project row) |
+| Preamp DC gain, least over 0.60 to 1.08 V common mode (bench `preamp_cm`) | 2.09 | 2.17 | 2.30 | 2 or more |
+| CPU seconds | 30 | 49 | 35 | |
 
 ## 3 Set-up
 
@@ -465,22 +506,24 @@ over APB and runs only the steps it tests, except the three trainings.
 | `step_time_out_keeps_codes` | typical, time-out of 400 clk cycles | the strobe step ends on its time-out, every stored code is kept, receivers off | pass |
 
 Table 7.5 gives the trained codes and the cycle counts of the three trainings (logic bench,
-RTL in Icarus on the model).
+RTL in Icarus on the model's parameter files regenerated after the preamp change of section
+2.1). At fast the common window now reaches code 63, so the widest cut run is centred and the
+truncated flag is set.
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
-| Pull-down and ODT codes | 24, 25 | 14, 15 | 7, 6 |
+| Pull-down and ODT codes | 24, 24 | 15, 15 | 7, 6 |
 | Gate latency | 9 | 9 | 9 |
-| Common window (strobe codes) | 18 to 31 | 28 to 50 | 25 to 62 |
-| Strobe code, slip | 24, 4 | 39, 3 | 43, 2 |
-| Vref codes | 31 to 33 | 32 to 34 | 31 to 34 |
+| Common window (strobe codes) | 19 to 31 | 28 to 51 | 26 to 63, truncated |
+| Strobe code, slip | 25, 4 | 39, 3 | 44, 2 |
+| Vref codes | 31 to 33 | 32 to 34 | 32 to 34 |
 | Training (clk cycles) | 8308 | 7872 | 7872 |
 
 A clean wake on the typical parameters (`benches/logic_train.py`) takes 68 clk cycles, of which
 11 are the start-up count for the model's 105 ns start-up, so each of its three reads takes
 about 19 clk cycles with the bench's read latency. The worst wake, a gate check and eight
 strobe checks, is then about 171 clk cycles after the start-up count, 1.8 us with it. The whole
-bench took 71 CPU seconds. The fault `fault_logic` (`tests/faults/logic_window_edge.patch`) takes the
+bench took 71 CPU seconds, and 125 with the machine shared by other runs after the preamp change. The fault `fault_logic` (`tests/faults/logic_window_edge.patch`) takes the
 window's upper edge one code too high and is caught by the window checks of the trainings.
 
 ### 7.5 Training trace
@@ -557,27 +600,30 @@ statistical eye at the slicer input at a BER of 1e-12. Its BER at the eye centre
 the floor of the arithmetic. These are estimates from the model, with the noise and jitter
 stated, and prove no error rate.
 
-Table 8.1. Lane model figures (bench `model` in the CI run of section 2, schematic)
+Table 8.1. Lane model figures (bench `model` run by `make model-parameters` on this tree, after
+the preamp change of section 2.1, schematic)
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Eye height at 1e-12, slicer input (mV) | 473 | 526 | 542 | |
+| Eye height at 1e-12, slicer input (mV) | 467 | 479 | 458 | |
 | Eye width at 1e-12, slicer input (UI) | 0.58 | 0.58 | 0.48 | |
-| Noise at the slicer input, from `.noise` (mV rms) | 1.04 | 0.93 | 0.84 | |
-| The same referred to the pad through the preamp's gain (uV rms) | 381 | 316 | 268 | |
+| Noise at the slicer input, from `.noise` (mV rms) | 1.03 | 0.89 | 0.78 | |
+| The same referred to the pad through the preamp's gain (uV rms) | 377 | 332 | 296 | |
 | Random jitter assumed (ps rms) | 5 | 5 | 5 | |
-| Model pad against the check run, largest error (mV) | 12.4 | 12.4 | 13.0 | |
-| Start-up, slowest of bias, receiver and Vref (ns) | 150 | 105 | 74 | |
+| Model pad against the check run, largest error (mV) | 11.9 | 12.4 | 13.0 | |
+| Start-up, slowest of bias, receiver and Vref (ns) | 144 | 102 | 72 | |
 | Wake, start-up and the RTL's worst wake of nine reads (ns) | 1830 | 1820 | 1790 | 2000 or less |
-| Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 24, 9 | 15, 15, 39, 9 | 7, 6, 43, 9 | |
-| s0, data crossing to sampling at code 0 (ps) | 1977 | 1361 | 971 | |
-| Strobe drift to the other temperature end at the trained code (ps) | -137 (to -40 C) | +100 (to 125 C) | +155 (to 125 C) | |
-| Sampling margin early, late at the trained code (ps) | 205, 259 | 229, 239 | 228, 259 | |
-| Margin left after the drift (ps) | 68 | 139 | 104 | 0 or more (project row) |
-| CPU seconds of the bench, training included | 217 | 216 | 214 | 180 |
+| Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 25, 9 | 15, 15, 39, 9 | 7, 6, 44, 9 | |
+| s0, data crossing to sampling at code 0 (ps) | 1964 | 1352 | 965 | |
+| Strobe drift to the other temperature end at the trained code (ps) | -136 (to -40 C) | +100 (to 125 C) | +156 (to 125 C) | |
+| Sampling margin early, late at the trained code (ps) | 223, 242 | 222, 249 | 229, 245 | |
+| Margin left after the drift (ps) | 87 | 149 | 90 | 0 or more (project row) |
+| CPU seconds of the bench, training included | 212 | 198 | 204 | 180 |
 
 The model bench cost 102 to 110 CPU seconds a corner when run alone, and 214 to 217 in the CI
-run, where it shares the machine with the three lane corners.
+run before the preamp change, where it shares the machine with the three lane corners. The runs
+of Table 8.1 took 198 to 212 CPU seconds with other simulations on the machine. At fast the
+logic's common window runs to code 63, so training set the truncated flag there.
 
 Before the lane ran the logic's codes, the model's slicer-input eye replayed on the lane's own
 144-bit read pattern and its two neighbours, at the lane's former stand-in ODT codes and Vref
@@ -665,8 +711,9 @@ Table 10.1. Crossed corners (`benches/crossed.toml`)
 A bench runs there with, for example,
 `signoff sim benches/crossed.toml deser_burst --corner slow_cold,fast_hot_low -j 2`. Table 10.2
 gives one figure or a pair for each block and corner, with the block's design target. All are
-schematic runs of the benches named. A figure in bold misses its target, or for the Vref ripple
-more than doubles its typical value.
+schematic runs of the benches named, and a figure in bold misses its target. The rows of
+`vref_ladder` and `rx_preamp`, and the slow_cold figures of the strobe row, are from runs after
+the preamp change of section 2.1. The other rows were not run again after it.
 
 Table 10.2. Shortest bench of each block at the crossed corners (schematic)
 
@@ -678,12 +725,12 @@ Table 10.2. Shortest bench of each block at the crossed corners (schematic)
 | `tx_pd_unit` | `driver_pd_ohm` | code nearest 240 ohm; largest step (%) | 20; 1.91 | 11; 1.91 | 14; 1.92 | 14; 1.92 | 19; 1.91 | 9; 1.93 | 2 or less |
 | `odt_unit` | `driver_odt_ohm` | code nearest 240 ohm; 0.84 V against VDDQ/2 (%) | 21; 0.63 | 9; 0.41 | 14; 0.30 | 16; 0.46 | 20; 0.31 | 9; 0.45 | 2 or less |
 | `tx_predrv` | `driver_edge` | pad fall; rise, 20-80% (ps) | **121**; 89 | 81; 86 | 81; 84 | 96; 80 | 89; 82 | 89; 81 | 60 to 120 |
-| `vref_ladder` | `rx_vref` | span (% of VDDQ); ripple at code 63 (mV) | 50.1-90.0; 6.3 | 50.0-90.0; **19.6** | 50.0-90.0; 8.4 | 50.0-90.0; 9.3 | 50.2-90.0; 7.7 | 49.8-90.0; 10.3 | 50-90; 8.8 at typical |
+| `vref_ladder` | `rx_vref`, `vref_ripple` | span (% of VDDQ, `rx_vref`); ripple at codes 32 and 63 (mV, `vref_ripple`) | 50.1-90.0; 1.7, 2.1 | 50.0-90.0; 2.0, 2.9 | 50.0-90.0; 1.9, 2.2 | 50.0-90.0; 2.2, 2.3 | 50.2-90.0; 2.1, 2.3 | 49.8-90.0; 2.1, 2.3 | 50-90; 3.8 or less |
 | `rx_bias` | `rx_bias_start` | start-up (ns) | 75 | 92 | 70 | 70 | 72 | 67 | 100 or less |
-| `rx_preamp` | `preamp_cm` | least DC gain, 0.60 to 1.08 V common mode | 2.64 | **0.89** | 2.76 | 2.89 | 2.89 | 2.76 | 2 or more |
+| `rx_preamp` | `preamp_cm` | least DC gain, 0.60 to 1.08 V common mode | **1.65** | 2.07 | 2.02 | 2.32 | 2.26 | 2.06 | 2 or more |
 | `rx_slicer` | `rx_slicer_resolve` | 5 mV resolved; clock-to-q (ps) | **398**; 653 | 237; 395 | 254; 431 | 261; 446 | 255; 436 | 255; 436 | 300 or less at slow (350 at slow) |
 | `dqs_conv` | `conv` | duty error (ps) | **15.5** | 1.5 | 10.7 | 3.7 | 7.3 | 7.3 | under 15 |
-| `dqs_dly_stage` | `strobe` | range (ps); largest step (ps); duty error at the slicers (ps) | 1951; 31.6; 13.1 | 996; 16.1; 8.7 | 1248; 20.2; 1.5 | 1274; 20.8; 9.4 | 1402; 22.7; 7.5 | 1117; 18.1; 6.2 | 625 or more at fast; 40 or less at slow; 15 or less |
+| `dqs_dly_stage` | `strobe` | range (ps); largest step (ps); duty error at the slicers (ps) | 1951; 31.7; 13.1 | 996; 16.1; 8.7 | 1248; 20.2; 1.5 | 1274; 20.8; 9.4 | 1402; 22.7; 7.5 | 1117; 18.1; 6.2 | 625 or more at fast; 40 or less at slow; 15 or less |
 | `dqs_gate` | `gate` | strobe pulses passed of 4; narrowest pulse (ps) | 4; 611 | 4; 603 | 4; 611 | 4; 611 | 4; 613 | 4; 610 | 4; no runt |
 | `rx_deser` | `deser_burst` | words of 19; bit errors | 19; 0 | **37; 424** | 19; 0 | 19; 0 | 19; 0 | 19; 0 | 19; 0 |
 
@@ -701,10 +748,12 @@ but fails as at fast_hot_low on the fast corner at 125 C with 1.20 V and 1.26 V.
 At the crossings, the deserialiser failed outright at fast_hot_low, because its word counter's
 first divider raced through while both of its delayed clocks were low. The counter is now clocked
 by the strobe phase and its own inverse, and `deser_burst` then gives 19 words and no error at
-fast_hot_low, typical, slow and fast (the row of Table 10.2 is from before that mend). The preamp loses its gain at
-a 1.08 V input common mode at fast_hot_low, and the Vref ripple there is 2.7 LSB for the same
-reason. A smaller preamp tail mends the gain but raises the strobe converter's duty error at
-slow_cold to 37.9 ps, so it was withdrawn. The flip-flop and the slicer, which already miss their
+fast_hot_low, typical, slow and fast (the row of Table 10.2 is from before that mend). The first preamp lost its gain
+at a 1.08 V input common mode at fast_hot_low, and the Vref ripple there was 2.7 LSB for the
+same reason. The preamp of section 2.1 keeps a gain of 2.07 there and the ripple under 2.9 mV
+at every crossed corner, with the strobe's duty error at the slicer clocks unchanged at slow_cold
+(13.1 ps). Its shorter input pair has a higher threshold, so at slow_cold and a 0.60 V common
+mode the tail is in triode and the gain is 1.65. The flip-flop and the slicer, which already miss their
 targets at slow, miss them by more at slow_cold, where the slicer's clock-to-q for a 5 mV input
 exceeds the 625 ps before the even capture. The converter misses its own target at slow_cold by
 0.5 ps, and the pad fall time exceeds 120 ps by 1 ps there. Each failure is in section 9 of
@@ -717,4 +766,5 @@ at other supplies and temperatures and the withdrawn preamp attempt, took about 
 seconds. At one corner a bench costs under 3 CPU seconds (`mux2_edges`, `driver_pd_ohm`,
 `rx_preamp_ac`, `preamp_cm`), 3 to 6 (`rx_bias_start`, `conv`, `driver_odt_ohm`), 14 to 22
 (`rx_slicer_resolve`, `div2_toggle`, `driver_edge`), 40 (`gate`), 57 (`dff_timing`), 240
-(`rx_vref`), 340 (`strobe`) or 360 (`deser_burst`).
+(`rx_vref`), 340 (`strobe`) or 360 (`deser_burst`). After the preamp change, `vref_ripple` cost
+34 to 40 CPU seconds a crossed corner and `strobe` 433 at slow_cold, with the machine shared.
