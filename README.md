@@ -184,10 +184,9 @@ period over the last three. Known-answer tests of that arithmetic are in
 
 The preamp's input pair is 10.4/0.13 um, with about 5 fF of cmim from each input to the opposite
 drain. Before this change (16/0.3 um, no neutralisation) the same deck, run in ngspice outside
-signoff, gave 10.4 mV at code 32
-and 9.0 mV at code 63 at typical (section 3.2 of `doc/failures.rst`). The figures after it are
-in Table 3.1. The CPU seconds were taken with the machine shared by other runs, and the
-bench's three corners add about two CPU minutes to CI.
+signoff, gave 10.4 mV at code 32 and 9.0 mV at code 63 at typical (section 3.2 of
+`doc/failures.rst`). The figures after it are in Table 3.1. The CPU seconds were taken with the
+machine shared by other runs, and the bench's three corners add about two CPU minutes to CI.
 
 Table 3.1. Vref ripple with 1010 data (bench `vref_ripple`, schematic, six periods a code)
 
