@@ -496,8 +496,12 @@ def channel_delay():
 
 
 def trim_bits(value):
-    """Slicer trim pins t4..t0 for a signed code: t4 picks the side, t3..t0 the size."""
-    return [1 if value < 0 else 0] + bits_of(abs(value), 4)
+    """Slicer trim pins t4..t0 for a signed code: t4 picks the side, t3..t0 the size.
+
+    t4 high loads the inp side's integrating node and raises the threshold, so a
+    positive code sets it, as in the model's decks.
+    """
+    return [1 if value >= 0 else 0] + bits_of(abs(value), 4)
 
 
 def codes_text(corner, codes):

@@ -13,6 +13,8 @@ SPEC = importlib.util.spec_from_file_location("lane", ROOT / "benches/lane.py")
 lane = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(lane)
 
+from model import decks  # noqa: E402
+
 UI = 625e-12
 
 
@@ -49,10 +51,16 @@ def test_strobe_timing_refuses_a_missing_table():
         lane.strobe_timing(values, 10)
 
 
-@pytest.mark.parametrize("value, pins", [(0, [0, 0, 0, 0, 0]), (5, [0, 0, 1, 0, 1]),
-                                         (-5, [1, 0, 1, 0, 1]), (-15, [1, 1, 1, 1, 1])])
+@pytest.mark.parametrize("value, pins", [(0, [1, 0, 0, 0, 0]), (5, [1, 0, 1, 0, 1]),
+                                         (-5, [0, 0, 1, 0, 1]), (-15, [0, 1, 1, 1, 1])])
 def test_trim_pins_hold_side_and_size(value, pins):
     assert lane.trim_bits(value) == pins
+
+
+def test_trim_pins_match_the_model_decks():
+    for value in range(-15, 16):
+        nodes = decks.slicer_code_nodes(value).split()
+        assert lane.trim_bits(value) == [1 if node == "vdd" else 0 for node in nodes]
 
 
 class Folder:

@@ -95,8 +95,8 @@ The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), t
 bits passed. The eye rows of the specification ask for extracted slicers. These figures are from
 schematic slicers, and the drawn slicer is not built yet. The model's statistical eye is an
 estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assumed 5 ps rms of
-random jitter (section 8). The sign of a slicer trim is that of the side that receives the
-capacitance.
+random jitter (section 8). A positive slicer trim loads the integrating node on the
+`inp` side, which raises the threshold.
 
 That CI run took 25 min 35 s on 8 cores and 120 min 29 s of CPU, against 30 minutes and 180
 CPU minutes. The three lane corners run side by side and set the wall time. The lane cost 1,597
