@@ -8,7 +8,7 @@ CORNER  ?= typical
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: lane test pytest signoff channel plots model-parameters logic trace clean
+.PHONY: lane test pytest signoff channel plots model-parameters logic trace offset offset-200 clean
 
 # ---- main job: the transistor lane at one corner ----
 lane:
@@ -52,6 +52,15 @@ logic:
 trace:
 	rm -f build/logic_train/typical.json
 	$(PYTHON) doc/plots/training_trace.py
+
+# ---- residual slicer offset: the CI's 20 mismatch samples, or 200 ----
+offset:
+	$(SIGNOFF) sim signoff/dqbyte.toml offset --corner typical -j 2 --out build/offset-20
+	cat build/offset-20/spec/table.md
+
+offset-200:
+	$(SIGNOFF) sim signoff/dqbyte.toml offset --corner typical --samples 200 -j 2 --out build/offset-200
+	cat build/offset-200/spec/table.md
 
 clean:
 	rm -rf build

@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
-# ngspice.py : run one ngspice deck and vet its log
+# ngspice.py : run ngspice decks and sessions, vet their logs
 # ----------------------------------------------------------------------------
 
 import os
 import re
+import select
 import subprocess
+import time
 from pathlib import Path
 
 
@@ -55,3 +57,94 @@ def run(deck, folder, outputs=(), timeout_s=3600):
     for match in VALUE_LINE.finditer(text):
         values[match[1]] = float(match[2])
     return text, values
+
+
+# ============================================================================
+# Interactive session, one circuit kept across reads
+# ============================================================================
+
+class Session:
+    """One ngspice process in pipe mode, fed commands and read back to a marker.
+
+    A search that must keep one circuit, and so one mismatch draw, across many
+    short runs uses this in place of a batch deck. Every command's output is
+    written to the log and vetted like a batch log.
+    """
+
+    MARK = "@@ready@@"
+
+    def __init__(self, folder, log_name="session.log", timeout_s=3600):
+        self.folder = Path(folder)
+        self.timeout_s = timeout_s
+        self.log = open(self.folder / log_name, "w")
+        environment = dict(os.environ)
+        environment.setdefault("PDK", "ihp-sg13g2")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.pending = b""
+
+    def command(self, lines):
+        """Send command lines and return their output, raising on any error line."""
+        lines = [lines] if isinstance(lines, str) else list(lines)
+        if self.process.poll() is not None:
+            raise SimulationError(f"ngspice left with code {self.process.returncode}")
+        try:
+            self.process.stdin.write(("\n".join(lines + [f"echo {self.MARK}"]) + "\n").encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError("ngspice closed its input") from None
+
+        # raw reads, because a buffered reader can hold the marker where select cannot see it
+        output = []
+        deadline = time.monotonic() + self.timeout_s
+        descriptor = self.process.stdout.fileno()
+        while True:
+            if b"\n" in self.pending:
+                line, self.pending = self.pending.split(b"\n", 1)
+                line = line.decode(errors="replace")
+                if line.strip() == self.MARK:
+                    break
+                output.append(line + "\n")
+                continue
+            ready, _, _ = select.select([descriptor], [], [], max(deadline - time.monotonic(), 0))
+            if not ready:
+                raise SimulationError(f"no answer from ngspice within {self.timeout_s} s "
+                                      f"to {lines[0]!r}")
+            chunk = os.read(descriptor, 1 << 16)
+            if not chunk:
+                raise SimulationError(f"ngspice ended during {lines[0]!r} (log {self.log.name})")
+            self.pending += chunk
+        text = "".join(output)
+        self.log.write(text)
+        self.log.flush()
+        errors = log_errors(text)
+        if errors:
+            raise SimulationError("; ".join(errors[:5]) + f" (log {self.log.name})")
+        return text
+
+    def values(self, lines, names):
+        """Run commands and return the named values that they printed."""
+        text = self.command(lines)
+        found = {match[1]: float(match[2]) for match in VALUE_LINE.finditer(text)}
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SimulationError(f"ngspice printed no {', '.join(missing)} (log {self.log.name})")
+        return {name: found[name] for name in names}
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

@@ -1,0 +1,284 @@
+# ----------------------------------------------------------------------------
+# test_trim.py : known answers of the Vref and trim procedure
+# ----------------------------------------------------------------------------
+
+import math
+import random
+
+import pytest
+
+from dqlane import trim
+from model.decks import slicer_code_nodes
+
+HIGH_MV, LOW_MV = 415.0, 105.0
+
+
+def pin(even_offset_mv, odd_offset_mv, step_mv=2.0, code_mv=10.0, log=None):
+    """A pin whose slicer thresholds move 10 mV a Vref code and 2 mV a trim code."""
+    def read(vref, even, odd):
+        if log is not None:
+            log.append((vref, even, odd))
+        errors = []
+        for offset, code in ((even_offset_mv, even), (odd_offset_mv, odd)):
+            threshold = code_mv * vref + offset + step_mv * code
+            errors.append(int(HIGH_MV <= threshold) + int(LOW_MV >= threshold))
+        return tuple(errors)
+    return read
+
+
+def reference(read):
+    """The procedure with every code read in order, as the logic reads them."""
+    def edges(even, odd):
+        passing = [read(code, even, odd) == (0, 0) for code in range(64)]
+        runs, start = [], None
+        for code, ok in enumerate(passing + [False]):
+            if ok and start is None:
+                start = code
+            if not ok and start is not None:
+                runs.append((start, code - 1))
+                start = None
+        low, high = max(runs, key=lambda run: run[1] - run[0])
+        return max(low - 1, 0), min(high + 1, 63)
+
+    def switch(vref, want_pass):
+        found = []
+        for slicer in (0, 1):
+            codes = [code for code in range(-15, 16)
+                     if (read(vref, code, code)[slicer] == 0) == want_pass]
+            found.append(codes[0] if codes else 16)
+        return tuple(found)
+
+    first = edges(0, 0)
+    upper, lower = switch(first[1], False), switch(first[0], True)
+    trims = tuple(min(15, (u + l) // 2) for u, l in zip(upper, lower))
+    second = edges(*trims)
+    return first, upper, lower, trims, second, (second[0] + second[1]) // 2
+
+
+# ============================================================================
+# Codes
+# ============================================================================
+
+@pytest.mark.parametrize("code, pins", [(5, [1, 0, 1, 0, 1]), (-5, [0, 0, 1, 0, 1]),
+                                        (0, [1, 0, 0, 0, 0]), (-15, [0, 1, 1, 1, 1]),
+                                        (8, [1, 1, 0, 0, 0])])
+def test_trim_pins(code, pins):
+    assert trim.trim_pins(code) == pins
+
+
+def test_trim_pins_agree_with_the_model():
+    for code in trim.TRIM_CODES:
+        nodes = ["1" if node == "vdd" else "0" for node in slicer_code_nodes(code).split()]
+        assert [int(node) for node in nodes] == trim.trim_pins(code)
+
+
+def test_vref_pins_msb_first():
+    assert trim.vref_pins(44) == [1, 0, 1, 1, 0, 0]
+
+
+@pytest.mark.parametrize("code", [16, -16, 3.0, None, True])
+def test_trim_code_out_of_range_fails(code):
+    with pytest.raises(trim.TrimError):
+        trim.trim_pins(code)
+
+
+def test_midway_rounds_down_and_holds_15():
+    assert trim.midway(3, -6) == -2
+    assert trim.midway(-4, -5) == -5
+    assert trim.midway(16, 15) == 15
+    assert trim.midway(16, 16) == 15
+
+
+@pytest.mark.parametrize("upper, lower", [(17, 0), (0, -16), (None, 0), (2.5, 1)])
+def test_midway_garbled_fails(upper, lower):
+    with pytest.raises(trim.TrimError):
+        trim.midway(upper, lower)
+
+
+def test_centre_rounds_down():
+    assert trim.centre(11, 42) == 26
+    with pytest.raises(trim.TrimError):
+        trim.centre(42, 11)
+
+
+# ============================================================================
+# Searches
+# ============================================================================
+
+def run(search, test):
+    reads = 0
+    while not search.done:
+        code = search.next_code()
+        search.record(code, test(code))
+        reads += 1
+    return search.result(), reads
+
+
+@pytest.mark.parametrize("guess", [None, -15, -3, 0, 9, 15])
+def test_search_matches_a_linear_sweep(guess):
+    generator = random.Random(7)
+    for _ in range(200):
+        edge = generator.randint(-16, 16)
+        want = generator.random() < 0.5
+        test = (lambda code, edge=edge, want=want: (code >= edge) == want)
+        search = trim.Search(trim.TRIM_CODES, want=want, past=16, guess=guess)
+        linear = next((code for code in trim.TRIM_CODES if test(code) == want), 16)
+        assert run(search, test)[0] == linear
+
+
+def test_search_bisects_in_five_reads():
+    assert run(trim.Search(trim.TRIM_CODES, want=True, past=16), lambda code: code >= 6) == (6, 5)
+
+
+def test_search_from_a_close_guess_is_short():
+    search = trim.Search(range(33, 64), want=False, past=63, guess=42)
+    assert run(search, lambda code: code < 42) == (42, 2)
+
+
+def test_search_past_the_end():
+    assert run(trim.Search(trim.TRIM_CODES, want=False, past=16), lambda code: True)[0] == 16
+
+
+def test_search_refuses_another_code_or_result():
+    search = trim.Search(trim.TRIM_CODES, want=True, past=16)
+    with pytest.raises(trim.TrimError):
+        search.record(5, True)
+    with pytest.raises(trim.TrimError):
+        search.record(search.next_code(), 1)
+    with pytest.raises(trim.TrimError):
+        search.result()
+    with pytest.raises(trim.TrimError):
+        trim.Search(trim.TRIM_CODES, want=True, past=16, guess=20)
+
+
+# ============================================================================
+# Procedure
+# ============================================================================
+
+def test_procedure_known_answer():
+    result = trim.train(pin(3.5, -6.5))
+    assert result.first == (11, 42)
+    assert result.upper == (-4, 1)
+    assert result.lower == (-4, 1)
+    assert result.trims == (-4, 1)
+    assert result.second == (10, 42)
+    assert result.vref == 26
+    assert result.limited == (False, False)
+
+
+def test_procedure_slicers_in_the_other_order():
+    result = trim.train(pin(-6.5, 3.5))
+    assert result.first == (11, 42)
+    assert result.upper == (1, -4)
+    assert result.lower == (1, -4)
+    assert result.trims == (1, -4)
+    assert result.vref == 26
+
+
+def test_procedure_trims_move_against_the_offsets():
+    result = trim.train(pin(12.5, -17.5))
+    assert result.trims[0] < 0 < result.trims[1]
+
+
+def test_procedure_limited_slicer():
+    result = trim.train(pin(45.5, 0.5))
+    assert result.first == (10, 37)
+    assert result.upper == (0, trim.NO_SWITCH)
+    assert result.lower == (-15, 3)
+    assert result.trims == (-8, 9)
+    assert result.limited == (False, True)
+
+
+def test_procedure_equals_the_full_sweep():
+    generator = random.Random(11)
+    for _ in range(100):
+        read = pin(generator.uniform(-40, 40), generator.uniform(-40, 40),
+                   step_mv=generator.uniform(1.0, 4.0))
+        expected = reference(read)
+        result = trim.train(read)
+        assert (result.first, result.upper, result.lower, result.trims, result.second,
+                result.vref) == expected
+
+
+def test_procedure_reads_fewer_codes_than_the_sweep():
+    log = []
+    result = trim.train(pin(3.5, -6.5, log=log), guesses=(11, 42))
+    assert result.reads == len(set(log)) == len(log)
+    assert result.reads <= 30
+
+
+@pytest.mark.parametrize("garbled", [None, (0,), (0, -1), (0.5, 0), (0, None), "00"])
+def test_procedure_garbled_read_fails(garbled):
+    with pytest.raises(trim.TrimError):
+        trim.train(lambda vref, even, odd: garbled)
+
+
+def test_procedure_failing_start_fails():
+    with pytest.raises(trim.TrimError):
+        trim.train(pin(3.5, -6.5), start=5)
+
+
+# ============================================================================
+# Residual offset
+# ============================================================================
+
+def decider(even_v, odd_v, log=None):
+    def decide(even_level, odd_level):
+        if log is not None:
+            log.append((even_level, odd_level))
+        return (even_level > even_v, even_level), (odd_level > odd_v, odd_level)
+    return decide
+
+
+def test_thresholds_known_answer():
+    even, odd = trim.thresholds(decider(0.8123, 0.8571), 0.69, 0.99, 12)
+    assert even == pytest.approx(0.8123, abs=0.3 / 4096)
+    assert odd == pytest.approx(0.8571, abs=0.3 / 4096)
+
+
+def test_thresholds_in_both_orders():
+    even, odd = trim.thresholds(decider(0.8571, 0.8123), 0.69, 0.99, 12)
+    assert even == pytest.approx(0.8571, abs=1e-4)
+    assert odd == pytest.approx(0.8123, abs=1e-4)
+
+
+def test_thresholds_take_the_measured_pad():
+    def decide(even_level, odd_level):
+        return (even_level > 0.84, even_level - 0.01), (odd_level > 0.84, odd_level + 0.02)
+    even, odd = trim.thresholds(decide, 0.69, 0.99, 14)
+    assert even == pytest.approx(0.83, abs=1e-4)
+    assert odd == pytest.approx(0.86, abs=1e-4)
+
+
+def test_threshold_outside_the_window_fails():
+    with pytest.raises(trim.TrimError):
+        trim.thresholds(decider(1.05, 0.84), 0.69, 0.99, 10)
+
+
+@pytest.mark.parametrize("answer", [None, (True,), (1, 0.8), (True, math.nan), (True, "0.8")])
+def test_thresholds_garbled_decision_fails(answer):
+    with pytest.raises(trim.TrimError):
+        trim.thresholds(lambda even, odd: (answer, (True, 0.8)), 0.69, 0.99, 4)
+
+
+def test_residual_known_answer():
+    assert trim.residual_mv(0.845, 0.99, 0.69) == pytest.approx(5.0)
+    assert trim.residual_mv(0.8275, 0.99, 0.69) == pytest.approx(-12.5)
+
+
+@pytest.mark.parametrize("levels", [(math.nan, 0.99, 0.69), (0.84, 0.69, 0.99), (0.84, None, 0.69)])
+def test_residual_garbled_fails(levels):
+    with pytest.raises(trim.TrimError):
+        trim.residual_mv(*levels)
+
+
+def test_worst_in_both_orders():
+    assert trim.worst([1.5, -7.25, 3.0]) == (1, -7.25)
+    assert trim.worst([-7.25, 3.0, 1.5]) == (0, -7.25)
+    assert trim.worst([3.0, 1.5, -7.25]) == (2, -7.25)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [None]])
+def test_worst_garbled_fails(values):
+    with pytest.raises(trim.TrimError):
+        trim.worst(values)
