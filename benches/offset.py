@@ -305,6 +305,7 @@ def main():
     odt = odt_code(corner.name)
     read_path, ladder_path = read_deck(corner, odt), ladder_deck(corner)
     high, low = PAD_HIGH * corner.vddq, PAD_LOW * corner.vddq
+    # Vref searches start at the codes nearest the two pad levels
     per_code = (LADDER_HIGH - LADDER_LOW) / (trim.VREF_CODES - 1)
     guesses = (int((PAD_LOW - LADDER_LOW) / per_code), int((PAD_HIGH - LADDER_LOW) / per_code) + 1)
 

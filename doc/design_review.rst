@@ -49,8 +49,12 @@ the run or test that covers it.
      - Signed slicer codes; Vref swept with even and odd bits scored apart; Vref parked on each
        failing edge while each trim is swept to its own switching code; trim set midway.
      - Logic-bench case ``slicer_offsets_both_orders``: the trims equal the bench's own run of
-       the procedure, and the even-minus-odd trim moves against the offset in both orders. The
-       offset bench with 20 mismatch samples is not built yet (pending ``offset_bench``).
+       the procedure, and the even-minus-odd trim moves against the offset in both orders. Rows
+       ``offset_even`` and ``offset_odd``: bench ``offset`` runs the procedure on the transistor
+       preamp, slicers and Vref ladder of 20 mismatch samples at typical, with a two-level pad
+       input through the ODT units, and leaves at most 4.30 and 4.00 mV of residual offset at
+       the pad, against 15 mV. The planted fault ``fault_circuit_offset`` puts the trim
+       capacitors on the opposite integrating nodes and leaves 23 to 46 mV on samples 1 and 2.
    * - 4
      - The wake budget was mis-added (1.85 us, not 1.6 us), and checks at plus and minus 2 codes
        see drift only when 0.04 UI of margin is left.

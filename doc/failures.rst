@@ -381,3 +381,45 @@ The shortest design bench of each block was run once at the crossed corners of
 9.8 Pad fall time at slow and cold
    Symptom: the pad's 20-80% fall time is 121 ps at slow_cold, against the 60 to 120 ps target.
    Cause: the pad capacitance of 2.3. Fix: none yet. Run: ``driver_edge``, slow_cold.
+
+10 Offset bench
+---------------
+
+10.1 Reads too slow with the ladder in the transient
+   Symptom: one read of the front end, with the Vref ladder and four ODT units in the same
+   transient, cost about 5 CPU seconds, so a sample of about 27 reads would cost over two
+   minutes against the plan's 30 seconds. Cause: the ladder holds 264 of the 541 transistors,
+   and every one is evaluated at every time point although none moves during a read. A
+   maximum step of 20 ps added time points where nothing switches. Fix: the ladder is a second
+   circuit in the same session, solved at its operating point for each code, and the read
+   circuit takes its level behind its measured output resistance and decoupling. The maximum
+   step is 50 ps and the read was shortened to 2.83 ns. A read then costs about 1 CPU second.
+   Run: ``offset``, typical, sample 1, the deck in one session by hand.
+
+10.2 Time step too small at the pad
+   Symptom: with a 100 ps maximum step, one read in a threshold bisection stopped with "Timestep
+   too small, trouble with node pad", 0.13 ns after the even slicer's clock edge. Cause: not
+   found; the slicer was resolving an input of a few millivolts. Fix: a 50 ps maximum step,
+   under which the 543 reads of the 20 samples ran without a stop, and a read that still stops
+   is run again at reltol 1e-4. Runs: ``offset``, typical, sample 1, code 13, and the 20
+   samples.
+
+10.3 Threshold moved by the solver settings
+   Symptom: on the same sample the even slicer's pad threshold at code 32 came out 0.33 mV
+   above Vref with a 2 ps time step, 1.15 mV with 5 ps and 1.75 mV with Gear integration,
+   against 1.17 mV with reltol 1e-4 at two time-step settings. Cause: not isolated. The spread
+   closes at reltol 1e-4, which doubles the cost of a read. Fix: the bench uses a 5 ps step
+   with a 50 ps maximum, which agreed with reltol 1e-4 within 0.05 mV at both slicers. Run:
+   ``offset``, typical, sample 1, code 32.
+
+10.4 Lane trims applied with the opposite sign
+   Symptom: ``benches/lane.py`` drives a slicer's ``t4`` high for a negative trim, while
+   ``model/decks.py`` and the offset bench drive it high for a positive one. Cause: ``t4``
+   puts the capacitance on the ``inp`` side, which raises the threshold, and the lane's mapping
+   takes the other side. The offset bench's switching codes at the two Vref parks lie within
+   -2 to +2 on every sample, which holds only when a positive code raises the threshold.
+   With the capacitors on the opposite nodes (the planted fault) they run to -15 and 16. Fix:
+   none yet. The lane's trims at typical are -3 and 0, and its bursts read without error with
+   them applied this way, but a trim that the logic sets against an offset adds to it in the
+   lane. Open in ``signoff/pending`` as ``lane_trim_sign``. Runs: ``offset``, typical, 20
+   samples, and the planted fault on samples 1 and 2.

@@ -176,7 +176,8 @@ the lane cannot print yet, stand unmeasured. `make lane CORNER=slow` runs anothe
 its ngspice `.ac` and redraws `doc/plots/channel_loss.png`, and `make plots` redraws the eye plots
 from the last typical lane run. `make logic` runs the logic bench, `make trace` redraws the
 training trace, and `make model-parameters` regenerates the model's parameter files that the
-logic bench reads.
+logic bench reads. `make offset` runs the offset bench on the 20 mismatch samples of CI and
+`make offset-200` on 200 (section 11).
 
 ## 4 The lane bench
 
@@ -261,9 +262,9 @@ receiver, gate and delay line) over the 144 bits of the burst.
 | `spice/` | one subcircuit a file: leaf cells and levels |
 | `rtl/` | the byte's SystemVerilog |
 | `model/` | the lane model: block runs, statistical eye, the model that the logic trains on, parameter files |
-| `benches/` | the lane, model, logic, zq and strobe benches with their decks, and design benches of each block (`benches/*.toml`) |
+| `benches/` | the lane, model, logic, zq, strobe and offset benches with their decks, and design benches of each block (`benches/*.toml`) |
 | `channel/` | the scikit-rf channel model, the generated `channel.sp` and its ngspice `.ac` check (`netlist_ac.py`) |
-| `dqlane/` | measurements: waveform reader, PRBS, eye, bit comparison, energy, DRAM capture |
+| `dqlane/` | measurements: waveform reader, PRBS, eye, bit comparison, energy, DRAM capture, the Vref and trim search |
 | `tests/` | pytest tests and the RTL unit test; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review table, design failures, plots |
@@ -279,10 +280,10 @@ are estimates only.
 
 ## 6 What is not built yet
 
-The offset bench with its mismatch samples, the drawn and extracted slicer, the OpenROAD flow of
-the logic, the IBIS-AMI views and the datasheet are not built yet. Each stands in
-`signoff/pending` with its reason, as do the circuit and layout faults that wait for them and
-the misses of the crossed corners (section 10). CI prints that list.
+The drawn and extracted slicer, the OpenROAD flow of the logic, the IBIS-AMI views and the
+datasheet are not built yet. Each stands in `signoff/pending` with its reason, as do the layout
+fault that waits for the drawn slicer and the misses of the crossed corners (section 10). CI
+prints that list.
 
 ## 7 Logic
 
@@ -718,3 +719,89 @@ seconds. At one corner a bench costs under 3 CPU seconds (`mux2_edges`, `driver_
 `rx_preamp_ac`, `preamp_cm`), 3 to 6 (`rx_bias_start`, `conv`, `driver_odt_ohm`), 14 to 22
 (`rx_slicer_resolve`, `div2_toggle`, `driver_edge`), 40 (`gate`), 57 (`dff_timing`), 240
 (`rx_vref`), 340 (`strobe`) or 360 (`deser_burst`).
+
+## 11 Residual slicer offset
+
+The bench `offset` (`benches/offset.py`) runs the read training's Vref and trim procedure on one
+mismatch sample of the DQ receiver and prints each slicer's residual offset referred to the pad.
+Signoff draws the sample through the seed in the model header and runs 20 samples at typical for
+the rows `offset_even` and `offset_odd`, which hold each magnitude to 15 mV.
+
+### 11.1 Circuit and reads
+
+The circuit is the front end of `rx_dq` as transistors: four `odt_unit` at the typical ODT code
+of the model's parameter file (15), `rx_bias`, `rx_preamp` and both `rx_slicer`, with the wiring
+loads of `rx_dq`. The DRAM end drives the pad through 40 ohm with 80 ps edges and 200 fF of pad
+capacitance, at 0.575 and 0.825 VDDQ (0.69 and 0.99 V at typical). Both levels lie inside the
+ladder's span, so the Vref sweep finds a failing code on either side. Each slicer clock comes
+from a source through 100 ohm with 40 ps edges and 30 fF of wiring.
+
+`vref_ladder` is static during a read but holds half the transistors, so it is loaded as a
+second circuit in the same ngspice session (pipe mode). Its level at each code comes from its
+own operating point, and the read circuit takes that level behind the ladder's output
+resistance and decoupling, both taken from two `.ac` points of the ladder at code 32 (43 kohm
+and 0.83 pF). The ladder is loaded after the read circuit without a seed line of its own, so
+its mismatch is drawn after the read circuit's and neither repeats the other. Every code change
+between reads is an `alter`, so the sample keeps its mismatch throughout.
+
+A read is one 2.83 ns transient from the operating point, with the pad at the high level. Each
+slicer samples the high level, the pad steps low half a UI after the odd sample, and each
+slicer samples the low level. Each sample comes 0.5 ns or more after the pad edge starts, and
+the other slicer's clock falls at each sampling edge, as with the strobe. A slicer's errors are
+its wrong decisions of the two. A read that stops on too small a time step is run again at
+reltol 1e-4.
+
+### 11.2 Procedure
+
+The search code is `dqlane/trim.py`, with its known-answer tests in `tests/test_trim.py`. It
+follows steps 6 to 8 of the training in section 7.2:
+
+1. Vref is searched with both trims at 0, from code 32, for the failing codes either side of
+   the run where both slicers pass.
+2. Vref is parked on the upper failing code, and both trims are searched in signed order for
+   the first code at which each slicer's own errors appear.
+3. Vref is parked on the lower failing code, and both trims are searched for the first code at
+   which each slicer passes. A slicer that does not switch takes 16 and is counted as limited.
+4. Each trim is set midway between its two switching codes, rounded down, +15 at most.
+5. Vref is searched again with the trims applied and set midway between its failing codes.
+
+The searches bisect, and the Vref searches start from the codes nearest the pad levels and widen
+in doubling steps. Where a slicer's errors change once along the codes, this gives the same
+code as the logic's full sweep (a test compares them on 100 cases). The slicer trim is not
+monotonic at the 7-to-8 carry (failure 6.4), and a switching code that falls there can differ
+from the sweep's by a code.
+
+The pad threshold of each slicer at the trained codes is then bisected on the pad level, in 8
+steps over 40 mV either side of the middle of the two levels (0.31 mV), or in 10 steps over the
+whole span if it lies outside. The even slicer's level is held from the operating point and the
+odd slicer's follows a step, so both are bisected in the same reads. The threshold is the mean
+of the pad voltages of the nearest high and low reads, and the residual is the threshold less
+the middle of the pad's two levels at that slicer's samples. The row takes its magnitude.
+
+### 11.3 Results
+
+Table 11.1 gives the figures of the 20 samples that CI runs (seeds 1 to 20), from
+`make offset` on this tree (bench `offset`, typical, schematic, mismatch).
+
+Table 11.1. Residual offset, 20 samples (bench `offset`, typical, schematic)
+
+| Figure | Even slicer | Odd slicer | Limit |
+|---|---|---|---|
+| Largest residual magnitude (mV) | 4.30 (sample 13) | 4.00 (sample 2) | 15 |
+| Signed residual, mean and sigma (mV) | 0.43, 2.21 | 0.50, 1.98 | |
+| Trims set | -2 to +1 | -1 to +1 | |
+| Slicers limited | 0 | 0 | |
+
+Vref was set to codes 31 to 33, between first failing codes of 11 to 13 and 51 to 53. The
+trained codes read the two-level input without error in every sample. The trims set lie within
+two codes of zero, and the residuals spread over little more than the half Vref step of 3.8 mV
+at the pad. A sample took 23 to 30 reads and 31.7 to 49.0 CPU seconds (795 for the 20), with two
+samples side by side on a machine shared with other runs. That exceeds the plan's 30 CPU
+seconds a sample (pending `offset_cpu`).
+
+The fault `fault_circuit_offset` (`tests/faults/slicer_trim_side.patch`) puts every trim
+capacitor of `rx_slicer` on the other integrating node, so a positive trim lowers the threshold.
+Run on samples 1 and 2, the searches at the Vref parks ran to -15 or 16, the trims were set to
+-15, 0 or +15, and the residuals were 45.5 and 46.4 mV (sample 1) and 27.0 and 23.1 mV (sample
+2), so row `offset_even` fails. Because the fault is judged on all 20 samples, it costs about
+as much CPU time as the bench itself.
