@@ -283,17 +283,22 @@ class Pin:
                 for name in names}
 
     def decision(self, volts):
+        """True or False for a slicer output at a rail, None while it is still resolving."""
         if volts > 0.8 * self.vdd:
             return True
         if volts < 0.2 * self.vdd:
             return False
-        raise BenchError(f"a slicer output sits at {volts:.3f} V, undecided at the read")
+        return None
 
     @staticmethod
     def errors(result):
-        """Even and odd errors of a read of the high and then the low level."""
-        return (int(not result["qe1"]) + int(result["qe2"]),
-                int(not result["qo1"]) + int(result["qo2"]))
+        """Even and odd errors of a read of the high and then the low level.
+
+        An output still undecided at the read counts as an error, because the
+        deserialiser would take either value.
+        """
+        return (int(result["qe1"] is not True) + int(result["qe2"] is not False),
+                int(result["qo1"] is not True) + int(result["qo2"] is not False))
 
 
 # ============================================================================

@@ -423,3 +423,12 @@ The shortest design bench of each block was run once at the crossed corners of
    them applied this way, but a trim that the logic sets against an offset adds to it in the
    lane. Open in ``signoff/pending`` as ``lane_trim_sign``. Runs: ``offset``, typical, 20
    samples, and the planted fault on samples 1 and 2.
+
+10.5 Slicer still resolving at the read
+   Symptom: 2 of 200 samples stopped in the threshold bisection with the odd slicer's output at
+   0.73 and 0.84 V, 0.6 ns after its clock edge. Cause: the bisection had brought the pad level
+   onto the slicer's threshold, within the few microvolts where the latch takes longer than
+   0.6 ns to resolve. Fix: in the bisection an undecided read gives the threshold itself, at
+   that read's pad voltage. In the procedure's reads an undecided output counts as an error,
+   as the deserialiser would take either value. Both samples then gave values. Runs:
+   ``offset``, typical, samples 97 and 193 of ``make offset-200``.

@@ -222,34 +222,45 @@ def thresholds(decide, low, high, steps):
     """Pad threshold of the even and odd slicers, both bisected in the same reads.
 
     decide(even_level, odd_level) gives, for each slicer, whether it read high
-    and the pad voltage at its sampling instant. Each threshold is the mean of
-    the pad voltages of the closest low and high reads, and both must have
-    been seen inside low..high.
+    (None when it had not decided) and the pad voltage at its sampling
+    instant. Each threshold is the mean of the pad voltages of the closest low
+    and high reads, and both must have been seen inside low..high. A slicer
+    still undecided at the read sits on its threshold, so that read's pad
+    voltage is taken and its bisection ends.
     """
     _integer(steps, 1, 40, "bisection steps")
-    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+    if not (_finite(low) and _finite(high) and low < high):
         raise TrimError(f"level window {low!r} to {high!r} is not increasing")
     brackets = [[low, high] for _ in range(2)]
     seen = [{}, {}]
+    settled = [None, None]
     for _ in range(steps):
         levels = [(bracket[0] + bracket[1]) / 2 for bracket in brackets]
         answers = _pair(decide(*levels), f"levels {levels}")
-        for bracket, level, answer, found in zip(brackets, levels, answers, seen):
+        for slicer, (bracket, level, answer) in enumerate(zip(brackets, levels, answers)):
+            if settled[slicer] is not None:
+                continue
             high_read, pad = _reading(answer)
-            bracket[0 if not high_read else 1] = level
-            found[high_read] = pad
+            if high_read is None:
+                settled[slicer] = pad
+                continue
+            bracket[1 if high_read else 0] = level
+            seen[slicer][high_read] = pad
     result = []
-    for slicer, found in zip(("even", "odd"), seen):
-        if len(found) != 2:
+    for slicer, found, final in zip(("even", "odd"), seen, settled):
+        if final is not None:
+            result.append(final)
+        elif len(found) != 2:
             raise TrimError(f"the {slicer} slicer read {'high' if True in found else 'low'} "
                             f"at every level from {low:.4f} to {high:.4f} V")
-        result.append((found[False] + found[True]) / 2)
+        else:
+            result.append((found[False] + found[True]) / 2)
     return tuple(result)
 
 
 def _reading(answer):
     if not isinstance(answer, (tuple, list)) or len(answer) != 2 or \
-            not isinstance(answer[0], bool) or not _finite(answer[1]):
+            not (answer[0] is None or isinstance(answer[0], bool)) or not _finite(answer[1]):
         raise TrimError(f"a decision reads {answer!r}, not (read high, pad voltage)")
     return answer[0], float(answer[1])
 

@@ -57,8 +57,7 @@ def test_decision_levels():
     pin = reader()
     assert pin.decision(1.19) is True
     assert pin.decision(0.01) is False
-    with pytest.raises(offset.BenchError):
-        pin.decision(0.6)
+    assert pin.decision(0.6) is None
 
 
 def test_errors_scored_apart():
@@ -67,6 +66,7 @@ def test_errors_scored_apart():
     assert offset.Pin.errors(dict(right, qe1=False)) == (1, 0)
     assert offset.Pin.errors(dict(right, qo2=True)) == (0, 1)
     assert offset.Pin.errors({"qe1": False, "qe2": True, "qo1": True, "qo2": False}) == (2, 0)
+    assert offset.Pin.errors(dict(right, qe2=None, qo1=None)) == (1, 1)
 
 
 def test_errors_missing_read_fails():

@@ -250,6 +250,17 @@ def test_thresholds_take_the_measured_pad():
     assert odd == pytest.approx(0.86, abs=1e-4)
 
 
+def test_undecided_read_is_the_threshold():
+    def decide(even_level, odd_level):
+        odd = None if abs(odd_level - 0.84) < 0.02 else odd_level > 0.84
+        return (even_level > 0.8123, even_level), (odd, odd_level + 0.001)
+    log = []
+    even, odd = trim.thresholds(lambda e, o: log.append((e, o)) or decide(e, o), 0.69, 0.99, 12)
+    assert even == pytest.approx(0.8123, abs=1e-4)
+    assert odd == pytest.approx(0.841)
+    assert {level for _, level in log} == {0.84}
+
+
 def test_threshold_outside_the_window_fails():
     with pytest.raises(trim.TrimError):
         trim.thresholds(decider(1.05, 0.84), 0.69, 0.99, 10)

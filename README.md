@@ -765,8 +765,8 @@ follows steps 6 to 8 of the training in section 7.2:
 4. Each trim is set midway between its two switching codes, rounded down, +15 at most.
 5. Vref is searched again with the trims applied and set midway between its failing codes.
 
-The searches bisect, and the Vref searches start from the codes nearest the pad levels and widen
-in doubling steps. Where a slicer's errors change once along the codes, this gives the same
+The searches bisect. The first Vref search starts from the codes nearest the pad levels and the
+second from the first one's failing codes, each widening in doubling steps. Where a slicer's errors change once along the codes, this gives the same
 code as the logic's full sweep (a test compares them on 100 cases). The slicer trim is not
 monotonic at the 7-to-8 carry (failure 6.4), and a switching code that falls there can differ
 from the sweep's by a code.
@@ -805,3 +805,24 @@ Run on samples 1 and 2, the searches at the Vref parks ran to -15 or 16, the tri
 -15, 0 or +15, and the residuals were 45.5 and 46.4 mV (sample 1) and 27.0 and 23.1 mV (sample
 2), so row `offset_even` fails. Because the fault is judged on all 20 samples, it costs about
 as much CPU time as the bench itself.
+
+`make offset-200` ran 200 samples (seeds 1 to 200, so the CI's 20 among them) on this tree,
+two at a time. Samples 97 and 193 stopped on an odd slicer output still resolving 0.6 ns after
+its clock in the threshold bisection, which had landed on the threshold itself (failure 10.5).
+The bench now takes such a read's pad voltage as the threshold, and those two samples were
+then run alone with it. Table 11.2 gives the figures of all 200.
+
+Table 11.2. Residual offset, 200 samples (bench `offset`, typical, schematic)
+
+| Figure | Even slicer | Odd slicer | Limit |
+|---|---|---|---|
+| Largest residual magnitude (mV) | 5.27 (sample 53) | 5.14 (sample 56) | 15 |
+| Samples over 15 mV, over 5 mV | 0, 1 | 0, 1 | |
+| Signed residual, mean and sigma of the 198 samples of the make run (mV) | 0.33, 1.89 | 0.17, 1.91 | |
+| Trims set | -2 to +2 | -2 to +1 | |
+| Slicers limited | 0 | 0 | |
+
+Vref was set to codes 30 to 33, and every sample read the two-level input without error at its
+trained codes. Sample 97 gave 0.96 and 2.96 mV and sample 193 gave 1.87 and 2.65 mV. One read
+in the make run's 198 samples was run again at the tighter tolerance. The make run cost 6,243 CPU seconds
+for its 198 samples, 20.1 to 48.8 a sample.
