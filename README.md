@@ -797,7 +797,9 @@ trained codes read the two-level input without error in every sample. The trims 
 two codes of zero, and the residuals spread over little more than the half Vref step of 3.8 mV
 at the pad. A sample took 23 to 30 reads and 31.7 to 49.0 CPU seconds (795 for the 20), with two
 samples side by side on a machine shared with other runs. That exceeds the plan's 30 CPU
-seconds a sample (pending `offset_cpu`).
+seconds a sample (pending `offset_cpu`). A second `make offset` on the final tree, after the
+mend of failure 10.5, gave the same residuals in every sample and took 19.2 to 37.7 CPU seconds
+a sample (539 for the 20) on a less loaded machine.
 
 The fault `fault_circuit_offset` (`tests/faults/slicer_trim_side.patch`) puts every trim
 capacitor of `rx_slicer` on the other integrating node, so a positive trim lowers the threshold.
