@@ -447,11 +447,12 @@ The shortest design bench of each block was run once at the crossed corners of
    puts the capacitance on the ``inp`` side, which raises the threshold, and the lane's mapping
    takes the other side. The offset bench's switching codes at the two Vref parks lie within
    -2 to +2 on every sample, which holds only when a positive code raises the threshold.
-   With the capacitors on the opposite nodes (the planted fault) they run to -15 and 16. Fix:
-   none yet. The lane's trims at typical are -3 and 0, and its bursts read without error with
-   them applied this way, but a trim that the logic sets against an offset adds to it in the
-   lane. Open in ``signoff/pending`` as ``lane_trim_sign``. Runs: ``offset``, typical, 20
-   samples, and the planted fault on samples 1 and 2.
+   With the capacitors on the opposite nodes (the planted fault) they run to -15 and 16. The
+   lane's trims at typical were -3 and 0, and its bursts read without error with them applied
+   this way, but a trim that the logic sets against an offset added to it in the lane. Fix: the
+   lane sets ``t4`` for a positive code, and a test holds its pins equal to the model's decks at
+   all 31 codes. Runs: ``offset``, typical, 20 samples, and the planted fault on samples 1 and
+   2; ``lane`` at three corners in CI after the fix.
 
 10.5 Slicer still resolving at the read
    Symptom: 2 of 200 samples stopped in the threshold bisection with the odd slicer's output at
