@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane import dram, measure, ngspice, prbs, waves  # noqa: E402
+from dqlane import capture, dram, measure, ngspice, prbs, waves  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model import compare  # noqa: E402
 from model.decks import BenchError as ModelBenchError, Corner  # noqa: E402
@@ -488,6 +488,30 @@ def read_burst(corner, sent, codes, timing, line_delay, report):
     report["read_energy_pj"] = measure.byte_read_energy_pj_per_bit(e_dq, e_dqs, len(sent))
     report["read_energy_dq_pj"] = e_dq
     report["read_energy_dqs_pj"] = e_dqs
+    return wave, t_first
+
+
+def even_capture(corner, wave, t_first, n_bits, setup_ps, threshold_mv, report):
+    """Margin of the even slicer's output ahead of its retiming flop, over the burst's bits.
+
+    The even slicer samples on dqs_d and rx_deser retimes its output on dqs_db.
+    """
+    result = capture.even_capture(wave["time"], wave["v(xlane.dqs_d)"], wave["v(xlane.dqs_db)"],
+                                  wave["v(xlane.xrxdq.de)"], slicer_input(wave), corner.vdd,
+                                  (t_first, t_first + n_bits * UI), setup_ps, threshold_mv)
+    report["flop_setup_ps"] = setup_ps
+    report["even_capture_margin_ps"] = result.margin_ps
+    report["even_capture_input_mv"] = result.worst_input_mv
+    report["even_capture_clock_to_q_ps"] = result.clock_to_q_ps
+    report["even_input_min_mv"] = result.least_input_mv
+    report["even_samples"] = result.samples
+    report["even_transitions"] = result.transitions
+
+
+def flop_setup(corner, report):
+    setup = capture.flop_setup(corner)
+    report["cpu_flop_setup_s"] = analysis_seconds(corner, "flop_setup")
+    return setup
 
 
 def channel_delay():
@@ -540,12 +564,15 @@ def main():
     report["gate_open_code0_ps"] = (schedule["t_open0"] - schedule["t_enable"]) * 1e12
     (corner.folder / "codes_write.sp").write_text(codes_text(corner, codes))
 
-    # the write and read bursts run side by side
+    # the write and read bursts run side by side, the flop's setup deck after the write
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(write_burst, corner, sent, edges, report),
-                pool.submit(read_burst, corner, sent, codes, schedule, line_delay, report)]
-        for job in jobs:
-            job.result()
+                pool.submit(read_burst, corner, sent, codes, schedule, line_delay, report),
+                pool.submit(flop_setup, corner, report)]
+        results = [job.result() for job in jobs]
+    wave, t_first = results[1]
+    threshold_mv = float(values["slicer"]["threshold_mv"][codes["trim_even"] + 15])
+    even_capture(corner, wave, t_first, len(sent), results[2], threshold_mv, report)
     timing = {"write_t_first": report["write_t_first_ns"] * 1e-9,
               "read_t_first": report["read_t_first_ns"] * 1e-9}
     (corner.folder / "eye_timing.json").write_text(json.dumps(timing, indent=1) + "\n")
