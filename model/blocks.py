@@ -535,9 +535,10 @@ def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE
 def slicer_table(measured):
     """Threshold at every signed code -15..15 (mV), index 0 for code -15.
 
-    The trim capacitors do not add linearly (code 7 gives more than code 8 here),
-    so each side's codes are read off a curve: the sum of the code's single-bit
-    steps, mapped through the measured values at codes 7 and 15.
+    The trim capacitors' offsets do not add linearly (code 15 gives less than
+    the sum of its bits), so each side's codes are read off a curve: the sum of
+    the code's single-bit steps, mapped through the measured values at codes 7
+    and 15.
     """
     needed = (-15, -8, -7, -4, -2, -1, 0, 1, 2, 4, 7, 8, 15)
     for code in needed:

@@ -4,20 +4,20 @@
 
 .subckt rx_slicer inp inn clk q qb t4 t3 t2 t1 t0 vdd vss
 
-* two-input NAND for the trim decode
-.subckt rx_slicer_nand2 a b y vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xna y a mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+* two-input NAND for the trim decode, one finger per unit capacitor
+.subckt rx_slicer_nand2 a b y vdd vss w=0.6u ng=1
+xpa y a vdd vdd sg13_lv_pmos w={w} l=0.13u ng={ng}
+xpb y b vdd vdd sg13_lv_pmos w={w} l=0.13u ng={ng}
+xna y a mid vss sg13_lv_nmos w={w} l=0.13u ng={ng}
+xnb mid b vss vss sg13_lv_nmos w={w} l=0.13u ng={ng}
 .ends rx_slicer_nand2
 
 * clocked tail
-xmt  tail clk vss vss sg13_lv_nmos w=4.0u l=0.13u ng=2
+xmt  tail clk vss vss sg13_lv_nmos w=8.0u l=0.13u ng=4
 
 * input pair
-xmi1 dip inp tail vss sg13_lv_nmos w=4.0u l=0.13u ng=2
-xmi2 din inn tail vss sg13_lv_nmos w=4.0u l=0.13u ng=2
+xmi1 dip inp tail vss sg13_lv_nmos w=8.0u l=0.13u ng=4
+xmi2 din inn tail vss sg13_lv_nmos w=8.0u l=0.13u ng=4
 
 * regenerative pair
 * outn falls first when inp is above inn.
@@ -66,27 +66,30 @@ xmps t4b t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmns t4b t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * trim decode, low selects a capacitor
-xdp0 t0 t4  selp0 vdd vss rx_slicer_nand2
-xdp1 t1 t4  selp1 vdd vss rx_slicer_nand2
-xdp2 t2 t4  selp2 vdd vss rx_slicer_nand2
-xdp3 t3 t4  selp3 vdd vss rx_slicer_nand2
-xdn0 t0 t4b seln0 vdd vss rx_slicer_nand2
-xdn1 t1 t4b seln1 vdd vss rx_slicer_nand2
-xdn2 t2 t4b seln2 vdd vss rx_slicer_nand2
-xdn3 t3 t4b seln3 vdd vss rx_slicer_nand2
+* Each capacitor's charge flows through its NAND, so the NAND is scaled with
+* the capacitor. With equal NANDs the larger bits lagged the integration and
+* code 8 gave less offset than code 7.
+xdp0 t0 t4  selp0 vdd vss rx_slicer_nand2 w=0.6u ng=1
+xdp1 t1 t4  selp1 vdd vss rx_slicer_nand2 w=1.2u ng=2
+xdp2 t2 t4  selp2 vdd vss rx_slicer_nand2 w=2.4u ng=4
+xdp3 t3 t4  selp3 vdd vss rx_slicer_nand2 w=4.8u ng=8
+xdn0 t0 t4b seln0 vdd vss rx_slicer_nand2 w=0.6u ng=1
+xdn1 t1 t4b seln1 vdd vss rx_slicer_nand2 w=1.2u ng=2
+xdn2 t2 t4b seln2 vdd vss rx_slicer_nand2 w=2.4u ng=4
+xdn3 t3 t4b seln3 vdd vss rx_slicer_nand2 w=4.8u ng=8
 
-* trim capacitors on the integrating nodes
+* trim capacitors on the integrating nodes, 0.4 um unit fingers
 * A selected MOS capacitor is inverted while its node sits above threshold,
 * which covers the whole integration. Source and drain are driven, so no
 * charge is carried from one decision to the next.
-xcp0 selp0 dip selp0 vss sg13_lv_nmos w=0.6u l=0.4u ng=1   $ about 3 fF, 6 mV at the input
-xcp1 selp1 dip selp1 vss sg13_lv_nmos w=1.2u l=0.4u ng=1
-xcp2 selp2 dip selp2 vss sg13_lv_nmos w=2.4u l=0.4u ng=2
-xcp3 selp3 dip selp3 vss sg13_lv_nmos w=4.8u l=0.4u ng=4
-xcn0 seln0 din seln0 vss sg13_lv_nmos w=0.6u l=0.4u ng=1
-xcn1 seln1 din seln1 vss sg13_lv_nmos w=1.2u l=0.4u ng=1
-xcn2 seln2 din seln2 vss sg13_lv_nmos w=2.4u l=0.4u ng=2
-xcn3 seln3 din seln3 vss sg13_lv_nmos w=4.8u l=0.4u ng=4
+xcp0 selp0 dip selp0 vss sg13_lv_nmos w=0.4u l=0.4u ng=1
+xcp1 selp1 dip selp1 vss sg13_lv_nmos w=0.8u l=0.4u ng=2
+xcp2 selp2 dip selp2 vss sg13_lv_nmos w=1.6u l=0.4u ng=4
+xcp3 selp3 dip selp3 vss sg13_lv_nmos w=3.2u l=0.4u ng=8
+xcn0 seln0 din seln0 vss sg13_lv_nmos w=0.4u l=0.4u ng=1
+xcn1 seln1 din seln1 vss sg13_lv_nmos w=0.8u l=0.4u ng=2
+xcn2 seln2 din seln2 vss sg13_lv_nmos w=1.6u l=0.4u ng=4
+xcn3 seln3 din seln3 vss sg13_lv_nmos w=3.2u l=0.4u ng=8
 
 * estimated wiring
 cw_dip  dip  vss 1.5f
