@@ -328,8 +328,9 @@ def read_stimulus(corner, sent, t_burst, t_enable):
     return text
 
 
-READ_NAMES = ["v(xlane.xrxdq.outp)", "v(xlane.xrxdq.outn)", "v(xlane.dqs_d)",
-              "v(xlane.xrxdqs.dqs)", "v(xlane.gate_open)", "v(dq)", "v(rclk)"] + \
+READ_NAMES = ["v(xlane.xrxdq.outp)", "v(xlane.xrxdq.outn)", "v(xlane.dqs_d)", "v(xlane.dqs_db)",
+              "v(xlane.xrxdq.de)", "v(xlane.xrxdqs.dqs)", "v(xlane.gate_open)", "v(dq)",
+              "v(rclk)"] + \
              [f"v(w{bit})" for bit in range(8)] + \
              ["i(vvdd_rx)", "i(vvddq_dq)", "i(vvdd_dqs)", "i(vvddq_dqs)",
               "v(xlane.xtxdqs.drvt)", "v(xlane.xtxdqs.drvc)"]

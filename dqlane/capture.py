@@ -195,7 +195,7 @@ def flop_setup(corner):
                   f"xff{index} d{index} ck rstb q{index} vdd 0 dff", f"cq{index} q{index} 0 {FLOP_LOAD}"]
     names = ["v(ck)"] + [f"v(q{index})" for index in range(len(setups))]
     tstop = second + 1.0e-9
-    control = f"tran 2p {tstop * 1e9:g}n 0 5p\nwrdata flop_setup.txt {' '.join(names)}"
+    control = f"tran 2p {tstop * 1e9:g}n 0 5p\nrusage\nwrdata flop_setup.txt {' '.join(names)}"
     deck = _deck(corner, "flop_setup.sp", "dff setup at the corner", "\n".join(lines), control)
     ngspice.run(deck, corner.folder, outputs=["flop_setup.txt"])
     wave = waves.read_wrdata(corner.folder / "flop_setup.txt", names, t_stop=tstop)
