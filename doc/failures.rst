@@ -88,11 +88,19 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
 -----------
 
 3.1 Slicer resolution and clock-to-q at slow
-   Symptom: a 5 mV input resolves in 350 ps at slow against the 300 ps target, and clock-to-q is
-   up to 601 ps. Cause: both integrating nodes fall to about 0.6 V before the cross-coupled pair
-   takes over. Fix: none yet. The even capture of ``rx_deser`` is timed on the opposite strobe
-   edge, 625 ps after the slicer's clock, which this clock-to-q nearly uses up at slow.
-   Run: ``rx_slicer_resolve``, typical and slow.
+   Symptom: a 5 mV input resolved in 350 ps at slow against the 300 ps target, and clock-to-q was
+   up to 601 ps. The opposite sign resolved in 282 ps. Cause: the integrating nodes carried the
+   unselected trim capacitors, whose sources and drains the decode NANDs hold at VDD, and the
+   4 um input pair and tail gave little current to discharge them. At code 0 the NAND of the
+   positive side holds its capacitors through two PMOS devices and that of the negative side
+   through one, so the positive side was the more heavily loaded. Without the trim capacitors
+   the slicer resolved in 276 ps either way. Fix: input pair and tail of 8 um, trim capacitors
+   of equal 0.4 um fingers (two thirds of the former area) and decode NANDs scaled with their
+   capacitors (entry 6.4), which load both sides equally. A 5 mV input now resolves in 251 and
+   248 ps at slow and 191 ps at typical, and clock-to-q is 502 ps at slow. A NAND latch driven
+   straight from the regenerative nodes was tried and dropped, because its state-dependent load
+   held one node at 0.65 V and the latch did not flip. Runs: ``rx_slicer_resolve``, typical and
+   slow, before and after; sizing variants in a stand-alone copy of the same deck at slow.
 
 3.2 Vref ripple from the preamp
    Symptom: with 1010 data on the pad, Vref ripples 8.8 mV peak to peak, wider than half an LSB,
@@ -168,6 +176,14 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    one word-clock period later, and a shorter write run. Runs: ``lane`` at three corners alone and
    in CI, schematic.
 
+4.8 Even capture not measured in the first lane runs
+   Symptom: the first lane runs with the even capture row ended with an error after both bursts
+   had passed, at typical and slow. Cause: the flop's setup deck did not log its analysis time,
+   which the bench reads for every deck, and the read deck had not saved the even slicer's output
+   or ``dqs_db``. Fix: the setup deck calls ``rusage``, and both nodes are saved. The names were
+   checked on a 20 ps run of the read deck before the lanes were run again. Runs: ``lane``,
+   typical and slow, schematic.
+
 5 ZQ calibration
 ----------------
 
@@ -219,13 +235,18 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    run. Run: ``model``, typical, deck ``dq_check``.
 
 6.4 Slicer trim not monotonic at the 7-to-8 carry
-   Symptom: the slicer's threshold at signed code 7 is 64.9 mV and at code 8 55.7 mV, at the
-   slicer input. The single-bit codes step the threshold by 12.6, 23.1, 39.6 and 58.0 mV, and
-   code 15 steps it by 106.1 mV against 133.3 mV for the sum of its bits. Cause: the MOS trim
-   capacitors do not add linearly, so three small ones give more than the one that should equal
-   their sum plus one. Fix: none in the cell yet. The model carries each side's table from the
-   single-bit codes mapped through the values measured at codes 7 and 15, so training on the
-   model meets the same step. Run: ``model``, typical, deck ``slicer_trim``.
+   Symptom: the slicer's threshold at signed code 7 was 64.9 mV and at code 8 55.7 mV, at the
+   slicer input. The single-bit codes stepped the threshold by 12.6, 23.1, 39.6 and 58.0 mV, and
+   code 15 by 106.1 mV against 133.3 mV for the sum of its bits. Cause: a selected capacitor's
+   charge flows through its decode NAND, and every NAND had the same 0.6 um devices, so the larger
+   capacitors lagged the integration and gave less than their share. Fix: each NAND has one 0.6 um
+   finger for every unit capacitor of its bit, and each capacitor is made of equal 0.4 um fingers.
+   All 31 codes then step the threshold upward, at slow from -66.5 to +67.2 mV with steps of 2.7
+   to 6.5 mV (code 7 at 42.2 mV, code 8 at 46.2 mV) and at typical from -84.8 to +84.9 mV, steps
+   of 4.1 to 7.7 mV. The model keeps its table from the single-bit codes mapped through codes 7
+   and 15, because code 15 still gives less than the sum of its bits. Runs: the model's
+   tracking-loop deck at all 31 codes, slow and typical, at the preamp's output common mode;
+   ``rx_slicer_trim`` at slow (-83.1 to +92.8 mV) and typical (-86.3 to +99.2 mV).
 
 6.5 Slicer threshold sweep too slow
    Symptom: the design bench's triangle ramp of 250 ns took about 25 CPU seconds a trim code.
@@ -359,10 +380,15 @@ The shortest design bench of each block was run once at the crossed corners of
    thresholds of the cold slow corner. Fix: none yet. Run: ``dff_timing``, slow_cold.
 
 9.5 Slicer resolution at slow and cold
-   Symptom: a 5 mV input resolves in 398 ps at slow_cold (350 ps at slow, target 300 ps), and
-   clock-to-q reaches 653 ps, more than the 625 ps after which ``rx_deser`` captures the even
-   sample. Cause: as in 3.1. Fix: none yet. Larger inputs resolve sooner; the lane has not been
-   run at this corner. Run: ``rx_slicer_resolve``, slow_cold.
+   Symptom: a 5 mV input resolved in 398 ps at slow_cold, and clock-to-q reached 653 ps, more than
+   the 625 ps after which ``rx_deser`` captures the even sample. Cause: as in 3.1. Fix: the slicer
+   of 3.1 resolves in 318 ps at slow_cold, with a clock-to-q of 569 ps, still over the 300 ps
+   target. Attempts in a stand-alone copy of the resolve deck, at slow_cold: a 12 um input pair
+   with a 10 um tail and a 3 um and 2 um regenerative pair gave 305 ps, at 21 fF of clock load
+   against 18.5 fF; a 2 um regenerative PMOS gave 325 ps; a 3 um and 2 um regenerative pair with
+   smaller output reset devices and first latch inverters gave 313 ps. None was kept. The even capture holds there: one slicer and its retiming flop at
+   the slow lane's smallest even input (228 mV) keep 138 ps ahead of the flop's 90 ps setup.
+   Runs: ``rx_slicer_resolve`` and ``even_capture``, all six crossed corners.
 
 9.6 Vref ripple at fast, hot and low supply
    Symptom: with 1010 data on the pad and Vref at code 63, Vref ripples 19.6 mV peak to peak at
