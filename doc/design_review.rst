@@ -235,7 +235,7 @@ claim on the strobe's tracking. Table 3 lists the five findings of that review.
        prints the drift and the margin that is left.
      - Row ``model_margin_after_drift`` of bench ``model``: the strobe path is run again at
        codes 0 and 63 at the other end of the temperature range, and the margin left at the
-       trained code after that drift is 73, 137 and 101 ps at slow, typical and fast. The model
+       trained code after that drift is 65, 139 and 104 ps at slow, typical and fast. The model
        also prints the re-centre interval at an assumed 1 C/ms. Logic-bench case
        ``periodic_check_catches_drift``.
 

@@ -80,12 +80,16 @@ Table 1. Lane figures at the logic's codes (bench `lane` unless named, transisto
 | Gate opening after the start of the static preamble (ps) | 354 | 439 | 489 | 0 to 1250 |
 | Gate closing after the last rising strobe edge (ps) | 432 | 511 | 555 | 0 to 1250 |
 | Strobe samples ahead of bit 0 (bits) | 4 | 5 | 6 | 1 or more (project row) |
+| Even capture margin ahead of the retiming flop's setup (ps, later runs, section 4.1) | 133 | 282 | not run | 100 or more (project row) |
 | Highest DQS pull-down gate drive in a read (mV) | 16 | 13 | 12 | 100 or less (project row) |
 | CPU seconds of the lane, model and training included | 1773 | 1878 | 1963 | 1800 (plan) |
 | CPU seconds a simulated lane bit (288 bits) | 6.2 | 6.5 | 6.8 | |
 
 The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), typical (tt, 1.20 V,
-25 C) and fast (ff, 1.26 V, -40 C, best-case). Each burst proves no error rate, only that 144
+25 C) and fast (ff, 1.26 V, -40 C, best-case). The slicer has since been made faster (section 4.1).
+The lane was then run again at typical and slow: write and read gave 0 errors in 144 bits each,
+every row held, and the even capture row was added from those runs. The other figures of the
+table are still those of the CI run. Each burst proves no error rate, only that 144
 bits passed. The eye rows of the specification ask for extracted slicers. These figures are from
 schematic slicers, and the drawn slicer is not built yet. The model's statistical eye is an
 estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assumed 5 ps rms of
@@ -253,6 +257,40 @@ CPU time (Table 1 gives the figures of each corner).
 The read energy is the byte's, (8 E_DQ + E_DQS) / (8 N), from the supplies of the DQ read path
 (ODT, Vref ladder, preamp, slicers, deserialiser) and of the strobe path (its terminations,
 receiver, gate and delay line) over the 144 bits of the burst.
+
+### 4.1 Even sample retiming
+
+The even slicer decides on the rising edge of `dqs_d`, and `rx_deser` retimes its output on the
+next rising edge of `dqs_db`, nominally 625 ps later. The lane takes, for every even bit of the
+read burst whose slicer output changed, the retiming edge less the output's crossing of VDD/2
+less the flop's setup time at the corner, and the row `even_capture_margin` holds the worst of
+them at 100 ps or more. The burst runs at the trained codes, so its even bits are those of the
+trained eye. The setup time comes from a 20-flop deck in the lane bench, with data 300 ps to
+-20 ps ahead of the clock in 10 ps steps, as the shortest setup whose clock-to-q in both senses
+stays within 10% of that at 300 ps (`dqlane.capture`, tests in `tests/test_capture.py`). The
+lane also prints the smallest distance of the even slicer's input from its threshold at the
+trained trim code (threshold from the model's slicer table), over the burst's even samples.
+
+Table 4.2 gives the slicer and the retiming figures.
+
+Table 4.2. Slicer and even retiming (schematic, benches named in each row)
+
+| Figure | slow | typical | Target |
+|---|---|---|---|
+| 5 mV resolved, positive and negative input (ps, `rx_slicer_resolve`) | 251, 248 | 191, 190 | 300 or less at slow |
+| Clock-to-q with 5 mV, rising and falling q (ps, `rx_slicer_resolve`) | 502, 452 | 372, 336 | |
+| Threshold at trim codes -15 and +15 (mV, `rx_slicer_trim`) | -83.1, +92.8 | -86.3, +99.2 | 60 or more each side |
+| Flop setup (ps, bench `lane`) | 90 | 60 | |
+| Smallest even slicer input less threshold in the burst (mV, bench `lane`) | 228 | 309 | |
+| Even capture margin, worst bit (ps, bench `lane`) | 133 | 282 | 100 or more (project row) |
+| Clock-to-q of the slicer at that bit (ps, bench `lane`) | 410 | 293 | |
+
+The design benches drive the slicer from 2.2 kohm at a 0.90 V input common mode. The preamp's
+output common mode at slow is 0.77 V, where a stand-alone copy of the resolve deck gives 274 ps.
+The trim sweep of the model's deck, one tracking loop a code at the preamp's output common mode,
+steps upward at every one of the 31 codes at slow and typical. The lane figures are from runs of the bench
+`lane` at typical and slow with the present slicer (schematic, 144 read bits each). The fast
+corner's lane was not run with it.
 
 ## 5 Layout of the repository
 
@@ -469,7 +507,7 @@ RTL in Icarus on the model).
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
-| Pull-down and ODT codes | 24, 25 | 14, 15 | 7, 6 |
+| Pull-down and ODT codes | 24, 24 | 15, 15 | 7, 6 |
 | Gate latency | 9 | 9 | 9 |
 | Common window (strobe codes) | 18 to 31 | 28 to 50 | 25 to 62 |
 | Strobe code, slip | 24, 4 | 39, 3 | 43, 2 |
@@ -557,27 +595,28 @@ statistical eye at the slicer input at a BER of 1e-12. Its BER at the eye centre
 the floor of the arithmetic. These are estimates from the model, with the noise and jitter
 stated, and prove no error rate.
 
-Table 8.1. Lane model figures (bench `model` in the CI run of section 2, schematic)
+Table 8.1. Lane model figures (bench `model`, run by `make model-parameters` with the present slicer, schematic)
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Eye height at 1e-12, slicer input (mV) | 473 | 526 | 542 | |
-| Eye width at 1e-12, slicer input (UI) | 0.58 | 0.58 | 0.48 | |
-| Noise at the slicer input, from `.noise` (mV rms) | 1.04 | 0.93 | 0.84 | |
-| The same referred to the pad through the preamp's gain (uV rms) | 381 | 316 | 268 | |
+| Eye height at 1e-12, slicer input (mV) | 447 | 514 | 535 | |
+| Eye width at 1e-12, slicer input (UI) | 0.58 | 0.56 | 0.48 | |
+| Noise at the slicer input, from `.noise` (mV rms) | 0.97 | 0.86 | 0.77 | |
+| The same referred to the pad through the preamp's gain (uV rms) | 353 | 292 | 247 | |
 | Random jitter assumed (ps rms) | 5 | 5 | 5 | |
 | Model pad against the check run, largest error (mV) | 12.4 | 12.4 | 13.0 | |
 | Start-up, slowest of bias, receiver and Vref (ns) | 150 | 105 | 74 | |
 | Wake, start-up and the RTL's worst wake of nine reads (ns) | 1830 | 1820 | 1790 | 2000 or less |
 | Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 24, 9 | 15, 15, 39, 9 | 7, 6, 43, 9 | |
-| s0, data crossing to sampling at code 0 (ps) | 1977 | 1361 | 971 | |
+| s0, data crossing to sampling at code 0 (ps) | 1975 | 1358 | 967 | |
 | Strobe drift to the other temperature end at the trained code (ps) | -137 (to -40 C) | +100 (to 125 C) | +155 (to 125 C) | |
-| Sampling margin early, late at the trained code (ps) | 205, 259 | 229, 239 | 228, 259 | |
-| Margin left after the drift (ps) | 68 | 139 | 104 | 0 or more (project row) |
-| CPU seconds of the bench, training included | 217 | 216 | 214 | 180 |
+| Sampling margin early, late at the trained code (ps) | 201, 258 | 227, 239 | 225, 259 | |
+| Margin left after the drift (ps) | 65 | 139 | 104 | 0 or more (project row) |
+| CPU seconds of the bench, training included | 190 | 207 | 216 | 180 |
 
 The model bench cost 102 to 110 CPU seconds a corner when run alone, and 214 to 217 in the CI
-run, where it shares the machine with the three lane corners.
+run, where it shares the machine with the three lane corners. The runs of Table 8.1 cost 190 to
+216, on a machine shared with other runs.
 
 Before the lane ran the logic's codes, the model's slicer-input eye replayed on the lane's own
 144-bit read pattern and its two neighbours, at the lane's former stand-in ODT codes and Vref
@@ -681,7 +720,8 @@ Table 10.2. Shortest bench of each block at the crossed corners (schematic)
 | `vref_ladder` | `rx_vref` | span (% of VDDQ); ripple at code 63 (mV) | 50.1-90.0; 6.3 | 50.0-90.0; **19.6** | 50.0-90.0; 8.4 | 50.0-90.0; 9.3 | 50.2-90.0; 7.7 | 49.8-90.0; 10.3 | 50-90; 8.8 at typical |
 | `rx_bias` | `rx_bias_start` | start-up (ns) | 75 | 92 | 70 | 70 | 72 | 67 | 100 or less |
 | `rx_preamp` | `preamp_cm` | least DC gain, 0.60 to 1.08 V common mode | 2.64 | **0.89** | 2.76 | 2.89 | 2.89 | 2.76 | 2 or more |
-| `rx_slicer` | `rx_slicer_resolve` | 5 mV resolved; clock-to-q (ps) | **398**; 653 | 237; 395 | 254; 431 | 261; 446 | 255; 436 | 255; 436 | 300 or less at slow (350 at slow) |
+| `rx_slicer` | `rx_slicer_resolve` | 5 mV resolved; clock-to-q (ps) | **318**; 569 | 164; 323 | 195; 371 | 187; 372 | 191; 372 | 191; 372 | 300 or less at slow (251 at slow) |
+| `rx_slicer`, `dff` | `even_capture` | even capture margin (ps) | 138 | 307 | 276 | 270 | 282 | 282 | 100 or more (148 at slow in this deck) |
 | `dqs_conv` | `conv` | duty error (ps) | **15.5** | 1.5 | 10.7 | 3.7 | 7.3 | 7.3 | under 15 |
 | `dqs_dly_stage` | `strobe` | range (ps); largest step (ps); duty error at the slicers (ps) | 1951; 31.6; 13.1 | 996; 16.1; 8.7 | 1248; 20.2; 1.5 | 1274; 20.8; 9.4 | 1402; 22.7; 7.5 | 1117; 18.1; 6.2 | 625 or more at fast; 40 or less at slow; 15 or less |
 | `dqs_gate` | `gate` | strobe pulses passed of 4; narrowest pulse (ps) | 4; 611 | 4; 603 | 4; 611 | 4; 611 | 4; 613 | 4; 610 | 4; no runt |
@@ -704,9 +744,14 @@ by the strobe phase and its own inverse, and `deser_burst` then gives 19 words a
 fast_hot_low, typical, slow and fast (the row of Table 10.2 is from before that mend). The preamp loses its gain at
 a 1.08 V input common mode at fast_hot_low, and the Vref ripple there is 2.7 LSB for the same
 reason. A smaller preamp tail mends the gain but raises the strobe converter's duty error at
-slow_cold to 37.9 ps, so it was withdrawn. The flip-flop and the slicer, which already miss their
-targets at slow, miss them by more at slow_cold, where the slicer's clock-to-q for a 5 mV input
-exceeds the 625 ps before the even capture. The converter misses its own target at slow_cold by
+slow_cold to 37.9 ps, so it was withdrawn. The flip-flop, which already misses its target at
+slow, misses it by more at slow_cold. The slicer meets its target at slow, but a 5 mV input
+resolves in 318 ps at slow_cold. Its rows in Table 10.2 are from the present slicer. The bench
+`even_capture` (`benches/even_capture.py`) runs one slicer, its retiming flop and ideal strobe
+edges 625 ps apart, with the input alternating in sign at the smallest even input that the lane
+printed at the nearest locked corner (228 mV from slow for ss and ff, 309 mV from typical for the
+others). At slow the same deck gives 148 ps where the lane gives 133 ps, and at typical both give
+282 ps. The converter misses its own target at slow_cold by
 0.5 ps, and the pad fall time exceeds 120 ps by 1 ps there. Each failure is in section 9 of
 `doc/failures.rst`, and each that is open stands in `signoff/pending` under a key starting with
 `crossed_`. The driver edge bench itself was mended: it now searches its own trim code at the
@@ -717,4 +762,5 @@ at other supplies and temperatures and the withdrawn preamp attempt, took about 
 seconds. At one corner a bench costs under 3 CPU seconds (`mux2_edges`, `driver_pd_ohm`,
 `rx_preamp_ac`, `preamp_cm`), 3 to 6 (`rx_bias_start`, `conv`, `driver_odt_ohm`), 14 to 22
 (`rx_slicer_resolve`, `div2_toggle`, `driver_edge`), 40 (`gate`), 57 (`dff_timing`), 240
-(`rx_vref`), 340 (`strobe`) or 360 (`deser_burst`).
+(`rx_vref`), 340 (`strobe`) or 360 (`deser_burst`). With the present slicer, `rx_slicer_resolve` took 82 CPU
+seconds for the six crossed corners and `even_capture` 15 to 21 CPU seconds a corner.
