@@ -80,6 +80,7 @@ Table 1. Lane figures at the logic's codes (bench `lane` unless named, transisto
 | Gate opening after the start of the static preamble (ps) | 354 | 445* | 489 | 0 to 1250 |
 | Gate closing after the last rising strobe edge (ps) | 432 | 518* | 555 | 0 to 1250 |
 | Strobe samples ahead of bit 0 (bits) | 4 | 5 | 6 | 1 or more (project row) |
+| Even capture margin ahead of the retiming flop's setup (ps, later runs, section 4.1) | 133 | 282 | not run | 100 or more (project row) |
 | Highest DQS pull-down gate drive in a read (mV) | 16 | 13 | 12 | 100 or less (project row) |
 | CPU seconds of the lane, model and training included | 1631 | 1587* | 1709 | 1800 (plan) |
 | CPU seconds a simulated lane bit (288 bits) | 5.7 | 5.5* | 5.9 | |
@@ -91,7 +92,10 @@ strobe figures from the bench `strobe` at each corner. The unmarked figures are 
 before that change. The lane has not been run at slow and fast since.
 
 The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), typical (tt, 1.20 V,
-25 C) and fast (ff, 1.26 V, -40 C, best-case). Each burst proves no error rate, only that 144
+25 C) and fast (ff, 1.26 V, -40 C, best-case). The slicer has since been made faster (section 4.1).
+The lane was then run again at typical and slow: write and read gave 0 errors in 144 bits each,
+every row held, and the even capture row was added from those runs. The other figures of the
+table are still those of the CI run. Each burst proves no error rate, only that 144
 bits passed. The eye rows of the specification ask for extracted slicers. These figures are from
 schematic slicers, and the drawn slicer is not built yet. The model's statistical eye is an
 estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assumed 5 ps rms of
@@ -294,6 +298,40 @@ CPU time (Table 1 gives the figures of each corner).
 The read energy is the byte's, (8 E_DQ + E_DQS) / (8 N), from the supplies of the DQ read path
 (ODT, Vref ladder, preamp, slicers, deserialiser) and of the strobe path (its terminations,
 receiver, gate and delay line) over the 144 bits of the burst.
+
+### 4.1 Even sample retiming
+
+The even slicer decides on the rising edge of `dqs_d`, and `rx_deser` retimes its output on the
+next rising edge of `dqs_db`, nominally 625 ps later. The lane takes, for every even bit of the
+read burst whose slicer output changed, the retiming edge less the output's crossing of VDD/2
+less the flop's setup time at the corner, and the row `even_capture_margin` holds the worst of
+them at 100 ps or more. The burst runs at the trained codes, so its even bits are those of the
+trained eye. The setup time comes from a 20-flop deck in the lane bench, with data 300 ps to
+-20 ps ahead of the clock in 10 ps steps, as the shortest setup whose clock-to-q in both senses
+stays within 10% of that at 300 ps (`dqlane.capture`, tests in `tests/test_capture.py`). The
+lane also prints the smallest distance of the even slicer's input from its threshold at the
+trained trim code (threshold from the model's slicer table), over the burst's even samples.
+
+Table 4.2 gives the slicer and the retiming figures.
+
+Table 4.2. Slicer and even retiming (schematic, benches named in each row)
+
+| Figure | slow | typical | Target |
+|---|---|---|---|
+| 5 mV resolved, positive and negative input (ps, `rx_slicer_resolve`) | 251, 248 | 191, 190 | 300 or less at slow |
+| Clock-to-q with 5 mV, rising and falling q (ps, `rx_slicer_resolve`) | 502, 452 | 372, 336 | |
+| Threshold at trim codes -15 and +15 (mV, `rx_slicer_trim`) | -83.1, +92.8 | -86.3, +99.2 | 60 or more each side |
+| Flop setup (ps, bench `lane`) | 90 | 60 | |
+| Smallest even slicer input less threshold in the burst (mV, bench `lane`) | 228 | 309 | |
+| Even capture margin, worst bit (ps, bench `lane`) | 133 | 282 | 100 or more (project row) |
+| Clock-to-q of the slicer at that bit (ps, bench `lane`) | 410 | 293 | |
+
+The design benches drive the slicer from 2.2 kohm at a 0.90 V input common mode. The preamp's
+output common mode at slow is 0.77 V, where a stand-alone copy of the resolve deck gives 274 ps.
+The trim sweep of the model's deck, one tracking loop a code at the preamp's output common mode,
+steps upward at every one of the 31 codes at slow and typical. The lane figures are from runs of the bench
+`lane` at typical and slow with the present slicer (schematic, 144 read bits each). The fast
+corner's lane was not run with it.
 
 ## 5 Layout of the repository
 
@@ -728,7 +766,8 @@ Table 10.2. Shortest bench of each block at the crossed corners (schematic)
 | `vref_ladder` | `rx_vref`, `vref_ripple` | span (% of VDDQ, `rx_vref`); ripple at codes 32 and 63 (mV, `vref_ripple`) | 50.1-90.0; 1.7, 2.1 | 50.0-90.0; 2.0, 2.9 | 50.0-90.0; 1.9, 2.2 | 50.0-90.0; 2.2, 2.3 | 50.2-90.0; 2.1, 2.3 | 49.8-90.0; 2.1, 2.3 | 50-90; 3.8 or less |
 | `rx_bias` | `rx_bias_start` | start-up (ns) | 75 | 92 | 70 | 70 | 72 | 67 | 100 or less |
 | `rx_preamp` | `preamp_cm` | least DC gain, 0.60 to 1.08 V common mode | **1.65** | 2.07 | 2.02 | 2.32 | 2.26 | 2.06 | 2 or more |
-| `rx_slicer` | `rx_slicer_resolve` | 5 mV resolved; clock-to-q (ps) | **398**; 653 | 237; 395 | 254; 431 | 261; 446 | 255; 436 | 255; 436 | 300 or less at slow (350 at slow) |
+| `rx_slicer` | `rx_slicer_resolve` | 5 mV resolved; clock-to-q (ps) | **318**; 569 | 164; 323 | 195; 371 | 187; 372 | 191; 372 | 191; 372 | 300 or less at slow (251 at slow) |
+| `rx_slicer`, `dff` | `even_capture` | even capture margin (ps) | 138 | 307 | 276 | 270 | 282 | 282 | 100 or more (148 at slow in this deck) |
 | `dqs_conv` | `conv` | duty error (ps) | **15.5** | 1.5 | 10.7 | 3.7 | 7.3 | 7.3 | under 15 |
 | `dqs_dly_stage` | `strobe` | range (ps); largest step (ps); duty error at the slicers (ps) | 1951; 31.7; 13.1 | 996; 16.1; 8.7 | 1248; 20.2; 1.5 | 1274; 20.8; 9.4 | 1402; 22.7; 7.5 | 1117; 18.1; 6.2 | 625 or more at fast; 40 or less at slow; 15 or less |
 | `dqs_gate` | `gate` | strobe pulses passed of 4; narrowest pulse (ps) | 4; 611 | 4; 603 | 4; 611 | 4; 611 | 4; 613 | 4; 610 | 4; no runt |
@@ -753,9 +792,14 @@ at a 1.08 V input common mode at fast_hot_low, and the Vref ripple there was 2.7
 same reason. The preamp of section 2.1 keeps a gain of 2.07 there and the ripple under 2.9 mV
 at every crossed corner, with the strobe's duty error at the slicer clocks unchanged at slow_cold
 (13.1 ps). Its shorter input pair has a higher threshold, so at slow_cold and a 0.60 V common
-mode the tail is in triode and the gain is 1.65. The flip-flop and the slicer, which already miss their
-targets at slow, miss them by more at slow_cold, where the slicer's clock-to-q for a 5 mV input
-exceeds the 625 ps before the even capture. The converter misses its own target at slow_cold by
+mode the tail is in triode and the gain is 1.65. The flip-flop, which already misses its target at
+slow, misses it by more at slow_cold. The slicer meets its target at slow, but a 5 mV input
+resolves in 318 ps at slow_cold. Its rows in Table 10.2 are from the present slicer. The bench
+`even_capture` (`benches/even_capture.py`) runs one slicer, its retiming flop and ideal strobe
+edges 625 ps apart, with the input alternating in sign at the smallest even input that the lane
+printed at the nearest locked corner (228 mV from slow for ss and ff, 309 mV from typical for the
+others). At slow the same deck gives 148 ps where the lane gives 133 ps, and at typical both give
+282 ps. The converter misses its own target at slow_cold by
 0.5 ps, and the pad fall time exceeds 120 ps by 1 ps there. Each failure is in section 9 of
 `doc/failures.rst`, and each that is open stands in `signoff/pending` under a key starting with
 `crossed_`. The driver edge bench itself was mended: it now searches its own trim code at the
@@ -767,7 +811,8 @@ seconds. At one corner a bench costs under 3 CPU seconds (`mux2_edges`, `driver_
 `rx_preamp_ac`, `preamp_cm`), 3 to 6 (`rx_bias_start`, `conv`, `driver_odt_ohm`), 14 to 22
 (`rx_slicer_resolve`, `div2_toggle`, `driver_edge`), 40 (`gate`), 57 (`dff_timing`), 240
 (`rx_vref`), 340 (`strobe`) or 360 (`deser_burst`). After the preamp change, `vref_ripple` cost
-34 to 40 CPU seconds a crossed corner and `strobe` 433 at slow_cold, with the machine shared.
+34 to 40 CPU seconds a crossed corner and `strobe` 433 at slow_cold, with the machine shared. With the present slicer, `rx_slicer_resolve` took 82 CPU seconds for the six crossed
+corners and `even_capture` 15 to 21 CPU seconds a corner.
 
 ## 11 Residual slicer offset
 
