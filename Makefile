@@ -1,17 +1,18 @@
 # ----------------------------------------------------------------------------
-# Makefile : lane, tests, channel and plots of the DQ byte slice
+# Makefile : lane, tests, layout, channel and plots of the DQ byte slice
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CORNER  ?= typical
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: lane test pytest signoff channel plots model-parameters logic trace clean
+.PHONY: lane test pytest signoff layout layout-plot channel plots model-parameters logic trace clean
 
 # ---- main job: the transistor lane at one corner ----
-lane:
+lane: layout
 	$(SIGNOFF) sim signoff/dqbyte.toml lane --corner $(CORNER)
 
 # ---- what CI runs ----
@@ -20,13 +21,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build; set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "==== signoff run $$config"; \
 	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; \
 	done
+
+# ---- drawn slicer ----
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/rx_slicer.py
+
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r doc/plots/slicer_layout.py
 
 # ---- generated views ----
 channel:
@@ -39,7 +47,7 @@ plots:
 # ---- model parameters from the model bench at each corner ----
 # signoff sim empties its folder first, so the copy fails unless this run wrote the file;
 # its exit status is not used, because rows still pending make it non-zero.
-model-parameters:
+model-parameters: layout
 	@set -e; for corner in typical slow fast; do \
 	    $(SIGNOFF) sim signoff/dqbyte.toml model --corner $$corner --out build/model-$$corner || true; \
 	    cp build/model-$$corner/spec/model/$$corner/parameters.json model/parameters/$$corner.json; \

@@ -88,12 +88,4 @@ xcn1 seln1 din seln1 vss sg13_lv_nmos w=1.2u l=0.4u ng=1
 xcn2 seln2 din seln2 vss sg13_lv_nmos w=2.4u l=0.4u ng=2
 xcn3 seln3 din seln3 vss sg13_lv_nmos w=4.8u l=0.4u ng=4
 
-* estimated wiring
-cw_dip  dip  vss 1.5f
-cw_din  din  vss 1.5f
-cw_outp outp vss 1.5f
-cw_outn outn vss 1.5f
-cw_q    q    vss 2f
-cw_qb   qb   vss 2f
-
 .ends rx_slicer
