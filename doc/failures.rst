@@ -381,3 +381,48 @@ The shortest design bench of each block was run once at the crossed corners of
 9.8 Pad fall time at slow and cold
    Symptom: the pad's 20-80% fall time is 121 ps at slow_cold, against the 60 to 120 ps target.
    Cause: the pad capacitance of 2.3. Fix: none yet. Run: ``driver_edge``, slow_cold.
+
+10 Drawn slicer
+---------------
+
+10.1 Well enclosure of the n-taps
+   Symptom: the kit's DRC deck reported six NW.e errors on the first GDS of ``rx_slicer``,
+   one at each end of the three n-tap rails. Cause: the tap rails ran to 0.2 um from the well's
+   edge, which must enclose an n-tap by 0.24 um. Fix: every tap rail stops 0.3 um short of the
+   cell's edge. Run: ``signoff run signoff/slicer.toml --only drawn``.
+
+10.2 Clock coupling unequal on the regenerative nodes
+   Symptom: the first extraction put 1.68 fF between ``clk`` and ``outn`` and 0.68 fF between
+   ``clk`` and ``outp``, and 7.70 fF of wiring on ``outn`` against 7.31 fF on ``outp``, although
+   every device and trunk was mirrored. Cause: the gate tracks of ``outn`` and ``outp`` both
+   cross the axis, so they took adjacent tracks, and in the row of the PMOS pair only ``outn``
+   lay next to the clock's track. Fix: a mirrored pair whose tracks overlap takes two adjacent
+   tracks with a free track on either side, and the order of the two alternates from one channel
+   to the next. The same extraction then gives 0.63 fF and 0.86 fF to the clock, and 6.98 fF and
+   7.13 fF of wiring. Run: ``signoff extract signoff/slicer.toml``.
+
+10.3 Layout script errors that KLayout passed
+   Symptom: a layout script that stopped with ``SystemExit`` left KLayout's exit status at 0,
+   with no message, so ``make layout`` would have gone on with an old GDS. Cause: KLayout's
+   batch mode treats ``SystemExit`` as a normal end. Fix: the script raises ``RuntimeError``,
+   which gives exit status 1 and the message. Run: the script with ``KLAYOUT_PATH`` pointing at
+   no kit, which now fails on the missing PCell library.
+
+10.4 Clock-to-q of the extracted slicer at slow
+   Symptom: for a 5 mV input of alternating sign at trim 0, the extracted slicer gives q
+   652.3 ps after its clock at slow (475.9 ps at typical, 356.8 ps at fast), against the 625 ps
+   after which ``rx_deser`` takes the even sample. The schematic, with its estimated wire loads
+   removed, gives 592.6 ps at slow. Cause: the layout adds 4 to 10 fF of wiring and the
+   drain and source junctions to each fast node, against the 1.5 fF that the schematic had
+   assumed on four of them. In one evaluation at slow the integrating nodes reach mid-rail
+   19 ps later than in the schematic and ``outn`` 31 ps later. The step from ``outn`` to
+   ``setb_i`` is 22 ps shorter, and each of the four stages after it is 6 to 17 ps longer.
+   Attempts, each a change of the layout script, all extracted and clean in DRC and LVS:
+   (1) each trunk at the slot that adds the least track to its channels, 648.4 ps, with 4% more
+   area; (2) the same, with a free slot kept beside each fast node's trunk, 679.6 ps;
+   (3) the output buffers moved beside the cross-coupled latch devices, 676.4 ps; (4) the
+   integrating node on the middle diffusion of the regenerative NMOS pair, 661.7 ps. None
+   reaches 625 ps, and the first gains only 3.9 ps, so the layout keeps its first form. Fix:
+   none in the layout. The row ``slicer_clk_to_q`` stands in ``signoff/pending`` until the
+   slicer's sizes change. Runs: ``slicer_resolve`` at slow on each extraction (``signoff sim``),
+   and at all three corners on the kept layout (``signoff run signoff/slicer.toml``).

@@ -87,7 +87,8 @@ Table 1. Lane figures at the logic's codes (bench `lane` unless named, transisto
 The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), typical (tt, 1.20 V,
 25 C) and fast (ff, 1.26 V, -40 C, best-case). Each burst proves no error rate, only that 144
 bits passed. The eye rows of the specification ask for extracted slicers. These figures are from
-schematic slicers, and the drawn slicer is not built yet. The model's statistical eye is an
+schematic slicers. The slicer is now drawn, and `signoff/dqbyte.toml` simulates its extraction;
+the lane runs on the extracted slicers are in section 11. The model's statistical eye is an
 estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assumed 5 ps rms of
 random jitter (section 8). The sign of a slicer trim is that of the side that receives the
 capacitance.
@@ -160,7 +161,8 @@ seconds were taken with the machine's eight cores shared by other runs.
 
 ## 3 Set-up
 
-The project needs ngspice 45, Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, Python
+The project needs ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, the IHP SG13G2 PDK
+under `$PDK_ROOT` with its KLayout PCells, Python
 3.11 with the packages pinned in `requirements.txt` (numpy, scipy, matplotlib, scikit-rf 2.2.0,
 pytest, cocotb 2.1.0), and the machine's `signoff` command. `signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last
 line of `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending
@@ -168,7 +170,7 @@ list `signoff/pending`.
 
 ```
 make lane        # the transistor lane at typical, prints its figures
-make test        # what CI runs: pytest, then signoff run on every configuration in signoff/
+make test        # what CI runs: pytest, the slicer's GDS, then signoff run on every configuration in signoff/
 ```
 
 `make lane` prints every figure of the bench, and exits non-zero while the IBIS-AMI rows, which
@@ -176,7 +178,8 @@ the lane cannot print yet, stand unmeasured. `make lane CORNER=slow` runs anothe
 its ngspice `.ac` and redraws `doc/plots/channel_loss.png`, and `make plots` redraws the eye plots
 from the last typical lane run. `make logic` runs the logic bench, `make trace` redraws the
 training trace, and `make model-parameters` regenerates the model's parameter files that the
-logic bench reads.
+logic bench reads. `make layout` writes the slicer's GDS to `build/layout/rx_slicer.gds`, and
+`make layout-plot` redraws `doc/plots/slicer_layout.png` from it.
 
 ## 4 The lane bench
 
@@ -259,13 +262,14 @@ receiver, gate and delay line) over the 144 bits of the burst.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: leaf cells and levels |
+| `layout/` | the KLayout script that draws the slicer |
 | `rtl/` | the byte's SystemVerilog |
 | `model/` | the lane model: block runs, statistical eye, the model that the logic trains on, parameter files |
 | `benches/` | the lane, model, logic, zq and strobe benches with their decks, and design benches of each block (`benches/*.toml`) |
 | `channel/` | the scikit-rf channel model, the generated `channel.sp` and its ngspice `.ac` check (`netlist_ac.py`) |
 | `dqlane/` | measurements: waveform reader, PRBS, eye, bit comparison, energy, DRAM capture |
 | `tests/` | pytest tests and the RTL unit test; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (`dqbyte.toml`, the drawn slicer's `slicer.toml`), the locked limits and the pending list |
 | `doc/` | design review table, design failures, plots |
 
 The design benches of the blocks run while designing, for example
@@ -279,10 +283,10 @@ are estimates only.
 
 ## 6 What is not built yet
 
-The offset bench with its mismatch samples, the drawn and extracted slicer, the OpenROAD flow of
-the logic, the IBIS-AMI views and the datasheet are not built yet. Each stands in
-`signoff/pending` with its reason, as do the circuit and layout faults that wait for them and
-the misses of the crossed corners (section 10). CI prints that list.
+The offset bench with its mismatch samples, the OpenROAD flow of the logic, the IBIS-AMI views
+and the datasheet are not built yet. Each stands in `signoff/pending` with its reason, as do the
+circuit fault that waits for the offset bench and the misses of the crossed corners (section 10).
+CI prints that list.
 
 ## 7 Logic
 
@@ -718,3 +722,84 @@ seconds. At one corner a bench costs under 3 CPU seconds (`mux2_edges`, `driver_
 `rx_preamp_ac`, `preamp_cm`), 3 to 6 (`rx_bias_start`, `conv`, `driver_odt_ohm`), 14 to 22
 (`rx_slicer_resolve`, `div2_toggle`, `driver_edge`), 40 (`gate`), 57 (`dff_timing`), 240
 (`rx_vref`), 340 (`strobe`) or 360 (`deser_burst`).
+
+## 11 Drawn slicer
+
+The slicer `rx_slicer` is the specification's one drawn block. `layout/rx_slicer.py` places the
+kit's `nmos` and `pmos` PCells (library SG13_dev) in eight rows and draws the wires, vias, wells,
+taps and pins, and `make layout` runs it in KLayout and writes `build/layout/rx_slicer.gds`. Each
+device is one line of the table at the top of the script, with its size, nets, row, centre and
+orientation, so a resize is an edit of that table. The GDS is not committed.
+
+The StrongARM core lies on the cell's vertical axis. Every device of the input pair, both
+regenerative pairs, the reset switches, the latch drivers, the SR latch, the output buffers and
+the trim capacitors has a twin mirrored about that axis, and so do their wires. Each row has a
+channel of horizontal Metal2 tracks below it for its gates and one above it for its sources and
+drains, which Metal1 stubs reach. Vertical Metal3 trunks join a net's tracks in different
+channels, and sources on a row's supply run straight up to its tap rail. Two mirrored nets whose
+tracks overlap, such as `outp` and `outn`, take adjacent tracks with a free track on either side,
+and their order alternates from one channel to the next, so that both see much the same
+neighbours.
+Table 11.1 lists the rows from the bottom.
+
+Table 11.1. Rows of the slicer layout
+
+| Row | Devices | Tap rail |
+|---|---|---|
+| `decode_p` | PMOS of the eight trim NANDs, `t4` inverter | VDD |
+| `decode_n` | NMOS of the eight trim NANDs, `t4` inverter | VSS |
+| `input` | input pair, clocked tail | VSS |
+| `trim` | trim capacitors, four a side | |
+| `regen_n` | regenerative NMOS pair, NMOS of the first latch drivers | VSS |
+| `regen_p` | regenerative PMOS pair, reset switches, PMOS of the first latch drivers | VDD |
+| `latch_p` | PMOS of the SR latch, the second latch drivers and the output buffers | VDD |
+| `latch_n` | NMOS of the SR latch, the second latch drivers and the output buffers | VSS |
+
+### 11.1 Sign-off
+
+`signoff/slicer.toml` signs the cell off on its own, at the three corners of the byte (section 2),
+with the kit's KLayout DRC deck, LVS against `spice/rx_slicer.sp` (Magic and Netgen) and a
+capacitance-only extraction. Its one row times the extracted slicer in the deck
+`benches/slicer_resolve.sp`. The input alternates between +5 mV and -5 mV through 2.2 kohm and
+10 fF on each side at a 0.9 V common mode, the clock runs at 800 MHz through 100 ohm, the trim is
+0 and each output carries 5 fF. `benches/slicer_post.py` takes the time from each rising clock
+edge after the first to the crossing of mid-rail by `q` in the direction of the input's sign, and
+prints the largest of six (`dqlane/slicer.py`, tested in `tests/test_slicer.py`). The limit of
+625 ps is the time after the slicer's clock at which `rx_deser` takes the even sample. Table 11.2
+gives the figures of `signoff run signoff/slicer.toml`.
+
+Table 11.2. Drawn slicer (`signoff run signoff/slicer.toml`, extracted, C only)
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| Area, `rx_slicer.area_um2` (um2) | 1284 | | | |
+| Size (um) | 26.0 by 49.4 | | | |
+| DRC errors | 0 | | | 0 |
+| LVS | match | | | match |
+| Wiring capacitance, `rx_slicer.wiring_fF` (fF) | 154.6 | | | |
+| Clock to q for 5 mV at trim 0, bench `slicer_resolve` (ps) | 475.9 | **652.3** | 356.8 | 625 or less |
+
+The clock-to-q misses its limit at slow by 27 ps and stands in `signoff/pending`. The schematic
+without wire loads gives 592.6 ps there, and four changes of the layout gave 648.4 ps at best
+(failure 10.4 in `doc/failures.rst`), so the sizes, not the drawing, must recover it. Table 11.3
+gives the wiring that the extraction adds to the fast nodes. The schematic had carried estimates
+of 1.5 fF on `dip`, `din`, `outp` and `outn` and 2 fF on `q` and `qb`, which left
+`spice/rx_slicer.sp` when the extracted layout took their place. It has no other change.
+
+Table 11.3. Extracted wiring capacitance of the fast nodes (fF, `signoff extract`)
+
+| Node | Left | Right | Estimate removed |
+|---|---|---|---|
+| `dip`, `din` (integrating) | 9.64 | 9.64 | 1.5 |
+| `outn`, `outp` (regenerative) | 6.98 | 7.13 | 1.5 |
+| `setb_i`, `rstb_i` | 5.10 | 5.09 | |
+| `setb`, `rstb` | 4.23 | 4.30 | |
+| `qi`, `qbi` | 7.71 | 7.68 | |
+| `qb`, `q` | 1.93 | 1.94 | 2 |
+| `clk` | 4.22 | | |
+
+The layout fault `fault_layout` (`tests/faults/slicer_mirror_trunk.patch`) gives the mirrored
+partner of each net the same Metal3 trunk slot as the net, so the two trunks lie on each other and
+short every mirrored pair. `make layout` rebuilds the GDS in the copy, and LVS catches it.
+`doc/plots/slicer_layout.png` is drawn from the GDS by `doc/plots/slicer_layout.py`
+(`make layout-plot`).
