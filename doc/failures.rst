@@ -397,9 +397,17 @@ The shortest design bench of each block was run once at the crossed corners of
    every device and trunk was mirrored. Cause: the gate tracks of ``outn`` and ``outp`` both
    cross the axis, so they took adjacent tracks, and in the row of the PMOS pair only ``outn``
    lay next to the clock's track. Fix: a mirrored pair whose tracks overlap takes two adjacent
-   tracks with a free track on either side, and the order of the two alternates from one channel
-   to the next. The same extraction then gives 0.63 fF and 0.86 fF to the clock, and 6.98 fF and
-   7.13 fF of wiring. Run: ``signoff extract signoff/slicer.toml``.
+   tracks with a free track on either side, and the order of the two alternates from one
+   channel to the next. The same extraction then gives 0.63 fF and 0.86 fF to the clock, and
+   6.98 fF and 7.13 fF of wiring. The remaining difference still moves the threshold at trim 0
+   to -1.99 mV, 5.0 mV below the schematic's 3.01 mV. A second fix put the clock's track
+   between the two and ran its trunk on over the far one, which gave 1.70 fF and 1.71 fF and a
+   threshold of 3.98 mV, but the lane bench at slow then stopped in the model's slicer runs
+   (the tracking loop at code -15 moved 4.7 mV over its averaging window, against 4 mV), and it
+   lengthened the clock-to-q of 10.4. It was withdrawn, so the kept layout has the first fix
+   and its 5 mV, which the trim takes up. Runs: ``signoff extract signoff/slicer.toml``,
+   ``rx_slicer_threshold`` (``benches/rx.toml``) at typical, extracted and schematic, and
+   ``lane`` at slow with the second fix.
 
 10.3 Layout script errors that KLayout passed
    Symptom: a layout script that stopped with ``SystemExit`` left KLayout's exit status at 0,
@@ -412,17 +420,20 @@ The shortest design bench of each block was run once at the crossed corners of
    Symptom: for a 5 mV input of alternating sign at trim 0, the extracted slicer gives q
    652.3 ps after its clock at slow (475.9 ps at typical, 356.8 ps at fast), against the 625 ps
    after which ``rx_deser`` takes the even sample. The schematic, with its estimated wire loads
-   removed, gives 592.6 ps at slow. Cause: the layout adds 4 to 10 fF of wiring and the
-   drain and source junctions to each fast node, against the 1.5 fF that the schematic had
-   assumed on four of them. In one evaluation at slow the integrating nodes reach mid-rail
-   19 ps later than in the schematic and ``outn`` 31 ps later. The step from ``outn`` to
-   ``setb_i`` is 22 ps shorter, and each of the four stages after it is 6 to 17 ps longer.
-   Attempts, each a change of the layout script, all extracted and clean in DRC and LVS:
-   (1) each trunk at the slot that adds the least track to its channels, 648.4 ps, with 4% more
-   area; (2) the same, with a free slot kept beside each fast node's trunk, 679.6 ps;
-   (3) the output buffers moved beside the cross-coupled latch devices, 676.4 ps; (4) the
-   integrating node on the middle diffusion of the regenerative NMOS pair, 661.7 ps. None
-   reaches 625 ps, and the first gains only 3.9 ps, so the layout keeps its first form. Fix:
-   none in the layout. The row ``slicer_clk_to_q`` stands in ``signoff/pending`` until the
+   removed, gives 592.6 ps at slow. Cause: the layout adds 4 to 10 fF of wiring and the drain
+   and source junctions to each fast node, against the 1.5 fF that the schematic had assumed
+   on four of them. In one evaluation at slow the integrating nodes reach mid-rail 19 ps later
+   than in the schematic and ``outn`` 31 ps later. The step from ``outn`` to ``setb_i`` is
+   22 ps shorter, and each of the four stages after it is 6 to 17 ps longer. The figure also
+   depends on the slicer's threshold at trim 0, since a +5 mV input overdrives a threshold of
+   a few mV by little. Attempts, each a change of the layout script, all extracted and clean
+   in DRC and LVS: (1) each trunk at the slot that adds the least track to its channels,
+   648.4 ps, with 4% more area; (2) the same, with a free slot kept beside each fast node's
+   trunk, 679.6 ps; (3) the output buffers moved beside the cross-coupled latch devices,
+   676.4 ps; (4) the integrating node on the middle diffusion of the regenerative NMOS pair,
+   661.7 ps; (5) the clock's track between ``outp`` and ``outn`` (10.2), 779.6 ps for the
+   +5 mV decision and 571.6 ps for the -5 mV one, with the threshold at 3.98 mV.
+   None reaches 625 ps, and the first gains only 3.9 ps, so the layout keeps its first form.
+   Fix: none in the layout. The row ``slicer_clk_to_q`` stands in ``signoff/pending`` until the
    slicer's sizes change. Runs: ``slicer_resolve`` at slow on each extraction (``signoff sim``),
    and at all three corners on the kept layout (``signoff run signoff/slicer.toml``).

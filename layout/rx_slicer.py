@@ -1,14 +1,6 @@
 # ----------------------------------------------------------------------------
 # rx_slicer.py : layout of the slicer with its trim
 # ----------------------------------------------------------------------------
-#
-# Run from the project's root:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rx_slicer.py
-#
-# Devices are kit PCells in rows. Every row has a gate channel below it and a
-# source and drain channel above it, each of horizontal Metal2 tracks reached by
-# Metal1 stubs, and Metal3 trunks join a net's tracks in different channels.
-# Sources on a row's supply run straight up to its tap rail.
 
 import os
 from collections import defaultdict
@@ -125,6 +117,7 @@ DEVICES = [
 ]
 
 PORTS = ["inp", "inn", "clk", "q", "qb", "t4", "t3", "t2", "t1", "t0", "vdd", "vss"]
+# Inner nets labelled as text, which a bench can probe under a layout fault
 PROBES = ["dip", "din", "outp", "outn"]
 
 # Supplies take the outer trunk slots on both sides, outermost first.
@@ -254,8 +247,11 @@ for row in row_index:
 # ============================================================================
 # Channels and pins
 # ============================================================================
-# Elements in vertical order: a row's gate channel, its source and drain
-# channel, then its rail.
+# Every row has a gate channel below it and a source and drain channel above
+# it, each of horizontal Metal2 tracks reached by Metal1 stubs. Metal3 trunks
+# join a net's tracks in different channels, and sources on a row's supply run
+# straight up to its tap rail. Elements in vertical order: a row's gate
+# channel, its source and drain channel, then its rail.
 
 elements = []
 for name, _, rail in ROWS:

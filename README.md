@@ -780,11 +780,17 @@ Table 11.2. Drawn slicer (`signoff run signoff/slicer.toml`, extracted, C only)
 | Clock to q for 5 mV at trim 0, bench `slicer_resolve` (ps) | 475.9 | **652.3** | 356.8 | 625 or less |
 
 The clock-to-q misses its limit at slow by 27 ps and stands in `signoff/pending`. The schematic
-without wire loads gives 592.6 ps there, and four changes of the layout gave 648.4 ps at best
-(failure 10.4 in `doc/failures.rst`), so the sizes, not the drawing, must recover it. Table 11.3
-gives the wiring that the extraction adds to the fast nodes. The schematic had carried estimates
-of 1.5 fF on `dip`, `din`, `outp` and `outn` and 2 fF on `q` and `qb`, which left
-`spice/rx_slicer.sp` when the extracted layout took their place. It has no other change.
+without wire loads gives 592.6 ps there, and five changes of the layout gave 648.4 ps at best
+(failure 10.4 in `doc/failures.rst`), so the sizes, not the drawing, must recover it. The
+clock still couples 0.86 fF into `outp` and 0.63 fF into `outn`, which puts the threshold at
+trim 0 at -1.99 mV against the schematic's 3.01 mV (design bench `rx_slicer_threshold` of
+`benches/rx.toml`, typical). A layout that balanced the coupling was withdrawn (failure 10.2),
+so this 5 mV stands and the trim takes it up.
+
+Table 11.3 gives the wiring that the extraction adds to the fast nodes. The schematic had
+carried estimates of 1.5 fF on `dip`, `din`, `outp` and `outn` and 2 fF on `q` and `qb`, which
+left `spice/rx_slicer.sp` when the extracted layout took their place. The schematic has no
+other change.
 
 Table 11.3. Extracted wiring capacitance of the fast nodes (fF, `signoff extract`)
 
@@ -803,3 +809,42 @@ partner of each net the same Metal3 trunk slot as the net, so the two trunks lie
 short every mirrored pair. `make layout` rebuilds the GDS in the copy, and LVS catches it.
 `doc/plots/slicer_layout.png` is drawn from the GDS by `doc/plots/slicer_layout.py`
 (`make layout-plot`).
+
+### 11.2 Lane on the extracted slicers
+
+`signoff/dqbyte.toml` gives `rx_slicer` its layout, so the lane, the model's block runs and the
+trim measurements of the model simulate the extracted slicer as both the even and the odd slicer
+of `rx_dq`. The design benches of `benches/rx.toml` and `benches/crossed.toml` do the same.
+Table 11.4 compares one lane run at slow and one at typical with the CI run of Table 1, whose
+slicers were schematics with estimated wire loads.
+
+Table 11.4. Lane with extracted slicers (bench `lane`, `signoff sim signoff/dqbyte.toml lane`, 144-bit bursts)
+
+| Figure | slow, extracted | slow, schematic | typical, extracted | typical, schematic | Limit |
+|---|---|---|---|---|---|
+| Codes found by the logic, pin 0: Vref, even trim, odd trim, slip | 32, +2, -2, 4 | 32, +1, -2, 4 | 34, -5, -1, 3 | 33, -3, 0, 3 | |
+| Write burst errors at the DRAM pad, of 144 bits | 0 | 0 | 0 | 0 | 0 |
+| Read burst errors at the deserialiser output, of 144 bits | 0 | 0 | 0 | 0 | 0 |
+| Words out of the deserialiser | 19 | 19 | 19 | 19 | exactly 19 |
+| Read eye height at the slicer input (mV) | 729.5 | 741 | 802.9 | 826 | 100 or more at slow |
+| Read eye width at the slicer input (UI) | 0.784 | 0.79 | 0.771 | 0.79 | 0.55 or more at slow |
+| Model height and width error against the transistors (%) | 4.8, 3.0 | 3.3, 3.1 | 4.7, 4.5 | 2.0, 4.2 | 20 or less |
+| Statistical eye of the model at a BER of 1e-12 (mV, UI) | 473, 0.58 | 473, 0.58 | 523, 0.58 | 526, 0.58 | |
+| Wake, idle to retrained, logic on the model (ns) | 1830 | 1830 | 1820 | 1820 | 2000 or less |
+| CPU seconds of the lane, model and training included | 1543 | 1773 | 1585 | 1878 | |
+
+Both eye rows of the specification, which it states at slow on extracted slicers, are met there
+with 729.5 mV and 0.784 UI, and both bursts passed without error at slow and at typical. The
+fast corner has not been run with the extracted slicers.
+
+The model bench alone at typical on the extracted slicer (`signoff sim signoff/dqbyte.toml model
+--corner typical`) gives a margin of 135.3 ps after drift and a wake of 1,820 ns. It measures the
+slicer's threshold at code 0 as -7.23 mV and its trim span as -85.9 to +78.1 mV, where the
+committed parameter file `model/parameters/typical.json`, from schematic slicers, holds -2.37 mV
+and -103.3 to +103.7 mV. The extra wiring on the integrating nodes dilutes each trim capacitor,
+so the span shrinks by about a fifth. The committed parameter files that the logic bench reads
+have not been regenerated. The model's statistical eye is an
+estimate with the preamp's output noise and 5 ps rms of random jitter, as in section 8. The two
+runs took 1,543 and 1,585 CPU seconds, one after the other, with other simulations sharing the
+machine, where the CI run had its three corners side by side. The write burst took 366 and 351
+of those seconds and the read burst 940 and 1,033.
