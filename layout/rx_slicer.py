@@ -37,56 +37,56 @@ DEVICES = [
     ("xmps",      "p",  0.6,  0.13, 1,  "t4b",   "t4",   "vdd",      "decode_p",  0.000,  False),
     ("xdp0.xpa",  "p",  0.6,  0.13, 1,  "selp0", "t0",   "vdd",      "decode_p", -1.410,  False),
     ("xdp0.xpb",  "p",  0.6,  0.13, 1,  "selp0", "t4",   "vdd",      "decode_p", -2.820,  False),
-    ("xdp1.xpa",  "p",  0.6,  0.13, 1,  "selp1", "t1",   "vdd",      "decode_p", -4.230,  False),
-    ("xdp1.xpb",  "p",  0.6,  0.13, 1,  "selp1", "t4",   "vdd",      "decode_p", -5.640,  False),
-    ("xdp2.xpa",  "p",  0.6,  0.13, 1,  "selp2", "t2",   "vdd",      "decode_p", -7.050,  False),
-    ("xdp2.xpb",  "p",  0.6,  0.13, 1,  "selp2", "t4",   "vdd",      "decode_p", -8.460,  False),
-    ("xdp3.xpa",  "p",  0.6,  0.13, 1,  "selp3", "t3",   "vdd",      "decode_p", -9.870,  False),
-    ("xdp3.xpb",  "p",  0.6,  0.13, 1,  "selp3", "t4",   "vdd",      "decode_p", -11.280, False),
+    ("xdp1.xpa",  "p",  1.2,  0.13, 2,  "selp1", "t1",   "vdd",      "decode_p", -4.485,  False),
+    ("xdp1.xpb",  "p",  1.2,  0.13, 2,  "selp1", "t4",   "vdd",      "decode_p", -6.405,  False),
+    ("xdp2.xpa",  "p",  2.4,  0.13, 4,  "selp2", "t2",   "vdd",      "decode_p", -8.835,  False),
+    ("xdp2.xpb",  "p",  2.4,  0.13, 4,  "selp2", "t4",   "vdd",      "decode_p", -11.775, False),
+    ("xdp3.xpa",  "p",  4.8,  0.13, 8,  "selp3", "t3",   "vdd",      "decode_p", -15.735, False),
+    ("xdp3.xpb",  "p",  4.8,  0.13, 8,  "selp3", "t4",   "vdd",      "decode_p", -20.715, False),
     ("xdn0.xpa",  "p",  0.6,  0.13, 1,  "seln0", "t0",   "vdd",      "decode_p",  1.410,  True),
     ("xdn0.xpb",  "p",  0.6,  0.13, 1,  "seln0", "t4b",  "vdd",      "decode_p",  2.820,  True),
-    ("xdn1.xpa",  "p",  0.6,  0.13, 1,  "seln1", "t1",   "vdd",      "decode_p",  4.230,  True),
-    ("xdn1.xpb",  "p",  0.6,  0.13, 1,  "seln1", "t4b",  "vdd",      "decode_p",  5.640,  True),
-    ("xdn2.xpa",  "p",  0.6,  0.13, 1,  "seln2", "t2",   "vdd",      "decode_p",  7.050,  True),
-    ("xdn2.xpb",  "p",  0.6,  0.13, 1,  "seln2", "t4b",  "vdd",      "decode_p",  8.460,  True),
-    ("xdn3.xpa",  "p",  0.6,  0.13, 1,  "seln3", "t3",   "vdd",      "decode_p",  9.870,  True),
-    ("xdn3.xpb",  "p",  0.6,  0.13, 1,  "seln3", "t4b",  "vdd",      "decode_p",  11.280, True),
+    ("xdn1.xpa",  "p",  1.2,  0.13, 2,  "seln1", "t1",   "vdd",      "decode_p",  4.485,  True),
+    ("xdn1.xpb",  "p",  1.2,  0.13, 2,  "seln1", "t4b",  "vdd",      "decode_p",  6.405,  True),
+    ("xdn2.xpa",  "p",  2.4,  0.13, 4,  "seln2", "t2",   "vdd",      "decode_p",  8.835,  True),
+    ("xdn2.xpb",  "p",  2.4,  0.13, 4,  "seln2", "t4b",  "vdd",      "decode_p", 11.775,  True),
+    ("xdn3.xpa",  "p",  4.8,  0.13, 8,  "seln3", "t3",   "vdd",      "decode_p", 15.735,  True),
+    ("xdn3.xpb",  "p",  4.8,  0.13, 8,  "seln3", "t4b",  "vdd",      "decode_p", 20.715,  True),
 
     ("xmns",      "n",  0.3,  0.13, 1,  "t4b",   "t4",   "vss",      "decode_n",  0.000,  False),
     ("xdp0.xna",  "n",  0.6,  0.13, 1,  "selp0", "t0",   "xdp0.mid", "decode_n", -1.410,  False),
     ("xdp0.xnb",  "n",  0.6,  0.13, 1,  "xdp0.mid", "t4", "vss",     "decode_n", -2.820,  False),
-    ("xdp1.xna",  "n",  0.6,  0.13, 1,  "selp1", "t1",   "xdp1.mid", "decode_n", -4.230,  False),
-    ("xdp1.xnb",  "n",  0.6,  0.13, 1,  "xdp1.mid", "t4", "vss",     "decode_n", -5.640,  False),
-    ("xdp2.xna",  "n",  0.6,  0.13, 1,  "selp2", "t2",   "xdp2.mid", "decode_n", -7.050,  False),
-    ("xdp2.xnb",  "n",  0.6,  0.13, 1,  "xdp2.mid", "t4", "vss",     "decode_n", -8.460,  False),
-    ("xdp3.xna",  "n",  0.6,  0.13, 1,  "selp3", "t3",   "xdp3.mid", "decode_n", -9.870,  False),
-    ("xdp3.xnb",  "n",  0.6,  0.13, 1,  "xdp3.mid", "t4", "vss",     "decode_n", -11.280, False),
+    ("xdp1.xna",  "n",  1.2,  0.13, 2,  "selp1", "t1",   "xdp1.mid", "decode_n", -4.485,  False),
+    ("xdp1.xnb",  "n",  1.2,  0.13, 2,  "xdp1.mid", "t4", "vss",     "decode_n", -6.405,  False),
+    ("xdp2.xna",  "n",  2.4,  0.13, 4,  "selp2", "t2",   "xdp2.mid", "decode_n", -8.835,  False),
+    ("xdp2.xnb",  "n",  2.4,  0.13, 4,  "xdp2.mid", "t4", "vss",     "decode_n", -11.775, False),
+    ("xdp3.xna",  "n",  4.8,  0.13, 8,  "selp3", "t3",   "xdp3.mid", "decode_n", -15.735, False),
+    ("xdp3.xnb",  "n",  4.8,  0.13, 8,  "xdp3.mid", "t4", "vss",     "decode_n", -20.715, False),
     ("xdn0.xna",  "n",  0.6,  0.13, 1,  "seln0", "t0",   "xdn0.mid", "decode_n",  1.410,  True),
     ("xdn0.xnb",  "n",  0.6,  0.13, 1,  "xdn0.mid", "t4b", "vss",    "decode_n",  2.820,  True),
-    ("xdn1.xna",  "n",  0.6,  0.13, 1,  "seln1", "t1",   "xdn1.mid", "decode_n",  4.230,  True),
-    ("xdn1.xnb",  "n",  0.6,  0.13, 1,  "xdn1.mid", "t4b", "vss",    "decode_n",  5.640,  True),
-    ("xdn2.xna",  "n",  0.6,  0.13, 1,  "seln2", "t2",   "xdn2.mid", "decode_n",  7.050,  True),
-    ("xdn2.xnb",  "n",  0.6,  0.13, 1,  "xdn2.mid", "t4b", "vss",    "decode_n",  8.460,  True),
-    ("xdn3.xna",  "n",  0.6,  0.13, 1,  "seln3", "t3",   "xdn3.mid", "decode_n",  9.870,  True),
-    ("xdn3.xnb",  "n",  0.6,  0.13, 1,  "xdn3.mid", "t4b", "vss",    "decode_n",  11.280, True),
+    ("xdn1.xna",  "n",  1.2,  0.13, 2,  "seln1", "t1",   "xdn1.mid", "decode_n",  4.485,  True),
+    ("xdn1.xnb",  "n",  1.2,  0.13, 2,  "xdn1.mid", "t4b", "vss",    "decode_n",  6.405,  True),
+    ("xdn2.xna",  "n",  2.4,  0.13, 4,  "seln2", "t2",   "xdn2.mid", "decode_n",  8.835,  True),
+    ("xdn2.xnb",  "n",  2.4,  0.13, 4,  "xdn2.mid", "t4b", "vss",    "decode_n", 11.775,  True),
+    ("xdn3.xna",  "n",  4.8,  0.13, 8,  "seln3", "t3",   "xdn3.mid", "decode_n", 15.735,  True),
+    ("xdn3.xnb",  "n",  4.8,  0.13, 8,  "xdn3.mid", "t4b", "vss",    "decode_n", 20.715,  True),
 
-    ("xcp0",      "n",  0.6,  0.4,  1,  "selp0", "dip",  "selp0",    "trim",     -0.840,  False),
-    ("xcp1",      "n",  1.2,  0.4,  1,  "selp1", "dip",  "selp1",    "trim",     -2.520,  False),
-    ("xcp2",      "n",  2.4,  0.4,  2,  "selp2", "dip",  "selp2",    "trim",     -4.590,  False),
-    ("xcp3",      "n",  4.8,  0.4,  4,  "selp3", "dip",  "selp3",    "trim",     -7.830,  False),
-    ("xcn0",      "n",  0.6,  0.4,  1,  "seln0", "din",  "seln0",    "trim",      0.840,  True),
-    ("xcn1",      "n",  1.2,  0.4,  1,  "seln1", "din",  "seln1",    "trim",      2.520,  True),
-    ("xcn2",      "n",  2.4,  0.4,  2,  "seln2", "din",  "seln2",    "trim",      4.590,  True),
-    ("xcn3",      "n",  4.8,  0.4,  4,  "seln3", "din",  "seln3",    "trim",      7.830,  True),
+    ("xcp0",      "n",  0.4,  0.4,  1,  "selp0", "dip",  "selp0",    "trim",     -0.840,  False),
+    ("xcp1",      "n",  0.8,  0.4,  2,  "selp1", "dip",  "selp1",    "trim",     -2.910,  False),
+    ("xcp2",      "n",  1.6,  0.4,  4,  "selp2", "dip",  "selp2",    "trim",     -6.150,  False),
+    ("xcp3",      "n",  3.2,  0.4,  8,  "selp3", "dip",  "selp3",    "trim",     -11.730, False),
+    ("xcn0",      "n",  0.4,  0.4,  1,  "seln0", "din",  "seln0",    "trim",      0.840,  True),
+    ("xcn1",      "n",  0.8,  0.4,  2,  "seln1", "din",  "seln1",    "trim",      2.910,  True),
+    ("xcn2",      "n",  1.6,  0.4,  4,  "seln2", "din",  "seln2",    "trim",      6.150,  True),
+    ("xcn3",      "n",  3.2,  0.4,  8,  "seln3", "din",  "seln3",    "trim",     11.730,  True),
 
-    ("xmt",       "n",  4.0,  0.13, 2,  "tail",  "clk",  "vss",      "input",     0.000,  False),
-    ("xmi1",      "n",  4.0,  0.13, 2,  "dip",   "inp",  "tail",     "input",    -1.920,  False),
-    ("xmi2",      "n",  4.0,  0.13, 2,  "din",   "inn",  "tail",     "input",     1.920,  True),
+    ("xmt",       "n",  8.0,  0.13, 4,  "tail",  "clk",  "vss",      "input",     0.000,  False),
+    ("xmi1",      "n",  8.0,  0.13, 4,  "dip",   "inp",  "tail",     "input",    -2.940,  False),
+    ("xmi2",      "n",  8.0,  0.13, 4,  "din",   "inn",  "tail",     "input",     2.940,  True),
 
     ("xmn1",      "n",  4.0,  0.13, 2,  "outn",  "outp", "dip",      "regen_n",  -0.960,  False),
     ("xmn2",      "n",  4.0,  0.13, 2,  "outp",  "outn", "din",      "regen_n",   0.960,  True),
-    ("xmnd1",     "n",  0.5,  0.13, 1,  "setb_i", "outn", "vss",     "regen_n",  -2.625,  False),
-    ("xmnd2",     "n",  0.5,  0.13, 1,  "rstb_i", "outp", "vss",     "regen_n",   2.625,  True),
+    ("xmnd1",     "n",  0.5,  0.13, 1,  "setb_i","outn", "vss",      "regen_n",  -2.625,  False),
+    ("xmnd2",     "n",  0.5,  0.13, 1,  "rstb_i","outp", "vss",      "regen_n",   2.625,  True),
 
     ("xmp1",      "p",  3.0,  0.13, 2,  "outn",  "outp", "vdd",      "regen_p",  -0.960,  False),
     ("xmp2",      "p",  3.0,  0.13, 2,  "outp",  "outn", "vdd",      "regen_p",   0.960,  True),
@@ -94,8 +94,8 @@ DEVICES = [
     ("xmr2",      "p",  1.0,  0.13, 1,  "outp",  "clk",  "vdd",      "regen_p",   2.625,  True),
     ("xmr3",      "p",  1.0,  0.13, 1,  "dip",   "clk",  "vdd",      "regen_p",  -4.035,  False),
     ("xmr4",      "p",  1.0,  0.13, 1,  "din",   "clk",  "vdd",      "regen_p",   4.035,  True),
-    ("xmpd1",     "p",  1.0,  0.13, 1,  "setb_i", "outn", "vdd",     "regen_p",  -5.445,  False),
-    ("xmpd2",     "p",  1.0,  0.13, 1,  "rstb_i", "outp", "vdd",     "regen_p",   5.445,  True),
+    ("xmpd1",     "p",  1.0,  0.13, 1,  "setb_i","outn", "vdd",      "regen_p",  -5.445,  False),
+    ("xmpd2",     "p",  1.0,  0.13, 1,  "rstb_i","outp", "vdd",      "regen_p",   5.445,  True),
 
     ("xmpa2",     "p",  2.0,  0.13, 1,  "qi",    "qbi",  "vdd",      "latch_p",  -0.705,  False),
     ("xmpb2",     "p",  2.0,  0.13, 1,  "qbi",   "qi",   "vdd",      "latch_p",   0.705,  True),
@@ -350,6 +350,10 @@ for net in order:
 # Where a mirrored pair overlaps, the two take adjacent tracks with a free
 # track on either side, and the pair's order alternates from channel to
 # channel, so that each net sees the same neighbours.
+# A pair that shares its channel with an unpaired net crossing it (the clock
+# over the regenerative nodes) keeps three free tracks on either side. With
+# one, the nearer node took 0.23 fF more from the clock, which moved the
+# threshold at trim 0 past 5 mV at slow.
 
 tracks = {}                       # (element, net) -> (track, left, right)
 channel_tracks = defaultdict(int)
@@ -388,8 +392,10 @@ for element in elements:
         if len(group) == 2 and overlaps(*spans[group[0]], *spans[group[1]]):
             left = min(spans[net][0] for net in group)
             right = max(spans[net][1] for net in group)
+            shared = any(len(other) == 1 and overlaps(left, right, *spans[other[0]]) for other in groups)
+            clear = 3 if shared else 1
             track = 0
-            while not all(free(track + step, left, right) for step in (-1, 0, 1, 2)):
+            while not all(free(track + step, left, right) for step in range(-clear, 2 + clear)):
                 track += 1
             key = tuple(group)
             order = group[::-1] if flipped[key] else group
@@ -397,7 +403,7 @@ for element in elements:
             for step, net in enumerate(order):
                 used[track + step].append(spans[net])
                 tracks[(element, net)] = (track + step, *spans[net])
-            for step in (-1, 2):
+            for step in [*range(-clear, 0), *range(2, 2 + clear)]:
                 if track + step >= 0:
                     used[track + step].append((left, right))
             continue
