@@ -434,6 +434,27 @@ The shortest design bench of each block was run once at the crossed corners of
    661.7 ps; (5) the clock's track between ``outp`` and ``outn`` (10.2), 779.6 ps for the
    +5 mV decision and 571.6 ps for the -5 mV one, with the threshold at 3.98 mV.
    None reaches 625 ps, and the first gains only 3.9 ps, so the layout keeps its first form.
-   Fix: none in the layout. The row ``slicer_clk_to_q`` stands in ``signoff/pending`` until the
-   slicer's sizes change. Runs: ``slicer_resolve`` at slow on each extraction (``signoff sim``),
-   and at all three corners on the kept layout (``signoff run signoff/slicer.toml``).
+   Fix: none in the layout at these sizes. The slicer was then resized (8 um input pair and
+   tail, trim capacitors of 0.4 um unit fingers, decode NANDs scaled with their capacitors) and
+   redrawn, which meets the row at all three corners (10.5). Runs: ``slicer_resolve`` at slow
+   on each extraction (``signoff sim``), and at all three corners on the kept layout
+   (``signoff run signoff/slicer.toml``).
+
+10.5 Clock coupling of the resized slicer at slow
+   Symptom: redrawn at the new sizes with the track rules of 10.2, the extracted slicer at slow
+   decided the same way for +5 mV and -5 mV at trim 0 (``outn`` fell first in every evaluation),
+   so ``slicer_resolve`` gave no clock-to-q there. Typical gave 501.1 ps and fast 344.8 ps, and
+   the schematic without wire loads gives 488.5 ps at slow. Cause: in the channel below the PMOS
+   pair the clock's track lay three tracks from ``outp`` and four from ``outn``, which again put
+   0.86 fF from the clock on ``outp`` and 0.63 fF on ``outn``. At the clock's rising edge ``outp``
+   started 10 mV above ``outn``, more than a 5 mV input overcomes at slow. Attempts, each
+   extracted and matched by LVS, clock-to-q at typical and slow: (1) a free trunk slot beside each
+   trunk of ``dip``, ``din``, ``outp`` and ``outn``, 503.4 ps and no value; (2) two free tracks
+   either side of every overlapping mirrored pair, 0.76 and 0.64 fF, 439.0 and 654.6 ps; (3) three
+   such tracks, 446.2 and 624.2 ps, with the cell 3 um taller than in (4); (4) three free tracks
+   only where an unpaired net crosses the pair, which is the clock over ``outp`` and ``outn``; (5)
+   five there, 0.77 and 0.71 fF, 451.3 and 635.0 ps, since the longer trunks add wiring to every
+   fast node. Fix: (4), which leaves 0.75 and 0.66 fF and gives 443.3 ps at typical, 624.2 ps at
+   slow and 329.9 ps at fast. The row is met with 0.8 ps to spare at slow. Runs: ``signoff sim
+   signoff/slicer.toml slicer_resolve`` on each extraction, ``signoff run signoff/slicer.toml`` on
+   the kept one, and the schematic's figure from the same bench with the layout left out.

@@ -739,7 +739,8 @@ drains, which Metal1 stubs reach. Vertical Metal3 trunks join a net's tracks in 
 channels, and sources on a row's supply run straight up to its tap rail. Two mirrored nets whose
 tracks overlap, such as `outp` and `outn`, take adjacent tracks with a free track on either side,
 and their order alternates from one channel to the next, so that both see much the same
-neighbours.
+neighbours. Where an unpaired net crosses such a pair in the same channel, as the clock crosses
+`outp` and `outn` below the PMOS pair, the pair keeps three free tracks on either side.
 Table 11.1 lists the rows from the bottom.
 
 Table 11.1. Rows of the slicer layout
@@ -772,37 +773,39 @@ Table 11.2. Drawn slicer (`signoff run signoff/slicer.toml`, extracted, C only)
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| Area, `rx_slicer.area_um2` (um2) | 1284 | | | |
-| Size (um) | 26.0 by 49.4 | | | |
+| Area, `rx_slicer.area_um2` (um2) | 2404 | | | |
+| Size (um) | 48.0 by 50.1 | | | |
 | DRC errors | 0 | | | 0 |
 | LVS | match | | | match |
-| Wiring capacitance, `rx_slicer.wiring_fF` (fF) | 154.6 | | | |
-| Clock to q for 5 mV at trim 0, bench `slicer_resolve` (ps) | 475.9 | **652.3** | 356.8 | 625 or less |
+| Wiring capacitance, `rx_slicer.wiring_fF` (fF) | 214.4 | | | |
+| Clock to q for 5 mV at trim 0, bench `slicer_resolve` (ps) | 443.3 | 624.2 | 329.9 | 625 or less |
 
-The clock-to-q misses its limit at slow by 27 ps and stands in `signoff/pending`. The schematic
-without wire loads gives 592.6 ps there, and five changes of the layout gave 648.4 ps at best
-(failure 10.4 in `doc/failures.rst`), so the sizes, not the drawing, must recover it. The
-clock still couples 0.86 fF into `outp` and 0.63 fF into `outn`, which puts the threshold at
-trim 0 at -1.99 mV against the schematic's 3.01 mV (design bench `rx_slicer_threshold` of
-`benches/rx.toml`, typical). A layout that balanced the coupling was withdrawn (failure 10.2),
-so this 5 mV stands and the trim takes it up.
+The clock-to-q meets its limit at all three corners, at slow with 0.8 ps to spare. The slicer's
+sizes were changed for this row (8 um input pair and tail, trim capacitors of equal 0.4 um
+fingers, decode NANDs scaled with their capacitors), and the schematic without wire loads gives
+488.5 ps at slow. At the earlier sizes five changes of the layout gave 648.4 ps at best (failure
+10.4 in `doc/failures.rst`). The decode rows now set the cell's width, because the NAND of the
+largest trim bit has eight fingers in each of its four devices. The clock couples 0.75 fF into
+`outp` and 0.66 fF into `outn`. With one free track beside the pair the two were 0.86 fF and
+0.63 fF, and at slow the slicer then decided the same way for both signs of the 5 mV input
+(failure 10.5).
 
 Table 11.3 gives the wiring that the extraction adds to the fast nodes. The schematic had
 carried estimates of 1.5 fF on `dip`, `din`, `outp` and `outn` and 2 fF on `q` and `qb`, which
-left `spice/rx_slicer.sp` when the extracted layout took their place. The schematic has no
-other change.
+left `spice/rx_slicer.sp` when the extracted layout took their place. At the earlier sizes the
+integrating nodes carried 9.64 fF each.
 
 Table 11.3. Extracted wiring capacitance of the fast nodes (fF, `signoff extract`)
 
 | Node | Left | Right | Estimate removed |
 |---|---|---|---|
-| `dip`, `din` (integrating) | 9.64 | 9.64 | 1.5 |
-| `outn`, `outp` (regenerative) | 6.98 | 7.13 | 1.5 |
-| `setb_i`, `rstb_i` | 5.10 | 5.09 | |
+| `dip`, `din` (integrating) | 13.15 | 13.15 | 1.5 |
+| `outn`, `outp` (regenerative) | 7.13 | 7.21 | 1.5 |
+| `setb_i`, `rstb_i` | 6.98 | 6.97 | |
 | `setb`, `rstb` | 4.23 | 4.30 | |
 | `qi`, `qbi` | 7.71 | 7.68 | |
-| `qb`, `q` | 1.93 | 1.94 | 2 |
-| `clk` | 4.22 | | |
+| `qb`, `q` | 1.96 | 1.97 | 2 |
+| `clk` | 4.41 | | |
 
 The layout fault `fault_layout` (`tests/faults/slicer_mirror_trunk.patch`) gives the mirrored
 partner of each net the same Metal3 trunk slot as the net, so the two trunks lie on each other and
