@@ -488,3 +488,80 @@ The shortest design bench of each block was run once at the crossed corners of
    that read's pad voltage. In the procedure's reads an undecided output counts as an error,
    as the deserialiser would take either value. Both samples then gave values. Runs:
    ``offset``, typical, samples 97 and 193 of ``make offset-200``.
+
+11 Drawn slicer
+---------------
+
+11.1 Well enclosure of the n-taps
+   Symptom: the kit's DRC deck reported six NW.e errors on the first GDS of ``rx_slicer``,
+   one at each end of the three n-tap rails. Cause: the tap rails ran to 0.2 um from the well's
+   edge, which must enclose an n-tap by 0.24 um. Fix: every tap rail stops 0.3 um short of the
+   cell's edge. Run: ``signoff run signoff/slicer.toml --only drawn``.
+
+11.2 Clock coupling unequal on the regenerative nodes
+   Symptom: the first extraction put 1.68 fF between ``clk`` and ``outn`` and 0.68 fF between
+   ``clk`` and ``outp``, and 7.70 fF of wiring on ``outn`` against 7.31 fF on ``outp``, although
+   every device and trunk was mirrored. Cause: the gate tracks of ``outn`` and ``outp`` both
+   cross the axis, so they took adjacent tracks, and in the row of the PMOS pair only ``outn``
+   lay next to the clock's track. Fix: a mirrored pair whose tracks overlap takes two adjacent
+   tracks with a free track on either side, and the order of the two alternates from one
+   channel to the next. The same extraction then gives 0.63 fF and 0.86 fF to the clock, and
+   6.98 fF and 7.13 fF of wiring. The remaining difference still moves the threshold at trim 0
+   to -1.99 mV, 5.0 mV below the schematic's 3.01 mV. A second fix put the clock's track
+   between the two and ran its trunk on over the far one, which gave 1.70 fF and 1.71 fF and a
+   threshold of 3.98 mV, but the lane bench at slow then stopped in the model's slicer runs
+   (the tracking loop at code -15 moved 4.7 mV over its averaging window, against 4 mV), and it
+   lengthened the clock-to-q of 11.4. It was withdrawn, so the kept layout has the first fix
+   and its 5 mV, which the trim takes up. Runs: ``signoff extract signoff/slicer.toml``,
+   ``rx_slicer_threshold`` (``benches/rx.toml``) at typical, extracted and schematic, and
+   ``lane`` at slow with the second fix.
+
+11.3 Layout script errors that KLayout passed
+   Symptom: a layout script that stopped with ``SystemExit`` left KLayout's exit status at 0,
+   with no message, so ``make layout`` would have gone on with an old GDS. Cause: KLayout's
+   batch mode treats ``SystemExit`` as a normal end. Fix: the script raises ``RuntimeError``,
+   which gives exit status 1 and the message. Run: the script with ``KLAYOUT_PATH`` pointing at
+   no kit, which now fails on the missing PCell library.
+
+11.4 Clock-to-q of the extracted slicer at slow
+   Symptom: for a 5 mV input of alternating sign at trim 0, the extracted slicer gives q
+   652.3 ps after its clock at slow (475.9 ps at typical, 356.8 ps at fast), against the 625 ps
+   after which ``rx_deser`` takes the even sample. The schematic, with its estimated wire loads
+   removed, gives 592.6 ps at slow. Cause: the layout adds 4 to 10 fF of wiring and the drain
+   and source junctions to each fast node, against the 1.5 fF that the schematic had assumed
+   on four of them. In one evaluation at slow the integrating nodes reach mid-rail 19 ps later
+   than in the schematic and ``outn`` 31 ps later. The step from ``outn`` to ``setb_i`` is
+   22 ps shorter, and each of the four stages after it is 6 to 17 ps longer. The figure also
+   depends on the slicer's threshold at trim 0, since a +5 mV input overdrives a threshold of
+   a few mV by little. Attempts, each a change of the layout script, all extracted and clean
+   in DRC and LVS: (1) each trunk at the slot that adds the least track to its channels,
+   648.4 ps, with 4% more area; (2) the same, with a free slot kept beside each fast node's
+   trunk, 679.6 ps; (3) the output buffers moved beside the cross-coupled latch devices,
+   676.4 ps; (4) the integrating node on the middle diffusion of the regenerative NMOS pair,
+   661.7 ps; (5) the clock's track between ``outp`` and ``outn`` (11.2), 779.6 ps for the
+   +5 mV decision and 571.6 ps for the -5 mV one, with the threshold at 3.98 mV.
+   None reaches 625 ps, and the first gains only 3.9 ps, so the layout keeps its first form.
+   Fix: none in the layout at these sizes. The slicer was then resized (8 um input pair and
+   tail, trim capacitors of 0.4 um unit fingers, decode NANDs scaled with their capacitors) and
+   redrawn, which meets the row at all three corners (11.5). Runs: ``slicer_resolve`` at slow
+   on each extraction (``signoff sim``), and at all three corners on the kept layout
+   (``signoff run signoff/slicer.toml``).
+
+11.5 Clock coupling of the resized slicer at slow
+   Symptom: redrawn at the new sizes with the track rules of 11.2, the extracted slicer at slow
+   decided the same way for +5 mV and -5 mV at trim 0 (``outn`` fell first in every evaluation),
+   so ``slicer_resolve`` gave no clock-to-q there. Typical gave 501.1 ps and fast 344.8 ps, and
+   the schematic without wire loads gives 488.5 ps at slow. Cause: in the channel below the PMOS
+   pair the clock's track lay three tracks from ``outp`` and four from ``outn``, which again put
+   0.86 fF from the clock on ``outp`` and 0.63 fF on ``outn``. At the clock's rising edge ``outp``
+   started 10 mV above ``outn``, more than a 5 mV input overcomes at slow. Attempts, each
+   extracted and matched by LVS, clock-to-q at typical and slow: (1) a free trunk slot beside each
+   trunk of ``dip``, ``din``, ``outp`` and ``outn``, 503.4 ps and no value; (2) two free tracks
+   either side of every overlapping mirrored pair, 0.76 and 0.64 fF, 439.0 and 654.6 ps; (3) three
+   such tracks, 446.2 and 624.2 ps, with the cell 3 um taller than in (4); (4) three free tracks
+   only where an unpaired net crosses the pair, which is the clock over ``outp`` and ``outn``; (5)
+   five there, 0.77 and 0.71 fF, 451.3 and 635.0 ps, since the longer trunks add wiring to every
+   fast node. Fix: (4), which leaves 0.75 and 0.66 fF and gives 443.3 ps at typical, 624.2 ps at
+   slow and 329.9 ps at fast. The row is met with 0.8 ps to spare at slow. Runs: ``signoff sim
+   signoff/slicer.toml slicer_resolve`` on each extraction, ``signoff run signoff/slicer.toml`` on
+   the kept one, and the schematic's figure from the same bench with the layout left out.

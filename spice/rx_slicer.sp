@@ -91,12 +91,4 @@ xcn1 seln1 din seln1 vss sg13_lv_nmos w=0.8u l=0.4u ng=2
 xcn2 seln2 din seln2 vss sg13_lv_nmos w=1.6u l=0.4u ng=4
 xcn3 seln3 din seln3 vss sg13_lv_nmos w=3.2u l=0.4u ng=8
 
-* estimated wiring
-cw_dip  dip  vss 1.5f
-cw_din  din  vss 1.5f
-cw_outp outp vss 1.5f
-cw_outn outn vss 1.5f
-cw_q    q    vss 2f
-cw_qb   qb   vss 2f
-
 .ends rx_slicer

@@ -97,7 +97,8 @@ The lane was then run again at typical and slow: write and read gave 0 errors in
 every row held, and the even capture row was added from those runs. The other figures of the
 table are still those of the CI run. Each burst proves no error rate, only that 144
 bits passed. The eye rows of the specification ask for extracted slicers. These figures are from
-schematic slicers, and the drawn slicer is not built yet. The model's statistical eye is an
+schematic slicers. The slicer is now drawn, and `signoff/dqbyte.toml` simulates its extraction;
+the lane runs on the extracted slicers are in section 12. The model's statistical eye is an
 estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assumed 5 ps rms of
 random jitter (section 8). A positive slicer trim loads the integrating node on the
 `inp` side, which raises the threshold.
@@ -204,7 +205,8 @@ Table 3.1. Vref ripple with 1010 data (bench `vref_ripple`, schematic, six perio
 
 ## 3 Set-up
 
-The project needs ngspice 45, Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, Python
+The project needs ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, the IHP SG13G2 PDK
+under `$PDK_ROOT` with its KLayout PCells, Python
 3.11 with the packages pinned in `requirements.txt` (numpy, scipy, matplotlib, scikit-rf 2.2.0,
 pytest, cocotb 2.1.0), and the machine's `signoff` command. `signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last
 line of `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending
@@ -212,7 +214,7 @@ list `signoff/pending`.
 
 ```
 make lane        # the transistor lane at typical, prints its figures
-make test        # what CI runs: pytest, then signoff run on every configuration in signoff/
+make test        # what CI runs: pytest, the slicer's GDS, then signoff run on every configuration in signoff/
 ```
 
 `make lane` prints every figure of the bench, and exits non-zero while the IBIS-AMI rows, which
@@ -221,7 +223,9 @@ its ngspice `.ac` and redraws `doc/plots/channel_loss.png`, and `make plots` red
 from the last typical lane run. `make logic` runs the logic bench, `make trace` redraws the
 training trace, and `make model-parameters` regenerates the model's parameter files that the
 logic bench reads. `make offset` runs the offset bench on the 20 mismatch samples of CI and
-`make offset-200` on 200 (section 11).
+`make offset-200` on 200 (section 11). `make layout` writes the slicer's GDS to
+`build/layout/rx_slicer.gds`, and `make layout-plot` redraws `doc/plots/slicer_layout.png`
+from it.
 
 ## 4 The lane bench
 
@@ -338,13 +342,14 @@ corner's lane was not run with it.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: leaf cells and levels |
+| `layout/` | the KLayout script that draws the slicer |
 | `rtl/` | the byte's SystemVerilog |
 | `model/` | the lane model: block runs, statistical eye, the model that the logic trains on, parameter files |
 | `benches/` | the lane, model, logic, zq, strobe and offset benches with their decks, and design benches of each block (`benches/*.toml`) |
 | `channel/` | the scikit-rf channel model, the generated `channel.sp` and its ngspice `.ac` check (`netlist_ac.py`) |
 | `dqlane/` | measurements: waveform reader, PRBS, eye, bit comparison, energy, DRAM capture, the Vref and trim search |
 | `tests/` | pytest tests and the RTL unit test; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (`dqbyte.toml`, the drawn slicer's `slicer.toml`), the locked limits and the pending list |
 | `doc/` | design review table, design failures, plots |
 
 The design benches of the blocks run while designing, for example
@@ -358,10 +363,9 @@ are estimates only.
 
 ## 6 What is not built yet
 
-The drawn and extracted slicer, the OpenROAD flow of the logic, the IBIS-AMI views and the
-datasheet are not built yet. Each stands in `signoff/pending` with its reason, as do the layout
-fault that waits for the drawn slicer and the misses of the crossed corners (section 10). CI
-prints that list.
+The OpenROAD flow of the logic, the IBIS-AMI views and the datasheet are not built yet.
+Each stands in `signoff/pending` with its reason, as do the misses of the crossed corners
+(section 10). CI prints that list.
 
 ## 7 Logic
 
@@ -922,3 +926,132 @@ Vref was set to codes 30 to 33, and every sample read the two-level input withou
 trained codes. Sample 97 gave 0.96 and 2.96 mV and sample 193 gave 1.87 and 2.65 mV. One read
 in the make run's 198 samples was run again at the tighter tolerance. The make run cost 6,243 CPU seconds
 for its 198 samples, 20.1 to 48.8 a sample.
+
+## 12 Drawn slicer
+
+The slicer `rx_slicer` is the specification's one drawn block. `layout/rx_slicer.py` places the
+kit's `nmos` and `pmos` PCells (library SG13_dev) in eight rows and draws the wires, vias, wells,
+taps and pins, and `make layout` runs it in KLayout and writes `build/layout/rx_slicer.gds`. Each
+device is one line of the table at the top of the script, with its size, nets, row, centre and
+orientation, so a resize is an edit of that table. The GDS is not committed.
+
+The StrongARM core lies on the cell's vertical axis. Every device of the input pair, both
+regenerative pairs, the reset switches, the latch drivers, the SR latch, the output buffers and
+the trim capacitors has a twin mirrored about that axis, and so do their wires. Each row has a
+channel of horizontal Metal2 tracks below it for its gates and one above it for its sources and
+drains, which Metal1 stubs reach. Vertical Metal3 trunks join a net's tracks in different
+channels, and sources on a row's supply run straight up to its tap rail. Two mirrored nets whose
+tracks overlap, such as `outp` and `outn`, take adjacent tracks with a free track on either side,
+and their order alternates from one channel to the next, so that both see much the same
+neighbours. Where an unpaired net crosses such a pair in the same channel, as the clock crosses
+`outp` and `outn` below the PMOS pair, the pair keeps three free tracks on either side.
+Table 12.1 lists the rows from the bottom.
+
+Table 12.1. Rows of the slicer layout
+
+| Row | Devices | Tap rail |
+|---|---|---|
+| `decode_p` | PMOS of the eight trim NANDs, `t4` inverter | VDD |
+| `decode_n` | NMOS of the eight trim NANDs, `t4` inverter | VSS |
+| `input` | input pair, clocked tail | VSS |
+| `trim` | trim capacitors, four a side | |
+| `regen_n` | regenerative NMOS pair, NMOS of the first latch drivers | VSS |
+| `regen_p` | regenerative PMOS pair, reset switches, PMOS of the first latch drivers | VDD |
+| `latch_p` | PMOS of the SR latch, the second latch drivers and the output buffers | VDD |
+| `latch_n` | NMOS of the SR latch, the second latch drivers and the output buffers | VSS |
+
+### 12.1 Sign-off
+
+`signoff/slicer.toml` signs the cell off on its own, at the three corners of the byte (section 2),
+with the kit's KLayout DRC deck, LVS against `spice/rx_slicer.sp` (Magic and Netgen) and a
+capacitance-only extraction. Its one row times the extracted slicer in the deck
+`benches/slicer_resolve.sp`. The input alternates between +5 mV and -5 mV through 2.2 kohm and
+10 fF on each side at a 0.9 V common mode, the clock runs at 800 MHz through 100 ohm, the trim is
+0 and each output carries 5 fF. `benches/slicer_post.py` takes the time from each rising clock
+edge after the first to the crossing of mid-rail by `q` in the direction of the input's sign, and
+prints the largest of six (`dqlane/slicer.py`, tested in `tests/test_slicer.py`). The limit of
+625 ps is the time after the slicer's clock at which `rx_deser` takes the even sample. Table 12.2
+gives the figures of `signoff run signoff/slicer.toml`.
+
+Table 12.2. Drawn slicer (`signoff run signoff/slicer.toml`, extracted, C only)
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| Area, `rx_slicer.area_um2` (um2) | 2404 | | | |
+| Size (um) | 48.0 by 50.1 | | | |
+| DRC errors | 0 | | | 0 |
+| LVS | match | | | match |
+| Wiring capacitance, `rx_slicer.wiring_fF` (fF) | 214.4 | | | |
+| Clock to q for 5 mV at trim 0, bench `slicer_resolve` (ps) | 443.3 | 624.2 | 329.9 | 625 or less |
+
+The clock-to-q meets its limit at all three corners, at slow with 0.8 ps to spare. The slicer's
+sizes were changed for this row (8 um input pair and tail, trim capacitors of equal 0.4 um
+fingers, decode NANDs scaled with their capacitors), and the schematic without wire loads gives
+488.5 ps at slow. At the earlier sizes five changes of the layout gave 648.4 ps at best (failure
+11.4 in `doc/failures.rst`). The decode rows now set the cell's width, because the NAND of the
+largest trim bit has eight fingers in each of its four devices. The clock couples 0.75 fF into
+`outp` and 0.66 fF into `outn`. With one free track beside the pair the two were 0.86 fF and
+0.63 fF, and at slow the slicer then decided the same way for both signs of the 5 mV input
+(failure 11.5).
+
+Table 12.3 gives the wiring that the extraction adds to the fast nodes. The schematic had
+carried estimates of 1.5 fF on `dip`, `din`, `outp` and `outn` and 2 fF on `q` and `qb`, which
+left `spice/rx_slicer.sp` when the extracted layout took their place. At the earlier sizes the
+integrating nodes carried 9.64 fF each.
+
+Table 12.3. Extracted wiring capacitance of the fast nodes (fF, `signoff extract`)
+
+| Node | Left | Right | Estimate removed |
+|---|---|---|---|
+| `dip`, `din` (integrating) | 13.15 | 13.15 | 1.5 |
+| `outn`, `outp` (regenerative) | 7.13 | 7.21 | 1.5 |
+| `setb_i`, `rstb_i` | 6.98 | 6.97 | |
+| `setb`, `rstb` | 4.23 | 4.30 | |
+| `qi`, `qbi` | 7.71 | 7.68 | |
+| `qb`, `q` | 1.96 | 1.97 | 2 |
+| `clk` | 4.41 | | |
+
+The layout fault `fault_layout` (`tests/faults/slicer_mirror_trunk.patch`) gives the mirrored
+partner of each net the same Metal3 trunk slot as the net, so the two trunks lie on each other and
+short every mirrored pair. `make layout` rebuilds the GDS in the copy, and LVS catches it.
+`doc/plots/slicer_layout.png` is drawn from the GDS by `doc/plots/slicer_layout.py`
+(`make layout-plot`).
+
+### 12.2 Lane on the extracted slicers
+
+`signoff/dqbyte.toml` gives `rx_slicer` its layout, so the lane, the model's block runs and the
+trim measurements of the model simulate the extracted slicer as both the even and the odd slicer
+of `rx_dq`. The design benches of `benches/rx.toml` and `benches/crossed.toml` do the same.
+Table 12.4 compares one lane run at slow and one at typical with the CI run of Table 1, whose
+slicers were schematics with estimated wire loads.
+
+Table 12.4. Lane with extracted slicers (bench `lane`, `signoff sim signoff/dqbyte.toml lane`, 144-bit bursts)
+
+| Figure | slow, extracted | slow, schematic | typical, extracted | typical, schematic | Limit |
+|---|---|---|---|---|---|
+| Codes found by the logic, pin 0: Vref, even trim, odd trim, slip | 32, +2, -2, 4 | 32, +1, -2, 4 | 34, -5, -1, 3 | 33, -3, 0, 3 | |
+| Write burst errors at the DRAM pad, of 144 bits | 0 | 0 | 0 | 0 | 0 |
+| Read burst errors at the deserialiser output, of 144 bits | 0 | 0 | 0 | 0 | 0 |
+| Words out of the deserialiser | 19 | 19 | 19 | 19 | exactly 19 |
+| Read eye height at the slicer input (mV) | 729.5 | 741 | 802.9 | 826 | 100 or more at slow |
+| Read eye width at the slicer input (UI) | 0.784 | 0.79 | 0.771 | 0.79 | 0.55 or more at slow |
+| Model height and width error against the transistors (%) | 4.8, 3.0 | 3.3, 3.1 | 4.7, 4.5 | 2.0, 4.2 | 20 or less |
+| Statistical eye of the model at a BER of 1e-12 (mV, UI) | 473, 0.58 | 473, 0.58 | 523, 0.58 | 526, 0.58 | |
+| Wake, idle to retrained, logic on the model (ns) | 1830 | 1830 | 1820 | 1820 | 2000 or less |
+| CPU seconds of the lane, model and training included | 1543 | 1773 | 1585 | 1878 | |
+
+Both eye rows of the specification, which it states at slow on extracted slicers, are met there
+with 729.5 mV and 0.784 UI, and both bursts passed without error at slow and at typical. The
+fast corner has not been run with the extracted slicers.
+
+The model bench alone at typical on the extracted slicer (`signoff sim signoff/dqbyte.toml model
+--corner typical`) gives a margin of 135.3 ps after drift and a wake of 1,820 ns. It measures the
+slicer's threshold at code 0 as -7.23 mV and its trim span as -85.9 to +78.1 mV, where the
+committed parameter file `model/parameters/typical.json`, from schematic slicers, holds -2.37 mV
+and -103.3 to +103.7 mV. The extra wiring on the integrating nodes dilutes each trim capacitor,
+so the span shrinks by about a fifth. The committed parameter files that the logic bench reads
+have not been regenerated. The model's statistical eye is an
+estimate with the preamp's output noise and 5 ps rms of random jitter, as in section 8. The two
+runs took 1,543 and 1,585 CPU seconds, one after the other, with other simulations sharing the
+machine, where the CI run had its three corners side by side. The write burst took 366 and 351
+of those seconds and the read burst 940 and 1,033.
