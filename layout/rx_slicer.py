@@ -122,6 +122,9 @@ PROBES = ["dip", "din", "outp", "outn"]
 
 # Supplies take the outer trunk slots on both sides, outermost first.
 SUPPLY_TRUNKS = ["vdd", "vss"]
+# The integrating nodes keep the trunk slots beside them free, to keep their
+# wiring low enough that they reset fully within half a clock at slow.
+QUIET_TRUNKS = ["dip", "din"]
 
 # ============================================================================
 # Rules and pitches (um)
@@ -294,9 +297,18 @@ def slot_free(slot, low, high):
     return all(high < other_low or low > other_high for other_low, other_high in occupied[slot])
 
 
+def slot_usable(slot, net, low, high):
+    if net not in QUIET_TRUNKS:
+        return slot_free(slot, low, high)
+    return all(slot_free(neighbour, low, high) for neighbour in (slot - 1, slot, slot + 1))
+
+
 def take(slot, net, low, high):
     occupied[slot].append((low, high))
     trunks[net].append(slot * TRUNK_PITCH)
+    if net in QUIET_TRUNKS:
+        occupied[slot - 1].append((low, high))
+        occupied[slot + 1].append((low, high))
 
 
 def index_range(net):
@@ -325,7 +337,8 @@ for net in order:
         partner_low, partner_high = index_range(partner)
         candidates = sorted(range(-outer, outer + 1), key=lambda slot: (abs(slot * TRUNK_PITCH - wanted), slot))
         for slot in candidates:
-            if slot != 0 and slot_free(slot, low, high) and slot_free(-slot, partner_low, partner_high):
+            if (slot != 0 and slot_usable(slot, net, low, high)
+                    and slot_usable(-slot, partner, partner_low, partner_high)):
                 take(slot, net, low, high)
                 take(-slot, partner, partner_low, partner_high)
                 break
@@ -335,7 +348,7 @@ for net in order:
     else:
         candidates = sorted(range(-outer, outer + 1), key=lambda slot: (abs(slot * TRUNK_PITCH - wanted), -slot))
         for slot in candidates:
-            if slot_free(slot, low, high):
+            if slot_usable(slot, net, low, high):
                 take(slot, net, low, high)
                 break
         else:
