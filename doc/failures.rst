@@ -455,6 +455,24 @@ The shortest design bench of each block was run once at the crossed corners of
    only where an unpaired net crosses the pair, which is the clock over ``outp`` and ``outn``; (5)
    five there, 0.77 and 0.71 fF, 451.3 and 635.0 ps, since the longer trunks add wiring to every
    fast node. Fix: (4), which leaves 0.75 and 0.66 fF and gives 443.3 ps at typical, 624.2 ps at
-   slow and 329.9 ps at fast. The row is met with 0.8 ps to spare at slow. Runs: ``signoff sim
-   signoff/slicer.toml slicer_resolve`` on each extraction, ``signoff run signoff/slicer.toml`` on
-   the kept one, and the schematic's figure from the same bench with the layout left out.
+   slow and 329.9 ps at fast. A free trunk slot on either side of ``dip`` and ``din`` alone, added
+   to (4), then took their wiring from 13.15 fF to 11.14 fF and gives 429.1, 591.9 and 319.5 ps,
+   which is the kept layout. Runs: ``signoff sim signoff/slicer.toml slicer_resolve`` on each
+   extraction, ``signoff run signoff/slicer.toml`` on the kept one, and the schematic's figure
+   from the same bench with the layout left out.
+
+10.6 Trim loop of the resized slicer at slow
+   Symptom: the lane at slow on the redrawn slicer stopped in the model's block run
+   ``slicer_trim`` (slicer code -15, the tracking loop moved 8.0 mV over its averaging window,
+   against 4 mV). All 13 codes moved 4.2 to 8.0 mV, where the same run moved 2.0 to 2.9 mV at
+   typical and 2.0 to 2.5 mV at slow on the schematic at the new sizes with its estimated wire
+   loads. Cause: at the clock's rising edge ``dip`` minus ``din`` was still -3.7 mV after a
+   decision of 1 and +4.3 mV after a decision of 0, so the integrating nodes do not reset fully
+   within the clock's 625 ps low phase at slow. The slicer then has about 5 mV of hysteresis, and
+   the loop swings across it. This was seen at code 0 in a copy of the bench's deck with those
+   nodes probed. Attempt: the free trunk slots beside ``dip`` and ``din`` (10.5) took 2.0 fF off
+   each, after which codes -15 and +15 moved 7.6 and 5.5 mV and the others 3.0 to 3.9 mV (the same
+   deck copy with the new extraction). Fix: none yet. The layout alone does not take off enough,
+   so the lane and the model's parameters at slow can't be produced on the extracted slicer. Runs:
+   ``signoff sim signoff/dqbyte.toml lane --corner slow`` on the first redrawn layout, and the
+   deck ``slicer_trim.sp`` of that run with the later extraction.

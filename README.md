@@ -740,7 +740,8 @@ channels, and sources on a row's supply run straight up to its tap rail. Two mir
 tracks overlap, such as `outp` and `outn`, take adjacent tracks with a free track on either side,
 and their order alternates from one channel to the next, so that both see much the same
 neighbours. Where an unpaired net crosses such a pair in the same channel, as the clock crosses
-`outp` and `outn` below the PMOS pair, the pair keeps three free tracks on either side.
+`outp` and `outn` below the PMOS pair, the pair keeps three free tracks on either side. The
+trunks of the integrating nodes `dip` and `din` keep the trunk slot on either side free.
 Table 11.1 lists the rows from the bottom.
 
 Table 11.1. Rows of the slicer layout
@@ -777,18 +778,19 @@ Table 11.2. Drawn slicer (`signoff run signoff/slicer.toml`, extracted, C only)
 | Size (um) | 48.0 by 50.1 | | | |
 | DRC errors | 0 | | | 0 |
 | LVS | match | | | match |
-| Wiring capacitance, `rx_slicer.wiring_fF` (fF) | 214.4 | | | |
-| Clock to q for 5 mV at trim 0, bench `slicer_resolve` (ps) | 443.3 | 624.2 | 329.9 | 625 or less |
+| Wiring capacitance, `rx_slicer.wiring_fF` (fF) | 210.4 | | | |
+| Clock to q for 5 mV at trim 0, bench `slicer_resolve` (ps) | 429.1 | 591.9 | 319.5 | 625 or less |
 
-The clock-to-q meets its limit at all three corners, at slow with 0.8 ps to spare. The slicer's
+The clock-to-q meets its limit at all three corners, at slow with 33 ps to spare. The slicer's
 sizes were changed for this row (8 um input pair and tail, trim capacitors of equal 0.4 um
 fingers, decode NANDs scaled with their capacitors), and the schematic without wire loads gives
 488.5 ps at slow. At the earlier sizes five changes of the layout gave 648.4 ps at best (failure
 10.4 in `doc/failures.rst`). The decode rows now set the cell's width, because the NAND of the
-largest trim bit has eight fingers in each of its four devices. The clock couples 0.75 fF into
+largest trim bit has eight fingers in each of its four devices. The clock couples 0.74 fF into
 `outp` and 0.66 fF into `outn`. With one free track beside the pair the two were 0.86 fF and
 0.63 fF, and at slow the slicer then decided the same way for both signs of the 5 mV input
-(failure 10.5).
+(failure 10.5). The free slots beside `dip` and `din` took 2.0 fF off each and 33 ps off the
+clock-to-q at slow.
 
 Table 11.3 gives the wiring that the extraction adds to the fast nodes. The schematic had
 carried estimates of 1.5 fF on `dip`, `din`, `outp` and `outn` and 2 fF on `q` and `qb`, which
@@ -799,13 +801,13 @@ Table 11.3. Extracted wiring capacitance of the fast nodes (fF, `signoff extract
 
 | Node | Left | Right | Estimate removed |
 |---|---|---|---|
-| `dip`, `din` (integrating) | 13.15 | 13.15 | 1.5 |
-| `outn`, `outp` (regenerative) | 7.13 | 7.21 | 1.5 |
-| `setb_i`, `rstb_i` | 6.98 | 6.97 | |
+| `dip`, `din` (integrating) | 11.14 | 11.15 | 1.5 |
+| `outn`, `outp` (regenerative) | 7.24 | 7.32 | 1.5 |
+| `setb_i`, `rstb_i` | 5.37 | 5.36 | |
 | `setb`, `rstb` | 4.23 | 4.30 | |
 | `qi`, `qbi` | 7.71 | 7.68 | |
 | `qb`, `q` | 1.96 | 1.97 | 2 |
-| `clk` | 4.41 | | |
+| `clk` | 4.43 | | |
 
 The layout fault `fault_layout` (`tests/faults/slicer_mirror_trunk.patch`) gives the mirrored
 partner of each net the same Metal3 trunk slot as the net, so the two trunks lie on each other and
