@@ -97,8 +97,8 @@ The lane was then run again at typical and slow: write and read gave 0 errors in
 every row held, and the even capture row was added from those runs. The other figures of the
 table are still those of the CI run. Each burst proves no error rate, only that 144
 bits passed. The eye rows of the specification ask for extracted slicers. These figures are from
-schematic slicers. The slicer is now drawn, and `signoff/dqbyte.toml` simulates its extraction;
-the lane runs on the extracted slicers are in section 12. The model's statistical eye is an
+schematic slicers, which at the present sizes carry no estimated wire loads. The drawn slicer and
+the lane runs on its first extraction are in section 12. The model's statistical eye is an
 estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assumed 5 ps rms of
 random jitter (section 8). A positive slicer trim loads the integrating node on the
 `inp` side, which raises the threshold.
@@ -1021,11 +1021,15 @@ short every mirrored pair. `make layout` rebuilds the GDS in the copy, and LVS c
 
 ### 12.2 Lane on the extracted slicers
 
-`signoff/dqbyte.toml` gives `rx_slicer` its layout, so the lane, the model's block runs and the
-trim measurements of the model simulate the extracted slicer as both the even and the odd slicer
-of `rx_dq`. The design benches of `benches/rx.toml` and `benches/crossed.toml` do the same.
-Table 12.4 compares one lane run at slow and one at typical with the CI run of Table 1, whose
-slicers were schematics with estimated wire loads.
+With the slicer's layout key in `signoff/dqbyte.toml`, the lane, the model's block runs and the
+offset bench simulate the extracted slicer as both the even and the odd slicer of `rx_dq`. Table
+12.4 gives one lane run at slow and one at typical on the first drawn slicer, at the sizes before
+the slicer was made faster, beside the CI run of Table 1, whose slicers were schematics with
+estimated wire loads. The resized slicer's extraction stops the model's trim loop at slow,
+because its integrating nodes keep about 5 mV of the last decision at the next clock edge
+(failure 11.6). Until its reset switches are resized, `signoff/dqbyte.toml` gives the slicer no
+layout key, so every bench of the byte, CI's included, simulates the schematic slicer, which has
+lost its estimated wire loads to the layout. `slicer_layout` stands in `signoff/pending`.
 
 Table 12.4. Lane with extracted slicers (bench `lane`, `signoff sim signoff/dqbyte.toml lane`, 144-bit bursts)
 
