@@ -48,15 +48,15 @@ Every box is one SPICE file under `spice/`. The leaf cells listed in `signoff/dq
 The lane runs at every corner on the codes that the byte's logic found on the lane model of that
 corner. The figures below come from one CI run of `.ci/run` on a clean clone (`signoff run
 signoff/dqbyte.toml`), with every block of the data path as schematic transistors and estimated
-wire loads, through the project's channel model. Each burst is 144 bits of PRBS7, so each corner
+wire loads (the slicer without them, section 12), through the project's channel model. Each burst is 144 bits of PRBS7, so each corner
 compared 144 write bits and 144 read bits.
 
 Table 1. Lane figures at the logic's codes (bench `lane` unless named, transistors, schematic, 144-bit bursts)
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 24, 9 | 15, 15, 39, 9 | 7, 6, 43, 9 | |
-| Codes found by the logic, pin 0: Vref, even trim, odd trim, slip | 32, +1, -2, 4 | 33, -2, 0, 3* | 33, +1, -2, 2 | |
+| Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 25, 9 | 15, 15, 39, 9 | 7, 6, 44, 9 | |
+| Codes found by the logic, pin 0: Vref, even trim, odd trim, slip | 33, 0, -4, 4 | 33, -3, 0, 3 | 33, 0, -2, 2 | |
 | Six pull-down units after ZQ, 0.6 V pad (ohm, bench `zq`) | 39.94 | 39.37 | 39.90 | 36 to 44 |
 | Four ODT units after ZQ, 0.84 V pad (ohm, bench `zq`) | 59.54 | 59.73 | 60.34 | 54 to 66 |
 | Write burst errors at the DRAM pad | 0 | 0 | 0 | 0 |
@@ -65,37 +65,28 @@ Table 1. Lane figures at the logic's codes (bench `lane` unless named, transisto
 | Read bits compared, from bit 0 | 144 | 144 | 144 | 127 or more |
 | Words out of the deserialiser | 19 | 19 | 19 | exactly 19 (project row) |
 | Strobe edges at the deserialiser, in the burst and outside it | 152, 0 | 152, 0 | 152, 0 | 0 outside (project row) |
-| Read eye height at the slicer input, transistors (mV) | 741 | 770* | 909 | 100 or more at slow, extracted slicers |
-| Read eye height, model on the burst's own bits (mV) | 765 | 777* | 895 | |
-| Model height error against the transistors (%) | 3.3 | 0.9* | 1.5 | 20 or less |
-| Read eye width at the slicer input, transistors (UI) | 0.79 | 0.79 | 0.79 | 0.55 or more at slow, extracted slicers |
-| Read eye width, model on the burst's own bits (UI) | 0.76 | 0.76 | 0.77 | |
-| Model width error against the transistors (%) | 3.2 | 4.0* | 2.8 | 20 or less |
-| Statistical eye of the model at a BER of 1e-12, height and width (bench `model`) | 467 mV, 0.58 UI* | 479 mV, 0.58 UI* | 458 mV, 0.48 UI* | |
+| Read eye height at the slicer input, transistors (mV) | 712 | 780 | 786 | 100 or more at slow, extracted slicers |
+| Read eye height, model on the burst's own bits (mV) | 753 | 765 | 774 | |
+| Model height error against the transistors (%) | 5.9 | 1.8 | 1.5 | 20 or less |
+| Read eye width at the slicer input, transistors (UI) | 0.78 | 0.78 | 0.78 | 0.55 or more at slow, extracted slicers |
+| Read eye width, model on the burst's own bits (UI) | 0.74 | 0.75 | 0.76 | |
+| Model width error against the transistors (%) | 4.6 | 4.0 | 2.7 | 20 or less |
+| Statistical eye of the model at a BER of 1e-12, height and width (bench `model`) | 440 mV, 0.58 UI | 443 mV, 0.58 UI | 493 mV, 0.56 UI | |
 | Wake, idle to retrained, logic on the model (ns, bench `model`) | 1830 | 1820 | 1790 | 2000 or less |
-| Strobe range, code 63 less code 0 (ps, bench `strobe`) | 2002* | 1256* | 781* | 625 or more at fast |
-| Largest strobe step (ps, bench `strobe`) | 32.6* | 20.6* | 12.8* | 40 or less at slow |
+| Strobe range, code 63 less code 0 (ps, bench `strobe`) | 2002 | 1256 | 781 | 625 or more at fast |
+| Largest strobe step (ps, bench `strobe`) | 32.6 | 20.6 | 12.8 | 40 or less at slow |
 | Write eye at the DRAM pad, at 0.70 VDDQ | 261 mV, 0.59 UI | 324 mV, 0.73 UI | 353 mV, 0.82 UI | |
-| Byte read energy (pJ/bit) | 5.90 | 6.55* | 7.25 | 15 (stretch, typical) |
-| Gate opening after the start of the static preamble (ps) | 354 | 445* | 489 | 0 to 1250 |
-| Gate closing after the last rising strobe edge (ps) | 432 | 518* | 555 | 0 to 1250 |
+| Byte read energy (pJ/bit) | 5.88 | 6.55 | 7.24 | 15 (stretch, typical) |
+| Gate opening after the start of the static preamble (ps) | 367 | 445 | 491 | 0 to 1250 |
+| Gate closing after the last rising strobe edge (ps) | 447 | 518 | 557 | 0 to 1250 |
 | Strobe samples ahead of bit 0 (bits) | 4 | 5 | 6 | 1 or more (project row) |
-| Even capture margin ahead of the retiming flop's setup (ps, later runs, section 4.1) | 133 | 282 | not run | 100 or more (project row) |
+| Even capture margin ahead of the retiming flop's setup (ps, section 4.1) | 143 | 288 | 368 | 100 or more (project row) |
 | Highest DQS pull-down gate drive in a read (mV) | 16 | 13 | 12 | 100 or less (project row) |
-| CPU seconds of the lane, model and training included | 1631 | 1587* | 1709 | 1800 (plan) |
-| CPU seconds a simulated lane bit (288 bits) | 5.7 | 5.5* | 5.9 | |
-
-Figures marked * come from runs on this tree after the preamp change of section 2.1: the
-typical lane figures from one `make lane` run (bench `lane`, typical, 144 write and 144 read
-bits, 0 errors in each), the model's eye from `make model-parameters` (bench `model`) and the
-strobe figures from the bench `strobe` at each corner. The unmarked figures are from the CI run
-before that change. The lane has not been run at slow and fast since.
+| CPU seconds of the lane, model and training included | 1246 | 1343 | 1295 | 1800 (plan) |
+| CPU seconds a simulated lane bit (288 bits) | 4.3 | 4.7 | 4.5 | |
 
 The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), typical (tt, 1.20 V,
-25 C) and fast (ff, 1.26 V, -40 C, best-case). The slicer has since been made faster (section 4.1).
-The lane was then run again at typical and slow: write and read gave 0 errors in 144 bits each,
-every row held, and the even capture row was added from those runs. The other figures of the
-table are still those of the CI run. Each burst proves no error rate, only that 144
+25 C) and fast (ff, 1.26 V, -40 C, best-case). Each burst proves no error rate, only that 144
 bits passed. The eye rows of the specification ask for extracted slicers. These figures are from
 schematic slicers, which at the present sizes carry no estimated wire loads. The drawn slicer and
 the lane runs on its first extraction are in section 12. The model's statistical eye is an
@@ -103,13 +94,13 @@ estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assu
 random jitter (section 8). A positive slicer trim loads the integrating node on the
 `inp` side, which raises the threshold.
 
-That CI run took 25 min 35 s on 8 cores and 120 min 29 s of CPU, against 30 minutes and 180
-CPU minutes. The three lane corners run side by side and set the wall time. The lane cost 1,597
-to 1,709 CPU seconds a corner in that run, within the plan's 30 minutes. Of a corner's CPU time,
-the read burst took 1,028 to 1,135 seconds, the write burst 420 to 441 and the model with its
-training about 150. The read and write decks go straight to gmin stepping and take a truncation
-error factor of 12 (failure entry 4.7), and the write burst starts one word-clock period after
-reset.
+That CI run took 26 min 9 s on 8 cores and 124 min 14 s of CPU, against 30 minutes and 180
+CPU minutes. The three lane corners run side by side and set the wall time. The lane cost 1,246
+to 1,343 CPU seconds a corner in that run, within the plan's 30 minutes. By ngspice's own count
+the read burst took 862 to 956 seconds and the write burst 393 to 413. The read and write decks
+go straight to gmin stepping and take a truncation error factor of 12 (failure entry 4.7), and
+the write burst starts one word-clock period after reset. The read burst cost 1,028 to 1,135
+seconds in the CI run before the slicer and preamp changes of sections 4.1 and 2.1.
 
 The channel that the lane simulates is the generated netlist `channel/channel.sp`, a ladder
 realisation of the scikit-rf model of a 100 mm coupled trace. Its figures at 800 MHz come from an
@@ -190,16 +181,17 @@ period over the last three. Known-answer tests of that arithmetic are in
 The preamp's input pair is 10.4/0.13 um, with about 5 fF of cmim from each input to the opposite
 drain. Before this change (16/0.3 um, no neutralisation) the same deck, run in ngspice outside
 signoff, gave 10.4 mV at code 32 and 9.0 mV at code 63 at typical (section 3.2 of
-`doc/failures.rst`). The figures after it are in Table 3.1. The CPU seconds were taken with the
-machine shared by other runs, and the bench's three corners add about two CPU minutes to CI.
+`doc/failures.rst`). The ripple figures of Table 3.1 come from the CI run of Table 1, with the
+faster slicer of section 4.1; the gain and CPU rows from runs on the earlier slicer, with the
+machine shared by other runs. The bench's three corners add about two CPU minutes to CI.
 
 Table 3.1. Vref ripple with 1010 data (bench `vref_ripple`, schematic, six periods a code)
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
 | Vref at code 32 and code 63 (mV) | 803, 1025 | 844, 1080 | 885, 1135 | |
-| Ripple at code 32 (mV) | 2.05 | 2.07 | 2.54 | 3.8 or less (project row) |
-| Ripple at code 63 (mV) | 2.22 | 2.26 | 2.61 | 3.8 or less (project row) |
+| Ripple at code 32 (mV) | 2.39 | 2.65 | 3.41 | 3.8 or less (project row) |
+| Ripple at code 63 (mV) | 2.43 | 2.64 | 3.07 | 3.8 or less (project row) |
 | Preamp DC gain, least over 0.60 to 1.08 V common mode (bench `preamp_cm`) | 2.09 | 2.17 | 2.30 | 2 or more |
 | CPU seconds | 30 | 49 | 35 | |
 
@@ -326,16 +318,16 @@ Table 4.2. Slicer and even retiming (schematic, benches named in each row)
 | Clock-to-q with 5 mV, rising and falling q (ps, `rx_slicer_resolve`) | 502, 452 | 372, 336 | |
 | Threshold at trim codes -15 and +15 (mV, `rx_slicer_trim`) | -83.1, +92.8 | -86.3, +99.2 | 60 or more each side |
 | Flop setup (ps, bench `lane`) | 90 | 60 | |
-| Smallest even slicer input less threshold in the burst (mV, bench `lane`) | 228 | 309 | |
-| Even capture margin, worst bit (ps, bench `lane`) | 133 | 282 | 100 or more (project row) |
-| Clock-to-q of the slicer at that bit (ps, bench `lane`) | 410 | 293 | |
+| Smallest even slicer input less threshold in the burst (mV, bench `lane`) | 259 | 288 | |
+| Even capture margin, worst bit (ps, bench `lane`) | 143 | 288 | 100 or more (project row) |
+| Clock-to-q of the slicer at that bit (ps, bench `lane`) | 398 | 287 | |
 
 The design benches drive the slicer from 2.2 kohm at a 0.90 V input common mode. The preamp's
 output common mode at slow is 0.77 V, where a stand-alone copy of the resolve deck gives 274 ps.
 The trim sweep of the model's deck, one tracking loop a code at the preamp's output common mode,
-steps upward at every one of the 31 codes at slow and typical. The lane figures are from runs of the bench
-`lane` at typical and slow with the present slicer (schematic, 144 read bits each). The fast
-corner's lane was not run with it.
+steps upward at every one of the 31 codes at slow and typical. The lane figures are from the CI
+run of Table 1 (schematic, 144 read bits each). At fast the margin is 368 ps with a flop setup of
+50 ps.
 
 ## 5 Layout of the repository
 
@@ -878,36 +870,37 @@ the middle of the pad's two levels at that slicer's samples. The row takes its m
 
 ### 11.3 Results
 
-Table 11.1 gives the figures of the 20 samples that CI runs (seeds 1 to 20), from
-`make offset` on this tree (bench `offset`, typical, schematic, mismatch).
+Table 11.1 gives the figures of the 20 samples that CI runs (seeds 1 to 20), from the CI run of
+Table 1 (bench `offset`, typical, schematic slicers at the sizes of section 4.1, mismatch).
 
 Table 11.1. Residual offset, 20 samples (bench `offset`, typical, schematic)
 
 | Figure | Even slicer | Odd slicer | Limit |
 |---|---|---|---|
-| Largest residual magnitude (mV) | 4.30 (sample 13) | 4.00 (sample 2) | 15 |
-| Signed residual, mean and sigma (mV) | 0.43, 2.21 | 0.50, 1.98 | |
-| Trims set | -2 to +1 | -1 to +1 | |
+| Largest residual magnitude (mV) | 4.71 (sample 12) | 4.77 (sample 12) | 15 |
+| Signed residual, mean and sigma (mV) | -1.14, 2.05 | -1.27, 2.21 | |
+| Trims set | -1 to +1 | -1 to +1 | |
 | Slicers limited | 0 | 0 | |
 
-Vref was set to codes 31 to 33, between first failing codes of 11 to 13 and 51 to 53. The
-trained codes read the two-level input without error in every sample. The trims set lie within
-two codes of zero, and the residuals spread over little more than the half Vref step of 3.8 mV
-at the pad. A sample took 23 to 30 reads and 31.7 to 49.0 CPU seconds (795 for the 20), with two
-samples side by side on a machine shared with other runs. That exceeds the plan's 30 CPU
-seconds a sample (pending `offset_cpu`). A second `make offset` on the final tree, after the
-mend of failure 10.5, gave the same residuals in every sample and took 19.2 to 37.7 CPU seconds
-a sample (539 for the 20) on a less loaded machine.
+Vref was set to codes 30 to 33, between first failing codes of 10 to 13 and 50 to 53. The
+trained codes read the two-level input without error in every sample. The residuals spread over
+little more than the half Vref step of 3.8 mV at the pad. A sample took 23 to 30 reads and 25.7
+to 39.7 CPU seconds (649 for the 20) with the rest of CI on the machine, over the plan's 30 CPU
+seconds a sample (pending `offset_cpu`). On the earlier slicer the same 20 samples gave at most
+4.30 mV (even) and 4.00 mV (odd).
 
 The fault `fault_circuit_offset` (`tests/faults/slicer_trim_side.patch`) puts every trim
-capacitor of `rx_slicer` on the other integrating node, so a positive trim lowers the threshold.
-Run on samples 1 and 2, the searches at the Vref parks ran to -15 or 16, the trims were set to
--15, 0 or +15, and the residuals were 45.5 and 46.4 mV (sample 1) and 27.0 and 23.1 mV (sample
-2), so row `offset_even` fails. Because the fault is judged on all 20 samples, it costs about
-as much CPU time as the bench itself.
+capacitor of `rx_slicer` on the other integrating node, in the schematic and in the layout
+script alike, so the layout still matches and a positive trim lowers the threshold. On the
+earlier slicer, run on samples 1 and 2 as a schematic, the searches at the Vref parks ran to -15
+or 16, the trims were set to -15, 0 or +15, and the residuals were 45.5 and 46.4 mV (sample 1)
+and 27.0 and 23.1 mV (sample 2). On the resized slicer's extraction the same two samples gave
+13.4 and 17.3 mV, and 37.9 and 31.0 mV, so row `offset_even` fails. Because the fault is judged
+on all 20 samples, it costs about as much CPU time as the bench itself.
 
-`make offset-200` ran 200 samples (seeds 1 to 200, so the CI's 20 among them) on this tree,
-two at a time. Samples 97 and 193 stopped on an odd slicer output still resolving 0.6 ns after
+`make offset-200` ran 200 samples (seeds 1 to 200, so the CI's 20 among them) two at a time,
+on the slicer and preamp before their changes of sections 4.1 and 2.1, and has not been run
+again since. Samples 97 and 193 stopped on an odd slicer output still resolving 0.6 ns after
 its clock in the threshold bisection, which had landed on the threshold itself (failure 10.5).
 The bench now takes such a read's pad voltage as the threshold, and those two samples were
 then run alone with it. Table 11.2 gives the figures of all 200.
