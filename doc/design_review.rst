@@ -224,10 +224,11 @@ claim on the strobe's tracking. Table 3 lists the five findings of that review.
      - The lane drops the searches that the model replaces (its own unit, strobe and probe
        runs) and the serialiser that sits idle in every read deck, and takes its codes from the
        logic on the model.
-     - ``.ci/run`` prints its wall time and CPU minutes: 25 min 35 s and 120 min 29 s on 8
-       cores. The lane at the logic's codes, model runs included, cost 1,631, 1,597 and 1,709
-       CPU seconds at slow, typical and fast with the three corners side by side in that run
-       (bench ``lane``, schematic), within its 30 minutes.
+     - ``.ci/run`` prints its wall time and CPU minutes: 26 min 9 s and 124 min 14 s on 8
+       cores in the last run, with the offset bench and the drawn slicer's sign-off added. The
+       lane at the logic's codes, model runs included, cost 1,246, 1,343 and 1,295 CPU seconds
+       at slow, typical and fast with the three corners side by side in that run (bench
+       ``lane``, schematic), within its 30 minutes.
    * - 11
      - Only the preamp is shared by strobe and data. The rest of the strobe path, about 2.2 ns
        of open-loop CMOS at typical, moves the sampling point with voltage and temperature
