@@ -1039,17 +1039,20 @@ Table 12.4. Lane with extracted slicers (bench `lane`, `signoff sim signoff/dqby
 | Wake, idle to retrained, logic on the model (ns) | 1830 | 1830 | 1820 | 1820 | 2000 or less |
 | CPU seconds of the lane, model and training included | 1543 | 1773 | 1585 | 1878 | |
 
-Both eye rows of the specification, which it states at slow on extracted slicers, are met there
-with 729.5 mV and 0.784 UI, and both bursts passed without error at slow and at typical. The
-fast corner has not been run with the extracted slicers.
+On that first drawn slicer both eye rows of the specification, which it states at slow on
+extracted slicers, were met with 729.5 mV and 0.784 UI, and both bursts passed without error at
+slow and at typical. The fast corner was not run with extracted slicers. The redrawn slicer at
+the present sizes gave 0 errors in 144 write and 144 read bits at typical, with an eye of 796.2
+mV and 0.789 UI and an even capture margin of 230.2 ps (bench `lane`, typical, extracted, 1,464
+CPU seconds), and stopped in the model's trim loop at slow (failure 11.6).
 
 The model bench alone at typical on the extracted slicer (`signoff sim signoff/dqbyte.toml model
 --corner typical`) gives a margin of 135.3 ps after drift and a wake of 1,820 ns. It measures the
 slicer's threshold at code 0 as -7.23 mV and its trim span as -85.9 to +78.1 mV, where the
 committed parameter file `model/parameters/typical.json`, from schematic slicers, holds -2.37 mV
 and -103.3 to +103.7 mV. The extra wiring on the integrating nodes dilutes each trim capacitor,
-so the span shrinks by about a fifth. The committed parameter files that the logic bench reads
-have not been regenerated. The model's statistical eye is an
+so the span shrinks by about a fifth. These figures are of the first drawn slicer; the committed
+parameter files now come from the schematic slicer at the present sizes. The model's statistical eye is an
 estimate with the preamp's output noise and 5 ps rms of random jitter, as in section 8. The two
 runs took 1,543 and 1,585 CPU seconds, one after the other, with other simulations sharing the
 machine, where the CI run had its three corners side by side. The write burst took 366 and 351
