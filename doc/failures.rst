@@ -580,6 +580,8 @@ The shortest design bench of each block was run once at the crossed corners of
    nodes probed. Attempt: the free trunk slots beside ``dip`` and ``din`` (11.5) took 2.0 fF off
    each, after which codes -15 and +15 moved 7.6 and 5.5 mV and the others 3.0 to 3.9 mV (the same
    deck copy with the new extraction). Fix: none yet. The layout alone does not take off enough,
-   so the lane and the model's parameters at slow can't be produced on the extracted slicer. Runs:
+   so the lane and the model's parameters at slow can't be produced on the extracted slicer.
+   Until the reset switches are resized, ``signoff/dqbyte.toml`` gives the slicer no layout key
+   and the byte's benches simulate its schematic (pending ``slicer_layout``). Runs:
    ``signoff sim signoff/dqbyte.toml lane --corner slow`` on the first redrawn layout, and the
    deck ``slicer_trim.sp`` of that run with the later extraction.
