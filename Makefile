@@ -16,21 +16,36 @@ lane: layout
 	$(SIGNOFF) sim signoff/dqbyte.toml lane --corner $(CORNER)
 
 # ---- what CI runs: the tests, then every configuration, failing at the end ----
+# The tests and the short configurations run beside the byte's own, whose
+# lanes set the wall time, and their logs are printed once they end.
 test:
-	@status=0; $(MAKE) --no-print-directory pytest || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; exit $$status
+	@mkdir -p build; status=0; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests || status=1; echo "==== pytest"; cat build/pytest.log; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whatever the verdict of another, and the target
 # fails at the end if any of them ended other than PASS or OPEN.
+MAIN_CONFIG  = signoff/dqbyte.toml
+SIDE_CONFIGS = $(filter-out $(MAIN_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: layout
-	@mkdir -p build; failed=""; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
+	@mkdir -p build; rm -f build/signoff-*.log.status; failed=""; \
+	for config in $(SIDE_CONFIGS); do \
+	    log=build/signoff-$$(basename $$config .toml).log; \
+	    { $(SIGNOFF) run $$config > $$log 2>&1; echo $$? > $$log.status; } & \
+	done; \
+	for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \
 	    log=build/signoff-$$(basename $$config .toml).log; \
 	    echo "==== signoff run $$config"; \
-	    { $(SIGNOFF) run $$config; echo $$? > $$log.status; } 2>&1 | tee $$log; \
+	    if [ $$config = $(MAIN_CONFIG) ]; then \
+	        { $(SIGNOFF) run $$config; echo $$? > $$log.status; } 2>&1 | tee $$log; \
+	    else \
+	        wait; cat $$log; \
+	    fi; \
 	    if [ "$$(cat $$log.status)" != 0 ] || ! tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)'; then \
 	        failed="$$failed $$config"; \
 	    fi; \

@@ -230,7 +230,7 @@ list `signoff/pending`.
 
 ```
 make lane        # the transistor lane at typical, prints its figures
-make test        # what CI runs: pytest, the slicer's GDS, then signoff run on every configuration in signoff/
+make test        # what CI runs: pytest beside signoff run on every configuration in signoff/ (the slicer's GDS first)
 ```
 
 `make lane` prints every figure of the bench. `make lane CORNER=slow` runs another corner. `make channel` regenerates `channel/channel.sp`, runs
