@@ -4,12 +4,9 @@
 
 import json
 import math
-import re
 import resource
 import sys
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -38,15 +35,9 @@ CLOCK_EDGE_PS = 40.0
 CLOCK_FF      = 30.0
 OUTPUT_FF     = 5.0
 
-# termination I-V table, fractions of VDDQ
-TERMINATION_LOW    = 0.40
-TERMINATION_STEP   = 0.025
-TERMINATION_POINTS = 27
-TERMINATION_AC_HZ  = 1e8
-
-# pad threshold bisection in 0.31 mV steps: (half window in mV, steps) about the
+# pad threshold bisection in 0.63 mV steps: (half window in mV, steps) about the
 # middle of the two levels, then the whole span
-THRESHOLD_WINDOWS    = ((10.0, 6), (40.0, 8))
+THRESHOLD_WINDOWS    = ((10.0, 5), (40.0, 7))
 THRESHOLD_SPAN_STEPS = 10
 
 # read timing (ns)
@@ -62,7 +53,16 @@ CLOCK_HIGH = 0.625
 READS      = {"qe1": ("qe", 1.55), "qo1": ("qo", 2.20), "qe2": ("qe", 2.82), "qo2": ("qo", 2.82)}
 PADS       = {"pe1": EVEN_RISES[0], "po1": ODD_RISES[0], "pe2": EVEN_RISES[1], "po2": ODD_RISES[1]}
 TSTOP      = 2.83
-TRAN       = f"tran 5p {TSTOP:g}n 0 50p"
+
+# A read of one level holds the pad there and stops after the first sample of
+# each slicer, each output read 0.6 ns after its sample as above.
+LEVEL_READS = {"qe1": ("qe", 0.70), "qo1": ("qo", 1.32)}
+LEVEL_PADS  = {"pe1": EVEN_RISES[0], "po1": ODD_RISES[0]}
+LEVEL_TSTOP = 1.33
+
+# Vref searches near one level read that level alone, because the other is at
+# least this far from Vref (fraction of VDDQ, 180 mV at 1.2 V) and cannot fail.
+FAR_LEVEL = 0.15
 
 # A read that stops on too small a time step is run again at the tighter
 # tolerance, which matched the default within 0.05 mV on one sample's thresholds.
@@ -109,103 +109,59 @@ def odt_code(corner_name):
 
 
 def vref_guesses():
-    """Ladder codes nearest the low and high pad levels, where the Vref searches start."""
+    """First ladder codes above the low and the high pad level, where the Vref searches start.
+
+    Without mismatch these are the failing codes of the first sweep (12 and
+    52 at typical), so a search from them takes two reads a side.
+    """
     per_code = (LADDER_HIGH - LADDER_LOW) / (trim.VREF_CODES - 1)
-    return (round((PAD_LOW - LADDER_LOW) / per_code), round((PAD_HIGH - LADDER_LOW) / per_code))
+    return (math.ceil((PAD_LOW - LADDER_LOW) / per_code),
+            math.ceil((PAD_HIGH - LADDER_LOW) / per_code))
 
 
-def header_lines(corner, seed):
-    """The model header, with or without its one seed line."""
+def near_level(code):
+    """True or False when a read at this Vref code needs only the high or the low level, else None."""
+    trim.vref_pins(code)
+    fraction = LADDER_LOW + code * (LADDER_HIGH - LADDER_LOW) / (trim.VREF_CODES - 1)
+    high_far = PAD_HIGH - fraction >= FAR_LEVEL
+    low_far = fraction - PAD_LOW >= FAR_LEVEL
+    if high_far != low_far:
+        return low_far
+    return None
+
+
+def header_lines(corner):
+    """The model header, which must hold exactly one seed line."""
     header = corner.header.read_text().splitlines()
     seeds = [line for line in header if line.lower().startswith(".option seed")]
     if len(seeds) != 1:
         raise BenchError(f"{corner.header}: {len(seeds)} seed lines, where one was expected")
-    return header if seed else [line for line in header if line not in seeds]
+    return header
 
 
-def termination_levels(vddq):
-    return [vddq * (TERMINATION_LOW + index * TERMINATION_STEP)
-            for index in range(TERMINATION_POINTS)]
+def read_deck(corner, odt):
+    """The front end of rx_dq at the ODT code: termination, ladder, bias, preamp and slicers.
 
-
-def termination_deck(corner, odt):
-    """The four odt_unit of rx_dq at the ODT code, driven at the pad.
-
-    This is the first circuit of the session and holds the seed, so the
-    sample's mismatch is drawn in the order of rx_dq's netlist: termination,
-    bias, preamp, slicers, and then the ladder.
+    This is the session's only circuit and holds the seed, so the sample's
+    mismatch is drawn once, in the order of rx_dq's netlist.
     """
-    vddq = corner.vddq
-    lines = [
-        TERMINATION_TITLE,
-        *header_lines(corner, seed=True),
-        f'.include "{corner.netlist}"',
-        "",
-        f"vvddq vddq 0 {vddq:g}",
-        f"vodt odt 0 {vddq:g}",
-        *code_sources("o", [(odt >> bit) & 1 for bit in range(4, -1, -1)], vddq),
-        f"vpad pad 0 dc {0.7 * vddq:g} ac 1",
-        *[f"xodt{unit} pad odt o4 o3 o2 o1 o0 vddq 0 odt_unit" for unit in range(1, 5)],
-        "",
-        ".option noinit",
-        ".end",
-    ]
-    path = corner.folder / "offset_termination.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def termination(values, levels, vddq):
-    """The termination table from a session's printed values, checked as a resistor to VDDQ.
-
-    The current into the pad must fall as the pad rises, and the table must
-    give 45 to 80 ohm at 0.7 VDDQ and 10 fF to 1 pF.
-    """
-    if values.get("odt_points") != len(levels):
-        raise BenchError(f"the termination sweep has {values.get('odt_points')} points, "
-                         f"where {len(levels)} were asked for")
-    table = []
-    for index, level in enumerate(levels):
-        volts, amps = values[f"odt_v{index}"], values[f"odt_i{index}"]
-        if abs(volts - level) > 1e-6:
-            raise BenchError(f"termination point {index} is at {volts} V, not {level:.6f} V")
-        table.append((level, amps))
-    if any(later[1] >= earlier[1] for earlier, later in zip(table, table[1:])):
-        raise BenchError("the termination current does not fall as the pad rises")
-    middle = 0.7 * vddq
-    amps = float(np.interp(middle, [volts for volts, _ in table], [amps for _, amps in table]))
-    ohms = (vddq - middle) / amps if amps > 0 else math.inf
-    farads = values["odt_f"]
-    if not (45 < ohms < 80 and 1e-14 < farads < 1e-12):
-        raise BenchError(f"termination {ohms:.4g} ohm and {farads:.4g} F at {middle:.3f} V "
-                         f"is not the four ODT units at their code")
-    return {"table": table, "farads": farads, "ohms": ohms}
-
-
-def termination_lines(table, farads):
-    """The termination's current into the pad by pad voltage, and its capacitance."""
-    points = [f"{volts:.6f}, {amps:.6e}" for volts, amps in table]
-    lines = ["bodt vddq pad i = pwl(v(pad),"]
-    lines += [f"+ {point}," for point in points[:-1]] + [f"+ {points[-1]})"]
-    return lines + [f"codt pad 0 {farads:.6g}"]
-
-
-def read_deck(corner, termination):
-    """The front end of rx_dq with the termination's and the ladder's equivalents in place."""
     vdd, vddq = corner.vdd, corner.vddq
     low = source_level(PAD_LOW * vddq, vddq)
     edge = PAD_EDGE_PS * 1e-3
     lines = [
         READ_TITLE,
-        *header_lines(corner, seed=False),
+        *header_lines(corner),
         f'.include "{corner.netlist}"',
         "",
         "* supplies and enables",
         f"vvdd vdd 0 {vdd:g}",
         f"vvddq vddq 0 {vddq:g}",
         f"ven en 0 {vdd:g}",
+        f"vodt odt 0 {vdd:g}",
         "",
         "* codes",
+        *code_sources("o", [(odt >> bit) & 1 for bit in range(4, -1, -1)], vdd),
+        *code_sources("v", trim.vref_pins(32), vdd),
         *code_sources("e", trim.trim_pins(0), vdd),
         *code_sources("f", trim.trim_pins(0), vdd),
         "",
@@ -217,17 +173,11 @@ def read_deck(corner, termination):
         f"rdram src pad {DRAM_OHM:g}",
         f"cpad pad 0 {PAD_FF:g}f",
         "",
-        "* Vref: the ladder's level at the code, behind its output resistance and decoupling",
-        f"vladder ladder 0 dc {0.7 * vddq:g}",
-        "rladder ladder vref 40k",
-        "cladder vref 0 0.8p",
-        "",
-        "* termination: the four odt_unit of this sample, by their own I-V and capacitance",
-        *termination_lines(termination["table"], termination["farads"]),
-        "",
-        "* bias and preamp, wired as in rx_dq",
+        "* termination, bias, reference and preamp, wired as in rx_dq",
+        "xodt  pad odt o4 o3 o2 o1 o0 vddq 0 odt_unit m=4",
         "xbias en nbias vdd 0 rx_bias",
-        "xpre pad vref en nbias outp outn vdd 0 rx_preamp",
+        "xvref v5 v4 v3 v2 v1 v0 vref vddq 0 vref_ladder",
+        "xpre  pad vref en nbias outp outn vdd 0 rx_preamp",
         "cw_pad pad 0 40f",
         "cw_vref vref 0 10f",
         "cw_outp outp 0 5f",
@@ -246,36 +196,12 @@ def read_deck(corner, termination):
         "xodd  outp outn cko qo qob f4 f3 f2 f1 f0 vdd 0 rx_slicer",
         *[f"c{node} {node} 0 {OUTPUT_FF:g}f" for node in ("qe", "qeb", "qo", "qob")],
         "",
-        ".option noinit",
+        "* A wider truncation-error estimate took 10 to 17% fewer CPU seconds a read,",
+        "* and moved two samples' residuals by at most 0.53 mV, within one bisection step.",
+        ".option noinit trtol=12",
         ".end",
     ]
     path = corner.folder / "offset_read.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def ladder_deck(corner):
-    """The Vref ladder alone, loaded after the read deck in the same session.
-
-    The ladder is static during a read but holds half the transistors, so it
-    is solved at its own operating point for each code and the read circuit
-    takes its level, output resistance and decoupling.
-    """
-    # A second seed line would start the generator again and repeat the earlier draws.
-    lines = [
-        LADDER_TITLE,
-        *header_lines(corner, seed=False),
-        f'.include "{corner.netlist}"',
-        "",
-        f"vvddq vddq 0 {corner.vddq:g}",
-        *code_sources("c", trim.vref_pins(32), corner.vddq),
-        "xvref c5 c4 c3 c2 c1 c0 vref vddq 0 vref_ladder",
-        "iout 0 vref dc 0 ac 1",
-        "",
-        ".option noinit",
-        ".end",
-    ]
-    path = corner.folder / "offset_ladder.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -284,9 +210,7 @@ def ladder_deck(corner):
 # Reads in one session
 # ============================================================================
 
-TERMINATION_TITLE = "offset bench termination, one mismatch sample"
-READ_TITLE = "offset bench read circuit, same sample"
-LADDER_TITLE = "offset bench vref ladder, same sample"
+READ_TITLE = "offset bench read circuit, one mismatch sample"
 
 
 class Pin:
@@ -296,66 +220,13 @@ class Pin:
         self.session = session
         self.vdd = corner.vdd
         self.vddq = corner.vddq
-        self.circuits = {}
         self.sources = {}
-        self.ladder = {}
         self.reads = 0
+        self.level_reads = 0
         self.retries = 0
 
-    def terminate(self, path):
-        """Current into the pad at each table level, and capacitance, of the termination alone."""
-        levels = termination_levels(self.vddq)
-        step = TERMINATION_STEP * self.vddq
-        names = ["odt_points"]
-        commands = ["set num_threads=1", f"source {path.name}",
-                    f"dc vpad {levels[0]:.6f} {levels[-1] + step / 2:.6f} {step:.6f}",
-                    "let odt_points = length(v(pad))"]
-        for index in range(len(levels)):
-            commands += [f"let odt_v{index} = v(pad)[{index}]",
-                         f"let odt_i{index} = i(vpad)[{index}]"]
-            names += [f"odt_v{index}", f"odt_i{index}"]
-        commands += [f"print {' '.join(names)}", "destroy all",
-                     f"ac lin 1 {TERMINATION_AC_HZ:g} {TERMINATION_AC_HZ:g}",
-                     f"let odt_f = -imag(i(vpad)) / (2 * pi * {TERMINATION_AC_HZ:g})",
-                     "print odt_f", "destroy all"]
-        return termination(self.session.values(commands, names + ["odt_f"]), levels, self.vddq)
-
-    def load(self, read_path, ladder_path):
-        self.session.command([f"source {read_path.name}", "save qe qo pad",
-                              f"source {ladder_path.name}"])
-        listing = self.session.command("setcirc")
-        for number, title in re.findall(r"^\s*(?:Current)?\s*(\d+)\s+(.+?)\s*$", listing, re.M):
-            for name, wanted in (("termination", TERMINATION_TITLE), ("read", READ_TITLE),
-                                 ("ladder", LADDER_TITLE)):
-                if title.lower() == wanted.lower():
-                    self.circuits[name] = int(number)
-        if sorted(self.circuits) != ["ladder", "read", "termination"]:
-            raise BenchError(f"ngspice lists circuits {listing.strip()!r}")
-
-        # output resistance and decoupling of the ladder, at code 32
-        values = self.session.values(
-            [f"setcirc {self.circuits['ladder']}",
-             "ac lin 1 1k 1k", "let out_ohm = real(v(vref))", "print out_ohm",
-             "ac lin 1 100meg 100meg", "let out_f = imag(1 / v(vref)) / (2 * pi * 1e8)",
-             "print out_f", "destroy all",
-             f"setcirc {self.circuits['read']}"], ["out_ohm", "out_f"])
-        if not (1e3 < values["out_ohm"] < 1e6 and 1e-13 < values["out_f"] < 1e-11):
-            raise BenchError(f"ladder output {values['out_ohm']:.4g} ohm and "
-                             f"{values['out_f']:.4g} F is not a resistor string with its decoupling")
-        self.session.command([f"alter @rladder[resistance] = {values['out_ohm']:.6g}",
-                              f"alter @cladder[capacitance] = {values['out_f']:.6g}"])
-        return values
-
-    def vref(self, code):
-        """The ladder's level at a code, from its own operating point."""
-        if code not in self.ladder:
-            commands = [f"setcirc {self.circuits['ladder']}"]
-            commands += [f"alter @vc{5 - index}[dc] = {self.vddq * bit:g}"
-                         for index, bit in enumerate(trim.vref_pins(code))]
-            commands += ["op", "let vref_v = v(vref)", "print vref_v", "destroy all",
-                         f"setcirc {self.circuits['read']}"]
-            self.ladder[code] = self.session.values(commands, ["vref_v"])["vref_v"]
-        return self.ladder[code]
+    def load(self, read_path):
+        self.session.command([f"source {read_path.name}", "save qe qo pad vref"])
 
     def _set(self, name, value):
         if self.sources.get(name) != value:
@@ -364,18 +235,31 @@ class Pin:
         return []
 
     def run(self, vref, even, odd, levels):
-        """One transient at the codes and the pad's two levels; decisions and pad voltages."""
-        commands = self._set("vladder", self.vref(vref))
+        """One transient at the codes and the pad's levels; decisions and pad voltages.
+
+        With two levels the pad steps from the first to the second, and each
+        slicer samples both. With one the pad holds it, and each samples once.
+        """
+        if len(levels) not in (1, 2):
+            raise BenchError(f"a read takes one or two pad levels, not {len(levels)}")
+        one_level = len(levels) == 1
+        reads, pads, stop = (LEVEL_READS, LEVEL_PADS, LEVEL_TSTOP) if one_level else \
+            (READS, PADS, TSTOP)
+        levels = list(levels) * 2 if one_level else levels
+        commands = []
+        for index, bit in enumerate(trim.vref_pins(vref)):
+            commands += self._set(f"vv{5 - index}", self.vdd * bit)
         for prefix, code in (("e", even), ("f", odd)):
             for index, bit in enumerate(trim.trim_pins(code)):
                 commands += self._set(f"v{prefix}{4 - index}", self.vdd * bit)
         for index, pad in enumerate(levels):
             commands += self._set(f"vp{index}", source_level(pad, self.vddq))
-        commands.append(TRAN)
+        commands.append(f"tran 5p {stop:g}n 0 50p")
         commands += [f"meas tran {name} find v({node}) at={time:g}n"
-                     for name, (node, time) in READS.items()]
-        commands += [f"meas tran {name} find v(pad) at={time:g}n" for name, time in PADS.items()]
-        names = list(READS) + list(PADS)
+                     for name, (node, time) in reads.items()]
+        commands += [f"meas tran {name} find v(pad) at={time:g}n" for name, time in pads.items()]
+        commands.append(f"meas tran vref_v find v(vref) at={EVEN_RISES[0]:g}n")
+        names = list(reads) + list(pads) + ["vref_v"]
         commands += [f"print {' '.join(names)}", "destroy all"]
         try:
             values = self.session.values(commands, names)
@@ -386,7 +270,8 @@ class Pin:
             values = self.session.values([f"option reltol={RETRY_RELTOL:g}", *commands,
                                           f"option reltol={DEFAULT_RELTOL:g}"], names)
         self.reads += 1
-        return {name: self.decision(values[name]) if name in READS else values[name]
+        self.level_reads += one_level
+        return {name: self.decision(values[name]) if name in reads else values[name]
                 for name in names}
 
     def decision(self, volts):
@@ -396,6 +281,11 @@ class Pin:
         if volts < 0.2 * self.vdd:
             return False
         return None
+
+    @staticmethod
+    def level_errors(result, high):
+        """Even and odd errors of a read of one level, high or low."""
+        return (int(result["qe1"] is not high), int(result["qo1"] is not high))
 
     @staticmethod
     def errors(result):
@@ -415,25 +305,33 @@ class Pin:
 def main():
     corner = Corner(CELLS)
     odt = odt_code(corner.name)
-    termination_path, ladder_path = termination_deck(corner, odt), ladder_deck(corner)
     high, low = PAD_HIGH * corner.vddq, PAD_LOW * corner.vddq
     guesses = vref_guesses()
 
     with ngspice.Session(corner.folder) as session:
         pin = Pin(session, corner)
-        termination = pin.terminate(termination_path)
-        ladder = pin.load(read_deck(corner, termination), ladder_path)
+        pin.load(read_deck(corner, odt))
         made = {}
 
         def read(vref, even, odd):
             key = (vref, even, odd)
             if key not in made:
-                made[key] = pin.run(vref, even, odd, (high, low))
-            return pin.errors(made[key])
+                near = near_level(vref)
+                if near is None:
+                    result = pin.run(vref, even, odd, (high, low))
+                    made[key] = (result, pin.errors(result))
+                else:
+                    result = pin.run(vref, even, odd, (high if near else low,))
+                    made[key] = (result, pin.level_errors(result, near))
+            return made[key][1]
 
         training = trim.train(read, start=32, guesses=guesses)
-        read(training.vref, *training.trims)
-        final = made[(training.vref, *training.trims)]
+        key = (training.vref, *training.trims)
+        if key not in made or near_level(training.vref) is not None:
+            final = pin.run(*key, (high, low))
+        else:
+            final = made[key][0]
+        final_errors = sum(pin.errors(final))
 
         def decide(even_level, odd_level):
             result = pin.run(training.vref, *training.trims, (even_level, odd_level))
@@ -443,8 +341,7 @@ def main():
         windows = [(middle - 1e-3 * half, middle + 1e-3 * half, steps)
                    for half, steps in THRESHOLD_WINDOWS]
         thresholds = trim.widening_thresholds(decide, windows + [(low, high, THRESHOLD_SPAN_STEPS)])
-        reads = pin.reads
-        vref_v = pin.vref(training.vref)
+        reads, level_reads = pin.reads, pin.level_reads
 
     residuals = {"even": trim.residual_mv(thresholds[0], final["pe1"], final["pe2"]),
                  "odd": trim.residual_mv(thresholds[1], final["po1"], final["po2"])}
@@ -460,7 +357,7 @@ def main():
         "pad_high_mv": 1e3 * final["pe1"],
         "pad_low_mv": 1e3 * final["pe2"],
         "vref_code": training.vref,
-        "vref_mv": 1e3 * vref_v,
+        "vref_mv": 1e3 * final["vref_v"],
         "trim_even": training.trims[0],
         "trim_odd": training.trims[1],
         "first_lower_code": training.first[0],
@@ -473,13 +370,10 @@ def main():
         "second_upper_code": training.second[1],
         "limited_even": int(training.limited[0]),
         "limited_odd": int(training.limited[1]),
-        "final_errors": sum(pin.errors(final)),
-        "ladder_kohm": ladder["out_ohm"] * 1e-3,
-        "ladder_pf": ladder["out_f"] * 1e12,
-        "termination_ohm": termination["ohms"],
-        "termination_ff": termination["farads"] * 1e15,
+        "final_errors": final_errors,
         "odt_code": odt,
         "reads": reads,
+        "level_reads": level_reads,
         "retries": pin.retries,
         "cpu_s": usage.ru_utime + usage.ru_stime,
     }

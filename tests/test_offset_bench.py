@@ -36,8 +36,9 @@ def test_levels_inside_the_ladder():
 
 
 def test_vref_guesses_nearest_the_pad_levels():
-    # 0.575 and 0.825 VDDQ fall at codes 11.8 and 51.2 of the 0.50 to 0.90 ladder
-    assert offset.vref_guesses() == (12, 51)
+    # 0.575 and 0.825 VDDQ fall at codes 11.8 and 51.2 of the 0.50 to 0.90 ladder, so the
+    # first codes above them are 12 and 52
+    assert offset.vref_guesses() == (12, 52)
 
 
 def test_clock_edges_at_the_rises():
@@ -105,97 +106,111 @@ def test_session_error_line_fails(tmp_path):
 
 
 # ============================================================================
-# Termination
+# Read circuit
 # ============================================================================
-
-def resistor_values(ohms=60.0, farads=85e-15, vddq=VDD):
-    """Printed values of a linear termination to VDDQ."""
-    levels = offset.termination_levels(vddq)
-    values = {"odt_points": float(len(levels)), "odt_f": farads}
-    for index, level in enumerate(levels):
-        values[f"odt_v{index}"] = level
-        values[f"odt_i{index}"] = (vddq - level) / ohms
-    return levels, values
-
-
-def test_termination_known_answer():
-    levels, values = resistor_values(60.0, 85e-15)
-    found = offset.termination(values, levels, VDD)
-    assert found["ohms"] == pytest.approx(60.0)
-    assert found["farads"] == pytest.approx(85e-15)
-    assert found["table"][0] == pytest.approx((0.48, 0.012))
-
-
-@pytest.mark.parametrize("change", [
-    {"odt_points": 26.0}, {"odt_v3": 0.6}, {"odt_i5": 0.02}, {"odt_f": 2e-12}, {"odt_f": -85e-15}])
-def test_termination_garbled_fails(change):
-    levels, values = resistor_values()
-    values.update(change)
-    with pytest.raises(offset.BenchError):
-        offset.termination(values, levels, VDD)
-
-
-@pytest.mark.parametrize("ohms", [120.0, 30.0, -60.0])
-def test_termination_wrong_resistance_fails(ohms):
-    levels, values = resistor_values(ohms)
-    with pytest.raises(offset.BenchError):
-        offset.termination(values, levels, VDD)
-
-
-def test_termination_missing_value_fails():
-    levels, values = resistor_values()
-    del values["odt_i7"]
-    with pytest.raises(KeyError):
-        offset.termination(values, levels, VDD)
-
-
-def test_termination_source_drives_the_pad(tmp_path):
-    # the table of a 60 ohm resistor to 1.2 V gives 6 mA into a pad held at 0.84 V
-    levels, values = resistor_values(60.0, 85e-15)
-    table = offset.termination(values, levels, VDD)
-    lines = ["termination source check", f"vvddq vddq 0 {VDD}", "vpad pad 0 dc 0.84",
-             *offset.termination_lines(table["table"], table["farads"]), ".end"]
-    (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
-    with ngspice.Session(tmp_path) as session:
-        found = session.values(["source check.sp", "op", "let into_pad = i(vpad)", "print into_pad",
-                                "alter @vpad[dc] = 0.5", "op", "let low_pad = i(vpad)",
-                                "print low_pad"],
-                               ["into_pad", "low_pad"])
-    assert found["into_pad"] == pytest.approx(0.006, rel=1e-4)
-    assert found["low_pad"] == pytest.approx(0.7 / 60, rel=1e-4)
-
 
 def fake_corner(tmp_path, seeds=1):
     header = tmp_path / "header.spice"
     header.write_text("* corner\n" + ".option seed=7\n" * seeds + ".temp 25\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt odt_unit pad en t4 t3 t2 t1 t0 vddq vss\n"
-                       "r1 pad vddq 240\nc1 pad vss 21f\n.ends odt_unit\n")
+    netlist.write_text("* cells\n")
     return SimpleNamespace(header=header, netlist=netlist, folder=tmp_path, vdd=VDD, vddq=VDD)
 
 
-def test_seed_only_in_the_first_circuit(tmp_path):
-    corner = fake_corner(tmp_path)
-    levels, values = resistor_values()
-    table = offset.termination(values, levels, VDD)
-    decks = [offset.termination_deck(corner, 15), offset.read_deck(corner, table),
-             offset.ladder_deck(corner)]
-    seeds = [deck.read_text().count(".option seed=7") for deck in decks]
-    assert seeds == [1, 0, 0]
-    assert "xodt" not in decks[1].read_text() and "bodt vddq pad" in decks[1].read_text()
+def test_read_deck_holds_the_blocks_and_the_seed(tmp_path):
+    text = offset.read_deck(fake_corner(tmp_path), 15).read_text()
+    assert text.count(".option seed=7") == 1
+    for instance in ("xodt  pad odt o4 o3 o2 o1 o0 vddq 0 odt_unit m=4",
+                     "xvref v5 v4 v3 v2 v1 v0 vref vddq 0 vref_ladder",
+                     "xpre  pad vref en nbias outp outn vdd 0 rx_preamp"):
+        assert instance in text
+    assert "bodt" not in text and "vladder" not in text
+    # ODT code 15 is 01111 on o4..o0, Vref starts at code 32
+    assert "vo4 o4 0 dc 0" in text and "vo0 o0 0 dc 1.2" in text
+    assert "vv5 v5 0 dc 1.2" in text and "vv0 v0 0 dc 0" in text
 
 
 def test_two_seed_lines_fail(tmp_path):
     with pytest.raises(offset.BenchError):
-        offset.termination_deck(fake_corner(tmp_path, seeds=2), 15)
+        offset.read_deck(fake_corner(tmp_path, seeds=2), 15)
 
 
-def test_terminate_measures_four_units(tmp_path):
-    # four 240 ohm units of 21 fF each are 60 ohm and 84 fF
-    corner = fake_corner(tmp_path)
-    deck = offset.termination_deck(corner, 15)
-    with ngspice.Session(tmp_path) as session:
-        found = offset.Pin(session, corner).terminate(deck)
-    assert found["ohms"] == pytest.approx(60.0, rel=1e-6)
-    assert found["farads"] == pytest.approx(84e-15, rel=1e-6)
-    assert len(found["table"]) == offset.TERMINATION_POINTS
+def test_no_seed_line_fails(tmp_path):
+    with pytest.raises(offset.BenchError):
+        offset.read_deck(fake_corner(tmp_path, seeds=0), 15)
+
+
+# ============================================================================
+# Reads of one level
+# ============================================================================
+
+def test_near_level_known_answers():
+    # codes 0.00635 VDDQ apart from 0.50: 27 is 0.671, 180 mV under the high level
+    assert offset.near_level(12) is False
+    assert offset.near_level(27) is False
+    assert offset.near_level(28) is None
+    assert offset.near_level(32) is None
+    assert offset.near_level(35) is None
+    assert offset.near_level(36) is True
+    assert offset.near_level(52) is True
+
+
+def test_near_level_bad_code_fails():
+    from dqlane import trim
+    with pytest.raises(trim.TrimError):
+        offset.near_level(64)
+
+
+def test_level_errors_scored_apart():
+    read = {"qe1": True, "qo1": True}
+    assert offset.Pin.level_errors(read, True) == (0, 0)
+    assert offset.Pin.level_errors(read, False) == (1, 1)
+    assert offset.Pin.level_errors({"qe1": False, "qo1": True}, False) == (0, 1)
+    assert offset.Pin.level_errors({"qe1": True, "qo1": False}, False) == (1, 0)
+    assert offset.Pin.level_errors({"qe1": None, "qo1": True}, True) == (1, 0)
+
+
+def test_level_errors_missing_read_fails():
+    with pytest.raises(KeyError):
+        offset.Pin.level_errors({"qe1": True}, True)
+
+
+class Recorder:
+    """A session that records the commands of a read and prints set values."""
+
+    def __init__(self, value=1.2):
+        self.commands = []
+        self.value = value
+
+    def values(self, commands, names):
+        self.commands = list(commands)
+        return {name: self.value for name in names}
+
+
+def test_one_level_read_holds_the_pad_and_stops_early():
+    session = Recorder()
+    pin = offset.Pin(session, Supplies())
+    result = pin.run(12, 0, 0, (0.69,))
+    held = offset.source_level(0.69, VDD)
+    assert f"alter @vp0[dc] = {held:.6f}" in session.commands
+    assert f"alter @vp1[dc] = {held:.6f}" in session.commands
+    assert f"tran 5p {offset.LEVEL_TSTOP:g}n 0 50p" in session.commands
+    assert sorted(result) == ["pe1", "po1", "qe1", "qo1", "vref_v"]
+    assert (pin.reads, pin.level_reads) == (1, 1)
+
+
+def test_two_level_read_steps_the_pad():
+    session = Recorder()
+    pin = offset.Pin(session, Supplies())
+    result = pin.run(32, 0, 0, (0.99, 0.69))
+    assert f"alter @vp0[dc] = {offset.source_level(0.99, VDD):.6f}" in session.commands
+    assert f"alter @vp1[dc] = {offset.source_level(0.69, VDD):.6f}" in session.commands
+    assert f"tran 5p {offset.TSTOP:g}n 0 50p" in session.commands
+    assert set(result) >= {"qe1", "qe2", "qo1", "qo2", "pe2", "po2"}
+    assert (pin.reads, pin.level_reads) == (1, 0)
+
+
+@pytest.mark.parametrize("levels", [(), (0.6, 0.7, 0.8)])
+def test_read_of_no_or_three_levels_fails(levels):
+    with pytest.raises(offset.BenchError):
+        offset.Pin(Recorder(), Supplies()).run(32, 0, 0, levels)
