@@ -51,9 +51,9 @@ the run or test that covers it.
      - Logic-bench case ``slicer_offsets_both_orders``: the trims equal the bench's own run of
        the procedure, and the even-minus-odd trim moves against the offset in both orders. Rows
        ``offset_even`` and ``offset_odd``: bench ``offset`` runs the procedure on the transistor
-       preamp, slicers and Vref ladder of 20 mismatch samples at typical, with a two-level pad
-       input through the ODT units, and leaves at most 4.30 and 4.00 mV of residual offset at
-       the pad, against 15 mV. The planted fault ``fault_circuit_offset`` puts the trim
+       ODT units, Vref ladder, bias, preamp and extracted slicers of 20 mismatch samples at
+       typical, with a two-level pad input through the ODT units, and leaves at most 4.29 and
+       4.14 mV of residual offset at the pad, against 15 mV (commit f14734a, failure 10.9). The planted fault ``fault_circuit_offset`` puts the trim
        capacitors on the opposite integrating nodes and leaves 23 to 46 mV on samples 1 and 2.
    * - 4
      - The wake budget was mis-added (1.85 us, not 1.6 us), and checks at plus and minus 2 codes
@@ -350,8 +350,9 @@ review are not answered yet and are not listed here.
        serialisers that carry no read signal, and the strobe drivers' gate drive in a read is
        measured in a short deck of its own (failure 4.9). The circuit fault of the slicer's trim
        side is caught by the short bench ``slicer_trim`` (row ``slicer_trim_direction``) in
-       place of the 20 offset samples. The offset bench with the real termination units and
-       ladder is not built yet, and the lane's bursts still cost about 4.2 to 4.7 CPU seconds
+       place of the 20 offset samples. The offset bench holds the real termination units and
+       ladder, with reads of one level where the other cannot fail (failures 10.9 and 10.10),
+       and the lane's bursts still cost about 4.2 to 4.7 CPU seconds
        a bit on a shared machine, against the plan's 2.
      - The lane's CPU by part (``lane.cpu_*_s``) and device count by block
        (``lane.read_devices_*``) in every lane run; ``.ci/run``'s CPU time. Not closed: the last

@@ -648,6 +648,40 @@ The shortest design bench of each block was run once at the crossed corners of
    search asked for. Runs: ``offset``, typical, schematic, sample 20, six reads at Vref code 52
    and four threshold bisections of 7 reads.
 
+10.9 Termination and ladder replaced by their equivalents
+   Symptom: the read circuit of failure 10.7 held the four ``odt_unit`` as a piecewise-linear
+   behavioural source of their I-V and the Vref ladder as an ideal source behind its output
+   resistance and decoupling, measured at code 32 and used at every code, while the README and
+   the review table said that both were transistors. No ideal or behavioural element may stand in
+   for an IP block in a bench that judges a row. Cause: the stand-ins were brought in to save
+   CPU time (failures 10.1 and 10.7). Fix: the read circuit holds the four units (one instance of
+   four, as in ``rx_dq``) and ``vref_ladder`` with its code pins on sources, Vref changes through
+   those sources, and the circuit is the session's only one, with the seed. With the real ladder
+   a read of both levels took 4.2 s of ngspice time where it had taken 2.3 s, most of it the
+   ladder's 335 devices. Fewer and shorter reads took most of it back: a Vref search near one
+   level reads that level alone from a held pad in a 1.33 ns transient (failure 10.10), the
+   first Vref search starts from the circuit's failing codes without mismatch (12 and 52 at
+   typical, where it started from 12 and 51), the threshold bisection stops at 0.63 mV (5 steps
+   over 10 mV, where it took 6 to 0.31 mV), and ``trtol=12`` took 10 to 17% fewer CPU seconds a
+   read with residuals within one bisection step. The 20 samples then took 16 to 25 reads and
+   1,768 CPU seconds in all while other simulations kept every core busy, against 1,330 CPU
+   seconds for the stand-in circuit in the last CI run. Runs: ``offset``, typical, extracted
+   slicers, samples 1 and 2 in each arrangement and all 20 on commit f14734a.
+
+10.10 Settling mixed into the Vref search at the low level
+   Symptom: sample 1 on the transistor ladder found its first lower failing code at 14 with reads
+   of both levels and at 13 with the pad held at the low level, and its trims came out -2 and +1
+   against 0 and +2, with residuals of -3.58 and -3.03 mV against +0.08 and +0.67 mV. Cause: in
+   a read of both levels the low level is sampled 0.56 ns after the pad's step from the high
+   level, when the pad and the preamp have not fully settled, so the low level looks higher at
+   the slicers and the lower failing code and the lower park's switching codes move up. The
+   upper level is sampled from the operating point in either read, so the search saw a window
+   narrowed on one side only. Fix: Vref codes 27 and below read the low level alone, and codes 36
+   and above the high level alone, from a held pad, since the other level is 180 mV or more from
+   Vref there and cannot fail. The threshold bisection keeps reads of both levels, whose steps
+   are then a few mV. Runs: ``offset``, typical, extracted slicers, samples 1 and 2 (bench
+   outputs in each arrangement).
+
 11 Drawn slicer
 ---------------
 

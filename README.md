@@ -939,35 +939,32 @@ the rows `offset_even` and `offset_odd`, which hold each magnitude to 15 mV.
 
 ### 11.1 Circuit and reads
 
-The circuit is the front end of `rx_dq`: four `odt_unit` at the typical ODT code of the model's
-parameter file (15), `rx_bias`, `rx_preamp` and both `rx_slicer` as transistors, with the wiring
-loads of `rx_dq`. The DRAM end drives the pad through 40 ohm with 80 ps edges and 200 fF of pad
-capacitance, at 0.575 and 0.825 VDDQ (0.69 and 0.99 V at typical). Both levels lie inside the
-ladder's span, so the Vref sweep finds a failing code on either side. Each slicer clock comes
-from a source through 100 ohm with 40 ps edges and 30 fF of wiring.
+The circuit is the front end of `rx_dq` with the wiring loads of `rx_dq`: the four `odt_unit`
+as one instance of four at the typical ODT code of the model's parameter file (15),
+`vref_ladder` with its code pins driven from sources, `rx_bias`, `rx_preamp` and both
+`rx_slicer` (the extracted layout), all as transistors. The DRAM end drives the pad through
+40 ohm with 80 ps edges and 200 fF of pad capacitance, at 0.575 and 0.825 VDDQ (0.69 and 0.99 V
+at typical). Both levels lie inside the ladder's span, so the Vref sweep finds a failing code on
+either side. Each slicer clock comes from a source through 100 ohm with 40 ps edges and 30 fF
+of wiring.
 
-Three circuits of the sample are loaded into one ngspice session (pipe mode). The termination and
-`vref_ladder` are static during a read but hold most of the transistors, so each is solved in its
-own circuit and the read circuit takes its equivalent:
+The circuit is loaded once into an ngspice session (pipe mode) and holds the header's seed, so
+the sample's mismatch is drawn once, in the order of the `rx_dq` netlist. Every code change
+between reads, Vref included, is an `alter` of a code source, so the sample keeps its mismatch
+throughout and the ladder's level at each code comes from its own transistors.
 
-- The four `odt_unit` are swept at DC from 0.40 to 1.05 VDDQ in 27 points, and their current into
-  the pad is placed in the read circuit as a piecewise-linear behavioural source, with their
-  capacitance from one `.ac` point at 100 MHz beside it (60 ohm at 0.84 V and 85 fF at typical).
-- The ladder's level at each code comes from its own operating point, and the read circuit takes
-  that level behind the ladder's output resistance and decoupling, both taken from two `.ac`
-  points of the ladder at code 32 (43 kohm and 0.83 pF).
-
-The termination circuit is loaded first and holds the header's seed line. The read circuit and
-then the ladder follow without one, so the mismatch is drawn in the order of the `rx_dq` netlist
-(termination, bias, preamp, slicers, ladder) and no block repeats another's draws. Every code
-change between reads is an `alter`, so the sample keeps its mismatch throughout.
-
-A read is one 2.83 ns transient from the operating point, with the pad at the high level. Each
-slicer samples the high level, the pad steps low half a UI after the odd sample, and each
-slicer samples the low level. Each sample comes 0.5 ns or more after the pad edge starts, and
-the other slicer's clock falls at each sampling edge, as with the strobe. A slicer's errors are
-its wrong decisions of the two. A read that stops on too small a time step is run again at
-reltol 1e-4.
+A read of both levels is one 2.83 ns transient from the operating point, with the pad at the
+high level. Each slicer samples the high level, the pad steps low half a UI after the odd
+sample, and each slicer samples the low level. Each sample comes 0.5 ns or more after the pad
+edge starts, and the other slicer's clock falls at each sampling edge, as with the strobe. A
+slicer's errors are its wrong decisions of the two. A Vref search near one level reads that
+level alone: where the other level is 180 mV (0.15 VDDQ) or more from the code's nominal Vref
+(codes 27 and below, 36 and above), the pad is held at the near level and the transient stops
+1.33 ns after the start, once each slicer has sampled it once. Codes 28 to 35, the trained
+codes among them, read both levels. A read that stops on too small a time step is run again at
+reltol 1e-4. The reads use `trtol=12`, which took 10 to 17% fewer CPU seconds a read and moved
+the residuals of samples 1 and 2 by at most 0.53 mV, within one step of the threshold
+bisection.
 
 ### 11.2 Procedure
 
@@ -984,7 +981,8 @@ follows steps 6 to 8 of the training in section 7.2:
 5. Vref is searched again with the trims applied and set midway between its failing codes.
 
 Each search starts from a guess and widens in doubling steps before it bisects. The first Vref
-search starts from the codes nearest the two pad levels (12 and 51 at typical), the trim
+search starts from the first codes above the two pad levels (12 and 52 at typical, the failing
+codes of the circuit without mismatch), the trim
 searches from code 0, whose reads at both parks the first search has already made, and the
 second Vref search from the first one's failing codes. Where a slicer's errors change once along
 the codes, this gives the same code as the logic's full sweep (a test compares them on 100
@@ -994,7 +992,7 @@ also depend on the other slicer's trim in the same read (failure 10.8), so the o
 can move a switching code by one.
 
 The pad threshold of each slicer at the trained codes is then bisected on the pad level in steps
-of 0.31 mV: in 6 steps over 10 mV either side of the middle of the two levels, else in 8 steps
+of 0.63 mV: in 5 steps over 10 mV either side of the middle of the two levels, else in 7 steps
 over 40 mV, else in 10 steps over the whole span. The even slicer's level is held from the
 operating point and the odd slicer's follows a step, so both are bisected in the same reads. The
 threshold is the mean of the pad voltages of the nearest high and low reads, and the residual is
@@ -1003,39 +1001,27 @@ its magnitude.
 
 ### 11.3 Results
 
-Every run below simulated the schematic `rx_slicer`, because `signoff/dqbyte.toml` gives the
-slicer no layout key while its extracted reset is open (section 12.2). Table 11.1 gives the 20
-samples that CI runs (seeds 1 to 20) from `make offset` on commit 43985cb (bench `offset`,
-typical, schematic, mismatch), run two at a time beside other simulations on the machine.
+Table 11.1 gives the 20 samples that CI runs (seeds 1 to 20) from `signoff sim
+signoff/dqbyte.toml offset --corner typical -j 2` on commit f14734a (bench `offset`, typical,
+extracted slicers, the other blocks from their schematics, mismatch), run two at a time while
+other simulations kept every core of the machine busy.
 
-Table 11.1. Residual offset, 20 samples (bench `offset`, typical, schematic, commit 43985cb)
+Table 11.1. Residual offset, 20 samples (bench `offset`, typical, extracted slicers, commit f14734a)
 
 | Figure | Even slicer | Odd slicer | Limit |
 |---|---|---|---|
-| Largest residual magnitude (mV) | 4.71 (sample 12) | 4.76 (sample 12) | 15 |
-| Signed residual, mean and sigma (mV) | -1.13, 2.05 | -1.27, 2.21 | |
-| Trims set | -1 to +1 | -1 to +1 | |
+| Largest residual magnitude (mV) | 4.29 (sample 11) | 4.14 (sample 6) | 15 |
+| Signed residual, mean and sigma (mV) | -0.65, 1.70 | -0.22, 1.63 | |
+| Trims set | -1 to +1 | -3 to +2 | |
 | Slicers limited | 0 | 0 | |
 
-Vref was set to codes 30 to 33, between first failing codes of 10 to 13 and 50 to 53. The
+Vref was set to codes 30 to 34, between first failing codes of 10 to 14 and 50 to 54. The
 trained codes read the two-level input without error in every sample. The residuals spread over
-little more than the half Vref step of 3.8 mV at the pad. The termination measured 59.7 to 60.1
-ohm and 84.4 to 85.2 fF. On the earlier slicer the same 20 samples gave at most 4.30 mV (even)
-and 4.00 mV (odd).
-
-The trims and Vref codes are those of the CI run at commit 4d0a601 in all 20 samples, and every
-residual lies within 0.044 mV of that run's (within 0.007 mV in 18 samples). Table 11.2 compares
-the bench's cost with that run.
-
-Table 11.2. Cost of the offset bench, 20 samples at typical (CPU seconds as the bench prints them)
-
-| Figure | CI run, commit 4d0a601 | `make offset`, commit 43985cb | Plan |
-|---|---|---|---|
-| Reads a sample (transients) | 23 to 30 | 13 to 24 | |
-| CPU seconds a sample | 29.0 to 47.4 | 9.7 to 17.2 | 30 |
-| CPU seconds for the 20 | 725 | 260 | 600 |
-
-Failures 10.6 and 10.7 give where the time went and what was changed.
+little more than the half Vref step of 3.8 mV at the pad. A sample took 16 to 25 reads, 10 to
+18 of them of one level, and 71 to 106 CPU seconds, 1,768 for the 20, on the busy machine
+(failure 10.9). Before the termination and the ladder were transistors in the read circuit,
+the last CI run (commit 1c68763) gave 1,330 CPU seconds for the 20 samples with 17 to 26 reads
+of both levels each.
 
 The fault `fault_circuit_offset` (`tests/faults/slicer_trim_side.patch`) puts every trim
 capacitor of `rx_slicer` on the other integrating node, in the schematic and in the layout
@@ -1056,9 +1042,9 @@ with the extraction), and with the fault applied it gives -4.27 mV at typical, s
 to 4 mV by the triangle's 8 mV steps, so the step to 0.27 mV a code.
 
 `make offset-200` ran 200 samples (seeds 1 to 200, so the CI's 20 among them) two at a time on
-commit 43985cb, beside other simulations on the machine. Table 11.3 gives its figures.
+commit 43985cb, beside other simulations on the machine. Table 11.2 gives its figures.
 
-Table 11.3. Residual offset, 200 samples (bench `offset`, typical, schematic, commit 43985cb)
+Table 11.2. Residual offset, 200 samples (bench `offset`, typical, schematic, commit 43985cb)
 
 | Figure | Even slicer | Odd slicer | Limit |
 |---|---|---|---|
