@@ -152,6 +152,7 @@ module phy_byte #(
     logic             pattern_next;
     logic             train_write;
     logic             read_start;
+    logic             columns_keep;
     logic             user_reading;
     logic [7:0]       unpack_valid;
     logic [7:0][2:0]  read_slip;
@@ -160,7 +161,6 @@ module phy_byte #(
     logic [7:0][7:0]  slip_error;
     logic [7:0]       even_error;
     logic [7:0]       odd_error;
-    logic [7:0][4:0]  words_seen;
     logic [7:0]       burst_done;
     logic [7:0]       overflow;
     logic [7:0][7:0]  pattern_byte;
@@ -192,8 +192,8 @@ module phy_byte #(
         .rx_en,
         .dram_write, .dram_read, .dram_address, .dram_short,
         .pattern, .pattern_load, .pattern_next, .write_valid(train_write),
-        .read_start, .user_reading, .read_slip, .burst_words, .burst_bits,
-        .slip_error, .even_error, .odd_error, .words_seen, .burst_done,
+        .read_start, .columns_keep, .user_reading, .read_slip, .burst_words, .burst_bits,
+        .slip_error, .even_error, .odd_error, .burst_done,
         .busy, .active, .state_code, .error_step, .error_cause, .retrain_request, .truncated,
         .stored_slip, .window_low, .window_high, .pin_low, .pin_high,
         .vref_fail_low, .vref_fail_high, .train_cycles, .wake_cycles, .check_moves, .trim_limited,
@@ -291,7 +291,7 @@ module phy_byte #(
 
         prbs7 #(.PIN(pin)) pattern_unit (
             .clk, .rst_n(wclk_rst_n), .pattern,
-                        .chk_load(read_start),
+            .chk_load(read_start), .chk_keep(columns_keep),
             .rx_valid(unpack_valid[pin]), .rx_word(user_read_data[pin]), .rx_last(last_word),
             .slip_odd(read_slip[pin][0]),
             .slip_error(slip_error[pin]), .even_error(even_error[pin]),
@@ -310,7 +310,7 @@ module phy_byte #(
             .slip(read_slip[pin]), .burst_words,
             .level, .head_odd, .word_even, .word_odd, .pop,
             .out_valid(unpack_valid[pin]), .out_word(user_read_data[pin]), .out_last(last_word),
-            .words_seen(words_seen[pin]), .burst_done(burst_done[pin])
+            .burst_done(burst_done[pin])
         );
     end
 

@@ -11,8 +11,10 @@ module prbs7 #(
     input  logic        rst_n,
     input  logic [1:0]  pattern,
 
-    // checker against burst bits shifted by 0 to 7
+    // checker against burst bits shifted by 0 to 7, the columns kept over
+    // reads while chk_keep is high at the load
     input  logic        chk_load,
+    input  logic        chk_keep,
     input  logic        rx_valid,
     input  logic [15:0] rx_word,
     input  logic        rx_last,
@@ -133,7 +135,7 @@ module prbs7 #(
         end else if (chk_load) begin
             chk_state  <= SEED;
             started    <= 1'b0;
-            slip_error <= '0;
+            if (!chk_keep) slip_error <= '0;
             even_error <= 1'b0;
             odd_error  <= 1'b0;
         end else if (rx_valid) begin

@@ -22,11 +22,11 @@ module rd_unpack (
     output logic        out_valid,
     output logic [15:0] out_word,
     output logic        out_last,
-    output logic [4:0]  words_seen,
     output logic        burst_done
 );
 
     logic [4:0]  remaining;
+    logic        started;
     logic [1:0]  take;
     logic        seen_odd;
     logic        first_odd;
@@ -43,9 +43,10 @@ module rd_unpack (
     logic [16:0] shift2;
     logic [15:0] shift1;
 
-    assign remaining  = burst_words - words_seen;
-    assign seen_odd   = words_seen[0];
-    assign burst_done = (words_seen == burst_words);
+    // The burst counts down from its length, so its parity so far is the
+    // difference of the two low bits.
+    assign seen_odd   = remaining[0] ^ burst_words[0];
+    assign burst_done = (remaining == 5'd0);
 
     // ========================================================================
     // Words taken this cycle
@@ -61,7 +62,7 @@ module rd_unpack (
 
     // Burst word 0 may sit at an odd FIFO address, so the FIFO's halves are
     // swapped into the burst's own even and odd words. start must be the
-    // FIFO's flush, so that the head address and words_seen step together.
+    // FIFO's flush, so that the head address and the count step together.
     assign first_odd = head_odd ^ seen_odd;
     assign next_even = first_odd ? word_odd  : word_even;
     assign next_odd  = first_odd ? word_even : word_odd;
@@ -77,7 +78,7 @@ module rd_unpack (
     // m is bits 8-k to 23-k of words 2m, 2m+1 and 2m+2. That window is
     // fixed for the burst and complete in the cycle that takes word 2m+2.
     // Word 2m+1 may come in the same cycle.
-    assign word_ready = take_even && (words_seen != 5'd0);
+    assign word_ready = take_even && started;
 
     // The word is the burst's last when no later even word is in the burst.
     assign word_last  = seen_odd ? (remaining <= 5'd3) : (remaining <= 5'd2);
@@ -106,16 +107,19 @@ module rd_unpack (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            even_word  <= '0;
-            odd_word   <= '0;
-            words_seen <= '0;
-            out_valid  <= 1'b0;
+            even_word <= '0;
+            odd_word  <= '0;
+            remaining <= '0;
+            started   <= 1'b0;
+            out_valid <= 1'b0;
         end else if (start) begin
-            words_seen <= '0;
-            out_valid  <= 1'b0;
+            remaining <= burst_words;
+            started   <= 1'b0;
+            out_valid <= 1'b0;
         end else begin
-            words_seen <= words_seen + 5'(take);
-            out_valid  <= word_ready;
+            remaining <= remaining - 5'(take);
+            started   <= started || (take != 2'd0);
+            out_valid <= word_ready;
             if (take_even) even_word <= next_even;
             if (take_odd)  odd_word  <= next_odd;
         end

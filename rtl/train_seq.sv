@@ -57,6 +57,7 @@ module train_seq (
 
     // read path of the eight pins
     output logic             read_start,
+    output logic             columns_keep,
     output logic             user_reading,
     output logic [7:0][2:0]  read_slip,
     output logic [4:0]       burst_words,
@@ -64,7 +65,6 @@ module train_seq (
     input  logic [7:0][7:0]  slip_error,
     input  logic [7:0]       even_error,
     input  logic [7:0]       odd_error,
-    input  logic [7:0][4:0]  words_seen,
     input  logic [7:0]       burst_done,
 
     // results and status
@@ -300,7 +300,7 @@ module train_seq (
     // checker saw no error.
     always_comb begin
         for (int pin = 0; pin < 8; pin++) begin
-            words_ok[pin]     = burst_done[pin] && (words_seen[pin] == burst_words);
+            words_ok[pin]     = burst_done[pin];
             column_ok[pin]    = words_ok[pin] ? ~slip_error[pin] : 8'd0;
             any_column[pin]   = |column_ok[pin];
             aligned_ok[pin]   = column_ok[pin][0];
@@ -349,9 +349,7 @@ module train_seq (
     // ========================================================================
 
     logic [1:0]       pattern_step;
-    logic [7:0][2:0]  sweep_slip;
     logic [7:0]       sweep_hit;
-    logic [7:0]       sweep_column;
     logic [2:0]       gate_attempt;
     logic [15:0]      pending;
 
@@ -386,11 +384,11 @@ module train_seq (
     assign guard        = (window_width >= 7'd8) ? 6'(window_width >> 2) : 6'd2;
     assign half_guard   = (guard >> 1);
 
-    // Walking-1 repeats only every 8 bits, so it passes at one slip at most,
-    // and the other two patterns are scored at that slip alone.
-    always_comb begin
-        for (int pin = 0; pin < 8; pin++) sweep_column[pin] = column_ok[pin][sweep_slip[pin]];
-    end
+    // The checkers keep their slip columns over the three patterns of a
+    // code, so a pin passes where one slip passes all three. Walking-1
+    // repeats only every 8 bits and passes at one slip at most, so that is
+    // its own slip.
+    assign columns_keep = (state == S_SWEEP_WAIT) && (pattern_step != WALK_ONE);
 
     always_comb begin
         gate_pass_now = &any_column;
@@ -585,7 +583,6 @@ module train_seq (
 
             code               <= '0;
             pattern_step       <= '0;
-            sweep_slip         <= '0;
             sweep_hit          <= '0;
             sweep_step         <= 1'b0;
             sweep_clear        <= 1'b0;
@@ -915,7 +912,7 @@ module train_seq (
                     S_SWEEP_WAIT: if (read_done) begin
                         if (pattern_step == ALTERNATE) begin
                             for (int pin = 0; pin < 8; pin++) begin
-                                sweep_pass[pin] <= sweep_hit[pin] && sweep_column[pin];
+                                sweep_pass[pin] <= sweep_hit[pin] && any_column[pin];
                             end
                             sweep_code   <= code[5:0];
                             sweep_valid  <= 1'b1;
@@ -930,12 +927,8 @@ module train_seq (
                             end
                         end else begin
                             for (int pin = 0; pin < 8; pin++) begin
-                                if (pattern_step == WALK_ONE) begin
-                                    sweep_slip[pin] <= first_column[pin];
-                                    sweep_hit[pin]  <= any_column[pin];
-                                end else begin
-                                    sweep_hit[pin]  <= sweep_hit[pin] && sweep_column[pin];
-                                end
+                                sweep_hit[pin] <= words_ok[pin] &&
+                                                  (sweep_hit[pin] || pattern_step == WALK_ONE);
                             end
                             pattern_step <= pattern_step + 2'd1;
                             state        <= S_SWEEP;

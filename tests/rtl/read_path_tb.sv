@@ -32,8 +32,9 @@ module read_path_tb;
     logic        out_valid;
     logic [15:0] out_word;
     logic        out_last;
-    logic [4:0]  words_seen;
     logic        burst_done;
+    logic        keep;
+    logic [7:0]  kept_columns;
     logic [7:0]  slip_error;
     logic        even_error;
     logic        odd_error;
@@ -51,7 +52,7 @@ module read_path_tb;
     rd_unpack unpack (
         .clk, .rst_n, .start, .slip, .burst_words,
         .level, .head_odd, .word_even, .word_odd, .pop,
-        .out_valid, .out_word, .out_last, .words_seen, .burst_done
+        .out_valid, .out_word, .out_last, .burst_done
     );
 
     prbs7_gen patterns (
@@ -62,7 +63,7 @@ module read_path_tb;
 
     prbs7 #(.PIN(PIN)) pattern_unit (
         .clk, .rst_n, .pattern,
-        .chk_load(start), .rx_valid(out_valid), .rx_word(out_word), .rx_last(out_last),
+        .chk_load(start), .chk_keep(keep), .rx_valid(out_valid), .rx_word(out_word), .rx_last(out_last),
         .slip_odd(slip[0]),
         .slip_error, .even_error, .odd_error
     );
@@ -224,8 +225,7 @@ module read_path_tb;
         end
         check({name, ": words from bit 0"}, same,
               $sformatf("%0d words, %0d wanted", got_count, wanted));
-        check({name, ": all words seen"}, words_seen == 5'(count),
-              $sformatf("words_seen %0d", words_seen));
+        check({name, ": all words seen"}, burst_done === 1'b1, "burst not done");
         check({name, ": done with the last word"},
               done_cycle >= 0 && done_cycle == last_valid_cycle && extra_valid == 0,
               $sformatf("done in cycle %0d, last word in %0d", done_cycle, last_valid_cycle));
@@ -247,8 +247,8 @@ module read_path_tb;
         string       name;
 
         bits = (count == 3) ? 16 : 8 * (count - 1);
-        name = $sformatf("%0d words, pattern at slip %0d, unpacked at %0d, %0d errors",
-                         count, true_slip, unpack_slip, errors);
+        name = $sformatf("%0d words, pattern at slip %0d, unpacked at %0d, %0d errors%s",
+                         count, true_slip, unpack_slip, errors, keep ? ", columns kept" : "");
         for (int n = 0; n < 256; n++) stream[n] = (n + true_slip < 256) ? pattern_bits[n + true_slip] : 1'b0;
         for (int e = 0; e < errors; e++) begin
             int n;
@@ -260,7 +260,7 @@ module read_path_tb;
         period_ns     = 5.0;
         read_burst(count, unpack_slip, 25);
 
-        expected      = '0;
+        expected      = keep ? kept_columns : '0;
         expected_even = 1'b0;
         expected_odd  = 1'b0;
         for (int k = 0; k < 8; k++) begin
@@ -276,6 +276,7 @@ module read_path_tb;
         end
         check({name, ": slip columns"}, slip_error === expected,
               $sformatf("got %b, expected %b", slip_error, expected));
+        kept_columns = expected;
         check({name, ": even and odd slicers"},
               even_error === expected_even && odd_error === expected_odd,
               $sformatf("got %b%b, expected %b%b", even_error, odd_error,
@@ -292,6 +293,8 @@ module read_path_tb;
         cases       = 0;
         rst_n       = 1'b0;
         start       = 1'b0;
+        keep        = 1'b0;
+        kept_columns = '0;
         slip        = '0;
         burst_words = 5'd19;
         pattern     = 2'd3;
@@ -300,7 +303,7 @@ module read_path_tb;
         word_count  = 0;
         repeat (3) @(negedge clk);
         cases++;
-        if ((^{out_valid, out_word, words_seen, slip_error, even_error, odd_error,
+        if ((^{out_valid, out_word, burst_done, slip_error, even_error, odd_error,
                overflow, level, word_even, word_odd}) === 1'bx) begin
             failures++;
             $display("FAIL unknown output in reset");
@@ -332,6 +335,23 @@ module read_path_tb;
             for (int trial = 0; trial < 16; trial++) begin
                 column_case((trial % 4 == 0) ? 3 : 19, (trial * 3) % 8, trial % 8, trial % 3);
             end
+        end
+
+        // Columns kept over the sweep's three patterns: walking-1 framed at
+        // one slip, then walking-0 and 1010 at the same or another slip.
+        for (int trial = 0; trial < 12; trial++) begin
+            pattern = 2'd0;
+            read_pattern();
+            keep = 1'b0;
+            column_case(19, trial % 8, 0, (trial / 8) % 2);
+            keep = 1'b1;
+            for (int kind = 1; kind < 3; kind++) begin
+                pattern = 2'(kind);
+                read_pattern();
+                column_case(19, (trial % 3 == 2) ? (trial + kind) % 8 : trial % 8, 0,
+                            (trial % 4 == 3) ? 1 : 0);
+            end
+            keep = 1'b0;
         end
         pattern = 2'd3;
 
