@@ -358,8 +358,6 @@ module train_seq (
     logic             gate_found;
     logic [3:0]       gate_run_start;
     logic [3:0]       gate_run_end;
-    logic [7:0][2:0]  gate_run_slip;
-    logic [7:0][2:0]  gate_slip_now;
     logic             gate_pass_now;
 
     // Vref and trim
@@ -387,12 +385,13 @@ module train_seq (
     // The checkers keep their slip columns over the three patterns of a
     // code, so a pin passes where one slip passes all three. Walking-1
     // repeats only every 8 bits and passes at one slip at most, so that is
-    // its own slip.
-    assign columns_keep = (state == S_SWEEP_WAIT) && (pattern_step != WALK_ONE);
+    // its own slip. The gate search keeps them along a run of passing codes,
+    // and a PRBS burst also passes at one slip at most.
+    assign columns_keep = ((state == S_SWEEP_WAIT) && (pattern_step != WALK_ONE)) ||
+                          ((state == S_GATE_WAIT) && gate_prev_pass);
 
     always_comb begin
         gate_pass_now = &any_column;
-        for (int pin = 0; pin < 8; pin++) gate_slip_now[pin] = first_column[pin];
     end
 
     always_comb begin
@@ -599,7 +598,6 @@ module train_seq (
             gate_found         <= 1'b0;
             gate_run_start     <= '0;
             gate_run_end       <= '0;
-            gate_run_slip      <= '0;
             vref_last          <= 1'b0;
             vref_prev          <= '0;
             trim_low_park      <= 1'b0;
@@ -851,17 +849,20 @@ module train_seq (
                     // static preamble can pass one false edge, which frames the
                     // burst a bit earlier, so the latest run of codes with one
                     // framing is taken, and at most its last four codes.
+                    // Inside a run the checkers keep their columns, so a pass
+                    // means every pin is framed as at the run's first code.
+                    // A run that breaks is followed by a read of the same code
+                    // alone, which may start a run of another framing.
                     S_GATE_WAIT: if (read_done) begin
                         gate_prev_pass <= gate_pass_now;
                         if (gate_pass_now) begin
                             gate_found   <= 1'b1;
                             gate_run_end <= code[3:0];
-                            if (!gate_prev_pass || gate_slip_now != gate_run_slip) begin
-                                gate_run_start <= code[3:0];
-                                gate_run_slip  <= gate_slip_now;
-                            end
+                            if (!gate_prev_pass) gate_run_start <= code[3:0];
                         end
-                        if (code == 7'd15) begin
+                        if (gate_prev_pass && !gate_pass_now) begin
+                            state <= S_GATE;
+                        end else if (code == 7'd15) begin
                             state <= S_GATE_END;
                         end else begin
                             code  <= code + 7'd1;
