@@ -7,10 +7,11 @@
 module rd_fifo #(
     parameter int DEPTH_LOG2 = 3
 ) (
-    // strobe domain, one word a rising edge
+    // strobe domain, one word a rising edge, slip steady during a burst
     input  logic                rclk,
     input  logic                rclk_rst_n,
     input  logic [7:0]          wdata,
+    input  logic [2:0]          slip,
 
     // clk domain, up to two words a cycle
     input  logic                clk,
@@ -53,13 +54,31 @@ module rd_fifo #(
         end
     end
 
+    // Slip
+    // Each word is stored as the burst byte that ends in it. At slip k that
+    // is the last k samples of the word before and the first 8 - k of this
+    // one, so the first word of a burst, which holds the preamble, gives a
+    // byte that the reader drops.
+    logic [7:0]  previous;
+    logic [14:0] joined;
+    logic [10:0] shift4;
+    logic [8:0]  shift2;
+    logic [7:0]  slipped;
+
+    assign joined  = {wdata, previous[7:1]};
+    assign shift4  = slip[2] ? joined[10:0] : joined[14:4];
+    assign shift2  = slip[1] ? shift4[8:0]  : shift4[10:2];
+    assign slipped = slip[0] ? shift2[7:0]  : shift2[8:1];
+
     // The words are reset too, because a flop without reset costs the
     // routed block a tie cell each.
     always_ff @(posedge rclk or negedge rclk_rst_n) begin
         if (!rclk_rst_n) begin
+            previous <= '0;
             for (int word = 0; word < DEPTH; word++) memory[word] <= '0;
         end else begin
-            memory[write_bin[DEPTH_LOG2-1:0]] <= wdata;
+            previous <= wdata;
+            memory[write_bin[DEPTH_LOG2-1:0]] <= slipped;
         end
     end
 

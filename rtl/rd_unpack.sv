@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// rd_unpack.sv : preamble drop, bit slip and 8 to 16 of one pin
+// rd_unpack.sv : preamble drop and 8 to 16 of one pin
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -8,10 +8,9 @@ module rd_unpack (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic [2:0]  slip,
     input  logic [4:0]  burst_words,
 
-    // FIFO side
+    // FIFO side, words already slipped
     input  logic [3:0]  level,
     input  logic        head_odd,
     input  logic [7:0]  word_even,
@@ -36,12 +35,7 @@ module rd_unpack (
     logic        word_last;
     logic [7:0]  next_even;
     logic [7:0]  next_odd;
-    logic [7:0]  even_word;
     logic [7:0]  odd_word;
-    logic [22:0] source;
-    logic [18:0] shift4;
-    logic [16:0] shift2;
-    logic [15:0] shift1;
 
     // The burst counts down from its length, so its parity so far is the
     // difference of the two low bits.
@@ -70,44 +64,31 @@ module rd_unpack (
     assign take_odd  = seen_odd ? (take != 2'd0) : (take == 2'd2);
 
     // ========================================================================
-    // Output window
+    // Output words
     // ========================================================================
 
-    // The first word of a burst holds the preamble samples. At slip k its
-    // last k samples are already bits 0 to k-1 of the burst, so output word
-    // m is bits 8-k to 23-k of words 2m, 2m+1 and 2m+2. That window is
-    // fixed for the burst and complete in the cycle that takes word 2m+2.
-    // Word 2m+1 may come in the same cycle.
+    // Burst word n holds burst byte n - 1, and word 0 is dropped, so output
+    // word m is words 2m+1 and 2m+2. It is complete in the cycle that takes
+    // word 2m+2, and word 2m+1 may come in the same cycle.
     assign word_ready = take_even && started;
 
     // The word is the burst's last when no later even word is in the burst.
     assign word_last  = seen_odd ? (remaining <= 5'd3) : (remaining <= 5'd2);
-    assign source     = {next_even, seen_odd ? next_odd : odd_word, even_word[7:1]};
 
-    // The window starts 7 - k bits into the source.
-    assign shift4 = slip[2] ? source[18:0] : source[22:4];
-    assign shift2 = slip[1] ? shift4[16:0] : shift4[18:2];
-    assign shift1 = slip[0] ? shift2[15:0] : shift2[16:1];
-
-    // ========================================================================
-    // Word registers
-    // ========================================================================
-
-    // out_word and out_last follow the window in every cycle and are only
+    // out_word and out_last follow the FIFO in every cycle and are only
     // meaningful with out_valid.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             out_word <= '0;
             out_last <= 1'b0;
         end else begin
-            out_word <= shift1;
+            out_word <= {next_even, seen_odd ? next_odd : odd_word};
             out_last <= word_last;
         end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            even_word <= '0;
             odd_word  <= '0;
             remaining <= '0;
             started   <= 1'b0;
@@ -120,8 +101,7 @@ module rd_unpack (
             remaining <= remaining - 5'(take);
             started   <= started || (take != 2'd0);
             out_valid <= word_ready;
-            if (take_even) even_word <= next_even;
-            if (take_odd)  odd_word  <= next_odd;
+            if (take_odd) odd_word <= next_odd;
         end
     end
 

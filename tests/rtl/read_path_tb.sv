@@ -44,13 +44,13 @@ module read_path_tb;
     // ========================================================================
 
     rd_fifo fifo (
-        .rclk, .rclk_rst_n(rst_n), .wdata(read_data),
+        .rclk, .rclk_rst_n(rst_n), .wdata(read_data), .slip,
         .clk, .rst_n, .flush(start), .pop,
         .head_odd, .rdata_even(word_even), .rdata_odd(word_odd), .level, .overflow
     );
 
     rd_unpack unpack (
-        .clk, .rst_n, .start, .slip, .burst_words,
+        .clk, .rst_n, .start, .burst_words,
         .level, .head_odd, .word_even, .word_odd, .pop,
         .out_valid, .out_word, .out_last, .burst_done
     );
