@@ -281,22 +281,27 @@ module phy_byte #(
     // Pins
     // ========================================================================
 
-    // The slips reach the FIFOs' write sides through wclk registers, so they
-    // cross to rclk as the synchronised reset does. They change only
-    // between bursts, well before the next burst's first strobe edge.
+    // The slips and the burst toggle reach the FIFOs' write sides from wclk
+    // registers, so they cross to rclk as the synchronised reset does. They
+    // change only between bursts, while rclk is still, and well before the
+    // next burst's first strobe edge.
     logic [7:0][2:0] strobe_slip;
+    logic            burst_toggle;
 
     always_ff @(posedge wclk or negedge wclk_rst_n) begin
-        if (!wclk_rst_n) strobe_slip <= '0;
-        else             strobe_slip <= read_slip;
+        if (!wclk_rst_n) begin
+            strobe_slip  <= '0;
+            burst_toggle <= 1'b0;
+        end else begin
+            strobe_slip  <= read_slip;
+            if (gate_request) burst_toggle <= !burst_toggle;
+        end
     end
 
     for (genvar pin = 0; pin < 8; pin++) begin : lane
-        logic        head_odd;
-        logic [7:0]  word_even;
-        logic [7:0]  word_odd;
-        logic [3:0]  level;
-        logic [1:0]  pop;
+        logic [15:0] pair;
+        logic [2:0]  level;
+        logic        pop;
         logic        last_word;
 
         prbs7 #(.PIN(pin)) pattern_unit (
@@ -310,15 +315,14 @@ module phy_byte #(
 
         rd_fifo fifo (
             .rclk(rclk[pin]), .rclk_rst_n(wclk_rst_n), .wdata(read_data[pin]),
-            .slip(strobe_slip[pin]),
+            .slip(strobe_slip[pin]), .burst_toggle,
             .clk, .rst_n(wclk_rst_n), .flush(read_start), .pop,
-            .head_odd, .rdata_even(word_even), .rdata_odd(word_odd), .level,
-            .overflow(overflow[pin])
+            .rdata(pair), .level, .overflow(overflow[pin])
         );
 
         rd_unpack unpack (
             .clk, .rst_n(wclk_rst_n), .start(read_start), .burst_words,
-            .level, .head_odd, .word_even, .word_odd, .pop,
+            .level, .pair, .pop,
             .out_valid(unpack_valid[pin]), .out_word(user_read_data[pin]), .out_last(last_word),
             .burst_done(burst_done[pin])
         );

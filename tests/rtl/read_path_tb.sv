@@ -23,11 +23,10 @@ module read_path_tb;
     logic [7:0][7:0] gen_bytes;
     logic [63:0]     gen_flat;
 
-    logic        head_odd;
-    logic [7:0]  word_even;
-    logic [7:0]  word_odd;
-    logic [3:0]  level;
-    logic [1:0]  pop;
+    logic [15:0] pair;
+    logic [2:0]  level;
+    logic        pop;
+    logic        burst_toggle;
     logic        overflow;
     logic        out_valid;
     logic [15:0] out_word;
@@ -44,14 +43,13 @@ module read_path_tb;
     // ========================================================================
 
     rd_fifo fifo (
-        .rclk, .rclk_rst_n(rst_n), .wdata(read_data), .slip,
-        .clk, .rst_n, .flush(start), .pop,
-        .head_odd, .rdata_even(word_even), .rdata_odd(word_odd), .level, .overflow
+        .rclk, .rclk_rst_n(rst_n), .wdata(read_data), .slip, .burst_toggle,
+        .clk, .rst_n, .flush(start), .pop, .rdata(pair), .level, .overflow
     );
 
     rd_unpack unpack (
         .clk, .rst_n, .start, .burst_words,
-        .level, .head_odd, .word_even, .word_odd, .pop,
+        .level, .pair, .pop,
         .out_valid, .out_word, .out_last, .burst_done
     );
 
@@ -166,8 +164,9 @@ module read_path_tb;
     int          extra_valid;
 
     task automatic read_burst(int count, int unpack_slip, int gap_ns);
-        burst_words = 5'(count);
-        slip        = 3'(unpack_slip);
+        burst_words  = 5'(count);
+        slip         = 3'(unpack_slip);
+        burst_toggle = !burst_toggle;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
 
@@ -293,6 +292,7 @@ module read_path_tb;
         cases       = 0;
         rst_n       = 1'b0;
         start       = 1'b0;
+        burst_toggle = 1'b0;
         keep        = 1'b0;
         kept_columns = '0;
         slip        = '0;
@@ -304,7 +304,7 @@ module read_path_tb;
         repeat (3) @(negedge clk);
         cases++;
         if ((^{out_valid, out_word, burst_done, slip_error, even_error, odd_error,
-               overflow, level, word_even, word_odd}) === 1'bx) begin
+               overflow, level, pair}) === 1'bx) begin
             failures++;
             $display("FAIL unknown output in reset");
         end
@@ -368,16 +368,23 @@ module read_path_tb;
         read_burst(19, 0, 25);
         check("rclk at 5 ns after it: overflow cleared", overflow === 1'b0, "overflow set");
 
-        // words beyond a short burst stay in the FIFO, and a level above 4 sets the flag
+        // Pairs beyond a short burst stay in the FIFO, and a level above 2
+        // pairs sets the flag. The byte of an even word count waits for its
+        // pair and is not counted.
         make_words(7, 0);
         first_edge_ns = 2.0;
         read_burst(3, 0, 25);
-        check("7 words into a short burst: level 4, overflow clear", overflow === 1'b0 && level == 4'd4,
+        check("7 words into a short burst: level 2, overflow clear", overflow === 1'b0 && level == 3'd2,
               $sformatf("overflow %b, level %0d", overflow, level));
         make_words(8, 0);
         first_edge_ns = 2.0;
         read_burst(3, 0, 25);
-        check("8 words into a short burst: level 5, overflow set", overflow === 1'b1 && level == 4'd5,
+        check("8 words into a short burst: level 2, overflow clear", overflow === 1'b0 && level == 3'd2,
+              $sformatf("overflow %b, level %0d", overflow, level));
+        make_words(9, 0);
+        first_edge_ns = 2.0;
+        read_burst(3, 0, 25);
+        check("9 words into a short burst: level 3, overflow set", overflow === 1'b1 && level == 3'd3,
               $sformatf("overflow %b, level %0d", overflow, level));
         make_words(12, 0);
         first_edge_ns = 2.0;
