@@ -281,19 +281,30 @@ module phy_byte #(
     // Pins
     // ========================================================================
 
-    // The slips and the burst toggle reach the FIFOs' write sides from wclk
-    // registers, so they cross to rclk as the synchronised reset does. They
-    // change only between bursts, while rclk is still, and well before the
-    // next burst's first strobe edge.
+    // The slips, the checkers' settings and the burst toggle reach the
+    // strobe domains from wclk registers, so they cross to rclk as the
+    // synchronised reset does. They change only between bursts, while rclk
+    // is still, and well before the next burst's first strobe edge. The
+    // checkers' results cross back through the FIFO's own bound and are
+    // read only once the burst's last pair has crossed.
     logic [7:0][2:0] strobe_slip;
+    logic [1:0]      strobe_pattern;
+    logic            strobe_keep;
+    logic [4:0]      strobe_words;
     logic            burst_toggle;
 
     always_ff @(posedge wclk or negedge wclk_rst_n) begin
         if (!wclk_rst_n) begin
-            strobe_slip  <= '0;
-            burst_toggle <= 1'b0;
+            strobe_slip    <= '0;
+            strobe_pattern <= '0;
+            strobe_keep    <= 1'b0;
+            strobe_words   <= '0;
+            burst_toggle   <= 1'b0;
         end else begin
-            strobe_slip  <= read_slip;
+            strobe_slip    <= read_slip;
+            strobe_pattern <= pattern;
+            strobe_keep    <= columns_keep;
+            strobe_words   <= burst_words;
             if (gate_request) burst_toggle <= !burst_toggle;
         end
     end
@@ -302,13 +313,14 @@ module phy_byte #(
         logic [15:0] pair;
         logic [2:0]  level;
         logic        pop;
-        logic        last_word;
+        logic        first_word;
+        logic [7:0]  burst_byte;
+        logic [7:0]  byte_before;
 
         prbs7 #(.PIN(pin)) pattern_unit (
-            .clk, .rst_n(wclk_rst_n), .pattern,
-            .chk_load(read_start), .chk_keep(columns_keep),
-            .rx_valid(unpack_valid[pin]), .rx_word(user_read_data[pin]), .rx_last(last_word),
-            .slip_odd(read_slip[pin][0]),
+            .rclk(rclk[pin]), .rclk_rst_n(wclk_rst_n), .pattern(strobe_pattern),
+            .keep(strobe_keep), .slip_odd(strobe_slip[pin][0]), .burst_words(strobe_words),
+            .first(first_word), .rx_byte(burst_byte), .rx_before(byte_before),
             .slip_error(slip_error[pin]), .even_error(even_error[pin]),
             .odd_error(odd_error[pin])
         );
@@ -316,6 +328,7 @@ module phy_byte #(
         rd_fifo fifo (
             .rclk(rclk[pin]), .rclk_rst_n(wclk_rst_n), .wdata(read_data[pin]),
             .slip(strobe_slip[pin]), .burst_toggle,
+            .first_word, .slipped(burst_byte), .low_byte(byte_before),
             .clk, .rst_n(wclk_rst_n), .flush(read_start), .pop,
             .rdata(pair), .level, .overflow(overflow[pin])
         );
@@ -323,7 +336,7 @@ module phy_byte #(
         rd_unpack unpack (
             .clk, .rst_n(wclk_rst_n), .start(read_start), .burst_words,
             .level, .pair, .pop,
-            .out_valid(unpack_valid[pin]), .out_word(user_read_data[pin]), .out_last(last_word),
+            .out_valid(unpack_valid[pin]), .out_word(user_read_data[pin]),
             .burst_done(burst_done[pin])
         );
     end

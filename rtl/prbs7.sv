@@ -7,18 +7,19 @@
 module prbs7 #(
     parameter int PIN = 0
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
+    // strobe domain, settings steady while a burst is written
+    input  logic        rclk,
+    input  logic        rclk_rst_n,
     input  logic [1:0]  pattern,
-
-    // checker against burst bits shifted by 0 to 7, the columns kept over
-    // reads while chk_keep is high at the load
-    input  logic        chk_load,
-    input  logic        chk_keep,
-    input  logic        rx_valid,
-    input  logic [15:0] rx_word,
-    input  logic        rx_last,
+    input  logic        keep,
     input  logic        slip_odd,
+    input  logic [4:0]  burst_words,
+
+    // burst bytes from the FIFO's write side, one a strobe edge, and the
+    // checker's results against the burst shifted by 0 to 7 bits
+    input  logic        first,
+    input  logic [7:0]  rx_byte,
+    input  logic [7:0]  rx_before,
     output logic [7:0]  slip_error,
     output logic        even_error,
     output logic        odd_error
@@ -32,27 +33,35 @@ module prbs7 #(
     localparam logic [6:0] SEED = 7'(8'd127 - 8'(PIN) * 8'd13);
 
     // ========================================================================
-    // Pattern words
+    // Pattern bytes
     // ========================================================================
 
-    function automatic logic [22:0] prbs_step(input logic [6:0] state);
-        logic [6:0]  s;
-        logic [15:0] word;
+    function automatic logic [14:0] prbs_step(input logic [6:0] state);
+        logic [6:0] s;
+        logic [7:0] byte_bits;
         s = state;
-        for (int j = 0; j < 16; j++) begin
-            word[j] = s[6] ^ s[5];
-            s       = {s[5:0], word[j]};
+        for (int j = 0; j < 8; j++) begin
+            byte_bits[j] = s[6] ^ s[5];
+            s            = {s[5:0], byte_bits[j]};
         end
-        return {s, word};
+        return {s, byte_bits};
     endfunction
 
-    // The walking and alternating patterns repeat every 8 bits, so every
-    // 16-bit word of them is the same.
-    function automatic logic [15:0] fixed_word(input logic [1:0] kind);
+    function automatic logic [15:0] first_word(input logic [1:0] kind);
+        logic [6:0]  s;
+        logic [15:0] word;
         case (kind)
             WALK_ONE:  return 16'h0101 << PIN;
             WALK_ZERO: return ~(16'h0101 << PIN);
-            default:   return 16'h5555;
+            ALTERNATE: return 16'h5555;
+            default: begin
+                s = SEED;
+                for (int j = 0; j < 16; j++) begin
+                    word[j] = s[6] ^ s[5];
+                    s       = {s[5:0], word[j]};
+                end
+                return word;
+            end
         endcase
     endfunction
 
@@ -60,87 +69,78 @@ module prbs7 #(
     // Checker
     // ========================================================================
 
-    // Column 0 compares each received word with the pattern word. A column
+    // Column 0 compares each received byte with the pattern byte. A column
     // k above 0 compares received bit i with pattern bit i + k. It checks
-    // the first 8 bits of the burst directly, and every later bit by the
+    // the first byte of the burst directly, and every later bit by the
     // pattern's own recurrence on the received bits, since every shift of
     // the pattern obeys it: bit n equals bits n-6 ^ n-7 of PRBS7, and bit
     // n-8 of the 8-bit patterns. A first wrong bit at i then fails exactly
     // the columns that compare bit i.
-    localparam logic [22:0] FIRST_STEP = prbs_step(SEED);
-
     logic [6:0]  chk_state;
-    logic [22:0] chk_step;
-    logic [15:0] expected;
+    logic [14:0] chk_step;
+    logic [7:0]  expected;
     logic [15:0] first_expected;
-    logic [7:0]  last_bits;
-    logic [23:0] history;
-    logic [15:0] broken;
-    logic        broken_low;
-    logic [15:8] broken_up_to;
-    logic [15:9] broken_from;
+    logic [15:0] history;
+    logic [7:0]  broken;
+    logic [4:0]  left;
     logic        started;
-    logic        first;
-    logic [15:0] mismatch0;
-    logic [15:0] even_bits;
+    logic        active;
+    logic        last;
+    logic [7:0]  mismatch0;
+    logic [7:0]  even_bits;
     logic [7:0]  column_error;
 
-    assign chk_step  = prbs_step(chk_state);
-    assign expected  = (pattern == PRBS) ? chk_step[15:0] : fixed_word(pattern);
-    assign mismatch0 = rx_word ^ expected;
-    assign first     = !started;
+    assign chk_step       = prbs_step(chk_state);
+    assign first_expected = first_word(pattern);
+    assign expected       = (pattern == PRBS) ? chk_step[7:0] : first_expected[7:0];
+    assign mismatch0      = rx_byte ^ expected;
 
-    // The first word's pattern is known from the pattern select alone, so
-    // its slip columns need no state.
-    assign first_expected = (pattern == PRBS) ? FIRST_STEP[15:0] : fixed_word(pattern);
+    // Word 0 of a burst holds the preamble, so a burst of n words has n - 1
+    // bytes, counted down from the first.
+    assign active = (left != 5'd0);
+    assign last   = (left == 5'd1);
 
     // At slip k the even slicer samples burst bits of k's parity.
-    assign even_bits = slip_odd ? 16'hAAAA : 16'h5555;
+    assign even_bits = slip_odd ? 8'hAA : 8'h55;
 
-    // Recurrence over the received bits, from bit 8 of the burst
-    assign history = {rx_word, last_bits};
+    assign history = {rx_byte, rx_before};
 
     always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            broken[i] = rx_word[i] ^ ((pattern == PRBS) ? history[i+2] ^ history[i+1]
+        for (int i = 0; i < 8; i++) begin
+            broken[i] = rx_byte[i] ^ ((pattern == PRBS) ? history[i+2] ^ history[i+1]
                                                         : history[i]);
         end
     end
 
-    // Column k's last k bits of a word are burst bits 16n+16 to 16n+15+k,
-    // which lie in the burst only if word n is not its last.
+    // Column k's last k bits of the burst lie beyond it, so the last byte
+    // leaves them out.
     always_comb begin
-        broken_low      = !first && (|broken[7:0]);
-        broken_up_to[8] = broken_low || broken[8];
-        for (int i = 9; i < 16; i++) broken_up_to[i] = broken_up_to[i-1] || broken[i];
-        broken_from[15] = broken[15];
-        for (int i = 14; i >= 9; i--) broken_from[i] = broken_from[i+1] || broken[i];
-
         column_error[0] = |mismatch0;
         for (int k = 1; k < 8; k++) begin
-            column_error[k] = (first && (rx_word[7:0] != first_expected[k +: 8]))
-                              || broken_up_to[15-k]
-                              || (!rx_last && broken_from[16-k]);
+            if (!started) column_error[k] = (rx_byte != first_expected[k +: 8]);
+            else if (last) column_error[k] = |(broken & (8'hFF >> k));
+            else           column_error[k] = |broken;
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge rclk or negedge rclk_rst_n) begin
+        if (!rclk_rst_n) begin
             chk_state  <= SEED;
-            last_bits  <= '0;
+            left       <= '0;
             started    <= 1'b0;
             slip_error <= '0;
             even_error <= 1'b0;
             odd_error  <= 1'b0;
-        end else if (chk_load) begin
+        end else if (first) begin
             chk_state  <= SEED;
+            left       <= burst_words - 5'd1;
             started    <= 1'b0;
-            if (!chk_keep) slip_error <= '0;
             even_error <= 1'b0;
             odd_error  <= 1'b0;
-        end else if (rx_valid) begin
-            chk_state  <= chk_step[22:16];
-            last_bits  <= rx_word[15:8];
+            if (!keep) slip_error <= '0;
+        end else if (active) begin
+            chk_state  <= chk_step[14:8];
+            left       <= left - 5'd1;
             started    <= 1'b1;
             slip_error <= slip_error | column_error;
             even_error <= even_error | (|(mismatch0 & even_bits));

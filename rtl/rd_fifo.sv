@@ -14,6 +14,9 @@ module rd_fifo #(
     input  logic [7:0]          wdata,
     input  logic [2:0]          slip,
     input  logic                burst_toggle,
+    output logic                first_word,
+    output logic [7:0]          slipped,
+    output logic [7:0]          low_byte,
 
     // clk domain, one pair a cycle
     input  logic                clk,
@@ -47,7 +50,6 @@ module rd_fifo #(
     logic [14:0] joined;
     logic [10:0] shift4;
     logic [8:0]  shift2;
-    logic [7:0]  slipped;
 
     assign joined  = {wdata, previous[7:1]};
     assign shift4  = slip[2] ? joined[10:0] : joined[14:4];
@@ -60,9 +62,7 @@ module rd_fifo #(
     // edge after the burst toggle changes is word 0, because rclk only runs
     // while the gate is open.
     logic       burst_seen;
-    logic       first_word;
     logic       pair_high;
-    logic [7:0] low_byte;
 
     assign first_word = (burst_toggle != burst_seen);
 

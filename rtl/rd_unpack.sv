@@ -18,7 +18,6 @@ module rd_unpack (
     // 16-bit words, burst bit 16n + i at bit i
     output logic        out_valid,
     output logic [15:0] out_word,
-    output logic        out_last,
     output logic        burst_done
 );
 
@@ -29,16 +28,11 @@ module rd_unpack (
     assign burst_done = (remaining == 4'd0);
     assign pop        = !burst_done && (level != 3'd0);
 
-    // out_word and out_last follow the FIFO in every cycle and are only
-    // meaningful with out_valid.
+    // out_word follows the FIFO in every cycle and is only meaningful with
+    // out_valid.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            out_word <= '0;
-            out_last <= 1'b0;
-        end else begin
-            out_word <= pair;
-            out_last <= (remaining == 4'd1);
-        end
+        if (!rst_n) out_word <= '0;
+        else        out_word <= pair;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

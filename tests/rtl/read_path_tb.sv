@@ -30,7 +30,9 @@ module read_path_tb;
     logic        overflow;
     logic        out_valid;
     logic [15:0] out_word;
-    logic        out_last;
+    logic        first_word;
+    logic [7:0]  burst_byte;
+    logic [7:0]  byte_before;
     logic        burst_done;
     logic        keep;
     logic [7:0]  kept_columns;
@@ -44,13 +46,14 @@ module read_path_tb;
 
     rd_fifo fifo (
         .rclk, .rclk_rst_n(rst_n), .wdata(read_data), .slip, .burst_toggle,
+        .first_word, .slipped(burst_byte), .low_byte(byte_before),
         .clk, .rst_n, .flush(start), .pop, .rdata(pair), .level, .overflow
     );
 
     rd_unpack unpack (
         .clk, .rst_n, .start, .burst_words,
         .level, .pair, .pop,
-        .out_valid, .out_word, .out_last, .burst_done
+        .out_valid, .out_word, .burst_done
     );
 
     prbs7_gen patterns (
@@ -60,9 +63,8 @@ module read_path_tb;
     assign gen_flat = gen_bytes;
 
     prbs7 #(.PIN(PIN)) pattern_unit (
-        .clk, .rst_n, .pattern,
-        .chk_load(start), .chk_keep(keep), .rx_valid(out_valid), .rx_word(out_word), .rx_last(out_last),
-        .slip_odd(slip[0]),
+        .rclk, .rclk_rst_n(rst_n), .pattern, .keep, .slip_odd(slip[0]), .burst_words,
+        .first(first_word), .rx_byte(burst_byte), .rx_before(byte_before),
         .slip_error, .even_error, .odd_error
     );
 
