@@ -134,8 +134,9 @@ module phy_byte #(
     logic [5:0]       window_low;
     logic [5:0]       window_high;
     logic [7:0][2:0]  stored_slip;
-    logic [7:0][5:0]  pin_low;
-    logic [7:0][5:0]  pin_high;
+    logic [2:0]       edge_pin;
+    logic [5:0]       pin_low;
+    logic [5:0]       pin_high;
     logic [7:0][5:0]  vref_fail_low;
     logic [7:0][5:0]  vref_fail_high;
     logic [3:0]       gate_code;
@@ -177,7 +178,7 @@ module phy_byte #(
         .overflow(|overflow), .state_code, .error_step, .error_cause, .check_moves,
         .train_cycles, .wake_cycles, .pd_code, .odt_code, .strobe_code, .gate_code,
         .window_low, .window_high, .slip(stored_slip), .vref_code, .trim_even, .trim_odd,
-        .pin_low, .pin_high, .vref_fail_low, .vref_fail_high, .trim_limited,
+        .edge_pin, .pin_low, .pin_high, .vref_fail_low, .vref_fail_high, .trim_limited,
         .sweep_valid, .sweep_code, .sweep_pass
     );
 
@@ -195,7 +196,7 @@ module phy_byte #(
         .read_start, .columns_keep, .user_reading, .read_slip, .burst_words, .burst_bits,
         .slip_error, .even_error, .odd_error, .burst_done,
         .busy, .active, .state_code, .error_step, .error_cause, .retrain_request, .truncated,
-        .stored_slip, .window_low, .window_high, .pin_low, .pin_high,
+        .stored_slip, .window_low, .window_high, .edge_pin, .pin_low, .pin_high,
         .vref_fail_low, .vref_fail_high, .train_cycles, .wake_cycles, .check_moves, .trim_limited,
         .sweep_valid, .sweep_code, .sweep_pass
     );

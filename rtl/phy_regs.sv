@@ -59,8 +59,9 @@ module phy_regs (
     input  logic [7:0][5:0]  vref_code,
     input  logic [7:0][4:0]  trim_even,
     input  logic [7:0][4:0]  trim_odd,
-    input  logic [7:0][5:0]  pin_low,
-    input  logic [7:0][5:0]  pin_high,
+    output logic [2:0]       edge_pin,
+    input  logic [5:0]       pin_low,
+    input  logic [5:0]       pin_high,
     input  logic [7:0][5:0]  vref_fail_low,
     input  logic [7:0][5:0]  vref_fail_high,
     input  logic [15:0]      trim_limited,
@@ -106,6 +107,9 @@ module phy_regs (
                                           paddr[7:5] == PIN_CODES[7:5]);
     assign store_field = paddr[6] ? {2'b01, paddr[4:2]} : {3'b000, paddr[3:2]};
     assign store_data  = pwdata;
+
+    // The window tracker gives the edges of one pin, the one addressed.
+    assign edge_pin = paddr[4:2];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -183,7 +187,7 @@ module phy_regs (
                                   2'b00, vref_code[paddr[4:2]]};
                     end else if (paddr[7:5] == PIN_EDGES[7:5]) begin
                         prdata = {2'b00, vref_fail_high[paddr[4:2]], 2'b00, vref_fail_low[paddr[4:2]],
-                                  2'b00, pin_high[paddr[4:2]], 2'b00, pin_low[paddr[4:2]]};
+                                  2'b00, pin_high, 2'b00, pin_low};
                     end
                 end
             endcase

@@ -78,8 +78,9 @@ module train_seq (
     output logic [7:0][2:0]  stored_slip,
     output logic [5:0]       window_low,
     output logic [5:0]       window_high,
-    output logic [7:0][5:0]  pin_low,
-    output logic [7:0][5:0]  pin_high,
+    input  logic [2:0]       edge_pin,
+    output logic [5:0]       pin_low,
+    output logic [5:0]       pin_high,
     output logic [7:0][5:0]  vref_fail_low,
     output logic [7:0][5:0]  vref_fail_high,
     output logic [15:0]      train_cycles,
@@ -411,6 +412,7 @@ module train_seq (
 
     logic             sweep_step;
     logic             sweep_clear;
+    logic             window_busy;
     logic             whole_found;
     logic             window_found;
     logic [5:0]       chosen_low;
@@ -420,9 +422,9 @@ module train_seq (
     sweep_window window (
         .clk, .rst_n,
         .clear(sweep_clear), .step(sweep_step), .code(sweep_code), .pass(sweep_pass),
-        .found(window_found), .whole(whole_found),
+        .busy(window_busy), .found(window_found), .whole(whole_found),
         .low(chosen_low), .high(chosen_high), .centre(chosen_centre),
-        .pin_low, .pin_high
+        .edge_pin, .pin_low, .pin_high
     );
 
     // ========================================================================
@@ -936,10 +938,11 @@ module train_seq (
                         end
                     end
 
-                    // the tracker takes code 63 in this cycle
+                    // The tracker takes code 63 in this cycle, and its pin ring
+                    // then writes the pins' edges.
                     S_WINDOW_LAST: state <= S_WINDOW_END;
 
-                    S_WINDOW_END: begin
+                    S_WINDOW_END: if (!window_busy) begin
                         if (window_found) state <= S_SLIP;
                         else              fail(AT_STROBE, CAUSE_NONE);
                     end
