@@ -267,7 +267,7 @@ module train_seq (
     logic [7:0]       words_ok;
     logic [7:0]       column_ok [8];
     logic [7:0]       any_column;
-    logic [7:0][2:0]  first_column;
+    logic [7:0][2:0]  slip_column;
     logic [7:0]       aligned_ok;
 
     assign burst_words  = read_short ? SHORT_WORDS : LONG_WORDS;
@@ -298,17 +298,18 @@ module train_seq (
     end
 
     // A pin passes at slip k when all its words came and column k of its
-    // checker saw no error.
+    // checker saw no error. The slip is taken from a PRBS burst, which
+    // passes at one slip at most, so the column needs no priority.
     always_comb begin
         for (int pin = 0; pin < 8; pin++) begin
-            words_ok[pin]     = burst_done[pin];
-            column_ok[pin]    = words_ok[pin] ? ~slip_error[pin] : 8'd0;
-            any_column[pin]   = |column_ok[pin];
-            aligned_ok[pin]   = column_ok[pin][0];
-            first_column[pin] = 3'd0;
-            for (int k = 7; k >= 0; k--) begin
-                if (column_ok[pin][k]) first_column[pin] = 3'(k);
-            end
+            words_ok[pin]    = burst_done[pin];
+            column_ok[pin]   = words_ok[pin] ? ~slip_error[pin] : 8'd0;
+            any_column[pin]  = |column_ok[pin];
+            aligned_ok[pin]  = column_ok[pin][0];
+            slip_column[pin] = {|column_ok[pin][7:4],
+                                |{column_ok[pin][7:6], column_ok[pin][3:2]},
+                                |{column_ok[pin][7], column_ok[pin][5], column_ok[pin][3],
+                                  column_ok[pin][1]}};
         end
     end
 
@@ -961,7 +962,7 @@ module train_seq (
                         if (&any_column) begin
                             stored_strobe  <= chosen_centre;
                             stored_gate    <= trial_gate;
-                            stored_slip    <= first_column;
+                            stored_slip    <= slip_column;
                             window_low     <= chosen_low;
                             window_high    <= chosen_high;
                             truncated      <= !whole_found;
