@@ -282,7 +282,7 @@ module phy_byte #(
     // Pins
     // ========================================================================
 
-    // The slips, the checkers' settings and the burst toggle reach the
+    // The slips, the checkers' settings and the burst reset reach the
     // strobe domains from wclk registers, so they cross to rclk as the
     // synchronised reset does. They change only between bursts, while rclk
     // is still, and well before the next burst's first strobe edge. The
@@ -292,7 +292,7 @@ module phy_byte #(
     logic [1:0]      strobe_pattern;
     logic            strobe_keep;
     logic [4:0]      strobe_words;
-    logic            burst_toggle;
+    logic            burst_rst_n;
 
     always_ff @(posedge wclk or negedge wclk_rst_n) begin
         if (!wclk_rst_n) begin
@@ -300,13 +300,13 @@ module phy_byte #(
             strobe_pattern <= '0;
             strobe_keep    <= 1'b0;
             strobe_words   <= '0;
-            burst_toggle   <= 1'b0;
+            burst_rst_n    <= 1'b0;
         end else begin
             strobe_slip    <= read_slip;
             strobe_pattern <= pattern;
             strobe_keep    <= columns_keep;
             strobe_words   <= burst_words;
-            if (gate_request) burst_toggle <= !burst_toggle;
+            burst_rst_n    <= !(clk_phase && dram_read);
         end
     end
 
@@ -327,8 +327,8 @@ module phy_byte #(
         );
 
         rd_fifo fifo (
-            .rclk(rclk[pin]), .rclk_rst_n(wclk_rst_n), .wdata(read_data[pin]),
-            .slip(strobe_slip[pin]), .burst_toggle,
+            .rclk(rclk[pin]), .rclk_rst_n(wclk_rst_n), .burst_rst_n,
+            .wdata(read_data[pin]), .slip(strobe_slip[pin]),
             .first_word, .slipped(burst_byte), .low_byte(byte_before),
             .clk, .rst_n(wclk_rst_n), .flush(read_start), .pop,
             .rdata(pair), .level, .overflow(overflow[pin])

@@ -7,13 +7,13 @@
 module rd_fifo #(
     parameter int DEPTH_LOG2 = 2
 ) (
-    // strobe domain, one word a rising edge, slip and burst toggle steady
-    // while a burst is written
+    // strobe domain, one word a rising edge, slip steady while a burst is
+    // written, burst_rst_n low once before each burst
     input  logic                rclk,
     input  logic                rclk_rst_n,
+    input  logic                burst_rst_n,
     input  logic [7:0]          wdata,
     input  logic [2:0]          slip,
-    input  logic                burst_toggle,
     output logic                first_word,
     output logic [7:0]          slipped,
     output logic [7:0]          low_byte,
@@ -58,25 +58,29 @@ module rd_fifo #(
 
     // Pairs
     // The first word of a burst holds the preamble, and its byte is dropped.
-    // Burst bytes 2m and 2m+1 (words 2m+1 and 2m+2) form pair m. The first
-    // edge after the burst toggle changes is word 0, because rclk only runs
-    // while the gate is open.
-    logic       burst_seen;
+    // Burst bytes 2m and 2m+1 (words 2m+1 and 2m+2) form pair m. Each read
+    // command clears in_burst while rclk is still, because rclk only runs
+    // while the gate is open, so the next edge is word 0 even when an
+    // earlier read got no burst.
+    logic       in_burst;
     logic       pair_high;
 
-    assign first_word = (burst_toggle != burst_seen);
+    assign first_word = !in_burst;
+
+    always_ff @(posedge rclk or negedge burst_rst_n) begin
+        if (!burst_rst_n) in_burst <= 1'b0;
+        else              in_burst <= 1'b1;
+    end
 
     always_ff @(posedge rclk or negedge rclk_rst_n) begin
         if (!rclk_rst_n) begin
-            previous   <= '0;
-            low_byte   <= '0;
-            burst_seen <= 1'b0;
-            pair_high  <= 1'b0;
+            previous  <= '0;
+            low_byte  <= '0;
+            pair_high <= 1'b0;
         end else begin
-            previous   <= wdata;
-            low_byte   <= slipped;
-            burst_seen <= burst_toggle;
-            pair_high  <= !first_word && !pair_high;
+            previous  <= wdata;
+            low_byte  <= slipped;
+            pair_high <= in_burst && !pair_high;
         end
     end
 

@@ -26,7 +26,7 @@ module read_path_tb;
     logic [15:0] pair;
     logic [2:0]  level;
     logic        pop;
-    logic        burst_toggle;
+    logic        burst_rst_n;
     logic        overflow;
     logic        out_valid;
     logic [15:0] out_word;
@@ -45,7 +45,7 @@ module read_path_tb;
     // ========================================================================
 
     rd_fifo fifo (
-        .rclk, .rclk_rst_n(rst_n), .wdata(read_data), .slip, .burst_toggle,
+        .rclk, .rclk_rst_n(rst_n), .burst_rst_n(burst_rst_n && rst_n), .wdata(read_data), .slip,
         .first_word, .slipped(burst_byte), .low_byte(byte_before),
         .clk, .rst_n, .flush(start), .pop, .rdata(pair), .level, .overflow
     );
@@ -166,10 +166,11 @@ module read_path_tb;
     int          extra_valid;
 
     task automatic read_burst(int count, int unpack_slip, int gap_ns);
-        burst_words  = 5'(count);
-        slip         = 3'(unpack_slip);
-        burst_toggle = !burst_toggle;
+        burst_words = 5'(count);
+        slip        = 3'(unpack_slip);
         @(negedge clk) start = 1'b1;
+        burst_rst_n = 1'b0;
+        #2 burst_rst_n = 1'b1;
         @(negedge clk) start = 1'b0;
 
         got_count        = 0;
@@ -294,7 +295,7 @@ module read_path_tb;
         cases       = 0;
         rst_n       = 1'b0;
         start       = 1'b0;
-        burst_toggle = 1'b0;
+        burst_rst_n = 1'b1;
         keep        = 1'b0;
         kept_columns = '0;
         slip        = '0;
@@ -356,6 +357,19 @@ module read_path_tb;
             keep = 1'b0;
         end
         pattern = 2'd3;
+
+        // Reads that get no burst leave the next burst framed from its own
+        // word 0, with the checker started afresh.
+        make_words(0, 0);
+        read_burst(19, 0, 25);
+        check("read without a burst: no word and not done", got_count == 0 && !burst_done,
+              $sformatf("%0d words, done %b", got_count, burst_done));
+        framing_case(19, 5, 2.3, 5.0);
+        make_words(0, 0);
+        read_burst(3, 0, 25);
+        read_pattern();
+        column_case(19, 6, 0, 1);
+        column_case(3, 2, 0, 0);
 
         // a strobe too fast for clk sets the flag, and the next read clears it
         for (int n = 0; n < 256; n++) stream[n] = 1'($urandom(seed));
