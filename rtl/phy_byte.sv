@@ -291,7 +291,7 @@ module phy_byte #(
     logic [7:0][2:0] strobe_slip;
     logic [1:0]      strobe_pattern;
     logic            strobe_keep;
-    logic [4:0]      strobe_words;
+    logic [4:0]      strobe_bytes;
     logic            burst_rst_n;
 
     always_ff @(posedge wclk or negedge wclk_rst_n) begin
@@ -299,13 +299,13 @@ module phy_byte #(
             strobe_slip    <= '0;
             strobe_pattern <= '0;
             strobe_keep    <= 1'b0;
-            strobe_words   <= '0;
+            strobe_bytes   <= '0;
             burst_rst_n    <= 1'b0;
         end else begin
             strobe_slip    <= read_slip;
             strobe_pattern <= pattern;
             strobe_keep    <= columns_keep;
-            strobe_words   <= burst_words;
+            strobe_bytes   <= burst_words - 5'd1;
             burst_rst_n    <= !(clk_phase && dram_read);
         end
     end
@@ -320,7 +320,7 @@ module phy_byte #(
 
         prbs7 #(.PIN(pin)) pattern_unit (
             .rclk(rclk[pin]), .rclk_rst_n(wclk_rst_n), .pattern(strobe_pattern),
-            .keep(strobe_keep), .slip_odd(strobe_slip[pin][0]), .burst_words(strobe_words),
+            .keep(strobe_keep), .slip_odd(strobe_slip[pin][0]), .burst_bytes(strobe_bytes),
             .first(first_word), .rx_byte(burst_byte), .rx_before(byte_before),
             .slip_error(slip_error[pin]), .even_error(even_error[pin]),
             .odd_error(odd_error[pin])

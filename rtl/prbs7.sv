@@ -13,7 +13,7 @@ module prbs7 #(
     input  logic [1:0]  pattern,
     input  logic        keep,
     input  logic        slip_odd,
-    input  logic [4:0]  burst_words,
+    input  logic [4:0]  burst_bytes,
 
     // burst bytes from the FIFO's write side, one a strobe edge, and the
     // checker's results against the burst shifted by 0 to 7 bits
@@ -95,8 +95,7 @@ module prbs7 #(
     assign expected       = (pattern == PRBS) ? chk_step[7:0] : first_expected[7:0];
     assign mismatch0      = rx_byte ^ expected;
 
-    // Word 0 of a burst holds the preamble, so a burst of n words has n - 1
-    // bytes, counted down from the first.
+    // the burst's bytes, counted down from the first
     assign active = (left != 5'd0);
     assign last   = (left == 5'd1);
 
@@ -133,7 +132,7 @@ module prbs7 #(
             odd_error  <= 1'b0;
         end else if (first) begin
             chk_state  <= SEED;
-            left       <= burst_words - 5'd1;
+            left       <= burst_bytes;
             started    <= 1'b0;
             even_error <= 1'b0;
             odd_error  <= 1'b0;

@@ -67,9 +67,10 @@ module rd_fifo #(
 
     assign first_word = !in_burst;
 
+    // D is burst_rst_n, high at every strobe edge, so no tie cell is needed.
     always_ff @(posedge rclk or negedge burst_rst_n) begin
         if (!burst_rst_n) in_burst <= 1'b0;
-        else              in_burst <= 1'b1;
+        else              in_burst <= burst_rst_n;
     end
 
     always_ff @(posedge rclk or negedge rclk_rst_n) begin

@@ -63,7 +63,8 @@ module read_path_tb;
     assign gen_flat = gen_bytes;
 
     prbs7 #(.PIN(PIN)) pattern_unit (
-        .rclk, .rclk_rst_n(rst_n), .pattern, .keep, .slip_odd(slip[0]), .burst_words,
+        .rclk, .rclk_rst_n(rst_n), .pattern, .keep, .slip_odd(slip[0]),
+        .burst_bytes(burst_words - 5'd1),
         .first(first_word), .rx_byte(burst_byte), .rx_before(byte_before),
         .slip_error, .even_error, .odd_error
     );
