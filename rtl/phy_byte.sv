@@ -134,8 +134,9 @@ module phy_byte #(
     logic [5:0]       window_low;
     logic [5:0]       window_high;
     logic [7:0][2:0]  stored_slip;
-    logic [7:0][5:0]  pin_low;
-    logic [7:0][5:0]  pin_high;
+    logic [2:0]       edge_pin;
+    logic [5:0]       pin_low;
+    logic [5:0]       pin_high;
     logic [7:0][5:0]  vref_fail_low;
     logic [7:0][5:0]  vref_fail_high;
     logic [3:0]       gate_code;
@@ -152,6 +153,7 @@ module phy_byte #(
     logic             pattern_next;
     logic             train_write;
     logic             read_start;
+    logic             columns_keep;
     logic             user_reading;
     logic [7:0]       unpack_valid;
     logic [7:0][2:0]  read_slip;
@@ -160,7 +162,6 @@ module phy_byte #(
     logic [7:0][7:0]  slip_error;
     logic [7:0]       even_error;
     logic [7:0]       odd_error;
-    logic [7:0][4:0]  words_seen;
     logic [7:0]       burst_done;
     logic [7:0]       overflow;
     logic [7:0][7:0]  pattern_byte;
@@ -177,7 +178,7 @@ module phy_byte #(
         .overflow(|overflow), .state_code, .error_step, .error_cause, .check_moves,
         .train_cycles, .wake_cycles, .pd_code, .odt_code, .strobe_code, .gate_code,
         .window_low, .window_high, .slip(stored_slip), .vref_code, .trim_even, .trim_odd,
-        .pin_low, .pin_high, .vref_fail_low, .vref_fail_high, .trim_limited,
+        .edge_pin, .pin_low, .pin_high, .vref_fail_low, .vref_fail_high, .trim_limited,
         .sweep_valid, .sweep_code, .sweep_pass
     );
 
@@ -192,10 +193,10 @@ module phy_byte #(
         .rx_en,
         .dram_write, .dram_read, .dram_address, .dram_short,
         .pattern, .pattern_load, .pattern_next, .write_valid(train_write),
-        .read_start, .user_reading, .read_slip, .burst_words, .burst_bits,
-        .slip_error, .even_error, .odd_error, .words_seen, .burst_done,
+        .read_start, .columns_keep, .user_reading, .read_slip, .burst_words, .burst_bits,
+        .slip_error, .even_error, .odd_error, .burst_done,
         .busy, .active, .state_code, .error_step, .error_cause, .retrain_request, .truncated,
-        .stored_slip, .window_low, .window_high, .pin_low, .pin_high,
+        .stored_slip, .window_low, .window_high, .edge_pin, .pin_low, .pin_high,
         .vref_fail_low, .vref_fail_high, .train_cycles, .wake_cycles, .check_moves, .trim_limited,
         .sweep_valid, .sweep_code, .sweep_pass
     );
@@ -281,36 +282,63 @@ module phy_byte #(
     // Pins
     // ========================================================================
 
+    // The slips, the checkers' settings and the burst reset reach the
+    // strobe domains from wclk registers, so they cross to rclk as the
+    // synchronised reset does. They change only between bursts, while rclk
+    // is still, and well before the next burst's first strobe edge. The
+    // checkers' results cross back through the FIFO's own bound and are
+    // read only once the burst's last pair has crossed.
+    logic [7:0][2:0] strobe_slip;
+    logic [1:0]      strobe_pattern;
+    logic            strobe_keep;
+    logic [4:0]      strobe_bytes;
+    logic            burst_rst_n;
+
+    always_ff @(posedge wclk or negedge wclk_rst_n) begin
+        if (!wclk_rst_n) begin
+            strobe_slip    <= '0;
+            strobe_pattern <= '0;
+            strobe_keep    <= 1'b0;
+            strobe_bytes   <= '0;
+            burst_rst_n    <= 1'b0;
+        end else begin
+            strobe_slip    <= read_slip;
+            strobe_pattern <= pattern;
+            strobe_keep    <= columns_keep;
+            strobe_bytes   <= burst_words - 5'd1;
+            burst_rst_n    <= !(clk_phase && dram_read);
+        end
+    end
+
     for (genvar pin = 0; pin < 8; pin++) begin : lane
-        logic        head_odd;
-        logic [7:0]  word_even;
-        logic [7:0]  word_odd;
-        logic [3:0]  level;
-        logic [1:0]  pop;
-        logic        last_word;
+        logic [15:0] pair;
+        logic [2:0]  level;
+        logic        pop;
+        logic        first_word;
+        logic [7:0]  burst_byte;
+        logic [7:0]  byte_before;
 
         prbs7 #(.PIN(pin)) pattern_unit (
-            .clk, .rst_n(wclk_rst_n), .pattern,
-                        .chk_load(read_start),
-            .rx_valid(unpack_valid[pin]), .rx_word(user_read_data[pin]), .rx_last(last_word),
-            .slip_odd(read_slip[pin][0]),
+            .rclk(rclk[pin]), .rclk_rst_n(wclk_rst_n), .pattern(strobe_pattern),
+            .keep(strobe_keep), .slip_odd(strobe_slip[pin][0]), .burst_bytes(strobe_bytes),
+            .first(first_word), .rx_byte(burst_byte), .rx_before(byte_before),
             .slip_error(slip_error[pin]), .even_error(even_error[pin]),
             .odd_error(odd_error[pin])
         );
 
         rd_fifo fifo (
-            .rclk(rclk[pin]), .rclk_rst_n(wclk_rst_n), .wdata(read_data[pin]),
+            .rclk(rclk[pin]), .rclk_rst_n(wclk_rst_n), .burst_rst_n,
+            .wdata(read_data[pin]), .slip(strobe_slip[pin]),
+            .first_word, .slipped(burst_byte), .low_byte(byte_before),
             .clk, .rst_n(wclk_rst_n), .flush(read_start), .pop,
-            .head_odd, .rdata_even(word_even), .rdata_odd(word_odd), .level,
-            .overflow(overflow[pin])
+            .rdata(pair), .level, .overflow(overflow[pin])
         );
 
         rd_unpack unpack (
-            .clk, .rst_n(wclk_rst_n), .start(read_start),
-            .slip(read_slip[pin]), .burst_words,
-            .level, .head_odd, .word_even, .word_odd, .pop,
-            .out_valid(unpack_valid[pin]), .out_word(user_read_data[pin]), .out_last(last_word),
-            .words_seen(words_seen[pin]), .burst_done(burst_done[pin])
+            .clk, .rst_n(wclk_rst_n), .start(read_start), .burst_words,
+            .level, .pair, .pop,
+            .out_valid(unpack_valid[pin]), .out_word(user_read_data[pin]),
+            .burst_done(burst_done[pin])
         );
     end
 

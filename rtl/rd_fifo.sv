@@ -1,25 +1,29 @@
 // ----------------------------------------------------------------------------
-// rd_fifo.sv : read word FIFO from rclk to clk, Gray pointer
+// rd_fifo.sv : read FIFO from rclk to clk, byte pairs, Gray pointer
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module rd_fifo #(
-    parameter int DEPTH_LOG2 = 3
+    parameter int DEPTH_LOG2 = 2
 ) (
-    // strobe domain, one word a rising edge
+    // strobe domain, one word a rising edge, slip steady while a burst is
+    // written, burst_rst_n low once before each burst
     input  logic                rclk,
     input  logic                rclk_rst_n,
+    input  logic                burst_rst_n,
     input  logic [7:0]          wdata,
+    input  logic [2:0]          slip,
+    output logic                first_word,
+    output logic [7:0]          slipped,
+    output logic [7:0]          low_byte,
 
-    // clk domain, up to two words a cycle
+    // clk domain, one pair a cycle
     input  logic                clk,
     input  logic                rst_n,
     input  logic                flush,
-    input  logic [1:0]          pop,
-    output logic                head_odd,
-    output logic [7:0]          rdata_even,
-    output logic [7:0]          rdata_odd,
+    input  logic                pop,
+    output logic [15:0]         rdata,
     output logic [DEPTH_LOG2:0] level,
     output logic                overflow
 );
@@ -27,39 +31,78 @@ module rd_fifo #(
     localparam int DEPTH = 1 << DEPTH_LOG2;
     localparam int PTR   = DEPTH_LOG2 + 1;
 
-    logic [7:0]            memory [DEPTH];
-    logic [PTR-1:0]        write_bin;
-    logic [PTR-1:0]        write_gray;
-    logic [PTR-1:0]        write_gray_meta;
-    logic [PTR-1:0]        write_gray_sync;
-    logic [PTR-1:0]        write_sync_bin;
-    logic [PTR-1:0]        read_bin;
-    logic [DEPTH_LOG2-2:0] even_row;
-    logic [DEPTH_LOG2-2:0] odd_row;
+    logic [15:0]    memory [DEPTH];
+    logic [PTR-1:0] write_bin;
+    logic [PTR-1:0] write_gray;
+    logic [PTR-1:0] write_gray_meta;
+    logic [PTR-1:0] write_gray_sync;
+    logic [PTR-1:0] write_sync_bin;
+    logic [PTR-1:0] read_bin;
 
     // ========================================================================
     // Write side, rclk
     // ========================================================================
 
-    // The write pointer is the only pointer that crosses, so it steps by
-    // one word at a time and stays a single-bit Gray change.
+    // Slip
+    // Each word gives the burst byte that ends in it. At slip k that is the
+    // last k samples of the word before and the first 8 - k of this one.
+    logic [7:0]  previous;
+    logic [14:0] joined;
+    logic [10:0] shift4;
+    logic [8:0]  shift2;
+
+    assign joined  = {wdata, previous[7:1]};
+    assign shift4  = slip[2] ? joined[10:0] : joined[14:4];
+    assign shift2  = slip[1] ? shift4[8:0]  : shift4[10:2];
+    assign slipped = slip[0] ? shift2[7:0]  : shift2[8:1];
+
+    // Pairs
+    // The first word of a burst holds the preamble, and its byte is dropped.
+    // Burst bytes 2m and 2m+1 (words 2m+1 and 2m+2) form pair m. Each read
+    // command clears in_burst while rclk is still, because rclk only runs
+    // while the gate is open, so the next edge is word 0 even when an
+    // earlier read got no burst.
+    logic       in_burst;
+    logic       pair_high;
+
+    assign first_word = !in_burst;
+
+    // D is burst_rst_n, high at every strobe edge, so no tie cell is needed.
+    always_ff @(posedge rclk or negedge burst_rst_n) begin
+        if (!burst_rst_n) in_burst <= 1'b0;
+        else              in_burst <= burst_rst_n;
+    end
+
+    always_ff @(posedge rclk or negedge rclk_rst_n) begin
+        if (!rclk_rst_n) begin
+            previous  <= '0;
+            low_byte  <= '0;
+            pair_high <= 1'b0;
+        end else begin
+            previous  <= wdata;
+            low_byte  <= slipped;
+            pair_high <= in_burst && !pair_high;
+        end
+    end
+
+    // The pointer steps once a pair and crosses as a single-bit Gray change.
     always_ff @(posedge rclk or negedge rclk_rst_n) begin
         if (!rclk_rst_n) begin
             write_bin  <= '0;
             write_gray <= '0;
-        end else begin
+        end else if (pair_high && !first_word) begin
             write_bin  <= write_bin + 1'b1;
             write_gray <= (write_bin + 1'b1) ^ ((write_bin + 1'b1) >> 1);
         end
     end
 
-    // The words are reset too, because a flop without reset costs the
-    // routed block a tie cell each.
+    // The pairs are reset too, because a flop without reset costs the routed
+    // block a tie cell each.
     always_ff @(posedge rclk or negedge rclk_rst_n) begin
         if (!rclk_rst_n) begin
-            for (int word = 0; word < DEPTH; word++) memory[word] <= '0;
-        end else begin
-            memory[write_bin[DEPTH_LOG2-1:0]] <= wdata;
+            for (int pair = 0; pair < DEPTH; pair++) memory[pair] <= '0;
+        end else if (pair_high && !first_word) begin
+            memory[write_bin[DEPTH_LOG2-1:0]] <= {slipped, low_byte};
         end
     end
 
@@ -84,22 +127,14 @@ module rd_fifo #(
         end
     end
 
-    // Read ports
-    // The two words at the head are always one even and one odd address,
-    // so each port reads one half of the memory and the unpacker orders
-    // them by head_odd.
-    assign head_odd   = read_bin[0];
-    assign even_row   = read_bin[DEPTH_LOG2-1:1] + (DEPTH_LOG2-1)'(read_bin[0]);
-    assign odd_row    = read_bin[DEPTH_LOG2-1:1];
-    assign rdata_even = memory[{even_row, 1'b0}];
-    assign rdata_odd  = memory[{odd_row, 1'b1}];
-    assign level      = write_sync_bin - read_bin;
+    assign rdata = memory[read_bin[DEPTH_LOG2-1:0]];
+    assign level = write_sync_bin - read_bin;
 
-    // The reader takes two words a cycle as soon as they cross, so the
-    // level it sees stays at 3 or less while rclk and clk keep their 2:1
-    // ratio, and up to four more words can be in flight behind the
-    // synchroniser. A level above DEPTH - 4 therefore means a word may
-    // already be overwritten, and it is kept as a sticky flag.
+    // The reader takes a pair a cycle as soon as it crosses, so the level it
+    // sees stays at 1 or less while rclk and clk keep their 2:1 ratio, and up
+    // to two more pairs can be in flight behind the synchroniser. A level
+    // above DEPTH - 2 therefore means a pair may already be overwritten, and
+    // it is kept as a sticky flag.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             read_bin <= '0;
@@ -109,7 +144,7 @@ module rd_fifo #(
             overflow <= 1'b0;
         end else begin
             read_bin <= read_bin + PTR'(pop);
-            if (level > PTR'(DEPTH - 4)) overflow <= 1'b1;
+            if (level > PTR'(DEPTH - 2)) overflow <= 1'b1;
         end
     end
 

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// rd_unpack.sv : preamble drop, bit slip and 8 to 16 of one pin
+// rd_unpack.sv : 16-bit read words of one pin, burst count
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -8,116 +8,43 @@ module rd_unpack (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic [2:0]  slip,
     input  logic [4:0]  burst_words,
 
-    // FIFO side
-    input  logic [3:0]  level,
-    input  logic        head_odd,
-    input  logic [7:0]  word_even,
-    input  logic [7:0]  word_odd,
-    output logic [1:0]  pop,
+    // FIFO side, byte pairs already slipped
+    input  logic [2:0]  level,
+    input  logic [15:0] pair,
+    output logic        pop,
 
     // 16-bit words, burst bit 16n + i at bit i
     output logic        out_valid,
     output logic [15:0] out_word,
-    output logic        out_last,
-    output logic [4:0]  words_seen,
     output logic        burst_done
 );
 
-    logic [4:0]  remaining;
-    logic [1:0]  take;
-    logic        seen_odd;
-    logic        first_odd;
-    logic        take_even;
-    logic        take_odd;
-    logic        word_ready;
-    logic        word_last;
-    logic [7:0]  next_even;
-    logic [7:0]  next_odd;
-    logic [7:0]  even_word;
-    logic [7:0]  odd_word;
-    logic [22:0] source;
-    logic [18:0] shift4;
-    logic [16:0] shift2;
-    logic [15:0] shift1;
+    logic [3:0] remaining;
 
-    assign remaining  = burst_words - words_seen;
-    assign seen_odd   = words_seen[0];
-    assign burst_done = (words_seen == burst_words);
+    // Word 0 of a burst holds the preamble, so a burst of 2n + 1 words
+    // gives n pairs.
+    assign burst_done = (remaining == 4'd0);
+    assign pop        = !burst_done && (level != 3'd0);
 
-    // ========================================================================
-    // Words taken this cycle
-    // ========================================================================
-
-    always_comb begin
-        take = 2'd0;
-        if (remaining >= 5'd2 && level >= 4'd2) take = 2'd2;
-        else if (remaining != 5'd0 && level != 4'd0) take = 2'd1;
-    end
-
-    assign pop = take;
-
-    // Burst word 0 may sit at an odd FIFO address, so the FIFO's halves are
-    // swapped into the burst's own even and odd words. start must be the
-    // FIFO's flush, so that the head address and words_seen step together.
-    assign first_odd = head_odd ^ seen_odd;
-    assign next_even = first_odd ? word_odd  : word_even;
-    assign next_odd  = first_odd ? word_even : word_odd;
-    assign take_even = seen_odd ? (take == 2'd2) : (take != 2'd0);
-    assign take_odd  = seen_odd ? (take != 2'd0) : (take == 2'd2);
-
-    // ========================================================================
-    // Output window
-    // ========================================================================
-
-    // The first word of a burst holds the preamble samples. At slip k its
-    // last k samples are already bits 0 to k-1 of the burst, so output word
-    // m is bits 8-k to 23-k of words 2m, 2m+1 and 2m+2. That window is
-    // fixed for the burst and complete in the cycle that takes word 2m+2.
-    // Word 2m+1 may come in the same cycle.
-    assign word_ready = take_even && (words_seen != 5'd0);
-
-    // The word is the burst's last when no later even word is in the burst.
-    assign word_last  = seen_odd ? (remaining <= 5'd3) : (remaining <= 5'd2);
-    assign source     = {next_even, seen_odd ? next_odd : odd_word, even_word[7:1]};
-
-    // The window starts 7 - k bits into the source.
-    assign shift4 = slip[2] ? source[18:0] : source[22:4];
-    assign shift2 = slip[1] ? shift4[16:0] : shift4[18:2];
-    assign shift1 = slip[0] ? shift2[15:0] : shift2[16:1];
-
-    // ========================================================================
-    // Word registers
-    // ========================================================================
-
-    // out_word and out_last follow the window in every cycle and are only
-    // meaningful with out_valid.
+    // out_word follows the FIFO in every cycle and is only meaningful with
+    // out_valid.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            out_word <= '0;
-            out_last <= 1'b0;
-        end else begin
-            out_word <= shift1;
-            out_last <= word_last;
-        end
+        if (!rst_n) out_word <= '0;
+        else        out_word <= pair;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            even_word  <= '0;
-            odd_word   <= '0;
-            words_seen <= '0;
-            out_valid  <= 1'b0;
+            remaining <= '0;
+            out_valid <= 1'b0;
         end else if (start) begin
-            words_seen <= '0;
-            out_valid  <= 1'b0;
+            remaining <= 4'((burst_words - 5'd1) >> 1);
+            out_valid <= 1'b0;
         end else begin
-            words_seen <= words_seen + 5'(take);
-            out_valid  <= word_ready;
-            if (take_even) even_word <= next_even;
-            if (take_odd)  odd_word  <= next_odd;
+            remaining <= remaining - 4'(pop);
+            out_valid <= pop;
         end
     end
 

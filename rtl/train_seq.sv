@@ -57,6 +57,7 @@ module train_seq (
 
     // read path of the eight pins
     output logic             read_start,
+    output logic             columns_keep,
     output logic             user_reading,
     output logic [7:0][2:0]  read_slip,
     output logic [4:0]       burst_words,
@@ -64,7 +65,6 @@ module train_seq (
     input  logic [7:0][7:0]  slip_error,
     input  logic [7:0]       even_error,
     input  logic [7:0]       odd_error,
-    input  logic [7:0][4:0]  words_seen,
     input  logic [7:0]       burst_done,
 
     // results and status
@@ -78,8 +78,9 @@ module train_seq (
     output logic [7:0][2:0]  stored_slip,
     output logic [5:0]       window_low,
     output logic [5:0]       window_high,
-    output logic [7:0][5:0]  pin_low,
-    output logic [7:0][5:0]  pin_high,
+    input  logic [2:0]       edge_pin,
+    output logic [5:0]       pin_low,
+    output logic [5:0]       pin_high,
     output logic [7:0][5:0]  vref_fail_low,
     output logic [7:0][5:0]  vref_fail_high,
     output logic [15:0]      train_cycles,
@@ -266,7 +267,7 @@ module train_seq (
     logic [7:0]       words_ok;
     logic [7:0]       column_ok [8];
     logic [7:0]       any_column;
-    logic [7:0][2:0]  first_column;
+    logic [7:0][2:0]  slip_column;
     logic [7:0]       aligned_ok;
 
     assign burst_words  = read_short ? SHORT_WORDS : LONG_WORDS;
@@ -297,17 +298,18 @@ module train_seq (
     end
 
     // A pin passes at slip k when all its words came and column k of its
-    // checker saw no error.
+    // checker saw no error. The slip is taken from a PRBS burst, which
+    // passes at one slip at most, so the column needs no priority.
     always_comb begin
         for (int pin = 0; pin < 8; pin++) begin
-            words_ok[pin]     = burst_done[pin] && (words_seen[pin] == burst_words);
-            column_ok[pin]    = words_ok[pin] ? ~slip_error[pin] : 8'd0;
-            any_column[pin]   = |column_ok[pin];
-            aligned_ok[pin]   = column_ok[pin][0];
-            first_column[pin] = 3'd0;
-            for (int k = 7; k >= 0; k--) begin
-                if (column_ok[pin][k]) first_column[pin] = 3'(k);
-            end
+            words_ok[pin]    = burst_done[pin];
+            column_ok[pin]   = words_ok[pin] ? ~slip_error[pin] : 8'd0;
+            any_column[pin]  = |column_ok[pin];
+            aligned_ok[pin]  = column_ok[pin][0];
+            slip_column[pin] = {|column_ok[pin][7:4],
+                                |{column_ok[pin][7:6], column_ok[pin][3:2]},
+                                |{column_ok[pin][7], column_ok[pin][5], column_ok[pin][3],
+                                  column_ok[pin][1]}};
         end
     end
 
@@ -349,9 +351,7 @@ module train_seq (
     // ========================================================================
 
     logic [1:0]       pattern_step;
-    logic [7:0][2:0]  sweep_slip;
     logic [7:0]       sweep_hit;
-    logic [7:0]       sweep_column;
     logic [2:0]       gate_attempt;
     logic [15:0]      pending;
 
@@ -360,8 +360,6 @@ module train_seq (
     logic             gate_found;
     logic [3:0]       gate_run_start;
     logic [3:0]       gate_run_end;
-    logic [7:0][2:0]  gate_run_slip;
-    logic [7:0][2:0]  gate_slip_now;
     logic             gate_pass_now;
 
     // Vref and trim
@@ -386,15 +384,16 @@ module train_seq (
     assign guard        = (window_width >= 7'd8) ? 6'(window_width >> 2) : 6'd2;
     assign half_guard   = (guard >> 1);
 
-    // Walking-1 repeats only every 8 bits, so it passes at one slip at most,
-    // and the other two patterns are scored at that slip alone.
-    always_comb begin
-        for (int pin = 0; pin < 8; pin++) sweep_column[pin] = column_ok[pin][sweep_slip[pin]];
-    end
+    // The checkers keep their slip columns over the three patterns of a
+    // code, so a pin passes where one slip passes all three. Walking-1
+    // repeats only every 8 bits and passes at one slip at most, so that is
+    // its own slip. The gate search keeps them along a run of passing codes,
+    // and a PRBS burst also passes at one slip at most.
+    assign columns_keep = ((state == S_SWEEP_WAIT) && (pattern_step != WALK_ONE)) ||
+                          ((state == S_GATE_WAIT) && gate_prev_pass);
 
     always_comb begin
         gate_pass_now = &any_column;
-        for (int pin = 0; pin < 8; pin++) gate_slip_now[pin] = first_column[pin];
     end
 
     always_comb begin
@@ -414,6 +413,7 @@ module train_seq (
 
     logic             sweep_step;
     logic             sweep_clear;
+    logic             window_busy;
     logic             whole_found;
     logic             window_found;
     logic [5:0]       chosen_low;
@@ -423,9 +423,9 @@ module train_seq (
     sweep_window window (
         .clk, .rst_n,
         .clear(sweep_clear), .step(sweep_step), .code(sweep_code), .pass(sweep_pass),
-        .found(window_found), .whole(whole_found),
+        .busy(window_busy), .found(window_found), .whole(whole_found),
         .low(chosen_low), .high(chosen_high), .centre(chosen_centre),
-        .pin_low, .pin_high
+        .edge_pin, .pin_low, .pin_high
     );
 
     // ========================================================================
@@ -585,7 +585,6 @@ module train_seq (
 
             code               <= '0;
             pattern_step       <= '0;
-            sweep_slip         <= '0;
             sweep_hit          <= '0;
             sweep_step         <= 1'b0;
             sweep_clear        <= 1'b0;
@@ -602,7 +601,6 @@ module train_seq (
             gate_found         <= 1'b0;
             gate_run_start     <= '0;
             gate_run_end       <= '0;
-            gate_run_slip      <= '0;
             vref_last          <= 1'b0;
             vref_prev          <= '0;
             trim_low_park      <= 1'b0;
@@ -854,17 +852,20 @@ module train_seq (
                     // static preamble can pass one false edge, which frames the
                     // burst a bit earlier, so the latest run of codes with one
                     // framing is taken, and at most its last four codes.
+                    // Inside a run the checkers keep their columns, so a pass
+                    // means every pin is framed as at the run's first code.
+                    // A run that breaks is followed by a read of the same code
+                    // alone, which may start a run of another framing.
                     S_GATE_WAIT: if (read_done) begin
                         gate_prev_pass <= gate_pass_now;
                         if (gate_pass_now) begin
                             gate_found   <= 1'b1;
                             gate_run_end <= code[3:0];
-                            if (!gate_prev_pass || gate_slip_now != gate_run_slip) begin
-                                gate_run_start <= code[3:0];
-                                gate_run_slip  <= gate_slip_now;
-                            end
+                            if (!gate_prev_pass) gate_run_start <= code[3:0];
                         end
-                        if (code == 7'd15) begin
+                        if (gate_prev_pass && !gate_pass_now) begin
+                            state <= S_GATE;
+                        end else if (code == 7'd15) begin
                             state <= S_GATE_END;
                         end else begin
                             code  <= code + 7'd1;
@@ -915,7 +916,7 @@ module train_seq (
                     S_SWEEP_WAIT: if (read_done) begin
                         if (pattern_step == ALTERNATE) begin
                             for (int pin = 0; pin < 8; pin++) begin
-                                sweep_pass[pin] <= sweep_hit[pin] && sweep_column[pin];
+                                sweep_pass[pin] <= sweep_hit[pin] && any_column[pin];
                             end
                             sweep_code   <= code[5:0];
                             sweep_valid  <= 1'b1;
@@ -930,22 +931,19 @@ module train_seq (
                             end
                         end else begin
                             for (int pin = 0; pin < 8; pin++) begin
-                                if (pattern_step == WALK_ONE) begin
-                                    sweep_slip[pin] <= first_column[pin];
-                                    sweep_hit[pin]  <= any_column[pin];
-                                end else begin
-                                    sweep_hit[pin]  <= sweep_hit[pin] && sweep_column[pin];
-                                end
+                                sweep_hit[pin] <= words_ok[pin] &&
+                                                  (sweep_hit[pin] || pattern_step == WALK_ONE);
                             end
                             pattern_step <= pattern_step + 2'd1;
                             state        <= S_SWEEP;
                         end
                     end
 
-                    // the tracker takes code 63 in this cycle
+                    // The tracker takes code 63 in this cycle, and its pin ring
+                    // then writes the pins' edges.
                     S_WINDOW_LAST: state <= S_WINDOW_END;
 
-                    S_WINDOW_END: begin
+                    S_WINDOW_END: if (!window_busy) begin
                         if (window_found) state <= S_SLIP;
                         else              fail(AT_STROBE, CAUSE_NONE);
                     end
@@ -964,7 +962,7 @@ module train_seq (
                         if (&any_column) begin
                             stored_strobe  <= chosen_centre;
                             stored_gate    <= trial_gate;
-                            stored_slip    <= first_column;
+                            stored_slip    <= slip_column;
                             window_low     <= chosen_low;
                             window_high    <= chosen_high;
                             truncated      <= !whole_found;

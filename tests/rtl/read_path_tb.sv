@@ -23,17 +23,19 @@ module read_path_tb;
     logic [7:0][7:0] gen_bytes;
     logic [63:0]     gen_flat;
 
-    logic        head_odd;
-    logic [7:0]  word_even;
-    logic [7:0]  word_odd;
-    logic [3:0]  level;
-    logic [1:0]  pop;
+    logic [15:0] pair;
+    logic [2:0]  level;
+    logic        pop;
+    logic        burst_rst_n;
     logic        overflow;
     logic        out_valid;
     logic [15:0] out_word;
-    logic        out_last;
-    logic [4:0]  words_seen;
+    logic        first_word;
+    logic [7:0]  burst_byte;
+    logic [7:0]  byte_before;
     logic        burst_done;
+    logic        keep;
+    logic [7:0]  kept_columns;
     logic [7:0]  slip_error;
     logic        even_error;
     logic        odd_error;
@@ -43,15 +45,15 @@ module read_path_tb;
     // ========================================================================
 
     rd_fifo fifo (
-        .rclk, .rclk_rst_n(rst_n), .wdata(read_data),
-        .clk, .rst_n, .flush(start), .pop,
-        .head_odd, .rdata_even(word_even), .rdata_odd(word_odd), .level, .overflow
+        .rclk, .rclk_rst_n(rst_n), .burst_rst_n(burst_rst_n && rst_n), .wdata(read_data), .slip,
+        .first_word, .slipped(burst_byte), .low_byte(byte_before),
+        .clk, .rst_n, .flush(start), .pop, .rdata(pair), .level, .overflow
     );
 
     rd_unpack unpack (
-        .clk, .rst_n, .start, .slip, .burst_words,
-        .level, .head_odd, .word_even, .word_odd, .pop,
-        .out_valid, .out_word, .out_last, .words_seen, .burst_done
+        .clk, .rst_n, .start, .burst_words,
+        .level, .pair, .pop,
+        .out_valid, .out_word, .burst_done
     );
 
     prbs7_gen patterns (
@@ -61,9 +63,9 @@ module read_path_tb;
     assign gen_flat = gen_bytes;
 
     prbs7 #(.PIN(PIN)) pattern_unit (
-        .clk, .rst_n, .pattern,
-        .chk_load(start), .rx_valid(out_valid), .rx_word(out_word), .rx_last(out_last),
-        .slip_odd(slip[0]),
+        .rclk, .rclk_rst_n(rst_n), .pattern, .keep, .slip_odd(slip[0]),
+        .burst_bytes(burst_words - 5'd1),
+        .first(first_word), .rx_byte(burst_byte), .rx_before(byte_before),
         .slip_error, .even_error, .odd_error
     );
 
@@ -168,6 +170,8 @@ module read_path_tb;
         burst_words = 5'(count);
         slip        = 3'(unpack_slip);
         @(negedge clk) start = 1'b1;
+        burst_rst_n = 1'b0;
+        #2 burst_rst_n = 1'b1;
         @(negedge clk) start = 1'b0;
 
         got_count        = 0;
@@ -224,8 +228,7 @@ module read_path_tb;
         end
         check({name, ": words from bit 0"}, same,
               $sformatf("%0d words, %0d wanted", got_count, wanted));
-        check({name, ": all words seen"}, words_seen == 5'(count),
-              $sformatf("words_seen %0d", words_seen));
+        check({name, ": all words seen"}, burst_done === 1'b1, "burst not done");
         check({name, ": done with the last word"},
               done_cycle >= 0 && done_cycle == last_valid_cycle && extra_valid == 0,
               $sformatf("done in cycle %0d, last word in %0d", done_cycle, last_valid_cycle));
@@ -247,8 +250,8 @@ module read_path_tb;
         string       name;
 
         bits = (count == 3) ? 16 : 8 * (count - 1);
-        name = $sformatf("%0d words, pattern at slip %0d, unpacked at %0d, %0d errors",
-                         count, true_slip, unpack_slip, errors);
+        name = $sformatf("%0d words, pattern at slip %0d, unpacked at %0d, %0d errors%s",
+                         count, true_slip, unpack_slip, errors, keep ? ", columns kept" : "");
         for (int n = 0; n < 256; n++) stream[n] = (n + true_slip < 256) ? pattern_bits[n + true_slip] : 1'b0;
         for (int e = 0; e < errors; e++) begin
             int n;
@@ -260,7 +263,7 @@ module read_path_tb;
         period_ns     = 5.0;
         read_burst(count, unpack_slip, 25);
 
-        expected      = '0;
+        expected      = keep ? kept_columns : '0;
         expected_even = 1'b0;
         expected_odd  = 1'b0;
         for (int k = 0; k < 8; k++) begin
@@ -276,6 +279,7 @@ module read_path_tb;
         end
         check({name, ": slip columns"}, slip_error === expected,
               $sformatf("got %b, expected %b", slip_error, expected));
+        kept_columns = expected;
         check({name, ": even and odd slicers"},
               even_error === expected_even && odd_error === expected_odd,
               $sformatf("got %b%b, expected %b%b", even_error, odd_error,
@@ -292,6 +296,9 @@ module read_path_tb;
         cases       = 0;
         rst_n       = 1'b0;
         start       = 1'b0;
+        burst_rst_n = 1'b1;
+        keep        = 1'b0;
+        kept_columns = '0;
         slip        = '0;
         burst_words = 5'd19;
         pattern     = 2'd3;
@@ -300,8 +307,8 @@ module read_path_tb;
         word_count  = 0;
         repeat (3) @(negedge clk);
         cases++;
-        if ((^{out_valid, out_word, words_seen, slip_error, even_error, odd_error,
-               overflow, level, word_even, word_odd}) === 1'bx) begin
+        if ((^{out_valid, out_word, burst_done, slip_error, even_error, odd_error,
+               overflow, level, pair}) === 1'bx) begin
             failures++;
             $display("FAIL unknown output in reset");
         end
@@ -333,7 +340,37 @@ module read_path_tb;
                 column_case((trial % 4 == 0) ? 3 : 19, (trial * 3) % 8, trial % 8, trial % 3);
             end
         end
+
+        // Columns kept over the sweep's three patterns: walking-1 framed at
+        // one slip, then walking-0 and 1010 at the same or another slip.
+        for (int trial = 0; trial < 12; trial++) begin
+            pattern = 2'd0;
+            read_pattern();
+            keep = 1'b0;
+            column_case(19, trial % 8, 0, (trial / 8) % 2);
+            keep = 1'b1;
+            for (int kind = 1; kind < 3; kind++) begin
+                pattern = 2'(kind);
+                read_pattern();
+                column_case(19, (trial % 3 == 2) ? (trial + kind) % 8 : trial % 8, 0,
+                            (trial % 4 == 3) ? 1 : 0);
+            end
+            keep = 1'b0;
+        end
         pattern = 2'd3;
+
+        // Reads that get no burst leave the next burst framed from its own
+        // word 0, with the checker started afresh.
+        make_words(0, 0);
+        read_burst(19, 0, 25);
+        check("read without a burst: no word and not done", got_count == 0 && !burst_done,
+              $sformatf("%0d words, done %b", got_count, burst_done));
+        framing_case(19, 5, 2.3, 5.0);
+        make_words(0, 0);
+        read_burst(3, 0, 25);
+        read_pattern();
+        column_case(19, 6, 0, 1);
+        column_case(3, 2, 0, 0);
 
         // a strobe too fast for clk sets the flag, and the next read clears it
         for (int n = 0; n < 256; n++) stream[n] = 1'($urandom(seed));
@@ -348,16 +385,23 @@ module read_path_tb;
         read_burst(19, 0, 25);
         check("rclk at 5 ns after it: overflow cleared", overflow === 1'b0, "overflow set");
 
-        // words beyond a short burst stay in the FIFO, and a level above 4 sets the flag
+        // Pairs beyond a short burst stay in the FIFO, and a level above 2
+        // pairs sets the flag. The byte of an even word count waits for its
+        // pair and is not counted.
         make_words(7, 0);
         first_edge_ns = 2.0;
         read_burst(3, 0, 25);
-        check("7 words into a short burst: level 4, overflow clear", overflow === 1'b0 && level == 4'd4,
+        check("7 words into a short burst: level 2, overflow clear", overflow === 1'b0 && level == 3'd2,
               $sformatf("overflow %b, level %0d", overflow, level));
         make_words(8, 0);
         first_edge_ns = 2.0;
         read_burst(3, 0, 25);
-        check("8 words into a short burst: level 5, overflow set", overflow === 1'b1 && level == 4'd5,
+        check("8 words into a short burst: level 2, overflow clear", overflow === 1'b0 && level == 3'd2,
+              $sformatf("overflow %b, level %0d", overflow, level));
+        make_words(9, 0);
+        first_edge_ns = 2.0;
+        read_burst(3, 0, 25);
+        check("9 words into a short burst: level 3, overflow set", overflow === 1'b1 && level == 3'd3,
               $sformatf("overflow %b, level %0d", overflow, level));
         make_words(12, 0);
         first_edge_ns = 2.0;
