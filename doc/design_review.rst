@@ -291,6 +291,27 @@ They are numbered apart from the review's findings.
      - Row ``even_capture_margin`` of the lane bench (111.9 ps in the lane at slow after the
        change); failure 11.8.
 
+   * - C4
+     - After two cuts the flow's synthesis still gave 17,417 cells, about 1,120 a pin in the read
+       path: a 16 x 8:1 slip shifter, even and odd FIFO read ports with their swap, and two
+       16-bit checkers on clk, so the routed logic held 18,626 cells against 15,000.
+     - high
+     - The read path moved to the strobe side, against the plan's table of modules: each pin's
+       slip is applied as words arrive, one byte a strobe edge; the FIFO holds four 16-bit
+       byte pairs (64 bits, as before) read one pair a clk cycle; each checker runs on its
+       pin's ``rclk``, one byte an edge, and keeps its slip columns over the sweep's three
+       patterns and along a run of passing gate codes. The slips, the checkers' settings and a
+       burst reset cross from ``wclk`` registers under the SDC's existing 5 ns bound while
+       ``rclk`` is still. Flow synthesis 14,026 cells, 2,287 flip-flops; read path 820 cells
+       a pin. Every output word leaves in the same clk cycle as before, so the wake's cycles
+       are unchanged (148 and 76 in the two wake cases). A read without strobe edges first
+       misframed the next burst; every read command now re-arms the framing (failure 12.9).
+       This change was read here only, not by another reviewer.
+     - Bench ``logic`` (0 failures in 17 cases) and ``fault_logic``; ``tests/test_read_path.py``
+       (686 checks, with a case of a read that gets no strobe edge) and
+       ``tests/test_sweep_window.py``; bench ``flow`` (routed cells, slack of the new
+       crossings at slow and fast).
+
 5 Findings of the review of the built slice
 -------------------------------------------
 

@@ -1003,6 +1003,19 @@ The shortest design bench of each block was run once at the crossed corners of
    sessions on their databases for trials 2 and 4, and ``signoff sim flow/flow.toml flow`` with
    ``FLOW_THREADS=4`` for the bench.
 
+12.9 Burst framing lost after a read without strobe edges
+   Symptom: in the third cut of the logic (the read path on the strobe side, review table row
+   C4) each pin's first word of a burst was found from a toggle that the read command flipped in
+   the wclk domain. A read command that got no strobe edges flipped it once, and the next
+   command flipped it back, so that burst's word 0 was not seen: its bytes paired one byte off,
+   and the checker kept the flags of an older burst, which could pass a gate code falsely. The
+   logic bench never issues a read without edges, so it passed. Cause: the framing state lived
+   in the strobe domain and was only toggled from wclk, never reset per read. Fix: each read
+   command pulls ``burst_rst_n`` (a wclk register) low for one wclk period, which clears every
+   pin's ``in_burst`` flag while its ``rclk`` is still, as the synchronised reset does. Run:
+   ``tests/rtl/read_path_tb.sv`` (``tests/test_read_path.py``), whose case of a read without a
+   burst before a framed one fails the toggle version and passes the fix.
+
 13 IBIS view
 ------------
 
