@@ -94,18 +94,24 @@ def unit_ohms(pad_v, current_a, pull, vddq):
 
 
 def units(corner):
-    """Resistance of one pull-down and one ODT unit per code, pad at 0.6 V and 0.84 V."""
-    lines = [f"vvddq vddq 0 {corner.vddq:g}", f"vvdd vdd 0 {corner.vdd:g}"]
-    control = ["op"]
+    """Resistance of one pull-down and one ODT unit per code, pad at 0.6 V and 0.84 V.
+
+    Every unit hangs from one pad source through its own 0 V sense source, so
+    each unit is instantiated once and the two pad levels are two operating points.
+    """
+    lines = [f"vvddq vddq 0 {corner.vddq:g}", f"vvdd vdd 0 {corner.vdd:g}", "vpad pad 0 0.6"]
     for code in range(UNIT_CODES):
         trim = " ".join("vdd" if bit else "0" for bit in bits_of(code, 5))
-        for label, pad in (("lo", 0.6), ("hi", 0.84)):
-            lines += [f"vpd{label}{code} pd{label}{code} 0 {pad}",
-                      f"xpd{label}{code} pd{label}{code} vdd {trim} vddq 0 tx_pd_unit",
-                      f"vod{label}{code} od{label}{code} 0 {pad}",
-                      f"xod{label}{code} od{label}{code} vdd {trim} vddq 0 odt_unit"]
-            control += [f"let pd_{label}_a_{code} = i(vpd{label}{code})",
-                        f"let odt_{label}_a_{code} = i(vod{label}{code})",
+        lines += [f"vpd{code} pd{code} pad 0",
+                  f"xpd{code} pd{code} vdd {trim} vddq 0 tx_pd_unit",
+                  f"vod{code} od{code} pad 0",
+                  f"xod{code} od{code} vdd {trim} vddq 0 odt_unit"]
+    control = []
+    for label, pad in (("lo", 0.6), ("hi", 0.84)):
+        control += [f"alter vpad dc = {pad}", "op"]
+        for code in range(UNIT_CODES):
+            control += [f"let pd_{label}_a_{code} = i(vpd{code})",
+                        f"let odt_{label}_a_{code} = i(vod{code})",
                         f"print pd_{label}_a_{code} odt_{label}_a_{code}"]
     deck = plain_deck(corner, "units.sp", "termination units per trim code", "\n".join(lines),
                       "\n".join(control))
@@ -122,7 +128,7 @@ def units(corner):
 
 
 ZQ_OFFSET_SPAN_V = 0.02
-ZQ_OFFSET_STEPS = 10
+ZQ_OFFSET_STEPS = 8                     # 0.16 mV, well under a code's step at the pad node
 
 
 def zq_comparator(corner):
@@ -134,7 +140,7 @@ def zq_comparator(corner):
     half = corner.vddq / 2
     lines = [f"vvdd vdd 0 {corner.vdd:g}", f"vvddq vddq 0 {corner.vddq:g}",
              f"vin src 0 {half:g}", "rin src in 120",
-             f"vclk clks 0 pulse(0 {corner.vdd:g} 3n 100p 100p 4.9n 10n)", "rclk clks clk 1k",
+             f"vclk clks 0 pulse(0 {corner.vdd:g} 1n 100p 100p 4.9n 10n)", "rclk clks clk 1k",
              "xcomp in clk q vdd vddq 0 zq_comp", "cq q 0 5f"]
     control = [f"let low = {-ZQ_OFFSET_SPAN_V:g}", f"let high = {ZQ_OFFSET_SPAN_V:g}",
                "let ends_ok = 0", "let trial = 0",
@@ -143,7 +149,7 @@ def zq_comparator(corner):
                "    if trial = 1", "      let offset = high", "    else",
                "      let offset = (low + high) / 2", "    end", "  end",
                f"  let vin_now = {half:.6f} + offset", "  alter vin dc = $&vin_now",
-               "  tran 5p 6n", "  let decision = v(q)[length(v(q)) - 1]",
+               "  tran 5p 4n", "  let decision = v(q)[length(v(q)) - 1]",
                "  if trial = 0",
                f"    if decision < {corner.vdd / 2:g}", "      let ends_ok = ends_ok + 1", "    end",
                "  else", "    if trial = 1",
@@ -473,35 +479,61 @@ def code_table(measured):
 # Slicer threshold per signed trim code
 # ============================================================================
 
-LOOP_CLOCKS = 22
-AVERAGE_CLOCKS = 8
-LOOP_STEP_MV = (8.0, 1.0)               # first and last step of the tracking loop
+LOOP_CLOCKS = 10
+LOOP_FIRST_MV = 20.0                    # step of the first clock
+LOOP_RATIO = 0.6                        # step of each clock against the one before
+LOOP_SETTLED_MV = 1.0                   # largest movement over the last clock
+GUESS_COMPRESSION = 0.013               # share of the trim step lost per code of size
 SLICER_CLOCK = 1.25e-9
 
 
+def slicer_guess_mv(code, mv_per_code):
+    """Design estimate of the threshold at a signed code, compressed toward code 15."""
+    return mv_per_code * code * (1 - GUESS_COMPRESSION * abs(code))
+
+
+def loop_reach_mv():
+    """Largest distance from the start guess that the search loop can cover."""
+    return LOOP_FIRST_MV / math.log(1 / LOOP_RATIO)
+
+
+def loop_threshold(values, index, code, guess_mv):
+    """Threshold of one search loop from its level over the last clock (mV)."""
+    level = value(values, f"level_mv_{index}", -500, 500)
+    movement = value(values, f"movement_mv_{index}", 0, 1000)
+    if movement > LOOP_SETTLED_MV:
+        raise BenchError(f"slicer code {code}: the search did not settle "
+                         f"(it moved {movement:.2f} mV over its last clock)")
+    if abs(level) > 0.9 * loop_reach_mv():
+        raise BenchError(f"slicer code {code}: the threshold is {level:+.1f} mV from the "
+                         f"start guess, at the edge of the search's reach")
+    return level + guess_mv
+
+
 def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE_CODES):
-    """Input threshold of the slicer at each code, one tracking loop each (mV).
+    """Input threshold of the slicer at each code, one search loop each (mV).
 
     Each slicer's differential input is integrated down while it decides 1 and
     up while it decides 0, through the preamp's 2.2 kohm output resistance. The
-    step starts at 8 mV a clock and shrinks to 1 mV, so the loop slews first and
-    then dithers finely. The input starts at a guess from the design's trim
-    step, and its mean over the last AVERAGE_CLOCKS clocks is the threshold.
+    step shrinks by LOOP_RATIO each clock, so the loop is a binary search with
+    some overlap between steps, which lets a later step undo a wrong decision.
+    The input starts at a guess from the design's trim step, and its mean over
+    the last clock is the threshold.
     """
     vdd = corner.vdd
-    first, last = LOOP_STEP_MV
-    gain = first * 1e-3 * 1e-12 / ((vdd / 2) * SLICER_CLOCK)        # A/V into 1 pF
+    gain = LOOP_FIRST_MV * 1e-3 * 1e-12 / ((vdd / 2) * SLICER_CLOCK)      # A/V into 1 pF
     start = 0.5e-9
     tstop = start + LOOP_CLOCKS * SLICER_CLOCK
-    average_from = tstop - AVERAGE_CLOCKS * SLICER_CLOCK
-    decay = (average_from - start) / math.log(first / last)
-    shrink = f"max(exp(-(time - {start:g}) / {decay:g}), {last / first:g})"
+    average_from = tstop - SLICER_CLOCK
+    decay = SLICER_CLOCK / math.log(1 / LOOP_RATIO)
+    shrink = f"exp(-(time - {start:g}) / {decay:g})"
+    guesses = {code: slicer_guess_mv(code, guess_mv_per_code) for code in codes}
     lines = [f"vvdd vdd 0 {vdd:g}",
              f"vclk clks 0 pulse(0 {vdd:g} {start * 1e9:g}n 40p 40p 585p {SLICER_CLOCK * 1e9:g}n)",
              "rclk clks clk 100", "cclk clk 0 20f",
              f"vcm cm 0 {output_cm_v:g}"]
     for index, code in enumerate(codes):
-        guess = guess_mv_per_code * code * 1e-3
+        guess = guesses[code] * 1e-3
         lines += [f"cint{index} lvl{index} 0 1p", f"rint{index} lvl{index} 0 1g",
                   f"bint{index} lvl{index} 0 i = (time > {start:g} ? 1 : 0) * {gain:g} * "
                   f"{shrink} * (v(q{index}) - {vdd / 2:g})",
@@ -512,28 +544,22 @@ def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE
                   f"x{index} inp{index} inn{index} clk q{index} qb{index} "
                   f"{slicer_code_nodes(code)} vdd 0 rx_slicer",
                   f"cq{index} q{index} 0 5f", f"cqb{index} qb{index} 0 5f"]
+
+    # The 20 ps step limit holds each threshold within 0.3 mV; at 50 ps it moved by 0.8 mV.
     control = [f"tran 20p {tstop * 1e9:g}n"]
-    for index, code in enumerate(codes):
-        guess = guess_mv_per_code * code
-        control += [f"meas tran mean{index} avg v(lvl{index}) from = {average_from:g} to = {tstop:g}",
-                    f"meas tran low{index} min v(lvl{index}) from = {average_from:g} to = {tstop:g}",
-                    f"meas tran high{index} max v(lvl{index}) from = {average_from:g} to = {tstop:g}",
-                    f"let threshold_mv_{index} = 1e3 * mean{index} + {guess:g}",
-                    f"let dither_mv_{index} = 1e3 * (high{index} - low{index})",
-                    f"print threshold_mv_{index} dither_mv_{index}"]
+    for index in range(len(codes)):
+        window = f"from = {average_from:g} to = {tstop:g}"
+        control += [f"meas tran mean{index} avg v(lvl{index}) {window}",
+                    f"meas tran low{index} min v(lvl{index}) {window}",
+                    f"meas tran high{index} max v(lvl{index}) {window}",
+                    f"let level_mv_{index} = 1e3 * mean{index}",
+                    f"let movement_mv_{index} = 1e3 * (high{index} - low{index})",
+                    f"print level_mv_{index} movement_mv_{index}"]
     deck = plain_deck(corner, "slicer_trim.sp", "slicer threshold per trim code",
                       "\n".join(lines), "\n".join(control))
     values = run(corner, deck)
-
-    measured = {}
-    for index, code in enumerate(codes):
-        dither = value(values, f"dither_mv_{index}", 0, 1000)
-        # a loop that is still slewing has not found its threshold
-        if dither > 4 * last:
-            raise BenchError(f"slicer code {code}: the tracking loop did not settle "
-                             f"(it moved {dither:.1f} mV over the averaging window)")
-        measured[code] = value(values, f"threshold_mv_{index}", -500, 500)
-    return measured
+    return {code: loop_threshold(values, index, code, guesses[code])
+            for index, code in enumerate(codes)}
 
 
 def slicer_table(measured):
@@ -581,7 +607,7 @@ def startup(corner, odt_code):
     vdd, vddq = corner.vdd, corner.vddq
     odt = " ".join("vdd" if bit else "0" for bit in bits_of(odt_code, 5))
     wake = 20e-9
-    tstop = 3220e-9
+    tstop = 1020e-9
     enable = pwl([(0, 0), (wake, 0), (wake + 100e-12, vdd)])
     code = pwl([(0, 0), (wake, 0), (wake + 100e-12, vddq)])
     lines = [f"vvdd vdd 0 {vdd:g}", f"vvddq vddq 0 {vddq:g}",

@@ -17,7 +17,7 @@ NOTE = ("Generated file, do not edit. Every figure comes from a block run at the
 MISMATCH_SEED = 8
 SKEW_SIGMA_PS = 4.0
 OFFSET_SIGMA_MV = 3.0
-SLICER_GUESS_MV_PER_CODE = 6.4          # design estimate of the trim step, starts each loop
+SLICER_GUESS_MV_PER_CODE = 5.5          # trim step near code 0, starts each search
 RUNS_AT_ONCE = 2
 
 DESIGN = {

@@ -180,3 +180,37 @@ def test_corner_and_its_other_temperature(tmp_path):
 def test_bad_corner_fails(tmp_path, changes):
     with pytest.raises(BenchError):
         Corner(corner_environment(tmp_path, **changes))
+
+
+def loop_values(level, movement, index=3):
+    return {f"level_mv_{index}": level, f"movement_mv_{index}": movement}
+
+
+def test_search_threshold_is_its_level_plus_the_guess():
+    assert blocks.loop_threshold(loop_values(-4.5, 0.2), 3, 8, 41.0) == pytest.approx(36.5)
+    assert blocks.loop_threshold(loop_values(4.5, 0.2), 3, -8, -41.0) == pytest.approx(-36.5)
+
+
+def test_search_guess_is_compressed_and_odd():
+    assert blocks.slicer_guess_mv(0, 5.5) == 0.0
+    assert blocks.slicer_guess_mv(1, 5.5) == pytest.approx(5.5 * 0.987)
+    assert blocks.slicer_guess_mv(15, 5.5) == pytest.approx(-blocks.slicer_guess_mv(-15, 5.5))
+    assert blocks.slicer_guess_mv(15, 5.5) == pytest.approx(5.5 * 15 * 0.805)
+
+
+def test_search_that_still_moves_fails():
+    with pytest.raises(BenchError, match="did not settle"):
+        blocks.loop_threshold(loop_values(2.0, 3.0), 3, 1, 5.4)
+
+
+@pytest.mark.parametrize("level", [0.95, -0.95])
+def test_search_at_the_edge_of_its_reach_fails(level):
+    with pytest.raises(BenchError, match="reach"):
+        blocks.loop_threshold(loop_values(level * blocks.loop_reach_mv(), 0.1), 3, 15, 66.0)
+
+
+@pytest.mark.parametrize("values", [{}, {"level_mv_3": 1.0}, {"level_mv_3": float("nan"),
+                                                              "movement_mv_3": 0.1}])
+def test_search_with_a_missing_or_garbled_figure_fails(values):
+    with pytest.raises(BenchError):
+        blocks.loop_threshold(values, 3, 1, 5.4)
