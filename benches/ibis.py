@@ -44,7 +44,10 @@ class BenchError(RuntimeError):
 # ============================================================================
 
 def trained_codes(corner):
-    """Pull-down and ODT codes of the logic's training on the committed model of the corner."""
+    """Pull-down and ODT codes of the logic's ZQ calibration on the committed model of the corner.
+
+    The later training steps leave both codes as ZQ set them, so the calibration runs alone.
+    """
     parameters = ROOT / "model" / "parameters" / f"{corner.name}.json"
     if not parameters.is_file():
         raise BenchError(f"{parameters.relative_to(ROOT)} is missing")
@@ -53,7 +56,7 @@ def trained_codes(corner):
             or abs(described["temp"] - corner.temp) > 1e-6):
         raise BenchError(f"{parameters.name} describes {described}, not this corner")
     try:
-        codes = model_bench.train(corner, parameters)["codes"]
+        codes = model_bench.train(corner, parameters, zq_only=True)["codes"]
     except ModelBenchError as error:
         raise BenchError(str(error)) from None
     for name in ("pd", "odt"):

@@ -21,47 +21,25 @@ vpad    pad    0   dc 0 ac 0
 vpadoff padoff pad dc 0 ac 1
 vpadodt padodt pad dc 0 ac 1
 
+* Parallel units are one instance each with m, so each kind is evaluated once.
+
 * ---- driver on, termination off ----
 xpreon 0 don vdd 0 tx_predrv
-xon1 pad don p4 p3 p2 p1 p0 qon son tx_pd_unit
-xon2 pad don p4 p3 p2 p1 p0 qon son tx_pd_unit
-xon3 pad don p4 p3 p2 p1 p0 qon son tx_pd_unit
-xon4 pad don p4 p3 p2 p1 p0 qon son tx_pd_unit
-xon5 pad don p4 p3 p2 p1 p0 qon son tx_pd_unit
-xon6 pad don p4 p3 p2 p1 p0 qon son tx_pd_unit
-xonodt1 pad 0 o4 o3 o2 o1 o0 qon son odt_unit
-xonodt2 pad 0 o4 o3 o2 o1 o0 qon son odt_unit
-xonodt3 pad 0 o4 o3 o2 o1 o0 qon son odt_unit
-xonodt4 pad 0 o4 o3 o2 o1 o0 qon son odt_unit
+xon pad don p4 p3 p2 p1 p0 qon son tx_pd_unit m=6
+xonodt pad 0 o4 o3 o2 o1 o0 qon son odt_unit m=4
 
 * ---- driver off, termination off ----
 xpreoff vdd doff vdd 0 tx_predrv
-xoff1 padoff doff p4 p3 p2 p1 p0 qoff soff tx_pd_unit
-xoff2 padoff doff p4 p3 p2 p1 p0 qoff soff tx_pd_unit
-xoff3 padoff doff p4 p3 p2 p1 p0 qoff soff tx_pd_unit
-xoff4 padoff doff p4 p3 p2 p1 p0 qoff soff tx_pd_unit
-xoff5 padoff doff p4 p3 p2 p1 p0 qoff soff tx_pd_unit
-xoff6 padoff doff p4 p3 p2 p1 p0 qoff soff tx_pd_unit
-xoffodt1 padoff 0 o4 o3 o2 o1 o0 qoff soff odt_unit
-xoffodt2 padoff 0 o4 o3 o2 o1 o0 qoff soff odt_unit
-xoffodt3 padoff 0 o4 o3 o2 o1 o0 qoff soff odt_unit
-xoffodt4 padoff 0 o4 o3 o2 o1 o0 qoff soff odt_unit
+xoff padoff doff p4 p3 p2 p1 p0 qoff soff tx_pd_unit m=6
+xoffodt padoff 0 o4 o3 o2 o1 o0 qoff soff odt_unit m=4
 cw_drvoff doff 0 15f
 cw_padoff padoff 0 80f                                  $ pad wiring of tx_dq and rx_dq
 cpadoff   padoff 0 200f                                 $ pad and ESD, held in the channel model
 
 * ---- driver off, termination on ----
 xpreodt vdd dodt vdd 0 tx_predrv
-xodt1 padodt dodt p4 p3 p2 p1 p0 qodt sodt tx_pd_unit
-xodt2 padodt dodt p4 p3 p2 p1 p0 qodt sodt tx_pd_unit
-xodt3 padodt dodt p4 p3 p2 p1 p0 qodt sodt tx_pd_unit
-xodt4 padodt dodt p4 p3 p2 p1 p0 qodt sodt tx_pd_unit
-xodt5 padodt dodt p4 p3 p2 p1 p0 qodt sodt tx_pd_unit
-xodt6 padodt dodt p4 p3 p2 p1 p0 qodt sodt tx_pd_unit
-xodtodt1 padodt vdd o4 o3 o2 o1 o0 qodt sodt odt_unit
-xodtodt2 padodt vdd o4 o3 o2 o1 o0 qodt sodt odt_unit
-xodtodt3 padodt vdd o4 o3 o2 o1 o0 qodt sodt odt_unit
-xodtodt4 padodt vdd o4 o3 o2 o1 o0 qodt sodt odt_unit
+xodt padodt dodt p4 p3 p2 p1 p0 qodt sodt tx_pd_unit m=6
+xodtodt padodt vdd o4 o3 o2 o1 o0 qodt sodt odt_unit m=4
 cw_drvodt dodt 0 15f
 cw_padodt padodt 0 80f
 cpadodt   padodt 0 200f

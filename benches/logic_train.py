@@ -20,6 +20,8 @@ def main():
     parser.add_argument("out", type=Path)
     parser.add_argument("folder", type=Path, nargs="?",
                         default=os.environ.get("LOGIC_TRAIN_DIR", ROOT / "build/logic_train"))
+    parser.add_argument("--zq-only", action="store_true",
+                        help="run the ZQ calibration step alone, no wake")
     arguments = parser.parse_args()
 
     json.loads(arguments.parameters.read_text())
@@ -46,14 +48,19 @@ def main():
     runner.test(hdl_toplevel="logic_tb", test_module="logic_train_case", build_dir=folder / "sim",
                 test_dir=folder, log_file=folder / "train.log", seed=1,
                 extra_env={"LOGIC_TRAIN_PARAMETERS": str(arguments.parameters.resolve()),
-                           "LOGIC_TRAIN_OUT": str(out)})
+                           "LOGIC_TRAIN_OUT": str(out),
+                           "LOGIC_TRAIN_STEPS": "zq" if arguments.zq_only else "all"})
 
     if not out.exists():
         raise RuntimeError(f"training left no result; see {folder / 'train.log'}")
     result = json.loads(out.read_text())
-    print(f"logic training: codes {result['codes']}, {result['train_cycles']} clk cycles, "
-          f"wake {result['wake_cycles']} clk cycles ({result['wake_ns']:.0f} ns after start-up), "
-          f"error {result['error']['step']}: {result['error']['cause']}")
+    if arguments.zq_only:
+        print(f"logic ZQ calibration: codes {result['codes']}, {result['train_cycles']} clk "
+              f"cycles, error {result['error']['step']}: {result['error']['cause']}")
+    else:
+        print(f"logic training: codes {result['codes']}, {result['train_cycles']} clk cycles, "
+              f"wake {result['wake_cycles']} clk cycles ({result['wake_ns']:.0f} ns after "
+              f"start-up), error {result['error']['step']}: {result['error']['cause']}")
     return 0 if result["error"]["step"] == "none" else 1
 
 

@@ -10,9 +10,21 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from logic_bench import AT, CAUSE, CONTROL, IDLE, TRAIN, WAKE, WAKE_UP, Byte
+from logic_bench import AT, CAUSE, CONTROL, IDLE, STEP_ZQ, TRAIN, WAKE, WAKE_UP, Byte
 
 CLK_NS = 10.0
+
+
+async def calibrate(byte):
+    """ZQ calibration alone, for benches that need only the unit codes."""
+    state = await byte.run(TRAIN, steps=STEP_ZQ)
+    trained = await byte.codes()
+    return {
+        "codes": {key: trained[key] for key in ("pd", "odt")},
+        "train_cycles": trained["train_cycles"],
+        "error": {"step": AT.get(state["error_step"], "none"),
+                  "cause": CAUSE.get(state["error_cause"], "none")},
+    }
 
 
 @cocotb.test()
@@ -20,6 +32,11 @@ async def train_entry(dut):
     parameters = json.loads(Path(os.environ["LOGIC_TRAIN_PARAMETERS"]).read_text())
     byte = Byte(dut, parameters)
     await byte.start()
+
+    if os.environ.get("LOGIC_TRAIN_STEPS", "all") == "zq":
+        result = await calibrate(byte)
+        Path(os.environ["LOGIC_TRAIN_OUT"]).write_text(json.dumps(result, indent=1))
+        return
 
     # the start-up count covers the receivers' own start-up
     startup_cycles = math.ceil(byte.lane.startup_ns() / CLK_NS)

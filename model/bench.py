@@ -29,14 +29,20 @@ def cpu_now():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def train(corner, parameters_path):
-    """Run the logic's training and one wake on the model; returns its report."""
+def train(corner, parameters_path, zq_only=False):
+    """Run the logic's training and one wake on the model; returns its report.
+
+    With zq_only, the logic runs its ZQ calibration alone and the report holds
+    the pull-down and ODT codes.
+    """
     if not LOGIC_TRAIN.is_file():
         raise BenchError(f"{LOGIC_TRAIN.relative_to(ROOT)} is missing, so the logic cannot train")
     out = corner.folder / "logic_train.json"
-    done = subprocess.run([sys.executable, str(LOGIC_TRAIN), str(parameters_path), str(out),
-                           str(corner.folder / "logic_train")],
-                          cwd=ROOT, capture_output=True, text=True)
+    command = [sys.executable, str(LOGIC_TRAIN), str(parameters_path), str(out),
+               str(corner.folder / "logic_train")]
+    if zq_only:
+        command.append("--zq-only")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (corner.folder / "logic_train.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"logic training on the model failed (log {corner.folder / 'logic_train.log'})")
@@ -44,7 +50,8 @@ def train(corner, parameters_path):
         report = json.loads(out.read_text())
     except (OSError, ValueError) as error:
         raise BenchError(f"logic training wrote no readable report: {error}") from None
-    for key in ("codes", "wake_ns", "wake_worst_ns", "startup_cycles"):
+    keys = ("codes",) if zq_only else ("codes", "wake_ns", "wake_worst_ns", "startup_cycles")
+    for key in keys:
         if key not in report:
             raise BenchError(f"logic training report has no {key!r}")
     return report
