@@ -479,8 +479,8 @@ def code_table(measured):
 # Slicer threshold per signed trim code
 # ============================================================================
 
-LOOP_CLOCKS = 10
-LOOP_FIRST_MV = 20.0                    # step of the first clock
+LOOP_CLOCKS = 9
+LOOP_FIRST_MV = 14.0                    # step of the first clock
 LOOP_RATIO = 0.6                        # step of each clock against the one before
 LOOP_SETTLED_MV = 1.0                   # largest movement over the last clock
 GUESS_COMPRESSION = 0.013               # share of the trim step lost per code of size
