@@ -479,9 +479,9 @@ def code_table(measured):
 # Slicer threshold per signed trim code
 # ============================================================================
 
-LOOP_CLOCKS = 9
+LOOP_CLOCKS = 12
 LOOP_FIRST_MV = 14.0                    # step of the first clock
-LOOP_RATIO = 0.6                        # step of each clock against the one before
+LOOP_RATIO = 0.7                        # step of each clock against the one before
 LOOP_SETTLED_MV = 1.0                   # largest movement over the last clock
 GUESS_COMPRESSION = 0.013               # share of the trim step lost per code of size
 SLICER_CLOCK = 1.25e-9
@@ -519,6 +519,10 @@ def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE
     some overlap between steps, which lets a later step undo a wrong decision.
     The input starts at a guess from the design's trim step, and its mean over
     the last clock is the threshold.
+
+    A ratio of 0.6 over 9 clocks ended up to 1 mV away from a 24-clock search at
+    slow, because the slicer keeps a trace of its last decision; 0.7 over 12
+    clocks stays within 0.4 mV of it.
     """
     vdd = corner.vdd
     gain = LOOP_FIRST_MV * 1e-3 * 1e-12 / ((vdd / 2) * SLICER_CLOCK)      # A/V into 1 pF
