@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# test_slicer_search.py : the slicer threshold search on a known stand-in
+# ----------------------------------------------------------------------------
+
+import shutil
+import types
+from pathlib import Path
+
+import pytest
+
+from model import blocks
+from model.decks import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+STAND_IN = ROOT / "tests" / "cases" / "slicer_ideal.sp"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def corner(tmp_path, cells):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    return types.SimpleNamespace(folder=tmp_path, header=header, netlist=netlist, vdd=1.2)
+
+
+def test_thresholds_of_a_known_slicer(tmp_path):
+    measured = blocks.slicer_thresholds(corner(tmp_path, STAND_IN.read_text()), 0.9, 5.5)
+    assert sorted(measured) == sorted(blocks.SLICER_PROBE_CODES)
+    for code, threshold in measured.items():
+        assert threshold == pytest.approx(2.0 + 5.0 * code, abs=0.3)
+
+
+def test_threshold_beyond_the_search_fails(tmp_path):
+    cells = STAND_IN.read_text().replace("v = 2m + 5m", "v = 60m + 5m")
+    with pytest.raises(BenchError, match="reach"):
+        blocks.slicer_thresholds(corner(tmp_path, cells), 0.9, 5.5)
+
+
+def test_missing_slicer_fails(tmp_path):
+    with pytest.raises(BenchError):
+        blocks.slicer_thresholds(corner(tmp_path, "* no cells\n"), 0.9, 5.5)
