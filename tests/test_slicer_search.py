@@ -29,7 +29,7 @@ def test_thresholds_of_a_known_slicer(tmp_path):
     measured = blocks.slicer_thresholds(corner(tmp_path, STAND_IN.read_text()), 0.9, 5.5)
     assert sorted(measured) == sorted(blocks.SLICER_PROBE_CODES)
     for code, threshold in measured.items():
-        assert threshold == pytest.approx(2.0 + 5.0 * code, abs=0.3)
+        assert threshold == pytest.approx(2.0 + 5.0 * code, abs=0.05)
 
 
 def test_threshold_beyond_the_search_fails(tmp_path):
