@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_slicer_search.py : the slicer threshold search on a known stand-in
+# test_block_runs.py : slicer search and unit runs on known stand-ins
 # ----------------------------------------------------------------------------
 
 import shutil
@@ -41,3 +41,13 @@ def test_threshold_beyond_the_search_fails(tmp_path):
 def test_missing_slicer_fails(tmp_path):
     with pytest.raises(BenchError):
         blocks.slicer_thresholds(corner(tmp_path, "* no cells\n"), 0.9, 5.5)
+
+
+def test_unit_resistances_of_known_units(tmp_path):
+    cells = (ROOT / "tests" / "cases" / "units_linear.sp").read_text()
+    environment = corner(tmp_path, cells)
+    environment.vddq = 1.2
+    result = blocks.units(environment)
+    for volts in ("0v6", "0v84"):
+        assert result[f"pd_ohm_{volts}"] == pytest.approx([100 + 10 * code for code in range(32)], abs=0.01)
+        assert result[f"odt_ohm_{volts}"] == pytest.approx([300 - 5 * code for code in range(32)], abs=0.01)
