@@ -521,8 +521,7 @@ def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE
     the last clock is the threshold.
 
     A ratio of 0.6 over 9 clocks ended up to 1 mV away from a 24-clock search at
-    slow, because the slicer keeps a trace of its last decision; 0.7 over 12
-    clocks stays within 0.4 mV of it.
+    slow, and 0.7 over 12 clocks stays within 0.4 mV of it.
     """
     vdd = corner.vdd
     gain = LOOP_FIRST_MV * 1e-3 * 1e-12 / ((vdd / 2) * SLICER_CLOCK)      # A/V into 1 pF
