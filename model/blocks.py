@@ -599,6 +599,25 @@ def slicer_table(measured):
 # Start-up of bias, receivers and Vref
 # ============================================================================
 
+STARTUP_DRIFT_WINDOW = 200e-9
+
+
+def startup_settled(values, vddq):
+    """Fail when a start-up level still moves over the last 200 ns of the run.
+
+    Each ready time is taken against the level at the end of the run, so that
+    level must have settled to a tenth of the band it is judged in.
+    """
+    half_lsb_mv = 0.5 * 0.4 * vddq / 63 * 1e3
+    checks = (("nbias_drift",   0.01,        "nbias"),
+              ("out_drift",     0.1,         "the receiver output"),
+              ("vref_drift_mv", half_lsb_mv, "Vref"))
+    for name, band, what in checks:
+        if value(values, name, 0) > 0.1 * band:
+            raise BenchError(f"{what} is still settling at the end of the start-up run "
+                             f"({name} = {values[name]:.3g})")
+
+
 def startup(corner, odt_code):
     """Enable to ready of the bias and receiver, and Vref settling after a full-scale code step.
 
@@ -626,11 +645,19 @@ def startup(corner, odt_code):
              "xdqs cm cm en nbias dsp dsn vdd 0 rx_preamp",
              "cw_outp outp 0 15f", "cw_outn outn 0 15f", "cdsp dsp 0 15f", "cdsn dsn 0 15f"]
     final = tstop - 10e-9
+    earlier = final - STARTUP_DRIFT_WINDOW
     control = [f"tran 50p {tstop * 1e9:g}n 0 4n",
                f"meas tran nbias_end find v(nbias) at = {final:g}",
                "let outd = v(outp) - v(outn)",
                f"meas tran out_end find outd at = {final:g}",
                f"meas tran vref_end find v(vref) at = {final:g}",
+               f"meas tran nbias_before find v(nbias) at = {earlier:g}",
+               f"meas tran out_before find outd at = {earlier:g}",
+               f"meas tran vref_before find v(vref) at = {earlier:g}",
+               "let nbias_drift = abs(nbias_end - nbias_before) / abs(nbias_end)",
+               "let out_drift = abs(out_end - out_before) / abs(out_end)",
+               "let vref_drift_mv = 1e3 * abs(vref_end - vref_before)",
+               "print nbias_drift out_drift vref_drift_mv",
                "let nbias_error = abs(v(nbias) - nbias_end) / abs(nbias_end)",
                "let out_error = abs(outd - out_end) / abs(out_end)",
                "let vref_error = abs(v(vref) - vref_end)",
@@ -645,6 +672,7 @@ def startup(corner, odt_code):
     deck = plain_deck(corner, "startup.sp", "bias, receiver and Vref start-up", "\n".join(lines),
                       "\n".join(control))
     values = run(corner, deck)
+    startup_settled(values, vddq)
     return {"bias_ns": value(values, "bias_ns", 0, 3000),
             "receiver_ns": value(values, "receiver_ns", 0, 3000),
             "vref_ns": value(values, "vref_ns", 0, 3000),

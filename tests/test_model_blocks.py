@@ -214,3 +214,29 @@ def test_search_at_the_edge_of_its_reach_fails(level):
 def test_search_with_a_missing_or_garbled_figure_fails(values):
     with pytest.raises(BenchError):
         blocks.loop_threshold(values, 3, 1, 5.4)
+
+
+def startup_drifts(**changes):
+    drifts = {"nbias_drift": 2e-6, "out_drift": 1.5e-5, "vref_drift_mv": 0.0}
+    drifts.update(changes)
+    return drifts
+
+
+def test_settled_start_up_passes():
+    blocks.startup_settled(startup_drifts(), 1.2)
+    blocks.startup_settled(startup_drifts(vref_drift_mv=0.37), 1.2)
+
+
+@pytest.mark.parametrize("changes", [{"nbias_drift": 0.0011}, {"out_drift": 0.011},
+                                     {"vref_drift_mv": 0.39}])
+def test_start_up_still_settling_fails(changes):
+    with pytest.raises(BenchError, match="still settling"):
+        blocks.startup_settled(startup_drifts(**changes), 1.2)
+
+
+@pytest.mark.parametrize("name", ["nbias_drift", "out_drift", "vref_drift_mv"])
+def test_start_up_without_a_drift_figure_fails(name):
+    drifts = startup_drifts()
+    del drifts[name]
+    with pytest.raises(BenchError):
+        blocks.startup_settled(drifts, 1.2)
