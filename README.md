@@ -218,6 +218,29 @@ With the extracted slicers the same bench at typical gives 2.32 mV at code 32 an
 63 (`signoff sim signoff/dqbyte.toml vref_ripple --corner typical`, 39 CPU seconds). Slow and
 fast were not run on them.
 
+### 2.2 Vref settling after a code step
+
+The training sweeps Vref one code a read, so Vref must settle before the next read's first
+scored bit. The project row `vref_step_settling` holds the settling to half an LSB after a
+one-code step to 40 ns: in `rtl/train_seq.sv` the read that follows a code change is commanded
+two clk cycles (20 ns) later, and the bench DRAM answers 20 ns after the command with a first
+word that holds only preamble. The bench `vref_step` (`benches/vref_step.sp`) steps the ladder
+from code 31 to 32, the carry at the middle of the string where every rank of the tap tree
+switches, with the pad idle at VDDQ, the preamp on and both extracted slicers in reset. Table
+2.2 gives its figures (`signoff sim signoff/dqbyte.toml vref_step`, one run a corner, schematic
+ladder and preamp, extracted slicers, about 31 CPU seconds a corner on a busy machine).
+
+Table 2.2. Vref settling after a step from code 31 to 32 (bench `vref_step`)
+
+| Figure | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| Step (mV) | 7.15 | 7.62 | 8.10 | |
+| Settling to half an LSB (ns) | 6.67 | 4.43 | 3.02 | 40 or less (project row) |
+
+The planted fault `fault_circuit_model` (`tests/faults/model_vref_decap.patch`) draws the
+ladder's decoupling capacitor at ten times its area, so Vref settles ten times slower. With it
+the bench prints 100 ns (not settled within its window) at every corner and the row fails.
+
 ## 3 Set-up
 
 The project needs ngspice 45, Icarus Verilog 13, KLayout, Magic, Netgen, g++, Yosys and OpenROAD
@@ -367,7 +390,7 @@ Table 4.2. Slicer and even retiming (schematic, benches named in each row)
 
 The design benches drive the slicer from 2.2 kohm at a 0.90 V input common mode. The preamp's
 output common mode at slow is 0.77 V, where a stand-alone copy of the resolve deck gives 274 ps.
-The trim sweep of the model's deck, one tracking loop a code at the preamp's output common mode,
+The trim sweep of the model's deck, one search a code at the preamp's output common mode,
 steps upward at every one of the 31 codes at slow and typical. The lane figures are from the CI
 run of Table 1 (schematic, 144 read bits each). At fast the margin is 368 ps with a flop setup of
 50 ps.
@@ -665,8 +688,8 @@ The bench runs the decks below, at most two side by side, each with one ngspice 
 | `inject_dq`, `inject_n1`, `inject_n2`, `inject_dqs` | channel and pad response to a 10 mA step drawn at one DRAM end, read-time pad loads | pad waveforms |
 | `strobe_path` | strobe preamp output to slicer clock, both edges, codes 0, 1, 2, 4, 8, 16, 32, 63 | sampling instants |
 | `strobe_drift` | the same at codes 0 and 63 at the other end of the temperature range | drift |
-| `slicer_trim` | slicer threshold at 13 signed codes, one tracking loop each | slicer decisions |
-| `startup` | bias, receiver and Vref after the enable and a full-scale Vref code step | start-up |
+| `slicer_trim` | slicer threshold at 13 signed codes, one search each, its step shrinking by 0.7 a clock over 12 clocks | slicer decisions |
+| `startup` | bias, receiver and Vref after the enable and a full-scale Vref code step, 1 us simulated | start-up |
 | `dq_check` | transistor pad and slicer input for one zero bit on each line | check of the model |
 
 ### 8.2 Equations
