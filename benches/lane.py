@@ -113,6 +113,14 @@ def deck_devices(corner, name, blocks, prefix, report):
     report.update({f"{prefix}_devices_{block}": count for block, count in counts.items()})
 
 
+def solver_counts(log, prefix, report):
+    """Time points and Newton iterations of a burst, which set its CPU seconds."""
+    counts = ngspice.solver_statistics(log)
+    report[f"{prefix}_time_points"] = counts["accepted_points"]
+    report[f"{prefix}_rejected_points"] = counts["rejected_points"]
+    report[f"{prefix}_newton_iterations"] = counts["transient_iterations"]
+
+
 def plain_deck(corner, name, title, body, control):
     path = corner.folder / name
     path.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n"
@@ -127,7 +135,7 @@ def plain_deck(corner, name, title, body, control):
 def gate_opening(corner, t_enable):
     """Opening instant of the gate timing cell at code 0, for an enable at t_enable."""
     vdd = corner.vdd
-    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(vdd), *reset_source(vdd),
+    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(), *reset_source(vdd),
              ".include spice/gate_ctl.sp",
              f"ven ens 0 {pwl(steps([(t_enable - 50e-12, vdd)], 0.0, 100e-12))}",
              "ren ens en 100", f"cen en 0 {WCLK_LOAD}",
@@ -157,10 +165,7 @@ def wclk_edges(corner, tstop=21e-9):
     write burst may take, RESET_RELEASE + 2 ns + 5 ns.
     """
     vdd = corner.vdd
-    lines = [f"vvdd vdd 0 {vdd:g}",
-             f"vck0 ck0s 0 pulse(0 {vdd:g} 0p 50p 50p 575p 1250p)",
-             f"vck180 ck180s 0 pulse(0 {vdd:g} 625p 50p 50p 575p 1250p)",
-             "rck0 ck0s ck0 50", "rck180 ck180s ck180 50",
+    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(),
              *reset_source(vdd),
              ".include spice/ser8.sp",
              "xser vdd vdd vdd vdd vdd vdd vdd vdd ck0 ck180 rstb q wclk vdd 0 ser8",
@@ -185,14 +190,9 @@ def reset_source(vdd):
             "rrstb rstbs rstb 100"]
 
 
-def clock_phases(vdd):
-    """The four 800 MHz phases through 50 ohm, with 50 ps edges."""
-    lines = []
-    for phase in (0, 90, 180, 270):
-        delay = phase / 360 * TCK
-        lines += [f"vck{phase} ck{phase}s 0 pulse(0 {vdd:g} {delay * 1e12:g}p 50p 50p 575p 1250p)",
-                  f"rck{phase} ck{phase}s ck{phase} 50"]
-    return lines
+def clock_phases():
+    """The four 800 MHz phases through 50 ohm, with 50 ps edges, as in the burst decks."""
+    return [".include benches/clock_phases.sp", "xck ck0 ck90 ck180 ck270 clock_phases"]
 
 
 def write_stimulus(corner, edges, words):
@@ -257,8 +257,9 @@ def write_burst(corner, sent, edges, report):
     deck = corner.write_deck("lane_write.sp", "lane_write.sp",
                              {"TSTOP": f"{tstop * 1e9:g}n", "CODES": "codes_write.sp",
                               "LISTING": "lane_write.listing"})
-    ngspice.run(deck, corner.folder, outputs=["write_waves.txt", "lane_write.listing"])
+    log, _ = ngspice.run(deck, corner.folder, outputs=["write_waves.txt", "lane_write.listing"])
     report["cpu_write_burst_s"] = ngspice.cpu_seconds(corner.folder, "lane_write")
+    solver_counts(log, "write", report)
     deck_devices(corner, "lane_write", WRITE_BLOCKS, "write", report)
 
     names = ["v(dq_dram)", "v(dqs_t_dram)", "v(dqs_c_dram)"]
@@ -373,8 +374,9 @@ def read_run(corner, sent, codes, timing, line_delay, name, report):
                       {"TSTOP": f"{tstop * 1e9:g}n", "SAVE": " ".join(READ_NAMES),
                        "CODES": f"codes_{name}.sp", "STIMULUS": f"stimulus_{name}.sp",
                        "WAVES": f"{name}.txt", "LISTING": f"{name}.listing"})
-    ngspice.run(deck, corner.folder, outputs=[f"{name}.txt", f"{name}.listing"])
+    log, _ = ngspice.run(deck, corner.folder, outputs=[f"{name}.txt", f"{name}.listing"])
     report[f"cpu_{name}_s"] = ngspice.cpu_seconds(corner.folder, name)
+    solver_counts(log, "read", report)
     deck_devices(corner, name, READ_BLOCKS, "read", report)
     return waves.read_wrdata(corner.folder / f"{name}.txt", READ_NAMES, t_stop=tstop)
 

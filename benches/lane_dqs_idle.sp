@@ -7,6 +7,7 @@ lane DQS pull-down gates in a read, strobe serialiser idle on the running phases
 .include spice/tx_dqs.sp
 .include spice/dqs_rx.sp
 .include channel/channel.sp
+.include benches/clock_phases.sp
 
 * ---- supplies ----
 vvdd_tx   vdd_tx   0 {vdd}
@@ -14,10 +15,7 @@ vvdd_dqs  vdd_dqs  0 {vdd}
 vvddq_dqs vddq_dqs 0 {vddq}
 
 * ---- the serialiser's 800 MHz phases, 50 ohm source, 50 ps edges ----
-vck90  ck90s  0 pulse(0 {vdd} 312.5p 50p 50p 575p 1250p)
-vck270 ck270s 0 pulse(0 {vdd} 937.5p 50p 50p 575p 1250p)
-rck90  ck90s  ck90  50
-rck270 ck270s ck270 50
+xck ck0 ck90 ck180 ck270 clock_phases
 
 * ---- stimulus: serialiser reset, enables, DRAM strobe drivers (generated) ----
 .include @@STIMULUS@@

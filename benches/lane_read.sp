@@ -13,6 +13,7 @@ lane read burst from the bench DRAM through the channel
 .include spice/rx_dqs.sp
 .include spice/lane.sp
 .include channel/channel.sp
+.include benches/clock_phases.sp
 
 * ---- supplies ----
 vvdd_tx   vdd_tx   0 {vdd}
@@ -24,14 +25,7 @@ vvddq_b   vddq_b   0 {vddq}
 vvdd_b    vdd_b    0 {vdd}
 
 * ---- 800 MHz phases keep running during reads, 50 ohm source, 50 ps edges ----
-vck0   ck0s   0 pulse(0 {vdd} 0p     50p 50p 575p 1250p)
-vck90  ck90s  0 pulse(0 {vdd} 312.5p 50p 50p 575p 1250p)
-vck180 ck180s 0 pulse(0 {vdd} 625p   50p 50p 575p 1250p)
-vck270 ck270s 0 pulse(0 {vdd} 937.5p 50p 50p 575p 1250p)
-rck0   ck0s   ck0   50
-rck90  ck90s  ck90  50
-rck180 ck180s ck180 50
-rck270 ck270s ck270 50
+xck ck0 ck90 ck180 ck270 clock_phases
 
 * ---- stimulus: read reset, enables, the logic's gate enable, DRAM drivers (generated) ----
 .include @@STIMULUS@@
@@ -85,7 +79,7 @@ set wr_singlescale
 set wr_vecnames
 listing expand > @@LISTING@@
 run
-rusage
+rusage all
 wrdata @@WAVES@@ @@SAVE@@
 .endc
 .end

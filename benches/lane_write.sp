@@ -8,6 +8,7 @@ lane write burst through the channel into the bench DRAM
 .include spice/tx_dq.sp
 .include spice/tx_dqs.sp
 .include channel/channel.sp
+.include benches/clock_phases.sp
 
 * ---- supplies ----
 vvdd_tx   vdd_tx   0 {vdd}
@@ -16,14 +17,7 @@ vvddq_dqs vddq_dqs 0 {vddq}
 vvddq_b   vddq_b   0 {vddq}
 
 * ---- 800 MHz phases, 50 ohm source, 50 ps edges ----
-vck0   ck0s   0 pulse(0 {vdd} 0p     50p 50p 575p 1250p)
-vck90  ck90s  0 pulse(0 {vdd} 312.5p 50p 50p 575p 1250p)
-vck180 ck180s 0 pulse(0 {vdd} 625p   50p 50p 575p 1250p)
-vck270 ck270s 0 pulse(0 {vdd} 937.5p 50p 50p 575p 1250p)
-rck0   ck0s   ck0   50
-rck90  ck90s  ck90  50
-rck180 ck180s ck180 50
-rck270 ck270s ck270 50
+xck ck0 ck90 ck180 ck270 clock_phases
 
 * ---- stimulus: reset, word data and write enable, 100 ohm sources (generated) ----
 .include write_stimulus.sp
@@ -72,7 +66,7 @@ set wr_singlescale
 set wr_vecnames
 listing expand > @@LISTING@@
 run
-rusage
+rusage all
 wrdata write_waves.txt v(dq_dram) v(dqs_t_dram) v(dqs_c_dram) v(dq) v(wclk)
 .endc
 .end

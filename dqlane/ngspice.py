@@ -60,6 +60,33 @@ def cpu_seconds(folder, name):
     return CPU_SECONDS[str(log)]
 
 
+STATISTICS = {
+    "iterations":           re.compile(r"^Total iterations = (\d+)\s*$", re.M),
+    "transient_iterations": re.compile(r"^Transient iterations = (\d+)\s*$", re.M),
+    "accepted_points":      re.compile(r"^Accepted timepoints = (\d+)\s*$", re.M),
+    "rejected_points":      re.compile(r"^Rejected timepoints = (\d+)\s*$", re.M),
+}
+
+
+def solver_statistics(text):
+    """Newton iterations and time points of one transient run, from `rusage all` in its log.
+
+    Exactly one of each count must be there, because a log with two runs or none
+    cannot say which run the figures belong to.
+    """
+    counts = {}
+    for name, pattern in STATISTICS.items():
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise SimulationError(f"{len(found)} counts of {name} in the log, not one")
+        counts[name] = int(found[0])
+    if counts["transient_iterations"] > counts["iterations"]:
+        raise SimulationError("more transient iterations than iterations in all")
+    if counts["accepted_points"] == 0 or counts["transient_iterations"] < counts["accepted_points"]:
+        raise SimulationError("fewer transient iterations than accepted time points")
+    return counts
+
+
 def run(deck, folder, outputs=(), timeout_s=3600):
     """Run a deck in batch mode in its folder; return the log text and the printed values."""
     folder = Path(folder)
