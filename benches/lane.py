@@ -217,11 +217,24 @@ def write_stimulus(corner, edges, words):
     return "\n".join(lines) + "\n"
 
 
+def control_source(node, points):
+    """Behavioural PWL source of a bench driver's control, 0 to 1.
+
+    A PWL voltage source sets a breakpoint at every corner, and ngspice cuts its
+    step after each. The same waveform as a behavioural source sets none, as the
+    clock phases do.
+    """
+    # ngspice carries a behavioural pwl's last segment on past its end, so a flat one closes it
+    points = list(points) + [(points[-1][0] + 1e-6, points[-1][1])]
+    body = ", ".join(f"{time:.9e}, {value:.4g}" for time, value in points)
+    return f"b{node} {node} 0 v = pwl(time, {body})\n"
+
+
 def pod_driver(name, node, bits, t_first):
     """Bench POD pull-down of 40 ohm with 80 ps edges, on for each 0 bit."""
     control = [(t_first + n * UI, 0.0 if bit else 1.0) for n, bit in enumerate(bits)]
     control.append((t_first + len(bits) * UI, 0.0))
-    return (f"v{name}c {name}c 0 {pwl(steps(control, 0.0, EDGE))}\n"
+    return (control_source(f"{name}c", steps(control, 0.0, EDGE)) +
             f"b{name} {node} 0 i = v({node}) / 40 * v({name}c)\n")
 
 
@@ -324,9 +337,9 @@ def enable_words(n_bits):
 
 def dram_strobe(true_low, comp_low):
     """Bench DRAM strobe pull-downs of 40 ohm with 80 ps edges."""
-    return (f"vdram_tc dram_tc 0 {pwl(steps(true_low, 0.0, EDGE))}\n"
-            f"bdram_t dqs_t_dram 0 i = v(dqs_t_dram) / 40 * v(dram_tc)\n"
-            f"vdram_cc dram_cc 0 {pwl(steps(comp_low, 0.0, EDGE))}\n"
+    return (control_source("dram_tc", steps(true_low, 0.0, EDGE)) +
+            f"bdram_t dqs_t_dram 0 i = v(dqs_t_dram) / 40 * v(dram_tc)\n" +
+            control_source("dram_cc", steps(comp_low, 0.0, EDGE)) +
             f"bdram_c dqs_c_dram 0 i = v(dqs_c_dram) / 40 * v(dram_cc)\n")
 
 
