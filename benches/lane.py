@@ -113,6 +113,14 @@ def deck_devices(corner, name, blocks, prefix, report):
     report.update({f"{prefix}_devices_{block}": count for block, count in counts.items()})
 
 
+def solver_counts(log, prefix, report):
+    """Time points and Newton iterations of a burst, which set its CPU seconds."""
+    counts = ngspice.solver_statistics(log)
+    report[f"{prefix}_time_points"] = counts["accepted_points"]
+    report[f"{prefix}_rejected_points"] = counts["rejected_points"]
+    report[f"{prefix}_newton_iterations"] = counts["transient_iterations"]
+
+
 def plain_deck(corner, name, title, body, control):
     path = corner.folder / name
     path.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n"
@@ -127,7 +135,7 @@ def plain_deck(corner, name, title, body, control):
 def gate_opening(corner, t_enable):
     """Opening instant of the gate timing cell at code 0, for an enable at t_enable."""
     vdd = corner.vdd
-    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(vdd), *reset_source(vdd),
+    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(), *reset_source(vdd),
              ".include spice/gate_ctl.sp",
              f"ven ens 0 {pwl(steps([(t_enable - 50e-12, vdd)], 0.0, 100e-12))}",
              "ren ens en 100", f"cen en 0 {WCLK_LOAD}",
@@ -157,10 +165,7 @@ def wclk_edges(corner, tstop=21e-9):
     write burst may take, RESET_RELEASE + 2 ns + 5 ns.
     """
     vdd = corner.vdd
-    lines = [f"vvdd vdd 0 {vdd:g}",
-             f"vck0 ck0s 0 pulse(0 {vdd:g} 0p 50p 50p 575p 1250p)",
-             f"vck180 ck180s 0 pulse(0 {vdd:g} 625p 50p 50p 575p 1250p)",
-             "rck0 ck0s ck0 50", "rck180 ck180s ck180 50",
+    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(),
              *reset_source(vdd),
              ".include spice/ser8.sp",
              "xser vdd vdd vdd vdd vdd vdd vdd vdd ck0 ck180 rstb q wclk vdd 0 ser8",
@@ -185,14 +190,9 @@ def reset_source(vdd):
             "rrstb rstbs rstb 100"]
 
 
-def clock_phases(vdd):
-    """The four 800 MHz phases through 50 ohm, with 50 ps edges."""
-    lines = []
-    for phase in (0, 90, 180, 270):
-        delay = phase / 360 * TCK
-        lines += [f"vck{phase} ck{phase}s 0 pulse(0 {vdd:g} {delay * 1e12:g}p 50p 50p 575p 1250p)",
-                  f"rck{phase} ck{phase}s ck{phase} 50"]
-    return lines
+def clock_phases():
+    """The four 800 MHz phases through 50 ohm, with 50 ps edges, as in the burst decks."""
+    return [".include benches/clock_phases.sp", "xck ck0 ck90 ck180 ck270 clock_phases"]
 
 
 def write_stimulus(corner, edges, words):
@@ -217,11 +217,24 @@ def write_stimulus(corner, edges, words):
     return "\n".join(lines) + "\n"
 
 
+def control_source(node, points):
+    """Behavioural PWL source of a bench driver's control, 0 to 1.
+
+    A PWL voltage source sets a breakpoint at every corner, and ngspice cuts its
+    step after each. The same waveform as a behavioural source sets none, as the
+    clock phases do.
+    """
+    # ngspice carries a behavioural pwl's last segment on past its end, so a flat one closes it
+    points = list(points) + [(points[-1][0] + 1e-6, points[-1][1])]
+    body = ", ".join(f"{time:.9e}, {value:.4g}" for time, value in points)
+    return f"b{node} {node} 0 v = pwl(time, {body})\n"
+
+
 def pod_driver(name, node, bits, t_first):
     """Bench POD pull-down of 40 ohm with 80 ps edges, on for each 0 bit."""
     control = [(t_first + n * UI, 0.0 if bit else 1.0) for n, bit in enumerate(bits)]
     control.append((t_first + len(bits) * UI, 0.0))
-    return (f"v{name}c {name}c 0 {pwl(steps(control, 0.0, EDGE))}\n"
+    return (control_source(f"{name}c", steps(control, 0.0, EDGE)) +
             f"b{name} {node} 0 i = v({node}) / 40 * v({name}c)\n")
 
 
@@ -257,8 +270,9 @@ def write_burst(corner, sent, edges, report):
     deck = corner.write_deck("lane_write.sp", "lane_write.sp",
                              {"TSTOP": f"{tstop * 1e9:g}n", "CODES": "codes_write.sp",
                               "LISTING": "lane_write.listing"})
-    ngspice.run(deck, corner.folder, outputs=["write_waves.txt", "lane_write.listing"])
+    log, _ = ngspice.run(deck, corner.folder, outputs=["write_waves.txt", "lane_write.listing"])
     report["cpu_write_burst_s"] = ngspice.cpu_seconds(corner.folder, "lane_write")
+    solver_counts(log, "write", report)
     deck_devices(corner, "lane_write", WRITE_BLOCKS, "write", report)
 
     names = ["v(dq_dram)", "v(dqs_t_dram)", "v(dqs_c_dram)"]
@@ -323,9 +337,9 @@ def enable_words(n_bits):
 
 def dram_strobe(true_low, comp_low):
     """Bench DRAM strobe pull-downs of 40 ohm with 80 ps edges."""
-    return (f"vdram_tc dram_tc 0 {pwl(steps(true_low, 0.0, EDGE))}\n"
-            f"bdram_t dqs_t_dram 0 i = v(dqs_t_dram) / 40 * v(dram_tc)\n"
-            f"vdram_cc dram_cc 0 {pwl(steps(comp_low, 0.0, EDGE))}\n"
+    return (control_source("dram_tc", steps(true_low, 0.0, EDGE)) +
+            f"bdram_t dqs_t_dram 0 i = v(dqs_t_dram) / 40 * v(dram_tc)\n" +
+            control_source("dram_cc", steps(comp_low, 0.0, EDGE)) +
             f"bdram_c dqs_c_dram 0 i = v(dqs_c_dram) / 40 * v(dram_cc)\n")
 
 
@@ -373,8 +387,9 @@ def read_run(corner, sent, codes, timing, line_delay, name, report):
                       {"TSTOP": f"{tstop * 1e9:g}n", "SAVE": " ".join(READ_NAMES),
                        "CODES": f"codes_{name}.sp", "STIMULUS": f"stimulus_{name}.sp",
                        "WAVES": f"{name}.txt", "LISTING": f"{name}.listing"})
-    ngspice.run(deck, corner.folder, outputs=[f"{name}.txt", f"{name}.listing"])
+    log, _ = ngspice.run(deck, corner.folder, outputs=[f"{name}.txt", f"{name}.listing"])
     report[f"cpu_{name}_s"] = ngspice.cpu_seconds(corner.folder, name)
+    solver_counts(log, "read", report)
     deck_devices(corner, name, READ_BLOCKS, "read", report)
     return waves.read_wrdata(corner.folder / f"{name}.txt", READ_NAMES, t_stop=tstop)
 
