@@ -7,6 +7,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from dqlane import fingers
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/dqbyte.limits.toml"
 
@@ -51,6 +53,17 @@ class Corner:
         if missing:
             raise CornerError(f"{self.netlist}: no subcircuit for {', '.join(missing)}")
 
+        # An extracted cell comes with every finger as its own device. Without mismatch
+        # the fingers are identical, so they are simulated as one instance each.
+        self.mismatch = mismatch_header(self.header.read_text())
+        if not self.mismatch:
+            merged = self.folder / "cells_merged.spice"
+            try:
+                merged.write_text(fingers.merge(text))
+            except fingers.FingerError as error:
+                raise CornerError(f"{self.netlist}: {error}") from None
+            self.netlist = merged
+
     def write_deck(self, template, name, replacements):
         """A deck from benches/TEMPLATE with its @@KEY@@ fields filled, written to the run folder."""
         text = (ROOT / "benches" / template).read_text()
@@ -62,6 +75,12 @@ class Corner:
         path = self.folder / name
         path.write_text(text)
         return path
+
+
+def mismatch_header(text):
+    """True when a model header loads any of the kit's mismatch or statistical sections."""
+    return any(re.match(r"\s*\.lib\s+\S+\s+\w+_(mismatch|stat)\b", line, re.I)
+               for line in text.splitlines())
 
 
 def _file(environment, name):
