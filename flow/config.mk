@@ -67,6 +67,6 @@ export SKIP_REPORT_METRICS    = 1
 # ============================================================================
 
 export FASTROUTE_TCL        = $(FLOW_DIR)/fastroute.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pin_access.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/route_setup.tcl
 export DETAILED_ROUTE_ARGS  = -min_access_points 1 -drc_report_iter_step 5 -verbose 1
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
