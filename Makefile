@@ -76,7 +76,7 @@ trace:
 
 # ---- logic through the stock OpenROAD flow, timed at slow and fast ----
 flow:
-	$(SIGNOFF) sim flow/flow.toml flow --corner typical --out build/flow-sim
+	$(SIGNOFF) sim signoff/dqbyte.toml flow --corner typical --out build/flow-sim
 
 flow-plot:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r doc/plots/flow_layout.py
