@@ -21,11 +21,12 @@ if { [info procs ::stock_pin_access] == "" } {
 # Antenna diodes on the input ports
 # ============================================================================
 
-# An input port's net has no driver diffusion, so only these nets can break
-# the antenna rule, and the detailed router's wires on them ran up to twice
-# the global router's ratio. A violation found after detailed routing costs
-# a second pass of the whole router, so every input gets a diode beside its
-# pin before routing instead.
+# An input port's net has no driver diffusion, so these nets break the
+# antenna rule most often, and the detailed router's wires on them ran up to
+# twice the global router's ratio. A violation found after detailed routing
+# costs a second pass of the whole router, so every input gets a diode beside
+# its pin before routing. A gate that reaches the diode only through a higher
+# layer is not covered, so the stock repair after routing stays in place.
 namespace eval port_diodes {
     variable block [ord::get_db_block]
     variable master [[ord::get_db] findMaster sg13g2_antennanp]
