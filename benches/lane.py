@@ -19,6 +19,9 @@ from model import ami  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model import compare  # noqa: E402
 from model.decks import BenchError as ModelBenchError, Corner  # noqa: E402
+from model.blocks import (GATE_ENABLE_WORDS, GATE_LAUNCH as LAUNCH_DELAY,  # noqa: E402
+                          RESET_RELEASE, WCLK_LOAD, WORD_CLOCK, clock_phases, gate_launch,
+                          reset_source, wclk_edges)
 from model.lane import LaneModel  # noqa: E402
 
 CELLS = [
@@ -129,71 +132,8 @@ def plain_deck(corner, name, title, body, control):
 
 
 # ============================================================================
-# Gate timing cell
-# ============================================================================
-
-def gate_opening(corner, t_enable):
-    """Opening instant of the gate timing cell at code 0, for an enable at t_enable."""
-    vdd = corner.vdd
-    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(), *reset_source(vdd),
-             ".include spice/gate_ctl.sp",
-             f"ven ens 0 {pwl(steps([(t_enable - 50e-12, vdd)], 0.0, 100e-12))}",
-             "ren ens en 100", f"cen en 0 {WCLK_LOAD}",
-             "xctl en ck0 ck90 ck180 ck270 rstb 0 0 0 0 open restartb vdd 0 gate_ctl",
-             "vlow low 0 0", "xgate low open gated gatedb vdd 0 dqs_gate",
-             "crst restartb 0 10f"]
-    tstop = t_enable + 4e-9
-    control = [f"tran 5p {tstop * 1e9:.3f}n 0 20p",
-               f"meas tran t_open when v(open)={vdd / 2:g} rise=1",
-               "let open_ps = t_open * 1e12", "print open_ps"]
-    deck = plain_deck(corner, "gate_open.sp", "gate opening at code 0", "\n".join(lines),
-                      "\n".join(control))
-    _, values = ngspice.run(deck, corner.folder)
-    if "open_ps" not in values:
-        raise BenchError("the gate timing cell never opened")
-    return values["open_ps"] * 1e-12
-
-
-# ============================================================================
 # Write burst
 # ============================================================================
-
-def wclk_edges(corner, tstop=21e-9):
-    """Rising edges of the word clock after reset, from the serialiser alone.
-
-    The run holds three word-clock periods after the latest first edge that the
-    write burst may take, RESET_RELEASE + 2 ns + 5 ns.
-    """
-    vdd = corner.vdd
-    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(),
-             *reset_source(vdd),
-             ".include spice/ser8.sp",
-             "xser vdd vdd vdd vdd vdd vdd vdd vdd ck0 ck180 rstb q wclk vdd 0 ser8",
-             "cq q 0 15f", f"cwclk wclk 0 {WCLK_LOAD}"]
-    control = [f"tran 5p {tstop * 1e9:g}n 0 20p", "set wr_singlescale", "set wr_vecnames",
-               "wrdata wclk_probe.txt v(wclk)"]
-    deck = plain_deck(corner, "wclk_probe.sp", "word clock phase after reset", "\n".join(lines),
-                      "\n".join(control))
-    ngspice.run(deck, corner.folder, outputs=["wclk_probe.txt"])
-    wave = waves.read_wrdata(corner.folder / "wclk_probe.txt", ["v(wclk)"], t_stop=tstop)
-    return measure.crossings(wave["time"], wave["v(wclk)"], vdd / 2, "rise")
-
-
-WCLK_LOAD = "20f"                       # the word-clock pins of the packing logic
-LAUNCH_DELAY = 300e-12                  # clock-to-q of the packing logic's flip-flops
-RESET_RELEASE = 2e-9
-
-
-def reset_source(vdd):
-    """Reset of the serialisers, released at RESET_RELEASE through 100 ohm."""
-    return [f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
-            "rrstb rstbs rstb 100"]
-
-
-def clock_phases():
-    """The four 800 MHz phases through 50 ohm, with 50 ps edges, as in the burst decks."""
-    return [".include benches/clock_phases.sp", "xck ck0 ck90 ck180 ck270 clock_phases"]
-
 
 def write_stimulus(corner, edges, words):
     """Resets, word data and write enable, changing a flop delay after each word-clock edge.
@@ -452,27 +392,26 @@ def words_from(wave, vdd):
 # Codes
 # ============================================================================
 
-def read_schedule(corner, edges, alignment):
+def read_schedule(corner, edges, values):
     """Times of the gate enable, the gate's opening at code 0 and the DRAM's burst.
 
-    The logic launches its gate enable LAUNCH_DELAY after a word-clock edge. The
-    bench DRAM's read latency puts its first toggling preamble edge the model's
-    read alignment after the gate timing cell opens at code 0, so that a gate
-    code means the same opening in the lane as in the model that trained it.
+    The logic takes the read command on a word-clock edge and launches its gate
+    enable LAUNCH_DELAY after the edge GATE_ENABLE_WORDS word clocks later. The
+    bench DRAM starts its static preamble a fixed number of tCK after the
+    command's edge, whatever the gate cell does, and the logic found its gate
+    code on the model against the cell's opening measured at this corner, in
+    the model's block runs with the same launch.
     """
-    edges = edges[edges > RESET_RELEASE]
-    if edges.size == 0:
-        raise BenchError("no word-clock edge after the read side's reset")
-
-    # The read deck holds no word clock, so the launch is moved back by whole tCK to
-    # the first cycle after the read side's reset, which keeps its phase to the four
-    # clocks and simulates less time ahead of the burst.
-    launch = float(edges[0])
-    launch -= np.floor((launch - RESET_RELEASE - TCK) / TCK) * TCK
+    launch = gate_launch(edges)
+    if abs(launch - 1e-12 * values["gate"]["launch_ps"]) > 1e-12:
+        raise BenchError(f"the gate enable's launch at {launch * 1e9:.4f} ns is not the one "
+                         f"that the model's block run measured")
     t_enable = launch + LAUNCH_DELAY
-    t_open0 = gate_opening(corner, t_enable)
-    return {"t_enable": t_enable, "t_open0": t_open0,
-            "t_burst": t_open0 + alignment + PREAMBLE_EDGES * UI}
+    t_command = launch - GATE_ENABLE_WORDS * WORD_CLOCK
+    t_static = t_command + values["design"]["dram_read_latency_ck"] * TCK
+    return {"t_enable": t_enable, "t_command": t_command,
+            "t_open0": t_enable + 1e-12 * values["gate"]["open_after_enable_ps"],
+            "t_burst": t_static + (PREAMBLE_EDGES // 2 + 1) * TCK}
 
 
 def trained_codes(corner, report):
@@ -513,12 +452,19 @@ def strobe_timing(values, code):
 def read_burst(corner, sent, codes, timing, line_delay, report):
     wave = read_run(corner, sent, codes, timing, line_delay, "read_burst", report)
     received, word_count = words_from(wave, corner.vdd)
-    result = measure.compare_bits(sent, received, PREAMBLE_EDGES)     # slips of 0 to 8 bits
+
+    # The logic drops the preamble word and takes each byte from the last slip samples
+    # of one word and the first 8 - slip of the next, so bit 0 is sample 8 - slip.
+    result = measure.compare_bits_at(sent, received, PREAMBLE_EDGES - codes["slip"])
+    best = measure.compare_bits(sent, received, PREAMBLE_EDGES)       # slips of 0 to 8 bits
     report["read_errors"] = result.errors
     report["read_bits"] = result.compared
     report["read_words"] = word_count
     report["read_offset_bits"] = result.offset
-    report["read_slip_bits"] = PREAMBLE_EDGES - result.offset
+    report["read_slip_bits"] = codes["slip"]
+    report["read_best_slip_bits"] = PREAMBLE_EDGES - best.offset
+    report["read_best_slip_errors"] = best.errors
+    report["read_slip_mismatch_bits"] = abs(codes["slip"] - (PREAMBLE_EDGES - best.offset))
 
     # every strobe edge at the deserialiser's clock, inside and outside the burst
     time = wave["time"]
@@ -646,7 +592,7 @@ def main():
     # the word clock's phase after reset, shared by both bursts
     edges = wclk_edges(corner)
     sent = prbs.prbs7(BURST_BITS, seed=DATA_SEED)
-    schedule = read_schedule(corner, edges, 1e-12 * values["design"]["read_alignment_ps"])
+    schedule = read_schedule(corner, edges, values)
     schedule["strobe_path"] = strobe_path
     report["gate_open_code0_ps"] = (schedule["t_open0"] - schedule["t_enable"]) * 1e12
     (corner.folder / "codes_write.sp").write_text(codes_text(corner, codes))
@@ -686,8 +632,7 @@ def main():
     report["cpu_ami_comparison_s"] = cpu_now() - start
 
     # CPU by part; the rest is mostly reading waveforms and the eye arithmetic
-    report["cpu_probes_s"] = sum(ngspice.cpu_seconds(corner.folder, name)
-                                 for name in ("wclk_probe", "gate_open"))
+    report["cpu_probes_s"] = ngspice.cpu_seconds(corner.folder, "wclk_probe")
     report["cpu_s"] = cpu_now()
     parts = [name for name in report if name.startswith("cpu_") and name != "cpu_s"]
     report["cpu_other_s"] = report["cpu_s"] - sum(report[name] for name in parts)

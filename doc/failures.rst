@@ -249,6 +249,43 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    while the strobe floats. Fix: rises are counted through +0.1 V. Run: the DQS idle deck at
    typical outside signoff.
 
+4.12 Bursts' time points set by source breakpoints
+   Symptom: the typical read burst took 9,405 accepted time points for 112 ns, 84 a ns, where
+   its 20 ps step limit allows 50, and a quarter of its steps were 4 ps or shorter. Cause:
+   every corner of a pulse or PWL source is a breakpoint after which ngspice cuts its step to a
+   tenth, and the four 800 MHz clock phases alone give eight corners every 1.25 ns for the whole
+   run, in decks where they only drive ``gate_ctl`` (read) or the serialisers (write). Fix: the
+   four phases of every lane deck are behavioural sources with the pulse sources' trapezoid
+   through the same 50 ohm (``benches/clock_phases.sp``, within 9e-15 V of the pulse sources),
+   and the bench DRAM's pull-down controls are behavioural PWL sources too. The typical read
+   burst then took 5,773 points and the write burst 5,633 (6,779 and 6,406 with the clocks
+   alone), and on the read deck's first 25 ns, run side by side, Newton iterations fell by 21%
+   and CPU seconds by 21% for the clocks alone. Every lane row was met at typical, and at slow
+   with the clocks alone. The eye height at typical moved from 748.3 to 739.3 mV. Against a
+   5 ps step reference of the first 25 ns, the 20 ps deck's strobe edges at ``dqs_d`` were
+   already 6.2 ps late on average, and the two changes add about 1.3 and 1.4 ps, so the even
+   capture margin is known to several ps. A behavioural PWL continues its last segment past its
+   last point where a PWL source holds its value, so the first control ran away after the burst
+   in ``tests/test_driver_controls.py``; every control now ends with a flat point 1 us after its
+   last. Runs: ``lane``, typical (all three decks) and slow (clocks alone), extracted slicers,
+   and the 25 ns cuts of the typical read deck outside signoff.
+
+4.13 Extracted slicer simulated finger by finger
+   Symptom: the extracted ``rx_slicer`` holds 204 MOS devices where its schematic holds 53, so
+   the read burst's two slicers took about a fifth of its device evaluations and the model's
+   slicer threshold deck (13 slicers) 2,652 devices. Cause: the extraction writes every gate
+   finger of a multi-finger device as a device of its own, and ngspice evaluates each. Fix:
+   where a corner has no mismatch, the benches simulate a copy of the cells in which the
+   fingers that share all four nets, the model and every parameter but the junction areas and
+   perimeters are one instance with ``m``, taking their mean junction figures
+   (``dqlane/fingers.py``): 73 devices a slicer. Mismatch samples keep every finger, because
+   each draws its own mismatch. The merged netlist gives the same operating point to every
+   printed digit, and ``tests/test_fingers.py`` holds the currents of a merged pair against the
+   fingers to 1e-6 with the kit's models. The threshold deck alone took 28.5 CPU seconds in
+   place of 83.2, run side by side, with the thresholds within 0.38 mV of each other (the
+   search resolves about 0.35 mV). Runs: the model's threshold deck at typical, both netlists;
+   ``model`` and ``lane`` at typical.
+
 5 ZQ calibration
 ----------------
 

@@ -119,6 +119,21 @@ def sample_at(time, v, instants, threshold):
     return (np.interp(instants, time, v) > threshold).astype(np.uint8)
 
 
+def compare_bits_at(sent, received, offset):
+    """Errors of received[offset:] against sent from bit 0, at that offset alone.
+
+    Bits that run past the end of received are not compared.
+    """
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    offset = _count(offset, "offset", 0)
+    compared = min(sent.size, received.size - offset)
+    if compared <= 0:
+        raise ValueError(f"no received bit is left at offset {offset}")
+    errors = int(np.count_nonzero(sent[:compared] != received[offset:offset + compared]))
+    return BitCompare(errors=errors, compared=compared, offset=offset)
+
+
 def compare_bits(sent, received, max_offset):
     """Best alignment of received[k:] to sent from bit 0, k in 0..max_offset.
 

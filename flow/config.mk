@@ -19,7 +19,11 @@ export SDC_FILE           = $(FLOW_DIR)/phy_byte.sdc
 export PHY_BYTE_SDC       = $(FLOW_DIR)/phy_byte.sdc
 export PHY_BYTE_FLOW      = $(FLOW_DIR)
 export POST_SYNTH_TCL     = $(FLOW_DIR)/clock_root.tcl
-export ABC_AREA           = 1
+
+# ABC's delay script keeps a 2:1 multiplexer as one cell where its area script
+# splits it into three, and this logic is mostly multiplexers (register holds,
+# FIFO write enables, the APB read select): 13,898 routed cells against 15,701.
+export ABC_AREA           = 0
 
 # The SDC's period is a variable, which the platform's scan for it misses.
 export ABC_CLOCK_PERIOD_IN_PS = 5000

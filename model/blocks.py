@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dqlane import ngspice, waves
+from dqlane import measure, ngspice, waves
 from model.decks import BenchError, bits_of, code_sources, plain_deck, pwl, slicer_code_nodes
 
 UI = 625e-12
@@ -677,3 +677,111 @@ def startup(corner, odt_code):
             "receiver_ns": value(values, "receiver_ns", 0, 3000),
             "vref_ns": value(values, "vref_ns", 0, 3000),
             "receiver_output_mv": value(values, "out_end_mv", -2000, -100)}
+
+
+# ============================================================================
+# Read gate opening after the read command
+# ============================================================================
+
+TCK = 1.25e-9
+WORD_CLOCK = 4 * TCK
+WCLK_LOAD = "20f"                       # the word-clock pins of the packing logic
+GATE_LAUNCH = 300e-12                   # clock-to-q of the packing logic's flip-flops
+GATE_ENABLE_WORDS = 3                   # read command's wclk edge to the logic's gate enable
+RESET_RELEASE = 2e-9
+
+
+def steps(changes, initial, rise):
+    """PWL points of a signal that takes level v at time t for each (t, v)."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, level_next in changes:
+        if level_next == level:
+            continue
+        points += [(time, level), (time + rise, level_next)]
+        level = level_next
+    return points
+
+
+def reset_source(vdd):
+    """Reset of the serialisers, released at RESET_RELEASE through 100 ohm."""
+    return [f"vrstb rstbs 0 {pwl(steps([(RESET_RELEASE, vdd)], 0.0, 50e-12))}",
+            "rrstb rstbs rstb 100"]
+
+
+def clock_phases():
+    """The four 800 MHz phases through 50 ohm, with 50 ps edges, as in the lane's decks."""
+    return [".include benches/clock_phases.sp", "xck ck0 ck90 ck180 ck270 clock_phases"]
+
+
+def wclk_edges(corner, tstop=21e-9):
+    """Rising edges of the word clock after reset, from the serialiser alone.
+
+    The run holds three word-clock periods after the latest first edge that the
+    write burst may take, RESET_RELEASE + 2 ns + 5 ns.
+    """
+    vdd = corner.vdd
+    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(), *reset_source(vdd),
+             ".include spice/ser8.sp",
+             "xser vdd vdd vdd vdd vdd vdd vdd vdd ck0 ck180 rstb q wclk vdd 0 ser8",
+             "cq q 0 15f", f"cwclk wclk 0 {WCLK_LOAD}"]
+    control = [f"tran 5p {tstop * 1e9:g}n 0 20p", "set wr_singlescale", "set wr_vecnames",
+               "wrdata wclk_probe.txt v(wclk)"]
+    deck = plain_deck(corner, "wclk_probe.sp", "word clock phase after reset", "\n".join(lines),
+                      "\n".join(control))
+    run(corner, deck, outputs=["wclk_probe.txt"])
+    wave = waves.read_wrdata(corner.folder / "wclk_probe.txt", ["v(wclk)"], t_stop=tstop)
+    edges = measure.crossings(wave["time"], wave["v(wclk)"], vdd / 2, "rise")
+    edges = edges[edges > RESET_RELEASE]
+    if edges.size == 0:
+        raise BenchError("no word-clock edge after the serialiser's reset")
+    return edges
+
+
+def gate_launch(edges):
+    """The word-clock edge that launches the logic's gate enable in the lane's read deck.
+
+    The read deck holds no word clock, so the launch is moved back by whole tCK to
+    the first cycle after the reset, which keeps its phase to the four clocks.
+    """
+    launch = float(edges[0])
+    return launch - math.floor((launch - RESET_RELEASE - TCK) / TCK) * TCK
+
+
+def gate_open_time(corner, t_enable):
+    """Opening instant of the gate timing cell at code 0, for an enable at t_enable."""
+    vdd = corner.vdd
+    lines = [f"vvdd vdd 0 {vdd:g}", *clock_phases(), *reset_source(vdd),
+             ".include spice/gate_ctl.sp",
+             f"ven ens 0 {pwl(steps([(t_enable - 50e-12, vdd)], 0.0, 100e-12))}",
+             "ren ens en 100", f"cen en 0 {WCLK_LOAD}",
+             "xctl en ck0 ck90 ck180 ck270 rstb 0 0 0 0 open restartb vdd 0 gate_ctl",
+             "vlow low 0 0", "xgate low open gated gatedb vdd 0 dqs_gate",
+             "crst restartb 0 10f"]
+    tstop = t_enable + 4e-9
+    control = [f"tran 5p {tstop * 1e9:.3f}n 0 20p",
+               f"meas tran t_open when v(open)={vdd / 2:g} rise=1",
+               "let open_ps = t_open * 1e12", "print open_ps"]
+    deck = plain_deck(corner, "gate_open.sp", "gate opening at code 0", "\n".join(lines),
+                      "\n".join(control))
+    values = run(corner, deck)
+    if "open_ps" not in values:
+        raise BenchError("the gate timing cell never opened")
+    return values["open_ps"] * 1e-12
+
+
+def gate_opening(corner):
+    """The gate cell's opening at code 0 after the enable and after the read command (ps).
+
+    The logic raises the gate enable GATE_ENABLE_WORDS word clocks after the
+    wclk edge that takes the read command, GATE_LAUNCH after that edge.
+    """
+    launch = gate_launch(wclk_edges(corner))
+    t_enable = launch + GATE_LAUNCH
+    after_enable = gate_open_time(corner, t_enable) - t_enable
+    if not 0 < after_enable < 4e-9:
+        raise BenchError(f"the gate opened {after_enable * 1e12:.0f} ps after its enable")
+    return {"launch_ps": launch * 1e12,
+            "open_after_enable_ps": after_enable * 1e12,
+            "open_after_command_ps": (GATE_ENABLE_WORDS * WORD_CLOCK + GATE_LAUNCH
+                                      + after_enable) * 1e12}

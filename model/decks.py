@@ -14,7 +14,7 @@ CELLS = [
     "mux2", "div2", "dff",
     "tx_predrv", "tx_pd_unit", "odt_unit",
     "vref_ladder", "rx_bias", "rx_preamp", "rx_slicer",
-    "dqs_conv", "dqs_dly_stage", "dqs_gate", "zq_comp",
+    "dqs_conv", "dqs_dly_stage", "dqs_gate", "sel4", "zq_comp",
 ]
 
 TEMPERATURE_RANGE = (-40.0, 125.0)

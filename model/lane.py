@@ -282,7 +282,7 @@ class LaneModel:
         design = self.parameters["design"]
         edges = int(design["preamble_edges"])
         first_launch = -edges * self.ui_ps
-        opening = first_launch - float(design["read_alignment_ps"]) + \
+        opening = first_launch - float(self.parameters["gate"]["read_alignment_ps"]) + \
             gate_code * float(design["gate_step_ps"])
         first_arrival = first_launch + self.gate_latency_ps
         static_arrival = first_arrival - float(design["preamble_static_ps"])

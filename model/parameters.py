@@ -29,7 +29,7 @@ DESIGN = {
     "preamble_static_ps":   1250.0,
     "gate_step_ps":         312.5,
     "gate_codes":           16,
-    "read_alignment_ps":    2500.0,
+    "dram_read_latency_ck": 16,
     "random_jitter_ps_rms": 5.0,
     "ber_target":           1e-12,
 }
@@ -60,6 +60,19 @@ def zq_codes(units, vddq, offset_mv=0.0, reference_ohm=240.0):
     return pd_code, int(np.argmin(abs(inner - half)))
 
 
+def read_gate(opening):
+    """The gate cell's measured opening and the bench DRAM's read alignment against it (ps).
+
+    The bench DRAM starts its one-tCK static preamble dram_read_latency_ck tCK
+    after the read command's word-clock edge, so its first toggling edge leaves
+    the DRAM one tCK later. The alignment is that launch less the gate's opening
+    at code 0, both counted from the command's edge.
+    """
+    tck_ps = 2 * DESIGN["ui_ps"]
+    first_toggle = (DESIGN["dram_read_latency_ck"] + 1) * tck_ps
+    return {**opening, "read_alignment_ps": first_toggle - opening["open_after_command_ps"]}
+
+
 def measure(corner):
     """Every block run of the model at the corner.
 
@@ -88,6 +101,7 @@ def measure(corner):
         drift_job = pool.submit(blocks.strobe_path, corner, blocks.DRIFT_CODES,
                                 corner.header_at(corner.other_temp), "strobe_drift")
         startup_job = pool.submit(blocks.startup, corner, odt_code)
+        gate_job = pool.submit(blocks.gate_opening, corner)
         vref_v = vref_job.result()
         check_job = pool.submit(blocks.dq_check, corner, odt_code, pd_code,
                                 vref_v[blocks.VREF_MID_CODE])
@@ -98,6 +112,7 @@ def measure(corner):
         slicer = slicer_job.result()
         startup = startup_job.result()
         check = check_job.result()
+        gate = gate_job.result()
 
     even_table, even_error = blocks.code_table(even)
     odd_table, odd_error = blocks.code_table(odd)
@@ -132,6 +147,7 @@ def measure(corner):
                              "even_ps": {str(c): v for c, v in drift_even.items()},
                              "odd_ps": {str(c): v for c, v in drift_odd.items()}}},
         "startup": startup,
+        "gate": read_gate(gate),
         "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
     }
     return parameters, check

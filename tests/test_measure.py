@@ -185,6 +185,31 @@ def test_fewer_errors_wins_in_both_orders():
     assert (result.errors, result.offset) == (0, 0)
 
 
+@pytest.mark.parametrize("preamble, offset, errors", [(3, 3, 0), (3, 2, None), (3, 4, None)])
+def test_compare_at_one_offset(preamble, offset, errors):
+    received = np.concatenate((np.ones(preamble, dtype=np.uint8), SENT))
+    result = measure.compare_bits_at(SENT, received, offset)
+    assert result.offset == offset
+    if errors is None:
+        assert result.errors > 20                          # a slip of one bit shows
+    else:
+        assert (result.errors, result.compared) == (errors, 152)
+
+
+def test_compare_at_one_offset_counts_flips_and_short_streams():
+    received = np.concatenate(([0, 0], SENT[:-10]))
+    received[2 + np.array([0, 50])] ^= 1
+    result = measure.compare_bits_at(SENT, received, 2)
+    assert (result.errors, result.compared) == (2, 142)
+
+
+@pytest.mark.parametrize("received, offset", [([0, 1], 2), ([0, 1], -1), ([0, 1], 0.5),
+                                               ([], 0), ([0, 3], 0)])
+def test_compare_at_rejects_garbage(received, offset):
+    with pytest.raises(ValueError):
+        measure.compare_bits_at([0, 1], received, offset)
+
+
 @pytest.mark.parametrize("sent, received, max_offset", [
     ([], [0, 1], 1),
     ([0, 1], [], 1),

@@ -299,10 +299,13 @@ folder, one ngspice thread a deck:
    transistor eye at the slicer input.
 
 The read gate is timed by the transistor cell `gate_ctl`. The bench drives the logic's gate enable
-as a source through 100 ohm with 100 ps edges, launched 300 ps after a word-clock edge and held
-for 19 word-clock periods. The bench DRAM's read latency puts its first toggling preamble edge
-2.5 ns after the cell's opening at code 0, the read alignment that the model assumes, so a gate
-code opens the gate at the same place in the lane as in the model that trained it. The cell
+as a source through 100 ohm with 100 ps edges, launched 300 ps after the word-clock edge three
+word clocks after the read command's, as `rtl/phy_byte.sv` does, and held for 19 word-clock
+periods. The bench DRAM starts its one-tCK static preamble 16 tCK (20 ns) after the read
+command's word-clock edge, whatever the gate cell does. The cell's opening at code 0 after the
+command is a block run of the model at every corner (`model/blocks.py`, `gate_opening`, the
+same launch as the lane's), and the model places the DRAM's preamble against it, so the logic
+finds the gate code on the model at each corner as it would on silicon. The cell
 captures the enable on ck90, shifts it by 0 to 3 cycles of ck0 and retimes it on one of the four
 phases, so gate code g = 4 shift + phase moves the opening in steps of 312.5 ps. With the opening
 in the static preamble and 19 periods of enable, the closing falls between the last rising strobe
@@ -315,7 +318,11 @@ units a driver, four termination units a pad) are one instance with `m`, which n
 once; a mismatch run must split them again. The gate enable is launched a whole number of tCK
 earlier than the logic would, right after the read side's reset, which keeps its phase to the
 four clocks and shortens the run. The read deck starts the strobe gate's enable latch closed, as
-the previous read's postamble leaves it (failure 4.10).
+the previous read's postamble leaves it (failure 4.10). The four clock phases of every lane
+deck and the bench DRAM's pull-down controls are behavioural sources with the trapezoids of
+pulse and PWL sources, because the breakpoints of those sources gave a quarter of the bursts'
+time points (failure 4.12). Where a corner has no mismatch, the extracted slicer's parallel
+fingers are simulated as one instance each (`dqlane/fingers.py`, failure 4.13).
 
 The design bench `gate_timing` (`benches/gate.toml`, outside CI) runs sixteen copies of the cell,
 one at each gate code, from the word clock of `ser8` and a transistor launch flop on it. Its
@@ -344,14 +351,17 @@ still floats, and higher codes inside the toggling preamble. The logic chose cod
 corners, and the lane's gate opened 354 to 489 ps into the 1,250 ps static preamble (Table 1).
 
 Both bursts are compared with the bits sent from bit 0. The DRAM's first latched bit must be bit 0
-of the write burst. In the read burst the preamble samples and the slip of the strobe code are
-taken up by an offset of 0 to 8 samples, so a bit that was never sampled counts as an error or is
-missing from `read_bits`. The row `read_words` holds the words per burst at exactly 19, and
+of the write burst. In the read burst the errors are counted at the slip that the logic stored
+for pin 0: the logic drops the preamble word and takes each byte from the last slip samples of
+one word and the first 8 - slip of the next, so bit 0 is sample 8 - slip (`read_offset_bits`).
+The bench also prints the slip at which the received bits match best over 0 to 8
+(`read_best_slip_bits`), and the row `read_slip_agrees` holds the two equal. The row `read_words` holds the words per burst at exactly 19, and
 `read_false_edges` counts the edges at the deserialiser's clock outside the burst's run of 152
 (`dqlane.measure.strobe_burst_edges`). The write and read bursts run side by side. The read
-burst evaluates 2,144 compact-model devices at every Newton iteration (`lane.read_devices_total`,
-counted by block from ngspice's expanded listing in `dqlane/devices.py`), 743 of them the two
-extracted slicers and the Vref ladder, and takes about three fifths of the lane's CPU time. The
+burst evaluates 1,882 device instances at every Newton iteration (`lane.read_devices_total`,
+counted by block from ngspice's expanded listing in `dqlane/devices.py`), 502 of them the
+deserialiser, 146 the two extracted slicers and 335 the Vref ladder, and takes about three
+fifths of the lane's CPU time. The
 write deck holds 547. The bench prints its CPU by part (`lane.cpu_block_runs_s`,
 `cpu_model_s`, `cpu_training_s`, `cpu_write_burst_s`, `cpu_read_burst_s` and the short decks),
 each from its own ngspice process, and writes every deck's CPU to `cpu_by_deck.json` in its run
