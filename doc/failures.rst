@@ -1027,18 +1027,54 @@ The shortest design bench of each block was run once at the crossed corners of
       both stopped before detailed routing finished, the second with 265 CPU seconds in its
       global route stage against 218 at 50%, so neither was measured to the end.
 
-   Fix so far: one access point a pin in both searches (``flow/pin_access.tcl`` wraps the global
+   6. Antenna margin in the global route stage's repair (``repair_antennas -ratio_margin 20``):
+      no effect, the repair found and mended the same violations (10, 5, 1; 17 and 1 diodes),
+      and margins of 50 and 90 found none on the repaired route. The one net that broke the
+      rule after detailed routing (``pwdata[14]``) had a cumulative area ratio of 114 against
+      200 on the global route, so the detailed wires ran almost twice the global ones.
+   7. An antenna diode beside every input port's pin before global routing (248 diodes,
+      ``flow/route_setup.tcl``): the global route stage's repair needed 4 jumpers and no diode,
+      detailed routing gave 4,546, 576, 484, 23, 2, 2 and 0 violations and the antenna check
+      after it found none, so the router's second pass (479 CPU seconds in the CI run) was
+      gone. The bench met every flow row with 18,856 cells besides fill in 2,782 CPU seconds
+      and 1,250 s of wall time on 3 threads (load average 5 to 7.5).
+   8. ``CORE_UTILIZATION`` 65 and ``PLACE_DENSITY`` 0.72 with the input-port diodes: die 648.8
+      um square, wirelength 913 against 930 mm, detailed routing 4,932, 880 and 732 violations
+      in its first three iterations at no lower cost an iteration (423 to 474 CPU seconds at
+      load 7 to 8). Stopped there.
+   9. Two access points a pin in the detailed router: pin access 272 against 62 CPU seconds,
+      iteration 0 with 4,224 violations against 4,546 in 643 against 458 CPU seconds. Stopped.
+   10. The settings of trial 7 on the third cut of the logic (review table row C4, 14,292 cells
+       synthesised): 15,701 cells besides fill, every flow row met in 2,464 CPU seconds and
+       1,096 s of wall time on 3 threads (load 4 to 8.5), 1,827 of them in detailed routing,
+       357 of those in a second pass for one antenna violation on an output port's net
+       (``odt_code[4]``).
+   11. Trial 10 with ABC's delay script (``ABC_AREA`` 0), which keeps each 2:1 multiplexer as
+       one cell where the area script splits it into three: 13,898 cells besides fill, 2,287
+       registers, 249,995 um2 of cells, detailed routing 3,813, 462, 384, 1 and 0 violations,
+       no antenna violation after routing, and every flow row met (setup +0.200 and hold
+       +0.151 ns at slow, setup +2.094 and hold +0.027 ns at fast, 5% derate) in 2,048 CPU
+       seconds and 1,002 s of wall time on 3 threads (load 3 to 5).
+
+   The detailed router's first three iterations rip up and re-route the whole block whatever
+   the violation count, at 280 to 460 CPU seconds each depending on the logic and the load, and
+   the fourth starts from 380 to 480 violations spread over the die and costs about as much
+   again. A pass in which nothing is left to route still took 275 CPU seconds an iteration, so
+   the cost is in setting up each tile, not in the violations.
+
+   Fix: one access point a pin in both searches (``flow/route_setup.tcl`` wraps the global
    route stage's call, and ``DETAILED_ROUTE_ARGS`` passes it to the router), the Metal2 and
-   Metal3 adjustment of trial 2, no port buffers and ABC's buffers removed. The bench then routed
-   the lean logic (18,626 cells besides fill, 2,343 registers) with no violation in seven
-   iterations and one pass after the antenna repair, and met every flow row: 2,844 CPU seconds
-   and 1,051 s of wall time on 4 threads, 2,021 CPU seconds of them in detailed routing, with
-   other simulations on the machine. That is still over the plan's 25 CPU minutes (pending
-   ``flow_cpu``). Inside a whole CI run with the bench in ``signoff/dqbyte.toml`` (clean clone
-   of 320fb9c) it gave the same figures in 3,002 CPU seconds, and CI took 46 min 43 s and 265
-   CPU minutes, so the bench went back to ``flow/flow.toml``. Runs: the stock flow to detailed routing in trials 1 to 3 and 5, OpenROAD
-   sessions on their databases for trials 2 and 4, and ``signoff sim flow/flow.toml flow`` with
-   ``FLOW_THREADS=4`` for the bench.
+   Metal3 adjustment of trial 2, no port buffers, ABC's buffers removed, an antenna diode beside
+   every input port (trial 7) and ABC's delay script (trial 11). On the lean logic of the first
+   two cuts the bench routed 18,626 cells besides fill in 2,844 CPU seconds and 1,051 s of wall
+   time on 4 threads, and inside a whole CI run (clean clone of 320fb9c) in 3,002 CPU seconds,
+   when CI took 46 min 43 s and 265 CPU minutes, so the bench went to ``flow/flow.toml`` for a
+   time. On the third cut with trials 7 and 11 it routes 13,898 cells, within the plan's 15,000,
+   in one detailed-route pass and 2,048 CPU seconds, and it is back in ``signoff/dqbyte.toml``.
+   That is still over the plan's 25 CPU minutes after three recorded attempts (pending
+   ``flow_cpu``). Runs: the stock flow to detailed routing in trials 1 to 3, 5, 8 and 9,
+   OpenROAD sessions on their databases for trials 2, 4 and 6, and ``signoff sim`` of the bench
+   with ``FLOW_THREADS`` 3 or 4 for the rest.
 
 12.9 Burst framing lost after a read without strobe edges
    Symptom: in the third cut of the logic (the read path on the strobe side, review table row

@@ -1288,9 +1288,8 @@ prints the detailed router's violation count and the worst setup and hold slack 
 all read from the flow's and the script's reports, with the routed block's cells besides fill,
 registers, cell area and the flow's own wall and CPU time. A report that is missing or can't be
 read fails the bench. The bench runs on 4 threads, or fewer where the process may use fewer
-cores. It is kept in its own configuration, `flow/flow.toml`, outside CI, because with it inside
-`signoff/dqbyte.toml` a whole CI run took 46 min 43 s and 265 CPU minutes against 30 and 150
-(section 13.3). `make flow` runs it (`signoff sim flow/flow.toml flow`), which needs Yosys with
+cores. It is a bench of `signoff/dqbyte.toml`, so CI measures the six flow rows. `make flow`
+runs it alone (`signoff sim signoff/dqbyte.toml flow`), which needs Yosys with
 its built-in `read_slang` and OpenROAD, and `make flow-plot` draws `doc/plots/flow_layout.png`
 from the routed GDS with KLayout (`doc/plots/flow_layout.py`, `FLOW_GDS` naming another GDS).
 
@@ -1302,11 +1301,12 @@ Table 13.1. Flow settings (`flow/config.mk`)
 |---|---|---|
 | `SYNTH_HDL_FRONTEND` | `slang` | SystemVerilog read by Yosys's built-in `read_slang` |
 | `CORNERS` | `slow fast` | timing repair sees both Liberty corners (1.08 V, 125 C and 1.32 V, -40 C) |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 50%, 0.60 | 60% and 65% were tried and not finished (failure 12.8) |
+| `ABC_AREA` | 0 | ABC's delay script keeps each 2:1 multiplexer as one cell, where the area script splits it into three: 13,898 routed cells against 15,701 (failure 12.8) |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 50%, 0.60 | 65% and 0.72 gave more violations at the same cost an iteration (failure 12.8) |
 | `DONT_BUFFER_PORTS`, `REMOVE_ABC_BUFFERS` | 1, 1 | the ports drive static codes and the controller's registers; placement buffers only the nets over the fanout limit |
 | `MAKE_TRACKS` | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' pin grid |
 | `FASTROUTE_TCL` | layer adjustment 0.6 on Metal2, 0.4 on Metal3, 0.3 on Metal4 and Metal5 | Metal2 carries most of the pin access; the router's first iteration took 19 CPU minutes in place of 44 |
-| `PRE_GLOBAL_ROUTE_TCL`, `DETAILED_ROUTE_ARGS` | `flow/pin_access.tcl`, `-min_access_points 1` | one access point a pin in both pin-access searches; ten times faster on this block's cells, and each routing iteration four times (failure 12.8) |
+| `PRE_GLOBAL_ROUTE_TCL`, `DETAILED_ROUTE_ARGS` | `flow/route_setup.tcl`, `-min_access_points 1` | an antenna diode beside every input port, so that no diode is left to place after detailed routing and its second pass; one access point a pin in both pin-access searches, ten times faster on this block's cells and each routing iteration four times (failure 12.8) |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | tree buffer names, clock balance and port delays from the built tree before timing repair |
 | `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.05 ns | |
