@@ -127,6 +127,15 @@ def run(corner):
                   margin_after_drift_ps=figures.margin_after_drift_ps(early, late, drift),
                   recentre_interval_us=figures.recentre_interval_us(early, late, drift, span),
                   temperature_slew_c_per_ms=figures.TEMPERATURE_SLEW_C_PER_MS)
+    # every pin at its own trained codes and slip, noise-free waveforms
+    lane_codes = {key: codes[key] for key in ("pd", "odt", "vref", "trim_even", "trim_odd",
+                                              "strobe", "gate")}
+    margins = figures.pin_margins_ui(lane, lane_codes, codes["slip"])
+    worst = min(range(len(margins)), key=lambda pin: min(margins[pin]))
+    report.update(margin_each_side_ui=min(min(pair) for pair in margins),
+                  margin_worst_pin=worst,
+                  margin_worst_side="early" if margins[worst][0] <= margins[worst][1] else "late",
+                  margin_noise_mv_rms=0.0, margin_jitter_ps_rms=0.0)
     report.update(cpu_block_runs_s=block_runs, cpu_training_s=training,
                   cpu_model_s=cpu_now() - start - block_runs - training)
 

@@ -186,6 +186,47 @@ def margins_ps(lane, code, pin=0, vref_code=32, step_ps=2.0):
     return tuple(result)
 
 
+def pin_stream(words, pin, slip):
+    """Samples of one pin from bit 0 at a slip, the preamble word's last slip samples kept."""
+    first = words[pin, 0, 8 - slip:] if slip else words[pin, 0, :0]
+    return np.concatenate((first, words[pin, 1:, :].reshape(-1)))
+
+
+def pin_margins_ui(lane, codes, slips, time_ns=0.0, step_ps=2.5):
+    """Early and late sampling margin of every pin at its stored slip, in UI.
+
+    Every pin's sampling instants are moved together, early then late, in
+    steps of step_ps, until the pin's PRBS7 burst no longer reads clean at
+    its slip. The waveform is noise-free, so neither the preamp's noise nor
+    random jitter is taken off. A pin that fails at the codes has 0 both sides.
+    """
+    pattern = np.array([prbs.prbs7(BURST_BITS, seed=seed) for seed in PIN_SEEDS])
+    pins = pattern.shape[0]
+
+    def clean(offset):
+        words = lane.read_burst(pattern, codes, time_ns=time_ns, offset_ps=offset).words
+        result = []
+        for pin in range(pins):
+            samples = pin_stream(words, pin, int(slips[pin]))
+            result.append(samples.size >= BURST_BITS and
+                          bool(np.array_equal(samples[:BURST_BITS], pattern[pin])))
+        return np.array(result)
+
+    at_centre = clean(0.0)
+    margins = np.zeros((pins, 2))
+    for side, sense in enumerate((-1.0, 1.0)):
+        open_pins = at_centre.copy()
+        steps = 0
+        while open_pins.any() and steps * step_ps < lane.ui_ps:
+            steps += 1
+            passing = clean(sense * steps * step_ps)
+            ended = open_pins & ~passing
+            margins[ended, side] = (steps - 1) * step_ps
+            open_pins &= passing
+        margins[open_pins, side] = steps * step_ps
+    return [tuple(float(value) / lane.ui_ps for value in row) for row in margins]
+
+
 def margin_after_drift_ps(early, late, drift):
     """Margin left on the side that the drift moves the sampling instant towards."""
     return (late if drift > 0 else early) - abs(drift)

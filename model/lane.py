@@ -13,8 +13,9 @@ from model import waveform
 
 PINS = 8
 SIDE_CODES = range(-15, 16)
-CASE_KEYS = {"zq_reference_open", "zq_pad_offset_codes", "pin_skew_ui", "slicer_offset_mv",
-             "strobe_drift_ps", "drift_start_ns", "drift_ramp_ns", "window_shift_codes"}
+CASE_KEYS = {"zq_reference_open", "zq_pad_offset_codes", "pin_skew_ui", "pin_narrow_ui",
+             "slicer_offset_mv", "strobe_drift_ps", "drift_start_ns", "drift_ramp_ns",
+             "window_shift_codes", "dram_latency_ck"}
 CODE_KEYS = {"pd", "odt", "vref", "trim_even", "trim_odd", "strobe", "gate"}
 WAVE_CACHE = 96
 
@@ -34,8 +35,11 @@ def check_case(case):
     unknown = set(case) - CASE_KEYS
     if unknown:
         raise ValueError(f"unknown case keys: {', '.join(sorted(unknown))}")
-    if "pin_skew_ui" in case and len(case["pin_skew_ui"]) != PINS:
-        raise ValueError("pin_skew_ui needs one value a pin")
+    for key in ("pin_skew_ui", "pin_narrow_ui"):
+        if key in case and len(case[key]) != PINS:
+            raise ValueError(f"{key} needs one value a pin")
+    if "dram_latency_ck" in case and int(case["dram_latency_ck"]) != case["dram_latency_ck"]:
+        raise ValueError("dram_latency_ck is a whole number of clock cycles")
     if "slicer_offset_mv" in case:
         offsets = case["slicer_offset_mv"]
         if set(offsets) != {"even", "odd"} or any(len(offsets[k]) != PINS for k in offsets):
@@ -90,6 +94,10 @@ class LaneModel:
         self.offset_mv = {side: np.array(offsets[side], dtype=float) for side in ("even", "odd")}
         if "pin_skew_ui" in self.case:
             self.skew_ps = self.skew_ps + self.ui_ps * np.array(self.case["pin_skew_ui"], float)
+
+        # A narrowed pin's even and odd slicers sample that far apart, so its
+        # pass window over both parities shrinks by the same amount.
+        self.narrow_ps = self.ui_ps * np.array(self.case.get("pin_narrow_ui", [0.0] * PINS), float)
 
         channel = parameters["channel"]
         self.channel = channel
@@ -268,36 +276,49 @@ class LaneModel:
         return share * float(self.case["strobe_drift_ps"])
 
     def gate_window(self):
-        """Gate codes that open in the static preamble at this corner."""
+        """Gate codes whose window passes every edge of a long burst and nothing else."""
+        edges = int(self.parameters["design"]["preamble_edges"]) + 144
         return [g for g in range(self.parameters["design"]["gate_codes"])
-                if self._edges_through_gate(g) == (0, 0)]
+                if self._edges_through_gate(g, edges) == (0, edges, 0, 0)]
 
-    def _edges_through_gate(self, gate_code):
-        """Edges lost and false edges added by a gate opened at this code.
+    def _edges_through_gate(self, gate_code, edges):
+        """Leading edges lost, edges before the close, false edges at the opening and close.
 
         Times run from the DRAM's launch of bit 0. The static preamble reaches the
         gate input from one tCK before the first toggling edge; the gate opens the
-        read alignment before that edge's launch, plus one step a code.
+        read alignment before that edge's launch, plus one step a code, and the
+        cell closes it exactly one enable later, one UI an edge of the burst.
+        A later DRAM launches its burst a whole tCK later against the gate.
         """
         design = self.parameters["design"]
-        edges = int(design["preamble_edges"])
-        first_launch = -edges * self.ui_ps
+        preamble = int(design["preamble_edges"])
+        tck_ps = 2.0 * self.ui_ps
+        first_launch = -preamble * self.ui_ps
         opening = first_launch - float(design["read_alignment_ps"]) + \
-            gate_code * float(design["gate_step_ps"])
-        first_arrival = first_launch + self.gate_latency_ps
-        static_arrival = first_arrival - float(design["preamble_static_ps"])
-        if opening < static_arrival:
-            return 0, 1
-        lost = int(np.sum(first_launch + np.arange(edges) * self.ui_ps + self.gate_latency_ps
-                          < opening))
-        return lost + (lost % 2), 0
+            gate_code * float(design["gate_step_ps"]) - \
+            tck_ps * int(self.case.get("dram_latency_ck", 0))
+        closing = opening + edges * self.ui_ps
+        arrivals = first_launch + np.arange(edges) * self.ui_ps + self.gate_latency_ps
+        static_arrival = arrivals[0] - float(design["preamble_static_ps"])
+        postamble_end = arrivals[-1] + 0.5 * tck_ps
+
+        false_open = int(opening < static_arrival)
+        lost = 0 if false_open else int(np.sum(arrivals[:preamble] < opening))
+        lost += lost % 2
+        before_close = int(np.sum(arrivals < closing))
+        false_close = int(closing > postamble_end)
+        return lost, before_close, false_open, false_close
 
     # ========================================================================
     # Read burst
     # ========================================================================
 
     def read_burst(self, bits, codes, time_ns=0.0, offset_ps=0.0):
-        """Deserialiser words of one read; offset_ps moves every sampling instant (margin scans)."""
+        """Deserialiser words of one read; offset_ps moves every sampling instant (margin scans).
+
+        The gate enable lasts the burst's own words, preamble word included.
+        offset_ps may be one value or one a pin.
+        """
         bits = np.asarray(bits)
         if bits.ndim != 2 or bits.shape[0] != PINS or bits.shape[1] < 8:
             raise ValueError("bits must be an (8, N) array")
@@ -311,20 +332,23 @@ class LaneModel:
 
         # edges launched by the DRAM, then the gate
         launches = (np.arange(preamble + n_bits) - preamble) * self.ui_ps
-        lost, false = self._edges_through_gate(int(codes["gate"]))
-        kept = np.arange(lost, launches.size)
+        lost, before_close, false_open, false_close = self._edges_through_gate(
+            int(codes["gate"]), launches.size)
+        kept = np.arange(lost, max(lost, before_close))
 
         # sampling instants of each slicer
-        even = self._strobe_delay(self.even_ps, int(codes["strobe"]), time_ns) + offset_ps
-        odd = self._strobe_delay(self.odd_ps, int(codes["strobe"]), time_ns) + offset_ps
+        offsets = np.broadcast_to(np.asarray(offset_ps, dtype=float), (PINS,))
+        even = self._strobe_delay(self.even_ps, int(codes["strobe"]), time_ns)
+        odd = self._strobe_delay(self.odd_ps, int(codes["strobe"]), time_ns)
         parity = kept % 2
-        instants = launches[kept] + np.where(parity == 0, even, odd)
         stop = (n_bits + 24) * self.ui_ps
-        if instants.max() > stop - 2 * self.ui_ps:
-            raise ValueError("a sampling instant falls past the modelled waveform")
 
-        samples = np.zeros((PINS, kept.size + false), dtype=np.uint8)
+        samples = np.zeros((PINS, false_open + kept.size + false_close), dtype=np.uint8)
         for pin in range(PINS):
+            half = 0.5 * self.narrow_ps[pin]
+            instants = launches[kept] + offsets[pin] + np.where(parity == 0, even + half, odd - half)
+            if instants.size and instants.max() > stop - 2 * self.ui_ps:
+                raise ValueError("a sampling instant falls past the modelled waveform")
             neighbours = [bits[p] for p in (pin - 1, pin + 1) if 0 <= p < PINS]
             grid, wave = self.slicer_wave(bits[pin], neighbours, codes["vref"][pin], codes["odt"],
                                           self.skew_ps[pin], stop_ps=stop)
@@ -336,7 +360,8 @@ class LaneModel:
             decided = (level > threshold).astype(np.uint8)
 
             # a false edge from the floating strobe samples the idle pad, which is high
-            samples[pin] = np.concatenate((np.ones(false, dtype=np.uint8), decided))
+            samples[pin] = np.concatenate((np.ones(false_open, dtype=np.uint8), decided,
+                                           np.ones(false_close, dtype=np.uint8)))
 
         count = samples.shape[1]
         n_words = count // 8

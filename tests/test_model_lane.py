@@ -127,19 +127,57 @@ def test_reads_are_deterministic(lane, window):
 def test_gate_in_the_static_preamble_gives_152_edges(lane, window):
     bits = burst()
     gates = lane.gate_window()
-    assert 3 <= len(gates) <= 5
+    assert 2 <= len(gates) <= 3
     assert gates == list(range(gates[0], gates[-1] + 1))
     for gate in gates:
         assert lane.read_burst(bits, codes_for(lane, window.centre, gate)).edges == 152
 
 
-def test_early_gate_passes_a_false_edge_and_late_gate_loses_edges(lane, window):
+def test_gate_outside_the_window_gives_18_words(lane, window):
+    # Early, the gate closes before the last edge (far out, it also passes one
+    # false edge at the opening). Late, it loses two preamble edges and passes
+    # one false edge after the postamble.
     bits = burst()
     gates = lane.gate_window()
-    early = lane.read_burst(bits, codes_for(lane, window.centre, gates[0] - 1))
-    late = lane.read_burst(bits, codes_for(lane, window.centre, gates[-1] + 1))
-    assert early.edges == 153
-    assert late.edges < 152
+    for gate in (gates[0] - 1, gates[-1] + 1, 0, 15):
+        result = lane.read_burst(bits, codes_for(lane, window.centre, gate))
+        assert result.words.shape[1] == 18, gate
+    assert lane.read_burst(bits, codes_for(lane, window.centre, gates[0] - 1)).edges == 151
+    assert lane.read_burst(bits, codes_for(lane, window.centre, 0)).edges < 151
+    assert lane.read_burst(bits, codes_for(lane, window.centre, gates[-1] + 1)).edges == 151
+
+
+def test_dram_latency_moves_the_gate_window_by_four_codes(lane):
+    gates = lane.gate_window()
+    later = LaneModel.from_file(TYPICAL, {"dram_latency_ck": 1}).gate_window()
+    earlier = LaneModel.from_file(TYPICAL, {"dram_latency_ck": -1}).gate_window()
+    assert later == [gate + 4 for gate in gates]
+    assert earlier == [gate - 4 for gate in gates]
+
+
+def test_short_burst_gate_window_matches_the_long_one(lane, window):
+    bits = burst(16)
+    for gate in lane.gate_window():
+        assert lane.read_burst(bits, codes_for(lane, window.centre, gate)).edges == 24
+
+
+def test_narrow_pin_loses_its_width_from_the_window(lane, window):
+    narrowed = figures.strobe_window(LaneModel.from_file(TYPICAL, {"pin_narrow_ui": [0.3] + [0.0] * 7}))
+    step = (lane.even_ps[-1] - lane.even_ps[0]) / 63
+    lost = (window.last - window.first) - (narrowed.last - narrowed.first)
+    assert abs(lost - 0.3 * lane.ui_ps / step) <= 2
+
+
+def test_pin_margins_find_a_known_shift(lane, window):
+    codes = codes_for(lane, window.centre)
+    margins = figures.pin_margins_ui(lane, codes, [window.slip] * 8)
+    shifted = LaneModel.from_file(TYPICAL, {"pin_skew_ui": [0.1] + [0.0] * 7})
+    moved = figures.pin_margins_ui(shifted, codes, [window.slip] * 8)
+    # data 0.1 UI later moves the pin's instant 0.1 UI earlier in its eye
+    assert moved[0][0] == pytest.approx(margins[0][0] - 0.1, abs=0.01)
+    assert moved[0][1] == pytest.approx(margins[0][1] + 0.1, abs=0.01)
+    assert moved[1] == margins[1]
+    assert figures.pin_margins_ui(lane, codes, [(window.slip + 1) % 8] * 8)[0] == (0.0, 0.0)
 
 
 def test_skewed_pin_reads_at_a_later_slip(window):
