@@ -128,8 +128,6 @@ module train_seq (
     localparam logic [7:0] SHORT_BITS  = 8'd16;
     localparam logic [3:0] WRITE_CYCLES = 4'd9;
 
-    // the static read preamble is one tCK, four gate steps
-    localparam logic [3:0] PREAMBLE_STEPS = 4'd4;
     localparam logic [2:0] CHECK_RETRIES  = 3'd3;
 
     typedef enum logic [5:0] {
@@ -352,7 +350,6 @@ module train_seq (
 
     logic [1:0]       pattern_step;
     logic [7:0]       sweep_hit;
-    logic [2:0]       gate_attempt;
     logic [15:0]      pending;
 
     // gate search
@@ -360,7 +357,7 @@ module train_seq (
     logic             gate_found;
     logic [3:0]       gate_run_start;
     logic [3:0]       gate_run_end;
-    logic             gate_pass_now;
+    logic             gate_words_ok;
 
     // Vref and trim
     logic             vref_last;
@@ -387,14 +384,9 @@ module train_seq (
     // The checkers keep their slip columns over the three patterns of a
     // code, so a pin passes where one slip passes all three. Walking-1
     // repeats only every 8 bits and passes at one slip at most, so that is
-    // its own slip. The gate search keeps them along a run of passing codes,
-    // and a PRBS burst also passes at one slip at most.
-    assign columns_keep = ((state == S_SWEEP_WAIT) && (pattern_step != WALK_ONE)) ||
-                          ((state == S_GATE_WAIT) && gate_prev_pass);
-
-    always_comb begin
-        gate_pass_now = &any_column;
-    end
+    // its own slip.
+    assign columns_keep  = (state == S_SWEEP_WAIT) && (pattern_step != WALK_ONE);
+    assign gate_words_ok = &words_ok;
 
     always_comb begin
         for (int pin = 0; pin < 8; pin++) begin
@@ -596,7 +588,6 @@ module train_seq (
             ring_turns         <= '0;
             ring_code          <= '0;
             ring_none          <= 1'b0;
-            gate_attempt       <= '0;
             gate_prev_pass     <= 1'b0;
             gate_found         <= 1'b0;
             gate_run_start     <= '0;
@@ -736,8 +727,6 @@ module train_seq (
                             state          <= S_IDLE;
                             rx_en          <= 1'b0;
                             read_pending   <= 1'b0;
-                        end else if (state == S_ACTIVE && read_pending) begin
-                            state          <= S_USER;
                         end else if (state == S_ACTIVE && periodic_enable && !retrain_request &&
                                      step_cycles >= periodic_interval) begin
                             step_cycles     <= '0;
@@ -749,6 +738,8 @@ module train_seq (
                             trial_aligned   <= 1'b1;
                             pattern         <= PRBS;
                             dram_address    <= PRBS;
+                        end else if (state == S_ACTIVE && read_pending) begin
+                            state          <= S_USER;
                         end
                     end
 
@@ -833,7 +824,7 @@ module train_seq (
                             trial_gate   <= stored_gate;
                             step_cycles  <= '0;
                         end else begin
-                            trial_strobe   <= gate_strobe + {gate_attempt[1:0], 4'd0};
+                            trial_strobe   <= gate_strobe;
                             trial_gate     <= code[3:0];
                             trial_aligned  <= 1'b0;
                             pattern        <= PRBS;
@@ -847,25 +838,20 @@ module train_seq (
                         end
                     end
 
-                    // The right latency passes the burst's 19 words with the
-                    // pattern framed at some slip. A gate opened before the
-                    // static preamble can pass one false edge, which frames the
-                    // burst a bit earlier, so the latest run of codes with one
-                    // framing is taken, and at most its last four codes.
-                    // Inside a run the checkers keep their columns, so a pass
-                    // means every pin is framed as at the run's first code.
-                    // A run that breaks is followed by a read of the same code
-                    // alone, which may start a run of another framing.
+                    // The enable lasts the burst's 19 words from the opening, so
+                    // every pin gets all 19 only where the gate opens in the
+                    // static preamble. Earlier, the gate closes before the last
+                    // edge; later, it misses preamble edges. The word count does
+                    // not depend on the data eye, so pin skew cannot move it.
+                    // The search ends with the first run of such codes.
                     S_GATE_WAIT: if (read_done) begin
-                        gate_prev_pass <= gate_pass_now;
-                        if (gate_pass_now) begin
+                        gate_prev_pass <= gate_words_ok;
+                        if (gate_words_ok) begin
                             gate_found   <= 1'b1;
                             gate_run_end <= code[3:0];
                             if (!gate_prev_pass) gate_run_start <= code[3:0];
                         end
-                        if (gate_prev_pass && !gate_pass_now) begin
-                            state <= S_GATE;
-                        end else if (code == 7'd15) begin
+                        if ((gate_prev_pass && !gate_words_ok) || code == 7'd15) begin
                             state <= S_GATE_END;
                         end else begin
                             code  <= code + 7'd1;
@@ -876,26 +862,17 @@ module train_seq (
                     S_GATE_END: begin
                         code <= '0;
                         if (gate_found) begin
-                            if (gate_run_end - gate_run_start >= PREAMBLE_STEPS) begin
-                                trial_gate <= gate_run_end - 4'd2;
-                            end else begin
-                                trial_gate <= 4'((5'(gate_run_start) + 5'(gate_run_end)) >> 1);
-                            end
+                            trial_gate   <= 4'((5'(gate_run_start) + 5'(gate_run_end)) >> 1);
                             state        <= S_SWEEP;
                             pattern_step <= '0;
                             step_cycles  <= '0;
-                        end else if (gate_attempt != 3'd3) begin
-                            gate_attempt <= gate_attempt + 3'd1;
-                            state        <= S_GATE;
                         end else begin
-                            gate_attempt <= '0;
                             fail(AT_GATE, CAUSE_NONE);
                         end
                     end
 
                     // ---- strobe sweep, three patterns a code ----
                     S_SWEEP: begin
-                        gate_attempt <= '0;
                         if (!step_enable[STEP_STROBE]) begin
                             trial_strobe  <= stored_strobe;
                             state         <= S_VREF;
