@@ -89,9 +89,11 @@ def run_reset_test(folder):
     (folder / "reset.log").write_text(done.stdout + done.stderr)
     found = re.search(r"^unknown_outputs = (\d+)$", done.stdout, re.M)
     checked = re.search(r"^outputs_checked = (\d+)$", done.stdout, re.M)
-    if done.returncode or not found or not checked or int(checked[1]) == 0:
+    in_reset = re.search(r"^samples_in_reset = (\d+)$", done.stdout, re.M)
+    if (done.returncode or not found or not checked or not in_reset or int(checked[1]) == 0
+            or int(in_reset[1]) == 0):
         raise BenchError(f"reset test did not finish:\n{done.stdout[-2000:]}")
-    return int(found[1]), int(checked[1])
+    return int(found[1]), int(checked[1]), int(in_reset[1])
 
 
 # ============================================================================
@@ -101,23 +103,31 @@ def run_reset_test(folder):
 def main():
     folder = run_folder()
     records = run_cases(folder)
-    unknown, checked = run_reset_test(folder)
+    unknown, checked, in_reset = run_reset_test(folder)
 
     failures = 0
     crashed = []
+    misses = []
     for record in records:
         failed = [check for check in record["checks"] if not check["passed"]]
-        failures += len(failed)
         if record["crashed"]:
             crashed.append(record["case"])
         print(f"case {record['case']}: {len(record['checks']) - len(failed)} of "
               f"{len(record['checks'])} checks pass")
         for check in failed:
-            print(f"    FAIL {check['name']}: {check['detail']}")
+            if check.get("miss"):
+                misses.append(f"{record['case']}: {check['name']}: {check['detail']}")
+            else:
+                failures += 1
+                print(f"    FAIL {check['name']}: {check['detail']}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"reset test: {checked} output bits checked after reset")
+    print(f"reset test: {checked} output bits checked at {in_reset} samples in reset and after it")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    # listed misses are known failures, kept in the cases and not counted above
+    print(f"listed misses failing: {len(misses)}")
+    for miss in misses:
+        print(f"    MISS {miss}")
     print(f"failures = {failures}")
     print(f"cases = {len(records)}")
     print(f"unknown_outputs = {unknown}")

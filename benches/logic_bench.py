@@ -16,6 +16,7 @@ from model.lane import LaneModel
 
 WORD_NS = 5.0                   # rclk and wclk period
 READ_LATENCY_NS = 20.0          # read command to the first word's rclk edge
+TCK_NS = 1.25                   # DRAM clock
 BURST_BITS = 144
 SHORT_BITS = 16
 PINS = 8
@@ -65,11 +66,12 @@ class Ledger:
         self.checks = []
         self.figures = {}
 
-    def check(self, name, passed, detail=""):
+    def check(self, name, passed, detail="", miss=False):
+        """A listed miss is a known failure, reported apart from the failures."""
         passed = bool(passed)
-        self.checks.append({"name": name, "passed": passed, "detail": str(detail)})
+        self.checks.append({"name": name, "passed": passed, "detail": str(detail), "miss": miss})
         (self.log.info if passed else self.log.error)(
-            f"{self.case}: {'pass' if passed else 'FAIL'} {name} {detail}")
+            f"{self.case}: {'pass' if passed else 'MISS' if miss else 'FAIL'} {name} {detail}")
         return passed
 
     def save(self, crashed=None):
@@ -299,8 +301,10 @@ class Byte:
         self.reads.append({"time_ns": now, "address": address, "short": short, "codes": codes,
                            "edges": int(result.edges), "words": words, "bits": bits})
 
-        # one rclk edge a word on each pin, at a phase of its own to clk
-        start = READ_LATENCY_NS + WORD_NS + round(self.random.uniform(0.0, WORD_NS), 3)
+        # one rclk edge a word on each pin, at a phase of its own to clk, later
+        # by a whole DRAM clock (1.25 ns) a cycle of the case's extra latency
+        latency = READ_LATENCY_NS + TCK_NS * int(self.lane.case.get("dram_latency_ck", 0))
+        start = latency + WORD_NS + round(self.random.uniform(0.0, WORD_NS), 3)
         burst, counts, edges = 0, 0, 0
         for pin in range(PINS):
             count = min(words.shape[1], MAX_WORDS)

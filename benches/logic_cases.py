@@ -14,12 +14,22 @@ from cocotb.triggers import RisingEdge, Timer
 from logic_bench import (AT, BURST_BITS, CAUSE, CONTROL, ENABLE, IDLE, PERIODIC, PINS, TIMEOUT,
                          STEP_GATE, STEP_STROBE, STEP_VREF, STEP_WRITE, STEP_ZQ, TRAIN,
                          USER_READ, USER_SHORT, WAKE_UP, Byte, Ledger)
+from model import figures
 from model.lane import LaneModel
 from logic_score import (TRIM_READS, VREF_READS, aligned_errors, common_window, pin_runs,
                          slip_matches, sweep_map, vref_trim_procedure)
 
 ROOT = Path(__file__).resolve().parent.parent
 UI_PS = 625.0
+CLK_NS = 10.0
+
+# Sampling margin each side after training, and what a stress case may take
+# off it: a cut window's bias (0.125 UI at most) or half of a 0.3 UI pin spread.
+MARGIN_UI = 0.20
+CUT_MARGIN_UI = MARGIN_UI - 0.125
+SPREAD_MARGIN_UI = MARGIN_UI - 0.15
+CENTRE_CODES = 2
+SKEW_SPREAD_UI = [-0.15, 0.15, -0.05, 0.10, 0.0, -0.10, 0.05, 0.15]
 
 # ============================================================================
 # Inputs
@@ -111,6 +121,48 @@ def lane_dict(codes):
                                         "strobe", "gate")}
 
 
+def model_window(lane, codes, time_ns=0.0):
+    """Common window of PRBS reads at the trained codes, scored at any slip on the model."""
+    pattern = np.array([figures.prbs.prbs7(BURST_BITS, seed=seed) for seed in figures.PIN_SEEDS])
+    trial = lane_dict(codes)
+    passes = np.zeros((64, PINS), dtype=bool)
+    for code in range(64):
+        trial["strobe"] = code
+        record = {"words": np.asarray(lane.read_burst(pattern, trial, time_ns=time_ns).words),
+                  "bits": pattern}
+        passes[code] = [bool(slip_matches(record, pin)) for pin in range(PINS)]
+    return common_window(passes)
+
+
+def worst_margin(lane, codes, time_ns=0.0):
+    margins = figures.pin_margins_ui(lane, lane_dict(codes), codes["slip"], time_ns=time_ns)
+    return min(min(pair) for pair in margins), margins
+
+
+def check_outcome(ledger, lane, codes, margin_ui, time_ns=0.0):
+    """The trained codes against the model: centre and each pin's margin each side."""
+    window = model_window(lane, codes, time_ns)
+    if ledger.check("the model has a common window at the trained codes", window is not None):
+        centre = (window[0] + window[1]) // 2
+        ledger.figures["model_window"] = list(window)
+        ledger.check(f"strobe code within {CENTRE_CODES} codes of the model's window centre",
+                     abs(codes["strobe"] - centre) <= CENTRE_CODES,
+                     f"logic {codes['strobe']}, model window {window[:2]} centre {centre}")
+    worst, margins = worst_margin(lane, codes, time_ns)
+    ledger.figures["margin_ui"] = [[round(value, 3) for value in pair] for pair in margins]
+    ledger.check(f"every pin's margin each side at least {margin_ui:.3f} UI",
+                 worst >= margin_ui - 1e-9,
+                 f"worst {worst:.3f} UI; (early, late) a pin {ledger.figures['margin_ui']}")
+
+
+def check_gate(ledger, lane, codes):
+    gates = lane.gate_window()
+    ledger.figures["model_gate_window"] = gates
+    ledger.check("gate latency at the middle of the model's run of 19-word codes",
+                 bool(gates) and codes["gate"] == (gates[0] + gates[-1]) // 2,
+                 f"logic {codes['gate']}, model codes with 19 words {gates}")
+
+
 async def collect_user_read(byte, short=False):
     """Issue a user read and gather every 16-bit word each pin delivers."""
     dut = byte.dut
@@ -141,8 +193,8 @@ def word_bits(words):
 # Training on the three parameter sets
 # ============================================================================
 
-async def train_and_check(dut, ledger, corner):
-    byte = Byte(dut, parameters(corner))
+async def train_and_check(dut, ledger, corner, case=None, margin_ui=MARGIN_UI):
+    byte = Byte(dut, parameters(corner), case)
     await byte.start()
     state = await byte.run(TRAIN)
     codes = await byte.codes()
@@ -161,6 +213,16 @@ async def train_and_check(dut, ledger, corner):
                   for side in (-1, 1) if 0 <= odt + side <= 31)
     ledger.check("pull-down code next to the pad comparator's crossing", pd_flip, f"pd {pd}")
     ledger.check("ODT code next to the inner comparator's crossing", pu_flip, f"odt {odt}")
+
+    # A comparator that gives only the sign of the node cannot tell which of
+    # the two codes at the crossing is nearer, so these two stay listed misses.
+    near_pd = lane.zq_search()[0]
+    inner = lane.vddq_mv * lane.pd_ohm[pd] / (lane.odt_ohm + lane.pd_ohm[pd])
+    near_odt = int(np.argmin(abs(inner - lane.comparator_mv)))
+    ledger.check("pull-down code the nearer of the two at the crossing", pd == near_pd,
+                 f"logic {pd}, model {near_pd}", miss=True)
+    ledger.check("ODT code the nearer of the two at the crossing", odt == near_odt,
+                 f"logic {odt}, model {near_odt} at pull-down {pd}", miss=True)
 
     # per-code pass results against the bench's own scoring of the same reads
     expect_map, expect_slips, codes_seen = sweep_map(byte.reads)
@@ -185,6 +247,8 @@ async def train_and_check(dut, ledger, corner):
     errors, edges = final_errors(byte, codes)
     ledger.check("gate latency passes 152 strobe edges", edges == 152, f"{edges} edges")
     ledger.check("PRBS read at the trained codes has no error", sum(errors) == 0, errors)
+    check_gate(ledger, byte.lane, codes)
+    check_outcome(ledger, byte.lane, codes, margin_ui)
     lengths = byte.gate_enable_lengths()
     ledger.check("every gate enable lasts the burst's 19 words", lengths and set(lengths) == {19},
                  f"enable lengths in word-clock cycles: {sorted(set(lengths))}")
@@ -224,6 +288,59 @@ async def train_fast(dut, ledger):
     await train_and_check(dut, ledger, "fast")
 
 
+# Pins spread over 0.3 UI, which the gate search must not see. ZQ, gate and
+# strobe steps run at the corner, from the typical Vref and trims.
+async def spread_training(dut, ledger, corner, case):
+    byte, codes, _ = await strobe_training(dut, ledger, case, corner,
+                                           STEP_ZQ | STEP_GATE | STEP_STROBE)
+    check_gate(ledger, byte.lane, codes)
+    check_outcome(ledger, byte.lane, codes, SPREAD_MARGIN_UI)
+
+
+@case
+async def gate_skew_spread_typical(dut, ledger):
+    await spread_training(dut, ledger, "typical", {"pin_skew_ui": SKEW_SPREAD_UI})
+
+
+@case
+async def gate_skew_spread_slow(dut, ledger):
+    await spread_training(dut, ledger, "slow", {"pin_skew_ui": SKEW_SPREAD_UI})
+
+
+@case
+async def gate_skew_spread_fast(dut, ledger):
+    await spread_training(dut, ledger, "fast", {"pin_skew_ui": SKEW_SPREAD_UI})
+
+
+@case
+async def gate_narrow_pin(dut, ledger):
+    await spread_training(dut, ledger, "typical",
+                          {"pin_narrow_ui": [0.0, 0.0, 0.0, 0.0, 0.0, 0.3, 0.0, 0.0]})
+
+
+# The bench DRAM answers one DRAM clock later or earlier than nominal.
+async def dram_latency(dut, ledger, cycles):
+    byte, codes, _ = await strobe_training(dut, ledger, {"dram_latency_ck": cycles})
+    check_gate(ledger, byte.lane, codes)
+    check_outcome(ledger, byte.lane, codes, MARGIN_UI)
+    state = await byte.status()
+    words = await collect_user_read(byte)
+    wrong = [pin for pin in range(PINS)
+             if not np.array_equal(word_bits(words[pin]), byte.memory[3][pin])]
+    ledger.check("user read from bit 0 without error", state["active"] and not wrong,
+                 f"pins wrong: {wrong}")
+
+
+@case
+async def dram_latency_one_late(dut, ledger):
+    await dram_latency(dut, ledger, 1)
+
+
+@case
+async def dram_latency_one_early(dut, ledger):
+    await dram_latency(dut, ledger, -1)
+
+
 # ============================================================================
 # Cases run from the typical codes, preloaded over APB
 # ============================================================================
@@ -249,31 +366,6 @@ async def prepared(dut, case=None, codes=None, seed=1):
     await byte.store(codes)
     state = await byte.run(TRAIN, steps=STEP_WRITE)
     return byte, codes, state
-
-
-def aligned_pass(byte, codes, strobe, time_ns):
-    """Every pin error-free at its stored slip, strobe code as given."""
-    trial = lane_dict(codes)
-    trial["strobe"] = strobe
-    bits = byte.memory[3]
-    result = byte.lane.read_burst(bits, trial, time_ns=time_ns)
-    record = {"words": np.asarray(result.words), "bits": bits}
-    return all(sum(aligned_errors(record, pin, codes["slip"][pin])) == 0 for pin in range(PINS))
-
-
-def local_window(byte, codes, time_ns):
-    """Edges of the passing run of strobe codes around the stored centre, bench-scored."""
-    centre = codes["strobe"]
-    passing = [code for code in range(64) if aligned_pass(byte, codes, code, time_ns)]
-    if not passing:
-        return None
-    nearest = min(passing, key=lambda code: abs(code - centre))
-    low = high = nearest
-    while low - 1 in passing:
-        low -= 1
-    while high + 1 in passing:
-        high += 1
-    return low, high
 
 
 async def wake(byte):
@@ -332,11 +424,11 @@ async def zq_crossing_from_below(dut, ledger):
     await zq_between(dut, ledger, -0.5)
 
 
-async def strobe_training(dut, ledger, case, corner="typical"):
+async def strobe_training(dut, ledger, case, corner="typical", steps=STEP_GATE | STEP_STROBE):
     byte = Byte(dut, parameters(corner), case)
     await byte.start()
     await byte.store(typical_codes())
-    state = await byte.run(TRAIN, steps=STEP_WRITE | STEP_GATE | STEP_STROBE)
+    state = await byte.run(TRAIN, steps=STEP_WRITE | steps)
     codes = await byte.codes()
     ledger.figures["codes"] = codes
     ledger.check("gate and strobe training end without error", state["error_step"] == 0,
@@ -384,7 +476,9 @@ async def window_cut_at_63(dut, ledger):
     byte, codes, expect_map = await strobe_training(dut, ledger, {"window_shift_codes": shift},
                                                     corner="fast")
     window = common_window(expect_map)
-    ledger.check("window cut by the sweep's end", window is not None and window[2], window)
+    ledger.check("truncated flag set", codes["truncated"] == 1,
+                 f"logic {codes['window']} truncated {codes['truncated']}")
+    ledger.check("window high edge at code 63", codes["window"][1] == 63, codes["window"])
     if window:
         low, high, cut = window
         ledger.check("truncated flag and edges as the bench finds them",
@@ -392,7 +486,7 @@ async def window_cut_at_63(dut, ledger):
                      f"logic {codes['window']} truncated {codes['truncated']}")
         ledger.check("centre of the cut window", codes["strobe"] == (low + high) // 2,
                      f"logic {codes['strobe']}, bench {(low + high) // 2}")
-        ledger.check("window reaches code 63", high == 63, f"high edge {high}")
+    check_outcome(ledger, byte.lane, codes, CUT_MARGIN_UI)
 
 
 @case
@@ -413,12 +507,14 @@ async def wake_recentres_after_drift(dut, ledger):
                  f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
     ledger.check("the centre moved", state["moves"] >= 1 and after["strobe"] != codes["strobe"],
                  f"{codes['strobe']} to {after['strobe']} in {state['moves']} moves")
-    window = local_window(byte, after, cocotb.utils.get_sim_time(unit="ns"))
-    if ledger.check("drifted window found by the bench", window is not None):
-        middle = (window[0] + window[1]) / 2
-        ledger.check("new centre nearer the drifted window's middle",
-                     abs(after["strobe"] - middle) < abs(codes["strobe"] - middle),
-                     f"window {window}, centre {codes['strobe']} to {after['strobe']}")
+    now = cocotb.utils.get_sim_time(unit="ns")
+    before, _ = worst_margin(byte.lane, codes, now)
+    moved, margins = worst_margin(byte.lane, after, now)
+    ledger.figures["worst_margin_ui"] = [round(before, 3), round(moved, 3)]
+    ledger.check("worst margin after the drift larger at the new centre than at the old",
+                 moved > before and moved > 0,
+                 f"old centre {codes['strobe']}: {before:.3f} UI, "
+                 f"new centre {after['strobe']}: {moved:.3f} UI")
     ledger.check("wake within 2 us of clk cycles", after["wake_cycles"] * 10 <= 2000,
                  f"{after['wake_cycles']} cycles")
 
@@ -529,16 +625,22 @@ async def gate_one_step_early_and_late(dut, ledger):
     for step, name in ((-1, "early"), (1, "late")):
         codes = dict(trained, gate=(trained["gate"] + step) % 16)
         byte, codes, state = await prepared(dut, codes=codes, seed=13 + step)
-        errors, edges = final_errors(byte, codes)
-        ledger.check(f"one step {name}: 152 strobe edges", edges == 152, f"{edges} edges")
+        _, edges = final_errors(byte, codes)
+        whole = edges // 8 == BURST_BITS // 8 + 1
+        ledger.figures[f"{name}_edges"] = edges
         idle, state, after = await wake(byte)
-        ledger.check(f"one step {name}: wake passes", not state["retrain"],
-                     f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
-        words = await collect_user_read(byte)
-        wrong = [pin for pin in range(PINS)
-                 if not np.array_equal(word_bits(words[pin]), byte.memory[3][pin])]
-        ledger.check(f"one step {name}: read from bit 0 without error", not wrong,
-                     f"pins wrong: {wrong}")
+        verdict = (not state["retrain"]) if whole else (
+            state["retrain"] and AT.get(state["error_step"]) == "wake"
+            and CAUSE.get(state["error_cause"]) == "gate check")
+        ledger.check(f"one step {name}: wake's gate check agrees with the model's word count",
+                     verdict, f"model {edges} edges; wake {AT.get(state['error_step'], '-')}: "
+                              f"{CAUSE.get(state['error_cause'], '-')}")
+        if whole:
+            words = await collect_user_read(byte)
+            wrong = [pin for pin in range(PINS)
+                     if not np.array_equal(word_bits(words[pin]), byte.memory[3][pin])]
+            ledger.check(f"one step {name}: read from bit 0 without error", not wrong,
+                         f"pins wrong: {wrong}")
 
 
 @case
@@ -567,6 +669,164 @@ async def periodic_check_catches_drift(dut, ledger):
     ledger.check("no retrain request", not state["retrain"])
     ledger.check("the last reads are clean", all(not wrong for _, wrong in results[-4:]),
                  results[-4:])
+
+
+class ReadStream:
+    """Back-to-back user reads: the command is written again as soon as a read starts."""
+
+    def __init__(self, byte):
+        self.byte = byte
+        self.bursts = []
+        self.starts = []
+        self.running = True
+
+    async def commands(self):
+        # a pending read is kept while another runs, so the next starts at once
+        while self.running:
+            await self.byte.write(CONTROL, USER_READ)
+
+    async def words(self):
+        dut = self.byte.dut
+        words = [[] for _ in range(PINS)]
+        per_burst = BURST_BITS // 16
+        cycle = 0
+        while True:
+            await RisingEdge(dut.clk)
+            cycle += 1
+            valid = int(dut.user_read_valid.value)
+            data = int(dut.user_read_data.value)
+            if valid and not words[0]:
+                self.starts.append(cycle)
+            for pin in range(PINS):
+                if valid >> pin & 1:
+                    words[pin].append((data >> 16 * pin) & 0xFFFF)
+            if all(len(pin_words) >= per_burst for pin_words in words):
+                self.bursts.append((cocotb.utils.get_sim_time(unit="ns"),
+                                    [pin_words[:per_burst] for pin_words in words]))
+                words = [pin_words[per_burst:] for pin_words in words]
+
+
+async def busy_link(byte, interval, run_ns, case):
+    """Back-to-back user reads for run_ns with the periodic check on; returns the stream."""
+    await byte.write(PERIODIC, interval)
+    await byte.write(ENABLE, 256)
+    byte.use_case(case)
+    stream = ReadStream(byte)
+    commands = cocotb.start_soon(stream.commands())
+    words = cocotb.start_soon(stream.words())
+    await Timer(run_ns, unit="ns")
+    stream.running = False
+    await commands
+    for _ in range(120):
+        await RisingEdge(byte.dut.clk)
+    words.cancel()
+    return stream
+
+
+def stream_results(ledger, byte, stream, issued, run_ns):
+    wrong = [time for time, burst in stream.bursts
+             if any(not np.array_equal(word_bits(burst[pin]), byte.memory[3][pin])
+                    for pin in range(PINS))]
+    checks = len(issued) - len(stream.bursts)
+    gaps = np.diff(stream.starts)
+    read_cycles = int(gaps.min()) if gaps.size else 0
+    ledger.figures.update({"bursts": len(stream.bursts), "bursts_wrong": len(wrong),
+                           "check_reads": checks, "read_cycles": read_cycles,
+                           "read_delay_cycles": int(gaps.max()) - read_cycles if gaps.size else 0})
+    ledger.check("reads ran back to back",
+                 gaps.size and (len(stream.bursts) + checks) * read_cycles >= 0.9 * run_ns / CLK_NS,
+                 f"{len(stream.bursts)} bursts and {checks} check reads of {read_cycles} cycles "
+                 f"in {run_ns / CLK_NS:.0f} cycles")
+    return wrong, checks, gaps
+
+
+@case
+async def periodic_check_on_busy_link(dut, ledger):
+    # a drift of 0.6 of the window, slow enough for checks one interval apart
+    byte, codes, state = await prepared(dut, seed=29)
+    width = codes["window"][1] - codes["window"][0] + 1
+    drift_ps = 0.6 * width * code_step_ps(byte)
+    start = cocotb.utils.get_sim_time(unit="ns") + 1000.0
+    issued_from = len(byte.reads)
+    run_ns = 10000.0
+    stream = await busy_link(byte, 100, run_ns, {"strobe_drift_ps": drift_ps,
+                                                 "drift_start_ns": start, "drift_ramp_ns": 8000.0})
+    state = await byte.status()
+    after = await byte.codes()
+    wrong, checks, gaps = stream_results(ledger, byte, stream, byte.reads[issued_from:], run_ns)
+    ledger.figures.update({"drift_ps": drift_ps, "centre": [codes["strobe"], after["strobe"]]})
+    ledger.check("periodic checks ran between the reads", checks >= 4,
+                 f"{checks} reads besides the user reads")
+    moved = codes["strobe"] - after["strobe"]
+    drift_codes = drift_ps / code_step_ps(byte)
+    ledger.check("the checks moved the centre with the drift", moved >= drift_codes / 2,
+                 f"{codes['strobe']} to {after['strobe']} for a drift of {drift_codes:.1f} codes")
+    ledger.check("no retrain request", not state["retrain"],
+                 f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
+    ledger.check("every burst reads without error", not wrong,
+                 f"{len(wrong)} of {len(stream.bursts)} bursts wrong")
+
+
+@case
+async def periodic_check_step_drift_busy(dut, ledger):
+    # A step of 0.6 of the window is more than one check with its retries can
+    # follow, so the check must raise the retrain request between the reads.
+    byte, codes, state = await prepared(dut, seed=37)
+    width = codes["window"][1] - codes["window"][0] + 1
+    drift_ps = 0.6 * width * code_step_ps(byte)
+    interval = 150
+    start = cocotb.utils.get_sim_time(unit="ns") + 500.0
+    issued_from = len(byte.reads)
+    run_ns = 5000.0
+    stream = await busy_link(byte, interval, run_ns, {"strobe_drift_ps": drift_ps,
+                                                      "drift_start_ns": start})
+    state = await byte.status()
+    wrong, checks, gaps = stream_results(ledger, byte, stream, byte.reads[issued_from:], run_ns)
+    ledger.figures["drift_ps"] = drift_ps
+    ledger.check("the periodic check raises the retrain request", state["retrain"] and
+                 AT.get(state["error_step"]) == "periodic" and
+                 CAUSE.get(state["error_cause"]) == "strobe check",
+                 f"{AT.get(state['error_step'], '-')}: {CAUSE.get(state['error_cause'], '-')}")
+    ledger.check("reads before the step are clean", all(time > start for time in wrong),
+                 f"first wrong burst at {min(wrong, default=0):.0f} ns, step at {start:.0f} ns")
+    if gaps.size:
+        # one check and its three retries are eight reads
+        ledger.check("the check delays one read by at most eight reads",
+                     ledger.figures["read_delay_cycles"] <= 8 * ledger.figures["read_cycles"] + 8,
+                     f"gaps between bursts {int(gaps.min())} to {int(gaps.max())} clk cycles")
+
+
+@case
+async def periodic_after_long_idle_wake(dut, ledger):
+    byte, codes, state = await prepared(dut, seed=31)
+    interval = 400
+    await byte.write(PERIODIC, interval)
+    await byte.write(ENABLE, 256)
+    await byte.write(CONTROL, IDLE)
+    await Timer(3 * interval * CLK_NS, unit="ns")
+    await byte.write(CONTROL, WAKE_UP)
+    await RisingEdge(dut.clk)
+    woken = await byte.wait_rest()
+    ledger.check("wake ends without a retrain request", not woken["retrain"],
+                 f"{AT.get(woken['error_step'], '-')}: {CAUSE.get(woken['error_cause'], '-')}")
+    awake = cocotb.utils.get_sim_time(unit="ns")
+
+    # user reads for most of one interval, then past its end
+    user = 0
+    issued_from = len(byte.reads)
+    early_checks = None
+    while cocotb.utils.get_sim_time(unit="ns") < awake + 2.0 * interval * CLK_NS:
+        await collect_user_read(byte)
+        user += 1
+        if early_checks is None and \
+                cocotb.utils.get_sim_time(unit="ns") > awake + 0.5 * interval * CLK_NS:
+            early_checks = len(byte.reads) - issued_from - user
+    late_checks = len(byte.reads) - issued_from - user
+    ledger.figures.update({"user_reads": user, "check_reads": [early_checks, late_checks]})
+    ledger.check("no check follows the wake within half an interval", early_checks == 0,
+                 f"{early_checks} reads besides the user reads")
+    ledger.check("a check follows once the interval has run", late_checks >= 2,
+                 f"{late_checks} reads besides the user reads")
 
 
 @case

@@ -54,17 +54,18 @@ module logic_reset_tb;
     phy_byte dut (.*);
 
     // every output of the byte, in one vector
-    localparam int OUTPUT_BITS = 1 + 32 + 2 + 8 + 128 + 5 + 5 + 5 + 48 + 40 + 40 + 6 + 4
-                                 + 4 + 64 + 1 + 1 + 5 + 5 + 3;
+`define BYTE_OUTPUTS clk, prdata, pready, pslverr, user_read_valid, user_read_data, \
+                     dram_write, dram_read, dram_address, dram_short, pd_code, odt_code, \
+                     vref_code, trim_even, trim_odd, strobe_code, gate_shift, gate_phase, \
+                     rx_en, odt_en, gate_en, write_valid, write_data, \
+                     zq_replica_en, zq_pad_clk, zq_inner_clk, zq_pd_trial, zq_pu_trial
+
+    localparam int OUTPUT_BITS = $bits({`BYTE_OUTPUTS});
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown;
 
-    assign outputs = {clk, prdata, pready, pslverr, user_read_valid, user_read_data,
-                      dram_write, dram_read, dram_address, dram_short, pd_code, odt_code,
-                      vref_code, trim_even, trim_odd, strobe_code, gate_shift, gate_phase,
-                      rx_en, odt_en, gate_en, write_valid, write_data,
-                      zq_replica_en, zq_pad_clk, zq_inner_clk, zq_pd_trial, zq_pu_trial};
+    assign outputs = {`BYTE_OUTPUTS};
 
     // ========================================================================
     // Random inputs, through reset and after it
@@ -97,26 +98,40 @@ module logic_reset_tb;
     // Reset, then every output bit sampled
     // ========================================================================
 
+    task automatic sample_outputs();
+        for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++) begin
+            if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) begin
+                unknown[bit_index] = 1'b1;
+            end
+        end
+    endtask
+
+    // Sampling starts once the random inputs have taken their first values
+    // (at most 8 ns) and reset is low, and goes on through reset.
+    int in_reset;
+
     initial begin
-        unknown = '0;
-        rst_n   = 1'b1;
+        unknown  = '0;
+        in_reset = 0;
+        rst_n    = 1'b1;
         #3.3;
         rst_n = 1'b0;
-        #217.0;
+        #5.0;
+        while ($realtime < 220.3 - 3.0) begin
+            #(1.3 + (in_reset % 5) * 0.7);
+            sample_outputs();
+            in_reset++;
+        end
+        #3.0;
         rst_n = 1'b1;
 
-        // the reset synchroniser and the divider need a few word clocks
-        #40.0;
         for (int sample = 0; sample < SAMPLES; sample++) begin
             #(1.3 + (sample % 5) * 0.7);
-            for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++) begin
-                if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) begin
-                    unknown[bit_index] = 1'b1;
-                end
-            end
+            sample_outputs();
         end
 
         $display("outputs_checked = %0d", OUTPUT_BITS);
+        $display("samples_in_reset = %0d", in_reset);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end
