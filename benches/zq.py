@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -202,9 +204,29 @@ def unit_ohms(corner, pd_code, pu_code):
 # ============================================================================
 
 def model_codes(corner):
-    """The lane model's ZQ codes from its own unit runs at this corner."""
+    """The lane model's ZQ codes from its own unit runs at this corner, and the runs."""
     units = blocks.units(corner)
-    return parameters.zq_codes(units, corner.vddq)
+    return parameters.zq_codes(units, corner.vddq), units
+
+
+def nearer_codes(units, vddq, offset_mv, pd_found):
+    """Pull-down code nearest the pad crossing, and the ODT code nearest the inner
+    crossing with the pull-down replica at the loop's own code."""
+    half = 0.5 * vddq * 1e3 + offset_mv
+    pd = np.array(units["pd_ohm_0v6"], dtype=float)
+    odt = np.array(units["odt_ohm_0v6"], dtype=float)
+    if not 0 <= pd_found < pd.size:
+        raise BenchError(f"pull-down code {pd_found} is outside the unit runs")
+    pad_node = 1e3 * vddq * pd / (REFERENCE_OHM + pd)
+    inner = 1e3 * vddq * pd[pd_found] / (odt + pd[pd_found])
+    return int(np.argmin(abs(pad_node - half))), int(np.argmin(abs(inner - half)))
+
+
+def nearer_misses(found, nearer):
+    """How many of the loop's (pd, pu) codes are not the nearer code (0 to 2)."""
+    if len(found) != 2 or len(nearer) != 2:
+        raise BenchError(f"codes must be (pd, pu) pairs, got {found} and {nearer}")
+    return sum(int(a != b) for a, b in zip(found, nearer))
 
 
 # ============================================================================
@@ -290,13 +312,19 @@ def main(arguments):
     if not arguments:
         report = run_loop(corner)
         driver, odt = unit_ohms(corner, report["pd_code"], report["pu_code"])
-        model = model_codes(corner)
+        model, units = model_codes(corner)
+        found = (report["pd_code"], report["pu_code"])
         figures.update(pd_code=report["pd_code"], pu_code=report["pu_code"],
                        driver_ohm=driver, odt_ohm=odt,
                        model_pd_code=model[0], model_pu_code=model[1],
-                       model_code_error=zq.code_error((report["pd_code"], report["pu_code"]),
-                                                      model))
+                       model_code_error=zq.code_error(found, model))
     figures["comp_offset_mv"] = comparator_offset_mv(corner)
+
+    # each code against the nearer of the two at its crossing, at the measured offset
+    if not arguments:
+        nearer = nearer_codes(units, corner.vddq, figures["comp_offset_mv"], found[0])
+        figures.update(nearer_pd_code=nearer[0], nearer_pu_code=nearer[1],
+                       nearer_code_misses=nearer_misses(found, nearer))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
