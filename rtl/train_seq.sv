@@ -839,11 +839,12 @@ module train_seq (
                     end
 
                     // The enable lasts the burst's 19 words from the opening, so
-                    // every pin gets all 19 only where the gate opens in the
-                    // static preamble. Earlier, the gate closes before the last
-                    // edge; later, it misses preamble edges. The word count does
-                    // not depend on the data eye, so pin skew cannot move it.
-                    // The search ends with the first run of such codes.
+                    // every pin gets all 19 only where the gate opens late enough
+                    // in the static preamble to close in the postamble. Earlier,
+                    // the gate closes before the last edge; later, it misses
+                    // preamble edges. The word count does not depend on the data
+                    // eye, so pin skew cannot move it. The search ends with the
+                    // first run of such codes.
                     S_GATE_WAIT: if (read_done) begin
                         gate_prev_pass <= gate_words_ok;
                         if (gate_words_ok) begin
