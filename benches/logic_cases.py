@@ -437,7 +437,14 @@ async def strobe_training(dut, ledger, case, corner="typical", steps=STEP_GATE |
     check_sweep(ledger, byte, expect_map)
     window = common_window(expect_map)
     if window is not None:
-        check_pin_edges(ledger, codes, expect_map, window[0], window[1])
+        low, high, cut = window
+        ledger.check("window edges as the bench finds them",
+                     codes["window"] == [low, high] and codes["truncated"] == int(cut),
+                     f"logic {codes['window']} truncated {codes['truncated']}, "
+                     f"bench {[low, high]} truncated {int(cut)}")
+        ledger.check("strobe code at the window centre", codes["strobe"] == (low + high) // 2,
+                     f"logic {codes['strobe']}, bench {(low + high) // 2}")
+        check_pin_edges(ledger, codes, expect_map, low, high)
     errors, _ = final_errors(byte, codes)
     ledger.check("PRBS read at the trained codes has no error", sum(errors) == 0, errors)
     return byte, codes, expect_map
@@ -473,19 +480,11 @@ async def window_cut_at_63(dut, ledger):
     low, high, _ = natural_window("fast")
     shift = 63 + (high - low + 1) // 4 - high
     ledger.figures["window_shift_codes"] = shift
-    byte, codes, expect_map = await strobe_training(dut, ledger, {"window_shift_codes": shift},
-                                                    corner="fast")
-    window = common_window(expect_map)
+    byte, codes, _ = await strobe_training(dut, ledger, {"window_shift_codes": shift},
+                                           corner="fast")
     ledger.check("truncated flag set", codes["truncated"] == 1,
                  f"logic {codes['window']} truncated {codes['truncated']}")
     ledger.check("window high edge at code 63", codes["window"][1] == 63, codes["window"])
-    if window:
-        low, high, cut = window
-        ledger.check("truncated flag and edges as the bench finds them",
-                     codes["truncated"] == int(cut) and codes["window"] == [low, high],
-                     f"logic {codes['window']} truncated {codes['truncated']}")
-        ledger.check("centre of the cut window", codes["strobe"] == (low + high) // 2,
-                     f"logic {codes['strobe']}, bench {(low + high) // 2}")
     check_outcome(ledger, byte.lane, codes, CUT_MARGIN_UI)
 
 
