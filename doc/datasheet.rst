@@ -104,6 +104,19 @@ check. While the Vref or trim step runs, ``EDGES n`` [29:16] and ``LIMITED`` may
 pin's value for up to 16 clk cycles after each read, because the search's registers turn round
 one shared unit. They are valid once the step ends.
 
+Gate training holds the gate enable for exactly the burst's 19 word clocks and steps the 16 gate
+codes, and a code passes when every pin delivers all 19 words, whatever its data eye. The gate
+latency is the middle of the first run of passing codes, rounded down. The bench DRAM answers a
+read with its static preamble 16 tCK after the command's word-clock edge, and the model finds
+the runs 10 to 11 at typical and fast and 11 to 12 at slow against the gate cell's opening
+measured at each corner (bench ``model``).
+
+With ``ENABLE[8]`` set, the periodic check's interval counts every clk cycle while the link is
+up, user reads included, holds in idle and restarts after every completed two-code check
+(training, wake or periodic). Once it has expired the check runs before the next user read and
+never inside a wake. A user read on a busy link is therefore delayed by at most one check with
+its three retries, 8 reads, which took 149 clk cycles (1.49 us) in the logic bench.
+
 3 Operating conditions
 ----------------------
 

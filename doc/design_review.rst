@@ -347,6 +347,52 @@ review are not answered yet and are not listed here.
        ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast``, ``flow_hold_fast``,
        ``flow_derate`` met); bench ``logic`` with its 17 cases and ``fault_logic``;
        ``tests/test_read_path.py``, ``tests/test_sweep_window.py``.
+   * - 13
+     - With the pins' delays spread over 0.3 UI at typical, training ended "gate: none found"
+       although strobe codes 34 to 47 read every pin, because the gate step read PRBS at four
+       fixed strobe codes at Vref 32 and needed every pin to pass at one of them.
+     - high
+     - Each gate code is judged only by whether every pin delivered the burst's 19 words with
+       the enable held for exactly the burst's words, and the gate is the middle of the first
+       run of such codes, rounded down. The lane model closes the gate one enable after it
+       opens, so an opening early in the floating strobe gives 18 words. With the enable exactly
+       19 word clocks long only an opening in the last UI of the static preamble closes inside
+       the postamble, so the run is two codes, not four.
+     - Logic-bench cases ``gate_skew_spread_typical``, ``gate_skew_spread_slow``,
+       ``gate_skew_spread_fast`` (0.3 UI spread) and ``gate_narrow_pin`` (one pin 0.3 UI
+       narrower), each with the gate against the model's run of 19-word codes; the old logic
+       ended "gate: none found" in the typical spread and narrow-pin cases.
+   * - 14
+     - A pending user read won over an expired check interval, so with back-to-back reads no
+       check ran in 10 us, and a drift of 0.6 of the window gave errors in 30 of 52 bursts with
+       no retrain request.
+     - high
+     - An expired interval goes before a pending read. The interval counts every clk cycle
+       while the link is up, reads included, holds in idle and restarts after every completed
+       two-code check, so a busy link's user read waits at most one check with its retries
+       (8 reads, 149 clk cycles in the logic bench).
+     - Logic-bench cases ``periodic_check_on_busy_link`` (10 us of back-to-back reads with the
+       strobe drifting by 0.6 of the window: no burst wrong, no retrain request) and
+       ``periodic_check_step_drift_busy`` (a step of 0.6 of the window: the retrain request
+       raised); the old logic had 16 of 52 bursts wrong.
+   * - 15
+     - Four rows were measured on something other than what they name: the offset bench held
+       a behavioural I-V source for the ODT units and an ideal source for the Vref ladder, the
+       lane counted read errors at the best of slips 0 to 8, the bench DRAM placed its burst at
+       the gate cell's opening plus 2,500 ps, and the logic bench scored the RTL only against
+       its own copy of the procedure.
+     - high
+     - The offset bench holds the four ``odt_unit`` and ``vref_ladder`` as transistors (failures
+       10.9 and 10.10). The lane counts its read errors at the slip that the logic stored and
+       prints the best slip beside it. The bench DRAM starts its static preamble 16 tCK after
+       the read command's word-clock edge, and the gate cell's opening after the command is a
+       block run of the model at each corner, against which the logic finds its gate code. The
+       logic bench checks each training's outcome on the model: the strobe centre within 2
+       codes of the model's common-window centre and each pin's margin each side.
+     - Rows ``offset_even`` and ``offset_odd`` (20 samples, transistor blocks), row
+       ``read_slip_agrees`` of the lane at every corner, row ``model_margin_each_side`` (0.20
+       UI), the lane's gate rows at every corner with the corner's own gate code, and the
+       logic-bench cases ``dram_latency_one_late`` and ``dram_latency_one_early``.
    * - 18
      - A CI run on a machine shared with other work took 69.5 minutes and 280 CPU minutes, and
        the model bench passed its 10-minute time-out at typical, which voided ``wake``,
@@ -379,3 +425,22 @@ review are not answered yet and are not listed here.
        (``lane.read_devices_*``) in every lane run; ``.ci/run``'s CPU time. Not closed: the last
        CI run took 193 min 41 s of CPU, the lanes 1,711 to 1,812 CPU seconds each (pending
        ``ci_cpu`` and ``lane_cpu``).
+   * - 21
+     - Counting every clk cycle, a 10 us interval expires during any idle over 10 us and during
+       training, so a second check would follow the wake's own, inside the 2 us wake.
+     - medium
+     - The interval holds in idle, restarts after every completed two-code check (training,
+       wake or periodic) and a check starts only from the active state, never inside a wake.
+     - Logic-bench case ``periodic_after_long_idle_wake``: idle for three intervals, wake, then
+       user reads, with no check in the first half interval after the wake and one once the
+       interval has run; the model's ``wake`` row at every corner.
+   * - 22
+     - The plan's table gave a 1 tCK read preamble, while the gate scheme needs 1 tCK static and
+       8 toggling edges (152 edges, 19 words), so a bench DRAM built to the table would deliver
+       18 words and gate training would find nothing.
+     - medium
+     - The preamble is 1 tCK static then 4 tCK toggling, in the bench DRAM of the lane and of
+       the model, the gate enable is held for exactly 19 word clocks, and the latency is the
+       middle of the run of settings that give 19 words.
+     - Rows ``read_words`` (19) and ``read_false_edges`` (0) of the lane at every corner; the
+       logic-bench gate cases above.

@@ -499,12 +499,14 @@ because they are valid only as a pair.
 3. ZQ. `zq_ctrl` sets the pull-down and then the ODT code. Its own error codes and time-out
    end the step.
 4. Gate latency. Vref is held at code 32 on every pin and the slicer trims at 0. The 16 gate
-   codes are stepped with a PRBS read at strobe code `WAKE[13:8]`. A code passes when every pin
-   delivers all 19 words and the pattern at some slip. A gate opened before the static
-   preamble can pass one false strobe edge, which frames the burst one bit earlier, so the
-   latest run of passing codes with one framing is taken, at most its last four codes (one
-   tCK), and the latency is set two codes before that run's last code. When no code passes,
-   the sweep is repeated at a strobe code 16 higher, up to four sweeps in all.
+   codes are stepped with a PRBS read at strobe code `WAKE[13:8]`, the gate enable held for
+   exactly the burst's 19 word clocks. A code passes when every pin delivers all 19 words,
+   whatever its data: an opening in the floating strobe closes before the burst's last edge,
+   and one in the toggling preamble misses edges, and both give 18. The search stops at the end
+   of the first run of passing codes and takes its middle, rounded down. With an enable of
+   exactly 19 word clocks only an opening in the last UI of the static preamble closes inside
+   the postamble, so the run is two codes. "gate: none found" means that no code gave every pin
+   its 19 words.
 5. Strobe. All 64 codes are read with walking-1, walking-0 and 1010, and a pin passes at a code
    where one slip fits all three. The common window is the first run of codes in code order
    where every pin passes, with a failing code on both sides. When there is none, the widest
@@ -525,18 +527,20 @@ because they are valid only as a pair.
 8. Vref again. The Vref sweep is repeated with the trims applied, and each Vref is set midway
    between the failing codes.
 
-Idle (`CONTROL[2]`) keeps every code and lowers `rx_en`, which powers down the bias, the
-receivers and the Vref ladders. Wake (`CONTROL[1]`) raises `rx_en`, waits the start-up count,
+Idle (`CONTROL[2]`) keeps every code and lowers `rx_en`, which powers down the bias and the
+receivers; the Vref ladders stay on. Wake (`CONTROL[1]`) raises `rx_en`, waits the start-up count,
 and re-checks the gate latency with one PRBS read at the stored codes, which must deliver all 19
 words on every pin. It then reads the PRBS at the stored centre less and plus a guard of a
 quarter of the stored window (at least 2 codes). A check passes only when every pin is
 error-free at its stored slip. If one check fails, the centre moves half a guard away from it
 and both are read again, at most three times. A wake that still fails, or whose two checks both
 fail, sets the retrain request and keeps the stored centre. With `ENABLE[8]` set, the same
-two-code check runs between user reads once `PERIODIC[15:0]` clk cycles have passed. The
-interval counts every clk cycle while the link is up, user reads included, and restarts at the
-end of every passed two-code check (training, wake or periodic). One counter serves as the
-interval and as the step time-out.
+two-code check runs once `PERIODIC[15:0]` clk cycles have passed. The interval counts every
+clk cycle while the link is up, user reads included, holds in idle and restarts at the end of
+every completed two-code check (training, wake or periodic). Once it has expired the check
+runs before the next user read, so a busy link's user read waits at most one check with its
+retries (8 reads, 149 clk cycles in the logic bench), and a check never runs inside a wake. One
+counter serves as the interval and as the step time-out.
 
 The Vref and trim arithmetic is shared by the pins and slicers. After each Vref or trim read the
 per-pin registers turn once round a ring (8 places for Vref, 16 for the trims), and one unit
