@@ -621,8 +621,9 @@ sweep completes. The cases run on the committed parameter files
 `make logic` runs the bench and `make trace` redraws the training trace. The bench prints
 `failures` (failed checks in all cases), `cases`, and `unknown_outputs` from
 the reset test `benches/logic_reset_tb.sv`. That test drives random inputs into `phy_byte`
-through a reset, samples every one of its 407 output bits 4000 times after it, and counts the
-bits that were ever X or Z. `benches/logic_train.py PARAMETERS OUT` runs one training and one
+through a reset, samples every one of its 405 output bits (the width taken from the vector
+itself) 79 times while reset is held and 4000 times after it, and counts the bits that were ever
+X or Z. `benches/logic_train.py PARAMETERS OUT` runs one training and one
 wake on a parameter file for the model bench and writes the codes, the cycle counts and the
 per-code pass results.
 
@@ -631,7 +632,10 @@ over APB and runs only the steps it tests, except the three trainings.
 
 | Case | Parameters | Checks | Result |
 |---|---|---|---|
-| `train_typical`, `train_slow`, `train_fast` | each set | no error; ZQ codes next to each comparator's crossing; every strobe code reported in `SWEEP`; per-code pass results, window, centre, each pin's edges and slips equal the bench's scoring; Vref, failing codes and trims equal the bench's run of the procedure; each Vref between failing codes; 152 strobe edges at the gate latency; PRBS read at the trained codes error-free; every gate enable 19 word-clock cycles long | pass |
+| `train_typical`, `train_slow`, `train_fast` | each set | no error; ZQ codes next to each comparator's crossing; every strobe code reported in `SWEEP`; per-code pass results, window, centre, each pin's edges and slips equal the bench's scoring; Vref, failing codes and trims equal the bench's run of the procedure; each Vref between failing codes; 152 strobe edges at the gate latency; PRBS read at the trained codes error-free; every gate enable 19 word-clock cycles long; on the model, the gate at the middle of its run of 19-word codes, the strobe code within 2 codes of its common-window centre and every pin's margin each side at least 0.20 UI | pass; listed misses: the ZQ codes are not the nearer of the two at their crossing (typical pull-down and ODT, slow ODT, fast ODT) |
+| `gate_skew_spread_typical`, `_slow`, `_fast` | each set, pins spread over 0.3 UI | no error; gate at the middle of the model's run; clean PRBS read; strobe centre and each side's margin (at least 0.05 UI) on the model | pass |
+| `gate_narrow_pin` | typical, one pin's window 0.3 UI narrower | as above | pass |
+| `dram_latency_one_late`, `dram_latency_one_early` | typical, bench DRAM one tCK later or earlier | gate at the middle of the model's run (14 and 6); a user read from bit 0 | pass |
 | `zq_reference_open` | typical, reference open | ZQ ends with its error code (code range), codes kept, link not up | pass |
 | `zq_crossing_from_above`, `zq_crossing_from_below` | typical, crossing moved by +0.5 and -0.5 code | pull-down code borders the crossing | pass |
 | `slip_three_on_one_pin` | typical, pin 2 skewed by 3 UI | pin 2 stored 3 bits from the others; PRBS error-free at the trained codes | pass |
@@ -641,34 +645,38 @@ over APB and runs only the steps it tests, except the three trainings.
 | `slicer_offsets_both_orders` | typical, offsets of 15 to 25 mV in both orders across the pins | no error; Vref and trims equal the bench's run of the procedure; the even-minus-odd trim moves against the even-minus-odd offset on every pin whose trims switched inside the span | pass |
 | `every_word_reaches_clk` | typical | three user reads: nine 16-bit words on every pin, every bit from bit 0 equal to the burst; no FIFO overflow | pass |
 | `short_burst_from_bit0` | typical | a 16-bit burst gives one word a pin holding bits 0 to 15; its gate enable is 3 word-clock cycles long | pass |
-| `gate_one_step_early_and_late` | typical | with the gate latency one step either way: 152 edges, wake passes, a read from bit 0 without error | pass |
+| `gate_one_step_early_and_late` | typical | one step early the model gives 151 edges and the wake ends with its gate check; one step late the wake passes and a read from bit 0 is error-free | pass |
 | `periodic_check_catches_drift` | typical, drift while user reads run | reads clean before the drift and at the end; the periodic check moved the centre; no retrain request | pass |
+| `periodic_check_on_busy_link` | typical, back-to-back reads for 10 us, drift of 0.6 of the window | checks run between the reads, the centre follows the drift, no burst wrong, no retrain request | pass |
+| `periodic_check_step_drift_busy` | typical, back-to-back reads, step of 0.6 of the window | the periodic check raises the retrain request | pass |
+| `periodic_after_long_idle_wake` | typical, idle for three intervals | no check in the first half interval after the wake, one once the interval has run | pass |
 | `clk_from_wclk` | typical | reset released at four phases of `wclk`: write bytes leave in order, and clk changes on every `wclk` rising edge | pass |
 | `step_time_out_keeps_codes` | typical, time-out of 400 clk cycles | the strobe step ends on its time-out, every stored code is kept, receivers off | pass |
 
-Table 7.5 gives the trained codes and the cycle counts of the three trainings (logic bench,
-RTL in Icarus on the model's parameter files regenerated after the preamp change of section
-2.1). At fast the common window now reaches code 63, so the widest cut run is centred and the
-truncated flag is set.
+Table 7.5 gives the trained codes and the cycle counts of the three trainings (`signoff sim
+signoff/dqbyte.toml logic` on commit 500101a, RTL in Icarus on the model's committed parameter
+files, 26 cases, 0 failures, 0 unknown outputs, 456 CPU seconds on a busy machine). At fast the
+common window reaches code 63, so the widest cut run is centred and the truncated flag is set.
+The gate latency differs by corner, because the bench DRAM's latency is fixed after the command
+and the gate cell's opening is measured at each corner.
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
 | Pull-down and ODT codes | 24, 24 | 15, 15 | 7, 6 |
-| Gate latency | 9 | 9 | 9 |
-| Common window (strobe codes) | 19 to 31 | 28 to 51 | 26 to 63, truncated |
-| Strobe code, slip | 25, 4 | 39, 3 | 44, 2 |
+| Gate latency (the model's run of 19-word codes) | 11 (11 to 12) | 10 (10 to 11) | 10 (10 to 11) |
+| Common window (strobe codes) | 19 to 31 | 29 to 51 | 26 to 63, truncated |
+| Strobe code, slip | 25, 4 | 40, 3 | 44, 2 |
 | Vref codes | 31 to 33 | 32 to 34 | 32 to 34 |
-| Training (clk cycles) | 8263 | 7827 | 7827 |
+| Training (clk cycles) | 8081 | 8028 | 8028 |
 
 A clean wake on the typical parameters (`benches/logic_train.py`) takes 68 clk cycles, of which
 11 are the start-up count for the model's 105 ns start-up, so each of its three reads takes
 about 19 clk cycles with the bench's read latency. The worst wake, a gate check and eight
 strobe checks, is then about 171 clk cycles after the start-up count, 1.8 us with it. The whole
-bench took 71 CPU seconds on the logic before its cells were cut (section 13), and 224 to 243 CPU
-seconds on the present logic with other simulations sharing the machine, because the bench now
-polls `SWEEP` through every training. The training cycle counts of Table 7.5 are those of the
-present logic, 45 cycles fewer than before the cut, and the wake and its reads are the
-same number of cycles. The fault `fault_logic` (`tests/faults/logic_window_edge.patch`) takes the
+bench took 71 CPU seconds on the logic before its cells were cut (section 13), and 456 CPU
+seconds with its 26 cases on the present logic with other simulations sharing the machine. The
+wake's cycle counts (148 and 76 in the two wake cases) are the same as before the third cut of
+the logic and the gate and periodic repairs, so the wake has no read or clk cycle more. The fault `fault_logic` (`tests/faults/logic_window_edge.patch`) takes the
 whole window's upper edge in `sweep_window` one code too high and is caught by the window checks
 of `train_typical` and `train_slow`.
 
