@@ -187,8 +187,9 @@ def design_figures(text):
 def main():
     folder = run_folder()
     work = folder / "orfs"
-    # four threads at most, so that the flow shares CI's cores with the lanes
-    threads = int(os.environ.get("FLOW_THREADS", min(4, len(os.sched_getaffinity(0)))))
+    # six threads at most: the flow starts in CI as the lanes end, and its routing is the
+    # last long run of the configuration
+    threads = int(os.environ.get("FLOW_THREADS", min(6, len(os.sched_getaffinity(0)))))
     start = time.monotonic()
     run_flow(work, threads)
     wall = time.monotonic() - start

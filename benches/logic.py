@@ -100,10 +100,22 @@ def run_reset_test(folder):
 # Figures
 # ============================================================================
 
-def main():
+def main(argv):
+    """All cases and the reset test, or with --cases A,B only those cases."""
     folder = run_folder()
-    records = run_cases(folder)
-    unknown, checked, in_reset = run_reset_test(folder)
+    chosen = None
+    if argv:
+        if len(argv) != 2 or argv[0] != "--cases" or not argv[1]:
+            raise BenchError(f"arguments {argv!r}: give none, or --cases NAME,NAME")
+        chosen = argv[1].split(",")
+    records = run_cases(folder, testcase=chosen)
+    if chosen is not None:
+        missing = sorted(set(chosen) - {record["case"] for record in records})
+        if missing:
+            raise BenchError(f"no result for {', '.join(missing)}")
+        unknown = checked = in_reset = None
+    else:
+        unknown, checked, in_reset = run_reset_test(folder)
 
     failures = 0
     crashed = []
@@ -122,7 +134,9 @@ def main():
                 print(f"    FAIL {check['name']}: {check['detail']}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"reset test: {checked} output bits checked at {in_reset} samples in reset and after it")
+    if chosen is None:
+        print(f"reset test: {checked} output bits checked at {in_reset} samples in reset and "
+              f"after it")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     # listed misses are known failures, kept in the cases and not counted above
     print(f"listed misses failing: {len(misses)}")
@@ -130,7 +144,8 @@ def main():
         print(f"    MISS {miss}")
     print(f"failures = {failures}")
     print(f"cases = {len(records)}")
-    print(f"unknown_outputs = {unknown}")
+    if chosen is None:
+        print(f"unknown_outputs = {unknown}")
     # a case that raised counts as a failed check, with its traceback in cases.log
     if crashed:
         print(f"cases that raised: {', '.join(crashed)}")
@@ -139,7 +154,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, subprocess.SubprocessError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -678,7 +678,10 @@ seconds with its 26 cases on the present logic with other simulations sharing th
 wake's cycle counts (148 and 76 in the two wake cases) are the same as before the third cut of
 the logic and the gate and periodic repairs, so the wake has no read or clk cycle more. The fault `fault_logic` (`tests/faults/logic_window_edge.patch`) takes the
 whole window's upper edge in `sweep_window` one code too high and is caught by the window checks
-of `train_typical` and `train_slow`.
+of `train_typical` and `train_slow`. It is judged on the short bench `logic_train`
+(`benches/logic.py --cases train_typical,train_slow`, row `logic_train_failures`), which runs
+those two trainings alone in about 130 CPU seconds: 0 failures on the design, 2 with the fault
+(`signoff sim`, commit 500101a and a patched copy).
 
 ### 7.5 Training trace
 
@@ -1299,7 +1302,7 @@ nets. The bench `flow` (`benches/flow.py`, a command bench with no corners) runs
 prints the detailed router's violation count and the worst setup and hold slack at each corner,
 all read from the flow's and the script's reports, with the routed block's cells besides fill,
 registers, cell area and the flow's own wall and CPU time. A report that is missing or can't be
-read fails the bench. The bench runs on 4 threads, or fewer where the process may use fewer
+read fails the bench. The bench runs on 6 threads, or fewer where the process may use fewer
 cores. It is a bench of `signoff/dqbyte.toml`, so CI measures the six flow rows. `make flow`
 runs it alone (`signoff sim signoff/dqbyte.toml flow`), which needs Yosys with
 its built-in `read_slang` and OpenROAD, and `make flow-plot` draws `doc/plots/flow_layout.png`
