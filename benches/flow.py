@@ -187,9 +187,9 @@ def design_figures(text):
 def main():
     folder = run_folder()
     work = folder / "orfs"
-    # six threads at most: the flow starts in CI as the lanes end, and its routing is the
-    # last long run of the configuration
-    threads = int(os.environ.get("FLOW_THREADS", min(6, len(os.sched_getaffinity(0)))))
+    # four threads at most: six took 2,909 CPU seconds in CI against 2,523 with four, for 41 s
+    # less wall time
+    threads = int(os.environ.get("FLOW_THREADS", min(4, len(os.sched_getaffinity(0)))))
     start = time.monotonic()
     run_flow(work, threads)
     wall = time.monotonic() - start

@@ -151,7 +151,7 @@ fast      ff       1.26 V  -40 C        best case
 
 Every row of the specification and of the project's own configuration is given in Table 4.1
 with its value at each corner where it is judged. The figures come from one CI run of
-``.ci/run`` on a clean clone of commit 7eea3ab (``signoff run signoff/dqbyte.toml``). A value is
+``.ci/run`` on a clean clone of commit 4ae81de (``signoff run signoff/dqbyte.toml``). A value is
 the worst over the run's figures of that row and corner, and a row with samples gives the worst of its mismatch
 samples. The source names the bench, what it simulates and whether the cells were schematic or
 extracted. The transistor lane simulates every block of the data path, with the drawn slicer
@@ -160,24 +160,21 @@ burst is 144 bits of PRBS7, so each corner compared 144 write bits and 144 read 
 no error rate. Rows of the model are estimates with the preamp's ``.noise`` output noise and an
 assumed 5 ps rms of random jitter.
 
-Table 4.1. Figures at the three corners (CI run of ``.ci/run`` on a clean clone of commit ffafd61)
+Table 4.1. Figures at the three corners (CI run of ``.ci/run`` on a clean clone of commit 4ae81de)
 
 .. include:: datasheet_figures.rst
 
 The eye rows, which the specification states at slow on extracted slicers, are the transistor eye
 at the slicer input over the read burst. The residual offset rows come from 20 mismatch samples at
 typical (bench ``offset``). The same bench run by ``make offset-200`` on 200 samples, on schematic slicers, is recorded in
-section 11 of the README. The rows of the logic flow are judged outside CI (section 8), so they
-are blank in this table.
+section 11 of the README.
 
 5 Unmet rows
 ------------
 
-Table 5.1 lists what is not met, as ``signoff/pending`` holds it after that CI run, with the best
-figure and the reason. The flow's rows were met inside one CI run with the flow bench in the
-configuration (section 8), but the flow runs outside CI because of its CPU time. The crossed
-corners are design targets of single blocks at supply and temperature pairs that the three
-locked corners do not reach, run outside CI.
+Table 5.1 lists what is not met, as ``signoff/pending`` holds it after the last CI run, with the
+best figure and the reason. The crossed corners are design targets of single blocks at supply
+and temperature pairs that the three locked corners do not reach, run outside CI.
 
 Table 5.1. Unmet rows and targets
 
@@ -187,30 +184,16 @@ Table 5.1. Unmet rows and targets
 
    * - Item
      - Best figure and reason
-   * - ``dqbyte:spec:flow_violations``
-     - Met but not measured in CI, because the flow runs as make flow (flow/flow.toml, pending flow_cpu); a whole .ci/run with the bench inside signoff/dqbyte.toml (clean clone of 320fb9c) met every flow row, here 0 detailed-route violations, and ended SIGNOFF PASS.
-   * - ``dqbyte:spec:flow_setup_slow``
-     - Met but not measured in CI, because the flow runs as make flow (flow/flow.toml, pending flow_cpu); a whole .ci/run with the bench inside signoff/dqbyte.toml (clean clone of 320fb9c) met every flow row, here +0.383 ns setup slack at slow, and ended SIGNOFF PASS.
-   * - ``dqbyte:spec:flow_hold_slow``
-     - Met but not measured in CI, because the flow runs as make flow (flow/flow.toml, pending flow_cpu); a whole .ci/run with the bench inside signoff/dqbyte.toml (clean clone of 320fb9c) met every flow row, here +0.151 ns hold slack at slow, and ended SIGNOFF PASS.
-   * - ``dqbyte:spec:flow_setup_fast``
-     - Met but not measured in CI, because the flow runs as make flow (flow/flow.toml, pending flow_cpu); a whole .ci/run with the bench inside signoff/dqbyte.toml (clean clone of 320fb9c) met every flow row, here +2.170 ns setup slack at fast, and ended SIGNOFF PASS.
-   * - ``dqbyte:spec:flow_hold_fast``
-     - Met but not measured in CI, because the flow runs as make flow (flow/flow.toml, pending flow_cpu); a whole .ci/run with the bench inside signoff/dqbyte.toml (clean clone of 320fb9c) met every flow row, here +0.030 ns hold slack at fast, and ended SIGNOFF PASS.
-   * - ``dqbyte:spec:flow_derate``
-     - Met but not measured in CI, because the flow runs as make flow (flow/flow.toml, pending flow_cpu); a whole .ci/run with the bench inside signoff/dqbyte.toml (clean clone of 320fb9c) met every flow row, here a 5% early and late derate, and ended SIGNOFF PASS.
    * - ``flow_cpu``
-     - The flow took 3,002 CPU seconds and 1,290 s of wall time on 4 threads inside that CI run (18,626 cells besides fill, 2,343 registers, most of it in detailed routing, failure 12.8), against the plan's 25 CPU minutes, and with it CI took 46 min 43 s and 265 CPU minutes against 30 and 150, so the bench runs outside CI until the logic or its routing is smaller; next step a smaller logic or a hierarchical flow of the eight pin paths.
-   * - ``logic_cells``
-     - The routed logic holds 18,626 cells besides fill (2,343 registers), against the 15,000 that the plan set for its flow to fit CI, after two cuts of every module (failure 12.7); what is left is mostly registers with their hold muxes and 1,900 buffers for the liberty's fanout limit of 8.
+     - The flow and its timing took 2,523 CPU seconds and 1,051 s of wall time on 4 threads in the CI run on 500101a (2,909 and 1,010 s on 6 threads on 4ae81de, 2,048 and 1,002 s on 3 threads run alone), 13,781 cells besides fill, 2,284 registers, every flow row met, one detailed-route pass, against the plan's 25 CPU minutes; three attempts recorded (failure 12.8: one access point a pin, antenna diodes at the input ports, the third cut of the logic with ABC's delay script); the detailed router's first three iterations re-route the whole block at 280 to 460 CPU seconds each, so a smaller die or a hierarchical flow of the eight pin paths is the next step.
    * - ``dqs_gate_power_up``
      - The enable latch of dqs_gate has no reset, so after power-up it may stand open and pass one stray strobe edge to the deserialiser before the first read (failure 4.10); no word is lost because the count restarts at every gate opening, and the lane's read deck starts the latch closed as a previous read leaves it.
    * - ``ci_wall``
-     - The whole of CI took 38 min 53 s on 8 cores on a clean clone of ffafd61 with no other work on the machine, against 30: the dqbyte rows took 26 min 44 s (the three lanes side by side, their read bursts the longest runs) and its three faults 9 min 21 s after them, the model fault rerunning the model bench at three corners; with the flow bench inside it took 46 min 43 s (clean clone of 320fb9c).
+     - The whole of CI took 33 min 51 s on 8 cores on a clean clone of 4ae81de with no other work on the machine (36 min 56 s on 500101a), against 30: the dqbyte rows took 29 min 5 s, because signoff starts the flow bench only after the lanes, the 20 offset samples, the strobe, model and logic benches, about 12 minutes into the run, and its routing then takes 16 to 18 minutes; the faults took 4 min 35 s after them (7 min 48 s on 500101a, where the logic fault reran the whole logic bench).
    * - ``ci_cpu``
-     - The same run took 193 min 41 s of CPU against 150: the three lanes 5,302 CPU seconds (1,711 to 1,812 each), the model bench 1,186 at three corners and as much again in its fault, the offset bench 1,174 for 20 samples, the strobe bench 503; these benches cost more CPU seconds in CI than run with fewer jobs beside them (the model bench 395 to 430 a corner here, 102 to 110 alone in an earlier release); with the flow inside, 265 min 37 s, which a two-core machine could not finish in two hours.
+     - The same run took 210 min 21 s of CPU against 150 (190 min 2 s on 500101a): the flow 2,909 CPU seconds on 6 threads (2,523 on 4 threads on 500101a, so it is back on 4), the three lanes 3,646 (1,170 to 1,258 each), the offset bench 1,651 for 20 samples on the transistor termination and ladder, the model bench 677 at three corners, the strobe bench 502, the logic bench 453, zq_offset 337, the short logic bench 306 at three corners (typical only since, as its rows ask); CPU seconds in CI are 1.3 to 2 times those of the same benches run with fewer jobs beside them.
    * - ``lane_cpu``
-     - The lane cost 1,711 to 1,812 CPU seconds a corner in that CI run, its bursts 4.4 to 4.8 CPU seconds a simulated bit, against the plan's 900 a corner and 2 a bit, after the read deck was cut from 2,870 to 2,144 devices (failure 4.9); first attempt recorded, next the model's slicer threshold run, 221 of the lane's 383 CPU seconds of block runs at typical.
+     - The lane cost 1,170 to 1,258 CPU seconds a corner in that CI run (1,129 to 1,166 on 500101a), its bursts 2.9 to 3.2 CPU seconds a simulated bit, against the plan's 900 a corner and 2 a bit; third attempt recorded (failures 4.9, 4.12 and 4.13: units with m and the serialisers out of the read deck, behavioural clock phases and DRAM controls without breakpoints, the extracted slicer's fingers as one instance each, read deck 2,870 to 1,882 devices and 9,405 to 5,778 time points); every remaining device carries signal or load, and the deserialiser (502 devices) is the largest block.
    * - ``crossed_rx_preamp``
      - Gain 1.65 at a 0.60 V input common mode at slow_cold (preamp_cm), where the minimum-length input pair leaves the tail in triode; 2.07 at 1.08 V at fast_hot_low.
    * - ``crossed_rx_deser``
@@ -219,6 +202,8 @@ Table 5.1. Unmet rows and targets
      - Setup plus clock-to-q 225 ps at slow_cold (dff_timing), against 150 ps, after four sizing attempts; the best gave 184 ps (setup 80 ps, clock-to-q 104 ps), so a flop with fewer stages from d to q is needed, as at slow.
    * - ``crossed_rx_slicer``
      - 5 mV resolves in 394 ps at slow_cold and 325 ps at slow on the extracted slicer with its resized output path (rx_slicer_resolve in benches/crossed.toml, the worse input sign), against the 300 ps design target, after the sizing attempts of failures 9.5 and 11.4 to 11.8; the even capture keeps 125 ps at slow_cold (even_capture), above the project's 100 ps.
+   * - ``dqbyte:spec:zq_nearer_codes``
+     - The ZQ loop ends one code from the nearer code at its crossing at every corner on the model's units (typical pull-down 15 against 14, slow ODT 24 against 25, fast ODT 6 against 7), because zq_comp gives only the sign of the node, so no rule on the decisions alone can pick the nearer of the two codes; the four fixed rules of ending each search on one side were tried on the three parameter sets and each misses at some corner (three or more recorded attempts); the fix needs a half-step from the analog side (a replica leg of half the least weight, or a comparator reference that moves by half a step), and the logic bench holds the nearer-code checks as listed misses.
 
 6 Read energy
 -------------
@@ -277,28 +262,29 @@ The byte's logic goes through the kit's stock OpenROAD flow on ihp-sg13g2 with o
 (``flow/run.sh``, ``make flow``) and is timed after routing at slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty, one corner at a time, with a 5% early and late derate. The word clock
 ``wclk`` and the eight ``rclk`` are 5 ns, ``clk`` is generated from ``wclk`` at 10 ns, and each
-``rclk`` is asynchronous to both, with its crossing through the read FIFO's Gray pointers. Table
-8.1 gives the bench's figures inside one whole CI run with the bench in ``signoff/dqbyte.toml``.
-That run took CI past its time and CPU budget, so the bench runs outside CI (``flow/flow.toml``)
-and its rows stand in section 5.
+``rclk`` is asynchronous to both, with its crossing through the read FIFO's Gray pointers. The
+bench ``flow`` is part of ``signoff/dqbyte.toml``, so CI measures its rows. Table 8.1 gives its
+figures in the last CI run.
 
-Table 8.1. Logic flow (bench ``flow`` in ``.ci/run`` on a clean clone of commit 320fb9c, 4 threads)
+Table 8.1. Logic flow (bench ``flow`` in ``.ci/run`` on a clean clone of commit 4ae81de, 6 threads)
 
 ======================================  ==========================  ==========
 Figure                                  Value                       Limit
 ======================================  ==========================  ==========
 Detailed-route violations               0                           0
-Worst setup slack at slow               +0.383 ns                   0 or more
-Worst hold slack at slow                +0.151 ns                   0 or more
-Worst setup slack at fast               +2.170 ns                   0 or more
-Worst hold slack at fast                +0.030 ns                   0 or more
+Worst setup slack at slow               +0.268 ns                   0 or more
+Worst hold slack at slow                +0.153 ns                   0 or more
+Worst setup slack at fast               +2.116 ns                   0 or more
+Worst hold slack at fast                +0.031 ns                   0 or more
 Derate, early and late                  5%                          5% or more
-Cells besides fill, of them registers   18,626, 2,343
-Cell area, utilisation                  279,980 um2, 58%
-Die, core                               734.9 by 734.9 um,
-                                        699.4 by 695.5 um
-Wall and CPU time, 4 threads            1,290 s, 3,002 s
+Cells besides fill, of them registers   13,781, 2,284               15,000 (plan)
+Cell area, utilisation                  251,294 um2, 57%
+Wall and CPU time                       1,010 s, 2,909 s            25 CPU minutes (plan)
 ======================================  ==========================  ==========
+
+The CI run before it (clean clone of commit 500101a, the same logic and flow on 4 threads) gave
+the same cells and slacks in 1,051 s and 2,523 CPU seconds, so the bench runs on 4 threads. Its
+CPU time is over the plan (section 5, ``flow_cpu``).
 
 The drawn slicer occupies 48.0 by 52.3 um (2,510 um2), with no DRC error and an LVS match against
 its schematic (``signoff run signoff/slicer.toml``).

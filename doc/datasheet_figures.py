@@ -21,8 +21,10 @@ SOURCES = {
     "strobe":      "transistors",
     "slicer_trim": "transistors",
     "vref_ripple": "transistors",
+    "vref_step":   "transistors",
     "model":       "model",
     "logic":       "RTL on the model",
+    "logic_train": "RTL on the model",
     "flow":        "OpenROAD flow",
     "ibis":        "transistors, IBIS file",
 }

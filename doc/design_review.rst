@@ -337,16 +337,17 @@ review are not answered yet and are not listed here.
      - The logic was cut in two rounds with every function kept (failure 12.7): window edges
        tracked during the sweep in place of a pass map, an eight-word FIFO with a reset, one
        end-of-burst mask a checker, a shared Vref and trim unit, one shared PRBS7 generator.
-       The flow searches one access point a pin and keeps Metal2 freer (failure 12.8), which
-       took it from 8,518 to about 3,000 CPU seconds. The routed logic holds 18,626 cells
-       besides fill, over the plan's 15,000 (pending ``logic_cells``), and the flow's CPU time
-       is over its 25 minutes (pending ``flow_cpu``). Not closed: with the bench inside
-       ``signoff/dqbyte.toml`` a whole CI run met every row of the specification but took 46
-       min 43 s and 265 CPU minutes, so the bench stays in ``flow/flow.toml``.
-     - Bench ``flow`` inside that CI run (clean clone of 320fb9c: rows ``flow_violations``,
-       ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast``, ``flow_hold_fast``,
-       ``flow_derate`` met); bench ``logic`` with its 17 cases and ``fault_logic``;
-       ``tests/test_read_path.py``, ``tests/test_sweep_window.py``.
+       The flow searches one access point a pin, keeps Metal2 freer, places an antenna diode
+       beside every input port and synthesises with ABC's delay script (failure 12.8). A third
+       cut moved the read path to the strobe side (Table 4, row C4). The routed logic holds
+       13,781 cells besides fill and 2,284 registers, and the bench is in
+       ``signoff/dqbyte.toml`` again. Not closed: the flow took 2,523 CPU seconds on 4 threads
+       in CI, over its 25 minutes (pending ``flow_cpu``).
+     - Bench ``flow`` in the CI runs on clean clones of 500101a and 4ae81de (rows
+       ``flow_violations``, ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast``,
+       ``flow_hold_fast``, ``flow_derate`` met); bench ``logic`` with its 26 cases and
+       ``fault_logic`` on the short bench ``logic_train``; ``tests/test_read_path.py``,
+       ``tests/test_sweep_window.py``.
    * - 13
      - With the pins' delays spread over 0.3 UI at typical, training ended "gate: none found"
        although strobe codes 34 to 47 read every pin, because the gate step read PRBS at four
@@ -405,9 +406,9 @@ review are not answered yet and are not listed here.
        fails at the end.
      - ``.ci/run``, which prints the run's wall and CPU time and ``signoff/pending``; the
        ``minutes`` of every bench in ``signoff/dqbyte.toml`` and ``signoff/slicer.toml``. The
-       last CI run (clean clone of ffafd61) timed out nowhere and ran both configurations, but
-       took 38 min 53 s and 193 min 41 s of CPU, over its budget (pending ``ci_wall`` and
-       ``ci_cpu``). Not tried on a two-core machine.
+       last CI run (clean clone of 4ae81de, the flow inside) timed out nowhere and ran both
+       configurations with the tests beside them, but took 33 min 51 s and 210 min 21 s of CPU,
+       over its budget (pending ``ci_wall`` and ``ci_cpu``). Not tried on a two-core machine.
    * - 20
      - At 5.1 to 5.4 CPU seconds a simulated bit the three lanes alone came to about 75 CPU
        minutes, and with the offset bench on the real blocks and its fault rerunning all 20
@@ -419,12 +420,14 @@ review are not answered yet and are not listed here.
        side is caught by the short bench ``slicer_trim`` (row ``slicer_trim_direction``) in
        place of the 20 offset samples. The offset bench holds the real termination units and
        ladder, with reads of one level where the other cannot fail (failures 10.9 and 10.10),
-       and the lane's bursts still cost about 4.2 to 4.7 CPU seconds
-       a bit on a shared machine, against the plan's 2.
+       and the lane's clock phases and DRAM controls have no breakpoints and the extracted
+       slicer's fingers are one instance each (failures 4.12 and 4.13), but its bursts still cost
+       2.9 to 3.2 CPU seconds a bit in CI, against the plan's 2.
      - The lane's CPU by part (``lane.cpu_*_s``) and device count by block
        (``lane.read_devices_*``) in every lane run; ``.ci/run``'s CPU time. Not closed: the last
-       CI run took 193 min 41 s of CPU, the lanes 1,711 to 1,812 CPU seconds each (pending
-       ``ci_cpu`` and ``lane_cpu``).
+       CI run (4ae81de) took 210 min 21 s of CPU with the flow inside, the lanes 1,170 to
+       1,258 CPU seconds each, their bursts 2.9 to 3.2 CPU seconds a bit (pending ``ci_cpu``
+       and ``lane_cpu``).
    * - 21
      - Counting every clk cycle, a 10 us interval expires during any idle over 10 us and during
        training, so a second check would follow the wake's own, inside the 2 us wake.

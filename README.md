@@ -103,19 +103,18 @@ estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assu
 random jitter (section 8). A positive slicer trim loads the integrating node on the
 `inp` side, which raises the threshold.
 
-The last CI run, `.ci/run` on a clean clone of commit ffafd61 with no other work on the machine,
-ended `SIGNOFF OPEN` for `dqbyte` (38 of 44 rows met, the six open ones the flow's, faults 3 of 3)
-and `SIGNOFF PASS` for the slicer, with exit 0. It took 38 min 53 s on 8 cores and 193 min 41 s of
-CPU, against 30 minutes and 150 CPU minutes (pending `ci_wall` and `ci_cpu`). The dqbyte rows took
-26 min 44 s, the three lanes side by side with their read bursts the longest runs, and the three
-faults 9 min 21 s after them. A run before it on a clean clone of commit 320fb9c, with the flow
-bench inside `signoff/dqbyte.toml`, ended `SIGNOFF PASS` for both configurations, every row of
-the specification met, in 46 min 43 s and 265 min 37 s of CPU, so the flow went back to
-`flow/flow.toml` (section 13.3). The three lanes of the last run cost 1,711 to 1,812 CPU seconds
-each after the cut of failure 4.9 (read burst 1,047 to 1,131, write burst 228 to 240, the model's
-block runs 309 to 331), with its bursts at 4.4 to 4.8 CPU seconds a simulated bit, and the model
-bench cost 395 to 430 CPU seconds a corner, where it cost 102 to 110 run alone in an earlier
-release. The other rows of Table 1 are those of the earlier runs named above it. The last run's
+The last CI run, `.ci/run` on a clean clone of commit 4ae81de with no other work on the machine,
+ended `SIGNOFF OPEN` for `dqbyte` (48 of 49 rows met, the open one `zq_nearer_codes`, faults 3
+of 3) and `SIGNOFF PASS` for the slicer, with exit 0 and every test passed. It took 33 min 51 s
+on 8 cores and 210 min 21 s of CPU, against 30 minutes and 150 CPU minutes (pending `ci_wall`
+and `ci_cpu`). The run before it, on commit 500101a with the flow on 4 threads and the logic's
+fault rerunning the whole logic bench, took 36 min 56 s and 190 min 2 s. The dqbyte rows took
+29 min 5 s: signoff starts the flow bench about 12 minutes into the run, after the lanes, the
+offset samples and the strobe, model and logic benches, and its routing takes 16 to 18 minutes.
+The three lanes cost 1,170 to 1,258 CPU seconds each (read burst 651 to 733, write burst 182 to
+193, block runs 189 to 200), with the bursts at 2.9 to 3.2 CPU seconds a simulated bit, the flow
+2,909 on 6 threads, the offset bench 1,651 for its 20 samples and the model bench 217 to 232 a
+corner (pending `lane_cpu` and `flow_cpu`). The other rows of Table 1 are those of the earlier runs named above it. The last run's
 figures of every row are in the datasheet's figures table (`doc/datasheet_figures.rst`, generated
 from that run), for example the read eye at 679.1, 748.3 and 807.6 mV and 0.786, 0.786 and
 0.783 UI at slow, typical and fast.
@@ -434,12 +433,13 @@ are estimates only.
 
 ## 6 What is open
 
-Every part of the specification is built. What is not met stands in `signoff/pending` with its
-figure and reason, and CI prints that list. It holds the six rows of the logic flow, which were
-met inside one CI run but are not measured in CI because the flow's CPU time and the routed
-logic's cell count are over the plan (section 13), CI's own wall and CPU time and the lane's CPU
-time (section 2), the strobe gate's power-up state (failure 4.10), and the design targets that
-single blocks miss at the crossed corners (section 10).
+Every part of the specification is built. The design review's findings 16 (pad stress during
+writes, ESD cells, bias points) and 17 (the AMI receiver's two entry points) are not answered
+yet. What is not met stands in `signoff/pending` with its figure and reason, and CI prints that list. It
+holds the flow's CPU time (section 13), CI's own wall and CPU time and the lane's CPU time
+(section 2), the ZQ loop's choice between the two codes at its crossing (row
+`zq_nearer_codes`, section 9), the strobe gate's power-up state (failure 4.10), and the design
+targets that single blocks miss at the crossed corners (section 10).
 
 ## 7 Logic
 
@@ -1302,7 +1302,7 @@ nets. The bench `flow` (`benches/flow.py`, a command bench with no corners) runs
 prints the detailed router's violation count and the worst setup and hold slack at each corner,
 all read from the flow's and the script's reports, with the routed block's cells besides fill,
 registers, cell area and the flow's own wall and CPU time. A report that is missing or can't be
-read fails the bench. The bench runs on 6 threads, or fewer where the process may use fewer
+read fails the bench. The bench runs on 4 threads, or fewer where the process may use fewer
 cores. It is a bench of `signoff/dqbyte.toml`, so CI measures the six flow rows. `make flow`
 runs it alone (`signoff sim signoff/dqbyte.toml flow`), which needs Yosys with
 its built-in `read_slang` and OpenROAD, and `make flow-plot` draws `doc/plots/flow_layout.png`
@@ -1380,43 +1380,38 @@ slow on placement parasitics.
 
 ### 13.3 Results
 
-Table 13.4 gives the figures of the bench inside one whole CI run, `.ci/run` on a clean clone of
-commit 320fb9c, whose `rtl/` and `flow/` are those of this tree. In that run the bench was part
-of `signoff/dqbyte.toml`, and the configuration ended `SIGNOFF PASS` with every row of the
-specification met, the six flow rows among them. Timing uses the flow's own extraction (OpenRCX
-with the platform's one set of rules) at both corners, not the slow corner's maximum and the fast
-corner's minimum RC.
+Table 13.4 gives the figures of the bench in the last CI run, `.ci/run` on a clean clone of
+commit 4ae81de, where it is part of `signoff/dqbyte.toml`. Every flow row was met. Timing uses
+the flow's own extraction (OpenRCX with the platform's one set of rules) at both corners, not
+the slow corner's maximum and the fast corner's minimum RC.
 
-Table 13.4. Logic flow (bench `flow` in `.ci/run` on a clean clone of 320fb9c, 4 threads)
+Table 13.4. Logic flow (bench `flow` in `.ci/run` on a clean clone of 4ae81de, 6 threads)
 
 | Figure | Value | Limit |
 |---|---|---|
 | Detailed-route violations, `route_violations` | 0 | 0 |
-| Worst setup slack at slow, `setup_slack_slow_ns` (ns) | +0.383 | 0 or more |
-| Worst hold slack at slow, `hold_slack_slow_ns` (ns) | +0.151 | 0 or more |
-| Worst setup slack at fast, `setup_slack_fast_ns` (ns) | +2.170 | 0 or more |
-| Worst hold slack at fast, `hold_slack_fast_ns` (ns) | +0.030 | 0 or more |
+| Worst setup slack at slow, `setup_slack_slow_ns` (ns) | +0.268 | 0 or more |
+| Worst hold slack at slow, `hold_slack_slow_ns` (ns) | +0.153 | 0 or more |
+| Worst setup slack at fast, `setup_slack_fast_ns` (ns) | +2.116 | 0 or more |
+| Worst hold slack at fast, `hold_slack_fast_ns` (ns) | +0.031 | 0 or more |
 | Derate applied early and late, `derate_pct` (%) | 5 | 5 or more |
-| Cells besides fill, of them registers | 18,626, 2,343 | 15,000 (plan) |
-| Area of those cells (um2) | 279,980 | |
-| Die, core and utilisation | 734.9 by 734.9 um, 699.4 by 695.5 um, 58% with the buffers placed after floorplanning | |
-| Wall time and CPU time of the bench, 4 threads | 1,290 s, 3,002 s | 25 CPU minutes (plan) |
+| Cells besides fill, of them registers | 13,781, 2,284 | 15,000 (plan) |
+| Area of those cells (um2), utilisation | 251,294, 57% | |
+| Wall time and CPU time of the bench | 1,010 s, 2,909 s | 25 CPU minutes (plan) |
 
-The same configuration run alone (`signoff sim`, 4 threads, other simulations on the machine)
-gave the same violations and slacks in 1,051 s and 2,844 CPU seconds, 2,021 of them in detailed
-routing: seven iterations, the first three 5.3 to 5.7 CPU minutes each, and one more pass after
-the antenna repair had placed a diode. The logic before its cut (39,580 cells besides fill, 4,444
-registers) took 8,518 CPU seconds (failure 12.4), and failures 12.7 and 12.8 give what was cut and
-every floorplan and setting tried. The routed logic is still over the plan's 15,000 cells and the
-flow over its 25 CPU minutes, and with the flow inside it CI passed its budget by half again, so
-the bench runs outside CI and its rows stand in `signoff/pending` with the figures of that CI run
-(pending `flow_cpu` and `logic_cells`).
+The run before it (clean clone of 500101a, the same logic and flow on 4 threads) gave the same
+cells and slacks in 1,051 s and 2,523 CPU seconds, so the bench is back on 4 threads. Run alone
+on 3 threads with other work on the machine, the same settings took 2,048 CPU seconds, most of it
+in detailed routing, whose first three iterations re-route the whole block (failure 12.8). The
+logic before its cuts (39,580 cells besides fill, 4,444 registers) took 8,518 CPU seconds
+(failure 12.4), and failures 12.7 and 12.8 give what was cut and every floorplan and setting
+tried. The flow is still over its 25 CPU minutes (pending `flow_cpu`).
 
 The detailed router's count comes from its log's last iteration and is checked against the
 entries of its report. The flow's `make lvs` fails as installed and was not run, and no DRC deck
 beyond the router's own rules was run on the GDS. The database, DEF and GDS are not committed.
 
-`doc/plots/flow_layout.png` shows the routed block of the CI run of Table 13.4, Metal2 to Metal5
+`doc/plots/flow_layout.png` shows the routed block of the CI run of Table 13.4 (commit 4ae81de), Metal2 to Metal5
 and the top metals of the power grid, drawn from its GDS by `doc/plots/flow_layout.py`.
 
 ## 14 IBIS view
