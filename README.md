@@ -46,59 +46,54 @@ Every box is one SPICE file under `spice/`. The leaf cells listed in `signoff/dq
 ## 2 Results
 
 The lane runs at every corner on the codes that the byte's logic found on the lane model of that
-corner. The rows of bench `lane` come from one run at each corner (`signoff sim
-signoff/dqbyte.toml lane --corner C`) with the slicer's 2 um reset switches, before its output
-path was resized (section 12.2), with both slicers as their extracted layout and every
-other block of the data path as schematic transistors with estimated wire loads, through the
-project's channel model. The rows of benches `zq` and `strobe`, which contain no slicer, come
-from the last CI run of `.ci/run` on a clean clone (`signoff run signoff/dqbyte.toml`), on the
-schematic slicer. Each burst is 144 bits of PRBS7, so each corner compared 144 write bits and
-144 read bits. The datasheet (`doc/datasheet.rst`) gives every row of the specification
-from the last CI run, with the present slicer.
+corner. Table 1 gives the rows of benches `lane`, `zq` and `strobe` from the last CI run
+(`.ci/run` on a clean clone of 4ae81de, `signoff run signoff/dqbyte.toml`), with both slicers as
+their extracted layout and every other block of the data path as schematic transistors with
+estimated wire loads, through the project's channel model. Each burst is 144 bits of PRBS7, so
+each corner compared 144 write bits and 144 read bits. The datasheet (`doc/datasheet.rst`) gives
+every row of the specification from the same run.
 
-Table 1. Lane figures at the logic's codes (bench `lane` unless named, transistors, extracted slicers, 144-bit bursts)
+Table 1. Lane figures at the logic's codes (CI run of `.ci/run` on a clean clone of 4ae81de, bench `lane` unless named, transistors, extracted slicers, 144-bit bursts)
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 25, 9 | 15, 15, 39, 9 | 7, 6, 44, 9 | |
-| Codes found by the logic, pin 0: Vref, even trim, odd trim, slip | 33, 0, -5, 4 | 33, -5, 0, 3 | 33, 1, -3, 2 | |
+| Codes found by the logic: pull-down, ODT, strobe, gate | 24, 24, 25, 11 | 15, 15, 40, 10 | 7, 6, 44, 10 |  |
+| Codes found by the logic, pin 0: Vref, even trim, odd trim, slip | 32, 2, -4, 4 | 33, -4, 0, 3 | 33, 1, -3, 2 |  |
 | Six pull-down units after ZQ, 0.6 V pad (ohm, bench `zq`) | 39.94 | 39.37 | 39.90 | 36 to 44 |
 | Four ODT units after ZQ, 0.84 V pad (ohm, bench `zq`) | 59.54 | 59.73 | 60.34 | 54 to 66 |
 | Write burst errors at the DRAM pad | 0 | 0 | 0 | 0 |
 | Write bits compared, from bit 0 | 144 | 144 | 144 | 127 or more |
-| Read burst errors at the deserialiser output | 0 | 0 | 0 | 0 |
+| Read burst errors at the deserialiser output, at the logic's slip | 0 | 0 | 0 | 0 |
 | Read bits compared, from bit 0 | 144 | 144 | 144 | 127 or more |
+| Logic's slip against the best slip (bits) | 0 | 0 | 0 | 0 (project row) |
 | Words out of the deserialiser | 19 | 19 | 19 | exactly 19 (project row) |
 | Strobe edges at the deserialiser, in the burst and outside it | 152, 0 | 152, 0 | 152, 0 | 0 outside (project row) |
-| Read eye height at the slicer input, transistors (mV) | 672 | 774 | 807 | 100 or more at slow, extracted slicers |
-| Read eye height, model on the burst's own bits (mV) | 749 | 761 | 771 | |
-| Model height error against the transistors (%) | 11.5 | 1.7 | 4.5 | 20 or less |
-| Read eye width at the slicer input, transistors (UI) | 0.78 | 0.79 | 0.78 | 0.55 or more at slow, extracted slicers |
-| Read eye width, model on the burst's own bits (UI) | 0.74 | 0.75 | 0.76 | |
-| Model width error against the transistors (%) | 5.3 | 4.2 | 2.8 | 20 or less |
-| Statistical eye of the model at a BER of 1e-12, height and width | 434 mV, 0.58 UI | 447 mV, 0.56 UI | 439 mV, 0.46 UI | |
-| Wake, idle to retrained, logic on the model (ns) | 1830 | 1820 | 1790 | 2000 or less |
+| Read eye height at the slicer input, transistors (mV) | 675 | 739 | 808 | 100 or more at slow, extracted slicers |
+| Read eye height, model on the burst's own bits (mV) | 750 | 761 | 771 |  |
+| Model height error against the transistors (%) | 11.2 | 3.0 | 4.6 | 20 or less |
+| Read eye width at the slicer input, transistors (UI) | 0.79 | 0.79 | 0.78 | 0.55 or more at slow, extracted slicers |
+| Read eye width, model on the burst's own bits (UI) | 0.76 | 0.75 | 0.76 |  |
+| Model width error against the transistors (%) | 3.3 | 4.3 | 2.6 | 20 or less |
+| Statistical eye of the model at a BER of 1e-12, height and width | 434 mV, 0.58 UI | 447 mV, 0.56 UI | 439 mV, 0.46 UI |  |
+| Wake, idle to retrained, logic on the model (ns) | 1830 | 1790 | 1760 | 2000 or less |
 | Strobe range, code 63 less code 0 (ps, bench `strobe`) | 2002 | 1256 | 781 | 625 or more at fast |
 | Largest strobe step (ps, bench `strobe`) | 32.6 | 20.6 | 12.8 | 40 or less at slow |
-| Write eye at the DRAM pad, at 0.70 VDDQ | 261 mV, 0.59 UI | 324 mV, 0.73 UI | 353 mV, 0.82 UI | |
-| Byte read energy (pJ/bit) | 5.92 | 6.60 | 7.29 | 15 (stretch, typical) |
-| Gate opening after the start of the static preamble (ps) | 367 | 445 | 491 | 0 to 1250 |
-| Gate closing after the last rising strobe edge (ps) | 447 | 518 | 557 | 0 to 1250 |
+| Write eye at the DRAM pad, at 0.70 VDDQ | 285 mV, 0.75 UI | 330 mV, 0.80 UI | 352 mV, 0.84 UI |  |
+| Byte read energy (pJ/bit) | 5.95 | 6.63 | 7.32 | 15 (stretch, typical) |
+| Gate opening after the start of the static preamble (ps) | 785 | 604 | 686 | 0 to 1250 |
+| Gate closing after the last rising strobe edge (ps) | 870 | 683 | 759 | 0 to 1250 |
 | Strobe samples ahead of bit 0 (bits) | 4 | 5 | 6 | 1 or more (project row) |
-| Even capture margin ahead of the retiming flop's setup (ps, section 4.1) | **50** (111.9 after the resize) | 230 | 325 | 100 or more (project row) |
+| Even capture margin ahead of the retiming flop's setup (ps, section 4.1) | 111 | 277 | 357 | 100 or more (project row) |
 | Highest DQS pull-down gate drive in a read (mV) | 16 | 13 | 12 | 100 or less (project row) |
-| CPU seconds of the lane, model and training included | 1519 | 1550 | 1475 | 900 (plan) |
-| CPU seconds a simulated lane bit (288 bits) | 5.3 | 5.4 | 5.1 | |
-| CPU seconds of the lane with the shortened decks, CI run of ffafd61 | 1711 | 1812 | 1780 | 900 (plan) |
-| CPU seconds a simulated burst bit, same run | 4.42 | 4.76 | 4.59 | 2 (plan) |
+| CPU seconds of the lane, model and training included | 1170 | 1218 | 1258 | 900 (plan) |
+| CPU seconds a simulated burst bit | 2.89 | 3.08 | 3.22 | 2 (plan) |
 
 The corners are slow (ss, 1.14 V, 125 C, worst-case resistors and capacitors), typical (tt, 1.20 V,
 25 C) and fast (ff, 1.26 V, -40 C, best-case). Each burst proves no error rate, only that 144
 bits passed. Both eye rows of the specification, which it states at slow on extracted slicers,
-are met. The even capture margin at slow missed its project row in these runs, because the
-extracted slicer's clock-to-q for a large input was about 90 ps longer than the schematic's. The
-slicer's output path was then resized for its wiring, and the lane at slow gave 111.9 ps
-(section 12.2). The model's statistical eye is an
+are met. The even capture margin is tightest at slow (111 ps), after the slicer's output path
+was resized for its drawn wiring (section 12.2). The gate code differs by corner, because the
+bench DRAM's latency is fixed after the command (section 4). The model's statistical eye is an
 estimate with the preamp's `.noise` output noise (0.8 to 1.0 mV rms) and an assumed 5 ps rms of
 random jitter (section 8). A positive slicer trim loads the integrating node on the
 `inp` side, which raises the threshold.
@@ -114,10 +109,9 @@ offset samples and the strobe, model and logic benches, and its routing takes 16
 The three lanes cost 1,170 to 1,258 CPU seconds each (read burst 651 to 733, write burst 182 to
 193, block runs 189 to 200), with the bursts at 2.9 to 3.2 CPU seconds a simulated bit, the flow
 2,909 on 6 threads, the offset bench 1,651 for its 20 samples and the model bench 217 to 232 a
-corner (pending `lane_cpu` and `flow_cpu`). The other rows of Table 1 are those of the earlier runs named above it. The last run's
-figures of every row are in the datasheet's figures table (`doc/datasheet_figures.rst`, generated
-from that run), for example the read eye at 679.1, 748.3 and 807.6 mV and 0.786, 0.786 and
-0.783 UI at slow, typical and fast.
+corner (pending `lane_cpu` and `flow_cpu`). Every row of the specification from that run is in the
+datasheet's figures table (`doc/datasheet_figures.rst`, generated from it), for example the read
+eye at 674.8, 739.2 and 807.7 mV and 0.786, 0.786 and 0.782 UI at slow, typical and fast.
 
 The channel that the lane simulates is the generated netlist `channel/channel.sp`, a ladder
 realisation of the scikit-rf model of a 100 mm coupled trace. Its figures at 800 MHz come from an
