@@ -21,7 +21,7 @@ from model import compare  # noqa: E402
 from model.decks import BenchError as ModelBenchError, Corner  # noqa: E402
 from model.blocks import (GATE_ENABLE_WORDS, GATE_LAUNCH as LAUNCH_DELAY,  # noqa: E402
                           RESET_RELEASE, WCLK_LOAD, WORD_CLOCK, clock_phases, gate_launch,
-                          reset_source, wclk_edges)
+                          reset_source, steps, wclk_edges)
 from model.lane import LaneModel  # noqa: E402
 
 CELLS = [
@@ -87,18 +87,6 @@ def pwl(points):
     """PWL source text from (time, value) points."""
     body = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
     return f"pwl({body})"
-
-
-def steps(changes, initial, rise):
-    """PWL points of a signal that takes level v at time t for each (t, v)."""
-    points = [(0.0, initial)]
-    level = initial
-    for time, value in changes:
-        if value == level:
-            continue
-        points += [(time, level), (time + rise, value)]
-        level = value
-    return points
 
 
 def cpu_now():

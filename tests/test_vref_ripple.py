@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_stand_in import run_with_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "vref_ripple.sp"
@@ -15,11 +16,7 @@ WINDOWS = "(time < 5n ? 1m : (time < 6.25n ? 3m : 2m))"
 
 
 def run_deck(tmp_path, cells):
-    title, body = DECK.read_text().split("\n", 1)
-    deck = tmp_path / "deck.sp"
-    deck.write_text(f"{title}\n.param vdd=1.2 vddq=1.2\n{cells}\n{body}")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                          timeout=60, cwd=tmp_path)
+    done = run_with_cells(tmp_path, DECK, cells)
     figures = {}
     for name, value in re.findall(r"^(vref_\w+) = (\S+)$", done.stdout, re.MULTILINE):
         figures.setdefault(name, []).append(float(value))

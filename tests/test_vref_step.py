@@ -4,10 +4,11 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_stand_in import run_with_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "vref_step.sp"
@@ -18,11 +19,7 @@ LOAD_PF = 1.01                          # the stand-in's 1 pF and the deck's 10 
 
 
 def run_deck(tmp_path, cells):
-    title, body = DECK.read_text().split("\n", 1)
-    deck = tmp_path / "deck.sp"
-    deck.write_text(f"{title}\n.param vdd=1.2 vddq=1.2\n{cells}\n{body}")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                          timeout=60, cwd=tmp_path)
+    done = run_with_cells(tmp_path, DECK, cells)
     figures = dict((name, float(value)) for name, value in
                    re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE))
     return done, figures
