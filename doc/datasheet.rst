@@ -109,13 +109,14 @@ codes, and a code passes when every pin delivers all 19 words, whatever its data
 latency is the middle of the first run of passing codes, rounded down. The bench DRAM answers a
 read with its static preamble 16 tCK after the command's word-clock edge, and the model finds
 the runs 10 to 11 at typical and fast and 11 to 12 at slow against the gate cell's opening
-measured at each corner (bench ``model``).
+measured at each corner (bench ``model``, CI run on a clean clone of 4ae81de).
 
 With ``ENABLE[8]`` set, the periodic check's interval counts every clk cycle while the link is
 up, user reads included, holds in idle and restarts after every completed two-code check
 (training, wake or periodic). Once it has expired the check runs before the next user read and
 never inside a wake. A user read on a busy link is therefore delayed by at most one check with
-its three retries, 8 reads, which took 149 clk cycles (1.49 us) in the logic bench.
+its three retries, 8 reads, which took 149 clk cycles (1.49 us) in the logic bench (case
+``periodic_check_step_drift_busy``, typical parameter set, commit e0b7d88).
 
 3 Operating conditions
 ----------------------

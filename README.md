@@ -533,7 +533,8 @@ two-code check runs once `PERIODIC[15:0]` clk cycles have passed. The interval c
 clk cycle while the link is up, user reads included, holds in idle and restarts at the end of
 every completed two-code check (training, wake or periodic). Once it has expired the check
 runs before the next user read, so a busy link's user read waits at most one check with its
-retries (8 reads, 149 clk cycles in the logic bench), and a check never runs inside a wake. One
+retries (8 reads, 149 clk cycles in the logic bench's case `periodic_check_step_drift_busy`
+on commit e0b7d88), and a check never runs inside a wake. One
 counter serves as the interval and as the step time-out.
 
 The Vref and trim arithmetic is shared by the pins and slicers. After each Vref or trim read the
