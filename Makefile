@@ -9,16 +9,21 @@ CORNER  ?= typical
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: lane test pytest signoff layout layout-plot channel plots model-parameters ami ibis logic trace offset offset-200 flow flow-plot clean
+.PHONY: requirements lane test pytest signoff layout layout-plot channel plots model-parameters ami ibis logic trace offset offset-200 flow flow-plot clean
+
+# ---- pinned Python packages, into the Python that runs everything below ----
+# Both set-up commands start here, so that a fresh machine needs no other step.
+requirements:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # ---- main job: the transistor lane at one corner ----
-lane: layout
+lane: requirements layout
 	$(SIGNOFF) sim signoff/dqbyte.toml lane --corner $(CORNER)
 
 # ---- what CI runs: the tests, then every configuration, failing at the end ----
 # The tests and the short configurations run beside the byte's own, whose
 # lanes set the wall time, and their logs are printed once they end.
-test:
+test: requirements
 	@mkdir -p build; status=0; \
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory signoff || status=1; \
