@@ -168,7 +168,7 @@ Table 4.1. Figures at the three corners (CI run of ``.ci/run`` on a clean clone 
 The eye rows, which the specification states at slow on extracted slicers, are the transistor eye
 at the slicer input over the read burst. The residual offset rows come from 20 mismatch samples at
 typical (bench ``offset``). The same bench run by ``make offset-200`` on 200 samples, on schematic slicers, is recorded in
-section 11 of the README.
+section 9 of the design description (``doc/design.rst``).
 
 5 Unmet rows
 ------------

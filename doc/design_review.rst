@@ -155,7 +155,7 @@ Table 2 lists the five cases of the second reading, checked against the lane as 
        the word clock takes, and ``wr_pack`` takes each word a whole word-clock period after its
        launch. The flow's SDC creates clk as a clock generated from ``wclk``, and the flow
        delays the ``wclk`` tree to match clk's, which reaches its registers through the divider
-       and a deeper tree (README section 13.2).
+       and a deeper tree (design description, section 11.2).
      - Logic-bench case ``clk_from_wclk`` releases reset at four ``wclk`` phases and sees the
        bytes in order each time. Design bench ``ser8_reset_phase`` still shows the word clock's
        phase spread of 3750 ps, which this fix makes harmless. Bench ``flow`` times the crossing
@@ -243,7 +243,7 @@ claim on the strobe's tracking. Table 3 lists the five findings of that review.
      - Row ``model_margin_after_drift`` of bench ``model``: the strobe path is run again at
        codes 0 and 63 at the other end of the temperature range, and the margin left at the
        trained code after that drift is 87, 149 and 90 ps at slow, typical and fast (bench
-       ``model`` after the preamp change of README section 2.1). The model also prints the
+       ``model`` after the preamp change of section 4.1 of the design description). The model also prints the
        re-centre interval at an assumed 1 C/ms. Logic-bench case ``periodic_check_catches_drift``.
 
 4 Changes to the architecture during design
@@ -280,7 +280,7 @@ They are numbered apart from the review's findings.
        the flow's routing settings changed (finding 12 below), and one CI run with the bench
        inside met its rows but took CI past its budget, so it stays outside. The changed plan
        was not reviewed again by another reader.
-     - ``make flow`` (bench ``flow``), README section 13; pending ``flow_cpu``.
+     - ``make flow`` (bench ``flow``), design description, section 11; pending ``flow_cpu``.
    * - C3
      - The drawn slicer's wiring added about 90 ps to its clock-to-q at slow, so the even sample,
        retimed 625 ps after the slicer's clock, kept 50 ps ahead of the flop's setup on the

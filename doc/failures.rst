@@ -434,7 +434,7 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
 -----------------
 
 The shortest design bench of each block was run once at the crossed corners of
-``benches/crossed.toml`` (README, section on crossed corners). The failures met there follow.
+``benches/crossed.toml`` (design description, section 8). The failures met there follow.
 
 9.1 Driver edge bench trimmed from the supply
    Symptom: at fast_hot_low the pad's low level in ``driver_edge`` was 407 mV, against 457 mV
@@ -857,7 +857,7 @@ The shortest design bench of each block was run once at the crossed corners of
    schematic. ``outn`` falls 17 ps later on the extraction, and each of the five stages from
    ``outn`` to ``q`` (latch driver, second driver, the two NANDs of the SR latch and the output
    buffer) takes 6 to 24 ps longer for a rising q, with 2 to 8 fF of wiring on each of their
-   outputs (section 12 of the README, Table 12.3). Attempts, clock-to-q for +-300 mV at slow in
+   outputs (design description, section 10, Table 10.3). Attempts, clock-to-q for +-300 mV at slow in
    a copy of ``slicer_resolve.sp`` with the same source, clock and loads, taken from the clock's
    mid-rail crossing (463.4 ps rising and 440.5 ps falling on the extraction before): (1) the
    extracted netlist with only the widths of the output path scaled, twice for the first latch
@@ -1129,7 +1129,7 @@ The shortest design bench of each block was run once at the crossed corners of
    only four zero bits, 708.1, 702.2 and 717.5 mV, errors 9.2, 1.3 and 8.7% in height and 8.0,
    6.1 and 7.6% in width. The slicer input differed from the model's by 44 to 50 mV RMS in (1)
    and 60 to 64 mV RMS in (2). Kept: the impulse is the derivative of the step that the model's
-   own single-zero pulse sums to, which is the pulse that the statistical eye of section 8.2
+   own single-zero pulse sums to, which is the pulse that the statistical eye of the design description's section 6.2
    superposes. It gives errors of 11.5, 4.7 and 10.2% in height and 4.9, 5.5 and 3.8% in width,
    inside the limit of 20%, and the difference from the model's eye remains. Runs: ``model.ami``
    replays on the parameters, codes and bits of the saved lane folders of the CI run of 4d0a601
