@@ -128,8 +128,9 @@ Table 1.1. Gate timing cell (bench ``gate_timing``, schematic, 16 codes in one r
 
 With the model's read alignment, gate codes 8 to 11 open in the static preamble at every corner
 (bench ``model``, figures ``gate_first_code`` and ``gate_last_code``). Lower codes open while the strobe
-still floats, and higher codes inside the toggling preamble. The logic chose code 9 at all three
-corners, and the lane's gate opened 354 to 489 ps into the 1,250 ps static preamble (Table 1.3).
+still floats, and higher codes inside the toggling preamble. In an earlier CI run the logic chose
+code 9 at all three corners, and the lane's gate opened 354 to 489 ps into the 1,250 ps static
+preamble. Table 1.3 gives the codes and the opening of the CI run on 4ae81de.
 
 Both bursts are compared with the bits sent from bit 0. The DRAM's first latched bit must be bit 0
 of the write burst. In the read burst the errors are counted at the slip that the logic stored
@@ -209,8 +210,9 @@ Table 1.2. Slicer and even retiming (schematic, benches named in each row)
 The design benches drive the slicer from 2.2 kohm at a 0.90 V input common mode. The preamp's
 output common mode at slow is 0.77 V, where a stand-alone copy of the resolve deck gives 274 ps.
 The trim sweep of the model's deck, one search a code at the preamp's output common mode,
-steps upward at every one of the 31 codes at slow and typical. The lane figures are from the CI
-run of Table 1.3 (schematic, 144 read bits each). At fast the margin is 368 ps with a flop setup of
+steps upward at every one of the 31 codes at slow and typical. The lane figures are from the
+earlier CI run on schematic slicers whose lane figures are the schematic columns of Table 10.6
+(144 read bits each). At fast the margin is 368 ps with a flop setup of
 50 ps.
 
 1.2 Figures of the CI run on 4ae81de
@@ -453,6 +455,10 @@ seconds were taken with the machine's eight cores shared by other runs.
 4 Vref
 ------
 
+Each pin's Vref ladder (``vref_ladder``) drives the reference input of its preamp. Two project
+rows bound the ripple that the preamp returns into the ladder and the ladder's settling after a
+code step.
+
 4.1 Ripple
 ~~~~~~~~~~
 
@@ -470,7 +476,7 @@ period over the last three. Known-answer tests of that arithmetic are in
 The preamp's input pair is 10.4/0.13 um, with about 5 fF of cmim from each input to the opposite
 drain. Before this change (16/0.3 um, no neutralisation) the same deck, run in ngspice outside
 signoff, gave 10.4 mV at code 32 and 9.0 mV at code 63 at typical (section 3.2 of
-``doc/failures.rst``). The ripple figures of Table 4.1 come from the CI run of Table 1.3, with the
+``doc/failures.rst``). The ripple figures of Table 4.1 come from an earlier CI run on schematic slicers, with the
 faster slicer of section 1.1; the gain and CPU rows from runs on the earlier slicer, with the
 machine shared by other runs. The bench's three corners add about two CPU minutes to CI.
 
@@ -697,9 +703,10 @@ count and three reads; the worst is the start-up count and nine reads.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The ports of ``phy_byte`` and its registers, with the error steps and causes of ``STATUS``, are
-given in the datasheet, section 2 (Tables 2.2 and 2.3). The gate enable ``gate_en`` rises
-``READ_LATENCY`` (2) word clocks after the read command and is held for exactly the burst's words,
-19, or 3 for a 16-bit read (``dram_short``). ``ENABLE[4:0]`` enables the training steps in order:
+given in the datasheet, section 2 (Tables 2.2 and 2.3). The gate enable ``gate_en`` rises on the
+third word-clock edge after the one that takes the read command (``READ_LATENCY`` of 2, counted
+from the registered command) and is held for exactly the burst's words, 19, or 3 for a 16-bit
+read (``dram_short``). ``ENABLE[4:0]`` enables the training steps in order:
 patterns, ZQ, gate, strobe, and Vref with the trims.
 
 5.4 Logic bench
@@ -942,7 +949,7 @@ The bench runs the decks below, at most two side by side, each with one ngspice 
 
 The DRAM's pull-down is a conductance c(t)/40 ohm, with c rising or falling over 80 ps at each
 bit boundary. Its current follows from the line's measured step response z_dd at the DRAM end,
-solved every 5 ps:
+solved every 5 ps::
 
     v_d[n] = V_H + sum_k di[n-k] z_dd[k],    i[n] = c[n] v_d[n] / 40
 
@@ -1071,9 +1078,9 @@ Before the lane ran the logic's codes, the model's slicer-input eye replayed on 
 144-bit read pattern and its two neighbours, at the lane's former stand-in ODT codes and Vref
 code 32, is 787 mV and 0.77 UI at slow,
 863 mV and 0.78 UI at typical and 913 mV and 0.79 UI at fast (``model.compare.model_eye`` on the
-committed parameter files). Table 1.3 gives 764, 809 and 907 mV and 0.78, 0.81 and 0.80 UI for
-the transistor lane, so the model was within 7% on height and 4% on width. The lane bench now makes this
-comparison itself at the logic's codes (rows ``model_height`` and ``model_width``, Table 1.3). The
+committed parameter files). The transistor lane of that time gave 764, 809 and 907 mV and 0.78,
+0.81 and 0.80 UI, so the model was within 7% on height and 4% on width. The lane bench now makes this
+comparison itself at the logic's codes (rows ``model_height`` and ``model_width``, datasheet Table 4.1). The
 bathtub plot is ``doc/plots/bathtub.png`` (``doc/plots/bathtub.py``, from the committed parameter
 files).
 
@@ -1506,7 +1513,7 @@ slow. The predriver draws 4.4% more supply current in the edge deck at typical (
 248 uA), while the pad draws 12.0 mA from VDDQ when low.
 
 The lane at slow on this tree (bench ``lane``, schematic, 144 bits each way) carries both bursts
-with no error. Its write eye at the DRAM pad is 286 mV and 0.75 UI, where the CI run of Table 1.3
+with no error. Its write eye at the DRAM pad is 286 mV and 0.75 UI, where an earlier CI run
 gave 261 mV and 0.59 UI, and its read eye at the slicer input is 722 mV and 0.79 UI. The even
 capture margin is 139 ps with a flop setup of 90 ps, the read energy 5.88 pJ/bit, and the gate
 closes 447 ps after the last rising strobe edge. The tree holds other changes made after that CI
@@ -1910,7 +1917,7 @@ of ``rx_slicer_resolve`` at slow from 241.3 to 239.2 ps (300 ps or less) and add
 clock input, which is 24.3 fF.
 
 The stages from ``outn`` and ``outp`` to ``q`` and ``qb`` are sized for the wiring that the layout puts on
-their outputs (Table 10.3). Table 10.6 gives their widths. Each device keeps its fingers and its
+their outputs (Table 10.3). Table 10.5 gives their widths. Each device keeps its fingers and its
 place, so only the regenerative and latch rows grow taller, by 2.2 um in all. For a +-300 mV input
 at slow, in a copy of the ``slicer_resolve`` deck on the extraction, ``q`` crosses mid-rail 397.8 ps
 after the clock for a rising ``q`` and 379.4 ps for a falling one, against 463.4 and 440.5 ps at the
@@ -1919,7 +1926,7 @@ earlier widths (failure 11.8). The larger first drivers add about 1.5 fF of gate
 and 250.9 ps (300 ps or less), against 239.2 and 236.5 ps. The trim sweep of ``rx_slicer_trim`` at
 slow on the schematic is unchanged within 0.2 mV, at -89.4 to +102.4 mV over its seven codes.
 
-Table 10.6. Widths of the output path (um, ``spice/rx_slicer.sp``, length 0.13 um)
+Table 10.5. Widths of the output path (um, ``spice/rx_slicer.sp``, length 0.13 um)
 
 .. list-table::
    :header-rows: 1
@@ -1968,13 +1975,13 @@ Table 10.6. Widths of the output path (um, ``spice/rx_slicer.sp``, length 0.13 u
 With the slicer's layout key in ``signoff/dqbyte.toml``, the lane, the model's block runs and the
 offset bench simulate the extracted slicer as both the even and the odd slicer of ``rx_dq``. The
 committed parameter files ``model/parameters/*.json`` come from the model bench on it (``make
-model-parameters``), and the model's trim loop settles at all three corners. Table 10.5 gives the
-lane runs of Table 1.3 on the extracted slicers beside an earlier CI run, whose slicers were the
+model-parameters``), and the model's trim loop settles at all three corners. Table 10.6 gives the
+lane runs on the extracted slicers beside an earlier CI run, whose slicers were the
 schematic without wire loads. The first column is the lane at slow on the slicer with the output
-path of Table 10.6. The extracted columns at typical and fast were run with the earlier widths of
+path of Table 10.5. The extracted columns at typical and fast were run with the earlier widths of
 that path and have not been run again.
 
-Table 10.5. Lane with extracted and schematic slicers (bench ``lane``, 144-bit bursts)
+Table 10.6. Lane with extracted and schematic slicers (bench ``lane``, 144-bit bursts)
 
 .. list-table::
    :header-rows: 1
@@ -2339,7 +2346,7 @@ a stand-in for the library's load check, which gives no error or warning.
 
 The resistors of the kit warn in the sweeps that they are past their rated voltage at the ends
 of the range. IBIS asks for the range, and those points only set how a simulator extrapolates.
-The channels behind every figure of this datasheet are the project's own models, and the view
+The channels behind every figure of this description are the project's own models, and the view
 claims no compliance with a standard.
 
 12.2 Results

@@ -122,7 +122,7 @@ The folders hold the following.
 | `layout/` | the KLayout script that draws the slicer |
 | `rtl/` | the byte's SystemVerilog |
 | `model/` | the lane model: block runs, statistical eye, the model that the logic trains on, parameter files |
-| `benches/` | the lane, model, logic, zq, strobe and offset benches with their decks, and design benches of each block (`benches/*.toml`) |
+| `benches/` | the benches of `signoff/dqbyte.toml` with their decks (lane, model, logic, zq, strobe, offset, Vref, IBIS, flow and others), and design benches of each block (`benches/*.toml`) |
 | `channel/` | the scikit-rf channel model, the generated `channel.sp` and its ngspice `.ac` check (`netlist_ac.py`) |
 | `dqlane/` | measurements: waveform reader, PRBS, eye, bit comparison, energy, DRAM capture, the Vref and trim search |
 | `tests/` | pytest tests and the RTL unit test; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
