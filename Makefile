@@ -76,10 +76,11 @@ model-parameters: layout
 	    cp build/model-$$corner/spec/model/$$corner/parameters.json model/parameters/$$corner.json; \
 	done
 
-# ---- receiver AMI library: tables from the model parameters, then g++ and its load check ----
+# ---- receiver AMI library: header and .ami from the model parameters and the logic's
+# training on them, then g++ beside the .ibs and its load check ----
 ami:
 	$(PYTHON) -m ami.generate
-	$(PYTHON) -m model.ami build
+	$(PYTHON) -m model.ami
 
 # ---- logic: closed-loop bench on the model, training trace ----
 logic:

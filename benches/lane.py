@@ -610,7 +610,7 @@ def main():
                                      report["eye_height_mv"], report["eye_width_ui"]))
     report["cpu_model_comparison_s"] = cpu_now() - start
 
-    # the AMI receiver library's eye on the same pattern, built in the run folder
+    # the AMI library's eyes through AMI_GetWave and AMI_Init on the same pattern, built in the run folder
     start = cpu_now()
     library = ami.build(corner.folder / "ami")
     report["cpu_ami_build_s"] = cpu_now() - start

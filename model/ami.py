@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -16,19 +17,26 @@ from pyibisami.ami.model import AMIModel, AMIModelInitializer
 from pyibisami.ami.parser import parse_ami_file_contents
 from scipy.signal import fftconvolve
 
-from dqlane import measure
+from dqlane import measure, prbs
 from model import figures
 from model.compare import error_pct
 from model.lane import LaneModel
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "ami" / "abbot_pod_rx.cpp"
-AMI_FILE = ROOT / "ibis" / "abbot_pod_rx.ami"
+IBIS_FOLDER = ROOT / "ibis"
+AMI_FILE = IBIS_FOLDER / "abbot_pod_rx.ami"
 PARAMETERS = ROOT / "model" / "parameters"
 LIBRARY = "abbot_pod_rx_x86_64.so"
 ROOT_NAME = "abbot_pod_rx"
 CORNER_PARAMETER = "Preamp_Corner"
+VREF_PARAMETER = "Vref"
+OFFSET_PARAMETER = "Vref_Offset"
+OFFSET_RANGE_V = (-0.2, 0.2)
 COMPILE = ("-O2", "-fPIC", "-shared", "-std=c++17", "-Wall")
+
+PATTERN_BITS = 127                      # PRBS7 period of AMI_Init's level estimate
+AGGRESSOR_SHIFT = 42                    # bits between the lines' patterns there
 
 SIM_CORNERS = {"typical": "typ", "slow": "min", "fast": "max"}
 
@@ -73,11 +81,59 @@ def two_pole_impulse(gain, alpha, rows, sample_s):
 
 
 # ============================================================================
+# AMI_Init's signal level, as the library computes it
+# ============================================================================
+
+def pad_eye_height(impulses, sample_s, bit_s):
+    """Pad eye height (V) of a PRBS7 stimulus of one unit peak-to-peak through impulses (1/s).
+
+    The own line is column 0 and each aggressor carries the sequence shifted
+    by AGGRESSOR_SHIFT bits a column. The best sampling phase is taken, and the
+    sign of the own line's main cursor sets the polarity.
+    """
+    impulses = np.atleast_2d(np.asarray(impulses, dtype=float))
+    samples_per_bit = max(1, int(round(bit_s / sample_s)))
+    pulses = np.array([np.convolve(column, np.ones(samples_per_bit)) * sample_s
+                       for column in impulses])
+    bits = prbs.prbs7(PATTERN_BITS).astype(float)
+    best = -math.inf
+    for phase in range(samples_per_bit):
+        cursors = pulses[:, phase::samples_per_bit]
+        main = int(np.argmax(abs(cursors[0])))
+        if cursors[0, main] == 0.0:
+            continue
+        sign = math.copysign(1.0, cursors[0, main])
+        level = np.zeros(PATTERN_BITS)
+        for column, values in enumerate(cursors):
+            shifted = np.roll(bits, -column * AGGRESSOR_SHIFT) - 0.5
+            for cursor, value in enumerate(values):
+                if value != 0.0:
+                    level += sign * value * np.roll(shifted, cursor)
+        sent = np.roll(bits, main) > 0.5
+        best = max(best, float(level[sent].min() - level[~sent].max()))
+    return best
+
+
+def eye_gain(values, pad_eye, offset=0.0):
+    """Preamp gain between the pad eye's inner levels either side of the reference."""
+    half = 0.5 * pad_eye
+    if not half > 1e-6:
+        return values["gain"]
+    curve_in, curve_out = values["input_mv"], values["output_mv"]
+    return 1e-3 * float(np.interp(1e3 * (half - offset), curve_in, curve_out)
+                        - np.interp(1e3 * (-half - offset), curve_in, curve_out)) / pad_eye
+
+
+# ============================================================================
 # Build
 # ============================================================================
 
-def build(folder, source=SOURCE):
-    """Compile the receiver library into folder with g++; raises when it can't."""
+def build(folder=IBIS_FOLDER, source=SOURCE):
+    """Compile the receiver library into folder with g++; raises when it can't.
+
+    The default folder is that of the .ibs file, which names the library
+    without a path.
+    """
     compiler = shutil.which("g++")
     if compiler is None:
         raise RuntimeError("g++ is not on the PATH, so the AMI library can't be built")
@@ -99,8 +155,7 @@ def build(folder, source=SOURCE):
 # Loading through pyibis-ami
 # ============================================================================
 
-def parameters_for(ami_text, corner):
-    """AMI_Init's parameters and the reserved ones at one of the model's corners."""
+def configurator_for(ami_text, corner):
     if corner not in SIM_CORNERS:
         raise ValueError(f"the AMI model has no corner '{corner}'")
     configurator = AMIParamConfigurator(ami_text)
@@ -108,17 +163,33 @@ def parameters_for(ami_text, corner):
     if problems:
         raise ValueError("the .ami file parses with problems: " + "; ".join(problems))
     configurator.sim_corner = SIM_CORNERS[corner]
+    return configurator
+
+
+def parameters_for(ami_text, corner, vref_offset=0.0):
+    """AMI_Init's parameters and the reserved ones at one of the model's corners."""
+    configurator = configurator_for(ami_text, corner)
+    if vref_offset:
+        configurator.set_param_val(["Model_Specific", OFFSET_PARAMETER], float(vref_offset))
     return configurator.input_ami_params, configurator.info_ami_params
 
 
-def initialise(library_file, ami_text, corner, impulses, sample_s, bit_s):
+def corner_vref(ami_text, corner):
+    """The Vref (V) that the .ami file gives at a corner."""
+    value = configurator_for(ami_text, corner).input_ami_params.get(VREF_PARAMETER)
+    if value is None:
+        raise ValueError(f"the .ami file has no {VREF_PARAMETER}")
+    return float(value)
+
+
+def initialise(library_file, ami_text, corner, impulses, sample_s, bit_s, vref_offset=0.0):
     """Load the library and run AMI_Init on the columns of impulses (1/s).
 
     Returns the model, for AMI_GetWave, and the columns it returned.
     """
     impulses = np.atleast_2d(np.asarray(impulses, dtype=float))
     columns, rows = impulses.shape
-    ami_parameters, info = parameters_for(ami_text, corner)
+    ami_parameters, info = parameters_for(ami_text, corner, vref_offset)
     matrix = (c_double * impulses.size)(*impulses.ravel())
     initialiser = AMIModelInitializer(ami_parameters, info_params=info, channel_response=matrix,
                                       row_size=rows, num_aggressors=columns - 1,
@@ -140,11 +211,12 @@ def initialise(library_file, ami_text, corner, impulses, sample_s, bit_s):
 def load_errors(ami_file, library_file, parameter_folder=PARAMETERS):
     """What is wrong with the .ami file and the built library; empty when both are right.
 
-    The .ami must parse in pyibis-ami with its reserved parameters and the
-    corner selection. At each corner the library's AMI_Init must return the
-    closed form of the corner's preamp (small-signal gain and two poles, from
-    the committed parameter file) on a unit impulse and a known crosstalk
-    column, and AMI_GetWave must return the preamp's DC transfer on flat inputs.
+    The .ami must parse in pyibis-ami with its reserved parameters, the
+    corner selection and the reference. At each corner the library's AMI_Init
+    must return the closed form of the corner's preamp (the gain across the
+    pad eye of pad_eye_height and two poles, from the committed parameter
+    file) on a unit impulse and a known crosstalk column, and AMI_GetWave must
+    return the preamp's DC transfer of the pad less Vref on flat inputs.
     """
     errors = []
 
@@ -167,6 +239,13 @@ def load_errors(ami_file, library_file, parameter_folder=PARAMETERS):
     expected_corners = {sim: name for name, sim in SIM_CORNERS.items()}
     if corner_parameter is None or getattr(corner_parameter, "pcorners", None) != expected_corners:
         errors.append(f".ami: {CORNER_PARAMETER} does not select {expected_corners}")
+    vref = specific.get(VREF_PARAMETER)
+    if (vref is None or vref.ptype != "Float" or vref.pformat != "Corner"
+            or not all(0.0 < float(value) < 2.0 for value in vref.pcorners.values())):
+        errors.append(f".ami: {VREF_PARAMETER} is not a Float in volts at each corner")
+    offset = specific.get(OFFSET_PARAMETER)
+    if offset is None or offset.ptype != "Float" or offset.pformat != "Range" or offset.pvalue != 0.0:
+        errors.append(f".ami: {OFFSET_PARAMETER} is not a Float range starting at 0")
     if errors:
         return errors
 
@@ -187,7 +266,8 @@ def load_errors(ami_file, library_file, parameter_folder=PARAMETERS):
 
         # AMI_Init on the known impulse
         alpha = pole_alpha(values["pole_ghz"], CHECK_SAMPLE_S)
-        expected = two_pole_impulse(values["gain"], alpha, CHECK_ROWS, CHECK_SAMPLE_S)
+        gain = eye_gain(values, pad_eye_height(impulse, CHECK_SAMPLE_S, CHECK_BIT_S))
+        expected = two_pole_impulse(gain, alpha, CHECK_ROWS, CHECK_SAMPLE_S)
         scale = np.max(abs(expected))
         for column, share in enumerate((1.0, CHECK_AGGRESSOR)):
             worst = np.max(abs(returned[column] - share * expected)) / scale
@@ -195,9 +275,10 @@ def load_errors(ami_file, library_file, parameter_folder=PARAMETERS):
                 errors.append(f"{corner}: AMI_Init column {column} is off its closed form by "
                               f"{worst:.3g} of its peak")
 
-        # AMI_GetWave on flat levels, each run long enough to settle the poles
+        # AMI_GetWave on flat pad levels, each run long enough to settle the poles
         settle = int(round(20 / alpha))
-        wave = np.repeat(np.array(CHECK_LEVELS_V, dtype=float), settle)
+        vref = corner_vref(text, corner)
+        wave = vref + np.repeat(np.array(CHECK_LEVELS_V, dtype=float), settle)
         try:
             out, _, _ = model.getWave(wave)
         except OSError as error:
@@ -241,30 +322,101 @@ def channel_impulses(lane, odt_code):
     return np.array(columns)
 
 
-def pad_wave(lane, impulses, patterns, vref_mv, grid_ps):
-    """Pad less Vref (V) for the three lines' patterns, as a simulator forms AMI_GetWave's input."""
+def superposed_pad(lane, impulses, patterns, grid_ps):
+    """Pad (V) from superposing the impulse columns' responses to the three lines' drives.
+
+    This is the linear channel that a statistical simulation sees. It leaves
+    out the dependence of the DRAM's pull-down current on the line voltage.
+    """
     sample_s = 1e-12 * lane.sample_ps
-    wave = np.full(grid_ps.size, 1e-3 * (lane.high_mv - vref_mv))
-    index = np.floor(grid_ps / lane.ui_ps + 1e-9).astype(int)
+    wave = np.full(grid_ps.size, 1e-3 * lane.high_mv)
     for column, pattern in zip(impulses, patterns):
-        pattern = np.asarray(pattern, dtype=float)
-        drive = np.zeros(grid_ps.size)
-        inside = (index >= 0) & (index < pattern.size)
-        drive[inside] = 1.0 - pattern[index[inside]]
-        wave += fftconvolve(drive, column * sample_s)[:grid_ps.size]
+        wave += fftconvolve(drive(lane, pattern, grid_ps), column * sample_s)[:grid_ps.size]
     return wave
 
 
+def drive(lane, pattern, grid_ps):
+    """The DRAM's pull-down drive (1 while a zero bit is sent) on the grid, without edges."""
+    pattern = np.asarray(pattern, dtype=float)
+    index = np.floor(grid_ps / lane.ui_ps + 1e-9).astype(int)
+    inside = (index >= 0) & (index < pattern.size)
+    level = np.zeros(grid_ps.size)
+    level[inside] = 1.0 - pattern[index[inside]]
+    return level
+
+
+def model_pad(lane, bits, neighbours, odt_code, grid_ps):
+    """Pad (V) as the lane model forms it for its eye: the DRAM driver solved against the line.
+
+    The same sums as LaneModel.slicer_wave, before its preamp.
+    """
+    pad = lane._response(lane._current(bits, grid_ps, "dq"), "dq_pad")
+    for side, pattern in zip(("n1", "n2"), neighbours):
+        pad = pad + lane._response(lane._current(pattern, grid_ps, "dq"), f"{side}_pad")
+    return 1e-3 * (lane.high_mv + lane._swing_scale(odt_code) * pad)
+
+
 # ============================================================================
-# Eye through the library
+# Eyes through the library
 # ============================================================================
 
-def ami_eye(values, bits, neighbours, codes, library_file, ami_file=AMI_FILE):
-    """Eye height (mV) and width (UI) at the slicer input through the AMI library.
+def replay_grid(lane, bits):
+    """The model's replay grid (ps), from the DRAM's launch of bit 0."""
+    start_ps, stop_ps = -12.0 * lane.ui_ps, (len(bits) + 12) * lane.ui_ps
+    return start_ps + lane.sample_ps * np.arange(int(round((stop_ps - start_ps) / lane.sample_ps)))
 
-    The model's pad impulse responses at the ODT code go to AMI_Init, and the
-    pad less Vref for the burst and its neighbours goes through AMI_GetWave.
-    The eye is measured as model.compare.model_eye measures the model's.
+
+def slicer_eye(grid_ps, slicer_v, bits, ui_ps):
+    """Eye height (mV) and width (UI) of a slicer input, as model.compare.model_eye measures."""
+    time = 1e-12 * grid_ps
+    ui = 1e-12 * ui_ps
+    t_first = measure.find_t_first(time, slicer_v, bits, ui, 0.0, (0.0, 3e-9))
+    eye = measure.eye(time, slicer_v, ui, t_first, bits)
+    return eye.height_mv, eye.width_ui
+
+
+def getwave(model, pad_v):
+    slicer, _, _ = model.getWave(np.asarray(pad_v, dtype=float))
+    if slicer.size != len(pad_v) or not np.all(np.isfinite(slicer)):
+        raise RuntimeError("AMI_GetWave returned a short or broken wave")
+    return slicer
+
+
+def init_slicer(lane, returned, patterns, grid_ps):
+    """Slicer input (V) of the impulses that AMI_Init returned, on stimuli of plus and minus half.
+
+    This is the view of a statistical simulation, centred on the eye's middle
+    and without the preamp's DC offset.
+    """
+    sample_s = 1e-12 * lane.sample_ps
+    wave = np.zeros(grid_ps.size)
+    for column, pattern in zip(returned, patterns):
+        stimulus = drive(lane, pattern, grid_ps) - 0.5
+        wave += fftconvolve(stimulus, column * sample_s)[:grid_ps.size]
+    return wave
+
+
+INIT_MESSAGE = re.compile(r"pad eye (\S+) V, preamp gain (\S+) across it")
+
+
+def init_level(model):
+    """Pad eye (V) and gain that AMI_Init reported in its message."""
+    message = (model.msg or b"").decode(errors="replace")
+    match = INIT_MESSAGE.search(message)
+    if match is None:
+        raise RuntimeError(f"AMI_Init's message gives no pad eye and gain: {message!r}")
+    return float(match[1]), float(match[2])
+
+
+def ami_eyes(values, bits, neighbours, codes, library_file, ami_file=AMI_FILE):
+    """Eyes (mV, UI) at the slicer input through AMI_GetWave and through AMI_Init.
+
+    The model's pad impulse responses at the ODT code go to AMI_Init, with
+    Vref_Offset moving the file's Vref to the pin 0 code. AMI_GetWave takes
+    the pad that the model's own eye uses, so its eye differs from the model's
+    only by the library. The AMI_Init eye superposes the impulses it returned
+    on stimuli of plus and minus half on the three lines, as a statistical
+    simulation does.
     """
     lane = LaneModel(values)
     corner = values["corner"]["name"]
@@ -275,37 +427,42 @@ def ami_eye(values, bits, neighbours, codes, library_file, ami_file=AMI_FILE):
     if len(neighbours) != 2:
         raise ValueError("the AMI eye needs both neighbours' patterns")
 
+    # AMI_Init on the model's impulses, at the pin's reference
+    text = Path(ami_file).read_text()
+    offset = 1e-3 * lane.vref_mv[vref] - corner_vref(text, corner)
     impulses = channel_impulses(lane, int(codes["odt"]))
     sample_s = 1e-12 * lane.sample_ps
-    model, _ = initialise(library_file, Path(ami_file).read_text(), corner, impulses, sample_s,
-                          1e-12 * lane.ui_ps)
+    model, returned = initialise(library_file, text, corner, impulses, sample_s,
+                                 1e-12 * lane.ui_ps, vref_offset=offset)
 
-    # the model's replay grid, from the DRAM's launch of bit 0
-    start_ps, stop_ps = -12.0 * lane.ui_ps, (bits.size + 12) * lane.ui_ps
-    grid = start_ps + lane.sample_ps * np.arange(int(round((stop_ps - start_ps) / lane.sample_ps)))
-    wave = pad_wave(lane, impulses, [bits] + neighbours, lane.vref_mv[vref], grid)
-    slicer, _, _ = model.getWave(wave)
-    if slicer.size != grid.size or not np.all(np.isfinite(slicer)):
-        raise RuntimeError("AMI_GetWave returned a short or broken wave")
+    # AMI_GetWave on the model's pad
+    grid = replay_grid(lane, bits)
+    slicer = getwave(model, model_pad(lane, bits, neighbours, int(codes["odt"]), grid))
+    height, width = slicer_eye(grid, slicer, bits, lane.ui_ps)
 
-    time = 1e-12 * grid
-    ui = 1e-12 * lane.ui_ps
-    t_first = measure.find_t_first(time, slicer, bits, ui, 0.0, (0.0, 3e-9))
-    eye = measure.eye(time, slicer, ui, t_first, bits)
-    return eye.height_mv, eye.width_ui
+    # AMI_Init's impulses on the same bits
+    linear = init_slicer(lane, returned, [bits] + neighbours, grid)
+    init_height, init_width = slicer_eye(grid, linear, bits, lane.ui_ps)
+    pad_eye, gain = init_level(model)
+    return {"ami_eye_height_mv": height, "ami_eye_width_ui": width,
+            "ami_init_eye_height_mv": init_height, "ami_init_eye_width_ui": init_width,
+            "ami_init_pad_eye_mv": 1e3 * pad_eye, "ami_init_gain": gain}
 
 
 def comparison(values, bits, neighbours, codes, transistor_height_mv, transistor_width_ui,
                library_file, ami_file=AMI_FILE):
-    """AMI eye on the transistor burst's pattern and its errors against the transistor eye."""
-    height, width = ami_eye(values, bits, neighbours, codes, library_file, ami_file)
-    return {"ami_eye_height_mv": height, "ami_eye_width_ui": width,
-            "ami_height_error_pct": error_pct(height, transistor_height_mv),
-            "ami_width_error_pct": error_pct(width, transistor_width_ui)}
+    """AMI eyes on the transistor burst's pattern and their errors against the transistor eye."""
+    result = ami_eyes(values, bits, neighbours, codes, library_file, ami_file)
+    for path in ("ami", "ami_init"):
+        result[f"{path}_height_error_pct"] = error_pct(result[f"{path}_eye_height_mv"],
+                                                       transistor_height_mv)
+        result[f"{path}_width_error_pct"] = error_pct(result[f"{path}_eye_width_ui"],
+                                                      transistor_width_ui)
+    return result
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build"
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else IBIS_FOLDER
     library = build(folder)
     problems = load_errors(AMI_FILE, library)
     for problem in problems:
