@@ -16,13 +16,13 @@ vdata src 0 pulse({vdd} 0 1n 40p 40p 3n 10n)
 rsrc  src in 400                                        $ output resistance of the mux2 stage
 
 * ---- predriver, six pull-down units, termination off ----
+* The 200 fF of pad and ESD capacitance is in the channel model, so it is left out here.
 * Parallel units are one instance each with m, so each kind is evaluated once.
 xpre in d vdd 0 tx_predrv
 xpd pad d p4 p3 p2 p1 p0 vddq 0 tx_pd_unit m=6
 xodt pad 0 o4 o3 o2 o1 o0 vddq 0 odt_unit m=4
 cw_drv d   0 15f                                        $ predriver bus of tx_dq
 cw_pad pad 0 80f                                        $ pad wiring of tx_dq and rx_dq
-cpad   pad 0 200f                                       $ pad and ESD, held in the channel model
 
 * ---- fixture ----
 rfix pad fix 50

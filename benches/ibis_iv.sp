@@ -22,6 +22,7 @@ vpadoff padoff pad dc 0 ac 1
 vpadodt padodt pad dc 0 ac 1
 
 * Parallel units are one instance each with m, so each kind is evaluated once.
+* The 200 fF of pad and ESD capacitance is in the channel model, so it is left out here.
 
 * ---- driver on, termination off ----
 xpreon 0 don vdd 0 tx_predrv
@@ -34,7 +35,6 @@ xoff padoff doff p4 p3 p2 p1 p0 qoff soff tx_pd_unit m=6
 xoffodt padoff 0 o4 o3 o2 o1 o0 qoff soff odt_unit m=4
 cw_drvoff doff 0 15f
 cw_padoff padoff 0 80f                                  $ pad wiring of tx_dq and rx_dq
-cpadoff   padoff 0 200f                                 $ pad and ESD, held in the channel model
 
 * ---- driver off, termination on ----
 xpreodt vdd dodt vdd 0 tx_predrv
@@ -42,7 +42,6 @@ xodt padodt dodt p4 p3 p2 p1 p0 qodt sodt tx_pd_unit m=6
 xodtodt padodt vdd o4 o3 o2 o1 o0 qodt sodt odt_unit m=4
 cw_drvodt dodt 0 15f
 cw_padodt padodt 0 80f
-cpadodt   padodt 0 200f
 
 * ---- analysis ----
 .control

@@ -14,6 +14,7 @@ FILE_NAME = "abbot_pod.ibs"
 COMPONENT = "abbot_pod_byte"
 WRITE = "dq_write_40"
 READ = "dq_read_odt60"
+STROBE_READ = "dqs_read_odt60"
 LIBRARY = "abbot_pod_rx_x86_64.so"
 AMI_FILE = "abbot_pod_rx.ami"
 
@@ -31,8 +32,14 @@ TABLES = {
     "rising_half":       (WRITE, "Rising Waveform", "half"),
     "read_gnd_clamp":    (READ, "GND Clamp", None),
     "read_power_clamp":  (READ, "POWER Clamp", None),
+    "strobe_gnd_clamp":  (STROBE_READ, "GND Clamp", None),
+    "strobe_power_clamp": (STROBE_READ, "POWER Clamp", None),
 }
 TABLE_NAMES = {value: key for key, value in TABLES.items()}
+
+# The strobe pins have the DQ cells, so their read model repeats the DQ read tables.
+TABLE_SOURCE = {"strobe_gnd_clamp": "read_gnd_clamp", "strobe_power_clamp": "read_power_clamp"}
+MODEL_SOURCE = {STROBE_READ: READ}
 TABLE_KEYWORDS = {"Pulldown", "GND Clamp", "POWER Clamp", "Rising Waveform", "Falling Waveform"}
 FIXTURE_SHARE = {"vddq": 1.0, "half": 0.5}
 
@@ -46,6 +53,7 @@ PIN_ROWS = ([(f"DQ{pin}", f"DQ{pin}", "dq") for pin in range(8)]
 
 VREF_SHARE = 0.70                       # the Vref ladder's nominal code, as a share of VDDQ
 VIN_MARGIN = 0.015                      # residual offset limit after trim, referred to the pad
+PAD_CHANNEL_F = 200e-15                 # pad and ESD capacitance that the channel places at each end
 
 
 def x_axis(name):
@@ -91,9 +99,14 @@ def provenance(column, data):
             f"bench ibis")
 
 
+def source_of(name):
+    """The bench table that a file table is written from."""
+    return TABLE_SOURCE.get(name, name)
+
+
 def table_lines(name, corners):
     model, keyword, fixture = TABLES[name]
-    values = columns_of(corners, lambda data: np.asarray(data["tables"][name], dtype=float))
+    values = columns_of(corners, lambda data: np.asarray(data["tables"][source_of(name)], dtype=float))
     axis = x_axis(name)
     lines = [f"[{keyword}]"]
     if fixture is not None:
@@ -119,8 +132,9 @@ def table_lines(name, corners):
 def model_lines(model, corners):
     vddq = columns_of(corners, lambda data: data["corner"]["vddq"])
     temps = columns_of(corners, lambda data: data["corner"]["temp"])
-    c_comp = sorted(columns_of(corners, lambda data: data["c_comp"][model]))
-    c_typ = corners["typical"]["c_comp"][model]
+    measured = MODEL_SOURCE.get(model, model)
+    c_comp = sorted(columns_of(corners, lambda data: data["c_comp"][measured]))
+    c_typ = corners["typical"]["c_comp"][measured]
     vinl = [VREF_SHARE * volts - VIN_MARGIN for volts in vddq]
     vinh = [VREF_SHARE * volts + VIN_MARGIN for volts in vddq]
     lines = [f"[Model]        {model}"]
@@ -149,6 +163,8 @@ def model_lines(model, corners):
                   f"Executable     Linux_gcc_64   {LIBRARY}   {AMI_FILE}",
                   "[End Algorithmic Model]", ""]
         names = ["read_gnd_clamp", "read_power_clamp"]
+    elif model == STROBE_READ:
+        names = ["strobe_gnd_clamp", "strobe_power_clamp"]
     else:
         names = ["pulldown", "write_gnd_clamp", "write_power_clamp"]
     for name in names:
@@ -188,9 +204,18 @@ def format_ibs(corners, generator):
              "typ column the typical corner:"]
     lines += [provenance(column, data)
               for column, data in zip(COLUMNS, columns_of(corners, lambda data: data))]
-    lines += ["Each C_comp holds the units, their wiring and the 200 fF pad and ESD",
-              "capacitance. Its min and max are the smallest and largest of the corners.",
+    lines += ["Each C_comp holds the driver and termination units and their wiring. It",
+              f"leaves out the {PAD_CHANNEL_F * 1e15:.0f} fF of pad and ESD capacitance that the project's",
+              "channel model places at each end of every line, so a simulation with",
+              "another channel must add it at the pad. The receiver's input gate is not",
+              "in C_comp either. The waveform tables are taken with the same pad load as",
+              "C_comp. Its min and max are the smallest and largest of the corners.",
               "The package trace is part of the channel model, so [Package] is zero.",
+              "The strobe pair is received differentially. Its read model has the DQ",
+              "read tables without the DQ receiver's algorithmic model, and its",
+              f"threshold is the [Diff Pin] vdiff of {VIN_MARGIN * 1e3:.0f} mV, the residual input offset",
+              "that the DQ receivers are held to after trim. The strobe receiver has no",
+              "trim, and its offset is not measured.",
               "The channels behind these figures are the project's own models, and no",
               "compliance with a standard is claimed.", "",
               f"[Component]     {COMPONENT}",
@@ -204,7 +229,7 @@ def format_ibs(corners, generator):
     lines += [f"{pin:<6} {signal:<12} {model}" for pin, signal, model in PIN_ROWS]
     lines += ["",
               "[Diff Pin]  inv_pin  vdiff  tdelay_typ  tdelay_min  tdelay_max",
-              "DQSt        DQSc     NA     0           NA          NA", "",
+              f"DQSt        DQSc     {VIN_MARGIN * 1e3:.0f}mV   0           NA          NA", "",
               "| The termination is carried in [POWER Clamp] of a read model chosen by",
               "| [Model Selector], the form that simulators of DDR-style I/O expect.",
               "[Model Selector] dq",
@@ -212,9 +237,10 @@ def format_ibs(corners, generator):
               f"{READ:<16} read, 60 ohm termination to VDDQ", "",
               "[Model Selector] dqs",
               f"{WRITE:<16} strobe write, 40 ohm pull-down, termination off",
-              f"{READ:<16} strobe read, 60 ohm termination to VDDQ", ""]
+              f"{STROBE_READ:<16} strobe read, 60 ohm termination to VDDQ, differential", ""]
     lines += model_lines(WRITE, corners)
     lines += model_lines(READ, corners)
+    lines += model_lines(STROBE_READ, corners)
     lines += ["[End]"]
     return "\n".join(lines) + "\n"
 
@@ -330,13 +356,13 @@ def compare(regenerated, committed, column):
         raise TableError(f"the file has no table {', '.join(missing)}")
     errors = {}
     for name in TABLES:
-        if name not in regenerated:
-            raise TableError(f"the bench made no table {name}")
+        if source_of(name) not in regenerated:
+            raise TableError(f"the bench made no table {source_of(name)}")
         axis = x_axis(name)
         if committed[name]["x"].shape != axis.shape or not np.allclose(
                 committed[name]["x"], axis, rtol=0, atol=1e-6 * max(1.0, float(np.max(np.abs(axis))))):
             raise TableError(f"{name}: the file's voltage or time points are not the bench's")
-        errors[name] = table_error_pct(regenerated[name], committed[name][column])
+        errors[name] = table_error_pct(regenerated[source_of(name)], committed[name][column])
     return errors
 
 
