@@ -30,7 +30,8 @@ SOURCES = {
 }
 
 # lane rows that compare a model with the transistors
-MODEL_ROWS = {"model_height", "model_width", "ami_height", "ami_width"}
+MODEL_ROWS = {"model_height", "model_width", "ami_height", "ami_width", "ami_init_height",
+              "ami_init_width"}
 
 
 class FigureError(Exception):
