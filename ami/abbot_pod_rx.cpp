@@ -233,7 +233,7 @@ double pad_eye_height(const double *impulse_matrix, long row_size, long aggresso
         }
         best = std::max(best, lowest_one - highest_zero);
     }
-    return best;
+    return best > -1e299 ? best : 0.0;
 }
 
 // Large-signal gain between the pad eye's inner levels, which sit either side

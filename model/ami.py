@@ -111,7 +111,7 @@ def pad_eye_height(impulses, sample_s, bit_s):
                     level += sign * value * np.roll(shifted, cursor)
         sent = np.roll(bits, main) > 0.5
         best = max(best, float(level[sent].min() - level[~sent].max()))
-    return best
+    return best if math.isfinite(best) else 0.0
 
 
 def eye_gain(values, pad_eye, offset=0.0):

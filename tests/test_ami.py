@@ -147,6 +147,13 @@ def test_pad_eye_of_known_impulses(library, ami_text):
     crosstalk[1] *= -0.25
     assert ami.pad_eye_height(crosstalk, SAMPLE_S, BIT_S) == pytest.approx(0.75)
 
+    # a channel that passes nothing has no eye, and takes the small-signal gain
+    silent = np.zeros((1, 300))
+    assert ami.pad_eye_height(silent, SAMPLE_S, BIT_S) == 0.0
+    model, _ = ami.initialise(library, ami_text, "typical", silent, SAMPLE_S, BIT_S)
+    assert ami.init_level(model) == pytest.approx(
+        (0.0, ami.preamp_corner(parameters("typical"))["gain"]), rel=1e-3)
+
     # the library finds the same level
     for impulse in (echo, crosstalk, 0.3 * delta(300)):
         model, _ = ami.initialise(library, ami_text, "typical", impulse, SAMPLE_S, BIT_S)
