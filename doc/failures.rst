@@ -1143,3 +1143,61 @@ The shortest design bench of each block was run once at the crossed corners of
    returns 0, ``model.ami`` raises on that message, and ``load_errors`` also compares the
    returned impulse with the closed form at every corner. Run: ``tests/test_ami.py``
    (``test_init_fails_on_a_corner_the_library_lacks``).
+
+14.3 AMI_Init and AMI_GetWave disagree
+   Symptom: on PRBS7 of plus and minus 0.36 V about Vref through a 50 ps RC (254 bits), the eye
+   through AMI_GetWave was 1,128.1 mV at typical and the eye of AMI_Init's impulse 1,932.2 mV
+   (1,221.5 against 1,968.9 mV at slow, 1,033.5 against 1,908.5 mV at fast). On the model's own
+   impulses and the lane's 144-bit burst, Init's eye was 8.7% taller than GetWave's on the same
+   superposed pad at typical (745.0 against 685.5 mV). Cause: Init applied the preamp's
+   small-signal gain at the threshold (2.685 at typical), while GetWave applies the whole DC
+   transfer, which limits at -534 and +615 mV. Taking the large-signal gain at the trained swing
+   alone (plus and minus 0.36 V, gain 1.567) does not cure the channel case: there the pad eye's
+   inner levels sit at about plus and minus 0.14 V, where the transfer is still steep, and that
+   gain gave a linear eye of 435 mV against GetWave's 685 mV. Fix: AMI_Init forms the pad eye of
+   a PRBS7 stimulus through the impulse matrix it is given (the aggressors on the same sequence
+   shifted 42 and 84 bits), and applies the secant gain of the DC transfer between that eye's
+   inner levels, either side of the reference. On a channel without ISI the eye is the whole
+   swing, so the gain is the large-signal gain at the trained swing. The message reports the pad
+   eye and the gain. Runs: a replay script outside the project on the model (no ngspice), with the
+   library of commit fe4c718 against the new one.
+
+14.4 No declared input reference
+   Symptom: the library, fed the pad wave itself (0.49 to 1.20 V, the 50 ps RC case above), put
+   out a slicer input with a mean of 613 mV and a 2.1 mV eye at typical. Cause: GetWave expected
+   the pad less Vref, and the .ami declared no reference. Fix: ``Vref`` in the .ami (volts, the
+   logic's trained pin 0 Vref at each corner: codes 33, 32, 33, so 0.8514, 0.8038 and 0.8919 V)
+   and ``Vref_Offset`` (volts, default 0) for margining; GetWave subtracts their sum, and Init
+   refuses a parameter string without ``Vref``. Run: same script.
+
+14.5 AMI eye compared on its own pad
+   Symptom: the lane's AMI eye used a pad built by superposing single-bit pulses (428 to 1,254 mV
+   at typical), while the model's eye solves the DRAM driver against the line (519 to 1,259 mV),
+   so the AMI figure carried the channel's superposition error (failure 14.1), and the test fed
+   both sides the same superposed pad. Fix: the lane and the tests drive AMI_GetWave with
+   ``model.ami.model_pad``, the same sums as ``LaneModel.slicer_wave`` before its preamp; the GetWave
+   eye then equals the model eye to the digits printed (761.27 mV and 0.7517 UI at typical), so
+   the row holds the receiver alone. The superposed pad stays where it belongs, in the Init
+   eye, which is what a statistical simulation sees. Runs: same script and
+   ``tests/test_ami.py::test_getwave_eye_is_the_model_eye_on_the_same_pad``.
+
+14.6 Pad capacitance counted twice
+   Symptom: C_comp was 741 fF (write model) and 600 fF (read model) at typical, and the channel
+   model adds 200 fF at each end again. Cause: the ibis decks carried the channel's 200 fF pad
+   capacitor at the pad. Fix: the capacitor is out of ``benches/ibis_iv.sp`` and
+   ``benches/ibis_edges.sp``, so C_comp holds the units and their 80 fF of wiring (541 and 400 fF
+   at typical) and the edge tables are taken on the same pad load. Run: ``make ibis`` (bench
+   ``ibis``, three corners, schematic), then ``signoff sim signoff/dqbyte.toml ibis --corner
+   typical --out build/ibis-check``.
+
+14.7 Strobe pins on the DQ read model
+   Symptom: DQS_t and DQS_c selected the DQ read model, with its AMI receiver and Vref
+   thresholds, and ``[Diff Pin]`` gave vdiff NA. Fix: model ``dqs_read_odt60`` (Input, the same
+   clamp tables and C_comp, no algorithmic model) in the ``dqs`` selector, and vdiff 15 mV. Run:
+   as 14.6.
+
+14.8 Library not where the .ibs names it
+   Symptom: ``make ami`` left the library in ``build/``, while the .ibs names
+   ``abbot_pod_rx_x86_64.so`` without a path, so pyibis-ami looks for it beside the .ibs. Fix:
+   ``make ami`` builds into ``ibis/`` (ignored by git). Run: ``make ami``, and
+   ``tests/test_ami.py::test_library_loads_from_where_the_ibs_names_it``.
