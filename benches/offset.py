@@ -36,9 +36,14 @@ CLOCK_FF      = 30.0
 OUTPUT_FF     = 5.0
 
 # pad threshold bisection in 0.63 mV steps: (half window in mV, steps) about the
-# middle of the two levels, then the whole span
-THRESHOLD_WINDOWS    = ((10.0, 5), (40.0, 7))
+# middle of the two levels, then the whole span. The windows share one grid of
+# levels, so a read made for a narrower window serves the wider ones.
+THRESHOLD_WINDOWS    = ((2.5, 3), (10.0, 5), (40.0, 7))
 THRESHOLD_SPAN_STEPS = 10
+
+# Trim step referred to the pad, from the park switching codes of the 20 typical
+# samples. It only places the lower park's first reads.
+TRIM_STEP_PAD_MV = 2.5
 
 # read timing (ns)
 # Each slicer samples the high level from the operating point, the pad steps
@@ -55,10 +60,12 @@ PADS       = {"pe1": EVEN_RISES[0], "po1": ODD_RISES[0], "pe2": EVEN_RISES[1], "
 TSTOP      = 2.83
 
 # A read of one level holds the pad there and stops after the first sample of
-# each slicer, each output read 0.6 ns after its sample as above.
+# each slicer, each output read 0.6 ns after its sample as above. The pad step
+# is moved past the end of the read, because its corners only add time points.
 LEVEL_READS = {"qe1": ("qe", 0.70), "qo1": ("qo", 1.32)}
 LEVEL_PADS  = {"pe1": EVEN_RISES[0], "po1": ODD_RISES[0]}
 LEVEL_TSTOP = 1.33
+LEVEL_STEP  = 10.0
 
 # Vref searches near one level read that level alone, because the other is at
 # least this far from Vref (fraction of VDDQ, 180 mV at 1.2 V) and cannot fail.
@@ -119,6 +126,25 @@ def vref_guesses():
             math.ceil((PAD_HIGH - LADDER_LOW) / per_code))
 
 
+def lower_park_guess(vddq, first, upper):
+    """Trims (even, odd) at which the lower park's searches start.
+
+    Each slicer's threshold sits as far under the upper park as its offset
+    and trim put it, and the lower park is as many ladder steps below, less
+    the distance between the pad levels. So the lower switching code follows
+    the upper one by that difference in trim steps.
+    """
+    per_code_mv = 1e3 * vddq * (LADDER_HIGH - LADDER_LOW) / (trim.VREF_CODES - 1)
+    spread_mv = (first[1] - first[0]) * per_code_mv - 1e3 * vddq * (PAD_HIGH - PAD_LOW)
+    shift = round(spread_mv / TRIM_STEP_PAD_MV)
+    return tuple(min(code, trim.TRIM_CODES[-1]) + shift for code in upper)
+
+
+def step_source(step_ns):
+    edge = PAD_EDGE_PS * 1e-3
+    return f"pwl(0 0 {step_ns:g}n 0 {step_ns + edge:g}n 1)"
+
+
 def near_level(code):
     """True or False when a read at this Vref code needs only the high or the low level, else None."""
     trim.vref_pins(code)
@@ -147,7 +173,6 @@ def read_deck(corner, odt):
     """
     vdd, vddq = corner.vdd, corner.vddq
     low = source_level(PAD_LOW * vddq, vddq)
-    edge = PAD_EDGE_PS * 1e-3
     lines = [
         READ_TITLE,
         *header_lines(corner),
@@ -168,7 +193,7 @@ def read_deck(corner, odt):
         "* DRAM end: two levels and one edge, through the driver's resistance",
         f"vp0 p0 0 dc {low:.6f}",
         f"vp1 p1 0 dc {low:.6f}",
-        f"vstep step 0 pwl(0 0 {PAD_STEP:g}n 0 {PAD_STEP + edge:g}n 1)",
+        f"vstep step 0 {step_source(PAD_STEP)}",
         "bsrc src 0 v = v(p0) + (v(p1) - v(p0)) * v(step)",
         f"rdram src pad {DRAM_OHM:g}",
         f"cpad pad 0 {PAD_FF:g}f",
@@ -221,6 +246,7 @@ class Pin:
         self.vdd = corner.vdd
         self.vddq = corner.vddq
         self.sources = {}
+        self.step_ns = PAD_STEP
         self.reads = 0
         self.level_reads = 0
         self.retries = 0
@@ -254,6 +280,11 @@ class Pin:
                 commands += self._set(f"v{prefix}{4 - index}", self.vdd * bit)
         for index, pad in enumerate(levels):
             commands += self._set(f"vp{index}", source_level(pad, self.vddq))
+        step_ns = LEVEL_STEP if one_level else PAD_STEP
+        if step_ns != self.step_ns:
+            self.step_ns = step_ns
+            points = step_source(step_ns)[4:-1].replace("n", "e-9")
+            commands.append(f"alter @vstep[pwl] = [ {points} ]")
         commands.append(f"tran 5p {stop:g}n 0 50p")
         commands += [f"meas tran {name} find v({node}) at={time:g}n"
                      for name, (node, time) in reads.items()]
@@ -325,7 +356,9 @@ def main():
                     made[key] = (result, pin.level_errors(result, near))
             return made[key][1]
 
-        training = trim.train(read, start=32, guesses=guesses)
+        training = trim.train(read, start=32, guesses=guesses,
+                              lower_guess=lambda first, upper:
+                              lower_park_guess(corner.vddq, first, upper))
         key = (training.vref, *training.trims)
         if key not in made or near_level(training.vref) is not None:
             final = pin.run(*key, (high, low))
@@ -333,8 +366,13 @@ def main():
             final = made[key][0]
         final_errors = sum(pin.errors(final))
 
+        decided = {}
+
         def decide(even_level, odd_level):
-            result = pin.run(training.vref, *training.trims, (even_level, odd_level))
+            key = (round(even_level, 9), round(odd_level, 9))
+            if key not in decided:
+                decided[key] = pin.run(training.vref, *training.trims, (even_level, odd_level))
+            result = decided[key]
             return (result["qe1"], result["pe1"]), (result["qo2"], result["po2"])
 
         middle = (final["pe1"] + final["pe2"]) / 2

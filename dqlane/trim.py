@@ -134,19 +134,32 @@ def failing_codes(score, start, guesses=(None, None)):
 
     score(code) gives the even and odd slicers' errors at that Vref code. The
     run passes where both slicers read without error. A run that reaches code 0
-    or 63 ends on that code, as in the logic.
+    or 63 ends on that code, as in the logic. The lower code is searched first,
+    and the upper guess moves by as many codes as the lower one missed, because
+    an offset common to both slicers shifts both failing codes alike.
     """
     if not all(passes(errors) for errors in _pair(score(start), f"Vref code {start}")):
         raise TrimError(f"Vref code {start} fails, so no passing run is found from it")
     lower = Search(range(start - 1, -1, -1), want=False, past=0, guess=guesses[0])
+    _run(lower, lambda code: all(passes(count) for count in
+                                 _pair(score(code), f"Vref code {code}")))
+
+    upper_guess = guesses[1]
+    if upper_guess is not None and guesses[0] is not None:
+        upper_guess += lower.result() - guesses[0]
+        if not start < upper_guess < VREF_CODES:
+            upper_guess = guesses[1]
     upper = Search(range(start + 1, VREF_CODES), want=False, past=VREF_CODES - 1,
-                   guess=guesses[1])
-    for search in (lower, upper):
-        while not search.done:
-            code = search.next_code()
-            errors = _pair(score(code), f"Vref code {code}")
-            search.record(code, all(passes(count) for count in errors))
+                   guess=upper_guess)
+    _run(upper, lambda code: all(passes(count) for count in
+                                 _pair(score(code), f"Vref code {code}")))
     return lower.result(), upper.result()
+
+
+def _run(search, test):
+    while not search.done:
+        code = search.next_code()
+        search.record(code, test(code))
 
 
 def switching_codes(score, want_pass, guess=None):
@@ -156,9 +169,13 @@ def switching_codes(score, want_pass, guess=None):
     own slicer's errors. At the upper park the switching code is the first
     that fails, at the lower park the first that passes. A slicer that does
     not switch takes 16, and holds +15 while the other is still searched.
+    guess is one code for both slicers or an (even, odd) pair.
     """
-    searches = [Search(TRIM_CODES, want=want_pass, past=NO_SWITCH, guess=guess)
-                for _ in range(2)]
+    guesses = tuple(guess) if isinstance(guess, (tuple, list)) else (guess, guess)
+    if len(guesses) != 2:
+        raise TrimError(f"trim guesses {guess!r} are not one code or an (even, odd) pair")
+    searches = [Search(TRIM_CODES, want=want_pass, past=NO_SWITCH, guess=each)
+                for each in guesses]
     while not all(search.done for search in searches):
         codes = [min(search.result(), TRIM_CODES[-1]) if search.done else search.next_code()
                  for search in searches]
@@ -191,13 +208,17 @@ class Training:
     reads: int
 
 
-def train(read, start=32, guesses=(None, None)):
+def train(read, start=32, guesses=(None, None), lower_guess=None):
     """Vref and trim procedure of one pin through read(vref, even, odd) -> (even, odd) errors.
 
     Vref is swept with both trims at 0, parked on the upper and then the lower
     failing code while both trims are searched, the trims are set midway, and
     Vref is swept again and centred. guesses are the expected failing codes of
-    the first sweep. A read already made is not made again.
+    the first sweep. lower_guess(first, upper), when given, names the trims
+    (even, odd) at which the searches of the lower park start, from the failing
+    codes and the upper park's switching codes; otherwise they start at 0.
+    Guesses change only which reads are made, never the result. A read already
+    made is not made again.
     """
     made = {}
 
@@ -213,7 +234,10 @@ def train(read, start=32, guesses=(None, None)):
     # The trim searches start from code 0, whose reads at the parks the first sweep made.
     first = failing_codes(lambda code: cached(code, 0, 0), start, guesses)
     upper = switching_codes(lambda even, odd: cached(first[1], even, odd), False, guess=0)
-    lower = switching_codes(lambda even, odd: cached(first[0], even, odd), True, guess=0)
+    park_guess = (0, 0) if lower_guess is None else tuple(
+        max(TRIM_CODES[0], min(TRIM_CODES[-1], _integer(code, -64, 64, "lower park guess")))
+        for code in _pair(lower_guess(first, upper), "lower park guess"))
+    lower = switching_codes(lambda even, odd: cached(first[0], even, odd), True, guess=park_guess)
     trims = (midway(upper[0], lower[0]), midway(upper[1], lower[1]))
     second = failing_codes(lambda code: cached(code, *trims), centre(*first), first)
     limited = tuple(NO_SWITCH in (high, low) for high, low in zip(upper, lower))
