@@ -35,6 +35,13 @@ ODT_UNITS = 4
 OFFSET_SPAN_V = 6e-3
 OFFSET_STEPS = 11
 
+# Each decision is read 3 ns after the clock edge. The operating point holds
+# the comparator in reset, so the edge comes after 1 ns. A 20 ps step limit
+# gave the same offsets to the last bisection step as 5 ps on 20 samples.
+OFFSET_CLOCK_NS = 1.0
+OFFSET_DECIDE_NS = 3.0
+OFFSET_STEP_PS = 20
+
 OUTPUTS = (["replica_en", "pad_comp_clk", "inner_comp_clk"]
            + [f"pd_trial{bit}" for bit in range(4, -1, -1)]
            + [f"pu_trial{bit}" for bit in range(4, -1, -1)]
@@ -245,7 +252,7 @@ def comparator_offset_mv(corner):
 vvddq vddq 0 {corner.vddq:g}
 vin   src 0 {half:g}
 rin   src in 120
-vclk  clk_src 0 pulse(0 {corner.vdd:g} 3n 100p 100p 4.9n 10n)
+vclk  clk_src 0 pulse(0 {corner.vdd:g} {OFFSET_CLOCK_NS:g}n 100p 100p 4.9n 10n)
 rclk  clk_src clk 1k
 xc    in clk q vdd vddq 0 zq_comp
 cq    q 0 5f
@@ -266,7 +273,7 @@ while trial < {OFFSET_STEPS + 2}
   end
   let vin_now = {half:.6f} + offset
   alter vin dc = $&vin_now
-  tran 5p 6n
+  tran 5p {OFFSET_CLOCK_NS + OFFSET_DECIDE_NS:g}n 0 {OFFSET_STEP_PS:g}p
   let decision = v(q)[length(v(q)) - 1]
   if trial = 0
     if decision < {corner.vdd / 2:g}

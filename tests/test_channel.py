@@ -214,7 +214,9 @@ rst  sst d1 50
 xd   d1 d2 channel_line
 rd2  d2 0 50
 
-.tran 1p 10n 0 1p
+* Against a 1 ps limit, 5 ps moved each pulse figure by under 0.001 of the
+* peak and 0.2 ps, at a fifth of the CPU time.
+.tran 1p 10n 0 5p
 .control
 set num_threads=1
 run

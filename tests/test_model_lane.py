@@ -28,6 +28,17 @@ def window(lane):
     return figures.strobe_window(lane)
 
 
+def variant(lane, case):
+    """The typical lane with a case, sharing the DRAM currents already solved.
+
+    The currents follow the channel, the DRAM and the pattern, which no case
+    below changes, and each is keyed by its pattern, skew and time grid.
+    """
+    model = LaneModel.from_file(TYPICAL, case)
+    model._currents = lane._currents
+    return model
+
+
 def burst(n_bits=144):
     return np.array([prbs7(n_bits, seed=seed) for seed in SEEDS])
 
@@ -162,7 +173,7 @@ def test_short_burst_gate_window_matches_the_long_one(lane, window):
 
 
 def test_narrow_pin_loses_its_width_from_the_window(lane, window):
-    narrowed = figures.strobe_window(LaneModel.from_file(TYPICAL, {"pin_narrow_ui": [0.3] + [0.0] * 7}))
+    narrowed = figures.strobe_window(variant(lane, {"pin_narrow_ui": [0.3] + [0.0] * 7}))
     step = (lane.even_ps[-1] - lane.even_ps[0]) / 63
     lost = (window.last - window.first) - (narrowed.last - narrowed.first)
     assert abs(lost - 0.3 * lane.ui_ps / step) <= 2
@@ -171,7 +182,7 @@ def test_narrow_pin_loses_its_width_from_the_window(lane, window):
 def test_pin_margins_find_a_known_shift(lane, window):
     codes = codes_for(lane, window.centre)
     margins = figures.pin_margins_ui(lane, codes, [window.slip] * 8)
-    shifted = LaneModel.from_file(TYPICAL, {"pin_skew_ui": [0.1] + [0.0] * 7})
+    shifted = variant(lane, {"pin_skew_ui": [0.1] + [0.0] * 7})
     moved = figures.pin_margins_ui(shifted, codes, [window.slip] * 8)
     # data 0.1 UI later moves the pin's instant 0.1 UI earlier in its eye
     assert moved[0][0] == pytest.approx(margins[0][0] - 0.1, abs=0.01)
@@ -180,22 +191,22 @@ def test_pin_margins_find_a_known_shift(lane, window):
     assert figures.pin_margins_ui(lane, codes, [(window.slip + 1) % 8] * 8)[0] == (0.0, 0.0)
 
 
-def test_skewed_pin_reads_at_a_later_slip(window):
+def test_skewed_pin_reads_at_a_later_slip(lane, window):
     bits = burst()
-    lane = LaneModel.from_file(TYPICAL, {"pin_skew_ui": [0, 0, 3, 0, 0, 0, 0, 0]})
-    data = data_after_preamble(lane.read_burst(bits, codes_for(lane, window.centre)))
+    skewed = variant(lane, {"pin_skew_ui": [0, 0, 3, 0, 0, 0, 0, 0]})
+    data = data_after_preamble(skewed.read_burst(bits, codes_for(skewed, window.centre)))
     slip = window.slip - 3
     assert slip >= 0
     assert np.array_equal(data[2, :100], bits[2, slip:slip + 100])
     assert np.array_equal(data[0, :100], bits[0, window.slip:window.slip + 100])
 
 
-def test_slicer_offset_case_in_both_orders(window):
+def test_slicer_offset_case_in_both_orders(lane, window):
     bits = burst()
     for even, odd in ((800.0, -800.0), (-800.0, 800.0)):
         case = {"slicer_offset_mv": {"even": [even] + [0.0] * 7, "odd": [odd] + [0.0] * 7}}
-        lane = LaneModel.from_file(TYPICAL, case)
-        result = lane.read_burst(bits, codes_for(lane, window.centre))
+        offset = variant(lane, case)
+        result = offset.read_burst(bits, codes_for(offset, window.centre))
         samples = result.words[0, 1:, :]
         assert np.all(samples[:, 0::2] == (0 if even > 0 else 1))
         assert np.all(samples[:, 1::2] == (0 if odd > 0 else 1))
@@ -210,7 +221,7 @@ def test_trim_cancels_an_offset(window):
 
 
 def test_window_shift_moves_the_eye_by_its_codes(lane):
-    shifted = LaneModel.from_file(TYPICAL, {"window_shift_codes": 20})
+    shifted = variant(lane, {"window_shift_codes": 20})
     nominal, _ = figures.pass_map(lane)
     moved, _ = figures.pass_map(shifted)
     assert moved[20:] == nominal[:44]
@@ -219,7 +230,7 @@ def test_window_shift_moves_the_eye_by_its_codes(lane):
 
 def test_drift_applies_from_its_start(lane, window):
     bits = burst()
-    drifted = LaneModel.from_file(TYPICAL, {"strobe_drift_ps": 400.0, "drift_start_ns": 20000})
+    drifted = variant(lane, {"strobe_drift_ps": 400.0, "drift_start_ns": 20000})
     codes = codes_for(lane, window.centre)
     before = drifted.read_burst(bits, codes, time_ns=10000.0)
     after = drifted.read_burst(bits, codes, time_ns=30000.0)

@@ -214,3 +214,38 @@ def test_two_level_read_steps_the_pad():
 def test_read_of_no_or_three_levels_fails(levels):
     with pytest.raises(offset.BenchError):
         offset.Pin(Recorder(), Supplies()).run(32, 0, 0, levels)
+
+
+def test_one_level_read_moves_the_pad_step_past_its_end_and_back():
+    session = Recorder()
+    pin = offset.Pin(session, Supplies())
+    pin.run(12, 0, 0, (0.69,))
+    moved = [command for command in session.commands if command.startswith("alter @vstep[pwl]")]
+    assert moved == ["alter @vstep[pwl] = [ 0 0 10e-9 0 10.08e-9 1 ]"]
+    assert offset.LEVEL_STEP > offset.LEVEL_TSTOP
+
+    pin.run(12, 0, 0, (0.99,))
+    assert not any(command.startswith("alter @vstep") for command in session.commands)
+
+    pin.run(32, 0, 0, (0.99, 0.69))
+    assert "alter @vstep[pwl] = [ 0 0 1.0375e-9 0 1.1175e-9 1 ]" in session.commands
+
+
+def test_step_source_matches_the_deck(tmp_path):
+    text = offset.read_deck(fake_corner(tmp_path), 15).read_text()
+    assert f"vstep step 0 {offset.step_source(offset.PAD_STEP)}" in text
+    assert offset.step_source(1.0375) == "pwl(0 0 1.0375n 0 1.1175n 1)"
+
+
+def test_lower_park_guess_known_answers():
+    # 40 ladder codes are 304.8 mV against the levels' 300 mV, two trim steps of
+    # 2.5 mV; 41 codes are 312.4 mV, five steps
+    assert offset.lower_park_guess(VDD, (12, 52), (-1, 1)) == (1, 3)
+    assert offset.lower_park_guess(VDD, (11, 52), (-3, -2)) == (2, 3)
+    assert offset.lower_park_guess(VDD, (12, 52), (16, 0)) == (17, 2)
+
+
+def test_threshold_windows_share_one_grid():
+    steps = [2 * half / 2 ** count for half, count in offset.THRESHOLD_WINDOWS]
+    assert steps == pytest.approx([steps[0]] * len(steps))
+    assert steps[0] == pytest.approx(0.625)

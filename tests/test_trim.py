@@ -357,3 +357,66 @@ def test_worst_in_both_orders():
 def test_worst_garbled_fails(values):
     with pytest.raises(trim.TrimError):
         trim.worst(values)
+
+
+# ============================================================================
+# Guesses
+# ============================================================================
+
+def test_upper_guess_follows_the_lower_miss():
+    # both failing codes sit one above their guesses, so the upper search
+    # starts on its answer and takes two reads
+    log = []
+    fails = {code: code <= 13 or code >= 53 for code in range(64)}
+    found = trim.failing_codes(lambda code: log.append(code) or (int(fails[code]),) * 2,
+                               32, (12, 52))
+    assert found == (13, 53)
+    assert log[-2:] == [53, 52]
+
+
+def test_upper_guess_kept_when_the_lower_is_unguessed():
+    fails = {code: code <= 13 or code >= 53 for code in range(64)}
+    assert trim.failing_codes(lambda code: (int(fails[code]),) * 2, 32, (None, 52)) == (13, 53)
+
+
+def test_switching_codes_from_a_guess_pair():
+    log = []
+    scores = {code: (int(code >= 4), int(code >= -3)) for code in trim.TRIM_CODES}
+    found = trim.switching_codes(lambda even, odd: log.append((even, odd)) or
+                                 (scores[even][0], scores[odd][1]), want_pass=False,
+                                 guess=(4, -3))
+    assert found == (4, -3)
+    assert log[0] == (4, -3) and len(log) == 2
+
+
+@pytest.mark.parametrize("guess", [(1, 2, 3), (1,)])
+def test_switching_codes_bad_guess_pair_fails(guess):
+    with pytest.raises(trim.TrimError):
+        trim.switching_codes(lambda even, odd: (0, 0), want_pass=False, guess=guess)
+
+
+@pytest.mark.parametrize("rule", [lambda first, upper: (upper[0] + 3, upper[1] - 5),
+                                  lambda first, upper: (-40, 40),
+                                  lambda first, upper: (upper[1], upper[0])])
+def test_lower_park_guess_never_changes_the_result(rule):
+    generator = random.Random(13)
+    for _ in range(60):
+        read = pin(generator.uniform(-40, 40), generator.uniform(-40, 40),
+                   step_mv=generator.uniform(1.0, 4.0))
+        result = trim.train(read, guesses=(11, 42), lower_guess=rule)
+        assert (result.first, result.upper, result.lower, result.trims, result.second,
+                result.vref) == reference(read)
+
+
+def test_close_lower_park_guess_saves_reads():
+    plain = trim.train(pin(3.5, -6.5), guesses=(11, 42))
+    guessed = trim.train(pin(3.5, -6.5), guesses=(11, 42),
+                         lower_guess=lambda first, upper: plain.lower)
+    assert guessed.lower == plain.lower
+    assert guessed.reads < plain.reads
+
+
+@pytest.mark.parametrize("garbled", [None, (0,), (0.5, 1), "00"])
+def test_garbled_lower_park_guess_fails(garbled):
+    with pytest.raises(trim.TrimError):
+        trim.train(pin(3.5, -6.5), guesses=(11, 42), lower_guess=lambda first, upper: garbled)

@@ -146,3 +146,57 @@ def test_code_error_takes_the_worse_code():
 def test_code_error_bad_codes_fail(found, model):
     with pytest.raises(zq.ZqError):
         zq.code_error(found, model)
+
+
+# ============================================================================
+# comparator offset on a stand-in comparator
+# ============================================================================
+
+STAND_IN = """* ideal comparator, a deliberate stand-in for the offset test
+.subckt zq_comp in clk q vdd vddq vss
+bq q vss v = v(vdd) * (v(in) > v(vddq) / 2 + {offset} ? 1 : 0)
+.ends zq_comp
+"""
+
+
+def zq_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches/zq.py"
+    spec = importlib.util.spec_from_file_location("zq_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def stand_in_corner(tmp_path, offset_v):
+    from types import SimpleNamespace
+
+    header = tmp_path / "header.spice"
+    header.write_text("* stand-in corner\n.temp 25\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STAND_IN.format(offset=offset_v))
+    return SimpleNamespace(header=header, netlist=netlist, folder=tmp_path, vdd=1.2, vddq=1.2)
+
+
+@pytest.mark.parametrize("offset_mv", [1.234, -2.5])
+def test_comparator_offset_known_answer(tmp_path, offset_mv):
+    bench = zq_bench()
+    found = bench.comparator_offset_mv(stand_in_corner(tmp_path, 1e-3 * offset_mv))
+    step_mv = 2e3 * bench.OFFSET_SPAN_V / 2 ** bench.OFFSET_STEPS
+    assert found == pytest.approx(offset_mv, abs=step_mv)
+
+
+def test_comparator_outside_the_span_fails(tmp_path):
+    bench = zq_bench()
+    with pytest.raises(bench.BenchError):
+        bench.comparator_offset_mv(stand_in_corner(tmp_path, 1e-3 * 8.0))
+
+
+def test_comparator_decision_read_after_the_edge():
+    bench = zq_bench()
+    # the clock rises at OFFSET_CLOCK_NS, and the last sample is the decision
+    assert bench.OFFSET_CLOCK_NS >= 0.5
+    assert bench.OFFSET_DECIDE_NS >= 2.9
+    assert bench.OFFSET_STEP_PS <= 20
