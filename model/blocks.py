@@ -129,6 +129,7 @@ def units(corner):
 
 ZQ_OFFSET_SPAN_V = 0.02
 ZQ_OFFSET_STEPS = 8                     # 0.16 mV, well under a code's step at the pad node
+ZQ_OFFSET_STEP_PS = 20                  # gave the 5 ps limit's offsets at all three corners
 
 
 def zq_comparator(corner):
@@ -149,7 +150,7 @@ def zq_comparator(corner):
                "    if trial = 1", "      let offset = high", "    else",
                "      let offset = (low + high) / 2", "    end", "  end",
                f"  let vin_now = {half:.6f} + offset", "  alter vin dc = $&vin_now",
-               "  tran 5p 4n", "  let decision = v(q)[length(v(q)) - 1]",
+               f"  tran 5p 4n 0 {ZQ_OFFSET_STEP_PS}p", "  let decision = v(q)[length(v(q)) - 1]",
                "  if trial = 0",
                f"    if decision < {corner.vdd / 2:g}", "      let ends_ok = ends_ok + 1", "    end",
                "  else", "    if trial = 1",

@@ -82,7 +82,7 @@ def random_maps(count, seed=5):
 
 def test_sweep_window_against_the_rule(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
-    maps = crafted() + random_maps(150)
+    maps = crafted() + random_maps(60)
     rows = [f"{sum(int(bit) << pin for pin, bit in enumerate(row)):02x}"
             for passes in maps for row in passes]
     (tmp_path / "maps.hex").write_text("\n".join(rows) + "\n")

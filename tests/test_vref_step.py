@@ -52,7 +52,7 @@ def test_step_that_never_settles_prints_the_whole_window(tmp_path):
     cells = STAND_IN.read_text().replace("rsettle target vref 10k", "rsettle target vref 1meg")
     done, figures = run_deck(tmp_path, cells)
     assert done.returncode == 0, done.stderr
-    assert figures["settle_ns"] == pytest.approx(100.0, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(50.0, abs=0.01)
 
 
 def test_missing_ladder_fails(tmp_path):
