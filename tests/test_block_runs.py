@@ -51,3 +51,20 @@ def test_unit_resistances_of_known_units(tmp_path):
     for volts in ("0v6", "0v84"):
         assert result[f"pd_ohm_{volts}"] == pytest.approx([100 + 10 * code for code in range(32)], abs=0.01)
         assert result[f"odt_ohm_{volts}"] == pytest.approx([300 - 5 * code for code in range(32)], abs=0.01)
+
+
+@pytest.mark.parametrize("offset_mv", [1.234, -4.5])
+def test_zq_comparator_offset_of_a_known_comparator(tmp_path, offset_mv):
+    cells = (ROOT / "tests" / "cases" / "zq_comp_ideal.sp").read_text()
+    environment = corner(tmp_path, cells.replace("1.234m", f"{offset_mv:g}m"))
+    environment.vddq = 1.2
+    step_mv = 2e3 * blocks.ZQ_OFFSET_SPAN_V / 2 ** blocks.ZQ_OFFSET_STEPS
+    assert blocks.zq_comparator(environment) == pytest.approx(offset_mv, abs=step_mv)
+
+
+def test_zq_comparator_outside_the_span_fails(tmp_path):
+    cells = (ROOT / "tests" / "cases" / "zq_comp_ideal.sp").read_text()
+    environment = corner(tmp_path, cells.replace("1.234m", "25m"))
+    environment.vddq = 1.2
+    with pytest.raises(BenchError):
+        blocks.zq_comparator(environment)

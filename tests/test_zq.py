@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -152,11 +153,8 @@ def test_code_error_bad_codes_fail(found, model):
 # comparator offset on a stand-in comparator
 # ============================================================================
 
-STAND_IN = """* ideal comparator, a deliberate stand-in for the offset test
-.subckt zq_comp in clk q vdd vddq vss
-bq q vss v = v(vdd) * (v(in) > v(vddq) / 2 + {offset} ? 1 : 0)
-.ends zq_comp
-"""
+
+STAND_IN = Path(__file__).resolve().parent / "cases" / "zq_comp_ideal.sp"
 
 
 def zq_bench():
@@ -176,7 +174,7 @@ def stand_in_corner(tmp_path, offset_v):
     header = tmp_path / "header.spice"
     header.write_text("* stand-in corner\n.temp 25\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(STAND_IN.format(offset=offset_v))
+    netlist.write_text(STAND_IN.read_text().replace("1.234m", f"{offset_v:.6g}"))
     return SimpleNamespace(header=header, netlist=netlist, folder=tmp_path, vdd=1.2, vddq=1.2)
 
 
