@@ -33,8 +33,7 @@ cqb   qb 0 5f
 
 * ---- analysis ----
 * The trim pins are written beside the waveforms, so the post script can
-* check each run's bits against the training's own code mapping. A 100 ps
-* step limit gave the 50 ps limit's thresholds at every corner.
+* check each run's bits against the training's own code mapping.
 .control
 set num_threads=1
 set wr_singlescale
@@ -57,7 +56,7 @@ foreach code -15 0 15
   alter vt2 dc = $&b2
   alter vt1 dc = $&b1
   alter vt0 dc = $&b0
-  tran 5p 75n 0 100p
+  tran 5p 75n 0 50p
   let vin = v(srcp) - v(cm)
   wrdata slicer_trim_code{$code}.txt v(clk) vin v(q) v(vdd) v(t4) v(t3) v(t2) v(t1) v(t0)
   destroy all
