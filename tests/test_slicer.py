@@ -175,3 +175,24 @@ def test_post_script_fails_on_truncated_run(tmp_path):
     run = run_post(tmp_path)
     assert run.returncode != 0
     assert "truncated" in run.stderr
+
+
+# ============================================================================
+# The deck on a stand-in slicer
+# ============================================================================
+
+@pytest.mark.parametrize("delay_ps", [300, 600])
+def test_deck_measures_a_known_clock_to_output(tmp_path, delay_ps):
+    from deck_stand_in import run_with_cells
+
+    cells = (ROOT / "tests" / "cases" / "slicer_delayed.sp").read_text()
+    done = run_with_cells(tmp_path, ROOT / "benches" / "slicer_resolve.sp",
+                          cells.replace("td=300p", f"td={delay_ps}p"))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "slicer_post.py")],
+                          capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert post.returncode == 0, post.stderr
+    figures = dict(line.split(" = ") for line in post.stdout.splitlines())
+    for name in ("clk_to_q_rise_ps", "clk_to_q_fall_ps", "clk_to_q_ps"):
+        assert float(figures[name]) == pytest.approx(delay_ps, abs=5), name
