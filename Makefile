@@ -84,8 +84,8 @@ model-parameters: layout
 # ---- receiver AMI library: header and .ami from the model parameters and the logic's
 # training on them, then g++ beside the .ibs and its load check ----
 ami:
-	$(PYTHON) -m ami.generate
-	$(PYTHON) -m model.ami
+	$(PYTHON) -m ibis.ami_generate
+	$(PYTHON) -m ibis.ami
 
 # ---- logic: closed-loop bench on the model, training trace ----
 logic:

@@ -27,7 +27,7 @@ rckb  ckbsrc ckb 100
 * Each copy sees the slicers settle tcq after their strobe edges, at the two
 * ends of the slicer's 100 to 250 ps range. de carries samples 0, 2, 4 and do
 * samples 1, 3, 5 of PRBS7 (x^7 + x^6 + 1, seed 0x7F); the PWL points below are
-* written by dqlane.prbs.prbs7(152), one bit a strobe cycle from tstart.
+* written by spicebench.prbs.prbs7(152), one bit a strobe cycle from tstart.
 .subckt slicers_and_deser ck ckb rstb vdd tcq=100p
 vde  desrc 0 pwl(
 + 0.000n 0 3.730n 0 3.770n {vdd} 4.980n {vdd} 5.020n 0 7.480n 0 7.520n {vdd}

@@ -12,8 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane import capture, ngspice  # noqa: E402
-from dqlane.corner import Corner, CornerError  # noqa: E402
+from spicebench import capture, ngspice  # noqa: E402
+from spicebench.corner import Corner, CornerError  # noqa: E402
 
 CELLS = ["rx_slicer", "dff"]
 NEAREST = {"ss": "slow", "ff": "fast"}          # any other process takes the typical input

@@ -14,8 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane import ngspice  # noqa: E402
-from dqlane.corner import Corner, CornerError, locked_corners  # noqa: E402
+from spicebench import ngspice  # noqa: E402
+from spicebench.corner import Corner, CornerError, locked_corners  # noqa: E402
 from ibis import ibs, tables  # noqa: E402
 from ibis.tables import TableError  # noqa: E402
 from model import bench as model_bench  # noqa: E402
@@ -124,7 +124,7 @@ def edges(corner, codes, fixture):
 def load_check(corner):
     """Problems from loading the committed .ibs, the .ami and a fresh library build."""
     try:
-        from model import ami
+        from ibis import ami
     except ImportError as error:
         raise BenchError(f"the receiver library's build and load check cannot run: {error}") from None
     folder = corner.folder / "load"

@@ -14,8 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane import capture, devices, dram, measure, ngspice, prbs, waves  # noqa: E402
-from model import ami  # noqa: E402
+from spicebench import capture, devices, dram, measure, ngspice, prbs, waves  # noqa: E402
+from ibis import ami  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model import compare  # noqa: E402
 from model.decks import BenchError as ModelBenchError, Corner  # noqa: E402

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane import ngspice  # noqa: E402
+from spicebench import ngspice  # noqa: E402
 from model.bench import run  # noqa: E402
 from model.decks import BenchError, Corner  # noqa: E402
 

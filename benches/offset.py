@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane import ngspice, trim                                   # noqa: E402
-from dqlane.corner import Corner, CornerError                      # noqa: E402
+from spicebench import ngspice, trim                                   # noqa: E402
+from spicebench.corner import Corner, CornerError                      # noqa: E402
 
 CELLS = ["odt_unit", "rx_bias", "vref_ladder", "rx_preamp", "rx_slicer"]
 

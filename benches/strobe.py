@@ -14,8 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane.corner import Corner  # noqa: E402
-from dqlane import ngspice, strobe, waves  # noqa: E402
+from spicebench.corner import Corner  # noqa: E402
+from spicebench import ngspice, strobe, waves  # noqa: E402
 
 CELLS = ["rx_bias", "rx_preamp", "dqs_conv", "dqs_gate", "dqs_dly_stage"]
 

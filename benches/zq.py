@@ -14,8 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane.corner import Corner  # noqa: E402
-from dqlane import ngspice, waves, zq  # noqa: E402
+from spicebench.corner import Corner  # noqa: E402
+from spicebench import ngspice, waves, zq  # noqa: E402
 from model import blocks, parameters  # noqa: E402
 from model.decks import BenchError as ModelError  # noqa: E402
 

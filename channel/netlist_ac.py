@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from channel import build_channel
-from dqlane import ngspice
+from spicebench import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "channel_ac"

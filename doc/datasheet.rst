@@ -251,7 +251,7 @@ the ``.ami`` and the library in pyibis-ami (rows ``ibis_load_errors`` and ``ibis
 ``ibis/abbot_pod_rx.ami`` and the library ``abbot_pod_rx_x86_64.so`` model the receiver from the
 pad to the slicer input with the lane model's preamp: its DC transfer followed by two equal poles
 that give the measured bandwidth, one set for each corner (``Preamp_Corner``). The library is
-built from ``ami/abbot_pod_rx.cpp`` and the generated ``ami/abbot_pod_rx_corners.h`` with
+built from ``ibis/abbot_pod_rx.cpp`` and the generated ``ibis/abbot_pod_rx_corners.h`` with
 ``g++ -O2 -fPIC -shared`` (``make ami``). The lane bench passes the read burst's own pattern
 through the library and compares its eye with the transistor eye (rows ``ami_height`` and
 ``ami_width`` of Table 4.1). Only pyibis-ami has loaded the model.

@@ -55,7 +55,7 @@ the previous read's postamble leaves it (failure 4.10). The four clock phases of
 deck and the bench DRAM's pull-down controls are behavioural sources with the trapezoids of
 pulse and PWL sources, because the breakpoints of those sources gave a quarter of the bursts'
 time points (failure 4.12). Where a corner has no mismatch, the extracted slicer's parallel
-fingers are simulated as one instance each (``dqlane/fingers.py``, failure 4.13).
+fingers are simulated as one instance each (``spicebench/fingers.py``, failure 4.13).
 
 The design bench ``gate_timing`` (``benches/gate.toml``, outside CI) runs sixteen copies of the cell,
 one at each gate code, from the word clock of ``ser8`` and a transistor launch flop on it. Its
@@ -139,9 +139,9 @@ one word and the first 8 - slip of the next, so bit 0 is sample 8 - slip (``read
 The bench also prints the slip at which the received bits match best over 0 to 8
 (``read_best_slip_bits``), and the row ``read_slip_agrees`` holds the two equal. The row ``read_words`` holds the words per burst at exactly 19, and
 ``read_false_edges`` counts the edges at the deserialiser's clock outside the burst's run of 152
-(``dqlane.measure.strobe_burst_edges``). The write and read bursts run side by side. The read
+(``spicebench.measure.strobe_burst_edges``). The write and read bursts run side by side. The read
 burst evaluates 1,882 device instances at every Newton iteration (``lane.read_devices_total``,
-counted by block from ngspice's expanded listing in ``dqlane/devices.py``), 502 of them the
+counted by block from ngspice's expanded listing in ``spicebench/devices.py``), 502 of them the
 deserialiser, 146 the two extracted slicers and 335 the Vref ladder, and takes about three
 fifths of the lane's CPU time. The
 write deck holds 547. The bench prints its CPU by part (``lane.cpu_block_runs_s``,
@@ -162,7 +162,7 @@ less the flop's setup time at the corner, and the row ``even_capture_margin`` ho
 them at 100 ps or more. The burst runs at the trained codes, so its even bits are those of the
 trained eye. The setup time comes from a 20-flop deck in the lane bench, with data 300 ps to
 -20 ps ahead of the clock in 10 ps steps, as the shortest setup whose clock-to-q in both senses
-stays within 10% of that at 300 ps (``dqlane.capture``, tests in ``tests/test_capture.py``). The
+stays within 10% of that at 300 ps (``spicebench.capture``, tests in ``tests/test_capture.py``). The
 lane also prints the smallest distance of the even slicer's input from its threshold at the
 trained trim code (threshold from the model's slicer table), over the burst's even samples.
 
@@ -377,7 +377,7 @@ by counting edges. A second run takes the whole path from the DQS pads (24 ohm s
 edges, 200 fF pads) at codes 0 and 63. It gives s0, the strobe-only delay from the preamp output to
 the slicer clock at code 0, and the duty-cycle error at the slicers, which is the time from the
 even slicer's clock edge to the odd slicer's less the strobe's high time at the preamp output. The
-arithmetic is in ``dqlane/strobe.py``, with its tests in ``tests/test_strobe.py``.
+arithmetic is in ``spicebench/strobe.py``, with its tests in ``tests/test_strobe.py``.
 
 Table 3.1. Strobe delay line (bench ``strobe`` on this tree, after the preamp change of section 4.1,
 transistors, schematic, all 64 codes)
@@ -1562,7 +1562,7 @@ bisection.
 9.2 Procedure
 ~~~~~~~~~~~~~
 
-The search code is ``dqlane/trim.py``, with its known-answer tests in ``tests/test_trim.py``. It
+The search code is ``spicebench/trim.py``, with its known-answer tests in ``tests/test_trim.py``. It
 follows steps 6 to 8 of the training in section 5.2:
 
 1. Vref is searched with both trims at 0, from code 32, for the failing codes either side of
@@ -1763,7 +1763,7 @@ capacitance-only extraction. Its one row times the extracted slicer in the deck
 10 fF on each side at a 0.9 V common mode, the clock runs at 800 MHz through 100 ohm, the trim is
 0 and each output carries 5 fF. ``benches/slicer_post.py`` takes the time from each rising clock
 edge after the first to the crossing of mid-rail by ``q`` in the direction of the input's sign, and
-prints the largest of six (``dqlane/slicer.py``, tested in ``tests/test_slicer.py``). The limit of
+prints the largest of six (``spicebench/slicer.py``, tested in ``tests/test_slicer.py``). The limit of
 625 ps is the time after the slicer's clock at which ``rx_deser`` takes the even sample. Table 10.2
 gives the figures of ``signoff run signoff/slicer.toml``.
 
@@ -2333,9 +2333,9 @@ decks at once. It takes these steps:
    is the largest distance between the end of a falling waveform and the low level that the
    write model's I-V tables give into the same fixture.
 5. At typical the bench copies the file and ``ibis/abbot_pod_rx.ami`` into its run folder, builds
-   the receiver library there with ``model.ami.build`` and prints ``load_errors``, the count of
+   the receiver library there with ``ibis.ami.build`` and prints ``load_errors``, the count of
    errors and warnings that pyibis-ami 10.0.0 (pinned in ``requirements.txt``) logs when it loads
-   the .ibs, together with those of ``model.ami.load_errors`` for the .ami and its library.
+   the .ibs, together with those of ``ibis.ami.load_errors`` for the .ami and its library.
 
 ``make ibis`` runs the bench at the three corners and writes the file with ``ibis/generate.py``, which
 reads it back and compares every column before it finishes. The extraction and comparison are in
@@ -2445,10 +2445,10 @@ Table 13.1. Files of the AMI receiver model
      - Contents
    * - ``ibis/abbot_pod_rx.ami``
      - reserved parameters and the corner selection
-   * - ``ami/abbot_pod_rx.cpp``
+   * - ``ibis/abbot_pod_rx.cpp``
      - ``AMI_Init``, ``AMI_GetWave`` and ``AMI_Close``
-   * - ``ami/abbot_pod_rx_corners.h``
-     - preamp tables of the three corners, generated by ``ami/generate.py``
+   * - ``ibis/abbot_pod_rx_corners.h``
+     - preamp tables of the three corners, generated by ``ibis/ami_generate.py``
    * - ``model/ami.py``
      - build with g++, load check in pyibis-ami, eye through the library
    * - ``tests/test_ami.py``
@@ -2538,18 +2538,18 @@ Table 13.3. Preamp of the AMI library (from the bench ``model`` parameter files,
 13.2 Generation and build
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make ami`` runs ``ami/generate.py``, which writes ``ami/abbot_pod_rx_corners.h`` from the three
+``make ami`` runs ``ibis/ami_generate.py``, which writes ``ibis/abbot_pod_rx_corners.h`` from the three
 parameter files, then compiles ``build/abbot_pod_rx_x86_64.so`` with ``g++ -O2 -fPIC -shared -std=c++17``
 and runs the load check. The header is committed with its generator, and a test fails when it no
 longer matches the parameter files, so ``make ami`` must follow ``make model-parameters``. The lane
-bench compiles the library again in its run folder (``ami/abbot_pod_rx_x86_64.so``).
+bench compiles the library again in its run folder (``ibis/abbot_pod_rx_x86_64.so``).
 
-The load check (``model.ami.load_errors``) parses the ``.ami`` file with pyibis-ami 10.0.0, checks
+The load check (``ibis.ami.load_errors``) parses the ``.ami`` file with pyibis-ami 10.0.0, checks
 the root name, the two reserved Booleans and the corner selection, and loads the library with
 ``AMIModel`` at each corner. ``AMI_Init`` must return the closed form of that corner's gain and
 poles on a unit impulse and a known aggressor column within 1e-6 of the peak, and ``AMI_GetWave``
 must return the DC transfer on seven flat levels within 1 uV. pyibis-ami's ``AMIModel`` drops the
-return value of ``AMI_Init``, so ``model.ami`` reads the library's message instead (failure 14.2).
+return value of ``AMI_Init``, so ``ibis.ami`` reads the library's message instead (failure 14.2).
 
 13.3 Eye through the library
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2565,7 +2565,7 @@ the model's eye (section 1, step 8):
 2. The three impulse responses go to ``AMI_Init`` through pyibis-ami at the corner.
 3. The pad less Vref is formed from the three patterns and the impulse responses, as a simulator
    forms the input of ``AMI_GetWave``, and passes through ``AMI_GetWave``.
-4. The eye height and width are measured with ``dqlane.measure``, as ``model.compare.model_eye``
+4. The eye height and width are measured with ``spicebench.measure``, as ``model.compare.model_eye``
    measures the model's, and compared with the transistor eye at the slicer input.
 
 The superposed pulses leave out the dependence of the DRAM's pull-down current on the line
@@ -2613,7 +2613,7 @@ schematic slicers, 144-bit read burst)
 The typical column comes from one lane run on this branch (``signoff sim signoff/dqbyte.toml lane
 --corner typical``, 0 errors in 144 read bits, 1,571 CPU seconds with other simulations on the
 machine), which printed 690.147 mV, 0.74585 UI, 11.474% and 4.90066%. The slow and fast columns
-were computed with ``model.ami.comparison``, without ngspice, from the saved lane folders of the CI
+were computed with ``ibis.ami.comparison``, without ngspice, from the saved lane folders of the CI
 run of commit 4d0a601 (bench ``lane``, transistors, schematic slicers): their parameter files,
 trained codes and transistor eyes. The same computation on that run's typical folder gives the
 lane run's figures to the digits printed, because the lane at typical reproduced that run's
@@ -2621,7 +2621,7 @@ transistor eye exactly. The lane was not run at slow or fast on this branch.
 
 The impulse of ``AMI_Init`` alone, superposed on the same bits with the small-signal gain, gives
 720, 748 and 791 mV and 0.726, 0.742 and 0.751 UI at slow, typical and fast (the same saved
-folders). Only ``model.ami`` has loaded the model. No commercial AMI simulator has been run with it.
+folders). Only ``ibis.ami`` has loaded the model. No commercial AMI simulator has been run with it.
 
 14 CI run and its cost
 ----------------------

@@ -278,7 +278,7 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    where a corner has no mismatch, the benches simulate a copy of the cells in which the
    fingers that share all four nets, the model and every parameter but the junction areas and
    perimeters are one instance with ``m``, taking their mean junction figures
-   (``dqlane/fingers.py``): 73 devices a slicer. Mismatch samples keep every finger, because
+   (``spicebench/fingers.py``): 73 devices a slicer. Mismatch samples keep every finger, because
    each draws its own mismatch. The merged netlist gives the same operating point to every
    printed digit, and ``tests/test_fingers.py`` holds the currents of a merged pair against the
    fingers to 1e-6 with the kit's models. The threshold deck alone took 28.5 CPU seconds in
@@ -1131,7 +1131,7 @@ The shortest design bench of each block was run once at the crossed corners of
    and 60 to 64 mV RMS in (2). Kept: the impulse is the derivative of the step that the model's
    own single-zero pulse sums to, which is the pulse that the statistical eye of the design description's section 6.2
    superposes. It gives errors of 11.5, 4.7 and 10.2% in height and 4.9, 5.5 and 3.8% in width,
-   inside the limit of 20%, and the difference from the model's eye remains. Runs: ``model.ami``
+   inside the limit of 20%, and the difference from the model's eye remains. Runs: ``ibis.ami``
    replays on the parameters, codes and bits of the saved lane folders of the CI run of 4d0a601
    (bench ``lane``, all three corners, schematic), without ngspice.
 
@@ -1140,7 +1140,7 @@ The shortest design bench of each block was run once at the crossed corners of
    library lacks (``Preamp_Corner`` set to ``nokit``), and handed back the channel's impulse
    unchanged, which reads as a receiver of unity gain. Cause: it discards AMI_Init's return
    value. Fix: the library's message starts with ``abbot_pod_rx error:`` whenever AMI_Init
-   returns 0, ``model.ami`` raises on that message, and ``load_errors`` also compares the
+   returns 0, ``ibis.ami`` raises on that message, and ``load_errors`` also compares the
    returned impulse with the closed form at every corner. Run: ``tests/test_ami.py``
    (``test_init_fails_on_a_corner_the_library_lacks``).
 
@@ -1175,7 +1175,7 @@ The shortest design bench of each block was run once at the crossed corners of
    at typical), while the model's eye solves the DRAM driver against the line (519 to 1,259 mV),
    so the AMI figure carried the channel's superposition error (failure 14.1), and the test fed
    both sides the same superposed pad. Fix: the lane and the tests drive AMI_GetWave with
-   ``model.ami.model_pad``, the same sums as ``LaneModel.slicer_wave`` before its preamp; the GetWave
+   ``ibis.ami.model_pad``, the same sums as ``LaneModel.slicer_wave`` before its preamp; the GetWave
    eye then equals the model eye to the digits printed (761.27 mV and 0.7517 UI at typical), so
    the row holds the receiver alone. The superposed pad stays where it belongs, in the Init
    eye, which is what a statistical simulation sees. Runs: same script and

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dqlane import measure, ngspice, waves
+from spicebench import measure, ngspice, waves
 from model.decks import BenchError, bits_of, code_sources, plain_deck, pwl, slicer_code_nodes
 
 UI = 625e-12

@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from dqlane import corner
+from spicebench import corner
 
 ROOT = Path(__file__).resolve().parent.parent
 

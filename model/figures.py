@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dqlane import measure, prbs
+from spicebench import measure, prbs
 from model import stateye, waveform
 
 BURST_BITS = 144

@@ -14,9 +14,10 @@ import pytest
 
 from scipy.signal import fftconvolve
 
-from model import ami, compare, figures, waveform
+from ibis import ami
+from model import compare, figures, waveform
 from model.lane import LaneModel
-from dqlane import measure, prbs
+from spicebench import measure, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -51,12 +52,12 @@ def delta(rows, columns=1):
 # ============================================================================
 
 def test_generated_tables_match_the_committed_parameter_files():
-    from ami import generate
-    assert (ROOT / "ami" / "abbot_pod_rx_corners.h").read_text() == generate.header_text()
+    from ibis import ami_generate as generate
+    assert (ROOT / "ibis" / "abbot_pod_rx_corners.h").read_text() == generate.header_text()
 
 
 def test_generated_ami_file_matches_its_trained_codes():
-    from ami import generate
+    from ibis import ami_generate as generate
     committed = ami.AMI_FILE.read_text()
     codes = generate.committed_vref_codes(committed)
     assert committed == generate.ami_text(codes)
@@ -340,10 +341,10 @@ def test_a_missing_or_garbled_library_fails(tmp_path):
 def test_a_library_with_the_gain_applied_twice_fails(tmp_path):
     # deliberate test bug, applied to a copy of the source
     copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "ami", copy / "ami")
+    shutil.copytree(ROOT / "ibis", copy / "ibis", ignore=shutil.ignore_patterns("*.so", "__pycache__"))
     subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i",
                     str(CASES / "ami_init_gain_doubled.patch")], check=True)
-    library = ami.build(tmp_path / "build", source=copy / "ami" / "abbot_pod_rx.cpp")
+    library = ami.build(tmp_path / "build", source=copy / "ibis" / "abbot_pod_rx.cpp")
     errors = ami.load_errors(ami.AMI_FILE, library)
     assert len(errors) == 6 and all("AMI_Init column" in error for error in errors)
 
@@ -351,10 +352,10 @@ def test_a_library_with_the_gain_applied_twice_fails(tmp_path):
 def test_a_library_without_the_reference_fails(tmp_path):
     # deliberate test bug, applied to a copy of the source
     copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "ami", copy / "ami")
+    shutil.copytree(ROOT / "ibis", copy / "ibis", ignore=shutil.ignore_patterns("*.so", "__pycache__"))
     subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i",
                     str(CASES / "ami_getwave_no_reference.patch")], check=True)
-    library = ami.build(tmp_path / "build", source=copy / "ami" / "abbot_pod_rx.cpp")
+    library = ami.build(tmp_path / "build", source=copy / "ibis" / "abbot_pod_rx.cpp")
     errors = ami.load_errors(ami.AMI_FILE, library)
     assert len(errors) == 3 and all("AMI_GetWave is off" in error for error in errors)
 

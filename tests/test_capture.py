@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from dqlane import capture
+from spicebench import capture
 
 VDD = 1.2
 STEP = 1e-12

@@ -4,7 +4,7 @@
 
 import pytest
 
-from dqlane.corner import Corner, CornerError
+from spicebench.corner import Corner, CornerError
 
 
 def environment(tmp_path):

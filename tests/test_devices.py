@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane import devices  # noqa: E402
+from spicebench import devices  # noqa: E402
 
 CASE = ROOT / "tests/cases/devices_known.sp"
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from dqlane import dram
+from spicebench import dram
 
 UI = 625e-12
 

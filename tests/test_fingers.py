@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from dqlane import fingers
-from dqlane.corner import mismatch_header
+from spicebench import fingers
+from spicebench.corner import mismatch_header
 
 CASES = Path(__file__).resolve().parent / "cases"
 KNOWN = (CASES / "fingers_known.sp").read_text()

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dqlane import ngspice
+from spicebench import ngspice
 from ibis import ibs, tables
 from ibis.tables import TableError
 

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from dqlane import measure
-from dqlane.prbs import prbs7
+from spicebench import measure
+from spicebench.prbs import prbs7
 
 UI = 625e-12
 STEP = 1e-12

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dqlane.prbs import prbs7
+from spicebench.prbs import prbs7
 from model import figures
 from model.lane import LaneModel
 

@@ -11,7 +11,7 @@ import pytest
 sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 
 import offset  # noqa: E402
-from dqlane import ngspice  # noqa: E402
+from spicebench import ngspice  # noqa: E402
 
 VDD = 1.2
 
@@ -156,7 +156,7 @@ def test_near_level_known_answers():
 
 
 def test_near_level_bad_code_fails():
-    from dqlane import trim
+    from spicebench import trim
     with pytest.raises(trim.TrimError):
         offset.near_level(64)
 

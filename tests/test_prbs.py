@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from dqlane.prbs import prbs7
+from spicebench.prbs import prbs7
 
 
 def test_first_bits_from_all_ones():

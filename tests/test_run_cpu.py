@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane import ngspice  # noqa: E402
+from spicebench import ngspice  # noqa: E402
 
 BURN = "import time\nwhile time.process_time() < {seconds}:\n    pass\n"
 

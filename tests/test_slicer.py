@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dqlane import slicer
+from spicebench import slicer
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dqlane import slicer, trim
+from spicebench import slicer, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqlane import ngspice  # noqa: E402
+from spicebench import ngspice  # noqa: E402
 
 CASE = (ROOT / "tests" / "cases" / "rusage_burst.log").read_text()
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dqlane import strobe
+from spicebench import strobe
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 625e-12

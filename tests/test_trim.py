@@ -7,7 +7,7 @@ import random
 
 import pytest
 
-from dqlane import trim
+from spicebench import trim
 from model.decks import slicer_code_nodes
 
 HIGH_MV, LOW_MV = 415.0, 105.0

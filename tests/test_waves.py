@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dqlane.waves import WaveformError, read_wrdata
+from spicebench.waves import WaveformError, read_wrdata
 
 CASE = Path(__file__).parent / "cases" / "wrdata_pad.txt"
 NAMES = ["v(dq_pad)", "v(vref)", "i(vref)"]

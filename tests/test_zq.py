@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dqlane import zq
+from spicebench import zq
 
 VDD = 1.2
 

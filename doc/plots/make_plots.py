@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from dqlane import measure, prbs, waves  # noqa: E402
+from spicebench import measure, prbs, waves  # noqa: E402
 
 UI = 625e-12
 RUN = ROOT / "build/signoff/dqbyte.sim.lane/spec/lane/typical"

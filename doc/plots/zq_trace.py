@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from dqlane import waves  # noqa: E402
+from spicebench import waves  # noqa: E402
 
 RUN = ROOT / "build/signoff/dqbyte.sim.zq/spec/zq/typical"
 

@@ -17,13 +17,13 @@ from pyibisami.ami.model import AMIModel, AMIModelInitializer
 from pyibisami.ami.parser import parse_ami_file_contents
 from scipy.signal import fftconvolve
 
-from dqlane import measure, prbs
+from spicebench import measure, prbs
 from model import figures
 from model.compare import error_pct
 from model.lane import LaneModel
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "ami" / "abbot_pod_rx.cpp"
+SOURCE = ROOT / "ibis" / "abbot_pod_rx.cpp"
 IBIS_FOLDER = ROOT / "ibis"
 AMI_FILE = IBIS_FOLDER / "abbot_pod_rx.ami"
 PARAMETERS = ROOT / "model" / "parameters"

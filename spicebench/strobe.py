@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dqlane import measure
+from spicebench import measure
 
 CODES = 64
 

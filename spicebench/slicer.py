@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dqlane import measure, trim
+from spicebench import measure, trim
 
 # Smallest input at a clock edge that counts as a decision to make.
 LEAST_INPUT_V = 1e-4

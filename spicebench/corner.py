@@ -7,7 +7,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from dqlane import fingers
+from spicebench import fingers
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/dqbyte.limits.toml"

@@ -155,7 +155,7 @@ double pole_alpha(const PreampCorner &corner, double sample_interval)
 // Signal level of the channel
 // ============================================================================
 
-// PRBS7 (x^7 + x^6 + 1) from seed 0x7f, the feedback bit out, as dqlane.prbs
+// PRBS7 (x^7 + x^6 + 1) from seed 0x7f, the feedback bit out, as spicebench.prbs
 std::vector<int> prbs7()
 {
     std::vector<int> bits(PATTERN_BITS);

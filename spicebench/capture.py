@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dqlane import measure, ngspice, waves
+from spicebench import measure, ngspice, waves
 
 PUSH_OUT = 0.10
 

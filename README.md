@@ -124,12 +124,11 @@ The folders hold the following.
 | `model/` | the lane model: block runs, statistical eye, the model that the logic trains on, parameter files |
 | `benches/` | the benches of `signoff/dqbyte.toml` with their decks (lane, model, logic, zq, strobe, offset, Vref, IBIS, flow and others), and design benches of each block (`benches/*.toml`) |
 | `channel/` | the scikit-rf channel model, the generated `channel.sp` and its ngspice `.ac` check (`netlist_ac.py`) |
-| `dqlane/` | measurements: waveform reader, PRBS, eye, bit comparison, energy, DRAM capture, the Vref and trim search |
+| `spicebench/` | the Python side of the ngspice benches: corner headers, the ngspice runner and waveform reader, PRBS, eye, bit comparison, energy, DRAM capture, the Vref and trim search |
 | `tests/` | pytest tests and the RTL unit test; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`dqbyte.toml`, the drawn slicer's `slicer.toml`), the locked limits and the pending list |
 | `flow/` | the OpenROAD flow's configuration, constraints and run script for the logic |
-| `ibis/` | the IBIS file, its generator, and the AMI receiver's `.ami` file |
-| `ami/` | the AMI receiver library in C++ and its generated coefficient header |
+| `ibis/` | the IBIS-AMI view: the `.ibs` and `.ami` files, their generators, the receiver library in C++ with its generated coefficient header, and its build and load check (`ami.py`) |
 | `doc/` | the datasheet, the design description, the design review table, the design failures, the plots and the generators of the results tables |
 
 ## 5 What is open
