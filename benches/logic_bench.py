@@ -2,14 +2,18 @@
 # logic_bench.py : bench DRAM, lane model and APB around phy_byte
 # ----------------------------------------------------------------------------
 
+import hashlib
 import json
+import logging
 import os
 import random
+from collections import OrderedDict
 from pathlib import Path
 
 import numpy as np
 import cocotb
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotbext.apb import ApbBus, ApbHost
 
 from model.lane import LaneModel
 
@@ -43,6 +47,22 @@ AT = {1: "zq", 2: "write", 3: "gate", 4: "strobe", 5: "vref", 6: "trim", 7: "wak
 CAUSE = {1: "time-out", 2: "none found", 3: "range", 4: "no switch", 5: "gate check",
          6: "strobe check"}
 
+
+
+def apb_host(dut):
+    """APB host on the byte's port, quiet, with no wait state allowed and PSLVERR checked."""
+    host = ApbHost(ApbBus.from_entity(dut), dut.clk, timeout_max=1, seednum=1)
+    host.log.setLevel(logging.WARNING)
+    host.return_int = True
+    return host
+
+
+def enable_cycles(opened_ps, closed_ps):
+    """Length of an enable in word clocks; one that is not whole keeps its fraction."""
+    if not closed_ps > opened_ps:
+        raise ValueError(f"enable closed at {closed_ps} ps, not after its opening at {opened_ps} ps")
+    cycles = (closed_ps - opened_ps) / (1000 * WORD_NS)
+    return round(cycles) if abs(cycles - round(cycles)) < 1e-9 else round(cycles, 3)
 
 
 def signed5(value):
@@ -85,6 +105,58 @@ class Ledger:
 
 
 # ============================================================================
+# Lane model shared by the cases
+# ============================================================================
+
+WAVES_KEPT = 768
+CURRENTS = OrderedDict()
+RESPONSES = OrderedDict()
+STROBE_DELAYS = OrderedDict()
+
+
+def kept(store, key, solve):
+    """One entry of a store of the most recently used WAVES_KEPT results."""
+    if key not in store:
+        store[key] = solve()
+        if len(store) > WAVES_KEPT:
+            store.popitem(last=False)
+    store.move_to_end(key)
+    return store[key]
+
+
+class Lane(LaneModel):
+    """The lane model, with its DRAM currents and line responses kept across cases.
+
+    Each case and each change of case builds a new model, and the model's own
+    caches are too small for the four training patterns, so it would solve the
+    DRAM's driver current again for most reads (a quarter of a second each).
+    Both stores are keyed by the parameter set, pattern and skew, which is all
+    that the current and the line's response depend on. The responses are
+    kept too because a Vref step changes only the preamp's input, not the pad.
+    """
+
+    def __init__(self, parameters, case=None):
+        text = json.dumps(parameters, sort_keys=True).encode()
+        self._set = hashlib.blake2b(text, digest_size=16).digest()
+        super().__init__(parameters, case)
+
+    def _strobe_preamp_delays(self):
+        delays = kept(STROBE_DELAYS, self._set, super()._strobe_preamp_delays)
+        return dict(delays)
+
+    def _current(self, bits, grid, line="dq", skew_ps=0.0):
+        key = (self._set, line, np.asarray(bits, dtype=np.uint8).tobytes(),
+               round(float(skew_ps), 3), float(grid[0]), float(grid[-1]), grid.size)
+        return kept(CURRENTS, key, lambda: super(Lane, self)._current(bits, grid, line, skew_ps))
+
+    # The caller adds the neighbours' responses into the one it gets, so
+    # every answer is a copy.
+    def _response(self, current, name):
+        key = (self._set, name, hashlib.blake2b(np.ascontiguousarray(current).tobytes()).digest())
+        return kept(RESPONSES, key, lambda: super(Lane, self)._response(current, name)).copy()
+
+
+# ============================================================================
 # Harness
 # ============================================================================
 
@@ -94,7 +166,7 @@ class Byte:
     def __init__(self, dut, parameters, case=None, seed=1):
         self.dut = dut
         self.parameters = parameters
-        self.lane = LaneModel(parameters, case)
+        self.lane = Lane(parameters, case)
         self.random = random.Random(seed)
         self.memory = {}
         self.reads = []
@@ -103,15 +175,15 @@ class Byte:
         self.sweep = {}
 
     def use_case(self, case):
-        self.lane = LaneModel(self.parameters, case)
+        self.lane = Lane(self.parameters, case)
 
     # ---- start and reset ----
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 0
-        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "user_write_valid",
-                     "user_write_data", "zq_pad_high", "zq_inner_high"):
+        for name in ("user_write_valid", "user_write_data", "zq_pad_high", "zq_inner_high"):
             getattr(dut, name).value = 0
+        self.apb = apb_host(dut)
         dut.wclk_delay_ps.value = self.random.randrange(0, 250)
         dut.wclk_run.value = 1
         await Timer(23, unit="ns")
@@ -126,26 +198,15 @@ class Byte:
 
     # ---- APB ----
     async def write(self, address, data):
-        dut = self.dut
-        await RisingEdge(dut.clk)
-        dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 1, 0
-        dut.paddr.value, dut.pwdata.value = address, data & 0xFFFFFFFF
-        await RisingEdge(dut.clk)
-        dut.penable.value = 1
-        await RisingEdge(dut.clk)
-        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+        await self.apb.write(address, data & 0xFFFFFFFF)
 
     async def read(self, address):
-        dut = self.dut
-        await RisingEdge(dut.clk)
-        dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 0, 0
-        dut.paddr.value = address
-        await RisingEdge(dut.clk)
-        dut.penable.value = 1
-        await ReadOnly()
-        value = int(dut.prdata.value)
-        await RisingEdge(dut.clk)
-        dut.psel.value, dut.penable.value = 0, 0
+        value = await self.apb.read(address)
+
+        # The host maps X and Z on PRDATA to 0, so the bench checks the bus
+        # itself, still in the access phase in which the host sampled it.
+        if not self.dut.prdata.value.is_resolvable:
+            raise RuntimeError(f"PRDATA unknown at 0x{address:02x}: {self.dut.prdata.value}")
         return value
 
     async def status(self):
@@ -306,11 +367,11 @@ class Byte:
         latency = READ_LATENCY_NS + TCK_NS * int(self.lane.case.get("dram_latency_ck", 0))
         start = latency + WORD_NS + round(self.random.uniform(0.0, WORD_NS), 3)
         burst, counts, edges = 0, 0, 0
+        values = np.packbits(words, axis=-1, bitorder="little")[..., 0]
         for pin in range(PINS):
             count = min(words.shape[1], MAX_WORDS)
             for index in range(count):
-                value = int(sum(int(words[pin, index, j]) << j for j in range(8)))
-                burst |= value << 8 * (pin * MAX_WORDS + index)
+                burst |= int(values[pin, index]) << 8 * (pin * MAX_WORDS + index)
             counts |= count << 5 * pin
             edges |= int(round(1000 * (start + PIN_SKEW_NS[pin]))) << 16 * pin
         dut.burst.value = burst
@@ -318,15 +379,15 @@ class Byte:
         dut.first_edge_ps.value = edges
         dut.play.value = 1 - int(dut.play.value)
 
+    # gate_en is launched on wclk, so each enable is timed from its edges
+    # instead of sampling it on every word clock
     async def _gate_enable(self):
-        run = 0
+        dut = self.dut
         while True:
-            await RisingEdge(self.dut.wclk)
-            if int(self.dut.gate_en.value):
-                run += 1
-            elif run:
-                self.gate_lengths.append(run)
-                run = 0
+            await RisingEdge(dut.gate_en)
+            opened = cocotb.utils.get_sim_time(unit="ps")
+            await FallingEdge(dut.gate_en)
+            self.gate_lengths.append(enable_cycles(opened, cocotb.utils.get_sim_time(unit="ps")))
 
     def gate_enable_lengths(self):
         """Word-clock cycles of each read gate enable since the last call."""

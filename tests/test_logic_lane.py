@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------------
+# test_logic_lane.py : logic bench's shared lane model and gate timer
+# ----------------------------------------------------------------------------
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# appended, so that the package model stays ahead of benches/model.py
+sys.path.append(str(ROOT / "benches"))
+
+import logic_bench  # noqa: E402
+from logic_bench import Lane, enable_cycles  # noqa: E402
+from model.lane import LaneModel  # noqa: E402
+
+BITS = 16
+
+
+def parameters(corner):
+    return json.loads((ROOT / "model/parameters" / f"{corner}.json").read_text())
+
+
+def codes(lane, vref=32, strobe=32):
+    return {"pd": 15, "odt": 15, "vref": [vref] * 8, "trim_even": [0] * 8, "trim_odd": [0] * 8,
+            "strobe": strobe, "gate": lane.gate_window()[0]}
+
+
+def bursts():
+    return [np.random.default_rng(seed).integers(0, 2, (8, BITS)).astype(np.uint8)
+            for seed in (1, 2)]
+
+
+# ============================================================================
+# Shared waveforms give the model's own reads
+# ============================================================================
+
+# Cases of the logic bench that move the pins, the slicers or the strobe.
+CASES = [None, {"pin_skew_ui": [0, 0, 3, 0, 0, 0, 0, 0]},
+         {"pin_narrow_ui": [0.0] * 5 + [0.3, 0.0, 0.0]},
+         {"slicer_offset_mv": {"even": [20, -20] * 4, "odd": [-20, 20] * 4}},
+         {"strobe_drift_ps": 300.0, "drift_start_ns": 0.0}]
+
+
+@pytest.fixture
+def empty_stores():
+    for store in (logic_bench.CURRENTS, logic_bench.RESPONSES, logic_bench.STROBE_DELAYS):
+        store.clear()
+    yield
+    for store in (logic_bench.CURRENTS, logic_bench.RESPONSES, logic_bench.STROBE_DELAYS):
+        store.clear()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shared_reads_equal_fresh_models(empty_stores, order):
+    values = parameters("typical")
+    patterns = bursts()
+    for case in CASES[::order]:
+        shared, fresh = Lane(values, case), LaneModel(values, case)
+        assert shared.strobe_amp_ps == fresh.strobe_amp_ps
+        for vref in (30, 34):
+            for bits in patterns:
+                mine = shared.read_burst(bits, codes(fresh, vref), time_ns=100.0)
+                theirs = fresh.read_burst(bits, codes(fresh, vref), time_ns=100.0)
+                assert mine.edges == theirs.edges
+                assert np.array_equal(mine.words, theirs.words), (case, vref)
+    assert logic_bench.CURRENTS and logic_bench.RESPONSES
+
+
+def test_stores_keep_parameter_sets_apart(empty_stores):
+    typical, slow = parameters("typical"), parameters("slow")
+    bits = bursts()[0]
+    Lane(typical).read_burst(bits, codes(LaneModel(typical)))
+    shared, fresh = Lane(slow), LaneModel(slow)
+    assert shared.strobe_amp_ps == fresh.strobe_amp_ps
+    mine = shared.slicer_wave(bits[0], [bits[1]], 32, 15, stop_ps=(BITS + 24) * 625.0)
+    theirs = fresh.slicer_wave(bits[0], [bits[1]], 32, 15, stop_ps=(BITS + 24) * 625.0)
+    assert np.array_equal(mine[1], theirs[1])
+
+
+def test_response_answers_are_copies(empty_stores):
+    lane = Lane(parameters("typical"))
+    current = np.linspace(0.0, 0.01, 400)
+    first = lane._response(current, "dq_pad")
+    first += 1e3
+    assert not np.array_equal(first, lane._response(current, "dq_pad"))
+
+
+# ============================================================================
+# Gate enable timer
+# ============================================================================
+
+def test_enable_cycles_known_lengths():
+    assert enable_cycles(1000, 96000) == 19
+    assert enable_cycles(2500, 17500) == 3
+    assert enable_cycles(0, 95000) != 38
+
+
+def test_enable_cycles_keeps_a_fraction():
+    assert enable_cycles(0, 93000) == pytest.approx(18.6)
+    assert enable_cycles(0, 93000) not in (18, 19)
+
+
+@pytest.mark.parametrize("opened, closed", [(5000, 5000), (96000, 1000), (None, 5000)])
+def test_enable_cycles_refuses_bad_edges(opened, closed):
+    with pytest.raises((ValueError, TypeError)):
+        enable_cycles(opened, closed)
