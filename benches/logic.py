@@ -77,9 +77,9 @@ def run_cases(folder, testcase=None, extra_env=None):
 # Reset test in Icarus
 # ============================================================================
 
-def run_reset_test(folder):
+def run_reset_test(folder, design=RTL):
     image = folder / "reset_tb"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *RTL,
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *design,
                             str(ROOT / "benches/logic_reset_tb.sv")],
                            capture_output=True, text=True)
     if build.returncode:

@@ -130,9 +130,9 @@ class Lane(LaneModel):
     Each case and each change of case builds a new model, and the model's own
     caches are too small for the four training patterns, so it would solve the
     DRAM's driver current again for most reads (a quarter of a second each).
-    Both stores are keyed by the parameter set, pattern and skew, which is all
-    that the current and the line's response depend on. The responses are
-    kept too because a Vref step changes only the preamp's input, not the pad.
+    The currents are keyed by the parameter set, pattern and skew, which is
+    all that they depend on. The line responses are kept too, because a Vref
+    step changes only the preamp's input and not the pad.
     """
 
     def __init__(self, parameters, case=None):
@@ -149,11 +149,14 @@ class Lane(LaneModel):
                round(float(skew_ps), 3), float(grid[0]), float(grid[-1]), grid.size)
         return kept(CURRENTS, key, lambda: super(Lane, self)._current(bits, grid, line, skew_ps))
 
+    # A response is keyed by its current's identity, and its entry holds that
+    # current, so no other array can take the identity while the entry lives.
     # The caller adds the neighbours' responses into the one it gets, so
     # every answer is a copy.
     def _response(self, current, name):
-        key = (self._set, name, hashlib.blake2b(np.ascontiguousarray(current).tobytes()).digest())
-        return kept(RESPONSES, key, lambda: super(Lane, self)._response(current, name)).copy()
+        def solve():
+            return current, super(Lane, self)._response(current, name)
+        return kept(RESPONSES, (self._set, name, id(current)), solve)[1].copy()
 
 
 # ============================================================================

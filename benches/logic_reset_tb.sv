@@ -98,7 +98,10 @@ module logic_reset_tb;
     // Reset, then every output bit sampled
     // ========================================================================
 
+    // The bit loop is slow in Icarus, so it runs only on a sample that holds
+    // an unknown bit.
     task automatic sample_outputs();
+        if (!$isunknown(outputs)) return;
         for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++) begin
             if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) begin
                 unknown[bit_index] = 1'b1;

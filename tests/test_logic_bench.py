@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_logic_lane.py : logic bench's shared lane model and gate timer
+# test_logic_bench.py : logic bench's lane store, gate timer, reset test
 # ----------------------------------------------------------------------------
 
 import json
@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # appended, so that the package model stays ahead of benches/model.py
 sys.path.append(str(ROOT / "benches"))
 
+import logic  # noqa: E402
 import logic_bench  # noqa: E402
 from logic_bench import Lane, enable_cycles  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
@@ -109,3 +110,20 @@ def test_enable_cycles_keeps_a_fraction():
 def test_enable_cycles_refuses_bad_edges(opened, closed):
     with pytest.raises((ValueError, TypeError)):
         enable_cycles(opened, closed)
+
+
+# ============================================================================
+# Reset test
+# ============================================================================
+
+def test_reset_test_counts_each_unknown_bit(tmp_path):
+    unknown, checked, in_reset = logic.run_reset_test(
+        tmp_path, [str(ROOT / "tests/cases/phy_byte_unknown.sv")])
+    assert (unknown, checked) == (8, 405)
+    assert in_reset > 20
+
+
+def test_reset_test_of_the_logic(tmp_path):
+    unknown, checked, in_reset = logic.run_reset_test(tmp_path)
+    assert (unknown, checked) == (0, 405)
+    assert in_reset > 20
