@@ -60,7 +60,8 @@ def apb_host(dut):
 def enable_cycles(opened_ps, closed_ps):
     """Length of an enable in word clocks; one that is not whole keeps its fraction."""
     if not closed_ps > opened_ps:
-        raise ValueError(f"enable closed at {closed_ps} ps, not after its opening at {opened_ps} ps")
+        raise ValueError(f"enable closed at {closed_ps} ps, not after its opening at "
+                         f"{opened_ps} ps")
     cycles = (closed_ps - opened_ps) / (1000 * WORD_NS)
     return round(cycles) if abs(cycles - round(cycles)) < 1e-9 else round(cycles, 3)
 
