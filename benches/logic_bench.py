@@ -57,6 +57,17 @@ def apb_host(dut):
     return host
 
 
+async def apb_read(host, prdata, address):
+    """One APB read; unknown read data fails it."""
+    value = await host.read(address)
+
+    # The host maps X and Z on PRDATA to 0, so the bus itself is checked,
+    # still in the access phase in which the host sampled it.
+    if not prdata.value.is_resolvable:
+        raise RuntimeError(f"PRDATA unknown at 0x{address:02x}: {prdata.value}")
+    return value
+
+
 def enable_cycles(opened_ps, closed_ps):
     """Length of an enable in word clocks; one that is not whole keeps its fraction."""
     if not closed_ps > opened_ps:
@@ -130,7 +141,7 @@ class Lane(LaneModel):
 
     Each case and each change of case builds a new model, and the model's own
     caches are too small for the four training patterns, so it would solve the
-    DRAM's driver current again for most reads (a quarter of a second each).
+    DRAM's driver current again for most reads (0.15 CPU s each).
     The currents are keyed by the parameter set, pattern and skew, which is
     all that they depend on. The line responses are kept too, because a Vref
     step changes only the preamp's input and not the pad.
@@ -205,13 +216,7 @@ class Byte:
         await self.apb.write(address, data & 0xFFFFFFFF)
 
     async def read(self, address):
-        value = await self.apb.read(address)
-
-        # The host maps X and Z on PRDATA to 0, so the bench checks the bus
-        # itself, still in the access phase in which the host sampled it.
-        if not self.dut.prdata.value.is_resolvable:
-            raise RuntimeError(f"PRDATA unknown at 0x{address:02x}: {self.dut.prdata.value}")
-        return value
+        return await apb_read(self.apb, self.dut.prdata, address)
 
     async def status(self):
         value = await self.read(STATUS)

@@ -127,3 +127,29 @@ def test_reset_test_of_the_logic(tmp_path):
     unknown, checked, in_reset = logic.run_reset_test(tmp_path)
     assert (unknown, checked) == (0, 405)
     assert in_reset > 20
+
+
+# ============================================================================
+# APB host
+# ============================================================================
+
+def test_apb_host_on_a_stand_in(tmp_path):
+    from xml.etree import ElementTree
+    from cocotb_tools.runner import get_runner
+
+    for path in (str(ROOT / "tests/cases"), str(ROOT / "benches"), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    runner.build(sources=[str(ROOT / "tests/cases/apb_stand_in.sv")],
+                 hdl_toplevel="apb_stand_in", build_dir=tmp_path / "sim",
+                 build_args=["-g2012"], timescale=("1ns", "1ps"), log_file=tmp_path / "build.log")
+    report = runner.test(hdl_toplevel="apb_stand_in", test_module="apb_host_cases",
+                         build_dir=tmp_path / "sim", test_dir=tmp_path,
+                         log_file=tmp_path / "cases.log", seed=1)
+    cases = {case.get("name"): case for case in ElementTree.parse(report).getroot().iter("testcase")}
+    assert set(cases) == {"write_then_read", "error_response_fails", "wait_state_fails",
+                          "unknown_read_data_fails"}
+    failed = [name for name, case in cases.items()
+              if case.find("failure") is not None or case.find("error") is not None]
+    assert not failed, (tmp_path / "cases.log").read_text()[-3000:]
