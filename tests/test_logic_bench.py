@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_logic_bench.py : logic bench's lane store, gate timer, reset test
+# test_logic_bench.py : logic bench's lane store, APB host, gate timer, reset test
 # ----------------------------------------------------------------------------
 
 import json
@@ -67,7 +67,7 @@ def test_shared_reads_equal_fresh_models(empty_stores, order):
             for bits in patterns:
                 mine = shared.read_burst(bits, codes(fresh, vref), time_ns=100.0)
                 theirs = fresh.read_burst(bits, codes(fresh, vref), time_ns=100.0)
-                assert mine.edges == theirs.edges
+                assert mine.edges == theirs.edges and mine.words.size > 0
                 assert np.array_equal(mine.words, theirs.words), (case, vref)
     assert logic_bench.CURRENTS and logic_bench.RESPONSES
 
@@ -147,7 +147,8 @@ def test_apb_host_on_a_stand_in(tmp_path):
     report = runner.test(hdl_toplevel="apb_stand_in", test_module="apb_host_cases",
                          build_dir=tmp_path / "sim", test_dir=tmp_path,
                          log_file=tmp_path / "cases.log", seed=1)
-    cases = {case.get("name"): case for case in ElementTree.parse(report).getroot().iter("testcase")}
+    results = ElementTree.parse(report).getroot().iter("testcase")
+    cases = {case.get("name"): case for case in results}
     assert set(cases) == {"write_then_read", "error_response_fails", "wait_state_fails",
                           "unknown_read_data_fails"}
     failed = [name for name, case in cases.items()
