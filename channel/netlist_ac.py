@@ -55,15 +55,16 @@ class AcError(RuntimeError):
 # Deck
 # ============================================================================
 
-def observed_node(name):
-    _, _, _, observed = PATHS[name]
+def observed_node(name, paths=None):
+    _, _, _, observed = (paths or PATHS)[name]
     return f"{name}_{observed}"
 
 
-def deck_text(netlist="channel.sp", start=F_START, stop=F_STOP, points=POINTS):
+def deck_text(netlist="channel.sp", start=F_START, stop=F_STOP, points=POINTS, paths=None):
     """Every path in its own instance, 50 ohm at each port, 1 V ac behind the driven port."""
+    paths = paths or PATHS
     lines = ["channel netlist between 50 ohm ends", "", f".include {netlist}", ""]
-    for name, (subckt, ports, driven, _) in PATHS.items():
+    for name, (subckt, ports, driven, _) in paths.items():
         nodes = [f"{name}_{port}" for port in ports]
         lines.append(f"* {name}")
         lines.append(f"v{name} s_{name} 0 dc 0 ac 1")
@@ -73,8 +74,8 @@ def deck_text(netlist="channel.sp", start=F_START, stop=F_STOP, points=POINTS):
                 lines.append(f"r{name}_{port} {name}_{port} 0 {R_END:g}")
         lines.append(f"x{name} {' '.join(nodes)} {subckt}")
         lines.append("")
-    vectors = " ".join(f"v({observed_node(name)})" for name in PATHS)
-    lines += [f".ac lin {points} {start:g} {stop:g}",
+    vectors = " ".join(f"v({observed_node(name, paths)})" for name in paths)
+    lines += [f".ac lin {points} {start:.12g} {stop:.12g}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -90,8 +91,9 @@ def deck_text(netlist="channel.sp", start=F_START, stop=F_STOP, points=POINTS):
 # Run and read
 # ============================================================================
 
-def run(netlist, folder):
+def run(netlist, folder, paths=None, start=F_START, stop=F_STOP, points=POINTS):
     """Run the deck on a copy of the netlist; frequencies and S-parameters of every path."""
+    paths = paths or PATHS
     netlist = Path(netlist)
     if not netlist.is_file():
         raise AcError(f"netlist {netlist} is missing")
@@ -102,7 +104,7 @@ def run(netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(netlist, folder / "channel.sp")
     deck = folder / "channel_ac.sp"
-    deck.write_text(deck_text())
+    deck.write_text(deck_text(start=start, stop=stop, points=points, paths=paths))
     output = folder / OUTPUT
     output.unlink(missing_ok=True)
 
@@ -112,20 +114,20 @@ def run(netlist, folder):
         raise AcError(str(error)) from None
     except subprocess.TimeoutExpired:
         raise AcError(f"ngspice ran over {TIMEOUT_S} s") from None
-    return read_output(output.read_text(), list(PATHS))
+    return read_output(output.read_text(), list(paths), paths, min_points=min(points, 2))
 
 
-def read_output(text, names):
+def read_output(text, names, paths=None, min_points=2):
     """Parse wrdata text (frequency, then re and im of each node) into S-parameters.
 
     The source is 1 V behind 50 ohm into a 50 ohm end, so S = 2 V.
     """
     rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise AcError("the .ac output has fewer than two points")
+    if len(rows) < 1 + min_points:
+        raise AcError(f"the .ac output has fewer than {min_points} points")
 
     header = rows[0]
-    expected = ["frequency"] + [f"v({observed_node(name)})" for name in names for _ in range(2)]
+    expected = ["frequency"] + [f"v({observed_node(name, paths)})" for name in names for _ in range(2)]
     if header != expected:
         raise AcError(f"unexpected .ac header {' '.join(header)}")
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 import skrf
 
-from channel import build_channel, netlist_ac
+from channel import build_channel, netlist_ac, step_response
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "channel" / "channel.sp"
@@ -431,3 +431,80 @@ def test_netlist_follows_model_to_1g6(netlist_response):
         assert np.max(np.abs(db(spice[keep]) - db(reference))) <= 0.15
     fext = np.abs(db(transfers["n1_pads"][keep]) - db(model[:, build_channel.DRAM, build_channel.CTL_N1]))
     assert np.max(fext[freq[keep] >= 100e6]) <= 0.15
+
+
+# ============================================================================
+# Steps from DC, netlist against model
+# ============================================================================
+
+# The edge itself is held as the pulse is. Past the edge and two round trips
+# the step is set by the conductor loss below a few hundred MHz, where a ladder
+# with too much low-frequency inductance would show.
+STEP_EDGE_LIMIT = {"thru": 0.02, "dqs": 0.03, "near": 0.05, "fext_n1": 0.10, "fext_n2": 0.10}
+STEP_TAIL_LIMIT = 0.005
+
+
+def lowpass(tau):
+    _, f = step_response.grid()
+    return 2 / (1 + 2j * np.pi * f * tau)
+
+
+def test_step_of_lowpass_known_answer():
+    time, _ = step_response.grid()
+    wave = step_response.step_wave(lowpass(1e-9), time)
+    t, rising = step_response.rising_half(time, wave)
+    assert rising[-1] == pytest.approx(1.0, abs=1e-6)
+    # a ramp into a first-order lag lags the ideal step by half the ramp
+    at = step_response.START + step_response.EDGE / 2 + 1e-9
+    assert np.interp(at, t, rising) == pytest.approx(1 - np.exp(-1), abs=0.005)
+
+
+def test_step_comparison_known_answers():
+    time, _ = step_response.grid()
+    t, slow = step_response.rising_half(time, step_response.step_wave(lowpass(2e-9), time))
+    _, fast = step_response.rising_half(time, step_response.step_wave(lowpass(1e-9), time))
+
+    same = step_response.compare_steps(t, fast, fast)
+    assert same["max_error"] == 0 and same["tail_error"] == 0 and same["final_error"] == 0
+
+    half = step_response.compare_steps(t, fast, 0.5 * fast)
+    assert half["final_error"] == pytest.approx(-0.5, abs=1e-4)
+    assert step_response.compare_steps(t, fast, 2 * fast)["final_error"] == pytest.approx(1.0, abs=1e-4)
+    assert step_response.compare_steps(t, fast, -fast)["max_error"] == pytest.approx(-2.0, abs=1e-4)
+
+    # the slower lag trails, so the sign follows the order
+    ahead = step_response.compare_steps(t, slow, fast)
+    behind = step_response.compare_steps(t, fast, slow)
+    assert ahead["max_error"] > 0.2 and behind["max_error"] < -0.2
+    assert ahead["tail_error"] == pytest.approx(np.exp(-5e-9 / 2e-9) - np.exp(-5e-9 / 1e-9), abs=0.01)
+    assert ahead["tail_error_at_ns"] == pytest.approx(step_response.TAIL_START * 1e9, abs=0.05)
+
+
+def test_garbled_step_fails():
+    time, f = step_response.grid()
+    t, wave = step_response.rising_half(time, step_response.step_wave(lowpass(1e-9), time))
+    broken = wave.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        step_response.compare_steps(t, wave, broken)
+    with pytest.raises(ValueError):
+        step_response.compare_steps(t, wave, wave[:-1])
+    with pytest.raises(ValueError):
+        step_response.compare_steps(t, np.zeros_like(wave), wave)
+    with pytest.raises(ValueError):
+        step_response.compare_steps(t[:10], wave[:10], wave[:10])
+    with pytest.raises(ValueError):
+        step_response.step_wave(lowpass(1e-9)[:-1], time)
+
+
+@pytest.fixture(scope="module")
+def step_results(tmp_path_factory):
+    return step_response.compare(NETLIST, tmp_path_factory.mktemp("channel_step"))
+
+
+@pytest.mark.parametrize("path", list(step_response.PATHS))
+def test_spice_step_from_dc_matches_model(step_results, path):
+    result = step_results[path]
+    assert abs(result["max_error"]) <= STEP_EDGE_LIMIT[path], result
+    assert abs(result["tail_error"]) <= STEP_TAIL_LIMIT, result
+    assert np.sign(result["candidate_peak"]) == np.sign(result["reference_peak"]), result
