@@ -61,7 +61,7 @@ layout-plot: layout
 
 # ---- generated views ----
 channel:
-	$(PYTHON) -m channel.build_channel
+	$(PYTHON) -m channel.build_channel --touchstone build/channel_dq.s6p
 	$(PYTHON) -m channel.netlist_ac --plot doc/plots/channel_loss.png
 
 plots:

@@ -25,7 +25,7 @@ STEP        = 10e-12
 POINTS      = 2 ** 15
 EDGE        = 50e-12
 START       = 1e-9
-F_DC        = 1.0             # stands for DC in the model and the netlist
+F_DC        = 1.0             # stands for DC in the netlist's .ac
 TAIL_START  = 6e-9            # past the edge and two round trips
 R_END       = netlist_ac.R_END
 
@@ -75,7 +75,6 @@ def rising_half(time, wave):
 
 def model_transfers(f):
     """Model transfers 2 V(observed) / V(source), R_END at every port, as netlist_ac gives them."""
-    f = np.where(np.asarray(f, dtype=float) > 0, f, F_DC)
     networks = {"channel_dq": build_channel.build_dq(f).y, "channel_line": build_channel.build_line(f).y}
     transfers = {}
     for name, (subckt, ports, driven, observed) in PATHS.items():

@@ -4,6 +4,7 @@
 
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -508,3 +509,31 @@ def test_spice_step_from_dc_matches_model(step_results, path):
     assert abs(result["max_error"]) <= STEP_EDGE_LIMIT[path], result
     assert abs(result["tail_error"]) <= STEP_TAIL_LIMIT, result
     assert np.sign(result["candidate_peak"]) == np.sign(result["reference_peak"]), result
+
+
+# ============================================================================
+# Touchstone file
+# ============================================================================
+
+def test_touchstone_is_written_and_reads_back(tmp_path):
+    netlist, touchstone = tmp_path / "channel.sp", tmp_path / "build" / "channel_dq.s6p"
+    run = subprocess.run([sys.executable, "-m", "channel.build_channel", "--netlist", str(netlist),
+                          "--touchstone", str(touchstone)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert netlist.read_text() == NETLIST.read_text()
+
+    network = skrf.Network(str(touchstone))
+    assert network.nports == 6 and network.f[0] == 0 and network.f[-1] == pytest.approx(20e9)
+    assert np.allclose(network.z0, 50)
+    model = build_channel.build_dq([800e6])
+    dram, ctl = build_channel.DRAM, build_channel.CTL
+    loss = build_channel.insertion_loss_db(network, 800e6, dram, ctl)
+    assert loss == pytest.approx(build_channel.insertion_loss_db(model, 800e6, dram, ctl), abs=1e-6)
+    assert 6.0 < loss < 6.2
+    assert build_channel.fext_db(network, 800e6) == pytest.approx(build_channel.fext_db(model, 800e6), abs=1e-6)
+    assert network.s[0, dram, ctl].real == pytest.approx(100 / (100 + build_channel.R_DC_OHM_M * build_channel.LENGTH_M))
+
+
+def test_touchstone_refuses_wrong_extension(tmp_path):
+    with pytest.raises(ValueError):
+        build_channel.write_touchstone(tmp_path / "channel_dq.s4p")
