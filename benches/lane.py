@@ -66,6 +66,17 @@ WRITE_BLOCKS = {
 }
 
 
+# pad units of the write deck: instance, cell, nets at its ports in SPICE order
+WRITE_PADS = ["dq", "dqs_t", "dqs_c"]
+WRITE_PAD_UNITS = {
+    "pd":  [("xtxdq.xu",   "tx_pd_unit", "dq    xtxdq.drv   p4 p3 p2 p1 p0 vddq_dq  0"),
+            ("xtxdqs.xut", "tx_pd_unit", "dqs_t xtxdqs.drvt p4 p3 p2 p1 p0 vddq_dqs 0"),
+            ("xtxdqs.xuc", "tx_pd_unit", "dqs_c xtxdqs.drvc p4 p3 p2 p1 p0 vddq_dqs 0")],
+    "odt": [("xodtd",      "odt_unit",   "dq    0 o4 o3 o2 o1 o0 vddq_dq  0"),
+            ("xodtt",      "odt_unit",   "dqs_t 0 o4 o3 o2 o1 o0 vddq_dqs 0"),
+            ("xodtc",      "odt_unit",   "dqs_c 0 o4 o3 o2 o1 o0 vddq_dqs 0")],
+}
+
 class BenchError(RuntimeError):
     """Bad input to the lane bench."""
 
@@ -195,10 +206,16 @@ def write_burst(corner, sent, edges, report):
 
     (corner.folder / "write_stimulus.sp").write_text(write_stimulus(corner, schedule, words))
     (corner.folder / "write_neighbours.sp").write_text(write_neighbours(corner, first_bit))
+    devices = pad_devices(corner.netlist.read_text())
+    nets = sorted({net for group in devices.values() for device in group
+                   for net in (device.drain, device.gate, device.source, device.bulk) if net != "0"}
+                  | set(WRITE_PADS))
     deck = corner.write_deck("lane_write.sp", "lane_write.sp",
                              {"TSTOP": f"{tstop * 1e9:g}n", "CODES": "codes_write.sp",
-                              "LISTING": "lane_write.listing"})
-    log, _ = ngspice.run(deck, corner.folder, outputs=["write_waves.txt", "lane_write.listing"])
+                              "LISTING": "lane_write.listing",
+                              "STRESS": " ".join(f"v({net})" for net in nets)})
+    log, _ = ngspice.run(deck, corner.folder,
+                         outputs=["write_waves.txt", "write_stress.txt", "lane_write.listing"])
     report["cpu_write_burst_s"] = ngspice.cpu_seconds(corner.folder, "lane_write")
     solver_counts(log, "write", report)
     deck_devices(corner, "lane_write", WRITE_BLOCKS, "write", report)
@@ -222,6 +239,32 @@ def write_burst(corner, sent, edges, report):
     report["write_eye_height_mv"] = write_eye.height_mv
     report["write_eye_width_ui"] = write_eye.width_ui
     report["write_t_first_ns"] = t_first * 1e9
+
+    # pad peaks and pad device voltages over the whole run, idle line included
+    stress = waves.read_wrdata(corner.folder / "write_stress.txt", [f"v({net})" for net in nets], t_stop=tstop)
+    by_net = {net: stress[f"v({net})"] for net in nets}
+    for pad in WRITE_PADS:
+        peak, at = measure.highest(stress["time"], by_net[pad])
+        report[f"write_pad_{pad}_max_mv"] = peak * 1e3
+        report[f"write_pad_{pad}_max_after_burst_ui"] = (at - (first_bit + BURST_BITS * UI)) / UI
+    for group, group_devices in devices.items():
+        result = measure.device_stress(by_net, group_devices)
+        report[f"write_{group}_vgs_max_mv"] = result.gate_v * 1e3
+        report[f"write_{group}_vds_max_mv"] = result.vds_v * 1e3
+        print(f"write burst, {group} units: largest gate voltage on {result.gate_device}, "
+              f"largest drain-source voltage on {result.vds_device}")
+    (corner.folder / "write_stress.txt").unlink()
+
+
+def pad_devices(netlist):
+    """MOS devices of the write deck's pull-down and termination units, by group."""
+    devices = {}
+    for group, units in WRITE_PAD_UNITS.items():
+        devices[group] = []
+        for prefix, cell, nets in units:
+            ports = dict(zip(measure.subckt_ports(netlist, cell), nets.split(), strict=True))
+            devices[group] += measure.mos_devices(netlist, cell, prefix, ports)
+    return devices
 
 
 # ============================================================================

@@ -68,5 +68,6 @@ listing expand > @@LISTING@@
 run
 rusage all
 wrdata write_waves.txt v(dq_dram) v(dqs_t_dram) v(dqs_c_dram) v(dq) v(wclk)
+wrdata write_stress.txt @@STRESS@@
 .endc
 .end

@@ -343,3 +343,136 @@ def byte_read_energy_pj_per_bit(e_dq_pj, e_dqs_pj, n_bits):
     if e_dq_pj < 0 or e_dqs_pj < 0:
         raise ValueError("energies must not be negative")
     return (8 * e_dq_pj + e_dqs_pj) / (8 * n_bits)
+
+
+# ============================================================================
+# Pad and device stress
+# ============================================================================
+
+MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+
+@dataclass(frozen=True)
+class Mos:
+    name:   str
+    kind:   str
+    drain:  str
+    gate:   str
+    source: str
+    bulk:   str
+
+
+@dataclass(frozen=True)
+class Stress:
+    gate_v:      float
+    gate_device: str
+    vds_v:       float
+    vds_device:  str
+
+
+def highest(time, v):
+    """Highest value of a waveform and its time."""
+    time, v = _wave(time, v)
+    index = int(np.argmax(v))
+    return float(v[index]), float(time[index])
+
+
+def _subckt_lines(text, subckt):
+    """Lines of one subcircuit, continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.lstrip().startswith("*") or not line.strip():
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    body, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            if inside or body:
+                raise ValueError(f"subcircuit {subckt} is defined twice")
+            inside = True
+            body.append(words)
+        elif inside and words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            body.append(words)
+    if not body:
+        raise ValueError(f"no subcircuit {subckt}")
+    if inside:
+        raise ValueError(f"subcircuit {subckt} has no .ends")
+    return body
+
+
+def subckt_ports(text, subckt):
+    """Ports of a subcircuit in SPICE order."""
+    return _subckt_lines(text, subckt)[0][2:]
+
+
+def mos_devices(text, subckt, prefix, ports):
+    """MOS devices of a subcircuit with their nodes named as in one of its instances.
+
+    ports maps every port of the subcircuit to the net that it meets at the
+    instance; an inner node n becomes prefix.n, as ngspice names it.
+    """
+    body = _subckt_lines(text, subckt)
+    port_names = body[0][2:]
+    missing = [port for port in port_names if port not in ports]
+    if missing:
+        raise ValueError(f"{prefix}: no net given for ports {missing}")
+
+    def net(node):
+        if node == "0":
+            return "0"
+        return ports[node] if node in port_names else f"{prefix}.{node}"
+
+    devices = []
+    for words in body[1:]:
+        if words[0][0].lower() != "x" or len(words) < 6 or words[5].lower() not in MOS_MODELS:
+            continue
+        drain, gate, source, bulk = (net(node) for node in words[1:5])
+        devices.append(Mos(f"{prefix}.{words[0]}", MOS_MODELS[words[5].lower()], drain, gate, source, bulk))
+    if not devices:
+        raise ValueError(f"subcircuit {subckt} holds no MOS device")
+    return devices
+
+
+def device_stress(waves, devices):
+    """Largest gate oxide voltage (gate to drain, source or bulk) and drain-source voltage.
+
+    waves maps net names to waveforms on one time base; net 0 is ground.
+    """
+    devices = list(devices)
+    if not devices:
+        raise ValueError("no devices given")
+    size = None
+    checked = {}
+
+    def volts(node):
+        if node == "0":
+            return 0.0
+        if node not in checked:
+            if node not in waves:
+                raise ValueError(f"no waveform of net {node}")
+            checked[node] = _array(waves[node], node, least=2)
+        nonlocal size
+        if size is None:
+            size = checked[node].size
+        elif checked[node].size != size:
+            raise ValueError(f"net {node} has {checked[node].size} samples, not {size}")
+        return checked[node]
+
+    gate_v, gate_device, vds_v, vds_device = -1.0, "", -1.0, ""
+    for device in devices:
+        vd, vg, vs, vb = (volts(node) for node in (device.drain, device.gate, device.source, device.bulk))
+        gate = float(np.max(np.maximum.reduce([np.abs(np.broadcast_to(vg - other, (size or 1,)))
+                                               for other in (vd, vs, vb)])))
+        vds = float(np.max(np.abs(np.broadcast_to(vd - vs, (size or 1,)))))
+        if gate > gate_v:
+            gate_v, gate_device = gate, device.name
+        if vds > vds_v:
+            vds_v, vds_device = vds, device.name
+    return Stress(gate_v, gate_device, vds_v, vds_device)
