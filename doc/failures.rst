@@ -52,6 +52,36 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    module. Run: found by reading ``benches/lane.py``, then ``pytest -q tests`` and ``lane`` at
    slow after the change.
 
+1.5 Controller pad overshoot in writes
+   Symptom: in the lane's write bursts the controller's DQ pad rose 0.18 to 0.20 V above VDDQ,
+   highest about 3 UI after the burst when the line returned to idle. A reduced write deck at
+   fast (``tx_predrv``, six ``tx_pd_unit`` at code 7, four ``odt_unit`` off, ``channel_dq`` with
+   quiet neighbours, 60 ohm to VDDQ at the DRAM end, 72 bits of PRBS7) peaked at 1.564 V, with
+   an off leg's drain at 1.564 V, and at 1.311 V with a lossless 50 ohm line and the two 200 fF
+   pads in place of the channel. The skin ladder's 73 nH a section below 1 MHz, against 2.6 nH
+   of the line's own, was suspected, because the pulse check cannot see it. Cause: the channel
+   model itself, not its realisation. The netlist's step from DC, taken from its own ``.ac`` on
+   an FFT grid and compared with the model's through the same transform, agrees within 0.12%
+   of the step after 6 ns on the through path (0.92% at the edge), within 0.01% of the peak on
+   the crosstalk (8.1% at the edge, as in the pulse check) and within 0.10% at the near end
+   (3.2% at the edge). Seen from the controller, the model's line presents about 86 ohm to an
+   edge of a few nanoseconds (a near-end step of 0.633 of the source from 50 ohm, against 0.50
+   for a lossless line), because the conductor loss that gives 6.0 dB at 800 MHz, 250 ohm/m at
+   100 MHz against an inductive reactance of 199 ohm/m, raises the line's impedance below a few
+   hundred MHz. The pad rises by the released 12 mA times that impedance. The ladder's low
+   inductance is the model's own skin inductance at 1 MHz and below, where the model's is
+   larger still. Shorting the two lowest skin blocks took the reduced deck to 1.477 V but put
+   the netlist's step 6.3% off the model's, so it is not a fix. Fix: the ladder is kept, and
+   ``channel/step_response.py`` holds the netlist's step to the model's in
+   ``tests/test_channel.py`` (0.5% past 6 ns). The write burst prints the pad peaks and the
+   largest gate and drain-source voltages of the pull-down and termination units, held to the
+   kit's ratings by four rows. One termination unit on during writes would take the reduced
+   deck to 1.477 V. It was not adopted, because every row holds without it. Runs: the reduced
+   write deck at fast (schematic), ``python3 -m channel.step_response``, and ``lane`` at
+   typical (schematic, 144 bits each way): DQ pad 1,394 mV, DQS_t 1,342 mV, DQS_c 1,341 mV,
+   pull-down gate 1,394 mV and drain-source 1,405 mV, termination gate and drain-source
+   1,298 mV.
+
 2 Write path
 ------------
 
