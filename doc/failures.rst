@@ -56,7 +56,7 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    Symptom: in the lane's write bursts the controller's DQ pad rose 0.18 to 0.20 V above VDDQ,
    highest about 3 UI after the burst when the line returned to idle. A reduced write deck at
    fast (``tx_predrv``, six ``tx_pd_unit`` at code 7, four ``odt_unit`` off, ``channel_dq`` with
-   quiet neighbours, 60 ohm to VDDQ at the DRAM end, 64 bits of PRBS7 between idle bits) peaked at 1.564 V, with
+   quiet neighbours, 60 ohm to VDDQ at the DRAM end, the pad held low for 4.5 ns and then released into 64 bits of PRBS7) peaked at 1.564 V, with
    an off leg's drain at 1.564 V, and at 1.311 V with a lossless 50 ohm line and the two 200 fF
    pads in place of the channel. The skin ladder's 73 nH a section below 1 MHz, against 2.6 nH
    of the line's own, was suspected, because the pulse check cannot see it. Cause: the channel
