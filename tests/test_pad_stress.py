@@ -2,6 +2,7 @@
 # test_pad_stress.py : pad peaks and device voltages of the write burst
 # ----------------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -140,3 +141,31 @@ def test_stress_rejects_bad_input():
     broken[10] = np.nan
     with pytest.raises(ValueError):
         measure.device_stress({"pad": broken, "gate": np.zeros(TIME.size)}, device)
+
+
+# ============================================================================
+# Devices of the write deck
+# ============================================================================
+
+def test_write_deck_pad_devices():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+
+    cells = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("tx_pd_unit", "odt_unit"))
+    devices = lane.pad_devices(cells)
+    deck = (ROOT / "benches" / "lane_write.sp").read_text()
+    deck_words = set(deck.replace("\n", " ").split())
+
+    # every top-level net is in the deck or among the generated code sources
+    codes = {f"{prefix}{bit}" for prefix in "po" for bit in range(5)}
+    for group in ("pd", "odt"):
+        prefixes = {device.name.rsplit(".", 1)[0] for device in devices[group]}
+        assert len(prefixes) == 3
+        for device in devices[group]:
+            for net in (device.drain, device.gate, device.source, device.bulk):
+                if "." not in net:
+                    assert net == "0" or net in deck_words or net in codes, net
+    pads = {device.drain for device in devices["pd"]} | {device.source for device in devices["odt"]}
+    assert "xtxdq.xu.nrb" in pads and "vddq_dq" in pads and "vddq_dqs" in pads
+    assert {device.gate for device in devices["pd"]} >= {"xtxdq.drv", "xtxdqs.drvt", "xtxdqs.drvc"}
+    assert all(name in deck_words for name in ("xtxdq", "xtxdqs", "xodtd", "xodtt", "xodtc"))
