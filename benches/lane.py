@@ -77,6 +77,7 @@ WRITE_PAD_UNITS = {
             ("xodtc",      "odt_unit",   "dqs_c 0 o4 o3 o2 o1 o0 vddq_dqs 0")],
 }
 
+
 class BenchError(RuntimeError):
     """Bad input to the lane bench."""
 
