@@ -91,7 +91,7 @@ def deck_text(netlist="channel.sp", start=F_START, stop=F_STOP, points=POINTS, p
 # Run and read
 # ============================================================================
 
-def run(netlist, folder, paths=None, start=F_START, stop=F_STOP, points=POINTS):
+def run(netlist, folder, paths=None, start=F_START, stop=F_STOP, points=POINTS, timeout_s=TIMEOUT_S):
     """Run the deck on a copy of the netlist; frequencies and S-parameters of every path."""
     paths = paths or PATHS
     netlist = Path(netlist)
@@ -109,11 +109,11 @@ def run(netlist, folder, paths=None, start=F_START, stop=F_STOP, points=POINTS):
     output.unlink(missing_ok=True)
 
     try:
-        ngspice.run(deck, folder, outputs=[OUTPUT], timeout_s=TIMEOUT_S)
+        ngspice.run(deck, folder, outputs=[OUTPUT], timeout_s=timeout_s)
     except ngspice.SimulationError as error:
         raise AcError(str(error)) from None
     except subprocess.TimeoutExpired:
-        raise AcError(f"ngspice ran over {TIMEOUT_S} s") from None
+        raise AcError(f"ngspice ran over {timeout_s} s") from None
     return read_output(output.read_text(), list(paths), paths, min_points=min(points, 2))
 
 

@@ -27,6 +27,7 @@ EDGE        = 50e-12
 START       = 1e-9
 F_DC        = 1.0             # stands for DC in the netlist's .ac
 TAIL_START  = 6e-9            # past the edge and two round trips
+TIMEOUT_S   = 600             # the grid's .ac takes about 40 s on a quiet core
 R_END       = netlist_ac.R_END
 
 DQ_PORTS = build_channel.DQ_PORTS
@@ -92,9 +93,11 @@ def netlist_transfers(netlist, folder):
     """Netlist transfers on the grid from two .ac runs: F_DC, then every grid frequency above 0."""
     _, f = grid()
     names = list(PATHS)
-    _, dc = netlist_ac.run(netlist, Path(folder) / "dc", paths=PATHS, start=F_DC, stop=F_DC, points=1)
-    freq, swept = netlist_ac.run(netlist, Path(folder) / "grid", paths=PATHS,
-                                 start=f[1], stop=f[-1], points=f.size - 1)
+    freq_dc, dc = netlist_ac.run(netlist, Path(folder) / "dc", paths=PATHS, start=F_DC, stop=F_DC, points=1)
+    if freq_dc.size != 1 or abs(freq_dc[0] - F_DC) > 1e-6:
+        raise netlist_ac.AcError("the DC .ac point is missing")
+    freq, swept = netlist_ac.run(netlist, Path(folder) / "grid", paths=PATHS, start=f[1], stop=f[-1],
+                                 points=f.size - 1, timeout_s=TIMEOUT_S)
     if freq.size != f.size - 1 or not np.allclose(freq, f[1:], rtol=1e-7, atol=0):
         raise netlist_ac.AcError("the .ac frequencies are not the step grid")
     return {name: np.concatenate([dc[name][:1], swept[name]]) for name in names}

@@ -511,6 +511,11 @@ def test_spice_step_from_dc_matches_model(step_results, path):
     assert np.sign(result["candidate_peak"]) == np.sign(result["reference_peak"]), result
 
 
+def test_step_comparison_fails_without_netlist(tmp_path):
+    with pytest.raises(netlist_ac.AcError):
+        step_response.compare(tmp_path / "channel.sp", tmp_path / "run")
+
+
 # ============================================================================
 # Touchstone file
 # ============================================================================
