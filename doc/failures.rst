@@ -78,9 +78,11 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    kit's ratings by four rows. One termination unit on during writes would take the reduced
    deck to 1.477 V. It was not adopted, because every row holds without it. Runs: the reduced
    write deck at fast (schematic), ``python3 -m channel.step_response``, and ``lane`` at
-   typical (schematic, 144 bits each way): DQ pad 1,394 mV, DQS_t 1,342 mV, DQS_c 1,341 mV,
-   pull-down gate 1,394 mV and drain-source 1,405 mV, termination gate and drain-source
-   1,298 mV.
+   typical, fast and slow (schematic, 144 bits each way, no write or read error). At typical the
+   DQ pad peaked at 1,394 mV, DQS_t at 1,342 mV and DQS_c at 1,341 mV, the pull-down units'
+   largest gate voltage was 1,394 mV and drain-source 1,405 mV, and the termination units'
+   1,298 mV. At fast the same figures were 1,463, 1,413, 1,412, 1,463, 1,479 and 1,350 mV, and
+   at slow 1,323, 1,271, 1,270, 1,323, 1,325 and 1,238 mV.
 
 2 Write path
 ------------
