@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dqlane import measure
+from spicebench import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 
