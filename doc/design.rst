@@ -10,7 +10,7 @@ folder, one ngspice thread a deck:
 
 1. The model's block runs at the corner and the lane model built from them (``model/bench.py``,
    the same code as the bench ``model``, section 6).
-2. The logic's training and one wake on that model, in Icarus (``benches/logic_train.py``). The
+2. The logic's training and one wake on that model, in Icarus (``tests/rtl/logic_train.py``). The
    lane takes the codes that the logic found: pull-down, ODT, strobe and gate codes, and pin 0's
    Vref code, slicer trims and slip, because the transistor lane is pin 0.
 3. The serialiser alone after reset, for the phase of the 200 MHz word clock.
@@ -712,7 +712,7 @@ patterns, ZQ, gate, strobe, and Vref with the trims.
 5.4 Logic bench
 ~~~~~~~~~~~~~~~
 
-The logic bench (``benches/logic.py``, bench ``logic`` of ``signoff/dqbyte.toml``) runs ``phy_byte`` in
+The logic bench (``tests/rtl/logic.py``, bench ``logic`` of ``signoff/dqbyte.toml``) runs ``phy_byte`` in
 Icarus under cocotb and closes every loop of the logic around the lane model. The bench plays
 the DRAM and the analog lane. It stores the bursts that the logic writes through ``wr_pack``,
 answers each read that the logic issues by calling the model's ``read_burst`` with the codes on
@@ -729,10 +729,10 @@ sweep completes. The cases run on the committed parameter files
 
 ``make logic`` runs the bench and ``make trace`` redraws the training trace. The bench prints
 ``failures`` (failed checks in all cases), ``cases``, and ``unknown_outputs`` from
-the reset test ``benches/logic_reset_tb.sv``. That test drives random inputs into ``phy_byte``
+the reset test ``tests/rtl/logic_reset_tb.sv``. That test drives random inputs into ``phy_byte``
 through a reset, samples every one of its 405 output bits (the width taken from the vector
 itself) 79 times while reset is held and 4000 times after it, and counts the bits that were ever
-X or Z. ``benches/logic_train.py PARAMETERS OUT`` runs one training and one
+X or Z. ``tests/rtl/logic_train.py PARAMETERS OUT`` runs one training and one
 wake on a parameter file for the model bench and writes the codes, the cycle counts and the
 per-code pass results.
 
@@ -868,7 +868,7 @@ and the gate cell's opening is measured at each corner.
      - 8028
 
 
-A clean wake on the typical parameters (``benches/logic_train.py``) takes 68 clk cycles, of which
+A clean wake on the typical parameters (``tests/rtl/logic_train.py``) takes 68 clk cycles, of which
 11 are the start-up count for the model's 105 ns start-up, so each of its three reads takes
 about 19 clk cycles with the bench's read latency. The worst wake, a gate check and eight
 strobe checks, is then about 171 clk cycles after the start-up count, 1.8 us with it. The whole
@@ -878,7 +878,7 @@ wake's cycle counts (148 and 76 in the two wake cases) are the same as before th
 the logic and the gate and periodic repairs, so the wake has no read or clk cycle more. The fault ``fault_logic`` (``tests/faults/logic_window_edge.patch``) takes the
 whole window's upper edge in ``sweep_window`` one code too high and is caught by the window checks
 of ``train_typical`` and ``train_slow``. It is judged on the short bench ``logic_train``
-(``benches/logic.py --cases train_typical,train_slow``, row ``logic_train_failures``), which runs
+(``tests/rtl/logic.py --cases train_typical,train_slow``, row ``logic_train_failures``), which runs
 those two trainings alone in about 130 CPU seconds: 0 failures on the design, 2 with the fault
 (``signoff sim``, commit 500101a and a patched copy).
 
@@ -886,7 +886,7 @@ those two trainings alone in about 130 CPU seconds: 0 failures on the design, 2 
 ~~~~~~~~~~~~~~~~~~
 
 The training trace of the typical parameters is ``doc/plots/training_trace.png``, drawn by
-``doc/plots/training_trace.py`` from a run of ``benches/logic_train.py`` on
+``doc/plots/training_trace.py`` from a run of ``tests/rtl/logic_train.py`` on
 ``model/parameters/typical.json``. It shows the per-code pass results of the strobe sweep, each pin's window,
 the common window and its centre, and each pin's Vref between its failing codes with the two
 slicer trims.
@@ -2310,7 +2310,7 @@ The bench ``ibis`` (``benches/ibis.py``, bench ``ibis`` of ``signoff/dqbyte.toml
 on the schematic cells ``tx_predrv``, ``tx_pd_unit`` and ``odt_unit``, one ngspice thread a deck and two
 decks at once. It takes these steps:
 
-1. The logic's training in Icarus (``benches/logic_train.py``) on the committed model parameter file
+1. The logic's training in Icarus (``tests/rtl/logic_train.py``) on the committed model parameter file
    of the corner, ``model/parameters/{typical,slow,fast}.json``, gives the pull-down and ODT codes.
    The lane runs the same training on a model that it measures afresh, and both give the codes of
    Table 1.3 at all three corners.

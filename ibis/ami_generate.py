@@ -14,7 +14,7 @@ from ibis.ami import AMI_FILE, OFFSET_RANGE_V, preamp_corner
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "model" / "parameters"
 HEADER = Path(__file__).resolve().parent / "abbot_pod_rx_corners.h"
-LOGIC_TRAIN = ROOT / "benches" / "logic_train.py"
+LOGIC_TRAIN = ROOT / "tests" / "rtl" / "logic_train.py"
 CORNERS = ("typical", "slow", "fast")
 TRAINED_CODES = re.compile(r"^\| trained pin 0 Vref codes (\d+) (\d+) (\d+) \(typical, slow, fast\)$", re.M)
 
@@ -85,7 +85,7 @@ def trained_vref_codes(parameter_folder=PARAMETERS, work=ROOT / "build" / "ami-t
         folder.mkdir(parents=True, exist_ok=True)
         out = folder / "train.json"
         out.unlink(missing_ok=True)
-        done = subprocess.run([sys.executable, str(LOGIC_TRAIN), str(Path(parameter_folder) / f"{name}.json"),
+        done = subprocess.run([sys.executable, "-m", "tests.rtl.logic_train", str(Path(parameter_folder) / f"{name}.json"),
                                str(out), str(folder / "work")], cwd=ROOT, capture_output=True, text=True)
         if done.returncode != 0 or not out.is_file():
             raise RuntimeError(f"the logic's training at {name} failed:\n{done.stderr.strip()}")

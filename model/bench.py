@@ -14,7 +14,7 @@ from model.decks import BenchError
 from model.lane import LaneModel
 
 ROOT = Path(__file__).resolve().parent.parent
-LOGIC_TRAIN = ROOT / "benches/logic_train.py"
+LOGIC_TRAIN = ROOT / "tests/rtl/logic_train.py"
 CLK_NS = 10.0
 
 
@@ -38,7 +38,7 @@ def train(corner, parameters_path, zq_only=False):
     if not LOGIC_TRAIN.is_file():
         raise BenchError(f"{LOGIC_TRAIN.relative_to(ROOT)} is missing, so the logic cannot train")
     out = corner.folder / "logic_train.json"
-    command = [sys.executable, str(LOGIC_TRAIN), str(parameters_path), str(out),
+    command = [sys.executable, "-m", "tests.rtl.logic_train", str(parameters_path), str(out),
                str(corner.folder / "logic_train")]
     if zq_only:
         command.append("--zq-only")

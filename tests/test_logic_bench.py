@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import json
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,13 +10,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# appended, so that the package model stays ahead of benches/model.py
-sys.path.append(str(ROOT / "benches"))
-
-import logic  # noqa: E402
-import logic_bench  # noqa: E402
-from logic_bench import Lane, enable_cycles  # noqa: E402
-from model.lane import LaneModel  # noqa: E402
+from model.lane import LaneModel
+from tests.rtl import logic, logic_bench
+from tests.rtl.logic_bench import Lane, enable_cycles
 
 BITS = 16
 
@@ -137,14 +132,11 @@ def test_apb_host_on_a_stand_in(tmp_path):
     from xml.etree import ElementTree
     from cocotb_tools.runner import get_runner
 
-    for path in (str(ROOT / "tests/cases"), str(ROOT / "benches"), str(ROOT)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
     runner = get_runner("icarus")
     runner.build(sources=[str(ROOT / "tests/cases/apb_stand_in.sv")],
                  hdl_toplevel="apb_stand_in", build_dir=tmp_path / "sim",
                  build_args=["-g2012"], timescale=("1ns", "1ps"), log_file=tmp_path / "build.log")
-    report = runner.test(hdl_toplevel="apb_stand_in", test_module="apb_host_cases",
+    report = runner.test(hdl_toplevel="apb_stand_in", test_module="tests.cases.apb_host_cases",
                          build_dir=tmp_path / "sim", test_dir=tmp_path,
                          log_file=tmp_path / "cases.log", seed=1)
     results = ElementTree.parse(report).getroot().iter("testcase")

@@ -2,16 +2,11 @@
 # test_logic_scoring.py : logic bench's read scoring and window rule
 # ----------------------------------------------------------------------------
 
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-# appended, so that the package model stays ahead of benches/model.py
-sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
-
-from logic_score import (aligned_errors, common_window, pin_runs, slip_matches,  # noqa: E402
+from tests.rtl.logic_score import (aligned_errors, common_window, pin_runs, slip_matches,
                          stream, vref_trim_procedure)
 
 BITS = 144

@@ -5,17 +5,13 @@
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# appended, so that the package model stays ahead of benches/model.py
-sys.path.append(str(ROOT / "benches"))
-
-from logic_score import common_window, pin_runs  # noqa: E402
+from tests.rtl.logic_score import common_window, pin_runs
 
 LINE = re.compile(r"^case (\d+) found (\d) whole (\d) low (\d+) high (\d+) centre (\d+) pins((?: \d+){16})$")
 

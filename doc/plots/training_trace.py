@@ -24,14 +24,14 @@ def main():
     parser = argparse.ArgumentParser(description="training trace plot")
     parser.add_argument("--parameters", type=Path, default=PARAMETERS)
     parser.add_argument("--trace", type=Path, default=TRACE,
-                        help="result of benches/logic_train.py; made when missing")
+                        help="result of tests/rtl/logic_train.py; made when missing")
     parser.add_argument("--out", type=Path, default=OUT)
     arguments = parser.parse_args()
 
     if not arguments.trace.exists():
         arguments.trace.parent.mkdir(parents=True, exist_ok=True)
-        subprocess.run([sys.executable, str(ROOT / "benches/logic_train.py"),
-                        str(arguments.parameters), str(arguments.trace)], check=True)
+        subprocess.run([sys.executable, "-m", "tests.rtl.logic_train",
+                        str(arguments.parameters), str(arguments.trace)], cwd=ROOT, check=True)
     result = json.loads(arguments.trace.read_text())
     codes = result["codes"]
     trace = np.array(result["trace"], dtype=float)
@@ -74,7 +74,7 @@ def main():
 
     name = arguments.parameters.resolve()
     name = name.relative_to(ROOT) if name.is_relative_to(ROOT) else name.name
-    figure.suptitle(f"benches/logic_train.py in Icarus on the model, {name}: "
+    figure.suptitle(f"tests/rtl/logic_train.py in Icarus on the model, {name}: "
                     f"pd {codes['pd']}, odt {codes['odt']}, gate {codes['gate']}, "
                     f"slips {''.join(str(s) for s in codes['slip'])}, "
                     f"{result['train_cycles']} clk cycles", fontsize=8)

@@ -7,7 +7,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles
 from cocotbext.apb import APBSlvErr
 
-from logic_bench import apb_host, apb_read
+from tests.rtl.logic_bench import apb_host, apb_read
 
 
 async def started(dut):

@@ -10,7 +10,7 @@ import shutil
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 
 
@@ -34,18 +34,15 @@ def main():
     out = arguments.out.resolve()
     out.unlink(missing_ok=True)
 
-    # the runner hands its own sys.path to the simulator's Python
-    # the project root goes first, so that the package model wins over benches/model.py
-    for path in (str(ROOT / "benches"), str(ROOT)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+    # the runner hands sys.path to the simulator's Python, and the bench runs from the
+    # project root (python3 -m tests.rtl...), so the modules import by their package names
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    runner.build(sources=RTL + [str(ROOT / "benches/logic_tb.sv")], hdl_toplevel="logic_tb",
+    runner.build(sources=RTL + [str(ROOT / "tests/rtl/logic_tb.sv")], hdl_toplevel="logic_tb",
                  build_dir=folder / "sim", build_args=["-g2012"], timescale=("1ns", "1ps"),
                  always=True, log_file=folder / "build.log")
-    runner.test(hdl_toplevel="logic_tb", test_module="logic_train_case", build_dir=folder / "sim",
+    runner.test(hdl_toplevel="logic_tb", test_module="tests.rtl.logic_train_case", build_dir=folder / "sim",
                 test_dir=folder, log_file=folder / "train.log", seed=1,
                 extra_env={"LOGIC_TRAIN_PARAMETERS": str(arguments.parameters.resolve()),
                            "LOGIC_TRAIN_OUT": str(out),

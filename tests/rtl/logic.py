@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 from xml.etree import ElementTree
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 
 
@@ -44,20 +44,17 @@ def run_cases(folder, testcase=None, extra_env=None):
     (folder / "logic_shared.json").unlink(missing_ok=True)
 
     runner = get_runner("icarus")
-    runner.build(sources=RTL + [str(ROOT / "benches/logic_tb.sv")], hdl_toplevel="logic_tb", build_dir=folder / "sim",
+    runner.build(sources=RTL + [str(ROOT / "tests/rtl/logic_tb.sv")], hdl_toplevel="logic_tb", build_dir=folder / "sim",
                  build_args=["-g2012"], timescale=("1ns", "1ps"), always=True,
                  log_file=folder / "build.log")
-    # the runner hands its own sys.path to the simulator's Python
-    # the project root goes first, so that the package model wins over benches/model.py
-    for path in (str(ROOT / "benches"), str(ROOT)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+    # the runner hands sys.path to the simulator's Python, and the bench runs from the
+    # project root (python3 -m tests.rtl...), so the modules import by their package names
     environment = {
         "LOGIC_RESULTS": str(results),
         "LOGIC_SHARED": str(folder / "logic_shared.json"),
     }
     environment.update(extra_env or {})
-    report = runner.test(hdl_toplevel="logic_tb", test_module="logic_cases", testcase=testcase,
+    report = runner.test(hdl_toplevel="logic_tb", test_module="tests.rtl.logic_cases", testcase=testcase,
                          build_dir=folder / "sim", test_dir=folder, extra_env=environment,
                          log_file=folder / "cases.log", seed=1)
     if not results.exists():
@@ -80,7 +77,7 @@ def run_cases(folder, testcase=None, extra_env=None):
 def run_reset_test(folder, design=RTL):
     image = folder / "reset_tb"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *design,
-                            str(ROOT / "benches/logic_reset_tb.sv")],
+                            str(ROOT / "tests/rtl/logic_reset_tb.sv")],
                            capture_output=True, text=True)
     if build.returncode:
         raise BenchError(f"reset test did not build:\n{build.stderr[-2000:]}")

@@ -10,7 +10,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from logic_bench import AT, CAUSE, CONTROL, IDLE, STEP_ZQ, TRAIN, WAKE, WAKE_UP, Byte
+from tests.rtl.logic_bench import AT, CAUSE, CONTROL, IDLE, STEP_ZQ, TRAIN, WAKE, WAKE_UP, Byte
 
 CLK_NS = 10.0
 

@@ -11,15 +11,15 @@ import numpy as np
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from logic_bench import (AT, BURST_BITS, CAUSE, CONTROL, ENABLE, IDLE, PERIODIC, PINS, TIMEOUT,
+from tests.rtl.logic_bench import (AT, BURST_BITS, CAUSE, CONTROL, ENABLE, IDLE, PERIODIC, PINS, TIMEOUT,
                          STEP_GATE, STEP_STROBE, STEP_VREF, STEP_WRITE, STEP_ZQ, TRAIN,
                          USER_READ, USER_SHORT, WAKE_UP, Byte, Ledger)
 from model import figures
 from model.lane import LaneModel
-from logic_score import (TRIM_READS, VREF_READS, aligned_errors, common_window, pin_runs,
+from tests.rtl.logic_score import (TRIM_READS, VREF_READS, aligned_errors, common_window, pin_runs,
                          slip_matches, sweep_map, vref_trim_procedure)
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 UI_PS = 625.0
 CLK_NS = 10.0
 

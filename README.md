@@ -122,10 +122,10 @@ The folders hold the following.
 | `layout/` | the KLayout script that draws the slicer |
 | `rtl/` | the byte's SystemVerilog |
 | `model/` | the lane model: block runs, statistical eye, the model that the logic trains on, parameter files |
-| `benches/` | the benches of `signoff/dqbyte.toml` with their decks (lane, model, logic, zq, strobe, offset, Vref, IBIS, flow and others), and design benches of each block (`benches/*.toml`) |
+| `benches/` | the benches of `signoff/dqbyte.toml` with their decks (lane, model, zq, strobe, offset, Vref, IBIS, flow and others), and design benches of each block (`benches/*.toml`) |
 | `channel/` | the scikit-rf channel model, the generated `channel.sp` and its ngspice `.ac` check (`netlist_ac.py`) |
 | `spicebench/` | the Python side of the ngspice benches: corner headers, the ngspice runner and waveform reader, PRBS, eye, bit comparison, energy, DRAM capture, the Vref and trim search |
-| `tests/` | pytest tests and the RTL unit test; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests; the RTL testbenches in `tests/rtl/` (the logic bench of `signoff/dqbyte.toml` with its cocotb cases, and the unit benches); inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`dqbyte.toml`, the drawn slicer's `slicer.toml`), the locked limits and the pending list |
 | `flow/` | the OpenROAD flow's configuration, constraints and run script for the logic |
 | `ibis/` | the IBIS-AMI view: the `.ibs` and `.ami` files, their generators, the receiver library in C++ with its generated coefficient header, and its build and load check (`ami.py`) |
