@@ -62,7 +62,7 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/rx_slicer.py
 
 layout-plot: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r doc/plots/slicer_layout.py
+	KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r doc/plots/slicer_layout.py
 
 # ---- generated views ----
 channel:
@@ -70,7 +70,7 @@ channel:
 	$(PYTHON) -m channel.netlist_ac --plot doc/plots/channel_loss.png
 
 plots:
-	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) -m doc.plots.make_plots
 
 # ---- model parameters from the model bench at each corner ----
 # signoff sim empties its folder first, so the copy fails unless this run wrote the file;
@@ -93,14 +93,14 @@ logic:
 
 trace:
 	rm -f build/logic_train/typical.json
-	$(PYTHON) doc/plots/training_trace.py
+	$(PYTHON) -m doc.plots.training_trace
 
 # ---- logic through the stock OpenROAD flow, timed at slow and fast ----
 flow:
 	$(SIGNOFF) sim signoff/dqbyte.toml flow --corner typical --out build/flow-sim
 
 flow-plot:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r doc/plots/flow_layout.py
+	KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r doc/plots/flow_layout.py
 
 # ---- residual slicer offset: the CI's 20 mismatch samples, or 200 ----
 offset:
@@ -119,7 +119,7 @@ ibis:
 	    $(SIGNOFF) sim signoff/dqbyte.toml ibis --corner $$corner --out build/ibis-$$corner || true; \
 	    test -f build/ibis-$$corner/spec/ibis/$$corner/tables.json; \
 	done
-	$(PYTHON) ibis/generate.py
+	$(PYTHON) -m ibis.generate
 
 clean:
 	rm -rf build

@@ -7,12 +7,11 @@ import resource
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from spicebench import ngspice
+from model.bench import run
+from model.decks import BenchError, Corner
 
-from spicebench import ngspice  # noqa: E402
-from model.bench import run  # noqa: E402
-from model.decks import BenchError, Corner  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def main():

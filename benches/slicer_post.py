@@ -6,9 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from spicebench import slicer, waves  # noqa: E402
+from spicebench import slicer, waves
 
 WAVES = "slicer_resolve.txt"
 T_STOP = 11e-9

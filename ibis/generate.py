@@ -8,13 +8,12 @@ import json
 import sys
 from pathlib import Path
 
+from ibis import ibs
+from ibis.tables import TableError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
-from ibis import ibs  # noqa: E402
-from ibis.tables import TableError  # noqa: E402
-
-GENERATOR = "python3 ibis/generate.py (make ibis)"
+GENERATOR = "python3 -m ibis.generate (make ibis)"
 
 
 def bench_tables(name):

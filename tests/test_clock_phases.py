@@ -5,13 +5,11 @@
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
 CASE = ROOT / "tests/cases/clock_phases_known.sp"
 CLOCKS = ROOT / "benches/clock_phases.sp"

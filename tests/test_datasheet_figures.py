@@ -2,13 +2,11 @@
 # test_datasheet_figures.py : figures table of the datasheet
 # ----------------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
-import datasheet_figures as figures  # noqa: E402
+from doc import datasheet_figures as figures
 
 HEADER = "row,where,value,unit,netlist\n"
 EYE = {"name": "eye_height", "figure": "lane.eye_height_mv", "min": 100, "unit": "mV"}

@@ -5,15 +5,13 @@
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from spicebench import devices
 
-from spicebench import devices  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CASE = ROOT / "tests/cases/devices_known.sp"
 

@@ -5,16 +5,13 @@
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from benches import lane
 
-import lane  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 BITS = [1, 0, 0, 1, 0, 1, 1, 0]

@@ -2,14 +2,11 @@
 # test_flow_reports.py : flow bench's slack, derate and route parsing
 # ----------------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
-
-from flow import (ReportError, design_figures, parse_derate, parse_route,  # noqa: E402
+from benches.flow import (ReportError, design_figures, parse_derate, parse_route,
                   parse_timing, read_report)
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"

@@ -2,16 +2,13 @@
 # test_offset_bench.py : offset bench levels, scoring and ngspice session
 # ----------------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
-
-import offset  # noqa: E402
-from spicebench import ngspice  # noqa: E402
+from benches import offset
+from spicebench import ngspice
 
 VDD = 1.2
 

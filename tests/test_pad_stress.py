@@ -2,7 +2,6 @@
 # test_pad_stress.py : pad peaks and device voltages of the write burst
 # ----------------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -148,8 +147,7 @@ def test_stress_rejects_bad_input():
 # ============================================================================
 
 def test_write_deck_pad_devices():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import lane
+    from benches import lane
 
     cells = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("tx_pd_unit", "odt_unit"))
     devices = lane.pad_devices(cells)

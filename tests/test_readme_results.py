@@ -2,15 +2,13 @@
 # test_readme_results.py : results table of the README
 # ----------------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "doc"))
-import readme_results as results  # noqa: E402
-from datasheet_figures import FigureError  # noqa: E402
+from doc import readme_results as results
+from doc.datasheet_figures import FigureError
 
 HEADER = "row,where,value,unit,netlist\n"
 LANE = "lane, rx_slicer extracted, other cells schematic"

@@ -9,10 +9,9 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from spicebench import ngspice
 
-from spicebench import ngspice  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 BURN = "import time\nwhile time.process_time() < {seconds}:\n    pass\n"
 

@@ -2,15 +2,13 @@
 # test_solver_statistics.py : time points and iterations from ngspice logs
 # ----------------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from spicebench import ngspice
 
-from spicebench import ngspice  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CASE = (ROOT / "tests" / "cases" / "rusage_burst.log").read_text()
 

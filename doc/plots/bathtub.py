@@ -4,19 +4,17 @@
 # ----------------------------------------------------------------------------
 
 import math
-import sys
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
+
+from model import figures
+from model.lane import LaneModel
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-
-from model import figures  # noqa: E402
-from model.lane import LaneModel  # noqa: E402
 
 CORNERS = ("slow", "typical", "fast")
 FLOOR = -40

@@ -7,10 +7,8 @@
 
 import glob
 import os
-import sys
 
-sys.path.insert(0, "doc/plots")
-from layout_png import draw  # noqa: E402
+from doc.plots.layout_png import draw
 
 PNG = "doc/plots/flow_layout.png"
 WIDTH = 560

@@ -6,18 +6,16 @@
 import argparse
 import json
 import re
-import sys
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
+
+from spicebench import measure, prbs, waves
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-
-from spicebench import measure, prbs, waves  # noqa: E402
 
 UI = 625e-12
 RUN = ROOT / "build/signoff/dqbyte.sim.lane/spec/lane/typical"

@@ -6,10 +6,8 @@
 # project's root, which builds build/layout/rx_slicer.gds first.
 
 import os
-import sys
 
-sys.path.insert(0, "doc/plots")
-from layout_png import draw  # noqa: E402
+from doc.plots.layout_png import draw
 
 GDS = "build/layout/rx_slicer.gds"
 PNG = "doc/plots/slicer_layout.png"

@@ -4,18 +4,16 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import sys
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
+
+from spicebench import waves
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-
-from spicebench import waves  # noqa: E402
 
 RUN = ROOT / "build/signoff/dqbyte.sim.zq/spec/zq/typical"
 
