@@ -2680,8 +2680,8 @@ Table 15.1. Make targets
 The generated tables are written from the ``values.csv`` that ``signoff run signoff/dqbyte.toml``
 leaves in ``build/signoff/dqbyte/spec/``, each with the name of the run::
 
-   python3 doc/datasheet_figures.py build/signoff/dqbyte/spec/values.csv --run "CI run of .ci/run on commit COMMIT"
-   python3 doc/readme_results.py build/signoff/dqbyte/spec/values.csv --run "CI run of .ci/run on commit COMMIT"
+   python3 -m doc.datasheet_figures build/signoff/dqbyte/spec/values.csv --run "CI run of .ci/run on commit COMMIT"
+   python3 -m doc.readme_results build/signoff/dqbyte/spec/values.csv --run "CI run of .ci/run on commit COMMIT"
 
 The first writes the datasheet's figures table (``doc/datasheet_figures.rst``), the second Table 1
 of the README, between its two markers.
