@@ -61,9 +61,11 @@ xchdq  dq dq_dram n1 n1_dram n2 n2_dram channel_dq
 xcht   dqs_t dqs_t_dram channel_line
 xchc   dqs_c dqs_c_dram channel_line
 
-* ---- neighbours: 60 ohm at the controller end ----
+* ---- neighbours: 60 ohm and the pad protection at the controller end ----
 rctl_n1 n1 vddq_b 60
 rctl_n2 n2 vddq_b 60
+xesd_n1 n1 vddq_b 0 pad_esd
+xesd_n2 n2 vddq_b 0 pad_esd
 
 * ---- analysis ----
 * Solver options, measured on the typical read deck (failure entry 4.7): noopiter

@@ -12,6 +12,7 @@ lane write burst through the channel into the bench DRAM
 
 * ---- supplies ----
 vvdd_tx   vdd_tx   0 {vdd}
+vvdd_rx   vdd_rx   0 {vdd}
 vvddq_dq  vddq_dq  0 {vddq}
 vvddq_dqs vddq_dqs 0 {vddq}
 vvddq_b   vddq_b   0 {vddq}
@@ -33,6 +34,16 @@ xtxdqs wen ck90 ck270 rstb dqs_t dqs_c p4 p3 p2 p1 p0 vdd_tx vddq_dqs 0 tx_dqs
 xodtd  dq    0 o4 o3 o2 o1 o0 vddq_dq  0 odt_unit m=4
 xodtt  dqs_t 0 o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit m=4
 xodtc  dqs_c 0 o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit m=4
+
+* ---- pad protection of the read side ----
+* The receivers' input gates behind the secondary cells are left out with the
+* receivers, so each gate node carries only its cell's diodes.
+xesdd  dq    vddq_dq  0 pad_esd
+xesdt  dqs_t vddq_dqs 0 pad_esd
+xesdc  dqs_c vddq_dqs 0 pad_esd
+xesdrd dq    gate_d vdd_rx 0 rx_esd
+xesdrt dqs_t gate_t vdd_rx 0 rx_esd
+xesdrc dqs_c gate_c vdd_rx 0 rx_esd
 cw_dq    dq    0 40f                                     $ pad metal of the read side
 cw_dqs_t dqs_t 0 40f
 cw_dqs_c dqs_c 0 40f
@@ -42,8 +53,10 @@ xchdq  dq dq_dram n1 n1_dram n2 n2_dram channel_dq
 xcht   dqs_t dqs_t_dram channel_line
 xchc   dqs_c dqs_c_dram channel_line
 
-* ---- neighbours: bench POD drivers at the controller end (generated) ----
+* ---- neighbours: bench POD drivers and the pad protection at the controller end ----
 .include write_neighbours.sp
+xesd_n1 n1 vddq_b 0 pad_esd
+xesd_n2 n2 vddq_b 0 pad_esd
 
 * ---- DRAM: 60 ohm termination to VDDQ on every line ----
 rdram_dq  dq_dram    vddq_b 60

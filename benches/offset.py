@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from dqlane import ngspice, trim                                   # noqa: E402
 from dqlane.corner import Corner, CornerError                      # noqa: E402
 
-CELLS = ["odt_unit", "rx_bias", "vref_ladder", "rx_preamp", "rx_slicer"]
+CELLS = ["odt_unit", "rx_bias", "vref_ladder", "rx_preamp", "rx_slicer", "pad_esd", "rx_esd"]
 
 # ============================================================================
 # Bench values
@@ -173,11 +173,13 @@ def read_deck(corner, odt):
         f"rdram src pad {DRAM_OHM:g}",
         f"cpad pad 0 {PAD_FF:g}f",
         "",
-        "* termination, bias, reference and preamp, wired as in rx_dq",
+        "* protection, termination, bias, reference and preamp, wired as in rx_dq",
+        "xesd  pad vddq 0 pad_esd",
+        "xesdr pad gate vdd 0 rx_esd",
         "xodt  pad odt o4 o3 o2 o1 o0 vddq 0 odt_unit m=4",
         "xbias en nbias vdd 0 rx_bias",
         "xvref v5 v4 v3 v2 v1 v0 vref vddq 0 vref_ladder",
-        "xpre  pad vref en nbias outp outn vdd 0 rx_preamp",
+        "xpre  gate vref en nbias outp outn vdd 0 rx_preamp",
         "cw_pad pad 0 40f",
         "cw_vref vref 0 10f",
         "cw_outp outp 0 5f",

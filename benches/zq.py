@@ -19,7 +19,7 @@ from dqlane import ngspice, waves, zq  # noqa: E402
 from model import blocks, parameters  # noqa: E402
 from model.decks import BenchError as ModelError  # noqa: E402
 
-CELLS = ["zq_comp", "tx_pd_unit", "odt_unit"]
+CELLS = ["zq_comp", "tx_pd_unit", "odt_unit", "pad_esd", "rx_esd"]
 
 CLK_PERIOD_NS = 10.0
 RESET_END_NS = 20.0
@@ -27,7 +27,7 @@ START_NS = 42.0
 STOP_NS = 1500.0                        # longest search without a walk is 84 cycles
 TIMEOUT_CYCLES = 140                    # the loop's own time-out, inside STOP_NS
 REFERENCE_OHM = 240.0
-ZQ_PAD_F = 1.2e-12                      # pad, ESD and board stub at the reference pin
+ZQ_PAD_F = 1.15e-12                     # pad metal and board stub at the reference pin
 DRIVER_PAD_V = 0.6
 ODT_PAD_V = 0.84
 DRIVER_UNITS = 6
@@ -94,9 +94,13 @@ vvddq vddq 0 {corner.vddq:g}
 
 * ---- 240 ohm reference ----
 * A board resistor to the VDDQ supply, so it is a bench part and not a kit
-* resistor. The pin carries its pad, ESD and stub capacitance.
+* resistor. The pin carries its pad and stub capacitance.
 rref  vddq zq {REFERENCE_OHM:g}
 cpad  zq 0 {ZQ_PAD_F:g}
+
+* ---- pad protection ----
+xesd  zq vddq 0 pad_esd
+xesdr zq zq_gate vdd 0 rx_esd
 
 * ---- clock, reset and start from the bench ----
 vclk  clk_src 0 pulse(0 {vdd:g} {CLK_PERIOD_NS / 2:g}n 100p 100p {CLK_PERIOD_NS / 2 - 0.1:g}n {CLK_PERIOD_NS:g}n)
@@ -134,7 +138,7 @@ rci  a_inner_comp_clk ci 1k
 xpdz zq    en pd4 pd3 pd2 pd1 pd0 vddq 0 tx_pd_unit
 xpdi inner en pd4 pd3 pd2 pd1 pd0 vddq 0 tx_pd_unit
 xodt inner en pu4 pu3 pu2 pu1 pu0 vddq 0 odt_unit
-xcz  zq    cz qz vdd vddq 0 zq_comp
+xcz  zq_gate cz qz vdd vddq 0 zq_comp
 xci  inner ci qi vdd vddq 0 zq_comp
 cqz  qz 0 5f
 cqi  qi 0 5f

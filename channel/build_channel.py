@@ -28,7 +28,8 @@ EPS_EFF       = 3.6           # effective permittivity at F_REF
 TAN_DELTA     = 0.02          # at F_REF
 F_REF         = 1.0e9
 R_DC_OHM_M    = 20.0          # thin package copper
-PAD_F         = 200e-15       # pad and ESD at every port
+PAD_F         = 200e-15       # pad and ESD at each DRAM port
+CTL_PAD_F     = 148e-15       # controller pad less its pad_esd cell (52 fF at 0.84 V), which the decks hold
 K_INDUCTIVE   = 0.12          # Lm / Ls of adjacent microstrips
 
 F_SPEC        = 800e6
@@ -153,10 +154,11 @@ def build_dq(f, pads=True, skin=None, k_capacitive=None):
     frequency = _frequency(f)
     modal = [mode_line(frequency, skin, k_capacitive, m).a for m in range(3)]
     y = coupled_y(modal)
-    if pads:
-        y = y + 1j * 2 * np.pi * frequency.f[:, None, None] * PAD_F * np.eye(6)
     order = [1, 4, 0, 3, 2, 5]
     y = y[:, order][:, :, order]
+    if pads:
+        y = y + 1j * 2 * np.pi * frequency.f[:, None, None] * np.diag(
+            [CTL_PAD_F if port.startswith("ctl") else PAD_F for port in DQ_PORTS])
     return y_network(frequency, y, "channel_dq")
 
 
@@ -168,7 +170,7 @@ def build_line(f, pads=True, skin=None, k_capacitive=None):
     frequency = _frequency(f)
     y = abcd_to_y(mode_line(frequency, skin, k_capacitive, None).a)
     if pads:
-        y = y + 1j * 2 * np.pi * frequency.f[:, None, None] * PAD_F * np.eye(2)
+        y = y + 1j * 2 * np.pi * frequency.f[:, None, None] * np.diag([CTL_PAD_F, PAD_F])
     return y_network(frequency, y, "channel_line")
 
 
@@ -459,18 +461,19 @@ def netlist_text(sections=SECTIONS):
             "rlk    ctl 0 1e9", "",
             ".ends channel_line_trace", ""]
 
-    pad = f"{PAD_F * 1e15:.0f}f"
+    pad = {port: f"{(CTL_PAD_F if port.startswith('ctl') else PAD_F) * 1e15:.0f}f"
+           for port in DQ_PORTS}
     ports = " ".join(DQ_PORTS)
     out += [rule, "* Channel with pad and ESD capacitance", rule, "",
             f".subckt channel_dq {ports}", "",
             f"xtrace {ports} channel_dq_trace", ""]
     for port in DQ_PORTS:
-        out.append(f"cpad_{port:8s} {port:8s} 0 {pad}")
+        out.append(f"cpad_{port:8s} {port:8s} 0 {pad[port]}")
     out += ["", ".ends channel_dq", "",
             ".subckt channel_line ctl dram", "",
             "xtrace ctl dram channel_line_trace", "",
-            f"cpad_ctl  ctl  0 {pad}",
-            f"cpad_dram dram 0 {pad}", "",
+            f"cpad_ctl  ctl  0 {pad['ctl']}",
+            f"cpad_dram dram 0 {pad['dram']}", "",
             ".ends channel_line", ""]
     return "\n".join(out)
 

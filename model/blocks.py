@@ -134,12 +134,14 @@ ZQ_OFFSET_STEPS = 8                     # 0.16 mV, well under a code's step at t
 def zq_comparator(corner):
     """Input offset of the ZQ comparator against VDDQ/2 on its first decision (mV), by bisection.
 
-    The input is driven through 120 ohm, the pad node's impedance. Without
-    mismatch samples this is the offset of the schematic at the corner.
+    The pad is driven through 120 ohm, the pad node's impedance, and reaches
+    the comparator through the pad's protection, as in the calibration loop.
+    Without mismatch samples this is the offset of the schematic at the corner.
     """
     half = corner.vddq / 2
     lines = [f"vvdd vdd 0 {corner.vdd:g}", f"vvddq vddq 0 {corner.vddq:g}",
-             f"vin src 0 {half:g}", "rin src in 120",
+             f"vin src 0 {half:g}", "rin src pad 120",
+             "xesd pad vddq 0 pad_esd", "xesdr pad in vdd 0 rx_esd",
              f"vclk clks 0 pulse(0 {corner.vdd:g} 1n 100p 100p 4.9n 10n)", "rclk clks clk 1k",
              "xcomp in clk q vdd vddq 0 zq_comp", "cq q 0 5f"]
     control = [f"let low = {-ZQ_OFFSET_SPAN_V:g}", f"let high = {ZQ_OFFSET_SPAN_V:g}",
@@ -216,7 +218,8 @@ def preamp(corner, odt_code):
              "rsrc src pad 50",
              *[f"xodt{unit} pad vdd {odt} vddq 0 odt_unit" for unit in range(4)],
              "cw_pad pad 0 80f",
-             "xpre pad vref vdd nbias outp outn vdd 0 rx_preamp",
+             "xesd pad vddq 0 pad_esd", "xesdr pad gate vdd 0 rx_esd",
+             "xpre gate vref vdd nbias outp outn vdd 0 rx_preamp",
              "xeven outp outn 0 qe qeb 0 0 0 0 0 vdd 0 rx_slicer",
              "xodd outp outn 0 qo qob 0 0 0 0 0 vdd 0 rx_slicer",
              "cw_outp outp 0 5f", "cw_outn outn 0 5f"]
@@ -267,12 +270,14 @@ def preamp(corner, odt_code):
 # ============================================================================
 
 def pad_loads(pad, odt, pd, tag):
-    """Everything on a controller pad during a read: ODT on, drivers off, wiring.
+    """Everything on a controller pad during a read: protection, ODT on, drivers off, wiring.
 
     The four ODT units and the six pull-down units are one instance each with m,
-    as in the lane's levels, so ngspice evaluates each kind once.
+    as in the lane's levels, so ngspice evaluates each kind once. The receiver's
+    gate is node gate{tag}, behind the secondary protection.
     """
-    return ([f"xodt{tag} {pad} vdd {odt} vddq 0 odt_unit m=4",
+    return ([f"xesd{tag} {pad} vddq 0 pad_esd", f"xesdr{tag} {pad} gate{tag} vdd 0 rx_esd",
+             f"xodt{tag} {pad} vdd {odt} vddq 0 odt_unit m=4",
              f"xpd{tag} {pad} drv{tag} {pd} vddq 0 tx_pd_unit m=6",
              f"vdrv{tag} drv{tag} 0 0", f"cw_pad_rx{tag} {pad} 0 40f",
              f"cw_pad_tx{tag} {pad} 0 40f"])
@@ -307,12 +312,13 @@ def dq_check(corner, odt_code, pd_code, vref_v):
              *pad_loads("dq", odt, pd, "q"),
              "xbias vdd nbias vdd 0 rx_bias",
              f"vvref vrefs 0 {vref_v:g}", "rvref vrefs vref 1k", "cvref vref 0 0.8p",
-             "xpre dq vref vdd nbias outp outn vdd 0 rx_preamp",
+             "xpre gateq vref vdd nbias outp outn vdd 0 rx_preamp",
              "xeven outp outn 0 qe qeb 0 0 0 0 0 vdd 0 rx_slicer",
              "xodd outp outn 0 qo qob 0 0 0 0 0 vdd 0 rx_slicer",
              "cw_outp outp 0 5f", "cw_outn outn 0 5f",
              "xch dq dq_dram n1 n1_dram n2 n2_dram channel_dq",
              "rctl_n1 n1 vddq 60", "rctl_n2 n2 vddq 60",
+             "xesd_n1 n1 vddq 0 pad_esd", "xesd_n2 n2 vddq 0 pad_esd",
              *dram_driver("dram", "dq_dram", CHECK_DRIVERS["dq"]),
              *dram_driver("nb1", "n1_dram", CHECK_DRIVERS["n1"]),
              *dram_driver("nb2", "n2_dram", CHECK_DRIVERS["n2"]),
@@ -360,16 +366,17 @@ def injection(corner, odt_code, pd_code, line, name):
              "xbias vdd nbias vdd 0 rx_bias",
              *pad_loads("dq", odt, pd, "q"),
              f"vvref vrefs 0 {0.705 * corner.vddq:g}", "rvref vrefs vref 1k", "cvref vref 0 0.8p",
-             "xpre dq vref vdd nbias outp outn vdd 0 rx_preamp",
+             "xpre gateq vref vdd nbias outp outn vdd 0 rx_preamp",
              "cw_outp outp 0 25f", "cw_outn outn 0 25f",
              "xch dq dq_dram n1 n1_dram n2 n2_dram channel_dq",
              "rctl_n1 n1 vddq 60", "rctl_n2 n2 vddq 60",
+             "xesd_n1 n1 vddq 0 pad_esd", "xesd_n2 n2 vddq 0 pad_esd",
              f"istep {node} 0 {step}", f"ihold {node} 0 dc 0",
              ".include channel/channel.sp",
              f".tran {STEP_SAMPLE * 1e12:g}p {tstop * 1e9:g}n 0 20p"]
     if line == "dqs":
         lines += [*pad_loads("dqs_t", odt, pd, "t"),
-                  "xprs dqs_t dqs_c vdd nbias ampp ampn vdd 0 rx_preamp",
+                  "xprs gatet dqs_c vdd nbias ampp ampn vdd 0 rx_preamp",
                   f"vdqs_c dqs_cs 0 {corner.vddq:g}", "rdqs_c dqs_cs dqs_c 1k",
                   "camp ampp 0 8f", "camn ampn 0 8f",
                   "xcht dqs_t dqs_t_dram channel_line"]
@@ -418,8 +425,11 @@ def strobe_path(corner, codes, header=None, name="strobe_path"):
     lines = [f"vvdd vdd 0 {vdd:g}",
              f"vpt dqs_ts 0 {pwl(true)}", "rpt dqs_ts dqs_t 50",
              f"vpc dqs_cs 0 {pwl(comp)}", "rpc dqs_cs dqs_c 50",
+             f"vvddq vddq 0 {vddq:g}",
+             "xesdt dqs_t vddq 0 pad_esd", "xesdc dqs_c vddq 0 pad_esd",
+             "xesdrt dqs_t gate_t vdd 0 rx_esd", "xesdrc dqs_c gate_c vdd 0 rx_esd",
              "xbias vdd nbias vdd 0 rx_bias",
-             "xrx dqs_t dqs_c vdd nbias dqs dqsb vdd 0 dqs_rx",
+             "xrx gate_t gate_c vdd nbias dqs dqsb vdd 0 dqs_rx",
              "xgate dqs vdd gated gatedb vdd 0 dqs_gate",
              "xdly gated dqs_d dqs_db c5 c4 c3 c2 c1 c0 vdd 0 dqs_delay",
              "cw_dqs_d dqs_d 0 45f", "cw_dqs_db dqs_db 0 45f"]
@@ -640,7 +650,8 @@ def startup(corner, odt_code):
              "xbias en nbias vdd 0 rx_bias",
              f"vpad pads 0 {0.4 * vddq:g}", "rpad pads pad 40",
              f"xodt pad vdd {odt} vddq 0 odt_unit m=4",
-             "xpre pad vref en nbias outp outn vdd 0 rx_preamp",
+             "xesd pad vddq 0 pad_esd", "xesdr pad gate vdd 0 rx_esd",
+             "xpre gate vref en nbias outp outn vdd 0 rx_preamp",
              f"vcm cm 0 {0.7 * vddq:g}",
              "xdqs cm cm en nbias dsp dsn vdd 0 rx_preamp",
              "cw_outp outp 0 15f", "cw_outn outn 0 15f", "cdsp dsp 0 15f", "cdsn dsn 0 15f"]

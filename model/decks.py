@@ -15,6 +15,7 @@ CELLS = [
     "tx_predrv", "tx_pd_unit", "odt_unit",
     "vref_ladder", "rx_bias", "rx_preamp", "rx_slicer",
     "dqs_conv", "dqs_dly_stage", "dqs_gate", "sel4", "zq_comp",
+    "pad_esd", "rx_esd",
 ]
 
 TEMPERATURE_RANGE = (-40.0, 125.0)

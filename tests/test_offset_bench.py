@@ -120,9 +120,11 @@ def fake_corner(tmp_path, seeds=1):
 def test_read_deck_holds_the_blocks_and_the_seed(tmp_path):
     text = offset.read_deck(fake_corner(tmp_path), 15).read_text()
     assert text.count(".option seed=7") == 1
-    for instance in ("xodt  pad odt o4 o3 o2 o1 o0 vddq 0 odt_unit m=4",
+    for instance in ("xesd  pad vddq 0 pad_esd",
+                     "xesdr pad gate vdd 0 rx_esd",
+                     "xodt  pad odt o4 o3 o2 o1 o0 vddq 0 odt_unit m=4",
                      "xvref v5 v4 v3 v2 v1 v0 vref vddq 0 vref_ladder",
-                     "xpre  pad vref en nbias outp outn vdd 0 rx_preamp"):
+                     "xpre  gate vref en nbias outp outn vdd 0 rx_preamp"):
         assert instance in text
     assert "bodt" not in text and "vladder" not in text
     # ODT code 15 is 01111 on o4..o0, Vref starts at code 32
