@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from channel.build_channel import CTL_PAD_F  # noqa: E402
 from dqlane import ngspice  # noqa: E402
 from dqlane.corner import Corner, CornerError, locked_corners  # noqa: E402
 from ibis import ibs, tables  # noqa: E402
@@ -21,7 +22,7 @@ from ibis.tables import TableError  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model.decks import BenchError as ModelBenchError  # noqa: E402
 
-CELLS = ["tx_predrv", "tx_pd_unit", "odt_unit"]
+CELLS = ["tx_predrv", "tx_pd_unit", "odt_unit", "pad_esd", "rx_esd"]
 COMMITTED = ROOT / "ibis" / ibs.FILE_NAME
 AMI = ROOT / "ibis" / ibs.AMI_FILE
 
@@ -78,6 +79,11 @@ def code_sources(codes):
     return "\n".join(lines)
 
 
+def pad_cap():
+    """The channel model's controller-end capacitance, which the pad carries besides its cells."""
+    return f"{CTL_PAD_F * 1e15:g}f"
+
+
 def pad_sweeps(corner, codes):
     """Both pad sweeps and the two pad capacitances."""
     step = tables.VOLT_STEP
@@ -88,7 +94,7 @@ def pad_sweeps(corner, codes):
         "GROUND_STOP": f"{tables.IV_VOLTS[-1] + step / 2:.4f}",
         "POWER_START": f"{power_pads.min():.4f}",
         "POWER_STOP": f"{power_pads.max() + step / 2:.4f}",
-        "VREF": f"{VREF_SHARE * corner.vddq:.4f}"})
+        "VREF": f"{VREF_SHARE * corner.vddq:.4f}", "PAD_CAP": pad_cap()})
     _, values = ngspice.run(deck, corner.folder, outputs=("ibis_iv_ground.txt", "ibis_iv_power.txt"))
     sweeps = []
     for name in ("ibis_iv_ground.txt", "ibis_iv_power.txt"):
@@ -110,7 +116,8 @@ def edges(corner, codes, fixture):
     share = ibs.FIXTURE_SHARE[fixture]
     out = f"ibis_edges_{fixture}.txt"
     deck = corner.write_deck("ibis_edges.sp", f"ibis_edges_{fixture}.sp", {
-        "CODES": code_sources(codes), "FIXTURE": f"vddq*{share:g}", "OUT": out})
+        "CODES": code_sources(codes), "FIXTURE": f"vddq*{share:g}", "OUT": out,
+        "PAD_CAP": pad_cap()})
     ngspice.run(deck, corner.folder, outputs=(out,))
     columns = tables.read_columns(corner.folder / out, ["time", "v(pad)"])
     return {"falling": tables.sample(columns["time"], columns["v(pad)"], FALL_START),

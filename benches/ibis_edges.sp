@@ -20,9 +20,11 @@ rsrc  src in 400                                        $ output resistance of t
 xpre in d vdd 0 tx_predrv
 xpd pad d p4 p3 p2 p1 p0 vddq 0 tx_pd_unit m=6
 xodt pad 0 o4 o3 o2 o1 o0 vddq 0 odt_unit m=4
+xesd pad vddq 0 pad_esd
+xesdr pad gate vdd 0 rx_esd                             $ receiver gate left out
 cw_drv d   0 15f                                        $ predriver bus of tx_dq
 cw_pad pad 0 80f                                        $ pad wiring of tx_dq and rx_dq
-cpad   pad 0 200f                                       $ pad and ESD, held in the channel model
+cpad   pad 0 @@PAD_CAP@@                                $ rest of the pad, held in the channel model
 
 * ---- fixture ----
 rfix pad fix 50

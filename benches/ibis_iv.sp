@@ -23,26 +23,36 @@ vpadodt padodt pad dc 0 ac 1
 
 * Parallel units are one instance each with m, so each kind is evaluated once.
 
+* The pad protection of each state clamps to that state's rails. The secondary
+* cell's core rail is taken as VDDQ, equal to VDD at every corner, because the
+* view has one power rail; the receiver gate behind it is left out.
+
 * ---- driver on, termination off ----
 xpreon 0 don vdd 0 tx_predrv
 xon pad don p4 p3 p2 p1 p0 qon son tx_pd_unit m=6
 xonodt pad 0 o4 o3 o2 o1 o0 qon son odt_unit m=4
+xonesd pad qon son pad_esd
+xonesdr pad gon qon son rx_esd
 
 * ---- driver off, termination off ----
 xpreoff vdd doff vdd 0 tx_predrv
 xoff padoff doff p4 p3 p2 p1 p0 qoff soff tx_pd_unit m=6
 xoffodt padoff 0 o4 o3 o2 o1 o0 qoff soff odt_unit m=4
+xoffesd padoff qoff soff pad_esd
+xoffesdr padoff goff qoff soff rx_esd
 cw_drvoff doff 0 15f
 cw_padoff padoff 0 80f                                  $ pad wiring of tx_dq and rx_dq
-cpadoff   padoff 0 200f                                 $ pad and ESD, held in the channel model
+cpadoff   padoff 0 @@PAD_CAP@@                          $ rest of the pad, held in the channel model
 
 * ---- driver off, termination on ----
 xpreodt vdd dodt vdd 0 tx_predrv
 xodt padodt dodt p4 p3 p2 p1 p0 qodt sodt tx_pd_unit m=6
 xodtodt padodt vdd o4 o3 o2 o1 o0 qodt sodt odt_unit m=4
+xodtesd padodt qodt sodt pad_esd
+xodtesdr padodt godt qodt sodt rx_esd
 cw_drvodt dodt 0 15f
 cw_padodt padodt 0 80f
-cpadodt   padodt 0 200f
+cpadodt   padodt 0 @@PAD_CAP@@
 
 * ---- analysis ----
 .control

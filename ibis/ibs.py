@@ -188,8 +188,9 @@ def format_ibs(corners, generator):
              "typ column the typical corner:"]
     lines += [provenance(column, data)
               for column, data in zip(COLUMNS, columns_of(corners, lambda data: data))]
-    lines += ["Each C_comp holds the units, their wiring and the 200 fF pad and ESD",
-              "capacitance. Its min and max are the smallest and largest of the corners.",
+    lines += ["Each C_comp holds the units, their wiring, the pad's ESD diodes and",
+              "the rest of the 200 fF pad capacitance. Its min and max are the smallest",
+              "and largest of the corners.",
               "The package trace is part of the channel model, so [Package] is zero.",
               "The channels behind these figures are the project's own models, and no",
               "compliance with a standard is claimed.", "",
