@@ -21,7 +21,8 @@ def test_deck_fields_filled(tmp_path):
     corner = Corner(["odt_unit"], environment(tmp_path))
     deck = corner.write_deck("ibis_iv.sp", "deck.sp", {"CODES": "* codes", "GROUND_START": "-1.28",
                                                           "GROUND_STOP": "1.28", "POWER_START": "-1.28",
-                                                          "POWER_STOP": "1.28", "VREF": "0.84"})
+                                                          "POWER_STOP": "1.28", "VREF": "0.84",
+                                                          "PAD_CAP": "148f"})
     text = deck.read_text()
     assert deck.parent == tmp_path
     assert str(corner.header) in text and str(corner.netlist) in text

@@ -161,7 +161,8 @@ def corner_environment(tmp_path, **changes):
     netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in
                                ["mux2", "div2", "dff", "tx_predrv", "tx_pd_unit", "odt_unit",
                                 "vref_ladder", "rx_bias", "rx_preamp", "rx_slicer", "dqs_conv",
-                                "dqs_dly_stage", "dqs_gate", "sel4", "zq_comp"]))
+                                "dqs_dly_stage", "dqs_gate", "sel4", "zq_comp", "pad_esd",
+                                "rx_esd"]))
     environment = {"SIGNOFF_CORNER": "slow", "SIGNOFF_HEADER": str(header),
                    "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
                    "SIGNOFF_VDD": "1.14", "SIGNOFF_VDDQ": "1.14", "SIGNOFF_TEMP": "125"}
