@@ -21,7 +21,7 @@ from ibis.tables import TableError  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model.decks import BenchError as ModelBenchError  # noqa: E402
 
-CELLS = ["tx_predrv", "tx_pd_unit", "odt_unit"]
+CELLS = ["tx_predrv", "tx_pd_unit", "odt_unit", "pad_esd", "rx_esd"]
 COMMITTED = ROOT / "ibis" / ibs.FILE_NAME
 AMI = ROOT / "ibis" / ibs.AMI_FILE
 

@@ -204,12 +204,14 @@ def format_ibs(corners, generator):
              "typ column the typical corner:"]
     lines += [provenance(column, data)
               for column, data in zip(COLUMNS, columns_of(corners, lambda data: data))]
-    lines += ["Each C_comp holds the driver and termination units and their wiring. It",
-              f"leaves out the {PAD_CHANNEL_F * 1e15:.0f} fF of pad and ESD capacitance that the project's",
-              "channel model places at each end of every line, so a simulation with",
-              "another channel must add it at the pad. The receiver's input gate is not",
-              "in C_comp either. The waveform tables are taken with the same pad load as",
-              "C_comp. Its min and max are the smallest and largest of the corners.",
+    lines += ["Each C_comp holds the driver and termination units, their wiring and the",
+              "pad's protection diodes. The project's channel model holds the rest of the",
+              f"{PAD_CHANNEL_F * 1e15:.0f} fF of pad and ESD capacitance at the controller end (the",
+              "protection's own taken out) and the whole of it at the DRAM end, so a",
+              "simulation with another channel must add that rest at the pad. The",
+              "receiver's input gate is not in C_comp. The waveform tables are taken with",
+              "the same pad load as C_comp. Its min and max are the smallest and largest",
+              "of the corners.",
               "The package trace is part of the channel model, so [Package] is zero.",
               "The strobe pair is received differentially. Its read model has the DQ",
               "read tables without the DQ receiver's algorithmic model, and its",
