@@ -11,15 +11,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from spicebench import ngspice
+from spicebench.corner import Corner, CornerError, locked_corners
+from ibis import ibs, tables
+from ibis.tables import TableError
+from model import bench as model_bench
+from model.decks import BenchError as ModelBenchError
 
-from spicebench import ngspice  # noqa: E402
-from spicebench.corner import Corner, CornerError, locked_corners  # noqa: E402
-from ibis import ibs, tables  # noqa: E402
-from ibis.tables import TableError  # noqa: E402
-from model import bench as model_bench  # noqa: E402
-from model.decks import BenchError as ModelBenchError  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ["tx_predrv", "tx_pd_unit", "odt_unit", "pad_esd", "rx_esd"]
 COMMITTED = ROOT / "ibis" / ibs.FILE_NAME

@@ -11,18 +11,17 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from spicebench import capture, devices, dram, measure, ngspice, prbs, waves  # noqa: E402
-from ibis import ami  # noqa: E402
-from model import bench as model_bench  # noqa: E402
-from model import compare  # noqa: E402
-from model.decks import BenchError as ModelBenchError, Corner  # noqa: E402
-from model.blocks import (GATE_ENABLE_WORDS, GATE_LAUNCH as LAUNCH_DELAY,  # noqa: E402
+from spicebench import capture, devices, dram, measure, ngspice, prbs, waves
+from ibis import ami
+from model import bench as model_bench
+from model import compare
+from model.decks import BenchError as ModelBenchError, Corner
+from model.blocks import (GATE_ENABLE_WORDS, GATE_LAUNCH as LAUNCH_DELAY,
                           RESET_RELEASE, WCLK_LOAD, WORD_CLOCK, clock_phases, gate_launch,
                           reset_source, steps, wclk_edges)
-from model.lane import LaneModel  # noqa: E402
+from model.lane import LaneModel
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = [
     "mux2", "div2", "dff",

@@ -8,11 +8,10 @@ import resource
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from spicebench import ngspice, trim                                 
+from spicebench.corner import Corner, CornerError                    
 
-from spicebench import ngspice, trim                                   # noqa: E402
-from spicebench.corner import Corner, CornerError                      # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ["odt_unit", "rx_bias", "vref_ladder", "rx_preamp", "rx_slicer", "pad_esd", "rx_esd"]
 

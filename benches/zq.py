@@ -11,13 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from spicebench.corner import Corner
+from spicebench import ngspice, waves, zq
+from model import blocks, parameters
+from model.decks import BenchError as ModelError
 
-from spicebench.corner import Corner  # noqa: E402
-from spicebench import ngspice, waves, zq  # noqa: E402
-from model import blocks, parameters  # noqa: E402
-from model.decks import BenchError as ModelError  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ["zq_comp", "tx_pd_unit", "odt_unit", "pad_esd", "rx_esd"]
 

@@ -2,18 +2,15 @@
 # test_lane_codes.py : enable length, strobe timing and trim pins
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import json
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("lane", ROOT / "benches/lane.py")
-lane = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(lane)
+from benches import lane
+from model import decks
 
-from model import decks  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 UI = 625e-12
 

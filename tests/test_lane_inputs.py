@@ -32,7 +32,8 @@ def bench(tmp_path, **changes):
         environment.pop("drop_cell")
         text = netlist.read_text().replace(f".subckt {changes['drop_cell']} a b\n", "")
         netlist.write_text(text)
-    return subprocess.run([sys.executable, str(ROOT / "benches/lane.py")], env=environment,
+    environment["PYTHONPATH"] = str(ROOT)
+    return subprocess.run([sys.executable, "-m", "benches.lane"], env=environment,
                           capture_output=True, text=True, timeout=60, cwd=tmp_path)
 
 

@@ -122,7 +122,8 @@ def test_bench_without_corner_fails(tmp_path):
     root = Path(__file__).resolve().parent.parent
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(root / "benches/zq.py")], cwd=tmp_path,
+    environment["PYTHONPATH"] = str(root)
+    done = subprocess.run([sys.executable, "-m", "benches.zq"], cwd=tmp_path,
                           env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "zq bench failed" in done.stderr
@@ -158,14 +159,8 @@ STAND_IN = Path(__file__).resolve().parent / "cases" / "zq_comp_ideal.sp"
 
 
 def zq_bench():
-    import importlib.util
-    from pathlib import Path
-
-    path = Path(__file__).resolve().parent.parent / "benches/zq.py"
-    spec = importlib.util.spec_from_file_location("zq_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    from benches import zq
+    return zq
 
 
 def stand_in_corner(tmp_path, offset_v):

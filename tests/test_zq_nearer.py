@@ -2,15 +2,9 @@
 # test_zq_nearer.py : the zq bench's nearer-code judging
 # ----------------------------------------------------------------------------
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("zq_bench", ROOT / "benches/zq.py")
-zq_bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(zq_bench)
+from benches import zq as zq_bench
 
 VDDQ = 1.2
 
