@@ -11,7 +11,12 @@ rsp   srcp inp 2.2k                                     $ preamp load resistance
 rsn   srcn inn 2.2k
 cinp  inp 0 20f                                         $ preamp drain and wiring
 cinn  inn 0 20f
-xdut  inp inn en out outb vdd 0 dqs_conv
+
+* ---- bias on its own supply, so vvdd carries the converter alone ----
+vvddb vddb 0 {vdd}
+xbias en nbias vddb 0 rx_bias
+
+xdut  inp inn en nbias out outb vdd 0 dqs_conv
 cout  out  0 8f                                         $ gate input
 coutb outb 0 8f
 
@@ -38,6 +43,11 @@ echo "tpd_rise_ps = $&tpd_rise_ps"
 echo "tpd_fall_ps = $&tpd_fall_ps"
 echo "duty_error_ps = $&duty_error_ps"
 echo "out_outb_skew_ps = $&skew_ps"
+
+* supply current over three enabled strobe cycles
+meas tran conv_current avg i(vvdd) from=2.5n to=6.25n
+let conv_supply_ua = -1e6*conv_current
+echo "conv_supply_ua = $&conv_supply_ua"
 
 * parked levels once disabled: out low, outb high
 meas tran out_parked  find v(out)  at=8.9n

@@ -2,25 +2,29 @@
 * dqs_conv.sp : differential strobe to complementary CMOS levels
 * ----------------------------------------------------------------------------
 
-.subckt dqs_conv inp inn en out outb vdd vss
+.subckt dqs_conv inp inn en nbias out outb vdd vss
 
 * enable
 xmpe enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmne enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* tail gate from the receivers' nbias
+xmns nbias en  tailg vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmnd tailg enb vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * true amplifier, oa low when inp is above inn
 xmna1 da  inn sa vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xmna2 oa  inp sa vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xmpa1 da  da  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
 xmpa2 oa  da  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
-xmta  sa  en  vss vss sg13_lv_nmos w=1.0u l=0.3u ng=1    $ tail switched by en, longer l for output resistance
+xmta  sa  tailg vss vss sg13_lv_nmos w=30u l=1.0u ng=12  $ twelve times the bias diode
 
 * complement amplifier, ob low when inn is above inp
 xmnb1 db  inp sb vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xmnb2 ob  inn sb vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xmpb1 db  db  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
 xmpb2 ob  db  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
-xmtb  sb  en  vss vss sg13_lv_nmos w=1.0u l=0.3u ng=1
+xmtb  sb  tailg vss vss sg13_lv_nmos w=30u l=1.0u ng=12
 
 * parking while disabled
 * Park oa high and ob low, so out rests low and outb high with no fight in
@@ -30,15 +34,17 @@ xmnkb ob  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * level restore
 xmpa3 ta  oa  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmna3 ta  oa  vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1   $ lower trip, the mirror's rising edge is the slower one
+xmna3 ta  oa  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmpb3 tb  ob  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmnb3 tb  ob  vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1
+xmnb3 tb  ob  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * cross-coupled pair, pulls the two edges together
-xmpx1 ta  tb  vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xmnx1 ta  tb  vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xmpx2 tb  ta  vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xmnx2 tb  ta  vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+* Its strength sets how far the duty error at the slicer clocks spreads
+* between slow_cold and fast_hot_low.
+xmpx1 ta  tb  vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xmnx1 ta  tb  vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xmpx2 tb  ta  vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xmnx2 tb  ta  vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 
 * output buffers
 xmpa4 ua  ta  vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1

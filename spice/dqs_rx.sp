@@ -5,7 +5,7 @@
 .subckt dqs_rx inp inn en nbias out outb vdd vss
 
 xamp  inp inn en nbias ampp ampn vdd vss rx_preamp
-xconv ampp ampn en out outb vdd vss dqs_conv
+xconv ampp ampn en nbias out outb vdd vss dqs_conv
 
 * estimated wiring
 cw_ampp ampp vss 3f
