@@ -31,11 +31,15 @@ foreach cmv 0.60 0.84 1.08
   let itail_ua = -1e6*i(vvdd)
   let nbias_mv = 1000*v(nbias)
   let tail_mv = 1000*v(xdut.tail)
+  let tail_vds_mv = 1000*@n.xdut.xmt.nsg13_lv_nmos[vds]
+  let tail_vdsat_mv = 1000*@n.xdut.xmt.nsg13_lv_nmos[vdss]
   echo "cm_in_mv = $cmv"
   echo "outcm_mv = $&outcm_mv"
   echo "supply_ua = $&itail_ua"
   echo "nbias_mv = $&nbias_mv"
   echo "tail_mv = $&tail_mv"
+  echo "tail_vds_mv = $&tail_vds_mv"
+  echo "tail_vdsat_mv = $&tail_vdsat_mv"
   ac dec 50 1e6 20e9
   let gdiff = vm(outp,outn)
   let gain_db = db(gdiff[0])

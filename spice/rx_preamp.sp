@@ -33,14 +33,14 @@ xmn2 outp inn tail vss sg13_lv_nmos w=16.8u l=0.13u ng=8
 * neutralisation
 * Each input is tied to the opposite drain, so the charge that the reference
 * side's gate gives up as the pad switches is drawn back as that drain falls.
-xcn1 outp inp cap_cmim w=2.28u l=2.28u                        $ about 8 fF, in step with the pair
-xcn2 outn inn cap_cmim w=2.28u l=2.28u
+xcn1 outp inp cap_cmim w=2.18u l=2.18u                        $ about 7 fF, least Vref ripple at fast
+xcn2 outn inn cap_cmim w=2.18u l=2.18u
 
 * tail
-* Its current is 12.8 times the diode's, below the 16 of a direct mirror, to
+* Its current is 12 times the diode's, below the 16 of a direct mirror, to
 * keep the load drop within the pair's headroom at a 1.08 V input common mode
-* at fast_hot_low.
-xmt  tail tailg vss vss sg13_lv_nmos w=128u l=1.0u ng=64
+* at fast_hot_low, where more current also raises the Vref ripple.
+xmt  tail tailg vss vss sg13_lv_nmos w=120u l=1.0u ng=60
 
 * loads
 xrl1 vdd outn vss rppd w=2.0u l=16u                           $ about 2.1 kohm
