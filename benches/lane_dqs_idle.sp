@@ -33,7 +33,7 @@ xtxdqs wen ck90 ck270 rstb dqs_t dqs_c p4 p3 p2 p1 p0 vdd_tx vddq_dqs 0 tx_dqs
 xodtt dqs_t odt o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit m=4
 xodtc dqs_c odt o4 o3 o2 o1 o0 vddq_dqs 0 odt_unit m=4
 xbias rx_en nbias vdd_dqs 0 rx_bias
-xrx   dqs_t dqs_c rx_en nbias dqs dqsb vdd_dqs 0 dqs_rx
+xrx   dqs_t dqs_c rx_en nbias dqs vdd_dqs 0 dqs_rx
 xgate dqs gate_en gated gatedb vdd_dqs 0 dqs_gate
 cw_pad_t dqs_t 0 40f                                     $ pad metal of the read side
 cw_pad_c dqs_c 0 40f

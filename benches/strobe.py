@@ -133,7 +133,7 @@ def path_run(corner):
             f"cpt dqs_t 0 {PAD_F:g}", f"cpc dqs_c 0 {PAD_F:g}"]
     body += code_sources(corner, starts, PATH_CODES)
     body += ["xbias en nbias vdd 0 rx_bias",
-             "xrx dqs_t dqs_c en nbias dqs dqsb vdd 0 dqs_rx",
+             "xrx dqs_t dqs_c en nbias dqs vdd 0 dqs_rx",
              "xgate dqs en gated gatedb vdd 0 dqs_gate",
              "xdly gated dqs_d dqs_db c5 c4 c3 c2 c1 c0 vdd 0 dqs_delay",
              f"cld dqs_d 0 {CLOCK_LOAD_F:g}", f"cldb dqs_db 0 {CLOCK_LOAD_F:g}"]

@@ -16,9 +16,8 @@ cinn  inn 0 20f
 vvddb vddb 0 {vdd}
 xbias en nbias vddb 0 rx_bias
 
-xdut  inp inn en nbias out outb vdd 0 dqs_conv
+xdut  inp inn en nbias out vdd 0 dqs_conv
 cout  out  0 8f                                         $ gate input
-coutb outb 0 8f
 
 * ---- analysis ----
 .tran 1p 9n
@@ -31,30 +30,24 @@ meas tran t_in_r   when vdiff=0 rise=4
 meas tran t_in_f   when vdiff=0 fall=4
 meas tran t_out_r  when v(out)=$&vmid rise=4
 meas tran t_out_f  when v(out)=$&vmid fall=4
-meas tran t_outb_f when v(outb)=$&vmid fall=4
 meas tran t_out_r2 when v(out)=$&vmid rise=5
 let tpd_rise_ps = (t_out_r - t_in_r)*1e12
 let tpd_fall_ps = (t_out_f - t_in_f)*1e12
 let period = t_out_r2 - t_out_r
 let high = t_out_f - t_out_r
 let duty_error_ps = (high - period/2)*1e12
-let skew_ps = (t_outb_f - t_out_r)*1e12
 echo "tpd_rise_ps = $&tpd_rise_ps"
 echo "tpd_fall_ps = $&tpd_fall_ps"
 echo "duty_error_ps = $&duty_error_ps"
-echo "out_outb_skew_ps = $&skew_ps"
 
 * supply current over three enabled strobe cycles
 meas tran conv_current avg i(vvdd) from=2.5n to=6.25n
 let conv_supply_ua = -1e6*conv_current
 echo "conv_supply_ua = $&conv_supply_ua"
 
-* parked levels once disabled: out low, outb high
+* parked level once disabled: out low
 meas tran out_parked  find v(out)  at=8.9n
-meas tran outb_parked find v(outb) at=8.9n
 let out_parked_mv  = out_parked*1e3
-let outb_parked_mv = outb_parked*1e3
 echo "out_parked_mv = $&out_parked_mv"
-echo "outb_parked_mv = $&outb_parked_mv"
 .endc
 .end

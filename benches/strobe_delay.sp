@@ -24,7 +24,7 @@ vc0 c0 0 0
 xbias en nbias vdd 0 rx_bias
 .include spice/dqs_rx.sp
 .include spice/dqs_delay.sp
-xrx   dqs_t dqs_c en nbias dqs dqsb vdd 0 dqs_rx
+xrx   dqs_t dqs_c en nbias dqs vdd 0 dqs_rx
 xgate dqs en gated gatedb vdd 0 dqs_gate
 xdly  gated dqs_d dqs_db c5 c4 c3 c2 c1 c0 vdd 0 dqs_delay
 

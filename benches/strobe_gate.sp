@@ -31,7 +31,7 @@ rgen  gsrc gate_en 200
 xbias rxen nbias vdd 0 rx_bias
 .include spice/dqs_rx.sp
 .include spice/dqs_delay.sp
-xrx   dqs_t dqs_c rxen nbias dqs dqsb vdd 0 dqs_rx
+xrx   dqs_t dqs_c rxen nbias dqs vdd 0 dqs_rx
 xgate dqs gate_en gated gatedb vdd 0 dqs_gate
 xdly  gated dqs_d dqs_db 0 0 0 0 0 0 vdd 0 dqs_delay
 xdlyf gated dqsf_d dqsf_db vdd vdd vdd vdd vdd vdd vdd 0 dqs_delay

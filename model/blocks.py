@@ -419,7 +419,7 @@ def strobe_path(corner, codes, header=None, name="strobe_path"):
              f"vpt dqs_ts 0 {pwl(true)}", "rpt dqs_ts dqs_t 50",
              f"vpc dqs_cs 0 {pwl(comp)}", "rpc dqs_cs dqs_c 50",
              "xbias vdd nbias vdd 0 rx_bias",
-             "xrx dqs_t dqs_c vdd nbias dqs dqsb vdd 0 dqs_rx",
+             "xrx dqs_t dqs_c vdd nbias dqs vdd 0 dqs_rx",
              "xgate dqs vdd gated gatedb vdd 0 dqs_gate",
              "xdly gated dqs_d dqs_db c5 c4 c3 c2 c1 c0 vdd 0 dqs_delay",
              "cw_dqs_d dqs_d 0 45f", "cw_dqs_db dqs_db 0 45f"]

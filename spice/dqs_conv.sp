@@ -2,7 +2,7 @@
 * dqs_conv.sp : differential strobe to complementary CMOS levels
 * ----------------------------------------------------------------------------
 
-.subckt dqs_conv inp inn en nbias out outb vdd vss
+.subckt dqs_conv inp inn en nbias out vdd vss
 
 * enable
 xmpe enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -27,8 +27,8 @@ xmpb2 ob  db  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
 xmtb  sb  tailg vss vss sg13_lv_nmos w=30u l=1.0u ng=12
 
 * parking while disabled
-* Park oa high and ob low, so out rests low and outb high with no fight in
-* the cross-coupled pair.
+* Park oa high and ob low, so out rests low with no fight in the
+* cross-coupled pair.
 xmpka oa  en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmnkb ob  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
@@ -46,20 +46,21 @@ xmnx1 ta  tb  vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xmpx2 tb  ta  vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xmnx2 tb  ta  vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 
-* output buffers
+* output buffer
 xmpa4 ua  ta  vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
 xmna4 ua  ta  vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmpa5 out ua  vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2
 xmna5 out ua  vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+
+* matching load on tb
+* The strobe path uses out alone, so tb carries only the first buffer stage
+* to keep its load equal to that of ta.
 xmpb4 ub  tb  vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
 xmnb4 ub  tb  vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmpb5 outb ub vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2
-xmnb5 outb ub vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * estimated wiring
 cw_oa  oa  vss 1f
 cw_ob  ob  vss 1f
 cw_out out vss 3f
-cw_outb outb vss 3f
 
 .ends dqs_conv

@@ -11,7 +11,9 @@ xodtc pad_c odt o4 o3 o2 o1 o0 vddq vss odt_unit m=4
 
 * receiver, gate and delay line
 xbias  en nbias vdd vss rx_bias
-xrx    pad_t pad_c en nbias dqs dqsb vdd vss dqs_rx
+xrx    pad_t pad_c en nbias dqs vdd vss dqs_rx
+* gatedb is left open. The gate's complementary driver is kept in the cell
+* because the delay line's output stage is the same cell and drives both phases.
 xgate  dqs gate_en gated gatedb vdd vss dqs_gate
 xdly   gated dqs_d dqs_db c5 c4 c3 c2 c1 c0 vdd vss dqs_delay
 
