@@ -17,6 +17,7 @@ vt0 t0 0 0
 
 * ---- predriver and six pull-down units ----
 xpre in d vdd 0 tx_predrv
+cw_d d 0 15f                                            $ predriver bus across the six units, as in the lane
 xpd1 pad d t4 t3 t2 t1 t0 vddq 0 tx_pd_unit
 xpd2 pad d t4 t3 t2 t1 t0 vddq 0 tx_pd_unit
 xpd3 pad d t4 t3 t2 t1 t0 vddq 0 tx_pd_unit

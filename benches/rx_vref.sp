@@ -21,6 +21,7 @@ rc1 s1 c1 200
 rc0 s0 c0 200
 
 xdut c5 c4 c3 c2 c1 c0 vref vddq 0 vref_ladder
+cw_vref vref 0 10f                                      $ route to the preamp, as in rx_dq
 
 * ---- preamp on vref, 1010 data on the pad ----
 vpad  pads 0 dc 0.84 pulse(0.48 1.2 0 80p 80p 545p 1.25n)

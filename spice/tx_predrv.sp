@@ -25,6 +25,5 @@ xmn3 out n2 vss vss sg13_lv_nmos w=8.0u l=0.13u ng=4        $ pad edges about 85
 * estimated wiring
 cw_n1  n1  vss 1f
 cw_n2  n2  vss 3f
-cw_out out vss 10f                                       $ route to the six units
 
 .ends tx_predrv

@@ -103,7 +103,6 @@ xgo g0 g1 g2 g3 g4 g5 g6 g7 vref c5 c4 c3 c5b c4b c3b vddq vss vref_sel8
 
 xcd vref vss cap_cmim w=23u l=23u                 $ 0.79 pF keeps the settling time constant near 25 ns
 
-cw_vref vref vss 10f                             $ route to the preamp
 cw_g    g3   vss 2f
 
 .ends vref_ladder
