@@ -8,6 +8,13 @@
 xmpe enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmne enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
+* mirror supplies
+* The disabled preamp leaves both inputs at vdd, and each pair then passes
+* its diode's current into the parked output (136 uA at typical into ob).
+* The mirrors are cut from vdd while disabled.
+xmha va  enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xmhb vb  enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+
 * tail gate from the receivers' nbias
 xmns nbias en  tailg vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xmnd tailg enb vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -15,15 +22,15 @@ xmnd tailg enb vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * true amplifier, oa low when inp is above inn
 xmna1 da  inn sa vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xmna2 oa  inp sa vss sg13_lv_nmos w=2.0u l=0.13u ng=2
-xmpa1 da  da  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
-xmpa2 oa  da  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
+xmpa1 da  da  va  vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
+xmpa2 oa  da  va  vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
 xmta  sa  tailg vss vss sg13_lv_nmos w=30u l=1.0u ng=12  $ twelve times the bias diode
 
 * complement amplifier, ob low when inn is above inp
 xmnb1 db  inp sb vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xmnb2 ob  inn sb vss sg13_lv_nmos w=2.0u l=0.13u ng=2
-xmpb1 db  db  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
-xmpb2 ob  db  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
+xmpb1 db  db  vb  vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
+xmpb2 ob  db  vb  vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
 xmtb  sb  tailg vss vss sg13_lv_nmos w=30u l=1.0u ng=12
 
 * parking while disabled
