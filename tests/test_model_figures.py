@@ -66,7 +66,7 @@ def test_error_pct_of_zero_fails():
 
 def test_model_bench_refuses_a_bad_corner(tmp_path):
     environment = dict(os.environ, SIGNOFF_CORNER="hot", SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, str(ROOT / "benches/model_bench.py")], env=environment,
+    done = subprocess.run([sys.executable, "-m", "benches.model_bench"], env=environment,
                           capture_output=True, text=True, timeout=60, cwd=ROOT)
     assert done.returncode != 0
     assert "unknown corner" in done.stderr

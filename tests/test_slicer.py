@@ -142,7 +142,7 @@ def write_waves(folder, rows):
 
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "slicer_post.py")],
+    return subprocess.run([sys.executable, "-m", "benches.slicer_post"], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=120)
 
 
@@ -189,8 +189,8 @@ def test_deck_measures_a_known_clock_to_output(tmp_path, delay_ps):
     done = run_with_cells(tmp_path, ROOT / "benches" / "slicer_resolve.sp",
                           cells.replace("td=300p", f"td={delay_ps}p"))
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "slicer_post.py")],
-                          capture_output=True, text=True,
+    post = subprocess.run([sys.executable, "-m", "benches.slicer_post"],
+                          capture_output=True, text=True, cwd=ROOT,
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert post.returncode == 0, post.stderr
     figures = dict(line.split(" = ") for line in post.stdout.splitlines())

@@ -165,7 +165,7 @@ def write_run(folder, code, up_mv, down_mv):
 
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "slicer_trim_post.py")],
+    return subprocess.run([sys.executable, "-m", "benches.slicer_trim_post"],
                           capture_output=True, text=True, env=environment, cwd=ROOT)
 
 
