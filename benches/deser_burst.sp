@@ -12,20 +12,27 @@ vrst  rstsrc 0 pwl(0 0 1.5n 0 1.55n {vdd})
 rrst  rstsrc rstb 200
 
 * ---- strobe: 76 cycles of 800 MHz, then ck low and ckb high ----
-* The edge time follows the corner (60 ps at slow, as the strobe delay line
-* gives there). The gate falls while ck is low, so the last cycle is whole.
+* The gate cell held open splits the strobe into ck and ckb, as at the end of
+* the strobe delay line. Its input edge follows the corner (60 ps at slow, as
+* the delay stages give there), through the stage's output resistance. The
+* source stops while low, so the last cycle is whole.
 .param tedge  = {vdd < 1.17 ? 60p : vdd > 1.23 ? 35p : 45p}
 .param tstart = 3n
+.param tgate_ck  = 0
+.param tgate_ckb = 0
 vfree ckfree 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {625p - tedge} 1250p)
-vgate ckgate 0 pwl(0 1 {tstart + 75*1250p + 1n} 1 {tstart + 75*1250p + 1.01n} 0)
-bck   cksrc  0 v = v(ckfree) * v(ckgate)
-bckb  ckbsrc 0 v = v(vdd) - v(cksrc)
-rck   cksrc  ck  100                                      $ strobe delay line output
-rckb  ckbsrc ckb 100
+vstop ckstop 0 pwl(0 1 {tstart + 75*1250p + 1n} 1 {tstart + 75*1250p + 1.01n} 0)
+bstrobe strobe 0 v = v(ckfree) * v(ckstop)
+rstrobe strobe dqs 1k                                     $ output resistance of a delay stage
+cw_dqs  dqs 0 2f
+xsplit  dqs vdd ck ckb vdd 0 dqs_gate
+cslk_ck  ck  0 24f                                        $ slicer clock pin
+cslk_ckb ckb 0 24f
 
 * ---- slicer outputs and the deserialiser ----
-* Each copy sees the slicers settle tcq after their strobe edges, at the two
-* ends of the slicer's 100 to 250 ps range. de carries samples 0, 2, 4 and do
+* Each copy sees the slicers settle tcq after the edges of ck and ckb, at the two
+* ends of the slicer's 100 to 250 ps range. The split's own delays are measured
+* in a first short run and set before the burst. de carries samples 0, 2, 4 and do
 * samples 1, 3, 5 of PRBS7 (x^7 + x^6 + 1, seed 0x7F); the PWL points below are
 * written by dqlane.prbs.prbs7(152), one bit a strobe cycle from tstart.
 .subckt slicers_and_deser ck ckb rstb vdd tcq=100p
@@ -43,7 +50,7 @@ vde  desrc 0 pwl(
 + 66.230n 0 66.270n {vdd} 67.480n {vdd} 67.520n 0 68.730n 0 68.770n {vdd}
 + 69.980n {vdd} 70.020n 0 71.230n 0 71.270n {vdd} 79.980n {vdd} 80.020n 0
 + 87.480n 0 87.520n {vdd} 88.730n {vdd} 88.770n 0
-+ ) td={tstart + tcq}
++ ) td={tstart + tgate_ck + tcq}
 vdo  dosrc 0 pwl(
 + 0.000n 0 7.480n 0 7.520n {vdd} 8.730n {vdd} 8.770n 0 14.980n 0 15.020n {vdd}
 + 17.480n {vdd} 17.520n 0 22.480n 0 22.520n {vdd} 23.730n {vdd} 23.770n 0
@@ -57,7 +64,7 @@ vdo  dosrc 0 pwl(
 + 78.730n {vdd} 78.770n 0 82.480n 0 82.520n {vdd} 83.730n {vdd} 83.770n 0
 + 86.230n 0 86.270n {vdd} 87.480n {vdd} 87.520n 0 89.980n 0 90.020n {vdd}
 + 92.480n {vdd} 92.520n 0 93.730n 0 93.770n {vdd}
-+ ) td={tstart + 625p + tcq}
++ ) td={tstart + 625p + tgate_ckb + tcq}
 rde  desrc de 500                                         $ slicer SR latch output
 rdo  dosrc do 500
 xdut de do ck ckb rstb rstb w0 w1 w2 w3 w4 w5 w6 w7 rclk vdd 0 rx_deser
@@ -76,15 +83,39 @@ xearly ck ckb rstb vdd slicers_and_deser tcq=100p
 xlate  ck ckb rstb vdd slicers_and_deser tcq=250p
 
 * ---- analysis ----
-.tran 1p 102n 0 5p
-.save v(ck) v(ckb) v(vdd) v(xearly.xdut.ckbd) v(xearly.xdut.load)
+* Every measure is checked: a failed one leaves its preset value, and the deck
+* then stops with an error.
+.save v(ck) v(ckb) v(vdd) v(strobe) v(xearly.de) v(xearly.do)
++ v(xearly.xdut.ckbd) v(xearly.xdut.load)
 + v(xearly.rclk) v(xearly.w0) v(xearly.w1) v(xearly.w2) v(xearly.w3)
 + v(xearly.w4) v(xearly.w5) v(xearly.w6) v(xearly.w7)
 + v(xlate.rclk) v(xlate.w0) v(xlate.w1) v(xlate.w2) v(xlate.w3)
 + v(xlate.w4) v(xlate.w5) v(xlate.w6) v(xlate.w7)
 .control
 set num_threads=1
-run
+
+* ---- delays of the split, first strobe cycle ----
+tran 1p 4.5n 0 5p
+let vh = v(vdd)[0]/2
+let dck = -1
+let dckb = -1
+meas tran dck trig v(strobe) val=$&vh rise=1 targ v(ck) val=$&vh rise=1
+meas tran dckb trig v(strobe) val=$&vh fall=1 targ v(ckb) val=$&vh rise=1
+if dck < 0 or dckb < 0
+  echo "deser_burst: no strobe edge at ck or ckb"
+  quit 1
+end
+let gate_ck_ps = dck*1e12
+let gate_ckb_ps = dckb*1e12
+echo "deser_gate_ck_ps = $&gate_ck_ps"
+echo "deser_gate_ckb_ps = $&gate_ckb_ps"
+alterparam tgate_ck = $&dck
+alterparam tgate_ckb = $&dckb
+reset
+destroy all
+
+* ---- burst ----
+tran 1p 102n 0 5p
 let vh = v(vdd)[0]/2
 
 * sent burst, bit 0 first
@@ -96,9 +127,10 @@ let nwords = nsent/8
 * Every bit is read 50 ps before rclk (FIFO setup) and 100 ps after it, and
 * must be right at both. A missing or surplus word counts all its bits. The
 * edges are counted first, so that no meas is asked for an edge that is not there.
-let errors = 0
-let words_least = 1000
+* A word read past the end of the run is a missing word. Each copy prints its
+* own count of words and of bit errors, the early copy first.
 foreach copy xearly xlate
+  let errors = 0
   let high = v({$copy}.rclk) gt vh
   let last = length(high) - 1
   let earlier = high[0,last-1]
@@ -106,19 +138,26 @@ foreach copy xearly xlate
   let words = floor(mean(later gt earlier)*last + 0.5)
   let word = 1
   while word le words
+    let trise = -1
     meas tran trise when v({$copy}.rclk)=$&vh rise=$&word
+    if trise < 0
+      echo "deser_burst: rclk edge $&word of {$copy} not found"
+      quit 1
+    end
     let tsetup = trise - 50e-12
     let tlate = trise + 100e-12
     let index = (word - 1)*8
     foreach wname w0 w1 w2 w3 w4 w5 w6 w7
+      let wset = -1
+      let wlate = -1
       meas tran wset find v({$copy}.{$wname}) at=$&tsetup
       meas tran wlate find v({$copy}.{$wname}) at=$&tlate
-      if index ge nsent
-        let errors = errors + 1
-      else
+      let wrong = 1
+      if wset > -0.5 and wlate > -0.5 and index lt nsent
         let expect = sent[index]
-        let errors = errors + (((wset gt vh) ne expect) or ((wlate gt vh) ne expect))
+        let wrong = ((wset gt vh) ne expect) or ((wlate gt vh) ne expect)
       end
+      let errors = errors + wrong
       let index = index + 1
     end
     let word = word + 1
@@ -126,23 +165,36 @@ foreach copy xearly xlate
   if words lt nwords
     let errors = errors + (nwords - words)*8
   end
-  if words lt words_least
-    let words_least = words
-  end
-  echo "deser_words_{$copy} = $&words"
+  echo "deser_words = $&words"
+  echo "deser_errors = $&errors"
 end
-echo "deser_words = $&words_least"
-echo "deser_errors = $&errors"
 
 * ---- timing of the early copy ----
+* The first edges of de and do follow ck edge 4 and ckb edge 7.
+let dde = -1
+let ddo = -1
+let dstrobe = -1
+let dload = -1
+let drclk = -1
+let dlast = -1
+meas tran dde trig v(ck) val=$&vh rise=4 targ v(xearly.de) val=$&vh rise=1
+meas tran ddo trig v(ckb) val=$&vh rise=7 targ v(xearly.do) val=$&vh rise=1
 meas tran dstrobe trig v(ckb) val=$&vh rise=5 targ v(xearly.xdut.ckbd) val=$&vh rise=5
 meas tran dload trig v(xearly.xdut.ckbd) val=$&vh rise=4 targ v(xearly.xdut.load) val=$&vh rise=1
 meas tran drclk trig v(xearly.xdut.load) val=$&vh rise=1 targ v(xearly.rclk) val=$&vh rise=1
 meas tran dlast trig v(ckb) val=$&vh rise=76 targ v(xearly.rclk) val=$&vh rise=19
+if dde < 0 or ddo < 0 or dstrobe < 0 or dload < 0 or drclk < 0 or dlast < 0
+  echo "deser_burst: a timing edge of the early copy is missing"
+  quit 1
+end
+let de_after_ck_ps = dde*1e12
+let do_after_ckb_ps = ddo*1e12
 let strobe_delay_ps = dstrobe*1e12
 let load_delay_ps = dload*1e12
 let rclk_delay_ps = drclk*1e12
 let last_word_ps = dlast*1e12
+echo "deser_de_after_ck_ps = $&de_after_ck_ps"
+echo "deser_do_after_ckb_ps = $&do_after_ckb_ps"
 echo "deser_strobe_delay_ps = $&strobe_delay_ps"
 echo "deser_load_delay_ps = $&load_delay_ps"
 echo "deser_rclk_delay_ps = $&rclk_delay_ps"

@@ -28,8 +28,14 @@ rpad  src pad 24
 cpad  pad 0 240f                                        $ pad, ESD and wiring
 
 * ---- preamp and both slicers, clocked mid-bit ----
-vck   ck  0 pulse(0 {vdd} 620p 30p 30p 595p 1.25n)
-vckb  ckb 0 pulse({vdd} 0 620p 30p 30p 595p 1.25n)
+* The gate cell held open splits the strobe into ck and ckb, as at the end of
+* the strobe delay line, from a source with a delay stage's edge and output
+* resistance. The source leads by the split's delay at typical (217 ps), so
+* ck crosses mid-rail near 635 ps.
+vdqs  dqss 0 pulse(0 {vdd} 395p 50p 50p 575p 1.25n)
+rdqs  dqss dqs 1k                                       $ output resistance of a delay stage
+cw_dqs dqs 0 2f
+xsplit dqs vdd ck ckb vdd 0 dqs_gate
 xpre  pad vref en nbias outp outn vdd 0 rx_preamp
 xeven outp outn ck  qe qeb 0 0 0 0 0 vdd 0 rx_slicer
 xodd  outp outn ckb qo qob 0 0 0 0 0 vdd 0 rx_slicer

@@ -43,3 +43,10 @@ def test_missing_preamp_fails(tmp_path):
     done, figures = run_deck(tmp_path, bias_only)
     assert done.returncode != 0
     assert "preamp_gain" not in figures
+
+
+def test_gain_taken_at_the_pins(tmp_path):
+    loaded = STAND_IN.read_text().replace("ibp  outp vss 100u", "ibp  outp vss 100u\nrload inn vss 41k")
+    done, figures = run_deck(tmp_path, loaded)
+    assert done.returncode == 0, done.stderr
+    assert figures["preamp_gain"] == pytest.approx([2.5, 2.5, 2.5], rel=0.01)

@@ -51,3 +51,10 @@ def test_missing_ladder_fails(tmp_path):
     done, figures = run_deck(tmp_path, cells)
     assert done.returncode != 0
     assert "vref_ripple_mv" not in figures
+
+
+def test_missing_strobe_split_fails(tmp_path):
+    cells = re.sub(r"\.subckt dqs_gate.*?\.ends dqs_gate", "", STAND_IN.read_text(), flags=re.S)
+    done, figures = run_deck(tmp_path, cells)
+    assert done.returncode != 0
+    assert "vref_ripple_mv" not in figures

@@ -23,3 +23,8 @@ rln vdd outn 2k
 rq  q  vss 1k
 rqb qb vss 1k
 .ends rx_slicer
+
+.subckt dqs_gate in en out outb vdd vss
+bout  out  vss v = v(in)
+boutb outb vss v = v(vdd) - v(in)
+.ends dqs_gate
