@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from dqlane import capture, ngspice  # noqa: E402
 from dqlane.corner import Corner, CornerError  # noqa: E402
 
-CELLS = ["rx_slicer", "dff"]
+CELLS = ["rx_slicer", "dff", "dqs_gate"]
 NEAREST = {"ss": "slow", "ff": "fast"}          # any other process takes the typical input
 
 

@@ -216,14 +216,19 @@ CAPTURE_FIRST = 2                           # cycles left out while the latch se
 INPUT_CM = 0.90
 INPUT_OHM = "2.2k"                          # preamp output resistance
 INPUT_LOAD = "10f"
+SPLIT_LEAD = 217e-12                        # strobe split's delay at typical
+SPLIT_OHM = "1k"                            # output resistance of a delay stage
+SLICER_CLOCK_LOAD = "24f"                   # odd slicer's clock pin on ckb
 
 
 def capture_short(corner, input_mv, setup_ps):
-    """Even capture in a short deck: one slicer, its retiming flop and ideal strobe edges.
+    """Even capture in a short deck: one slicer, its retiming flop and the strobe split.
 
     The slicer input alternates between +input_mv and -input_mv from one clock to
     the next, changing while its clock is low, so q changes in both senses. The
-    flop's clock rises half a period after the slicer's.
+    gate cell, held open as at the end of the strobe delay line, splits one
+    strobe source into the slicer's clock and the flop's, so the two carry the
+    split's own edges and skew.
     """
     vdd = corner.vdd
     input_v = measure._number(input_mv, "input_mv") * 1e-3
@@ -239,10 +244,9 @@ def capture_short(corner, input_mv, setup_ps):
     body = " ".join(f"{t * 1e12:.3f}p {v:.5g}" for t, v in points)
     lines = [f"vvdd vdd 0 {vdd:g}",
              f"vrst rsts 0 pwl(0 0 0.30n 0 0.35n {vdd:g})", "rrst rsts rstb 200",
-             f"vclk clks 0 pulse(0 {vdd:g} {CAPTURE_START * 1e9:g}n 50p 50p 575p 1.25n)",
-             "rclk clks clk 100",
-             f"vckb ckbs 0 pulse(0 {vdd:g} {(CAPTURE_START + half) * 1e9:g}n 50p 50p 575p 1.25n)",
-             "rckb ckbs ckb 100",
+             f"vdqs dqss 0 pulse(0 {vdd:g} {(CAPTURE_START - SPLIT_LEAD) * 1e9:g}n 50p 50p 575p 1.25n)",
+             f"rdqs dqss dqs {SPLIT_OHM}", "cw_dqs dqs 0 2f",
+             "xsplit dqs vdd clk ckb vdd 0 dqs_gate", f"cslk_ckb ckb 0 {SLICER_CLOCK_LOAD}",
              f"vcm cm 0 {INPUT_CM:g}", f"vdif srcp cm pwl({body})",
              f"rsrcp srcp inp {INPUT_OHM}", f"rsrcn cm inn {INPUT_OHM}",
              f"cinp inp 0 {INPUT_LOAD}", f"cinn inn 0 {INPUT_LOAD}",
