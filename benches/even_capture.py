@@ -9,11 +9,10 @@ import resource
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from spicebench import capture, ngspice
+from spicebench.corner import Corner, CornerError
 
-from spicebench import capture, ngspice  # noqa: E402
-from spicebench.corner import Corner, CornerError  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ["rx_slicer", "dff", "dqs_gate"]
 NEAREST = {"ss": "slow", "ff": "fast"}          # any other process takes the typical input

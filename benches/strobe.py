@@ -11,11 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from spicebench.corner import Corner
+from spicebench import ngspice, strobe, waves
 
-from spicebench.corner import Corner  # noqa: E402
-from spicebench import ngspice, strobe, waves  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ["rx_bias", "rx_preamp", "dqs_conv", "dqs_gate", "dqs_dly_stage"]
 

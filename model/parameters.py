@@ -9,7 +9,7 @@ import numpy as np
 
 from model import blocks
 
-GENERATOR = "make model-parameters (python3 benches/model_bench.py under signoff sim, one run a corner)"
+GENERATOR = "make model-parameters (python3 -m benches.model_bench under signoff sim, one run a corner)"
 NOTE = ("Generated file, do not edit. Every figure comes from a block run at the corner, "
         "except the entries under 'design' and 'mismatch', which are design values and "
         "assumptions.")

@@ -230,13 +230,8 @@ def test_clock_to_q_needs_its_clock_edge():
 # ============================================================================
 
 def short_bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parent.parent / "benches/even_capture.py"
-    spec = importlib.util.spec_from_file_location("even_capture", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    from benches import even_capture
+    return even_capture
 
 
 @pytest.mark.parametrize("corner, process, source", [("slow_cold", "ss", "slow"),

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from deck_stand_in import run_with_cells
-from dqlane.prbs import prbs7
+from spicebench.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "deser_burst.sp"

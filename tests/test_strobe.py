@@ -246,7 +246,8 @@ def bench(tmp_path, **changes):
             environment.pop(key, None)
         else:
             environment[key] = value
-    return subprocess.run([sys.executable, str(ROOT / "benches/strobe.py")], env=environment,
+    environment["PYTHONPATH"] = str(ROOT)
+    return subprocess.run([sys.executable, "-m", "benches.strobe"], env=environment,
                           capture_output=True, text=True, timeout=60, cwd=tmp_path)
 
 
