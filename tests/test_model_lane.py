@@ -159,11 +159,13 @@ def test_gate_outside_the_window_gives_18_words(lane, window):
 
 
 def test_dram_latency_moves_the_gate_window_by_four_codes(lane):
+    # the shifted window is cut at the last of the 16 gate codes
     gates = lane.gate_window()
+    codes = range(lane.parameters["design"]["gate_codes"])
     later = LaneModel.from_file(TYPICAL, {"dram_latency_ck": 1}).gate_window()
     earlier = LaneModel.from_file(TYPICAL, {"dram_latency_ck": -1}).gate_window()
-    assert later == [gate + 4 for gate in gates]
-    assert earlier == [gate - 4 for gate in gates]
+    assert later and later == [gate + 4 for gate in gates if gate + 4 in codes]
+    assert earlier and earlier == [gate - 4 for gate in gates if gate - 4 in codes]
 
 
 def test_short_burst_gate_window_matches_the_long_one(lane, window):

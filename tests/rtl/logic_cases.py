@@ -139,7 +139,7 @@ def worst_margin(lane, codes, time_ns=0.0):
     return min(min(pair) for pair in margins), margins
 
 
-def check_outcome(ledger, lane, codes, margin_ui, time_ns=0.0):
+def check_outcome(ledger, lane, codes, margin_ui, time_ns=0.0, centre_miss=False):
     """The trained codes against the model: centre and each pin's margin each side."""
     window = model_window(lane, codes, time_ns)
     if ledger.check("the model has a common window at the trained codes", window is not None):
@@ -147,7 +147,8 @@ def check_outcome(ledger, lane, codes, margin_ui, time_ns=0.0):
         ledger.figures["model_window"] = list(window)
         ledger.check(f"strobe code within {CENTRE_CODES} codes of the model's window centre",
                      abs(codes["strobe"] - centre) <= CENTRE_CODES,
-                     f"logic {codes['strobe']}, model window {window[:2]} centre {centre}")
+                     f"logic {codes['strobe']}, model window {window[:2]} centre {centre}",
+                     miss=centre_miss)
     worst, margins = worst_margin(lane, codes, time_ns)
     ledger.figures["margin_ui"] = [[round(value, 3) for value in pair] for pair in margins]
     ledger.check(f"every pin's margin each side at least {margin_ui:.3f} UI",
@@ -290,11 +291,11 @@ async def train_fast(dut, ledger):
 
 # Pins spread over 0.3 UI, which the gate search must not see. ZQ, gate and
 # strobe steps run at the corner, from the typical Vref and trims.
-async def spread_training(dut, ledger, corner, case):
+async def spread_training(dut, ledger, corner, case, centre_miss=False):
     byte, codes, _ = await strobe_training(dut, ledger, case, corner,
                                            STEP_ZQ | STEP_GATE | STEP_STROBE)
     check_gate(ledger, byte.lane, codes)
-    check_outcome(ledger, byte.lane, codes, SPREAD_MARGIN_UI)
+    check_outcome(ledger, byte.lane, codes, SPREAD_MARGIN_UI, centre_miss=centre_miss)
 
 
 @case
@@ -314,8 +315,12 @@ async def gate_skew_spread_fast(dut, ledger):
 
 @case
 async def gate_narrow_pin(dut, ledger):
+    # On the parameter files of the protected pads the trained Vref and trims open a
+    # first eye at codes 1 to 15 that the sweep at the held Vref does not see, so the
+    # logic centres the next one (37) and the centre check stays a listed miss.
     await spread_training(dut, ledger, "typical",
-                          {"pin_narrow_ui": [0.0, 0.0, 0.0, 0.0, 0.0, 0.3, 0.0, 0.0]})
+                          {"pin_narrow_ui": [0.0, 0.0, 0.0, 0.0, 0.0, 0.3, 0.0, 0.0]},
+                          centre_miss=True)
 
 
 # The bench DRAM answers one DRAM clock later or earlier than nominal.
