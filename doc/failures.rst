@@ -84,6 +84,16 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    1,298 mV. At fast the same figures were 1,463, 1,413, 1,412, 1,463, 1,479 and 1,350 mV, and
    at slow 1,323, 1,271, 1,270, 1,323, 1,325 and 1,238 mV.
 
+1.6 One capacitor for both channel ends
+   Symptom: once every controller pin carried ``pad_esd``, the controller end's pad capacitance
+   could not be lowered by its 52 fF without changing the DRAM end too. Cause:
+   ``channel/build_channel.py`` had one constant, ``PAD_F``, for every port. Fix: ``CTL_PAD_F``
+   (148 fF, 200 fF less the 52 fF of ``pad_esd`` at typical) holds the controller ports (``ctl``,
+   ``ctl_n1``, ``ctl_n2`` and the strobe line's ``ctl``), and ``PAD_F`` (200 fF) the DRAM ports.
+   ``channel/channel.sp`` was regenerated with ``python3 -m channel.build_channel``, and only its
+   four ``cpad_ctl*`` lines changed. Run: ``tests/test_pad_esd.py``, which holds each end's value
+   in the model's admittance and in the netlist's text, so a swap of the ends fails.
+
 2 Write path
 ------------
 
@@ -339,6 +349,17 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    SR latch's previous state. Fix: the bisection reads ``q`` 3 ns after the clock edge. The loop
    itself reads the comparator two clk cycles (20 ns) after its clock. Run: ``zq_offset``,
    typical, 20 samples.
+
+5.3 ZQ end code at a crossing moved by one
+   Symptom: once the comparator's input carried ``rx_esd``, the ``zq`` loop at typical ended on
+   pull-down and ODT codes 14 and 14 instead of 15 and 15 (39.97 and 60.65 ohm, against 39.37 and
+   59.73 ohm), and the logic's codes on the model moved the same way. Cause: the comparator's
+   kickback now reaches its gate through 242 ohm and a smaller capacitance, which moved the
+   model's comparator offset by one step of its 0.16 mV bisection, from -0.39 to -0.23 mV. On the
+   model's units the pad node at code 14 is 599.75 mV, 0.25 mV below VDDQ/2, so the trip point
+   moved across it. No fix: both codes border the crossing, ``zq_model_codes`` is met, and
+   ``zq_nearer_codes`` stays pending with 1 miss at typical instead of 2. Run: ``zq`` at typical
+   (schematic, 59 CPU seconds) with the protection and on the commit before it.
 
 6 Lane model
 ------------
@@ -1087,6 +1108,14 @@ The shortest design bench of each block was run once at the crossed corners of
        no antenna violation after routing, and every flow row met (setup +0.200 and hold
        +0.151 ns at slow, setup +2.094 and hold +0.027 ns at fast, 5% derate) in 2,048 CPU
        seconds and 1,002 s of wall time on 3 threads (load 3 to 5).
+   12. An antenna diode beside every output port as well as every input port (653 diodes in
+       place of 248, ``flow/route_setup.tcl``, 2 threads, load average 15 to 16): the global
+       route stage found the same 5 then 4 antenna violations and inserted the same 4 diodes,
+       detailed routing gave 3,888, 451, 356, 4 and 0 violations in iterations 0 to 4, the first
+       four at 408, 409, 287 and 275 CPU seconds (1,382 CPU seconds for the pass), and the
+       check after it still found 2 antenna violations, inserted 4 diodes and started the
+       second pass. The nets that break the rule after routing are therefore not port nets.
+       Stopped in the second pass.
 
    The detailed router's first three iterations rip up and re-route the whole block whatever
    the violation count, at 280 to 460 CPU seconds each depending on the logic and the load, and
@@ -1104,7 +1133,7 @@ The shortest design bench of each block was run once at the crossed corners of
    time. On the third cut with trials 7 and 11 it routes 13,898 cells, within the plan's 15,000,
    in one detailed-route pass and 2,048 CPU seconds, and it is back in ``signoff/dqbyte.toml``.
    That is still over the plan's 25 CPU minutes after three recorded attempts (pending
-   ``flow_cpu``). Runs: the stock flow to detailed routing in trials 1 to 3, 5, 8 and 9,
+   ``flow_cpu``). Runs: the stock flow to detailed routing in trials 1 to 3, 5, 8, 9 and 12,
    OpenROAD sessions on their databases for trials 2, 4 and 6, and ``signoff sim`` of the bench
    with ``FLOW_THREADS`` 3 or 4 for the rest.
 
@@ -1143,6 +1172,17 @@ The shortest design bench of each block was run once at the crossed corners of
    current, which still refuses a missing sense source, because every state carries milliamperes
    through each rail at one end of the sweep or the other. Run: ``signoff sim signoff/dqbyte.toml ibis
    --corner fast``, and the balance recomputed from the sweep files of all three corners.
+
+13.3 IBIS tables out of date once the pads carry their protection
+   Symptom: the ``ibis`` bench at typical missed ``ibis_table_error`` with 256.6% against 2%,
+   from the clamp tables (write ground clamp 233%, write power clamp 257%, read power clamp 84%),
+   while the pull-down and the four waveforms stayed within 0.15%. Cause: the committed
+   ``ibis/abbot_pod.ibs`` had been made without the ESD diodes, which carry 71 mA at -1.28 V in
+   the ground clamp and 54 mA at VDDQ + 1.28 V in the power clamp. Fix: the file is regenerated
+   by ``make ibis`` after ``make model-parameters``. C_comp at typical rose by the 5 fF of
+   ``rx_esd``, from 741 to 746 fF (write) and from 600 to 606 fF (read), in decks that still
+   held the channel's pad capacitor (failure 14.6 took it out later). Run: ``ibis`` at typical,
+   slow and fast (schematic), 27 CPU seconds each.
 
 14 AMI receiver model
 ---------------------
