@@ -312,6 +312,71 @@ They are numbered apart from the review's findings.
        ``tests/test_sweep_window.py``; bench ``flow`` (routed cells, slack of the new
        crossings at slow and fast).
 
+   * - C5
+     - No cell protected a pad (finding 16), so DQ, DQS_t, DQS_c and ZQ reached thin gates
+       directly, and the plan's 200 fF of pad and ESD capacitance held no device.
+     - medium
+     - New leaf cells ``pad_esd`` (``pad vddq vss``, the kit's ``diodevdd_2kv`` and
+       ``diodevss_2kv``, 52.2 fF at 0.84 V at typical) on every controller pin and ``rx_esd``
+       (``pad gate vdd vss``, 242 ohm of rppd then the kit's ``dantenna`` and ``dpantenna``)
+       before every receiver gate, placed in ``rx_dq``, ``rx_dqs``, the lane's write and idle
+       decks, the ZQ pin, the offset bench, the model's block runs and the IBIS decks. The 4 kV
+       pair was not used, because it doubles the capacitance. They add 4.7 ps from pad to preamp
+       gate at typical, against the plan's 10 ps, and 41 devices to the lane's read deck (1,882
+       to 1,923), with the solver's time points and iterations unchanged. The ZQ loop's end code
+       moved by one at typical (failure 5.3). This change was read here only, not by another
+       reviewer.
+     - ``tests/test_pad_esd.py``; design bench ``esd_load`` (``benches/esd.toml``); bench
+       ``lane`` at slow, typical and fast on branch esd (schematic, extracted slicers, 144 bits
+       each way, no error; read eye at typical 763.0 mV and 0.771 UI against 739.2 mV and 0.786
+       UI without the cells); ``zq`` and ``ibis`` at typical.
+   * - C6
+     - The channel model put 200 fF of pad and ESD capacitance at both ends of every line, so
+       with ``pad_esd`` in the decks the protection's own 52 fF was counted twice at the
+       controller end.
+     - medium
+     - The controller ports of the channel hold 148 fF (200 fF less ``pad_esd`` at typical) and
+       the DRAM ports 200 fF (failure 1.6). C_comp of the IBIS view holds the units, their
+       wiring and the protection, and the .ibs says that the channel holds the rest. This change
+       was read here only, not by another reviewer.
+     - ``tests/test_pad_esd.py`` (each end in the model's admittance and in the netlist's text,
+       a swap of the ends fails); ``tests/test_channel.py``.
+   * - C7
+     - The write burst printed no pad or device voltage, so an overshoot past the kit's ratings
+       would have passed (finding 16).
+     - medium
+     - Four rows of the lane at every corner: ``write_pd_gate_voltage`` and
+       ``write_odt_gate_voltage`` (VGS at most 1.65 V, SG13G2 Process Specification, sections
+       2.1 and 2.2), ``write_pd_drain_source`` (NMOS BVDSS, 2.0 V) and
+       ``write_odt_drain_source`` (PMOS BVDSS, 2.2 V). The gate figure is taken to source, drain
+       or bulk, whichever is furthest, because an off leg with its gate at 0 V carries the pad's
+       overshoot on its drain. The kit states no operating limit for drain-source voltage, so
+       the breakdown voltage is the limit, with no margin. The pad peaks are printed without a
+       row, because the kit gives no pad limit. This change was read here only, not by another
+       reviewer.
+     - The four rows in the lane runs on branch writepad at three corners (schematic, 144 bits,
+       all met); the planted overshoot cases of ``channel/step_response.py`` in failure 1.5.
+   * - C8
+     - The plan's strobe converter took its tails from the receivers' ``nbias`` line alone and
+       drove a complementary output that nothing used, and with the receivers off the parked
+       converter drew 136 uA from VDD at typical.
+     - medium
+     - ``dqs_conv`` and ``dqs_rx`` have the ports ``inp inn en nbias out vdd vss``: the tails
+       are biased from ``nbias`` through an enable switch, PMOS headers cut the mirrors in idle,
+       and the output ``outb`` and its stage are gone. This change was read here only, not by
+       another reviewer.
+     - Design benches ``conv`` (``benches/strobe.toml``, ``benches/crossed.toml``) and
+       ``rx_bias_start`` (``benches/rx.toml``); bench ``strobe`` at every corner.
+   * - C9
+     - The AMI view declared no input reference, and the strobe pins took the DQ read model with
+       its algorithmic model (finding 17).
+     - medium
+     - The .ami gains ``Vref`` (Float, format Corner, the logic's trained pin 0 Vref) and
+       ``Vref_Offset`` (Float, range -0.2 to 0.2 V, default 0), and the .ibs a strobe read model
+       ``dqs_read_odt60`` with ``[Diff Pin]`` vdiff 15 mV (failures 14.4 and 14.7). This change
+       was read here only, not by another reviewer.
+     - ``tests/test_ami.py``; ``make ami`` and its load check; bench ``ibis`` at typical.
+
 5 Findings of the review of the built slice
 -------------------------------------------
 
@@ -394,6 +459,54 @@ review are not answered yet and are not listed here.
        ``read_slip_agrees`` of the lane at every corner, row ``model_margin_each_side`` (0.20
        UI), the lane's gate rows at every corner with the corner's own gate code, and the
        logic-bench cases ``dram_latency_one_late`` and ``dram_latency_one_early``.
+   * - 16
+     - At fast, in writes with the termination off, the controller's DQ pad peaked at 1.57 V and
+       an off leg's drain-source voltage at 1.59 V (1.28 V with a lossless line in place of the
+       channel), so the channel ladder's 73 nH a section of low-frequency inductance was
+       suspected. No cell protected a pad: DQ, DQS and ZQ reached thin gates directly.
+     - medium
+     - The netlist's step from DC is compared with the model's through the same transform
+       (``channel/step_response.py``). It agrees within 0.12% of the step after 6 ns on the
+       through path, so the ladder was kept: the overshoot belongs to the specified line, whose
+       conductor loss raises its impedance to about 86 ohm for an edge of a few nanoseconds
+       (failure 1.5). The write burst prints the pad peaks and the largest gate and drain-source
+       voltage of the pull-down and termination units, held by four rows to the kit's VGS of
+       1.65 V and to its breakdown voltages (2.0 V NMOS, 2.2 V PMOS). ``pad_esd`` (the kit's
+       ``diodevdd_2kv`` and ``diodevss_2kv``) sits on DQ, DQS_t, DQS_c and ZQ, and ``rx_esd``
+       (242 ohm of rppd and a small diode pair) before every receiver gate. The channel's
+       controller end is 148 fF, 200 fF less the 52 fF of ``pad_esd`` (failure 1.6). Not
+       answered: the VDDQ-to-VSS supply clamp belongs to the pad ring and is not in the slice,
+       the specification states no ESD rating, and no zap is simulated, because the kit models
+       the small diodes for leakage and capacitance only.
+     - Rows ``write_pd_gate_voltage``, ``write_pd_drain_source``, ``write_odt_gate_voltage``
+       and ``write_odt_drain_source`` of the lane at every corner (at fast 1,463, 1,479, 1,350
+       and 1,350 mV, lane on branch writepad before the protection, schematic, 144 bits);
+       ``tests/test_channel.py::test_spice_step_from_dc_matches_model`` (5 paths, 0.5% past
+       6 ns); ``tests/test_pad_esd.py`` (every receiver input behind ``rx_esd`` from a node with
+       ``pad_esd``, the write deck's five controller pads, each channel end's capacitance); the
+       design bench ``esd_load`` of ``benches/esd.toml``.
+   * - 17
+     - AMI_Init applied the preamp's small-signal gain (2.69), AMI_GetWave its limiting
+       transfer, so a statistical simulation overstated the eye (on the lane's burst, 745.0
+       against 685.5 mV at typical). The input reference (pad less Vref) was declared nowhere,
+       so a raw pad wave gave a closed eye.
+     - medium
+     - AMI_Init forms the pad eye of a PRBS7 stimulus through the impulse matrix it is given and
+       applies the secant gain of the DC transfer between that eye's inner levels (failure
+       14.3). The .ami declares ``Vref`` (the logic's trained pin 0 Vref at each corner) and
+       ``Vref_Offset``, GetWave subtracts their sum, and Init refuses a parameter string without
+       ``Vref`` (failure 14.4). The lane drives GetWave with the model's own pad (failure 14.5).
+       C_comp no longer holds the channel's pad capacitance (failure 14.6), the strobe pins have
+       a differential read model of their own (failure 14.7), and the library is built beside
+       the .ibs that names it (failure 14.8).
+     - ``tests/test_ami.py`` (``test_init_and_getwave_agree_at_the_trained_swing`` at three
+       corners, ``test_init_and_getwave_agree_on_the_channel``,
+       ``test_pad_wave_with_the_declared_reference_gives_an_open_eye``,
+       ``test_library_loads_from_where_the_ibs_names_it``, and the planted library bugs
+       ``tests/cases/ami_init_gain_doubled.patch`` and
+       ``tests/cases/ami_getwave_no_reference.patch``); project rows ``ami_init_height`` and
+       ``ami_init_width`` of the lane at every corner (7.18% and 5.56% at typical, lane on
+       b347f15, schematic, 144 bits), beside ``ami_height`` and ``ami_width``.
    * - 18
      - A CI run on a machine shared with other work took 69.5 minutes and 280 CPU minutes, and
        the model bench passed its 10-minute time-out at typical, which voided ``wake``,
@@ -409,6 +522,20 @@ review are not answered yet and are not listed here.
        last CI run (clean clone of 4ae81de, the flow inside) timed out nowhere and ran both
        configurations with the tests beside them, but took 33 min 51 s and 210 min 21 s of CPU,
        over its budget (pending ``ci_wall`` and ``ci_cpu``). Not tried on a two-core machine.
+       The bench cuts listed under finding 20 have not been through a CI run yet.
+   * - 19
+     - From off, the Vref ladder's 43 kohm and 0.83 pF settle to half an LSB in 162 to 193 ns
+       at typical and 228 to 272 ns at slow, so a ladder powered down in idle took the wake at
+       slow to 1.94 to 1.98 us against 2 us.
+     - high
+     - The ladder has no power-down and stays on in idle, while the bias and the receivers are
+       off and every code is kept. Its current is counted in the byte's idle current (datasheet
+       section 2): 13.05 uA a pin from VDDQ at typical, 11.16 uA at slow and 15.21 uA at fast.
+       The wake is start-up plus 9 reads.
+     - The model's ``wake`` row at every corner (1,830, 1,790 and 1,760 ns at slow, typical and
+       fast, bench ``model`` with the protection in, schematic); the design bench
+       ``rx_bias_start`` of ``benches/rx.toml``, which prints ``ladder_idle_ua`` beside the
+       receivers' current with ``en`` low.
    * - 20
      - At 5.1 to 5.4 CPU seconds a simulated bit the three lanes alone came to about 75 CPU
        minutes, and with the offset bench on the real blocks and its fault rerunning all 20
@@ -422,12 +549,23 @@ review are not answered yet and are not listed here.
        ladder, with reads of one level where the other cannot fail (failures 10.9 and 10.10),
        and the lane's clock phases and DRAM controls have no breakpoints and the extracted
        slicer's fingers are one instance each (failures 4.12 and 4.13), but its bursts still cost
-       2.9 to 3.2 CPU seconds a bit in CI, against the plan's 2.
+       2.9 to 3.2 CPU seconds a bit in CI, against the plan's 2. Later cuts: the offset bench's
+       one-level reads move the pad step past their end, its searches start from guessed codes
+       and its threshold windows lie on one 0.625 mV grid, with every residual unchanged
+       (design description, section 9.2); the ZQ comparator's offset search clocks at 1 ns
+       with a 20 ps step limit; ``vref_step`` ends 50 ns after a step at 2 ns; ``slicer_resolve``
+       runs at a 5 ps step limit; and the logic bench keeps the lane model's DRAM currents and
+       line responses across its cases and drives the APB through cocotbext-apb.
      - The lane's CPU by part (``lane.cpu_*_s``) and device count by block
        (``lane.read_devices_*``) in every lane run; ``.ci/run``'s CPU time. Not closed: the last
        CI run (4ae81de) took 210 min 21 s of CPU with the flow inside, the lanes 1,170 to
        1,258 CPU seconds each, their bursts 2.9 to 3.2 CPU seconds a bit (pending ``ci_cpu``
-       and ``lane_cpu``).
+       and ``lane_cpu``). Outside CI, on a machine shared with other runs: ``offset`` with 20
+       samples at typical 1,307 CPU seconds against 1,768 (22% less when the two trees ran side
+       by side on samples 1 to 4), ``zq_offset`` 100 against 342, ``vref_step`` 16.6 to 17.7
+       against 18.6 to 28.4 a corner, ``slicer_resolve`` 14.9 to 17.9 against 62.3 to 77.8 a
+       corner, ``logic`` 260 to 281 against 504 and ``logic_train`` 90 to 93 against 131 (runs of
+       branches benchcpu and logicapb against commit fe4c718).
    * - 21
      - Counting every clk cycle, a 10 us interval expires during any idle over 10 us and during
        training, so a second check would follow the wake's own, inside the 2 us wake.
