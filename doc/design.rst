@@ -16,9 +16,11 @@ folder, one ngspice thread a deck:
 3. The serialiser alone after reset, for the phase of the 200 MHz word clock.
 4. The gate timing cell alone at code 0, for its opening instant.
 5. The write burst (``benches/lane_write.sp``): 18 words into ``ser8``, the write strobe from
-   ``ser_dqs``, both drivers, the read side's terminations held off on the pads, the channel with
-   two PRBS neighbours, and the bench DRAM with 60 ohm to VDDQ. The DRAM samples DQ at every
-   crossing of the received strobe against 0.70 VDDQ.
+   ``ser_dqs``, both drivers, the read side's terminations held off and its protection
+   (``pad_esd``, ``rx_esd``) on the pads, the channel with two PRBS neighbours, each with
+   ``pad_esd`` at its controller end, and the bench DRAM with 60 ohm to VDDQ. The DRAM samples DQ
+   at every crossing of the received strobe against 0.70 VDDQ. The same run gives the pad and
+   device stress of section 1.3.
 6. The 144-bit read burst (``benches/lane_read.sp``) through the whole read lane, with the 800 MHz
    phases running. The bench DRAM drives 40 ohm pull-downs with 80 ps edges, a static preamble
    of one tCK, eight toggling strobe edges before bit 0, and a postamble of 0.5 tCK, after which
@@ -29,7 +31,7 @@ folder, one ngspice thread a deck:
    ``read_dqs_driver_off``. The row takes the higher of this deck's gate drive and the read
    burst's.
 8. The model's eye on the read burst's own bits and neighbours (``model.compare``), against the
-   transistor eye at the slicer input.
+   transistor eye at the slicer input, and the two eyes through the AMI library (section 13.3).
 
 The read gate is timed by the transistor cell ``gate_ctl``. The bench drives the logic's gate enable
 as a source through 100 ohm with 100 ps edges, launched 300 ps after the word-clock edge three
@@ -140,11 +142,12 @@ The bench also prints the slip at which the received bits match best over 0 to 8
 (``read_best_slip_bits``), and the row ``read_slip_agrees`` holds the two equal. The row ``read_words`` holds the words per burst at exactly 19, and
 ``read_false_edges`` counts the edges at the deserialiser's clock outside the burst's run of 152
 (``spicebench.measure.strobe_burst_edges``). The write and read bursts run side by side. The read
-burst evaluates 1,882 device instances at every Newton iteration (``lane.read_devices_total``,
-counted by block from ngspice's expanded listing in ``spicebench/devices.py``), 502 of them the
-deserialiser, 146 the two extracted slicers and 335 the Vref ladder, and takes about three
-fifths of the lane's CPU time. The
-write deck holds 547. The bench prints its CPU by part (``lane.cpu_block_runs_s``,
+burst evaluates 1,923 device instances at every Newton iteration (``lane.read_devices_total``,
+counted by block from ngspice's expanded listing in ``spicebench/devices.py``, lane at typical on
+branch esd), 502 of them the deserialiser, 146 the two extracted slicers and 335 the Vref ladder,
+and takes about three fifths of the lane's CPU time. The write deck holds 588. The pad
+protection added 41 of the read deck's devices (kit diodes and rppd, none of them PSP) and left
+its time points and Newton iterations within 0.5%. The bench prints its CPU by part (``lane.cpu_block_runs_s``,
 ``cpu_model_s``, ``cpu_training_s``, ``cpu_write_burst_s``, ``cpu_read_burst_s`` and the short decks),
 each from its own ngspice process, and writes every deck's CPU to ``cpu_by_deck.json`` in its run
 folder (failure 4.9).
@@ -314,6 +317,139 @@ estimate with the preamp's ``.noise`` output noise (0.8 to 1.0 mV rms) and an as
 random jitter (section 6). A positive slicer trim loads the integrating node on the
 ``inp`` side, which raises the threshold.
 
+1.3 Pad protection and device stress in writes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every controller pin (DQ, DQS_t, DQS_c and ZQ) carries ``pad_esd``, the kit's ``diodevdd_2kv``
+from the pad to VDDQ and ``diodevss_2kv`` from VSS to the pad, which stay reverse biased over
+the POD swing. Every receiver gate behind a pad is fed through ``rx_esd``, 242 ohm of rppd
+(w 2.0 um, l 1.6 um) followed by the kit's ``dantenna`` to VSS and ``dpantenna`` to VDD, each
+2.0 by 2.0 um. The 4 kV diodes were not used, because they double the capacitance. The kit
+models the two small diodes for leakage and capacitance only, and no ESD event is simulated.
+The supply clamp between VDDQ and VSS that completes the positive zap path belongs to the pad
+ring, and the specification states no ESD rating. ``signoff`` loads ``cornerDIO.lib`` at every
+corner, and the diodes have no process corner of their own, so their spread comes from VDDQ
+and temperature alone. Table 1.4 gives the cells' load from the design bench ``esd_load``
+(``signoff sim benches/esd.toml esd_load --corner CORNER``), an ``.ac`` at 800 MHz with the pad
+at 0.84 V.
+
+Table 1.4. Protection cells (bench ``esd_load``, schematic, extracted slicers)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typical
+     - fast
+     - Unit
+   * - ``pad_esd`` capacitance at 0.84 V
+     - 55.5
+     - 52.2
+     - 49.3
+     - fF
+   * - ``pad_esd`` leakage at 0.84 V
+     - 2.8
+     - 0.5
+     - 0.4
+     - pA
+   * - ``rx_esd`` series resistance
+     - 264
+     - 242
+     - 222
+     - ohm
+   * - ``rx_esd`` capacitance added at the pad
+     - 4.8
+     - 4.8
+     - 4.7
+     - fF
+   * - Delay added from pad to preamp gate
+     - 5.4
+     - 4.7
+     - 4.4
+     - ps
+
+The protection's capacitance is part of the 200 fF that the channel model allows at the
+controller end, so the channel's controller ports hold 148 fF (section 2). With the protection
+in, the lane at typical (bench ``lane`` on branch esd, schematic with the extracted slicers,
+144 bits each way, no error) gave a read eye of 763.0 mV and 0.771 UI at the slicer input,
+against 739.2 mV and 0.786 UI without it, and a write eye of 327.4 mV and 0.792 UI at the DRAM
+pad, against 329.9 mV and 0.801 UI. The ZQ codes moved from 15 to 14 (failure 5.3), which raises
+the termination by 1.5%, and the two effects on the read eye were not separated by a run. At
+slow and fast the read eye was 672.3 mV, 0.784 UI and 804.3 mV, 0.781 UI on the same branch,
+against 675 mV, 0.79 UI and 808 mV, 0.78 UI in the CI run on 4ae81de (Table 1.3), and every row
+of the bench was met.
+
+The write burst also records the voltages that the pads and the driver devices see. The pad
+can rise above VDDQ when the pull-down releases the line, because the specified line's
+conductor loss raises its impedance to about 86 ohm for an edge of a few nanoseconds (failure
+1.5). The lane prints the highest voltage on the DQ, DQS_t and DQS_c pads with the time of each
+peak after the last bit, and the largest gate and drain-source voltage of any device of the
+pull-down and termination units over the burst and the 3 ns of idle line after it. The gate
+figure is taken to source, drain or bulk, whichever is furthest, because an off leg with its
+gate at 0 V carries the pad's overshoot on its drain. Four rows hold them to the kit's ratings
+(SG13G2 Process Specification, sections 2.1 and 2.2): VGS at most 1.65 V, and the breakdown
+voltage BVDSS, at least 2.0 V for NMOS and 2.2 V in magnitude for PMOS, because the kit states
+no operating limit for drain-source voltage. The pad peaks have no row, because the kit gives
+no pad limit. Table 1.5 gives the figures of lane runs made before the protection was added;
+with it, the controller's DQ pad peaked at 1.317, 1.385 and 1.457 V at slow, typical and fast
+(bench ``lane`` on branch esd, schematic, extracted slicers).
+
+Table 1.5. Pad and device stress in the write burst (bench ``lane`` on branch writepad, before the protection, schematic, extracted slicers, 144 bits)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typical
+     - fast
+     - Limit
+   * - DQ pad peak, after the last bit
+     - 1,323 mV, 3.1 UI
+     - 1,394 mV, 3.1 UI
+     - 1,463 mV, 3.2 UI
+     -
+   * - DQS_t pad peak, after the last bit
+     - 1,271 mV, 3.8 UI
+     - 1,342 mV, 3.9 UI
+     - 1,413 mV, 4.0 UI
+     -
+   * - DQS_c pad peak, after the last bit
+     - 1,270 mV, 2.8 UI
+     - 1,341 mV, 2.9 UI
+     - 1,412 mV, 2.9 UI
+     -
+   * - Pull-down units, largest gate voltage (mV)
+     - 1,323
+     - 1,394
+     - 1,463
+     - 1,650 (``write_pd_gate_voltage``)
+   * - Pull-down units, largest drain-source voltage (mV)
+     - 1,325
+     - 1,405
+     - 1,479
+     - 2,000 (``write_pd_drain_source``)
+   * - Termination units, largest gate voltage (mV)
+     - 1,238
+     - 1,298
+     - 1,350
+     - 1,650 (``write_odt_gate_voltage``)
+   * - Termination units, largest drain-source voltage (mV)
+     - 1,238
+     - 1,298
+     - 1,350
+     - 2,200 (``write_odt_drain_source``)
+
+The pull-down units' gate figure is the off data device's gate, at 0 V, to its drain, which
+follows the pad, so it equals the pad peak. In the termination units the worst device is the
+gate driver of the base leg, whose output the pad pulls above VDDQ through the 46.8 um leg's
+gate-drain capacitance. At the end of the run, 3 ns after the last bit, the DQ pad was past
+its peak and falling at every corner (1,348 mV at typical), so a later and smaller ring is not
+seen. One termination unit on during writes lowered the peak of a reduced write deck at fast
+from 1,564 to 1,477 mV. It was not adopted, because every row holds without it, and its energy
+was not measured.
+
 2 Channel
 ---------
 
@@ -322,10 +458,11 @@ realisation of the scikit-rf model of a 100 mm coupled trace. Its figures at 800
 ngspice ``.ac`` run of that netlist between 50 ohm ends (``make channel``, which runs
 ``channel/netlist_ac.py``, and the same deck in ``tests/test_channel.py``). The loss and crosstalk of
 the specification are those of the trace alone (``channel_dq_trace``, ``channel_line_trace``). The
-subcircuits that the lane includes (``channel_dq``, ``channel_line``) add 200 fF of pad and ESD
-capacitance at every port.
+subcircuits that the lane includes (``channel_dq``, ``channel_line``) add the pad capacitance at
+every port: 200 fF at each DRAM port, and 148 fF at each controller port, where the decks place
+``pad_esd`` (52 fF at typical) to make up the 200 fF (section 1.3, failure 1.6).
 
-Table 2.1. Channel figures at 800 MHz (ngspice ``.ac`` of ``channel/channel.sp``, 50 ohm ends, no corner)
+Table 2.1. Channel figures at 800 MHz (ngspice ``.ac`` of ``channel/channel.sp`` with 200 fF at both ends, before the controller end was lowered to 148 fF, 50 ohm ends, no corner)
 
 .. list-table::
    :header-rows: 1
@@ -355,13 +492,66 @@ Table 2.1. Channel figures at 800 MHz (ngspice ``.ac`` of ``channel/channel.sp``
      - 200 fF
      -
 
+The "With pads" column has not been run again with the 148 fF controller end.
 
 The tests hold the trace to 6.0 dB within 0.1 dB and -26 dB within 0.5 dB. In the same run the
 netlist follows the scikit-rf model within 0.1 dB up to 1.6 GHz and within 0.6 dB up to 3.2 GHz.
 The channel loss plot ``doc/plots/channel_loss.png`` is drawn from that run, with the model beside
 it. The eyes ``doc/plots/write_eye.png`` and ``doc/plots/read_eye.png`` are drawn by ``make plots``
 (``doc/plots/make_plots.py --run FOLDER``) from the typical lane of the CI run of commit 7eea3ab
-(bench ``lane``, extracted slicers, 144 bits each).
+(bench ``lane``, extracted slicers, 144 bits each). The loss plot has not been redrawn since the
+controller end was lowered to 148 fF.
+
+The netlist is also checked in its step response from DC, because a ladder whose low-frequency
+inductance is too large still passes the pulse comparison and would make the controller's pad
+overshoot in writes. ``channel/step_response.py`` takes the netlist's own ``.ac`` (1 V behind
+50 ohm, 50 ohm at every other port) on the grid of a 10 ps, 2^15-point record (3.05 MHz bins to
+50 GHz) with a 1 Hz point for DC, and the model's S-parameters on the same grid with its exact DC
+point, the line resistance alone. Both pass through the same inverse FFT of a square wave with
+50 ps edges and a half period of 164 ns, longer than the write burst, so the periodic tail is
+common to both. ``tests/test_channel.py`` (``test_spice_step_from_dc_matches_model``, five paths)
+holds the netlist to the model within 2% of the step at the edge on the through path, 3% on the
+DQS line, 5% at the near end and 10% on the crosstalk, and within 0.5% of the peak after 6 ns.
+The two ``.ac`` runs take about 45 CPU seconds. Table 2.2 gives the check's figures.
+
+Table 2.2. Step from DC, netlist against model (``python3 -m channel.step_response``, 200 fF at both ends, no corner)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Largest error at the edge
+     - Largest error after 6 ns
+     - Peak, model and netlist
+   * - DQ through, controller to DRAM
+     - +0.92% at 1.74 ns
+     - +0.12%
+     - 0.4841, 0.4845
+   * - Far-end crosstalk, neighbour to DQ at the DRAM
+     - -8.06% at 1.65 ns
+     - -0.01%
+     - -0.0362, -0.0341
+   * - Near end, controller seen from a 50 ohm source
+     - +3.22% at 1.10 ns
+     - -0.10%
+     - 0.6326, 0.6326
+   * - DQS line, controller to DRAM
+     - +1.64% at 1.70 ns
+     - +0.13%
+     - 0.4839, 0.4844
+
+The realisation does not depart from the model in its step, so the ladder was kept. The
+overshoot in writes belongs to the specified line (section 1.3, failure 1.5). On planted copies
+of the netlist, two lowest skin blocks shorted gave +6.3% after 6 ns on the through path, and
+the lowest block's inductance tripled gave +0.67%, so both fail the check.
+
+``make channel`` also writes the Touchstone file ``build/channel_dq.s6p``: ``channel_dq`` with its
+pads, six ports in the subcircuit's order (1 ``ctl``, 2 ``dram``, 3 ``ctl_n1``, 4 ``dram_n1``, 5
+``ctl_n2``, 6 ``dram_n2``), 50 ohm, 0 to 20 GHz in 10 MHz steps, real and imaginary parts, with the
+exact DC point. Read back in scikit-rf before the controller end was lowered to 148 fF it gave
+6.029 dB of through loss and -25.89 dB of far-end crosstalk at 800 MHz, as the model
+(``tests/test_channel.py::test_touchstone_is_written_and_reads_back``). The file is not committed
+and CI does not write it.
 
 3 Strobe delay line
 -------------------

@@ -439,6 +439,7 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    compared 8 x 16 bits one at a time, each with its own range test, and Icarus re-ran the whole
    loop on every input change. Fix: each slip column is one masked 16-bit compare; the training
    took 6 s. Run: logic bench, ``train_typical``, on the development stand-in.
+
 8 Read gate timing
 ------------------
 
