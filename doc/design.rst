@@ -720,9 +720,13 @@ one-code step to 40 ns: in ``rtl/train_seq.sv`` the read that follows a code cha
 two clk cycles (20 ns) later, and the bench DRAM answers 20 ns after the command with a first
 word that holds only preamble. The bench ``vref_step`` (``benches/vref_step.sp``) steps the ladder
 from code 31 to 32, the carry at the middle of the string where every rank of the tap tree
-switches, with the pad idle at VDDQ, the preamp on and both extracted slicers in reset. Table
-4.2 gives its figures (``signoff sim signoff/dqbyte.toml vref_step``, one run a corner, schematic
-ladder and preamp, extracted slicers, about 31 CPU seconds a corner on a busy machine).
+switches, with the pad idle at VDDQ, the preamp on and both extracted slicers in reset. The
+code steps at 2 ns and the window ends 50 ns later. The settled level comes from the operating
+point at code 32, so the window's length only bounds the figure, and a step that has not
+settled prints 50 ns. Table 4.2 gives its figures (``signoff sim signoff/dqbyte.toml vref_step``
+on branch benchcpu, one run a corner, schematic ladder and preamp, extracted slicers, 16.6 to
+17.7 CPU seconds a corner on a shared machine). The figures are the same to the last digit as
+with the earlier 100 ns window from a step at 10 ns.
 
 Table 4.2. Vref settling after a step from code 31 to 32 (bench ``vref_step``)
 
@@ -748,7 +752,8 @@ Table 4.2. Vref settling after a step from code 31 to 32 (bench ``vref_step``)
 
 The planted fault ``fault_circuit_model`` (``tests/faults/model_vref_decap.patch``) draws the
 ladder's decoupling capacitor at ten times its area, so Vref settles ten times slower. With it
-the bench prints 100 ns (not settled within its window) at every corner and the row fails.
+the bench prints 50 ns (not settled within its window) and the row fails (typical, on a patched
+copy of branch benchcpu, 14.3 CPU seconds).
 
 5 Logic
 -------
@@ -914,8 +919,14 @@ result of every check is worked out by the bench itself: from its own scoring of
 answered (per-code pass results, window rule, each pin's edges, slips, the Vref and trim
 procedure), or from fresh model reads at the trained codes. While the logic trains, the bench
 polls ``SWEEP`` over APB about every 100 ns and records the pass vector of every code that the
-sweep completes. The cases run on the committed parameter files
-``model/parameters/{typical,slow,fast}.json``, which name their generator.
+sweep completes. The bench drives the APB through ``ApbHost`` of cocotbext-apb (1.1.0, pinned in
+``requirements.txt``), which allows no wait state and fails a case on an unexpected PSLVERR. A
+transfer takes two clk cycles, and a queued transfer starts its setup phase at the edge that
+ends the last one. The host maps an unknown PRDATA bit to 0, so the bench checks ``prdata``
+itself in the access phase of every read and fails the case on an X or Z. The host is given a
+fixed seed (``seednum``), because it otherwise reseeds Python's ``random`` module. The cases run
+on the committed parameter files ``model/parameters/{typical,slow,fast}.json``, which name their
+generator.
 
 ``make logic`` runs the bench and ``make trace`` redraws the training trace. The bench prints
 ``failures`` (failed checks in all cases), ``cases``, and ``unknown_outputs`` from
@@ -939,7 +950,7 @@ over APB and runs only the steps it tests, except the three trainings.
    * - ``train_typical``, ``train_slow``, ``train_fast``
      - each set
      - no error; ZQ codes next to each comparator's crossing; every strobe code reported in ``SWEEP``; per-code pass results, window, centre, each pin's edges and slips equal the bench's scoring; Vref, failing codes and trims equal the bench's run of the procedure; each Vref between failing codes; 152 strobe edges at the gate latency; PRBS read at the trained codes error-free; every gate enable 19 word-clock cycles long; on the model, the gate at the middle of its run of 19-word codes, the strobe code within 2 codes of its common-window centre and every pin's margin each side at least 0.20 UI
-     - pass; listed misses: the ZQ codes are not the nearer of the two at their crossing (typical pull-down and ODT, slow ODT, fast ODT)
+     - pass; listed misses: the ODT code is not the nearer of the two at its crossing at typical (14 against 15), slow (24 against 25) and fast (6 against 7), bench ``logic`` on the parameter files of branch esd
    * - ``gate_skew_spread_typical``, ``_slow``, ``_fast``
      - each set, pins spread over 0.3 UI
      - no error; gate at the middle of the model's run; clean PRBS read; strobe centre and each side's margin (at least 0.05 UI) on the model
@@ -1061,16 +1072,35 @@ and the gate cell's opening is measured at each corner.
 A clean wake on the typical parameters (``tests/rtl/logic_train.py``) takes 68 clk cycles, of which
 11 are the start-up count for the model's 105 ns start-up, so each of its three reads takes
 about 19 clk cycles with the bench's read latency. The worst wake, a gate check and eight
-strobe checks, is then about 171 clk cycles after the start-up count, 1.8 us with it. The whole
-bench took 71 CPU seconds on the logic before its cells were cut (section 11), and 456 CPU
-seconds with its 26 cases on the present logic with other simulations sharing the machine. The
+strobe checks, is then about 171 clk cycles after the start-up count, 1.8 us with it. The
 wake's cycle counts (148 and 76 in the two wake cases) are the same as before the third cut of
-the logic and the gate and periodic repairs, so the wake has no read or clk cycle more. The fault ``fault_logic`` (``tests/faults/logic_window_edge.patch``) takes the
-whole window's upper edge in ``sweep_window`` one code too high and is caught by the window checks
-of ``train_typical`` and ``train_slow``. It is judged on the short bench ``logic_train``
-(``tests/rtl/logic.py --cases train_typical,train_slow``, row ``logic_train_failures``), which runs
-those two trainings alone in about 130 CPU seconds: 0 failures on the design, 2 with the fault
-(``signoff sim``, commit 500101a and a patched copy).
+the logic and the gate and periodic repairs, so the wake has no read or clk cycle more. With
+the two-cycle APB transfer every case's simulated time moved (``train_typical`` 80,892.53 ns
+against 81,947.53 ns), while the trained codes, window edges, slips and cycle counts stayed the
+same. The periodic check reads moved with the read timing: 22 check reads besides the user
+reads in ``periodic_check_on_busy_link`` (23 before), and 2 in ``periodic_after_long_idle_wake``
+(4 before), where the user reads now end just before the second interval expires.
+
+The bench keeps the lane model's DRAM currents and line responses across its cases, for each
+parameter set, in stores of the 768 most recently used entries, because every case builds its
+own model and each solve of the DRAM's pull-down against its line costs about 0.15 CPU seconds.
+A Vref step then recomputes only the preamp, not the pad. The gate enable is timed from its own
+edges, and the reset test compares the output bits one by one only at samples where
+``$isunknown`` flags one. The whole bench took 260 to 281 CPU seconds with its 26 cases
+(``signoff sim signoff/dqbyte.toml logic``, runs of branch logicapb, other simulations sharing the
+machine), against 504 before, and ``logic_train`` 90 to 93 CPU seconds against 131. What is left
+is about a third the model's DRAM current solves, about 40% ``vvp`` running the RTL and the rest
+cocotb. ``tests/test_logic_bench.py`` holds the stores to a fresh model's words and edge counts
+for five cases in both orders, and the APB host to a stand-in slave with a PSLVERR, a wait state
+and X read data as failing cases.
+
+The fault ``fault_logic`` (``tests/faults/logic_window_edge.patch``) takes the whole window's upper
+edge in ``sweep_window`` one code too high and is caught by the window checks of ``train_typical``
+and ``train_slow``. It is judged on the short bench ``logic_train`` (``tests/rtl/logic.py --cases
+train_typical,train_slow``, row ``logic_train_failures``), which runs those two trainings alone:
+0 failures on the design, 2 with the fault (logic [29, 52] against the bench's [29, 51] at
+typical, [19, 32] against [19, 31] at slow; ``signoff sim`` on branch logicapb and a patched copy
+of it, about 82 CPU seconds).
 
 5.5 Training trace
 ~~~~~~~~~~~~~~~~~~
