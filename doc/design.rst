@@ -1753,9 +1753,10 @@ the rows ``offset_even`` and ``offset_odd``, which hold each magnitude to 15 mV.
 ~~~~~~~~~~~~~~~~~~~~~
 
 The circuit is the front end of ``rx_dq`` with the wiring loads of ``rx_dq``: the four ``odt_unit``
-as one instance of four at the typical ODT code of the model's parameter file (15),
-``vref_ladder`` with its code pins driven from sources, ``rx_bias``, ``rx_preamp`` and both
-``rx_slicer`` (the extracted layout), all as transistors. The DRAM end drives the pad through
+as one instance of four at the typical ODT code of the model's parameter file,
+``vref_ladder`` with its code pins driven from sources, ``pad_esd`` on the pad and ``rx_esd`` before
+the preamp, ``rx_bias``, ``rx_preamp`` and both ``rx_slicer`` (the extracted layout), all as
+transistors. The DRAM end drives the pad through
 40 ohm with 80 ps edges and 200 fF of pad capacitance, at 0.575 and 0.825 VDDQ (0.69 and 0.99 V
 at typical). Both levels lie inside the ladder's span, so the Vref sweep finds a failing code on
 either side. Each slicer clock comes from a source through 100 ohm with 40 ps edges and 30 fF
@@ -1768,7 +1769,10 @@ throughout and the ladder's level at each code comes from its own transistors.
 
 A read of both levels is one 2.83 ns transient from the operating point, with the pad at the
 high level. Each slicer samples the high level, the pad steps low half a UI after the odd
-sample, and each slicer samples the low level. Each sample comes 0.5 ns or more after the pad
+sample, and each slicer samples the low level. A read of one level moves the corners of the pad
+step past the end of the read (``alter`` of the step source), and the next read of both levels
+puts them back, because the step's two breakpoints would add six time points to a read that
+never uses it. Each sample comes 0.5 ns or more after the pad
 edge starts, and the other slicer's clock falls at each sampling edge, as with the strobe. A
 slicer's errors are its wrong decisions of the two. A Vref search near one level reads that
 level alone: where the other level is 180 mV (0.15 VDDQ) or more from the code's nominal Vref
@@ -1796,18 +1800,30 @@ follows steps 6 to 8 of the training in section 5.2:
 
 Each search starts from a guess and widens in doubling steps before it bisects. The first Vref
 search starts from the first codes above the two pad levels (12 and 52 at typical, the failing
-codes of the circuit without mismatch), the trim
-searches from code 0, whose reads at both parks the first search has already made, and the
-second Vref search from the first one's failing codes. Where a slicer's errors change once along
+codes of the circuit without mismatch). Its upper guess moves by as many codes as the lower
+search missed its own, because an offset common to both slicers moves both failing codes alike
+(in the 20 samples of Table 9.1 they always moved together). The upper park's trim searches
+start from code 0, whose reads at both parks the first search has already made. The lower
+park's trim searches start from each slicer's upper switching code plus the distance between
+the two parks less the distance between the pad levels, counted in trim steps of 2.5 mV at the
+pad (``lower_park_guess``), so 40 codes between the parks give a start 2 codes away and 41 give
+5. The 2.5 mV comes from the switching codes of the 20 typical samples and only places the first
+read. The second Vref search starts from the first one's failing codes. A guess changes only
+which reads are made, and ``tests/test_trim.py`` compares the result with the full sweep for three
+deliberately poor guess rules on 60 random pins each. Where a slicer's errors change once along
 the codes, this gives the same code as the logic's full sweep (a test compares them on 100
 cases). The slicer trim is not monotonic at the 7-to-8 carry (failure 6.4), and a switching code
 that falls there can differ from the sweep's by a code. A read close to a slicer's threshold can
 also depend on the other slicer's trim in the same read (failure 10.8), so the order of the reads
 can move a switching code by one.
 
-The pad threshold of each slicer at the trained codes is then bisected on the pad level in steps
-of 0.63 mV: in 5 steps over 10 mV either side of the middle of the two levels, else in 7 steps
-over 40 mV, else in 10 steps over the whole span. The even slicer's level is held from the
+The pad threshold of each slicer at the trained codes is then bisected on the pad level: in 3
+steps over 2.5 mV either side of the middle of the two levels, else in 5 steps over 10 mV, else
+in 7 steps over 40 mV, else in 10 steps over the whole span. The first three windows lie on one
+grid of 0.625 mV, so their final brackets are those of a search over 10 mV alone, and a read made
+for a narrower window is used again by the wider ones. A sample whose residual is beyond about
+1.9 mV takes three more threshold reads than with the 10 mV window first, and the others two
+fewer. The even slicer's level is held from the
 operating point and the odd slicer's follows a step, so both are bisected in the same reads. The
 threshold is the mean of the pad voltages of the nearest high and low reads, and the residual is
 the threshold less the middle of the pad's two levels at that slicer's samples. The row takes
@@ -1855,6 +1871,31 @@ little more than the half Vref step of 3.8 mV at the pad. A sample took 16 to 25
 (failure 10.9). Before the termination and the ladder were transistors in the read circuit,
 the CI run on commit 1c68763 gave 1,330 CPU seconds for the 20 samples with 17 to 26 reads
 of both levels each.
+
+The same 20 samples with the one-level reads, guesses and threshold windows of sections 9.1 and
+9.2 (``signoff sim signoff/dqbyte.toml offset --corner typical -j 1`` on commit 01c6ecf of branch
+benchcpu, load average 12 to 17) gave every residual within 0.00005 mV of Table 9.1's and the same
+Vref codes, failing codes and upper switching codes. Two lower switching codes of the odd slicer
+moved by one (samples 11 and 16), which moved the odd trim of sample 11 from -1 to 0 with its
+residual unchanged (-3.69575 mV), an effect of the odd slicer's lean towards the even slicer's
+decision (failure 10.8). A sample took 13 to 26 reads, 9 to 17 of them of one level, and 43.7 to
+86.5 CPU seconds, 1,306.5 for the 20. Run side by side on samples 1 to 4, one core each at load
+6 to 9, the two trees took 344.8 and 267.4 CPU seconds, 22% less, so the 20 samples come to
+about 1,300 CPU seconds at CI's load against the plan's 20 minutes. Each read's cost is its
+operating point, its first time steps and the evaluation of 799 device instances, and the reads
+are at the floor of this procedure, about 14 training reads and 3 threshold reads a sample.
+
+The odd slicer of sample 11 does not step between trims -1 and 0. Bisected again on that
+sample's read deck at Vref code 32 and even trim 0 (typical, extracted slicers, one ngspice
+session, a script outside the project), its pad threshold was 835.251, 837.125, 837.125,
+838.999 and 841.496 mV at odd trims -2 to +2, so the step from -1 to 0 is less than one bisection
+step (0.625 mV) where its neighbours are 1.9 to 2.5 mV, while the even slicer of the same sample
+steps 1.87 mV at the same codes. Code 0 sets ``t4`` and no size bit, and code -1 clears ``t4`` and
+sets ``t0``. The model's slicer table (schematic, no mismatch) gives 5.4 mV at the slicer input
+for this step. The cause was not found. The sign bit's own switch and the lean of failure 10.8
+are the candidates, and a ``slicer_trim`` run that also measures codes -1 and +1 would show
+whether the step is lost on the extracted slicer without mismatch. The residual limit is met
+(3.70 mV against 15).
 
 The fault ``fault_circuit_offset`` (``tests/faults/slicer_trim_side.patch``) puts every trim
 capacitor of ``rx_slicer`` on the other integrating node, in the schematic and in the layout
