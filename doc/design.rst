@@ -1318,7 +1318,9 @@ of 1 C per ms (about 240 ms at typical).
 ----------------
 
 The ZQ pad carries a pull-down replica (``tx_pd_unit``) against the 240 ohm reference to VDDQ, a
-board resistor that the bench models. A second pull-down replica and an ODT replica (``odt_unit``)
+board resistor that the bench models, and ``pad_esd``, and its comparator sees the pad through
+``rx_esd``. The bench gives the pin 1.15 pF of pad metal and board stub besides the cell. The
+inner node is not a pad and has no protection. A second pull-down replica and an ODT replica (``odt_unit``)
 form an inner node, so the pull-up is set against the calibrated pull-down. Each node has its
 own ``zq_comp``: a PMOS preamp with a gain of 8.9 ahead of a StrongARM latch and SR latch,
 compared with VDDQ/2 from its own rppd divider. ``zq_ctrl`` finds each code in five
@@ -1399,7 +1401,23 @@ bracket rule, which accounts for the distance of one code at typical and fast. T
 offset over 20 mismatch samples at typical (bench ``zq_offset``) is 0.74 mV sigma about a mean of
 -0.24 mV, and its 3 sigma band is -2.47 to 1.99 mV against a limit of 3 mV (project row
 ``zq_comp_offset``). Run once at the six crossed corners of section 8 (``benches/zq_crossed.toml``),
-the driver stays within 39.5 to 40.0 ohm and the ODT within 59.7 to 60.4 ohm.
+the driver stays within 39.5 to 40.0 ohm and the ODT within 59.7 to 60.4 ohm. Table 7.2 and
+these figures were taken before the pads carried their protection.
+
+With the protection in (``zq`` at typical on branch esd, schematic, 59 CPU seconds), the loop
+ended on codes 14 and 14, with the driver at 39.97 ohm and the ODT at 60.65 ohm, and the model's
+codes were 14 and 15, so ``zq_model_codes`` is met. The comparator's kickback now reaches its gate
+through 242 ohm, which moved the model's comparator offset from -0.39 to -0.23 mV, one step of
+its bisection, and the trip point across the pad node at code 14, 0.25 mV below VDDQ/2 (failure
+5.3). The nearer-code count at typical went from 2 misses to 1.
+
+Both offset searches, the bench's 11 steps of 0.00586 mV over 12 mV and the model's 8 steps of
+0.16 mV, clock the comparator at 1 ns from an operating point that already holds it in reset,
+read the decision 2.9 ns after the edge and run at a 20 ps step limit. On the 20 ``zq_offset``
+samples 16 figures were unchanged against a clock at 3 ns with the default step limit, and 4
+rose by one bisection step (branch benchcpu, each deck alone, 73.9 against 313.3 CPU seconds for
+the 20). The 3 sigma band became -2.4716 to 1.9982 mV (``zq_offset`` at typical on branch
+benchcpu, 96 CPU seconds).
 ``doc/plots/zq_trace.png`` (``doc/plots/zq_trace.py``) shows the loop at typical.
 
 8 Crossed corners
@@ -2531,12 +2549,13 @@ and the top metals of the power grid, drawn from its GDS by ``doc/plots/flow_lay
 The byte's IBIS view is ``ibis/abbot_pod.ibs``, one file holding the typical, slow and fast corners
 as its typ, min and max columns. Its component ``abbot_pod_byte`` has the pins DQ0 to DQ7, DQSt
 and DQSc (signals DQS_t and DQS_c) and the supplies VDDQ, VDD and VSS, with no lumped package,
-because the package trace belongs to the channel model. DQ and DQS use the same cells, so every
-signal pin selects between the same two models through [Model Selector]. The termination is
-carried in the [POWER Clamp] table of a separate read model, which is the form that simulators
-of DDR-style memory interfaces read, and the write model has the termination off.
+because the package trace belongs to the channel model. DQ and DQS use the same cells. Every
+DQ pin selects between the write and the read model through [Model Selector], and each strobe
+pin between the write model and a strobe read model. The termination is carried in the [POWER
+Clamp] table of a separate read model, which is the form that simulators of DDR-style memory
+interfaces read, and the write model has the termination off.
 
-Table 12.1 lists the two models.
+Table 12.1 lists the three models.
 
 .. list-table::
    :header-rows: 1
@@ -2553,30 +2572,42 @@ Table 12.1 lists the two models.
      - Input
      - four termination units on at the ODT code, driver off
      - [GND Clamp], [POWER Clamp], [Algorithmic Model] naming ``abbot_pod_rx.ami`` and ``abbot_pod_rx_x86_64.so``
+   * - ``dqs_read_odt60``
+     - Input
+     - as ``dq_read_odt60``, for the strobe pins, without the algorithmic model
+     - [GND Clamp], [POWER Clamp]
 
 
 The [Pulldown] table runs from -1.28 to 2.52 V and the clamp tables from -1.28 to 1.28 V, in
 steps of 0.04 V, with [POWER Clamp] voltages counted from VDDQ. The waveforms start at the data
 input's edge and run for 1.5 ns in 5 ps steps. [Temperature Range] is 25, 125 and -40 C and
 [Voltage Range] 1.20, 1.14 and 1.26 V. C_comp holds the units, their wiring (80 fF from ``tx_dq``
-and ``rx_dq``) and the 200 fF of pad and ESD capacitance that the channel model carries, and its
-min and max are the smallest and largest of the three corners, as IBIS asks. The preamp's input
-gate is left out of C_comp. Vinl and Vinh are the nominal Vref of 0.70 VDDQ less and plus the
-15 mV residual offset that the specification allows after trim.
+and ``rx_dq``) and the pad's protection (``pad_esd`` and ``rx_esd``). The channel model holds the
+rest of the 200 fF of pad and ESD capacitance at the controller end (148 fF) and the whole of it
+at the DRAM end, so that rest is left out of C_comp and of the decks that make the edge tables,
+and a simulation with another channel must add it at the pad. The preamp's input gate is left
+out of C_comp too. Its min and max are the smallest and largest of the three corners, as IBIS
+asks. Vinl and Vinh are the nominal Vref of 0.70 VDDQ less and plus the 15 mV residual offset
+that the specification allows after trim. DQS_t and DQS_c are received differentially. The
+``dqs`` selector offers the write model and ``dqs_read_odt60``, and [Diff Pin] gives the pair a
+vdiff of 15 mV, the same offset limit. The strobe receiver has no trim, and its offset has not
+been measured.
 
 12.1 How the file is made
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bench ``ibis`` (``benches/ibis.py``, bench ``ibis`` of ``signoff/dqbyte.toml``) runs at every corner
-on the schematic cells ``tx_predrv``, ``tx_pd_unit`` and ``odt_unit``, one ngspice thread a deck and two
-decks at once. It takes these steps:
+on the schematic cells ``tx_predrv``, ``tx_pd_unit``, ``odt_unit``, ``pad_esd`` and ``rx_esd``, one
+ngspice thread a deck and two decks at once. It takes these steps:
 
 1. The logic's training in Icarus (``tests/rtl/logic_train.py``) on the committed model parameter file
    of the corner, ``model/parameters/{typical,slow,fast}.json``, gives the pull-down and ODT codes.
    The lane runs the same training on a model that it measures afresh, and both give the codes of
    Table 1.3 at all three corners.
-2. The deck ``benches/ibis_iv.sp`` holds three copies of the pad's cells, with the driver on, with
-   everything off and with the termination on. Each copy has its own VSS and VDDQ sense source,
+2. The deck ``benches/ibis_iv.sp`` holds three copies of the pad's cells with their protection,
+   with the driver on, with everything off and with the termination on. The secondary cell's
+   core rail is taken as VDDQ, equal to VDD at every corner, because the view has one power
+   rail. Each copy has its own VSS and VDDQ sense source,
    so one pad sweep splits the pad current by rail. [Pulldown] is the VSS current with the driver
    on less that with it off, [GND Clamp] the VSS current and [POWER Clamp] the VDDQ current of
    each model's state. A sweep is refused when the pad source's current does not return through
@@ -2641,14 +2672,14 @@ runs of the same decks at the same codes, which are the steps of ``make ibis``.
      - 60.33
      -
    * - C_comp of the write and read models (fF)
-     - 745, 606
-     - 741, 600
-     - 738, 621
+     - 545.3, 406.0
+     - 541.0, 400.5
+     - 538.1, 421.2
      -
    * - 20 to 80% rise and fall into 50 ohm to VDDQ (ps)
-     - 98.9, 140.0
-     - 79.1, 92.1
-     - 70.9, 61.6
+     - 94.6, 113.2
+     - 70.9, 83.1
+     - 61.1, 62.5
      -
    * - Largest table error against the file (%)
      - 0.00016
@@ -2680,7 +2711,13 @@ runs of the same decks at the same codes, which are the steps of ``make ibis``.
 The typical CPU figure is the time of the ``signoff sim`` command, because the bench stops before
 its own count. The machine was shared with other simulations, and other runs of the same decks
 took 59 to 66 CPU seconds at slow and 52 to 66 at fast. The pull-down and termination figures agree with the bench ``zq`` of Table 7.2 to
-0.01 ohm. With the receiver library in the tree, the bench at typical (``signoff sim signoff/dqbyte.toml ibis
+0.01 ohm. The C_comp and edge rows are from ``make ibis`` on branch ami (bench ``ibis``, three
+corners, schematic), after the channel's pad capacitor was taken out of the decks (failure 14.6)
+and before the pads carried their protection. On that file the bench at typical (``signoff sim
+signoff/dqbyte.toml ibis --corner typical``, schematic cells, 29.7 CPU seconds) gave
+``table_error_pct`` 0.000146, 3 corners and ``load_errors`` 0. With the protection the clamp
+tables carry the diodes' current and C_comp their capacitance, so the file must be regenerated
+by ``make ibis`` (failure 13.3). Figures of the regenerated file are not given here. With the receiver library in the tree, the bench at typical (``signoff sim signoff/dqbyte.toml ibis
 --corner typical``, schematic cells, 54 CPU seconds) loaded the .ibs, the .ami and the library built
 with g++ with no error or warning (``load_errors`` 0) and counted 3 columns from the transistor
 benches, so the rows ``ibis_load_errors``, ``ibis_corners`` and ``ibis_table_error`` were met there. The
@@ -2690,7 +2727,8 @@ tables are of the present predriver.
 13 AMI receiver model
 ---------------------
 
-The DQ receiver ships as an IBIS-AMI model, a parameter file and a library built with g++. It
+The DQ receiver ships as an IBIS-AMI model, a parameter file and a library built with g++ into
+``ibis/``, beside the .ibs that names it. It
 stands for the preamp from the pad to the slicer input and uses the lane model's preamp of
 section 6.2 at each corner, the DC transfer f of the pad less Vref followed by two equal poles
 that together give the measured -3 dB bandwidth. The channels that it has been run with are the
@@ -2705,13 +2743,15 @@ Table 13.1. Files of the AMI receiver model
    * - File
      - Contents
    * - ``ibis/abbot_pod_rx.ami``
-     - reserved parameters and the corner selection
+     - reserved parameters, the corner selection and the reference, generated by ``ibis/ami_generate.py``
    * - ``ibis/abbot_pod_rx.cpp``
      - ``AMI_Init``, ``AMI_GetWave`` and ``AMI_Close``
    * - ``ibis/abbot_pod_rx_corners.h``
      - preamp tables of the three corners, generated by ``ibis/ami_generate.py``
-   * - ``model/ami.py``
-     - build with g++, load check in pyibis-ami, eye through the library
+   * - ``ibis/ami_generate.py``
+     - writes the header and the .ami from the parameter files and the logic's trained Vref
+   * - ``ibis/ami.py``
+     - build with g++, load check in pyibis-ami, the model's pad, the eyes through the library
    * - ``tests/test_ami.py``
      - known-answer tests of the library, the load check and the eye
 
@@ -2719,15 +2759,22 @@ Table 13.1. Files of the AMI receiver model
 13.1 Functions and parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``AMI_Init`` applies the small-signal gain of f at zero input (the slicer threshold) and the two
-poles to every column of the impulse matrix, the channel and up to two aggressors, and returns
-the impulse response at the slicer input. ``AMI_GetWave`` takes the pad voltage less Vref (V) and
-returns the slicer input (V) through the whole DC transfer and the two poles, which start settled
-at the first sample. The transfer limits at -534 and +615 mV at typical, so a statistical
-analysis from the impulse of ``AMI_Init`` alone does not see that compression. ``AMI_GetWave``
-returns no clock times (the first is -1), because the slicer is clocked by the strobe. A
-parameter string without a known corner makes ``AMI_Init`` return 0 with a message that starts
-with ``abbot_pod_rx error:``.
+``AMI_GetWave`` takes the pad voltage (V), as an IBIS simulation hands it over, subtracts the
+reference ``Vref`` plus ``Vref_Offset``, and returns the slicer input (V) through the whole DC
+transfer and the two poles, which start settled at the first sample. The transfer limits at
+-534 and +615 mV at typical. ``AMI_Init`` must give a statistical simulation the same eye, so it
+linearises the transfer at the signal level that the channel delivers. It forms the pad eye of a
+PRBS7 stimulus of one unit peak to peak through the impulse matrix (the aggressors carry the same
+sequence 42 and 84 bits later), and applies the secant gain of f between that eye's inner levels,
+either side of the reference, then the two poles, to every column, the channel and up to two
+aggressors. On a channel without ISI the pad eye is the whole swing, so the gain is the
+large-signal gain at the trained swing (1.567 at typical for plus and minus 0.36 V). On the
+project's channel the inner levels sit near plus and minus 0.14 V, where the gain is 2.47 at
+typical, against 2.685 at the threshold (failure 14.3). The message of ``AMI_Init`` gives the pad
+eye and the gain. The impulse matrix is the pad's response to a stimulus step of one unit (one
+bit value to the other). ``AMI_GetWave`` returns no clock times (the first is -1), because the
+slicer is clocked by the strobe. A parameter string without a known corner or without ``Vref``
+makes ``AMI_Init`` return 0 with a message that starts with ``abbot_pod_rx error:``.
 
 The parameters are given in Table 13.2.
 
@@ -2764,10 +2811,21 @@ Table 13.2. Parameters of ``ibis/abbot_pod_rx.ami``
      - In
      - String, format Corner
      - typical (typ), slow (min), fast (max)
+   * - ``Vref``
+     - In
+     - Float, format Corner
+     - 0.8514 (typ), 0.8038 (min), 0.8919 (max) V, the logic's trained pin 0 Vref (codes 33, 32, 33)
+   * - ``Vref_Offset``
+     - In
+     - Float, format Range
+     - 0, from -0.2 to 0.2 V, for margining
 
 
 The preamp values of the library at each corner are given in Table 13.3. They come from the
-committed parameter files ``model/parameters/{typical,slow,fast}.json`` (section 6).
+committed parameter files ``model/parameters/{typical,slow,fast}.json`` (section 6) of an earlier
+run. The parameter files that the bench ``model`` wrote with the pad protection in (branch esd,
+schematic) give a bandwidth from pad to slicer input of 1.935, 2.081 and 2.253 GHz at slow,
+typical and fast, and the library's header is generated from the files in the tree.
 
 Table 13.3. Preamp of the AMI library (from the bench ``model`` parameter files, schematic)
 
@@ -2799,90 +2857,89 @@ Table 13.3. Preamp of the AMI library (from the bench ``model`` parameter files,
 13.2 Generation and build
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make ami`` runs ``ibis/ami_generate.py``, which writes ``ibis/abbot_pod_rx_corners.h`` from the three
-parameter files, then compiles ``build/abbot_pod_rx_x86_64.so`` with ``g++ -O2 -fPIC -shared -std=c++17``
-and runs the load check. The header is committed with its generator, and a test fails when it no
-longer matches the parameter files, so ``make ami`` must follow ``make model-parameters``. The lane
-bench compiles the library again in its run folder (``ibis/abbot_pod_rx_x86_64.so``).
+``make ami`` runs ``python3 -m ibis.ami_generate``, which writes ``ibis/abbot_pod_rx_corners.h`` from the
+three parameter files and ``ibis/abbot_pod_rx.ami`` with the Vref of the pin 0 code that the
+logic's training (``tests/rtl/logic_train.py``) finds on each of them, then compiles
+``ibis/abbot_pod_rx_x86_64.so`` with ``g++ -O2 -fPIC -shared -std=c++17`` beside the .ibs that names it
+(ignored by git), and runs the load check. The trainings take about 70 CPU seconds a corner in
+Icarus. Both generated files are committed with their generator, and tests fail when they no
+longer match the parameter files, so ``make ami`` must follow ``make model-parameters``. The lane
+bench compiles the library again in its run folder.
 
 The load check (``ibis.ami.load_errors``) parses the ``.ami`` file with pyibis-ami 10.0.0, checks
-the root name, the two reserved Booleans and the corner selection, and loads the library with
-``AMIModel`` at each corner. ``AMI_Init`` must return the closed form of that corner's gain and
-poles on a unit impulse and a known aggressor column within 1e-6 of the peak, and ``AMI_GetWave``
-must return the DC transfer on seven flat levels within 1 uV. pyibis-ami's ``AMIModel`` drops the
+the root name, the two reserved Booleans, the corner selection, ``Vref`` in volts at each corner
+and ``Vref_Offset``, and loads the library with ``AMIModel`` at each corner. ``AMI_Init`` must
+return the closed form of that corner's gain and poles on a unit impulse and a known aggressor
+column within 1e-6 of the peak, and ``AMI_GetWave`` must return f of the pad less ``Vref`` on seven
+flat levels within 1 uV. pyibis-ami's ``AMIModel`` drops the
 return value of ``AMI_Init``, so ``ibis.ami`` reads the library's message instead (failure 14.2).
 
-13.3 Eye through the library
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+13.3 Eyes through the library
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lane bench measures the eye through the library on the read burst's own 144 bits and its
-two PRBS7 neighbours, at the ODT and pin-0 Vref codes that the logic found, in the same way as
-the model's eye (section 1, step 8):
+The lane measures two eyes through the library on the read burst's 144 bits and its two PRBS7
+neighbours, at the ODT and pin 0 Vref codes that the logic found. ``AMI_GetWave`` takes the pad
+that the model's own eye uses (``ibis.ami.model_pad``, the DRAM driver solved against the line,
+the same sums as ``LaneModel.slicer_wave`` before its preamp), so its eye differs from the model's
+only by the library, and equals it on the committed parameter files to the digits printed
+(failure 14.5). The ``AMI_Init`` eye superposes the impulses that ``AMI_Init`` returns on stimuli of
+plus and minus one half on the three lines, as a statistical simulation does. Its channel is the
+superposed single-bit pulses, which stay 9 to 10% below the model's pad eye (failure 14.1). Each
+impulse is the derivative of the step that the model's single-zero pulse sums to. The eyes are
+measured with ``spicebench.measure``, as ``model.compare.model_eye`` measures the model's. The rows
+``ami_height`` and ``ami_width`` hold the GetWave eye to the transistor eye within 20%, and the
+project rows ``ami_init_height`` and ``ami_init_width`` hold the Init eye to it within 20% too.
+Table 13.4 gives the figures.
 
-1. The model's pad response to one zero bit among ones, for the own line and each neighbour's
-   crosstalk, is scaled to the trained ODT code. Each impulse response is the derivative of the
-   step that the pulse sums to, so the DRAM's drive (1 while a zero bit is sent) convolved with it
-   gives the pulse back.
-2. The three impulse responses go to ``AMI_Init`` through pyibis-ami at the corner.
-3. The pad less Vref is formed from the three patterns and the impulse responses, as a simulator
-   forms the input of ``AMI_GetWave``, and passes through ``AMI_GetWave``.
-4. The eye height and width are measured with ``spicebench.measure``, as ``model.compare.model_eye``
-   measures the model's, and compared with the transistor eye at the slicer input.
-
-The superposed pulses leave out the dependence of the DRAM's pull-down current on the line
-voltage, which the model solves for the whole pattern, so the eye through the library is 9 to
-10% lower than the model's (failure 14.1). Table 13.4 gives the figures.
-
-Table 13.4. Eye through the AMI library against the transistor eye (bench ``lane``, transistors,
-schematic slicers, 144-bit read burst)
+Table 13.4. Eyes at the slicer input against the transistor eye (bench ``lane`` on commit b347f15, typical, transistors, schematic cells with the extracted slicer, 144-bit read burst)
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - slow
      - typical
-     - fast
      - Limit
-   * - Transistor eye at the slicer input (mV, UI)
-     - 711.5, 0.776
-     - 779.6, 0.784
-     - 785.9, 0.783
+   * - Transistor eye (mV, UI)
+     - 739.2, 0.786
      -
    * - Model eye on the same bits (mV, UI)
-     - 753.3, 0.740
-     - 765.5, 0.753
-     - 774.3, 0.762
+     - 761.3, 0.752
      -
-   * - AMI eye on the same bits (mV, UI)
-     - 678.2, 0.733
-     - 690.1, 0.746
-     - 705.5, 0.753
+   * - ``AMI_GetWave`` eye on the model's pad (mV, UI)
+     - 761.3, 0.752
      -
-   * - AMI height error (%)
-     - 4.7
-     - 11.5
-     - 10.2
-     - 20 or less
-   * - AMI width error (%)
-     - 5.5
-     - 4.9
-     - 3.8
-     - 20 or less
+   * - ``AMI_GetWave`` height and width error (%)
+     - 2.98, 4.32
+     - 20 or less (rows ``ami_height``, ``ami_width``)
+   * - ``AMI_Init`` eye, superposed on the same bits (mV, UI)
+     - 686.2, 0.742
+     -
+   * - ``AMI_Init`` height and width error (%)
+     - 7.18, 5.56
+     - 20 or less (project rows ``ami_init_height``, ``ami_init_width``)
+   * - Pad eye and gain that ``AMI_Init`` reports
+     - 288.3 mV, 2.473
+     -
 
+The run (``signoff sim signoff/dqbyte.toml lane --corner typical``, 0 read and 0 write errors in
+144 bits each, 1,197.9 CPU seconds with other work on the machine) printed 761.274 mV and
+0.751747 UI for the GetWave eye and 686.173 mV and 0.742005 UI for the Init eye. The library build
+took 2.4 CPU seconds and both eyes 0.79. The lane was not run at slow or fast with this library,
+and the run was made before the pads carried their protection. From the committed parameter
+files without ngspice (branch ami), the Init eye at slow and fast is 670.2 mV, 0.737 UI and
+703.1 mV, 0.748 UI, and the GetWave eye equals the model eye (750.41 mV, 0.7597 UI and 770.90 mV,
+0.7615 UI). On the same bits with GetWave fed the superposed pad, Init over GetWave is 0.9928 to
+1.0010 at the three corners, where the small-signal Init of failure 14.3 gave 745.0 against
+685.5 mV at typical.
 
-The typical column comes from one lane run on this branch (``signoff sim signoff/dqbyte.toml lane
---corner typical``, 0 errors in 144 read bits, 1,571 CPU seconds with other simulations on the
-machine), which printed 690.147 mV, 0.74585 UI, 11.474% and 4.90066%. The slow and fast columns
-were computed with ``ibis.ami.comparison``, without ngspice, from the saved lane folders of the CI
-run of commit 4d0a601 (bench ``lane``, transistors, schematic slicers): their parameter files,
-trained codes and transistor eyes. The same computation on that run's typical folder gives the
-lane run's figures to the digits printed, because the lane at typical reproduced that run's
-transistor eye exactly. The lane was not run at slow or fast on this branch.
-
-The impulse of ``AMI_Init`` alone, superposed on the same bits with the small-signal gain, gives
-720, 748 and 791 mV and 0.726, 0.742 and 0.751 UI at slow, typical and fast (the same saved
-folders). Only ``ibis.ami`` has loaded the model. No commercial AMI simulator has been run with it.
+``tests/test_ami.py`` holds the three checks that an SI engineer would make: the .ibs and .ami as
+shipped load through pyibis-ami with the library built beside them, with no error or warning;
+Init and GetWave agree within 5% in eye height, at the trained swing through a 50 ps RC at three
+corners and on the channel at typical; and the pad wave itself, through GetWave with the file's
+``Vref``, gives an open eye (above 900 mV, output mean under 100 mV) at three corners. Two planted
+library bugs (``tests/cases/ami_init_gain_doubled.patch``, ``tests/cases/ami_getwave_no_reference.patch``)
+are applied to a copy and must fail. Only ``ibis.ami`` has loaded the model. No commercial AMI
+simulator has been run with it.
 
 14 CI run and its cost
 ----------------------
