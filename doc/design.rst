@@ -2717,7 +2717,9 @@ and before the pads carried their protection. On that file the bench at typical 
 signoff/dqbyte.toml ibis --corner typical``, schematic cells, 29.7 CPU seconds) gave
 ``table_error_pct`` 0.000146, 3 corners and ``load_errors`` 0. With the protection the clamp
 tables carry the diodes' current and C_comp their capacitance, so the file must be regenerated
-by ``make ibis`` (failure 13.3). Figures of the regenerated file are not given here. With the receiver library in the tree, the bench at typical (``signoff sim signoff/dqbyte.toml ibis
+by ``make ibis`` (failure 13.3). Figures of the regenerated file are not given here.
+
+Earlier, with the receiver library in the tree, the bench at typical (``signoff sim signoff/dqbyte.toml ibis
 --corner typical``, schematic cells, 54 CPU seconds) loaded the .ibs, the .ami and the library built
 with g++ with no error or warning (``load_errors`` 0) and counted 3 columns from the transistor
 benches, so the rows ``ibis_load_errors``, ``ibis_corners`` and ``ibis_table_error`` were met there. The
@@ -2977,9 +2979,9 @@ Table 15.1. Make targets
    * - ``make pytest``
      - the tests alone
    * - ``make channel``
-     - regenerates ``channel/channel.sp``, runs its ngspice ``.ac`` and redraws ``doc/plots/channel_loss.png`` (section 2)
+     - regenerates ``channel/channel.sp``, runs its ngspice ``.ac``, redraws ``doc/plots/channel_loss.png`` and writes ``build/channel_dq.s6p`` (section 2)
    * - ``make plots``
-     - redraws the eye plots from the last typical lane run
+     - redraws the eye plots from the typical lane that ``make lane`` leaves in ``build/signoff/dqbyte.sim.lane/spec/lane/typical`` (another folder with ``--run``)
    * - ``make logic``, ``make trace``
      - the logic bench, and the training trace (sections 5.4 and 5.5)
    * - ``make model-parameters``
