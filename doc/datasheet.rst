@@ -21,6 +21,37 @@ simulated in both slicer positions. The logic trains itself on a Python lane mod
 parameters come from block simulations at each corner, and the transistor lane then carries
 PRBS7 bursts at the codes that the logic found.
 
+The leaf cells are listed in Table 1.1 with their ports in SPICE order, each in one file under
+``spice/``. A bus is written with its most significant bit first (``t4 t3 t2 t1 t0`` as ``t4..t0``).
+The levels ``ser8``, ``ser_dqs``, ``rx_deser``, ``dqs_delay``, ``dqs_rx``, ``gate_ctl``, ``tx_dq``,
+``tx_dqs``, ``rx_dq``, ``rx_dqs`` and ``lane`` are built from them. The strobe receiver ``dqs_rx``
+(``inp inn en nbias out vdd vss``) is an ``rx_preamp`` with DQS_t and DQS_c at its inputs, followed
+by ``dqs_conv``.
+
+Table 1.1. Leaf cells
+
+=================  =====================================  ==============================================================
+Cell               Ports                                  Function
+=================  =====================================  ==============================================================
+``mux2``           ``d0 d1 ck ckb q vdd vss``             half-rate 2:1 stage, retiming latch on ``d1``
+``div2``           ``ck ckb rstb q qb vdd vss``           static divide-by-2 with reset
+``dff``            ``d ck rstb q vdd vss``                static flip-flop with reset
+``tx_predrv``      ``in out vdd vss``                     predriver of six pull-down units
+``tx_pd_unit``     ``pad d t4..t0 vddq vss``              240 ohm NMOS pull-down unit, rppd ballast, 5-bit trim
+``odt_unit``       ``pad en t4..t0 vddq vss``             240 ohm PMOS termination unit to VDDQ, 5-bit trim
+``vref_ladder``    ``c5..c0 vref vddq vss``               6-bit rppd Vref ladder and tap tree, always on
+``rx_bias``        ``en nbias vdd vss``                   resistor-referenced bias of the receivers
+``rx_preamp``      ``inp inn en nbias outp outn vdd vss`` NMOS-input differential preamp
+``rx_slicer``      ``inp inn clk q qb t4..t0 vdd vss``    StrongARM slicer with SR latch, signed capacitive trim
+``dqs_conv``       ``inp inn en nbias out vdd vss``       differential to CMOS converter of the strobe
+``dqs_dly_stage``  ``in out s3..s0 vdd vss``              delay stage with switched cmim loads
+``dqs_gate``       ``in en out outb vdd vss``             glitch-free strobe gate
+``sel4``           ``in0 in1 in2 in3 s1 s0 out vdd vss``  static 4:1 select of the gate timing
+``zq_comp``        ``in clk q vdd vddq vss``              clocked ZQ comparator against VDDQ/2
+``pad_esd``        ``pad vddq vss``                       primary pad protection, the kit's ``diodevdd_2kv`` and ``diodevss_2kv``
+``rx_esd``         ``pad gate vdd vss``                   secondary protection before a receiver gate, rppd and a small diode pair
+=================  =====================================  ==============================================================
+
 2 Pins and registers
 --------------------
 
@@ -39,6 +70,13 @@ VDDQ            supply     pad drivers and termination, 1.2 V
 VDD             supply     core, receivers and logic, 1.2 V
 VSS             supply     ground
 ==============  =========  ==========================================================
+
+Every signal pad and ZQ carries ``pad_esd``, and every receiver gate behind a pad is fed through
+``rx_esd``. A line may carry 200 fF of pad and ESD capacitance at each end. At the controller end
+that includes the protection's own, 52.2 fF at typical (49.3 at fast, 55.5 at slow, bench
+``esd_load``, schematic), so the channel model holds 148 fF there and 200 fF at the DRAM end. The
+supply clamp between VDDQ and VSS belongs to the pad ring and is not part of the slice, and no
+ESD rating is stated.
 
 Table 2.2. Logic ports
 

@@ -2981,7 +2981,7 @@ Table 15.1. Make targets
    * - ``make channel``
      - regenerates ``channel/channel.sp``, runs its ngspice ``.ac``, redraws ``doc/plots/channel_loss.png`` and writes ``build/channel_dq.s6p`` (section 2)
    * - ``make plots``
-     - redraws the eye plots from the typical lane that ``make lane`` leaves in ``build/signoff/dqbyte.sim.lane/spec/lane/typical`` (another folder with ``--run``)
+     - redraws the eye plots from the typical lane that ``make lane`` leaves in ``build/signoff/dqbyte.sim.lane/spec/lane/typical`` (``python3 -m doc.plots.make_plots --run FOLDER`` for another)
    * - ``make logic``, ``make trace``
      - the logic bench, and the training trace (sections 5.4 and 5.5)
    * - ``make model-parameters``
