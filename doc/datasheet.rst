@@ -30,27 +30,27 @@ by ``dqs_conv``.
 
 Table 1.1. Leaf cells
 
-=================  =====================================  ==============================================================
-Cell               Ports                                  Function
-=================  =====================================  ==============================================================
-``mux2``           ``d0 d1 ck ckb q vdd vss``             half-rate 2:1 stage, retiming latch on ``d1``
-``div2``           ``ck ckb rstb q qb vdd vss``           static divide-by-2 with reset
-``dff``            ``d ck rstb q vdd vss``                static flip-flop with reset
-``tx_predrv``      ``in out vdd vss``                     predriver of six pull-down units
-``tx_pd_unit``     ``pad d t4..t0 vddq vss``              240 ohm NMOS pull-down unit, rppd ballast, 5-bit trim
-``odt_unit``       ``pad en t4..t0 vddq vss``             240 ohm PMOS termination unit to VDDQ, 5-bit trim
-``vref_ladder``    ``c5..c0 vref vddq vss``               6-bit rppd Vref ladder and tap tree, always on
-``rx_bias``        ``en nbias vdd vss``                   resistor-referenced bias of the receivers
-``rx_preamp``      ``inp inn en nbias outp outn vdd vss`` NMOS-input differential preamp
-``rx_slicer``      ``inp inn clk q qb t4..t0 vdd vss``    StrongARM slicer with SR latch, signed capacitive trim
-``dqs_conv``       ``inp inn en nbias out vdd vss``       differential to CMOS converter of the strobe
-``dqs_dly_stage``  ``in out s3..s0 vdd vss``              delay stage with switched cmim loads
-``dqs_gate``       ``in en out outb vdd vss``             glitch-free strobe gate
-``sel4``           ``in0 in1 in2 in3 s1 s0 out vdd vss``  static 4:1 select of the gate timing
-``zq_comp``        ``in clk q vdd vddq vss``              clocked ZQ comparator against VDDQ/2
-``pad_esd``        ``pad vddq vss``                       primary pad protection, the kit's ``diodevdd_2kv`` and ``diodevss_2kv``
-``rx_esd``         ``pad gate vdd vss``                   secondary protection before a receiver gate, rppd and a small diode pair
-=================  =====================================  ==============================================================
+=================  ======================================  ========================================================================
+Cell               Ports                                   Function
+=================  ======================================  ========================================================================
+``mux2``           ``d0 d1 ck ckb q vdd vss``              half-rate 2:1 stage, retiming latch on ``d1``
+``div2``           ``ck ckb rstb q qb vdd vss``            static divide-by-2 with reset
+``dff``            ``d ck rstb q vdd vss``                 static flip-flop with reset
+``tx_predrv``      ``in out vdd vss``                      predriver of six pull-down units
+``tx_pd_unit``     ``pad d t4..t0 vddq vss``               240 ohm NMOS pull-down unit, rppd ballast, 5-bit trim
+``odt_unit``       ``pad en t4..t0 vddq vss``              240 ohm PMOS termination unit to VDDQ, 5-bit trim
+``vref_ladder``    ``c5..c0 vref vddq vss``                6-bit rppd Vref ladder and tap tree, always on
+``rx_bias``        ``en nbias vdd vss``                    resistor-referenced bias of the receivers
+``rx_preamp``      ``inp inn en nbias outp outn vdd vss``  NMOS-input differential preamp
+``rx_slicer``      ``inp inn clk q qb t4..t0 vdd vss``     StrongARM slicer with SR latch, signed capacitive trim
+``dqs_conv``       ``inp inn en nbias out vdd vss``        differential to CMOS converter of the strobe
+``dqs_dly_stage``  ``in out s3..s0 vdd vss``               delay stage with switched cmim loads
+``dqs_gate``       ``in en out outb vdd vss``              glitch-free strobe gate
+``sel4``           ``in0 in1 in2 in3 s1 s0 out vdd vss``   static 4:1 select of the gate timing
+``zq_comp``        ``in clk q vdd vddq vss``               clocked ZQ comparator against VDDQ/2
+``pad_esd``        ``pad vddq vss``                        primary pad protection, the kit's ``diodevdd_2kv`` and ``diodevss_2kv``
+``rx_esd``         ``pad gate vdd vss``                    secondary protection before a receiver gate, rppd and a small diode pair
+=================  ======================================  ========================================================================
 
 2 Pins and registers
 --------------------
