@@ -208,6 +208,30 @@ at the slicer input over the read burst. The residual offset rows come from 20 m
 typical (bench ``offset``). The same bench run by ``make offset-200`` on 200 samples, on schematic slicers, is recorded in
 section 9 of the design description (``doc/design.rst``).
 
+Four rows of the write burst hold the pad devices to the kit's ratings over the burst and the
+3 ns of idle line after it, when the pad rises above VDDQ as the pull-down releases the line.
+They were added after the CI run of Table 4.1, so Table 4.2 gives them from lane runs of their
+own, made before the pads carried their protection. The gate figure is the largest voltage from
+a device's gate to its source, drain or bulk, because an off leg with its gate at 0 V carries the
+pad's overshoot on its drain. The kit states no operating limit for drain-source voltage, so its
+breakdown voltage BVDSS (at VGS = VBS = 0 and 10 nA/um) is the limit, with no margin. The pads
+themselves have no row, because the kit gives no pad limit.
+
+Table 4.2. Pad and device stress in writes (bench ``lane`` on branch writepad, transistors, extracted slicers, 144 bits)
+
+=====================================================  =====  =======  =====  ====================================================
+Row, figure (mV)                                       slow   typical  fast   Limit, source
+=====================================================  =====  =======  =====  ====================================================
+``write_pd_gate_voltage``, pull-down units             1,323  1,394    1,463  1,650, VGS (SG13G2 Process Specification, 2.1)
+``write_pd_drain_source``, pull-down units             1,325  1,405    1,479  2,000, NMOS BVDSS (SG13G2 Process Specification, 2.1)
+``write_odt_gate_voltage``, termination units          1,238  1,298    1,350  1,650, VGS (SG13G2 Process Specification, 2.2)
+``write_odt_drain_source``, termination units          1,238  1,298    1,350  2,200, PMOS BVDSS in magnitude (SG13G2 Process Specification, 2.2)
+DQ pad peak, no row                                    1,323  1,394    1,463
+=====================================================  =====  =======  =====  ====================================================
+
+With the protection in, the DQ pad peaked at 1,317, 1,385 and 1,457 mV at slow, typical and fast
+(bench ``lane`` on branch esd, transistors, extracted slicers).
+
 5 Unmet rows
 ------------
 
@@ -276,23 +300,61 @@ The byte ships an IBIS file with an algorithmic model for its receiver. The chan
 views were run with are the project's own models, and no compliance with a standard is claimed.
 
 ``ibis/abbot_pod.ibs`` (IBIS 7.0) holds the component ``abbot_pod_byte`` with the pins DQ0 to
-DQ7, DQS_t and DQS_c, and two models that every pin selects between: ``dq_write_40``
-(I/O_open_drain, the six pull-down units at the pull-down code with the termination off) and
-``dq_read_odt60`` (Input, the four termination units on at the ODT code, with the termination in
-[POWER Clamp] and the receiver's [Algorithmic Model]). Its typ, min and max columns are the
-typical, slow and fast corners, each from transistor benches of ``tx_predrv``, ``tx_pd_unit`` and
-``odt_unit`` at the codes that the byte's logic found on the lane model of that corner. The file
-is written by ``ibis/generate.py`` (``make ibis``). The bench ``ibis`` regenerates each corner's
-tables and compares them with the file (row ``ibis_table_error``), and at typical loads the file,
-the ``.ami`` and the library in pyibis-ami (rows ``ibis_load_errors`` and ``ibis_corners``).
+DQ7, DQS_t and DQS_c and the three models of Table 7.1. Its typ, min and max columns are the
+typical, slow and fast corners, each from transistor benches of ``tx_predrv``, ``tx_pd_unit``,
+``odt_unit``, ``pad_esd`` and ``rx_esd`` at the codes that the byte's logic found on the lane model of
+that corner. The file is written by ``ibis/generate.py`` (``make ibis``). The bench ``ibis``
+regenerates each corner's tables and compares them with the file (row ``ibis_table_error``), and
+at typical loads the file, the ``.ami`` and the library in pyibis-ami (rows ``ibis_load_errors``
+and ``ibis_corners``).
 
-``ibis/abbot_pod_rx.ami`` and the library ``abbot_pod_rx_x86_64.so`` model the receiver from the
+Table 7.1. IBIS models
+
+==================  ==============  ===================================================================
+Model               Model_type      State
+==================  ==============  ===================================================================
+``dq_write_40``     I/O_open_drain  six pull-down units at the pull-down code, termination off
+``dq_read_odt60``   Input           four termination units on at the ODT code, in [POWER Clamp], with the receiver's [Algorithmic Model]
+``dqs_read_odt60``  Input           as ``dq_read_odt60``, for DQS_t and DQS_c, without the algorithmic model
+==================  ==============  ===================================================================
+
+Every DQ pin selects between ``dq_write_40`` and ``dq_read_odt60``, and each strobe pin between
+``dq_write_40`` and ``dqs_read_odt60``. DQS_t and DQS_c are received differentially, and [Diff Pin]
+gives the pair a vdiff of 15 mV, the residual offset that the DQ receivers are held to after
+trim. The strobe receiver has no trim, and its offset has not been measured. C_comp holds the
+units, their wiring and the pad's protection. The channel model holds the rest of the 200 fF of
+pad and ESD capacitance, 148 fF at the controller end and the whole 200 fF at the DRAM end, so a
+simulation with another channel must add that rest at the pad. The preamp's input gate is not in
+C_comp.
+
+``ibis/abbot_pod_rx.ami`` and the library ``abbot_pod_rx_x86_64.so`` model the DQ receiver from the
 pad to the slicer input with the lane model's preamp: its DC transfer followed by two equal poles
-that give the measured bandwidth, one set for each corner (``Preamp_Corner``). The library is
-built from ``ibis/abbot_pod_rx.cpp`` and the generated ``ibis/abbot_pod_rx_corners.h`` with
-``g++ -O2 -fPIC -shared`` (``make ami``). The lane bench passes the read burst's own pattern
-through the library and compares its eye with the transistor eye (rows ``ami_height`` and
-``ami_width`` of Table 4.1). Only pyibis-ami has loaded the model.
+that give the measured bandwidth, one set for each corner. ``AMI_GetWave`` takes the pad voltage
+and subtracts ``Vref`` plus ``Vref_Offset``. ``AMI_Init`` applies the gain of the DC transfer between
+the inner levels of the pad eye that the channel's impulse gives, so a statistical simulation
+sees the same eye as a time-domain one. Its input parameters are given in Table 7.2.
+
+Table 7.2. Input parameters of the AMI model
+
+=================  ======================  =========================================================================
+Parameter          Type                    Value
+=================  ======================  =========================================================================
+``Preamp_Corner``  String, format Corner   typical (typ), slow (min), fast (max)
+``Vref``           Float, format Corner    0.8514 (typ), 0.8038 (min), 0.8919 (max) V, the logic's trained pin 0 Vref
+``Vref_Offset``    Float, format Range     0, from -0.2 to 0.2 V, added to ``Vref`` for margining
+=================  ======================  =========================================================================
+
+``AMI_Init`` fails without ``Vref``. The library is built from ``ibis/abbot_pod_rx.cpp`` and the
+generated ``ibis/abbot_pod_rx_corners.h`` with ``g++ -O2 -fPIC -shared`` into ``ibis/``, beside the
+.ibs that names it (``make ami``). The lane bench passes the read burst's own pattern through
+``AMI_GetWave`` on the model's pad and through the impulse of ``AMI_Init``, and compares both eyes
+with the transistor eye (rows ``ami_height`` and ``ami_width``, project rows ``ami_init_height`` and
+``ami_init_width``, 20% or less). Only pyibis-ami has loaded the model.
+
+``make channel`` writes the channel model as a Touchstone file, ``build/channel_dq.s6p``: the DQ
+line and its two neighbours with their pad capacitance, six ports in the order ``ctl``, ``dram``,
+``ctl_n1``, ``dram_n1``, ``ctl_n2``, ``dram_n2``, 50 ohm reference, 0 to 20 GHz in 10 MHz steps, with an
+exact DC point. It is not committed.
 
 8 Logic and layout
 ------------------
