@@ -21,17 +21,17 @@ between bursts.
 ## 1 Block diagram
 
 ```
- write  word data 8 x 200 MHz --> ser8 (mux2 x7, div2 x2) --> tx_predrv --> tx_pd_unit x6 --+-- DQ pad
+ write  word data 8 x 200 MHz --> ser8 (mux2 x7, div2 x2) --> tx_predrv --> tx_pd_unit x6 --+-- DQ pad -- pad_esd
         800 MHz phases (bench) --> ser8 dividers --> 200 MHz word clock                       |   odt_unit x4
         write enable --> ser_dqs (dff, mux2) --> tx_predrv --> tx_pd_unit x6 (DQS_t, DQS_c)   |
                                                                                               |
- read   words + rclk <-- rx_deser 2:8 <-- rx_slicer x2 <-- rx_preamp <-----------------------+
+ read   words + rclk <-- rx_deser 2:8 <-- rx_slicer x2 <-- rx_preamp <-- rx_esd <-------------+
                             ^                ^   vref_ladder --^
-                            +----------------+-- dqs_delay 6-bit <-- dqs_gate <-- dqs_rx <-- DQS_t, DQS_c pads
-                            ^                                            ^       (rx_preamp + dqs_conv, odt_unit x4 each)
+                            +----------------+-- dqs_delay 6-bit <-- dqs_gate <-- dqs_rx <-- rx_esd x2 <-- DQS_t, DQS_c pads
+                            ^                                            ^       (rx_preamp + dqs_conv)     (pad_esd, odt_unit x4 each)
                             +---- count restart ------- gate_ctl (dff x9, sel4 x4) <-- gate enable (wclk), 800 MHz phases
 
- zq     rtl zq_ctrl <-- zq_comp <-- ZQ pad node: tx_pd_unit replica against 240 ohm to VDDQ (bench)
+ zq     rtl zq_ctrl <-- zq_comp <-- rx_esd <-- ZQ pad node (pad_esd): tx_pd_unit replica against 240 ohm to VDDQ (bench)
                     <-- zq_comp <-- inner node: second tx_pd_unit at the pull-down code against an odt_unit replica
 
  logic  rtl phy_byte: phy_regs, prbs7, zq_ctrl, train_seq, wr_pack, rd_fifo, rd_unpack (clk = wclk / 2)
@@ -39,7 +39,9 @@ between bursts.
 
 Every box is one SPICE file under `spice/`. The leaf cells listed in `signoff/dqbyte.toml` are
 `mux2`, `div2`, `dff`, `tx_predrv`, `tx_pd_unit`, `odt_unit`, `vref_ladder`, `rx_bias`,
-`rx_preamp`, `rx_slicer`, `dqs_conv`, `dqs_dly_stage`, `dqs_gate`, `sel4` and `zq_comp`. The levels `ser8`,
+`rx_preamp`, `rx_slicer`, `dqs_conv`, `dqs_dly_stage`, `dqs_gate`, `sel4`, `zq_comp`, `pad_esd` and
+`rx_esd`. Every controller pad carries the primary protection `pad_esd`, and every receiver gate
+behind a pad is fed through the secondary stage `rx_esd`. The levels `ser8`,
 `ser_dqs`, `rx_deser`, `dqs_delay`, `dqs_rx`, `gate_ctl`, `tx_dq`, `tx_dqs`, `rx_dq`, `rx_dqs` and
 `lane` are built from them and included by the decks.
 
@@ -100,7 +102,7 @@ The project needs ngspice 45, Icarus Verilog 13, KLayout, Magic, Netgen, g++, Yo
 with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT` with its
 KLayout PCells, Python 3.11 and the machine's `signoff` command. Both commands below first
 install the packages pinned in `requirements.txt` (numpy, scipy, matplotlib, scikit-rf, pytest,
-cocotb, pyibis-ami) with pip into the Makefile's Python (`PYTHON`, `python3` unless set).
+cocotb, cocotbext-apb, pyibis-ami) with pip into the Makefile's Python (`PYTHON`, `python3` unless set).
 
 ```
 make lane        # the transistor lane at typical, prints its figures
@@ -123,12 +125,12 @@ The folders hold the following.
 | `rtl/` | the byte's SystemVerilog |
 | `model/` | the lane model: block runs, statistical eye, the model that the logic trains on, parameter files |
 | `benches/` | the benches of `signoff/dqbyte.toml` with their decks (lane, model, zq, strobe, offset, Vref, IBIS, flow and others), and design benches of each block (`benches/*.toml`) |
-| `channel/` | the scikit-rf channel model, the generated `channel.sp` and its ngspice `.ac` check (`netlist_ac.py`) |
+| `channel/` | the scikit-rf channel model, the generated `channel.sp`, its ngspice `.ac` check (`netlist_ac.py`) and step check from DC (`step_response.py`); `make channel` also writes the Touchstone file `build/channel_dq.s6p` |
 | `spicebench/` | the Python side of the ngspice benches: corner headers, the ngspice runner and waveform reader, PRBS, eye, bit comparison, energy, DRAM capture, the Vref and trim search |
-| `tests/` | pytest tests; the RTL testbenches in `tests/rtl/` (the logic bench of `signoff/dqbyte.toml` with its cocotb cases, and the unit benches); inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests; the RTL testbenches in `tests/rtl/` (the logic bench of `signoff/dqbyte.toml` with its cocotb cases on cocotbext-apb, its short training bench, and the unit benches); inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`dqbyte.toml`, the drawn slicer's `slicer.toml`), the locked limits and the pending list |
 | `flow/` | the OpenROAD flow's configuration, constraints and run script for the logic |
-| `ibis/` | the IBIS-AMI view: the `.ibs` and `.ami` files, their generators, the receiver library in C++ with its generated coefficient header, and its build and load check (`ami.py`) |
+| `ibis/` | the IBIS-AMI view: the `.ibs` file and its generator, the receiver's `.ami` file and library in C++ (`abbot_pod_rx.cpp`) with the generated coefficient header, their generator (`ami_generate.py`), and the library's build, load check and eyes (`ami.py`); `make ami` builds the library here |
 | `doc/` | the datasheet, the design description, the design review table, the design failures, the plots and the generators of the results tables |
 
 ## 5 What is open
@@ -143,5 +145,7 @@ best figure and reason, and CI prints that list:
 - `dqs_gate_power_up`: the strobe gate's state at power-up (failure 4.10 in `doc/failures.rst`)
 - `crossed_rx_preamp`, `crossed_rx_deser`, `crossed_dff`, `crossed_rx_slicer`: design targets that single blocks miss at the crossed corners (design description, section 8)
 
-The design review's findings 16 (pad stress during writes, ESD cells, bias points) and 17 (the AMI
-receiver's two entry points) are not answered yet.
+The design review's findings 16 (pad stress and ESD) and 17 (the AMI receiver's two entry points)
+are answered (`doc/design_review.rst`). The slice has no VDDQ-to-VSS supply clamp, which belongs to
+the pad ring, and the specification states no ESD rating. The committed `ibis/abbot_pod.ibs`
+predates the pad protection and is regenerated by `make ibis`.
