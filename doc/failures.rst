@@ -532,7 +532,11 @@ The shortest design bench of each block was run once at the crossed corners of
    configuration yet, because that bench's in-deck measurements have no known-answer tests, so it
    stays listed. Runs: ``deser_burst``, nine corners and the fast corner at 125 C, before the fix;
    ``deser_burst`` at fast_hot_low, typical, slow and fast, after it; the lane bench at three
-   corners in CI, after it.
+   corners in CI, after it. The rows ``crossed_rx_deser_words`` and ``crossed_rx_deser_errors`` of
+   ``benches/crossed.toml`` now hold the case. ``deser_burst``, whose strobes now come from the gate
+   cell held open and whose measurements have known-answer tests (``tests/test_deser_burst.py``),
+   gives 19 words and no error in each of its two copies at typical, fast_hot_low, slow_cold, sf,
+   fs and typical_wcs (schematic, branch crossed).
 
 9.4 Flip-flop setup plus clock-to-q at slow and cold
    Symptom: ``dff`` setup plus clock-to-q is 225 ps at slow_cold (setup 100 ps, clock-to-q
@@ -631,6 +635,38 @@ The shortest design bench of each block was run once at the crossed corners of
    The lane at slow carries both 144-bit bursts with no error, and its write eye at the DRAM pad
    is 286 mV and 0.75 UI. Runs: ``driver_edge`` and ``driver_pd_ohm``, nine corners, after the
    change; the stand-alone sweeps, about 800 CPU seconds; ``lane`` at slow.
+
+9.9 Slicer resolution at slow and cold, third attempt
+   Symptom: as in 9.5. On the extracted slicer 5 mV resolves in 338.4 and 394.1 ps at slow_cold
+   (positive and negative input), and the schematic gives 315.3 and 314.4 ps. Cause: in the
+   schematic at slow_cold the outputs start to fall 82 ps after the clock, and the remaining
+   233 ps are regeneration, set by the regenerative pair's own time constant at low overdrive.
+   The layout's wiring adds 23 to 80 ps. Attempts, each a copy of the resolve deck with the
+   schematic netlist edited: (1) trim capacitors removed, 322.6 and 323.1 ps; (2) output reset
+   switches of 1 um and first latch drivers at half width, 314.2 and 313.5 ps with the
+   clock-to-q up by 37 ps; (3) a 12 um tail and a 3 um regenerative NMOS pair, 305.9 and
+   304.3 ps. Fix: none. Sizing gains about 10 ps of the 94 ps needed on the drawn slicer, so the
+   row needs a latch with its own regeneration current and a new layout. The even capture keeps
+   131.8 ps at slow_cold (``even_capture`` with the strobe from the gate cell). Runs:
+   ``rx_slicer_resolve`` at slow_cold, extracted and schematic (``benches/crossed.toml``), and
+   copies of the schematic run's deck with probes and edited netlists.
+
+9.10 Flip-flop setup plus clock-to-q at slow and cold, third attempt
+   Symptom: as in 9.4. Cause: four stages from d to q. Attempt: a flop with three, the master's
+   pass gate, an inverter and a clocked inverter onto q with a clocked keeper. With reset only in
+   the keepers it gave 146.0 ps at slow_cold, but q followed d at every rising clock edge in
+   reset (0.28 V 400 ps after an edge with d high). A NAND in the master's forward path cured
+   that and gave 164.9 ps. The kept form holds the slave's clock phase high in reset with a NAND
+   of ck and rstb, gives the master its own inverted phase, and pulls m1 low in reset while the
+   master is opaque. It gives 149.65 ps at slow_cold (setup 80 ps, clock-to-q 69.6 ps), 285 ps
+   from reset to q with ck high, and no q movement in reset with ck running. At the locked
+   corners it gives 165.3 ps at slow (the falling q pushed out 11.4% at 80 ps setup), 111.8 ps
+   at typical and 83.3 ps at fast. Its clock pin takes 19.3 fF against 9.1 fF at typical. Fix:
+   not yet adopted, because ``ser8_pattern``, ``ser8_reset_phase``, ``ser_dqs_centre``,
+   ``gate_timing``, ``deser_burst`` and the lane were not run with it. Runs: ``dff_timing`` at
+   slow_cold (``benches/crossed.toml``) and at the locked corners (``benches/tx_logic.toml``) with
+   the candidate, copies of the ``dff_timing`` deck for the other forms, and a one-flop reset
+   deck at slow_cold.
 
 10 Offset bench
 ---------------
