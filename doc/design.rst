@@ -645,9 +645,11 @@ seconds were taken with the machine's eight cores shared by other runs.
 4 Vref
 ------
 
-Each pin's Vref ladder (``vref_ladder``) drives the reference input of its preamp. Two project
-rows bound the ripple that the preamp returns into the ladder and the ladder's settling after a
-code step.
+Each pin's Vref ladder (``vref_ladder``) drives the reference input of its preamp. The ladder has
+no enable and stays on in idle, while the bias and the receivers are off. From off, its 43 kohm
+and 0.83 pF would need 230 to 270 ns at slow to settle within half an LSB, which the 2 us wake
+cannot hold besides its start-up and nine reads. Two project rows bound the ripple that the
+preamp returns into the ladder and the ladder's settling after a code step.
 
 4.1 Ripple
 ~~~~~~~~~~
