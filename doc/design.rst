@@ -564,7 +564,8 @@ code gets a rise, a fall and a second rise one UI apart, and the delay of the se
 line input to the slicer clock is taken, because the first rise after the line has been idle comes
 up to 20 ps late. The code changes only after that rise has left the line, which the bench checks
 by counting edges. A second run takes the whole path from the DQS pads (24 ohm source, 80 ps
-edges, 200 fF pads) at codes 0 and 63. It gives s0, the strobe-only delay from the preamp output to
+edges, 200 fF pads, the receiver's gates driven without the pad protection) at codes 0 and 63.
+It gives s0, the strobe-only delay from the preamp output to
 the slicer clock at code 0, and the duty-cycle error at the slicers, which is the time from the
 even slicer's clock edge to the odd slicer's less the strobe's high time at the preamp output. The
 arithmetic is in ``spicebench/strobe.py``, with its tests in ``tests/test_strobe.py``.
