@@ -873,7 +873,10 @@ because they are valid only as a pair.
    between the failing codes.
 
 Idle (``CONTROL[2]``) keeps every code and lowers ``rx_en``, which powers down the bias and the
-receivers; the Vref ladders stay on. Wake (``CONTROL[1]``) raises ``rx_en``, waits the start-up count,
+receivers. The Vref ladders stay on, each drawing 13.05 uA from VDDQ at typical (11.16 uA at slow,
+15.21 uA at fast, design bench ``rx_bias_start`` on branch bias, schematic), because a ladder
+started from off needs 230 to 270 ns at slow to settle within half an LSB, which the wake budget
+cannot hold. Wake (``CONTROL[1]``) raises ``rx_en``, waits the start-up count,
 and re-checks the gate latency with one PRBS read at the stored codes, which must deliver all 19
 words on every pin. It then reads the PRBS at the stored centre less and plus a guard of a
 quarter of the stored window (at least 2 codes). A check passes only when every pin is
