@@ -430,7 +430,7 @@ def strobe_path(corner, codes, header=None, name="strobe_path"):
              "xesdt dqs_t vddq 0 pad_esd", "xesdc dqs_c vddq 0 pad_esd",
              "xesdrt dqs_t gate_t vdd 0 rx_esd", "xesdrc dqs_c gate_c vdd 0 rx_esd",
              "xbias vdd nbias vdd 0 rx_bias",
-             "xrx gate_t gate_c vdd nbias dqs dqsb vdd 0 dqs_rx",
+             "xrx gate_t gate_c vdd nbias dqs vdd 0 dqs_rx",
              "xgate dqs vdd gated gatedb vdd 0 dqs_gate",
              "xdly gated dqs_d dqs_db c5 c4 c3 c2 c1 c0 vdd 0 dqs_delay",
              "cw_dqs_d dqs_d 0 45f", "cw_dqs_db dqs_db 0 45f"]
