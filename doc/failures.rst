@@ -176,6 +176,21 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    every node. Fix: none yet. The eight-edge read preamble keeps bit 0 sampled up to a slip of
    eight bits. Run: ``strobe``, three corners.
 
+3.5 Idle current of the parked strobe converter
+   Symptom: with ``en`` low, the bias, two preamps and the strobe converter drew 136 uA from VDD
+   at typical (88 uA at slow, 195 uA at fast), where the bias and the preamps alone drew 22 nA.
+   Cause: with the receivers off the preamp's outputs rest at VDD, both input pairs of the
+   converter conduct, and the complement mirror's diode current ran through ``xmnb2`` into the
+   parked ``ob`` and its pull-down. The cell had done so since it was first drawn, and no bench
+   loaded the bias with the converter. Fix: PMOS headers (16/0.13 um) between VDD and each
+   mirror, on while enabled. Pulling the tail nodes to VDD while disabled was tried first and
+   left 139 uA, because the pair then conducts from the tail node into ``ob``. Headers of 6 um
+   moved the duty error at the slicer clocks by +6 to +18 ps (24.8 ps at slow_cold), those of
+   16 um by +1 to +7 ps (12.8 ps at slow_cold). ``rx_bias_start`` now loads the bias with the
+   converter and a ladder and gives 68 nA off at typical (999 nA at slow, 10 nA at fast). Runs:
+   ``rx_bias_start`` (``benches/rx.toml``) on branch bias, a stand-alone operating point of its
+   deck, and path runs of ``benches/strobe.py``.
+
 4 Lane bench
 ------------
 
@@ -667,6 +682,75 @@ The shortest design bench of each block was run once at the crossed corners of
    slow_cold (``benches/crossed.toml``) and at the locked corners (``benches/tx_logic.toml``) with
    the candidate, copies of the ``dff_timing`` deck for the other forms, and a one-flop reset
    deck at slow_cold.
+
+9.11 Preamp gain at 0.60 V and slow and cold with a low-overdrive tail
+   Symptom: with the tail mirrored from a local diode of low current density (16 bias currents,
+   160 um) and the 10.4 um input pair, the gain at a 0.60 V common mode at slow_cold rose only
+   from 1.65 to 1.79. Cause: at 0.60 V the pair's own gate-source voltage (0.56 V at slow_cold)
+   leaves the tail 34 mV, so the tail stays in triode whatever its overdrive. Fix: a wider pair,
+   14.4 um giving 2.17 and 16.8 um 2.27 to 2.38. Runs: a stand-alone operating point and DC deck
+   of the preamp at slow_cold (branch bias).
+
+9.12 Preamp gain at 1.08 V and fast and hot with the wider pair
+   Symptom: the 14.4 um pair with 16 bias currents in the tail gave a gain of 1.57 at a 1.08 V
+   common mode at fast_hot_low. Cause: the tail, now saturated, carries 528 uA there against 470
+   uA before, the load drop takes the outputs to 0.63 V and the pair into triode, as in 9.2. Fix:
+   the tail cut to 12.8 and then 12 bias currents. The 16.8 um pair (ng 8) with a 120/1.0 um tail
+   of 12 bias currents, mirrored from a 10/1.0 um local diode fed through a PMOS 1:1 mirror, gives
+   a least gain of 2.06 at slow_cold and 2.42 at fast_hot_low over 0.60 to 1.08 V, and 2.50 to
+   2.64 at the other corners (1.65 and 2.07 before). At a 0.84 V common mode the tail's drain-source
+   voltage exceeds its saturation voltage at every corner. At 0.60 V the tail stays in triode
+   (59 to 166 mV), which the pair's threshold leaves no room to avoid. Runs: ``preamp_cm``
+   (``benches/crossed.toml``, nine corners) on commit c693b61, and ``rx_preamp_ac``, which now
+   prints the tail's drain-source and saturation voltage.
+
+9.13 Vref ripple with the wider preamp pair
+   Symptom: ``vref_ripple`` gave 3.803 mV at fast against the 3.8 mV row (2.93 mV before), and
+   3.89 mV at fast_hot_low (2.89 mV before), with 8 fF of neutralisation and a 128 um tail. Cause:
+   the wider pair couples more charge into Vref as the pad switches. Fix: the neutralisation
+   capacitors swept at fast (5, 7.1, 7.2, 8, 8.6 and 10 fF; the best at codes 32 and 63 do not
+   coincide) and kept at 7.1 fF (2.18 um square), and the tail cut to 120 um, which lowers the
+   current at the high Vref codes. ``vref_ripple`` then gives 3.44 and 3.62 mV at codes 32 and 63
+   at fast (commit 3632081), 2.51 and 3.17 mV at typical and 1.98 and 2.87 mV at slow (commit
+   c693b61), and 3.34 and 3.71 mV at fast_hot_low, so the margin to the row is 0.2 mV at fast.
+   Runs: ``vref_ripple``, one corner a run, on trial trees and on branch bias.
+
+9.14 Converter duty error with mirrored tails
+   Symptom: with the converter's tails mirrored from ``nbias`` at four bias currents (10 um), the
+   duty error at the slicer clocks was -23.6 and -17.8 ps at typical and -23.5 and -54.7 ps at
+   slow (codes 0 and 63). Cause: the tails carried 61 uA at typical, 60% of the switched tails'
+   current, and the mirror's rising edge of ``oa`` and ``ob`` slowed. Fix: 8, 12 and 16 bias
+   currents tried, and 12 (30/1.0 um tails, ng 12) kept with the 0.5 um level restore: -0.4 and
+   5.4 ps at typical, -0.8 and -5.4 ps at slow, -10.8 and -8.6 ps at fast, 4.2 and 11.4 ps at
+   slow_cold and -13.7 and -13.4 ps at fast_hot_low. Runs: path runs of ``benches/strobe.py``
+   (codes 0 and 63) at five corners, 20 to 25 CPU seconds each.
+
+9.15 Converter duty error spread between slow and cold and fast and hot
+   Symptom: 16 bias currents in the converter's tails gave 22.6 ps at slow_cold against -11.7 ps
+   at fast_hot_low. Cause: the converter's current rises with temperature, because the bias is
+   constant-gm, and more current moves slow_cold far more than fast_hot_low. Fix: the
+   cross-coupled pair at twice its width (0.8/0.4 um), which narrowed the spread by 6 ps (0.2 and
+   5.6 ps at slow_cold, -13.3 ps at fast_hot_low with 12 bias currents). Three times the width
+   gave no further gain at fast_hot_low. Runs: path runs at slow_cold and fast_hot_low.
+
+9.16 Duty error moved by the new preamp
+   Symptom: the old converter behind the preamp of 9.12 gave -8.6 and -20.7 ps at slow and
+   -18.2 ps at fast_hot_low at the slicer clocks. Cause: the new preamp's lower tail current
+   raises its output common mode by about 50 mV at slow, where the converter is sensitive to it
+   (-7 ps). With a preamp tail of 16 bias currents the same converter gave -2.6 and -9.0 ps at
+   slow. Fix: the converter was sized behind the final preamp, which keeps 12 bias currents for
+   its gain and ripple. With the final cells the path runs give 5.6 and 12.8 ps at slow_cold, 2.6
+   and 1.2 ps at slow, 2.8 and 8.8 ps at typical, -7.0 and -5.3 ps at fast and -11.2 and
+   -11.0 ps at fast_hot_low. Runs: path runs at five corners.
+
+9.17 Converter duty error alone at slow
+   Symptom: the ``conv`` bench gives 17.5 ps at slow against the converter's 15 ps target (12.7 ps
+   before the headers of 3.5, 5.4 ps before the tails were mirrored). Cause: the headers and the
+   mirrored tails slow the mirror's rising edge under the bench's ideal drive at 0.80 V, while
+   the preamp now gives the converter 0.84 V at slow. A level restore of 0.55 um would cut it but
+   gives -13.3 ps at fast_hot_low at the slicer clocks. Fix: none, because the figure at the
+   slicer clocks, which the read timing uses, is 2.6 and 1.2 ps at slow. Run: ``conv`` at slow
+   (``benches/strobe.toml``) on branch bias.
 
 10 Offset bench
 ---------------
