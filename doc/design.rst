@@ -152,6 +152,11 @@ its time points and Newton iterations within 0.5%. The bench prints its CPU by p
 each from its own ngspice process, and writes every deck's CPU to ``cpu_by_deck.json`` in its run
 folder (failure 4.9).
 
+Each estimated wire load is placed once, at the level that places both of its ends: the
+predriver's bus to its six units (15 fF) in ``tx_dq``, ``tx_dqs`` and ``lane``, and the Vref route from
+the ladder to the preamp (10 fF, 100 um of Metal2) in ``rx_dq``. A block bench that places the two
+blocks itself adds the load as the level does.
+
 The read energy is the byte's, taken from the supplies of the DQ read path and of the strobe
 path over the 144 bits of the burst as the datasheet defines it (section 6).
 
@@ -316,6 +321,16 @@ bench DRAM's latency is fixed after the command (section 1). The model's statist
 estimate with the preamp's ``.noise`` output noise (0.8 to 1.0 mV rms) and an assumed 5 ps rms of
 random jitter (section 6). A positive slicer trim loads the integrating node on the
 ``inp`` side, which raises the threshold.
+
+After the preamp and converter bias changes of sections 3 and 4.1, the lane at typical (bench
+``lane`` on commit f97a6b4 of branch bias, schematic with the extracted slicers, 144 bits each
+way, 1,362 CPU seconds, 3.50 CPU seconds a burst bit) met every row with no write or read error.
+The read eye at the slicer input was 692 mV and 0.795 UI, the model's eye on the same bits
+722 mV and 0.752 UI (errors 4.3% and 5.5%), the AMI errors 0.98% and 6.3%, the write eye 330 mV
+and 0.80 UI, the read energy 6.63 pJ/bit and the even capture margin 282 ps. The logic chose
+pull-down and ODT 15, Vref 33, trims -4 and 0, strobe 38 and slip 3, and gate code 11 in place of
+10, so the gate opened 875 ps after the static preamble started and closed 964 ps after the last
+rising strobe edge. That branch did not yet hold the pad protection of section 1.3.
 
 1.3 Pad protection and device stress in writes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -643,6 +658,25 @@ showed every step within 0.6 ps and the delays 7 to 13 ps long, so the range mov
 6 ps. The path run uses 15 ps. The duty-cycle error is measured at codes 0 and 63 only. The CPU
 seconds were taken with the machine's eight cores shared by other runs.
 
+The strobe receiver ``dqs_rx`` (``inp inn en nbias out vdd vss``) passes the receivers' ``nbias`` to
+the converter ``dqs_conv`` (``inp inn en nbias out vdd vss``). Each of the converter's two tails is
+30/1.0 um, its gate on a node taken from ``nbias`` through an enable switch and pulled low when
+disabled, so it carries about 12 bias currents. Mirrored from ``nbias``, the tail currents at the
+preamp's output level spread 1.7:1 over slow_cold, slow, typical, fast and fast_hot_low, against
+3.1:1 for the earlier tails switched from the supply. The cross-coupled pair is 0.8/0.4 um, the
+level-restore NMOS devices are 0.5 um, and PMOS headers (16/0.13 um) cut both mirrors from VDD
+while disabled, because the parked output otherwise drew 136 uA at typical (failure 3.5). The
+converter drives ``out`` alone. Its complementary output stage and the port ``outb`` are gone, and
+the first stage on the second input stays as the matching load of the first. The converter draws
+316 uA at typical with an 800 MHz strobe (275 uA at slow, 369 uA at fast, design bench ``conv`` on
+branch bias). With these cells the strobe bench at typical (branch bias, schematic, 225 CPU
+seconds) gave a duty-cycle error of 2.85 and 8.75 ps at codes 0 and 63, s0 of 1,416 ps (2.27 UI),
+a range of 1,256 ps and a largest step of 20.6 ps with no reversal. It was not run at slow or
+fast on these cells. Path runs of the same deck at codes 0 and 63 gave 2.6 and 1.2 ps at slow and
+-7.0 and -5.3 ps at fast. The converter alone misses its 15 ps target at slow with the bench's
+ideal drive (17.5 ps, failure 9.17), while the figure at the slicer clocks, which the read timing
+uses, is within it.
+
 4 Vref
 ------
 
@@ -666,12 +700,27 @@ runs six data periods, and the ripple is the largest peak-to-peak of Vref within
 period over the last three. Known-answer tests of that arithmetic are in
 ``tests/test_vref_ripple.py``.
 
-The preamp's input pair is 10.4/0.13 um, with about 5 fF of cmim from each input to the opposite
-drain. Before this change (16/0.3 um, no neutralisation) the same deck, run in ngspice outside
-signoff, gave 10.4 mV at code 32 and 9.0 mV at code 63 at typical (section 3.2 of
-``doc/failures.rst``). The ripple figures of Table 4.1 come from an earlier CI run on schematic slicers, with the
-faster slicer of section 1.1; the gain and CPU rows from runs on the earlier slicer, with the
-machine shared by other runs. The bench's three corners add about two CPU minutes to CI.
+The preamp's input pair is 16.8/0.13 um (ng 8), with about 7 fF of cmim (2.18 um square) from
+each input to the opposite drain. Its tail (120/1.0 um, ng 60) is mirrored from a local diode of
+10/1.0 um, fed by a copy of the bias diode on ``nbias`` through a PMOS 1:1 mirror, so the tail
+carries 12 bias currents at about half the overdrive of a mirror taken straight from ``nbias``,
+and the local branch adds two bias currents (about 38 uA at typical). This keeps the tail
+saturated at a 0.84 V common mode at every corner and the gain at 2 or more over 0.60 to 1.08 V
+at the crossed corners (failures 9.11 to 9.13, section 8). Before the first neutralised pair
+(16/0.3 um, no neutralisation) the same deck, run in ngspice outside signoff, gave 10.4 mV at
+code 32 and 9.0 mV at code 63 at typical (section 3.2 of ``doc/failures.rst``). The ripple figures
+of Table 4.1 come from an earlier CI run on schematic slicers with the earlier preamp (a
+10.4/0.13 um pair and 5 fF), with the faster slicer of section 1.1; the gain and CPU rows from
+runs on the earlier slicer, with the machine shared by other runs. The bench's three corners add
+about two CPU minutes to CI.
+
+With the present preamp the bench gives 3.44 and 3.62 mV at codes 32 and 63 at fast (commit
+3632081 of branch bias), 2.51 and 3.17 mV at typical and 1.98 and 2.87 mV at slow (commit c693b61,
+before the ladder's own 10 fF of route moved to ``rx_dq``), against the row's 3.8 mV, so the
+margin is 0.2 mV at fast. The least preamp gain over 0.60 to 1.08 V (``preamp_cm``, commit c693b61)
+is 2.59 at slow, 2.57 at typical and 2.59 at fast. The preamp's bandwidth loaded by both
+extracted slicers (``rx_preamp_ac``, with a 128 um tail) is 1.48 to 1.76 GHz at slow, 1.62 to 1.82
+GHz at typical and 1.79 to 1.95 GHz at fast, against 1.2 GHz at slow.
 
 Table 4.1. Vref ripple with 1010 data (bench ``vref_ripple``, schematic, six periods a code)
 
@@ -752,6 +801,8 @@ Table 4.2. Vref settling after a step from code 31 to 32 (bench ``vref_step``)
      - 3.02
      - 40 or less (project row)
 
+With the preamp of section 4.1 the bench gave 4.43 ns at typical and 6.77 ns at slow (commit
+c693b61 of branch bias).
 
 The planted fault ``fault_circuit_model`` (``tests/faults/model_vref_decap.patch``) draws the
 ladder's decoupling capacitor at ten times its area, so Vref settles ten times slower. With it
