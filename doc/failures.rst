@@ -551,7 +551,7 @@ The shortest design bench of each block was run once at the crossed corners of
    ``benches/crossed.toml`` now hold the case. ``deser_burst``, whose strobes now come from the gate
    cell held open and whose measurements have known-answer tests (``tests/test_deser_burst.py``),
    gives 19 words and no error in each of its two copies at typical, fast_hot_low, slow_cold, sf,
-   fs and typical_wcs (schematic, branch crossed).
+   fs, typical_wcs and typical_bcs (schematic, branch crossed).
 
 9.4 Flip-flop setup plus clock-to-q at slow and cold
    Symptom: ``dff`` setup plus clock-to-q is 225 ps at slow_cold (setup 100 ps, clock-to-q
