@@ -1530,10 +1530,14 @@ Table 8.1. Crossed corners (``benches/crossed.toml``)
 A bench runs there with, for example,
 ``signoff sim benches/crossed.toml deser_burst --corner slow_cold,fast_hot_low -j 2``. Table 8.2
 gives one figure or a pair for each block and corner, with the block's design target. All are
-schematic runs of the benches named, and a figure in bold misses its target. The rows of
-``vref_ladder`` and ``rx_preamp`` are from runs after the preamp change of section 4.1, and the rows
-of ``tx_predrv``, ``dqs_conv`` and the strobe are from runs after the changes of section 8.1. The
-other rows were not run again after them.
+schematic runs of the benches named, except the even capture, whose slicer is extracted, and a
+figure in bold misses its target. The ``rx_preamp`` row, the ``dqs_conv`` row, the strobe row at
+slow_cold and fast_hot_low and the ripple at fast_hot_low are from runs on branch bias with the
+preamp and converter of sections 3 and 4.1 (the ripple from a trial tree with the final preamp).
+The ``rx_slicer`` row at slow_cold, the ``even_capture`` row at slow_cold and the ``rx_deser`` row
+are from runs on branch crossed with the benches' strobes from the gate cell. The ``tx_predrv``
+row is from runs after the changes of section 8.1, and the other rows were not run again after
+them.
 
 Table 8.2. Shortest bench of each block at the crossed corners (schematic)
 
@@ -1614,7 +1618,7 @@ Table 8.2. Shortest bench of each block at the crossed corners (schematic)
      - ``rx_vref``, ``vref_ripple``
      - span (% of VDDQ, ``rx_vref``); ripple at codes 32 and 63 (mV, ``vref_ripple``)
      - 50.1-90.0; 1.7, 2.1
-     - 50.0-90.0; 2.0, 2.9
+     - 50.0-90.0; 3.3, 3.7
      - 50.0-90.0; 1.9, 2.2
      - 50.0-90.0; 2.2, 2.3
      - 50.2-90.0; 2.1, 2.3
@@ -1633,17 +1637,17 @@ Table 8.2. Shortest bench of each block at the crossed corners (schematic)
    * - ``rx_preamp``
      - ``preamp_cm``
      - least DC gain, 0.60 to 1.08 V common mode
-     - **1.65**
-     - 2.07
-     - 2.02
-     - 2.32
-     - 2.26
      - 2.06
+     - 2.42
+     - 2.52
+     - 2.63
+     - 2.64
+     - 2.50
      - 2 or more
    * - ``rx_slicer``
      - ``rx_slicer_resolve``
      - 5 mV resolved; clock-to-q (ps)
-     - **318**; 569
+     - **315**; 529
      - 164; 323
      - 195; 371
      - 187; 372
@@ -1653,7 +1657,7 @@ Table 8.2. Shortest bench of each block at the crossed corners (schematic)
    * - ``rx_slicer``, ``dff``
      - ``even_capture``
      - even capture margin (ps)
-     - 138
+     - 132
      - 307
      - 276
      - 270
@@ -1663,18 +1667,18 @@ Table 8.2. Shortest bench of each block at the crossed corners (schematic)
    * - ``dqs_conv``
      - ``conv``
      - duty error (ps)
+     - 11.3
+     - 13.7
      - 12.6
-     - -1.0
-     - 8.1
-     - 1.5
-     - 4.9
-     - 4.9
+     - 5.0
+     - not run
+     - not run
      - under 15
    * - ``dqs_dly_stage``
      - ``strobe``
      - range (ps); largest step (ps); duty error at the slicers (ps)
-     - 1951; 31.7; 9.3
-     - 996; 16.1; 13.2
+     - 1951; 31.7; 12.3
+     - 996; 16.1; 8.0
      - 1249; 20.2; 3.7
      - 1274; 20.6; 6.8
      - 1402; 22.6; 4.3
@@ -1692,14 +1696,14 @@ Table 8.2. Shortest bench of each block at the crossed corners (schematic)
      - 4; no runt
    * - ``rx_deser``
      - ``deser_burst``
-     - words of 19; bit errors
-     - 19; 0
-     - **37; 424**
+     - words of 19; bit errors, in each of two copies
      - 19; 0
      - 19; 0
      - 19; 0
      - 19; 0
      - 19; 0
+     - 19; 0
+     - 19; 0 (rows ``crossed_rx_deser_words``, ``crossed_rx_deser_errors``)
 
 
 The strobe delay line is monotonic at every corner run. The mux2's delays from the clock to
@@ -1717,19 +1721,39 @@ but fails as at fast_hot_low on the fast corner at 125 C with 1.20 V and 1.26 V.
 At the crossings, the deserialiser failed outright at fast_hot_low, because its word counter's
 first divider raced through while both of its delayed clocks were low. The counter is now clocked
 by the strobe phase and its own inverse, and ``deser_burst`` then gives 19 words and no error at
-fast_hot_low, typical, slow and fast (the row of Table 8.2 is from before that mend). The first preamp lost its gain
-at a 1.08 V input common mode at fast_hot_low, and the Vref ripple there was 2.7 LSB for the
-same reason. The preamp of section 4.1 keeps a gain of 2.07 there and the ripple under 2.9 mV
-at every crossed corner, with the strobe's duty error at the slicer clocks unchanged at slow_cold
-(13.1 ps). Its shorter input pair has a higher threshold, so at slow_cold and a 0.60 V common
-mode the tail is in triode and the gain is 1.65. The flip-flop, which already misses its target at
-slow, misses it by more at slow_cold. The slicer meets its target at slow, but a 5 mV input
-resolves in 318 ps at slow_cold. Its rows in Table 8.2 are from the present slicer. The bench
-``even_capture`` (``benches/even_capture.py``) runs one slicer, its retiming flop and ideal strobe
-edges 625 ps apart, with the input alternating in sign at the smallest even input that the lane
-printed at the nearest locked corner (228 mV from slow for ss and ff, 309 mV from typical for the
-others). At slow the same deck gives 148 ps where the lane gives 133 ps, and at typical both give
-282 ps. The converter's duty error and the pad fall time at slow_cold are now within their
+fast_hot_low, typical, slow and fast. The rows ``crossed_rx_deser_words`` (exactly 19) and
+``crossed_rx_deser_errors`` (none) of ``benches/crossed.toml`` now hold the case, and
+``tests/test_deser_burst.py`` runs the deck's measurements on stand-in cells with known delays,
+words and errors. The first preamp lost its gain at a 1.08 V input common mode at fast_hot_low,
+and the Vref ripple there was 2.7 LSB for the same reason. The minimum-length pair that mended
+it had a higher threshold, so at slow_cold and a 0.60 V common mode the tail was in triode and
+the gain 1.65. The preamp of section 4.1, with its tail mirrored from a local diode of low
+current density and a wider pair, gives a least gain of 2.06 at slow_cold and 2.42 at
+fast_hot_low, and a ripple of 3.34 and 3.71 mV at fast_hot_low (failures 9.11 to 9.13). The
+flip-flop, which already misses its target at slow, misses it by more at slow_cold. A flop with
+one stage fewer from d to q gives 149.65 ps there and 165.3 ps at slow, but it is not adopted
+until the serialiser, gate, deserialiser and lane benches are run with it, because it doubles the
+clock pin load (failure 9.10). The slicer meets its target at slow, but a 5 mV input resolves in
+315.3 and 314.4 ps at slow_cold on the schematic and in 338.4 and 394.1 ps on the extracted
+slicer. The time is in regeneration, and sizing within the StrongARM gained about 10 ps, so a
+latch with its own regeneration current is needed (failure 9.9).
+
+The strobes and clocks that these benches give the slicers and the deserialiser come from the
+cell that drives them in the lane, ``dqs_gate`` held open (the split at the end of ``dqs_delay``),
+fed from a source through 1 kohm and 2 fF with a 45 to 60 ps edge, so they carry the gate's own
+edges, delay and skew between ``out`` and ``outb``. This holds for ``vref_ripple`` (in
+``signoff/dqbyte.toml`` too), ``deser_burst`` and ``even_capture``. The bench ``preamp_cm`` drives
+``inp`` through 24 ohm and 240 fF and ``inn`` through the ladder's 41 kohm and 10 fF, and takes the
+gain from the input measured at the preamp's pins. Its DC figures are unchanged by the sources,
+and ``vref_ripple`` at typical moved from 2.221 and 2.318 mV to 2.221 and 2.316 mV. The bench
+``even_capture`` (``benches/even_capture.py``) runs one extracted slicer, its retiming flop and its
+neighbour, the slicer clocked by the gate's ``out`` and the flop by ``outb``, with the input
+alternating in sign at the smallest even input that the lane printed at the nearest locked
+corner (228 mV from slow for ss and ff, 309 mV from typical for the others). The gate's split puts
+the flop's clock edge 637.8 ps after the slicer's at typical (641.1 to 641.5 ps at slow_cold),
+where two pulse sources had 624.6 ps, and the margin is 280.3 ps at typical and 131.8 ps at
+slow_cold (270.3 and 125.0 ps with the pulse sources). Earlier, at slow, the deck with pulse
+sources gave 148 ps where the lane gave 133 ps. The converter's duty error and the pad fall time at slow_cold are now within their
 targets (section 8.1). Each failure is in section 9 of
 ``doc/failures.rst``, and each that is open stands in ``signoff/pending`` under a key starting with
 ``crossed_``. The driver edge bench itself was mended: it now searches its own trim code at the
