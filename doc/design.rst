@@ -1840,6 +1840,15 @@ run, so not all of the difference in the read figures comes from these two block
 1,293 CPU seconds. The runs of this section and of failures 9.4, 9.7 and 9.8, the lane included,
 took about 6,900 CPU seconds.
 
+The converter has since been rebiased from ``nbias`` (section 3, failures 9.14 to 9.17), and its
+level-restore NMOS devices are back at 0.5 um. With the present cells the converter alone gives
+11.3 ps at slow_cold and 17.5 ps at slow (``conv``, branch bias), and the duty error at the slicer
+clocks is 12.3 ps at most over the 64 codes at slow_cold, 8.0 ps at fast_hot_low, and 2.6 and
+1.2 ps, 2.8 and 8.8 ps and -7.0 and -5.3 ps at codes 0 and 63 at slow, typical and fast (path
+runs of the strobe deck). The predriver's bus load of 15 fF now sits in the levels and in the
+edge deck instead of 10 fF in the cell, which gives a pad fall of 109.8, 82.5 and 64.0 ps and a
+rise of 101.5, 82.8 and 75.0 ps at slow, typical and fast (``driver_edge``, branch bias).
+
 9 Residual slicer offset
 ------------------------
 
