@@ -97,7 +97,7 @@ Port                                                               Direction  Wi
 ``trim_even``, ``trim_odd``                                        out        8 x 5        static  signed slicer trims, -15 to +15 in two's complement
 ``strobe_code``                                                    out        6            static  strobe delay code
 ``gate_shift``, ``gate_phase``                                     out        2, 2         static  read gate latency, code 4 shift + phase
-``rx_en``, ``odt_en``                                              out        1, 1         clk     bias, receivers and Vref on; read termination on
+``rx_en``, ``odt_en``                                              out        1, 1         clk     bias and receivers on; read termination on
 ``gate_en``                                                        out        1            wclk    read gate window
 ``write_valid``, ``write_data``                                    out        1, 8 x 8     wclk    write words to the serialisers
 ``rclk``, ``read_data``                                            in         8, 8 x 8     rclk    deserialiser words, one rising ``rclk`` edge each
@@ -155,6 +155,21 @@ up, user reads included, holds in idle and restarts after every completed two-co
 never inside a wake. A user read on a busy link is therefore delayed by at most one check with
 its three retries, 8 reads, which took 149 clk cycles (1.49 us) in the logic bench (case
 ``periodic_check_step_drift_busy``, typical parameter set, commit e0b7d88).
+
+In idle the bias, the preamps, the slicers' clocks and the strobe receiver are off, and every
+code is kept. The eight Vref ladders of the byte, one a DQ pin, have no enable and stay on,
+because a ladder started from off settles too slowly for the 2 us wake. Table 2.4 gives the
+byte's idle current. The VDD row is nine bias lines with their receivers, scaled from the one-pin
+figure.
+
+Table 2.4. Idle current of the byte (design bench ``rx_bias_start`` on branch bias, schematic)
+
+============================  =====  =======  =====  ====
+Supply                        slow   typical  fast   Unit
+============================  =====  =======  =====  ====
+VDDQ, eight Vref ladders      89     104      122    uA
+VDD, bias and receivers off   9.0    0.6      0.1    uA
+============================  =====  =======  =====  ====
 
 3 Operating conditions
 ----------------------
