@@ -362,11 +362,17 @@ They are numbered apart from the review's findings.
        converter drew 136 uA from VDD at typical.
      - medium
      - ``dqs_conv`` and ``dqs_rx`` have the ports ``inp inn en nbias out vdd vss``: the tails
-       are biased from ``nbias`` through an enable switch, PMOS headers cut the mirrors in idle,
-       and the output ``outb`` and its stage are gone. This change was read here only, not by
-       another reviewer.
+       are mirrored from ``nbias`` through an enable switch at 12 bias currents, PMOS headers cut
+       the mirrors in idle, and the output ``outb`` and its stage are gone (failures 3.5 and 9.14
+       to 9.17). The tail currents spread 1.7:1 over five corners, against 3.1:1. The converter
+       alone misses its 15 ps target at slow with the bench's ideal drive (17.5 ps), while the
+       duty error at the slicer clocks is 2.6 and 1.2 ps there. This change was read here only,
+       not by another reviewer.
      - Design benches ``conv`` (``benches/strobe.toml``, ``benches/crossed.toml``) and
-       ``rx_bias_start`` (``benches/rx.toml``); bench ``strobe`` at every corner.
+       ``rx_bias_start`` (``benches/rx.toml``, 68 nA from VDD off at typical); bench ``strobe`` at
+       typical (2.85 and 8.75 ps at codes 0 and 63) and the crossed ``strobe`` at slow_cold and
+       fast_hot_low (12.3 and 8.0 ps), branch bias, schematic. The ``strobe`` bench was not run at
+       slow or fast on these cells.
    * - C9
      - The AMI view declared no input reference, and the strobe pins took the DQ read model with
        its algorithmic model (finding 17).
@@ -533,9 +539,9 @@ review are not answered yet and are not listed here.
        section 2): 13.05 uA a pin from VDDQ at typical, 11.16 uA at slow and 15.21 uA at fast.
        The wake is start-up plus 9 reads.
      - The model's ``wake`` row at every corner (1,830, 1,790 and 1,760 ns at slow, typical and
-       fast, bench ``model`` with the protection in, schematic); the design bench
-       ``rx_bias_start`` of ``benches/rx.toml``, which prints ``ladder_idle_ua`` beside the
-       receivers' current with ``en`` low.
+       fast, bench ``model`` on branch esd, schematic); the design bench ``rx_bias_start`` of
+       ``benches/rx.toml``, which prints ``ladder_idle_ua`` beside the receivers' current with
+       ``en`` low (branch bias, schematic).
    * - 20
      - At 5.1 to 5.4 CPU seconds a simulated bit the three lanes alone came to about 75 CPU
        minutes, and with the offset bench on the real blocks and its fault rerunning all 20
