@@ -106,6 +106,10 @@ Port                                                               Direction  Wi
 ``zq_pd_trial``, ``zq_pu_trial``                                   out        5, 5         clk     ZQ trial codes
 =================================================================  =========  ===========  ======  =====================================================================
 
+The register block answers every APB transfer in its access phase, with ``pready`` high and
+``pslverr`` low, so a transfer takes two clk cycles, and a transfer may follow another at once with
+``psel`` held high. Read data is decoded from ``paddr`` within the cycle.
+
 The registers are listed in Table 2.3. They sit on the APB at the byte's base address. Codes read
 back are those on the lane outputs, which are the stored codes whenever the sequencer rests, and
 stored codes can be written only while it rests.

@@ -3085,7 +3085,7 @@ Table 15.1. Make targets
    * - ``make ibis``
      - regenerates ``ibis/abbot_pod.ibs`` from the ibis bench at the three corners (section 12)
    * - ``make ami``
-     - the AMI receiver's generated header and library (section 13)
+     - the AMI receiver's generated header and ``.ami`` file, and its library built into ``ibis/`` (section 13)
 
 The generated tables are written from the ``values.csv`` that ``signoff run signoff/dqbyte.toml``
 leaves in ``build/signoff/dqbyte/spec/``, each with the name of the run::
