@@ -9,13 +9,12 @@ import resource
 import sys
 from pathlib import Path
 
+from spicebench import capture, ngspice
+from spicebench.corner import Corner, CornerError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
-from spicebench import capture, ngspice  # noqa: E402
-from spicebench.corner import Corner, CornerError  # noqa: E402
-
-CELLS = ["rx_slicer", "dff"]
+CELLS = ["rx_slicer", "dff", "dqs_gate"]
 NEAREST = {"ss": "slow", "ff": "fast"}          # any other process takes the typical input
 
 
