@@ -693,7 +693,8 @@ The preamp's reference input is the Vref ladder's output, so any charge that the
 pair takes from it or returns as the pad switches moves Vref. The project row ``vref_ripple``
 holds that ripple to half an LSB, 3.8 mV peak to peak, at codes 32 and 63. Its bench
 (``benches/vref_ripple.sp``, bench ``vref_ripple`` of ``signoff/dqbyte.toml``) is a plain deck with the
-ladder, the bias, the preamp and both slicers, clocked mid-bit. The pad is driven with 1010 data
+ladder, the bias, the preamp and both slicers, clocked mid-bit by ``dqs_gate`` held open from a
+source through 1 kohm, as the delay line's output stage clocks them in the lane (section 8). The pad is driven with 1010 data
 at the POD levels from 24 ohm with 80 ps edges and 240 fF of pad capacitance, without the
 channel's loss, so it swings fully at 800 MHz. Each code starts from the operating point and
 runs six data periods, and the ripple is the largest peak-to-peak of Vref within one 1.25 ns
