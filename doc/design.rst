@@ -342,13 +342,13 @@ the POD swing. Every receiver gate behind a pad is fed through ``rx_esd``, 242 o
 2.0 by 2.0 um. The 4 kV diodes were not used, because they double the capacitance. The kit
 models the two small diodes for leakage and capacitance only, and no ESD event is simulated.
 The supply clamp between VDDQ and VSS that completes the positive zap path belongs to the pad
-ring, and the specification states no ESD rating. ``signoff`` loads ``cornerDIO.lib`` at every
-corner, and the diodes have no process corner of their own, so their spread comes from VDDQ
+ring, and the specification states no ESD rating. The corner header that ``signoff`` writes
+loads ``cornerDIO.lib`` at every corner, and the diodes have no process corner of their own, so their spread comes from VDDQ
 and temperature alone. Table 1.4 gives the cells' load from the design bench ``esd_load``
 (``signoff sim benches/esd.toml esd_load --corner CORNER``), an ``.ac`` at 800 MHz with the pad
 at 0.84 V.
 
-Table 1.4. Protection cells (bench ``esd_load``, schematic, extracted slicers)
+Table 1.4. Protection cells (bench ``esd_load`` on branch esd, schematic, extracted slicers)
 
 .. list-table::
    :header-rows: 1
@@ -663,7 +663,7 @@ the converter ``dqs_conv`` (``inp inn en nbias out vdd vss``). Each of the conve
 30/1.0 um, its gate on a node taken from ``nbias`` through an enable switch and pulled low when
 disabled, so it carries about 12 bias currents. Mirrored from ``nbias``, the tail currents at the
 preamp's output level spread 1.7:1 over slow_cold, slow, typical, fast and fast_hot_low, against
-3.1:1 for the earlier tails switched from the supply. The cross-coupled pair is 0.8/0.4 um, the
+3.1:1 for the earlier tails, which ``en`` switched on. The cross-coupled pair is 0.8/0.4 um, the
 level-restore NMOS devices are 0.5 um, and PMOS headers (16/0.13 um) cut both mirrors from VDD
 while disabled, because the parked output otherwise drew 136 uA at typical (failure 3.5). The
 converter drives ``out`` alone. Its complementary output stage and the port ``outb`` are gone, and

@@ -357,14 +357,15 @@ They are numbered apart from the review's findings.
      - The four rows in the lane runs on branch writepad at three corners (schematic, 144 bits,
        all met); the planted overshoot cases of ``channel/step_response.py`` in failure 1.5.
    * - C8
-     - The plan's strobe converter took its tails from the receivers' ``nbias`` line alone and
-       drove a complementary output that nothing used, and with the receivers off the parked
-       converter drew 136 uA from VDD at typical.
+     - The strobe converter's tails were switched on by ``en``, so their current at the preamp's
+       output level spread 3.1:1 over slow_cold, slow, typical, fast and fast_hot_low, the
+       converter drove a complementary output that nothing used, and with the receivers off the
+       parked converter drew 136 uA from VDD at typical.
      - medium
      - ``dqs_conv`` and ``dqs_rx`` have the ports ``inp inn en nbias out vdd vss``: the tails
        are mirrored from ``nbias`` through an enable switch at 12 bias currents, PMOS headers cut
        the mirrors in idle, and the output ``outb`` and its stage are gone (failures 3.5 and 9.14
-       to 9.17). The tail currents spread 1.7:1 over five corners, against 3.1:1. The converter
+       to 9.17). The tail currents spread 1.7:1 over the same corners. The converter
        alone misses its 15 ps target at slow with the bench's ideal drive (17.5 ps), while the
        duty error at the slicer clocks is 2.6 and 1.2 ps there. This change was read here only,
        not by another reviewer.
