@@ -1158,7 +1158,7 @@ and ``train_slow``. It is judged on the short bench ``logic_train`` (``tests/rtl
 train_typical,train_slow``, row ``logic_train_failures``), which runs those two trainings alone:
 0 failures on the design, 2 with the fault (logic [29, 52] against the bench's [29, 51] at
 typical, [19, 32] against [19, 31] at slow; ``signoff sim`` on branch logicapb and a patched copy
-of it, about 82 CPU seconds).
+of it, 80 to 82 CPU seconds).
 
 5.5 Training trace
 ~~~~~~~~~~~~~~~~~~
@@ -1469,9 +1469,10 @@ through 242 ohm, which moved the model's comparator offset from -0.39 to -0.23 m
 its bisection, and the trip point across the pad node at code 14, 0.25 mV below VDDQ/2 (failure
 5.3). The nearer-code count at typical went from 2 misses to 1.
 
-Both offset searches, the bench's 11 steps of 0.00586 mV over 12 mV and the model's 8 steps of
-0.16 mV, clock the comparator at 1 ns from an operating point that already holds it in reset,
-read the decision 2.9 ns after the edge and run at a 20 ps step limit. On the 20 ``zq_offset``
+The bench's offset search (11 steps of 0.00586 mV over 12 mV) clocks the comparator at 1 ns
+from an operating point that already holds it in reset and reads the decision 2.9 ns after the
+edge. The model's search (8 steps of 0.16 mV) clocks it at 1 ns and reads it at 4 ns. Both run
+at a 20 ps step limit. On the 20 ``zq_offset``
 samples 16 figures were unchanged against a clock at 3 ns with the default step limit, and 4
 rose by one bisection step (branch benchcpu, each deck alone, 73.9 against 313.3 CPU seconds for
 the 20). The 3 sigma band became -2.4716 to 1.9982 mV (``zq_offset`` at typical on branch
