@@ -325,9 +325,7 @@ typical, slow and fast corners, each from transistor benches of ``tx_predrv``, `
 that corner. The file is written by ``ibis/generate.py`` (``make ibis``). The bench ``ibis``
 regenerates each corner's tables and compares them with the file (row ``ibis_table_error``), and
 at typical loads the file, the ``.ami`` and the library in pyibis-ami (rows ``ibis_load_errors``
-and ``ibis_corners``). The file in the tree was written before the pads carried their
-protection, so its clamp tables and C_comp leave the protection out until ``make ibis`` writes it
-again.
+and ``ibis_corners``).
 
 Table 7.1. IBIS models
 
