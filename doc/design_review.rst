@@ -367,8 +367,8 @@ They are numbered apart from the review's findings.
        the mirrors in idle, and the output ``outb`` and its stage are gone (failures 3.5 and 9.14
        to 9.17). The tail currents spread 1.7:1 over the same corners. The converter
        alone misses its 15 ps target at slow with the bench's ideal drive (17.5 ps), while the
-       duty error at the slicer clocks is 2.6 and 1.2 ps there. This change was read here only,
-       not by another reviewer.
+       duty error at the slicer clocks is 2.6 and 1.2 ps there (pending ``dqs_conv_duty_slow``).
+       This change was read here only, not by another reviewer.
      - Design benches ``conv`` (``benches/strobe.toml``, ``benches/crossed.toml``) and
        ``rx_bias_start`` (``benches/rx.toml``, 68 nA from VDD off at typical); bench ``strobe`` at
        typical (2.85 and 8.75 ps at codes 0 and 63) and the crossed ``strobe`` at slow_cold and

@@ -749,8 +749,9 @@ The shortest design bench of each block was run once at the crossed corners of
    mirrored tails slow the mirror's rising edge under the bench's ideal drive at 0.80 V, while
    the preamp now gives the converter 0.84 V at slow. A level restore of 0.55 um would cut it but
    gives -13.3 ps at fast_hot_low at the slicer clocks. Fix: none, because the figure at the
-   slicer clocks, which the read timing uses, is 2.6 and 1.2 ps at slow. Run: ``conv`` at slow
-   (``benches/strobe.toml``) on branch bias.
+   slicer clocks, which the read timing uses, is 2.6 and 1.2 ps at slow. The target stays open in
+   ``signoff/pending`` (``dqs_conv_duty_slow``). Run: ``conv`` at slow (``benches/strobe.toml``) on
+   branch bias.
 
 10 Offset bench
 ---------------
