@@ -21,6 +21,37 @@ simulated in both slicer positions. The logic trains itself on a Python lane mod
 parameters come from block simulations at each corner, and the transistor lane then carries
 PRBS7 bursts at the codes that the logic found.
 
+The leaf cells are listed in Table 1.1 with their ports in SPICE order, each in one file under
+``spice/``. A bus is written with its most significant bit first (``t4 t3 t2 t1 t0`` as ``t4..t0``).
+The levels ``ser8``, ``ser_dqs``, ``rx_deser``, ``dqs_delay``, ``dqs_rx``, ``gate_ctl``, ``tx_dq``,
+``tx_dqs``, ``rx_dq``, ``rx_dqs`` and ``lane`` are built from them. The strobe receiver ``dqs_rx``
+(``inp inn en nbias out vdd vss``) is an ``rx_preamp`` with DQS_t and DQS_c at its inputs, followed
+by ``dqs_conv``.
+
+Table 1.1. Leaf cells
+
+=================  ======================================  ========================================================================
+Cell               Ports                                   Function
+=================  ======================================  ========================================================================
+``mux2``           ``d0 d1 ck ckb q vdd vss``              half-rate 2:1 stage, retiming latch on ``d1``
+``div2``           ``ck ckb rstb q qb vdd vss``            static divide-by-2 with reset
+``dff``            ``d ck rstb q vdd vss``                 static flip-flop with reset
+``tx_predrv``      ``in out vdd vss``                      predriver of six pull-down units
+``tx_pd_unit``     ``pad d t4..t0 vddq vss``               240 ohm NMOS pull-down unit, rppd ballast, 5-bit trim
+``odt_unit``       ``pad en t4..t0 vddq vss``              240 ohm PMOS termination unit to VDDQ, 5-bit trim
+``vref_ladder``    ``c5..c0 vref vddq vss``                6-bit rppd Vref ladder and tap tree, always on
+``rx_bias``        ``en nbias vdd vss``                    resistor-referenced bias of the receivers
+``rx_preamp``      ``inp inn en nbias outp outn vdd vss``  NMOS-input differential preamp
+``rx_slicer``      ``inp inn clk q qb t4..t0 vdd vss``     StrongARM slicer with SR latch, signed capacitive trim
+``dqs_conv``       ``inp inn en nbias out vdd vss``        differential to CMOS converter of the strobe
+``dqs_dly_stage``  ``in out s3..s0 vdd vss``               delay stage with switched cmim loads
+``dqs_gate``       ``in en out outb vdd vss``              glitch-free strobe gate
+``sel4``           ``in0 in1 in2 in3 s1 s0 out vdd vss``   static 4:1 select of the gate timing
+``zq_comp``        ``in clk q vdd vddq vss``               clocked ZQ comparator against VDDQ/2
+``pad_esd``        ``pad vddq vss``                        primary pad protection, the kit's ``diodevdd_2kv`` and ``diodevss_2kv``
+``rx_esd``         ``pad gate vdd vss``                    secondary protection before a receiver gate, rppd and a small diode pair
+=================  ======================================  ========================================================================
+
 2 Pins and registers
 --------------------
 
@@ -39,6 +70,13 @@ VDDQ            supply     pad drivers and termination, 1.2 V
 VDD             supply     core, receivers and logic, 1.2 V
 VSS             supply     ground
 ==============  =========  ==========================================================
+
+Every signal pad and ZQ carries ``pad_esd``, and every receiver gate behind a pad is fed through
+``rx_esd``. A line may carry 200 fF of pad and ESD capacitance at each end. At the controller end
+that includes the protection's own, 52.2 fF at typical (49.3 at fast, 55.5 at slow, bench
+``esd_load``, schematic), so the channel model holds 148 fF there and 200 fF at the DRAM end. The
+supply clamp between VDDQ and VSS belongs to the pad ring and is not part of the slice, and no
+ESD rating is stated.
 
 Table 2.2. Logic ports
 
@@ -59,7 +97,7 @@ Port                                                               Direction  Wi
 ``trim_even``, ``trim_odd``                                        out        8 x 5        static  signed slicer trims, -15 to +15 in two's complement
 ``strobe_code``                                                    out        6            static  strobe delay code
 ``gate_shift``, ``gate_phase``                                     out        2, 2         static  read gate latency, code 4 shift + phase
-``rx_en``, ``odt_en``                                              out        1, 1         clk     bias, receivers and Vref on; read termination on
+``rx_en``, ``odt_en``                                              out        1, 1         clk     bias and receivers on; read termination on
 ``gate_en``                                                        out        1            wclk    read gate window
 ``write_valid``, ``write_data``                                    out        1, 8 x 8     wclk    write words to the serialisers
 ``rclk``, ``read_data``                                            in         8, 8 x 8     rclk    deserialiser words, one rising ``rclk`` edge each
@@ -67,6 +105,10 @@ Port                                                               Direction  Wi
 ``zq_replica_en``, ``zq_pad_clk``, ``zq_inner_clk``                out        1, 1, 1      clk     ZQ replicas and comparator clocks
 ``zq_pd_trial``, ``zq_pu_trial``                                   out        5, 5         clk     ZQ trial codes
 =================================================================  =========  ===========  ======  =====================================================================
+
+The register block answers every APB transfer in its access phase, with ``pready`` high and
+``pslverr`` low, so a transfer takes two clk cycles, and a transfer may follow another at once with
+``psel`` held high. Read data is decoded from ``paddr`` within the cycle.
 
 The registers are listed in Table 2.3. They sit on the APB at the byte's base address. Codes read
 back are those on the lane outputs, which are the stored codes whenever the sequencer rests, and
@@ -117,6 +159,21 @@ up, user reads included, holds in idle and restarts after every completed two-co
 never inside a wake. A user read on a busy link is therefore delayed by at most one check with
 its three retries, 8 reads, which took 149 clk cycles (1.49 us) in the logic bench (case
 ``periodic_check_step_drift_busy``, typical parameter set, commit e0b7d88).
+
+In idle the bias, the preamps, the slicers' clocks and the strobe receiver are off, and every
+code is kept. The eight Vref ladders of the byte, one a DQ pin, have no enable and stay on,
+because a ladder started from off settles too slowly for the 2 us wake. Table 2.4 gives the
+byte's idle current. The VDD row is nine bias lines with their receivers, scaled from the one-pin
+figure.
+
+Table 2.4. Idle current of the byte (design bench ``rx_bias_start`` on branch bias, schematic)
+
+============================  =====  =======  =====  ====
+Supply                        slow   typical  fast   Unit
+============================  =====  =======  =====  ====
+VDDQ, eight Vref ladders      89     104      122    uA
+VDD, bias and receivers off   9.0    0.6      0.1    uA
+============================  =====  =======  =====  ====
 
 3 Operating conditions
 ----------------------
@@ -169,6 +226,30 @@ The eye rows, which the specification states at slow on extracted slicers, are t
 at the slicer input over the read burst. The residual offset rows come from 20 mismatch samples at
 typical (bench ``offset``). The same bench run by ``make offset-200`` on 200 samples, on schematic slicers, is recorded in
 section 9 of the design description (``doc/design.rst``).
+
+Four rows of the write burst hold the pad devices to the kit's ratings over the burst and the
+3 ns of idle line after it, when the pad rises above VDDQ as the pull-down releases the line.
+They were added after the CI run of Table 4.1, so Table 4.2 gives them from lane runs of their
+own, made before the pads carried their protection. The gate figure is the largest voltage from
+a device's gate to its source, drain or bulk, because an off leg with its gate at 0 V carries the
+pad's overshoot on its drain. The kit states no operating limit for drain-source voltage, so its
+breakdown voltage BVDSS (at VGS = VBS = 0 and 10 nA/um) is the limit, with no margin. The pads
+themselves have no row, because the kit gives no pad limit.
+
+Table 4.2. Pad and device stress in writes (bench ``lane`` on branch writepad, transistors, extracted slicers, 144 bits)
+
+=====================================================  =====  =======  =====  ====================================================
+Row, figure (mV)                                       slow   typical  fast   Limit, source
+=====================================================  =====  =======  =====  ====================================================
+``write_pd_gate_voltage``, pull-down units             1,323  1,394    1,463  1,650, VGS (SG13G2 Process Specification, 2.1)
+``write_pd_drain_source``, pull-down units             1,325  1,405    1,479  2,000, NMOS BVDSS (SG13G2 Process Specification, 2.1)
+``write_odt_gate_voltage``, termination units          1,238  1,298    1,350  1,650, VGS (SG13G2 Process Specification, 2.2)
+``write_odt_drain_source``, termination units          1,238  1,298    1,350  2,200, PMOS BVDSS in magnitude (SG13G2 Process Specification, 2.2)
+DQ pad peak, no row                                    1,323  1,394    1,463
+=====================================================  =====  =======  =====  ====================================================
+
+With the protection in, the DQ pad peaked at 1,317, 1,385 and 1,457 mV at slow, typical and fast
+(bench ``lane`` on branch esd, transistors, extracted slicers).
 
 5 Unmet rows
 ------------
@@ -238,23 +319,61 @@ The byte ships an IBIS file with an algorithmic model for its receiver. The chan
 views were run with are the project's own models, and no compliance with a standard is claimed.
 
 ``ibis/abbot_pod.ibs`` (IBIS 7.0) holds the component ``abbot_pod_byte`` with the pins DQ0 to
-DQ7, DQS_t and DQS_c, and two models that every pin selects between: ``dq_write_40``
-(I/O_open_drain, the six pull-down units at the pull-down code with the termination off) and
-``dq_read_odt60`` (Input, the four termination units on at the ODT code, with the termination in
-[POWER Clamp] and the receiver's [Algorithmic Model]). Its typ, min and max columns are the
-typical, slow and fast corners, each from transistor benches of ``tx_predrv``, ``tx_pd_unit`` and
-``odt_unit`` at the codes that the byte's logic found on the lane model of that corner. The file
-is written by ``ibis/generate.py`` (``make ibis``). The bench ``ibis`` regenerates each corner's
-tables and compares them with the file (row ``ibis_table_error``), and at typical loads the file,
-the ``.ami`` and the library in pyibis-ami (rows ``ibis_load_errors`` and ``ibis_corners``).
+DQ7, DQS_t and DQS_c and the three models of Table 7.1. Its typ, min and max columns are the
+typical, slow and fast corners, each from transistor benches of ``tx_predrv``, ``tx_pd_unit``,
+``odt_unit``, ``pad_esd`` and ``rx_esd`` at the codes that the byte's logic found on the lane model of
+that corner. The file is written by ``ibis/generate.py`` (``make ibis``). The bench ``ibis``
+regenerates each corner's tables and compares them with the file (row ``ibis_table_error``), and
+at typical loads the file, the ``.ami`` and the library in pyibis-ami (rows ``ibis_load_errors``
+and ``ibis_corners``).
 
-``ibis/abbot_pod_rx.ami`` and the library ``abbot_pod_rx_x86_64.so`` model the receiver from the
+Table 7.1. IBIS models
+
+==================  ==============  ===================================================================
+Model               Model_type      State
+==================  ==============  ===================================================================
+``dq_write_40``     I/O_open_drain  six pull-down units at the pull-down code, termination off
+``dq_read_odt60``   Input           four termination units on at the ODT code, in [POWER Clamp], with the receiver's [Algorithmic Model]
+``dqs_read_odt60``  Input           as ``dq_read_odt60``, for DQS_t and DQS_c, without the algorithmic model
+==================  ==============  ===================================================================
+
+Every DQ pin selects between ``dq_write_40`` and ``dq_read_odt60``, and each strobe pin between
+``dq_write_40`` and ``dqs_read_odt60``. DQS_t and DQS_c are received differentially, and [Diff Pin]
+gives the pair a vdiff of 15 mV, the residual offset that the DQ receivers are held to after
+trim. The strobe receiver has no trim, and its offset has not been measured. C_comp holds the
+units, their wiring and the pad's protection. The channel model holds the rest of the 200 fF of
+pad and ESD capacitance, 148 fF at the controller end and the whole 200 fF at the DRAM end, so a
+simulation with another channel must add that rest at the pad. The preamp's input gate is not in
+C_comp.
+
+``ibis/abbot_pod_rx.ami`` and the library ``abbot_pod_rx_x86_64.so`` model the DQ receiver from the
 pad to the slicer input with the lane model's preamp: its DC transfer followed by two equal poles
-that give the measured bandwidth, one set for each corner (``Preamp_Corner``). The library is
-built from ``ibis/abbot_pod_rx.cpp`` and the generated ``ibis/abbot_pod_rx_corners.h`` with
-``g++ -O2 -fPIC -shared`` (``make ami``). The lane bench passes the read burst's own pattern
-through the library and compares its eye with the transistor eye (rows ``ami_height`` and
-``ami_width`` of Table 4.1). Only pyibis-ami has loaded the model.
+that give the measured bandwidth, one set for each corner. ``AMI_GetWave`` takes the pad voltage
+and subtracts ``Vref`` plus ``Vref_Offset``. ``AMI_Init`` applies the gain of the DC transfer between
+the inner levels of the pad eye that the channel's impulse gives, so a statistical simulation
+sees the same eye as a time-domain one. Its input parameters are given in Table 7.2.
+
+Table 7.2. Input parameters of the AMI model
+
+=================  ======================  =========================================================================
+Parameter          Type                    Value
+=================  ======================  =========================================================================
+``Preamp_Corner``  String, format Corner   typical (typ), slow (min), fast (max)
+``Vref``           Float, format Corner    0.8514 (typ), 0.8038 (min), 0.8919 (max) V, the logic's trained pin 0 Vref
+``Vref_Offset``    Float, format Range     0, from -0.2 to 0.2 V, added to ``Vref`` for margining
+=================  ======================  =========================================================================
+
+``AMI_Init`` fails without ``Vref``. The library is built from ``ibis/abbot_pod_rx.cpp`` and the
+generated ``ibis/abbot_pod_rx_corners.h`` with ``g++ -O2 -fPIC -shared`` into ``ibis/``, beside the
+.ibs that names it (``make ami``). The lane bench passes the read burst's own pattern through
+``AMI_GetWave`` on the model's pad and through the impulse of ``AMI_Init``, and compares both eyes
+with the transistor eye (rows ``ami_height`` and ``ami_width``, project rows ``ami_init_height`` and
+``ami_init_width``, 20% or less). Only pyibis-ami has loaded the model.
+
+``make channel`` writes the channel model as a Touchstone file, ``build/channel_dq.s6p``: the DQ
+line and its two neighbours with their pad capacitance, six ports in the order ``ctl``, ``dram``,
+``ctl_n1``, ``dram_n1``, ``ctl_n2``, ``dram_n2``, 50 ohm reference, 0 to 20 GHz in 10 MHz steps, with an
+exact DC point. It is not committed.
 
 8 Logic and layout
 ------------------

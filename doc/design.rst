@@ -16,9 +16,11 @@ folder, one ngspice thread a deck:
 3. The serialiser alone after reset, for the phase of the 200 MHz word clock.
 4. The gate timing cell alone at code 0, for its opening instant.
 5. The write burst (``benches/lane_write.sp``): 18 words into ``ser8``, the write strobe from
-   ``ser_dqs``, both drivers, the read side's terminations held off on the pads, the channel with
-   two PRBS neighbours, and the bench DRAM with 60 ohm to VDDQ. The DRAM samples DQ at every
-   crossing of the received strobe against 0.70 VDDQ.
+   ``ser_dqs``, both drivers, the read side's terminations held off and its protection
+   (``pad_esd``, ``rx_esd``) on the pads, the channel with two PRBS neighbours, each with
+   ``pad_esd`` at its controller end, and the bench DRAM with 60 ohm to VDDQ. The DRAM samples DQ
+   at every crossing of the received strobe against 0.70 VDDQ. The same run gives the pad and
+   device stress of section 1.3.
 6. The 144-bit read burst (``benches/lane_read.sp``) through the whole read lane, with the 800 MHz
    phases running. The bench DRAM drives 40 ohm pull-downs with 80 ps edges, a static preamble
    of one tCK, eight toggling strobe edges before bit 0, and a postamble of 0.5 tCK, after which
@@ -29,7 +31,7 @@ folder, one ngspice thread a deck:
    ``read_dqs_driver_off``. The row takes the higher of this deck's gate drive and the read
    burst's.
 8. The model's eye on the read burst's own bits and neighbours (``model.compare``), against the
-   transistor eye at the slicer input.
+   transistor eye at the slicer input, and the two eyes through the AMI library (section 13.3).
 
 The read gate is timed by the transistor cell ``gate_ctl``. The bench drives the logic's gate enable
 as a source through 100 ohm with 100 ps edges, launched 300 ps after the word-clock edge three
@@ -140,14 +142,20 @@ The bench also prints the slip at which the received bits match best over 0 to 8
 (``read_best_slip_bits``), and the row ``read_slip_agrees`` holds the two equal. The row ``read_words`` holds the words per burst at exactly 19, and
 ``read_false_edges`` counts the edges at the deserialiser's clock outside the burst's run of 152
 (``spicebench.measure.strobe_burst_edges``). The write and read bursts run side by side. The read
-burst evaluates 1,882 device instances at every Newton iteration (``lane.read_devices_total``,
-counted by block from ngspice's expanded listing in ``spicebench/devices.py``), 502 of them the
-deserialiser, 146 the two extracted slicers and 335 the Vref ladder, and takes about three
-fifths of the lane's CPU time. The
-write deck holds 547. The bench prints its CPU by part (``lane.cpu_block_runs_s``,
+burst evaluates 1,923 device instances at every Newton iteration (``lane.read_devices_total``,
+counted by block from ngspice's expanded listing in ``spicebench/devices.py``, lane at typical on
+branch esd), 502 of them the deserialiser, 146 the two extracted slicers and 335 the Vref ladder,
+and takes about three fifths of the lane's CPU time. The write deck holds 588. The pad
+protection added 41 of the read deck's devices (kit diodes and rppd, none of them PSP) and left
+its time points and Newton iterations within 0.5%. The bench prints its CPU by part (``lane.cpu_block_runs_s``,
 ``cpu_model_s``, ``cpu_training_s``, ``cpu_write_burst_s``, ``cpu_read_burst_s`` and the short decks),
 each from its own ngspice process, and writes every deck's CPU to ``cpu_by_deck.json`` in its run
 folder (failure 4.9).
+
+Each estimated wire load is placed once, at the level that places both of its ends: the
+predriver's bus to its six units (15 fF) in ``tx_dq``, ``tx_dqs`` and ``lane``, and the Vref route from
+the ladder to the preamp (10 fF, 100 um of Metal2) in ``rx_dq``. A block bench that places the two
+blocks itself adds the load as the level does.
 
 The read energy is the byte's, taken from the supplies of the DQ read path and of the strobe
 path over the 144 bits of the burst as the datasheet defines it (section 6).
@@ -314,6 +322,149 @@ estimate with the preamp's ``.noise`` output noise (0.8 to 1.0 mV rms) and an as
 random jitter (section 6). A positive slicer trim loads the integrating node on the
 ``inp`` side, which raises the threshold.
 
+After the preamp and converter bias changes of sections 3 and 4.1, the lane at typical (bench
+``lane`` on commit f97a6b4 of branch bias, schematic with the extracted slicers, 144 bits each
+way, 1,362 CPU seconds, 3.50 CPU seconds a burst bit) met every row with no write or read error.
+The read eye at the slicer input was 692 mV and 0.795 UI, the model's eye on the same bits
+722 mV and 0.752 UI (errors 4.3% and 5.5%), the AMI errors 0.98% and 6.3%, the write eye 330 mV
+and 0.80 UI, the read energy 6.63 pJ/bit and the even capture margin 282 ps. The logic chose
+pull-down and ODT 15, Vref 33, trims -4 and 0, strobe 38 and slip 3, and gate code 11 in place of
+10, so the gate opened 875 ps after the static preamble started and closed 964 ps after the last
+rising strobe edge. That branch did not yet hold the pad protection of section 1.3.
+
+1.3 Pad protection and device stress in writes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every controller pin (DQ, DQS_t, DQS_c and ZQ) carries ``pad_esd``, the kit's ``diodevdd_2kv``
+from the pad to VDDQ and ``diodevss_2kv`` from VSS to the pad, which stay reverse biased over
+the POD swing. Every receiver gate behind a pad is fed through ``rx_esd``, 242 ohm of rppd
+(w 2.0 um, l 1.6 um) followed by the kit's ``dantenna`` to VSS and ``dpantenna`` to VDD, each
+2.0 by 2.0 um. The 4 kV diodes were not used, because they double the capacitance. The kit
+models the two small diodes for leakage and capacitance only, and no ESD event is simulated.
+The supply clamp between VDDQ and VSS that completes the positive zap path belongs to the pad
+ring, and the specification states no ESD rating. The corner header that ``signoff`` writes
+loads ``cornerDIO.lib`` at every corner, and the diodes have no process corner of their own, so their spread comes from VDDQ
+and temperature alone. Table 1.4 gives the cells' load from the design bench ``esd_load``
+(``signoff sim benches/esd.toml esd_load --corner CORNER``), an ``.ac`` at 800 MHz with the pad
+at 0.84 V.
+
+Table 1.4. Protection cells (bench ``esd_load`` on branch esd, schematic, extracted slicers)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typical
+     - fast
+     - Unit
+   * - ``pad_esd`` capacitance at 0.84 V
+     - 55.5
+     - 52.2
+     - 49.3
+     - fF
+   * - ``pad_esd`` leakage at 0.84 V
+     - 2.8
+     - 0.5
+     - 0.4
+     - pA
+   * - ``rx_esd`` series resistance
+     - 264
+     - 242
+     - 222
+     - ohm
+   * - ``rx_esd`` capacitance added at the pad
+     - 4.8
+     - 4.8
+     - 4.7
+     - fF
+   * - Delay added from pad to preamp gate
+     - 5.4
+     - 4.7
+     - 4.4
+     - ps
+
+The protection's capacitance is part of the 200 fF that the channel model allows at the
+controller end, so the channel's controller ports hold 148 fF (section 2). With the protection
+in, the lane at typical (bench ``lane`` on branch esd, schematic with the extracted slicers,
+144 bits each way, no error) gave a read eye of 763.0 mV and 0.771 UI at the slicer input,
+against 739.2 mV and 0.786 UI without it, and a write eye of 327.4 mV and 0.792 UI at the DRAM
+pad, against 329.9 mV and 0.801 UI. The ZQ codes moved from 15 to 14 (failure 5.3), which raises
+the termination by 1.5%, and the two effects on the read eye were not separated by a run. At
+slow and fast the read eye was 672.3 mV, 0.784 UI and 804.3 mV, 0.781 UI on the same branch,
+against 675 mV, 0.79 UI and 808 mV, 0.78 UI in the CI run on 4ae81de (Table 1.3), and every row
+of the bench was met.
+
+The write burst also records the voltages that the pads and the driver devices see. The pad
+can rise above VDDQ when the pull-down releases the line, because the specified line's
+conductor loss raises its impedance to about 86 ohm for an edge of a few nanoseconds (failure
+1.5). The lane prints the highest voltage on the DQ, DQS_t and DQS_c pads with the time of each
+peak after the last bit, and the largest gate and drain-source voltage of any device of the
+pull-down and termination units over the burst and the 3 ns of idle line after it. The gate
+figure is taken to source, drain or bulk, whichever is furthest, because an off leg with its
+gate at 0 V carries the pad's overshoot on its drain. Four rows hold them to the kit's ratings
+(SG13G2 Process Specification, sections 2.1 and 2.2): VGS at most 1.65 V, and the breakdown
+voltage BVDSS, at least 2.0 V for NMOS and 2.2 V in magnitude for PMOS, because the kit states
+no operating limit for drain-source voltage. The pad peaks have no row, because the kit gives
+no pad limit. Table 1.5 gives the figures of lane runs made before the protection was added;
+with it, the controller's DQ pad peaked at 1.317, 1.385 and 1.457 V at slow, typical and fast
+(bench ``lane`` on branch esd, schematic, extracted slicers).
+
+Table 1.5. Pad and device stress in the write burst (bench ``lane`` on branch writepad, before the protection, schematic, extracted slicers, 144 bits)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typical
+     - fast
+     - Limit
+   * - DQ pad peak, after the last bit
+     - 1,323 mV, 3.1 UI
+     - 1,394 mV, 3.1 UI
+     - 1,463 mV, 3.2 UI
+     -
+   * - DQS_t pad peak, after the last bit
+     - 1,271 mV, 3.8 UI
+     - 1,342 mV, 3.9 UI
+     - 1,413 mV, 4.0 UI
+     -
+   * - DQS_c pad peak, after the last bit
+     - 1,270 mV, 2.8 UI
+     - 1,341 mV, 2.9 UI
+     - 1,412 mV, 2.9 UI
+     -
+   * - Pull-down units, largest gate voltage (mV)
+     - 1,323
+     - 1,394
+     - 1,463
+     - 1,650 (``write_pd_gate_voltage``)
+   * - Pull-down units, largest drain-source voltage (mV)
+     - 1,325
+     - 1,405
+     - 1,479
+     - 2,000 (``write_pd_drain_source``)
+   * - Termination units, largest gate voltage (mV)
+     - 1,238
+     - 1,298
+     - 1,350
+     - 1,650 (``write_odt_gate_voltage``)
+   * - Termination units, largest drain-source voltage (mV)
+     - 1,238
+     - 1,298
+     - 1,350
+     - 2,200 (``write_odt_drain_source``)
+
+The pull-down units' gate figure is the off data device's gate, at 0 V, to its drain, which
+follows the pad, so it equals the pad peak. In the termination units the worst device is the
+gate driver of the base leg, whose output the pad pulls above VDDQ through the 46.8 um leg's
+gate-drain capacitance. At the end of the run, 3 ns after the last bit, the DQ pad was past
+its peak and falling at every corner (1,348 mV at typical), so a later and smaller ring is not
+seen. One termination unit on during writes lowered the peak of a reduced write deck at fast
+from 1,564 to 1,477 mV. It was not adopted, because every row holds without it, and its energy
+was not measured.
+
 2 Channel
 ---------
 
@@ -322,10 +473,11 @@ realisation of the scikit-rf model of a 100 mm coupled trace. Its figures at 800
 ngspice ``.ac`` run of that netlist between 50 ohm ends (``make channel``, which runs
 ``channel/netlist_ac.py``, and the same deck in ``tests/test_channel.py``). The loss and crosstalk of
 the specification are those of the trace alone (``channel_dq_trace``, ``channel_line_trace``). The
-subcircuits that the lane includes (``channel_dq``, ``channel_line``) add 200 fF of pad and ESD
-capacitance at every port.
+subcircuits that the lane includes (``channel_dq``, ``channel_line``) add the pad capacitance at
+every port: 200 fF at each DRAM port, and 148 fF at each controller port, where the decks place
+``pad_esd`` (52 fF at typical) to make up the 200 fF (section 1.3, failure 1.6).
 
-Table 2.1. Channel figures at 800 MHz (ngspice ``.ac`` of ``channel/channel.sp``, 50 ohm ends, no corner)
+Table 2.1. Channel figures at 800 MHz (ngspice ``.ac`` of ``channel/channel.sp`` with 200 fF at both ends, before the controller end was lowered to 148 fF, 50 ohm ends, no corner)
 
 .. list-table::
    :header-rows: 1
@@ -355,13 +507,66 @@ Table 2.1. Channel figures at 800 MHz (ngspice ``.ac`` of ``channel/channel.sp``
      - 200 fF
      -
 
+The "With pads" column has not been run again with the 148 fF controller end.
 
 The tests hold the trace to 6.0 dB within 0.1 dB and -26 dB within 0.5 dB. In the same run the
 netlist follows the scikit-rf model within 0.1 dB up to 1.6 GHz and within 0.6 dB up to 3.2 GHz.
 The channel loss plot ``doc/plots/channel_loss.png`` is drawn from that run, with the model beside
 it. The eyes ``doc/plots/write_eye.png`` and ``doc/plots/read_eye.png`` are drawn by ``make plots``
 (``doc/plots/make_plots.py --run FOLDER``) from the typical lane of the CI run of commit 7eea3ab
-(bench ``lane``, extracted slicers, 144 bits each).
+(bench ``lane``, extracted slicers, 144 bits each). The loss plot has not been redrawn since the
+controller end was lowered to 148 fF.
+
+The netlist is also checked in its step response from DC, because a ladder whose low-frequency
+inductance is too large still passes the pulse comparison and would make the controller's pad
+overshoot in writes. ``channel/step_response.py`` takes the netlist's own ``.ac`` (1 V behind
+50 ohm, 50 ohm at every other port) on the grid of a 10 ps, 2^15-point record (3.05 MHz bins to
+50 GHz) with a 1 Hz point for DC, and the model's S-parameters on the same grid with its exact DC
+point, the line resistance alone. Both pass through the same inverse FFT of a square wave with
+50 ps edges and a half period of 164 ns, longer than the write burst, so the periodic tail is
+common to both. ``tests/test_channel.py`` (``test_spice_step_from_dc_matches_model``, five paths)
+holds the netlist to the model within 2% of the step at the edge on the through path, 3% on the
+DQS line, 5% at the near end and 10% on the crosstalk, and within 0.5% of the peak after 6 ns.
+The two ``.ac`` runs take about 45 CPU seconds. Table 2.2 gives the check's figures.
+
+Table 2.2. Step from DC, netlist against model (``python3 -m channel.step_response``, 200 fF at both ends, no corner)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Largest error at the edge
+     - Largest error after 6 ns
+     - Peak, model and netlist
+   * - DQ through, controller to DRAM
+     - +0.92% at 1.74 ns
+     - +0.12%
+     - 0.4841, 0.4845
+   * - Far-end crosstalk, neighbour to DQ at the DRAM
+     - -8.06% at 1.65 ns
+     - -0.01%
+     - -0.0362, -0.0341
+   * - Near end, controller seen from a 50 ohm source
+     - +3.22% at 1.10 ns
+     - -0.10%
+     - 0.6326, 0.6326
+   * - DQS line, controller to DRAM
+     - +1.64% at 1.70 ns
+     - +0.13%
+     - 0.4839, 0.4844
+
+The realisation does not depart from the model in its step, so the ladder was kept. The
+overshoot in writes belongs to the specified line (section 1.3, failure 1.5). On planted copies
+of the netlist, two lowest skin blocks shorted gave +6.3% after 6 ns on the through path, and
+the lowest block's inductance tripled gave +0.67%, so both fail the check.
+
+``make channel`` also writes the Touchstone file ``build/channel_dq.s6p``: ``channel_dq`` with its
+pads, six ports in the subcircuit's order (1 ``ctl``, 2 ``dram``, 3 ``ctl_n1``, 4 ``dram_n1``, 5
+``ctl_n2``, 6 ``dram_n2``), 50 ohm, 0 to 20 GHz in 10 MHz steps, real and imaginary parts, with the
+exact DC point. Read back in scikit-rf before the controller end was lowered to 148 fF it gave
+6.029 dB of through loss and -25.89 dB of far-end crosstalk at 800 MHz, as the model
+(``tests/test_channel.py::test_touchstone_is_written_and_reads_back``). The file is not committed
+and CI does not write it.
 
 3 Strobe delay line
 -------------------
@@ -374,7 +579,8 @@ code gets a rise, a fall and a second rise one UI apart, and the delay of the se
 line input to the slicer clock is taken, because the first rise after the line has been idle comes
 up to 20 ps late. The code changes only after that rise has left the line, which the bench checks
 by counting edges. A second run takes the whole path from the DQS pads (24 ohm source, 80 ps
-edges, 200 fF pads) at codes 0 and 63. It gives s0, the strobe-only delay from the preamp output to
+edges, 200 fF pads, the receiver's gates driven without the pad protection) at codes 0 and 63.
+It gives s0, the strobe-only delay from the preamp output to
 the slicer clock at code 0, and the duty-cycle error at the slicers, which is the time from the
 even slicer's clock edge to the odd slicer's less the strobe's high time at the preamp output. The
 arithmetic is in ``spicebench/strobe.py``, with its tests in ``tests/test_strobe.py``.
@@ -452,12 +658,33 @@ showed every step within 0.6 ps and the delays 7 to 13 ps long, so the range mov
 6 ps. The path run uses 15 ps. The duty-cycle error is measured at codes 0 and 63 only. The CPU
 seconds were taken with the machine's eight cores shared by other runs.
 
+The strobe receiver ``dqs_rx`` (``inp inn en nbias out vdd vss``) passes the receivers' ``nbias`` to
+the converter ``dqs_conv`` (``inp inn en nbias out vdd vss``). Each of the converter's two tails is
+30/1.0 um, its gate on a node taken from ``nbias`` through an enable switch and pulled low when
+disabled, so it carries about 12 bias currents. Mirrored from ``nbias``, the tail currents at the
+preamp's output level spread 1.7:1 over slow_cold, slow, typical, fast and fast_hot_low, against
+3.1:1 for the earlier tails, which ``en`` switched on. The cross-coupled pair is 0.8/0.4 um, the
+level-restore NMOS devices are 0.5 um, and PMOS headers (16/0.13 um) cut both mirrors from VDD
+while disabled, because the parked output otherwise drew 136 uA at typical (failure 3.5). The
+converter drives ``out`` alone. Its complementary output stage and the port ``outb`` are gone, and
+the first stage on the second input stays as the matching load of the first. The converter draws
+316 uA at typical with an 800 MHz strobe (275 uA at slow, 369 uA at fast, design bench ``conv`` on
+branch bias). With these cells the strobe bench at typical (branch bias, schematic, 225 CPU
+seconds) gave a duty-cycle error of 2.85 and 8.75 ps at codes 0 and 63, s0 of 1,416 ps (2.27 UI),
+a range of 1,256 ps and a largest step of 20.6 ps with no reversal. It was not run at slow or
+fast on these cells. Path runs of the same deck at codes 0 and 63 gave 2.6 and 1.2 ps at slow and
+-7.0 and -5.3 ps at fast. The converter alone misses its 15 ps target at slow with the bench's
+ideal drive (17.5 ps, failure 9.17), while the figure at the slicer clocks, which the read timing
+uses, is within it.
+
 4 Vref
 ------
 
-Each pin's Vref ladder (``vref_ladder``) drives the reference input of its preamp. Two project
-rows bound the ripple that the preamp returns into the ladder and the ladder's settling after a
-code step.
+Each pin's Vref ladder (``vref_ladder``) drives the reference input of its preamp. The ladder has
+no enable and stays on in idle, while the bias and the receivers are off. From off, its 43 kohm
+and 0.83 pF would need 230 to 270 ns at slow to settle within half an LSB, which the 2 us wake
+cannot hold besides its start-up and nine reads. Two project rows bound the ripple that the
+preamp returns into the ladder and the ladder's settling after a code step.
 
 4.1 Ripple
 ~~~~~~~~~~
@@ -466,19 +693,35 @@ The preamp's reference input is the Vref ladder's output, so any charge that the
 pair takes from it or returns as the pad switches moves Vref. The project row ``vref_ripple``
 holds that ripple to half an LSB, 3.8 mV peak to peak, at codes 32 and 63. Its bench
 (``benches/vref_ripple.sp``, bench ``vref_ripple`` of ``signoff/dqbyte.toml``) is a plain deck with the
-ladder, the bias, the preamp and both slicers, clocked mid-bit. The pad is driven with 1010 data
+ladder, the bias, the preamp and both slicers, clocked mid-bit by ``dqs_gate`` held open from a
+source through 1 kohm, as the delay line's output stage clocks them in the lane (section 8). The pad is driven with 1010 data
 at the POD levels from 24 ohm with 80 ps edges and 240 fF of pad capacitance, without the
 channel's loss, so it swings fully at 800 MHz. Each code starts from the operating point and
 runs six data periods, and the ripple is the largest peak-to-peak of Vref within one 1.25 ns
 period over the last three. Known-answer tests of that arithmetic are in
 ``tests/test_vref_ripple.py``.
 
-The preamp's input pair is 10.4/0.13 um, with about 5 fF of cmim from each input to the opposite
-drain. Before this change (16/0.3 um, no neutralisation) the same deck, run in ngspice outside
-signoff, gave 10.4 mV at code 32 and 9.0 mV at code 63 at typical (section 3.2 of
-``doc/failures.rst``). The ripple figures of Table 4.1 come from an earlier CI run on schematic slicers, with the
-faster slicer of section 1.1; the gain and CPU rows from runs on the earlier slicer, with the
-machine shared by other runs. The bench's three corners add about two CPU minutes to CI.
+The preamp's input pair is 16.8/0.13 um (ng 8), with about 7 fF of cmim (2.18 um square) from
+each input to the opposite drain. Its tail (120/1.0 um, ng 60) is mirrored from a local diode of
+10/1.0 um, fed by a copy of the bias diode on ``nbias`` through a PMOS 1:1 mirror, so the tail
+carries 12 bias currents at about half the overdrive of a mirror taken straight from ``nbias``,
+and the local branch adds two bias currents (about 38 uA at typical). This keeps the tail
+saturated at a 0.84 V common mode at every corner and the gain at 2 or more over 0.60 to 1.08 V
+at the crossed corners (failures 9.11 to 9.13, section 8). Before the first neutralised pair
+(16/0.3 um, no neutralisation) the same deck, run in ngspice outside signoff, gave 10.4 mV at
+code 32 and 9.0 mV at code 63 at typical (section 3.2 of ``doc/failures.rst``). The ripple figures
+of Table 4.1 come from an earlier CI run on schematic slicers with the earlier preamp (a
+10.4/0.13 um pair and 5 fF), with the faster slicer of section 1.1; the gain and CPU rows from
+runs on the earlier slicer, with the machine shared by other runs. The bench's three corners add
+about two CPU minutes to CI.
+
+With the present preamp the bench gives 3.44 and 3.62 mV at codes 32 and 63 at fast (commit
+3632081 of branch bias), 2.51 and 3.17 mV at typical and 1.98 and 2.87 mV at slow (commit c693b61,
+before the ladder's own 10 fF of route moved to ``rx_dq``), against the row's 3.8 mV, so the
+margin is 0.2 mV at fast. The least preamp gain over 0.60 to 1.08 V (``preamp_cm``, commit c693b61)
+is 2.59 at slow, 2.57 at typical and 2.59 at fast. The preamp's bandwidth loaded by both
+extracted slicers (``rx_preamp_ac``, with a 128 um tail) is 1.48 to 1.76 GHz at slow, 1.62 to 1.82
+GHz at typical and 1.79 to 1.95 GHz at fast, against 1.2 GHz at slow.
 
 Table 4.1. Vref ripple with 1010 data (bench ``vref_ripple``, schematic, six periods a code)
 
@@ -530,9 +773,13 @@ one-code step to 40 ns: in ``rtl/train_seq.sv`` the read that follows a code cha
 two clk cycles (20 ns) later, and the bench DRAM answers 20 ns after the command with a first
 word that holds only preamble. The bench ``vref_step`` (``benches/vref_step.sp``) steps the ladder
 from code 31 to 32, the carry at the middle of the string where every rank of the tap tree
-switches, with the pad idle at VDDQ, the preamp on and both extracted slicers in reset. Table
-4.2 gives its figures (``signoff sim signoff/dqbyte.toml vref_step``, one run a corner, schematic
-ladder and preamp, extracted slicers, about 31 CPU seconds a corner on a busy machine).
+switches, with the pad idle at VDDQ, the preamp on and both extracted slicers in reset. The
+code steps at 2 ns and the window ends 50 ns later. The settled level comes from the operating
+point at code 32, so the window's length only bounds the figure, and a step that has not
+settled prints 50 ns. Table 4.2 gives its figures (``signoff sim signoff/dqbyte.toml vref_step``
+on branch benchcpu, one run a corner, schematic ladder and preamp, extracted slicers, 16.6 to
+17.7 CPU seconds a corner on a shared machine). The figures are the same to the last digit as
+with the earlier 100 ns window from a step at 10 ns.
 
 Table 4.2. Vref settling after a step from code 31 to 32 (bench ``vref_step``)
 
@@ -555,10 +802,13 @@ Table 4.2. Vref settling after a step from code 31 to 32 (bench ``vref_step``)
      - 3.02
      - 40 or less (project row)
 
+With the preamp of section 4.1 the bench gave 4.43 ns at typical and 6.77 ns at slow (commit
+c693b61 of branch bias).
 
 The planted fault ``fault_circuit_model`` (``tests/faults/model_vref_decap.patch``) draws the
 ladder's decoupling capacitor at ten times its area, so Vref settles ten times slower. With it
-the bench prints 100 ns (not settled within its window) at every corner and the row fails.
+the bench prints 50 ns (not settled within its window) and the row fails (typical, on a patched
+copy of branch benchcpu, 14.3 CPU seconds).
 
 5 Logic
 -------
@@ -675,7 +925,10 @@ because they are valid only as a pair.
    between the failing codes.
 
 Idle (``CONTROL[2]``) keeps every code and lowers ``rx_en``, which powers down the bias and the
-receivers; the Vref ladders stay on. Wake (``CONTROL[1]``) raises ``rx_en``, waits the start-up count,
+receivers. The Vref ladders stay on, each drawing 13.05 uA from VDDQ at typical (11.16 uA at slow,
+15.21 uA at fast, design bench ``rx_bias_start`` on branch bias, schematic), because a ladder
+started from off needs 230 to 270 ns at slow to settle within half an LSB, which the wake budget
+cannot hold. Wake (``CONTROL[1]``) raises ``rx_en``, waits the start-up count,
 and re-checks the gate latency with one PRBS read at the stored codes, which must deliver all 19
 words on every pin. It then reads the PRBS at the stored centre less and plus a guard of a
 quarter of the stored window (at least 2 codes). A check passes only when every pin is
@@ -724,8 +977,14 @@ result of every check is worked out by the bench itself: from its own scoring of
 answered (per-code pass results, window rule, each pin's edges, slips, the Vref and trim
 procedure), or from fresh model reads at the trained codes. While the logic trains, the bench
 polls ``SWEEP`` over APB about every 100 ns and records the pass vector of every code that the
-sweep completes. The cases run on the committed parameter files
-``model/parameters/{typical,slow,fast}.json``, which name their generator.
+sweep completes. The bench drives the APB through ``ApbHost`` of cocotbext-apb (1.1.0, pinned in
+``requirements.txt``), which allows no wait state and fails a case on an unexpected PSLVERR. A
+transfer takes two clk cycles, and a queued transfer starts its setup phase at the edge that
+ends the last one. The host maps an unknown PRDATA bit to 0, so the bench checks ``prdata``
+itself in the access phase of every read and fails the case on an X or Z. The host is given a
+fixed seed (``seednum``), because it otherwise reseeds Python's ``random`` module. The cases run
+on the committed parameter files ``model/parameters/{typical,slow,fast}.json``, which name their
+generator.
 
 ``make logic`` runs the bench and ``make trace`` redraws the training trace. The bench prints
 ``failures`` (failed checks in all cases), ``cases``, and ``unknown_outputs`` from
@@ -749,7 +1008,7 @@ over APB and runs only the steps it tests, except the three trainings.
    * - ``train_typical``, ``train_slow``, ``train_fast``
      - each set
      - no error; ZQ codes next to each comparator's crossing; every strobe code reported in ``SWEEP``; per-code pass results, window, centre, each pin's edges and slips equal the bench's scoring; Vref, failing codes and trims equal the bench's run of the procedure; each Vref between failing codes; 152 strobe edges at the gate latency; PRBS read at the trained codes error-free; every gate enable 19 word-clock cycles long; on the model, the gate at the middle of its run of 19-word codes, the strobe code within 2 codes of its common-window centre and every pin's margin each side at least 0.20 UI
-     - pass; listed misses: the ZQ codes are not the nearer of the two at their crossing (typical pull-down and ODT, slow ODT, fast ODT)
+     - pass; listed misses: the ODT code is not the nearer of the two at its crossing at typical (14 against 15), slow (24 against 25) and fast (6 against 7), bench ``logic`` on the parameter files of branch esd
    * - ``gate_skew_spread_typical``, ``_slow``, ``_fast``
      - each set, pins spread over 0.3 UI
      - no error; gate at the middle of the model's run; clean PRBS read; strobe centre and each side's margin (at least 0.05 UI) on the model
@@ -871,16 +1130,35 @@ and the gate cell's opening is measured at each corner.
 A clean wake on the typical parameters (``tests/rtl/logic_train.py``) takes 68 clk cycles, of which
 11 are the start-up count for the model's 105 ns start-up, so each of its three reads takes
 about 19 clk cycles with the bench's read latency. The worst wake, a gate check and eight
-strobe checks, is then about 171 clk cycles after the start-up count, 1.8 us with it. The whole
-bench took 71 CPU seconds on the logic before its cells were cut (section 11), and 456 CPU
-seconds with its 26 cases on the present logic with other simulations sharing the machine. The
+strobe checks, is then about 171 clk cycles after the start-up count, 1.8 us with it. The
 wake's cycle counts (148 and 76 in the two wake cases) are the same as before the third cut of
-the logic and the gate and periodic repairs, so the wake has no read or clk cycle more. The fault ``fault_logic`` (``tests/faults/logic_window_edge.patch``) takes the
-whole window's upper edge in ``sweep_window`` one code too high and is caught by the window checks
-of ``train_typical`` and ``train_slow``. It is judged on the short bench ``logic_train``
-(``tests/rtl/logic.py --cases train_typical,train_slow``, row ``logic_train_failures``), which runs
-those two trainings alone in about 130 CPU seconds: 0 failures on the design, 2 with the fault
-(``signoff sim``, commit 500101a and a patched copy).
+the logic and the gate and periodic repairs, so the wake has no read or clk cycle more. With
+the two-cycle APB transfer every case's simulated time moved (``train_typical`` 80,892.53 ns
+against 81,947.53 ns), while the trained codes, window edges, slips and cycle counts stayed the
+same. The periodic check reads moved with the read timing: 22 check reads besides the user
+reads in ``periodic_check_on_busy_link`` (23 before), and 2 in ``periodic_after_long_idle_wake``
+(4 before), where the user reads now end just before the second interval expires.
+
+The bench keeps the lane model's DRAM currents and line responses across its cases, for each
+parameter set, in stores of the 768 most recently used entries, because every case builds its
+own model and each solve of the DRAM's pull-down against its line costs about 0.15 CPU seconds.
+A Vref step then recomputes only the preamp, not the pad. The gate enable is timed from its own
+edges, and the reset test compares the output bits one by one only at samples where
+``$isunknown`` flags one. The whole bench took 260 to 281 CPU seconds with its 26 cases
+(``signoff sim signoff/dqbyte.toml logic``, runs of branch logicapb, other simulations sharing the
+machine), against 504 before, and ``logic_train`` 90 to 93 CPU seconds against 131. What is left
+is about a third the model's DRAM current solves, about 40% ``vvp`` running the RTL and the rest
+cocotb. ``tests/test_logic_bench.py`` holds the stores to a fresh model's words and edge counts
+for five cases in both orders, and the APB host to a stand-in slave with a PSLVERR, a wait state
+and X read data as failing cases.
+
+The fault ``fault_logic`` (``tests/faults/logic_window_edge.patch``) takes the whole window's upper
+edge in ``sweep_window`` one code too high and is caught by the window checks of ``train_typical``
+and ``train_slow``. It is judged on the short bench ``logic_train`` (``tests/rtl/logic.py --cases
+train_typical,train_slow``, row ``logic_train_failures``), which runs those two trainings alone:
+0 failures on the design, 2 with the fault (logic [29, 52] against the bench's [29, 51] at
+typical, [19, 32] against [19, 31] at slow; ``signoff sim`` on branch logicapb and a patched copy
+of it, 80 to 82 CPU seconds).
 
 5.5 Training trace
 ~~~~~~~~~~~~~~~~~~
@@ -1098,7 +1376,9 @@ of 1 C per ms (about 240 ms at typical).
 ----------------
 
 The ZQ pad carries a pull-down replica (``tx_pd_unit``) against the 240 ohm reference to VDDQ, a
-board resistor that the bench models. A second pull-down replica and an ODT replica (``odt_unit``)
+board resistor that the bench models, and ``pad_esd``, and its comparator sees the pad through
+``rx_esd``. The bench gives the pin 1.15 pF of pad metal and board stub besides the cell. The
+inner node is not a pad and has no protection. A second pull-down replica and an ODT replica (``odt_unit``)
 form an inner node, so the pull-up is set against the calibrated pull-down. Each node has its
 own ``zq_comp``: a PMOS preamp with a gain of 8.9 ahead of a StrongARM latch and SR latch,
 compared with VDDQ/2 from its own rppd divider. ``zq_ctrl`` finds each code in five
@@ -1179,7 +1459,24 @@ bracket rule, which accounts for the distance of one code at typical and fast. T
 offset over 20 mismatch samples at typical (bench ``zq_offset``) is 0.74 mV sigma about a mean of
 -0.24 mV, and its 3 sigma band is -2.47 to 1.99 mV against a limit of 3 mV (project row
 ``zq_comp_offset``). Run once at the six crossed corners of section 8 (``benches/zq_crossed.toml``),
-the driver stays within 39.5 to 40.0 ohm and the ODT within 59.7 to 60.4 ohm.
+the driver stays within 39.5 to 40.0 ohm and the ODT within 59.7 to 60.4 ohm. Table 7.2 and
+these figures were taken before the pads carried their protection.
+
+With the protection in (``zq`` at typical on branch esd, schematic, 59 CPU seconds), the loop
+ended on codes 14 and 14, with the driver at 39.97 ohm and the ODT at 60.65 ohm, and the model's
+codes were 14 and 15, so ``zq_model_codes`` is met. The comparator's kickback now reaches its gate
+through 242 ohm, which moved the model's comparator offset from -0.39 to -0.23 mV, one step of
+its bisection, and the trip point across the pad node at code 14, 0.25 mV below VDDQ/2 (failure
+5.3). The nearer-code count at typical went from 2 misses to 1.
+
+The bench's offset search (11 steps of 0.00586 mV over 12 mV) clocks the comparator at 1 ns
+from an operating point that already holds it in reset and reads the decision 2.9 ns after the
+edge. The model's search (8 steps of 0.16 mV) clocks it at 1 ns and reads it at 4 ns. Both run
+at a 20 ps step limit. On the 20 ``zq_offset``
+samples 16 figures were unchanged against a clock at 3 ns with the default step limit, and 4
+rose by one bisection step (branch benchcpu, each deck alone, 73.9 against 313.3 CPU seconds for
+the 20). The 3 sigma band became -2.4716 to 1.9982 mV (``zq_offset`` at typical on branch
+benchcpu, 96 CPU seconds).
 ``doc/plots/zq_trace.png`` (``doc/plots/zq_trace.py``) shows the loop at typical.
 
 8 Crossed corners
@@ -1235,10 +1532,14 @@ Table 8.1. Crossed corners (``benches/crossed.toml``)
 A bench runs there with, for example,
 ``signoff sim benches/crossed.toml deser_burst --corner slow_cold,fast_hot_low -j 2``. Table 8.2
 gives one figure or a pair for each block and corner, with the block's design target. All are
-schematic runs of the benches named, and a figure in bold misses its target. The rows of
-``vref_ladder`` and ``rx_preamp`` are from runs after the preamp change of section 4.1, and the rows
-of ``tx_predrv``, ``dqs_conv`` and the strobe are from runs after the changes of section 8.1. The
-other rows were not run again after them.
+schematic runs of the benches named, except the even capture, whose slicer is extracted, and a
+figure in bold misses its target. The ``rx_preamp`` row, the ``dqs_conv`` row, the strobe row at
+slow_cold and fast_hot_low and the ripple at fast_hot_low are from runs on branch bias with the
+preamp and converter of sections 3 and 4.1 (the ripple from a trial tree with the final preamp).
+The ``rx_slicer`` row at slow_cold, the ``even_capture`` row at slow_cold and the ``rx_deser`` row
+are from runs on branch crossed with the benches' strobes from the gate cell. The ``tx_predrv``
+row is from runs after the changes of section 8.1, and the other rows were not run again after
+them.
 
 Table 8.2. Shortest bench of each block at the crossed corners (schematic)
 
@@ -1319,7 +1620,7 @@ Table 8.2. Shortest bench of each block at the crossed corners (schematic)
      - ``rx_vref``, ``vref_ripple``
      - span (% of VDDQ, ``rx_vref``); ripple at codes 32 and 63 (mV, ``vref_ripple``)
      - 50.1-90.0; 1.7, 2.1
-     - 50.0-90.0; 2.0, 2.9
+     - 50.0-90.0; 3.3, 3.7
      - 50.0-90.0; 1.9, 2.2
      - 50.0-90.0; 2.2, 2.3
      - 50.2-90.0; 2.1, 2.3
@@ -1338,17 +1639,17 @@ Table 8.2. Shortest bench of each block at the crossed corners (schematic)
    * - ``rx_preamp``
      - ``preamp_cm``
      - least DC gain, 0.60 to 1.08 V common mode
-     - **1.65**
-     - 2.07
-     - 2.02
-     - 2.32
-     - 2.26
      - 2.06
+     - 2.42
+     - 2.52
+     - 2.63
+     - 2.64
+     - 2.50
      - 2 or more
    * - ``rx_slicer``
      - ``rx_slicer_resolve``
      - 5 mV resolved; clock-to-q (ps)
-     - **318**; 569
+     - **315**; 529
      - 164; 323
      - 195; 371
      - 187; 372
@@ -1358,7 +1659,7 @@ Table 8.2. Shortest bench of each block at the crossed corners (schematic)
    * - ``rx_slicer``, ``dff``
      - ``even_capture``
      - even capture margin (ps)
-     - 138
+     - 132
      - 307
      - 276
      - 270
@@ -1368,18 +1669,18 @@ Table 8.2. Shortest bench of each block at the crossed corners (schematic)
    * - ``dqs_conv``
      - ``conv``
      - duty error (ps)
+     - 11.3
+     - 13.7
      - 12.6
-     - -1.0
-     - 8.1
-     - 1.5
-     - 4.9
-     - 4.9
+     - 5.0
+     - not run
+     - not run
      - under 15
    * - ``dqs_dly_stage``
      - ``strobe``
      - range (ps); largest step (ps); duty error at the slicers (ps)
-     - 1951; 31.7; 9.3
-     - 996; 16.1; 13.2
+     - 1951; 31.7; 12.3
+     - 996; 16.1; 8.0
      - 1249; 20.2; 3.7
      - 1274; 20.6; 6.8
      - 1402; 22.6; 4.3
@@ -1397,14 +1698,14 @@ Table 8.2. Shortest bench of each block at the crossed corners (schematic)
      - 4; no runt
    * - ``rx_deser``
      - ``deser_burst``
-     - words of 19; bit errors
-     - 19; 0
-     - **37; 424**
+     - words of 19; bit errors, in each of two copies
      - 19; 0
      - 19; 0
      - 19; 0
      - 19; 0
      - 19; 0
+     - 19; 0
+     - 19; 0 (rows ``crossed_rx_deser_words``, ``crossed_rx_deser_errors``)
 
 
 The strobe delay line is monotonic at every corner run. The mux2's delays from the clock to
@@ -1422,19 +1723,39 @@ but fails as at fast_hot_low on the fast corner at 125 C with 1.20 V and 1.26 V.
 At the crossings, the deserialiser failed outright at fast_hot_low, because its word counter's
 first divider raced through while both of its delayed clocks were low. The counter is now clocked
 by the strobe phase and its own inverse, and ``deser_burst`` then gives 19 words and no error at
-fast_hot_low, typical, slow and fast (the row of Table 8.2 is from before that mend). The first preamp lost its gain
-at a 1.08 V input common mode at fast_hot_low, and the Vref ripple there was 2.7 LSB for the
-same reason. The preamp of section 4.1 keeps a gain of 2.07 there and the ripple under 2.9 mV
-at every crossed corner, with the strobe's duty error at the slicer clocks unchanged at slow_cold
-(13.1 ps). Its shorter input pair has a higher threshold, so at slow_cold and a 0.60 V common
-mode the tail is in triode and the gain is 1.65. The flip-flop, which already misses its target at
-slow, misses it by more at slow_cold. The slicer meets its target at slow, but a 5 mV input
-resolves in 318 ps at slow_cold. Its rows in Table 8.2 are from the present slicer. The bench
-``even_capture`` (``benches/even_capture.py``) runs one slicer, its retiming flop and ideal strobe
-edges 625 ps apart, with the input alternating in sign at the smallest even input that the lane
-printed at the nearest locked corner (228 mV from slow for ss and ff, 309 mV from typical for the
-others). At slow the same deck gives 148 ps where the lane gives 133 ps, and at typical both give
-282 ps. The converter's duty error and the pad fall time at slow_cold are now within their
+fast_hot_low, typical, slow and fast. The rows ``crossed_rx_deser_words`` (exactly 19) and
+``crossed_rx_deser_errors`` (none) of ``benches/crossed.toml`` now hold the case, and
+``tests/test_deser_burst.py`` runs the deck's measurements on stand-in cells with known delays,
+words and errors. The first preamp lost its gain at a 1.08 V input common mode at fast_hot_low,
+and the Vref ripple there was 2.7 LSB for the same reason. The minimum-length pair that mended
+it had a higher threshold, so at slow_cold and a 0.60 V common mode the tail was in triode and
+the gain 1.65. The preamp of section 4.1, with its tail mirrored from a local diode of low
+current density and a wider pair, gives a least gain of 2.06 at slow_cold and 2.42 at
+fast_hot_low, and a ripple of 3.34 and 3.71 mV at fast_hot_low (failures 9.11 to 9.13). The
+flip-flop, which already misses its target at slow, misses it by more at slow_cold. A flop with
+one stage fewer from d to q gives 149.65 ps there and 165.3 ps at slow, but it is not adopted
+until the serialiser, gate, deserialiser and lane benches are run with it, because it doubles the
+clock pin load (failure 9.10). The slicer meets its target at slow, but a 5 mV input resolves in
+315.3 and 314.4 ps at slow_cold on the schematic and in 338.4 and 394.1 ps on the extracted
+slicer. The time is in regeneration, and sizing within the StrongARM gained about 10 ps, so a
+latch with its own regeneration current is needed (failure 9.9).
+
+The strobes and clocks that these benches give the slicers and the deserialiser come from the
+cell that drives them in the lane, ``dqs_gate`` held open (the split at the end of ``dqs_delay``),
+fed from a source through 1 kohm and 2 fF with a 45 to 60 ps edge, so they carry the gate's own
+edges, delay and skew between ``out`` and ``outb``. This holds for ``vref_ripple`` (in
+``signoff/dqbyte.toml`` too), ``deser_burst`` and ``even_capture``. The bench ``preamp_cm`` drives
+``inp`` through 24 ohm and 240 fF and ``inn`` through the ladder's 41 kohm and 10 fF, and takes the
+gain from the input measured at the preamp's pins. Its DC figures are unchanged by the sources,
+and ``vref_ripple`` at typical moved from 2.221 and 2.318 mV to 2.221 and 2.316 mV. The bench
+``even_capture`` (``benches/even_capture.py``) runs one extracted slicer, its retiming flop and its
+neighbour, the slicer clocked by the gate's ``out`` and the flop by ``outb``, with the input
+alternating in sign at the smallest even input that the lane printed at the nearest locked
+corner (228 mV from slow for ss and ff, 309 mV from typical for the others). The gate's split puts
+the flop's clock edge 637.8 ps after the slicer's at typical (641.1 to 641.5 ps at slow_cold),
+where two pulse sources had 624.6 ps, and the margin is 280.3 ps at typical and 131.8 ps at
+slow_cold (270.3 and 125.0 ps with the pulse sources). Earlier, at slow, the deck with pulse
+sources gave 148 ps where the lane gave 133 ps. The converter's duty error and the pad fall time at slow_cold are now within their
 targets (section 8.1). Each failure is in section 9 of
 ``doc/failures.rst``, and each that is open stands in ``signoff/pending`` under a key starting with
 ``crossed_``. The driver edge bench itself was mended: it now searches its own trim code at the
@@ -1521,6 +1842,15 @@ run, so not all of the difference in the read figures comes from these two block
 1,293 CPU seconds. The runs of this section and of failures 9.4, 9.7 and 9.8, the lane included,
 took about 6,900 CPU seconds.
 
+The converter has since been rebiased from ``nbias`` (section 3, failures 9.14 to 9.17), and its
+level-restore NMOS devices are back at 0.5 um. With the present cells the converter alone gives
+11.3 ps at slow_cold and 17.5 ps at slow (``conv``, branch bias), and the duty error at the slicer
+clocks is 12.3 ps at most over the 64 codes at slow_cold, 8.0 ps at fast_hot_low, and 2.6 and
+1.2 ps, 2.8 and 8.8 ps and -7.0 and -5.3 ps at codes 0 and 63 at slow, typical and fast (path
+runs of the strobe deck). The predriver's bus load of 15 fF now sits in the levels and in the
+edge deck instead of 10 fF in the cell, which gives a pad fall of 109.8, 82.5 and 64.0 ps and a
+rise of 101.5, 82.8 and 75.0 ps at slow, typical and fast (``driver_edge``, branch bias).
+
 9 Residual slicer offset
 ------------------------
 
@@ -1533,9 +1863,10 @@ the rows ``offset_even`` and ``offset_odd``, which hold each magnitude to 15 mV.
 ~~~~~~~~~~~~~~~~~~~~~
 
 The circuit is the front end of ``rx_dq`` with the wiring loads of ``rx_dq``: the four ``odt_unit``
-as one instance of four at the typical ODT code of the model's parameter file (15),
-``vref_ladder`` with its code pins driven from sources, ``rx_bias``, ``rx_preamp`` and both
-``rx_slicer`` (the extracted layout), all as transistors. The DRAM end drives the pad through
+as one instance of four at the typical ODT code of the model's parameter file,
+``vref_ladder`` with its code pins driven from sources, ``pad_esd`` on the pad and ``rx_esd`` before
+the preamp, ``rx_bias``, ``rx_preamp`` and both ``rx_slicer`` (the extracted layout), all as
+transistors. The DRAM end drives the pad through
 40 ohm with 80 ps edges and 200 fF of pad capacitance, at 0.575 and 0.825 VDDQ (0.69 and 0.99 V
 at typical). Both levels lie inside the ladder's span, so the Vref sweep finds a failing code on
 either side. Each slicer clock comes from a source through 100 ohm with 40 ps edges and 30 fF
@@ -1548,7 +1879,10 @@ throughout and the ladder's level at each code comes from its own transistors.
 
 A read of both levels is one 2.83 ns transient from the operating point, with the pad at the
 high level. Each slicer samples the high level, the pad steps low half a UI after the odd
-sample, and each slicer samples the low level. Each sample comes 0.5 ns or more after the pad
+sample, and each slicer samples the low level. A read of one level moves the corners of the pad
+step past the end of the read (``alter`` of the step source), and the next read of both levels
+puts them back, because the step's two breakpoints would add six time points to a read that
+never uses it. Each sample comes 0.5 ns or more after the pad
 edge starts, and the other slicer's clock falls at each sampling edge, as with the strobe. A
 slicer's errors are its wrong decisions of the two. A Vref search near one level reads that
 level alone: where the other level is 180 mV (0.15 VDDQ) or more from the code's nominal Vref
@@ -1576,18 +1910,30 @@ follows steps 6 to 8 of the training in section 5.2:
 
 Each search starts from a guess and widens in doubling steps before it bisects. The first Vref
 search starts from the first codes above the two pad levels (12 and 52 at typical, the failing
-codes of the circuit without mismatch), the trim
-searches from code 0, whose reads at both parks the first search has already made, and the
-second Vref search from the first one's failing codes. Where a slicer's errors change once along
+codes of the circuit without mismatch). Its upper guess moves by as many codes as the lower
+search missed its own, because an offset common to both slicers moves both failing codes alike
+(in the 20 samples of Table 9.1 they always moved together). The upper park's trim searches
+start from code 0, whose reads at both parks the first search has already made. The lower
+park's trim searches start from each slicer's upper switching code plus the distance between
+the two parks less the distance between the pad levels, counted in trim steps of 2.5 mV at the
+pad (``lower_park_guess``), so 40 codes between the parks give a start 2 codes away and 41 give
+5. The 2.5 mV comes from the switching codes of the 20 typical samples and only places the first
+read. The second Vref search starts from the first one's failing codes. A guess changes only
+which reads are made, and ``tests/test_trim.py`` compares the result with the full sweep for three
+deliberately poor guess rules on 60 random pins each. Where a slicer's errors change once along
 the codes, this gives the same code as the logic's full sweep (a test compares them on 100
 cases). The slicer trim is not monotonic at the 7-to-8 carry (failure 6.4), and a switching code
 that falls there can differ from the sweep's by a code. A read close to a slicer's threshold can
 also depend on the other slicer's trim in the same read (failure 10.8), so the order of the reads
 can move a switching code by one.
 
-The pad threshold of each slicer at the trained codes is then bisected on the pad level in steps
-of 0.63 mV: in 5 steps over 10 mV either side of the middle of the two levels, else in 7 steps
-over 40 mV, else in 10 steps over the whole span. The even slicer's level is held from the
+The pad threshold of each slicer at the trained codes is then bisected on the pad level: in 3
+steps over 2.5 mV either side of the middle of the two levels, else in 5 steps over 10 mV, else
+in 7 steps over 40 mV, else in 10 steps over the whole span. The first three windows lie on one
+grid of 0.625 mV, so their final brackets are those of a search over 10 mV alone, and a read made
+for a narrower window is used again by the wider ones. A sample whose residual is beyond about
+1.9 mV takes three more threshold reads than with the 10 mV window first, and the others two
+fewer. The even slicer's level is held from the
 operating point and the odd slicer's follows a step, so both are bisected in the same reads. The
 threshold is the mean of the pad voltages of the nearest high and low reads, and the residual is
 the threshold less the middle of the pad's two levels at that slicer's samples. The row takes
@@ -1635,6 +1981,31 @@ little more than the half Vref step of 3.8 mV at the pad. A sample took 16 to 25
 (failure 10.9). Before the termination and the ladder were transistors in the read circuit,
 the CI run on commit 1c68763 gave 1,330 CPU seconds for the 20 samples with 17 to 26 reads
 of both levels each.
+
+The same 20 samples with the one-level reads, guesses and threshold windows of sections 9.1 and
+9.2 (``signoff sim signoff/dqbyte.toml offset --corner typical -j 1`` on commit 01c6ecf of branch
+benchcpu, load average 12 to 17) gave every residual within 0.00005 mV of Table 9.1's and the same
+Vref codes, failing codes and upper switching codes. Two lower switching codes of the odd slicer
+moved by one (samples 11 and 16), which moved the odd trim of sample 11 from -1 to 0 with its
+residual unchanged (-3.69575 mV), an effect of the odd slicer's lean towards the even slicer's
+decision (failure 10.8). A sample took 13 to 26 reads, 9 to 17 of them of one level, and 43.7 to
+86.5 CPU seconds, 1,306.5 for the 20. Run side by side on samples 1 to 4, one core each at load
+6 to 9, the two trees took 344.8 and 267.4 CPU seconds, 22% less, so the 20 samples come to
+about 1,300 CPU seconds at CI's load against the plan's 20 minutes. Each read's cost is its
+operating point, its first time steps and the evaluation of 799 device instances, and the reads
+are at the floor of this procedure, about 14 training reads and 3 threshold reads a sample.
+
+The odd slicer of sample 11 does not step between trims -1 and 0. Bisected again on that
+sample's read deck at Vref code 32 and even trim 0 (typical, extracted slicers, one ngspice
+session, a script outside the project), its pad threshold was 835.251, 837.125, 837.125,
+838.999 and 841.496 mV at odd trims -2 to +2, so the step from -1 to 0 is less than one bisection
+step (0.625 mV) where its neighbours are 1.9 to 2.5 mV, while the even slicer of the same sample
+steps 1.87 mV at the same codes. Code 0 sets ``t4`` and no size bit, and code -1 clears ``t4`` and
+sets ``t0``. The model's slicer table (schematic, no mismatch) gives 5.4 mV at the slicer input
+for this step. The cause was not found. The sign bit's own switch and the lean of failure 10.8
+are the candidates, and a ``slicer_trim`` run that also measures codes -1 and +1 would show
+whether the step is lost on the extracted slicer without mismatch. The residual limit is met
+(3.70 mV against 15).
 
 The fault ``fault_circuit_offset`` (``tests/faults/slicer_trim_side.patch``) puts every trim
 capacitor of ``rx_slicer`` on the other integrating node, in the schematic and in the layout
@@ -2270,12 +2641,13 @@ and the top metals of the power grid, drawn from its GDS by ``doc/plots/flow_lay
 The byte's IBIS view is ``ibis/abbot_pod.ibs``, one file holding the typical, slow and fast corners
 as its typ, min and max columns. Its component ``abbot_pod_byte`` has the pins DQ0 to DQ7, DQSt
 and DQSc (signals DQS_t and DQS_c) and the supplies VDDQ, VDD and VSS, with no lumped package,
-because the package trace belongs to the channel model. DQ and DQS use the same cells, so every
-signal pin selects between the same two models through [Model Selector]. The termination is
-carried in the [POWER Clamp] table of a separate read model, which is the form that simulators
-of DDR-style memory interfaces read, and the write model has the termination off.
+because the package trace belongs to the channel model. DQ and DQS use the same cells. Every
+DQ pin selects between the write and the read model through [Model Selector], and each strobe
+pin between the write model and a strobe read model. The termination is carried in the [POWER
+Clamp] table of a separate read model, which is the form that simulators of DDR-style memory
+interfaces read, and the write model has the termination off.
 
-Table 12.1 lists the two models.
+Table 12.1 lists the three models.
 
 .. list-table::
    :header-rows: 1
@@ -2292,30 +2664,42 @@ Table 12.1 lists the two models.
      - Input
      - four termination units on at the ODT code, driver off
      - [GND Clamp], [POWER Clamp], [Algorithmic Model] naming ``abbot_pod_rx.ami`` and ``abbot_pod_rx_x86_64.so``
+   * - ``dqs_read_odt60``
+     - Input
+     - as ``dq_read_odt60``, for the strobe pins, without the algorithmic model
+     - [GND Clamp], [POWER Clamp]
 
 
 The [Pulldown] table runs from -1.28 to 2.52 V and the clamp tables from -1.28 to 1.28 V, in
 steps of 0.04 V, with [POWER Clamp] voltages counted from VDDQ. The waveforms start at the data
 input's edge and run for 1.5 ns in 5 ps steps. [Temperature Range] is 25, 125 and -40 C and
 [Voltage Range] 1.20, 1.14 and 1.26 V. C_comp holds the units, their wiring (80 fF from ``tx_dq``
-and ``rx_dq``) and the 200 fF of pad and ESD capacitance that the channel model carries, and its
-min and max are the smallest and largest of the three corners, as IBIS asks. The preamp's input
-gate is left out of C_comp. Vinl and Vinh are the nominal Vref of 0.70 VDDQ less and plus the
-15 mV residual offset that the specification allows after trim.
+and ``rx_dq``) and the pad's protection (``pad_esd`` and ``rx_esd``). The channel model holds the
+rest of the 200 fF of pad and ESD capacitance at the controller end (148 fF) and the whole of it
+at the DRAM end, so that rest is left out of C_comp and of the decks that make the edge tables,
+and a simulation with another channel must add it at the pad. The preamp's input gate is left
+out of C_comp too. Its min and max are the smallest and largest of the three corners, as IBIS
+asks. Vinl and Vinh are the nominal Vref of 0.70 VDDQ less and plus the 15 mV residual offset
+that the specification allows after trim. DQS_t and DQS_c are received differentially. The
+``dqs`` selector offers the write model and ``dqs_read_odt60``, and [Diff Pin] gives the pair a
+vdiff of 15 mV, the same offset limit. The strobe receiver has no trim, and its offset has not
+been measured.
 
 12.1 How the file is made
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bench ``ibis`` (``benches/ibis.py``, bench ``ibis`` of ``signoff/dqbyte.toml``) runs at every corner
-on the schematic cells ``tx_predrv``, ``tx_pd_unit`` and ``odt_unit``, one ngspice thread a deck and two
-decks at once. It takes these steps:
+on the schematic cells ``tx_predrv``, ``tx_pd_unit``, ``odt_unit``, ``pad_esd`` and ``rx_esd``, one
+ngspice thread a deck and two decks at once. It takes these steps:
 
 1. The logic's training in Icarus (``tests/rtl/logic_train.py``) on the committed model parameter file
    of the corner, ``model/parameters/{typical,slow,fast}.json``, gives the pull-down and ODT codes.
    The lane runs the same training on a model that it measures afresh, and both give the codes of
    Table 1.3 at all three corners.
-2. The deck ``benches/ibis_iv.sp`` holds three copies of the pad's cells, with the driver on, with
-   everything off and with the termination on. Each copy has its own VSS and VDDQ sense source,
+2. The deck ``benches/ibis_iv.sp`` holds three copies of the pad's cells with their protection,
+   with the driver on, with everything off and with the termination on. The secondary cell's
+   core rail is taken as VDDQ, equal to VDD at every corner, because the view has one power
+   rail. Each copy has its own VSS and VDDQ sense source,
    so one pad sweep splits the pad current by rail. [Pulldown] is the VSS current with the driver
    on less that with it off, [GND Clamp] the VSS current and [POWER Clamp] the VDDQ current of
    each model's state. A sweep is refused when the pad source's current does not return through
@@ -2380,14 +2764,14 @@ runs of the same decks at the same codes, which are the steps of ``make ibis``.
      - 60.33
      -
    * - C_comp of the write and read models (fF)
-     - 745, 606
-     - 741, 600
-     - 738, 621
+     - 545.3, 406.0
+     - 541.0, 400.5
+     - 538.1, 421.2
      -
    * - 20 to 80% rise and fall into 50 ohm to VDDQ (ps)
-     - 98.9, 140.0
-     - 79.1, 92.1
-     - 70.9, 61.6
+     - 94.6, 113.2
+     - 70.9, 83.1
+     - 61.1, 62.5
      -
    * - Largest table error against the file (%)
      - 0.00016
@@ -2419,7 +2803,16 @@ runs of the same decks at the same codes, which are the steps of ``make ibis``.
 The typical CPU figure is the time of the ``signoff sim`` command, because the bench stops before
 its own count. The machine was shared with other simulations, and other runs of the same decks
 took 59 to 66 CPU seconds at slow and 52 to 66 at fast. The pull-down and termination figures agree with the bench ``zq`` of Table 7.2 to
-0.01 ohm. With the receiver library in the tree, the bench at typical (``signoff sim signoff/dqbyte.toml ibis
+0.01 ohm. The C_comp and edge rows are from ``make ibis`` on branch ami (bench ``ibis``, three
+corners, schematic), after the channel's pad capacitor was taken out of the decks (failure 14.6)
+and before the pads carried their protection. On that file the bench at typical (``signoff sim
+signoff/dqbyte.toml ibis --corner typical``, schematic cells, 29.7 CPU seconds) gave
+``table_error_pct`` 0.000146, 3 corners and ``load_errors`` 0. With the protection the clamp
+tables carry the diodes' current and C_comp their capacitance, so the file is regenerated by
+``make ibis`` after ``make model-parameters`` (failure 13.3), and the C_comp and edge rows of Table
+12.2 are those of the file before it.
+
+Earlier, with the receiver library in the tree, the bench at typical (``signoff sim signoff/dqbyte.toml ibis
 --corner typical``, schematic cells, 54 CPU seconds) loaded the .ibs, the .ami and the library built
 with g++ with no error or warning (``load_errors`` 0) and counted 3 columns from the transistor
 benches, so the rows ``ibis_load_errors``, ``ibis_corners`` and ``ibis_table_error`` were met there. The
@@ -2429,7 +2822,8 @@ tables are of the present predriver.
 13 AMI receiver model
 ---------------------
 
-The DQ receiver ships as an IBIS-AMI model, a parameter file and a library built with g++. It
+The DQ receiver ships as an IBIS-AMI model, a parameter file and a library built with g++ into
+``ibis/``, beside the .ibs that names it. It
 stands for the preamp from the pad to the slicer input and uses the lane model's preamp of
 section 6.2 at each corner, the DC transfer f of the pad less Vref followed by two equal poles
 that together give the measured -3 dB bandwidth. The channels that it has been run with are the
@@ -2444,13 +2838,15 @@ Table 13.1. Files of the AMI receiver model
    * - File
      - Contents
    * - ``ibis/abbot_pod_rx.ami``
-     - reserved parameters and the corner selection
+     - reserved parameters, the corner selection and the reference, generated by ``ibis/ami_generate.py``
    * - ``ibis/abbot_pod_rx.cpp``
      - ``AMI_Init``, ``AMI_GetWave`` and ``AMI_Close``
    * - ``ibis/abbot_pod_rx_corners.h``
      - preamp tables of the three corners, generated by ``ibis/ami_generate.py``
-   * - ``model/ami.py``
-     - build with g++, load check in pyibis-ami, eye through the library
+   * - ``ibis/ami_generate.py``
+     - writes the header and the .ami from the parameter files and the logic's trained Vref
+   * - ``ibis/ami.py``
+     - build with g++, load check in pyibis-ami, the model's pad, the eyes through the library
    * - ``tests/test_ami.py``
      - known-answer tests of the library, the load check and the eye
 
@@ -2458,15 +2854,22 @@ Table 13.1. Files of the AMI receiver model
 13.1 Functions and parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``AMI_Init`` applies the small-signal gain of f at zero input (the slicer threshold) and the two
-poles to every column of the impulse matrix, the channel and up to two aggressors, and returns
-the impulse response at the slicer input. ``AMI_GetWave`` takes the pad voltage less Vref (V) and
-returns the slicer input (V) through the whole DC transfer and the two poles, which start settled
-at the first sample. The transfer limits at -534 and +615 mV at typical, so a statistical
-analysis from the impulse of ``AMI_Init`` alone does not see that compression. ``AMI_GetWave``
-returns no clock times (the first is -1), because the slicer is clocked by the strobe. A
-parameter string without a known corner makes ``AMI_Init`` return 0 with a message that starts
-with ``abbot_pod_rx error:``.
+``AMI_GetWave`` takes the pad voltage (V), as an IBIS simulation hands it over, subtracts the
+reference ``Vref`` plus ``Vref_Offset``, and returns the slicer input (V) through the whole DC
+transfer and the two poles, which start settled at the first sample. The transfer limits at
+-534 and +615 mV at typical. ``AMI_Init`` must give a statistical simulation the same eye, so it
+linearises the transfer at the signal level that the channel delivers. It forms the pad eye of a
+PRBS7 stimulus of one unit peak to peak through the impulse matrix (the aggressors carry the same
+sequence 42 and 84 bits later), and applies the secant gain of f between that eye's inner levels,
+either side of the reference, then the two poles, to every column, the channel and up to two
+aggressors. On a channel without ISI the pad eye is the whole swing, so the gain is the
+large-signal gain at the trained swing (1.567 at typical for plus and minus 0.36 V). On the
+project's channel the inner levels sit near plus and minus 0.14 V, where the gain is 2.47 at
+typical, against 2.685 at the threshold (failure 14.3). The message of ``AMI_Init`` gives the pad
+eye and the gain. The impulse matrix is the pad's response to a stimulus step of one unit (one
+bit value to the other). ``AMI_GetWave`` returns no clock times (the first is -1), because the
+slicer is clocked by the strobe. A parameter string without a known corner or without ``Vref``
+makes ``AMI_Init`` return 0 with a message that starts with ``abbot_pod_rx error:``.
 
 The parameters are given in Table 13.2.
 
@@ -2503,10 +2906,21 @@ Table 13.2. Parameters of ``ibis/abbot_pod_rx.ami``
      - In
      - String, format Corner
      - typical (typ), slow (min), fast (max)
+   * - ``Vref``
+     - In
+     - Float, format Corner
+     - 0.8514 (typ), 0.8038 (min), 0.8919 (max) V, the logic's trained pin 0 Vref (codes 33, 32, 33)
+   * - ``Vref_Offset``
+     - In
+     - Float, format Range
+     - 0, from -0.2 to 0.2 V, for margining
 
 
 The preamp values of the library at each corner are given in Table 13.3. They come from the
-committed parameter files ``model/parameters/{typical,slow,fast}.json`` (section 6).
+committed parameter files ``model/parameters/{typical,slow,fast}.json`` (section 6) of an earlier
+run. The parameter files that the bench ``model`` wrote with the pad protection in (branch esd,
+schematic) give a bandwidth from pad to slicer input of 1.935, 2.081 and 2.253 GHz at slow,
+typical and fast, and the library's header is generated from the files in the tree.
 
 Table 13.3. Preamp of the AMI library (from the bench ``model`` parameter files, schematic)
 
@@ -2538,90 +2952,89 @@ Table 13.3. Preamp of the AMI library (from the bench ``model`` parameter files,
 13.2 Generation and build
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make ami`` runs ``ibis/ami_generate.py``, which writes ``ibis/abbot_pod_rx_corners.h`` from the three
-parameter files, then compiles ``build/abbot_pod_rx_x86_64.so`` with ``g++ -O2 -fPIC -shared -std=c++17``
-and runs the load check. The header is committed with its generator, and a test fails when it no
-longer matches the parameter files, so ``make ami`` must follow ``make model-parameters``. The lane
-bench compiles the library again in its run folder (``ibis/abbot_pod_rx_x86_64.so``).
+``make ami`` runs ``python3 -m ibis.ami_generate``, which writes ``ibis/abbot_pod_rx_corners.h`` from the
+three parameter files and ``ibis/abbot_pod_rx.ami`` with the Vref of the pin 0 code that the
+logic's training (``tests/rtl/logic_train.py``) finds on each of them, then compiles
+``ibis/abbot_pod_rx_x86_64.so`` with ``g++ -O2 -fPIC -shared -std=c++17`` beside the .ibs that names it
+(ignored by git), and runs the load check. The trainings take about 70 CPU seconds a corner in
+Icarus. Both generated files are committed with their generator, and tests fail when they no
+longer match the parameter files, so ``make ami`` must follow ``make model-parameters``. The lane
+bench compiles the library again in its run folder.
 
 The load check (``ibis.ami.load_errors``) parses the ``.ami`` file with pyibis-ami 10.0.0, checks
-the root name, the two reserved Booleans and the corner selection, and loads the library with
-``AMIModel`` at each corner. ``AMI_Init`` must return the closed form of that corner's gain and
-poles on a unit impulse and a known aggressor column within 1e-6 of the peak, and ``AMI_GetWave``
-must return the DC transfer on seven flat levels within 1 uV. pyibis-ami's ``AMIModel`` drops the
+the root name, the two reserved Booleans, the corner selection, ``Vref`` in volts at each corner
+and ``Vref_Offset``, and loads the library with ``AMIModel`` at each corner. ``AMI_Init`` must
+return the closed form of that corner's gain and poles on a unit impulse and a known aggressor
+column within 1e-6 of the peak, and ``AMI_GetWave`` must return f of the pad less ``Vref`` on seven
+flat levels within 1 uV. pyibis-ami's ``AMIModel`` drops the
 return value of ``AMI_Init``, so ``ibis.ami`` reads the library's message instead (failure 14.2).
 
-13.3 Eye through the library
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+13.3 Eyes through the library
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lane bench measures the eye through the library on the read burst's own 144 bits and its
-two PRBS7 neighbours, at the ODT and pin-0 Vref codes that the logic found, in the same way as
-the model's eye (section 1, step 8):
+The lane measures two eyes through the library on the read burst's 144 bits and its two PRBS7
+neighbours, at the ODT and pin 0 Vref codes that the logic found. ``AMI_GetWave`` takes the pad
+that the model's own eye uses (``ibis.ami.model_pad``, the DRAM driver solved against the line,
+the same sums as ``LaneModel.slicer_wave`` before its preamp), so its eye differs from the model's
+only by the library, and equals it on the committed parameter files to the digits printed
+(failure 14.5). The ``AMI_Init`` eye superposes the impulses that ``AMI_Init`` returns on stimuli of
+plus and minus one half on the three lines, as a statistical simulation does. Its channel is the
+superposed single-bit pulses, which stay 9 to 10% below the model's pad eye (failure 14.1). Each
+impulse is the derivative of the step that the model's single-zero pulse sums to. The eyes are
+measured with ``spicebench.measure``, as ``model.compare.model_eye`` measures the model's. The rows
+``ami_height`` and ``ami_width`` hold the GetWave eye to the transistor eye within 20%, and the
+project rows ``ami_init_height`` and ``ami_init_width`` hold the Init eye to it within 20% too.
+Table 13.4 gives the figures.
 
-1. The model's pad response to one zero bit among ones, for the own line and each neighbour's
-   crosstalk, is scaled to the trained ODT code. Each impulse response is the derivative of the
-   step that the pulse sums to, so the DRAM's drive (1 while a zero bit is sent) convolved with it
-   gives the pulse back.
-2. The three impulse responses go to ``AMI_Init`` through pyibis-ami at the corner.
-3. The pad less Vref is formed from the three patterns and the impulse responses, as a simulator
-   forms the input of ``AMI_GetWave``, and passes through ``AMI_GetWave``.
-4. The eye height and width are measured with ``spicebench.measure``, as ``model.compare.model_eye``
-   measures the model's, and compared with the transistor eye at the slicer input.
-
-The superposed pulses leave out the dependence of the DRAM's pull-down current on the line
-voltage, which the model solves for the whole pattern, so the eye through the library is 9 to
-10% lower than the model's (failure 14.1). Table 13.4 gives the figures.
-
-Table 13.4. Eye through the AMI library against the transistor eye (bench ``lane``, transistors,
-schematic slicers, 144-bit read burst)
+Table 13.4. Eyes at the slicer input against the transistor eye (bench ``lane`` on commit b347f15, typical, transistors, schematic cells with the extracted slicer, 144-bit read burst)
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - slow
      - typical
-     - fast
      - Limit
-   * - Transistor eye at the slicer input (mV, UI)
-     - 711.5, 0.776
-     - 779.6, 0.784
-     - 785.9, 0.783
+   * - Transistor eye (mV, UI)
+     - 739.2, 0.786
      -
    * - Model eye on the same bits (mV, UI)
-     - 753.3, 0.740
-     - 765.5, 0.753
-     - 774.3, 0.762
+     - 761.3, 0.752
      -
-   * - AMI eye on the same bits (mV, UI)
-     - 678.2, 0.733
-     - 690.1, 0.746
-     - 705.5, 0.753
+   * - ``AMI_GetWave`` eye on the model's pad (mV, UI)
+     - 761.3, 0.752
      -
-   * - AMI height error (%)
-     - 4.7
-     - 11.5
-     - 10.2
-     - 20 or less
-   * - AMI width error (%)
-     - 5.5
-     - 4.9
-     - 3.8
-     - 20 or less
+   * - ``AMI_GetWave`` height and width error (%)
+     - 2.98, 4.32
+     - 20 or less (rows ``ami_height``, ``ami_width``)
+   * - ``AMI_Init`` eye, superposed on the same bits (mV, UI)
+     - 686.2, 0.742
+     -
+   * - ``AMI_Init`` height and width error (%)
+     - 7.18, 5.56
+     - 20 or less (project rows ``ami_init_height``, ``ami_init_width``)
+   * - Pad eye and gain that ``AMI_Init`` reports
+     - 288.3 mV, 2.473
+     -
 
+The run (``signoff sim signoff/dqbyte.toml lane --corner typical``, 0 read and 0 write errors in
+144 bits each, 1,197.9 CPU seconds with other work on the machine) printed 761.274 mV and
+0.751747 UI for the GetWave eye and 686.173 mV and 0.742005 UI for the Init eye. The library build
+took 2.4 CPU seconds and both eyes 0.79. The lane was not run at slow or fast with this library,
+and the run was made before the pads carried their protection. From the committed parameter
+files without ngspice (branch ami), the Init eye at slow and fast is 670.2 mV, 0.737 UI and
+703.1 mV, 0.748 UI, and the GetWave eye equals the model eye (750.41 mV, 0.7597 UI and 770.90 mV,
+0.7615 UI). On the same bits with GetWave fed the superposed pad, Init over GetWave is 0.9928 to
+1.0010 at the three corners, where the small-signal Init of failure 14.3 gave 745.0 against
+685.5 mV at typical.
 
-The typical column comes from one lane run on this branch (``signoff sim signoff/dqbyte.toml lane
---corner typical``, 0 errors in 144 read bits, 1,571 CPU seconds with other simulations on the
-machine), which printed 690.147 mV, 0.74585 UI, 11.474% and 4.90066%. The slow and fast columns
-were computed with ``ibis.ami.comparison``, without ngspice, from the saved lane folders of the CI
-run of commit 4d0a601 (bench ``lane``, transistors, schematic slicers): their parameter files,
-trained codes and transistor eyes. The same computation on that run's typical folder gives the
-lane run's figures to the digits printed, because the lane at typical reproduced that run's
-transistor eye exactly. The lane was not run at slow or fast on this branch.
-
-The impulse of ``AMI_Init`` alone, superposed on the same bits with the small-signal gain, gives
-720, 748 and 791 mV and 0.726, 0.742 and 0.751 UI at slow, typical and fast (the same saved
-folders). Only ``ibis.ami`` has loaded the model. No commercial AMI simulator has been run with it.
+``tests/test_ami.py`` holds the three checks that an SI engineer would make: the .ibs and .ami as
+shipped load through pyibis-ami with the library built beside them, with no error or warning;
+Init and GetWave agree within 5% in eye height, at the trained swing through a 50 ps RC at three
+corners and on the channel at typical; and the pad wave itself, through GetWave with the file's
+``Vref``, gives an open eye (above 900 mV, output mean under 100 mV) at three corners. Two planted
+library bugs (``tests/cases/ami_init_gain_doubled.patch``, ``tests/cases/ami_getwave_no_reference.patch``)
+are applied to a copy and must fail. Only ``ibis.ami`` has loaded the model. No commercial AMI
+simulator has been run with it.
 
 14 CI run and its cost
 ----------------------
@@ -2659,9 +3072,9 @@ Table 15.1. Make targets
    * - ``make pytest``
      - the tests alone
    * - ``make channel``
-     - regenerates ``channel/channel.sp``, runs its ngspice ``.ac`` and redraws ``doc/plots/channel_loss.png`` (section 2)
+     - regenerates ``channel/channel.sp``, runs its ngspice ``.ac``, redraws ``doc/plots/channel_loss.png`` and writes ``build/channel_dq.s6p`` (section 2)
    * - ``make plots``
-     - redraws the eye plots from the last typical lane run
+     - redraws the eye plots from the typical lane that ``make lane`` leaves in ``build/signoff/dqbyte.sim.lane/spec/lane/typical`` (``python3 -m doc.plots.make_plots --run FOLDER`` for another)
    * - ``make logic``, ``make trace``
      - the logic bench, and the training trace (sections 5.4 and 5.5)
    * - ``make model-parameters``
@@ -2675,7 +3088,7 @@ Table 15.1. Make targets
    * - ``make ibis``
      - regenerates ``ibis/abbot_pod.ibs`` from the ibis bench at the three corners (section 12)
    * - ``make ami``
-     - the AMI receiver's generated header and library (section 13)
+     - the AMI receiver's generated header and ``.ami`` file, and its library built into ``ibis/`` (section 13)
 
 The generated tables are written from the ``values.csv`` that ``signoff run signoff/dqbyte.toml``
 leaves in ``build/signoff/dqbyte/spec/``, each with the name of the run::

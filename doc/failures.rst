@@ -84,6 +84,16 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    1,298 mV. At fast the same figures were 1,463, 1,413, 1,412, 1,463, 1,479 and 1,350 mV, and
    at slow 1,323, 1,271, 1,270, 1,323, 1,325 and 1,238 mV.
 
+1.6 One capacitor for both channel ends
+   Symptom: once every controller pin carried ``pad_esd``, the controller end's pad capacitance
+   could not be lowered by its 52 fF without changing the DRAM end too. Cause:
+   ``channel/build_channel.py`` had one constant, ``PAD_F``, for every port. Fix: ``CTL_PAD_F``
+   (148 fF, 200 fF less the 52 fF of ``pad_esd`` at typical) holds the controller ports (``ctl``,
+   ``ctl_n1``, ``ctl_n2`` and the strobe line's ``ctl``), and ``PAD_F`` (200 fF) the DRAM ports.
+   ``channel/channel.sp`` was regenerated with ``python3 -m channel.build_channel``, and only its
+   four ``cpad_ctl*`` lines changed. Run: ``tests/test_pad_esd.py``, which holds each end's value
+   in the model's admittance and in the netlist's text, so a swap of the ends fails.
+
 2 Write path
 ------------
 
@@ -165,6 +175,21 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    twice in the path (as the gate and as the output splitter), and the unselected units load
    every node. Fix: none yet. The eight-edge read preamble keeps bit 0 sampled up to a slip of
    eight bits. Run: ``strobe``, three corners.
+
+3.5 Idle current of the parked strobe converter
+   Symptom: with ``en`` low, the bias, two preamps and the strobe converter drew 136 uA from VDD
+   at typical (88 uA at slow, 195 uA at fast), where the bias and the preamps alone drew 22 nA.
+   Cause: with the receivers off the preamp's outputs rest at VDD, both input pairs of the
+   converter conduct, and the complement mirror's diode current ran through ``xmnb2`` into the
+   parked ``ob`` and its pull-down. The cell had done so since it was first drawn, and no bench
+   loaded the bias with the converter. Fix: PMOS headers (16/0.13 um) between VDD and each
+   mirror, on while enabled. Pulling the tail nodes to VDD while disabled was tried first and
+   left 139 uA, because the pair then conducts from the tail node into ``ob``. Headers of 6 um
+   moved the duty error at the slicer clocks by +6 to +18 ps (24.8 ps at slow_cold), those of
+   16 um by +1 to +7 ps (12.8 ps at slow_cold). ``rx_bias_start`` now loads the bias with the
+   converter and a ladder and gives 68 nA off at typical (999 nA at slow, 10 nA at fast). Runs:
+   ``rx_bias_start`` (``benches/rx.toml``) on branch bias, a stand-alone operating point of its
+   deck, and path runs of ``benches/strobe.py``.
 
 4 Lane bench
 ------------
@@ -340,6 +365,17 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    itself reads the comparator two clk cycles (20 ns) after its clock. Run: ``zq_offset``,
    typical, 20 samples.
 
+5.3 ZQ end code at a crossing moved by one
+   Symptom: once the comparator's input carried ``rx_esd``, the ``zq`` loop at typical ended on
+   pull-down and ODT codes 14 and 14 instead of 15 and 15 (39.97 and 60.65 ohm, against 39.37 and
+   59.73 ohm), and the logic's codes on the model moved the same way. Cause: the comparator's
+   kickback now reaches its gate through 242 ohm and a smaller capacitance, which moved the
+   model's comparator offset by one step of its 0.16 mV bisection, from -0.39 to -0.23 mV. On the
+   model's units the pad node at code 14 is 599.75 mV, 0.25 mV below VDDQ/2, so the trip point
+   moved across it. No fix: both codes border the crossing, ``zq_model_codes`` is met, and
+   ``zq_nearer_codes`` stays pending with 1 miss at typical instead of 2. Run: ``zq`` at typical
+   (schematic, 59 CPU seconds) with the protection and on the commit before it.
+
 6 Lane model
 ------------
 
@@ -418,6 +454,7 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    compared 8 x 16 bits one at a time, each with its own range test, and Icarus re-ran the whole
    loop on every input change. Fix: each slip column is one masked 16-bit compare; the training
    took 6 s. Run: logic bench, ``train_typical``, on the development stand-in.
+
 8 Read gate timing
 ------------------
 
@@ -510,7 +547,11 @@ The shortest design bench of each block was run once at the crossed corners of
    configuration yet, because that bench's in-deck measurements have no known-answer tests, so it
    stays listed. Runs: ``deser_burst``, nine corners and the fast corner at 125 C, before the fix;
    ``deser_burst`` at fast_hot_low, typical, slow and fast, after it; the lane bench at three
-   corners in CI, after it.
+   corners in CI, after it. The rows ``crossed_rx_deser_words`` and ``crossed_rx_deser_errors`` of
+   ``benches/crossed.toml`` now hold the case. ``deser_burst``, whose strobes now come from the gate
+   cell held open and whose measurements have known-answer tests (``tests/test_deser_burst.py``),
+   gives 19 words and no error in each of its two copies at typical, fast_hot_low, slow_cold, sf,
+   fs, typical_wcs and typical_bcs (schematic, branch crossed).
 
 9.4 Flip-flop setup plus clock-to-q at slow and cold
    Symptom: ``dff`` setup plus clock-to-q is 225 ps at slow_cold (setup 100 ps, clock-to-q
@@ -609,6 +650,108 @@ The shortest design bench of each block was run once at the crossed corners of
    The lane at slow carries both 144-bit bursts with no error, and its write eye at the DRAM pad
    is 286 mV and 0.75 UI. Runs: ``driver_edge`` and ``driver_pd_ohm``, nine corners, after the
    change; the stand-alone sweeps, about 800 CPU seconds; ``lane`` at slow.
+
+9.9 Slicer resolution at slow and cold, third attempt
+   Symptom: as in 9.5. On the extracted slicer 5 mV resolves in 338.4 and 394.1 ps at slow_cold
+   (positive and negative input), and the schematic gives 315.3 and 314.4 ps. Cause: in the
+   schematic at slow_cold the outputs start to fall 82 ps after the clock, and the remaining
+   233 ps are regeneration, set by the regenerative pair's own time constant at low overdrive.
+   The layout's wiring adds 23 to 80 ps. Attempts, each a copy of the resolve deck with the
+   schematic netlist edited: (1) trim capacitors removed, 322.6 and 323.1 ps; (2) output reset
+   switches of 1 um and first latch drivers at half width, 314.2 and 313.5 ps with the
+   clock-to-q up by 37 ps; (3) a 12 um tail and a 3 um regenerative NMOS pair, 305.9 and
+   304.3 ps. Fix: none. Sizing gains about 10 ps of the 94 ps needed on the drawn slicer, so the
+   row needs a latch with its own regeneration current and a new layout. The even capture keeps
+   131.8 ps at slow_cold (``even_capture`` with the strobe from the gate cell). Runs:
+   ``rx_slicer_resolve`` at slow_cold, extracted and schematic (``benches/crossed.toml``), and
+   copies of the schematic run's deck with probes and edited netlists.
+
+9.10 Flip-flop setup plus clock-to-q at slow and cold, third attempt
+   Symptom: as in 9.4. Cause: four stages from d to q. Attempt: a flop with three, the master's
+   pass gate, an inverter and a clocked inverter onto q with a clocked keeper. With reset only in
+   the keepers it gave 146.0 ps at slow_cold, but q followed d at every rising clock edge in
+   reset (0.28 V 400 ps after an edge with d high). A NAND in the master's forward path cured
+   that and gave 164.9 ps. The kept form holds the slave's clock phase high in reset with a NAND
+   of ck and rstb, gives the master its own inverted phase, and pulls m1 low in reset while the
+   master is opaque. It gives 149.65 ps at slow_cold (setup 80 ps, clock-to-q 69.6 ps), 285 ps
+   from reset to q with ck high, and no q movement in reset with ck running. At the locked
+   corners it gives 165.3 ps at slow (the falling q pushed out 11.4% at 80 ps setup), 111.8 ps
+   at typical and 83.3 ps at fast. Its clock pin takes 19.3 fF against 9.1 fF at typical. Fix:
+   not yet adopted, because ``ser8_pattern``, ``ser8_reset_phase``, ``ser_dqs_centre``,
+   ``gate_timing``, ``deser_burst`` and the lane were not run with it. Runs: ``dff_timing`` at
+   slow_cold (``benches/crossed.toml``) and at the locked corners (``benches/tx_logic.toml``) with
+   the candidate, copies of the ``dff_timing`` deck for the other forms, and a one-flop reset
+   deck at slow_cold.
+
+9.11 Preamp gain at 0.60 V and slow and cold with a low-overdrive tail
+   Symptom: with the tail mirrored from a local diode of low current density (16 bias currents,
+   160 um) and the 10.4 um input pair, the gain at a 0.60 V common mode at slow_cold rose only
+   from 1.65 to 1.79. Cause: at 0.60 V the pair's own gate-source voltage (0.56 V at slow_cold)
+   leaves the tail 34 mV, so the tail stays in triode whatever its overdrive. Fix: a wider pair,
+   14.4 um giving 2.17 and 16.8 um 2.27 to 2.38. Runs: a stand-alone operating point and DC deck
+   of the preamp at slow_cold (branch bias).
+
+9.12 Preamp gain at 1.08 V and fast and hot with the wider pair
+   Symptom: the 14.4 um pair with 16 bias currents in the tail gave a gain of 1.57 at a 1.08 V
+   common mode at fast_hot_low. Cause: the tail, now saturated, carries 528 uA there against 470
+   uA before, the load drop takes the outputs to 0.63 V and the pair into triode, as in 9.2. Fix:
+   the tail cut to 12.8 and then 12 bias currents. The 16.8 um pair (ng 8) with a 120/1.0 um tail
+   of 12 bias currents, mirrored from a 10/1.0 um local diode fed through a PMOS 1:1 mirror, gives
+   a least gain of 2.06 at slow_cold and 2.42 at fast_hot_low over 0.60 to 1.08 V, and 2.50 to
+   2.64 at the other corners (1.65 and 2.07 before). At a 0.84 V common mode the tail's drain-source
+   voltage exceeds its saturation voltage at every corner. At 0.60 V the tail stays in triode
+   (59 to 166 mV), which the pair's threshold leaves no room to avoid. Runs: ``preamp_cm``
+   (``benches/crossed.toml``, nine corners) on commit c693b61, and ``rx_preamp_ac``, which now
+   prints the tail's drain-source and saturation voltage.
+
+9.13 Vref ripple with the wider preamp pair
+   Symptom: ``vref_ripple`` gave 3.803 mV at fast against the 3.8 mV row (2.93 mV before), and
+   3.89 mV at fast_hot_low (2.89 mV before), with 8 fF of neutralisation and a 128 um tail. Cause:
+   the wider pair couples more charge into Vref as the pad switches. Fix: the neutralisation
+   capacitors swept at fast (5, 7.1, 7.2, 8, 8.6 and 10 fF; the best at codes 32 and 63 do not
+   coincide) and kept at 7.1 fF (2.18 um square), and the tail cut to 120 um, which lowers the
+   current at the high Vref codes. ``vref_ripple`` then gives 3.44 and 3.62 mV at codes 32 and 63
+   at fast (commit 3632081), 2.51 and 3.17 mV at typical and 1.98 and 2.87 mV at slow (commit
+   c693b61), and 3.34 and 3.71 mV at fast_hot_low, so the margin to the row is 0.2 mV at fast.
+   Runs: ``vref_ripple``, one corner a run, on trial trees and on branch bias.
+
+9.14 Converter duty error with mirrored tails
+   Symptom: with the converter's tails mirrored from ``nbias`` at four bias currents (10 um), the
+   duty error at the slicer clocks was -23.6 and -17.8 ps at typical and -23.5 and -54.7 ps at
+   slow (codes 0 and 63). Cause: the tails carried 61 uA at typical, 60% of the switched tails'
+   current, and the mirror's rising edge of ``oa`` and ``ob`` slowed. Fix: 8, 12 and 16 bias
+   currents tried, and 12 (30/1.0 um tails, ng 12) kept with the 0.5 um level restore: -0.4 and
+   5.4 ps at typical, -0.8 and -5.4 ps at slow, -10.8 and -8.6 ps at fast, 4.2 and 11.4 ps at
+   slow_cold and -13.7 and -13.4 ps at fast_hot_low. Runs: path runs of ``benches/strobe.py``
+   (codes 0 and 63) at five corners, 20 to 25 CPU seconds each.
+
+9.15 Converter duty error spread between slow and cold and fast and hot
+   Symptom: 16 bias currents in the converter's tails gave 22.6 ps at slow_cold against -11.7 ps
+   at fast_hot_low. Cause: the converter's current rises with temperature, because the bias is
+   constant-gm, and more current moves slow_cold far more than fast_hot_low. Fix: the
+   cross-coupled pair at twice its width (0.8/0.4 um), which narrowed the spread by 6 ps (0.2 and
+   5.6 ps at slow_cold, -13.3 ps at fast_hot_low with 12 bias currents). Three times the width
+   gave no further gain at fast_hot_low. Runs: path runs at slow_cold and fast_hot_low.
+
+9.16 Duty error moved by the new preamp
+   Symptom: the old converter behind the preamp of 9.12 gave -8.6 and -20.7 ps at slow and
+   -18.2 ps at fast_hot_low at the slicer clocks. Cause: the new preamp's lower tail current
+   raises its output common mode by about 50 mV at slow, where the converter is sensitive to it
+   (-7 ps). With a preamp tail of 16 bias currents the same converter gave -2.6 and -9.0 ps at
+   slow. Fix: the converter was sized behind the final preamp, which keeps 12 bias currents for
+   its gain and ripple. With the final cells the path runs give 5.6 and 12.8 ps at slow_cold, 2.6
+   and 1.2 ps at slow, 2.8 and 8.8 ps at typical, -7.0 and -5.3 ps at fast and -11.2 and
+   -11.0 ps at fast_hot_low. Runs: path runs at five corners.
+
+9.17 Converter duty error alone at slow
+   Symptom: the ``conv`` bench gives 17.5 ps at slow against the converter's 15 ps target (12.7 ps
+   before the headers of 3.5, 5.4 ps before the tails were mirrored). Cause: the headers and the
+   mirrored tails slow the mirror's rising edge under the bench's ideal drive at 0.80 V, while
+   the preamp now gives the converter 0.84 V at slow. A level restore of 0.55 um would cut it but
+   gives -13.3 ps at fast_hot_low at the slicer clocks. Fix: none, because the figure at the
+   slicer clocks, which the read timing uses, is 2.6 and 1.2 ps at slow. The target stays open in
+   ``signoff/pending`` (``dqs_conv_duty_slow``). Run: ``conv`` at slow (``benches/strobe.toml``) on
+   branch bias.
 
 10 Offset bench
 ---------------
@@ -1087,6 +1230,14 @@ The shortest design bench of each block was run once at the crossed corners of
        no antenna violation after routing, and every flow row met (setup +0.200 and hold
        +0.151 ns at slow, setup +2.094 and hold +0.027 ns at fast, 5% derate) in 2,048 CPU
        seconds and 1,002 s of wall time on 3 threads (load 3 to 5).
+   12. An antenna diode beside every output port as well as every input port (653 diodes in
+       place of 248, ``flow/route_setup.tcl``, 2 threads, load average 15 to 16): the global
+       route stage found the same 5 then 4 antenna violations and inserted the same 4 diodes,
+       detailed routing gave 3,888, 451, 356, 4 and 0 violations in iterations 0 to 4, the first
+       four at 408, 409, 287 and 275 CPU seconds (1,382 CPU seconds for the pass), and the
+       check after it still found 2 antenna violations, inserted 4 diodes and started the
+       second pass. The nets that break the rule after routing are therefore not port nets.
+       Stopped in the second pass.
 
    The detailed router's first three iterations rip up and re-route the whole block whatever
    the violation count, at 280 to 460 CPU seconds each depending on the logic and the load, and
@@ -1104,7 +1255,7 @@ The shortest design bench of each block was run once at the crossed corners of
    time. On the third cut with trials 7 and 11 it routes 13,898 cells, within the plan's 15,000,
    in one detailed-route pass and 2,048 CPU seconds, and it is back in ``signoff/dqbyte.toml``.
    That is still over the plan's 25 CPU minutes after three recorded attempts (pending
-   ``flow_cpu``). Runs: the stock flow to detailed routing in trials 1 to 3, 5, 8 and 9,
+   ``flow_cpu``). Runs: the stock flow to detailed routing in trials 1 to 3, 5, 8, 9 and 12,
    OpenROAD sessions on their databases for trials 2, 4 and 6, and ``signoff sim`` of the bench
    with ``FLOW_THREADS`` 3 or 4 for the rest.
 
@@ -1143,6 +1294,17 @@ The shortest design bench of each block was run once at the crossed corners of
    current, which still refuses a missing sense source, because every state carries milliamperes
    through each rail at one end of the sweep or the other. Run: ``signoff sim signoff/dqbyte.toml ibis
    --corner fast``, and the balance recomputed from the sweep files of all three corners.
+
+13.3 IBIS tables out of date once the pads carry their protection
+   Symptom: the ``ibis`` bench at typical missed ``ibis_table_error`` with 256.6% against 2%,
+   from the clamp tables (write ground clamp 233%, write power clamp 257%, read power clamp 84%),
+   while the pull-down and the four waveforms stayed within 0.15%. Cause: the committed
+   ``ibis/abbot_pod.ibs`` had been made without the ESD diodes, which carry 71 mA at -1.28 V in
+   the ground clamp and 54 mA at VDDQ + 1.28 V in the power clamp. Fix: the file is regenerated
+   by ``make ibis`` after ``make model-parameters``. C_comp at typical rose by the 5 fF of
+   ``rx_esd``, from 741 to 746 fF (write) and from 600 to 606 fF (read), in decks that still
+   held the channel's pad capacitor (failure 14.6 took it out later). Run: ``ibis`` at typical,
+   slow and fast (schematic), 27 CPU seconds each.
 
 14 AMI receiver model
 ---------------------
