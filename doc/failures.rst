@@ -1272,6 +1272,20 @@ The shortest design bench of each block was run once at the crossed corners of
    ``tests/rtl/read_path_tb.sv`` (``tests/test_read_path.py``), whose case of a read without a
    burst before a framed one fails the toggle version and passes the fix.
 
+12.10 Narrow pin centred on the second eye
+   Symptom: on the parameter files regenerated after the pad protection and the receiver bias
+   changes, the logic bench case ``gate_narrow_pin`` (typical, pin 5 narrowed by 0.3 UI) failed
+   its centre check: the logic trained strobe code 37, while the model's common window of PRBS
+   reads at the trained codes ran from code 1 to 15, centre 8. Every other check of the case
+   passed, the margin each side of every pin included. Cause: the logic finds the window in the
+   sweep at the held Vref, where the narrow pin fails the first eye, and centres the next whole
+   eye; the check scores the model with the trained Vref and trims, which open a first eye at
+   codes 1 to 15. Both eyes are whole and hold the margin. Not mended: the centre check of this
+   case is a listed miss of the logic bench (pending row ``logic_narrow_pin_centre``), and the
+   check's model window should be taken at the sweep's own Vref. Run: ``signoff sim
+   signoff/dqbyte.toml logic --corner typical`` on the tree of the crossed-corner merge with
+   the regenerated parameter files, RTL in Icarus.
+
 13 IBIS view
 ------------
 

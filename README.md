@@ -145,6 +145,7 @@ best figure and reason, and CI prints that list:
 - `dqs_gate_power_up`: the strobe gate's state at power-up (failure 4.10 in `doc/failures.rst`)
 - `crossed_dff`, `crossed_rx_slicer`: design targets that single blocks miss at the crossed corners (design description, section 8)
 - `dqs_conv_duty_slow`: the strobe converter's own duty error at slow (failure 9.17 in `doc/failures.rst`)
+- `logic_narrow_pin_centre`: the logic bench's centre check of a narrow pin, a listed miss (failure 12.10)
 
 The design review's findings 16 (pad stress and ESD) and 17 (the AMI receiver's two entry points)
 are answered (`doc/design_review.rst`). The slice has no VDDQ-to-VSS supply clamp, which belongs to
