@@ -209,7 +209,7 @@ fast      ff       1.26 V  -40 C        best case
 
 Every row of the specification and of the project's own configuration is given in Table 4.1
 with its value at each corner where it is judged. The figures come from one CI run of
-``.ci/run`` on a clean clone of commit 4ae81de (``signoff run signoff/dqbyte.toml``). A value is
+``.ci/run`` on a clean clone of commit df97385 (``signoff run signoff/dqbyte.toml``). A value is
 the worst over the run's figures of that row and corner, and a row with samples gives the worst of its mismatch
 samples. The source names the bench, what it simulates and whether the cells were schematic or
 extracted. The transistor lane simulates every block of the data path, with the drawn slicer
@@ -218,7 +218,7 @@ burst is 144 bits of PRBS7, so each corner compared 144 write bits and 144 read 
 no error rate. Rows of the model are estimates with the preamp's ``.noise`` output noise and an
 assumed 5 ps rms of random jitter.
 
-Table 4.1. Figures at the three corners (CI run of ``.ci/run`` on a clean clone of commit 4ae81de)
+Table 4.1. Figures at the three corners (CI run of ``.ci/run`` on a clean clone of commit df97385)
 
 .. include:: datasheet_figures.rst
 
@@ -229,8 +229,10 @@ section 9 of the design description (``doc/design.rst``).
 
 Four rows of the write burst hold the pad devices to the kit's ratings over the burst and the
 3 ns of idle line after it, when the pad rises above VDDQ as the pull-down releases the line.
-They were added after the CI run of Table 4.1, so Table 4.2 gives them from lane runs of their
-own, made before the pads carried their protection. The gate figure is the largest voltage from
+Table 4.1 gives them from its CI run, with the protection in: the largest gate voltage of the
+pull-down legs was 1,323, 1,393 and 1,463 mV at slow, typical and fast, and the DQ pad peaked at
+1,323, 1,393 and 1,463 mV. Table 4.2 gives the same figures from lane runs of their own, made
+before the pads carried their protection. The gate figure is the largest voltage from
 a device's gate to its source, drain or bulk, because an off leg with its gate at 0 V carries the
 pad's overshoot on its drain. The kit states no operating limit for drain-source voltage, so its
 breakdown voltage BVDSS (at VGS = VBS = 0 and 10 nA/um) is the limit, with no margin. The pads
@@ -254,7 +256,7 @@ With the protection in, the DQ pad peaked at 1,317, 1,385 and 1,457 mV at slow, 
 5 Unmet rows
 ------------
 
-Table 5.1 lists what is not met, as ``signoff/pending`` holds it after the last CI run, with the
+Table 5.1 lists what is not met, as ``signoff/pending`` holds it after the CI run on df97385, with the
 best figure and the reason. The crossed corners are design targets of single blocks at supply
 and temperature pairs that the three locked corners do not reach, run outside CI.
 
@@ -267,25 +269,25 @@ Table 5.1. Unmet rows and targets
    * - Item
      - Best figure and reason
    * - ``flow_cpu``
-     - The flow and its timing took 2,523 CPU seconds and 1,051 s of wall time on 4 threads in the CI run on 500101a (2,909 and 1,010 s on 6 threads on 4ae81de, 2,048 and 1,002 s on 3 threads run alone), 13,781 cells besides fill, 2,284 registers, every flow row met, one detailed-route pass, against the plan's 25 CPU minutes; three attempts recorded (failure 12.8: one access point a pin, antenna diodes at the input ports, the third cut of the logic with ABC's delay script); the detailed router's first three iterations re-route the whole block at 280 to 460 CPU seconds each, so a smaller die or a hierarchical flow of the eight pin paths is the next step.
+     - The flow and its timing took 3,191 CPU seconds and 1,313 s of wall time on 4 threads in the CI run on df97385 (3,078 and 1,231 s on 83cfe3a, 2,523 and 1,051 s on 500101a, 2,048 and 1,002 s on 3 threads run alone), 13,781 cells besides fill, 2,284 registers, every flow row met, against the plan's 25 CPU minutes; detailed routing took a pass of iterations 0 to 3 (3,820, 505, 328, 12 and then 0 violations) and, after 2 antenna violations and 4 diodes, a second pass of 2 iterations; four attempts recorded (failure 12.8, trials 6 to 12: one access point a pin, antenna diodes at the input ports, the third cut of the logic with ABC's delay script, diodes at the output ports too, which left the second pass in place); the first three iterations re-route the whole block at 280 to 460 CPU seconds each, so a smaller die or a hierarchical flow of the eight pin paths is the next step.
    * - ``dqs_gate_power_up``
      - The enable latch of dqs_gate has no reset, so after power-up it may stand open and pass one stray strobe edge to the deserialiser before the first read (failure 4.10); no word is lost because the count restarts at every gate opening, and the lane's read deck starts the latch closed as a previous read leaves it.
    * - ``ci_wall``
-     - The whole of CI took 33 min 51 s on 8 cores on a clean clone of 4ae81de with no other work on the machine (36 min 56 s on 500101a), against 30: the dqbyte rows took 29 min 5 s, because signoff starts the flow bench only after the lanes, the 20 offset samples, the strobe, model and logic benches, about 12 minutes into the run, and its routing then takes 16 to 18 minutes; the faults took 4 min 35 s after them (7 min 48 s on 500101a, where the logic fault reran the whole logic bench).
+     - The whole of CI took 38 min 1 s on 8 cores on a clean clone of df97385 with no other work on the machine (35 min 49 s on 83cfe3a), against 30: the dqbyte rows took 35 min 33 s, because signoff starts the flow bench only after the lanes, the 20 offset samples, the strobe, model and logic benches, 13 min 40 s into the run, and its routing then takes 22 minutes; the lanes end at 22 min 35 s, the faults took 2 min 11 s after the rows, and pytest (884 tests) took 5 min 14 s beside them.
    * - ``ci_cpu``
-     - The same run took 210 min 21 s of CPU against 150 (190 min 2 s on 500101a): the flow 2,909 CPU seconds on 6 threads (2,523 on 4 threads on 500101a, so it is back on 4), the three lanes 3,646 (1,170 to 1,258 each), the offset bench 1,651 for 20 samples on the transistor termination and ladder, the model bench 677 at three corners, the strobe bench 502, the logic bench 453, zq_offset 337, the short logic bench 306 at three corners (typical only since, as its rows ask); CPU seconds in CI are 1.3 to 2 times those of the same benches run with fewer jobs beside them.
+     - The same run took 212 min 54 s of CPU against 150 (212 min 6 s on 83cfe3a): the flow 3,191 CPU seconds on 4 threads, the three lanes 4,180 (1,330 to 1,444 each), the offset bench 1,762 for 20 samples (63 to 147 each; 1,307 when run with fewer jobs beside it, against the plan's 20 CPU minutes), the model bench 823 at three corners, the strobe bench 680, the logic bench 309 (504 before the shared lane store), zq 178, the short logic bench 103, zq_offset 96, ibis 91; CPU seconds in CI are 1.3 to 2 times those of the same benches run with fewer jobs beside them.
    * - ``lane_cpu``
-     - The lane cost 1,170 to 1,258 CPU seconds a corner in that CI run (1,129 to 1,166 on 500101a), its bursts 2.9 to 3.2 CPU seconds a simulated bit, against the plan's 900 a corner and 2 a bit; third attempt recorded (failures 4.9, 4.12 and 4.13: units with m and the serialisers out of the read deck, behavioural clock phases and DRAM controls without breakpoints, the extracted slicer's fingers as one instance each, read deck 2,870 to 1,882 devices and 9,405 to 5,778 time points); every remaining device carries signal or load, and the deserialiser (502 devices) is the largest block.
-   * - ``crossed_rx_preamp``
-     - Gain 1.65 at a 0.60 V input common mode at slow_cold (preamp_cm), where the minimum-length input pair leaves the tail in triode; 2.07 at 1.08 V at fast_hot_low.
-   * - ``crossed_rx_deser``
-     - Mended (the word counter is clocked by ckbd and its own inverse, 19 words and no error in deser_burst at fast_hot_low, typical, slow and fast) but not yet kept as a row, because the deser_burst bench's in-deck measurements have no known-answer tests.
+     - The lane cost 1,330 to 1,444 CPU seconds a corner in that CI run (1,235 to 1,312 on 83cfe3a), its bursts 3.4 to 3.8 CPU seconds a simulated bit, against the plan's 900 a corner and 2 a bit; the read deck holds 1,935 devices with the pad protection (1,882 before) and takes 5,747 to 5,824 time points; third attempt recorded (failures 4.9, 4.12 and 4.13: units with m and the serialisers out of the read deck, behavioural clock phases and DRAM controls without breakpoints, the extracted slicer's fingers as one instance each); every remaining device carries signal or load, and the deserialiser (502 devices) is the largest block.
    * - ``crossed_dff``
-     - Setup plus clock-to-q 225 ps at slow_cold (dff_timing), against 150 ps, after four sizing attempts; the best gave 184 ps (setup 80 ps, clock-to-q 104 ps), so a flop with fewer stages from d to q is needed, as at slow.
+     - Setup plus clock-to-q 225 ps at slow_cold (dff_timing), against 150 ps, after three recorded attempts (two sizing attempts in section 9 of doc/failures.rst; third, a three-stage flop, master pass gate, inverter and clocked inverter onto q with reset holding the slave's clock phase, gives 149.65 ps there and 165.3 ps at slow, where the present flop gives 206, but doubles the clock pin load from 9.1 to 19.3 fF and is not adopted until ser8_reset_phase, ser_dqs_centre, gate_timing, deser_burst and the lane are run with it; ser8_pattern passes with it at fast and slow).
    * - ``crossed_rx_slicer``
-     - 5 mV resolves in 394 ps at slow_cold and 325 ps at slow on the extracted slicer with its resized output path (rx_slicer_resolve in benches/crossed.toml, the worse input sign), against the 300 ps design target, after the sizing attempts of failures 9.5 and 11.4 to 11.8; the even capture keeps 125 ps at slow_cold (even_capture), above the project's 100 ps.
+     - 5 mV resolves in 338 and 394 ps at slow_cold (the two input signs) and 325 ps at slow on the extracted slicer (rx_slicer_resolve in benches/crossed.toml), against the 300 ps design target, after three recorded attempts (failures 9.5, 11.4 to 11.8 and the third in section 9); the outputs start 82 ps after the clock and the rest is regeneration, which sizing shortens by about 10 of the 94 ps needed, so a latch with a separate regeneration stage and a new layout are needed; the even capture keeps 132 ps at slow_cold (even_capture), above the project's 100 ps.
+   * - ``dqs_conv_duty_slow``
+     - The strobe converter alone gives a 17.5 ps duty error at slow (conv bench of benches/strobe.toml, ideal drive at 0.80 V common mode) against its 15 ps design target, after the tails were mirrored from nbias; a resize that meets it there moves the duty error at the slicer clocks at fast_hot_low to -13.3 ps, so it was not taken; at the slicer clocks the strobe bench gives 2.85 and 8.75 ps at typical (codes 0 and 63) and the crossed strobe bench 12.3 ps at slow_cold, within 15.
+   * - ``logic_narrow_pin_centre``
+     - The logic bench's case gate_narrow_pin trains strobe code 37 on the committed parameter files, while the model's window of PRBS reads at the trained codes is 1 to 15 (centre 8), because the sweep at the held Vref sees the narrow pin fail the first eye; the margin each side of every pin holds, and the centre check is a listed miss (failure 12.10) until the check takes the model's window at the sweep's Vref.
    * - ``dqbyte:spec:zq_nearer_codes``
-     - The ZQ loop ends one code from the nearer code at its crossing at every corner on the model's units (typical pull-down 15 against 14, slow ODT 24 against 25, fast ODT 6 against 7), because zq_comp gives only the sign of the node, so no rule on the decisions alone can pick the nearer of the two codes; the four fixed rules of ending each search on one side were tried on the three parameter sets and each misses at some corner (three or more recorded attempts); the fix needs a half-step from the analog side (a replica leg of half the least weight, or a comparator reference that moves by half a step), and the logic bench holds the nearer-code checks as listed misses.
+     - The ZQ loop ends one code from the nearer code at its crossing at typical and fast in the CI run on df97385 (typical ODT 14 against 15, fast ODT 6 against 7; the typical pull-down miss went with the pad protection, whose input resistor moved the comparator's offset by one step), because zq_comp gives only the sign of the node, so no rule on the decisions alone can pick the nearer of the two codes; the four fixed rules of ending each search on one side were tried on the three parameter sets and each misses at some corner (three or more recorded attempts); the fix needs a half-step from the analog side (a replica leg of half the least weight, or a comparator reference that moves by half a step), and the logic bench holds the nearer-code checks as listed misses.
 
 6 Read energy
 -------------

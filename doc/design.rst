@@ -3039,18 +3039,58 @@ simulator has been run with it.
 14 CI run and its cost
 ----------------------
 
-The CI run of ``.ci/run`` on a clean clone of commit 4ae81de, with no other work on the machine,
-ended ``SIGNOFF OPEN`` for ``dqbyte`` (48 of 49 rows met, the open one ``zq_nearer_codes``, faults 3
-of 3) and ``SIGNOFF PASS`` for the slicer, with exit 0 and every test passed. It took 33 min 51 s
-on 8 cores and 210 min 21 s of CPU, against 30 minutes and 150 CPU minutes (pending ``ci_wall``
-and ``ci_cpu``). The run before it, on commit 500101a with the flow on 4 threads and the logic's
-fault rerunning the whole logic bench, took 36 min 56 s and 190 min 2 s. The dqbyte rows took
-29 min 5 s: signoff starts the flow bench about 12 minutes into the run, after the lanes, the
-offset samples and the strobe, model and logic benches, and its routing takes 16 to 18 minutes.
-The three lanes cost 1,170 to 1,258 CPU seconds each (read burst 651 to 733, write burst 182 to
-193, block runs 189 to 200), with the bursts at 2.9 to 3.2 CPU seconds a simulated bit, the flow
-2,909 on 6 threads, the offset bench 1,651 for its 20 samples and the model bench 217 to 232 a
-corner (pending ``lane_cpu`` and ``flow_cpu``). Every row of the specification from that run is in the
+The CI run of ``.ci/run`` on a clean clone of commit df97385, with no other work on the machine,
+ended ``SIGNOFF OPEN`` for ``dqbyte`` (54 of 55 rows met, the open one ``zq_nearer_codes``, faults 3
+of 3) and ``SIGNOFF PASS`` for the slicer, with exit 0 and all 884 tests passed. It took 38 min 1 s
+on 8 cores and 212 min 54 s of CPU, against 30 minutes and 150 CPU minutes (pending ``ci_wall``
+and ``ci_cpu``). The run before it, on commit 83cfe3a without the pad protection, the receiver bias
+changes and the faster short benches, took 35 min 49 s and 212 min 6 s. The dqbyte rows took
+35 min 33 s: signoff starts the flow bench 13 min 40 s into the run, after the lanes, the offset
+samples and the strobe, model and logic benches, and its routing takes 22 minutes. The lanes end
+22 min 35 s into the run.
+
+Table 14.1 gives the CPU seconds of each bench in that run, summed over its corners or samples.
+
+.. list-table:: Table 14.1. CPU seconds by bench, CI run on df97385
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s
+   * - ``lane``
+     - 3 corners
+     - 4,180 (1,330 to 1,444 a corner, bursts 3.4 to 3.8 a simulated bit)
+   * - ``flow``
+     - 1, on 4 threads
+     - 3,191 (1,313 s of wall time)
+   * - ``offset``
+     - 20 samples
+     - 1,762 (63 to 147 a sample)
+   * - ``model``
+     - 3 corners
+     - 823
+   * - ``strobe``
+     - 3 corners
+     - 680
+   * - ``logic``
+     - 1
+     - 309
+   * - ``zq``
+     - 3 corners
+     - 178
+   * - ``logic_train``
+     - 1
+     - 103
+   * - ``zq_offset``
+     - 20 samples
+     - 96
+   * - ``ibis``
+     - 3 corners
+     - 91
+
+The lane's read deck holds 1,935 devices with the pad protection and takes 5,747 to 5,824 time
+points (pending ``lane_cpu``), and the flow's detailed routing takes a second pass after the
+antenna repair (pending ``flow_cpu``). Every row of the specification from that run is in the
 datasheet's figures table (``doc/datasheet_figures.rst``, generated from it).
 
 15 Procedures

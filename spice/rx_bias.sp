@@ -13,7 +13,7 @@ xmni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * gm times an rppd load, holds across corners.
 xmp1 nbias pbias vdd vdd sg13_lv_pmos w=4.0u l=0.5u ng=2
 xmp2 pbias pbias vdd vdd sg13_lv_pmos w=4.0u l=0.5u ng=2
-xmn1 nbias nbias vss vss sg13_lv_nmos w=2.5u l=1.0u ng=1   $ one sixteenth of the preamp tail
+xmn1 nbias nbias vss vss sg13_lv_nmos w=2.5u l=1.0u ng=1   $ reference of the receivers, each preamp tail 12 times its current
 xmn2 pbias nbias src vss sg13_lv_nmos w=10u l=1.0u ng=4    $ K = 4
 xrs  src vss vss rppd w=1.0u l=24u                          $ about 6.3 kohm sets 20 uA
 
