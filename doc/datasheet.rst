@@ -224,8 +224,9 @@ Table 4.1. Figures at the three corners (CI run of ``.ci/run`` on a clean clone 
 
 The eye rows, which the specification states at slow on extracted slicers, are the transistor eye
 at the slicer input over the read burst. The residual offset rows come from 20 mismatch samples at
-typical (bench ``offset``). The same bench run by ``make offset-200`` on 200 samples, on schematic slicers, is recorded in
-section 9 of the design description (``doc/design.rst``).
+typical (bench ``offset``). On 200 samples (the command of ``make offset-200`` on commit 08b77a4, extracted slicers) the
+largest residuals were 4.90 mV (even) and 5.46 mV (odd), with no sample failing, as section 9 of
+the design description (``doc/design.rst``) records.
 
 Four rows of the write burst hold the pad devices to the kit's ratings over the burst and the
 3 ns of idle line after it, when the pad rises above VDDQ as the pull-down releases the line.

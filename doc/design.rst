@@ -2025,10 +2025,13 @@ with the extraction), and with the fault applied it gives -4.27 mV at typical, s
 (bench ``slicer_trim``, ``signoff sim``, extracted slicer, no mismatch). Each threshold is resolved
 to 4 mV by the triangle's 8 mV steps, so the step to 0.27 mV a code.
 
-``make offset-200`` ran 200 samples (seeds 1 to 200, so the CI's 20 among them) two at a time on
-commit 43985cb, beside other simulations on the machine. Table 9.2 gives its figures.
+The bench's 200-sample run (``signoff sim signoff/dqbyte.toml offset --corner typical --samples
+200``, the command of ``make offset-200``, here with eight samples at a time in place of two) ran
+on commit 08b77a4, the design of the CI run on df97385 with the pad protection and the receiver
+bias of sections 1.3 and 3, with no other work on the machine. Seeds 1 to 200 hold the CI's 20.
+Table 9.2 gives its figures.
 
-Table 9.2. Residual offset, 200 samples (bench ``offset``, typical, schematic, commit 43985cb)
+Table 9.2. Residual offset, 200 samples (bench ``offset``, typical, rx_slicer extracted, other cells schematic, commit 08b77a4)
 
 .. list-table::
    :header-rows: 1
@@ -2038,35 +2041,33 @@ Table 9.2. Residual offset, 200 samples (bench ``offset``, typical, schematic, c
      - Odd slicer
      - Limit
    * - Largest residual magnitude (mV)
-     - 5.73 (sample 183)
-     - 4.76 (sample 12)
+     - 4.90 (sample 126)
+     - 5.46 (sample 139)
      - 15
    * - Samples over 15 mV, over 5 mV
-     - 0, 4
      - 0, 0
+     - 0, 1
      -
    * - Signed residual, mean and sigma (mV)
-     - -0.23, 2.09
-     - -0.05, 2.04
+     - -0.49, 1.82
+     - -0.21, 1.89
      -
    * - Trims set
-     - -2 to +2
-     - -2 to +2
+     - -2 to +3
+     - -3 to +4
      -
    * - Slicers limited
      - 0
      - 0
      -
 
-
-Every sample gave its figures. Vref was set to codes 29 to 33, between first failing codes of 9
-to 13 and 50 to 53, and every sample read the two-level input without error at its trained
-codes. The even residuals over 5 mV are samples 40, 46, 92 and 183 (5.03 to 5.73 mV). One read
-of the 3,828 was run again at the tighter tolerance (sample 43). A sample took 13 to 27 reads
-and 8.5 to 31.0 CPU seconds (median 16.1), 3,233 for the 200. Samples 35 and 98 (26 reads each)
-took 31.0 and 28.7 seconds while other simulations held the machine's load average at 7 to 9.
-The earlier 200-sample run, on the slicer and preamp before their changes of sections 1.1 and
-4.1, gave at most 5.27 mV (even) and 5.14 mV (odd).
+Every sample gave its figures and no sample failed. Vref was set to codes 30 to 33, between first
+failing codes of 10 to 13 and 50 to 53, and every sample read the two-level input without error at
+its trained codes, with no read run again. A sample took 12 to 28 reads (median 18) and 45.5 to
+144.3 CPU seconds (median 75.6), 16,071 for the 200, in 37.6 minutes of wall time with eight
+samples at once. The earlier 200-sample run on commit 43985cb, with stand-ins for the termination
+units and the ladder and before the changes of sections 1.1, 1.3, 3 and 4.1, gave at most 5.73 mV
+(even) and 4.76 mV (odd), and the run before it 5.27 and 5.14 mV.
 
 10 Drawn slicer
 ---------------
