@@ -2857,16 +2857,17 @@ Table 13.1. Files of the AMI receiver model
 
 ``AMI_GetWave`` takes the pad voltage (V), as an IBIS simulation hands it over, subtracts the
 reference ``Vref`` plus ``Vref_Offset``, and returns the slicer input (V) through the whole DC
-transfer and the two poles, which start settled at the first sample. The transfer limits at
--534 and +615 mV at typical. ``AMI_Init`` must give a statistical simulation the same eye, so it
+transfer and the two poles, which start settled at the first sample. The transfer limits at the
+output limits of Table 13.3. ``AMI_Init`` must give a statistical simulation the same eye, so it
 linearises the transfer at the signal level that the channel delivers. It forms the pad eye of a
 PRBS7 stimulus of one unit peak to peak through the impulse matrix (the aggressors carry the same
 sequence 42 and 84 bits later), and applies the secant gain of f between that eye's inner levels,
 either side of the reference, then the two poles, to every column, the channel and up to two
 aggressors. On a channel without ISI the pad eye is the whole swing, so the gain is the
-large-signal gain at the trained swing (1.567 at typical for plus and minus 0.36 V). On the
-project's channel the inner levels sit near plus and minus 0.14 V, where the gain is 2.47 at
-typical, against 2.685 at the threshold (failure 14.3). The message of ``AMI_Init`` gives the pad
+large-signal gain at the trained swing (1.323 for plus and minus 0.36 V on the typical transfer
+of the header). On the project's channel the inner levels sit near plus and minus 0.14 V, where
+the secant gain of that transfer is 2.418, against its slope of 2.664 at zero input (failure
+14.3). The message of ``AMI_Init`` gives the pad
 eye and the gain. The impulse matrix is the pad's response to a stimulus step of one unit (one
 bit value to the other). ``AMI_GetWave`` returns no clock times (the first is -1), because the
 slicer is clocked by the strobe. A parameter string without a known corner or without ``Vref``
@@ -2917,13 +2918,12 @@ Table 13.2. Parameters of ``ibis/abbot_pod_rx.ami``
      - 0, from -0.2 to 0.2 V, for margining
 
 
-The preamp values of the library at each corner are given in Table 13.3. They come from the
-committed parameter files ``model/parameters/{typical,slow,fast}.json`` (section 6) of an earlier
-run. The parameter files that the bench ``model`` wrote with the pad protection in (branch esd,
-schematic) give a bandwidth from pad to slicer input of 1.935, 2.081 and 2.253 GHz at slow,
-typical and fast, and the library's header is generated from the files in the tree.
+The preamp values of the library at each corner are given in Table 13.3. The gain, the poles
+and the output limits are those of ``ibis/abbot_pod_rx_corners.h``, which ``ibis.ami_generate``
+writes from the parameter files in the tree, ``model/parameters/{typical,slow,fast}.json``
+(section 6). The bandwidths are those of the same parameter files.
 
-Table 13.3. Preamp of the AMI library (from the bench ``model`` parameter files, schematic)
+Table 13.3. Preamp of the AMI library (``ibis/abbot_pod_rx_corners.h`` and ``model/parameters/*.json``, bench ``model``, schematic)
 
 .. list-table::
    :header-rows: 1
@@ -2932,22 +2932,22 @@ Table 13.3. Preamp of the AMI library (from the bench ``model`` parameter files,
      - slow
      - typical
      - fast
-   * - Small-signal gain at the threshold (V/V)
-     - 2.737
-     - 2.685
-     - 2.652
+   * - Slope of the DC transfer at zero input (V/V)
+     - 2.726
+     - 2.664
+     - 2.734
    * - Measured -3 dB bandwidth (GHz)
-     - 2.09
-     - 2.22
-     - 2.40
+     - 1.726
+     - 1.855
+     - 2.029
    * - Each of the two poles (GHz)
-     - 3.244
-     - 3.454
-     - 3.724
+     - 2.681
+     - 2.882
+     - 3.152
    * - Output limits of the DC transfer (mV)
-     - -570, +696
-     - -534, +615
-     - -488, +564
+     - -528, +610
+     - -440, +534
+     - -427, +523
 
 
 13.2 Generation and build
