@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from spicebench import measure, ngspice, waves
-from model.decks import BenchError, bits_of, code_sources, plain_deck, pwl, slicer_code_nodes
+from model.decks import BenchError, bits_of, code_sources, pin_nodes, plain_deck, pwl, slicer_pins
 
 UI = 625e-12
 DRAM_OHM = 40.0
@@ -508,32 +508,50 @@ def loop_reach_mv():
     return LOOP_FIRST_MV / math.log(1 / LOOP_RATIO)
 
 
-def loop_threshold(values, index, code, guess_mv):
-    """Threshold of one search loop from its level over the last clock (mV)."""
+def loop_level(values, index, code):
+    """Level of one search loop over its last clock, from its start guess (mV).
+
+    The loop must have settled. code names the loop in the error.
+    """
     level = value(values, f"level_mv_{index}", -500, 500)
     movement = value(values, f"movement_mv_{index}", 0, 1000)
     if movement > LOOP_SETTLED_MV:
         raise BenchError(f"slicer code {code}: the search did not settle "
                          f"(it moved {movement:.2f} mV over its last clock)")
-    if abs(level) > 0.9 * loop_reach_mv():
+    return level
+
+
+def at_reach_edge(level_mv):
+    """True for a loop level so far from its guess that the threshold may lie beyond it."""
+    return abs(level_mv) > 0.9 * loop_reach_mv()
+
+
+def loop_threshold(values, index, code, guess_mv):
+    """Threshold of one search loop from its level over the last clock (mV)."""
+    level = loop_level(values, index, code)
+    if at_reach_edge(level):
         raise BenchError(f"slicer code {code}: the threshold is {level:+.1f} mV from the "
                          f"start guess, at the edge of the search's reach")
     return level + guess_mv
 
 
-def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE_CODES):
-    """Input threshold of the slicer at each code, one search loop each (mV).
+def slicer_loops(corner, output_cm_v, pins, guesses_mv, name="slicer_trim.sp",
+                 title="slicer threshold per trim code"):
+    """One search loop for each slicer instance, at its trim pins t4..t0 and start guess (mV).
 
     Each slicer's differential input is integrated down while it decides 1 and
     up while it decides 0, through the preamp's 2.2 kohm output resistance. The
     step shrinks by LOOP_RATIO each clock, so the loop is a binary search with
     some overlap between steps, which lets a later step undo a wrong decision.
-    The input starts at a guess from the design's trim step, and its mean over
-    the last clock is the threshold.
+    The input starts at the guess, and its mean over the last clock, less the
+    guess, is printed as level_mv_N with its movement over that clock.
 
     A ratio of 0.6 over 9 clocks ended up to 1 mV away from a 24-clock search at
     slow, and 0.7 over 12 clocks stays within 0.4 mV of it.
     """
+    pins, guesses_mv = list(pins), list(guesses_mv)
+    if not pins or len(pins) != len(guesses_mv):
+        raise BenchError(f"{len(pins)} pin settings against {len(guesses_mv)} guesses")
     vdd = corner.vdd
     gain = LOOP_FIRST_MV * 1e-3 * 1e-12 / ((vdd / 2) * SLICER_CLOCK)      # A/V into 1 pF
     start = 0.5e-9
@@ -541,13 +559,12 @@ def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE
     average_from = tstop - SLICER_CLOCK
     decay = SLICER_CLOCK / math.log(1 / LOOP_RATIO)
     shrink = f"exp(-(time - {start:g}) / {decay:g})"
-    guesses = {code: slicer_guess_mv(code, guess_mv_per_code) for code in codes}
     lines = [f"vvdd vdd 0 {vdd:g}",
              f"vclk clks 0 pulse(0 {vdd:g} {start * 1e9:g}n 40p 40p 585p {SLICER_CLOCK * 1e9:g}n)",
              "rclk clks clk 100", "cclk clk 0 20f",
              f"vcm cm 0 {output_cm_v:g}"]
-    for index, code in enumerate(codes):
-        guess = guesses[code] * 1e-3
+    for index, (setting, guess_mv) in enumerate(zip(pins, guesses_mv)):
+        guess = guess_mv * 1e-3
         lines += [f"cint{index} lvl{index} 0 1p", f"rint{index} lvl{index} 0 1g",
                   f"bint{index} lvl{index} 0 i = (time > {start:g} ? 1 : 0) * {gain:g} * "
                   f"{shrink} * (v(q{index}) - {vdd / 2:g})",
@@ -556,12 +573,12 @@ def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE
                   f"rp{index} sp{index} inp{index} 2.2k", f"rn{index} sn{index} inn{index} 2.2k",
                   f"cp{index} inp{index} 0 10f", f"cn{index} inn{index} 0 10f",
                   f"x{index} inp{index} inn{index} clk q{index} qb{index} "
-                  f"{slicer_code_nodes(code)} vdd 0 rx_slicer",
+                  f"{pin_nodes(setting)} vdd 0 rx_slicer",
                   f"cq{index} q{index} 0 5f", f"cqb{index} qb{index} 0 5f"]
 
     # The 20 ps step limit holds each threshold within 0.3 mV; at 50 ps it moved by 0.8 mV.
     control = [f"tran 20p {tstop * 1e9:g}n"]
-    for index in range(len(codes)):
+    for index in range(len(pins)):
         window = f"from = {average_from:g} to = {tstop:g}"
         control += [f"meas tran mean{index} avg v(lvl{index}) {window}",
                     f"meas tran low{index} min v(lvl{index}) {window}",
@@ -569,9 +586,18 @@ def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE
                     f"let level_mv_{index} = 1e3 * mean{index}",
                     f"let movement_mv_{index} = 1e3 * (high{index} - low{index})",
                     f"print level_mv_{index} movement_mv_{index}"]
-    deck = plain_deck(corner, "slicer_trim.sp", "slicer threshold per trim code",
-                      "\n".join(lines), "\n".join(control))
-    values = run(corner, deck)
+    deck = plain_deck(corner, name, title, "\n".join(lines), "\n".join(control))
+    return run(corner, deck)
+
+
+def slicer_thresholds(corner, output_cm_v, guess_mv_per_code, codes=SLICER_PROBE_CODES):
+    """Input threshold of the slicer at each signed code, one search loop each (mV).
+
+    Each search starts at a guess from the design's trim step.
+    """
+    guesses = {code: slicer_guess_mv(code, guess_mv_per_code) for code in codes}
+    values = slicer_loops(corner, output_cm_v, [slicer_pins(code) for code in codes],
+                          [guesses[code] for code in codes])
     return {code: loop_threshold(values, index, code, guesses[code])
             for index, code in enumerate(codes)}
 

@@ -80,14 +80,29 @@ def code_sources(prefix, code, width, high):
             for index, bit in enumerate(bits_of(code, width))]
 
 
-def slicer_code_nodes(signed, high_node="vdd"):
-    """t4..t0 nodes of a signed slicer trim code: t4 is the side, t3..t0 the size."""
-    if not -15 <= signed <= 15:
-        raise ValueError(f"slicer code {signed} is outside -15..15")
-    side = 1 if signed >= 0 else 0
-    magnitude = abs(signed)
-    bits = [side] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
-    return " ".join(high_node if bit else "0" for bit in bits)
+def slicer_pins(signed):
+    """t4..t0 of a signed code as rx_slicer decodes its pins: t4 is the side, t3..t0 the size.
+
+    t4 high puts the selected capacitors on the inp side's integrating node,
+    which raises the threshold.
+    """
+    if isinstance(signed, bool) or not isinstance(signed, int) or not -15 <= signed <= 15:
+        raise ValueError(f"slicer code {signed!r} is outside -15..15")
+    return [1 if signed >= 0 else 0] + [(abs(signed) >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def slicer_code(pins):
+    """Signed code that rx_slicer makes of its pins t4..t0; a size of 0 is code 0 on either side."""
+    pins = list(pins)
+    if len(pins) != 5 or any(isinstance(bit, bool) or bit not in (0, 1) for bit in pins):
+        raise ValueError(f"slicer pins {pins!r} are not five bits t4..t0")
+    magnitude = 8 * pins[1] + 4 * pins[2] + 2 * pins[3] + pins[4]
+    return magnitude if pins[0] else -magnitude
+
+
+def pin_nodes(pins, high_node="vdd"):
+    """Deck nodes of t4..t0: the high node for a 1, ground for a 0."""
+    return " ".join(high_node if bit else "0" for bit in pins)
 
 
 def pwl(points):

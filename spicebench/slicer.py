@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from spicebench import measure, trim
+from spicebench import measure
 
 # Smallest input at a clock edge that counts as a decision to make.
 LEAST_INPUT_V = 1e-4
@@ -78,57 +78,18 @@ def clock_to_output(time, clk, vin, q, vdd, skip=1):
 
 
 # ============================================================================
-# Threshold from a slow triangle
+# Threshold against trim code
 # ============================================================================
 
-@dataclass(frozen=True)
-class Threshold:
-    threshold_mv:  float
-    hysteresis_mv: float
-    up_mv:         float
-    down_mv:       float
-
-
-def _leg_flip(levels, decisions, want):
-    """Input midway between the last decision before the flip to want and the first after it."""
-    changes = np.nonzero(decisions[1:] != decisions[:-1])[0]
-    if decisions[0] == want or changes.size == 0:
-        raise ValueError(f"q never flipped to {int(want)} on this leg, so the threshold is outside the triangle")
-    if changes.size > 1:
-        raise ValueError(f"q flipped {changes.size} times on one leg of the triangle")
-    index = int(changes[0])
-    return (levels[index] + levels[index + 1]) / 2
-
-
-def triangle_threshold(time, clk, vin, q, vdd):
-    """Slicer threshold and hysteresis from a triangle input, one decision per rising clock edge.
-
-    Each rising edge's decision is q just before the next rising edge, and its
-    input is vin at the edge itself, so the clock-to-q delay does not bias
-    the figure. The flip on each leg lies midway between the inputs of the
-    last and first edges on either side of it. The threshold is the mean of
-    the rising and falling flips, the hysteresis their difference. q must
-    flip exactly once on each leg.
-    """
-    time, clk, vin, q, vdd = _slicer_waves(time, clk, vin, q, vdd)
-
-    half = vdd / 2
-    edges = measure.crossings(time, clk, half, "rise")
-    if edges.size < 5:
-        raise ValueError(f"need at least 5 rising clock edges, got {edges.size}")
-    period = float(np.median(np.diff(edges)))
-    looks = edges[:-1] + 0.95 * period
-    levels = np.interp(edges[:-1], time, vin)
-    decisions = np.interp(looks, time, q) > half
-
-    peak = int(np.argmax(levels))
-    if peak < 2 or peak > levels.size - 3:
-        raise ValueError("the input's peak must leave clock edges on both legs of the triangle")
-    up = _leg_flip(levels[:peak + 1], decisions[:peak + 1], True)
-    down = _leg_flip(levels[peak:], decisions[peak:], False)
-    up_mv, down_mv = 1e3 * up, 1e3 * down
-    return Threshold(threshold_mv=(up_mv + down_mv) / 2, hysteresis_mv=up_mv - down_mv,
-                     up_mv=up_mv, down_mv=down_mv)
+def _thresholds(thresholds):
+    """Thresholds by integer code, each a number, two codes or more."""
+    if not isinstance(thresholds, dict) or len(thresholds) < 2:
+        raise ValueError(f"need thresholds at two trim codes or more, got {thresholds!r}")
+    for code in thresholds:
+        if isinstance(code, bool) or not isinstance(code, int):
+            raise ValueError(f"trim code {code!r} is not an integer")
+    return {code: measure._number(thresholds[code], f"threshold at code {code}")
+            for code in sorted(thresholds)}
 
 
 def trim_step_mv(thresholds):
@@ -137,24 +98,21 @@ def trim_step_mv(thresholds):
     thresholds maps signed trim codes to thresholds in mV. The figure is
     positive when a positive trim raises the threshold.
     """
-    if not isinstance(thresholds, dict) or len(thresholds) < 2:
-        raise ValueError(f"need thresholds at two trim codes or more, got {thresholds!r}")
-    for code in thresholds:
-        if isinstance(code, bool) or not isinstance(code, int):
-            raise ValueError(f"trim code {code!r} is not an integer")
+    thresholds = _thresholds(thresholds)
     low, high = min(thresholds), max(thresholds)
-    rise = measure._number(thresholds[high], f"threshold at code {high}") \
-        - measure._number(thresholds[low], f"threshold at code {low}")
-    return rise / (high - low)
+    return (thresholds[high] - thresholds[low]) / (high - low)
 
 
-def check_trim_pins(code, levels, vdd):
-    """Raise unless the levels on t4..t0 are the rails that trim.trim_pins gives for code."""
-    vdd = measure._number(vdd, "vdd")
-    levels = measure._array(levels, "trim pin levels", least=5)
-    if levels.size != 5:
-        raise ValueError(f"need the levels of t4..t0, got {levels.size}")
-    wanted = np.asarray(trim.trim_pins(code)) * vdd
-    if np.any(np.abs(levels - wanted) > 0.05 * vdd):
-        shown = ", ".join(f"{level:.3f}" for level in levels)
-        raise ValueError(f"trim pins t4..t0 at {shown} V do not give code {code}")
+def least_step_mv(thresholds):
+    """Smallest threshold rise from one code to the next, and the lower code of that pair.
+
+    Every code from the lowest to the highest must be given. A fall counts as
+    a negative rise, and the first pair wins a tie.
+    """
+    thresholds = _thresholds(thresholds)
+    codes = list(thresholds)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        missing = sorted(set(range(codes[0], codes[-1] + 1)) - set(codes))
+        raise ValueError(f"trim codes {missing} are missing between {codes[0]} and {codes[-1]}")
+    steps = [(thresholds[code + 1] - thresholds[code], code) for code in codes[:-1]]
+    return min(steps, key=lambda step: step[0])

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import subprocess
+import types
 
 
 def run_with_cells(tmp_path, deck, cells):
@@ -12,3 +13,12 @@ def run_with_cells(tmp_path, deck, cells):
     path.write_text(f"{title}\n.param vdd=1.2 vddq=1.2\n{cells}\n{body}")
     return subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                           timeout=60, cwd=tmp_path)
+
+
+def stand_in_corner(folder, cells, vdd=1.2):
+    """A block-run corner in folder whose netlist is the stand-in cells."""
+    header = folder / "header.spice"
+    header.write_text(".temp 25\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(cells)
+    return types.SimpleNamespace(folder=folder, header=header, netlist=netlist, vdd=vdd)

@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import shutil
-import types
 from pathlib import Path
 
 import pytest
 
 from model import blocks
 from model.decks import BenchError
+from tests.deck_stand_in import stand_in_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests" / "cases" / "slicer_ideal.sp"
@@ -18,11 +18,7 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 
 def corner(tmp_path, cells):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells)
-    return types.SimpleNamespace(folder=tmp_path, header=header, netlist=netlist, vdd=1.2)
+    return stand_in_corner(tmp_path, cells)
 
 
 def test_thresholds_of_a_known_slicer(tmp_path):

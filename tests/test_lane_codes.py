@@ -56,5 +56,4 @@ def test_trim_pins_hold_side_and_size(value, pins):
 
 def test_trim_pins_match_the_model_decks():
     for value in range(-15, 16):
-        nodes = decks.slicer_code_nodes(value).split()
-        assert lane.trim_bits(value) == [1 if node == "vdd" else 0 for node in nodes]
+        assert lane.trim_bits(value) == decks.slicer_pins(value)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import blocks, parameters
-from model.decks import BenchError, Corner, slicer_code_nodes
+from model.decks import BenchError, Corner, pin_nodes, slicer_pins
 
 
 # ============================================================================
@@ -141,13 +141,13 @@ def test_slicer_table_needs_its_codes():
 
 @pytest.mark.parametrize("code, nodes", [(0, "vdd 0 0 0 0"), (5, "vdd 0 vdd 0 vdd"),
                                          (-5, "0 0 vdd 0 vdd"), (-15, "0 vdd vdd vdd vdd")])
-def test_signed_slicer_code_nodes(code, nodes):
-    assert slicer_code_nodes(code) == nodes
+def test_signed_slicer_pin_nodes(code, nodes):
+    assert pin_nodes(slicer_pins(code)) == nodes
 
 
 def test_slicer_code_out_of_range_fails():
     with pytest.raises(ValueError):
-        slicer_code_nodes(16)
+        slicer_pins(16)
 
 
 # ============================================================================

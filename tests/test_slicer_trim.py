@@ -1,99 +1,22 @@
 # ----------------------------------------------------------------------------
-# test_slicer_trim.py : known-answer tests of the slicer threshold and trim step
+# test_slicer_trim.py : trim step, least step, logic pin table, slicer_trim bench
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from spicebench import slicer, trim
+from benches import slicer_trim
+from model.decks import slicer_code, slicer_pins
+from spicebench import logic_pins, slicer
+from tests.deck_stand_in import stand_in_corner
 
 ROOT = Path(__file__).resolve().parent.parent
-VDD = 1.2
-PERIOD = 1.25e-9
-FIRST_EDGE = 0.5e-9
-EDGE = 50e-12
-STEP = 5e-12
-SPAN = 0.05
-CLOCKS = 40
-
-
-def triangle_run(up_mv, down_mv, delay_ps=300.0, span=SPAN, clocks=CLOCKS):
-    """Clock, triangle input and a q that flips at up_mv rising and down_mv falling."""
-    t_stop = 2 * clocks * PERIOD
-    time = np.arange(0.0, t_stop + STEP / 2, STEP)
-    vin = np.interp(time, [0.0, t_stop / 2, t_stop], [-span, span, -span])
-
-    edges = FIRST_EDGE + PERIOD * np.arange(2 * clocks)
-    edges = edges[edges < t_stop - PERIOD]
-    clk = np.zeros_like(time)
-    for edge in edges:
-        clk += VDD * (np.clip((time - edge) / EDGE + 0.5, 0.0, 1.0)
-                      - np.clip((time - edge - PERIOD / 2) / EDGE + 0.5, 0.0, 1.0))
-
-    q = np.zeros_like(time)
-    state = False
-    for edge in edges:
-        level = np.interp(edge, time, vin)
-        decision = level > up_mv * 1e-3 if not state else level > down_mv * 1e-3
-        if decision != state:
-            share = np.clip((time - edge - delay_ps * 1e-12) / EDGE + 0.5, 0.0, 1.0)
-            q = q + (VDD if decision else -VDD) * share
-            state = decision
-    return time, clk, vin, q
-
-
-# ============================================================================
-# Threshold from the triangle
-# ============================================================================
-
-def test_threshold_and_hysteresis():
-    result = slicer.triangle_threshold(*triangle_run(10.3, 6.3), VDD)
-    step_mv = 2 * SPAN * 1e3 / CLOCKS
-    assert result.threshold_mv == pytest.approx(8.3, abs=step_mv / 2)
-    assert result.hysteresis_mv == pytest.approx(4.0, abs=step_mv)
-    assert result.up_mv > result.down_mv
-
-
-def test_negative_threshold():
-    result = slicer.triangle_threshold(*triangle_run(-17.9, -20.1), VDD)
-    assert result.threshold_mv == pytest.approx(-19.0, abs=1.3)
-
-
-def test_long_clock_to_q_does_not_move_the_threshold():
-    short = slicer.triangle_threshold(*triangle_run(12.0, 12.0, delay_ps=100.0), VDD)
-    long = slicer.triangle_threshold(*triangle_run(12.0, 12.0, delay_ps=1000.0), VDD)
-    assert long.threshold_mv == pytest.approx(short.threshold_mv, abs=1e-6)
-    assert long.threshold_mv == pytest.approx(12.0, abs=1.3)
-
-
-def test_threshold_outside_the_triangle_fails():
-    with pytest.raises(ValueError, match="outside the triangle"):
-        slicer.triangle_threshold(*triangle_run(70.0, 70.0), VDD)
-
-
-def test_second_flip_on_a_leg_fails():
-    time, clk, vin, q = triangle_run(0.0, 0.0)
-    glitch = (time > 10e-9) & (time < 11.2e-9)
-    q = np.where(glitch, VDD - q, q)
-    with pytest.raises(ValueError, match="flipped"):
-        slicer.triangle_threshold(time, clk, vin, q, VDD)
-
-
-def test_garbled_waves_fail():
-    time, clk, vin, q = triangle_run(0.0, 0.0)
-    with pytest.raises(ValueError):
-        slicer.triangle_threshold(time, clk, vin[:-1], q, VDD)
-    vin = vin.copy()
-    vin[100] = np.nan
-    with pytest.raises(ValueError):
-        slicer.triangle_threshold(time, clk, vin, q, VDD)
-    with pytest.raises(ValueError):
-        slicer.triangle_threshold(time, np.zeros_like(time), vin, q, VDD)
+STAND_IN = ROOT / "tests" / "cases" / "slicer_ideal.sp"
 
 
 # ============================================================================
@@ -128,104 +51,212 @@ def test_trim_step_bad_input_fails(thresholds):
 
 
 # ============================================================================
-# Trim pins against the training's mapping
+# Least step
 # ============================================================================
 
-@pytest.mark.parametrize("code", [-15, -8, -1, 0, 1, 15])
-def test_trim_pins_match(code):
-    slicer.check_trim_pins(code, np.asarray(trim.trim_pins(code)) * VDD, VDD)
+def test_least_step_known_answer():
+    thresholds = {code: 4.0 * code for code in range(-15, 16)}
+    thresholds[3] = 4.0 * 3 + 1.5
+    assert slicer.least_step_mv(thresholds) == (pytest.approx(2.5), 3)
 
 
-def test_trim_pins_wrong_sign_bit_fails():
-    levels = np.asarray(trim.trim_pins(15)) * VDD
-    levels[0] = 0.0
-    with pytest.raises(ValueError, match="code 15"):
-        slicer.check_trim_pins(15, levels, VDD)
+@pytest.mark.parametrize("small_at, other_at", [(-15, 14), (14, -15)])
+def test_least_step_picks_the_smaller_in_either_place(small_at, other_at):
+    thresholds = {code: 5.0 * code for code in range(-15, 16)}
+    for code in range(small_at + 1, 16):
+        thresholds[code] -= 3.0
+    for code in range(other_at + 1, 16):
+        thresholds[code] -= 2.0
+    assert slicer.least_step_mv(thresholds) == (pytest.approx(2.0), small_at)
 
 
-def test_trim_pins_missing_fails():
+def test_least_step_of_a_fall_is_negative():
+    thresholds = {code: 4.0 * code + (70.0 if code < 0 else 0.0) for code in range(-15, 16)}
+    assert slicer.least_step_mv(thresholds) == (pytest.approx(-66.0), -1)
+
+
+def test_least_step_codes_in_any_order():
+    thresholds = {2: 9.0, 0: 1.0, 1: 6.0}
+    assert slicer.least_step_mv(thresholds) == (pytest.approx(3.0), 1)
+
+
+def test_least_step_missing_code_fails():
+    thresholds = {code: 4.0 * code for code in range(-15, 16)}
+    del thresholds[7]
+    with pytest.raises(ValueError, match="missing"):
+        slicer.least_step_mv(thresholds)
+
+
+@pytest.mark.parametrize("thresholds", [{}, {0: 1.0}, {0: 1.0, 1: float("inf")}, {0: 1.0, 1.0: 2.0}])
+def test_least_step_bad_input_fails(thresholds):
     with pytest.raises(ValueError):
-        slicer.check_trim_pins(0, [VDD, 0.0, 0.0, 0.0], VDD)
+        slicer.least_step_mv(thresholds)
 
 
 # ============================================================================
-# Post script on written waveform files
+# Slicer's own decode
 # ============================================================================
 
-def write_run(folder, code, up_mv, down_mv):
-    time, clk, vin, q = triangle_run(up_mv, down_mv, span=0.12, clocks=30)
-    pins = np.asarray(trim.trim_pins(code)) * VDD
-    names = ["time", "v(clk)", "vin", "v(q)", "v(vdd)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
-    rows = [" ".join(names)]
-    for index in range(time.size):
-        values = [time[index], clk[index], vin[index], q[index], VDD, *pins]
-        rows.append(" ".join(f"{value:.9e}" for value in values))
-    (folder / f"slicer_trim_code{code}.txt").write_text("\n".join(rows) + "\n")
+@pytest.mark.parametrize("code, pins", [(0, [1, 0, 0, 0, 0]), (5, [1, 0, 1, 0, 1]),
+                                        (-5, [0, 0, 1, 0, 1]), (-15, [0, 1, 1, 1, 1]),
+                                        (8, [1, 1, 0, 0, 0])])
+def test_slicer_pins_and_code(code, pins):
+    assert slicer_pins(code) == pins
+    assert slicer_code(pins) == code
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "benches.slicer_trim_post"],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
+def test_slicer_code_of_two_complement_pins():
+    assert slicer_code([1, 1, 1, 1, 1]) == 15
+    assert slicer_code([0, 0, 0, 0, 1]) == -1
+    assert slicer_code([0, 0, 0, 0, 0]) == 0
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
+@pytest.mark.parametrize("pins", [[1, 0, 0, 0], [1, 0, 0, 0, 2], [True, 0, 0, 0, 0], "10000"])
+def test_slicer_code_bad_pins_fail(pins):
+    with pytest.raises(ValueError):
+        slicer_code(pins)
+
+
+@pytest.mark.parametrize("code", [16, -16, 1.0, True])
+def test_slicer_pins_out_of_range_fails(code):
+    with pytest.raises(ValueError):
+        slicer_pins(code)
+
+
+# ============================================================================
+# Pin table from the logic's report
+# ============================================================================
+
+def report(encode, skip=None, change=None):
+    """A testbench report of every slicer at every code, pins from encode(code)."""
+    lines = []
+    for slicer_name, pin in logic_pins.SLICERS:
+        for code in logic_pins.CODES:
+            if (slicer_name, pin, code) == skip:
+                continue
+            bits = encode(code)
+            if (slicer_name, pin, code) == change:
+                bits = [1 - bits[0]] + bits[1:]
+            lines.append(f"slicer = {slicer_name} pin = {pin} code = {code} "
+                         f"pins = {''.join(map(str, bits))}")
+    lines.append(f"slicers_reported = {len(lines)}")
+    return "\n".join(lines) + "\n"
+
+
+def two_complement(code):
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def test_table_from_a_report():
+    table = logic_pins.read_table(report(two_complement))
+    assert sorted(table) == list(range(-16, 16))
+    assert table[-1] == (1, 1, 1, 1, 1)
+    assert table[5] == (0, 0, 1, 0, 1)
+    assert logic_pins.pins_of(table, -16) == [1, 0, 0, 0, 0]
+
+
+def test_table_missing_code_fails():
+    with pytest.raises(logic_pins.LogicPinsError, match="code 3 is missing"):
+        logic_pins.read_table(report(two_complement, skip=("odd", 6, 3)))
+
+
+def test_table_slicers_that_disagree_fail():
+    with pytest.raises(logic_pins.LogicPinsError, match="different pins"):
+        logic_pins.read_table(report(two_complement, change=("even", 2, -7)))
+
+
+def test_table_garbled_line_fails():
+    text = report(two_complement).replace("code = 9 pins = 01001", "code = 9 pins = 0100x", 1)
+    with pytest.raises(logic_pins.LogicPinsError, match="unreadable"):
+        logic_pins.read_table(text)
+
+
+def test_table_without_its_count_fails():
+    text = report(two_complement).replace("slicers_reported", "slicers_seen")
+    with pytest.raises(logic_pins.LogicPinsError, match="count"):
+        logic_pins.read_table(text)
+
+
+def test_table_code_not_in_it_fails():
+    table = logic_pins.read_table(report(two_complement))
+    with pytest.raises(logic_pins.LogicPinsError):
+        logic_pins.pins_of(table, 16)
+
+
+def test_table_without_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(logic_pins.LogicPinsError, match="not installed"):
+        logic_pins.trim_table(tmp_path)
+
+
+# ============================================================================
+# Bench on a stand-in slicer
+# ============================================================================
+
+def stand_in(tmp_path, cells):
+    return stand_in_corner(tmp_path, cells)
+
+
+def cell_table():
+    return {code: tuple(slicer_pins(code)) for code in range(-15, 16)}
+
+
+def test_thresholds_at_the_cell_own_pins(tmp_path):
+    found, _, searches = slicer_trim.thresholds(stand_in(tmp_path, STAND_IN.read_text()),
+                                                cell_table(), 0.9)
+    assert searches == 1
+    for code in range(-15, 16):
+        assert found[code] == pytest.approx(2.0 + 5.0 * code, abs=0.05)
+
+
+def test_thresholds_at_two_complement_pins(tmp_path):
+    table = {code: tuple(two_complement(code)) for code in range(-15, 16)}
+    found, _, _ = slicer_trim.thresholds(stand_in(tmp_path, STAND_IN.read_text()), table, 0.9)
+    assert found[-1] == pytest.approx(2.0 + 5.0 * 15, abs=0.05)
+    assert found[-15] == pytest.approx(2.0 + 5.0, abs=0.05)
+    assert found[7] == pytest.approx(2.0 - 5.0 * 7, abs=0.05)
+    assert slicer.least_step_mv(found) == (pytest.approx(-75.0, abs=0.1), -1)
+
+
+def test_thresholds_far_from_the_estimate_are_searched_again(tmp_path):
+    reversed_cells = STAND_IN.read_text().replace("v = 2m + 5m", "v = 2m - 5m")
+    found, _, searches = slicer_trim.thresholds(stand_in(tmp_path, reversed_cells), cell_table(), 0.9)
+    assert searches > 1
+    assert found[15] == pytest.approx(2.0 - 75.0, abs=0.05)
+    assert slicer.trim_step_mv(found) == pytest.approx(-5.0, abs=0.01)
+
+
+def test_bench_prints_its_figures(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STAND_IN.read_text())
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    environment = dict(os.environ, SIGNOFF_CORNER="typical", SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_VDD="1.2", SIGNOFF_VDDQ="1.2", SIGNOFF_PROCESS="tt",
+                       SIGNOFF_TEMP="25")
+    done = subprocess.run([sys.executable, "-m", "benches.slicer_trim"], capture_output=True,
+                          text=True, env=environment, cwd=ROOT, timeout=300)
+    assert done.returncode == 0, done.stderr
+    figures = {}
+    for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")
-        found[name] = float(value)
-    return found
+        figures[name] = float(value)
+    assert len([name for name in figures if name.startswith("threshold_")]) == 31
+
+    # the stand-in's threshold follows the code that it makes of the logic's pins
+    written = json.loads((tmp_path / "slicer_trim.json").read_text())
+    expected = {int(code): 2.0 + 5.0 * slicer_code([int(bit) for bit in entry["pins"]])
+                for code, entry in written.items()}
+    for code in range(-15, 16):
+        assert figures[f"threshold_{slicer_trim.label(code)}_mv"] == pytest.approx(expected[code], abs=0.05)
+    assert figures["trim_step_mv"] == pytest.approx(slicer.trim_step_mv(expected), abs=0.01)
+    least, least_code = slicer.least_step_mv(expected)
+    assert figures["least_step_mv"] == pytest.approx(least, abs=0.1)
+    assert figures["least_step_code"] == least_code
+    assert (tmp_path / "trim_pins.log").is_file()
 
 
-def test_post_script_figures(tmp_path):
-    write_run(tmp_path, -15, -58.0, -62.0)
-    write_run(tmp_path, 0, 2.0, -2.0)
-    write_run(tmp_path, 15, 62.0, 58.0)
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    assert found["threshold_m15_mv"] == pytest.approx(-60.0, abs=4.0)
-    assert found["threshold_p15_mv"] == pytest.approx(60.0, abs=4.0)
-    assert found["trim_step_mv"] == pytest.approx(4.0, abs=0.3)
-
-
-def test_post_script_backwards_trim(tmp_path):
-    write_run(tmp_path, -15, 62.0, 58.0)
-    write_run(tmp_path, 0, 2.0, -2.0)
-    write_run(tmp_path, 15, -58.0, -62.0)
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["trim_step_mv"] == pytest.approx(-4.0, abs=0.3)
-
-
-def test_post_script_missing_run_fails(tmp_path):
-    write_run(tmp_path, -15, -58.0, -62.0)
-    write_run(tmp_path, 15, 62.0, 58.0)
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "trim_step_mv" not in result.stdout
-
-
-def test_post_script_garbled_run_fails(tmp_path):
-    write_run(tmp_path, -15, -58.0, -62.0)
-    write_run(tmp_path, 0, 2.0, -2.0)
-    write_run(tmp_path, 15, 62.0, 58.0)
-    path = tmp_path / "slicer_trim_code0.txt"
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "trim_step_mv" not in result.stdout
-
-
-def test_post_script_wrong_trim_bits_fail(tmp_path):
-    write_run(tmp_path, -15, -58.0, -62.0)
-    write_run(tmp_path, 0, 2.0, -2.0)
-    write_run(tmp_path, 15, 62.0, 58.0)
-    (tmp_path / "slicer_trim_code15.txt").rename(tmp_path / "swap")
-    (tmp_path / "slicer_trim_code-15.txt").rename(tmp_path / "slicer_trim_code15.txt")
-    (tmp_path / "swap").rename(tmp_path / "slicer_trim_code-15.txt")
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "do not give code" in result.stderr
+def test_bench_without_a_parameter_file_fails():
+    with pytest.raises(Exception, match="no model parameter file"):
+        slicer_trim.output_cm("nokit_corner")

@@ -8,7 +8,7 @@ import random
 import pytest
 
 from spicebench import trim
-from model.decks import slicer_code_nodes
+from model.decks import slicer_pins
 
 HIGH_MV, LOW_MV = 415.0, 105.0
 
@@ -68,8 +68,7 @@ def test_trim_pins(code, pins):
 
 def test_trim_pins_agree_with_the_model():
     for code in trim.TRIM_CODES:
-        nodes = ["1" if node == "vdd" else "0" for node in slicer_code_nodes(code).split()]
-        assert [int(node) for node in nodes] == trim.trim_pins(code)
+        assert slicer_pins(code) == trim.trim_pins(code)
 
 
 def test_vref_pins_msb_first():

@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------------
+# slicer_trim.py : slicer threshold at every trim code the logic drives
+# ----------------------------------------------------------------------------
+
+import json
+import resource
+import sys
+from pathlib import Path
+
+from model import blocks
+from model.decks import BenchError, Corner, slicer_code
+from model.parameters import SLICER_GUESS_MV_PER_CODE
+from spicebench import logic_pins, ngspice, slicer
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["rx_slicer"]
+CODES = tuple(range(-15, 16))
+
+# Each search covers about 39 mV from its start, so six reach past the trim's whole span.
+SEARCHES = 6
+
+
+def label(code):
+    return f"m{-code}" if code < 0 else f"p{code}" if code > 0 else "0"
+
+
+def output_cm(corner_name):
+    """The preamp's output common mode at the corner, from the model's parameter file."""
+    path = ROOT / "model/parameters" / f"{corner_name}.json"
+    if not path.is_file():
+        raise BenchError(f"no model parameter file for corner {corner_name} ({path})")
+    volts = json.loads(path.read_text())["preamp"]["output_cm_v"]
+    if not isinstance(volts, float) or not 0.5 < volts < 1.2:
+        raise BenchError(f"{path}: preamp output common mode {volts!r} V is implausible")
+    return volts
+
+
+def thresholds(corner, table, output_cm_v):
+    """Threshold at each code (mV), the slicer driven with the logic's pins for that code.
+
+    Each search starts from the design's estimate at the code that the cell
+    makes of those pins, so pins that the cell reads as another code are
+    measured where that code puts the threshold. A search that ends at the
+    edge of its reach starts again from where it ended.
+    """
+    pins = {code: logic_pins.pins_of(table, code) for code in CODES}
+    guesses = {code: blocks.slicer_guess_mv(slicer_code(pins[code]), SLICER_GUESS_MV_PER_CODE)
+               for code in CODES}
+    found = {}
+    left = list(CODES)
+    for search in range(1, SEARCHES + 1):
+        values = blocks.slicer_loops(corner, output_cm_v, [pins[code] for code in left],
+                                     [guesses[code] for code in left],
+                                     name=f"slicer_trim_{search}.sp",
+                                     title=f"slicer threshold at the logic's trim pins, search {search}")
+        beyond = []
+        for index, code in enumerate(left):
+            level = blocks.loop_level(values, index, code)
+            guesses[code] += level
+            if blocks.at_reach_edge(level):
+                beyond.append(code)
+            else:
+                found[code] = guesses[code]
+        left = beyond
+        if not left:
+            return found, pins, search
+    raise BenchError(f"codes {left}: no threshold within {SEARCHES} searches from the estimate")
+
+
+def main():
+    corner = Corner(cells=CELLS)
+    table = logic_pins.trim_table(corner.folder)
+    measured, pins, searches = thresholds(corner, table, output_cm(corner.name))
+
+    least, least_code = slicer.least_step_mv(measured)
+    (corner.folder / "slicer_trim.json").write_text(json.dumps(
+        {str(code): {"pins": "".join(map(str, pins[code])), "cell_code": slicer_code(pins[code]),
+                     "threshold_mv": measured[code]} for code in CODES}, indent=1) + "\n")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    for code in CODES:
+        print(f"threshold_{label(code)}_mv = {measured[code]:.3f}")
+    print(f"trim_step_mv = {slicer.trim_step_mv(measured):.3f}")
+    print(f"least_step_mv = {least:.3f}")
+    print(f"least_step_code = {least_code}")
+    print(f"searches = {searches}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, logic_pins.LogicPinsError, ngspice.SimulationError, ValueError) as error:
+        print(f"slicer_trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
