@@ -450,20 +450,22 @@ def trained_codes(corner, report):
 
     Returns the codes that the logic found, pin 0's where they are per pin
     because the transistor lane is pin 0, and the model's parameters. Slicer
-    trims are signed, -15 to +15.
+    trims are signed, -15 to +15, and come with the pins t4..t0 that the logic
+    drives for them.
     """
     figures, values, found = model_bench.run(corner)
     report.update({name: figures[name] for name in ("cpu_block_runs_s", "cpu_model_s",
                                                     "cpu_training_s")})
     codes = {"pd": found["pd"], "odt": found["odt"], "vref": found["vref"][0],
              "trim_even": found["trim_even"][0], "trim_odd": found["trim_odd"][0],
-             "strobe": found["strobe"], "gate": found["gate"], "slip": found["slip"][0]}
+             "strobe": found["strobe"], "gate": found["gate"], "slip": found["slip"][0],
+             "trim_even_pins": found["pins_even"][0], "trim_odd_pins": found["pins_odd"][0]}
     for name, low, high in (("pd", 0, 31), ("odt", 0, 31), ("vref", 0, 63), ("trim_even", -15, 15),
                             ("trim_odd", -15, 15), ("strobe", 0, 63), ("gate", 0, 15),
                             ("slip", 0, 7)):
         if not low <= codes[name] <= high:
             raise BenchError(f"code {name} = {codes[name]} is outside {low} to {high}")
-    report.update({f"{name}_code": value for name, value in codes.items()})
+    report.update({f"{name}_code": value for name, value in codes.items() if "pins" not in name})
     report.update(model_wake_ns=figures["wake_ns"],
                   model_stat_eye_height_mv=figures["eye_height_mv"],
                   model_stat_eye_width_ui=figures["eye_width_ui"])
@@ -579,13 +581,12 @@ def channel_delay():
     return build_channel.channel_summary()["delay_ps"] * 1e-12
 
 
-def trim_bits(value):
-    """Slicer trim pins t4..t0 for a signed code: t4 picks the side, t3..t0 the size.
-
-    t4 high loads the inp side's integrating node and raises the threshold, so a
-    positive code sets it, as in the model's decks.
-    """
-    return [1 if value >= 0 else 0] + bits_of(abs(value), 4)
+def trim_bits(pins):
+    """Slicer trim pins t4..t0 as the logic's training drove them, checked as five bits."""
+    pins = list(pins)
+    if len(pins) != 5 or any(isinstance(bit, bool) or bit not in (0, 1) for bit in pins):
+        raise BenchError(f"slicer trim pins {pins!r} are not five bits t4..t0")
+    return pins
 
 
 def codes_text(corner, codes):
@@ -599,8 +600,8 @@ def codes_text(corner, codes):
     lines = sources("p", bits_of(codes["pd"], 5))
     lines += sources("o", bits_of(codes["odt"], 5))
     lines += sources("v", bits_of(codes["vref"], 6))
-    lines += sources("e", trim_bits(codes["trim_even"]))
-    lines += sources("f", trim_bits(codes["trim_odd"]))
+    lines += sources("e", trim_bits(codes["trim_even_pins"]))
+    lines += sources("f", trim_bits(codes["trim_odd_pins"]))
     lines += sources("c", bits_of(codes["strobe"], 6))
     lines += sources("g", bits_of(codes["gate"], 4))
     return "\n".join(lines) + "\n"

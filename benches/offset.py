@@ -8,8 +8,8 @@ import resource
 import sys
 from pathlib import Path
 
-from spicebench import ngspice, trim                                 
-from spicebench.corner import Corner, CornerError                    
+from spicebench import logic_pins, ngspice, trim
+from spicebench.corner import Corner, CornerError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -164,7 +164,7 @@ def header_lines(corner):
     return header
 
 
-def read_deck(corner, odt):
+def read_deck(corner, odt, table):
     """The front end of rx_dq at the ODT code: termination, ladder, bias, preamp and slicers.
 
     This is the session's only circuit and holds the seed, so the sample's
@@ -186,8 +186,8 @@ def read_deck(corner, odt):
         "* codes",
         *code_sources("o", [(odt >> bit) & 1 for bit in range(4, -1, -1)], vdd),
         *code_sources("v", trim.vref_pins(32), vdd),
-        *code_sources("e", trim.trim_pins(0), vdd),
-        *code_sources("f", trim.trim_pins(0), vdd),
+        *code_sources("e", logic_pins.pins_of(table, 0), vdd),
+        *code_sources("f", logic_pins.pins_of(table, 0), vdd),
         "",
         "* DRAM end: two levels and one edge, through the driver's resistance",
         f"vp0 p0 0 dc {low:.6f}",
@@ -242,8 +242,9 @@ READ_TITLE = "offset bench read circuit, one mismatch sample"
 class Pin:
     """The front end of one sample in an ngspice session, read at codes and pad levels."""
 
-    def __init__(self, session, corner):
+    def __init__(self, session, corner, table):
         self.session = session
+        self.table = table
         self.vdd = corner.vdd
         self.vddq = corner.vddq
         self.sources = {}
@@ -277,7 +278,7 @@ class Pin:
         for index, bit in enumerate(trim.vref_pins(vref)):
             commands += self._set(f"vv{5 - index}", self.vdd * bit)
         for prefix, code in (("e", even), ("f", odd)):
-            for index, bit in enumerate(trim.trim_pins(code)):
+            for index, bit in enumerate(logic_pins.pins_of(self.table, code)):
                 commands += self._set(f"v{prefix}{4 - index}", self.vdd * bit)
         for index, pad in enumerate(levels):
             commands += self._set(f"vp{index}", source_level(pad, self.vddq))
@@ -339,10 +340,11 @@ def main():
     odt = odt_code(corner.name)
     high, low = PAD_HIGH * corner.vddq, PAD_LOW * corner.vddq
     guesses = vref_guesses()
+    table = logic_pins.trim_table(corner.folder)
 
     with ngspice.Session(corner.folder) as session:
-        pin = Pin(session, corner)
-        pin.load(read_deck(corner, odt))
+        pin = Pin(session, corner, table)
+        pin.load(read_deck(corner, odt, table))
         made = {}
 
         def read(vref, even, odd):
@@ -423,6 +425,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, CornerError, ngspice.SimulationError, trim.TrimError) as error:
+    except (BenchError, CornerError, ngspice.SimulationError, trim.TrimError,
+            logic_pins.LogicPinsError) as error:
         print(f"offset bench failed: {error}", file=sys.stderr)
         sys.exit(1)

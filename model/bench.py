@@ -54,6 +54,10 @@ def train(corner, parameters_path, zq_only=False):
     for key in keys:
         if key not in report:
             raise BenchError(f"logic training report has no {key!r}")
+    if not zq_only:
+        for key in ("pins_even", "pins_odd", "slicer_even", "slicer_odd"):
+            if key not in report["codes"]:
+                raise BenchError(f"logic training report has no trim {key!r}")
     return report
 
 
@@ -134,9 +138,10 @@ def run(corner):
                   margin_after_drift_ps=figures.margin_after_drift_ps(early, late, drift),
                   recentre_interval_us=figures.recentre_interval_us(early, late, drift, span),
                   temperature_slew_c_per_ms=figures.TEMPERATURE_SLEW_C_PER_MS)
-    # every pin at its own trained codes and slip, noise-free waveforms
-    lane_codes = {key: codes[key] for key in ("pd", "odt", "vref", "trim_even", "trim_odd",
-                                              "strobe", "gate")}
+    # every pin at its own trained codes and slip, noise-free waveforms, each
+    # slicer at the code that it makes of the logic's pins
+    lane_codes = {key: codes[key] for key in ("pd", "odt", "vref", "strobe", "gate")}
+    lane_codes.update(trim_even=codes["slicer_even"], trim_odd=codes["slicer_odd"])
     margins = figures.pin_margins_ui(lane, lane_codes, codes["slip"])
     worst = min(range(len(margins)), key=lambda pin: min(margins[pin]))
     report.update(margin_each_side_ui=min(min(pair) for pair in margins),

@@ -28,16 +28,6 @@ def _integer(value, low, high, what):
     return value
 
 
-def trim_pins(code):
-    """Slicer pins t4..t0 of a signed trim code.
-
-    t4 puts the capacitance on the inp side, which raises the threshold, and
-    t3..t0 give its size.
-    """
-    _integer(code, TRIM_CODES[0], TRIM_CODES[-1], "trim code")
-    return [1 if code >= 0 else 0] + [(abs(code) >> bit) & 1 for bit in (3, 2, 1, 0)]
-
-
 def vref_pins(code):
     """Ladder pins c5..c0 of a Vref code."""
     _integer(code, 0, VREF_CODES - 1, "Vref code")
@@ -224,8 +214,8 @@ def train(read, start=32, guesses=(None, None), lower_guess=None):
 
     def cached(vref, even, odd):
         vref_pins(vref)
-        trim_pins(even)
-        trim_pins(odd)
+        _integer(even, TRIM_CODES[0], TRIM_CODES[-1], "even trim code")
+        _integer(odd, TRIM_CODES[0], TRIM_CODES[-1], "odd trim code")
         key = (vref, even, odd)
         if key not in made:
             made[key] = _pair(read(*key), f"read at Vref {vref}, trims {even} and {odd}")

@@ -4,11 +4,11 @@
 
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from benches import lane
-from model import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -48,12 +48,21 @@ def test_strobe_timing_refuses_a_missing_table():
         lane.strobe_timing(values, 10)
 
 
-@pytest.mark.parametrize("value, pins", [(0, [1, 0, 0, 0, 0]), (5, [1, 0, 1, 0, 1]),
-                                         (-5, [0, 0, 1, 0, 1]), (-15, [0, 1, 1, 1, 1])])
-def test_trim_pins_hold_side_and_size(value, pins):
-    assert lane.trim_bits(value) == pins
+@pytest.mark.parametrize("pins", [[1, 0, 0, 0, 0], [0, 1, 1, 1, 1], (1, 1, 1, 1, 1)])
+def test_trim_pins_pass_through(pins):
+    assert lane.trim_bits(pins) == list(pins)
 
 
-def test_trim_pins_match_the_model_decks():
-    for value in range(-15, 16):
-        assert lane.trim_bits(value) == decks.slicer_pins(value)
+@pytest.mark.parametrize("pins", [[1, 0, 0, 0], [1, 0, 0, 0, 2], [True, 0, 0, 0, 0], 5])
+def test_trim_pins_not_five_bits_fail(pins):
+    with pytest.raises((lane.BenchError, TypeError)):
+        lane.trim_bits(pins)
+
+
+def test_codes_text_drives_the_trained_pins():
+    codes = {"pd": 16, "odt": 15, "vref": 32, "strobe": 40, "gate": 9,
+             "trim_even_pins": [0, 0, 0, 1, 1], "trim_odd_pins": [1, 1, 0, 0, 1]}
+    text = lane.codes_text(SimpleNamespace(vdd=1.2), codes)
+    for line in ("ve4 e4 0 0", "ve1 e1 0 1.2", "ve0 e0 0 1.2", "vf4 f4 0 1.2", "vf3 f3 0 1.2",
+                 "vf2 f2 0 0", "vf0 f0 0 1.2"):
+        assert line + "\n" in text

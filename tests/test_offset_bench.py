@@ -8,9 +8,12 @@ from types import SimpleNamespace
 import pytest
 
 from benches import offset
-from spicebench import ngspice
+from spicebench import logic_pins, ngspice
 
 VDD = 1.2
+
+# a pin table unlike the slicer's own decode, so that its use shows
+TABLE = {code: tuple((code >> bit) & 1 for bit in (4, 3, 2, 1, 0)) for code in range(-16, 16)}
 
 
 class Supplies:
@@ -54,7 +57,7 @@ def test_samples_follow_their_pad_edge_by_half_a_nanosecond():
 # ============================================================================
 
 def reader():
-    return offset.Pin(session=None, corner=Supplies())
+    return offset.Pin(session=None, corner=Supplies(), table=TABLE)
 
 
 def test_decision_levels():
@@ -115,7 +118,7 @@ def fake_corner(tmp_path, seeds=1):
 
 
 def test_read_deck_holds_the_blocks_and_the_seed(tmp_path):
-    text = offset.read_deck(fake_corner(tmp_path), 15).read_text()
+    text = offset.read_deck(fake_corner(tmp_path), 15, TABLE).read_text()
     assert text.count(".option seed=7") == 1
     for instance in ("xesd  pad vddq 0 pad_esd",
                      "xesdr pad gate vdd 0 rx_esd",
@@ -127,16 +130,18 @@ def test_read_deck_holds_the_blocks_and_the_seed(tmp_path):
     # ODT code 15 is 01111 on o4..o0, Vref starts at code 32
     assert "vo4 o4 0 dc 0" in text and "vo0 o0 0 dc 1.2" in text
     assert "vv5 v5 0 dc 1.2" in text and "vv0 v0 0 dc 0" in text
+    # both trims start at the table's pins for code 0
+    assert "ve4 e4 0 dc 0" in text and "vf4 f4 0 dc 0" in text
 
 
 def test_two_seed_lines_fail(tmp_path):
     with pytest.raises(offset.BenchError):
-        offset.read_deck(fake_corner(tmp_path, seeds=2), 15)
+        offset.read_deck(fake_corner(tmp_path, seeds=2), 15, TABLE)
 
 
 def test_no_seed_line_fails(tmp_path):
     with pytest.raises(offset.BenchError):
-        offset.read_deck(fake_corner(tmp_path, seeds=0), 15)
+        offset.read_deck(fake_corner(tmp_path, seeds=0), 15, TABLE)
 
 
 # ============================================================================
@@ -188,7 +193,7 @@ class Recorder:
 
 def test_one_level_read_holds_the_pad_and_stops_early():
     session = Recorder()
-    pin = offset.Pin(session, Supplies())
+    pin = offset.Pin(session, Supplies(), TABLE)
     result = pin.run(12, 0, 0, (0.69,))
     held = offset.source_level(0.69, VDD)
     assert f"alter @vp0[dc] = {held:.6f}" in session.commands
@@ -198,9 +203,24 @@ def test_one_level_read_holds_the_pad_and_stops_early():
     assert (pin.reads, pin.level_reads) == (1, 1)
 
 
+def test_read_drives_the_logic_pins_of_each_trim():
+    session = Recorder()
+    offset.Pin(session, Supplies(), TABLE).run(32, -1, 3, (0.99, 0.69))
+    for index, level in enumerate((1.2, 1.2, 1.2, 1.2, 1.2)):
+        assert f"alter @ve{4 - index}[dc] = {level:.6f}" in session.commands
+    for index, level in enumerate((0.0, 0.0, 0.0, 1.2, 1.2)):
+        assert f"alter @vf{4 - index}[dc] = {level:.6f}" in session.commands
+
+
+def test_read_at_a_code_missing_from_the_table_fails():
+    table = {code: pins for code, pins in TABLE.items() if code != 5}
+    with pytest.raises(logic_pins.LogicPinsError):
+        offset.Pin(Recorder(), Supplies(), table).run(32, 5, 0, (0.99, 0.69))
+
+
 def test_two_level_read_steps_the_pad():
     session = Recorder()
-    pin = offset.Pin(session, Supplies())
+    pin = offset.Pin(session, Supplies(), TABLE)
     result = pin.run(32, 0, 0, (0.99, 0.69))
     assert f"alter @vp0[dc] = {offset.source_level(0.99, VDD):.6f}" in session.commands
     assert f"alter @vp1[dc] = {offset.source_level(0.69, VDD):.6f}" in session.commands
@@ -212,12 +232,12 @@ def test_two_level_read_steps_the_pad():
 @pytest.mark.parametrize("levels", [(), (0.6, 0.7, 0.8)])
 def test_read_of_no_or_three_levels_fails(levels):
     with pytest.raises(offset.BenchError):
-        offset.Pin(Recorder(), Supplies()).run(32, 0, 0, levels)
+        offset.Pin(Recorder(), Supplies(), TABLE).run(32, 0, 0, levels)
 
 
 def test_one_level_read_moves_the_pad_step_past_its_end_and_back():
     session = Recorder()
-    pin = offset.Pin(session, Supplies())
+    pin = offset.Pin(session, Supplies(), TABLE)
     pin.run(12, 0, 0, (0.69,))
     moved = [command for command in session.commands if command.startswith("alter @vstep[pwl]")]
     assert moved == ["alter @vstep[pwl] = [ 0 0 10e-9 0 10.08e-9 1 ]"]
@@ -231,7 +251,7 @@ def test_one_level_read_moves_the_pad_step_past_its_end_and_back():
 
 
 def test_step_source_matches_the_deck(tmp_path):
-    text = offset.read_deck(fake_corner(tmp_path), 15).read_text()
+    text = offset.read_deck(fake_corner(tmp_path), 15, TABLE).read_text()
     assert f"vstep step 0 {offset.step_source(offset.PAD_STEP)}" in text
     assert offset.step_source(1.0375) == "pwl(0 0 1.0375n 0 1.1175n 1)"
 

@@ -8,7 +8,6 @@ import random
 import pytest
 
 from spicebench import trim
-from model.decks import slicer_pins
 
 HIGH_MV, LOW_MV = 415.0, 105.0
 
@@ -59,26 +58,8 @@ def reference(read):
 # Codes
 # ============================================================================
 
-@pytest.mark.parametrize("code, pins", [(5, [1, 0, 1, 0, 1]), (-5, [0, 0, 1, 0, 1]),
-                                        (0, [1, 0, 0, 0, 0]), (-15, [0, 1, 1, 1, 1]),
-                                        (8, [1, 1, 0, 0, 0])])
-def test_trim_pins(code, pins):
-    assert trim.trim_pins(code) == pins
-
-
-def test_trim_pins_agree_with_the_model():
-    for code in trim.TRIM_CODES:
-        assert slicer_pins(code) == trim.trim_pins(code)
-
-
 def test_vref_pins_msb_first():
     assert trim.vref_pins(44) == [1, 0, 1, 1, 0, 0]
-
-
-@pytest.mark.parametrize("code", [16, -16, 3.0, None, True])
-def test_trim_code_out_of_range_fails(code):
-    with pytest.raises(trim.TrimError):
-        trim.trim_pins(code)
 
 
 def test_midway_rounds_down_and_holds_15():

@@ -15,6 +15,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotbext.apb import ApbBus, ApbHost
 
+from model.decks import slicer_code
 from model.lane import LaneModel
 
 
@@ -79,6 +80,11 @@ def enable_cycles(opened_ps, closed_ps):
 
 def signed5(value):
     return value - 32 if value & 16 else value
+
+
+def trim_pins(bus):
+    """Pins t4..t0 of each of the eight slicers on a trim bus of phy_byte."""
+    return [[(bus >> (5 * pin + bit)) & 1 for bit in (4, 3, 2, 1, 0)] for pin in range(PINS)]
 
 
 def field(value, low, width):
@@ -268,7 +274,16 @@ class Byte:
             "vref_fail": [[field(value, 16, 6), field(value, 24, 6)] for value in edges],
             "train_cycles": field(cycles, 0, 16), "wake_cycles": field(cycles, 16, 16),
             "limited": [bool(limited >> slicer & 1) for slicer in range(2 * PINS)],
+            **self.slicer_trims(),
         }
+
+    def slicer_trims(self):
+        """Trim pins on the byte's ports now, and the codes that the slicers make of them."""
+        even = trim_pins(int(self.dut.trim_even.value))
+        odd = trim_pins(int(self.dut.trim_odd.value))
+        return {"pins_even": even, "pins_odd": odd,
+                "slicer_even": [slicer_code(pins) for pins in even],
+                "slicer_odd": [slicer_code(pins) for pins in odd]}
 
     def sweep_map(self):
         """Pins passing at each code, as SWEEP reported them during the last training."""
@@ -301,13 +316,12 @@ class Byte:
     def lane_codes(self):
         dut = self.dut
         vref = int(dut.vref_code.value)
-        even = int(dut.trim_even.value)
-        odd = int(dut.trim_odd.value)
+        trims = self.slicer_trims()
         return {
             "pd": int(dut.pd_code.value), "odt": int(dut.odt_code.value),
             "vref": [field(vref, 6 * pin, 6) for pin in range(PINS)],
-            "trim_even": [signed5(field(even, 5 * pin, 5)) for pin in range(PINS)],
-            "trim_odd": [signed5(field(odd, 5 * pin, 5)) for pin in range(PINS)],
+            "trim_even": trims["slicer_even"],
+            "trim_odd": trims["slicer_odd"],
             "strobe": int(dut.strobe_code.value),
             "gate": 4 * int(dut.gate_shift.value) + int(dut.gate_phase.value),
         }

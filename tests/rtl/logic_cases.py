@@ -117,8 +117,9 @@ STORED = ("pd", "odt", "vref", "trim_even", "trim_odd", "strobe", "gate", "slip"
 
 
 def lane_dict(codes):
-    return {key: codes[key] for key in ("pd", "odt", "vref", "trim_even", "trim_odd",
-                                        "strobe", "gate")}
+    """The model's codes, each slicer's trim as the slicer decodes the logic's pins."""
+    lane = {key: codes[key] for key in ("pd", "odt", "vref", "strobe", "gate")}
+    return {**lane, "trim_even": codes["slicer_even"], "trim_odd": codes["slicer_odd"]}
 
 
 def model_window(lane, codes, time_ns=0.0):

@@ -64,7 +64,9 @@ async def train_entry(dut):
     read_cycles = (wake_cycles - startup_cycles) / 3
     result = {
         "codes": {key: trained[key] for key in ("pd", "odt", "vref", "trim_even", "trim_odd",
-                                                "strobe", "gate", "slip", "truncated")},
+                                                "strobe", "gate", "slip", "truncated",
+                                                "pins_even", "pins_odd", "slicer_even",
+                                                "slicer_odd")},
         "window": trained["window"],
         "pin_window": trained["pin_window"],
         "vref_fail": trained["vref_fail"],
