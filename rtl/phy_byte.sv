@@ -140,6 +140,8 @@ module phy_byte #(
     logic [7:0][5:0]  vref_fail_low;
     logic [7:0][5:0]  vref_fail_high;
     logic [3:0]       gate_code;
+    logic [7:0][4:0]  trim_code_even;
+    logic [7:0][4:0]  trim_code_odd;
 
     logic             zq_start;
     logic             zq_busy;
@@ -177,7 +179,8 @@ module phy_byte #(
         .busy, .active, .retrain_request, .truncated, .zq_busy, .zq_error,
         .overflow(|overflow), .state_code, .error_step, .error_cause, .check_moves,
         .train_cycles, .wake_cycles, .pd_code, .odt_code, .strobe_code, .gate_code,
-        .window_low, .window_high, .slip(stored_slip), .vref_code, .trim_even, .trim_odd,
+        .window_low, .window_high, .slip(stored_slip), .vref_code,
+        .trim_even(trim_code_even), .trim_odd(trim_code_odd),
         .edge_pin, .pin_low, .pin_high, .vref_fail_low, .vref_fail_high, .trim_limited,
         .sweep_valid, .sweep_code, .sweep_pass
     );
@@ -189,8 +192,8 @@ module phy_byte #(
         .read_window, .startup_cycles, .gate_strobe,
         .store_write, .store_field, .store_data,
         .zq_start, .zq_busy, .zq_done, .zq_error, .zq_pd_code, .zq_pu_code,
-        .pd_code, .odt_code, .vref_code, .trim_even, .trim_odd, .strobe_code, .gate_code,
-        .rx_en,
+        .pd_code, .odt_code, .vref_code, .trim_even(trim_code_even), .trim_odd(trim_code_odd),
+        .strobe_code, .gate_code, .rx_en,
         .dram_write, .dram_read, .dram_address, .dram_short,
         .pattern, .pattern_load, .pattern_next, .write_valid(train_write),
         .read_start, .columns_keep, .user_reading, .read_slip, .burst_words, .burst_bits,
@@ -220,6 +223,25 @@ module phy_byte #(
     );
 
     assign odt_en     = rx_en;
+
+    // ========================================================================
+    // Slicer trim pins
+    // ========================================================================
+
+    // The sequencer and the registers keep the trims as signed codes in two's
+    // complement, while rx_slicer takes sign and size: t4 high for a code of 0
+    // or more, which loads the inp side and raises the threshold, and t3..t0
+    // the size. -16 has no size of its own, so it is driven as -15.
+    function automatic logic [4:0] slicer_pins(input logic [4:0] code);
+        if (!code[4])         return {1'b1, code[3:0]};
+        if (code == 5'b10000) return 5'b01111;
+        return {1'b0, 4'(-code)};
+    endfunction
+
+    for (genvar pin = 0; pin < 8; pin++) begin : trims
+        assign trim_even[pin] = slicer_pins(trim_code_even[pin]);
+        assign trim_odd[pin]  = slicer_pins(trim_code_odd[pin]);
+    end
 
     // Check and training reads share the read path and stay inside the byte.
     assign user_read_valid = user_reading ? unpack_valid : 8'd0;

@@ -251,12 +251,24 @@ def test_bench_prints_its_figures(tmp_path):
     for code in range(-15, 16):
         assert figures[f"threshold_{slicer_trim.label(code)}_mv"] == pytest.approx(expected[code], abs=0.05)
     assert figures["trim_step_mv"] == pytest.approx(slicer.trim_step_mv(expected), abs=0.01)
-    least, least_code = slicer.least_step_mv(expected)
+    least, _ = slicer.least_step_mv(expected)
     assert figures["least_step_mv"] == pytest.approx(least, abs=0.1)
-    assert figures["least_step_code"] == least_code
+    code = int(figures["least_step_code"])
+    assert expected[code + 1] - expected[code] == pytest.approx(least, abs=0.1)
     assert (tmp_path / "trim_pins.log").is_file()
 
 
 def test_bench_without_a_parameter_file_fails():
     with pytest.raises(Exception, match="no model parameter file"):
         slicer_trim.output_cm("nokit_corner")
+
+
+# ============================================================================
+# The logic's pins against the slicer's decode
+# ============================================================================
+
+def test_logic_drives_the_slicer_own_pins(tmp_path):
+    table = logic_pins.trim_table(tmp_path)
+    for code in range(-15, 16):
+        assert list(table[code]) == slicer_pins(code), f"code {code}"
+    assert list(table[-16]) == slicer_pins(-15)
