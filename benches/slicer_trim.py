@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["rx_slicer"]
 CODES = tuple(range(-15, 16))
 
-# Each search covers about 39 mV from its start, so six reach past the trim's whole span.
 SEARCHES = 6
+DECISIONS = 4                           # last decisions of a loop that must not all be alike
+FURTHER = 1.5                           # next start beyond a loop that ran out of reach
 
 
 def label(code):
@@ -40,8 +41,10 @@ def thresholds(corner, table, output_cm_v):
 
     Each search starts from the design's estimate at the code that the cell
     makes of those pins, so pins that the cell reads as another code are
-    measured where that code puts the threshold. A search that ends at the
-    edge of its reach starts again from where it ended.
+    measured where that code puts the threshold. A loop whose last decisions
+    were all alike ran out of reach, and its next search starts FURTHER times
+    its level from the last start. That lands within reach of a threshold just
+    past the level, and passes a far one in fewer searches.
     """
     pins = {code: logic_pins.pins_of(table, code) for code in CODES}
     guesses = {code: blocks.slicer_guess_mv(slicer_code(pins[code]), SLICER_GUESS_MV_PER_CODE)
@@ -52,15 +55,16 @@ def thresholds(corner, table, output_cm_v):
         values = blocks.slicer_loops(corner, output_cm_v, [pins[code] for code in left],
                                      [guesses[code] for code in left],
                                      name=f"slicer_trim_{search}.sp",
-                                     title=f"slicer threshold at the logic's trim pins, search {search}")
+                                     title=f"slicer threshold at the logic's trim pins, search {search}",
+                                     decisions=DECISIONS)
         beyond = []
         for index, code in enumerate(left):
             level = blocks.loop_level(values, index, code)
-            guesses[code] += level
-            if blocks.at_reach_edge(level):
-                beyond.append(code)
+            if blocks.loop_switched(values, index, DECISIONS, corner.vdd):
+                found[code] = guesses[code] + level
             else:
-                found[code] = guesses[code]
+                guesses[code] += FURTHER * level
+                beyond.append(code)
         left = beyond
         if not left:
             return found, pins, search

@@ -521,22 +521,28 @@ def loop_level(values, index, code):
     return level
 
 
-def at_reach_edge(level_mv):
-    """True for a loop level so far from its guess that the threshold may lie beyond it."""
-    return abs(level_mv) > 0.9 * loop_reach_mv()
+def loop_switched(values, index, count, vdd):
+    """True when the last count decisions of a search loop, printed as q_N_K, were not all alike.
+
+    A loop that has found its threshold switches every clock or two, and one
+    that has run out of reach decides the same way at every clock.
+    """
+    decisions = {value(values, f"q_{index}_{clock}", -0.1 * vdd, 1.1 * vdd) > vdd / 2
+                 for clock in range(count)}
+    return len(decisions) == 2
 
 
 def loop_threshold(values, index, code, guess_mv):
     """Threshold of one search loop from its level over the last clock (mV)."""
     level = loop_level(values, index, code)
-    if at_reach_edge(level):
+    if abs(level) > 0.9 * loop_reach_mv():
         raise BenchError(f"slicer code {code}: the threshold is {level:+.1f} mV from the "
                          f"start guess, at the edge of the search's reach")
     return level + guess_mv
 
 
 def slicer_loops(corner, output_cm_v, pins, guesses_mv, name="slicer_trim.sp",
-                 title="slicer threshold per trim code"):
+                 title="slicer threshold per trim code", decisions=0):
     """One search loop for each slicer instance, at its trim pins t4..t0 and start guess (mV).
 
     Each slicer's differential input is integrated down while it decides 1 and
@@ -544,7 +550,9 @@ def slicer_loops(corner, output_cm_v, pins, guesses_mv, name="slicer_trim.sp",
     step shrinks by LOOP_RATIO each clock, so the loop is a binary search with
     some overlap between steps, which lets a later step undo a wrong decision.
     The input starts at the guess, and its mean over the last clock, less the
-    guess, is printed as level_mv_N with its movement over that clock.
+    guess, is printed as level_mv_N with its movement over that clock. With
+    decisions, q at the end of each of that many last clocks is printed too, as
+    q_N_K.
 
     A ratio of 0.6 over 9 clocks ended up to 1 mV away from a 24-clock search at
     slow, and 0.7 over 12 clocks stays within 0.4 mV of it.
@@ -586,6 +594,9 @@ def slicer_loops(corner, output_cm_v, pins, guesses_mv, name="slicer_trim.sp",
                     f"let level_mv_{index} = 1e3 * mean{index}",
                     f"let movement_mv_{index} = 1e3 * (high{index} - low{index})",
                     f"print level_mv_{index} movement_mv_{index}"]
+        for clock in range(decisions):
+            at = tstop - clock * SLICER_CLOCK - 50e-12
+            control += [f"meas tran q_{index}_{clock} find v(q{index}) at = {at:g}"]
     deck = plain_deck(corner, name, title, "\n".join(lines), "\n".join(control))
     return run(corner, deck)
 

@@ -217,6 +217,32 @@ def test_search_with_a_missing_or_garbled_figure_fails(values):
         blocks.loop_threshold(values, 3, 1, 5.4)
 
 
+def decisions(levels, index=3):
+    return {f"q_{index}_{clock}": level for clock, level in enumerate(levels)}
+
+
+def test_loop_that_switches_has_found_its_threshold():
+    assert blocks.loop_switched(decisions([1.2, 0.0, 1.2, 1.2]), 3, 4, 1.2)
+    assert not blocks.loop_switched(decisions([0.0, 0.0, 0.0, 0.0]), 3, 4, 1.2)
+    assert not blocks.loop_switched(decisions([1.19, 1.2, 1.18, 1.2]), 3, 4, 1.2)
+
+
+@pytest.mark.parametrize("levels", [[1.2, 1.2, 1.2, 0.0], [0.0, 1.2, 1.2, 1.2]])
+def test_loop_switched_at_either_end(levels):
+    assert blocks.loop_switched(decisions(levels), 3, 4, 1.2)
+
+
+def test_loop_switched_reads_only_its_count():
+    assert not blocks.loop_switched(decisions([1.2, 1.2, 1.2, 0.0]), 3, 3, 1.2)
+
+
+@pytest.mark.parametrize("values", [decisions([1.2, 0.0, 1.2]), decisions([1.2, 0.0, float("nan"), 0.0]),
+                                    decisions([1.2, 0.0, 5.0, 0.0])])
+def test_loop_switched_with_missing_or_garbled_decisions_fails(values):
+    with pytest.raises(BenchError):
+        blocks.loop_switched(values, 3, 4, 1.2)
+
+
 def startup_drifts(**changes):
     drifts = {"nbias_drift": 2e-6, "out_drift": 1.5e-5, "vref_drift_mv": 0.0}
     drifts.update(changes)

@@ -16,7 +16,7 @@ from spicebench import logic_pins, slicer
 from tests.deck_stand_in import stand_in_corner
 
 ROOT = Path(__file__).resolve().parent.parent
-STAND_IN = ROOT / "tests" / "cases" / "slicer_ideal.sp"
+STAND_IN = ROOT / "tests" / "cases" / "slicer_clocked.sp"
 
 
 # ============================================================================
