@@ -7,6 +7,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from model import blocks
 from model.decks import BenchError, Corner, slicer_code
 from model.parameters import SLICER_GUESS_MV_PER_CODE
@@ -36,15 +38,31 @@ def output_cm(corner_name):
     return volts
 
 
+def next_start(code, start, level, found):
+    """Start of the next search of a code whose loop stopped at level from start (mV).
+
+    The threshold rises nearly in line with the code, so the line through the
+    thresholds found so far is taken where it lies beyond the stop, in the
+    loop's direction. Otherwise the search starts FURTHER times the level
+    from the last start, which lands within reach of a threshold just past
+    the stop and passes a far one in fewer searches.
+    """
+    if len(found) >= 2:
+        slope, offset = np.polyfit(list(found), list(found.values()), 1)
+        predicted = float(slope * code + offset)
+        if (predicted - start - level) * level > 0:
+            return predicted
+    return start + FURTHER * level
+
+
 def thresholds(corner, table, output_cm_v):
     """Threshold at each code (mV), the slicer driven with the logic's pins for that code.
 
     Each search starts from the design's estimate at the code that the cell
     makes of those pins, so pins that the cell reads as another code are
     measured where that code puts the threshold. A loop whose last decisions
-    were all alike ran out of reach, and its next search starts FURTHER times
-    its level from the last start. That lands within reach of a threshold just
-    past the level, and passes a far one in fewer searches.
+    were all alike has not settled, most often because the threshold lies
+    beyond its reach, and the code is searched again.
     """
     pins = {code: logic_pins.pins_of(table, code) for code in CODES}
     guesses = {code: blocks.slicer_guess_mv(slicer_code(pins[code]), SLICER_GUESS_MV_PER_CODE)
@@ -56,15 +74,13 @@ def thresholds(corner, table, output_cm_v):
                                      [guesses[code] for code in left],
                                      name=f"slicer_trim_{search}.sp",
                                      title=f"slicer threshold at the logic's trim pins, search {search}",
-                                     decisions=DECISIONS)
-        beyond = []
-        for index, code in enumerate(left):
-            level = blocks.loop_level(values, index, code)
-            if blocks.loop_switched(values, index, DECISIONS, corner.vdd):
-                found[code] = guesses[code] + level
-            else:
-                guesses[code] += FURTHER * level
-                beyond.append(code)
+                                     decisions=DECISIONS, clock_each=True)
+        levels = {code: blocks.loop_level(values, index, code) for index, code in enumerate(left)}
+        beyond = [code for index, code in enumerate(left)
+                  if not blocks.loop_switched(values, index, DECISIONS, corner.vdd)]
+        found.update({code: guesses[code] + levels[code] for code in left if code not in beyond})
+        for code in beyond:
+            guesses[code] = next_start(code, guesses[code], levels[code], found)
         left = beyond
         if not left:
             return found, pins, search

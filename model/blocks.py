@@ -542,7 +542,7 @@ def loop_threshold(values, index, code, guess_mv):
 
 
 def slicer_loops(corner, output_cm_v, pins, guesses_mv, name="slicer_trim.sp",
-                 title="slicer threshold per trim code", decisions=0):
+                 title="slicer threshold per trim code", decisions=0, clock_each=False):
     """One search loop for each slicer instance, at its trim pins t4..t0 and start guess (mV).
 
     Each slicer's differential input is integrated down while it decides 1 and
@@ -552,7 +552,8 @@ def slicer_loops(corner, output_cm_v, pins, guesses_mv, name="slicer_trim.sp",
     The input starts at the guess, and its mean over the last clock, less the
     guess, is printed as level_mv_N with its movement over that clock. With
     decisions, q at the end of each of that many last clocks is printed too, as
-    q_N_K.
+    q_N_K. With clock_each, every slicer has its own clock resistor and wiring,
+    so that its clock edge does not depend on how many slicers the deck holds.
 
     A ratio of 0.6 over 9 clocks ended up to 1 mV away from a 24-clock search at
     slow, and 0.7 over 12 clocks stays within 0.4 mV of it.
@@ -569,10 +570,15 @@ def slicer_loops(corner, output_cm_v, pins, guesses_mv, name="slicer_trim.sp",
     shrink = f"exp(-(time - {start:g}) / {decay:g})"
     lines = [f"vvdd vdd 0 {vdd:g}",
              f"vclk clks 0 pulse(0 {vdd:g} {start * 1e9:g}n 40p 40p 585p {SLICER_CLOCK * 1e9:g}n)",
-             "rclk clks clk 100", "cclk clk 0 20f",
              f"vcm cm 0 {output_cm_v:g}"]
+    if not clock_each:
+        lines[2:2] = ["rclk clks clk 100", "cclk clk 0 20f"]
     for index, (setting, guess_mv) in enumerate(zip(pins, guesses_mv)):
         guess = guess_mv * 1e-3
+        clock = "clk"
+        if clock_each:
+            clock = f"clk{index}"
+            lines += [f"rclk{index} clks {clock} 100", f"cclk{index} {clock} 0 20f"]
         lines += [f"cint{index} lvl{index} 0 1p", f"rint{index} lvl{index} 0 1g",
                   f"bint{index} lvl{index} 0 i = (time > {start:g} ? 1 : 0) * {gain:g} * "
                   f"{shrink} * (v(q{index}) - {vdd / 2:g})",
@@ -580,7 +586,7 @@ def slicer_loops(corner, output_cm_v, pins, guesses_mv, name="slicer_trim.sp",
                   f"bn{index} sn{index} 0 v = v(cm) - (v(lvl{index}) + {guess:g}) / 2",
                   f"rp{index} sp{index} inp{index} 2.2k", f"rn{index} sn{index} inn{index} 2.2k",
                   f"cp{index} inp{index} 0 10f", f"cn{index} inn{index} 0 10f",
-                  f"x{index} inp{index} inn{index} clk q{index} qb{index} "
+                  f"x{index} inp{index} inn{index} {clock} q{index} qb{index} "
                   f"{pin_nodes(setting)} vdd 0 rx_slicer",
                   f"cq{index} q{index} 0 5f", f"cqb{index} qb{index} 0 5f"]
 

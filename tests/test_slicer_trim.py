@@ -221,9 +221,30 @@ def test_thresholds_at_two_complement_pins(tmp_path):
 def test_thresholds_far_from_the_estimate_are_searched_again(tmp_path):
     reversed_cells = STAND_IN.read_text().replace("v = 2m + 5m", "v = 2m - 5m")
     found, _, searches = slicer_trim.thresholds(stand_in(tmp_path, reversed_cells), cell_table(), 0.9)
-    assert searches > 1
+    assert searches == 2
     assert found[15] == pytest.approx(2.0 - 75.0, abs=0.05)
     assert slicer.trim_step_mv(found) == pytest.approx(-5.0, abs=0.01)
+
+
+def test_next_start_on_the_line_of_the_thresholds_found():
+    found = {-1: -3.0, 0: 2.0, 1: 7.0}
+    assert slicer_trim.next_start(10, 0.0, 38.0, found) == pytest.approx(52.0)
+    assert slicer_trim.next_start(-10, 0.0, -38.0, found) == pytest.approx(-48.0)
+
+
+def test_next_start_beyond_the_stop_when_the_line_is_not():
+    found = {-1: -3.0, 0: 2.0, 1: 7.0}
+    assert slicer_trim.next_start(10, 60.0, 30.0, found) == pytest.approx(105.0)
+    assert slicer_trim.next_start(10, 60.0, -30.0, found) == pytest.approx(15.0)
+    assert slicer_trim.next_start(10, 20.0, 10.0, {0: 2.0}) == pytest.approx(35.0)
+
+
+def test_every_slicer_has_its_own_clock(tmp_path):
+    slicer_trim.thresholds(stand_in(tmp_path, STAND_IN.read_text()), cell_table(), 0.9)
+    deck = (tmp_path / "slicer_trim_1.sp").read_text()
+    assert "rclk0 clks clk0 100" in deck and "rclk30 clks clk30 100" in deck
+    assert "x30 inp30 inn30 clk30 q30" in deck
+    assert "rclk clks clk " not in deck
 
 
 def test_bench_prints_its_figures(tmp_path):
