@@ -94,7 +94,7 @@ Port                                                               Direction  Wi
 ``dram_write``, ``dram_read``, ``dram_address``, ``dram_short``    out        1, 1, 2, 1   clk     training and user commands to the command path
 ``pd_code``, ``odt_code``                                          out        5, 5         static  unit trims of every driver and termination unit
 ``vref_code``                                                      out        8 x 6        static  Vref ladder code of each pin
-``trim_even``, ``trim_odd``                                        out        8 x 5        static  signed slicer trims, -15 to +15 in two's complement
+``trim_even``, ``trim_odd``                                        out        8 x 5        static  slicer trims t4..t0: t4 high for a code of 0 or more, t3..t0 its size
 ``strobe_code``                                                    out        6            static  strobe delay code
 ``gate_shift``, ``gate_phase``                                     out        2, 2         static  read gate latency, code 4 shift + phase
 ``rx_en``, ``odt_en``                                              out        1, 1         clk     bias and receivers on; read termination on
@@ -111,8 +111,10 @@ The register block answers every APB transfer in its access phase, with ``pready
 ``psel`` held high. Read data is decoded from ``paddr`` within the cycle.
 
 The registers are listed in Table 2.3. They sit on the APB at the byte's base address. Codes read
-back are those on the lane outputs, which are the stored codes whenever the sequencer rests, and
-stored codes can be written only while it rests.
+back are those that drive the lane outputs, which are the stored codes whenever the sequencer
+rests, and stored codes can be written only while it rests. The slicer trims are read and written
+as signed codes, and ``trim_even`` and ``trim_odd`` carry each one as sign and size, the decode of
+``rx_slicer``. A trim of -16, which training never sets, is driven as -15.
 
 Table 2.3. Registers
 
@@ -133,7 +135,7 @@ Address      Name       Access       Fields
 0x24         STROBE     read, write  [5:0] strobe code, [11:8] gate latency, [21:16] and [29:24] window edges,
                                      [31] truncated
 0x28         SLIP       read, write  [3n+2:3n] slip of pin n
-0x40 + 4n    PIN n      read, write  [5:0] Vref, [12:8] even trim, [20:16] odd trim
+0x40 + 4n    PIN n      read, write  [5:0] Vref, [12:8] even trim, [20:16] odd trim, trims -15 to +15 in two's complement
 0x60 + 4n    EDGES n    read         [5:0] and [13:8] pin window edges, [21:16] and [29:24] Vref failing codes
 0x80         SWEEP      read         [5:0] last completed strobe code of the sweep, [15:8] pins passing at that
                                      code, [16] valid (cleared when training starts)
@@ -227,6 +229,11 @@ at the slicer input over the read burst. The residual offset rows come from 20 m
 typical (bench ``offset``). On 200 samples (the command of ``make offset-200`` on commit 08b77a4, extracted slicers) the
 largest residuals were 4.90 mV (even) and 5.46 mV (odd), with no sample failing, as section 9 of
 the design description (``doc/design.rst``) records.
+
+Table 4.1 predates the present ``slicer_trim`` bench, which drives the extracted slicer with the
+pins that ``phy_byte`` drives for every code from -15 to +15, and its row
+``slicer_trim_least_step``. Table 9.3 of the design description gives both trim rows from that
+bench at the three corners, on commit 442ea53.
 
 Four rows of the write burst hold the pad devices to the kit's ratings over the burst and the
 3 ns of idle line after it, when the pad rises above VDDQ as the pull-down releases the line.

@@ -12,7 +12,8 @@ folder, one ngspice thread a deck:
    the same code as the bench ``model``, section 6).
 2. The logic's training and one wake on that model, in Icarus (``tests/rtl/logic_train.py``). The
    lane takes the codes that the logic found: pull-down, ODT, strobe and gate codes, and pin 0's
-   Vref code, slicer trims and slip, because the transistor lane is pin 0.
+   Vref code, slip and slicer trims, because the transistor lane is pin 0. Each slicer gets the
+   trim pins that the logic drove for its code, as the training run reports them.
 3. The serialiser alone after reset, for the phase of the 200 MHz word clock.
 4. The gate timing cell alone at code 0, for its opening instant.
 5. The write burst (``benches/lane_write.sp``): 18 words into ``ser8``, the write strobe from
@@ -969,8 +970,9 @@ The logic bench (``tests/rtl/logic.py``, bench ``logic`` of ``signoff/dqbyte.tom
 Icarus under cocotb and closes every loop of the logic around the lane model. The bench plays
 the DRAM and the analog lane. It stores the bursts that the logic writes through ``wr_pack``,
 answers each read that the logic issues by calling the model's ``read_burst`` with the codes on
-the logic's outputs at that moment, and plays the returned deserialiser words into each pin's
-``rclk`` and word inputs, one edge every 5 ns. Each pin has its own skew (0 to 3.1 ns), and each
+the logic's outputs at that moment, each slicer's trim as the code that ``rx_slicer`` makes of its
+five pins, and plays the returned deserialiser words into each pin's ``rclk`` and word inputs,
+one edge every 5 ns. Each pin has its own skew (0 to 3.1 ns), and each
 burst starts 25 to 30 ns after its command at a random phase to clk. The ZQ comparator outputs
 come from the model's ``zq_pad_high`` and ``zq_inner_high`` at each comparator clock. The expected
 result of every check is worked out by the bench itself: from its own scoring of the reads it
@@ -1896,7 +1898,9 @@ bisection.
 9.2 Procedure
 ~~~~~~~~~~~~~
 
-The search code is ``spicebench/trim.py``, with its known-answer tests in ``tests/test_trim.py``. It
+The search code is ``spicebench/trim.py``, with its known-answer tests in ``tests/test_trim.py``.
+Each trim code is applied as the pins that ``phy_byte`` drives for it, which the bench takes from a
+run of the RTL in Icarus in the sample's own run folder (``spicebench/logic_pins.py``). The search
 follows steps 6 to 8 of the training in section 5.2:
 
 1. Vref is searched with both trims at 0, from code 32, for the failing codes either side of
@@ -1922,10 +1926,10 @@ read. The second Vref search starts from the first one's failing codes. A guess 
 which reads are made, and ``tests/test_trim.py`` compares the result with the full sweep for three
 deliberately poor guess rules on 60 random pins each. Where a slicer's errors change once along
 the codes, this gives the same code as the logic's full sweep (a test compares them on 100
-cases). The slicer trim is not monotonic at the 7-to-8 carry (failure 6.4), and a switching code
-that falls there can differ from the sweep's by a code. A read close to a slicer's threshold can
-also depend on the other slicer's trim in the same read (failure 10.8), so the order of the reads
-can move a switching code by one.
+cases). Without mismatch the extracted slicer's threshold rises at every code (bench
+``slicer_trim``, section 9.3). A read close to a slicer's threshold can depend on the other
+slicer's trim in the same read (failure 10.8), so the order of the reads can move a switching
+code by one.
 
 The pad threshold of each slicer at the trained codes is then bisected on the pad level: in 3
 steps over 2.5 mV either side of the middle of the two levels, else in 5 steps over 10 mV, else
@@ -1943,11 +1947,11 @@ its magnitude.
 ~~~~~~~~~~~
 
 Table 9.1 gives the 20 samples that CI runs (seeds 1 to 20) from ``signoff sim
-signoff/dqbyte.toml offset --corner typical -j 2`` on commit f14734a (bench ``offset``, typical,
-extracted slicers, the other blocks from their schematics, mismatch), run two at a time while
-other simulations kept every core of the machine busy.
+signoff/dqbyte.toml offset --corner typical -j 2`` on commit 34da44a (bench ``offset``, typical,
+extracted slicers, the other blocks from their schematics, mismatch, trim pins from ``phy_byte``),
+run two at a time beside one other simulation.
 
-Table 9.1. Residual offset, 20 samples (bench ``offset``, typical, extracted slicers, commit f14734a)
+Table 9.1. Residual offset, 20 samples (bench ``offset``, typical, extracted slicers, commit 34da44a)
 
 .. list-table::
    :header-rows: 1
@@ -1957,16 +1961,16 @@ Table 9.1. Residual offset, 20 samples (bench ``offset``, typical, extracted sli
      - Odd slicer
      - Limit
    * - Largest residual magnitude (mV)
-     - 4.29 (sample 11)
-     - 4.14 (sample 6)
+     - 3.65 (sample 12)
+     - 3.08 (sample 12)
      - 15
    * - Signed residual, mean and sigma (mV)
-     - -0.65, 1.70
-     - -0.22, 1.63
+     - -0.56, 1.94
+     - -0.02, 1.83
      -
    * - Trims set
-     - -1 to +1
-     - -3 to +2
+     - -2 to +3
+     - -2 to +3
      -
    * - Slicers limited
      - 0
@@ -1974,38 +1978,37 @@ Table 9.1. Residual offset, 20 samples (bench ``offset``, typical, extracted sli
      -
 
 
-Vref was set to codes 30 to 34, between first failing codes of 10 to 14 and 50 to 54. The
+Vref was set to codes 30 to 33, between first failing codes of 10 to 13 and 50 to 53. The
 trained codes read the two-level input without error in every sample. The residuals spread over
-little more than the half Vref step of 3.8 mV at the pad. A sample took 16 to 25 reads, 10 to
-18 of them of one level, and 71 to 106 CPU seconds, 1,768 for the 20, on the busy machine
-(failure 10.9). Before the termination and the ladder were transistors in the read circuit,
-the CI run on commit 1c68763 gave 1,330 CPU seconds for the 20 samples with 17 to 26 reads
-of both levels each.
+little more than the half Vref step of 3.8 mV at the pad, and the largest are those of the CI run
+on df97385 (3.648 and 3.078 mV). A sample took 14 to 28 reads, 9 to 19 of them of one level, and
+47 to 132 CPU seconds, 1,470 for the 20. Before the termination and the ladder were transistors
+in the read circuit, the CI run on commit 1c68763 gave 1,330 CPU seconds for the 20 samples with
+17 to 26 reads of both levels each.
 
 The same 20 samples with the one-level reads, guesses and threshold windows of sections 9.1 and
 9.2 (``signoff sim signoff/dqbyte.toml offset --corner typical -j 1`` on commit 01c6ecf of branch
-benchcpu, load average 12 to 17) gave every residual within 0.00005 mV of Table 9.1's and the same
-Vref codes, failing codes and upper switching codes. Two lower switching codes of the odd slicer
-moved by one (samples 11 and 16), which moved the odd trim of sample 11 from -1 to 0 with its
-residual unchanged (-3.69575 mV), an effect of the odd slicer's lean towards the even slicer's
-decision (failure 10.8). A sample took 13 to 26 reads, 9 to 17 of them of one level, and 43.7 to
+benchcpu, load average 12 to 17) gave every residual within 0.00005 mV of those on commit
+f14734a and the same Vref codes, failing codes and upper switching codes. Two lower switching
+codes of the odd slicer moved by one (samples 11 and 16), which moved the odd trim of sample 11
+from -1 to 0 with its residual unchanged (-3.69575 mV), an effect of the odd slicer's lean
+towards the even slicer's decision (failure 10.8). A sample took 13 to 26 reads, 9 to 17 of them of one level, and 43.7 to
 86.5 CPU seconds, 1,306.5 for the 20. Run side by side on samples 1 to 4, one core each at load
 6 to 9, the two trees took 344.8 and 267.4 CPU seconds, 22% less, so the 20 samples come to
 about 1,300 CPU seconds at CI's load against the plan's 20 minutes. Each read's cost is its
 operating point, its first time steps and the evaluation of 799 device instances, and the reads
 are at the floor of this procedure, about 14 training reads and 3 threshold reads a sample.
 
-The odd slicer of sample 11 does not step between trims -1 and 0. Bisected again on that
-sample's read deck at Vref code 32 and even trim 0 (typical, extracted slicers, one ngspice
+In that run the odd slicer of sample 11 did not step between trims -1 and 0. Bisected again on
+that sample's read deck at Vref code 32 and even trim 0 (typical, extracted slicers, one ngspice
 session, a script outside the project), its pad threshold was 835.251, 837.125, 837.125,
-838.999 and 841.496 mV at odd trims -2 to +2, so the step from -1 to 0 is less than one bisection
-step (0.625 mV) where its neighbours are 1.9 to 2.5 mV, while the even slicer of the same sample
-steps 1.87 mV at the same codes. Code 0 sets ``t4`` and no size bit, and code -1 clears ``t4`` and
-sets ``t0``. The model's slicer table (schematic, no mismatch) gives 5.4 mV at the slicer input
-for this step. The cause was not found. The sign bit's own switch and the lean of failure 10.8
-are the candidates, and a ``slicer_trim`` run that also measures codes -1 and +1 would show
-whether the step is lost on the extracted slicer without mismatch. The residual limit is met
-(3.70 mV against 15).
+838.999 and 841.496 mV at odd trims -2 to +2, so the step from -1 to 0 was less than one
+bisection step (0.625 mV) where its neighbours were 1.9 to 2.5 mV, while the even slicer of the
+same sample stepped 1.87 mV at the same codes. Code 0 sets ``t4`` and no size bit, and code -1
+clears ``t4`` and sets ``t0``. Without mismatch the extracted slicer steps 5.37 mV at the slicer
+input from -1 to 0 at typical (bench ``slicer_trim``, Table 9.3), more than its mean step, so the
+lost step comes with the sample's mismatch. Its cause was not found, and the lean of failure
+10.8 is the candidate. The sample's residuals are within the limit (Table 9.1).
 
 The fault ``fault_circuit_offset`` (``tests/faults/slicer_trim_side.patch``) puts every trim
 capacitor of ``rx_slicer`` on the other integrating node, in the schematic and in the layout
@@ -2016,14 +2019,70 @@ trim searches to -15 and 16, set the trims to +15 and -15, and gave residuals of
 extraction, run before, gave 13.4 and 17.3 mV, and 37.9 and 31.0 mV. The thresholds lay
 outside the 40 mV window and were bisected over the whole span, so each sample took 50 or 53
 reads and 22 to 24 CPU seconds. Judged on all 20 samples, the fault cost about twice as much CPU
-time as the bench itself, so it is now aimed at the short bench ``slicer_trim`` (one extracted
-slicer at trim codes -15, 0 and +15, a slow triangle through the preamp's 2.2 kohm output
-resistance, ``benches/slicer_trim.sp`` with ``benches/slicer_trim_post.py``). Its row
-``slicer_trim_direction`` holds the mean threshold shift a trim code at 1 mV or more. The design
-gives +4.27, +4.27 and +4.80 mV a code at typical, slow and fast (about 53 CPU seconds a corner
-with the extraction), and with the fault applied it gives -4.27 mV at typical, so the row fails
-(bench ``slicer_trim``, ``signoff sim``, extracted slicer, no mismatch). Each threshold is resolved
-to 4 mV by the triangle's 8 mV steps, so the step to 0.27 mV a code.
+time as the bench itself, so it is aimed at the short bench ``slicer_trim``
+(``benches/slicer_trim.py``).
+
+That bench drives one extracted slicer at every trim code from -15 to +15 with the pins that
+``phy_byte`` drives for the code. The pins come from a run of the RTL in Icarus in the bench's
+own run folder, in which ``tests/rtl/trim_pins_tb.sv`` stores every code through the ``PIN``
+registers on all 16 slicers and reads the trim ports (``spicebench/logic_pins.py``). The
+thresholds come from the search loops of the model's block run (section 6.1,
+``model/blocks.py``), one a code in one deck, through the preamp's 2.2 kohm output resistance at
+the preamp's output common mode from the corner's parameter file, each slicer with its own
+100 ohm clock resistor. Each loop starts from the design estimate at the code that the slicer
+makes of the pins applied, so pins that the slicer reads as another code are measured where
+that code puts the threshold. A loop whose last four decisions are all alike has not settled,
+most often because the threshold lies beyond its 39 mV reach, and its code is searched again
+from the line through the thresholds already found, or 1.5 times its level further on, at most
+six times. Each threshold is found within about 0.4 mV of a 24-clock search, so a step within
+0.8 mV. Row ``slicer_trim_direction`` holds the mean step a code from -15 to +15 at 1 mV or more,
+and row ``slicer_trim_least_step`` the smallest rise from one code to the next at 1 mV or more,
+a bound above the measurement's error and well under the least step of the design. Table 9.3
+gives the figures.
+
+Table 9.3. Slicer threshold against trim code (bench ``slicer_trim``, ``signoff sim``, extracted slicer, no mismatch, commit 442ea53)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typical
+     - fast
+     - Limit
+   * - Mean step a code from -15 to +15 (mV)
+     - 4.03
+     - 4.76
+     - 5.60
+     - 1 or more
+   * - Least step from one code to the next (mV), and its codes
+     - 2.75 (-15 to -14)
+     - 3.62 (-15 to -14)
+     - 4.65 (13 to 14)
+     - 1 or more
+   * - Threshold at codes -15, 0 and +15 (mV)
+     - -62.0, -2.3, +58.9
+     - -73.3, -2.4, +69.5
+     - -86.2, -2.7, +81.7
+     -
+   * - Largest step (mV)
+     - 5.15 (0 to 1)
+     - 5.84 (2 to 3)
+     - 7.04 (1 to 2)
+     -
+   * - Searches, CPU seconds
+     - 2, 119
+     - 1, 106
+     - 1, 121
+     -
+
+
+The three corners ran side by side, and the CPU seconds include the Icarus run. At slow the loop
+of code 7 had not settled in the first search and was searched again alone. With the fault
+applied to a copy of the tree at commit 442ea53, the bench gives -3.971, -4.679 and -5.498 mV
+a code at slow, typical and fast, every step falling, so the row fails. The codes near 0 settle
+in the first search, and the line through them places the other 24 or 25 codes, so a corner
+takes 2 or 3 searches and 227 to 235 CPU seconds, run three at a time.
 
 The bench's 200-sample run (``signoff sim signoff/dqbyte.toml offset --corner typical --samples
 200``, the command of ``make offset-200``, here with eight samples at a time in place of two) ran
@@ -2448,7 +2507,7 @@ widths of the output path it was 50.2 ps, because the wiring on the latch driver
 the output buffers (Table 10.3) added about 90 ps to the slicer's clock-to-q for a large input, and
 the wider reset switches another 5 ps (failure 11.8). The extra wiring on the integrating nodes
 dilutes each trim capacitor, so the trim span is about a third smaller than the schematic's, and
-the trim step at slow is 2.6 to 4.2 mV a code.
+the trim step at slow is 2.75 to 5.15 mV a code (bench ``slicer_trim``, Table 9.3).
 
 The offset bench at typical on the extracted slicers with the earlier widths of the output path
 (``make offset``, 20 mismatch samples) leaves residual offsets of at most 3.76 mV on the even slicer

@@ -592,3 +592,9 @@ review are not answered yet and are not listed here.
        middle of the run of settings that give 19 words.
      - Rows ``read_words`` (19) and ``read_false_edges`` (0) of the lane at every corner; the
        logic-bench gate cases above.
+   * - 25
+     - The logic drove two's-complement trims into the slicer's sign-and-size decode, so training
+       ran trims to the ends of their span.
+     - high
+     - ``phy_byte`` drives sign and size; the benches use the logic's pins.
+     - Row ``slicer_trim_least_step`` at every corner; failure 7.5.

@@ -455,6 +455,34 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    loop on every input change. Fix: each slip column is one masked 16-bit compare; the training
    took 6 s. Run: logic bench, ``train_typical``, on the development stand-in.
 
+7.5 Slicer trims driven in two's complement
+   Symptom: driven with the pins that ``phy_byte`` gave each code, the extracted slicer's threshold
+   rose from +3.3 mV at code -15 to +62.1 mV at -1, dropped to -1.7 mV at 0 and fell to -65.7 mV at
+   +15 at typical, a mean step of -2.30 mV a code and a least step of -63.8 mV from -1 to 0 (-2.00
+   and -55.6 mV at slow, -2.64 and -73.3 mV at fast). On the lane model the logic bench's trainings
+   set the trims at -15 to 0, most at -15 or -14, which the slicers read as 0 to +7, and four cases
+   failed their check of the trim reads' order. In the offset bench's 20 samples most trims ended
+   at -15 or -14 and eight at +15, and the residuals reached 26.0 mV (even) and 23.3 mV (odd),
+   eight samples over 15 mV on each slicer. Cause: the sequencer and the registers keep the trims
+   in two's complement, and ``phy_byte`` passed them to ``trim_even`` and ``trim_odd`` unchanged,
+   while ``rx_slicer`` decodes sign and size (``t4`` high puts the capacitors on the ``inp`` side,
+   which raises the threshold). A positive code had ``t4`` low and lowered the threshold, and a
+   negative code selected the ``inp`` side with a size of 16 plus the code. No bench drove the
+   slicer from the logic's bits: the ``slicer_trim`` deck, the offset bench and the lane made the
+   pins from the code in Python with the slicer's own decode, the model's table is indexed by the
+   slicer's code, and the logic bench read the ports as two's complement. Fix: ``phy_byte`` drives
+   ``t4`` high for a code of 0 or more and the size on ``t3..t0``, and a write of -16 as -15. The
+   benches take the pins from a run of the RTL in Icarus, the logic bench reads them as the slicer
+   decodes them, and ``slicer_trim`` measures every code with the row ``slicer_trim_least_step``.
+   That bench's first form shared one clock resistor among its 31 slicers, which slowed the edge
+   and shrank the trim step by 7 to 13%, and with the planted fault it took loops that had run out
+   of reach for thresholds when their first decision went the wrong way, so every slicer now has
+   its own clock and a loop counts only when its last decisions switch. Runs before the fix:
+   ``slicer_trim`` at the three corners on ea9cd8f, and ``logic``, ``logic_train`` and ``offset``
+   (20 samples) at typical on 6c8fc79. After it: ``logic`` and ``logic_train`` without failure and
+   ``offset`` at 3.65 and 3.08 mV on 34da44a, and ``slicer_trim`` on 442ea53 (design description,
+   Table 9.3), all with extracted slicers.
+
 8 Read gate timing
 ------------------
 

@@ -126,7 +126,7 @@ The folders hold the following.
 | `model/` | the lane model: block runs, statistical eye, the model that the logic trains on, parameter files |
 | `benches/` | the benches of `signoff/dqbyte.toml` with their decks (lane, model, zq, strobe, offset, Vref, IBIS, flow and others), and design benches of each block (`benches/*.toml`) |
 | `channel/` | the scikit-rf channel model, the generated `channel.sp`, its ngspice `.ac` check (`netlist_ac.py`) and step check from DC (`step_response.py`); `make channel` also writes the Touchstone file `build/channel_dq.s6p` |
-| `spicebench/` | the Python side of the ngspice benches: corner headers, the ngspice runner and waveform reader, PRBS, eye, bit comparison, energy, DRAM capture, the Vref and trim search |
+| `spicebench/` | the Python side of the ngspice benches: corner headers, the ngspice runner and waveform reader, PRBS, eye, bit comparison, energy, DRAM capture, the Vref and trim search, the slicer trim pins that the logic drives (from Icarus) |
 | `tests/` | pytest tests; the RTL testbenches in `tests/rtl/` (the logic bench of `signoff/dqbyte.toml` with its cocotb cases on cocotbext-apb, its short training bench, and the unit benches); inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`dqbyte.toml`, the drawn slicer's `slicer.toml`), the locked limits and the pending list |
 | `flow/` | the OpenROAD flow's configuration, constraints and run script for the logic |
