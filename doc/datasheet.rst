@@ -113,8 +113,8 @@ The register block answers every APB transfer in its access phase, with ``pready
 The registers are listed in Table 2.3. They sit on the APB at the byte's base address. Codes read
 back are those that drive the lane outputs, which are the stored codes whenever the sequencer
 rests, and stored codes can be written only while it rests. The slicer trims are read and written
-as signed codes, and ``trim_even`` and ``trim_odd`` carry each one as sign and size, the decode of
-``rx_slicer``. A trim of -16, which training never sets, is driven as -15.
+as signed codes, and ``trim_even`` and ``trim_odd`` carry each one as sign and size, as
+``rx_slicer`` decodes its pins. A trim of -16, which training never sets, is driven as -15.
 
 Table 2.3. Registers
 

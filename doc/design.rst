@@ -2033,8 +2033,8 @@ the preamp's output common mode from the corner's parameter file, each slicer wi
 makes of the pins applied, so pins that the slicer reads as another code are measured where
 that code puts the threshold. A loop whose last four decisions are all alike has not settled,
 most often because the threshold lies beyond its 39 mV reach, and its code is searched again
-from the line through the thresholds already found, or 1.5 times its level further on, at most
-six times. Each threshold is found within about 0.4 mV of a 24-clock search, so a step within
+from the line through the thresholds already found, or 1.5 times its level further on, in six
+searches at most. Each threshold is found within about 0.4 mV of a 24-clock search, so a step within
 0.8 mV. Row ``slicer_trim_direction`` holds the mean step a code from -15 to +15 at 1 mV or more,
 and row ``slicer_trim_least_step`` the smallest rise from one code to the next at 1 mV or more,
 a bound above the measurement's error and well under the least step of the design. Table 9.3

@@ -457,9 +457,9 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
 
 7.5 Slicer trims driven in two's complement
    Symptom: driven with the pins that ``phy_byte`` gave each code, the extracted slicer's threshold
-   rose from +3.3 mV at code -15 to +62.1 mV at -1, dropped to -1.7 mV at 0 and fell to -65.7 mV at
-   +15 at typical, a mean step of -2.30 mV a code and a least step of -63.8 mV from -1 to 0 (-2.00
-   and -55.6 mV at slow, -2.64 and -73.3 mV at fast). On the lane model the logic bench's trainings
+   rose from +3.2 mV at code -15 to +69.5 mV at -1, dropped to -2.2 mV at 0 and fell to -73.3 mV at
+   +15 at typical, a mean step of -2.55 mV a code and a least step of -71.7 mV from -1 to 0 (-2.16
+   and -60.9 mV at slow, -3.01 and -83.8 mV at fast). On the lane model the logic bench's trainings
    set the trims at -15 to 0, most at -15 or -14, which the slicers read as 0 to +7, and four cases
    failed their check of the trim reads' order. In the offset bench's 20 samples most trims ended
    at -15 or -14 and eight at +15, and the residuals reached 26.0 mV (even) and 23.3 mV (odd),
@@ -477,11 +477,11 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    That bench's first form shared one clock resistor among its 31 slicers, which slowed the edge
    and shrank the trim step by 7 to 13%, and with the planted fault it took loops that had run out
    of reach for thresholds when their first decision went the wrong way, so every slicer now has
-   its own clock and a loop counts only when its last decisions switch. Runs before the fix:
-   ``slicer_trim`` at the three corners on ea9cd8f, and ``logic``, ``logic_train`` and ``offset``
-   (20 samples) at typical on 6c8fc79. After it: ``logic`` and ``logic_train`` without failure and
-   ``offset`` at 3.65 and 3.08 mV on 34da44a, and ``slicer_trim`` on 442ea53 (design description,
-   Table 9.3), all with extracted slicers.
+   its own clock and a loop counts only when its last decisions switch. Runs before the fix, with
+   the logic of 6c8fc79: ``slicer_trim`` at the three corners in the bench of 442ea53, and
+   ``logic``, ``logic_train`` and ``offset`` (20 samples) at typical on 6c8fc79. After it:
+   ``logic`` and ``logic_train`` without failure and ``offset`` at 3.65 and 3.08 mV on 34da44a, and
+   ``slicer_trim`` on 442ea53 (design description, Table 9.3), all with extracted slicers.
 
 8 Read gate timing
 ------------------
