@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import blocks, parameters
-from model.decks import BenchError, Corner, slicer_code_nodes
+from model.decks import BenchError, Corner, pin_nodes, slicer_pins
 
 
 # ============================================================================
@@ -141,13 +141,13 @@ def test_slicer_table_needs_its_codes():
 
 @pytest.mark.parametrize("code, nodes", [(0, "vdd 0 0 0 0"), (5, "vdd 0 vdd 0 vdd"),
                                          (-5, "0 0 vdd 0 vdd"), (-15, "0 vdd vdd vdd vdd")])
-def test_signed_slicer_code_nodes(code, nodes):
-    assert slicer_code_nodes(code) == nodes
+def test_signed_slicer_pin_nodes(code, nodes):
+    assert pin_nodes(slicer_pins(code)) == nodes
 
 
 def test_slicer_code_out_of_range_fails():
     with pytest.raises(ValueError):
-        slicer_code_nodes(16)
+        slicer_pins(16)
 
 
 # ============================================================================
@@ -215,6 +215,32 @@ def test_search_at_the_edge_of_its_reach_fails(level):
 def test_search_with_a_missing_or_garbled_figure_fails(values):
     with pytest.raises(BenchError):
         blocks.loop_threshold(values, 3, 1, 5.4)
+
+
+def decisions(levels, index=3):
+    return {f"q_{index}_{clock}": level for clock, level in enumerate(levels)}
+
+
+def test_loop_that_switches_has_found_its_threshold():
+    assert blocks.loop_switched(decisions([1.2, 0.0, 1.2, 1.2]), 3, 4, 1.2)
+    assert not blocks.loop_switched(decisions([0.0, 0.0, 0.0, 0.0]), 3, 4, 1.2)
+    assert not blocks.loop_switched(decisions([1.19, 1.2, 1.18, 1.2]), 3, 4, 1.2)
+
+
+@pytest.mark.parametrize("levels", [[1.2, 1.2, 1.2, 0.0], [0.0, 1.2, 1.2, 1.2]])
+def test_loop_switched_at_either_end(levels):
+    assert blocks.loop_switched(decisions(levels), 3, 4, 1.2)
+
+
+def test_loop_switched_reads_only_its_count():
+    assert not blocks.loop_switched(decisions([1.2, 1.2, 1.2, 0.0]), 3, 3, 1.2)
+
+
+@pytest.mark.parametrize("values", [decisions([1.2, 0.0, 1.2]), decisions([1.2, 0.0, float("nan"), 0.0]),
+                                    decisions([1.2, 0.0, 5.0, 0.0])])
+def test_loop_switched_with_missing_or_garbled_decisions_fails(values):
+    with pytest.raises(BenchError):
+        blocks.loop_switched(values, 3, 4, 1.2)
 
 
 def startup_drifts(**changes):

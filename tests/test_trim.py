@@ -8,7 +8,6 @@ import random
 import pytest
 
 from spicebench import trim
-from model.decks import slicer_code_nodes
 
 HIGH_MV, LOW_MV = 415.0, 105.0
 
@@ -59,27 +58,8 @@ def reference(read):
 # Codes
 # ============================================================================
 
-@pytest.mark.parametrize("code, pins", [(5, [1, 0, 1, 0, 1]), (-5, [0, 0, 1, 0, 1]),
-                                        (0, [1, 0, 0, 0, 0]), (-15, [0, 1, 1, 1, 1]),
-                                        (8, [1, 1, 0, 0, 0])])
-def test_trim_pins(code, pins):
-    assert trim.trim_pins(code) == pins
-
-
-def test_trim_pins_agree_with_the_model():
-    for code in trim.TRIM_CODES:
-        nodes = ["1" if node == "vdd" else "0" for node in slicer_code_nodes(code).split()]
-        assert [int(node) for node in nodes] == trim.trim_pins(code)
-
-
 def test_vref_pins_msb_first():
     assert trim.vref_pins(44) == [1, 0, 1, 1, 0, 0]
-
-
-@pytest.mark.parametrize("code", [16, -16, 3.0, None, True])
-def test_trim_code_out_of_range_fails(code):
-    with pytest.raises(trim.TrimError):
-        trim.trim_pins(code)
 
 
 def test_midway_rounds_down_and_holds_15():
