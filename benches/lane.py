@@ -46,6 +46,7 @@ IDLE_BITS = 8                           # strobe bits of the DQS idle deck
 
 # compact-model devices of each deck, by instance path; an inner path is listed first
 READ_BLOCKS = {
+    "ser8":      ["xser"],
     "tx_dq":     ["xlane.xpre", "xlane.xu"],
     "tx_dqs":    ["xlane.xpret", "xlane.xut", "xlane.xprec", "xlane.xuc"],
     "gate_ctl":  ["xlane.xgctl"],
@@ -92,6 +93,11 @@ def bits_of(code, width):
 def code_nodes(code, width):
     """Code pins tied to the vdd node or ground, MSB first."""
     return " ".join("vdd" if bit else "0" for bit in bits_of(code, width))
+
+
+def byte_bits(value):
+    """Bits of a byte in the order that ser8 sends them, d0 first."""
+    return [(value >> bit) & 1 for bit in range(8)]
 
 
 def pwl(points):
@@ -184,7 +190,7 @@ def write_neighbours(corner, t_first):
     return text
 
 
-def write_burst(corner, sent, edges, report):
+def write_burst(corner, sent, edges, idle_byte, report):
     # the first word-clock edge 2 ns after reset, as on the read side
     edges = edges[edges > RESET_RELEASE + 2e-9]
     if edges.size < 3:
@@ -194,8 +200,8 @@ def write_burst(corner, sent, edges, report):
         raise BenchError(f"word clock period {period * 1e12:.1f} ps, not 5000 ps")
 
     # the write enable is launched with the burst's words; ser_dqs adds the preamble.
-    # One idle word leads, so the pad idles high for a word before the preamble.
-    idle = ([1] * 8, 0)
+    # One idle word leads and two follow, each the byte that the logic sends between bursts.
+    idle = (byte_bits(idle_byte), 0)
     burst = [(list(sent[8 * k:8 * k + 8]), 1) for k in range(BURST_BITS // 8)]
     words = [idle] + burst + [idle, idle]
     schedule = edges[0] + period * np.arange(len(words))
@@ -239,6 +245,10 @@ def write_burst(corner, sent, edges, report):
     report["write_eye_height_mv"] = write_eye.height_mv
     report["write_eye_width_ui"] = write_eye.width_ui
     report["write_t_first_ns"] = t_first * 1e9
+
+    # idle line at the DRAM after the burst, from two UI past its last bit
+    report["write_idle_dq_min_mv"] = 1e3 * measure.lowest_after(
+        wave["time"], wave["v(dq_dram)"], t_first + (BURST_BITS + 2) * UI)
 
     # pad peaks and pad device voltages over the whole run, idle line included
     stress = waves.read_wrdata(corner.folder / "write_stress.txt", [f"v({net})" for net in nets], t_stop=tstop)
@@ -314,7 +324,7 @@ def dram_strobe(true_low, comp_low):
             f"bdram_c dqs_c_dram 0 i = v(dqs_c_dram) / 40 * v(dram_cc)\n")
 
 
-def read_stimulus(corner, sent, t_burst, t_enable):
+def read_stimulus(corner, sent, t_burst, t_enable, idle_byte):
     vdd = corner.vdd
     _, _, true_low, comp_low = read_timing(t_burst, len(sent))
     t_close = t_enable + enable_words(len(sent)) * 4 * TCK
@@ -327,6 +337,11 @@ def read_stimulus(corner, sent, t_burst, t_enable):
              "rrdrst rd_rstbs rd_rstb 100",
              f"vgate gate_ens 0 {pwl(steps([(t_enable - 50e-12, vdd), (t_close - 50e-12, 0.0)], 0.0, 100e-12))}",
              "rgate gate_ens gate_en 100", f"cgate gate_en 0 {WCLK_LOAD}"]
+
+    # the DQ serialiser's words between bursts, as the packing logic holds them
+    lines += reset_source(vdd) + [f"cwclk wclk 0 {WCLK_LOAD}"]
+    for bit, level in enumerate(byte_bits(idle_byte)):
+        lines += [f"vds{bit} ds{bit} 0 {vdd * level:g}", f"rds{bit} ds{bit} d{bit} 100"]
     text = "\n".join(lines) + "\n"
     text += pod_driver("dram_dq", "dq_dram", sent, t_burst)
     text += dram_strobe(true_low, comp_low)
@@ -340,10 +355,10 @@ READ_NAMES = ["v(xlane.xrxdq.outp)", "v(xlane.xrxdq.outn)", "v(xlane.dqs_d)", "v
               "v(rclk)"] + \
              [f"v(w{bit})" for bit in range(8)] + \
              ["i(vvdd_rx)", "i(vvddq_dq)", "i(vvdd_dqs)", "i(vvddq_dqs)",
-              "v(xlane.drvt)", "v(xlane.drvc)"]
+              "v(xlane.drv)", "v(xlane.drvt)", "v(xlane.drvc)"]
 
 
-def read_run(corner, sent, codes, timing, line_delay, name, report):
+def read_run(corner, sent, codes, timing, line_delay, idle_byte, name, report):
     """One read burst at the given codes; returns the waveforms."""
     t_burst = timing["t_burst"]
     # the last word leaves the deserialiser about 2.5 ns after its strobe edge at slow
@@ -351,7 +366,7 @@ def read_run(corner, sent, codes, timing, line_delay, name, report):
     tstop = np.ceil((last_edge + 3.5e-9) / 1e-10) * 1e-10
 
     (corner.folder / f"stimulus_{name}.sp").write_text(
-        read_stimulus(corner, sent, t_burst, timing["t_enable"]))
+        read_stimulus(corner, sent, t_burst, timing["t_enable"], idle_byte))
     (corner.folder / f"codes_{name}.sp").write_text(codes_text(corner, codes))
 
     deck = corner.write_deck("lane_read.sp", f"{name}.sp",
@@ -449,8 +464,9 @@ def trained_codes(corner, report):
     """Block runs, the lane model and the logic's training on it at this corner.
 
     Returns the codes that the logic found, pin 0's where they are per pin
-    because the transistor lane is pin 0, and the model's parameters. Slicer
-    trims are signed, -15 to +15.
+    because the transistor lane is pin 0, the model's parameters and the byte
+    that the logic sends on pin 0 between bursts. Slicer trims are signed,
+    -15 to +15.
     """
     figures, values, found = model_bench.run(corner)
     report.update({name: figures[name] for name in ("cpu_block_runs_s", "cpu_model_s",
@@ -467,7 +483,9 @@ def trained_codes(corner, report):
     report.update(model_wake_ns=figures["wake_ns"],
                   model_stat_eye_height_mv=figures["eye_height_mv"],
                   model_stat_eye_width_ui=figures["eye_width_ui"])
-    return codes, values
+    idle_byte = figures["write_idle_byte"]
+    report["write_idle_byte"] = idle_byte
+    return codes, values, idle_byte
 
 
 def strobe_timing(values, code):
@@ -480,8 +498,8 @@ def strobe_timing(values, code):
 # Read burst
 # ============================================================================
 
-def read_burst(corner, sent, codes, timing, line_delay, report):
-    wave = read_run(corner, sent, codes, timing, line_delay, "read_burst", report)
+def read_burst(corner, sent, codes, timing, line_delay, idle_byte, report):
+    wave = read_run(corner, sent, codes, timing, line_delay, idle_byte, "read_burst", report)
     received, word_count = words_from(wave, corner.vdd)
 
     # The logic drops the preamble word and takes each byte from the last slip samples
@@ -528,6 +546,9 @@ def read_burst(corner, sent, codes, timing, line_delay, report):
     # strobe pull-down gates with the serialiser's outputs held idle, beside the idle deck's
     report["read_dqs_driver_held_mv"] = 1e3 * max(wave["v(xlane.drvt)"].max(),
                                                   wave["v(xlane.drvc)"].max())
+
+    # DQ pull-down gates, ser8 on the running phases with the logic's idle words
+    report["read_dq_driver_max_mv"] = 1e3 * float(wave["v(xlane.drv)"].max())
 
     # eye at the slicer input
     diff = slicer_input(wave)
@@ -617,7 +638,7 @@ def main():
           f"then the transistor bursts at the codes that the logic found")
 
     # codes from the logic on the model at this corner
-    codes, values = trained_codes(corner, report)
+    codes, values, idle_byte = trained_codes(corner, report)
     strobe_path, line_delay = strobe_timing(values, codes["strobe"])
 
     # the word clock's phase after reset, shared by both bursts
@@ -630,8 +651,9 @@ def main():
 
     # the write and read bursts run side by side, the short decks after the write
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(write_burst, corner, sent, edges, report),
-                pool.submit(read_burst, corner, sent, codes, schedule, line_delay, report),
+        jobs = [pool.submit(write_burst, corner, sent, edges, idle_byte, report),
+                pool.submit(read_burst, corner, sent, codes, schedule, line_delay, idle_byte,
+                            report),
                 pool.submit(flop_setup, corner, report),
                 pool.submit(dqs_idle, corner, codes, schedule["t_burst"], report)]
         results = [job.result() for job in jobs]

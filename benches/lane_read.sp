@@ -3,6 +3,7 @@ lane read burst from the bench DRAM through the channel
 * ---- models, corner and cells ----
 .include @@HEADER@@
 .include @@NETLIST@@
+.include spice/ser8.sp
 .include spice/ser_dqs.sp
 .include spice/rx_deser.sp
 .include spice/dqs_delay.sp
@@ -27,14 +28,16 @@ vvdd_b    vdd_b    0 {vdd}
 * ---- 800 MHz phases keep running during reads, 50 ohm source, 50 ps edges ----
 xck ck0 ck90 ck180 ck270 clock_phases
 
-* ---- stimulus: read reset, enables, the logic's gate enable, DRAM drivers (generated) ----
+* ---- stimulus: resets, enables, the logic's gate enable and idle words, DRAM drivers (generated) ----
 .include @@STIMULUS@@
 
-* ---- write side idle: serialiser outputs high, drivers off ----
-* The DQ and DQS serialisers' outputs are static during reads, so they are left
-* out and their outputs are held at the idle level through 100 ohm. The DQS
-* serialiser with the phases running has its own deck (lane_dqs_idle.sp).
-rser   vdd_b ser   100
+* ---- DQ serialiser on the running phases, fed the words that the logic sends between bursts ----
+xser d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck180 rstb ser wclk vdd_tx 0 ser8
+
+* ---- DQS serialiser outputs held at their idle level ----
+* The strobe serialiser's outputs are static during reads, so it is left out
+* and its outputs are held high through 100 ohm. With the phases running it
+* has its own deck (lane_dqs_idle.sp).
 rser_t vdd_b ser_t 100
 rser_c vdd_b ser_c 100
 

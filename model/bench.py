@@ -57,6 +57,18 @@ def train(corner, parameters_path, zq_only=False):
     return report
 
 
+def idle_byte(trained):
+    """The one byte that the logic sent on pin 0 outside its bursts in a training run."""
+    seen = trained.get("write_idle")
+    if not isinstance(seen, list) or len(seen) != 1:
+        raise BenchError(f"the logic's training run saw {seen!r} on pin 0 between bursts, "
+                         f"not one byte")
+    value = seen[0]
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 255:
+        raise BenchError(f"the byte between bursts, {value!r}, is not a byte")
+    return value
+
+
 # ============================================================================
 # Model run
 # ============================================================================
@@ -112,6 +124,9 @@ def run(corner):
     codes = trained["codes"]
     centre, vref = int(codes["strobe"]), int(codes["vref"][0])
     print(f"trained codes: {json.dumps(codes)}")
+
+    # the serialiser's input between bursts, as the lane's decks hold it
+    report["write_idle_byte"] = idle_byte(trained)
 
     # the RTL waits its start-up count, set from the model's start-up, then checks
     startup = max(lane.startup_ns(), CLK_NS * float(trained["startup_cycles"]))

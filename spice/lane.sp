@@ -2,8 +2,9 @@
 * lane.sp : one DQ bit and its strobe, drivers and read path
 * ----------------------------------------------------------------------------
 
-* The serialisers of DQ and DQS stay outside this level, because a read deck only
-* needs their idle outputs, and their clocked flip-flops carry no read signal.
+* The serialisers of DQ and DQS stay outside this level, so that each deck places
+* what it needs of them: the read deck runs ser8 on its words between bursts and
+* holds the strobe serialiser's idle outputs, which carry no read signal.
 * Units in parallel that share every net are one instance with m, which ngspice
 * evaluates once. A mismatch run must split them again.
 .subckt lane ser ser_t ser_c ck0 ck90 ck180 ck270

@@ -377,6 +377,17 @@ def highest(time, v):
     return float(v[index]), float(time[index])
 
 
+def lowest_after(time, v, start):
+    """Lowest value of a waveform from start to its end; at least two samples must lie there."""
+    time, v = _wave(time, v)
+    start = _number(start, "start")
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise ValueError(f"the waveform ends at {time[-1]:.6g} s, with fewer than two samples "
+                         f"after {start:.6g} s")
+    return float(v[after].min())
+
+
 def _subckt_lines(text, subckt):
     """Lines of one subcircuit, continuations joined and comments dropped."""
     lines = []

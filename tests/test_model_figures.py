@@ -97,3 +97,23 @@ def test_comparison_names_the_lane_figures():
     assert result["model_height_error_pct"] == pytest.approx(20.0)
     assert result["model_width_error_pct"] == pytest.approx(25.0)
     assert result["model_eye_height_mv"] == height
+
+
+# ============================================================================
+# Byte between bursts, from the logic's training run
+# ============================================================================
+
+@pytest.mark.parametrize("seen, byte", [([255], 255), ([0], 0), ([0x5A], 0x5A)])
+def test_idle_byte_of_one_value(seen, byte):
+    from model.bench import idle_byte
+    assert idle_byte({"write_idle": seen}) == byte
+
+
+@pytest.mark.parametrize("trained", [{}, {"write_idle": []}, {"write_idle": [0, 255]},
+                                     {"write_idle": [255, 0]}, {"write_idle": [256]},
+                                     {"write_idle": ["ff"]}, {"write_idle": 255}])
+def test_idle_byte_refuses_none_several_or_garbled(trained):
+    from model.bench import idle_byte
+    from model.decks import BenchError
+    with pytest.raises(BenchError):
+        idle_byte(trained)

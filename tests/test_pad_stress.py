@@ -49,6 +49,22 @@ def test_highest_rejects_garbage():
         measure.highest(TIME, ramp(1.0)[:-1])
 
 
+def test_lowest_after_takes_only_the_tail():
+    wave = 1.2 - np.abs(TIME - 4e-9) * 1e8 - np.abs(TIME - 8e-9) * 5e7
+    assert measure.lowest_after(TIME, wave, 6e-9) == pytest.approx(wave[TIME >= 6e-9].min())
+    assert measure.lowest_after(TIME, -wave, 6e-9) == pytest.approx(-wave[TIME >= 6e-9].max())
+    assert measure.lowest_after(TIME, ramp(1.0), 5e-9) == pytest.approx(0.5)
+
+
+def test_lowest_after_refuses_an_empty_tail_and_garbage():
+    with pytest.raises(ValueError, match="fewer than two"):
+        measure.lowest_after(TIME, ramp(1.0), 10e-9)
+    with pytest.raises(ValueError):
+        measure.lowest_after(TIME, np.full(TIME.size, np.nan), 0.0)
+    with pytest.raises(ValueError):
+        measure.lowest_after(TIME, ramp(1.0), "late")
+
+
 # ============================================================================
 # Devices of a cell
 # ============================================================================

@@ -51,6 +51,9 @@ def main():
     if not out.exists():
         raise RuntimeError(f"training left no result; see {folder / 'train.log'}")
     result = json.loads(out.read_text())
+    if not result.get("write_idle"):
+        raise RuntimeError("write_data carried no word outside the bursts, so the idle byte "
+                           "is unknown")
     if arguments.zq_only:
         print(f"logic ZQ calibration: codes {result['codes']}, {result['train_cycles']} clk "
               f"cycles, error {result['error']['step']}: {result['error']['cause']}")
@@ -58,6 +61,8 @@ def main():
         print(f"logic training: codes {result['codes']}, {result['train_cycles']} clk cycles, "
               f"wake {result['wake_cycles']} clk cycles ({result['wake_ns']:.0f} ns after "
               f"start-up), error {result['error']['step']}: {result['error']['cause']}")
+        print(f"pin 0 bytes outside the bursts: "
+              f"{', '.join(f'0x{value:02x}' for value in result['write_idle'])}")
     return 0 if result["error"]["step"] == "none" else 1
 
 

@@ -15,6 +15,17 @@ from tests.rtl.logic_bench import AT, CAUSE, CONTROL, IDLE, STEP_ZQ, TRAIN, WAKE
 CLK_NS = 10.0
 
 
+async def watch_idle(dut, seen):
+    """Pin 0's byte on write_data in every word-clock period that carries no burst word.
+
+    Each rising wclk edge reads the word and enable of the period that it ends.
+    """
+    while True:
+        await RisingEdge(dut.wclk)
+        if not int(dut.write_valid.value):
+            seen.add(int(dut.write_data.value) & 0xFF)
+
+
 async def calibrate(byte):
     """ZQ calibration alone, for benches that need only the unit codes."""
     state = await byte.run(TRAIN, steps=STEP_ZQ)
@@ -31,10 +42,13 @@ async def calibrate(byte):
 async def train_entry(dut):
     parameters = json.loads(Path(os.environ["LOGIC_TRAIN_PARAMETERS"]).read_text())
     byte = Byte(dut, parameters)
+    idle = set()
+    cocotb.start_soon(watch_idle(dut, idle))
     await byte.start()
 
     if os.environ.get("LOGIC_TRAIN_STEPS", "all") == "zq":
         result = await calibrate(byte)
+        result["write_idle"] = sorted(idle)
         Path(os.environ["LOGIC_TRAIN_OUT"]).write_text(json.dumps(result, indent=1))
         return
 
@@ -75,6 +89,7 @@ async def train_entry(dut):
         "wake_worst_ns": round(9 * read_cycles * CLK_NS, 1),
         "wake_retrain_request": bool(woken["retrain"]),
         "error": error,
+        "write_idle": sorted(idle),
         "trace": [[bool(value) for value in row] for row in trace.tolist()],
     }
     Path(os.environ["LOGIC_TRAIN_OUT"]).write_text(json.dumps(result, indent=1))
