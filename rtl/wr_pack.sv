@@ -29,14 +29,17 @@ module wr_pack (
     logic             high_user;
     logic             send_low;
     logic             send_high;
+    logic             send_none;
     logic [7:0][7:0]  high_half;
 
-    // Training words win over user words, and the bytes are zero between
-    // bursts.
+    // Training words win over user words. Between bursts, and from reset,
+    // every byte is all ones, so the serialiser holds the pull-down off and
+    // the line stays released for the DRAM's reads.
     assign take_user  = user_valid && !train_valid;
     assign train_step = clk_phase ? train_valid : high_train;
     assign send_low   = clk_phase && take_user;
     assign send_high  = !clk_phase && high_user;
+    assign send_none  = !train_step && !send_low && !send_high;
 
     // clk is wclk divided by two in this logic, so clk_phase is high during
     // the wclk period after each clk rising edge. The 16-bit word is taken
@@ -65,12 +68,13 @@ module wr_pack (
         always_ff @(posedge wclk or negedge wclk_rst_n) begin
             if (!wclk_rst_n) begin
                 high_half[pin] <= '0;
-                out_data[pin]  <= '0;
+                out_data[pin]  <= '1;
             end else begin
                 high_half[pin] <= user_data[pin][15:8];
                 out_data[pin]  <= ({8{train_step}} & train_byte[pin])
                                 | ({8{send_low}}   & user_data[pin][7:0])
-                                | ({8{send_high}}  & high_half[pin]);
+                                | ({8{send_high}}  & high_half[pin])
+                                | {8{send_none}};
             end
         end
     end
