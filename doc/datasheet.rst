@@ -254,11 +254,23 @@ DQ pad peak, no row                                    1,323  1,394    1,463
 With the protection in, the DQ pad peaked at 1,317, 1,385 and 1,457 mV at slow, typical and fast
 (bench ``lane`` on branch esd, transistors, extracted slicers).
 
+The rows added to ``signoff/dqbyte.toml`` since that CI run are given in Table 4.3 from lane runs
+of their own, made with ``signoff sim`` at each corner (transistors, extracted slicers, 144 bits
+each way). Every other lane row was met in the same runs.
+
+Table 4.3. Rows added since the CI run
+
+=====================================================  =====  =======  =====  =====  ===============================
+Row, figure                                            slow   typical  fast   Limit  Run
+=====================================================  =====  =======  =====  =====  ===============================
+``read_dq_driver_off``, DQ pull-down gate (mV)         17.6   14.4     13.2   100    ``lane`` on 6b23dfb
+=====================================================  =====  =======  =====  =====  ===============================
+
 5 Unmet rows
 ------------
 
-Table 5.1 lists what is not met, as ``signoff/pending`` holds it after the CI run on df97385, with the
-best figure and the reason. The crossed corners are design targets of single blocks at supply
+Table 5.1 lists what is not met, as ``signoff/pending`` holds it, with the best figure and the
+reason. The CI figures in it are those of the run on df97385. The crossed corners are design targets of single blocks at supply
 and temperature pairs that the three locked corners do not reach, run outside CI.
 
 Table 5.1. Unmet rows and targets
@@ -278,7 +290,7 @@ Table 5.1. Unmet rows and targets
    * - ``ci_cpu``
      - The same run took 212 min 54 s of CPU against 150 (212 min 6 s on 83cfe3a): the flow 3,191 CPU seconds on 4 threads, the three lanes 4,180 (1,330 to 1,444 each), the offset bench 1,762 for 20 samples (63 to 147 each; 1,307 when run with fewer jobs beside it, against the plan's 20 CPU minutes), the model bench 823 at three corners, the strobe bench 680, the logic bench 309 (504 before the shared lane store), zq 178, the short logic bench 103, zq_offset 96, ibis 91; CPU seconds in CI are 1.3 to 2 times those of the same benches run with fewer jobs beside them.
    * - ``lane_cpu``
-     - The lane cost 1,330 to 1,444 CPU seconds a corner in that CI run (1,235 to 1,312 on 83cfe3a), its bursts 3.4 to 3.8 CPU seconds a simulated bit, against the plan's 900 a corner and 2 a bit; the read deck holds 1,935 devices with the pad protection (1,882 before) and takes 5,747 to 5,824 time points; third attempt recorded (failures 4.9, 4.12 and 4.13: units with m and the serialisers out of the read deck, behavioural clock phases and DRAM controls without breakpoints, the extracted slicer's fingers as one instance each); every remaining device carries signal or load, and the deserialiser (502 devices) is the largest block.
+     - The lane cost 1,330 to 1,444 CPU seconds a corner in that CI run (1,235 to 1,312 on 83cfe3a), its bursts 3.4 to 3.8 CPU seconds a simulated bit, against the plan's 900 a corner and 2 a bit; the read deck held 1,935 devices in that run with the pad protection (1,882 before) and took 5,747 to 5,824 time points; ser8 in the read deck on the logic's idle bytes brings it to 2,155 devices and added 53 CPU seconds (7%) to the read burst at typical, 792 against 739, at the same 5,780 time points (lane runs of 8d5f352 and 6b23dfb on this machine outside CI, each beside one other lane); third attempt recorded (failures 4.9, 4.12 and 4.13: units with m and the serialisers out of the read deck, behavioural clock phases and DRAM controls without breakpoints, the extracted slicer's fingers as one instance each); every remaining device carries signal or load, and the deserialiser (502 devices) is the largest block.
    * - ``crossed_dff``
      - Setup plus clock-to-q 225 ps at slow_cold (dff_timing), against 150 ps, after three recorded attempts (two sizing attempts in section 9 of doc/failures.rst; third, a three-stage flop, master pass gate, inverter and clocked inverter onto q with reset holding the slave's clock phase, gives 149.65 ps there and 165.3 ps at slow, where the present flop gives 206, but doubles the clock pin load from 9.1 to 19.3 fF and is not adopted until ser8_reset_phase, ser_dqs_centre, gate_timing, deser_burst and the lane are run with it; ser8_pattern passes with it at fast and slow).
    * - ``crossed_rx_slicer``

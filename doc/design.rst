@@ -12,17 +12,21 @@ folder, one ngspice thread a deck:
    the same code as the bench ``model``, section 6).
 2. The logic's training and one wake on that model, in Icarus (``tests/rtl/logic_train.py``). The
    lane takes the codes that the logic found: pull-down, ODT, strobe and gate codes, and pin 0's
-   Vref code, slicer trims and slip, because the transistor lane is pin 0.
+   Vref code, slicer trims and slip, because the transistor lane is pin 0. It also takes the byte
+   that the logic sent on pin 0's ``write_data`` in every word-clock period without a burst word
+   (``write_idle_byte``, 0xFF), and the run fails unless it saw exactly one.
 3. The serialiser alone after reset, for the phase of the 200 MHz word clock.
 4. The gate timing cell alone at code 0, for its opening instant.
-5. The write burst (``benches/lane_write.sp``): 18 words into ``ser8``, the write strobe from
+5. The write burst (``benches/lane_write.sp``): 18 words into ``ser8``, with one word of the
+   logic's idle byte before them and two after, the write strobe from
    ``ser_dqs``, both drivers, the read side's terminations held off and its protection
    (``pad_esd``, ``rx_esd``) on the pads, the channel with two PRBS neighbours, each with
    ``pad_esd`` at its controller end, and the bench DRAM with 60 ohm to VDDQ. The DRAM samples DQ
    at every crossing of the received strobe against 0.70 VDDQ. The same run gives the pad and
    device stress of section 1.3.
 6. The 144-bit read burst (``benches/lane_read.sp``) through the whole read lane, with the 800 MHz
-   phases running. The bench DRAM drives 40 ohm pull-downs with 80 ps edges, a static preamble
+   phases running and ``ser8`` on ck0 and ck180 driving the DQ predriver, its eight word inputs
+   held at the logic's idle byte through 100 ohm. The bench DRAM drives 40 ohm pull-downs with 80 ps edges, a static preamble
    of one tCK, eight toggling strobe edges before bit 0, and a postamble of 0.5 tCK, after which
    the strobe stops.
 7. The DQS idle deck (``benches/lane_dqs_idle.sp``): ``ser_dqs`` and both DQS drivers on the running
@@ -46,9 +50,11 @@ phases, so gate code g = 4 shift + phase moves the opening in steps of 312.5 ps.
 in the static preamble and 19 periods of enable, the closing falls between the last rising strobe
 edge and the end of the postamble. The same cell restarts the deserialiser's word count for one
 cycle from the opening, so 152 strobe edges give 19 words, the first holding eight preamble
-samples. The read deck leaves out the DQ and DQS serialisers, whose outputs are static during
-reads, and holds the three predrivers' inputs at their idle level through 100 ohm, so the
-pull-down units stay on the pads as load. Units in parallel that share every net (six pull-down
+samples. The DQ serialiser runs in the read deck on the words that the logic sends between
+bursts, so the DQ pull-down's state in a read is the one that the logic sets, and the row
+``read_dq_driver_off`` holds its gate below 100 mV over the whole run. The deck leaves out the DQS
+serialiser, whose outputs are static during reads, and holds the two strobe predrivers' inputs
+high through 100 ohm. The pull-down units stay on the pads as load. Units in parallel that share every net (six pull-down
 units a driver, four termination units a pad) are one instance with ``m``, which ngspice evaluates
 once; a mismatch run must split them again. The gate enable is launched a whole number of tCK
 earlier than the logic would, right after the read side's reset, which keeps its phase to the
@@ -142,12 +148,15 @@ The bench also prints the slip at which the received bits match best over 0 to 8
 (``read_best_slip_bits``), and the row ``read_slip_agrees`` holds the two equal. The row ``read_words`` holds the words per burst at exactly 19, and
 ``read_false_edges`` counts the edges at the deserialiser's clock outside the burst's run of 152
 (``spicebench.measure.strobe_burst_edges``). The write and read bursts run side by side. The read
-burst evaluates 1,923 device instances at every Newton iteration (``lane.read_devices_total``,
+burst evaluates 2,155 device instances at every Newton iteration (``lane.read_devices_total``,
 counted by block from ngspice's expanded listing in ``spicebench/devices.py``, lane at typical on
-branch esd), 502 of them the deserialiser, 146 the two extracted slicers and 335 the Vref ladder,
-and takes about three fifths of the lane's CPU time. The write deck holds 588. The pad
-protection added 41 of the read deck's devices (kit diodes and rppd, none of them PSP) and left
-its time points and Newton iterations within 0.5%. The bench prints its CPU by part (``lane.cpu_block_runs_s``,
+commit 6b23dfb), 502 of them the deserialiser, 335 the Vref ladder, 220 ``ser8`` and 146 the two
+extracted slicers, and takes about two thirds of the lane's CPU time (792 of 1,209 CPU seconds
+in that run). ``ser8`` added its 220 devices and 1% more Newton iterations at the same 5,780 time
+points, and 53 CPU seconds (7%) to the read burst against the lane of commit 8d5f352 run on the
+same machine. The write deck holds 588. The pad protection added 41 of the read deck's devices
+(kit diodes and rppd, none of them PSP) and left its time points and Newton iterations within
+0.5%. The bench prints its CPU by part (``lane.cpu_block_runs_s``,
 ``cpu_model_s``, ``cpu_training_s``, ``cpu_write_burst_s``, ``cpu_read_burst_s`` and the short decks),
 each from its own ngspice process, and writes every deck's CPU to ``cpu_by_deck.json`` in its run
 folder (failure 4.9).
@@ -857,7 +866,7 @@ Table 5.1 lists the modules.
      - each pin's checker at slips 0 to 7, with even and odd scoring at the stored slip
    * - ``wr_pack``
      - wclk
-     - training or user words, 16 bits to 8 each pin
+     - training or user words, 16 bits to 8 each pin, bytes of all ones between bursts and from reset
    * - ``rd_fifo``
      - rclk to clk
      - 8 words of 8 bits each pin

@@ -592,3 +592,9 @@ review are not answered yet and are not listed here.
        middle of the run of settings that give 19 words.
      - Rows ``read_words`` (19) and ``read_false_edges`` (0) of the lane at every corner; the
        logic-bench gate cases above.
+   * - 23
+     - Idle zero bytes from ``wr_pack`` turned the DQ pull-down on: 67 of 144 read bits failed
+       at typical.
+     - high
+     - Idle bytes of all ones from reset, which both lane decks take from the logic.
+     - Row ``read_dq_driver_off`` (failure 2.5).

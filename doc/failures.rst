@@ -126,6 +126,27 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    the crossing holds whatever phase the word clock takes. Run: ``ser8_reset_phase``, three
    corners.
 
+2.5 Pull-down on between bursts
+   Symptom: in the lane's read burst at typical, with ``ser8`` on the running phases fed the
+   byte that ``wr_pack`` sent between bursts (0x00), the DQ pull-down's gate sat at 1,211 mV and
+   the pad between 0.31 and 0.53 V, 67 of 144 bits were wrong at the deserialiser, and the bench
+   stopped because the even slicer never switched. After the write burst DQ at the DRAM settled
+   at 543 mV. The same lane with the serialiser's output held high read 0 of 144 wrong with a
+   687 mV eye. Cause: ``wr_pack`` sent zero bytes whenever it had no burst word, and the inverting
+   ``tx_predrv`` turns the six pull-down units on for a 0. Neither ``tx_dq`` nor ``lane`` has an
+   output enable, so the controller's own 40 ohm held DQ low against the DRAM. The read deck had
+   held the predriver's input high through 100 ohm and the write deck had padded its burst with
+   words of ones, so no bench took the serialiser's input from the logic. Fix: ``wr_pack`` sends
+   bytes of all ones whenever it sends no burst word, reset value included. The logic's training
+   run on the model reports pin 0's byte outside the bursts, the read deck runs ``ser8`` with its
+   word inputs held at that byte, and the write deck pads its burst with it. The row
+   ``read_dq_driver_off`` holds the DQ pull-down's gate below 100 mV over the read. Runs:
+   ``lane`` at typical on 90d19d2, the fault, with its figures read from the run's waveforms by
+   the bench's own functions, since the bench stopped, and on 8d5f352 for the held output; after
+   the fix ``lane`` at slow, typical and fast on 6b23dfb, idle byte 0xFF, gate drive 17.6, 14.4
+   and 13.2 mV, every lane row met, 144 bits each way, and the logic bench with 26 cases and
+   no failure.
+
 3 Read path
 -----------
 
