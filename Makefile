@@ -9,7 +9,7 @@ CORNER  ?= typical
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: requirements lane test pytest signoff layout layout-plot channel plots model-parameters ami ibis logic trace offset offset-200 flow flow-plot clean
+.PHONY: requirements lane test pytest signoff layout layout-plot channel plots model-parameters ami ibis logic trace offset offset-200 flow launch flow-plot clean
 
 # ---- pinned Python packages, into the Python that runs everything below ----
 # Both set-up commands start here, so that a fresh machine needs no other step.
@@ -95,9 +95,16 @@ trace:
 	rm -f build/logic_train/typical.json
 	$(PYTHON) -m doc.plots.training_trace
 
-# ---- logic through the stock OpenROAD flow, timed at slow and fast ----
+# ---- logic through the stock OpenROAD flow, timed at slow, typical and fast ----
 flow:
 	$(SIGNOFF) sim signoff/dqbyte.toml flow --corner typical --out build/flow-sim
+
+# ---- launch times of the routed write ports for the lane, from one flow run ----
+# As above, the copy fails unless this run wrote the file; its exit status is
+# not used, because the comparison with the file being replaced may fail.
+launch:
+	$(SIGNOFF) sim signoff/dqbyte.toml flow --corner typical --out build/flow-sim || true
+	cp build/flow-sim/spec/flow/typical/launch.json flow/launch.json
 
 flow-plot:
 	KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r doc/plots/flow_layout.py

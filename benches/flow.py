@@ -3,6 +3,7 @@
 # flow.py : flow bench, routed logic's slack and route violations
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import re
 import resource
@@ -13,10 +14,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
+LAUNCH_CORNERS = ("slow", "typical", "fast")
 DESIGN = "ihp-sg13g2/phy_byte/base"
+LAUNCH_FILE = ROOT / "flow/launch.json"
+LAUNCH_PORTS = ["write_valid"] + [f"write_data[{bit}]" for bit in range(8)]
+DATA_BITS = 64
 
 # every report section that the timing script writes, in order
-SECTIONS = ("checks", "setup", "hold", "worst", "end")
+SECTIONS = ("checks", "setup", "hold", "worst", "launch", "end")
 
 # clocks that must end a timed path at both corners, or the SDC lost them
 TIMED_CLOCKS = ("wclk", "clk", "rclk0")
@@ -94,6 +99,75 @@ def parse_timing(text):
                               f"the worst slack {worst}")
         result[title] = worst
     return result
+
+
+# ============================================================================
+# Launch of the write ports
+# ============================================================================
+
+def parse_launch(text):
+    """Arrival in ns after the rising wclk port edge of every write port, by port, side and edge.
+
+    Returns {port: {"max": {"rise": t, "fall": t}, "min": {...}}} for write_valid,
+    gate_en and all 64 bits of write_data.
+    """
+    arrivals = {}
+    for line in split_sections(text)["launch"].splitlines():
+        if not line.strip():
+            continue
+        found = re.match(r"^(write_valid|gate_en|write_data\[(\d+)\]) (max|min) (rise|fall) "
+                         r"(-?\d+\.\d+)$",
+                         line.strip())
+        if not found:
+            raise ReportError(f"unread launch line: {line.strip()}")
+        port, side, edge = found[1], found[3], found[4]
+        if edge in arrivals.get(port, {}).get(side, {}):
+            raise ReportError(f"launch of {port} {side} {edge} given twice")
+        arrivals.setdefault(port, {}).setdefault(side, {})[edge] = float(found[5])
+    ports = ["write_valid", "gate_en"] + [f"write_data[{bit}]" for bit in range(DATA_BITS)]
+    for port in ports:
+        for side in ("max", "min"):
+            if set(arrivals.get(port, {}).get(side, {})) != {"rise", "fall"}:
+                raise ReportError(f"launch section lacks {port} {side}")
+    if set(arrivals) != set(ports):
+        raise ReportError("launch section holds ports other than the write ports")
+    for port, sides in arrivals.items():
+        for edge in ("rise", "fall"):
+            if sides["min"][edge] > sides["max"][edge]:
+                raise ReportError(f"{port}: earliest {edge} after the latest")
+    return arrivals
+
+
+def launch_table(by_corner, liberty):
+    """The lane's launch file: late and early arrivals of write_valid and pin 0's write_data."""
+    return {
+        "generated": "benches/flow.py writes this file in the flow bench's run folder, and "
+                     "make launch copies it to flow/launch.json",
+        "unit": "ns after the rising wclk edge at the port, routed block on its own "
+                "parasitics, 5% derate",
+        "liberty": {corner: liberty[corner] for corner in LAUNCH_CORNERS},
+        "late": {corner: {port: by_corner[corner][port]["max"] for port in LAUNCH_PORTS}
+                 for corner in LAUNCH_CORNERS},
+        "early": {corner: {port: by_corner[corner][port]["min"] for port in LAUNCH_PORTS}
+                  for corner in LAUNCH_CORNERS},
+    }
+
+
+def launch_difference_ps(committed, measured):
+    """Largest difference between two launch tables in ps; their entries must match."""
+    largest = 0.0
+    for side in ("late", "early"):
+        for corner in LAUNCH_CORNERS:
+            for port in LAUNCH_PORTS:
+                for edge in ("rise", "fall"):
+                    try:
+                        old = float(committed[side][corner][port][edge])
+                        new = float(measured[side][corner][port][edge])
+                    except (KeyError, TypeError, ValueError):
+                        raise ReportError(f"launch table lacks {side} {corner} {port} "
+                                          f"{edge}") from None
+                    largest = max(largest, 1e3 * abs(old - new))
+    return largest
 
 
 # ============================================================================
@@ -198,6 +272,23 @@ def main():
     for corner in CORNERS:
         results[corner] = parse_timing(read_report(work / f"timing_{corner}.rpt"))
         results[corner]["derate"] = parse_derate(read_report(work / f"timing_{corner}.sdc"))
+
+    # launch of the write ports at three corners, against the lane's committed file
+    launch, liberty = {}, {}
+    for corner in LAUNCH_CORNERS:
+        text = read_report(work / f"timing_{corner}.rpt")
+        launch[corner] = parse_launch(text)
+        found = re.search(r"^liberty (\S+)$", text, re.M)
+        if not found:
+            raise ReportError(f"timing_{corner}.rpt names no liberty")
+        liberty[corner] = found[1]
+    table = launch_table(launch, liberty)
+    (folder / "launch.json").write_text(json.dumps(table, indent=1) + "\n")
+    try:
+        committed = json.loads(read_report(LAUNCH_FILE))
+    except ValueError:
+        raise ReportError(f"{LAUNCH_FILE.relative_to(ROOT)} is not JSON") from None
+    launch_error = launch_difference_ps(committed, table)
     violations = parse_route(read_report(work / "logs" / DESIGN / "5_2_route.log"),
                              read_report(work / "reports" / DESIGN / "5_route_drc.rpt", may_be_empty=True))
     design = design_figures(read_report(work / "timing_slow.rpt"))
@@ -216,6 +307,14 @@ def main():
         print(f"setup_slack_{corner}_ns = {results[corner]['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {results[corner]['hold']:.4f}")
     print(f"derate_pct = {min(results[corner]['derate'] for corner in CORNERS):.2f}")
+    print(f"launch_file_error_ps = {launch_error:.1f}")
+    for corner in LAUNCH_CORNERS:
+        for name, ports in (("write_valid", ["write_valid"]), ("gate_en", ["gate_en"]),
+                            ("write_data", [f"write_data[{bit}]" for bit in range(DATA_BITS)])):
+            times = [launch[corner][port][side][edge] for port in ports
+                     for side in ("max", "min") for edge in ("rise", "fall")]
+            print(f"{name}_launch_{corner}_earliest_ns = {min(times):.4f}")
+            print(f"{name}_launch_{corner}_latest_ns = {max(times):.4f}")
     return 0
 
 

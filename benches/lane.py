@@ -40,6 +40,10 @@ DATA_SEED = 0x7F
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
 WRITE_OFFSET = 0                        # the DRAM latches bit 0 on the first strobe edge
 SER8_LATENCY = 6.4 * UI                 # launching word-clock edge to d0 at the pad
+LAUNCH_FILE = ROOT / "flow/launch.json"
+LAUNCH_PORTS = ["write_valid"] + [f"write_data[{bit}]" for bit in range(8)]
+ENABLE_LEAD = 0                         # word clocks from write_valid to its first data word
+SOURCE_EDGE = 100e-12
 GATE_STEP = TCK / 4                     # one gate code, a quarter of the 800 MHz cycle
 GATE_CODES = 16
 IDLE_BITS = 8                           # strobe bits of the DQS idle deck
@@ -140,25 +144,53 @@ def plain_deck(corner, name, title, body, control):
 # Write burst
 # ============================================================================
 
-def write_stimulus(corner, edges, words):
-    """Resets, word data and write enable, changing a flop delay after each word-clock edge.
+def launch_times(corner_name, path=LAUNCH_FILE):
+    """Late arrival of write_valid and pin 0's write_data at the routed block's ports (s).
 
-    The first mux stage of ser8 takes its inputs in the first half of the word-clock
-    period, as from the packing logic's flip-flops.
+    Returns {port: {"rise": t, "fall": t}} after the rising wclk port edge, from
+    the flow bench's timing of the routed logic at the corner.
+    """
+    try:
+        table = json.loads(Path(path).read_text())["late"][corner_name]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: no launch times at {corner_name} ({error})") from None
+    times = {}
+    for port in LAUNCH_PORTS:
+        times[port] = {}
+        for edge in ("rise", "fall"):
+            try:
+                value = float(table[port][edge])
+            except (KeyError, TypeError, ValueError):
+                raise BenchError(f"{path}: no {edge} launch of {port} at {corner_name}") from None
+            if not 0.0 < value < 4 * TCK * 1e9:
+                raise BenchError(f"{path}: {port} {edge} at {value} ns, not inside a word period")
+            times[port][edge] = value * 1e-9
+    return times
+
+
+def launch_changes(edges, levels, launch, vdd):
+    """PWL changes of one port: each level from its slot's edge at the port's rise or fall time.
+
+    The source's edge is centred on the arrival.
+    """
+    return [(edge + launch["rise" if level else "fall"] - SOURCE_EDGE / 2, vdd * level)
+            for edge, level in zip(edges, levels, strict=True)]
+
+
+def write_stimulus(corner, edges, words, launch):
+    """Resets, word data and write enable, each launched when the routed logic delivers it.
+
+    words holds (bits, wen) of each word-clock slot; launch is from launch_times.
     """
     vdd = corner.vdd
     lines = reset_source(vdd) + [f"cwclk wclk 0 {WCLK_LOAD}"]
-    data = [[] for _ in range(8)]
-    enable = []
-    for slot, (word, wen) in enumerate(words):
-        change = edges[slot] + LAUNCH_DELAY
-        for bit in range(8):
-            data[bit].append((change, vdd * word[bit]))
-        enable.append((change, vdd * wen))
     for bit in range(8):
-        lines += [f"vds{bit} ds{bit} 0 {pwl(steps(data[bit], vdd, 100e-12))}",
+        changes = launch_changes(edges, [word[bit] for word, _ in words],
+                                 launch[f"write_data[{bit}]"], vdd)
+        lines += [f"vds{bit} ds{bit} 0 {pwl(steps(changes, vdd, SOURCE_EDGE))}",
                   f"rds{bit} ds{bit} d{bit} 100"]
-    lines += [f"vwens wens 0 {pwl(steps(enable, 0.0, 100e-12))}", "rwens wens wen 100"]
+    changes = launch_changes(edges, [wen for _, wen in words], launch["write_valid"], vdd)
+    lines += [f"vwens wens 0 {pwl(steps(changes, 0.0, SOURCE_EDGE))}", "rwens wens wen 100"]
     return "\n".join(lines) + "\n"
 
 
@@ -199,18 +231,26 @@ def write_burst(corner, sent, edges, idle_byte, report):
     if abs(period - 4 * TCK) > 20e-12:
         raise BenchError(f"word clock period {period * 1e12:.1f} ps, not 5000 ps")
 
-    # the write enable is launched with the burst's words; ser_dqs adds the preamble.
     # One idle word leads and two follow, each the byte that the logic sends between bursts.
-    idle = (byte_bits(idle_byte), 0)
-    burst = [(list(sent[8 * k:8 * k + 8]), 1) for k in range(BURST_BITS // 8)]
-    words = [idle] + burst + [idle, idle]
+    # The write enable frames the burst ENABLE_LEAD words ahead; ser_dqs adds the preamble.
+    idle = byte_bits(idle_byte)
+    data = [idle] + [list(sent[8 * k:8 * k + 8]) for k in range(BURST_BITS // 8)] + [idle, idle]
+    framed = [0] + [1] * (BURST_BITS // 8) + [0, 0]
+    enable = framed[ENABLE_LEAD:] + [0] * ENABLE_LEAD
+    words = list(zip(data, enable))
     schedule = edges[0] + period * np.arange(len(words))
     first_bit = float(schedule[1]) + SER8_LATENCY
+    launch = launch_times(corner.name)
+    for port in ("write_valid", "write_data[0]"):
+        for edge in ("rise", "fall"):
+            report[f"launch_{port.replace('[', '').replace(']', '')}_{edge}_ns"] = \
+                launch[port][edge] * 1e9
 
     # the run ends 3 ns after the last bit leaves the pad, past the channel and the postamble
     tstop = np.ceil((first_bit + BURST_BITS * UI + 3e-9) / 1e-10) * 1e-10
 
-    (corner.folder / "write_stimulus.sp").write_text(write_stimulus(corner, schedule, words))
+    (corner.folder / "write_stimulus.sp").write_text(write_stimulus(corner, schedule, words,
+                                                                    launch))
     (corner.folder / "write_neighbours.sp").write_text(write_neighbours(corner, first_bit))
     devices = pad_devices(corner.netlist.read_text())
     nets = sorted({net for group in devices.values() for device in group
@@ -245,6 +285,7 @@ def write_burst(corner, sent, edges, idle_byte, report):
     report["write_eye_height_mv"] = write_eye.height_mv
     report["write_eye_width_ui"] = write_eye.width_ui
     report["write_t_first_ns"] = t_first * 1e9
+    report["write_strobe_offset_bits"] = dram.first_edge_bit(instants, t_first, UI)
 
     # idle line at the DRAM after the burst, from two UI past its last bit
     report["write_idle_dq_min_mv"] = 1e3 * measure.lowest_after(

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# run.sh : stock OpenROAD flow on phy_byte, then slow and fast timing
+# run.sh : stock OpenROAD flow on phy_byte, then timing at three corners
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
@@ -27,16 +27,19 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" \
     NUM_CORES="$threads" finish
 
 # ============================================================================
-# Timing at slow and at fast, one corner loaded at a time
+# Timing at slow, typical and fast, one corner loaded at a time
 # ============================================================================
 
+# Slow and fast carry the slack rows. Typical gives the write ports' launch
+# times for the lane at its typical corner.
 results=$work/results/ihp-sg13g2/phy_byte/base
 libraries=$FLOW_HOME/platforms/ihp-sg13g2/lib
 declare -A liberty=(
     [slow]=$libraries/sg13g2_stdcell_slow_1p08V_125C.lib
+    [typical]=$libraries/sg13g2_stdcell_typ_1p20V_25C.lib
     [fast]=$libraries/sg13g2_stdcell_fast_1p32V_m40C.lib
 )
-for corner in slow fast; do
+for corner in slow typical fast; do
     TIMING_CORNER=$corner TIMING_LIBERTY=${liberty[$corner]} \
     TIMING_ODB=$results/6_final.odb TIMING_SPEF=$results/6_final.spef \
     TIMING_SDC=$root/flow/phy_byte.sdc TIMING_REPORT=$work/timing_$corner.rpt \

@@ -51,4 +51,27 @@ section $report worst {
     report_worst_slack -max -digits 4
     report_worst_slack -min -digits 4
 }
+
+# Write words, write enable and gate enable at the port after the rising wclk
+# port edge, clock tree included, for the lane's launch and the serialisers'
+# windows. Each line is port, max or min, edge and time.
+set out [open $report a]
+puts $out "==== launch"
+foreach port [get_ports {write_valid write_data* gate_en}] {
+    foreach delay {max min} {
+        foreach edge {rise fall} {
+            set arrivals {}
+            foreach path [find_timing_paths -path_delay $delay -${edge}_to $port] {
+                lappend arrivals [get_property [lindex [get_property $path points] end] arrival]
+            }
+            if {[llength $arrivals] != 1} {
+                puts $out "[get_full_name $port] $delay $edge none"
+            } else {
+                puts $out [format "%s %s %s %.4f" [get_full_name $port] $delay $edge [lindex $arrivals 0]]
+            }
+        }
+    }
+}
+close $out
+
 section $report end {}

@@ -49,3 +49,19 @@ def capture(time, data, strobe_diff, threshold, hysteresis=0.1):
     edges = strobe_edges(time, strobe_diff, hysteresis)
     values = np.interp(edges, time, data)
     return (values > threshold).astype(np.uint8), edges
+
+
+def first_edge_bit(edges, t_first, ui):
+    """Bit on which the first strobe edge falls, bit 0 spanning t_first to t_first + ui.
+
+    A strobe centred on bit 0 gives 0, one that starts a tCK late gives 2, and
+    an edge ahead of bit 0 gives a negative bit.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise ValueError("first_edge_bit needs at least one strobe edge")
+    if not (np.all(np.isfinite(edges)) and np.isfinite(t_first) and np.isfinite(ui)):
+        raise ValueError("first_edge_bit: NaN or infinity in its input")
+    if ui <= 0:
+        raise ValueError("first_edge_bit: ui must be positive")
+    return int(np.floor((edges[0] - t_first) / ui))

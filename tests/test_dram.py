@@ -65,3 +65,36 @@ def test_capture_threshold_sign():
 def test_garbled_input_fails(time, diff):
     with pytest.raises(ValueError):
         dram.strobe_edges(time, diff, 0.1)
+
+
+# ============================================================================
+# Bit under the first strobe edge
+# ============================================================================
+
+def test_first_edge_on_a_strobe_two_bits_late():
+    time = np.arange(0, 12e-9, 1e-12)
+    start = 2e-9
+    strobe = square(time, 2 * UI, start + 2.5 * UI, 0.3)
+    edges = dram.strobe_edges(time, strobe, 0.1)
+    assert dram.first_edge_bit(edges, start, UI) == 2
+    assert dram.first_edge_bit(edges, start + 2 * UI, UI) == 0
+
+
+@pytest.mark.parametrize("edge, bit", [(0.5, 0), (0.95, 0), (1.5, 1), (8.5, 8), (-0.5, -1),
+                                       (-1.5, -2)])
+def test_first_edge_bit_either_side_of_bit0(edge, bit):
+    t_first = 3e-9
+    edges = t_first + np.array([edge, edge + 1, edge + 2]) * UI
+    assert dram.first_edge_bit(edges, t_first, UI) == bit
+
+
+@pytest.mark.parametrize("edges, t_first, ui", [
+    (np.array([]), 0.0, UI),
+    (np.array([1e-9, np.nan]), 0.0, UI),
+    (np.array([1e-9]), float("nan"), UI),
+    (np.array([1e-9]), 0.0, 0.0),
+    (np.array([[1e-9]]), 0.0, UI),
+])
+def test_first_edge_bit_refuses_garbled_input(edges, t_first, ui):
+    with pytest.raises(ValueError):
+        dram.first_edge_bit(edges, t_first, ui)

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from benches.flow import (ReportError, design_figures, parse_derate, parse_route,
-                  parse_timing, read_report)
+from benches.flow import (LAUNCH_PORTS, ReportError, design_figures, launch_difference_ps,
+                          launch_table, parse_derate, parse_launch, parse_route, parse_timing,
+                          read_report)
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
@@ -30,7 +31,7 @@ def report(setup, hold):
     text += "==== hold\n"
     text += "".join(path_block(group, slack, "min", group, group) for group, slack in hold)
     text += (f"==== worst\nworst slack max {min(s for _, s in setup):.4f}\n"
-             f"worst slack min {min(s for _, s in hold):.4f}\n==== end\n")
+             f"worst slack min {min(s for _, s in hold):.4f}\n==== launch\n==== end\n")
     return text
 
 
@@ -121,6 +122,79 @@ def test_missing_and_empty_files_fail(tmp_path):
     (tmp_path / "timing_fast.rpt").write_text("\n")
     with pytest.raises(ReportError, match="empty"):
         read_report(tmp_path / "timing_fast.rpt")
+
+
+# ============================================================================
+# Launch of the write ports
+# ============================================================================
+
+PORTS = ["write_valid", "gate_en"] + [f"write_data[{bit}]" for bit in range(64)]
+
+
+def launch_lines(skip=None, extra=""):
+    lines = []
+    for index, port in enumerate(PORTS):
+        for side, base in (("max", 1.3), ("min", 1.2)):
+            for edge, step in (("rise", 0.0), ("fall", -0.01)):
+                if (port, side, edge) != skip:
+                    lines.append(f"{port} {side} {edge} {base + 0.001 * index + step:.4f}")
+    return ("corner typical\n==== checks\n==== setup\n==== hold\n==== worst\n==== launch\n"
+            + "\n".join(lines) + "\n" + extra + "==== end\n")
+
+
+def test_launch_known():
+    arrivals = parse_launch(launch_lines())
+    assert arrivals["write_valid"]["max"] == {"rise": pytest.approx(1.3),
+                                              "fall": pytest.approx(1.29)}
+    assert arrivals["write_data[63]"]["min"]["rise"] == pytest.approx(1.2 + 0.001 * 65)
+    assert len(arrivals) == 66
+
+
+@pytest.mark.parametrize("skip, extra, message", [
+    (("write_data[5]", "min", "fall"), "", "lacks write_data\\[5\\] min"),
+    (None, "write_valid max rise 1.9000\n", "twice"),
+    (None, "write_data[2] max rise none\n", "unread"),
+    (None, "user_read_valid max rise 1.0000\n", "unread"),
+])
+def test_launch_section_missing_or_garbled_fails(skip, extra, message):
+    with pytest.raises(ReportError, match=message):
+        parse_launch(launch_lines(skip, extra))
+
+
+def test_launch_earliest_after_latest_fails():
+    text = launch_lines().replace("write_valid min rise 1.2000", "write_valid min rise 1.4000")
+    with pytest.raises(ReportError, match="earliest"):
+        parse_launch(text)
+
+
+def tables():
+    by_corner = {corner: parse_launch(launch_lines()) for corner in ("slow", "typical", "fast")}
+    liberty = {corner: f"{corner}.lib" for corner in by_corner}
+    return launch_table(by_corner, liberty)
+
+
+def test_launch_table_takes_late_and_early_of_the_lane_ports():
+    table = tables()
+    assert set(table["late"]["slow"]) == set(LAUNCH_PORTS)
+    assert "gate_en" not in table["late"]["slow"]
+    assert table["late"]["fast"]["write_valid"]["rise"] == pytest.approx(1.3)
+    assert table["early"]["fast"]["write_valid"]["rise"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("shift_ns, expected_ps", [(0.003, 3.0), (-0.0125, 12.5)])
+def test_launch_difference_in_both_directions(shift_ns, expected_ps):
+    committed = tables()
+    measured = tables()
+    measured["late"]["typical"]["write_data[4]"]["fall"] += shift_ns
+    assert launch_difference_ps(committed, measured) == pytest.approx(expected_ps)
+    assert launch_difference_ps(measured, committed) == pytest.approx(expected_ps)
+
+
+def test_launch_difference_of_a_table_without_an_entry_fails():
+    committed = tables()
+    del committed["early"]["slow"]["write_valid"]
+    with pytest.raises(ReportError, match="lacks"):
+        launch_difference_ps(committed, tables())
 
 
 # ============================================================================

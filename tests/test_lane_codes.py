@@ -58,3 +58,51 @@ def test_trim_pins_match_the_model_decks():
     for value in range(-15, 16):
         nodes = decks.slicer_code_nodes(value).split()
         assert lane.trim_bits(value) == [1 if node == "vdd" else 0 for node in nodes]
+
+
+# ============================================================================
+# Launch of the write ports from the routed logic
+# ============================================================================
+
+def launch_file(tmp_path, corner="typical", **changes):
+    ports = {port: {"rise": 1.2 + 0.01 * index, "fall": 1.1 + 0.01 * index}
+             for index, port in enumerate(lane.LAUNCH_PORTS)}
+    ports.update(changes)
+    path = tmp_path / "launch.json"
+    path.write_text(json.dumps({"late": {corner: ports}}))
+    return path
+
+
+def test_launch_times_in_seconds_by_edge(tmp_path):
+    times = lane.launch_times("typical", launch_file(tmp_path))
+    assert times["write_valid"]["rise"] == pytest.approx(1.2e-9)
+    assert times["write_valid"]["fall"] == pytest.approx(1.1e-9)
+    assert times["write_data[7]"]["rise"] == pytest.approx(1.28e-9)
+
+
+@pytest.mark.parametrize("corner, changes", [
+    ("slow", {}),
+    ("typical", {"write_valid": {"rise": 1.2}}),
+    ("typical", {"write_data[3]": {"rise": "late", "fall": 1.0}}),
+    ("typical", {"write_data[0]": {"rise": 5.5, "fall": 1.0}}),
+    ("typical", {"write_data[0]": {"rise": -0.1, "fall": 1.0}}),
+])
+def test_launch_times_refuse_a_missing_or_garbled_entry(tmp_path, corner, changes):
+    path = launch_file(tmp_path, **changes)
+    with pytest.raises(lane.BenchError):
+        lane.launch_times(corner, path)
+
+
+def test_launch_times_refuse_a_missing_file(tmp_path):
+    with pytest.raises(lane.BenchError):
+        lane.launch_times("typical", tmp_path / "none.json")
+
+
+def test_launch_changes_take_the_edge_of_each_level():
+    edges = [10e-9, 15e-9, 20e-9]
+    launch = {"rise": 2.0e-9, "fall": 1.0e-9}
+    changes = lane.launch_changes(edges, [1, 0, 1], launch, 1.2)
+    half = lane.SOURCE_EDGE / 2
+    assert [time for time, _ in changes] == pytest.approx([12e-9 - half, 16e-9 - half,
+                                                           22e-9 - half])
+    assert [level for _, level in changes] == [1.2, 0.0, 1.2]
