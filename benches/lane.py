@@ -42,7 +42,7 @@ WRITE_OFFSET = 0                        # the DRAM latches bit 0 on the first st
 SER8_LATENCY = 6.4 * UI                 # launching word-clock edge to d0 at the pad
 LAUNCH_FILE = ROOT / "flow/launch.json"
 LAUNCH_PORTS = ["write_valid"] + [f"write_data[{bit}]" for bit in range(8)]
-ENABLE_LEAD = 0                         # word clocks from write_valid to its first data word
+ENABLE_LEAD = 1                         # word clocks from write_valid to its first data word
 SOURCE_EDGE = 100e-12
 GATE_STEP = TCK / 4                     # one gate code, a quarter of the 800 MHz cycle
 GATE_CODES = 16
@@ -365,6 +365,14 @@ def dram_strobe(true_low, comp_low):
             f"bdram_c dqs_c_dram 0 i = v(dqs_c_dram) / 40 * v(dram_cc)\n")
 
 
+def idle_words(vdd, idle_byte):
+    """Reset of the DQ serialiser, and its word inputs at the logic's byte between bursts."""
+    lines = reset_source(vdd) + [f"cwclk wclk 0 {WCLK_LOAD}"]
+    for bit, level in enumerate(byte_bits(idle_byte)):
+        lines += [f"vds{bit} ds{bit} 0 {vdd * level:g}", f"rds{bit} ds{bit} d{bit} 100"]
+    return lines
+
+
 def read_stimulus(corner, sent, t_burst, t_enable, idle_byte):
     vdd = corner.vdd
     _, _, true_low, comp_low = read_timing(t_burst, len(sent))
@@ -379,11 +387,7 @@ def read_stimulus(corner, sent, t_burst, t_enable, idle_byte):
              f"vgate gate_ens 0 {pwl(steps([(t_enable - 50e-12, vdd), (t_close - 50e-12, 0.0)], 0.0, 100e-12))}",
              "rgate gate_ens gate_en 100", f"cgate gate_en 0 {WCLK_LOAD}"]
 
-    # the DQ serialiser's words between bursts, as the packing logic holds them
-    lines += reset_source(vdd) + [f"cwclk wclk 0 {WCLK_LOAD}"]
-    for bit, level in enumerate(byte_bits(idle_byte)):
-        lines += [f"vds{bit} ds{bit} 0 {vdd * level:g}", f"rds{bit} ds{bit} d{bit} 100"]
-    text = "\n".join(lines) + "\n"
+    text = "\n".join(lines + idle_words(vdd, idle_byte)) + "\n"
     text += pod_driver("dram_dq", "dq_dram", sent, t_burst)
     text += dram_strobe(true_low, comp_low)
     for index, (node, seed) in enumerate(zip(("n1_dram", "n2_dram"), NEIGHBOUR_SEEDS)):
@@ -421,11 +425,12 @@ def read_run(corner, sent, codes, timing, line_delay, idle_byte, name, report):
     return waves.read_wrdata(corner.folder / f"{name}.txt", READ_NAMES, t_stop=tstop)
 
 
-def dqs_idle(corner, codes, t_burst, report):
+def dqs_idle(corner, codes, t_burst, idle_byte, report):
     """Highest gate drive of the DQS pull-downs, strobe serialiser idle on the phases.
 
     The DRAM strobe toggles at the read burst's phase to the clocks, moved back by
-    whole tCK, so the pads couple into the gates as they do in the read.
+    whole tCK, so the pads couple into the gates as they do in the read. The word
+    clock comes from ser8 on the logic's words between bursts, as in the read.
     """
     vdd = corner.vdd
     earliest = RESET_RELEASE + TCK + (PREAMBLE_EDGES // 2 + 1) * TCK
@@ -433,7 +438,7 @@ def dqs_idle(corner, codes, t_burst, report):
     _, release, true_low, comp_low = read_timing(t_start, IDLE_BITS)
     tstop = np.ceil((release + 2 * TCK) / 1e-10) * 1e-10
 
-    lines = reset_source(vdd) + [
+    lines = idle_words(vdd, idle_byte) + [
         f"vrxen rx_ens 0 {vdd:g}", "rrxen rx_ens rx_en 100",
         f"vodt odts 0 {vdd:g}", "rodt odts odt 100",
         "vgate gate_ens 0 0", "rgate gate_ens gate_en 100"]
@@ -696,7 +701,7 @@ def main():
                 pool.submit(read_burst, corner, sent, codes, schedule, line_delay, idle_byte,
                             report),
                 pool.submit(flop_setup, corner, report),
-                pool.submit(dqs_idle, corner, codes, schedule["t_burst"], report)]
+                pool.submit(dqs_idle, corner, codes, schedule["t_burst"], idle_byte, report)]
         results = [job.result() for job in jobs]
     wave, t_first = results[1]
 

@@ -3,6 +3,7 @@ lane DQS pull-down gates in a read, strobe serialiser idle on the running phases
 * ---- models, corner and cells ----
 .include @@HEADER@@
 .include @@NETLIST@@
+.include spice/ser8.sp
 .include spice/ser_dqs.sp
 .include spice/tx_dqs.sp
 .include spice/dqs_rx.sp
@@ -17,17 +18,22 @@ vvddq_dqs vddq_dqs 0 {vddq}
 * ---- the serialiser's 800 MHz phases, 50 ohm source, 50 ps edges ----
 xck ck0 ck90 ck180 ck270 clock_phases
 
-* ---- stimulus: serialiser reset, enables, DRAM strobe drivers (generated) ----
+* ---- stimulus: serialiser reset, enables, the logic's idle words, DRAM strobe drivers (generated) ----
 .include @@STIMULUS@@
 
 * ---- write enable low from the packing logic ----
 rwen 0 wen 1k
 
+* ---- word clock from the DQ serialiser on the logic's words between bursts ----
+xser d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck180 rstb q wclk vdd_tx 0 ser8
+cq   q 0 15f                                             $ the DQ predriver's input
+
 * ---- codes (generated) ----
 .include @@CODES@@
 
 * ---- write strobe path, idle ----
-xtxdqs wen ck90 ck270 rstb dqs_t dqs_c p4 p3 p2 p1 p0 vdd_tx vddq_dqs 0 tx_dqs
+xtxdqs wen wclk ck90 ck270 rstb dqs_t dqs_c p4 p3 p2 p1 p0 vdd_tx vddq_dqs 0 tx_dqs
+cw_wclk wclk 0 10f                                       $ word clock route to the strobe column
 
 * ---- read side on the strobe pads: protection, terminations, receiver, closed gate ----
 xesdt  dqs_t vddq_dqs 0 pad_esd

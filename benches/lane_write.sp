@@ -28,7 +28,8 @@ xck ck0 ck90 ck180 ck270 clock_phases
 
 * ---- write side of the lane ----
 xtxdq  d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck180 rstb dq wclk p4 p3 p2 p1 p0 vdd_tx vddq_dq 0 tx_dq
-xtxdqs wen ck90 ck270 rstb dqs_t dqs_c p4 p3 p2 p1 p0 vdd_tx vddq_dqs 0 tx_dqs
+xtxdqs wen wclk ck90 ck270 rstb dqs_t dqs_c p4 p3 p2 p1 p0 vdd_tx vddq_dqs 0 tx_dqs
+cw_wclk wclk 0 10f                                       $ word clock route to the strobe column
 
 * ---- read side held off: its terminations load the pads, four units a pad ----
 xodtd  dq    0 o4 o3 o2 o1 o0 vddq_dq  0 odt_unit m=4

@@ -21,8 +21,8 @@ vrst   rstsrc 0 pwl(0 0 2.1n 0 2.15n {vdd})
 rrst   rstsrc rstb 200
 
 * ---- two words and the write enable ----
-* Words 0 and 1 carry PRBS7 bits 0 to 15, and wen is high for exactly those two
-* words, launched on the same wclk edges.
+* Words 0 and 1 carry PRBS7 bits 0 to 15, and wen is high for two words,
+* launched one wclk edge ahead of them, as wr_pack announces a burst.
 vb0 b0src 0 pwl(0 0 8.275n 0 8.325n {vdd} 13.275n {vdd} 13.325n 0 18.275n 0 18.325n 0)
 rb0 b0src b0 200
 vb1 b1src 0 pwl(0 0 8.275n 0 8.325n {vdd} 13.275n {vdd} 13.325n 0 18.275n 0 18.325n 0)
@@ -39,7 +39,7 @@ vb6 b6src 0 pwl(0 0 8.275n 0 8.325n {vdd} 13.275n {vdd} 13.325n 0 18.275n 0 18.3
 rb6 b6src b6 200
 vb7 b7src 0 pwl(0 0 8.275n 0 8.325n 0 13.275n 0 13.325n 0 18.275n 0 18.325n 0)
 rb7 b7src b7 200
-vwen wensrc 0 pwl(0 0 8.275n 0 8.325n {vdd} 13.275n {vdd} 13.325n {vdd} 18.275n {vdd} 18.325n 0)
+vwen wensrc 0 pwl(0 0 3.275n 0 3.325n {vdd} 13.275n {vdd} 13.325n 0)
 rwen wensrc wenb 200
 
 * ---- launch flops on wclk ----
@@ -56,7 +56,7 @@ cwclk wclk 0 20f                                          $ word clock wiring to
 
 * ---- serialisers and their loads ----
 xser  d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rstb q wclk vdd 0 ser8
-xdqs  wen ck90 ck270 rstb qt qc vdd 0 ser_dqs
+xdqs  wen wclk ck90 ck270 rstb qt qc vdd 0 ser_dqs
 cq    q  0 15f                                            $ one tx_predrv input each
 cqt   qt 0 15f
 cqc   qc 0 15f

@@ -65,7 +65,7 @@ set core_outputs [get_ports {
     gate_shift* gate_phase* rx_en odt_en
     zq_replica_en zq_pad_clk zq_inner_clk zq_pd_trial* zq_pu_trial*
 }]
-set word_outputs [get_ports {gate_en write_valid write_data*}]
+set word_outputs [get_ports {gate_en}]
 
 if {$divided} {
     set core_clock [at_mean_arrival clk]
@@ -92,6 +92,23 @@ if {$divided} {
 set word_clock [at_mean_arrival wclk]
 set_output_delay {*}$word_clock -max [expr {$port_fraction * $word_period}] $word_outputs
 set_output_delay {*}$word_clock -min 0.0 $word_outputs
+
+# ser8 and ser_dqs take the write words and enable on the serialiser's own
+# wclk, the net that drives the wclk port, so these ports are timed from the
+# port edge with the whole clock tree in front of their registers, not from
+# the registers' mean arrival. Each window is the earliest and latest launch
+# after that edge at which the serialisers still send the right bits and
+# frame them with the strobe at slow, typical and fast (bench write_window of
+# benches/tx_logic.toml). The -max delay is the period less the latest
+# launch, the -min delay the earliest launch negated.
+set data_window   {0.0 3.6}
+set enable_window {0.0 4.8}
+foreach {ports window} [list [get_ports write_data*] $data_window \
+                            [get_ports write_valid] $enable_window] {
+    lassign $window earliest latest
+    set_output_delay -clock wclk -max [expr {$word_period - $latest}] $ports
+    set_output_delay -clock wclk -min [expr {-$earliest}] $ports
+}
 
 # The reset is asserted asynchronously and released through the two-flop
 # synchroniser on wclk, so its removal is not checked.

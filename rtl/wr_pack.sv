@@ -31,6 +31,7 @@ module wr_pack (
     logic             send_high;
     logic             send_none;
     logic [7:0][7:0]  high_half;
+    logic [7:0][7:0]  next_data;
 
     // Training words win over user words. Between bursts, and from reset,
     // every byte is all ones, so the serialiser holds the pull-down off and
@@ -63,18 +64,24 @@ module wr_pack (
 
     // The upper user bytes are taken on every wclk edge. The copy taken on
     // the edge that starts a clk cycle races the new word, and it is
-    // replaced on the next edge before out_data takes it.
+    // replaced on the next edge before next_data takes it.
+    //
+    // Each byte reaches out_data one wclk period after out_valid announces
+    // it, because ser_dqs takes the enable on the wclk edge that launches
+    // the burst's first byte, in time to start the strobe's preamble.
     for (genvar pin = 0; pin < 8; pin++) begin : byte_lane
         always_ff @(posedge wclk or negedge wclk_rst_n) begin
             if (!wclk_rst_n) begin
                 high_half[pin] <= '0;
+                next_data[pin] <= '1;
                 out_data[pin]  <= '1;
             end else begin
                 high_half[pin] <= user_data[pin][15:8];
-                out_data[pin]  <= ({8{train_step}} & train_byte[pin])
+                next_data[pin] <= ({8{train_step}} & train_byte[pin])
                                 | ({8{send_low}}   & user_data[pin][7:0])
                                 | ({8{send_high}}  & high_half[pin])
                                 | {8{send_none}};
+                out_data[pin]  <= next_data[pin];
             end
         end
     end

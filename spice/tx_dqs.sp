@@ -2,10 +2,10 @@
 * tx_dqs.sp : write strobe path, DQS_t and DQS_c drivers
 * ----------------------------------------------------------------------------
 
-.subckt tx_dqs wen ck90 ck270 rstb pad_t pad_c p4 p3 p2 p1 p0 vdd vddq vss
+.subckt tx_dqs wen wclk ck90 ck270 rstb pad_t pad_c p4 p3 p2 p1 p0 vdd vddq vss
 
 * strobe pattern, both outputs high outside writes
-xser  wen ck90 ck270 rstb qt qc vdd vss ser_dqs
+xser  wen wclk ck90 ck270 rstb qt qc vdd vss ser_dqs
 
 * DQS_t driver, six 240 ohm units
 xpret qt drvt vdd vss tx_predrv

@@ -26,6 +26,7 @@ SHORT_BITS = 16
 PINS = 8
 PIN_SKEW_NS = (0.0, 0.9, 1.7, 2.6, 0.4, 1.3, 2.2, 3.1)
 MAX_WORDS = 24                  # playback words a pin, logic_tb.sv
+WRITE_LEAD = 1                  # wclk periods from write_valid to its data word
 POLL_NS = 100.0                 # SWEEP poll, well under one strobe code's three reads
 
 # ============================================================================
@@ -75,6 +76,20 @@ def enable_cycles(opened_ps, closed_ps):
                          f"{opened_ps} ps")
     cycles = (closed_ps - opened_ps) / (1000 * WORD_NS)
     return round(cycles) if abs(cycles - round(cycles)) < 1e-9 else round(cycles, 3)
+
+
+async def write_words(dut, take):
+    """Call take(framed, word) for the write_data word of every wclk period until it returns True.
+
+    Each rising wclk edge reads the word of the period that it ends. A word is
+    framed when write_valid was high WRITE_LEAD periods earlier.
+    """
+    earlier = [0] * WRITE_LEAD
+    while True:
+        await RisingEdge(dut.wclk)
+        earlier.append(int(dut.write_valid.value))
+        if take(bool(earlier.pop(0)), int(dut.write_data.value)):
+            return
 
 
 def signed5(value):
@@ -345,13 +360,14 @@ class Byte:
             cocotb.start_soon(self._take_write(int(dut.dram_address.value)))
 
     async def _take_write(self, address):
-        dut = self.dut
         data = []
-        while len(data) < BURST_BITS // 8:
-            await RisingEdge(dut.wclk)
-            if int(dut.write_valid.value):
-                value = int(dut.write_data.value)
+
+        def take(framed, value):
+            if framed:
                 data.append([field(value, 8 * pin, 8) for pin in range(PINS)])
+            return len(data) == BURST_BITS // 8
+
+        await write_words(self.dut, take)
         bits = np.zeros((PINS, BURST_BITS), dtype=np.uint8)
         for index, byte in enumerate(data):
             for pin in range(PINS):

@@ -13,7 +13,7 @@ from cocotb.triggers import RisingEdge, Timer
 
 from tests.rtl.logic_bench import (AT, BURST_BITS, CAUSE, CONTROL, ENABLE, IDLE, PERIODIC, PINS, TIMEOUT,
                          STEP_GATE, STEP_STROBE, STEP_VREF, STEP_WRITE, STEP_ZQ, TRAIN,
-                         USER_READ, USER_SHORT, WAKE_UP, Byte, Ledger)
+                         USER_READ, USER_SHORT, WAKE_UP, Byte, Ledger, write_words)
 from model import figures
 from model.lane import LaneModel
 from tests.rtl.logic_score import (TRIM_READS, VREF_READS, aligned_errors, common_window, pin_runs,
@@ -849,15 +849,13 @@ async def clk_from_wclk(dut, ledger):
         sent = []
         taken = []
 
-        async def watch():
-            while True:
-                await RisingEdge(dut.wclk)
-                edges.append(int(dut.clk.value))
-                if int(dut.write_valid.value):
-                    value = int(dut.write_data.value)
-                    taken.append([(value >> 8 * pin) & 0xFF for pin in range(PINS)])
+        def take(framed, value):
+            edges.append(int(dut.clk.value))
+            if framed:
+                taken.append([(value >> 8 * pin) & 0xFF for pin in range(PINS)])
+            return False
 
-        watcher = cocotb.start_soon(watch())
+        watcher = cocotb.start_soon(write_words(dut, take))
         for index in range(9):
             await RisingEdge(dut.clk)
             data = [(0x1234 * (index + 1) + 0x0F1 * pin) & 0xFFFF for pin in range(PINS)]

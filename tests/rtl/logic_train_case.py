@@ -10,20 +10,19 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from tests.rtl.logic_bench import AT, CAUSE, CONTROL, IDLE, STEP_ZQ, TRAIN, WAKE, WAKE_UP, Byte
+from tests.rtl.logic_bench import (AT, CAUSE, CONTROL, IDLE, STEP_ZQ, TRAIN, WAKE, WAKE_UP, Byte,
+                                   write_words)
 
 CLK_NS = 10.0
 
 
-async def watch_idle(dut, seen):
-    """Pin 0's byte on write_data in every word-clock period that carries no burst word.
-
-    Each rising wclk edge reads the word and enable of the period that it ends.
-    """
-    while True:
-        await RisingEdge(dut.wclk)
-        if not int(dut.write_valid.value):
-            seen.add(int(dut.write_data.value) & 0xFF)
+def idle_bytes(seen):
+    """A write_words taker that keeps pin 0's byte of every word outside the bursts."""
+    def take(framed, value):
+        if not framed:
+            seen.add(value & 0xFF)
+        return False
+    return take
 
 
 async def calibrate(byte):
@@ -43,7 +42,7 @@ async def train_entry(dut):
     parameters = json.loads(Path(os.environ["LOGIC_TRAIN_PARAMETERS"]).read_text())
     byte = Byte(dut, parameters)
     idle = set()
-    cocotb.start_soon(watch_idle(dut, idle))
+    cocotb.start_soon(write_words(dut, idle_bytes(idle)))
     await byte.start()
 
     if os.environ.get("LOGIC_TRAIN_STEPS", "all") == "zq":
