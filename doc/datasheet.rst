@@ -99,7 +99,10 @@ Port                                                               Direction  Wi
 ``gate_shift``, ``gate_phase``                                     out        2, 2         static  read gate latency, code 4 shift + phase
 ``rx_en``, ``odt_en``                                              out        1, 1         clk     bias and receivers on; read termination on
 ``gate_en``                                                        out        1            wclk    read gate window
-``write_valid``, ``write_data``                                    out        1, 8 x 8     wclk    write words to the serialisers
+``write_valid``, ``write_data``                                    out        1, 8 x 8     wclk    write words to the serialisers, ``write_valid`` one ``wclk``
+                                                                                                   period ahead of the first word. Each leaves the logic 0.0 to 4.8 ns
+                                                                                                   (``write_valid``) or 0.0 to 3.6 ns (``write_data``) after the
+                                                                                                   rising ``wclk`` edge at the port
 ``rclk``, ``read_data``                                            in         8, 8 x 8     rclk    deserialiser words, one rising ``rclk`` edge each
 ``zq_pad_high``, ``zq_inner_high``                                 in         1, 1                 ZQ comparator outputs
 ``zq_replica_en``, ``zq_pad_clk``, ``zq_inner_clk``                out        1, 1, 1      clk     ZQ replicas and comparator clocks
@@ -254,17 +257,20 @@ DQ pad peak, no row                                    1,323  1,394    1,463
 With the protection in, the DQ pad peaked at 1,317, 1,385 and 1,457 mV at slow, typical and fast
 (bench ``lane`` on branch esd, transistors, extracted slicers).
 
-The rows added to ``signoff/dqbyte.toml`` since that CI run are given in Table 4.3 from lane runs
-of their own, made with ``signoff sim`` at each corner (transistors, extracted slicers, 144 bits
-each way). Every other lane row was met in the same runs.
+The rows added to ``signoff/dqbyte.toml`` since that CI run are given in Table 4.3 from runs of
+their own on commit aa03429, made with ``signoff sim`` (the lane at each corner on transistors
+with extracted slicers, 144 bits each way, and the flow bench). Every other lane and flow row was
+met in the same runs.
 
-Table 4.3. Rows added since the CI run
+Table 4.3. Rows added since the CI run (commit aa03429)
 
-=====================================================  =====  =======  =====  =====  ===============================
-Row, figure                                            slow   typical  fast   Limit  Run
-=====================================================  =====  =======  =====  =====  ===============================
-``read_dq_driver_off``, DQ pull-down gate (mV)         17.6   14.4     13.2   100    ``lane`` on 6b23dfb
-=====================================================  =====  =======  =====  =====  ===============================
+=======================================================  =====  =======  =====  =====  ===========
+Row, figure                                              slow   typical  fast   Limit  Bench
+=======================================================  =====  =======  =====  =====  ===========
+``read_dq_driver_off``, DQ pull-down gate (mV)           17.6   14.4     13.2   100    ``lane``
+``write_strobe_on_bit0``, first strobe edge (bit)        0      0        0      0      ``lane``
+``flow_launch_file``, ``flow/launch.json`` error (ps)           0               5      ``flow``
+=======================================================  =====  =======  =====  =====  ===========
 
 5 Unmet rows
 ------------
@@ -282,15 +288,17 @@ Table 5.1. Unmet rows and targets
    * - Item
      - Best figure and reason
    * - ``flow_cpu``
-     - The flow and its timing took 3,191 CPU seconds and 1,313 s of wall time on 4 threads in the CI run on df97385 (3,078 and 1,231 s on 83cfe3a, 2,523 and 1,051 s on 500101a, 2,048 and 1,002 s on 3 threads run alone), 13,781 cells besides fill, 2,284 registers, every flow row met, against the plan's 25 CPU minutes; detailed routing took a pass of iterations 0 to 3 (3,820, 505, 328, 12 and then 0 violations) and, after 2 antenna violations and 4 diodes, a second pass of 2 iterations; four attempts recorded (failure 12.8, trials 6 to 12: one access point a pin, antenna diodes at the input ports, the third cut of the logic with ABC's delay script, diodes at the output ports too, which left the second pass in place); the first three iterations re-route the whole block at 280 to 460 CPU seconds each, so a smaller die or a hierarchical flow of the eight pin paths is the next step.
+     - The flow and its timing took 3,191 CPU seconds and 1,313 s of wall time on 4 threads in the CI run on df97385 (3,078 and 1,231 s on 83cfe3a, 2,523 and 1,051 s on 500101a, 2,048 and 1,002 s on 3 threads run alone), 13,781 cells besides fill, 2,284 registers, every flow row met, against the plan's 25 CPU minutes; detailed routing took a pass of iterations 0 to 3 (3,820, 505, 328, 12 and then 0 violations) and, after 2 antenna violations and 4 diodes, a second pass of 2 iterations; four attempts recorded (failure 12.8, trials 6 to 12: one access point a pin, antenna diodes at the input ports, the third cut of the logic with ABC's delay script, diodes at the output ports too, which left the second pass in place); the first three iterations re-route the whole block at 280 to 460 CPU seconds each, so a smaller die or a hierarchical flow of the eight pin paths is the next step; outside CI the flow bench on aa03429, with the typical timing and the write ports' windows, took 2,928 CPU seconds and 1,267 s of wall time on 3 threads beside other work and 2,180 and 955 s in a second run with less beside it, 13,905 cells besides fill and 2,348 registers (64 more for the write data's extra stage), every flow row met.
    * - ``dqs_gate_power_up``
      - The enable latch of dqs_gate has no reset, so after power-up it may stand open and pass one stray strobe edge to the deserialiser before the first read (failure 4.10); no word is lost because the count restarts at every gate opening, and the lane's read deck starts the latch closed as a previous read leaves it.
+   * - ``gate_en_capture``
+     - The routed logic delivers gate_en 1.21 to 1.35 ns after the wclk port edge at typical, 1.89 to 2.10 ns at slow and 0.82 to 0.92 ns at fast (flow bench on aa03429, 5% derate), while gate_ctl takes it on the ck90 edge 1.56 ns after the ck0 edge that made wclk, which it meets only within about 0.79, 1.00 and 1.15 ns of the wclk edge at slow, typical and fast (design description Table 1.1), so at typical and slow the gate opens one ck90 cycle later than the lane and the model assume, both of which launch gate_en 300 ps after the edge (failure 8.5); no row sees it, and its constraint still counts from the registers' mean clock arrival.
    * - ``ci_wall``
      - The whole of CI took 38 min 1 s on 8 cores on a clean clone of df97385 with no other work on the machine (35 min 49 s on 83cfe3a), against 30: the dqbyte rows took 35 min 33 s, because signoff starts the flow bench only after the lanes, the 20 offset samples, the strobe, model and logic benches, 13 min 40 s into the run, and its routing then takes 22 minutes; the lanes end at 22 min 35 s, the faults took 2 min 11 s after the rows, and pytest (884 tests) took 5 min 14 s beside them.
    * - ``ci_cpu``
      - The same run took 212 min 54 s of CPU against 150 (212 min 6 s on 83cfe3a): the flow 3,191 CPU seconds on 4 threads, the three lanes 4,180 (1,330 to 1,444 each), the offset bench 1,762 for 20 samples (63 to 147 each; 1,307 when run with fewer jobs beside it, against the plan's 20 CPU minutes), the model bench 823 at three corners, the strobe bench 680, the logic bench 309 (504 before the shared lane store), zq 178, the short logic bench 103, zq_offset 96, ibis 91; CPU seconds in CI are 1.3 to 2 times those of the same benches run with fewer jobs beside them.
    * - ``lane_cpu``
-     - The lane cost 1,330 to 1,444 CPU seconds a corner in that CI run (1,235 to 1,312 on 83cfe3a), its bursts 3.4 to 3.8 CPU seconds a simulated bit, against the plan's 900 a corner and 2 a bit; the read deck held 1,935 devices in that run with the pad protection (1,882 before) and took 5,747 to 5,824 time points; ser8 in the read deck on the logic's idle bytes brings it to 2,155 devices and added 53 CPU seconds (7%) to the read burst at typical, 792 against 739, at the same 5,780 time points (lane runs of 8d5f352 and 6b23dfb on this machine outside CI, each beside one other lane); third attempt recorded (failures 4.9, 4.12 and 4.13: units with m and the serialisers out of the read deck, behavioural clock phases and DRAM controls without breakpoints, the extracted slicer's fingers as one instance each); every remaining device carries signal or load, and the deserialiser (502 devices) is the largest block.
+     - The lane cost 1,330 to 1,444 CPU seconds a corner in that CI run (1,235 to 1,312 on 83cfe3a), its bursts 3.4 to 3.8 CPU seconds a simulated bit, against the plan's 900 a corner and 2 a bit; the read deck held 1,935 devices in that run with the pad protection (1,882 before) and took 5,747 to 5,824 time points; ser8 in the read deck on the logic's idle bytes brings it to 2,155 devices and added 53 CPU seconds (7%) to the read burst at typical, 792 against 739, at the same 5,780 time points (lane runs of 8d5f352 and 6b23dfb on this machine outside CI, each beside one other lane); the write strobe's wclk flip-flop adds 24 devices to the write deck (612) and ser8 in the DQS idle deck takes that deck from 10 to 27 CPU seconds at typical, and the lane at typical took 1,278 CPU seconds on aa03429 against 1,209 on 6b23dfb and 1,189 on 8d5f352 (outside CI); third attempt recorded (failures 4.9, 4.12 and 4.13: units with m and the serialisers out of the read deck, behavioural clock phases and DRAM controls without breakpoints, the extracted slicer's fingers as one instance each); every remaining device carries signal or load, and the deserialiser (502 devices) is the largest block.
    * - ``crossed_dff``
      - Setup plus clock-to-q 225 ps at slow_cold (dff_timing), against 150 ps, after three recorded attempts (two sizing attempts in section 9 of doc/failures.rst; third, a three-stage flop, master pass gate, inverter and clocked inverter onto q with reset holding the slave's clock phase, gives 149.65 ps there and 165.3 ps at slow, where the present flop gives 206, but doubles the clock pin load from 9.1 to 19.3 fF and is not adopted until ser8_reset_phase, ser_dqs_centre, gate_timing, deser_burst and the lane are run with it; ser8_pattern passes with it at fast and slow).
    * - ``crossed_rx_slicer``
@@ -395,7 +403,8 @@ exact DC point. It is not committed.
 
 The byte's logic goes through the kit's stock OpenROAD flow on ihp-sg13g2 with one script
 (``flow/run.sh``, ``make flow``) and is timed after routing at slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty, one corner at a time, with a 5% early and late derate. The word clock
+(1.32 V, -40 C) Liberty, one corner at a time, with a 5% early and late derate. The typical
+Liberty (1.20 V, 25 C) times the write ports' arrivals for the lane's typical corner. The word clock
 ``wclk`` and the eight ``rclk`` are 5 ns, ``clk`` is generated from ``wclk`` at 10 ns, and each
 ``rclk`` is asynchronous to both, with its crossing through the read FIFO's Gray pointers. The
 bench ``flow`` is part of ``signoff/dqbyte.toml``, so CI measures its rows. Table 8.1 gives its
@@ -420,6 +429,29 @@ Wall and CPU time                       1,010 s, 2,909 s            25 CPU minut
 The CI run before it (clean clone of commit 500101a, the same logic and flow on 4 threads) gave
 the same cells and slacks in 1,051 s and 2,523 CPU seconds, so the bench runs on 4 threads. Its
 CPU time is over the plan (section 5, ``flow_cpu``).
+
+Table 8.2 gives the bench on commit aa03429, outside CI, with the write ports held to the
+serialisers' windows (section 2, Table 2.2) and the extra register stage of the write data. The
+arrivals are those of ``flow/launch.json`` and of all 64 ``write_data`` bits, late and early,
+after the rising ``wclk`` edge at the port.
+
+Table 8.2. Logic flow with the write ports' windows (bench ``flow`` on commit aa03429, 3 threads, outside CI)
+
+======================================  ==========================  =====================
+Figure                                  Value                       Limit
+======================================  ==========================  =====================
+Detailed-route violations               0                           0
+Worst setup and hold slack at slow      +0.340 ns, +0.137 ns        0 or more
+Worst setup and hold slack at fast      +2.140 ns, +0.026 ns        0 or more
+Cells besides fill, of them registers   13,905, 2,348               15,000 (plan)
+``write_valid`` at slow                 1.87 to 2.08 ns             0.0 to 4.8 ns
+``write_valid`` at typical              1.19 to 1.33 ns             0.0 to 4.8 ns
+``write_valid`` at fast                 0.81 to 0.90 ns             0.0 to 4.8 ns
+``write_data`` at slow                  1.89 to 2.32 ns             0.0 to 3.6 ns
+``write_data`` at typical               1.21 to 1.48 ns             0.0 to 3.6 ns
+``write_data`` at fast                  0.82 to 1.00 ns             0.0 to 3.6 ns
+Wall and CPU time                       1,267 s, 2,928 s            25 CPU minutes (plan)
+======================================  ==========================  =====================
 
 The drawn slicer occupies 48.0 by 52.3 um (2,510 um2), with no DRC error and an LVS match against
 its schematic (``signoff run signoff/slicer.toml``).

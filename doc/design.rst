@@ -18,7 +18,8 @@ folder, one ngspice thread a deck:
 3. The serialiser alone after reset, for the phase of the 200 MHz word clock.
 4. The gate timing cell alone at code 0, for its opening instant.
 5. The write burst (``benches/lane_write.sp``): 18 words into ``ser8``, with one word of the
-   logic's idle byte before them and two after, the write strobe from
+   logic's idle byte before them and two after, each bit and ``write_valid`` launched at the
+   routed logic's port arrival of the corner (section 1.4), the write strobe from
    ``ser_dqs``, both drivers, the read side's terminations held off and its protection
    (``pad_esd``, ``rx_esd``) on the pads, the channel with two PRBS neighbours, each with
    ``pad_esd`` at its controller end, and the bench DRAM with 60 ohm to VDDQ. The DRAM samples DQ
@@ -30,9 +31,9 @@ folder, one ngspice thread a deck:
    of one tCK, eight toggling strobe edges before bit 0, and a postamble of 0.5 tCK, after which
    the strobe stops.
 7. The DQS idle deck (``benches/lane_dqs_idle.sp``): ``ser_dqs`` and both DQS drivers on the running
-   ck90 and ck270 with the write enable low, the read side's strobe terminations, receiver and a
-   closed gate on the pads, and the bench DRAM driving the read burst's strobe, for the row
-   ``read_dqs_driver_off``. The row takes the higher of this deck's gate drive and the read
+   ck90 and ck270 with the write enable low, its word clock from ``ser8`` on the logic's idle
+   byte, the read side's strobe terminations, receiver and a closed gate on the pads, and the
+   bench DRAM driving the read burst's strobe, for the row ``read_dqs_driver_off``. The row takes the higher of this deck's gate drive and the read
    burst's.
 8. The model's eye on the read burst's own bits and neighbours (``model.compare``), against the
    transistor eye at the slicer input, and the two eyes through the AMI library (section 13.3).
@@ -154,7 +155,9 @@ commit 6b23dfb), 502 of them the deserialiser, 335 the Vref ladder, 220 ``ser8``
 extracted slicers, and takes about two thirds of the lane's CPU time (792 of 1,209 CPU seconds
 in that run). ``ser8`` added its 220 devices and 1% more Newton iterations at the same 5,780 time
 points, and 53 CPU seconds (7%) to the read burst against the lane of commit 8d5f352 run on the
-same machine. The write deck holds 588. The pad protection added 41 of the read deck's devices
+same machine. The write deck holds 612, 24 of them the write strobe's ``wclk`` flip-flop, and
+the DQS idle deck's ``ser8``, which makes its word clock, took its CPU from 10 to 27 seconds at
+typical (lanes on 6b23dfb and aa03429). The pad protection added 41 of the read deck's devices
 (kit diodes and rppd, none of them PSP) and left its time points and Newton iterations within
 0.5%. The bench prints its CPU by part (``lane.cpu_block_runs_s``,
 ``cpu_model_s``, ``cpu_training_s``, ``cpu_write_burst_s``, ``cpu_read_burst_s`` and the short decks),
@@ -473,6 +476,73 @@ its peak and falling at every corner (1,348 mV at typical), so a later and small
 seen. One termination unit on during writes lowered the peak of a reduced write deck at fast
 from 1,564 to 1,477 mV. It was not adopted, because every row holds without it, and its energy
 was not measured.
+
+1.4 Write framing
+~~~~~~~~~~~~~~~~~
+
+``wr_pack`` raises ``write_valid`` one word-clock period before the burst's first data word and
+drops it one period before the word after the last. ``ser_dqs`` takes it on the rising ``wclk``
+edge from ``ser8`` that launches the first word (flip-flop ``xwk``), and the ck90 chain retimes
+that flip-flop's output, which leaves 0.5 to 1.0 ns after the ck0 edge that made ``wclk``, on the
+ck90 edge 1.56 ns after it. The first strobe edge then falls on the centre of the first bit
+(312.7 ps after it, largest centring error 15.8 ps, preamble 1,233 ps, design bench
+``ser_dqs_centre`` of ``benches/tx_logic.toml`` at typical, schematic). The enable may therefore
+leave the logic anywhere in its word period, and ``ser8`` takes each data word in its own period
+up to the late edge of Table 1.6.
+
+The design bench ``write_window`` (``benches/write_window.py`` in ``benches/tx_logic.toml``) runs
+``tx_dq`` and ``tx_dqs`` on the clock phases, the pads into 60 ohm to VDDQ without a channel. It
+launches word data and ``write_valid`` through 100 ohm at 29 delays after the ``wclk`` edge, from
+-0.6 to 5.0 ns in steps of 0.2 ns, in one run a corner. Each delay launches a test word after a
+reference word launched at 1.0 ns, every bit flipping from word to word, and a one-word enable
+ahead of the reference word. A delay passes for the data when the test word and the reference
+word before it reach the pad whole, and for the enable when its burst holds 8 strobe edges and
+the first falls on bit 0 of the reference word. Table 1.6 gives the longest run of passing delays
+at each corner. A launch before the edge moves the strobe one word early and corrupts the last
+bits of the word before, a launch at 5.0 ns moves it one word late, and a late data launch
+corrupts the first bits of its own word. Table 1.6 also gives the routed logic's arrivals at the
+same ports (bench ``flow``, section 11).
+
+Table 1.6. Launch windows of the write ports after the rising ``wclk`` edge (bench ``write_window`` on aa03429, schematic, 29 launches a corner, and the routed arrivals of the flow bench on aa03429, 5% derate)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - slow
+     - typical
+     - fast
+   * - ``write_data``, earliest and latest launch that ``ser8`` sends right
+     - 0.0, 3.6
+     - 0.0, 4.0
+     - 0.0, 4.2
+   * - ``write_valid``, earliest and latest launch that frames bit 0
+     - 0.0, 4.8
+     - 0.0, 4.8
+     - 0.0, 4.8
+   * - ``write_data`` of the routed logic, earliest and latest
+     - 1.89, 2.32
+     - 1.21, 1.48
+     - 0.82, 1.00
+   * - ``write_valid`` of the routed logic, earliest and latest
+     - 1.87, 2.08
+     - 1.19, 1.33
+     - 0.81, 0.90
+   * - CPU seconds of the window run
+     - 381
+     - 407
+     - 408
+
+The windows common to the three corners, 0.0 to 3.6 ns for ``write_data`` and 0.0 to 4.8 ns for
+``write_valid``, are the constraints of these ports in the flow (section 11.1) and in the
+datasheet. The same bench on the design before the fix, with the enable sampled on ck90 alone,
+gave enable windows of -0.2 to 0.8, 0.0 to 1.0 and 0.0 to 1.0 ns at slow, typical and fast, and the
+same data windows (failure 2.6). The lane's write deck launches ``write_valid`` and pin 0's
+``write_data`` at the routed block's late arrivals of its corner, rise and fall apart, from
+``flow/launch.json``. ``make launch`` regenerates that file from the flow bench, and the row
+``flow_launch_file`` fails when the committed file and the flow's own arrivals differ by more
+than 5 ps. The row ``write_strobe_on_bit0`` holds the first strobe edge at the DRAM on bit 0 of
+the burst.
 
 2 Channel
 ---------
@@ -2472,13 +2542,18 @@ lanes.
 The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts under ``$FLOW_HOME``)
 on ihp-sg13g2, from ``rtl/`` with top ``phy_byte`` to a routed block. ``flow/run.sh`` runs
 ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`` to the end of the flow in a fresh
-folder, then times the routed design in one OpenROAD session at slow and one at fast
+folder, then times the routed design in one OpenROAD session at each of slow, typical and fast
 (``flow/timing.tcl``). Each session loads that corner's Liberty alone, the flow's extracted
 parasitics and ``flow/phy_byte.sdc``, and sets a derate of 0.95 early and 1.05 late on cells and
 nets. The bench ``flow`` (``benches/flow.py``, a command bench with no corners) runs the script and
-prints the detailed router's violation count and the worst setup and hold slack at each corner,
-all read from the flow's and the script's reports, with the routed block's cells besides fill,
-registers, cell area and the flow's own wall and CPU time. A report that is missing or can't be
+prints the detailed router's violation count and the worst setup and hold slack at slow and
+fast, all read from the flow's and the script's reports, with the routed block's cells besides
+fill, registers, cell area and the flow's own wall and CPU time. At each of the three corners it
+also reads the late and early, rising and falling arrival of ``write_valid``, ``gate_en`` and
+every ``write_data`` bit after the ``wclk`` port edge, prints their spread, writes those of
+``write_valid`` and pin 0's ``write_data`` to ``launch.json`` in its run folder and prints the
+largest difference from the committed ``flow/launch.json`` (``launch_file_error_ps``, row
+``flow_launch_file``). A report that is missing or can't be
 read fails the bench. The bench runs on 4 threads, or fewer where the process may use fewer
 cores. It is a bench of ``signoff/dqbyte.toml``, so CI measures the six flow rows. ``make flow``
 runs it alone (``signoff sim signoff/dqbyte.toml flow``), which needs Yosys with
@@ -2569,8 +2644,11 @@ Table 11.2. Clocks
 own output, so ``flow/clock_root.tcl`` places a buffer, ``clk_root``, after the divider register
 once synthesis is done, and the clock is created on its output. Port delays count from the
 registers' mean clock arrival (``at_mean_arrival`` of ``/opt/signoff/sdc.tcl``) once the tree is
-built, and every minimum delay is 0. Table 11.3 gives the maximum delays, as parts of the
-period that the outside blocks take.
+built, and their minimum delays are 0. The exceptions are ``write_data`` and ``write_valid``,
+which the serialisers take on the ``wclk`` net that drives the port. They are timed from the
+port edge with the whole clock tree in front of their registers, and their output delays hold
+each arrival inside the serialisers' window of section 1.4 (maximum delay the period less the
+latest launch, minimum delay the earliest launch negated). Table 11.3 gives the budgets.
 
 Table 11.3. Port budgets
 
@@ -2589,9 +2667,15 @@ Table 11.3. Port budgets
    * - other controller ports, codes and enables
      - ``clk``
      - 30% of 10 ns
-   * - ``write_data``, ``write_valid``, ``gate_en``
+   * - ``write_data``
+     - ``wclk`` at the port
+     - arrival 0.0 to 3.6 ns after the port edge, the window of ``ser8``
+   * - ``write_valid``
+     - ``wclk`` at the port
+     - arrival 0.0 to 4.8 ns after the port edge, the window of ``ser_dqs``
+   * - ``gate_en``
      - ``wclk``
-     - 30% of 5 ns
+     - 30% of 5 ns (its arrival against ``gate_ctl``'s capture is pending, failure 8.5)
    * - ``rst_n``
      - ``wclk``
      - 30% of 5 ns, no removal check
@@ -2637,6 +2721,15 @@ in detailed routing, whose first three iterations re-route the whole block (fail
 logic before its cuts (39,580 cells besides fill, 4,444 registers) took 8,518 CPU seconds
 (failure 12.4), and failures 12.7 and 12.8 give what was cut and every floorplan and setting
 tried. The flow is still over its 25 CPU minutes (pending ``flow_cpu``).
+
+With the write ports held to the serialisers' windows and the write data's extra register
+stage, the bench on commit aa03429 (outside CI, 3 threads, datasheet Table 8.2) routed 13,905
+cells besides fill and 2,348 registers with no violation, met every slack row (setup and hold
+0.340 and 0.137 ns at slow, 2.140 and 0.026 ns at fast) and took 1,267 s and 2,928 CPU
+seconds. Its arrivals are the committed ``flow/launch.json``. A second run of the bench on the
+same commit, also on 3 threads, gave the same cells, slacks and arrivals (``launch_file_error_ps``
+0) in 955 s and 2,180 CPU seconds with less other work on the machine. Whether a run on another
+number of threads routes the same block was not tried.
 
 The detailed router's count comes from its log's last iteration and is checked against the
 entries of its report. The flow's ``make lvs`` fails as installed and was not run, and no DRC deck
@@ -3135,6 +3228,8 @@ Table 15.1. Make targets
      - the slicer's GDS in ``build/layout/rx_slicer.gds``, and ``doc/plots/slicer_layout.png`` from it (section 10)
    * - ``make flow``, ``make flow-plot``
      - the logic through the OpenROAD flow, timed, and ``doc/plots/flow_layout.png`` from its GDS (section 11)
+   * - ``make launch``
+     - the flow bench, then its ``launch.json`` copied to ``flow/launch.json``, from which the lane launches the write ports (section 1.4)
    * - ``make ibis``
      - regenerates ``ibis/abbot_pod.ibs`` from the ibis bench at the three corners (section 12)
    * - ``make ami``

@@ -598,3 +598,9 @@ review are not answered yet and are not listed here.
      - high
      - Idle bytes of all ones from reset, which both lane decks take from the logic.
      - Row ``read_dq_driver_off`` (failure 2.5).
+   * - 24
+     - Routed ``write_valid`` missed the ck90 capture in ``ser_dqs``: at typical and slow the
+       strobe came two bits late.
+     - high
+     - Enable taken on ``wclk`` a word early, ports held to the serialisers' windows.
+     - Row ``write_strobe_on_bit0`` (failure 2.6).

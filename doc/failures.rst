@@ -147,6 +147,37 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    and 13.2 mV, every lane row met, 144 bits each way, and the logic bench with 26 cases and
    no failure.
 
+2.6 Write strobe one tCK late at the routed logic's launch
+   Symptom: with ``write_valid`` and ``write_data`` launched at the routed block's port arrivals
+   (``write_valid`` 1.30 ns late at typical and 2.04 ns at slow, flow of 6b23dfb), the DRAM's
+   first strobe edge fell on bit 2 of the write burst at typical and slow and 72 of 144 write
+   bits were wrong. Cause: ``ser_dqs`` took ``write_valid`` on the ck90 edge 1.56 ns after the ck0
+   edge that made ``wclk``, so the enable had to arrive within 0.8, 1.0 and 1.0 ns of the ``wclk``
+   edge at slow, typical and fast (enable windows -0.2 to 0.8, 0.0 to 1.0 and 0.0 to 1.0 ns). The
+   routed logic delivers ``write_valid`` 0.79 to 2.04 ns after the port edge over the corners,
+   because the clock-balance cells and the tree sit in front of its output registers (1.65 ns of
+   insertion at slow), and the arrival moves by about one ck90 period over the corners, so no
+   fixed ck90 edge covers it. The lane had launched both ports 300 ps after the edge, the flip-flop's
+   clock-to-q alone, and the flow counted them from the registers' mean clock arrival with 30%
+   of the period outside, so it reported 3.0 ns of slack. Fix: ``ser_dqs`` takes ``write_valid``
+   on the rising ``wclk`` edge from ``ser8`` that launches the first data word, and its ck90 chain
+   retimes that flip-flop's output as it retimed the enable before. ``wr_pack`` keeps
+   ``out_valid`` where it was and passes its bytes through one more register, so ``write_valid``
+   rises one word before the first data word. One register stage of 64 flip-flops delays the
+   training bytes and the user words alike, where holding both halves of the user word on the
+   clk_phase edge and stepping the pattern later would need the same 64 more flip-flops and 128
+   enable multiplexers. The enable's window is now 0.0 to 4.8 ns at every corner and the data
+   keep theirs (0.0 to 3.6, 4.0 and 4.2 ns). ``flow/phy_byte.sdc`` times both ports from the
+   ``wclk`` port edge with the tree's insertion and holds them to the windows common to the
+   corners, the lane launches them from ``flow/launch.json``, which the flow bench writes and
+   checks (row ``flow_launch_file``), and the row ``write_strobe_on_bit0`` holds the first
+   strobe edge on bit 0. Runs: ``lane`` at typical and slow on 26bd2b9, the fault; design bench
+   ``write_window`` at three corners on the design before the fix (0.2 ns steps) and on
+   aa03429; after the fix ``lane`` at three corners on aa03429 with that commit's
+   ``flow/launch.json``, the first strobe edge on bit 0 and no write error in 144 bits, and the
+   flow bench (no route violation, setup and hold slack 0.340 and 0.137 ns at slow and 2.140
+   and 0.026 ns at fast, 2,928 CPU seconds on 3 threads).
+
 3 Read path
 -----------
 
@@ -519,6 +550,20 @@ run that showed it. Runs are named by bench and corner; all are schematic simula
    transistor cell, checks the opening and closing against the strobe. Runs: ``gate_timing``
    design bench and ``lane`` at three corners (closing inside the postamble with 19 cycles);
    ``logic`` with the rclk check (3 failures with 19 cycles) and with the length check (none).
+
+8.5 Gate enable behind the routed clock tree
+   Symptom: the routed logic delivers ``gate_en`` 1.21 to 1.35 ns after the ``wclk`` port edge
+   at typical, 1.89 to 2.10 ns at slow and 0.82 to 0.92 ns at fast (flow bench on aa03429, 5%
+   derate), while ``gate_ctl`` captures it on the ck90 edge 1.56 ns after the ck0 edge that made
+   ``wclk``, which the enable meets only within about 0.79, 1.00 and 1.15 ns of the ``wclk`` edge
+   at slow, typical and fast (design description Table 1.1, the enable at the cell plus the setup
+   slack at ck90). At typical and slow the enable is therefore taken one ck90 cycle later than in
+   the lane and the model, which launch it 300 ps after the edge, so the gate opens 1.25 ns later
+   than the logic's gate code assumes. Cause: the same clock-tree insertion as failure 2.6, with
+   ``gate_en`` still counted from the registers' mean clock arrival. Fix: none yet, pending as
+   ``gate_en_capture``. A capture on the ``wclk`` edge in ``gate_ctl``, as ``ser_dqs`` now has,
+   would move the gate code that training finds by a fixed amount. Run: the flow bench's launch
+   section.
 
 9 Crossed corners
 -----------------

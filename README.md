@@ -143,6 +143,7 @@ best figure and reason, and CI prints that list:
 - `lane_cpu`: the lane's CPU time a corner and a simulated bit (design description, section 1)
 - `dqbyte:spec:zq_nearer_codes`: the ZQ loop's choice between the two codes at its crossing (design description, section 7)
 - `dqs_gate_power_up`: the strobe gate's state at power-up (failure 4.10 in `doc/failures.rst`)
+- `gate_en_capture`: the routed gate enable's arrival against the strobe gate cell's ck90 capture (failure 8.5)
 - `crossed_dff`, `crossed_rx_slicer`: design targets that single blocks miss at the crossed corners (design description, section 8)
 - `dqs_conv_duty_slow`: the strobe converter's own duty error at slow (failure 9.17 in `doc/failures.rst`)
 - `logic_narrow_pin_centre`: the logic bench's centre check of a narrow pin, a listed miss (failure 12.10)
