@@ -40,12 +40,17 @@ DATA_SEED = 0x7F
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
 WRITE_OFFSET = 0                        # the DRAM latches bit 0 on the first strobe edge
 SER8_LATENCY = 6.4 * UI                 # launching word-clock edge to d0 at the pad
+LAUNCH_FILE = ROOT / "flow/launch.json"
+LAUNCH_PORTS = ["write_valid"] + [f"write_data[{bit}]" for bit in range(8)]
+ENABLE_LEAD = 1                         # word clocks from write_valid to its first data word
+SOURCE_EDGE = 100e-12
 GATE_STEP = TCK / 4                     # one gate code, a quarter of the 800 MHz cycle
 GATE_CODES = 16
 IDLE_BITS = 8                           # strobe bits of the DQS idle deck
 
 # compact-model devices of each deck, by instance path; an inner path is listed first
 READ_BLOCKS = {
+    "ser8":      ["xser"],
     "tx_dq":     ["xlane.xpre", "xlane.xu"],
     "tx_dqs":    ["xlane.xpret", "xlane.xut", "xlane.xprec", "xlane.xuc"],
     "gate_ctl":  ["xlane.xgctl"],
@@ -94,6 +99,11 @@ def code_nodes(code, width):
     return " ".join("vdd" if bit else "0" for bit in bits_of(code, width))
 
 
+def byte_bits(value):
+    """Bits of a byte in the order that ser8 sends them, d0 first."""
+    return [(value >> bit) & 1 for bit in range(8)]
+
+
 def pwl(points):
     """PWL source text from (time, value) points."""
     body = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
@@ -134,25 +144,53 @@ def plain_deck(corner, name, title, body, control):
 # Write burst
 # ============================================================================
 
-def write_stimulus(corner, edges, words):
-    """Resets, word data and write enable, changing a flop delay after each word-clock edge.
+def launch_times(corner_name, path=LAUNCH_FILE):
+    """Late arrival of write_valid and pin 0's write_data at the routed block's ports (s).
 
-    The first mux stage of ser8 takes its inputs in the first half of the word-clock
-    period, as from the packing logic's flip-flops.
+    Returns {port: {"rise": t, "fall": t}} after the rising wclk port edge, from
+    the flow bench's timing of the routed logic at the corner.
+    """
+    try:
+        table = json.loads(Path(path).read_text())["late"][corner_name]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: no launch times at {corner_name} ({error})") from None
+    times = {}
+    for port in LAUNCH_PORTS:
+        times[port] = {}
+        for edge in ("rise", "fall"):
+            try:
+                value = float(table[port][edge])
+            except (KeyError, TypeError, ValueError):
+                raise BenchError(f"{path}: no {edge} launch of {port} at {corner_name}") from None
+            if not 0.0 < value < 4 * TCK * 1e9:
+                raise BenchError(f"{path}: {port} {edge} at {value} ns, not inside a word period")
+            times[port][edge] = value * 1e-9
+    return times
+
+
+def launch_changes(edges, levels, launch, vdd):
+    """PWL changes of one port: each level from its slot's edge at the port's rise or fall time.
+
+    The source's edge is centred on the arrival.
+    """
+    return [(edge + launch["rise" if level else "fall"] - SOURCE_EDGE / 2, vdd * level)
+            for edge, level in zip(edges, levels, strict=True)]
+
+
+def write_stimulus(corner, edges, words, launch):
+    """Resets, word data and write enable, each launched when the routed logic delivers it.
+
+    words holds (bits, wen) of each word-clock slot; launch is from launch_times.
     """
     vdd = corner.vdd
     lines = reset_source(vdd) + [f"cwclk wclk 0 {WCLK_LOAD}"]
-    data = [[] for _ in range(8)]
-    enable = []
-    for slot, (word, wen) in enumerate(words):
-        change = edges[slot] + LAUNCH_DELAY
-        for bit in range(8):
-            data[bit].append((change, vdd * word[bit]))
-        enable.append((change, vdd * wen))
     for bit in range(8):
-        lines += [f"vds{bit} ds{bit} 0 {pwl(steps(data[bit], vdd, 100e-12))}",
+        changes = launch_changes(edges, [word[bit] for word, _ in words],
+                                 launch[f"write_data[{bit}]"], vdd)
+        lines += [f"vds{bit} ds{bit} 0 {pwl(steps(changes, vdd, SOURCE_EDGE))}",
                   f"rds{bit} ds{bit} d{bit} 100"]
-    lines += [f"vwens wens 0 {pwl(steps(enable, 0.0, 100e-12))}", "rwens wens wen 100"]
+    changes = launch_changes(edges, [wen for _, wen in words], launch["write_valid"], vdd)
+    lines += [f"vwens wens 0 {pwl(steps(changes, 0.0, SOURCE_EDGE))}", "rwens wens wen 100"]
     return "\n".join(lines) + "\n"
 
 
@@ -184,7 +222,7 @@ def write_neighbours(corner, t_first):
     return text
 
 
-def write_burst(corner, sent, edges, report):
+def write_burst(corner, sent, edges, idle_byte, report):
     # the first word-clock edge 2 ns after reset, as on the read side
     edges = edges[edges > RESET_RELEASE + 2e-9]
     if edges.size < 3:
@@ -193,18 +231,26 @@ def write_burst(corner, sent, edges, report):
     if abs(period - 4 * TCK) > 20e-12:
         raise BenchError(f"word clock period {period * 1e12:.1f} ps, not 5000 ps")
 
-    # the write enable is launched with the burst's words; ser_dqs adds the preamble.
-    # One idle word leads, so the pad idles high for a word before the preamble.
-    idle = ([1] * 8, 0)
-    burst = [(list(sent[8 * k:8 * k + 8]), 1) for k in range(BURST_BITS // 8)]
-    words = [idle] + burst + [idle, idle]
+    # One idle word leads and two follow, each the byte that the logic sends between bursts.
+    # The write enable frames the burst ENABLE_LEAD words ahead; ser_dqs adds the preamble.
+    idle = byte_bits(idle_byte)
+    data = [idle] + [list(sent[8 * k:8 * k + 8]) for k in range(BURST_BITS // 8)] + [idle, idle]
+    framed = [0] + [1] * (BURST_BITS // 8) + [0, 0]
+    enable = framed[ENABLE_LEAD:] + [0] * ENABLE_LEAD
+    words = list(zip(data, enable))
     schedule = edges[0] + period * np.arange(len(words))
     first_bit = float(schedule[1]) + SER8_LATENCY
+    launch = launch_times(corner.name)
+    for port in ("write_valid", "write_data[0]"):
+        for edge in ("rise", "fall"):
+            report[f"launch_{port.replace('[', '').replace(']', '')}_{edge}_ns"] = \
+                launch[port][edge] * 1e9
 
     # the run ends 3 ns after the last bit leaves the pad, past the channel and the postamble
     tstop = np.ceil((first_bit + BURST_BITS * UI + 3e-9) / 1e-10) * 1e-10
 
-    (corner.folder / "write_stimulus.sp").write_text(write_stimulus(corner, schedule, words))
+    (corner.folder / "write_stimulus.sp").write_text(write_stimulus(corner, schedule, words,
+                                                                    launch))
     (corner.folder / "write_neighbours.sp").write_text(write_neighbours(corner, first_bit))
     devices = pad_devices(corner.netlist.read_text())
     nets = sorted({net for group in devices.values() for device in group
@@ -239,6 +285,11 @@ def write_burst(corner, sent, edges, report):
     report["write_eye_height_mv"] = write_eye.height_mv
     report["write_eye_width_ui"] = write_eye.width_ui
     report["write_t_first_ns"] = t_first * 1e9
+    report["write_strobe_offset_bits"] = dram.first_edge_bit(instants, t_first, UI)
+
+    # idle line at the DRAM after the burst, from two UI past its last bit
+    report["write_idle_dq_min_mv"] = 1e3 * measure.lowest_after(
+        wave["time"], wave["v(dq_dram)"], t_first + (BURST_BITS + 2) * UI)
 
     # pad peaks and pad device voltages over the whole run, idle line included
     stress = waves.read_wrdata(corner.folder / "write_stress.txt", [f"v({net})" for net in nets], t_stop=tstop)
@@ -314,7 +365,15 @@ def dram_strobe(true_low, comp_low):
             f"bdram_c dqs_c_dram 0 i = v(dqs_c_dram) / 40 * v(dram_cc)\n")
 
 
-def read_stimulus(corner, sent, t_burst, t_enable):
+def idle_words(vdd, idle_byte):
+    """Reset of the DQ serialiser, and its word inputs at the logic's byte between bursts."""
+    lines = reset_source(vdd) + [f"cwclk wclk 0 {WCLK_LOAD}"]
+    for bit, level in enumerate(byte_bits(idle_byte)):
+        lines += [f"vds{bit} ds{bit} 0 {vdd * level:g}", f"rds{bit} ds{bit} d{bit} 100"]
+    return lines
+
+
+def read_stimulus(corner, sent, t_burst, t_enable, idle_byte):
     vdd = corner.vdd
     _, _, true_low, comp_low = read_timing(t_burst, len(sent))
     t_close = t_enable + enable_words(len(sent)) * 4 * TCK
@@ -327,7 +386,8 @@ def read_stimulus(corner, sent, t_burst, t_enable):
              "rrdrst rd_rstbs rd_rstb 100",
              f"vgate gate_ens 0 {pwl(steps([(t_enable - 50e-12, vdd), (t_close - 50e-12, 0.0)], 0.0, 100e-12))}",
              "rgate gate_ens gate_en 100", f"cgate gate_en 0 {WCLK_LOAD}"]
-    text = "\n".join(lines) + "\n"
+
+    text = "\n".join(lines + idle_words(vdd, idle_byte)) + "\n"
     text += pod_driver("dram_dq", "dq_dram", sent, t_burst)
     text += dram_strobe(true_low, comp_low)
     for index, (node, seed) in enumerate(zip(("n1_dram", "n2_dram"), NEIGHBOUR_SEEDS)):
@@ -340,10 +400,10 @@ READ_NAMES = ["v(xlane.xrxdq.outp)", "v(xlane.xrxdq.outn)", "v(xlane.dqs_d)", "v
               "v(rclk)"] + \
              [f"v(w{bit})" for bit in range(8)] + \
              ["i(vvdd_rx)", "i(vvddq_dq)", "i(vvdd_dqs)", "i(vvddq_dqs)",
-              "v(xlane.drvt)", "v(xlane.drvc)"]
+              "v(xlane.drv)", "v(xlane.drvt)", "v(xlane.drvc)"]
 
 
-def read_run(corner, sent, codes, timing, line_delay, name, report):
+def read_run(corner, sent, codes, timing, line_delay, idle_byte, name, report):
     """One read burst at the given codes; returns the waveforms."""
     t_burst = timing["t_burst"]
     # the last word leaves the deserialiser about 2.5 ns after its strobe edge at slow
@@ -351,7 +411,7 @@ def read_run(corner, sent, codes, timing, line_delay, name, report):
     tstop = np.ceil((last_edge + 3.5e-9) / 1e-10) * 1e-10
 
     (corner.folder / f"stimulus_{name}.sp").write_text(
-        read_stimulus(corner, sent, t_burst, timing["t_enable"]))
+        read_stimulus(corner, sent, t_burst, timing["t_enable"], idle_byte))
     (corner.folder / f"codes_{name}.sp").write_text(codes_text(corner, codes))
 
     deck = corner.write_deck("lane_read.sp", f"{name}.sp",
@@ -365,11 +425,12 @@ def read_run(corner, sent, codes, timing, line_delay, name, report):
     return waves.read_wrdata(corner.folder / f"{name}.txt", READ_NAMES, t_stop=tstop)
 
 
-def dqs_idle(corner, codes, t_burst, report):
+def dqs_idle(corner, codes, t_burst, idle_byte, report):
     """Highest gate drive of the DQS pull-downs, strobe serialiser idle on the phases.
 
     The DRAM strobe toggles at the read burst's phase to the clocks, moved back by
-    whole tCK, so the pads couple into the gates as they do in the read.
+    whole tCK, so the pads couple into the gates as they do in the read. The word
+    clock comes from ser8 on the logic's words between bursts, as in the read.
     """
     vdd = corner.vdd
     earliest = RESET_RELEASE + TCK + (PREAMBLE_EDGES // 2 + 1) * TCK
@@ -377,7 +438,7 @@ def dqs_idle(corner, codes, t_burst, report):
     _, release, true_low, comp_low = read_timing(t_start, IDLE_BITS)
     tstop = np.ceil((release + 2 * TCK) / 1e-10) * 1e-10
 
-    lines = reset_source(vdd) + [
+    lines = idle_words(vdd, idle_byte) + [
         f"vrxen rx_ens 0 {vdd:g}", "rrxen rx_ens rx_en 100",
         f"vodt odts 0 {vdd:g}", "rodt odts odt 100",
         "vgate gate_ens 0 0", "rgate gate_ens gate_en 100"]
@@ -449,9 +510,9 @@ def trained_codes(corner, report):
     """Block runs, the lane model and the logic's training on it at this corner.
 
     Returns the codes that the logic found, pin 0's where they are per pin
-    because the transistor lane is pin 0, and the model's parameters. Slicer
-    trims are signed, -15 to +15, and come with the pins t4..t0 that the logic
-    drives for them.
+    because the transistor lane is pin 0, the model's parameters and the byte
+    that the logic sends on pin 0 between bursts. Slicer trims are signed,
+    -15 to +15, and come with the pins t4..t0 that the logic drives for them.
     """
     figures, values, found = model_bench.run(corner)
     report.update({name: figures[name] for name in ("cpu_block_runs_s", "cpu_model_s",
@@ -469,7 +530,9 @@ def trained_codes(corner, report):
     report.update(model_wake_ns=figures["wake_ns"],
                   model_stat_eye_height_mv=figures["eye_height_mv"],
                   model_stat_eye_width_ui=figures["eye_width_ui"])
-    return codes, values
+    idle_byte = figures["write_idle_byte"]
+    report["write_idle_byte"] = idle_byte
+    return codes, values, idle_byte
 
 
 def strobe_timing(values, code):
@@ -482,8 +545,8 @@ def strobe_timing(values, code):
 # Read burst
 # ============================================================================
 
-def read_burst(corner, sent, codes, timing, line_delay, report):
-    wave = read_run(corner, sent, codes, timing, line_delay, "read_burst", report)
+def read_burst(corner, sent, codes, timing, line_delay, idle_byte, report):
+    wave = read_run(corner, sent, codes, timing, line_delay, idle_byte, "read_burst", report)
     received, word_count = words_from(wave, corner.vdd)
 
     # The logic drops the preamble word and takes each byte from the last slip samples
@@ -530,6 +593,9 @@ def read_burst(corner, sent, codes, timing, line_delay, report):
     # strobe pull-down gates with the serialiser's outputs held idle, beside the idle deck's
     report["read_dqs_driver_held_mv"] = 1e3 * max(wave["v(xlane.drvt)"].max(),
                                                   wave["v(xlane.drvc)"].max())
+
+    # DQ pull-down gates, ser8 on the running phases with the logic's idle words
+    report["read_dq_driver_max_mv"] = 1e3 * float(wave["v(xlane.drv)"].max())
 
     # eye at the slicer input
     diff = slicer_input(wave)
@@ -618,7 +684,7 @@ def main():
           f"then the transistor bursts at the codes that the logic found")
 
     # codes from the logic on the model at this corner
-    codes, values = trained_codes(corner, report)
+    codes, values, idle_byte = trained_codes(corner, report)
     strobe_path, line_delay = strobe_timing(values, codes["strobe"])
 
     # the word clock's phase after reset, shared by both bursts
@@ -631,10 +697,11 @@ def main():
 
     # the write and read bursts run side by side, the short decks after the write
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(write_burst, corner, sent, edges, report),
-                pool.submit(read_burst, corner, sent, codes, schedule, line_delay, report),
+        jobs = [pool.submit(write_burst, corner, sent, edges, idle_byte, report),
+                pool.submit(read_burst, corner, sent, codes, schedule, line_delay, idle_byte,
+                            report),
                 pool.submit(flop_setup, corner, report),
-                pool.submit(dqs_idle, corner, codes, schedule["t_burst"], report)]
+                pool.submit(dqs_idle, corner, codes, schedule["t_burst"], idle_byte, report)]
         results = [job.result() for job in jobs]
     wave, t_first = results[1]
 

@@ -592,6 +592,18 @@ review are not answered yet and are not listed here.
        middle of the run of settings that give 19 words.
      - Rows ``read_words`` (19) and ``read_false_edges`` (0) of the lane at every corner; the
        logic-bench gate cases above.
+   * - 23
+     - Idle zero bytes from ``wr_pack`` turned the DQ pull-down on: 67 of 144 read bits failed
+       at typical.
+     - high
+     - Idle bytes of all ones from reset, which both lane decks take from the logic.
+     - Row ``read_dq_driver_off`` (failure 2.5).
+   * - 24
+     - Routed ``write_valid`` missed the ck90 capture in ``ser_dqs``: at typical and slow the
+       strobe came two bits late.
+     - high
+     - Enable taken on ``wclk`` a word early, ports held to the serialisers' windows.
+     - Row ``write_strobe_on_bit0`` (failure 2.6).
    * - 25
      - The logic drove two's-complement trims into the slicer's sign-and-size decode, so training
        ran trims to the ends of their span.

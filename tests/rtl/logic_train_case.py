@@ -10,9 +10,19 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from tests.rtl.logic_bench import AT, CAUSE, CONTROL, IDLE, STEP_ZQ, TRAIN, WAKE, WAKE_UP, Byte
+from tests.rtl.logic_bench import (AT, CAUSE, CONTROL, IDLE, STEP_ZQ, TRAIN, WAKE, WAKE_UP, Byte,
+                                   write_words)
 
 CLK_NS = 10.0
+
+
+def idle_bytes(seen):
+    """A write_words taker that keeps pin 0's byte of every word outside the bursts."""
+    def take(framed, value):
+        if not framed:
+            seen.add(value & 0xFF)
+        return False
+    return take
 
 
 async def calibrate(byte):
@@ -31,10 +41,13 @@ async def calibrate(byte):
 async def train_entry(dut):
     parameters = json.loads(Path(os.environ["LOGIC_TRAIN_PARAMETERS"]).read_text())
     byte = Byte(dut, parameters)
+    idle = set()
+    cocotb.start_soon(write_words(dut, idle_bytes(idle)))
     await byte.start()
 
     if os.environ.get("LOGIC_TRAIN_STEPS", "all") == "zq":
         result = await calibrate(byte)
+        result["write_idle"] = sorted(idle)
         Path(os.environ["LOGIC_TRAIN_OUT"]).write_text(json.dumps(result, indent=1))
         return
 
@@ -77,6 +90,7 @@ async def train_entry(dut):
         "wake_worst_ns": round(9 * read_cycles * CLK_NS, 1),
         "wake_retrain_request": bool(woken["retrain"]),
         "error": error,
+        "write_idle": sorted(idle),
         "trace": [[bool(value) for value in row] for row in trace.tolist()],
     }
     Path(os.environ["LOGIC_TRAIN_OUT"]).write_text(json.dumps(result, indent=1))
