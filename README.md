@@ -147,6 +147,7 @@ best figure and reason, and CI prints that list:
 - `crossed_dff`, `crossed_rx_slicer`: design targets that single blocks miss at the crossed corners (design description, section 8)
 - `dqs_conv_duty_slow`: the strobe converter's own duty error at slow (failure 9.17 in `doc/failures.rst`)
 - `logic_narrow_pin_centre`: the logic bench's centre check of a narrow pin, a listed miss (failure 12.10)
+- `model_slicer_clock`: the model's slicer block run on one shared clock, whose trim steps are 2.5 to 4.2% smaller than the cell's (design description, section 9)
 
 The design review's findings 16 (pad stress and ESD) and 17 (the AMI receiver's two entry points)
 are answered (`doc/design_review.rst`). The slice has no VDDQ-to-VSS supply clamp, which belongs to
