@@ -295,11 +295,11 @@ Table 5.1. Unmet rows and targets
    * - Item
      - Best figure and reason
    * - ``flow_cpu``
-     - The flow and its timing took 3,191 CPU seconds and 1,313 s of wall time on 4 threads in the CI run on df97385 (3,078 and 1,231 s on 83cfe3a, 2,523 and 1,051 s on 500101a, 2,048 and 1,002 s on 3 threads run alone), 13,781 cells besides fill, 2,284 registers, every flow row met, against the plan's 25 CPU minutes; detailed routing took a pass of iterations 0 to 3 (3,820, 505, 328, 12 and then 0 violations) and, after 2 antenna violations and 4 diodes, a second pass of 2 iterations; four attempts recorded (failure 12.8, trials 6 to 12: one access point a pin, antenna diodes at the input ports, the third cut of the logic with ABC's delay script, diodes at the output ports too, which left the second pass in place); the first three iterations re-route the whole block at 280 to 460 CPU seconds each, so a smaller die or a hierarchical flow of the eight pin paths is the next step; outside CI the flow bench on aa03429, with the typical timing and the write ports' windows, took 2,928 CPU seconds and 1,267 s of wall time on 3 threads beside other work and 2,180 and 955 s in a second run with less beside it, 13,905 cells besides fill and 2,348 registers (64 more for the write data's extra stage), every flow row met.
+     - The flow and its timing took 3,191 CPU seconds and 1,313 s of wall time on 4 threads in the CI run on df97385 (3,078 and 1,231 s on 83cfe3a, 2,523 and 1,051 s on 500101a, 2,048 and 1,002 s on 3 threads run alone), 13,781 cells besides fill, 2,284 registers, every flow row met, against the plan's 25 CPU minutes; detailed routing took a pass of iterations 0 to 3 (3,820, 505, 328, 12 and then 0 violations) and, after 2 antenna violations and 4 diodes, a second pass of 2 iterations; four attempts recorded (failure 12.8, trials 6 to 12: one access point a pin, antenna diodes at the input ports, the third cut of the logic with ABC's delay script, diodes at the output ports too, which left the second pass in place); the first three iterations re-route the whole block at 280 to 460 CPU seconds each, so a smaller die or a hierarchical flow of the eight pin paths is the next step; outside CI the flow bench on aa03429, with the typical timing and the write ports' windows, took 2,928 CPU seconds and 1,267 s of wall time on 3 threads beside other work and 2,180 and 955 s in a second run with less beside it, 13,905 cells besides fill and 2,348 registers (64 more for the write data's extra stage), every flow row met; with the slicer trims' encoders too, on 7bbf10f outside CI, 14,358 cells besides fill, 2,341 CPU seconds and 930 s on 4 threads, and 2,327 and 1,345 s on 2 threads with the same arrivals, every flow row met.
    * - ``dqs_gate_power_up``
      - The enable latch of dqs_gate has no reset, so after power-up it may stand open and pass one stray strobe edge to the deserialiser before the first read (failure 4.10); no word is lost because the count restarts at every gate opening, and the lane's read deck starts the latch closed as a previous read leaves it.
    * - ``gate_en_capture``
-     - The routed logic delivers gate_en 1.21 to 1.35 ns after the wclk port edge at typical, 1.89 to 2.10 ns at slow and 0.82 to 0.92 ns at fast (flow bench on aa03429, 5% derate), while gate_ctl takes it on the ck90 edge 1.56 ns after the ck0 edge that made wclk, which it meets only within about 0.79, 1.00 and 1.15 ns of the wclk edge at slow, typical and fast (design description Table 1.1), so at typical and slow the gate opens one ck90 cycle later than the lane and the model assume, both of which launch gate_en 300 ps after the edge (failure 8.5); no row sees it, and its constraint still counts from the registers' mean clock arrival.
+     - The routed logic delivers gate_en 1.17 to 1.30 ns after the wclk port edge at typical, 1.83 to 2.04 ns at slow and 0.79 to 0.88 ns at fast (flow bench on 7bbf10f, 5% derate), while gate_ctl takes it on the ck90 edge 1.56 ns after the ck0 edge that made wclk, which it meets only within about 0.79, 1.00 and 1.15 ns of the wclk edge at slow, typical and fast (design description Table 1.1), so at typical and slow the gate opens one ck90 cycle later than the lane and the model assume, both of which launch gate_en 300 ps after the edge (failure 8.5); no row sees it, and its constraint still counts from the registers' mean clock arrival.
    * - ``ci_wall``
      - The whole of CI took 38 min 1 s on 8 cores on a clean clone of df97385 with no other work on the machine (35 min 49 s on 83cfe3a), against 30: the dqbyte rows took 35 min 33 s, because signoff starts the flow bench only after the lanes, the 20 offset samples, the strobe, model and logic benches, 13 min 40 s into the run, and its routing then takes 22 minutes; the lanes end at 22 min 35 s, the faults took 2 min 11 s after the rows, and pytest (884 tests) took 5 min 14 s beside them.
    * - ``ci_cpu``
@@ -314,8 +314,11 @@ Table 5.1. Unmet rows and targets
      - The strobe converter alone gives a 17.5 ps duty error at slow (conv bench of benches/strobe.toml, ideal drive at 0.80 V common mode) against its 15 ps design target, after the tails were mirrored from nbias; a resize that meets it there moves the duty error at the slicer clocks at fast_hot_low to -13.3 ps, so it was not taken; at the slicer clocks the strobe bench gives 2.85 and 8.75 ps at typical (codes 0 and 63) and the crossed strobe bench 12.3 ps at slow_cold, within 15.
    * - ``logic_narrow_pin_centre``
      - The logic bench's case gate_narrow_pin trains strobe code 37 on the committed parameter files, while the model's window of PRBS reads at the trained codes is 1 to 15 (centre 8), because the sweep at the held Vref sees the narrow pin fail the first eye; the margin each side of every pin holds, and the centre check is a listed miss (failure 12.10) until the check takes the model's window at the sweep's Vref.
+   * - ``model_slicer_clock``
+     - The model's block run of the slicer (model/blocks.py, slicer_thresholds) clocks its 13 slicers through one 100 ohm resistor, which slows the clock edge, so the committed parameter files give a mean trim step of 3.93, 4.58 and 5.37 mV a code at slow, typical and fast against 4.03, 4.76 and 5.60 mV from the slicer_trim bench, whose slicers each have their own clock resistor (design description Table 9.3), 2.5 to 4.2% less; the model's rows are met on the files as they are, and the files are not regenerated until the block run clocks each slicer on its own.
    * - ``dqbyte:spec:zq_nearer_codes``
      - The ZQ loop ends one code from the nearer code at its crossing at typical and fast in the CI run on df97385 (typical ODT 14 against 15, fast ODT 6 against 7; the typical pull-down miss went with the pad protection, whose input resistor moved the comparator's offset by one step), because zq_comp gives only the sign of the node, so no rule on the decisions alone can pick the nearer of the two codes; the four fixed rules of ending each search on one side were tried on the three parameter sets and each misses at some corner (three or more recorded attempts); the fix needs a half-step from the analog side (a replica leg of half the least weight, or a comparator reference that moves by half a step), and the logic bench holds the nearer-code checks as listed misses.
+
 
 6 Read energy
 -------------
@@ -437,27 +440,27 @@ The CI run before it (clean clone of commit 500101a, the same logic and flow on 
 the same cells and slacks in 1,051 s and 2,523 CPU seconds, so the bench runs on 4 threads. Its
 CPU time is over the plan (section 5, ``flow_cpu``).
 
-Table 8.2 gives the bench on commit aa03429, outside CI, with the write ports held to the
+Table 8.2 gives the bench on commit 7bbf10f, outside CI, with the write ports held to the
 serialisers' windows (section 2, Table 2.2) and the extra register stage of the write data. The
 arrivals are those of ``flow/launch.json`` and of all 64 ``write_data`` bits, late and early,
 after the rising ``wclk`` edge at the port.
 
-Table 8.2. Logic flow with the write ports' windows (bench ``flow`` on commit aa03429, 3 threads, outside CI)
+Table 8.2. Logic flow with the write ports' windows (bench ``flow`` on commit 7bbf10f, 4 threads, outside CI)
 
 ======================================  ==========================  =====================
 Figure                                  Value                       Limit
 ======================================  ==========================  =====================
 Detailed-route violations               0                           0
-Worst setup and hold slack at slow      +0.340 ns, +0.137 ns        0 or more
-Worst setup and hold slack at fast      +2.140 ns, +0.026 ns        0 or more
-Cells besides fill, of them registers   13,905, 2,348               15,000 (plan)
-``write_valid`` at slow                 1.87 to 2.08 ns             0.0 to 4.8 ns
-``write_valid`` at typical              1.19 to 1.33 ns             0.0 to 4.8 ns
-``write_valid`` at fast                 0.81 to 0.90 ns             0.0 to 4.8 ns
-``write_data`` at slow                  1.89 to 2.32 ns             0.0 to 3.6 ns
-``write_data`` at typical               1.21 to 1.48 ns             0.0 to 3.6 ns
-``write_data`` at fast                  0.82 to 1.00 ns             0.0 to 3.6 ns
-Wall and CPU time                       1,267 s, 2,928 s            25 CPU minutes (plan)
+Worst setup and hold slack at slow      +0.291 ns, +0.152 ns        0 or more
+Worst setup and hold slack at fast      +2.126 ns, +0.031 ns        0 or more
+Cells besides fill, of them registers   14,358, 2,348               15,000 (plan)
+``write_valid`` at slow                 1.87 to 2.09 ns             0.0 to 4.8 ns
+``write_valid`` at typical              1.19 to 1.34 ns             0.0 to 4.8 ns
+``write_valid`` at fast                 0.81 to 0.91 ns             0.0 to 4.8 ns
+``write_data`` at slow                  1.86 to 2.19 ns             0.0 to 3.6 ns
+``write_data`` at typical               1.19 to 1.40 ns             0.0 to 3.6 ns
+``write_data`` at fast                  0.81 to 0.96 ns             0.0 to 3.6 ns
+Wall and CPU time                       930 s, 2,341 s              25 CPU minutes (plan)
 ======================================  ==========================  =====================
 
 The drawn slicer occupies 48.0 by 52.3 um (2,510 um2), with no DRC error and an LVS match against

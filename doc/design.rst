@@ -504,7 +504,7 @@ bits of the word before, a launch at 5.0 ns moves it one word late, and a late d
 corrupts the first bits of its own word. Table 1.6 also gives the routed logic's arrivals at the
 same ports (bench ``flow``, section 11).
 
-Table 1.6. Launch windows of the write ports after the rising ``wclk`` edge (bench ``write_window`` on aa03429, schematic, 29 launches a corner, and the routed arrivals of the flow bench on aa03429, 5% derate)
+Table 1.6. Launch windows of the write ports after the rising ``wclk`` edge (bench ``write_window`` on aa03429, schematic, 29 launches a corner, and the routed arrivals of the flow bench on 7bbf10f, 5% derate)
 
 .. list-table::
    :header-rows: 1
@@ -522,13 +522,13 @@ Table 1.6. Launch windows of the write ports after the rising ``wclk`` edge (ben
      - 0.0, 4.8
      - 0.0, 4.8
    * - ``write_data`` of the routed logic, earliest and latest
-     - 1.89, 2.32
-     - 1.21, 1.48
-     - 0.82, 1.00
+     - 1.86, 2.19
+     - 1.19, 1.40
+     - 0.81, 0.96
    * - ``write_valid`` of the routed logic, earliest and latest
-     - 1.87, 2.08
-     - 1.19, 1.33
-     - 0.81, 0.90
+     - 1.87, 2.09
+     - 1.19, 1.34
+     - 0.81, 0.91
    * - CPU seconds of the window run
      - 381
      - 407
@@ -2781,14 +2781,14 @@ logic before its cuts (39,580 cells besides fill, 4,444 registers) took 8,518 CP
 (failure 12.4), and failures 12.7 and 12.8 give what was cut and every floorplan and setting
 tried. The flow is still over its 25 CPU minutes (pending ``flow_cpu``).
 
-With the write ports held to the serialisers' windows and the write data's extra register
-stage, the bench on commit aa03429 (outside CI, 3 threads, datasheet Table 8.2) routed 13,905
-cells besides fill and 2,348 registers with no violation, met every slack row (setup and hold
-0.340 and 0.137 ns at slow, 2.140 and 0.026 ns at fast) and took 1,267 s and 2,928 CPU
-seconds. Its arrivals are the committed ``flow/launch.json``. A second run of the bench on the
-same commit, also on 3 threads, gave the same cells, slacks and arrivals (``launch_file_error_ps``
-0) in 955 s and 2,180 CPU seconds with less other work on the machine. Whether a run on another
-number of threads routes the same block was not tried.
+With the write ports held to the serialisers' windows, the write data's extra register stage
+and the slicer trims' encoders, the bench on commit 7bbf10f (outside CI, 4 threads, datasheet
+Table 8.2) routed 14,358 cells besides fill and 2,348 registers with no violation, met every
+slack row (setup and hold 0.291 and 0.152 ns at slow, 2.126 and 0.031 ns at fast) and took
+930 s and 2,341 CPU seconds. Its arrivals are the committed ``flow/launch.json``. A run of the
+bench on the same commit on 2 threads gave the same arrivals (``launch_file_error_ps`` 0) in
+1,345 s and 2,327 CPU seconds, and two runs on 3 threads of the logic before the trims'
+encoders (commit aa03429) gave the same arrivals as each other.
 
 The detailed router's count comes from its log's last iteration and is checked against the
 entries of its report. The flow's ``make lvs`` fails as installed and was not run, and no DRC deck
