@@ -37,7 +37,7 @@ class WindowError(ValueError):
 def schedule(count):
     """Word-clock slots of the sweep: data word, data launch and enable of each slot.
 
-    Test point m takes slots 2m and 2m + 1 after the lead. Slot 2m carries a
+    Test point m takes slots 2m and 2m + 1 after the leading idle slots. Slot 2m carries a
     reference word launched at REFERENCE, slot 2m + 1 a word launched at
     DELAYS[m], so only that launch can move either word's bits. The enable
     is high for the one word that frames slot 2m, launched at DELAYS[m] on
