@@ -214,7 +214,7 @@ fast      ff       1.26 V  -40 C        best case
 
 Every row of the specification and of the project's own configuration is given in Table 4.1
 with its value at each corner where it is judged. The figures come from one CI run of
-``.ci/run`` on a clean clone of commit df97385 (``signoff run signoff/dqbyte.toml``). A value is
+``.ci/run`` on a clean clone of commit 0d2a3b6 (``signoff run signoff/dqbyte.toml``). A value is
 the worst over the run's figures of that row and corner, and a row with samples gives the worst of its mismatch
 samples. The source names the bench, what it simulates and whether the cells were schematic or
 extracted. The transistor lane simulates every block of the data path, with the drawn slicer
@@ -223,7 +223,7 @@ burst is 144 bits of PRBS7, so each corner compared 144 write bits and 144 read 
 no error rate. Rows of the model are estimates with the preamp's ``.noise`` output noise and an
 assumed 5 ps rms of random jitter.
 
-Table 4.1. Figures at the three corners (CI run of ``.ci/run`` on a clean clone of commit df97385)
+Table 4.1. Figures at the three corners (CI run of ``.ci/run`` on a clean clone of commit 0d2a3b6)
 
 .. include:: datasheet_figures.rst
 
@@ -232,11 +232,6 @@ at the slicer input over the read burst. The residual offset rows come from 20 m
 typical (bench ``offset``). On 200 samples (the command of ``make offset-200`` on commit 08b77a4, extracted slicers) the
 largest residuals were 4.90 mV (even) and 5.46 mV (odd), with no sample failing, as section 9 of
 the design description (``doc/design.rst``) records.
-
-Table 4.1 predates the present ``slicer_trim`` bench, which drives the extracted slicer with the
-pins that ``phy_byte`` drives for every code from -15 to +15, and its row
-``slicer_trim_least_step``. Table 9.3 of the design description gives both trim rows from that
-bench at the three corners, on commit 442ea53.
 
 Four rows of the write burst hold the pad devices to the kit's ratings over the burst and the
 3 ns of idle line after it, when the pad rises above VDDQ as the pull-down releases the line.
@@ -264,26 +259,11 @@ DQ pad peak, no row                                    1,323  1,394    1,463
 With the protection in, the DQ pad peaked at 1,317, 1,385 and 1,457 mV at slow, typical and fast
 (bench ``lane`` on branch esd, transistors, extracted slicers).
 
-The rows added to ``signoff/dqbyte.toml`` since that CI run are given in Table 4.3 from runs of
-their own on commit aa03429, made with ``signoff sim`` (the lane at each corner on transistors
-with extracted slicers, 144 bits each way, and the flow bench). Every other lane and flow row was
-met in the same runs.
-
-Table 4.3. Rows added since the CI run (commit aa03429)
-
-=======================================================  =====  =======  =====  =====  ===========
-Row, figure                                              slow   typical  fast   Limit  Bench
-=======================================================  =====  =======  =====  =====  ===========
-``read_dq_driver_off``, DQ pull-down gate (mV)           17.6   14.4     13.2   100    ``lane``
-``write_strobe_on_bit0``, first strobe edge (bit)        0      0        0      0      ``lane``
-``flow_launch_file``, ``flow/launch.json`` error (ps)           0               5      ``flow``
-=======================================================  =====  =======  =====  =====  ===========
-
 5 Unmet rows
 ------------
 
 Table 5.1 lists what is not met, as ``signoff/pending`` holds it, with the best figure and the
-reason. The CI figures in it are those of the run on df97385. The crossed corners are design targets of single blocks at supply
+reason. The CI figures in it are those of the run on 0d2a3b6. The crossed corners are design targets of single blocks at supply
 and temperature pairs that the three locked corners do not reach, run outside CI.
 
 Table 5.1. Unmet rows and targets
@@ -295,17 +275,17 @@ Table 5.1. Unmet rows and targets
    * - Item
      - Best figure and reason
    * - ``flow_cpu``
-     - The flow and its timing took 3,191 CPU seconds and 1,313 s of wall time on 4 threads in the CI run on df97385 (3,078 and 1,231 s on 83cfe3a, 2,523 and 1,051 s on 500101a, 2,048 and 1,002 s on 3 threads run alone), 13,781 cells besides fill, 2,284 registers, every flow row met, against the plan's 25 CPU minutes; detailed routing took a pass of iterations 0 to 3 (3,820, 505, 328, 12 and then 0 violations) and, after 2 antenna violations and 4 diodes, a second pass of 2 iterations; four attempts recorded (failure 12.8, trials 6 to 12: one access point a pin, antenna diodes at the input ports, the third cut of the logic with ABC's delay script, diodes at the output ports too, which left the second pass in place); the first three iterations re-route the whole block at 280 to 460 CPU seconds each, so a smaller die or a hierarchical flow of the eight pin paths is the next step; outside CI the flow bench on aa03429, with the typical timing and the write ports' windows, took 2,928 CPU seconds and 1,267 s of wall time on 3 threads beside other work and 2,180 and 955 s in a second run with less beside it, 13,905 cells besides fill and 2,348 registers (64 more for the write data's extra stage), every flow row met; with the slicer trims' encoders too, on 7bbf10f outside CI, 14,358 cells besides fill, 2,341 CPU seconds and 930 s on 4 threads, and 2,327 and 1,345 s on 2 threads with the same arrivals, every flow row met.
+     - The flow and its timing took 2,129 CPU seconds and 929 s of wall time on 4 threads in the CI run on 0d2a3b6 (3,191 and 1,313 s on df97385), 14,358 cells besides fill, 2,348 registers, every flow row met, against the plan's 25 CPU minutes; detailed routing took one pass of 16 iterations (3,786, 515, 462 and 13 violations, then 3 to 1 over eleven more, then 0) with no antenna repair; the same commit on 2 threads outside CI took 2,327 CPU seconds and gave the same arrivals; four attempts recorded (failure 12.8, trials 6 to 12: one access point a pin, antenna diodes at the input ports, the third cut of the logic with ABC's delay script, diodes at the output ports too); the first three iterations re-route the whole block at 280 to 460 CPU seconds each, so a smaller die or a hierarchical flow of the eight pin paths is the next step.
    * - ``dqs_gate_power_up``
      - The enable latch of dqs_gate has no reset, so after power-up it may stand open and pass one stray strobe edge to the deserialiser before the first read (failure 4.10); no word is lost because the count restarts at every gate opening, and the lane's read deck starts the latch closed as a previous read leaves it.
    * - ``gate_en_capture``
      - The routed logic delivers gate_en 1.17 to 1.30 ns after the wclk port edge at typical, 1.83 to 2.04 ns at slow and 0.79 to 0.88 ns at fast (flow bench on 7bbf10f, 5% derate), while gate_ctl takes it on the ck90 edge 1.56 ns after the ck0 edge that made wclk, which it meets only within about 0.79, 1.00 and 1.15 ns of the wclk edge at slow, typical and fast (design description Table 1.1), so at typical and slow the gate opens one ck90 cycle later than the lane and the model assume, both of which launch gate_en 300 ps after the edge (failure 8.5); no row sees it, and its constraint still counts from the registers' mean clock arrival.
    * - ``ci_wall``
-     - The whole of CI took 38 min 1 s on 8 cores on a clean clone of df97385 with no other work on the machine (35 min 49 s on 83cfe3a), against 30: the dqbyte rows took 35 min 33 s, because signoff starts the flow bench only after the lanes, the 20 offset samples, the strobe, model and logic benches, 13 min 40 s into the run, and its routing then takes 22 minutes; the lanes end at 22 min 35 s, the faults took 2 min 11 s after the rows, and pytest (884 tests) took 5 min 14 s beside them.
+     - The whole of CI took 33 min 37 s on 8 cores on a clean clone of 0d2a3b6 with no other work on the machine (38 min 1 s on df97385), against 30: the dqbyte rows took 26 min 52 s and its three planted faults 6 min 31 s after them, because signoff starts the flow bench only after the lanes, the 20 offset samples, the strobe, model and logic benches, 11 min 34 s into the run, and the flow then takes 15 min 29 s; the lanes end at 20 min 18 s, and pytest (965 tests) took 4 min 54 s beside them.
    * - ``ci_cpu``
-     - The same run took 212 min 54 s of CPU against 150 (212 min 6 s on 83cfe3a): the flow 3,191 CPU seconds on 4 threads, the three lanes 4,180 (1,330 to 1,444 each), the offset bench 1,762 for 20 samples (63 to 147 each; 1,307 when run with fewer jobs beside it, against the plan's 20 CPU minutes), the model bench 823 at three corners, the strobe bench 680, the logic bench 309 (504 before the shared lane store), zq 178, the short logic bench 103, zq_offset 96, ibis 91; CPU seconds in CI are 1.3 to 2 times those of the same benches run with fewer jobs beside them.
+     - The same run took 184 min 50 s of CPU against 150 (212 min 54 s on df97385): the flow 2,129 CPU seconds on 4 threads, the three lanes 3,810 (1,244 to 1,290 each), the offset bench 1,564 for 20 samples (50 to 124 each), the model bench 618 at three corners, the strobe bench 492, the slicer_trim bench 379 at three corners and its planted fault 583 more, the logic bench 258, zq 156, the short logic bench 81 and its planted fault 90, zq_offset 74, ibis 62; CPU seconds in CI are 1.3 to 2 times those of the same benches run with fewer jobs beside them.
    * - ``lane_cpu``
-     - The lane cost 1,330 to 1,444 CPU seconds a corner in that CI run (1,235 to 1,312 on 83cfe3a), its bursts 3.4 to 3.8 CPU seconds a simulated bit, against the plan's 900 a corner and 2 a bit; the read deck held 1,935 devices in that run with the pad protection (1,882 before) and took 5,747 to 5,824 time points; ser8 in the read deck on the logic's idle bytes brings it to 2,155 devices and added 53 CPU seconds (7%) to the read burst at typical, 792 against 739, at the same 5,780 time points (lane runs of 8d5f352 and 6b23dfb on this machine outside CI, each beside one other lane); the write strobe's wclk flip-flop adds 24 devices to the write deck (612) and ser8 in the DQS idle deck takes that deck from 10 to 27 CPU seconds at typical, and the lane at typical took 1,278 CPU seconds on aa03429 against 1,209 on 6b23dfb and 1,189 on 8d5f352 (outside CI); third attempt recorded (failures 4.9, 4.12 and 4.13: units with m and the serialisers out of the read deck, behavioural clock phases and DRAM controls without breakpoints, the extracted slicer's fingers as one instance each); every remaining device carries signal or load, and the deserialiser (502 devices) is the largest block.
+     - The lane cost 1,244 to 1,290 CPU seconds a corner in the CI run on 0d2a3b6 (1,330 to 1,444 on df97385), its bursts 3.2 to 3.4 CPU seconds a simulated bit, against the plan's 900 a corner and 2 a bit; the read deck holds 2,155 devices, 220 of them in ser8 on the logic's idle bytes (failure 2.5), and took 5,747 to 5,824 time points and 729 to 768 CPU seconds; third attempt recorded (failures 4.9, 4.12 and 4.13: units with m and the serialisers out of the read deck, of which ser8 is back, behavioural clock phases and DRAM controls without breakpoints, the extracted slicer's fingers as one instance each); every remaining device carries signal or load, and the deserialiser (502 devices) is the largest block.
    * - ``crossed_dff``
      - Setup plus clock-to-q 225 ps at slow_cold (dff_timing), against 150 ps, after three recorded attempts (two sizing attempts in section 9 of doc/failures.rst; third, a three-stage flop, master pass gate, inverter and clocked inverter onto q with reset holding the slave's clock phase, gives 149.65 ps there and 165.3 ps at slow, where the present flop gives 206, but doubles the clock pin load from 9.1 to 19.3 fF and is not adopted until ser8_reset_phase, ser_dqs_centre, gate_timing, deser_burst and the lane are run with it; ser8_pattern passes with it at fast and slow).
    * - ``crossed_rx_slicer``
@@ -317,7 +297,7 @@ Table 5.1. Unmet rows and targets
    * - ``model_slicer_clock``
      - The model's block run of the slicer (model/blocks.py, slicer_thresholds) clocks its 13 slicers through one 100 ohm resistor, which slows the clock edge, so the committed parameter files give a mean trim step of 3.93, 4.58 and 5.37 mV a code at slow, typical and fast against 4.03, 4.76 and 5.60 mV from the slicer_trim bench, whose slicers each have their own clock resistor (design description Table 9.3), 2.5 to 4.2% less; the model's rows are met on the files as they are, and the files are not regenerated until the block run clocks each slicer on its own.
    * - ``dqbyte:spec:zq_nearer_codes``
-     - The ZQ loop ends one code from the nearer code at its crossing at typical and fast in the CI run on df97385 (typical ODT 14 against 15, fast ODT 6 against 7; the typical pull-down miss went with the pad protection, whose input resistor moved the comparator's offset by one step), because zq_comp gives only the sign of the node, so no rule on the decisions alone can pick the nearer of the two codes; the four fixed rules of ending each search on one side were tried on the three parameter sets and each misses at some corner (three or more recorded attempts); the fix needs a half-step from the analog side (a replica leg of half the least weight, or a comparator reference that moves by half a step), and the logic bench holds the nearer-code checks as listed misses.
+     - The ZQ loop ends one code from the nearer code at its crossing at typical and fast in the CI runs on df97385 and 0d2a3b6 (typical ODT 14 against 15, fast ODT 6 against 7; the typical pull-down miss went with the pad protection, whose input resistor moved the comparator's offset by one step), because zq_comp gives only the sign of the node, so no rule on the decisions alone can pick the nearer of the two codes; the four fixed rules of ending each search on one side were tried on the three parameter sets and each misses at some corner (three or more recorded attempts); the fix needs a half-step from the analog side (a replica leg of half the least weight, or a comparator reference that moves by half a step), and the logic bench holds the nearer-code checks as listed misses.
 
 
 6 Read energy

@@ -3201,19 +3201,19 @@ simulator has been run with it.
 14 CI run and its cost
 ----------------------
 
-The CI run of ``.ci/run`` on a clean clone of commit df97385, with no other work on the machine,
-ended ``SIGNOFF OPEN`` for ``dqbyte`` (54 of 55 rows met, the open one ``zq_nearer_codes``, faults 3
-of 3) and ``SIGNOFF PASS`` for the slicer, with exit 0 and all 884 tests passed. It took 38 min 1 s
-on 8 cores and 212 min 54 s of CPU, against 30 minutes and 150 CPU minutes (pending ``ci_wall``
-and ``ci_cpu``). The run before it, on commit 83cfe3a without the pad protection, the receiver bias
-changes and the faster short benches, took 35 min 49 s and 212 min 6 s. The dqbyte rows took
-35 min 33 s: signoff starts the flow bench 13 min 40 s into the run, after the lanes, the offset
-samples and the strobe, model and logic benches, and its routing takes 22 minutes. The lanes end
-22 min 35 s into the run.
+The CI run of ``.ci/run`` on a clean clone of commit 0d2a3b6, with no other work on the machine,
+ended ``SIGNOFF OPEN`` for ``dqbyte`` (58 of 59 rows met, the open one ``zq_nearer_codes``, faults 3
+of 3) and ``SIGNOFF PASS`` for the slicer, with exit 0 and all 965 tests passed. It took 33 min 37 s
+on 8 cores and 184 min 50 s of CPU, against 30 minutes and 150 CPU minutes (pending ``ci_wall``
+and ``ci_cpu``). The run before it, on commit df97385 without the write ports' windows, the
+serialiser in the read deck and the trim bench at every code, took 38 min 1 s and 212 min 54 s.
+The dqbyte rows took 26 min 52 s and the planted faults 6 min 31 s after them. Signoff starts the
+flow bench 11 min 34 s into the run, after the lanes, the offset samples and the strobe, model and
+logic benches, and the flow takes 15 min 29 s. The lanes end 20 min 18 s into the run.
 
 Table 14.1 gives the CPU seconds of each bench in that run, summed over its corners or samples.
 
-.. list-table:: Table 14.1. CPU seconds by bench, CI run on df97385
+.. list-table:: Table 14.1. CPU seconds by bench, CI run on 0d2a3b6
    :header-rows: 1
 
    * - Bench
@@ -3221,37 +3221,40 @@ Table 14.1 gives the CPU seconds of each bench in that run, summed over its corn
      - CPU s
    * - ``lane``
      - 3 corners
-     - 4,180 (1,330 to 1,444 a corner, bursts 3.4 to 3.8 a simulated bit)
+     - 3,810 (1,244 to 1,290 a corner, bursts 3.2 to 3.4 a simulated bit)
    * - ``flow``
      - 1, on 4 threads
-     - 3,191 (1,313 s of wall time)
+     - 2,129 (929 s of wall time)
    * - ``offset``
      - 20 samples
-     - 1,762 (63 to 147 a sample)
+     - 1,564 (50 to 124 a sample)
    * - ``model``
      - 3 corners
-     - 823
+     - 618
+   * - ``slicer_trim``
+     - 3 corners, and 3 more with the planted fault
+     - 379, and 583 with the fault
    * - ``strobe``
      - 3 corners
-     - 680
+     - 492
    * - ``logic``
      - 1
-     - 309
+     - 258
    * - ``zq``
      - 3 corners
-     - 178
+     - 156
    * - ``logic_train``
-     - 1
-     - 103
+     - 1, and 1 more with the planted fault
+     - 81, and 90 with the fault
    * - ``zq_offset``
      - 20 samples
-     - 96
+     - 74
    * - ``ibis``
      - 3 corners
-     - 91
+     - 62
 
-The lane's read deck holds 1,935 devices with the pad protection and takes 5,747 to 5,824 time
-points (pending ``lane_cpu``), and the flow's detailed routing takes a second pass after the
+The lane's read deck holds 2,155 devices, 220 of them in ``ser8``, and takes 5,747 to 5,824 time
+points (pending ``lane_cpu``). The flow's detailed routing took one pass of 16 iterations with no
 antenna repair (pending ``flow_cpu``). Every row of the specification from that run is in the
 datasheet's figures table (``doc/datasheet_figures.rst``, generated from it).
 
