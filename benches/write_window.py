@@ -127,14 +127,7 @@ def window(delays, good):
         raise WindowError("the sweep's delays must rise strictly")
     if not good.any():
         raise WindowError("no launch of the sweep passes")
-    best, length, start = 0, 0, None
-    for index, flag in enumerate(np.append(good, False)):
-        if flag and start is None:
-            start = index
-        elif not flag and start is not None:
-            if index - start > length:
-                best, length = start, index - start
-            start = None
+    best, length = measure.longest_run(good)
     last = best + length - 1
     return float(delays[best]), float(delays[last]), best == 0, last == delays.size - 1
 

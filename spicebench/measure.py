@@ -292,17 +292,21 @@ def find_t_first(time, v, bits, ui, threshold, search):
     sampled = np.interp(instants, time, v) > threshold
     errors = np.count_nonzero(sampled != bits[None, :].astype(bool), axis=1)
 
-    # longest run at the fewest errors
-    fewest = errors == errors.min()
+    best_start, best_length = longest_run(errors == errors.min())
+    return float(candidates[best_start] + 0.5 * (best_length - 1) * step)
+
+
+def longest_run(flags):
+    """Start and length of the first longest run of true flags; (0, 0) when none is true."""
     best_start, best_length, start = 0, 0, None
-    for index, flag in enumerate(np.append(fewest, False)):
+    for index, flag in enumerate(np.append(np.asarray(flags, dtype=bool), False)):
         if flag and start is None:
             start = index
         elif not flag and start is not None:
             if index - start > best_length:
                 best_start, best_length = start, index - start
             start = None
-    return float(candidates[best_start] + 0.5 * (best_length - 1) * step)
+    return best_start, best_length
 
 
 # ============================================================================

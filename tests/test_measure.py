@@ -489,3 +489,13 @@ def test_half_rate_spacing_breaks_the_run():
 def test_strobe_edges_reject_garbage(instants, ui, expected):
     with pytest.raises(ValueError):
         measure.strobe_burst_edges(instants, ui, expected)
+
+
+@pytest.mark.parametrize("flags, run", [
+    ([0, 1, 1, 0, 1, 1, 1, 0], (4, 3)),
+    ([1, 1, 1, 0, 1, 1, 0, 0], (0, 3)),
+    ([1, 1, 0, 1, 1], (0, 2)),
+    ([0, 0, 0], (0, 0)),
+])
+def test_longest_run_takes_the_first_longest(flags, run):
+    assert measure.longest_run(flags) == run
